@@ -1,0 +1,44 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/almquad.toml
+COSIM := build/cosim/loop_logic.so
+LOGIC_SOURCES := sim/loop_logic.sv rtl/integral_path.sv
+
+.PHONY: all cosim lint test signoff sim benches clean
+
+all: cosim lint
+
+# CO-SIMULATED LOGIC
+# vlnggen names its library after the first .v file, and our sources are .sv, so the
+# library comes out as .so and is renamed.
+cosim: $(COSIM)
+
+$(COSIM): $(LOGIC_SOURCES)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module loop_logic -Wno-fatal \
+		$(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f build/cosim/.so || (cat build/cosim/vlnggen.log; exit 1)
+	mv build/cosim/.so $@
+
+lint:
+	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL rtl/integral_path.sv
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/integral_path.sv; synth -top integral_path" > build/synth.log 2>&1 || (cat build/synth.log; exit 1)
+
+# TESTS AND SIGN-OFF
+test: all
+	$(PYTHON) -m pytest -q tests
+	bash tools/run_signoff.sh
+
+signoff: all
+	bash tools/run_signoff.sh
+
+benches:
+	bash tools/run_benches.sh
+
+# CLOSED LOOP AT TT
+sim: all
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) tools/plot_lock.py build/signoff/almquad.sim.loop/spec/loop/tt/loop.txt doc/plots/lock_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,153 @@
+.subckt out_buffer inp inn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 ibias clk_out vdd vss
+
+* BIAS MIRRORS
+XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long L for matching
+XMtail tail ibias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 200 uA pair tail
+XMsink_p shift_p ibias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 uA follower bias
+XMsink_n shift_n ibias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 uA follower bias
+
+* LEVEL SHIFT
+* The followers drop the input common mode by about 0.7 V. A pair driven at 1.6 V leaves its drains below
+* the pfet diode voltage and the tail in triode.
+XMfollow_p vdd inp shift_p vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small input load
+XMfollow_n vdd inn shift_n vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small input load
+
+* INPUT PAIR AND DIODE LOADS
+XMpair_p diode_p shift_p tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vgs for tail headroom
+XMpair_n diode_n shift_n tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vgs for tail headroom
+XMload_p diode_p diode_p vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low Vsg for pair headroom
+XMload_n diode_n diode_n vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low Vsg for pair headroom
+
+* SINGLE-ENDED CONVERSION
+XMcopy_p fold diode_p vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unity mirror
+XMfold fold fold vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast diode
+XMpull_down convert fold vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unity mirror
+XMpull_up convert diode_n vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unity mirror
+
+* DUTY TRIM UNITS
+* Each unit adds about 1.1 uA to the pull-down diode, so convert falls faster and rises slower and clk_out stays
+* high longer. The 15 fixed units on the pull-up diode balance the two mirrors at code 15.
+XMswitch0 diode_p t0 unit0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+XMunit0 unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L sets the small unit
+XMswitch1 diode_p t1 unit1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit1 unit1 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch2 diode_p t2 unit2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit2 unit2 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch3 diode_p t3 unit3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit3 unit3 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch4 diode_p t4 unit4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit4 unit4 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch5 diode_p t5 unit5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit5 unit5 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch6 diode_p t6 unit6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit6 unit6 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch7 diode_p t7 unit7 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit7 unit7 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch8 diode_p t8 unit8 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit8 unit8 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch9 diode_p t9 unit9 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit9 unit9 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch10 diode_p t10 unit10 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit10 unit10 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch11 diode_p t11 unit11 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit11 unit11 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch12 diode_p t12 unit12 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit12 unit12 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch13 diode_p t13 unit13 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit13 unit13 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch14 diode_p t14 unit14 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit14 unit14 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch15 diode_p t15 unit15 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit15 unit15 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch16 diode_p t16 unit16 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit16 unit16 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch17 diode_p t17 unit17 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit17 unit17 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch18 diode_p t18 unit18 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit18 unit18 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch19 diode_p t19 unit19 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit19 unit19 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch20 diode_p t20 unit20 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit20 unit20 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch21 diode_p t21 unit21 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit21 unit21 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch22 diode_p t22 unit22 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit22 unit22 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch23 diode_p t23 unit23 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit23 unit23 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch24 diode_p t24 unit24 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit24 unit24 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch25 diode_p t25 unit25 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit25 unit25 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch26 diode_p t26 unit26 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit26 unit26 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch27 diode_p t27 unit27 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit27 unit27 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch28 diode_p t28 unit28 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit28 unit28 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch29 diode_p t29 unit29 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit29 unit29 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswitch30 diode_p t30 unit30 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMunit30 unit30 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FIXED AND DUMMY UNITS
+XMswitch_fixed diode_n vdd fixed_on vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches code switches
+XMunit_fixed fixed_on ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 units always on
+XMswitch_dummy diode_n vss fixed_off vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal cap on both diodes
+XMunit_dummy fixed_off ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal cap on both diodes
+
+* TAPERED DRIVER
+* The inv1 threshold sits on the slow convert edges. Duty moves by about 0.5% per 0.1 um of XMinv1_p width, which is
+* set for 50% at code 15.
+XMinv1_n drive1 convert vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on convert
+XMinv1_p drive1 convert vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ centers duty at mid-code
+XMinv2_n drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fan-out 4
+XMinv2_p drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 m=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fan-out 4
+XMinv3_n clk_out drive2 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 200 fF spine
+XMinv3_p clk_out drive2 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ rise matched to fall
+
+* WIRE ESTIMATES
+Cw_tail tail vss 2f $ wire estimate
+Cw_shift_p shift_p vss 2f $ wire estimate
+Cw_shift_n shift_n vss 2f $ wire estimate
+Cw_diode_p diode_p vss 4f $ wire estimate
+Cw_diode_n diode_n vss 4f $ wire estimate
+Cw_fold fold vss 2f $ wire estimate
+Cw_convert convert vss 3f $ wire estimate
+Cw_drive1 drive1 vss 2f $ wire estimate
+Cw_drive2 drive2 vss 4f $ wire estimate
+Cw_clk_out clk_out vss 5f $ wire estimate
+Cw_fixed_on fixed_on vss 1f $ wire estimate
+Cw_fixed_off fixed_off vss 1f $ wire estimate
+Cw_unit0 unit0 vss 0.3f $ wire estimate
+Cw_unit1 unit1 vss 0.3f $ wire estimate
+Cw_unit2 unit2 vss 0.3f $ wire estimate
+Cw_unit3 unit3 vss 0.3f $ wire estimate
+Cw_unit4 unit4 vss 0.3f $ wire estimate
+Cw_unit5 unit5 vss 0.3f $ wire estimate
+Cw_unit6 unit6 vss 0.3f $ wire estimate
+Cw_unit7 unit7 vss 0.3f $ wire estimate
+Cw_unit8 unit8 vss 0.3f $ wire estimate
+Cw_unit9 unit9 vss 0.3f $ wire estimate
+Cw_unit10 unit10 vss 0.3f $ wire estimate
+Cw_unit11 unit11 vss 0.3f $ wire estimate
+Cw_unit12 unit12 vss 0.3f $ wire estimate
+Cw_unit13 unit13 vss 0.3f $ wire estimate
+Cw_unit14 unit14 vss 0.3f $ wire estimate
+Cw_unit15 unit15 vss 0.3f $ wire estimate
+Cw_unit16 unit16 vss 0.3f $ wire estimate
+Cw_unit17 unit17 vss 0.3f $ wire estimate
+Cw_unit18 unit18 vss 0.3f $ wire estimate
+Cw_unit19 unit19 vss 0.3f $ wire estimate
+Cw_unit20 unit20 vss 0.3f $ wire estimate
+Cw_unit21 unit21 vss 0.3f $ wire estimate
+Cw_unit22 unit22 vss 0.3f $ wire estimate
+Cw_unit23 unit23 vss 0.3f $ wire estimate
+Cw_unit24 unit24 vss 0.3f $ wire estimate
+Cw_unit25 unit25 vss 0.3f $ wire estimate
+Cw_unit26 unit26 vss 0.3f $ wire estimate
+Cw_unit27 unit27 vss 0.3f $ wire estimate
+Cw_unit28 unit28 vss 0.3f $ wire estimate
+Cw_unit29 unit29 vss 0.3f $ wire estimate
+Cw_unit30 unit30 vss 0.3f $ wire estimate
+.ends

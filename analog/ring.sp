@@ -1,0 +1,19 @@
+.subckt ring ip in qp qn s2p s2n s4p s4n vbp vbn vdd vss
+
+* STAGES
+* The crossed link on the stage 1 input gives the inversion that sets 45 degrees per stage
+Xstage1 s4n s4p ip in vbp vbn vdd vss delay_cell
+Xstage2 ip in s2p s2n vbp vbn vdd vss delay_cell
+Xstage3 s2p s2n qp qn vbp vbn vdd vss delay_cell
+Xstage4 qp qn s4p s4n vbp vbn vdd vss delay_cell
+
+* WIRE ESTIMATES
+Cw_ip ip vss 3f
+Cw_in in vss 3f
+Cw_qp qp vss 3f
+Cw_qn qn vss 3f
+Cw_s2p s2p vss 3f
+Cw_s2n s2n vss 3f
+Cw_s4n s4n vss 5f
+Cw_s4p s4p vss 5f
+.ends

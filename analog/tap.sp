@@ -1,0 +1,33 @@
+.subckt tap inp inn ibias out vdd vss
+
+* BIAS
+Xbias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long L for mirror match
+Xsink_p inp_ls ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1x for 20 uA
+Xsink_n inn_ls ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1x for 20 uA
+Xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x for 80 uA
+
+* LEVEL SHIFT
+Xshift_p vdd inp inp_ls vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate load on ring
+Xshift_n vdd inn inn_ls vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate load on ring
+
+* DIFFERENTIAL TO SINGLE ENDED
+Xpair_p mirror inp_ls tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gain at 0.4 V swing
+Xpair_n amp inn_ls tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gain at 0.4 V swing
+Xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short L for mirror speed
+Xload_out amp mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short L for mirror speed
+
+* CMOS DRIVERS
+Xinv1_p mid amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip point at amp mid swing
+Xinv1_n mid amp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ trip point at amp mid swing
+Xinv2 mid vss vss vdd vdd out sky130_fd_sc_hd__inv_2
+
+* WIRE ESTIMATES
+Cw_ibias ibias vss 2f $ wire estimate
+Cw_inp_ls inp_ls vss 1f $ wire estimate
+Cw_inn_ls inn_ls vss 1f $ wire estimate
+Cw_tail tail vss 1f $ wire estimate
+Cw_mirror mirror vss 1f $ wire estimate
+Cw_amp amp vss 1f $ wire estimate
+Cw_mid mid vss 1f $ wire estimate
+Cw_out out vss 3f $ wire estimate
+.ends

@@ -1,0 +1,109 @@
+Bang-bang sampler decision point and resolution
+.include ../analog/bb_sampler.sp
+
+.param fb_delay=0
+.option method=trap
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+
+* DRIVERS
+Vref_src ref_src 0 PULSE({vdd} 0 2n 100p 100p 9.9n 20n)
+Vfb_src fb_src 0 PULSE({vdd} 0 {2n+fb_delay} 100p 100p 9.9n 20n)
+Xref_drv ref_src 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2
+Xfb_drv fb_src 0 0 vdrv vdrv fb sky130_fd_sc_hd__inv_2
+
+* DEVICE UNDER TEST
+Xdut ref fb early vdd 0 bb_sampler
+
+* ACCUMULATOR INPUT LOAD
+Xacc 0 early 0 0 vdrv vdrv acc_q sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+
+* FIXED OFFSETS
+set labels = ( minus50ps minus10ps plus10ps plus50ps )
+let offsets = vector(4)
+let offsets[0] = -50e-12
+let offsets[1] = -10e-12
+let offsets[2] = 10e-12
+let offsets[3] = 50e-12
+let index = 0
+foreach name $labels
+  let delay = offsets[index]
+  let index = index + 1
+  alterparam fb_delay = $&delay
+  reset
+  tran 5p 21.2n 0 20p
+  let v_early = -1
+  let v_supply = -1
+  meas tran v_early find v(early) at=21n
+  meas tran v_supply find v(vdd) at=21n
+  let vhalf = v_supply/2
+  if v_early < 0
+    echo "early_fb_$name = -1"
+  else
+    if v_early > vhalf
+      echo "early_fb_$name = 1"
+    else
+      echo "early_fb_$name = 0"
+    end
+  end
+
+  * resolution from the latch clock to half-rail output split
+  let split = abs(v(xdut.out_p) - v(xdut.out_m))
+  let t_clock = -1
+  let t_split = -1
+  meas tran t_clock when v(xdut.ref_buf)=$&vhalf rise=1
+  meas tran t_split when split=$&vhalf rise=1
+  if t_clock > 0 and t_split > 0
+    let resolve_ps = (t_split - t_clock)*1e12
+    echo "resolve_ps_fb_$name = $&resolve_ps"
+  else
+    echo "resolve_ps_fb_$name = -1"
+  end
+
+  * pin skew and supply current at this offset
+  let t_ref = -1
+  let t_fb = -1
+  meas tran t_ref when v(ref)=$&vhalf rise=1
+  meas tran t_fb when v(fb)=$&vhalf rise=1
+  let skew_ps = (t_fb - t_ref)*1e12
+  echo "pin_skew_ps_fb_$name = $&skew_ps"
+  let i_avg = 0
+  meas tran i_avg avg i(vdd) from=1.2n to=21.2n
+  let i_ua = -i_avg*1e6
+  echo "supply_ua_fb_$name = $&i_ua"
+  destroy all
+end
+
+* DECISION POINT SEARCH
+let low = -100e-12
+let high = 100e-12
+let count = 0
+while count < 10
+  let mid = (low + high)/2
+  alterparam fb_delay = $&mid
+  reset
+  tran 5p 21.2n 0 20p
+  let v_early = -1
+  let v_supply = -1
+  meas tran v_early find v(early) at=21n
+  meas tran v_supply find v(vdd) at=21n
+  let is_early = v_early gt v_supply/2
+  set early_flag = "$&is_early"
+  destroy all
+  if $early_flag > 0
+    let low = mid
+  else
+    let high = mid
+  end
+  let count = count + 1
+end
+let decision_ps = (low + high)/2*1e12
+echo "decision_ps = $&decision_ps"
+.endc
+
+.end

@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+import os
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from tools.loop_figures import loop_figures  # noqa: E402
+from tools.waveform import WaveformError, column, edges, read_wrdata  # noqa: E402
+
+ROOT = os.getcwd()
+OUT = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+CORNER = os.environ["SIGNOFF_CORNER"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+LOGIC = os.path.join(ROOT, "build", "cosim", "loop_logic.so")
+
+REF_PERIOD = 20e-9
+LAST = 20
+CYCLES = int(os.environ.get("LOOP_CYCLES", "45"))
+MODE = 2  # N = 12, 1.2 GHz
+TRIM_UNITS = 15
+KI_ACQUIRE = 64  # one DAC LSB a cycle for the first 25 cycles
+KI_TRACK = 16  # then a quarter LSB
+
+# Band and integral presets near lock, from the ring bench's tuning curves at each corner
+PRESETS = {
+    "tt": (12, 575),
+    "ss_hot": (16, 512),
+    "ff_cold": (16, 512),
+}
+
+# Reference edge placed so that the first edge meets the feedback at least 1 ns off
+REF_DELAY = float(os.environ.get("LOOP_REF_DELAY", "10e-9"))
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in reversed(range(width))]
+
+
+def logic_lines(band, int_code):
+    # d_cosim takes its vectors most significant bit first
+    inputs = []
+    for value, width in ((KI_TRACK, 8), (KI_ACQUIRE, 8), (TRIM_UNITS, 5), (MODE, 2), (band, 5), (int_code, 10)):
+        inputs += ["d_hi" if bit else "d_lo" for bit in bits(value, width)]
+    inputs += ["d_early", "d_ref"]
+    outputs = (["chop"] + [f"t{i}" for i in reversed(range(31))] + [f"u{i}" for i in reversed(range(7))]
+               + [f"c{i}" for i in reversed(range(7))] + [f"b{i}" for i in reversed(range(5))]
+               + ["m1", "m0", "hold", "en"])
+    digital = [f"d_{name}" for name in outputs]
+    analog = [f"l_{name}" for name in outputs]
+    return [
+        "* LOGIC",
+        "Vhi hi 0 {vdd}",
+        "Vlo lo 0 0",
+        "aconst [hi lo] [d_hi d_lo] bridge_in",
+        "asense [ref_clk early] [d_ref d_early] bridge_in",
+        f".model bridge_in adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p",
+        f"alogic [{' '.join(inputs)}] [{' '.join(digital)}] logic",
+        f'.model logic d_cosim simulation="{LOGIC}"',
+        f"adrive [{' '.join(digital)}] [{' '.join(analog)}] bridge_out",
+        f".model bridge_out dac_bridge out_low=0 out_high={VDD} t_rise=100p t_fall=100p",
+    ], outputs
+
+
+def preset_states(band, int_code):
+    state = {"en": 1, "hold": 0, "chop": 0, "m0": MODE & 1, "m1": MODE >> 1}
+    for i in range(5):
+        state[f"b{i}"] = (band >> i) & 1
+    for i in range(7):
+        state[f"c{i}"] = (int_code >> i) & 1
+        state[f"u{i}"] = 1 if i < (int_code >> 7) else 0
+    for i in range(31):
+        state[f"t{i}"] = 1 if i < TRIM_UNITS else 0
+    return state
+
+
+def deck(band, int_code):
+    logic, outputs = logic_lines(band, int_code)
+    ports = " ".join(f"l_{name}" for name in ["en", "hold", "m0", "m1"]
+                     + [f"b{i}" for i in range(5)] + [f"c{i}" for i in range(7)]
+                     + [f"u{i}" for i in range(7)] + [f"t{i}" for i in range(31)] + ["chop"])
+    states = preset_states(band, int_code)
+    nodesets = " ".join(f"v(xtop.{name}_q)={VDD if states[name] else 0}" for name in states)
+    stop = CYCLES * REF_PERIOD + REF_DELAY
+    return "\n".join([
+        f"almquad closed loop at {CORNER}",
+        f".include {HEADER}",
+        f".include {NETLIST}",
+        f".include {ROOT}/analog/quad_core.sp",
+        f".include {ROOT}/analog/almquad_analog.sp",
+        ".option method=trap klu",
+        "",
+        "* SUPPLIES",
+        "Vdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "",
+        "* REFERENCE THROUGH A KIT DRIVER",
+        f"Vref_src ref_src 0 PULSE({{vdd}} 0 {REF_DELAY} 100p 100p {REF_PERIOD / 2 - 100e-12} {REF_PERIOD})",
+        "Xref_drv ref_src 0 0 vbench vbench ref_clk sky130_fd_sc_hd__inv_4",
+        "",
+        *logic,
+        "",
+        "* ANALOG TOP",
+        f"Xtop ref_clk {ports} clk_out fb early duty_high vdd 0 almquad_analog",
+        "",
+        "* CLOCK SPINE",
+        "Xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
+        "",
+        "* START STATE",
+        f".nodeset {nodesets}",
+        ".ic v(xtop.xcore.ip)={vdd} v(xtop.xcore.in)={vdd-0.45}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "* Keep the usual time-step control: XSPICE bridges otherwise drop trtol to 1 for the whole circuit.",
+        "set xtrtol=7",
+        f"tran 10p {stop:.4g} 0 40p",
+        "let i_vdd = -i(vdd)",
+        "let ref = v(ref_clk)",
+        "let fb = v(fb)",
+        "let clk_out = v(clk_out)",
+        "let vprop = v(xtop.vprop) - v(xtop.vprop_ref)",
+        "let early = v(early)",
+        "let clk_out = v(clk_out)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata loop.txt ref fb i_vdd vprop early",
+        "rusage",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def early_decisions(path):
+    data = read_wrdata(path)
+    t = data["time"]
+    ref_edges = edges(t, column(data, "ref"), VDD / 2, "rise", 0.1 * VDD)
+    if len(ref_edges) < LAST:
+        raise WaveformError(f"{path}: fewer than {LAST} reference edges")
+    early = column(data, "early")
+    # early is retimed on the falling reference edge, so read it just before each rising edge
+    samples = np.interp(ref_edges[-LAST:] - 1e-9, t, early)
+    return [int(value > VDD / 2) for value in samples]
+
+
+def main():
+    if not os.path.exists(LOGIC):
+        sys.exit(f"{LOGIC} is missing: run make first")
+    band, int_code = PRESETS[CORNER]
+    path = os.path.join(OUT, "loop.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(band, int_code))
+
+    start = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    run = subprocess.run(["ngspice", "-b", "-o", "loop.log", "loop.sp"], cwd=OUT)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    if run.returncode != 0:
+        sys.exit(f"ngspice failed with code {run.returncode}, see {OUT}/loop.log")
+
+    try:
+        figures = loop_figures(os.path.join(OUT, "loop.txt"), vdd=VDD, ref_period=REF_PERIOD)
+        decisions = early_decisions(os.path.join(OUT, "loop.txt"))
+    except WaveformError as error:
+        sys.exit(f"loop figures: {error}")
+
+    # A loop that never sees both decisions in the window is holding its preset, not locking
+    if len(set(decisions)) < 2:
+        sys.exit(f"early stayed {decisions[0]} over the last {LAST} reference cycles")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cpu_minutes = {cpu / 60:.3g}", file=sys.stderr)
+    print(f"wall_minutes = {(time.time() - start) / 60:.3g}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.getcwd()
+OUT = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+
+CHAIN = ("bias_gen", "band_dac", "int_dac", "vtoi", "replica_bias", "doubler", "tap")
+IU = 2e-6
+BANDS = range(32)
+INT_CODES = (0, 1023)
+MID_BAND = 16
+PROP_STEP_V = 0.1
+
+
+def tail_reference(band, int_code):
+    return IU * (12 + band) * (0.88 + 0.24 * int_code / 1023)
+
+
+# CIRCUIT
+
+def chain_includes():
+    with open(NETLIST) as handle:
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
+    # RING_EXTRA_CELLS names folders of stand-in cells, searched before analog/
+    folders = [f for f in os.environ.get("RING_EXTRA_CELLS", "").split(":") if f] + [os.path.join(ROOT, "analog")]
+    includes = []
+    for cell in CHAIN:
+        if cell in defined:
+            continue
+        paths = [os.path.join(folder, cell + ".sp") for folder in folders]
+        found = [path for path in paths if os.path.exists(path)]
+        if not found:
+            sys.exit(f"no netlist for {cell}")
+        includes.append(f".include {found[0]}")
+    if "sky130_fd_sc_hd__inv_2" not in defined:
+        includes.append(f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    return includes
+
+
+def circuit(band, int_code, step_at=None):
+    bits = [(band >> i) & 1 for i in range(5)]
+    binary = [(int_code >> i) & 1 for i in range(7)]
+    units = int_code >> 7
+    thermo = [1 if i < units else 0 for i in range(7)]
+    lines = [
+        f".include {HEADER}",
+        f".include {NETLIST}",
+        *chain_includes(),
+        f".include {ROOT}/analog/quad_core.sp",
+        ".option method=trap",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Ven en 0 {vdd}",
+    ]
+    for i, bit in enumerate(bits):
+        lines.append(f"Vb{i} b{i} 0 {{{bit}*vdd}}")
+    for i, bit in enumerate(binary):
+        lines.append(f"Vc{i} c{i} 0 {{{bit}*vdd}}")
+    for i, bit in enumerate(thermo):
+        lines.append(f"Vu{i} u{i} 0 {{{bit}*vdd}}")
+    lines += [
+        "",
+        "Xbias en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf vdd 0 bias_gen",
+        "Xband b0 b1 b2 b3 b4 iband_ref iband vdd 0 band_dac",
+        "Xint c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 icopy iint vdd 0 int_dac",
+        "Xvtoi iband icopy iint vprop vprop_ref vbn vdd 0 vtoi",
+        "Xcore vbn idbl0 idbl1 itap0 itap1 itap2 itap3 outp outn tap_out vdd 0 quad_core",
+        "",
+        "* unused bias outputs end in their usual nfet diodes",
+    ]
+    for net in ("iprop_ref", "icp_ref", "ibuf"):
+        lines.append(f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    lines += [
+        "",
+        "* out_buffer input pair and div2 clock input as loads",
+        "Xbuf_p 0 outp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Xbuf_n 0 outn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Xdiv tap_out 0 0 vdd vdd div_clk sky130_fd_sc_hd__inv_2",
+        "",
+        "* proportional path at vdd/2, stepped through the 10 kOhm filter resistor",
+        "Xref_top vdd vprop_ref 0 sky130_fd_pr__res_high_po_0p35 l=40",
+        "Xref_bottom vprop_ref 0 0 sky130_fd_pr__res_high_po_0p35 l=40",
+        "Eprop prop_base 0 vprop_ref 0 1",
+    ]
+    if step_at is None:
+        lines.append("Vstep prop_src prop_base 0")
+    else:
+        lines.append(f"Vstep prop_src prop_base PULSE(0 {PROP_STEP_V} {step_at:.4g} 100p 100p 1 2)")
+    lines += [
+        "Xprop prop_src vprop 0 sky130_fd_pr__res_high_po_0p35 l=11",
+        "",
+        "* kick the ring off its balanced operating point",
+        ".ic v(xcore.ip)={vdd} v(xcore.in)={vdd-0.4}",
+    ]
+    return lines
+
+
+def run_deck(name, lines, control):
+    deck = os.path.join(OUT, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(f"almquad ring {name}\n")
+        handle.write("\n".join(lines) + "\n\n.control\nset num_threads=1\n")
+        handle.write("\n".join(control) + "\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=OUT, capture_output=True, text=True)
+    with open(os.path.join(OUT, name + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"ngspice failed on {name}")
+    return result.stdout
+
+
+def values(text, key):
+    return [float(v) for v in re.findall(rf"^{key} = (\S+)", text, re.M)]
+
+
+def period_control(tag, f_est, cycles=(5, 9)):
+    period = 1 / f_est
+    first, last = cycles
+    return [
+        f"tran {period / 50:.4g} {period * (last + 4):.4g}",
+        "let diff = v(xcore.ip) - v(xcore.in)",
+        "let t_first = -1",
+        "let t_last = -1",
+        f"meas tran t_first when diff=0 rise={first}",
+        f"meas tran t_last when diff=0 rise={last}",
+        f"let freq = {last - first} / (t_last - t_first)",
+        "if t_first < 0 or t_last < 0",
+        "  let freq = -1",
+        "end",
+        f'echo "{tag} = $&freq"',
+    ]
+
+
+def main():
+    start = time.time()
+
+    # MID BAND CALIBRATION AND STAGE PHASE
+    f_guess = 600e6 * tail_reference(MID_BAND, 0) / tail_reference(MID_BAND, 512)
+    control = period_control("f_mid", f_guess, (6, 10))
+    control += [
+        "let s2 = v(xcore.s2p) - v(xcore.s2n)",
+        "wrdata mid_wave.txt diff s2",
+        "let high = -1",
+        "let low = -1",
+        f"meas tran high max v(xcore.ip) from={6 / f_guess:.4g}",
+        f"meas tran low min v(xcore.ip) from={6 / f_guess:.4g}",
+        "let swing = high - low",
+        "let vbp_end = v(xcore.vbp)[length(time) - 1]",
+        "let vbn_end = v(vbn)[length(time) - 1]",
+        'echo "swing = $&swing"',
+        'echo "vbp = $&vbp_end"',
+        'echo "vbn = $&vbn_end"',
+    ]
+    text = run_deck("mid", circuit(MID_BAND, 0), control)
+    f_mid = values(text, "f_mid")
+    if not f_mid or f_mid[0] <= 0:
+        sys.exit("no oscillation at mid band")
+    f_mid = f_mid[0]
+    phase = stage_phase(os.path.join(OUT, "mid_wave.txt"))
+    swing = values(text, "swing")[0]
+    vbp = values(text, "vbp")[0]
+    vbn = values(text, "vbn")[0]
+
+    if os.environ.get("RING_QUICK"):
+        print(f"f_mid_mhz = {f_mid / 1e6:.2f}")
+        print(f"stage_phase_deg = {phase:.2f}")
+        print(f"swing_mv = {swing * 1e3:.1f}")
+        print(f"vbp_v = {vbp:.3f}")
+        print(f"vbn_v = {vbn:.3f}")
+        return
+
+    # BAND SWEEP
+    freq = {}
+    for int_code in INT_CODES:
+        for band in BANDS:
+            f_est = f_mid * tail_reference(band, int_code) / tail_reference(MID_BAND, 0)
+            tag = f"f_{band}_{int_code}"
+            text = run_deck(tag, circuit(band, int_code), period_control(tag, f_est))
+            found = values(text, tag)
+            if not found or found[0] <= 0:
+                sys.exit(f"no frequency for band {band} integral code {int_code}")
+            freq[band, int_code] = found[0]
+    with open(os.path.join(OUT, "tuning.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "int_code", "freq_mhz"])
+        for (band, int_code), f in sorted(freq.items(), key=lambda item: (item[0][1], item[0][0])):
+            writer.writerow([band, int_code, f"{f / 1e6:.3f}"])
+
+    low, high = INT_CODES
+    overlap = min((freq[k, high] - freq[k + 1, low]) / freq[k + 1, low] * 100 for k in range(31))
+    kf = math.log(freq[MID_BAND + 1, low] / freq[MID_BAND - 1, low]) / math.log(
+        tail_reference(MID_BAND + 1, low) / tail_reference(MID_BAND - 1, low))
+
+    # PROPORTIONAL STEP
+    step_at = 12 / f_mid
+    settle = 20 / f_mid + 200e-9
+    control = [
+        f"tran {1 / f_mid / 50:.4g} {step_at + settle:.4g}",
+        "let diff = v(xcore.ip) - v(xcore.in)",
+        "wrdata step_wave.txt diff",
+    ]
+    run_deck("prop_step", circuit(MID_BAND, 0, step_at), control)
+    pole, step_pct = step_fit(os.path.join(OUT, "step_wave.txt"), step_at)
+
+    print(f"fmin_mhz = {freq[0, low] / 1e6:.2f}")
+    print(f"fmax_mhz = {freq[31, high] / 1e6:.2f}")
+    print(f"overlap_pct = {overlap:.2f}")
+    print(f"stage_phase_deg = {phase:.2f}")
+    print(f"kf = {kf:.3f}")
+    print(f"prop_step_pole_mhz = {pole / 1e6:.2f}")
+    print(f"prop_step_pct = {step_pct:.3f}")
+    print(f"f_mid_mhz = {f_mid / 1e6:.2f}")
+    print(f"swing_mv = {swing * 1e3:.1f}")
+    print(f"vbp_v = {vbp:.3f}")
+    print(f"vbn_v = {vbn:.3f}")
+    print(f"bench_time_s = {time.time() - start:.0f}")
+
+
+# WAVEFORM ANALYSIS
+
+def load_columns(path):
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            parts = line.split()
+            if parts:
+                rows.append([float(x) for x in parts])
+    return rows
+
+
+def rising_crossings(times, wave):
+    found = []
+    for i in range(1, len(wave)):
+        if wave[i - 1] < 0 <= wave[i]:
+            frac = -wave[i - 1] / (wave[i] - wave[i - 1])
+            found.append(times[i - 1] + frac * (times[i] - times[i - 1]))
+    return found
+
+
+def stage_phase(path):
+    rows = load_columns(path)
+    times = [r[0] for r in rows]
+    stage1 = rising_crossings(times, [r[1] for r in rows])
+    stage2 = rising_crossings(times, [r[3] for r in rows])
+    if len(stage1) < 8:
+        sys.exit("too few cycles for the stage phase")
+    t1 = stage1[-3]
+    period = stage1[-2] - stage1[-3]
+    t2 = min(t for t in stage2 if t > t1)
+    return (t2 - t1) / period * 360
+
+
+def step_fit(path, step_at):
+    rows = load_columns(path)
+    times = [r[0] for r in rows]
+    edges = rising_crossings(times, [r[1] for r in rows])
+    points = [((a + b) / 2, 1 / (b - a)) for a, b in zip(edges, edges[1:])]
+    before = [f for t, f in points if step_at - 8 / points[-1][1] < t < step_at]
+    after = [(t - step_at, f) for t, f in points if t > step_at]
+    if len(before) < 3 or len(after) < 20:
+        sys.exit("too few cycles around the proportional step")
+    f0 = sum(before) / len(before)
+    tail = [f for _, f in after[-8:]]
+    f1 = sum(tail) / len(tail)
+
+    # single pole, time constant by least squares on a log grid
+    best = None
+    for i in range(400):
+        tau = 1e-10 * 10 ** (i / 100)
+        error = sum((f - (f0 + (f1 - f0) * (1 - math.exp(-t / tau)))) ** 2 for t, f in after)
+        if best is None or error < best[0]:
+            best = (error, tau)
+    return 1 / (2 * math.pi * best[1]), (f1 - f0) / f0 * 100
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,79 @@
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from tools.loop_figures import loop_figures
+from tools.waveform import WaveformError
+
+EXPECTED = {
+    "start_error_ps": 400.0,
+    "lock_error_ps": 80.0,
+    "static_phase_ps": 37.0,
+    "power_mw": 1.89,
+}
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, "-m", "tools.loop_figures", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=30)
+
+
+def test_figures(cases):
+    figures = loop_figures(cases / "loop_good.txt")
+    assert list(figures) == list(EXPECTED)
+    for name, value in EXPECTED.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_power_scales_with_vdd(cases):
+    figures = loop_figures(cases / "loop_good.txt", vdd=1.71)
+    assert figures["power_mw"] == pytest.approx(1.71 * 1.05, abs=1e-6)
+    assert figures["static_phase_ps"] == pytest.approx(37.0, abs=1e-3)
+
+
+def test_shorter_window(cases):
+    figures = loop_figures(cases / "loop_good.txt", last=5)
+    assert figures["lock_error_ps"] == pytest.approx(37.0, abs=1e-3)
+
+
+def test_record_ending_after_reference_edge(cases, tmp_path):
+    lines = (cases / "loop_good.txt").read_text().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < 492.06e-9]
+    path = tmp_path / "loop_cut.txt"
+    path.write_text("\n".join(kept) + "\n")
+    figures = loop_figures(path)
+    assert figures["lock_error_ps"] == pytest.approx(90.0, abs=1e-3)
+    assert figures["static_phase_ps"] == pytest.approx(37 + (90 - 37) / 20, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(1.89, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["loop_short.txt", "loop_truncated.txt", "duty_good.txt"])
+def test_bad_record_raises(cases, name):
+    with pytest.raises(WaveformError):
+        loop_figures(cases / name)
+
+
+def test_wrong_reference_period_raises(cases):
+    with pytest.raises(WaveformError):
+        loop_figures(cases / "loop_good.txt", ref_period=25e-9)
+
+
+def test_cli_prints_figures(cases):
+    result = run(cases / "loop_good.txt", "--vdd", "1.8")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == len(EXPECTED)
+    for line, (name, value) in zip(lines, EXPECTED.items()):
+        printed_name, printed_value = line.split(" = ")
+        assert printed_name == name
+        assert float(printed_value) == pytest.approx(value, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["loop_truncated.txt", "loop_short.txt", "absent.txt"])
+def test_cli_fails_on_bad_record(cases, name):
+    result = run(cases / name, "--vdd", "1.8")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "loop_figures:" in result.stderr
