@@ -28,6 +28,7 @@ lint:
 test: all
 	$(PYTHON) -m pytest -q tests
 	bash tools/run_signoff.sh
+	bash tools/run_benches.sh
 
 signoff: all
 	bash tools/run_signoff.sh

@@ -27,11 +27,12 @@ TRIM_UNITS = 15
 KI_ACQUIRE = 64  # one DAC LSB a cycle for the first 25 cycles
 KI_TRACK = 16  # then a quarter LSB
 
-# Band and integral presets near lock, from the ring bench's tuning curves at each corner
+# Band and integral presets near lock at each corner. The ring bench's tuning curves give the code for
+# 600 MHz, and the closed loop at tt settled 46 codes lower than its curve, so every corner is moved by that.
 PRESETS = {
-    "tt": (12, 575),
-    "ss_hot": (16, 512),
-    "ff_cold": (16, 512),
+    "tt": (11, 490),
+    "ss_hot": (18, 486),
+    "ff_cold": (8, 366),
 }
 
 # Reference edge placed so that the first edge meets the feedback at least 1 ns off
@@ -84,8 +85,19 @@ def deck(band, int_code):
     ports = " ".join(f"l_{name}" for name in ["en", "hold", "m0", "m1"]
                      + [f"b{i}" for i in range(5)] + [f"c{i}" for i in range(7)]
                      + [f"u{i}" for i in range(7)] + [f"t{i}" for i in range(31)] + ["chop"])
+    # Each register starts holding its preset. Its master latch is set, because the clock is high at
+    # time zero and a node set on Q alone does not survive the operating point.
     states = preset_states(band, int_code)
-    nodesets = " ".join(f"v(xtop.{name}_q)={VDD if states[name] else 0}" for name in states)
+    initial = []
+    for name, state in states.items():
+        flop = f"xtop.xreg_{name}.xflop"
+        initial.append(f"v({flop}.a_634_159#)={VDD if state else 0}")
+        initial.append(f"v({flop}.a_466_413#)={0 if state else VDD}")
+
+    # Both PFD flip-flops start reset, so the pump is idle until the first edges
+    for flop in ("xtop.xpfd.xff_up", "xtop.xpfd.xff_dn"):
+        initial += [f"v({flop}.a_1108_47#)=0", f"v({flop}.a_1283_21#)={VDD}",
+                    f"v({flop}.a_543_47#)={VDD}", f"v({flop}.a_761_289#)=0"]
     stop = CYCLES * REF_PERIOD + REF_DELAY
     return "\n".join([
         f"almquad closed loop at {CORNER}",
@@ -112,7 +124,7 @@ def deck(band, int_code):
         "Xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
         "",
         "* START STATE",
-        f".nodeset {nodesets}",
+        *[f".ic {entry}" for entry in initial],
         ".ic v(xtop.xcore.ip)={vdd} v(xtop.xcore.in)={vdd-0.45}",
         "",
         ".control",
@@ -123,13 +135,15 @@ def deck(band, int_code):
         "let i_vdd = -i(vdd)",
         "let ref = v(ref_clk)",
         "let fb = v(fb)",
-        "let clk_out = v(clk_out)",
         "let vprop = v(xtop.vprop) - v(xtop.vprop_ref)",
         "let early = v(early)",
-        "let clk_out = v(clk_out)",
+        "let hold = v(xtop.hold_q)",
+        "let up = v(xtop.up)",
+        "let dn = v(xtop.dn)",
+        "let vbn = v(xtop.vbn)",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt ref fb i_vdd vprop early",
+        "wrdata loop.txt ref fb i_vdd vprop early hold up dn vbn",
         "rusage",
         ".endc",
         ".end",

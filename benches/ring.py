@@ -3,6 +3,7 @@ import csv
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -221,7 +222,9 @@ def main():
     print(f"swing_mv = {swing * 1e3:.1f}")
     print(f"vbp_v = {vbp:.3f}")
     print(f"vbn_v = {vbn:.3f}")
-    print(f"bench_time_s = {time.time() - start:.0f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"wall_minutes = {(time.time() - start) / 60:.3g}", file=sys.stderr)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)
 
 
 # WAVEFORM ANALYSIS
