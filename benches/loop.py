@@ -24,8 +24,6 @@ LAST = 20
 CYCLES = int(os.environ.get("LOOP_CYCLES", "45"))
 MODE = 2  # N = 12, 1.2 GHz
 TRIM_UNITS = 15
-KI_ACQUIRE = 64  # one DAC LSB a cycle for the first 25 cycles
-KI_TRACK = 16  # then a quarter LSB
 
 # Band and integral presets near lock at each corner. The ring bench's tuning curves give the code for
 # 600 MHz, and the closed loop at tt settled 46 codes lower than its curve, so every corner is moved by that.
@@ -46,7 +44,7 @@ def bits(value, width):
 def logic_lines(band, int_code):
     # d_cosim takes its vectors most significant bit first
     inputs = []
-    for value, width in ((KI_TRACK, 8), (KI_ACQUIRE, 8), (TRIM_UNITS, 5), (MODE, 2), (band, 5), (int_code, 10)):
+    for value, width in ((TRIM_UNITS, 5), (MODE, 2), (band, 5), (int_code, 10)):
         inputs += ["d_hi" if bit else "d_lo" for bit in bits(value, width)]
     inputs += ["d_early", "d_ref"]
     outputs = (["chop"] + [f"t{i}" for i in reversed(range(31))] + [f"u{i}" for i in reversed(range(7))]
@@ -141,9 +139,11 @@ def deck(band, int_code):
         "let up = v(xtop.up)",
         "let dn = v(xtop.dn)",
         "let vbn = v(xtop.vbn)",
+        "let code = (" + " + ".join(f"{1 << i}*v(xtop.c{i}_q)" for i in range(7)) + " + "
+        + " + ".join(f"128*v(xtop.u{i}_q)" for i in range(7)) + ") / vdd",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt ref fb i_vdd vprop early hold up dn vbn",
+        "wrdata loop.txt ref fb i_vdd vprop early hold up dn vbn code",
         "rusage",
         ".endc",
         ".end",
