@@ -25,12 +25,14 @@ CYCLES = int(os.environ.get("LOOP_CYCLES", "45"))
 MODE = 2  # N = 12, 1.2 GHz
 TRIM_UNITS = 15
 
-# Band and integral presets near lock at each corner. The ring bench's tuning curves give the code for
-# 600 MHz, and the closed loop at tt settled 46 codes lower than its curve, so every corner is moved by that.
+# Band and integral presets near lock at each corner, read off the ring bench's tuning curves for
+# 600 MHz less the 20 to 26 codes by which the closed loop settled below them at tt and ss_hot.
+# Each band is chosen so that the code stays clear of the 128-code unit boundaries of int_dac, whose
+# major-carry glitch moves the phase by about 400 ps (doc/notes/int-dac-major-carry.md).
 PRESETS = {
-    "tt": (11, 490),
-    "ss_hot": (18, 486),
-    "ff_cold": (8, 366),
+    "tt": (12, 333),
+    "ss_hot": (16, 804),
+    "ff_cold": (9, 194),
 }
 
 # Reference edge placed so that the first edge meets the feedback at least 1 ns off
