@@ -35,7 +35,8 @@ PRESETS = {
     "ff_cold": (9, 194),
 }
 
-# Reference edge placed so that the first edge meets the feedback at least 1 ns off
+# The divider starts from its operating-point state, so the error at the first reference edge is not set
+# here. The start_error_ps row checks that it is large enough.
 REF_DELAY = float(os.environ.get("LOOP_REF_DELAY", "10e-9"))
 
 

@@ -80,7 +80,7 @@ The project also needs ngspice 45 with d_cosim, Verilator, Yosys, Icarus Verilog
 
 ## Closed-loop run
 
-The `loop` bench (`benches/loop.py`) writes one deck for the corner: every analog block as transistors, the integral path co-simulated, `ref_clk` through a kit inverter with 100 ps edges, the 200 fF spine on `clk_out` and the duty detector connected, at N = 12. Every code register starts holding its preset, with the band and integral codes read off the ring bench's tuning curves at that corner. The reference's first edge meets the feedback more than 500 ps off. The integral path runs at a high gain for 25 reference cycles and at its tracking gain after that, and the figures come from the last 20 of 45 reference cycles. The run fails when `early` does not take both values over those cycles, because a loop that holds its preset would otherwise pass.
+The `loop` bench (`benches/loop.py`) writes one deck for the corner: every analog block as transistors, the integral path co-simulated, `ref_clk` through a kit inverter with 100 ps edges, the 200 fF spine on `clk_out` and the duty detector connected, at N = 12. Every code register and both PFD flip-flops start holding their preset state. The band and integral codes come from the ring bench's tuning curves at that corner, moved by the offset seen between those curves and the closed loop, in a band whose lock code lies clear of the integral DAC's 128-code unit boundaries. The reference's first edge meets the feedback more than 500 ps off. The integral path is held for 10 reference cycles while the proportional path removes the preset phase error, steps two DAC LSBs a cycle up to cycle 25 and one LSB after that, and the figures come from the last 20 of 45 reference cycles. The run fails when `early` does not take both values over those cycles, because a loop that only holds its preset would otherwise pass.
 
 The loop locks from 4.6 ns of preset error at tt within about 10 reference cycles, then wanders in a bang-bang limit cycle of about ±125 ps (`doc/plots/lock_tt.png`, made by `tools/plot_lock.py` from the `loop.txt` of the CI run at tt). That limit cycle is why the 100 ps lock rows are still unmet at tt and ss_hot.
 
