@@ -4,7 +4,7 @@ CONFIG := signoff/almquad.toml
 COSIM := build/cosim/loop_logic.so
 LOGIC_SOURCES := sim/loop_logic.sv rtl/integral_path.sv
 
-.PHONY: all cosim lint test signoff sim benches clean
+.PHONY: all cosim lint test signoff sim benches crossings clean
 
 all: cosim lint
 
@@ -35,6 +35,12 @@ signoff: all
 
 benches:
 	bash tools/run_benches.sh
+
+# CROSSINGS
+# Each block bench and the ring bench once at ss, -40 C, low R and C and at ff, 125 C, high R and C,
+# both at 1.71 V. Outside CI; results in build/crossings.
+crossings:
+	bash tools/crossings.sh
 
 # CLOSED LOOP AT TT
 sim: all

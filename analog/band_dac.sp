@@ -4,7 +4,7 @@
 Xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ten units, long L for flicker
 
 * UNIT SOURCES
-Xunit_base d_base iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twelve units always on
+Xunit_base d_base iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 m=11 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ eleven units always on, band 0 under 400 MHz at ss, -40 C, low R and C
 Xunit_b0 d_b0 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xunit_b1 d_b1 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xunit_b2 d_b2 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -13,7 +13,7 @@ Xunit_b4 d_b4 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 m=16 ad=1.45 as=1.45
 
 * SWITCHES
 * The always-on units get a switch too, so every unit sees the same drain voltage.
-Xsw_base iout vdd d_base vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsw_base iout vdd d_base vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsw_b0 iout b0 d_b0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsw_b1 iout b1 d_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsw_b2 iout b2 d_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,4 +1,4 @@
-.subckt bias_gen en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf vdd vss
+.subckt bias_gen en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd vss
 
 * ENABLE
 Xinv_en en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
@@ -10,7 +10,9 @@ Xoff_ns ns enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 Xoff_vg vg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * START-UP
-Xsu_pull su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
+* Two L = 10 devices in series: a single L = 20 device has no valid model at ss and -40 C.
+Xsu_pull_a su enb su_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
+Xsu_pull_b su_mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsu_sense su vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsu_kick vp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsu_off su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,8 +35,8 @@ Xvr_comp cb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ loop compensation, 1 pF
 Xvr_diode vc vc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CURRENT MIX
-Xmix_ctat ns vc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CTAT share
-Xmix_core ns vp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PTAT share
+Xmix_ctat ns vc vdd vdd sky130_fd_pr__pfet_01v8 w=8.2 l=1 m=8 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ CTAT share
+Xmix_core ns vp vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=4 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ PTAT share, sized with the CTAT share for the flattest ring over the three corners
 Xmix_diode ns ns vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmix_sink vg ns vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmix_out vg vg vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ trims the outputs to 20 uA
@@ -51,10 +53,12 @@ Xout_itap1 itap1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64
 Xout_itap2 itap2 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xout_itap3 itap3 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xout_ibuf ibuf vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xout_irep irep vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * WIRE ESTIMATES
 Cw_enb enb vss 1f
 Cw_su su vss 1f
+Cw_su_mid su_mid vss 0.5f
 Cw_vp vp vss 10f
 Cw_vn vn vss 3f
 Cw_vs vs vss 1f
@@ -73,4 +77,5 @@ Cw_itap1 itap1 vss 20f
 Cw_itap2 itap2 vss 20f
 Cw_itap3 itap3 vss 20f
 Cw_ibuf ibuf vss 20f
+Cw_irep irep vss 20f
 .ends

@@ -1,24 +1,28 @@
-.subckt delay_cell inp inn outp outn vbp vbn vdd vss
+.subckt delay_cell inp inn outp outn vbp vbb vbn vdd vss
 
 * INPUT PAIR
-* twice minimum L for flicker, wide to steer 385 uA fully
+* twice minimum L for flicker, wide to steer the top tail current fully
 Xin_p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 Xin_n outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 
 * TRIODE LOADS
 * Minimum L because the pfet_01v8 threshold is near 0.95 V at L = 0.3 um.
-* W keeps the loads in triode at top current down to 1.71 V.
-Xload_n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-Xload_p outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* W leaves the overdrive above the swing at the top band and code at 1.71 V and -40 C, with vbp still
+* above the floor of the replica OTA.
+Xload_n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xload_p outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * LOAD CAPACITORS
 * puts band 16 near 600 MHz
 Xcap_p outp vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 Xcap_n outn vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
-* TAIL
-* long L for flicker, 4x the vtoi diode
-Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* TAILS
+* The band tail carries 3.12 Iband from the filtered gate vbb. The fast tail takes the integral and
+* proportional currents from vbn 1:1. It runs at about 0.6 V of overdrive with L = 4.2 um: for a given
+* vbn pole its flicker, shared by all four stages, falls as the overdrive rises.
+Xtail_band tail vbb vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
+Xtail_fast tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=4.2 ad=1.972 as=1.972 pd=14.18 ps=14.18
 * shunts tail noise near 2f
 Xtail_cap tail vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 

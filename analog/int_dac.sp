@@ -1,75 +1,142 @@
-.subckt int_dac c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 iband_copy iout vdd vss
+.subckt int_dac c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 hold iband_copy iout vdd vss
 
-* FIRST STAGE, IBAND DOWN TO 0.24 IBAND
+* REFERENCE, 1.12 IBAND
 Xin_diode iband_copy iband_copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for flicker
-Xin_copy p_ref iband_copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xturn_diode p_ref p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xturn_out n_ref p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xin_copy p_ref iband_copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=28 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* SECOND STAGE REFERENCE
-* One unit carries 8 LSB, so the 128-unit diode carries 1024 LSB (0.24 Iband).
-Xunit_diode n_ref n_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* UNIT REFERENCE
+* One unit carries 8 LSB, so the 128-unit diode carries the full 1024 LSB.
+Xunit_diode p_ref p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OUTPUT POLE
-* The resistor and capacitor set the 3 MHz pole together with the gate capacitance of the output units.
-Xpole_r n_ref n_gate vss sky130_fd_pr__res_high_po w=0.69 l=10
-Xpole_c n_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* GATE FILTER
+* The reference only moves with the band, so the unit gates sit behind a pole near 7 kHz that keeps
+* the flicker of bias_gen, band_dac and vtoi out of the tails. hold bypasses it while the band moves.
+Xinv_hold hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
+Xfilter_r p_ref p_gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=700 $ 5.2 MOhm at tt
+Xbypass_n p_ref hold p_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbypass_p p_ref hold_b p_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfilter_c vdd p_gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ with the unit gates, about 6 pF
+
+* SWITCH DRIVE
+* A high bit turns the out switch on through its inverter, and the dump switch off directly.
+Xdrv_c0 c0 vss vss vdd vdd c0_b sky130_fd_sc_hd__inv_1
+Xdrv_c1 c1 vss vss vdd vdd c1_b sky130_fd_sc_hd__inv_1
+Xdrv_c2 c2 vss vss vdd vdd c2_b sky130_fd_sc_hd__inv_1
+Xdrv_c3 c3 vss vss vdd vdd c3_b sky130_fd_sc_hd__inv_1
+Xdrv_c4 c4 vss vss vdd vdd c4_b sky130_fd_sc_hd__inv_1
+Xdrv_c5 c5 vss vss vdd vdd c5_b sky130_fd_sc_hd__inv_1
+Xdrv_c6 c6 vss vss vdd vdd c6_b sky130_fd_sc_hd__inv_1
+Xdrv_u0 u0 vss vss vdd vdd u0_b sky130_fd_sc_hd__inv_1
+Xdrv_u1 u1 vss vss vdd vdd u1_b sky130_fd_sc_hd__inv_1
+Xdrv_u2 u2 vss vss vdd vdd u2_b sky130_fd_sc_hd__inv_1
+Xdrv_u3 u3 vss vss vdd vdd u3_b sky130_fd_sc_hd__inv_1
+Xdrv_u4 u4 vss vss vdd vdd u4_b sky130_fd_sc_hd__inv_1
+Xdrv_u5 u5 vss vss vdd vdd u5_b sky130_fd_sc_hd__inv_1
+Xdrv_u6 u6 vss vss vdd vdd u6_b sky130_fd_sc_hd__inv_1
 
 * BINARY CELLS
-* Bits below 8 LSB are series stacks of the unit, so every cell is made of the same device.
-Xcell_c0_0 d_c0 n_gate s_c0_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 LSB
-Xcell_c0_1 s_c0_1 n_gate s_c0_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c0_2 s_c0_2 n_gate s_c0_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c0_3 s_c0_3 n_gate s_c0_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c0_4 s_c0_4 n_gate s_c0_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c0_5 s_c0_5 n_gate s_c0_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c0_6 s_c0_6 n_gate s_c0_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c0_7 s_c0_7 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c1_0 d_c1 n_gate s_c1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 LSB
-Xcell_c1_1 s_c1_1 n_gate s_c1_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c1_2 s_c1_2 n_gate s_c1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c1_3 s_c1_3 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c2_0 d_c2 n_gate s_c2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 LSB
-Xcell_c2_1 s_c2_1 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c3 d_c3 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c4 d_c4 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c5 d_c5 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_c6 d_c6 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Cells below 8 LSB are series stacks of the unit, so every cell is made of the same device.
+Xcell_c0_0 s_c0_1 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 LSB
+Xcell_c0_1 s_c0_2 p_gate s_c0_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c0_2 s_c0_3 p_gate s_c0_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c0_3 s_c0_4 p_gate s_c0_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c0_4 s_c0_5 p_gate s_c0_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c0_5 s_c0_6 p_gate s_c0_5 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c0_6 s_c0_7 p_gate s_c0_6 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c0_7 d_c0 p_gate s_c0_7 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c1_0 s_c1_1 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 LSB
+Xcell_c1_1 s_c1_2 p_gate s_c1_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c1_2 s_c1_3 p_gate s_c1_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c1_3 d_c1 p_gate s_c1_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c2_0 s_c2_1 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 LSB
+Xcell_c2_1 d_c2 p_gate s_c2_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c3 d_c3 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c4 d_c4 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c5 d_c5 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_c6 d_c6 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * THERMOMETER CELLS
-Xcell_u0 d_u0 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_u1 d_u1 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_u2 d_u2 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_u3 d_u3 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_u4 d_u4 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_u5 d_u5 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcell_u6 d_u6 n_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcell_u0 d_u0 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_u1 d_u1 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_u2 d_u2 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_u3 d_u3 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_u4 d_u4 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_u5 d_u5 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcell_u6 d_u6 p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* SWITCHES
-Xsw_c0 iout c0 d_c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_c1 iout c1 d_c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_c2 iout c2 d_c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_c3 iout c3 d_c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_c4 iout c4 d_c4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_c5 iout c5 d_c5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_c6 iout c6 d_c6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_u0 iout u0 d_u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_u1 iout u1 d_u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_u2 iout u2 d_u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_u3 iout u3 d_u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_u4 iout u4 d_u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_u5 iout u5 d_u5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsw_u6 iout u6 d_u6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* STEERING SWITCHES
+* L = 0.5 keeps the switch threshold above the output node, so the on switch stays near saturation and
+* the cell drain sits at the same voltage whichever way it steers. Widths grow only where the current
+* needs it, because the channel charge of the switches that change sides is the code-step kick.
+Xout_c0 iout c0_b d_c0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdump_c0 dump c0 d_c0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xout_c1 iout c1_b d_c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdump_c1 dump c1 d_c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xout_c2 iout c2_b d_c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdump_c2 dump c2 d_c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xout_c3 iout c3_b d_c3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdump_c3 dump c3 d_c3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xout_c4 iout c4_b d_c4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdump_c4 dump c4 d_c4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xout_c5 iout c5_b d_c5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdump_c5 dump c5 d_c5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xout_c6 iout c6_b d_c6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_c6 dump c6 d_c6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xout_u0 iout u0_b d_u0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdump_u0 dump u0 d_u0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xout_u1 iout u1_b d_u1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdump_u1 dump u1 d_u1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xout_u2 iout u2_b d_u2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdump_u2 dump u2 d_u2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xout_u3 iout u3_b d_u3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdump_u3 dump u3 d_u3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xout_u4 iout u4_b d_u4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdump_u4 dump u4 d_u4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xout_u5 iout u5_b d_u5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdump_u5 dump u5 d_u5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xout_u6 iout u6_b d_u6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdump_u6 dump u6 d_u6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DUMP NODE
+* A replica of the vtoi tail diode, scaled to the dump current at mid-code, holds the dump node at the
+* output's voltage, so a cell moves no charge when it changes sides.
+Xdump_diode dump dump vss vss sky130_fd_pr__nfet_01v8 w=4 l=4.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRE ESTIMATES
 Cw_iband_copy iband_copy vss 10f
 Cw_iout iout vss 20f
-Cw_p_ref p_ref vss 2f
-Cw_n_ref n_ref vss 3f
-Cw_n_gate n_gate vss 10f
+Cw_p_ref p_ref vss 5f
+Cw_p_gate p_gate vss 20f
+Cw_dump dump vss 10f
+Cw_hold_b hold_b vss 2f
 Cw_d_c0 d_c0 vss 1f
+Cw_c0_b c0_b vss 1f
 Cw_d_c1 d_c1 vss 1f
+Cw_c1_b c1_b vss 1f
 Cw_d_c2 d_c2 vss 1f
+Cw_c2_b c2_b vss 1f
+Cw_d_c3 d_c3 vss 1f
+Cw_c3_b c3_b vss 1f
+Cw_d_c4 d_c4 vss 1f
+Cw_c4_b c4_b vss 1f
+Cw_d_c5 d_c5 vss 1f
+Cw_c5_b c5_b vss 1f
+Cw_d_c6 d_c6 vss 1f
+Cw_c6_b c6_b vss 1f
+Cw_d_u0 d_u0 vss 1f
+Cw_u0_b u0_b vss 1f
+Cw_d_u1 d_u1 vss 1f
+Cw_u1_b u1_b vss 1f
+Cw_d_u2 d_u2 vss 1f
+Cw_u2_b u2_b vss 1f
+Cw_d_u3 d_u3 vss 1f
+Cw_u3_b u3_b vss 1f
+Cw_d_u4 d_u4 vss 1f
+Cw_u4_b u4_b vss 1f
+Cw_d_u5 d_u5 vss 1f
+Cw_u5_b u5_b vss 1f
+Cw_d_u6 d_u6 vss 1f
+Cw_u6_b u6_b vss 1f
 Cw_s_c0_1 s_c0_1 vss 0.5f
 Cw_s_c0_2 s_c0_2 vss 0.5f
 Cw_s_c0_3 s_c0_3 vss 0.5f
@@ -81,15 +148,4 @@ Cw_s_c1_1 s_c1_1 vss 0.5f
 Cw_s_c1_2 s_c1_2 vss 0.5f
 Cw_s_c1_3 s_c1_3 vss 0.5f
 Cw_s_c2_1 s_c2_1 vss 0.5f
-Cw_d_c3 d_c3 vss 1f
-Cw_d_c4 d_c4 vss 1f
-Cw_d_c5 d_c5 vss 1f
-Cw_d_c6 d_c6 vss 2f
-Cw_d_u0 d_u0 vss 2f
-Cw_d_u1 d_u1 vss 2f
-Cw_d_u2 d_u2 vss 2f
-Cw_d_u3 d_u3 vss 2f
-Cw_d_u4 d_u4 vss 2f
-Cw_d_u5 d_u5 vss 2f
-Cw_d_u6 d_u6 vss 2f
 .ends

@@ -1,8 +1,8 @@
-.subckt quad_core vbn idbl0 idbl1 itap0 itap1 itap2 itap3 outp outn tap_out vdd vss
+.subckt quad_core vbb vbn irep idbl0 idbl1 itap0 itap1 itap2 itap3 outp outn tap_out vdd vss
 
 * OSCILLATOR
-Xring ip in qp qn s2p s2n s4p s4n vbp vbn vdd vss ring
-Xreplica vbn vbp vdd vss replica_bias
+Xring ip in qp qn s2p s2n s4p s4n vbp vbb vbn vdd vss ring
+Xreplica vbb vbn irep vbp vdd vss replica_bias
 
 * DOUBLER ON I AND Q
 Xdoubler ip in qp qn idbl0 outp outn vdd vss doubler

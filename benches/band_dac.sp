@@ -45,7 +45,7 @@ let iout_v = v(iout)
 let ref_v = v(iref)
 let vov = @m.xdut.xref.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xref.msky130_fd_pr__nfet_01v8[vth]
 let ref_area_fom = 10*5*20*vov*vov
-let out_area_fom = 12*5*20*vov*vov
+let out_area_fom = 11*5*20*vov*vov
 set code0 = $&iband_code0_ua
 echo "iref_ua = $&iref_ua"
 echo "iref_node_v = $&ref_v"
@@ -98,7 +98,7 @@ let step_0_1_pct = ($code1 - $code0)/$code0*100
 let step_15_16_pct = ($code16 - $code15)/$code15*100
 let step_avg_ua = (iband_code31_ua - $code0)/31
 let dnl_15_16_lsb = ($code16 - $code15)/step_avg_ua - 1
-let unit_ua = $code0/12
+let unit_ua = $code0/11
 echo "step_0_1_pct = $&step_0_1_pct"
 echo "step_15_16_pct = $&step_15_16_pct"
 echo "step_avg_ua = $&step_avg_ua"

@@ -8,7 +8,7 @@ Vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 Ven en_drive 0 dc {vdd} pwl(0 0 2u {vdd})
 Xr_en en_drive en 0 sky130_fd_pr__res_high_po w=1 l=30
 
-Xdut en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf vdd 0 bias_gen
+Xdut en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen
 
 * RECEIVING DIODES
 Vm_iband_ref iband_ref r_iband_ref 0
@@ -21,6 +21,7 @@ Vm_itap1 itap1 r_itap1 0
 Vm_itap2 itap2 r_itap2 0
 Vm_itap3 itap3 r_itap3 0
 Vm_ibuf ibuf r_ibuf 0
+Vm_irep irep r_irep 0
 Xd_iband_ref r_iband_ref r_iband_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd_iprop_ref r_iprop_ref r_iprop_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd_icp_ref r_icp_ref r_icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,6 +32,7 @@ Xd_itap1 r_itap1 r_itap1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=
 Xd_itap2 r_itap2 r_itap2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd_itap3 r_itap3 r_itap3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd_ibuf r_ibuf r_ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd_irep r_irep r_irep 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
@@ -47,6 +49,7 @@ let itap1_ua = i(vm_itap1)*1e6
 let itap2_ua = i(vm_itap2)*1e6
 let itap3_ua = i(vm_itap3)*1e6
 let ibuf_ua = i(vm_ibuf)*1e6
+let irep_ua = i(vm_irep)*1e6
 let idd_ua = -i(vdd)*1e6
 let v_iband_ref = v(iband_ref)
 let v_core_n = v(xdut.vn)
@@ -65,6 +68,7 @@ echo "itap1_ua = $&itap1_ua"
 echo "itap2_ua = $&itap2_ua"
 echo "itap3_ua = $&itap3_ua"
 echo "ibuf_ua = $&ibuf_ua"
+echo "irep_ua = $&irep_ua"
 echo "idd_ua = $&idd_ua"
 echo "iband_ref_node_v = $&v_iband_ref"
 echo "core_gate_v = $&v_core_n"

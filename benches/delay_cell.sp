@@ -10,15 +10,17 @@ Vdd vdd 0 {vdd}
 Vdut vdd_dut 0 {vdd}
 
 * BIAS
-* Band current of code 16 at the lowest integral code
+* Band current of code 16 at mid integral code, and the replica's fixed bias
 Iband iband 0 56u
-Iint iint 0 0.1u
-Xvtoi iband icopy iint vprop vprop_ref vbn vdd 0 vtoi
+Iint vdd vbn 30u
+Irep vdd irep 20u
+Vhold hold 0 0
+Xvtoi iband icopy vprop vprop_ref hold vbb vbn vdd 0 vtoi
 Xcopy icopy icopy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xref_top vdd vprop_ref 0 sky130_fd_pr__res_high_po_0p35 l=20
 Xref_bottom vprop_ref 0 0 sky130_fd_pr__res_high_po_0p35 l=20
 Xprop vprop_ref vprop 0 sky130_fd_pr__res_high_po_0p35 l=10
-Xreplica vbn vbp vdd 0 replica_bias
+Xreplica vbb vbn irep vbp vdd 0 replica_bias
 
 * DIFFERENTIAL DRIVE
 * 600 MHz, vdd down to vdd - 0.45 V, 60 ps edges, through 1 kOhm
@@ -28,8 +30,8 @@ Xsrc_p src_p inp 0 sky130_fd_pr__res_high_po_0p35 l=1
 Xsrc_n src_n inn 0 sky130_fd_pr__res_high_po_0p35 l=1
 
 * DEVICE UNDER TEST AND LOAD STAGE
-Xdut inp inn outp outn vbp vbn vdd_dut 0 delay_cell
-Xload outp outn loadp loadn vbp vbn vdd 0 delay_cell
+Xdut inp inn outp outn vbp vbb vbn vdd_dut 0 delay_cell
+Xload outp outn loadp loadn vbp vbb vbn vdd 0 delay_cell
 Cw_loadp loadp 0 10f
 Cw_loadn loadn 0 10f
 

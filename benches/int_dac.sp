@@ -1,4 +1,4 @@
-int_dac output current against code, and its output pole
+int_dac output current against code, and its gate filter
 .include ../analog/int_dac.sp
 
 .option method=trap
@@ -9,6 +9,8 @@ Vdd vdd 0 {vdd}
 
 * BAND CURRENT COPY
 * A sink of iband (50 uA unless swept) sets a pfet diode, and its mirror plays the vtoi copy output.
+Vhold hold_drive 0 0
+Xr_hold hold_drive hold 0 sky130_fd_pr__res_high_po w=1 l=10
 Iset pset 0 dc {iband} ac 1
 Xset_diode pset pset vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xset_out set_out pset vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -44,13 +46,14 @@ Xr_u4 u4_drive u4 0 sky130_fd_pr__res_high_po w=1 l=10
 Xr_u5 u5_drive u5 0 sky130_fd_pr__res_high_po w=1 l=10
 Xr_u6 u6_drive u6 0 sky130_fd_pr__res_high_po w=1 l=10
 
-Xdut c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 iband_copy iout vdd_dut 0 int_dac
+Xdut c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 hold iband_copy iout vdd_dut 0 int_dac
 Vm_dut vdd vdd_dut 0
 
 * LOAD
-* vtoi integral diode
-Vm_iout load iout 0
-Xload load load vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vtoi fast tail diode, with the proportional pair's share at balance
+Vm_iout iout load 0
+Iprop vdd load 22u
+Xload load load 0 0 sky130_fd_pr__nfet_01v8 w=6.8 l=4.2 ad=1.972 as=1.972 pd=14.18 ps=14.18
 
 .control
 set num_threads=1
@@ -175,7 +178,7 @@ echo "idd_dut_code1023_ua = $&supply_ua"
 
 * LINEARITY
 let lsb_ua = ($code1023 - $code0)/1023
-let gain_pct = ($code1023/(0.24*$band1023) - 1)*100
+let gain_pct = ($code1023/(1.12*$band1023) - 1)*100
 let dnl_127_128_lsb = ($code128 - $code127)/lsb_ua - 1
 let dnl_0_1_lsb = ($code1 - $code0)/lsb_ua - 1
 let inl_512_lsb = ($code512 - $code0)/lsb_ua - 512
@@ -186,13 +189,21 @@ echo "dnl_127_128_lsb = $&dnl_127_128_lsb"
 echo "dnl_0_1_lsb = $&dnl_0_1_lsb"
 echo "inl_512_lsb = $&inl_512_lsb"
 
-* OUTPUT POLE
-ac dec 40 10k 100meg
+* GATE FILTER, HELD AND BYPASSED
+ac dec 40 10 100meg
 let gain = mag(i(vm_iout))
-meas ac gain_low find gain at=10k
+meas ac gain_low find gain at=10
 let target = gain_low/sqrt(2)
 meas ac pole_hz when gain=target fall=1
-let pole_mhz = pole_hz/1e6
-echo "pole_mhz = $&pole_mhz"
+let filter_pole_khz = pole_hz/1e3
+echo "filter_pole_khz = $&filter_pole_khz"
+alter vhold dc = $high
+ac dec 40 10 100meg
+let gain_bypass = mag(i(vm_iout))
+meas ac bypass_low find gain_bypass at=10
+let target_bypass = bypass_low/sqrt(2)
+meas ac bypass_hz when gain_bypass=target_bypass fall=1
+let bypass_pole_mhz = bypass_hz/1e6
+echo "bypass_pole_mhz = $&bypass_pole_mhz"
 .endc
 .end

@@ -8,6 +8,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+from tools.lock_codes import LOCK_CODES  # noqa: E402
 from tools.loop_figures import loop_figures  # noqa: E402
 from tools.waveform import WaveformError, column, edges, read_wrdata  # noqa: E402
 
@@ -21,19 +22,10 @@ LOGIC = os.path.join(ROOT, "build", "cosim", "loop_logic.so")
 
 REF_PERIOD = 20e-9
 LAST = 20
-CYCLES = int(os.environ.get("LOOP_CYCLES", "45"))
+HUNT = 40
+CYCLES = int(os.environ.get("LOOP_CYCLES", "64"))
 MODE = 2  # N = 12, 1.2 GHz
 TRIM_UNITS = 15
-
-# Band and integral presets near lock at each corner, read off the ring bench's tuning curves for
-# 600 MHz less the 20 to 26 codes by which the closed loop settled below them at tt and ss_hot.
-# Each band is chosen so that the code stays clear of the 128-code unit boundaries of int_dac, whose
-# major-carry glitch moves the phase by about 400 ps (doc/notes/int-dac-major-carry.md).
-PRESETS = {
-    "tt": (12, 333),
-    "ss_hot": (16, 804),
-    "ff_cold": (9, 194),
-}
 
 # The divider starts from its operating-point state, so the error at the first reference edge is not set
 # here. The start_error_ps row checks that it is large enough.
@@ -54,7 +46,7 @@ def logic_lines(band, int_code):
                + [f"c{i}" for i in reversed(range(7))] + [f"b{i}" for i in reversed(range(5))]
                + ["m1", "m0", "hold", "en"])
     digital = [f"d_{name}" for name in outputs]
-    analog = [f"l_{name}" for name in outputs]
+    running = [name for name in outputs if name == "hold" or name[0] in "cu"]
     return [
         "* LOGIC",
         "Vhi hi 0 {vdd}",
@@ -64,21 +56,42 @@ def logic_lines(band, int_code):
         f".model bridge_in adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p",
         f"alogic [{' '.join(inputs)}] [{' '.join(digital)}] logic",
         f'.model logic d_cosim simulation="{LOGIC}"',
-        f"adrive [{' '.join(digital)}] [{' '.join(analog)}] bridge_out",
+        f"adrive [{' '.join(f'd_{name}' for name in running)}] [{' '.join(f'l_{name}' for name in running)}] bridge_out",
         f".model bridge_out dac_bridge out_low=0 out_high={VDD} t_rise=100p t_fall=100p",
     ], outputs
 
 
-def preset_states(band, int_code):
-    state = {"en": 1, "hold": 0, "chop": 0, "m0": MODE & 1, "m1": MODE >> 1}
-    for i in range(5):
-        state[f"b{i}"] = (band >> i) & 1
+def static_lines(band):
+    """Static codes at their preset, through kit buffers from bench sources.
+
+    The co-simulated outputs only become valid about 1 ns into the run, and a wrong band code at the
+    operating point would sit behind the band gate filter (tens of microseconds) for the whole run, so the static codes
+    that the wrapper passes through unchanged are set here instead.
+    """
+    levels = {"en": 1, "chop": 0, "m0": MODE & 1, "m1": MODE >> 1}
+    levels.update({f"b{i}": (band >> i) & 1 for i in range(5)})
+    levels.update({f"t{i}": int(i < TRIM_UNITS) for i in range(31)})
+    lines = ["* STATIC CODES"]
+    for name, level in levels.items():
+        lines.append(f"Xstatic_{name} {'vbench' if level else '0'} 0 0 vbench vbench l_{name} sky130_fd_sc_hd__buf_1")
+    return lines
+
+
+def preset_states(int_code):
+    """Start state of the running-code registers; the static codes pass through buffers."""
+    state = {"hold": 0}
     for i in range(7):
         state[f"c{i}"] = (int_code >> i) & 1
         state[f"u{i}"] = 1 if i < (int_code >> 7) else 0
-    for i in range(31):
-        state[f"t{i}"] = 1 if i < TRIM_UNITS else 0
     return state
+
+
+def kit_cells():
+    with open(NETLIST) as handle:
+        text = handle.read()
+    if ".subckt sky130_fd_sc_hd__buf_1 " in text and ".subckt sky130_fd_sc_hd__inv_4 " in text:
+        return []
+    return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
 
 
 def deck(band, int_code):
@@ -88,7 +101,7 @@ def deck(band, int_code):
                      + [f"u{i}" for i in range(7)] + [f"t{i}" for i in range(31)] + ["chop"])
     # Each register starts holding its preset. Its master latch is set, because the clock is high at
     # time zero and a node set on Q alone does not survive the operating point.
-    states = preset_states(band, int_code)
+    states = preset_states(int_code)
     initial = []
     for name, state in states.items():
         flop = f"xtop.xreg_{name}.xflop"
@@ -104,6 +117,7 @@ def deck(band, int_code):
         f"almquad closed loop at {CORNER}",
         f".include {HEADER}",
         f".include {NETLIST}",
+        *kit_cells(),
         f".include {ROOT}/analog/quad_core.sp",
         f".include {ROOT}/analog/almquad_analog.sp",
         ".option method=trap klu",
@@ -117,6 +131,8 @@ def deck(band, int_code):
         "Xref_drv ref_src 0 0 vbench vbench ref_clk sky130_fd_sc_hd__inv_4",
         "",
         *logic,
+        "",
+        *static_lines(band),
         "",
         "* ANALOG TOP",
         f"Xtop ref_clk {ports} clk_out fb early duty_high vdd 0 almquad_analog",
@@ -168,7 +184,7 @@ def early_decisions(path):
 def main():
     if not os.path.exists(LOGIC):
         sys.exit(f"{LOGIC} is missing: run make first")
-    band, int_code = PRESETS[CORNER]
+    band, int_code = LOCK_CODES[CORNER]
     path = os.path.join(OUT, "loop.sp")
     with open(path, "w") as handle:
         handle.write(deck(band, int_code))
@@ -181,7 +197,8 @@ def main():
         sys.exit(f"ngspice failed with code {run.returncode}, see {OUT}/loop.log")
 
     try:
-        figures = loop_figures(os.path.join(OUT, "loop.txt"), vdd=VDD, ref_period=REF_PERIOD)
+        figures = loop_figures(os.path.join(OUT, "loop.txt"), vdd=VDD, ref_period=REF_PERIOD,
+                               last=LAST, hunt=HUNT)
         decisions = early_decisions(os.path.join(OUT, "loop.txt"))
     except WaveformError as error:
         sys.exit(f"loop figures: {error}")

@@ -19,10 +19,14 @@ BANDS = range(32)
 INT_CODES = (0, 1023)
 MID_BAND = 16
 PROP_STEP_V = 0.1
+F_LOCK = 600e6
+SEARCH_COUNT = 64
+TEMPS = (-40, 125)
+SUPPLIES = (1.71, 1.89)
 
 
 def tail_reference(band, int_code):
-    return IU * (12 + band) * (0.88 + 0.24 * int_code / 1023)
+    return IU * (11 + band) * (0.88 + 0.28 * int_code / 1023)
 
 
 # CIRCUIT
@@ -46,7 +50,7 @@ def chain_includes():
     return includes
 
 
-def circuit(band, int_code, step_at=None):
+def circuit(band, int_code, step_at=None, temp=None, supply=None):
     bits = [(band >> i) & 1 for i in range(5)]
     binary = [(int_code >> i) & 1 for i in range(7)]
     units = int_code >> 7
@@ -57,23 +61,25 @@ def circuit(band, int_code, step_at=None):
         *chain_includes(),
         f".include {ROOT}/analog/quad_core.sp",
         ".option method=trap",
+        *([f".temp {temp}"] if temp is not None else []),
         "",
-        "Vdd vdd 0 {vdd}",
-        "Ven en 0 {vdd}",
+        f"Vdd vdd 0 {{{supply or 'vdd'}}}",
+        f"Ven en 0 {{{supply or 'vdd'}}}",
+        "Vhold hold 0 0",
     ]
     for i, bit in enumerate(bits):
-        lines.append(f"Vb{i} b{i} 0 {{{bit}*vdd}}")
+        lines.append(f"Vb{i} b{i} 0 {{{bit}*{supply or 'vdd'}}}")
     for i, bit in enumerate(binary):
-        lines.append(f"Vc{i} c{i} 0 {{{bit}*vdd}}")
+        lines.append(f"Vc{i} c{i} 0 {{{bit}*{supply or 'vdd'}}}")
     for i, bit in enumerate(thermo):
-        lines.append(f"Vu{i} u{i} 0 {{{bit}*vdd}}")
+        lines.append(f"Vu{i} u{i} 0 {{{bit}*{supply or 'vdd'}}}")
     lines += [
         "",
-        "Xbias en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf vdd 0 bias_gen",
+        "Xbias en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen",
         "Xband b0 b1 b2 b3 b4 iband_ref iband vdd 0 band_dac",
-        "Xint c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 icopy iint vdd 0 int_dac",
-        "Xvtoi iband icopy iint vprop vprop_ref vbn vdd 0 vtoi",
-        "Xcore vbn idbl0 idbl1 itap0 itap1 itap2 itap3 outp outn tap_out vdd 0 quad_core",
+        "Xint c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 hold icopy vbn vdd 0 int_dac",
+        "Xvtoi iband icopy vprop vprop_ref hold vbb vbn vdd 0 vtoi",
+        "Xcore vbb vbn irep idbl0 idbl1 itap0 itap1 itap2 itap3 outp outn tap_out vdd 0 quad_core",
         "",
         "* unused bias outputs end in their usual nfet diodes",
     ]
@@ -99,7 +105,7 @@ def circuit(band, int_code, step_at=None):
         "Xprop prop_src vprop 0 sky130_fd_pr__res_high_po_0p35 l=11",
         "",
         "* kick the ring off its balanced operating point",
-        ".ic v(xcore.ip)={vdd} v(xcore.in)={vdd-0.4}",
+        f".ic v(xcore.ip)={{{supply or 'vdd'}}} v(xcore.in)={{{supply or 'vdd'}-0.4}}",
     ]
     return lines
 
@@ -211,6 +217,43 @@ def main():
     run_deck("prop_step", circuit(MID_BAND, 0, step_at), control)
     pole, step_pct = step_fit(os.path.join(OUT, "step_wave.txt"), step_at)
 
+    # LOCK CODES FOR 600 MHZ, WHERE THE BAND SEARCH PUTS THEM
+    lock_band = min(BANDS, key=lambda b: abs((freq[b, low] + freq[b, high]) / 2 - F_LOCK))
+    f_low, f_high = freq[lock_band, low], freq[lock_band, high]
+    lock_code = min(max(round(1023 * (F_LOCK - f_low) / (f_high - f_low)), 0), 1023)
+    half_range = (f_high - f_low) / (f_high + f_low) * 100
+    neighbours = [b for b in (lock_band - 1, lock_band + 1) if b in BANDS]
+    spacing = max(abs(freq[b, low] / f_low - 1) for b in neighbours) * 100
+    residual = spacing / 2 + 100 / SEARCH_COUNT
+
+    # DRIFT AT THE LOCK CODES
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    drift_freq = []
+    for temp, supply in [(corner_temp, corner_vdd)] + [(t, v) for t in TEMPS for v in SUPPLIES]:
+        tag = f"drift_{temp:g}_{supply:g}".replace("-", "m").replace(".", "p")
+        text = run_deck(tag, circuit(lock_band, lock_code, temp=temp, supply=supply),
+                        period_control(tag, F_LOCK))
+        found = values(text, tag)
+        if not found or found[0] <= 0:
+            sys.exit(f"no frequency at {temp} C and {supply} V")
+        drift_freq.append(found[0])
+    drift = (max(drift_freq) - min(drift_freq)) / drift_freq[0] * 100
+
+    # TRIODE HEADROOM OF THE LOADS AT THE TOP BAND AND CODE
+    headroom = min(load_headroom(temp) for temp in TEMPS)
+
+    # REPLICA POLE AT THE TOP BAND AND CODE
+    f_top = freq[31, high]
+    step_at = 12 / f_top
+    control = [
+        f"tran {1 / f_top / 50:.4g} {step_at + 20 / f_top + 200e-9:.4g}",
+        "let diff = v(xcore.ip) - v(xcore.in)",
+        "wrdata top_step_wave.txt diff",
+    ]
+    run_deck("top_step", circuit(31, high, step_at), control)
+    top_pole, _ = step_fit(os.path.join(OUT, "top_step_wave.txt"), step_at)
+
     print(f"fmin_mhz = {freq[0, low] / 1e6:.2f}")
     print(f"fmax_mhz = {freq[31, high] / 1e6:.2f}")
     print(f"overlap_pct = {overlap:.2f}")
@@ -222,9 +265,45 @@ def main():
     print(f"swing_mv = {swing * 1e3:.1f}")
     print(f"vbp_v = {vbp:.3f}")
     print(f"vbn_v = {vbn:.3f}")
+    print(f"lock_band = {lock_band}")
+    print(f"lock_code = {lock_code}")
+    print(f"drift_pct = {drift:.3f}")
+    print(f"drift_margin_pct = {half_range - residual - drift:.3f}")
+    print(f"load_headroom_mv = {headroom * 1e3:.1f}")
+    print(f"top_step_pole_mhz = {top_pole / 1e6:.2f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"wall_minutes = {(time.time() - start) / 60:.3g}", file=sys.stderr)
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)
+
+
+def load_headroom(temp):
+    """Vsg - |Vt| - Vsw of the replica load at band 31 and code 1023, from an operating point.
+
+    A lone load device biased at the replica's Vsg and Vsd gives the threshold, because the kit's
+    devices inside the netlist may be renumbered.
+    """
+    lines = circuit(31, 1023, temp=temp) + [
+        "Eprobe_g probe_g 0 xcore.vbp 0 1",
+        "Eprobe_d probe_d 0 xcore.xreplica.rep 0 1",
+        "Xprobe probe_d probe_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ]
+    control = [
+        "op",
+        "let vsg = v(vdd) - v(xcore.vbp)",
+        "let vsw = v(vdd) - v(xcore.xreplica.rep)",
+        "let vth = abs(@m.xprobe.msky130_fd_pr__pfet_01v8[vth])",
+        "let headroom = vsg - vth - vsw",
+        'echo "headroom = $&headroom"',
+        'echo "load_vsg = $&vsg"',
+        'echo "load_vth = $&vth"',
+        'echo "replica_swing = $&vsw"',
+    ]
+    tag = f"headroom_{temp:g}".replace("-", "m")
+    text = run_deck(tag, lines, control)
+    found = values(text, "headroom")
+    if not found:
+        sys.exit(f"no load headroom at {temp} C")
+    return found[0]
 
 
 # WAVEFORM ANALYSIS

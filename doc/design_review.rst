@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a second set of cases came later from a reading of the plan and the specification. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and R16 to R27 came from a second reading of the plan and a reading of the first closed loop's netlists and waveforms. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R3
      - A truncating search leaves the target a full band step (8.3%) above band 0, beyond a ±8% integral DAC.
      - serious
-     - ``int_dac`` spans 0 to 24% of ``Iband`` about 0.88 ``Iband`` (±12%). The final next-code window belongs to ``band_search``.
+     - ``int_dac`` spans ±14% of the tail current (R19). The final next-code window belongs to ``band_search``.
      - ``int_dac`` bench prints the full-scale current. The cold-start cases and the drift run are not built yet.
    * - R4
      - The replica-bias loop is a pole in the proportional path, so a 2 MHz crossover peaked by 2.3 to 3.2 dB.
@@ -51,12 +51,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A 2.7 mW ring at 145 dB figure of merit and an 8-bit sigma-delta DAC give more than 12 ps.
      - serious
      - Ring budget 4.5 mW, ``int_dac`` of 10 bits with a pole near 3 MHz.
-     - ``int_dac`` bench prints the pole. The noise budget is not built yet.
+     - ``int_dac`` bench prints its full scale. The ``noise`` bench prints the ring and sigma-delta lines.
    * - R9
      - Flicker of one small nfet in the shared bias chain gives 15 to 17 ps through the loop.
      - serious
      - Shared mirrors are long pfet_01v8, and the DAC nfets have W·L·Vov² of 40 um²V² or more.
-     - ``band_dac`` bench prints W·L·Vov². The ``.noise`` run of the bias chain is not built yet.
+     - ``band_dac`` bench prints W·L·Vov². The ``noise`` bench runs ``.noise`` of the bias chain (R24).
    * - R10
      - Ninety slow trim searches and a 4 us loop run overrun the CI time.
      - serious
@@ -87,28 +87,63 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - Matched buffers on ``ref`` and ``fb``, decision point budgeted at 20 ps.
      - ``bb_sampler`` bench prints ``decision_ps``. ``static_phase_error`` is measured by the loop bench.
-   * - C1
-     - A reference that starts late or returns restarts at acquisition from band 0, which the ±12% integral range cannot reach.
+   * - R16
+     - A reference that starts late or returns after a loss restarts at acquisition from band 0, which the integral range cannot reach.
      - serious
-     - After ``ref_dead`` the sequencer must restart at band search, with ``hold`` and reset driven from a live flag and the monitor's divider outside that reset.
-     - Not built yet (sequencer, logic bench).
-   * - C2
+     - After the reference returns the sequencer restarts at band search. ``hold`` and the reference-domain reset follow a live-reference flag; the monitor's divide-by-4 stays outside that reset.
+     - Not built yet (``sequencer``, ``ref_monitor``, logic-bench cases).
+   * - R17
      - Hold released just after a feedback edge leaves 19 ns of error, and the bang-bang path pulls the wrong way until the loop slips.
      - serious
-     - Restart the divider on a reference edge at hold release. ``fb`` is high for 40 to 60% of its period (``div456`` gives 49 to 51%).
-     - ``div456`` bench prints the ``fb`` duty. The start-phase sweep of the cold-start bench is not built yet.
-   * - C3
-     - A loop bench that presets the lock code measures the preset, not the static phase error.
+     - The divider restarts on a reference edge at hold release. ``fb`` is high for 40 to 60% of its period.
+     - ``div456`` bench prints the ``fb`` duty (49 to 51%). The start-phase sweep of the cold start is not built yet.
+   * - R18
+     - A loop bench that presets the lock code lets the proportional path settle the phase, so an inverted ``early`` passes.
      - serious
-     - The loop bench settles with a high gain for 25 cycles, then tracks with the normal gain, and fails when ``early`` does not take both values over the last 20 cycles.
+     - The integral path is held while the phase settles, acquires with a high Ki, then tracks. The run fails when ``early`` does not take both values over the last 20 cycles.
      - ``loop`` bench.
-   * - C4
-     - Warming after lock at a band edge can use up the integral range, and no bench sees drift after lock.
+   * - R19
+     - At fixed codes the first ring moved 7.2% from -40 to 125 °C against a ±9.4% integral range, so a part locked cold can rail the integral code as it warms.
      - serious
-     - Bench ring drift at fixed codes over temperature and supply, and size the integral range for drift plus search error.
-     - Not built yet (drift bench).
-   * - C5
+     - More PTAT in the ``bias_gen`` mix, and an integral range of ±14% of the tail current.
+     - ``ring`` bench prints ``drift_pct`` and ``drift_margin_pct`` at every corner (project row ``drift_margin``).
+   * - R20
      - Averaged chopped decisions do not cancel a 25 mV comparator offset, so trimmed duty can be 1.4% off.
      - serious
-     - ``duty_trim`` must find the code in each chop state and use the mean, during tracking too.
-     - Not built yet (``duty_trim``, duty bench with mismatch).
+     - ``duty_trim`` finds the code in each chop state and uses the mean, during tracking too.
+     - Not built yet (``duty_trim``, duty bench with offset).
+   * - R21
+     - Bang-bang hunting was in no budget. One LSB a cycle held a ±125 ps limit cycle, a quarter LSB still wandered 31 ps rms.
+     - serious
+     - ``integral_path`` starts at the acquisition Ki and halves it at each change of sign of ``early`` down to a tracking Ki of 1/16 LSB.
+     - ``loop`` bench prints ``hunting_peak_ps`` and ``hunting_rms_ps`` over its last 40 cycles (project row ``hunting``). The model's ``rj_ps`` with hunting inside is not built yet.
+   * - R22
+     - ``int_dac`` switched its units off and on. The major carry moved the feedback edge 400 ps, and dithering pumped charge against a 12 nA LSB.
+     - serious
+     - pfet units steer between ``iout`` and a dump node held at the output's voltage by a replica of the tail diode. Switch widths follow their current. The unit gates sit behind a filter near 10 kHz that ``hold`` bypasses. The 3 MHz output pole of the plan was not kept, because the switched current now reaches ``vbn`` without a collapsing node, and the sigma-delta line is estimated without it.
+     - ``int_dac_step`` bench prints the worst boundary kick (``kick_ps``, project row ``int_dac_kick``) and the dither error. The loop bench runs at the codes where the search puts it.
+   * - R23
+     - Static code registers were 1300 of the loop deck's 2200 MOSFETs, and the shared ``vtoi`` diode was far below R9.
+     - moderate
+     - Only the integral code and ``hold`` are registered. The static codes pass through kit buffers. ``vtoi`` was rebuilt (R24).
+     - CI prints the CPU time of every bench.
+   * - R24
+     - The shared bias chain's flicker was 1.7e-6/√Hz of tail current at 10 kHz, 27 to 54 ps through the loop.
+     - serious
+     - Each ring stage has a band tail on a filtered gate ``vbb`` (pole near 8 kHz, bypassed by ``hold``) and a fast tail on ``vbn`` that takes the integral and proportional currents 1:1. The int_dac unit gates are filtered the same way. Shared devices after the filters are long.
+     - ``noise`` bench runs ``.noise`` from ``bias_gen`` to two stage tails and prints the shared line ``bias_chain_ps`` (project row ``bias_chain_jitter``).
+   * - R25
+     - At ss, 1.71 V and the top band the replica load left triode and the OTA ran out of headroom.
+     - serious
+     - The OTA and its followers run from a fixed 20 uA from ``bias_gen``, the OTA mirror is low-threshold, and the loads stay at W = 8 um.
+     - ``ring`` bench prints ``load_headroom_mv`` (worst of -40 and 125 °C at the corner's supply, project row ``load_headroom``) and ``top_step_pole_mhz`` at band 31, code 1023.
+   * - R26
+     - The duty chain was characterised at tt only and too coarsely, and the duty search takes 3 µs, not 1.6 µs.
+     - moderate
+     - Trim range and detector threshold at every corner, cold-start budget with 3 µs of duty search.
+     - Not built yet (duty bench, cold start).
+   * - R27
+     - Only N = 12 was closed on transistors, and the sampler was characterised with equal loads on ref and fb.
+     - moderate
+     - The loop is closed once at N = 8 and N = 10 at tt outside CI. The sampler is characterised with its real loads.
+     - N = 8 and N = 10 runs: not made yet. Sampler with real loads: not built yet.

@@ -8,11 +8,13 @@ module integral_path #(
   input  logic                 enable,       // accumulate early/late decisions
   input  logic                 load,         // take preset_code, fraction cleared
   input  logic [CODE_BITS-1:0] preset_code,
-  input  logic [7:0]           ki,           // step in 1/64 of a DAC LSB
+  input  logic [7:0]           ki_acquire,   // first step, in 1/64 of a DAC LSB
+  input  logic [7:0]           ki_track,     // last step, reached by halving
   input  logic                 early,        // feedback rose before the reference
   output logic [CODE_BITS-1:0] code,
   output logic [6:0]           dac_binary,   // code[6:0]
   output logic [6:0]           dac_units,    // code[9:7] as thermometer units
+  output logic [7:0]           ki,
   output logic                 at_rail
 );
 
@@ -26,6 +28,30 @@ module integral_path #(
   logic [FRAC_BITS:0] residue_sum;
   logic [CODE_BITS-1:0] acc_integer;
   logic [CODE_BITS:0] code_next;
+
+  // GAIN SCHEDULE
+  // The step halves at each change of sign of early, so the code converges quickly and then hunts
+  // with the tracking step alone.
+  logic early_last;
+  logic decided;
+  logic [7:0] ki_half;
+
+  assign ki_half = (ki >> 1) < ki_track ? ki_track : ki >> 1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ki <= '0;
+      early_last <= 1'b0;
+      decided <= 1'b0;
+    end else if (load) begin
+      ki <= ki_acquire;
+      decided <= 1'b0;
+    end else if (enable) begin
+      early_last <= early;
+      decided <= 1'b1;
+      if (decided && early != early_last) ki <= ki_half;
+    end
+  end
 
   // ACCUMULATOR
   assign acc_up = {1'b0, acc} + {{(ACC_BITS - 7){1'b0}}, ki};

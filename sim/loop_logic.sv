@@ -1,10 +1,9 @@
 // Logic side of the closed-loop deck: the integral path and the preset codes, one vector each way for d_cosim.
 `timescale 1ps / 1ps
 module loop_logic #(
-  parameter logic [5:0] HOLD_CYCLES = 6'd10,    // proportional path alone while the preset phase error settles
-  parameter logic [5:0] ACQUIRE_CYCLES = 6'd25,
-  parameter logic [7:0] KI_ACQUIRE = 8'd128,    // two DAC LSBs a cycle
-  parameter logic [7:0] KI_TRACK = 8'd64        // one DAC LSB a cycle
+  parameter logic [5:0] HOLD_CYCLES = 6'd12,    // proportional path alone while the preset phase error settles
+  parameter logic [7:0] KI_ACQUIRE = 8'd32,     // half a DAC LSB a cycle
+  parameter logic [7:0] KI_TRACK = 8'd2         // 1/32 LSB, halved down to from KI_ACQUIRE
 ) (
   input  logic [23:0] in,        // {trim_units[4:0], mode[1:0], band[4:0], int_preset[9:0], early, ref_clk}
   output logic [31:0] trim_out,  // {chop, trim[30:0]}
@@ -32,21 +31,22 @@ module loop_logic #(
   // Each vector stays within 32 bits, because the Verilator shim garbles wider ports.
   assign {trim_units, mode, band, int_preset, early, ref_clk} = in;
 
-  // RESET, PRESET LOAD AND GAIN SCHEDULE
+  // RESET AND PRESET LOAD
   always_ff @(posedge ref_clk) begin
     rst_n <= 1'b1;
-    if (cycle_count != ACQUIRE_CYCLES) cycle_count <= cycle_count + 6'd1;
+    if (cycle_count != HOLD_CYCLES) cycle_count <= cycle_count + 6'd1;
   end
 
   assign loaded = (cycle_count >= 6'd2);
-  assign ki = (cycle_count == ACQUIRE_CYCLES) ? KI_TRACK : KI_ACQUIRE;
 
   integral_path u_integral (
     .clk(ref_clk),
     .rst_n(rst_n),
-    .enable(cycle_count >= HOLD_CYCLES),
+    .enable(cycle_count == HOLD_CYCLES),
     .load(cycle_count < 6'd2),
     .preset_code(int_preset),
+    .ki_acquire(KI_ACQUIRE),
+    .ki_track(KI_TRACK),
     .ki(ki),
     .early(early),
     .code(code),

@@ -12,7 +12,10 @@ EXPECTED = {
     "lock_error_ps": 80.0,
     "static_phase_ps": 37.0,
     "power_mw": 1.89,
+    "hunting_peak_ps": 43.0,
+    "hunting_rms_ps": ((2 * 43.0 ** 2 + 2 * 15.0 ** 2) / 20) ** 0.5,
 }
+HUNT = 20  # the case holds 20 locked cycles
 
 
 def run(*arguments):
@@ -21,20 +24,20 @@ def run(*arguments):
 
 
 def test_figures(cases):
-    figures = loop_figures(cases / "loop_good.txt")
+    figures = loop_figures(cases / "loop_good.txt", hunt=HUNT)
     assert list(figures) == list(EXPECTED)
     for name, value in EXPECTED.items():
         assert figures[name] == pytest.approx(value, abs=1e-3), name
 
 
 def test_power_scales_with_vdd(cases):
-    figures = loop_figures(cases / "loop_good.txt", vdd=1.71)
+    figures = loop_figures(cases / "loop_good.txt", vdd=1.71, hunt=HUNT)
     assert figures["power_mw"] == pytest.approx(1.71 * 1.05, abs=1e-6)
     assert figures["static_phase_ps"] == pytest.approx(37.0, abs=1e-3)
 
 
 def test_shorter_window(cases):
-    figures = loop_figures(cases / "loop_good.txt", last=5)
+    figures = loop_figures(cases / "loop_good.txt", last=5, hunt=5)
     assert figures["lock_error_ps"] == pytest.approx(37.0, abs=1e-3)
 
 
@@ -43,7 +46,7 @@ def test_record_ending_after_reference_edge(cases, tmp_path):
     kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < 492.06e-9]
     path = tmp_path / "loop_cut.txt"
     path.write_text("\n".join(kept) + "\n")
-    figures = loop_figures(path)
+    figures = loop_figures(path, hunt=HUNT)
     assert figures["lock_error_ps"] == pytest.approx(90.0, abs=1e-3)
     assert figures["static_phase_ps"] == pytest.approx(37 + (90 - 37) / 20, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(1.89, abs=1e-6)
@@ -52,16 +55,21 @@ def test_record_ending_after_reference_edge(cases, tmp_path):
 @pytest.mark.parametrize("name", ["loop_short.txt", "loop_truncated.txt", "duty_good.txt"])
 def test_bad_record_raises(cases, name):
     with pytest.raises(WaveformError):
-        loop_figures(cases / name)
+        loop_figures(cases / name, hunt=HUNT)
+
+
+def test_hunting_window_longer_than_record_raises(cases):
+    with pytest.raises(WaveformError):
+        loop_figures(cases / "loop_good.txt", hunt=40)
 
 
 def test_wrong_reference_period_raises(cases):
     with pytest.raises(WaveformError):
-        loop_figures(cases / "loop_good.txt", ref_period=25e-9)
+        loop_figures(cases / "loop_good.txt", ref_period=25e-9, hunt=HUNT)
 
 
 def test_cli_prints_figures(cases):
-    result = run(cases / "loop_good.txt", "--vdd", "1.8")
+    result = run(cases / "loop_good.txt", "--vdd", "1.8", "--hunt", HUNT)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert len(lines) == len(EXPECTED)

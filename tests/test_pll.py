@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tools.pll import (average_power, duty_cycle, frequency, lock_error, phase_errors,
+from tools.pll import (average_power, duty_cycle, frequency, hunting, lock_error, phase_errors,
                        quadrature_error, static_phase)
 from tools.waveform import WaveformError, column, crossings, read_wrdata
 
@@ -200,3 +200,30 @@ def test_quadrature_short_file_raises(cases):
 def test_quadrature_truncated_file_raises(cases):
     with pytest.raises(WaveformError):
         quadrature_error(*iq_rises(cases / "iq_truncated.txt"), 2e-9)
+
+
+# HUNTING
+
+
+def test_hunting_about_the_mean():
+    errors = np.array([10.0, 14.0, 6.0, 10.0]) * 1e-12
+    peak, rms = hunting(errors, 4)
+    assert peak == pytest.approx(4e-12)
+    assert rms == pytest.approx(np.sqrt(32 / 4) * 1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hunting_peak_takes_the_larger_side(order):
+    errors = np.array([0.0, 3.0, -9.0, 6.0])[::order] * 1e-12
+    peak, _ = hunting(errors, 4)
+    assert peak == pytest.approx(9e-12)
+
+
+def test_hunting_uses_the_last_cycles():
+    errors = np.array([500.0, -500.0, 1.0, -1.0]) * 1e-12
+    assert hunting(errors, 2) == pytest.approx((1e-12, 1e-12))
+
+
+def test_hunting_short_record_raises():
+    with pytest.raises(WaveformError):
+        hunting(np.zeros(3), 4)

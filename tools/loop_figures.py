@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from tools.pll import (average_power, frequency, lock_error, partner_errors,
+from tools.pll import (average_power, frequency, hunting, lock_error, partner_errors,
                        phase_errors, static_phase)
 from tools.waveform import WaveformError, column, edges, read_wrdata
 
@@ -11,7 +11,7 @@ HYSTERESIS = 0.1  # of vdd, for slow edges with supply noise
 
 
 def loop_figures(path, ref="ref", fb="fb", supply_current="i_vdd", vdd=1.8,
-                 ref_period=20e-9, last=20):
+                 ref_period=20e-9, last=20, hunt=40):
     data = read_wrdata(path)
     t = data["time"]
     level = vdd / 2
@@ -35,7 +35,9 @@ def loop_figures(path, ref="ref", fb="fb", supply_current="i_vdd", vdd=1.8,
     if len(paired) == 0:
         raise WaveformError(f"{path}: no feedback edge near any reference edge")
     start = abs(errors[paired[0]])
-    lock_errors = phase_errors(ref_edges[-last:], fb_edges, ref_period)
+    window = max(last, hunt)
+    lock_errors = phase_errors(ref_edges[-window:], fb_edges, ref_period)
+    peak, rms = hunting(lock_errors, hunt)
 
     # POWER OVER THE LOCK WINDOW
     t1 = ref_edges[-1]
@@ -46,6 +48,8 @@ def loop_figures(path, ref="ref", fb="fb", supply_current="i_vdd", vdd=1.8,
         "lock_error_ps": lock_error(lock_errors, last) * 1e12,
         "static_phase_ps": static_phase(lock_errors, last) * 1e12,
         "power_mw": power * 1e3,
+        "hunting_peak_ps": peak * 1e12,
+        "hunting_rms_ps": rms * 1e12,
     }
 
 
@@ -61,11 +65,12 @@ def main(argv=None):
                         help="supply current column, positive into the IP")
     parser.add_argument("--ref-period", type=float, default=20e-9)
     parser.add_argument("--last", type=int, default=20)
+    parser.add_argument("--hunt", type=int, default=40, help="cycles over which the hunting is taken")
     options = parser.parse_args(argv)
 
     try:
         figures = loop_figures(options.file, options.ref, options.fb, options.supply_current,
-                               options.vdd, options.ref_period, options.last)
+                               options.vdd, options.ref_period, options.last, options.hunt)
     except WaveformError as error:
         print(f"loop_figures: {error}", file=sys.stderr)
         return 1

@@ -74,6 +74,13 @@ def static_phase(errors, last=20):
     return float(np.mean(_window(errors, last)))
 
 
+def hunting(errors, last=40):
+    """Largest and rms deviation from the mean error over the last cycles."""
+    window = _window(errors, last)
+    deviation = window - np.mean(window)
+    return float(np.max(np.abs(deviation))), float(np.sqrt(np.mean(deviation ** 2)))
+
+
 def average_power(t, current, vdd, t0, t1):
     """Mean of vdd*current over [t0, t1], current positive into the IP."""
     t, current = check_trace(t, current)

@@ -5,7 +5,7 @@ class WaveformError(ValueError):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -21,8 +21,8 @@ def read_wrdata(path):
     header_line, names = lines[0]
     if _is_number(names[0]):
         raise WaveformError(f"{path}: no header line (set wr_vecnames before wrdata)")
-    if names[0] != "time":
-        raise WaveformError(f"{path}: first column is {names[0]!r}, not time")
+    if names[0] != scale:
+        raise WaveformError(f"{path}: first column is {names[0]!r}, not {scale}")
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: repeated column names (set wr_singlescale before wrdata)")
 
@@ -44,7 +44,7 @@ def read_wrdata(path):
     steps = np.diff(table[:, 0])
     if np.any(steps <= 0):
         bad = int(np.argmax(steps <= 0))
-        raise WaveformError(f"{path}: time not increasing after t = {table[bad, 0]:.6e}")
+        raise WaveformError(f"{path}: {scale} not increasing after {table[bad, 0]:.6e}")
 
     return {name: table[:, column] for column, name in enumerate(names)}
 

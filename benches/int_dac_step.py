@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+import os
+import resource
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.getcwd())
+from tools.dac_step import dac_step_figures  # noqa: E402
+from tools.waveform import WaveformError  # noqa: E402
+
+ROOT = os.getcwd()
+OUT = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+REF_PERIOD = 20e-9
+FIRST_EDGE = 10e-9
+BAND = 16
+TAIL_V = 1.0
+
+# Each pair is held as A, then B, then dithered A/B every cycle. The boundaries of the seven
+# thermometer units come first, then binary carries and the pairs that misbehaved in the first loop.
+PAIRS = [(128 * k - 1, 128 * k) for k in range(1, 8)] + [(63, 64), (340, 341)]
+HOLD = 2
+DITHER = 6
+
+
+def code_sequence():
+    codes = [0] * HOLD + [1023] * HOLD
+    for a, b in PAIRS:
+        codes += [a] * HOLD + [b] * HOLD + [a, b] * (DITHER // 2)
+    return codes + [codes[-1]]
+
+
+def bit_sources(codes):
+    """PWL sources for the register inputs, changed 1 ns after each rising reference edge."""
+    names = [f"c{i}" for i in range(7)] + [f"u{i}" for i in range(7)]
+    levels = {name: [] for name in names}
+    for code in codes:
+        units = code >> 7
+        for i in range(7):
+            levels[f"c{i}"].append((code >> i) & 1)
+            levels[f"u{i}"].append(1 if i < units else 0)
+    lines = []
+    for name in names:
+        points = [f"0 {levels[name][0] * VDD:.3g}"]
+        for n in range(1, len(codes)):
+            if levels[name][n] != levels[name][n - 1]:
+                t = FIRST_EDGE + n * REF_PERIOD + 1e-9
+                points.append(f"{t:.6g} {levels[name][n - 1] * VDD:.3g}")
+                points.append(f"{t + 100e-12:.6g} {levels[name][n] * VDD:.3g}")
+        lines.append(f"Vd_{name} d_{name}_src 0 PWL({' '.join(points)})")
+        lines.append(f"Xd_{name} d_{name}_src vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1")
+    return lines
+
+
+def kit_cells():
+    with open(NETLIST) as handle:
+        text = handle.read()
+    if ".subckt sky130_fd_sc_hd__buf_1 " in text and ".subckt sky130_fd_sc_hd__inv_4 " in text:
+        return []
+    return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+
+
+def deck(codes):
+    stop = FIRST_EDGE + len(codes) * REF_PERIOD
+    band_bits = " ".join(f"b{i}" for i in range(5))
+    lines = [
+        "almquad int_dac code steps from its registers",
+        f".include {HEADER}",
+        f".include {NETLIST}",
+        *kit_cells(),
+        ".option method=trap",
+        "",
+        "* SUPPLIES",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Ven en 0 {vdd}",
+        "Vhold hold_src 0 0",
+        "Xhold hold_src vss vss vdd vdd hold sky130_fd_sc_hd__buf_1",
+        "",
+        "* REFERENCE AND REGISTER CLOCK",
+        f"Vref_src ref_src 0 PULSE({{vdd}} 0 {FIRST_EDGE} 100p 100p {REF_PERIOD / 2 - 100e-12} {REF_PERIOD})",
+        "Xref_drv ref_src vss vss vdd vdd ref_clk sky130_fd_sc_hd__inv_4",
+        "Xreg_clock ref_clk vss vss vdd vdd reg_clk sky130_fd_sc_hd__inv_2",
+        "Cw_reg_clk reg_clk 0 20f",
+        "",
+        "* CODE INPUTS",
+        *bit_sources(codes),
+        "",
+        "* CODE REGISTERS",
+        *[f"Xreg_{n} reg_clk {n} {n}_q vdd vss code_regs" for n in
+          [f"c{i}" for i in range(7)] + [f"u{i}" for i in range(7)]],
+        "",
+        "* BIAS AND BAND",
+        *[f"Vb{i} b{i} 0 {{{(BAND >> i) & 1}*vdd}}" for i in range(5)],
+        "Xbias en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen",
+        f"Xband {band_bits} iband_ref iband vdd 0 band_dac",
+        "* unused bias outputs end in nfet diodes",
+        *[f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+          for net in ("iprop_ref", "icp_ref", "idbl0", "idbl1", "itap0", "itap1", "itap2", "itap3", "ibuf", "irep")],
+        "",
+        "* DEVICE UNDER TEST AND VTOI",
+        "Xdut c0_q c1_q c2_q c3_q c4_q c5_q c6_q u0_q u1_q u2_q u3_q u4_q u5_q u6_q hold icopy vbn vdd 0 int_dac",
+        "Xvtoi iband icopy vprop vprop_ref hold vbb vbn vdd 0 vtoi",
+        "Xref_top vdd vprop_ref 0 sky130_fd_pr__res_high_po_0p35 l=40",
+        "Xref_bottom vprop_ref 0 0 sky130_fd_pr__res_high_po_0p35 l=40",
+        "Xprop vprop_ref vprop 0 sky130_fd_pr__res_high_po_0p35 l=11",
+        "",
+        "* THE FOUR RING TAILS, DRAINS HELD AT THEIR OPERATING VOLTAGE",
+        f"Vtail_fast tail_fast 0 {TAIL_V}",
+        f"Vtail_band tail_band 0 {TAIL_V}",
+        *[f"Xfast{k} tail_fast vbn 0 0 sky130_fd_pr__nfet_01v8 w=6.8 l=4.2 ad=1.972 as=1.972 pd=14.18 ps=14.18"
+          for k in range(4)],
+        *[f"Xband{k} tail_band vbb 0 0 sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74"
+          for k in range(4)],
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {stop:.6g} 0 100p",
+        "let i_fast = -i(vtail_fast) / 4",
+        "let i_band = -i(vtail_band) / 4",
+        "let reg = v(reg_clk)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata step.txt reg i_fast i_band",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    start = time.time()
+    codes = code_sequence()
+    path = os.path.join(OUT, "int_dac_step.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(codes))
+    run = subprocess.run(["ngspice", "-b", "-o", "int_dac_step.log", "int_dac_step.sp"], cwd=OUT)
+    if run.returncode != 0:
+        sys.exit(f"ngspice failed with code {run.returncode}, see {OUT}/int_dac_step.log")
+    try:
+        figures = dac_step_figures(os.path.join(OUT, "step.txt"), codes, PAIRS, HOLD, DITHER,
+                                   vdd=VDD, ref_period=REF_PERIOD)
+    except WaveformError as error:
+        sys.exit(f"int_dac step figures: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)
+    print(f"wall_minutes = {(time.time() - start) / 60:.3g}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
