@@ -100,7 +100,7 @@ Xdump_u6 dump u6 d_u6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 * DUMP NODE
 * A replica of the vtoi tail diode, scaled to the dump current at mid-code, holds the dump node at the
 * output's voltage, so a cell moves no charge when it changes sides.
-Xdump_diode dump dump vss vss sky130_fd_pr__nfet_01v8 w=4 l=4.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdump_diode dump dump vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=3 nf=2 ad=1.653 as=3.306 pd=11.98 ps=23.96
 
 * WIRE ESTIMATES
 Cw_iband_copy iband_copy vss 10f

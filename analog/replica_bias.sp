@@ -5,7 +5,7 @@
 Xrep_in rep vdd rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xrep_load rep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrep_tail_band rep_tail vbb vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=2 ad=2.465 as=2.465 pd=17.58 ps=17.58
-Xrep_tail_fast rep_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=4.2 ad=0.493 as=0.493 pd=3.98 ps=3.98
+Xrep_tail_fast rep_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.875 l=3 ad=1.414 as=1.414 pd=10.33 ps=10.33
 
 * SWING REFERENCE
 * vdd - Vsw at one quarter of the supply

@@ -39,7 +39,7 @@ Xprop_mirror vbn prop_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=40 ad=0.29 a
 
 * FAST TAIL REFERENCE
 * Same device as each ring fast tail. It takes the integral DAC's output and the proportional current.
-Xref_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=4.2 ad=1.972 as=1.972 pd=14.18 ps=14.18
+Xref_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16
 
 * WIRE ESTIMATES
 Cw_iband iband vss 3f

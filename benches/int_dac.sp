@@ -53,7 +53,7 @@ Vm_dut vdd vdd_dut 0
 * vtoi fast tail diode, with the proportional pair's share at balance
 Vm_iout iout load 0
 Iprop vdd load 22u
-Xload load load 0 0 sky130_fd_pr__nfet_01v8 w=6.8 l=4.2 ad=1.972 as=1.972 pd=14.18 ps=14.18
+Xload load load 0 0 sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16
 
 .control
 set num_threads=1

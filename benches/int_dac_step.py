@@ -112,7 +112,7 @@ def deck(codes):
         "* THE FOUR RING TAILS, DRAINS HELD AT THEIR OPERATING VOLTAGE",
         f"Vtail_fast tail_fast 0 {TAIL_V}",
         f"Vtail_band tail_band 0 {TAIL_V}",
-        *[f"Xfast{k} tail_fast vbn 0 0 sky130_fd_pr__nfet_01v8 w=6.8 l=4.2 ad=1.972 as=1.972 pd=14.18 ps=14.18"
+        *[f"Xfast{k} tail_fast vbn 0 0 sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16"
           for k in range(4)],
         *[f"Xband{k} tail_band vbb 0 0 sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74"
           for k in range(4)],

@@ -37,10 +37,12 @@ KICK_CHARGE = 2e-15
 BIAS_POINTS = 8
 CODE_STEP = 64
 KI_TRACK = 2 / 64          # DAC LSB a cycle
-SAMPLER_JITTER = (1e-12, 10e-12)
+# The sampler sees the whole random jitter of both clocks, which this budget puts near 10 ps, so its
+# describing-function gain is taken from 5 to 12 ps rms.
+SAMPLER_JITTER = (5e-12, 12e-12)
 GATE_STAGES = 14           # tap, div2, div456, PFD and sampler gates between the ring and a decision
 TAIL_BAND = "sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74"
-TAIL_FAST = "sky130_fd_pr__nfet_01v8 w=6.8 l=4.2 ad=1.972 as=1.972 pd=14.18 ps=14.18"
+TAIL_FAST = "sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16"
 
 
 def run(name, lines, control):

@@ -10,6 +10,6 @@ The noise bench splits the tail noise of two stages into the part they share and
 
 Cause: in the first version the proportional pair's tail came straight from the band mirror, so half of it carried the flicker of `bias_gen` and `band_dac` onto `vbn` at balance. The device totals of ngspice's noise summary (100 kHz to 2 MHz) then put `bias_gen` first. After that fix the `vbn` diode leads, followed by the proportional tail, its pfet mirror and the pair.
 
-A third change also made the proportional mirror pfets L = 4 um and the pair L = 4 um. The mirror's gate capacitance pulled the proportional path's pole down to 5.9 MHz, against 10 MHz or more (R4), so those two were put back.
+Attempt 3 was not kept whole. The proportional mirror pfets and the pair at L = 4 um pulled the proportional path's pole down to 5.9 MHz, against 10 MHz or more (R4). The fast tails at 0.6 V of overdrive lifted `vbn` to about 1.2 V, which put the pfet switches of `int_dac` deep in triode: in the first CI run of this design the step bench read boundary DNL of 6 to 21 LSB and kicks of 28 to 94 ps. Both were put back, and only the proportional tail at L = 4 um stayed. The figure kept is the CI run's.
 
 What is left: the `vbn` diode's flicker falls as 1/(I L²) for a fixed pole, so the next step is a 2:1 diode-to-tail ratio, which doubles the integral DAC and proportional currents (about 0.2 mW). That is not tried yet.

@@ -1,0 +1,16 @@
+# Crossing runs
+
+`make crossings` (tools/crossings.sh) ran every block deck and the ring bench once at the two crossings that the sign-off corners leave out, both at 1.71 V: ss at -40 °C with res and cap low, and ff at 125 °C with res and cap high. Schematic, one run each, outside CI. What broke, and what became of it:
+
+| Block | Crossing | Seen | Done |
+|---|---|---|---|
+| `bias_gen` | ss, -40 °C | no model for the W = 0.42, L = 20 um start-up pull-up (found through the ring bench's headroom check) | mended, two L = 10 um devices in series (doc/notes/bias-startup-model-bin.md) |
+| `ring` | ss, -40 °C, low R and C | band 0 at integral code 0 runs at 408.5 MHz, over the 400 MHz of the ring_fmin row | mended, `band_dac` base from 12 to 11 units. The ring has not been rerun at the crossing since (listed) |
+| `ring` | ss, -40 °C, low R and C | drift margin 0.92% against 1% | listed |
+| `out_buffer` | both | trim range 39.4 to 47.9% (ss, cold) and 49.1 to 59.2% (ff, hot) at 1.2 GHz, so 50% is out of reach or at the end of the range | listed, the buffer is reworked with the duty bench |
+| `duty_detector` | ss, -40 °C | 51% reads low in one chop state | listed, the per-chop trim search cancels offset and is not built yet |
+| `bias_gen` | both | 2.5 us from `en` to 90% of its current | listed against the 1 us bias settle of the cold-start budget |
+
+Everything else kept working: `div2` and `div456` divide correctly, the PFD reset is 341 ps (ss, cold) and 245 ps (ff, hot), the sampler decides within 8 to 11 ps, the doubler gives 50.0% duty, the tap 48.4 and 51.5%, `int_dac` is within 2.4% of full scale, the ring's load headroom is 155.5 and 8.2 mV and its lowest and highest bands reach 250 and 850 MHz at ff, hot.
+
+The ff, hot ring run was made before the last `vtoi` change. Its load headroom of 8.2 mV is the smallest seen at any point and is thin.
