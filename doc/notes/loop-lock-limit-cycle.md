@@ -17,3 +17,16 @@ Causes found on the way:
 - Run 4 crossed the integral DAC's 511 to 512 boundary, whose glitch moves the phase by 400 ps (doc/notes/int-dac-major-carry.md).
 
 Run 5 locks within 10 cycles and then holds a bang-bang limit cycle of about ±125 ps with a period near 20 cycles. The tracking step of one DAC LSB (0.018% of the ring frequency) against a proportional gain of about 0.13 a cycle sets that amplitude. A smaller tracking step, a longer run, or more proportional gain would shrink it. The row stays unmet in `signoff/pending` until one of them is tried.
+
+## After the rework of the integral path
+
+With the steering `int_dac`, the split tails and the gain schedule (acquisition at 2 LSB a cycle, halved at each change of sign of `early` down to 1/16 LSB), 80-cycle runs of the loop bench (schematic) gave:
+
+| Run | Corner | Lock error | Static phase | Hunting, last 40 cycles | CPU |
+|---|---|---|---|---|---|
+| 6 | tt | 38.8 ps | -25.3 ps | 42.1 ps peak, 18.1 ps rms | 44.1 min |
+| 7 | ss_hot | 42.8 ps | -15.4 ps | 69.1 ps peak, 28.5 ps rms | 39.4 min |
+
+Both lock rows were met. The hunting figures are not hunting at the tracking step: the decisions still came in one-sided runs of 10 to 18 cycles at Ki of 1/4 and 1/8 LSB, because each step of the code moves the static phase by about 20 ps (204 ppm a code against a proportional correction of 0.2 a cycle) and the proportional path takes about five cycles to show it. The schedule had only reached 1/8 LSB at the end of the run. These runs shared the cores with other runs, so their CPU times are high.
+
+The CI configuration now holds the integral path for 12 cycles, acquires at 1/2 LSB, tracks at 1/32 LSB, and runs 64 cycles to stay near 30 CPU minutes. The hunting row stays listed until a run long enough to reach the tracking step, which the model's settling run will give.
