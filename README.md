@@ -29,10 +29,10 @@ Every figure below comes from a simulation of the schematic (no layout is drawn 
 | Lowest ring frequency (band 0, integral code 0) | at most 400 MHz | 252.8 | 231.8 | 267.3 | Schematic, `ring` bench |
 | Highest ring frequency (band 31, integral code 1023) | at least 600 MHz | 1045.7 | 879.5 | 1290.2 | Schematic, `ring` bench |
 | Smallest band overlap | at least 5% | 20.2 | 18.0 | 21.9 | Schematic, `ring` bench |
-| Phase error at the first reference edge | at least 500 ps | 4668 | 4341 | FF_START | Schematic, `loop` bench |
-| Largest phase error, last 20 reference cycles | at most 100 ps | 33.7 | 44.9 | FF_LOCK | Schematic, `loop` bench |
-| Static phase error, last 20 reference cycles | ±40 ps | -11.0 | -32.7 | FF_STATIC | Schematic, `loop` bench |
-| Supply power in lock at 1.2 GHz into 200 fF | at most 16 mW | 9.16 | 8.26 | FF_POWER | Schematic, `loop` bench |
+| Phase error at the first reference edge | at least 500 ps | 4668 | 4341 | 4896 | Schematic, `loop` bench |
+| Largest phase error, last 20 reference cycles | at most 100 ps | 33.7 | 44.9 | 26.3 | Schematic, `loop` bench |
+| Static phase error, last 20 reference cycles | ±40 ps | -11.0 | -32.7 | -15.5 | Schematic, `loop` bench |
+| Supply power in lock at 1.2 GHz into 200 fF | at most 16 mW | 9.16 | 8.26 | 10.31 | Schematic, `loop` bench |
 
 The quadrature, duty, model, cold-start, logic and flow rows have no bench yet. The specification's jitter row is the model's, which is not built; the noise bench's estimate below stands in.
 
@@ -44,7 +44,7 @@ These hold the lines of the architecture's budgets that the specification's rows
 |---|---|---|---|---|---|
 | Random jitter, 10 kHz to 25 MHz, hunting not included (`noise.rj_ps`) | at most 12 ps | 9.62 | 10.81 | 8.65 | Estimate, `noise` bench |
 | Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **5.03** | **4.99** | **5.41** | Estimate, `noise` bench (unmet) |
-| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | **37.3** | **22.8** | **FF_HUNT** | Schematic, `loop` bench (unmet, see below) |
+| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | **37.3** | **22.8** | **9.44** | Schematic, `loop` bench (unmet, see below) |
 | Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 6.33 | 1.31 | 3.29 | Schematic, `ring` bench |
 | Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 47.3 | 37.4 | 90.7 | Schematic, `ring` bench |
 | Worst int_dac boundary kick, K_f taken as 1 (`int_dac_step.kick_ps`) | at most 5 ps | **28.7** | **65.8** | **11.7** | Schematic, `int_dac_step` bench (unmet) |
@@ -103,9 +103,9 @@ The project also needs ngspice 45 with d_cosim, Verilator, Yosys, Icarus Verilog
 
 The `loop` bench (`benches/loop.py`) writes one deck for the corner: every analog block as transistors, the integral path co-simulated, `ref_clk` through a kit inverter with 100 ps edges, the 200 fF spine on `clk_out` and the duty detector connected, at N = 12. The band and integral codes are where the band search puts the ring for 600 MHz, read off the ring bench (`tools/lock_codes.py`), with no regard to the integral DAC's unit boundaries. The static codes are set through kit buffers from the start, the integral code registers start holding the preset, and the reference's first edge meets the feedback more than 500 ps off. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at half an LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. The lock figures come from the last 20 of 64 reference cycles, the hunting figures from the last 40. The run fails when `early` does not take both values over the last 20 cycles.
 
-The loop locks at every corner with 34 to FF_LOCK_MAX ps of largest error. The hunting row is not met, because 64 cycles end before the step has halved down to the tracking step: the last 40 cycles hold the slow end of acquisition, with one-sided runs of decisions. `doc/notes/loop-lock-limit-cycle.md` has the runs. `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the `loop.txt` of the CI run at tt (schematic).
+The loop locks at every corner with 34 to 45 ps of largest error. The hunting row is not met, because 64 cycles end before the step has halved down to the tracking step: the last 40 cycles hold the slow end of acquisition, with one-sided runs of decisions. `doc/notes/loop-lock-limit-cycle.md` has the runs. `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the `loop.txt` of the CI run at tt (schematic).
 
-CPU time in the CI run, one ngspice thread a run: the loop took 35.5 minutes at tt, 31.3 at ss_hot and FF_CPU at ff_cold, over the 30 minutes a corner after which the specification asks for a behavioural settling run and ten transistor cycles (listed). The ring bench took 9.7, 9.2 and 11.1 minutes, the noise bench 4.9, 4.1 and 4.4, the `int_dac_step` bench 5.1, 5.0 and 5.6. CI prints these times for every bench.
+CPU time in the CI run, one ngspice thread a run: the loop took 35.5 minutes at tt, 31.3 at ss_hot and 45.9 at ff_cold, over the 30 minutes a corner after which the specification asks for a behavioural settling run and ten transistor cycles (listed). The ring bench took 11.5, 10.7 and 12.8 minutes, the noise bench 5.9, 5.0 and 5.4, the `int_dac_step` bench 5.3, 5.1 and 7.0, at tt, ss_hot and ff_cold. CI prints these times for every bench.
 
 ## Layout of the repository
 
