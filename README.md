@@ -103,7 +103,7 @@ The project also needs ngspice 45 with d_cosim, Verilator, Yosys, Icarus Verilog
 
 The `loop` bench (`benches/loop.py`) writes one deck for the corner: every analog block as transistors, the integral path co-simulated, `ref_clk` through a kit inverter with 100 ps edges, the 200 fF spine on `clk_out` and the duty detector connected, at N = 12. The band and integral codes are where the band search puts the ring for 600 MHz, read off the ring bench (`tools/lock_codes.py`), with no regard to the integral DAC's unit boundaries. The static codes are set through kit buffers from the start, the integral code registers start holding the preset, and the reference's first edge meets the feedback more than 500 ps off. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at half an LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. The lock figures come from the last 20 of 64 reference cycles, the hunting figures from the last 40. The run fails when `early` does not take both values over the last 20 cycles.
 
-The loop locks at every corner with 34 to 45 ps of largest error. The hunting row is not met, because 64 cycles end before the step has halved down to the tracking step: the last 40 cycles hold the slow end of acquisition, with one-sided runs of decisions. `doc/notes/loop-lock-limit-cycle.md` has the runs. `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the `loop.txt` of the CI run at tt (schematic).
+The loop locks at every corner with 26 to 45 ps of largest error over the last 20 cycles. The hunting row is not met, because 64 cycles end before the step has halved down to the tracking step: the last 40 cycles hold the slow end of acquisition, with one-sided runs of decisions. `doc/notes/loop-lock-limit-cycle.md` has the runs. `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the `loop.txt` of the CI run at tt (schematic).
 
 CPU time in the CI run, one ngspice thread a run: the loop took 35.5 minutes at tt, 31.3 at ss_hot and 45.9 at ff_cold, over the 30 minutes a corner after which the specification asks for a behavioural settling run and ten transistor cycles (listed). The ring bench took 11.5, 10.7 and 12.8 minutes, the noise bench 5.9, 5.0 and 5.4, the `int_dac_step` bench 5.3, 5.1 and 7.0, at tt, ss_hot and ff_cold. CI prints these times for every bench.
 
