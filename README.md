@@ -79,6 +79,26 @@ R12: the top band reaches 879.5 MHz at ss_hot on the schematic. An extracted rin
 
 `doc/plots/tuning_tt.png` was made by `tools/plot_tuning.py` from the `tuning.csv` of the `ring` bench at tt in the CI run (schematic).
 
+### Blocks at tt
+
+Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `bias_gen`, `band_dac`, `int_dac` and `delay_cell` lines come from `signoff sim` runs of the final design, the others from the first loop's `make benches`, since those blocks did not change.
+
+| Block | Figures |
+|---|---|
+| `bias_gen` | 20.3 uA at each of eleven outputs, 266 uA from the supply, +793 ppm/K on `iband_ref` from -40 to 125 °C, 2.5 us from `en` to 90% of its current |
+| `band_dac` | `Iband` 21.9 to 83.1 uA over codes 0 to 31, steps of 9.1% at code 0 and 3.8% at code 15 |
+| `int_dac` | 55.2 uA full scale at `Iband` 49.8 uA (1.11 `Iband`), 0.22 LSB DNL at 127 to 128, 0.11 LSB INL at 512, unit gate filter 6.5 kHz, 5.5 MHz with `hold` set |
+| `delay_cell` | 180 ps delay, 434 mV swing, 224 uA tail |
+| `doubler` | 1200 MHz out of 600 MHz I and Q, 50.0% duty, 48.3% with Q 3° late, 1.32 mW |
+| `tap` | 50.7% duty and 214 ps delay at 600 MHz, 0.20 mW |
+| `div2` | divides by 2 at 600 and 800 MHz |
+| `div456` | divides by 4, 5 and 6, with `fb` high for 49.4 to 50.2% of its period |
+| `pfd` | 257 ps reset pulse in lock, both outputs held low by `hold` |
+| `cp_filter` | 39.4 uA up and 40.4 uA down, 10.0 kOhm, `vprop_ref` 0.890 V |
+| `bb_sampler` | right decision at ±10 ps, resolution 82 to 135 ps |
+| `duty_detector` | reads 49.0% as low and 51.0% as high in both chop states |
+| `out_buffer` | 50.2% duty at mid-code, 46.2 to 54.8% over the trim range in steps of 0.28%, 2.35 mW |
+
 ### Crossings
 
 `make crossings` runs every block deck and the ring bench once at ss, -40 °C, low R and C and at ff, 125 °C, high R and C, both at 1.71 V. `doc/notes/crossings.md` has what broke and what was mended. The ring's lowest band was over 400 MHz at the slow-cold crossing and the band DAC's base was lowered for it; the output buffer's trim range misses 50% at both crossings, which stays listed.
