@@ -65,8 +65,8 @@ def static_lines(band):
     """Static codes at their preset, through kit buffers from bench sources.
 
     The co-simulated outputs only become valid about 1 ns into the run, and a wrong band code at the
-    operating point would sit behind the band gate filter (tens of microseconds) for the whole run, so the static codes
-    that the wrapper passes through unchanged are set here instead.
+    operating point would sit behind the band gate filter (tens of microseconds) for the whole run, so
+    the static codes that the wrapper passes through unchanged are set here instead.
     """
     levels = {"en": 1, "chop": 0, "m0": MODE & 1, "m1": MODE >> 1}
     levels.update({f"b{i}": (band >> i) & 1 for i in range(5)})
