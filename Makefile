@@ -4,7 +4,7 @@ CONFIG := signoff/almquad.toml
 COSIM := build/cosim/loop_logic.so
 LOGIC_SOURCES := sim/loop_logic.sv rtl/integral_path.sv
 
-.PHONY: all cosim lint test signoff sim benches crossings clean
+.PHONY: all cosim lint test signoff sim benches crossings loop-n loop-long clean
 
 all: cosim lint
 
@@ -46,6 +46,15 @@ crossings:
 sim: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/almquad.sim.loop/spec/loop/tt/loop.txt doc/plots/lock_tt.png
+
+# LONGER LOOP RUNS AT TT, OUTSIDE CI
+# The closed loop at N = 8 and N = 10, and 150 reference cycles at N = 12 to reach the tracking step.
+loop-n: all
+	LOOP_N=8 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop_n8
+	LOOP_N=10 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop_n10
+
+loop-long: all
+	LOOP_CYCLES=150 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop_long
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 Bang-bang sampler decision point and resolution
 .include ../analog/bb_sampler.sp
+.include ../analog/pfd.sp
 
 .param fb_delay=0
 .option method=trap
@@ -19,6 +20,33 @@ Xdut ref fb early vdd 0 bb_sampler
 
 * ACCUMULATOR INPUT LOAD
 Xacc 0 early 0 0 vdrv vdrv acc_q sky130_fd_sc_hd__dfxtp_1
+
+* PIN LOADS AS IN THE ANALOG TOP
+* ref_clk also drives the PFD, the register clock inverter with its 15 flip-flops, and the duty
+* detector's clock inverter; fb also drives the PFD. Wire estimates as in almquad_analog. The loads
+* run from the driver supply, so the supply figure stays the sampler's.
+Vhold hold 0 0
+Xpfd ref fb hold up dn vdrv 0 pfd
+Xreg_clock ref 0 0 vdrv vdrv reg_clk sky130_fd_sc_hd__inv_2
+Xreg0 reg_clk 0 0 0 vdrv vdrv reg_q0 sky130_fd_sc_hd__dfxtp_1
+Xreg1 reg_clk 0 0 0 vdrv vdrv reg_q1 sky130_fd_sc_hd__dfxtp_1
+Xreg2 reg_clk 0 0 0 vdrv vdrv reg_q2 sky130_fd_sc_hd__dfxtp_1
+Xreg3 reg_clk 0 0 0 vdrv vdrv reg_q3 sky130_fd_sc_hd__dfxtp_1
+Xreg4 reg_clk 0 0 0 vdrv vdrv reg_q4 sky130_fd_sc_hd__dfxtp_1
+Xreg5 reg_clk 0 0 0 vdrv vdrv reg_q5 sky130_fd_sc_hd__dfxtp_1
+Xreg6 reg_clk 0 0 0 vdrv vdrv reg_q6 sky130_fd_sc_hd__dfxtp_1
+Xreg7 reg_clk 0 0 0 vdrv vdrv reg_q7 sky130_fd_sc_hd__dfxtp_1
+Xreg8 reg_clk 0 0 0 vdrv vdrv reg_q8 sky130_fd_sc_hd__dfxtp_1
+Xreg9 reg_clk 0 0 0 vdrv vdrv reg_q9 sky130_fd_sc_hd__dfxtp_1
+Xreg10 reg_clk 0 0 0 vdrv vdrv reg_q10 sky130_fd_sc_hd__dfxtp_1
+Xreg11 reg_clk 0 0 0 vdrv vdrv reg_q11 sky130_fd_sc_hd__dfxtp_1
+Xreg12 reg_clk 0 0 0 vdrv vdrv reg_q12 sky130_fd_sc_hd__dfxtp_1
+Xreg13 reg_clk 0 0 0 vdrv vdrv reg_q13 sky130_fd_sc_hd__dfxtp_1
+Xreg14 reg_clk 0 0 0 vdrv vdrv reg_q14 sky130_fd_sc_hd__dfxtp_1
+Xduty_clock ref 0 0 vdrv vdrv duty_clk_b sky130_fd_sc_hd__inv_1
+Cw_reg_clk reg_clk 0 20f
+Cw_ref ref 0 15f
+Cw_fb fb 0 15f
 
 .control
 set num_threads=1
@@ -42,7 +70,8 @@ foreach name $labels
   meas tran v_early find v(early) at=21n
   meas tran v_supply find v(vdd) at=21n
   let vhalf = v_supply/2
-  if v_early < 0
+  * -1 stays only when the measure failed; a settled low output can read a few nV below zero
+  if v_early < -0.5
     echo "early_fb_$name = -1"
   else
     if v_early > vhalf
@@ -94,6 +123,13 @@ while count < 10
   meas tran v_supply find v(vdd) at=21n
   let is_early = v_early gt v_supply/2
   set early_flag = "$&is_early"
+  let t_ref = -1
+  let t_fb = -1
+  let vhalf = v_supply/2
+  meas tran t_ref when v(ref)=$&vhalf rise=1
+  meas tran t_fb when v(fb)=$&vhalf rise=1
+  let pin_skew = (t_fb - t_ref)*1e12
+  set skew_value = "$&pin_skew"
   destroy all
   if $early_flag > 0
     let low = mid
@@ -104,6 +140,8 @@ while count < 10
 end
 let decision_ps = (low + high)/2*1e12
 echo "decision_ps = $&decision_ps"
+* the same point as fb's delay after ref at the pins, which the PFD also sees
+echo "decision_pin_ps = $skew_value"
 .endc
 
 .end

@@ -6,7 +6,7 @@ import sys
 import time
 
 sys.path.insert(0, os.getcwd())
-from tools.dac_step import dac_step_figures  # noqa: E402
+from tools.dac_step import dac_step_figures, full_scale_codes, pair_codes  # noqa: E402
 from tools.waveform import WaveformError  # noqa: E402
 
 ROOT = os.getcwd()
@@ -20,18 +20,16 @@ FIRST_EDGE = 10e-9
 BAND = 16
 TAIL_V = 1.0
 
-# Each pair is held as A, then B, then dithered A/B every cycle. The boundaries of the seven
-# thermometer units come first, then binary carries and the pairs that misbehaved in the first loop.
+# Each pair runs on its own from an operating point at A: A is held, then B, then A and B alternate
+# every cycle, so the filtered unit gate has only that pair's steps on it, as in the loop, where
+# the code moves an LSB at a time. The boundaries of the seven thermometer units come first, then
+# binary carries and the pairs that misbehaved in the first loop. The LSB comes from a run of
+# code 0 and code 1023 with hold high, so the filters are bypassed and that large step settles.
 PAIRS = [(128 * k - 1, 128 * k) for k in range(1, 8)] + [(63, 64), (340, 341)]
+SETTLE = 1
 HOLD = 2
 DITHER = 6
-
-
-def code_sequence():
-    codes = [0] * HOLD + [1023] * HOLD
-    for a, b in PAIRS:
-        codes += [a] * HOLD + [b] * HOLD + [a, b] * (DITHER // 2)
-    return codes + [codes[-1]]
+FULL_HOLD = 3
 
 
 def bit_sources(codes):
@@ -64,21 +62,22 @@ def kit_cells():
     return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
 
 
-def deck(codes):
+def deck(codes, hold, record):
     stop = FIRST_EDGE + len(codes) * REF_PERIOD
     band_bits = " ".join(f"b{i}" for i in range(5))
     lines = [
-        "almquad int_dac code steps from its registers",
+        f"almquad int_dac code steps from its registers, {record}",
         f".include {HEADER}",
         f".include {NETLIST}",
         *kit_cells(),
-        ".option method=trap",
+        "* gear: trap rings in the current through the ideal sources that hold the tail drains",
+        ".option method=gear",
         "",
         "* SUPPLIES",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "Ven en 0 {vdd}",
-        "Vhold hold_src 0 0",
+        f"Vhold hold_src 0 {{{hold}*vdd}}",
         "Xhold hold_src vss vss vdd vdd hold sky130_fd_sc_hd__buf_1",
         "",
         "* REFERENCE AND REGISTER CLOCK",
@@ -125,24 +124,30 @@ def deck(codes):
         "let reg = v(reg_clk)",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata step.txt reg i_fast i_band",
+        f"wrdata {record} reg i_fast i_band",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def simulate(name, codes, hold):
+    """One ngspice run of the codes, one thread; returns the path of its record."""
+    record = f"{name}.txt"
+    with open(os.path.join(OUT, f"{name}.sp"), "w") as handle:
+        handle.write(deck(codes, hold, record))
+    run = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=OUT)
+    if run.returncode != 0:
+        sys.exit(f"ngspice failed with code {run.returncode}, see {OUT}/{name}.log")
+    return os.path.join(OUT, record)
+
+
 def main():
     start = time.time()
-    codes = code_sequence()
-    path = os.path.join(OUT, "int_dac_step.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(codes))
-    run = subprocess.run(["ngspice", "-b", "-o", "int_dac_step.log", "int_dac_step.sp"], cwd=OUT)
-    if run.returncode != 0:
-        sys.exit(f"ngspice failed with code {run.returncode}, see {OUT}/int_dac_step.log")
+    full = simulate("step_full_scale", full_scale_codes(FULL_HOLD), 1)
+    pairs = {(a, b): simulate(f"step_{a}_{b}", pair_codes(a, b, SETTLE, HOLD, DITHER), 0) for a, b in PAIRS}
     try:
-        figures = dac_step_figures(os.path.join(OUT, "step.txt"), codes, PAIRS, HOLD, DITHER,
+        figures = dac_step_figures(full, FULL_HOLD, pairs, SETTLE, HOLD, DITHER,
                                    vdd=VDD, ref_period=REF_PERIOD)
     except WaveformError as error:
         sys.exit(f"int_dac step figures: {error}")

@@ -8,7 +8,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from tools.lock_codes import LOCK_CODES  # noqa: E402
+from tools.lock_codes import lock_codes  # noqa: E402
 from tools.loop_figures import loop_figures  # noqa: E402
 from tools.waveform import WaveformError, column, edges, read_wrdata  # noqa: E402
 
@@ -24,7 +24,12 @@ REF_PERIOD = 20e-9
 LAST = 20
 HUNT = 40
 CYCLES = int(os.environ.get("LOOP_CYCLES", "64"))
-MODE = 2  # N = 12, 1.2 GHz
+# N = 12 (1.2 GHz) in CI; make loop-n sets 8 and 10 at tt
+DIVIDE = int(os.environ.get("LOOP_N", "12"))
+MODES = {8: 0, 10: 1, 12: 2}
+if DIVIDE not in MODES:
+    sys.exit(f"LOOP_N = {DIVIDE}: the divider has N = 8, 10 and 12")
+MODE = MODES[DIVIDE]
 TRIM_UNITS = 15
 
 # The divider starts from its operating-point state, so the error at the first reference edge is not set
@@ -114,7 +119,7 @@ def deck(band, int_code):
                     f"v({flop}.a_543_47#)={VDD}", f"v({flop}.a_761_289#)=0"]
     stop = CYCLES * REF_PERIOD + REF_DELAY
     return "\n".join([
-        f"almquad closed loop at {CORNER}",
+        f"almquad closed loop at {CORNER}, N = {DIVIDE}",
         f".include {HEADER}",
         f".include {NETLIST}",
         *kit_cells(),
@@ -184,7 +189,7 @@ def early_decisions(path):
 def main():
     if not os.path.exists(LOGIC):
         sys.exit(f"{LOGIC} is missing: run make first")
-    band, int_code = LOCK_CODES[CORNER]
+    band, int_code = lock_codes(CORNER, DIVIDE)
     path = os.path.join(OUT, "loop.sp")
     with open(path, "w") as handle:
         handle.write(deck(band, int_code))

@@ -115,18 +115,18 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R21
      - Bang-bang hunting was in no budget. One LSB a cycle held a ±125 ps limit cycle, a quarter LSB still wandered 31 ps rms.
      - serious
-     - ``integral_path`` starts at the acquisition Ki and halves it at each change of sign of ``early`` down to a tracking Ki of 1/16 LSB.
-     - ``loop`` bench prints ``hunting_peak_ps`` and ``hunting_rms_ps`` over its last 40 cycles (project row ``hunting``). The model's ``rj_ps`` with hunting inside is not built yet.
+     - ``integral_path`` starts at the acquisition Ki (1 LSB a cycle) and halves it at each change of sign of ``early`` down to a tracking Ki of 1/32 LSB.
+     - ``loop`` bench prints ``hunting_peak_ps`` and ``hunting_rms_ps`` over its last 40 cycles (project row ``hunting``, unmet: 64 cycles end before the tracking step, doc/notes/loop-hunting.md). ``make loop-long`` runs 150 cycles at tt. The model's ``rj_ps`` with hunting inside is not built yet.
    * - R22
      - ``int_dac`` switched its units off and on. The major carry moved the feedback edge 400 ps, and dithering pumped charge against a 12 nA LSB.
      - serious
-     - pfet units steer between ``iout`` and a dump node held at the output's voltage by a replica of the tail diode. Switch widths follow their current. The unit gates sit behind a filter near 10 kHz that ``hold`` bypasses. The 3 MHz output pole of the plan was not kept, because the switched current now reaches ``vbn`` without a collapsing node, and the sigma-delta line is estimated without it.
-     - ``int_dac_step`` bench prints the worst boundary kick (``kick_ps``, project row ``int_dac_kick``) and the dither error. The loop bench runs at the codes where the search puts it.
+     - pfet units steer between ``iout`` and a dump node held at the output's voltage by a replica of the tail diode. Switch widths follow their current, and a cross-coupled NOR pair drives each switch pair so that both conduct for a moment at every step. The unit gates sit behind a filter near 7 kHz that ``hold`` bypasses. The 3 MHz output pole of the plan was not kept, because the switched current now reaches ``vbn`` without a collapsing node, and the sigma-delta line is estimated without it.
+     - ``int_dac_step`` bench, one run a code pair from its own operating point, prints the worst boundary kick (``kick_ps``, project row ``int_dac_kick``) and the dither error. The loop bench runs at the codes where the search puts it.
    * - R23
      - Static code registers were 1300 of the loop deck's 2200 MOSFETs, and the shared ``vtoi`` diode was far below R9.
      - moderate
      - Only the integral code and ``hold`` are registered. The static codes pass through kit buffers. ``vtoi`` was rebuilt (R24).
-     - CI prints the CPU time of every bench.
+     - CI prints the CPU time of every bench. The loop bench is still over 30 CPU minutes a corner (listed as ``loop-cpu-time``); the two-run scheme is not built yet.
    * - R24
      - The shared bias chain's flicker was 1.7e-6/√Hz of tail current at 10 kHz, 27 to 54 ps through the loop.
      - serious
@@ -146,4 +146,4 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Only N = 12 was closed on transistors, and the sampler was characterised with equal loads on ref and fb.
      - moderate
      - The loop is closed once at N = 8 and N = 10 at tt outside CI. The sampler is characterised with its real loads.
-     - N = 8 and N = 10 runs: not made yet. Sampler with real loads: not built yet.
+     - ``make loop-n`` (loop bench at tt, N = 8 and N = 10, outside CI; doc/notes/loop-other-n.md): both lock. ``bb_sampler`` bench with the analog top's loads on its pins, which prints ``decision_pin_ps`` (doc/notes/latch-decision-skew.md).

@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 module loop_logic #(
   parameter logic [5:0] HOLD_CYCLES = 6'd12,    // proportional path alone while the preset phase error settles
-  parameter logic [7:0] KI_ACQUIRE = 8'd32,     // half a DAC LSB a cycle
+  parameter logic [7:0] KI_ACQUIRE = 8'd64,     // one DAC LSB a cycle
   parameter logic [7:0] KI_TRACK = 8'd2         // 1/32 LSB, halved down to from KI_ACQUIRE
 ) (
   input  logic [23:0] in,        // {trim_units[4:0], mode[1:0], band[4:0], int_preset[9:0], early, ref_clk}

@@ -81,13 +81,13 @@ R12: the top band reaches 879.5 MHz at ss_hot on the schematic. An extracted rin
 
 ### Blocks at tt
 
-Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `bias_gen`, `band_dac`, `int_dac` and `delay_cell` lines come from `signoff sim` runs of the final design, the others from the first loop's `make benches`, since those blocks did not change.
+Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `bias_gen`, `band_dac`, `int_dac`, `delay_cell` and `bb_sampler` lines come from `signoff sim` runs of the final design, the others from the first loop's `make benches`, since those blocks and their decks did not change.
 
 | Block | Figures |
 |---|---|
 | `bias_gen` | 20.3 uA at each of eleven outputs, 266 uA from the supply, +793 ppm/K on `iband_ref` from -40 to 125 °C, 2.5 us from `en` to 90% of its current |
 | `band_dac` | `Iband` 21.9 to 83.1 uA over codes 0 to 31, steps of 9.1% at code 0 and 3.8% at code 15 |
-| `int_dac` | 55.2 uA full scale at `Iband` 49.8 uA (1.11 `Iband`), 0.22 LSB DNL at 127 to 128, 0.11 LSB INL at 512, unit gate filter 6.5 kHz, 5.5 MHz with `hold` set |
+| `int_dac` | 55.2 uA full scale at `Iband` 49.8 uA (1.11 `Iband`), 0.14 LSB DNL at 127 to 128, 0.08 LSB INL at 512, unit gate filter 6.4 kHz, 5.5 MHz with `hold` set |
 | `delay_cell` | 180 ps delay, 434 mV swing, 224 uA tail |
 | `doubler` | 1200 MHz out of 600 MHz I and Q, 50.0% duty, 48.3% with Q 3° late, 1.32 mW |
 | `tap` | 50.7% duty and 214 ps delay at 600 MHz, 0.20 mW |
@@ -95,13 +95,13 @@ Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `
 | `div456` | divides by 4, 5 and 6, with `fb` high for 49.4 to 50.2% of its period |
 | `pfd` | 257 ps reset pulse in lock, both outputs held low by `hold` |
 | `cp_filter` | 39.4 uA up and 40.4 uA down, 10.0 kOhm, `vprop_ref` 0.890 V |
-| `bb_sampler` | right decision at ±10 ps, resolution 82 to 135 ps |
+| `bb_sampler` | with its pins loaded as in the analog top: decision point 17.5 ps of `fb` delay at the pins, right decisions at -72, -32, -12 and +28 ps, resolution 63 to 108 ps |
 | `duty_detector` | reads 49.0% as low and 51.0% as high in both chop states |
 | `out_buffer` | 50.2% duty at mid-code, 46.2 to 54.8% over the trim range in steps of 0.28%, 2.35 mW |
 
 ### Crossings
 
-`make crossings` runs every block deck and the ring bench once at ss, -40 °C, low R and C and at ff, 125 °C, high R and C, both at 1.71 V. `doc/notes/crossings.md` has what broke and what was mended. The ring's lowest band was over 400 MHz at the slow-cold crossing and the band DAC's base was lowered for it; the output buffer's trim range misses 50% at both crossings, which stays listed.
+`make crossings` runs every block deck and the ring bench once at ss, -40 °C, low R and C and at ff, 125 °C, high R and C, both at 1.71 V. `doc/notes/crossings.md` has what broke and what was mended. The ring's lowest band was over 400 MHz at the slow-cold crossing and the band DAC's base was lowered for it; the ring bench rerun at both crossings then met the ring rows (379.9 and 212.0 MHz lowest, 1342.1 and 866.3 MHz highest, 16.6 and 19.4% overlap). The ring's drift margin at the slow-cold crossing, 0.06% against 1%, and the output buffer's trim range, which misses 50% at both crossings, stay listed.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -114,6 +114,8 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 | `make sim` | Runs the closed loop at tt and writes `doc/plots/lock_tt.png` |
 | `make benches` | Runs every block bench once at tt and prints figures and times |
 | `make crossings` | Runs every block bench and the ring bench at the two crossings, outside CI |
+| `make loop-n` | Closes the transistor loop at N = 8 and N = 10 at tt, outside CI (about 40 CPU minutes each) |
+| `make loop-long` | Runs the transistor loop at tt for 150 reference cycles, outside CI (about 90 CPU minutes) |
 
 The sign-off is the `signoff` command, which this project needs on the machine. It judges the benches against the locked limits in `signoff/almquad.limits.toml` (a copy of the specification's lock, never edited). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -121,9 +123,11 @@ The project also needs ngspice 45 with d_cosim, Verilator, Yosys, Icarus Verilog
 
 ## Closed-loop run
 
-The `loop` bench (`benches/loop.py`) writes one deck for the corner: every analog block as transistors, the integral path co-simulated, `ref_clk` through a kit inverter with 100 ps edges, the 200 fF spine on `clk_out` and the duty detector connected, at N = 12. The band and integral codes are where the band search puts the ring for 600 MHz, read off the ring bench (`tools/lock_codes.py`), with no regard to the integral DAC's unit boundaries. The static codes are set through kit buffers from the start, the integral code registers start holding the preset, and the reference's first edge meets the feedback more than 500 ps off. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at half an LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. The lock figures come from the last 20 of 64 reference cycles, the hunting figures from the last 40. The run fails when `early` does not take both values over the last 20 cycles.
+The `loop` bench (`benches/loop.py`) writes one deck for the corner: every analog block as transistors, the integral path co-simulated, `ref_clk` through a kit inverter with 100 ps edges, the 200 fF spine on `clk_out` and the duty detector connected, at N = 12. The band and integral codes are where the band search puts the ring for 600 MHz, read off the ring bench (`tools/lock_codes.py`), with no regard to the integral DAC's unit boundaries. The static codes are set through kit buffers from the start, the integral code registers start holding the preset, and the reference's first edge meets the feedback more than 500 ps off. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. The lock figures come from the last 20 of 64 reference cycles, the hunting figures from the last 40. The run fails when `early` does not take both values over the last 20 cycles.
 
-The loop locks at every corner with 26 to 45 ps of largest error over the last 20 cycles. The hunting row is not met, because 64 cycles end before the step has halved down to the tracking step: the last 40 cycles hold the slow end of acquisition, with one-sided runs of decisions. `doc/notes/loop-lock-limit-cycle.md` has the runs. `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the `loop.txt` of the CI run at tt (schematic).
+The loop locks at every corner with 26 to 45 ps of largest error over the last 20 cycles. The hunting row is not met, because 64 cycles end before the step has halved down to the tracking step: the last 40 cycles hold the slow end of acquisition, with one-sided runs of decisions. `doc/notes/loop-lock-limit-cycle.md` and `doc/notes/loop-hunting.md` have the runs and the analysis. `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the `loop.txt` of the CI run at tt (schematic).
+
+`make loop-n` closes the same deck at tt at N = 8 and N = 10 (schematic, outside CI, doc/notes/loop-other-n.md). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, under the 3 ps line, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20. So the hunting row is met once the run reaches the tracking step; it stays listed because CI's 64-cycle run does not get there.
 
 CPU time in the CI run, one ngspice thread a run: the loop took 35.5 minutes at tt, 31.3 at ss_hot and 45.9 at ff_cold, over the 30 minutes a corner after which the specification asks for a behavioural settling run and ten transistor cycles (listed). The ring bench took 11.5, 10.7 and 12.8 minutes, the noise bench 5.9, 5.0 and 5.4, the `int_dac_step` bench 5.3, 5.1 and 7.0, at tt, ss_hot and ff_cold. CI prints these times for every bench.
 

@@ -29,4 +29,4 @@ With the steering `int_dac`, the split tails and the gain schedule (acquisition 
 
 Both lock rows were met. The hunting figures are not hunting at the tracking step: the decisions still came in one-sided runs of 10 to 18 cycles at Ki of 1/4 and 1/8 LSB, because each step of the code moves the static phase by about 20 ps (204 ppm a code against a proportional correction of 0.2 a cycle) and the proportional path takes about five cycles to show it. The schedule had only reached 1/8 LSB at the end of the run. These runs shared the cores with other runs, so their CPU times are high.
 
-The CI configuration now holds the integral path for 12 cycles, acquires at 1/2 LSB, tracks at 1/32 LSB, and runs 64 cycles to stay near 30 CPU minutes. The hunting row stays listed until a run long enough to reach the tracking step, which the model's settling run will give.
+The CI configuration then held the integral path for 12 cycles, acquired at 1/2 LSB, tracked at 1/32 LSB, and ran 64 cycles to stay near 30 CPU minutes. Acquisition is now one LSB a cycle (doc/notes/loop-other-n.md). The hunting runs and their analysis continue in doc/notes/loop-hunting.md.

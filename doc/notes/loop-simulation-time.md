@@ -9,3 +9,7 @@ Causes:
 Fix: `set xtrtol=7` before `tran` keeps the usual step control, KLU is selected, and the step is capped at 40 ps (more than 20 points on the 833 ps output period). The same 25 ns then took 38 s. The run length is set as a count of reference cycles.
 
 The finished deck (45 reference cycles, about 2200 MOSFETs) still takes 35 to 37 CPU minutes a corner, over the plan's 20 minutes.
+
+## Device bypass tried and dropped
+
+The CI deck at tt was rerun with `.option bypass=1`, which lets ngspice skip a device's evaluation while its terminal voltages stand still (loop bench deck, 64 cycles, outside CI). It took 24.4 CPU minutes against 38.7 for the same deck without it, but the loop no longer locked: the phase error ran away to +1084 ps at the last reference edge while the integral code wandered within 462 to 468, where the run without bypass held -34 to +22 ps over its last 30 cycles. Skipped evaluations move the ring's frequency by more than the loop can correct, so the option stays off. A run with the step capped at 60 ps instead of 40 ps was also made over 6 cycles. Its feedback edges differed from the 40 ps run's by up to 180 ps, as the bypass run's did, and the ring's start from its initial condition is sensitive enough that this did not tell whether the cap was the cause. No longer run was made with it.

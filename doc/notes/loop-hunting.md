@@ -1,0 +1,31 @@
+# Hunting row out of reach of a 64-cycle transistor run
+
+The project row `hunting` holds `loop.hunting_rms_ps`, the rms of the phase error about its mean over the last 40 reference cycles of the loop bench, to the budget's 3 ps line at every corner.
+
+## Attempts
+
+| Attempt | Integral path | Cycles | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| 1 | acquisition 2 LSB a cycle, halved at each change of sign of `early` down to 1/16 LSB | 80 | 18.1 ps | 28.5 ps | | loop bench outside CI |
+| 2 | held 12 cycles, acquisition 1/2 LSB, tracking 1/32 LSB | 64 | 37.3 ps | 22.8 ps | 9.4 ps | CI run |
+| 3 | held 12 cycles, acquisition 1 LSB, tracking 1/32 LSB, NOR switch drivers in `int_dac` | 64 | 28.6 ps (earlier drivers) | 25.4 ps | 12.5 ps | loop bench outside CI |
+| 4 | as attempt 3 | 150 | 2.69 ps (5.18 ps peak) | | | `make loop-long`, outside CI, 94.5 CPU minutes |
+
+All are schematic runs of the whole transistor loop.
+
+## Analysis
+
+In every 64-cycle run the last 40 cycles still hold the end of acquisition: `early` comes in one-sided runs of 8 to 17 cycles while the step halves, so the figure is the slow ring-down of the gain schedule and not the hunting at the tracking step.
+
+Per reference cycle the loop is close to
+
+    e[k+1] = (1 - g) e[k] - T (d + G c[k])
+    c[k+1] = c[k] + Ki[k] sign(e[k - D])
+
+with e the phase error at the PFD, g the proportional path's correction a cycle (0.23 at tt from the noise bench; 0.27 was used, which fits the pull-in of the transistor run), T = 20 ns, d the fractional frequency error of the preset, G the fractional step of one code LSB (about 184 ppm at tt, so T G = 3.7 ps a cycle), and D about two cycles of retiming and register delay. Ki halves at each change of sign of the decision, down to 1/32 LSB. Evaluated with a short script outside the project, these equations give 35 to 38 ps rms over cycles 24 to 64 for attempt 2 at tt (37.3 ps in CI) and a largest error of 210 ps over the last 20 cycles of the N = 8 run at half an LSB a cycle (236 ps on transistors, doc/notes/loop-other-n.md), so they carry the loop's behaviour here.
+
+After the first change of sign, the code overshoots by about Ki (1/g + D) LSB, which the proportional path turns into a static phase of that many times T G / g. Each halving therefore waits for the phase to cross back, and each wait is longer than the last. The equations reach the tracking step and fall under 1 ps rms after about 100 to 150 cycles, for a preset 12 LSB off at tt, with any acquisition step from 1/2 to 2 LSB; no acquisition step settles inside 24 cycles. At the tracking step itself each correction moves the frequency by T G / 32, about 0.12 ps a cycle, and the hunting that follows is under the 3 ps line in the equations.
+
+Attempt 4 bears this out on transistors at tt: after 150 cycles the last 40 hunt by 2.69 ps rms, under the line, with a lock error of 19.9 ps and a static phase error of -15.4 ps.
+
+So the row needs a run of 150 cycles or more per corner, about 2.3 times the CPU of the present loop bench, which is already over the specification's 30 minutes a corner. The specification's answer is the two-run scheme (a settling run with behavioural oscillator and dividers, and ten transistor cycles started in lock) or the model's long run, neither of which is built. The row stays listed with its CI figures until one of them carries it.
