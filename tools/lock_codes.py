@@ -1,5 +1,7 @@
 # Band and integral codes where the band search puts the ring for 600 MHz (N = 12) at each corner,
-# read off the lock_band and lock_code figures of the ring bench (schematic).
+# read off the lock_band and lock_code figures of the ring bench (schematic) in the CI run before the
+# int_dac switch drivers changed. The ring bench now reads codes 480 and 522 at tt and ss_hot, one LSB
+# from these, which is well inside the search's residual.
 LOCK_CODES = {
     "tt": (13, 479),
     "ss_hot": (18, 521),

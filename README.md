@@ -20,18 +20,18 @@ Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on t
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the one whole CI run of this design (`.ci/run` on a clean clone). Jitter figures are estimates from device noise, never from a noiseless transient.
+Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the last whole CI run of this design (`.ci/run` on a clean clone). Jitter figures are estimates from device noise, never from a noiseless transient.
 
 ### Specification rows
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest ring frequency (band 0, integral code 0) | at most 400 MHz | 252.8 | 231.8 | 267.3 | Schematic, `ring` bench |
-| Highest ring frequency (band 31, integral code 1023) | at least 600 MHz | 1045.7 | 879.5 | 1290.2 | Schematic, `ring` bench |
-| Smallest band overlap | at least 5% | 20.2 | 18.0 | 21.9 | Schematic, `ring` bench |
-| Phase error at the first reference edge | at least 500 ps | 4668 | 4341 | 4896 | Schematic, `loop` bench |
-| Largest phase error, last 20 reference cycles | at most 100 ps | 33.7 | 44.9 | 26.3 | Schematic, `loop` bench |
-| Static phase error, last 20 reference cycles | ±40 ps | -11.0 | -32.7 | -15.5 | Schematic, `loop` bench |
+| Highest ring frequency (band 31, integral code 1023) | at least 600 MHz | 1045.0 | 878.2 | 1289.7 | Schematic, `ring` bench |
+| Smallest band overlap | at least 5% | 20.2 | 18.0 | 21.8 | Schematic, `ring` bench |
+| Phase error at the first reference edge | at least 500 ps | 4667 | 5648 | 4890 | Schematic, `loop` bench |
+| Largest phase error, last 20 reference cycles | at most 100 ps | 47.0 | 43.3 | 25.6 | Schematic, `loop` bench |
+| Static phase error, last 20 reference cycles | ±40 ps | -20.9 | -31.0 | -17.7 | Schematic, `loop` bench |
 | Supply power in lock at 1.2 GHz into 200 fF | at most 16 mW | 9.16 | 8.26 | 10.31 | Schematic, `loop` bench |
 
 The quadrature, duty, model, cold-start, logic and flow rows have no bench yet. The specification's jitter row is the model's, which is not built; the noise bench's estimate below stands in.
@@ -43,11 +43,11 @@ These hold the lines of the architecture's budgets that the specification's rows
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Random jitter, 10 kHz to 25 MHz, hunting not included (`noise.rj_ps`) | at most 12 ps | 9.62 | 10.81 | 8.65 | Estimate, `noise` bench |
-| Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **5.03** | **4.99** | **5.41** | Estimate, `noise` bench (unmet) |
-| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | **37.3** | **22.8** | **9.44** | Schematic, `loop` bench (unmet, see below) |
-| Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 6.33 | 1.31 | 3.29 | Schematic, `ring` bench |
-| Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 47.3 | 37.4 | 90.7 | Schematic, `ring` bench |
-| Worst int_dac boundary kick, K_f taken as 1 (`int_dac_step.kick_ps`) | at most 5 ps | **28.7** | **65.8** | **11.7** | Schematic, `int_dac_step` bench (unmet) |
+| Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **5.02** | **4.98** | **5.41** | Estimate, `noise` bench (unmet) |
+| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | **29.6** | **25.4** | **12.5** | Schematic, `loop` bench (unmet, see below) |
+| Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 6.33 | 1.29 | 3.29 | Schematic, `ring` bench |
+| Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 47.0 | 36.6 | 90.6 | Schematic, `ring` bench |
+| Worst int_dac boundary kick, K_f taken as 1 (`int_dac_step.kick_ps`) | at most 5 ps | 3.14 | 3.08 | 3.72 | Schematic, `int_dac_step` bench |
 
 ### Noise budget
 
@@ -71,11 +71,11 @@ The loop crosses over at 1.81, 1.59 and 2.14 MHz (proportional gain 0.227, 0.200
 | Pole of the response to a proportional step at band 16 (R4), MHz | 13.6 | 11.0 | 16.3 | Schematic, `ring` bench |
 | Same at band 31 and code 1023 (R25), MHz | 18.7 | 14.2 | 23.5 | Schematic, `ring` bench |
 | K_f (d ln f / d ln I at band 16) | 0.86 | 0.80 | 0.97 | Schematic, `ring` bench |
-| Ring drift at the lock codes, -40 to 125 °C and 1.71 to 1.89 V (R19), % | 1.67 | 6.41 | 5.95 | Schematic, `ring` bench |
-| Lock codes for 600 MHz (band, integral code) | 13, 479 | 18, 521 | 9, 548 | Schematic, `ring` bench |
-| int_dac dither error, worst pair (R22), LSB | -2.2 | -5.3 | -1.0 | Schematic, `int_dac_step` bench |
+| Ring drift at the lock codes, -40 to 125 °C and 1.71 to 1.89 V (R19), % | 1.67 | 6.41 | 5.94 | Schematic, `ring` bench |
+| Lock codes for 600 MHz (band, integral code) | 13, 480 | 18, 522 | 9, 548 | Schematic, `ring` bench |
+| int_dac dither error, worst pair (R22), LSB | -1.07 | -0.36 | -0.50 | Schematic, `int_dac_step` bench |
 
-R12: the top band reaches 879.5 MHz at ss_hot on the schematic. An extracted ring at 0.8 of its schematic would still reach 704 MHz, and one at 0.68 or less would miss 600 MHz, so the extracted core's fmax margin rests on the top of the 0.45 to 0.8 spread that was seen elsewhere.
+R12: the top band reaches 878.2 MHz at ss_hot on the schematic. An extracted ring at 0.8 of its schematic would still reach 703 MHz, and one at 0.68 or less would miss 600 MHz, so the extracted core's fmax margin rests on the top of the 0.45 to 0.8 spread that was seen elsewhere.
 
 `doc/plots/tuning_tt.png` was made by `tools/plot_tuning.py` from the `tuning.csv` of the `ring` bench at tt in the CI run (schematic).
 
@@ -125,11 +125,11 @@ The project also needs ngspice 45 with d_cosim, Verilator, Yosys, Icarus Verilog
 
 The `loop` bench (`benches/loop.py`) writes one deck for the corner: every analog block as transistors, the integral path co-simulated, `ref_clk` through a kit inverter with 100 ps edges, the 200 fF spine on `clk_out` and the duty detector connected, at N = 12. The band and integral codes are where the band search puts the ring for 600 MHz, read off the ring bench (`tools/lock_codes.py`), with no regard to the integral DAC's unit boundaries. The static codes are set through kit buffers from the start, the integral code registers start holding the preset, and the reference's first edge meets the feedback more than 500 ps off. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. The lock figures come from the last 20 of 64 reference cycles, the hunting figures from the last 40. The run fails when `early` does not take both values over the last 20 cycles.
 
-The loop locks at every corner with 26 to 45 ps of largest error over the last 20 cycles. The hunting row is not met, because 64 cycles end before the step has halved down to the tracking step: the last 40 cycles hold the slow end of acquisition, with one-sided runs of decisions. `doc/notes/loop-lock-limit-cycle.md` and `doc/notes/loop-hunting.md` have the runs and the analysis. `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the `loop.txt` of the CI run at tt (schematic).
+The loop locks at every corner with 26 to 47 ps of largest error over the last 20 cycles. The hunting row is not met, because 64 cycles end before the step has halved down to the tracking step: the last 40 cycles hold the slow end of acquisition, with one-sided runs of decisions. `doc/notes/loop-lock-limit-cycle.md` and `doc/notes/loop-hunting.md` have the runs and the analysis. `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the `loop.txt` at tt of a CI run of this design whose ring bench timed out (the loop deck is the same), schematic.
 
 `make loop-n` closes the same deck at tt at N = 8 and N = 10 (schematic, outside CI, doc/notes/loop-other-n.md). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, under the 3 ps line, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20. So the hunting row is met once the run reaches the tracking step; it stays listed because CI's 64-cycle run does not get there.
 
-CPU time in the CI run, one ngspice thread a run: the loop took 35.5 minutes at tt, 31.3 at ss_hot and 45.9 at ff_cold, over the 30 minutes a corner after which the specification asks for a behavioural settling run and ten transistor cycles (listed). The ring bench took 11.5, 10.7 and 12.8 minutes, the noise bench 5.9, 5.0 and 5.4, the `int_dac_step` bench 5.3, 5.1 and 7.0, at tt, ss_hot and ff_cold. CI prints these times for every bench.
+CPU time in the CI run, one ngspice thread a run: the loop took 40.4 minutes at tt, 36.0 at ss_hot and 52.3 at ff_cold, over the 30 minutes a corner after which the specification asks for a behavioural settling run and ten transistor cycles (listed). The ring bench took 18.8, 17.4, 21.7 minutes, the noise bench 9.3, 8.6, 9.0, the `int_dac_step` bench 8.8, 8.5, 9.8, at tt, ss_hot and ff_cold. These are higher than in the design's previous CI run (ring 11.5, 10.7 and 12.8, noise 5.9, 5.0 and 5.4), with the same noise deck, so most of the rise comes from the benches sharing the cores, and some from the NOR switch drivers that `int_dac` gained. An earlier CI run of this design timed the ring bench out at its old 20 minutes, so its time-out is now 45. CI prints these times for every bench.
 
 ## Layout of the repository
 
