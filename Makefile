@@ -2,6 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/almquad.toml
 COSIM := build/cosim/loop_logic.so
+# The same logic with the tracking step from the first cycle and no hold, for the loop's check run
+COSIM_TRACK := build/cosim/loop_logic_track.so
 LOGIC_SOURCES := sim/loop_logic.sv rtl/integral_path.sv
 
 .PHONY: all cosim lint test signoff sim benches crossings loop-n loop-long clean
@@ -11,7 +13,7 @@ all: cosim lint
 # CO-SIMULATED LOGIC
 # vlnggen names its library after the first .v file, and our sources are .sv, so the
 # library comes out as .so and is renamed.
-cosim: $(COSIM)
+cosim: $(COSIM) $(COSIM_TRACK)
 
 $(COSIM): $(LOGIC_SOURCES)
 	rm -rf build/cosim && mkdir -p build/cosim
@@ -19,6 +21,14 @@ $(COSIM): $(LOGIC_SOURCES)
 		$(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f build/cosim/.so || (cat build/cosim/vlnggen.log; exit 1)
 	mv build/cosim/.so $@
+
+$(COSIM_TRACK): $(LOGIC_SOURCES) $(COSIM)
+	rm -rf build/cosim_track && mkdir -p build/cosim_track
+	cd build/cosim_track && ngspice vlnggen -- --top-module loop_logic -Wno-fatal \
+		-GHOLD_CYCLES=2 -GKI_ACQUIRE=2 \
+		$(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f build/cosim_track/.so || (cat build/cosim_track/vlnggen.log; exit 1)
+	mv build/cosim_track/.so $@
 
 lint:
 	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL rtl/integral_path.sv
@@ -45,16 +55,19 @@ crossings:
 # CLOSED LOOP AT TT
 sim: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/almquad.sim.loop/spec/loop/tt/loop.txt doc/plots/lock_tt.png
+	$(PYTHON) tools/plot_lock.py build/signoff/almquad.sim.loop/spec/loop/tt/settle.txt doc/plots/lock_tt.png \
+		"Settling run at tt: behavioural oscillator and divider, other blocks as transistors"
 
-# LONGER LOOP RUNS AT TT, OUTSIDE CI
-# The closed loop at N = 8 and N = 10, and 150 reference cycles at N = 12 to reach the tracking step.
+# WHOLE-TRANSISTOR LOOP RUNS AT TT, OUTSIDE CI
+# CI's loop bench makes a settling run with the behavioural oscillator and divider and ten cycles on
+# transistors. These close the loop with every block as transistors: at N = 8 and N = 10 for 64
+# reference cycles, and at N = 12 for 150 cycles, where the gain schedule reaches the tracking step.
 loop-n: all
-	LOOP_N=8 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop_n8
-	LOOP_N=10 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop_n10
+	LOOP_RUN=transistor LOOP_N=8 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop_n8
+	LOOP_RUN=transistor LOOP_N=10 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop_n10
 
 loop-long: all
-	LOOP_CYCLES=150 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop_long
+	LOOP_RUN=transistor LOOP_CYCLES=150 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop_long
 
 clean:
 	rm -rf build

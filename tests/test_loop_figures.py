@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from conftest import ROOT
-from tools.loop_figures import loop_figures
+from tools.loop_figures import check_figures, loop_figures
 from tools.waveform import WaveformError
 
 EXPECTED = {
@@ -85,3 +85,46 @@ def test_cli_fails_on_bad_record(cases, name):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "loop_figures:" in result.stderr
+
+
+# CHECK RUN
+
+CHECK_STATIC = -20e-12
+
+
+def test_check_figures(cases):
+    figures = check_figures(cases / "check_good.txt", 12, CHECK_STATIC)
+    assert figures["check_count_errors"] == 0
+    assert figures["check_count_min"] == figures["check_count_max"] == 12
+    assert figures["check_start_ps"] == pytest.approx(100.0, abs=1e-3)
+    assert figures["check_end_ps"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["check_correction_pct"] == pytest.approx(96.0, abs=1e-3)
+    assert figures["check_first_early"] == 0
+    assert figures["power_mw"] == pytest.approx(9.0, abs=1e-6)
+
+
+def test_check_miscount(cases):
+    figures = check_figures(cases / "check_miscount.txt", 12, CHECK_STATIC)
+    assert figures["check_count_errors"] == 1
+    assert figures["check_count_max"] == 13
+
+
+def test_check_wrong_divide(cases):
+    assert check_figures(cases / "check_good.txt", 10, CHECK_STATIC)["check_count_errors"] == 9
+
+
+def test_check_not_late_raises(cases):
+    with pytest.raises(WaveformError):
+        check_figures(cases / "check_good.txt", 12, 200e-12)
+
+
+@pytest.mark.parametrize("name", ["check_truncated.txt", "loop_short.txt"])
+def test_check_bad_record_raises(cases, name):
+    with pytest.raises(WaveformError):
+        check_figures(cases / name, 12, CHECK_STATIC)
+
+
+def test_check_start_drops_earlier_edges(cases):
+    figures = check_figures(cases / "check_good.txt", 12, CHECK_STATIC, cycles=9, start=25e-9)
+    assert figures["check_start_ps"] == pytest.approx(70.0, abs=1e-3)
+    assert figures["check_count_errors"] == 0

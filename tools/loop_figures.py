@@ -5,7 +5,7 @@ import numpy as np
 
 from tools.pll import (average_power, frequency, hunting, lock_error, partner_errors,
                        phase_errors, static_phase)
-from tools.waveform import WaveformError, column, edges, read_wrdata
+from tools.waveform import WaveformError, column, crossings, edges, read_wrdata
 
 HYSTERESIS = 0.1  # of vdd, for slow edges with supply noise
 
@@ -50,6 +50,54 @@ def loop_figures(path, ref="ref", fb="fb", supply_current="i_vdd", vdd=1.8,
         "power_mw": power * 1e3,
         "hunting_peak_ps": peak * 1e12,
         "hunting_rms_ps": rms * 1e12,
+    }
+
+
+def check_figures(path, divide, static_phase_s, cycles=10, ring="ring", early="early",
+                  vdd=1.8, ref_period=20e-9, start=0.0):
+    """Figures of a short transistor run started in lock with the feedback a little late.
+
+    The phase error of each reference edge is taken less static_phase_s, the settling run's static
+    phase, so it measures how far the loop is from where it settles. counts are the ring's rising
+    zero crossings in each whole feedback period after the first reference edge. Reference edges
+    before start (a bench's edges that set up the run) are left out.
+    """
+    data = read_wrdata(path)
+    t = data["time"]
+    level = vdd / 2
+    ref_edges = edges(t, column(data, "ref"), level, "rise", HYSTERESIS * vdd)
+    ref_edges = ref_edges[ref_edges >= start]
+    fb_edges = edges(t, column(data, "fb"), level, "rise", HYSTERESIS * vdd)
+    if len(ref_edges) < cycles:
+        raise WaveformError(f"{path}: {len(ref_edges)} reference edges, {cycles} needed")
+    ref_edges = ref_edges[:cycles]
+    errors = partner_errors(ref_edges, fb_edges, ref_period)
+    if not np.all(np.isfinite(errors)):
+        raise WaveformError(f"{path}: a reference edge without a feedback edge within half a period")
+    errors = errors - static_phase_s
+    if errors[0] <= 0:
+        raise WaveformError(f"{path}: feedback not late at the first edge ({errors[0] * 1e12:.3g} ps)")
+
+    # RING CYCLES IN EACH FEEDBACK PERIOD
+    paired = fb_edges[np.searchsorted(fb_edges, ref_edges[0] - ref_period / 2):][:cycles]
+    if len(paired) < cycles:
+        raise WaveformError(f"{path}: {len(paired)} feedback edges, {cycles} needed")
+    rises = crossings(t, column(data, ring), 0.0, "rise")
+    counts = [int(np.count_nonzero((rises >= a) & (rises < b))) for a, b in zip(paired[:-1], paired[1:])]
+
+    # early is retimed on the falling reference edge; the first decision is read before the second
+    # rising edge
+    first_early = int(np.interp(ref_edges[1] - 1e-9, t, column(data, early)) > level)
+    power = average_power(t, column(data, "i_vdd"), vdd, ref_edges[2], ref_edges[-1])
+    return {
+        "check_count_errors": sum(count != divide for count in counts),
+        "check_count_min": min(counts),
+        "check_count_max": max(counts),
+        "check_start_ps": errors[0] * 1e12,
+        "check_end_ps": errors[-1] * 1e12,
+        "check_correction_pct": 100 * (errors[0] - errors[-1]) / errors[0],
+        "check_first_early": first_early,
+        "power_mw": power * 1e3,
     }
 
 

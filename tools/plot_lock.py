@@ -14,9 +14,9 @@ REF_PERIOD = 20e-9
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_lock.py LOOP_TXT PNG")
-    source, target = sys.argv[1:]
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_lock.py LOOP_TXT PNG [TITLE]")
+    source, target = sys.argv[1:3]
     data = read_wrdata(source)
     t = data["time"]
     vdd = max(column(data, "ref"))
@@ -29,6 +29,8 @@ def main():
     top.axhspan(-100, 100, color="0.9", zorder=0)
     top.set_ylabel("fb - ref (ps)")
     top.grid(True, linewidth=0.3)
+    if len(sys.argv) == 4:
+        top.set_title(sys.argv[3], fontsize=9)
     bottom.plot(t * 1e6, column(data, "vprop") * 1e3, linewidth=0.6)
     bottom.set_ylabel("vprop - vprop_ref (mV)")
     bottom.set_xlabel("time (us)")

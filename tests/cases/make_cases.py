@@ -20,6 +20,19 @@ START_CURRENT = 5e-3  # until START_END, outside the lock window
 START_END = 60e-9
 SPIKE_CURRENT = 20e-3  # triangle on every reference fall, 1 pC each
 
+# CHECK-RUN CASE
+# Ten reference edges with the feedback late by CHECK_STATIC_PS plus CHECK_PS, and a ring of
+# CHECK_DIVIDE cycles in each feedback period, one more in period CHECK_EXTRA of the miscount case.
+CHECK_FIRST = 10e-9
+CHECK_STATIC_PS = -20
+CHECK_PS = [100, 70, 50, 35, 25, 18, 12, 9, 6, 4]
+CHECK_DIVIDE = 12
+CHECK_EXTRA = 4
+CHECK_END = 215e-9
+CHECK_CURRENT = 5e-3
+RING_SWING = 0.2
+RING_EDGE = 20e-12
+
 # I/Q CASE
 IQ_PERIOD = 2e-9
 IQ_FIRST = 0.25e-9
@@ -122,6 +135,34 @@ def duty_case():
     }, DUTY_END)
 
 
+def check_case(extra=None):
+    ref_rises = CHECK_FIRST + REF_PERIOD * np.arange(len(CHECK_PS))
+    fb_rises = ref_rises + (np.array(CHECK_PS) + CHECK_STATIC_PS) * 1e-12
+    ring_rises = []
+    for index, (start, stop) in enumerate(zip(fb_rises[:-1], fb_rises[1:])):
+        count = CHECK_DIVIDE + (index == extra)
+        ring_rises += list(start + (np.arange(count) + 0.3) * (stop - start) / count)
+    ring_rises = np.array(ring_rises)
+    period = REF_PERIOD / CHECK_DIVIDE
+    ring_times, ring_values = [0.0], [-RING_SWING]
+    for at in ring_rises:
+        ring_times += [at - RING_EDGE / 2, at + RING_EDGE / 2, at + period / 2 - RING_EDGE / 2,
+                       at + period / 2 + RING_EDGE / 2]
+        ring_values += [-RING_SWING, RING_SWING, RING_SWING, -RING_SWING]
+    ring_times.append(CHECK_END)
+    ring_values.append(-RING_SWING)
+    # early falls at the first falling reference edge and stays low: the feedback is late
+    early = square([], [ref_rises[0] + REF_PERIOD / 2], CHECK_END, start_high=True)
+    name = "check_good.txt" if extra is None else "check_miscount.txt"
+    return write(name, {
+        "ref": square(ref_rises, ref_rises + REF_PERIOD / 2, CHECK_END),
+        "fb": square(fb_rises, fb_rises + REF_PERIOD / 2, CHECK_END),
+        "i_vdd": (np.array([0.0, CHECK_END]), np.array([CHECK_CURRENT, CHECK_CURRENT])),
+        "early": early,
+        "ring": (np.array(ring_times), np.array(ring_values)),
+    }, CHECK_END)
+
+
 def fault_cases(text):
     lines = text.splitlines()
     header, rows = lines[0], lines[1:7]
@@ -145,6 +186,10 @@ def main():
     loop = loop_case()
     write_text("loop_truncated.txt", cut_mid_row(loop, 0.6))
     write_text("loop_short.txt", keep_before(loop, 250e-9))
+
+    check = check_case()
+    check_case(CHECK_EXTRA)
+    write_text("check_truncated.txt", cut_mid_row(check, 0.5))
 
     iq = iq_case()
     write_text("iq_truncated.txt", cut_mid_row(iq, 0.5))

@@ -1,0 +1,49 @@
+* Behavioural oscillator and feedback divider for the loop's settling run.
+*
+* The settling run keeps every loop block as transistors up to the ring's tail gates (vbb, vbn) and
+* puts this model in place of the quadrature core, the output path and the divider, so a run of a few
+* hundred reference cycles costs minutes. The loop bench fits it at each corner from transistor runs of
+* the whole analog top at two integral codes:
+*
+*   f(t)   = f_a + k_i * (I_tail(t) - i_a)         ring frequency from the sensed tail current
+*   phi(t) = integral of (f - f_a) dt              ring cycles ahead of a ring at f_a
+*   fb(t)  = high while frac((f_a * t + phi) / n - t_first * f_a / n) < 1/2
+*
+* so the first rising feedback edge comes at t_first while the frequency is still f_a.
+
+.subckt tail_sense vbb vbn drain vss
+* The four stages' band and fast tails, same devices as in delay_cell, drains on one held node.
+* They load vbb and vbn as the ring does and carry the ring's tail current.
+Xband1 drain vbb vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
+Xband2 drain vbb vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
+Xband3 drain vbb vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
+Xband4 drain vbb vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
+Xfast1 drain vbn vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16
+Xfast2 drain vbn vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16
+Xfast3 drain vbn vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16
+Xfast4 drain vbn vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16
+.ends
+
+.subckt osc_model vbb vbn irep fb vdd vss
++ f_a=600e6 i_a=1e-3 k_i=1e11 n=12 t_first=15e-9 v_tail=1.0
+
+* LOADS ON THE BIAS LINES
+* The replica bias as transistors: its tail copies load vbb and vbn, and irep keeps its usual load.
+Xreplica vbb vbn irep vbp vdd vss replica_bias
+Cw_vbp vbp vss 10f
+Xsense vbb vbn drain vss tail_sense
+Vtail drain_src vss {v_tail}
+Vsense drain_src drain 0 $ carries the tail current from drain_src into the tails
+
+* PHASE
+* 1 F integrates (f - f_a) in Hz into ring cycles.
+Bphase vss phase I = {k_i} * (i(Vsense) - {i_a})
+Cphase phase vss 1
+Rphase phase vss 1e15
+
+* FEEDBACK EDGES
+* A steep tanh of the divided phase's sine gives edges of about 100 ps; 1 kOhm stands for a kit
+* flip-flop's output.
+Bfb fb_src vss V = v(vdd) / 2 * (1 + tanh(60 * sin(2 * pi * ({f_a} * (time - {t_first}) + v(phase)) / {n})))
+Rfb fb_src fb 1k
+.ends
