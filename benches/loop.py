@@ -515,9 +515,11 @@ def main():
         figures.update(extra)
         names.update({name: "fit and settling runs" for name in extra})
 
-    # A loop that never sees both decisions in the window is holding its preset, not locking
-    if len(set(decisions)) < 2:
-        sys.exit(f"early stayed {decisions[0]} over the last {LAST} reference cycles")
+    # A loop that never sees both decisions in the window may be holding its preset, not locking: the
+    # project row settle_decisions holds this count to 2
+    figures["early_values"] = len(set(decisions))
+    names["early_values"] = (f"values that early took over the last {LAST} reference cycles of the "
+                             + ("run" if RUN == "transistor" else "settling run"))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
         print(f"{name}: {names[name]}", file=sys.stderr)

@@ -109,13 +109,13 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the co-simulated logic (`build/cosim/loop_logic.so`), lints the RTL and synthesises it with Yosys |
+| `make` | Builds the co-simulated logic (`build/cosim/loop_logic.so`, and `loop_logic_track.so` at the tracking step for the loop's check run), lints the RTL and synthesises it with Yosys |
 | `make test` | What CI runs: the pytest tests of `tools/`, then `signoff run` on every configuration in `signoff/`, then every block bench at tt |
-| `make sim` | Runs the closed loop at tt and writes `doc/plots/lock_tt.png` |
+| `make sim` | Runs the loop bench at tt and writes `doc/plots/lock_tt.png` from its settling run |
 | `make benches` | Runs every block bench once at tt and prints figures and times |
 | `make crossings` | Runs every block bench and the ring bench at the two crossings, outside CI |
-| `make loop-n` | Closes the transistor loop at N = 8 and N = 10 at tt, outside CI (about 40 CPU minutes each) |
-| `make loop-long` | Runs the transistor loop at tt for 150 reference cycles, outside CI (about 90 CPU minutes) |
+| `make loop-n` | Closes the whole loop on transistors at N = 8 and N = 10 at tt for 64 cycles, outside CI (about 40 CPU minutes each) |
+| `make loop-long` | Runs the whole loop on transistors at tt for 150 reference cycles, outside CI (about 90 CPU minutes) |
 
 The sign-off is the `signoff` command, which this project needs on the machine. It judges the benches against the locked limits in `signoff/almquad.limits.toml` (a copy of the specification's lock, never edited). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -123,11 +123,15 @@ The project also needs ngspice 45 with d_cosim, Verilator, Yosys, Icarus Verilog
 
 ## Closed-loop run
 
-The `loop` bench (`benches/loop.py`) writes one deck for the corner: every analog block as transistors, the integral path co-simulated, `ref_clk` through a kit inverter with 100 ps edges, the 200 fF spine on `clk_out` and the duty detector connected, at N = 12. The band and integral codes are where the band search puts the ring for 600 MHz, read off the ring bench (`tools/lock_codes.py`), with no regard to the integral DAC's unit boundaries. The static codes are set through kit buffers from the start, the integral code registers start holding the preset, and the reference's first edge meets the feedback more than 500 ps off. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. The lock figures come from the last 20 of 64 reference cycles, the hunting figures from the last 40. The run fails when `early` does not take both values over the last 20 cycles.
+The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 reference cycles, and the hunting row needs about 150, so the `loop` bench (`benches/loop.py`) makes the two runs that the specification puts in place of one over 30 minutes (doc/notes/loop-two-runs.md). Each figure names its run in the bench's log.
 
-The loop locks at every corner with 26 to 47 ps of largest error over the last 20 cycles. The hunting row is not met, because 64 cycles end before the step has halved down to the tracking step: the last 40 cycles hold the slow end of acquisition, with one-sided runs of decisions. `doc/notes/loop-lock-limit-cycle.md` and `doc/notes/loop-hunting.md` have the runs and the analysis. `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the `loop.txt` at tt of a CI run of this design whose ring bench timed out (the loop deck is the same), schematic.
+- Fit runs: the whole analog top on transistors, 24 ns each, loop held, at the preset integral code less and plus 32 LSB. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
+- Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which `benches/models/osc_model.sp` stands in (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The band and integral codes are where the band search puts the ring for 600 MHz, read off the ring bench (`tools/lock_codes.py`), with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
+- Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) at the settling run's mean integral code, with the logic at its tracking step from the start. An align run, the same deck up to its first locked reference edge, places that edge 200 ps before the feedback against the settling run's static phase. Over ten reference cycles it counts the ring cycles in each feedback period, measures the share of the 200 ps removed, reads the sampler's first decision and measures the supply power.
 
-`make loop-n` closes the same deck at tt at N = 8 and N = 10 (schematic, outside CI, doc/notes/loop-other-n.md). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, under the 3 ps line, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20. So the hunting row is met once the run reaches the tracking step; it stays listed because CI's 64-cycle run does not get there.
+RESULTS_PLACEHOLDER
+
+`make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
 CPU time in the CI run, one ngspice thread a run: the loop took 40.4 minutes at tt, 36.0 at ss_hot and 52.3 at ff_cold, over the 30 minutes a corner after which the specification asks for a behavioural settling run and ten transistor cycles (listed). The ring bench took 18.8, 17.4, 21.7 minutes, the noise bench 9.3, 8.6, 9.0, the `int_dac_step` bench 8.8, 8.5, 9.8, at tt, ss_hot and ff_cold. These are higher than in the design's previous CI run (ring 11.5, 10.7 and 12.8, noise 5.9, 5.0 and 5.4), with the same noise deck, so most of the rise comes from the benches sharing the cores, and some from the NOR switch drivers that `int_dac` gained. An earlier CI run of this design timed the ring bench out at its old 20 minutes, so its time-out is now 45. CI prints these times for every bench.
 

@@ -1,4 +1,4 @@
-# Hunting row out of reach of a 64-cycle transistor run
+# Hunting row: 64 transistor cycles were too few
 
 The project row `hunting` holds `loop.hunting_rms_ps`, the rms of the phase error about its mean over the last 40 reference cycles of the loop bench, to the budget's 3 ps line at every corner.
 
@@ -10,8 +10,9 @@ The project row `hunting` holds `loop.hunting_rms_ps`, the rms of the phase erro
 | 2 | held 12 cycles, acquisition 1/2 LSB, tracking 1/32 LSB | 64 | 37.3 ps | 22.8 ps | 9.4 ps | CI run |
 | 3 | held 12 cycles, acquisition 1 LSB, tracking 1/32 LSB, NOR switch drivers in `int_dac` | 64 | 28.6 ps (earlier drivers) | 25.4 ps | 12.5 ps | loop bench outside CI |
 | 4 | as attempt 3 | 150 | 2.69 ps (5.18 ps peak) | | | `make loop-long`, outside CI, 94.5 CPU minutes |
+| 5 | as attempt 3 | 150 | HUNT_TT | HUNT_SS | HUNT_FF | settling run of the loop bench, CI run |
 
-All are schematic runs of the whole transistor loop.
+Attempts 1 to 4 are schematic runs of the whole transistor loop. Attempt 5 is the loop bench's settling run (doc/notes/loop-two-runs.md): the quadrature core, output path and dividers are a behavioural oscillator and divider fitted at the corner, every other block is transistors.
 
 ## Analysis
 
@@ -28,4 +29,4 @@ After the first change of sign, the code overshoots by about Ki (1/g + D) LSB, w
 
 Attempt 4 bears this out on transistors at tt: after 150 cycles the last 40 hunt by 2.69 ps rms, under the line, with a lock error of 19.9 ps and a static phase error of -15.4 ps.
 
-So the row needs a run of 150 cycles or more per corner, about 2.3 times the CPU of the present loop bench, which is already over the specification's 30 minutes a corner. The specification's answer is the two-run scheme (a settling run with behavioural oscillator and dividers, and ten transistor cycles started in lock) or the model's long run, neither of which is built. The row stays listed with its CI figures until one of them carries it.
+So the row needs a run of 150 cycles or more per corner, about 2.3 times the CPU of the 64-cycle transistor run, which was already over the specification's 30 minutes a corner. The loop bench now makes the specification's two runs instead, and the settling run's 150 cycles carry the row (attempt 5).

@@ -13,3 +13,7 @@ The finished deck (45 reference cycles, about 2200 MOSFETs) still takes 35 to 37
 ## Device bypass tried and dropped
 
 The CI deck at tt was rerun with `.option bypass=1`, which lets ngspice skip a device's evaluation while its terminal voltages stand still (loop bench deck, 64 cycles, outside CI). It took 24.4 CPU minutes against 38.7 for the same deck without it, but the loop no longer locked: the phase error ran away to +1084 ps at the last reference edge while the integral code wandered within 462 to 468, where the run without bypass held -34 to +22 ps over its last 30 cycles. Skipped evaluations move the ring's frequency by more than the loop can correct, so the option stays off. A run with the step capped at 60 ps instead of 40 ps was also made over 6 cycles. Its feedback edges differed from the 40 ps run's by up to 180 ps, as the bypass run's did, and the ring's start from its initial condition is sensitive enough that this did not tell whether the cap was the cause. No longer run was made with it.
+
+## Two runs in place of one
+
+The loop bench now makes a settling run with a fitted behavioural oscillator and divider and ten reference cycles of the whole top on transistors (doc/notes/loop-two-runs.md). The settling run keeps the 40 ps cap, which holds it near 75,000 time steps for 150 cycles.
