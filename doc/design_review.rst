@@ -100,8 +100,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R18
      - A loop bench that presets the lock code lets the proportional path settle the phase, so an inverted ``early`` passes.
      - serious
-     - The integral path is held while the phase settles, acquires with a high Ki, then tracks. The run fails when ``early`` does not take both values over the last 20 cycles.
-     - ``loop`` bench: its settling run fails when ``early`` does not take both values over its last 20 cycles, and its transistor check run, which starts with the feedback late, holds the sampler's first decision to late (project row ``check_early_sign``).
+     - The integral path is held while the phase settles, acquires with a high Ki, then tracks. The loop bench checks that ``early`` takes both values over the last 20 cycles.
+     - ``loop`` bench: project row ``settle_decisions`` holds the values of ``early`` over the settling run's last 20 cycles to two (listed at tt, where a locked loop's tracking limit cycle read late for 22 cycles, doc/notes/loop-two-runs.md), and the transistor check run, which starts with the feedback late, holds the sampler's first decision to late (project row ``check_early_sign``).
    * - R19
      - At fixed codes the first ring moved 7.2% from -40 to 125 °C against a ±9.4% integral range, so a part locked cold can rail the integral code as it warms.
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Bang-bang hunting was in no budget. One LSB a cycle held a ±125 ps limit cycle, a quarter LSB still wandered 31 ps rms.
      - serious
      - ``integral_path`` starts at the acquisition Ki (1 LSB a cycle) and halves it at each change of sign of ``early`` down to a tracking Ki of 1/32 LSB.
-     - ``loop`` bench prints ``hunting_peak_ps`` and ``hunting_rms_ps`` over the last 40 of its settling run's 150 cycles (project row ``hunting``: HUNTING_CI, doc/notes/loop-hunting.md). ``make loop-long`` runs 150 cycles of the whole transistor loop at tt. The model's ``rj_ps`` with hunting inside is not built yet.
+     - ``loop`` bench prints ``hunting_peak_ps`` and ``hunting_rms_ps`` over the last 40 of its settling run's 150 cycles (project row ``hunting``: 2.59, 3.02 and 2.05 ps rms at tt, ss_hot and ff_cold in CI, unmet at ss_hot by 0.02 ps and listed, doc/notes/loop-hunting.md). ``make loop-long`` runs 150 cycles of the whole transistor loop at tt. The model's ``rj_ps`` with hunting inside is not built yet.
    * - R22
      - ``int_dac`` switched its units off and on. The major carry moved the feedback edge 400 ps, and dithering pumped charge against a 12 nA LSB.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Static code registers were 1300 of the loop deck's 2200 MOSFETs, and the shared ``vtoi`` diode was far below R9.
      - moderate
      - Only the integral code and ``hold`` are registered. The static codes pass through kit buffers. ``vtoi`` was rebuilt (R24).
-     - CI prints the CPU time of every bench. The loop bench is a settling run with the behavioural oscillator and divider fitted at the corner and ten reference cycles on transistors (doc/notes/loop-two-runs.md), LOOPCPU_CI
+     - CI prints the CPU time of every bench. The loop bench is a settling run with the behavioural oscillator and divider fitted at the corner and ten reference cycles on transistors (doc/notes/loop-two-runs.md), which took 45.9, 45.4 and 53.7 CPU minutes at tt, ss_hot and ff_cold in CI, still over 30 (listed as ``loop-cpu-time``).
    * - R24
      - The shared bias chain's flicker was 1.7e-6/√Hz of tail current at 10 kHz, 27 to 54 ps through the loop.
      - serious

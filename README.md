@@ -20,7 +20,7 @@ Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on t
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the last whole CI run of this design (`.ci/run` on a clean clone). Jitter figures are estimates from device noise, never from a noiseless transient.
+Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the last whole CI run of this design (`.ci/run` on a clean clone). The loop bench's settling-run figures are marked: in that run a behavioural oscillator and divider, fitted to the transistors at the corner, stand for the quadrature core, the output path and the dividers. Jitter figures are estimates from device noise, never from a noiseless transient.
 
 ### Specification rows
 
@@ -29,10 +29,10 @@ Every figure below comes from a simulation of the schematic (no layout is drawn 
 | Lowest ring frequency (band 0, integral code 0) | at most 400 MHz | 252.8 | 231.8 | 267.3 | Schematic, `ring` bench |
 | Highest ring frequency (band 31, integral code 1023) | at least 600 MHz | 1045.0 | 878.2 | 1289.7 | Schematic, `ring` bench |
 | Smallest band overlap | at least 5% | 20.2 | 18.0 | 21.8 | Schematic, `ring` bench |
-| Phase error at the first reference edge | at least 500 ps | 4667 | 5648 | 4890 | Schematic, `loop` bench |
-| Largest phase error, last 20 reference cycles | at most 100 ps | 47.0 | 43.3 | 25.6 | Schematic, `loop` bench |
-| Static phase error, last 20 reference cycles | ±40 ps | -20.9 | -31.0 | -17.7 | Schematic, `loop` bench |
-| Supply power in lock at 1.2 GHz into 200 fF | at most 16 mW | 9.16 | 8.26 | 10.31 | Schematic, `loop` bench |
+| Phase error at the first reference edge | at least 500 ps | 4691 | 4700 | 4661 | `loop` bench, settling run (behavioural oscillator and divider, other blocks schematic) |
+| Largest phase error, last 20 reference cycles | at most 100 ps | 9.34 | 10.16 | 20.39 | `loop` bench, settling run |
+| Static phase error, last 20 reference cycles | ±40 ps | -5.08 | 4.94 | -16.15 | `loop` bench, settling run |
+| Supply power in lock at 1.2 GHz into 200 fF | at most 16 mW | 9.16 | 8.26 | 10.30 | Schematic, `loop` bench, check run (ten cycles, every block as transistors) |
 
 The quadrature, duty, model, cold-start, logic and flow rows have no bench yet. The specification's jitter row is the model's, which is not built; the noise bench's estimate below stands in.
 
@@ -44,7 +44,11 @@ These hold the lines of the architecture's budgets that the specification's rows
 |---|---|---|---|---|---|
 | Random jitter, 10 kHz to 25 MHz, hunting not included (`noise.rj_ps`) | at most 12 ps | 9.62 | 10.81 | 8.65 | Estimate, `noise` bench |
 | Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **5.02** | **4.98** | **5.41** | Estimate, `noise` bench (unmet) |
-| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | **29.6** | **25.4** | **12.5** | Schematic, `loop` bench (unmet, see below) |
+| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | 2.59 | **3.02** | 2.05 | `loop` bench, settling run (unmet at ss_hot, see below) |
+| Sampler decision values over the settling run's last 20 cycles (`loop.early_values`) | at least 2 | **1** | 2 | 2 | `loop` bench, settling run (unmet at tt, see below) |
+| Check run: feedback periods whose ring-cycle count is not 12 (`loop.check_count_errors`) | at most 0 | 0 | 0 | 0 | Schematic, `loop` bench, check run |
+| Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 71.6 | 75.0 | **43.7** | Schematic, `loop` bench, check run (unmet at ff_cold, see below) |
+| Check run: first sampler decision with the feedback late (`loop.check_first_early`) | 0 (late) | 0 | 0 | 0 | Schematic, `loop` bench, check run |
 | Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 6.33 | 1.29 | 3.29 | Schematic, `ring` bench |
 | Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 47.0 | 36.6 | 90.6 | Schematic, `ring` bench |
 | Worst int_dac boundary kick, K_f taken as 1 (`int_dac_step.kick_ps`) | at most 5 ps | 3.14 | 3.08 | 3.72 | Schematic, `int_dac_step` bench |
@@ -129,11 +133,17 @@ The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 referenc
 - Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which `benches/models/osc_model.sp` stands in (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The band and integral codes are where the band search puts the ring for 600 MHz, read off the ring bench (`tools/lock_codes.py`), with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
 - Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) at the settling run's mean integral code, with the logic at its tracking step from the start. An align run, the same deck up to its first locked reference edge, places that edge 200 ps before the feedback against the settling run's static phase. Over ten reference cycles it counts the ring cycles in each feedback period, measures the share of the 200 ps removed, reads the sampler's first decision and measures the supply power.
 
-RESULTS_PLACEHOLDER
+In the CI run the settling run locks at every corner with 9.3 to 20.4 ps of largest error over its last 20 cycles and 2.05 to 3.02 ps rms of hunting over its last 40, and the check run counts 12 ring cycles in every feedback period at every corner, reads the first decision as late, and removes 72, 75 and 44% of its start lag at tt, ss_hot and ff_cold. Three project rows are missed and listed in `signoff/pending`:
+
+- Hunting at ss_hot, 3.02 ps against 3: the lock code there (about 512) sits on the integral DAC's 511/512 unit carry, and the sigma-delta's dither across the carry adds phase steps of 3 to 5 ps (doc/notes/loop-hunting.md).
+- The decision count at tt: over the settling run's last 22 cycles the sampler read late although the loop is locked (9.3 ps largest error, 2.59 ps rms). At the tracking step of 1/32 LSB the limit cycle's one-sided runs outlast the 20-cycle window of this check, which was sized for the 64-cycle run.
+- The correction at ff_cold, 43.7% against 50: the sign is right, but the check run starts at the settling run's mean code, which the fitted oscillator puts a little away from the transistor loop's, so the phase settles about 100 ps late (doc/notes/loop-two-runs.md).
+
+`doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the settling run at tt in the CI run (behavioural oscillator and divider, other blocks schematic).
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
-CPU time in the CI run, one ngspice thread a run: the loop took 40.4 minutes at tt, 36.0 at ss_hot and 52.3 at ff_cold, over the 30 minutes a corner after which the specification asks for a behavioural settling run and ten transistor cycles (listed). The ring bench took 18.8, 17.4, 21.7 minutes, the noise bench 9.3, 8.6, 9.0, the `int_dac_step` bench 8.8, 8.5, 9.8, at tt, ss_hot and ff_cold. These are higher than in the design's previous CI run (ring 11.5, 10.7 and 12.8, noise 5.9, 5.0 and 5.4), with the same noise deck, so most of the rise comes from the benches sharing the cores, and some from the NOR switch drivers that `int_dac` gained. An earlier CI run of this design timed the ring bench out at its old 20 minutes, so its time-out is now 45. CI prints these times for every bench.
+CPU time in the CI run, one ngspice thread a run, with every bench sharing the cores: the loop bench took 45.9 minutes at tt, 45.4 at ss_hot and 53.7 at ff_cold (the settling run 32.4, 32.8 and 35.7 of them; 23.4 at tt when it ran alone outside CI), still over the 30 minutes a corner (listed as `loop-cpu-time`). The ring bench took 20.3, 18.8 and 22.8 minutes, the noise bench 9.4, 9.6 and 10.1, the `int_dac_step` bench 9.9, 9.7 and 10.0, at tt, ss_hot and ff_cold. The ring bench's time-out is 45 minutes, since one earlier CI run timed it out at 20. CI prints these times for every bench.
 
 ## Layout of the repository
 
@@ -141,6 +151,7 @@ CPU time in the CI run, one ngspice thread a run: the loop took 40.4 minutes at 
 |---|---|
 | `analog/` | One subcircuit a file, and the composites `quad_core.sp` and `almquad_analog.sp` |
 | `benches/` | One plain ngspice deck a block, and the command benches `ring.py`, `loop.py`, `int_dac_step.py` and `noise.py` |
+| `benches/models/` | The behavioural oscillator and divider of the loop bench's settling run, and the tail copies its fit runs sense |
 | `rtl/`, `sim/` | Logic, and the d_cosim wrapper of the closed-loop deck |
 | `tools/` | Measurement code (edges, phase error, hunting, power, duty, quadrature, DAC steps), the noise budget's integration, plots, CI helpers, the crossing runs |
 | `tests/` | pytest tests of `tools/`, with their inputs in `tests/cases/` |

@@ -10,7 +10,7 @@ The project row `hunting` holds `loop.hunting_rms_ps`, the rms of the phase erro
 | 2 | held 12 cycles, acquisition 1/2 LSB, tracking 1/32 LSB | 64 | 37.3 ps | 22.8 ps | 9.4 ps | CI run |
 | 3 | held 12 cycles, acquisition 1 LSB, tracking 1/32 LSB, NOR switch drivers in `int_dac` | 64 | 28.6 ps (earlier drivers) | 25.4 ps | 12.5 ps | loop bench outside CI |
 | 4 | as attempt 3 | 150 | 2.69 ps (5.18 ps peak) | | | `make loop-long`, outside CI, 94.5 CPU minutes |
-| 5 | as attempt 3 | 150 | HUNT_TT | HUNT_SS | HUNT_FF | settling run of the loop bench, CI run |
+| 5 | as attempt 3 | 150 | 2.59 ps (5.56 ps peak) | 3.02 ps (4.74 ps peak) | 2.05 ps (4.65 ps peak) | settling run of the loop bench, CI run |
 
 Attempts 1 to 4 are schematic runs of the whole transistor loop. Attempt 5 is the loop bench's settling run (doc/notes/loop-two-runs.md): the quadrature core, output path and dividers are a behavioural oscillator and divider fitted at the corner, every other block is transistors.
 
@@ -29,4 +29,6 @@ After the first change of sign, the code overshoots by about Ki (1/g + D) LSB, w
 
 Attempt 4 bears this out on transistors at tt: after 150 cycles the last 40 hunt by 2.69 ps rms, under the line, with a lock error of 19.9 ps and a static phase error of -15.4 ps.
 
-So the row needs a run of 150 cycles or more per corner, about 2.3 times the CPU of the 64-cycle transistor run, which was already over the specification's 30 minutes a corner. The loop bench now makes the specification's two runs instead, and the settling run's 150 cycles carry the row (attempt 5).
+So the row needs a run of 150 cycles or more per corner, about 2.3 times the CPU of the 64-cycle transistor run, which was already over the specification's 30 minutes a corner. The loop bench now makes the specification's two runs instead, and the settling run's 150 cycles carry the row (attempt 5): met at tt and ff_cold, and missed at ss_hot by 0.02 ps.
+
+At ss_hot the settled code is 511.9, on the integral DAC's unit carry (code 511 is three units and 127 binary LSBs, 512 is four units and none). Over the last 40 cycles the sigma-delta dithers the code across 511, 512 and 513, and at several of the crossings of the carry the phase steps by 3 to 5 ps (read off the settling run's record in the CI run); the step bench puts the carry's kick at 3.08 ps at ss_hot, under its own 5 ps row. The phase error over those cycles holds no trend (0.03 ps a cycle in a straight-line fit). The row stays listed at ss_hot with 3.02 ps. A smaller carry error in `int_dac` would move it; that is not tried yet, and the loop keeps running where the band search puts it.

@@ -33,3 +33,13 @@ The settling run keeps the transistor loop's 40 ps cap on the time step. Runs of
 A 40 ps cap with a grid of breakpoints every 40 ps near the reference edges and 200 or 500 ps elsewhere kept the 40 ps run's errors within 10 ps but took more points and more time (117 to 119 s, against 97 s for the same deck with the plain 40 ps cap, bench sources as below). Device bypass (`.option bypass=1`) took 91 s instead of 140 s and moved the tenth error to -238 ps, so it stays off here too. Over 150 cycles, the 40 ps run settled to 2.63 ps rms of hunting over its last 40 cycles and the 80 ps run to 7.57 ps, with a slow excursion of 35 ps between cycles 75 and 115 that the 40 ps run does not have.
 
 The bench's own static code sources were kit buffers, 160 MOSFETs that hold still on every time step. They are now sources through 500 Ohm, about a kit buffer's output resistance, which took the ten-cycle run from 140 s to 97 s with the same errors to 0.1 ps. The analog top's own static buffers stay.
+
+## First CI runs
+
+The first whole CI run of the two runs (figures in the README, schematic; settling-run figures with the behavioural oscillator and divider) met every loop row at ss_hot and ff_cold except these, and stopped the bench at tt:
+
+- At tt the bench exited because `early` read late over the settling run's last 20 cycles. The loop was locked (9.3 ps largest error, 2.59 ps rms hunting), but at the tracking step of 1/32 LSB the limit cycle's one-sided runs lasted 22 cycles. The 20-cycle check was sized for the 64-cycle run. It is now the project row `settle_decisions` (at least 2 values over the last 20 cycles), which stays listed at tt with its figure, so that the other figures of the corner are measured.
+- At ff_cold the check run removed 43.7% of its start lag (190 ps to 107 ps), against the project row's 50%. At tt and ss_hot it removed 71.6% and 75.0%. The check run starts at the settling run's mean code, and the phase settles about 100 ps late at ff_cold and about 50 ps late at tt: at that code and filter state the whole transistor top runs a little slower than the fitted oscillator. The fit's two points are taken with the loop held, so without the filter's mean offset in lock (+4.8 mV at tt), and 15 to 49 LSB from the settled code; which of these leaves the difference is not traced yet. The sign of the correction is right at every corner. The row stays listed at ff_cold.
+- Hunting at ss_hot was 3.02 ps against 3 (doc/notes/loop-hunting.md).
+
+CPU, one ngspice thread a run, while every bench shared the cores: 43.2 minutes at ss_hot and 52.5 at ff_cold; at tt the fit, settling, align and check runs took 2.5, 33.0, 1.6 and 7.8 minutes before the bench stopped. The settling run alone took 23.4 minutes at tt outside CI. In the next whole CI run, with the same decks, the bench took 45.9, 45.4 and 53.7 minutes at tt, ss_hot and ff_cold, and gave the same figures. The loop stays over the 30 minutes a corner (`loop-cpu-time` in `signoff/pending`).
