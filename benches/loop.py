@@ -282,7 +282,8 @@ def deck(title, top_lines, top_name, body, initial, control, reference):
     ]) + "\n"
 
 
-RING_IC = ".ic v(xtop.xcore.ip)={vdd} v(xtop.xcore.in)={vdd-0.45}"
+# The ring starts off balance, so it oscillates from the first step
+RING_IC = "v(xtop.xcore.ip)={vdd} v(xtop.xcore.in)={vdd-0.45}"
 CODE = ("(" + " + ".join(f"{1 << i}*v(xtop.c{i}_q)" for i in range(7)) + " + "
         + " + ".join(f"128*v(xtop.u{i}_q)" for i in range(7)) + ") / vdd")
 
@@ -336,7 +337,7 @@ def fit_run(name, band, int_code):
     """
     top = top_variant("almquad_held", add=SENSE)
     body = static_lines(static_levels(band, int_code, hold=1))
-    initial = register_ics(preset_states(int_code, hold=1)) + [RING_IC[4:]]
+    initial = register_ics(preset_states(int_code, hold=1)) + [RING_IC]
     control = [
         f"tran 10p {FIT_TIME:.6g} 0 40p",
         "let ring = v(xtop.xcore.ip) - v(xtop.xcore.in)",
@@ -394,7 +395,7 @@ def settle_run(band, int_code, fit):
 def transistor_run(band, int_code):
     top = top_variant("almquad_loop")
     body = logic_lines(LOGIC, band, int_code) + [""] + static_lines(static_levels(band))
-    initial = register_ics(preset_states(int_code)) + [RING_IC[4:]]
+    initial = register_ics(preset_states(int_code)) + [RING_IC]
     stop = CYCLES * REF_PERIOD + REF_DELAY
     control = loop_control(stop) + ["wrdata loop.txt ref fb i_vdd vprop early hold up dn vbn code"]
     return run("loop", deck(f"almquad closed loop at {CORNER}, N = {DIVIDE}", top, "almquad_loop",
@@ -416,7 +417,7 @@ def check_run(band, int_code, first_rise=None, name="check"):
     levels = static_levels(band)
     levels["hold"] = 0
     body = logic_lines(LOGIC_TRACK, band, int_code, drive_hold=False) + [""] + static_lines(levels)
-    initial = register_ics(preset_states(int_code, hold=1)) + [RING_IC[4:]]
+    initial = register_ics(preset_states(int_code, hold=1)) + [RING_IC]
     toggles = [RELEASE - REF_PERIOD / 2, RELEASE]
     if first_rise is None:
         stop = RELEASE + REF_PERIOD + 2e-9
