@@ -1,10 +1,9 @@
-.subckt almquad_analog ref_clk en hold m0 m1 b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 chop clk_out fb early duty_high vdd vss
+.subckt almquad_analog ref_clk en hold load m0 m1 b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 chop clk_out fb early duty_high vdd vss
 
 * RUNNING CODE REGISTERS
-* The integral code and hold change while the loop runs, so they are taken on the falling reference
-* edge beside their DAC, half a period away from the logic's own edge, and every bit moves together.
-Xreg_clock ref_clk vss vss vdd vdd reg_clk sky130_fd_sc_hd__inv_2 $ drives 15 flop clocks
-Xreg_hold reg_clk hold hold_q vdd vss code_regs
+* The integral code changes while the loop runs, so it is taken on the falling reference edge beside
+* its DAC, half a period away from the logic's own edge, and every bit moves together.
+Xreg_clock ref_clk vss vss vdd vdd reg_clk sky130_fd_sc_hd__inv_2 $ drives 14 flop clocks
 Xreg_c0 reg_clk c0 c0_q vdd vss code_regs
 Xreg_c1 reg_clk c1 c1_q vdd vss code_regs
 Xreg_c2 reg_clk c2 c2_q vdd vss code_regs
@@ -19,6 +18,12 @@ Xreg_u3 reg_clk u3 u3_q vdd vss code_regs
 Xreg_u4 reg_clk u4 u4_q vdd vss code_regs
 Xreg_u5 reg_clk u5 u5_q vdd vss code_regs
 Xreg_u6 reg_clk u6 u6_q vdd vss code_regs
+
+* HOLD AND DIVIDER LOAD
+* Not registered again here: hold must take effect with the reference stopped, and load is already
+* released on a reference edge by the logic.
+Xbuf_hold hold vss vss vdd vdd hold_q sky130_fd_sc_hd__buf_2 $ four blocks' hold inputs
+Xbuf_load load vss vss vdd vdd load_q sky130_fd_sc_hd__buf_1
 
 * STATIC CODE BUFFERS
 * Enable, mode, band, trim and chop hold still while the loop runs.
@@ -69,16 +74,9 @@ Xband b0_q b1_q b2_q b3_q b4_q iband_ref iband vdd vss band_dac
 Xint c0_q c1_q c2_q c3_q c4_q c5_q c6_q u0_q u1_q u2_q u3_q u4_q u5_q u6_q hold_q icopy vbn vdd vss int_dac
 Xvtoi iband icopy vprop vprop_ref hold_q vbb vbn vdd vss vtoi
 
-* QUADRATURE CORE
-Xcore vbb vbn irep idbl0 idbl1 itap0 itap1 itap2 itap3 dbl_p dbl_n tap_out vdd vss quad_core
-
-* OUTPUT AND DUTY DETECTOR
-Xbuffer dbl_p dbl_n t0_q t1_q t2_q t3_q t4_q t5_q t6_q t7_q t8_q t9_q t10_q t11_q t12_q t13_q t14_q t15_q t16_q t17_q t18_q t19_q t20_q t21_q t22_q t23_q t24_q t25_q t26_q t27_q t28_q t29_q t30_q ibuf clk_out vdd vss out_buffer
-Xduty clk_out ref_clk chop_q duty_high vdd vss duty_detector
-
-* FEEDBACK DIVIDER
-Xdiv2 tap_out div2_out vdd vss div2
-Xdiv456 div2_out m0_q m1_q fb vdd vss div456
+* OSCILLATOR PATH
+* quadrature core, output buffer, duty detector and feedback divider
+Xosc ref_clk vbb vbn irep idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf t0_q t1_q t2_q t3_q t4_q t5_q t6_q t7_q t8_q t9_q t10_q t11_q t12_q t13_q t14_q t15_q t16_q t17_q t18_q t19_q t20_q t21_q t22_q t23_q t24_q t25_q t26_q t27_q t28_q t29_q t30_q chop_q m0_q m1_q load_q fb clk_out duty_high vdd vss osc_path
 
 * PROPORTIONAL PATH
 Xpfd ref_clk fb hold_q up dn vdd vss pfd
@@ -89,6 +87,8 @@ Xsampler ref_clk fb early vdd vss bb_sampler
 
 * WIRE ESTIMATES
 Cw_reg_clk reg_clk vss 20f
+Cw_hold_q hold_q vss 10f
+Cw_load_q load_q vss 5f
 Cw_iband_ref iband_ref vss 5f
 Cw_iprop_ref iprop_ref vss 5f
 Cw_icp_ref icp_ref vss 5f
@@ -106,10 +106,6 @@ Cw_vbb vbb vss 20f
 Cw_vprop vprop vss 5f
 Cw_vprop_ref vprop_ref vss 5f
 Cw_vbn vbn vss 20f
-Cw_dbl_p dbl_p vss 5f
-Cw_dbl_n dbl_n vss 5f
-Cw_tap_out tap_out vss 3f
-Cw_div2_out div2_out vss 3f
 Cw_up up vss 2f
 Cw_dn dn vss 2f
 Cw_ref_clk ref_clk vss 15f

@@ -1,4 +1,4 @@
-.subckt div2 clk out vdd vss
+.subckt div2 clk load out vdd vss
 
 * TSPC INPUT STAGE
 * wide pfets for the series pair

@@ -1,4 +1,4 @@
-.subckt div456 clk m0 m1 fb vdd vss
+.subckt div456 clk m0 m1 load fb vdd vss
 
 * CLOCK BUFFERS
 Xclk_inv clk vss vss vdd vdd clk_n sky130_fd_sc_hd__clkinv_2

@@ -1,4 +1,5 @@
 delay_cell stage delay and swing
+.include ../analog/ring_tail.sp
 .include ../analog/delay_cell.sp
 .include ../analog/replica_bias.sp
 .include ../analog/vtoi.sp

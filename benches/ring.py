@@ -13,7 +13,7 @@ OUT = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 
-CHAIN = ("bias_gen", "band_dac", "int_dac", "vtoi", "replica_bias", "doubler", "tap")
+CHAIN = ("bias_gen", "band_dac", "int_dac", "vtoi", "replica_bias", "doubler", "tap", "ring")
 IU = 2e-6
 BANDS = range(32)
 INT_CODES = (0, 1023)

@@ -12,16 +12,11 @@
 * so the first rising feedback edge comes at t_first while the frequency is still f_a.
 
 .subckt tail_sense vbb vbn drain vss
-* The four stages' band and fast tails, same devices as in delay_cell, drains on one held node.
-* They load vbb and vbn as the ring does and carry the ring's tail current.
-Xband1 drain vbb vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
-Xband2 drain vbb vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
-Xband3 drain vbb vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
-Xband4 drain vbb vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
-Xfast1 drain vbn vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16
-Xfast2 drain vbn vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16
-Xfast3 drain vbn vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16
-Xfast4 drain vbn vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16
+* The four stages' tails on one held drain: they load vbb and vbn as the ring does and carry its tail current
+Xtail1 drain vbb vbn vss ring_tail
+Xtail2 drain vbb vbn vss ring_tail
+Xtail3 drain vbb vbn vss ring_tail
+Xtail4 drain vbb vbn vss ring_tail
 .ends
 
 .subckt osc_model vbb vbn irep fb vdd vss
