@@ -5,9 +5,9 @@ module loop_logic #(
   parameter logic [7:0] KI_ACQUIRE = 8'd64,     // one DAC LSB a cycle
   parameter logic [7:0] KI_TRACK = 8'd2         // 1/32 LSB, halved down to from KI_ACQUIRE
 ) (
-  input  logic [23:0] in,        // {trim_units[4:0], mode[1:0], band[4:0], int_preset[9:0], early, ref_clk}
+  input  logic [24:0] in,        // {trim_units[4:0], mode[1:0], band[4:0], int_preset[9:0], rst_n, early, ref_clk}
   output logic [31:0] trim_out,  // {chop, trim[30:0]}
-  output logic [22:0] code_out   // {int_units[6:0], int_binary[6:0], band[4:0], mode[1:0], hold, en}
+  output logic [23:0] code_out   // {int_units[6:0], int_binary[6:0], band[4:0], mode[1:0], load, hold, en}
 );
 
   logic ref_clk;
@@ -17,8 +17,9 @@ module loop_logic #(
   logic [1:0] mode;
   logic [4:0] trim_units;
   logic [7:0] ki;
-  logic [5:0] cycle_count = 6'd0;
-  logic rst_n = 1'b0;
+  logic [5:0] cycle_count;
+  logic rst_n;
+  logic hold;
   logic loaded;
   logic [9:0] code;
   logic [6:0] dac_binary;
@@ -29,12 +30,20 @@ module loop_logic #(
 
   // The deck sets the presets as constant inputs, because the d_cosim shim passes no plusargs.
   // Each vector stays within 32 bits, because the Verilator shim garbles wider ports.
-  assign {trim_units, mode, band, int_preset, early, ref_clk} = in;
+  assign {trim_units, mode, band, int_preset, rst_n, early, ref_clk} = in;
 
-  // RESET AND PRESET LOAD
-  always_ff @(posedge ref_clk) begin
-    rst_n <= 1'b1;
-    if (cycle_count != HOLD_CYCLES) cycle_count <= cycle_count + 6'd1;
+  // HOLD AND DIVIDER LOAD
+  // Set with no reference edge, so the analog blocks start held and stay held while the reference
+  // is absent; the divider's load falls on the same edge, so the divider restarts on it.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) hold <= 1'b1;
+    else hold <= 1'b0;
+  end
+
+  // PRESET LOAD
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) cycle_count <= 6'd0;
+    else if (cycle_count != HOLD_CYCLES) cycle_count <= cycle_count + 6'd1;
   end
 
   assign loaded = (cycle_count >= 6'd2);
@@ -63,6 +72,6 @@ module loop_logic #(
   assign trim_out = {1'b0, trim[30:0]};
   assign code_out = {loaded ? dac_units : preset_units[6:0],
                      loaded ? dac_binary : int_preset[6:0],
-                     band, mode, 1'b0, 1'b1};
+                     band, mode, hold, hold, 1'b1};
 
 endmodule
