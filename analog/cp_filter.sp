@@ -44,8 +44,10 @@ Xr_prop vprop vprop_ref vss sky130_fd_pr__res_high_po w=1 l=29.6
 Xc_ripple vprop vprop_ref sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * HOLD SWITCH
-XMn_hold vprop hold vprop_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp_hold vprop hold_b vprop_ref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Both devices have little overdrive at mid-rail, so they are wide: the offset that a dead reference
+* leaves on vprop must clear within half a feedback period of hold, at ss and 125 C too.
+XMn_hold vprop hold vprop_ref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp_hold vprop hold_b vprop_ref vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * MID-RAIL DIVIDER
 * 49 kOhm, 18 uA
