@@ -1,8 +1,9 @@
-div2 divide-by-2 at 600 and 800 MHz
+div2 divide-by-2 at 600 and 800 MHz, hold and release on load
 .include ../analog/div2.sp
 
 .param fclk=600e6
 .param tclk={1/fclk}
+.param held=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -13,8 +14,15 @@ Vpulse drive 0 PULSE(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
 Xdrive drive 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 Cw_clk clk 0 3f
 
+* LOAD
+* Low in the divide runs. In the hold run it is high until 20.3 ns, a third of the way into a clock
+* period, and falls through the kit buffer that drives it in the analog top.
+Vload load_drive 0 PWL(0 {vdd*held} 20.3n {vdd*held} 20.33n 0)
+Xload_buf load_drive 0 0 vdd vdd load sky130_fd_sc_hd__buf_1
+Cw_load load 0 5f
+
 * DEVICE UNDER TEST
-Xdut clk out vdd_dut 0 div2
+Xdut clk load out vdd_dut 0 div2
 
 * DIV456 CLOCK INPUT AS LOAD
 Xload out 0 0 vdd vdd load_n sky130_fd_sc_hd__clkinv_2
@@ -54,6 +62,30 @@ foreach fmhz 600 800
   end
   echo "out_high_v_$fmhz = $&out_max"
   echo "out_low_v_$fmhz = $&out_min"
+end
+
+* HOLD AND RELEASE AT 600 MHZ
+* out must stay low while load is high and rise on the second clock edge after load falls.
+alterparam fclk=600e6
+alterparam held=1
+reset
+run
+let vhalf = v(vdd)[0]/2
+let t_release = 0
+let t_first = 0
+let t_third = 0
+meas tran held_max max v(out) from=5n to=20n
+meas tran t_release when v(load)=$&vhalf fall=1
+meas tran t_first when v(out)=$&vhalf rise=1 td=$&t_release
+meas tran t_third when v(out)=$&vhalf rise=3 td=$&t_release
+if t_release > 0 and t_first > t_release and t_third > t_first
+  let release_cycles = (t_first - t_release)*600e6
+  let released_ratio = (t_third - t_first)/2*600e6
+  echo "held_out_max_v = $&held_max"
+  echo "release_cycles = $&release_cycles"
+  echo "released_ratio = $&released_ratio"
+else
+  echo "div2 hold run: no release or no output edge after it"
 end
 .endc
 .end

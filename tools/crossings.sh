@@ -4,7 +4,7 @@ set -u
 cd "$(dirname "$0")/.."
 kit=$PDK_ROOT/sky130A/libs.tech/combined
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-decks="bias_gen band_dac int_dac delay_cell doubler tap div2 div456 pfd cp_filter bb_sampler duty_detector out_buffer"
+decks="bias_gen band_dac int_dac delay_cell doubler tap div2 div456 div pfd cp_filter bb_sampler duty_detector out_buffer"
 crossings="ss_cold_low:ss:-40:1.71:low ff_hot_high:ff:125:1.71:high"
 
 header() {
@@ -63,7 +63,7 @@ for crossing in $crossings; do
 
   # RING BENCH
   mkdir -p "$out/ring"
-  cat analog/delay_cell.sp analog/ring.sp > "$out/ring/cells.spice"
+  cat analog/ring_tail.sp analog/delay_cell.sp analog/ring.sp > "$out/ring/cells.spice"
   if SIGNOFF_DIR=$PWD/$out/ring SIGNOFF_HEADER=$PWD/$out/header.spice SIGNOFF_NETLIST=$PWD/$out/ring/cells.spice \
      SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd python3 benches/ring.py > "$out/ring.txt" 2> "$out/ring.err"; then
     echo "$name ring: $(tr '\n' ' ' < "$out/ring.txt")"
