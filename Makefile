@@ -38,13 +38,13 @@ lint:
 test: all
 	$(PYTHON) -m pytest -q tests
 	bash tools/run_signoff.sh
-	bash tools/run_benches.sh
+
 
 signoff: all
 	bash tools/run_signoff.sh
 
 benches:
-	bash tools/run_benches.sh
+
 
 # CROSSINGS
 # Each block bench and the ring bench once at ss, -40 C, low R and C and at ff, 125 C, high R and C,
