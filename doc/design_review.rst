@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and R16 to R27 came from a second reading of the plan and a reading of the first closed loop's netlists and waveforms. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, R16 to R27 came from a second reading of the plan and a reading of the first closed loop's netlists and waveforms, and R28 to R32 from a reading of the reworked loop's netlists, benches and CI waveforms. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R23
      - Static code registers were 1300 of the loop deck's 2200 MOSFETs, and the shared ``vtoi`` diode was far below R9.
      - moderate
-     - Only the integral code and ``hold`` are registered. The static codes pass through kit buffers. ``vtoi`` was rebuilt (R24).
+     - Only the integral code is registered (``hold`` no longer is, R30). The static codes pass through kit buffers. ``vtoi`` was rebuilt (R24).
      - CI prints the CPU time of every bench. The loop bench is a settling run with the behavioural oscillator and divider fitted at the corner and ten reference cycles on transistors (doc/notes/loop-two-runs.md), which took 45.9, 45.4 and 53.7 CPU minutes at tt, ss_hot and ff_cold in CI, still over 30 (listed as ``loop-cpu-time``).
    * - R24
      - The shared bias chain's flicker was 1.7e-6/√Hz of tail current at 10 kHz, 27 to 54 ps through the loop.
@@ -147,3 +147,19 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - The loop is closed once at N = 8 and N = 10 at tt outside CI. The sampler is characterised with its real loads.
      - ``make loop-n`` (loop bench at tt, N = 8 and N = 10, outside CI; doc/notes/loop-other-n.md): both lock. ``bb_sampler`` bench with the analog top's loads on its pins, which prints ``decision_pin_ps`` (doc/notes/latch-decision-skew.md).
+   * - R29
+     - The dividers had no load or restart input, so whatever the sequencer did, the first ``fb`` edge after ``hold`` fell landed anywhere in the reference period. The loop bench hid it by placing its reference after the divider.
+     - serious
+     - ``div2`` and ``div456`` have a ``load`` input and the analog top a ``load`` pin. ``div2`` is held low through a copy of ``load`` retimed on the ring clock, and ``div456`` is held in the state that follows its terminal count with ``fb`` high, so after release both run one whole count and the first ``fb`` edge comes N ring cycles after the ring edge that takes the release. That puts it near the next reference edge, which the terminal count itself would not (doc/notes/div-load-release.md).
+     - ``div`` bench releases ``load`` from a reference-clocked kit flip-flop at eight phases across a ring period at every corner and prints ``release_spread_ps`` (project row ``release_spread``, one ring period at most). The model's cold start with the start phase swept is not built yet.
+   * - R30
+     - ``hold`` passed through a register on the reference clock. With the reference lost after lock it never rose, ``fb`` set DN with nothing to reset it and ``vprop`` fell about 0.4 V. With the reference dead from power-up the gate filters stayed in and the tails took 100 µs to start.
+     - serious
+     - ``hold`` reaches ``int_dac``, ``vtoi``, ``pfd`` and ``cp_filter`` through one kit buffer and no register. In the co-simulated logic it comes from a flip-flop set asynchronously at reset and cleared on a reference edge. The ``cp_filter`` hold switch was widened so that it clears the offset left by a dead reference within a few nanoseconds (doc/notes/hold-switch-speed.md).
+     - ``hold`` bench at every corner: ``ref_stop_mv`` (project row ``hold_ref_stop``, 5 mV) and ``powerup_us`` (project row ``hold_powerup``, 5 µs). The ``pfd`` bench clears a set DN with ``hold`` and no clock. The logic's own hold flip-flop and its dead-reference case are not built yet.
+   * - R31
+     - The locked loop's ``early`` read late for 22 cycles in a row at the tracking step in the CI settling run at tt, so a loss-of-lock rule on a shorter one-sided run reports loss of lock in lock, and ``integral_path`` never returns Ki to acquisition after a real loss.
+     - moderate
+     - Loss of lock on a one-sided run well beyond the limit cycle's longest, and loss of lock returns Ki to acquisition.
+     - Not built yet (``lock_detect`` and its logic-bench cases).
+
