@@ -20,11 +20,11 @@ FIRST_EDGE = 10e-9
 BAND = 16
 TAIL_V = 1.0
 
-# Each pair runs on its own from an operating point at A: A is held, then B, then A and B alternate
-# every cycle, so the filtered unit gate has only that pair's steps on it, as in the loop, where
-# the code moves an LSB at a time. The boundaries of the seven thermometer units come first, then
-# binary carries and the pairs that misbehaved in the first loop. The LSB comes from a run of
-# code 0 and code 1023 with hold high, so the filters are bypassed and that large step settles.
+# Each pair has a transient of its own from an operating point at A: A is held, then B, then A and
+# B alternate every cycle, so the filtered unit gate has only that pair's steps on it, as in the
+# loop, where the code moves an LSB at a time. The boundaries of the seven thermometer units come
+# first, then binary carries and the pairs that misbehaved in the first loop. The LSB comes from a
+# run of code 0 and code 1023 with hold high, so the filters are bypassed and that large step settles.
 PAIRS = [(128 * k - 1, 128 * k) for k in range(1, 8)] + [(63, 64), (340, 341)]
 SETTLE = 1
 HOLD = 2
@@ -32,8 +32,8 @@ DITHER = 6
 FULL_HOLD = 3
 
 
-def bit_sources(codes):
-    """PWL sources for the register inputs, changed 1 ns after each rising reference edge."""
+def bit_points(codes):
+    """PWL points of each register input, changed 1 ns after each rising reference edge."""
     names = [f"c{i}" for i in range(7)] + [f"u{i}" for i in range(7)]
     levels = {name: [] for name in names}
     for code in codes:
@@ -41,14 +41,21 @@ def bit_sources(codes):
         for i in range(7):
             levels[f"c{i}"].append((code >> i) & 1)
             levels[f"u{i}"].append(1 if i < units else 0)
-    lines = []
+    points = {}
     for name in names:
-        points = [f"0 {levels[name][0] * VDD:.3g}"]
+        points[name] = [f"0 {levels[name][0] * VDD:.3g}"]
         for n in range(1, len(codes)):
             if levels[name][n] != levels[name][n - 1]:
                 t = FIRST_EDGE + n * REF_PERIOD + 1e-9
-                points.append(f"{t:.6g} {levels[name][n - 1] * VDD:.3g}")
-                points.append(f"{t + 100e-12:.6g} {levels[name][n] * VDD:.3g}")
+                points[name].append(f"{t:.6g} {levels[name][n - 1] * VDD:.3g}")
+                points[name].append(f"{t + 100e-12:.6g} {levels[name][n] * VDD:.3g}")
+    return points
+
+
+def bit_sources(codes):
+    """PWL sources for the register inputs, each through a kit buffer."""
+    lines = []
+    for name, points in bit_points(codes).items():
         lines.append(f"Vd_{name} d_{name}_src 0 PWL({' '.join(points)})")
         lines.append(f"Xd_{name} d_{name}_src vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1")
     return lines
@@ -62,11 +69,11 @@ def kit_cells():
     return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
 
 
-def deck(codes, hold, record):
-    stop = FIRST_EDGE + len(codes) * REF_PERIOD
+def deck(codes, hold, title):
+    """Netlist of the bench with the register inputs at codes and hold at hold, no control part."""
     band_bits = " ".join(f"b{i}" for i in range(5))
     lines = [
-        f"almquad int_dac code steps from its registers, {record}",
+        f"almquad int_dac code steps from its registers, {title}",
         f".include {HEADER}",
         f".include {NETLIST}",
         *kit_cells(),
@@ -115,39 +122,63 @@ def deck(codes, hold, record):
           for k in range(4)],
         *[f"Xband{k} tail_band vbb 0 0 sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74"
           for k in range(4)],
-        "",
-        ".control",
-        "set num_threads=1",
+    ]
+    return lines
+
+
+def run_lines(codes, hold, record):
+    """Control lines of one run: the register inputs and hold are set by alter, so every run
+    starts from its own operating point, and the run is written out and dropped."""
+    stop = FIRST_EDGE + len(codes) * REF_PERIOD
+    lines = [f"alter @vd_{name}[pwl] = [ {' '.join(points)} ]" for name, points in bit_points(codes).items()]
+    return lines + [
+        f"alter @vhold[dc] = {hold * VDD!r}",
         f"tran 10p {stop:.6g} 0 100p",
         "let i_fast = -i(vtail_fast) / 4",
         "let i_band = -i(vtail_band) / 4",
         "let reg = v(reg_clk)",
+        f"wrdata {record} reg i_fast i_band",
+        "destroy all",
+    ]
+
+
+def simulate(runs):
+    """Every run in one ngspice process, one thread, so the models and netlist are parsed once.
+
+    runs maps a name to (codes, hold); returns the path of each run's record.
+    """
+    first_codes, first_hold = next(iter(runs.values()))
+    control = [
+        ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {record} reg i_fast i_band",
-        ".endc",
-        ".end",
+        "save v(reg_clk) i(vtail_fast) i(vtail_band)",
     ]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(name, codes, hold):
-    """One ngspice run of the codes, one thread; returns the path of its record."""
-    record = f"{name}.txt"
-    with open(os.path.join(OUT, f"{name}.sp"), "w") as handle:
-        handle.write(deck(codes, hold, record))
-    run = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=OUT)
+    for name, (codes, hold) in runs.items():
+        control += run_lines(codes, hold, f"{name}.txt")
+    control += [".endc", ".end"]
+    with open(os.path.join(OUT, "steps.sp"), "w") as handle:
+        handle.write("\n".join(deck(first_codes, first_hold, "every run") + [""] + control) + "\n")
+    run = subprocess.run(["ngspice", "-b", "-o", "steps.log", "steps.sp"], cwd=OUT)
     if run.returncode != 0:
-        sys.exit(f"ngspice failed with code {run.returncode}, see {OUT}/{name}.log")
-    return os.path.join(OUT, record)
+        sys.exit(f"ngspice failed with code {run.returncode}, see {OUT}/steps.log")
+    # A failed alter leaves the previous run's sources in place and the run goes on, so any error fails.
+    with open(os.path.join(OUT, "steps.log")) as handle:
+        errors = [line for line in handle if line.startswith("Error")]
+    if errors:
+        sys.exit(f"ngspice: {errors[0].strip()}, see {OUT}/steps.log")
+    return {name: os.path.join(OUT, f"{name}.txt") for name in runs}
 
 
 def main():
     start = time.time()
-    full = simulate("step_full_scale", full_scale_codes(FULL_HOLD), 1)
-    pairs = {(a, b): simulate(f"step_{a}_{b}", pair_codes(a, b, SETTLE, HOLD, DITHER), 0) for a, b in PAIRS}
+    runs = {"step_full_scale": (full_scale_codes(FULL_HOLD), 1)}
+    runs.update({f"step_{a}_{b}": (pair_codes(a, b, SETTLE, HOLD, DITHER), 0) for a, b in PAIRS})
+    records = simulate(runs)
+    pairs = {(a, b): records[f"step_{a}_{b}"] for a, b in PAIRS}
     try:
-        figures = dac_step_figures(full, FULL_HOLD, pairs, SETTLE, HOLD, DITHER,
+        figures = dac_step_figures(records["step_full_scale"], FULL_HOLD, pairs, SETTLE, HOLD, DITHER,
                                    vdd=VDD, ref_period=REF_PERIOD)
     except WaveformError as error:
         sys.exit(f"int_dac step figures: {error}")

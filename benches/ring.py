@@ -23,6 +23,10 @@ F_LOCK = 600e6
 SEARCH_COUNT = 64
 TEMPS = (-40, 125)
 SUPPLIES = (1.71, 1.89)
+STEPS_PER_CYCLE = 50
+STEP_MARGIN = 1.1          # time step of a step run set for this multiple of its start frequency
+MID_MARGIN = 1.4           # the same for the mid-band run, which starts from a guess
+STEP_SETTLE = 60e-9        # past the 20 cycles after a step, 7 time constants of the slowest pole in all
 
 
 def tail_reference(band, int_code):
@@ -128,11 +132,24 @@ def values(text, key):
     return [float(v) for v in re.findall(rf"^{key} = (\S+)", text, re.M)]
 
 
-def period_control(tag, f_est, cycles=(5, 9)):
-    period = 1 / f_est
+def run_errors(name):
+    """Error lines in a run's log, less those of a failed measure, which the caller checks.
+
+    A failed alter leaves the previous point's source in place, so a run that moves its deck by
+    alter must have none.
+    """
+    with open(os.path.join(OUT, name + ".log")) as handle:
+        lines = handle.read().splitlines()
+    measure = ("measure", "divide", "Can't evaluate")
+    return [line for line in lines if line.startswith("Error") and not any(word in line for word in measure)]
+
+
+def frequency_lines(tag, f_step, f_stop, cycles=(5, 9), margin=2):
+    """Transient at STEPS_PER_CYCLE steps a cycle of f_step, run to margin cycles of f_stop past the
+    last rise, and the mean frequency between the two rises of the oscillator's stage 1 output."""
     first, last = cycles
     return [
-        f"tran {period / 50:.4g} {period * (last + 4):.4g}",
+        f"tran {1 / f_step / STEPS_PER_CYCLE:.4g} {(1 / f_stop) * (last + margin):.4g}",
         "let diff = v(xcore.ip) - v(xcore.in)",
         "let t_first = -1",
         "let t_last = -1",
@@ -146,12 +163,80 @@ def period_control(tag, f_est, cycles=(5, 9)):
     ]
 
 
+def period_control(tag, f_est, cycles=(5, 9)):
+    return frequency_lines(tag, f_est, f_est, cycles, margin=4)
+
+
+def code_alters(band, int_code, supply):
+    """alter lines that move the code sources of circuit() to another band and integral code."""
+    units = int_code >> 7
+    levels = [(f"vb{i}", (band >> i) & 1) for i in range(5)]
+    levels += [(f"vc{i}", (int_code >> i) & 1) for i in range(7)]
+    levels += [(f"vu{i}", int(i < units)) for i in range(7)]
+    return [f"alter @{name}[dc] = {bit * supply!r}" for name, bit in levels]
+
+
+def corner_setup(temp, supply):
+    """Control lines that move a circuit() deck, written with supply and temp left at None, to
+    another temperature and supply; the reset applies the supply to every source and to the .ic."""
+    return [f"alterparam vdd={supply!r}", "reset", f"option temp={temp!r}"]
+
+
+def step_lines(step_at, f_start, record):
+    """Proportional step on a running oscillator, written out from the start to STEP_SETTLE past
+    20 cycles after the step."""
+    return [
+        f"alter @vstep[pulse] = [ 0 {PROP_STEP_V} {step_at:.4g} 100p 100p 1 2 ]",
+        f"tran {1 / (f_start * STEP_MARGIN) / STEPS_PER_CYCLE:.4g} {step_at + 20 / f_start + STEP_SETTLE:.4g}",
+        "let diff = v(xcore.ip) - v(xcore.in)",
+        f"wrdata {record} diff",
+        "destroy all",
+    ]
+
+
+def sweep(name, lines, points, after=()):
+    """Frequencies of many points from one ngspice run, so the models and netlist are parsed once.
+
+    points are (tag, setup, f_step, f_stop), setup being the control lines that move the deck to the
+    point; after is run last. A point whose measure failed is run again over a longer window, and
+    one that ran faster than f_step again at a finer step.
+    """
+    def control(batch):
+        found = []
+        for tag, setup, f_step, f_stop in batch:
+            found += setup + frequency_lines(tag, f_step, f_stop) + ["destroy all"]
+        return found
+
+    text = run_deck(name, lines, control(points) + list(after))
+    if run_errors(name):
+        sys.exit(f"{name}: {run_errors(name)[0]}")
+    found, retry = {}, []
+    for tag, setup, f_step, f_stop in points:
+        f = (values(text, tag) or [-1])[0]
+        if f <= 0:
+            retry.append((tag, setup, f_step, f_stop / 1.5))
+        elif f > f_step:
+            retry.append((tag, setup, f * STEP_MARGIN, f))
+        else:
+            found[tag] = f
+    if retry:
+        text = run_deck(name + "_retry", lines, control(retry))
+        if run_errors(name + "_retry"):
+            sys.exit(f"{name}_retry: {run_errors(name + '_retry')[0]}")
+        for tag, _, f_step, _ in retry:
+            f = (values(text, tag) or [-1])[0]
+            if not 0 < f <= f_step:
+                sys.exit(f"no frequency at {STEPS_PER_CYCLE} steps a cycle for {tag}")
+            found[tag] = f
+    return found
+
+
 def main():
     start = time.time()
 
     # MID BAND CALIBRATION AND STAGE PHASE
     f_guess = 600e6 * tail_reference(MID_BAND, 0) / tail_reference(MID_BAND, 512)
-    control = period_control("f_mid", f_guess, (6, 10))
+    control = frequency_lines("f_mid", f_guess * MID_MARGIN, f_guess, (6, 10), margin=4)
     control += [
         "let s2 = v(xcore.s2p) - v(xcore.s2n)",
         "wrdata mid_wave.txt diff s2",
@@ -171,6 +256,8 @@ def main():
     if not f_mid or f_mid[0] <= 0:
         sys.exit("no oscillation at mid band")
     f_mid = f_mid[0]
+    if f_mid > f_guess * MID_MARGIN:
+        sys.exit(f"mid band at {f_mid / 1e6:.1f} MHz, faster than its time step allows")
     phase = stage_phase(os.path.join(OUT, "mid_wave.txt"))
     swing = values(text, "swing")[0]
     vbp = values(text, "vbp")[0]
@@ -184,17 +271,22 @@ def main():
         print(f"vbn_v = {vbn:.3f}")
         return
 
-    # BAND SWEEP
-    freq = {}
+    supply = float(os.environ["SIGNOFF_VDD"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+
+    # BAND SWEEP AND PROPORTIONAL STEP
+    # The tail ratio overstates the fall of frequency below mid band (K_f under 1), so the estimate
+    # there is the ratio to the power 0.7, which stays above the frequency for K_f from 0.7 to 1.
+    points = []
     for int_code in INT_CODES:
         for band in BANDS:
-            f_est = f_mid * tail_reference(band, int_code) / tail_reference(MID_BAND, 0)
-            tag = f"f_{band}_{int_code}"
-            text = run_deck(tag, circuit(band, int_code), period_control(tag, f_est))
-            found = values(text, tag)
-            if not found or found[0] <= 0:
-                sys.exit(f"no frequency for band {band} integral code {int_code}")
-            freq[band, int_code] = found[0]
+            ratio = tail_reference(band, int_code) / tail_reference(MID_BAND, 0)
+            f_est = f_mid * (ratio if ratio >= 1 else ratio ** 0.7)
+            points.append((f"f_{band}_{int_code}", code_alters(band, int_code, supply), f_est, f_est))
+    step_at = 12 / f_mid
+    after = code_alters(MID_BAND, 0, supply) + step_lines(step_at, f_mid, "step_wave.txt")
+    found = sweep("bands", circuit(MID_BAND, 0), points, after)
+    freq = {(band, int_code): found[f"f_{band}_{int_code}"] for int_code in INT_CODES for band in BANDS}
     with open(os.path.join(OUT, "tuning.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "int_code", "freq_mhz"])
@@ -205,17 +297,9 @@ def main():
     overlap = min((freq[k, high] - freq[k + 1, low]) / freq[k + 1, low] * 100 for k in range(31))
     kf = math.log(freq[MID_BAND + 1, low] / freq[MID_BAND - 1, low]) / math.log(
         tail_reference(MID_BAND + 1, low) / tail_reference(MID_BAND - 1, low))
-
-    # PROPORTIONAL STEP
-    step_at = 12 / f_mid
-    settle = 20 / f_mid + 200e-9
-    control = [
-        f"tran {1 / f_mid / 50:.4g} {step_at + settle:.4g}",
-        "let diff = v(xcore.ip) - v(xcore.in)",
-        "wrdata step_wave.txt diff",
-    ]
-    run_deck("prop_step", circuit(MID_BAND, 0, step_at), control)
     pole, step_pct = step_fit(os.path.join(OUT, "step_wave.txt"), step_at)
+    if step_pct / 100 >= STEP_MARGIN - 1:
+        sys.exit("proportional step ran faster than its time step allows")
 
     # LOCK CODES FOR 600 MHZ, WHERE THE BAND SEARCH PUTS THEM
     lock_band = min(BANDS, key=lambda b: abs((freq[b, low] + freq[b, high]) / 2 - F_LOCK))
@@ -226,33 +310,24 @@ def main():
     spacing = max(abs(freq[b, low] / f_low - 1) for b in neighbours) * 100
     residual = spacing / 2 + 100 / SEARCH_COUNT
 
-    # DRIFT AT THE LOCK CODES
-    corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    drift_freq = []
-    for temp, supply in [(corner_temp, corner_vdd)] + [(t, v) for t in TEMPS for v in SUPPLIES]:
-        tag = f"drift_{temp:g}_{supply:g}".replace("-", "m").replace(".", "p")
-        text = run_deck(tag, circuit(lock_band, lock_code, temp=temp, supply=supply),
-                        period_control(tag, F_LOCK))
-        found = values(text, tag)
-        if not found or found[0] <= 0:
-            sys.exit(f"no frequency at {temp} C and {supply} V")
-        drift_freq.append(found[0])
-    drift = (max(drift_freq) - min(drift_freq)) / drift_freq[0] * 100
-
-    # TRIODE HEADROOM OF THE LOADS AT THE TOP BAND AND CODE
-    headroom = min(load_headroom(temp) for temp in TEMPS)
-
-    # REPLICA POLE AT THE TOP BAND AND CODE
+    # DRIFT AT THE LOCK CODES AND REPLICA POLE AT THE TOP BAND AND CODE
+    points = []
+    for temp, vdd in [(corner_temp, supply)] + [(t, v) for t in TEMPS for v in SUPPLIES]:
+        tag = f"drift_{temp:g}_{vdd:g}".replace("-", "m").replace(".", "p")
+        points.append((tag, corner_setup(temp, vdd), F_LOCK * STEP_MARGIN, F_LOCK))
     f_top = freq[31, high]
     step_at = 12 / f_top
-    control = [
-        f"tran {1 / f_top / 50:.4g} {step_at + 20 / f_top + 200e-9:.4g}",
-        "let diff = v(xcore.ip) - v(xcore.in)",
-        "wrdata top_step_wave.txt diff",
-    ]
-    run_deck("top_step", circuit(31, high, step_at), control)
-    top_pole, _ = step_fit(os.path.join(OUT, "top_step_wave.txt"), step_at)
+    after = corner_setup(corner_temp, supply) + code_alters(31, high, supply)
+    after += step_lines(step_at, f_top, "top_step_wave.txt")
+    found = sweep("drift", circuit(lock_band, lock_code), points, after)
+    drift_freq = [found[tag] for tag, _, _, _ in points]
+    drift = (max(drift_freq) - min(drift_freq)) / drift_freq[0] * 100
+    top_pole, top_pct = step_fit(os.path.join(OUT, "top_step_wave.txt"), step_at)
+    if top_pct / 100 >= STEP_MARGIN - 1:
+        sys.exit("top band step ran faster than its time step allows")
+
+    # TRIODE HEADROOM OF THE LOADS AT THE TOP BAND AND CODE
+    headroom = min(load_headrooms(TEMPS))
 
     print(f"fmin_mhz = {freq[0, low] / 1e6:.2f}")
     print(f"fmax_mhz = {freq[31, high] / 1e6:.2f}")
@@ -276,34 +351,50 @@ def main():
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)
 
 
-def load_headroom(temp):
-    """Vsg - |Vt| - Vsw of the replica load at band 31 and code 1023, from an operating point.
+def load_headrooms(temps):
+    """Vsg - |Vt| - Vsw of the replica load at band 31 and code 1023, from an operating point at
+    each temperature, in one ngspice run.
 
     A lone load device biased at the replica's Vsg and Vsd gives the threshold, because the kit's
     devices inside the netlist may be renumbered.
     """
-    lines = circuit(31, 1023, temp=temp) + [
+    lines = circuit(31, 1023) + [
         "Eprobe_g probe_g 0 xcore.vbp 0 1",
         "Eprobe_d probe_d 0 xcore.xreplica.rep 0 1",
         "Xprobe probe_d probe_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
     ]
-    control = [
-        "op",
-        "let vsg = v(vdd) - v(xcore.vbp)",
-        "let vsw = v(vdd) - v(xcore.xreplica.rep)",
-        "let vth = abs(@m.xprobe.msky130_fd_pr__pfet_01v8[vth])",
-        "let headroom = vsg - vth - vsw",
-        'echo "headroom = $&headroom"',
-        'echo "load_vsg = $&vsg"',
-        'echo "load_vth = $&vth"',
-        'echo "replica_swing = $&vsw"',
-    ]
-    tag = f"headroom_{temp:g}".replace("-", "m")
-    text = run_deck(tag, lines, control)
-    found = values(text, "headroom")
-    if not found:
-        sys.exit(f"no load headroom at {temp} C")
-    return found[0]
+    control = []
+    tags = [f"headroom_{temp:g}".replace("-", "m") for temp in temps]
+    for temp, tag in zip(temps, tags):
+        control += [
+            "reset",
+            f"option temp={temp!r}",
+            "op",
+            "let vsg = v(vdd) - v(xcore.vbp)",
+            "let vsw = v(vdd) - v(xcore.xreplica.rep)",
+            "let vth = abs(@m.xprobe.msky130_fd_pr__pfet_01v8[vth])",
+            "let headroom = vsg - vth - vsw",
+            f'echo "{tag} = $&headroom"',
+            f'echo "{tag}_load_vsg = $&vsg"',
+            f'echo "{tag}_load_vth = $&vth"',
+            f'echo "{tag}_replica_swing = $&vsw"',
+            "destroy all",
+        ]
+    text = run_deck("headroom", lines, control)
+    if run_errors("headroom"):
+        sys.exit(f"headroom: {run_errors('headroom')[0]}")
+    found = []
+    for temp, tag in zip(temps, tags):
+        value = re.findall(rf"^{tag} = ([-+0-9.eE]+)\s*$", text, re.M)
+        if not value:
+            sys.exit(f"no load headroom at {temp} C")
+        found.append(float(value[0]))
+    return found
+
+
+def load_headroom(temp):
+    """Vsg - |Vt| - Vsw of the replica load at band 31 and code 1023 at one temperature."""
+    return load_headrooms([temp])[0]
 
 
 # WAVEFORM ANALYSIS

@@ -107,6 +107,16 @@ def test_truncated_record_fails(tmp_path):
         figures(full, pairs)
 
 
+def test_record_without_last_edge_fails(tmp_path):
+    # the dither mean ends at the last register edge, so a record cut just before it must fail
+    full, pairs = records(tmp_path)
+    codes = pair_codes(127, 128, SETTLE, HOLD, DITHER)
+    last_edge_row = round((FIRST + (len(codes) - 1) * PERIOD) / 0.05e-9)
+    write_record(pairs[127, 128], codes, rows=last_edge_row - 10)
+    with pytest.raises(WaveformError):
+        figures(full, pairs)
+
+
 def test_garbled_record_fails(tmp_path):
     full, pairs = records(tmp_path)
     lines = full.read_text().splitlines()

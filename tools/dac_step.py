@@ -36,9 +36,9 @@ class _Record:
         self.current = column(data, fast)
         self.total = self.current + column(data, band)
         self.edges = edges(self.t, column(data, clock), vdd / 2, "rise", 0.1 * vdd)
-        if len(self.edges) < len(codes) - 1:
-            raise WaveformError(f"{path}: {len(self.edges)} register clock edges, {len(codes) - 1} needed")
-        periods = np.diff(self.edges[:len(codes) - 1])
+        if len(self.edges) < len(codes):
+            raise WaveformError(f"{path}: {len(self.edges)} register clock edges, {len(codes)} needed")
+        periods = np.diff(self.edges[:len(codes)])
         if np.any(np.abs(periods - ref_period) > 0.01 * ref_period):
             raise WaveformError(f"{path}: register clock period differs from the reference period")
         # Windows end a tenth of a period before a register edge, so the next code never leaks in.
