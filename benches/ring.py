@@ -235,28 +235,34 @@ def main():
     start = time.time()
 
     # MID BAND CALIBRATION AND STAGE PHASE
+    # A crossing can run the mid band faster than the guess allows for, so that run is made again
+    # with its step set from the frequency it measured.
     f_guess = 600e6 * tail_reference(MID_BAND, 0) / tail_reference(MID_BAND, 512)
-    control = frequency_lines("f_mid", f_guess * MID_MARGIN, f_guess, (6, 10), margin=4)
-    control += [
-        "let s2 = v(xcore.s2p) - v(xcore.s2n)",
-        "wrdata mid_wave.txt diff s2",
-        "let high = -1",
-        "let low = -1",
-        f"meas tran high max v(xcore.ip) from={6 / f_guess:.4g}",
-        f"meas tran low min v(xcore.ip) from={6 / f_guess:.4g}",
-        "let swing = high - low",
-        "let vbp_end = v(xcore.vbp)[length(time) - 1]",
-        "let vbn_end = v(vbn)[length(time) - 1]",
-        'echo "swing = $&swing"',
-        'echo "vbp = $&vbp_end"',
-        'echo "vbn = $&vbn_end"',
-    ]
-    text = run_deck("mid", circuit(MID_BAND, 0), control)
-    f_mid = values(text, "f_mid")
-    if not f_mid or f_mid[0] <= 0:
-        sys.exit("no oscillation at mid band")
-    f_mid = f_mid[0]
-    if f_mid > f_guess * MID_MARGIN:
+    for _ in range(2):
+        control = frequency_lines("f_mid", f_guess * MID_MARGIN, f_guess, (6, 10), margin=4)
+        control += [
+            "let s2 = v(xcore.s2p) - v(xcore.s2n)",
+            "wrdata mid_wave.txt diff s2",
+            "let high = -1",
+            "let low = -1",
+            f"meas tran high max v(xcore.ip) from={6 / f_guess:.4g}",
+            f"meas tran low min v(xcore.ip) from={6 / f_guess:.4g}",
+            "let swing = high - low",
+            "let vbp_end = v(xcore.vbp)[length(time) - 1]",
+            "let vbn_end = v(vbn)[length(time) - 1]",
+            'echo "swing = $&swing"',
+            'echo "vbp = $&vbp_end"',
+            'echo "vbn = $&vbn_end"',
+        ]
+        text = run_deck("mid", circuit(MID_BAND, 0), control)
+        f_mid = values(text, "f_mid")
+        if not f_mid or f_mid[0] <= 0:
+            sys.exit("no oscillation at mid band")
+        f_mid = f_mid[0]
+        if f_mid <= f_guess * MID_MARGIN:
+            break
+        f_guess = f_mid
+    else:
         sys.exit(f"mid band at {f_mid / 1e6:.1f} MHz, faster than its time step allows")
     phase = stage_phase(os.path.join(OUT, "mid_wave.txt"))
     swing = values(text, "swing")[0]

@@ -147,6 +147,11 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - The loop is closed once at N = 8 and N = 10 at tt outside CI. The sampler is characterised with its real loads.
      - ``make loop-n`` (loop bench at tt, N = 8 and N = 10, outside CI; doc/notes/loop-other-n.md): both lock. ``bb_sampler`` bench with the analog top's loads on its pins, which prints ``decision_pin_ps`` (doc/notes/latch-decision-skew.md).
+   * - R28
+     - The noise budget held ``vbp`` ideal and left ``replica_bias`` out, yet ``vbp`` sets all eight loads at once. The quarter-scale replica's ``vbp`` noise through the ring's d ln f / d vbp came to about 30 ps, against a 12 ps row whose budget read 10.8 ps.
+     - serious
+     - The noise bench carries a replica line: ``.noise`` of ``vbp`` with the replica's loop closed at the lock point, times d ln f / d vbp of the ring at the lock codes, device by device. The replica was resized against it in three recorded attempts (five cells' current, long followers, wide OTA pair, 1.8 pF compensation) and reads about 8 to 9 ps. The line is thermal noise of the replica's own tail and load near the crossover, which falls only as the square root of its current, so its 2 ps line would take about 16 to 22 mA (doc/notes/replica-noise.md).
+     - ``noise`` bench prints ``replica_ps`` (project row ``replica_jitter``, 2 ps) and ``ring_ps`` (project row ``ring_jitter``, 5 ps) at every corner, and ``rj_ps`` includes the replica. Both lines are unmet and listed. The ``ring`` bench prints the replica pole at band 31 and code 1023 and the load headroom.
    * - R29
      - The dividers had no load or restart input, so whatever the sequencer did, the first ``fb`` edge after ``hold`` fell landed anywhere in the reference period. The loop bench hid it by placing its reference after the divider.
      - serious

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Runs each block bench and the ring bench once at the crossings that the sign-off corners leave out.
+# Runs each block bench, the ring bench and the hold bench once at the crossings that the sign-off corners leave out.
 set -u
 cd "$(dirname "$0")/.."
 kit=$PDK_ROOT/sky130A/libs.tech/combined
@@ -69,6 +69,18 @@ for crossing in $crossings; do
     echo "$name ring: $(tr '\n' ' ' < "$out/ring.txt")"
   else
     echo "$name ring: FAILED, see $out/ring.err"
+    status=1
+  fi
+
+  # HOLD BENCH
+  mkdir -p "$out/hold"
+  cat analog/bias_gen.sp analog/band_dac.sp analog/int_dac.sp analog/vtoi.sp analog/ring_tail.sp analog/pfd.sp \
+    analog/cp_filter.sp analog/code_regs.sp > "$out/hold/cells.spice"
+  if SIGNOFF_DIR=$PWD/$out/hold SIGNOFF_HEADER=$PWD/$out/header.spice SIGNOFF_NETLIST=$PWD/$out/hold/cells.spice \
+     SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd python3 benches/hold.py > "$out/hold.txt" 2> "$out/hold.err"; then
+    echo "$name hold: $(tr '\n' ' ' < "$out/hold.txt")"
+  else
+    echo "$name hold: FAILED, see $out/hold.err"
     status=1
   fi
 done
