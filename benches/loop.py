@@ -1,24 +1,4 @@
 #!/usr/bin/env python3
-"""Closed-loop bench.
-
-A whole transistor loop takes 36 to 52 CPU minutes a corner for 64 reference cycles, over the 30
-minutes after which the specification asks for two runs in its place, and the hunting row needs about
-150 cycles to reach the tracking step. So by default (LOOP_RUN=two) the bench makes:
-
-  fit      two short runs of the whole analog top on transistors, loop held, at the preset integral
-           code -+ FIT_STEP: ring frequency against the ring's sensed tail current;
-  settle   the settling run: every block as transistors except the quadrature core, the output path
-           and the divider, which the fitted behavioural oscillator and divider stand in for;
-           start, lock, static phase and hunting figures;
-  check    ten reference cycles of the whole top on transistors, started in lock at the settled code
-           with the feedback CHECK_OFFSET late: the count of ring cycles in each feedback period, the
-           correction of the offset, the sampler's first decision, and power. hold is high while the
-           ring starts and is released a little before the first feedback edge, which the align run
-           (the same deck, stopped before the reference's first rising edge) gives.
-
-LOOP_RUN=transistor runs the whole loop on transistors for LOOP_CYCLES (64) cycles instead, as make
-loop-n does at N = 8 and 10. Each figure names its run on stderr.
-"""
 import os
 import resource
 import subprocess
@@ -28,7 +8,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from tools.lock_codes import lock_codes  # noqa: E402
+from benches.start_codes import StartCodeError, find_start_codes  # noqa: E402
 from tools.loop_figures import check_figures, loop_figures  # noqa: E402
 from tools.waveform import WaveformError, column, crossings, edges, read_wrdata  # noqa: E402
 
@@ -39,9 +19,11 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 CORNER = os.environ["SIGNOFF_CORNER"]
 VDD = float(os.environ["SIGNOFF_VDD"])
 LOGIC = os.path.join(ROOT, "build", "cosim", "loop_logic.so")
-# The same logic built with the tracking step from the first cycle and no hold, for the check run
+# The same logic built with the tracking step from the first cycle, for the check run
 LOGIC_TRACK = os.path.join(ROOT, "build", "cosim", "loop_logic_track.so")
 
+# two: start codes, fit runs, the settling run and the check run; transistor: the whole loop on
+# transistors for LOOP_CYCLES, as make loop-n and loop-long run it
 RUN = os.environ.get("LOOP_RUN", "two")
 if RUN not in ("two", "transistor"):
     sys.exit(f"LOOP_RUN = {RUN}: two or transistor")
@@ -55,43 +37,44 @@ MODES = {8: 0, 10: 1, 12: 2}
 if DIVIDE not in MODES:
     sys.exit(f"LOOP_N = {DIVIDE}: the divider has N = 8, 10 and 12")
 MODE = MODES[DIVIDE]
+RING_HZ = DIVIDE / REF_PERIOD
 TRIM_UNITS = 15
 
-# The reference's first rising edge. In the whole-transistor run the divider starts from its
-# operating-point state, so the error at that edge is not set here; the start_error_ps row checks that
-# it is large enough. In the settling run the model's first feedback edge comes START_LAG later.
-REF_DELAY = float(os.environ.get("LOOP_REF_DELAY", "10e-9"))
+# rst_n rises at RESET_RELEASE, and the reference's first rising edge at REF_DELAY clears hold and load.
+# The next edge, the first the phase detector compares, comes START_LAG early against a period, so the
+# divider's first edge after its release is that much late.
+RESET_RELEASE = 3e-9
+REF_DELAY = 10e-9
 START_LAG = 5e-9
 
-FIT_STEP = 32          # integral LSBs each side of the preset for the oscillator fit
-FIT_TIME = 24e-9       # fit runs; the ring is read from FIT_FROM on
+FIT_STEP = 32          # integral LSBs each side of the centre code for the oscillator fit
+FIT_TIME = 22e-9       # fit runs; the ring is read from FIT_FROM on
 FIT_FROM = 8e-9
-TAIL_DRAIN = 1.0       # held drain of the sensing tails: the ring's mean tail voltage is 0.99 V at tt
+TAIL_DRAIN = 1.0       # held drain of the sensing tails: the ring's mean tail voltage is 0.98 V at tt
 CHECK_CYCLES = 10
-# Feedback lag at the check run's first edge, beyond the settled static phase. In a run at tt with
-# 100 ps the lag first grew by 40 ps while the filter's mean offset built up from hold, which hid the
-# correction, so the lag is twice that.
+# Feedback lag at the check run's first compared edge, beyond the settled static phase. In a run at tt
+# with 100 ps the lag first grew by 40 ps while the filter's mean offset built up from hold, which hid
+# the correction, so the lag is twice that.
 CHECK_OFFSET = 200e-12
-RELEASE = 15e-9         # hold falls on this falling reference edge of the check run
-RELEASE_MARGIN = 1e-9   # the first feedback edge this long after it starts the check
+CHECK_RELEASE = 8e-9    # the check run's releasing reference edge
+RELEASE_MARGIN = 1e-9   # the first feedback edge at least this long after it starts the check
 
-# Instances of the analog top that the behavioural oscillator and divider replace in the settling run
-OSCILLATOR_PATH = ("Xcore", "Xbuffer", "Xduty", "Xdiv2", "Xdiv456")
-# The copies' gates take vbb and vbn through a 2 ns RC, so that they read the lines' mean under the
-# ring's ripple, which is what the settling run's quiet lines carry
+# The sensing tails' gates take vbb and vbn through a 2 ns RC, so that they read the lines' mean under
+# the ring's ripple, which is what the settling run's quiet lines carry
 SENSE = [
     "* TAIL SENSE",
     "Rsense_vbb vbb sense_vbb 10k",
-    "Csense_vbb sense_vbb vss 0.2p",
+    "Csense_vbb sense_vbb 0 0.2p",
     "Rsense_vbn vbn sense_vbn 10k",
-    "Csense_vbn sense_vbn vss 0.2p",
-    "Xsense sense_vbb sense_vbn sense_drain vss tail_sense",
-    f"Vsense_src sense_src vss {TAIL_DRAIN}",
+    "Csense_vbn sense_vbn 0 0.2p",
+    "Xsense sense_vbb sense_vbn sense_drain 0 tail_sense",
+    f"Vsense_src sense_src 0 {TAIL_DRAIN}",
     "Vsense sense_src sense_drain 0",
 ]
 
-PORTS = (["en", "hold", "m0", "m1"] + [f"b{i}" for i in range(5)] + [f"c{i}" for i in range(7)]
+PORTS = (["en", "hold", "load", "m0", "m1"] + [f"b{i}" for i in range(5)] + [f"c{i}" for i in range(7)]
          + [f"u{i}" for i in range(7)] + [f"t{i}" for i in range(31)] + ["chop"])
+TRIM = [f"t{i}" for i in range(31)]
 
 
 def bits(value, width):
@@ -100,46 +83,57 @@ def bits(value, width):
 
 # DECK PARTS
 
-def logic_lines(library, band, int_code, drive_hold=True):
-    """The co-simulated logic drives the running codes (integral code and, if drive_hold, hold)."""
+def logic_lines(library, band, int_code):
+    """The co-simulated logic drives the integral code, hold and load; rst_n comes from the deck."""
     # d_cosim takes its vectors most significant bit first
     inputs = []
     for value, width in ((TRIM_UNITS, 5), (MODE, 2), (band, 5), (int_code, 10)):
         inputs += ["d_hi" if bit else "d_lo" for bit in bits(value, width)]
-    inputs += ["d_early", "d_ref"]
+    inputs += ["d_rst_n", "d_early", "d_ref"]
     outputs = (["chop"] + [f"t{i}" for i in reversed(range(31))] + [f"u{i}" for i in reversed(range(7))]
                + [f"c{i}" for i in reversed(range(7))] + [f"b{i}" for i in reversed(range(5))]
-               + ["m1", "m0", "hold", "en"])
+               + ["m1", "m0", "load", "hold", "en"])
     digital = [f"d_{name}" for name in outputs]
-    running = [name for name in outputs
-               if (name == "hold" and drive_hold) or (name[0] in "cu" and name[1:].isdigit())]
+    codes = [name for name in outputs if name[0] in "cu" and name[1:].isdigit()]
     return [
         "* LOGIC",
         "Vhi hi 0 {vdd}",
         "Vlo lo 0 0",
-        "aconst [hi lo] [d_hi d_lo] bridge_in",
-        "asense [ref_clk early] [d_ref d_early] bridge_in",
+        # The Verilator model sets hold and load on the falling edge of rst_n, and a level low from time
+        # zero gives it none, so rst_n starts high and falls at 0.5 ns. The model's outputs follow its
+        # inputs about 1.2 ns late, so a power-on level holds hold and load high until 2.5 ns, and the
+        # operating point is found with them high, as the reset would set them.
+        f"Vrst_n rst_n 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.6n 0 {RESET_RELEASE:.6g} 0 "
+        f"{RESET_RELEASE + 100e-12:.6g} {{vdd}})",
+        "Vpower_on power_on 0 PWL(0 {vdd} 2.5n {vdd} 2.6n 0)",
+        "aconst [hi lo power_on] [d_hi d_lo d_power_on] bridge_in",
+        "asense [ref_clk early rst_n] [d_ref d_early d_rst_n] bridge_in",
         f".model bridge_in adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p",
         f"alogic [{' '.join(inputs)}] [{' '.join(digital)}] logic",
         f'.model logic d_cosim simulation="{library}"',
-        f"adrive [{' '.join(f'd_{name}' for name in running)}] [{' '.join(f'l_{name}' for name in running)}] bridge_out",
+        "ahold_on [d_hold d_power_on] d_hold_on power_or",
+        "aload_on [d_load d_power_on] d_load_on power_or",
+        ".model power_or d_or rise_delay=1p fall_delay=1p",
+        f"adrive [{' '.join(f'd_{name}' for name in codes)} d_hold_on d_load_on] "
+        f"[{' '.join(f'l_{name}' for name in codes)} l_hold l_load] bridge_out",
         f".model bridge_out dac_bridge out_low=0 out_high={VDD} t_rise=100p t_fall=100p",
     ]
 
 
-def static_levels(band, int_code=None, hold=None):
-    """Levels of the codes that come through kit buffers from bench sources.
+def static_levels(band, int_code=None, held=False):
+    """Levels of the codes that come from bench sources.
 
     The co-simulated outputs only become valid about 1 ns into the run, and a wrong band code at the
     operating point would sit behind the band gate filter (tens of microseconds) for the whole run, so
-    the static codes that the wrapper passes through unchanged are set here. Without the logic (fit and
-    runs) the integral code and hold come from here too.
+    the static codes that the logic passes through unchanged are set here. Without the logic (fit runs)
+    the integral code, hold and load come from here too.
     """
     levels = {"en": 1, "chop": 0, "m0": MODE & 1, "m1": MODE >> 1}
     levels.update({f"b{i}": (band >> i) & 1 for i in range(5)})
     levels.update({f"t{i}": int(i < TRIM_UNITS) for i in range(31)})
     if int_code is not None:
-        levels.update(preset_states(int_code, hold))
+        levels.update(preset_states(int_code))
+        levels.update({"hold": int(held), "load": int(held)})
     return levels
 
 
@@ -153,9 +147,9 @@ def static_lines(levels):
     return lines
 
 
-def preset_states(int_code, hold=0):
-    """State of the running-code registers at the preset integral code."""
-    state = {"hold": hold}
+def preset_states(int_code):
+    """State of the integral code registers at a code."""
+    state = {}
     for i in range(7):
         state[f"c{i}"] = (int_code >> i) & 1
         state[f"u{i}"] = 1 if i < (int_code >> 7) else 0
@@ -170,39 +164,13 @@ def kit_cells():
     return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
 
 
-def top_variant(name, drop=(), add=()):
-    """The analog top renamed, less the instances in drop and with the lines in add.
-
-    Wire loads and ports left with nothing on them are tied off, so no node floats.
-    """
-    with open(os.path.join(ROOT, "analog", "almquad_analog.sp")) as handle:
-        lines = handle.read().splitlines()
-    header = lines[0].split()
-    if header[:2] != [".subckt", "almquad_analog"]:
-        sys.exit("analog/almquad_analog.sp does not start with its .subckt line")
-    ports = header[2:]
-    kept = [f".subckt {name} " + " ".join(ports)]
-    for instance in drop:
-        found = [line for line in lines if line.split()[:1] == [instance]]
-        if len(found) != 1:
-            sys.exit(f"analog/almquad_analog.sp has {len(found)} instances {instance}")
-    body = [line for line in lines[1:] if line.split()[:1] not in ([d] for d in drop) and line.strip() != ".ends"]
-    used = set()
-    for line in body + list(add):
-        fields = line.split()
-        if fields and fields[0][0] in "XxVvRr" and not fields[0].startswith("Cw"):
-            used.update(fields[1:])
-    for line in body:
-        fields = line.split()
-        if fields and fields[0].startswith("Cw_") and fields[1] not in used:
-            continue
-        kept.append(line)
-    kept += list(add)
-    for port in ports:
-        if port not in used and port not in ("vdd", "vss"):
-            kept.append(f"Rtie_{port} {port} vss 1e9 $ unused in this run")
-    kept.append(".ends")
-    return kept
+def composites(oscillator):
+    """Includes of the composite cells, with the transistor or the behavioural oscillator path."""
+    if oscillator == "model":
+        paths = ["benches/models/osc_model.sp", "benches/models/osc_path.sp", "analog/almquad_analog.sp"]
+    else:
+        paths = ["analog/ring.sp", "analog/quad_core.sp", "analog/osc_path.sp", "analog/almquad_analog.sp"]
+    return [f".include {os.path.join(ROOT, path)}" for path in paths]
 
 
 def register_ics(states):
@@ -213,17 +181,7 @@ def register_ics(states):
         flop = f"xtop.xreg_{name}.xflop"
         initial.append(f"v({flop}.a_634_159#)={VDD if state else 0}")
         initial.append(f"v({flop}.a_466_413#)={0 if state else VDD}")
-    # Both PFD flip-flops start reset, so the pump is idle until the first edges
-    for flop in ("xtop.xpfd.xff_up", "xtop.xpfd.xff_dn"):
-        initial += [f"v({flop}.a_1108_47#)=0", f"v({flop}.a_1283_21#)={VDD}",
-                    f"v({flop}.a_543_47#)={VDD}", f"v({flop}.a_761_289#)=0"]
     return initial
-
-
-def periodic_reference(delay):
-    """ref_clk low until delay, then a 50% clock; ref_src is its inverse before the kit driver."""
-    return ["* REFERENCE THROUGH A KIT DRIVER",
-            f"Vref_src ref_src 0 PULSE({{vdd}} 0 {delay:.6g} 100p 100p {REF_PERIOD / 2 - 100e-12} {REF_PERIOD})"]
 
 
 def listed_reference(toggles):
@@ -237,20 +195,23 @@ def listed_reference(toggles):
     return ["* REFERENCE THROUGH A KIT DRIVER", f"Vref_src ref_src 0 PWL({' '.join(points)})"]
 
 
-HELD_REFERENCE = ["* REFERENCE HELD LOW", "Vref_src ref_src 0 {vdd}"]
+def loop_reference(cycles):
+    """The releasing edge at REF_DELAY, then cycles periods from START_LAG less than a period on."""
+    first = REF_DELAY + REF_PERIOD - START_LAG
+    toggles = [REF_DELAY, REF_DELAY + REF_PERIOD / 2 - START_LAG / 2]
+    toggles += list(first + REF_PERIOD / 2 * np.arange(2 * cycles))
+    return listed_reference(toggles), first + (cycles - 0.25) * REF_PERIOD
 
 
-def deck(title, top_lines, top_name, body, initial, control, reference):
-    """A deck of the analog top (or a variant) with its bench around it."""
+def deck(title, includes, body, initial, control, reference):
+    """A deck of the analog top with its bench around it."""
     ports = " ".join(f"l_{name}" for name in PORTS)
     return "\n".join([
         title,
         f".include {HEADER}",
         f".include {NETLIST}",
         *kit_cells(),
-        f".include {ROOT}/analog/quad_core.sp",
-        f".include {ROOT}/benches/models/osc_model.sp",
-        *top_lines,
+        *includes,
         ".option method=trap klu",
         "",
         "* SUPPLIES",
@@ -263,7 +224,7 @@ def deck(title, top_lines, top_name, body, initial, control, reference):
         *body,
         "",
         "* ANALOG TOP",
-        f"Xtop ref_clk {ports} clk_out fb early duty_high vdd 0 {top_name}",
+        f"Xtop ref_clk {ports} clk_out fb early duty_high vdd 0 almquad_analog",
         "",
         "* CLOCK SPINE",
         "Xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
@@ -283,7 +244,7 @@ def deck(title, top_lines, top_name, body, initial, control, reference):
 
 
 # The ring starts off balance, so it oscillates from the first step
-RING_IC = "v(xtop.xcore.ip)={vdd} v(xtop.xcore.in)={vdd-0.45}"
+RING_IC = "v(xtop.xosc.xcore.ip)={vdd} v(xtop.xosc.xcore.in)={vdd-0.45}"
 CODE = ("(" + " + ".join(f"{1 << i}*v(xtop.c{i}_q)" for i in range(7)) + " + "
         + " + ".join(f"128*v(xtop.u{i}_q)" for i in range(7)) + ") / vdd")
 
@@ -311,9 +272,10 @@ def run(name, text):
     path = os.path.join(OUT, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "-o", name + ".log", name + ".sp"], cwd=OUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     if result.returncode != 0:
         sys.exit(f"ngspice failed on {name} with code {result.returncode}, see {OUT}/{name}.log")
     print(f"{name}: {cpu / 60:.3g} CPU minutes", file=sys.stderr)
@@ -329,26 +291,72 @@ def read(name):
 
 # RUNS
 
-def fit_run(name, band, int_code):
-    """The whole top on transistors with the loop held, the reference low and every code static.
-
-    Returns the ring frequency from FIT_FROM on, the sensed tail current and the ring's mean tail
-    voltage over the same time.
-    """
-    top = top_variant("almquad_held", add=SENSE)
-    body = static_lines(static_levels(band, int_code, hold=1))
-    initial = register_ics(preset_states(int_code, hold=1)) + [RING_IC]
-    control = [
+def fit_deck(title, band, int_code):
+    """The bias chain, the held proportional filter and the oscillator path, every code static."""
+    levels = static_levels(band, int_code, held=True)
+    levels.update({"up": 0, "dn": 0, "ref": 0})
+    trim = " ".join(f"l_{name}" for name in TRIM)
+    currents = "idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf"
+    return "\n".join([
+        title,
+        f".include {HEADER}",
+        f".include {NETLIST}",
+        *kit_cells(),
+        *composites("transistor"),
+        f".include {ROOT}/benches/models/osc_model.sp",
+        ".option method=trap klu",
+        "",
+        "* SUPPLY",
+        "Vdd vdd 0 {vdd}",
+        "",
+        *static_lines(levels),
+        "",
+        "* BIAS CHAIN AND HELD PROPORTIONAL FILTER",
+        f"Xbias l_en iband_ref iprop_ref icp_ref {currents} irep vdd 0 bias_gen",
+        "Xband l_b0 l_b1 l_b2 l_b3 l_b4 iband_ref iband vdd 0 band_dac",
+        "Xint " + " ".join(f"l_c{i}" for i in range(7)) + " " + " ".join(f"l_u{i}" for i in range(7))
+        + " l_hold icopy vbn vdd 0 int_dac",
+        "Xvtoi iband icopy vprop vprop_ref l_hold vbb vbn vdd 0 vtoi",
+        "Xcp l_up l_dn l_hold icp_ref iprop_ref vprop vprop_ref vdd 0 cp_filter",
+        "",
+        "* OSCILLATOR PATH",
+        f"Xosc l_ref vbb vbn irep {currents} {trim} l_chop l_m0 l_m1 l_load fb clk_out duty_high vdd 0 osc_path",
+        "Xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
+        "",
+        *SENSE,
+        "",
+        "* WIRE ESTIMATES, AS IN THE ANALOG TOP",
+        *[f"Cw_{net} {net} 0 5f" for net in ("iband_ref", "iprop_ref", "icp_ref", "idbl0", "idbl1", "itap0",
+                                              "itap1", "itap2", "itap3", "ibuf", "iband", "icopy", "irep",
+                                              "vprop", "vprop_ref")],
+        "Cw_vbb vbb 0 20f",
+        "Cw_vbn vbn 0 20f",
+        "Cw_fb fb 0 15f",
+        "Cw_clk_out clk_out 0 10f",
+        "",
+        "* START STATE",
+        ".ic v(xosc.xcore.ip)={vdd} v(xosc.xcore.in)={vdd-0.45}",
+        "",
+        ".control",
+        "set num_threads=1",
         f"tran 10p {FIT_TIME:.6g} 0 40p",
-        "let ring = v(xtop.xcore.ip) - v(xtop.xcore.in)",
-        "let isense = i(v.xtop.vsense)",
-        "let vtail = v(xtop.xcore.xring.xstage1.tail)",
+        "let ring = v(xosc.xcore.ip) - v(xosc.xcore.in)",
+        "let isense = i(vsense)",
+        "let vtail = v(xosc.xcore.xring.xstage1.tail)",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt ring isense vtail",
-    ]
-    run(name, deck(f"almquad {name} at {CORNER}", top, "almquad_held", body, initial, control,
-                   HELD_REFERENCE))
+        "wrdata {name}.txt ring isense vtail",
+        "rusage",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def fit_run(band, int_code):
+    """Ring frequency from FIT_FROM on, the sensed tail current and the ring's mean tail voltage."""
+    name = f"fit_{int_code}"
+    text = fit_deck(f"almquad oscillator fit at {CORNER}, integral code {int_code}", band, int_code)
+    run(name, text.replace("{name}", name))
     data = read(name)
     t = data["time"]
     rises = crossings(t, column(data, "ring"), 0.0, "rise")
@@ -365,9 +373,9 @@ def fit_run(name, band, int_code):
     return freq, mean("isense"), mean("vtail")
 
 
-def fit_oscillator(band, int_code):
-    codes = (max(int_code - FIT_STEP, 0), min(int_code + FIT_STEP, 1023))
-    points = [fit_run(f"fit_{code}", band, code) for code in codes]
+def fit_oscillator(band, centre):
+    codes = (max(centre - FIT_STEP, 0), min(centre + FIT_STEP, 1023))
+    points = [fit_run(band, code) for code in codes]
     (f_a, i_a, v_a), (f_b, i_b, v_b) = points
     if not (f_b > f_a and i_b > i_a):
         sys.exit(f"fit: frequency {f_a:.6e} to {f_b:.6e} Hz and tail current {i_a:.6e} to {i_b:.6e} A "
@@ -376,74 +384,86 @@ def fit_oscillator(band, int_code):
             "i_b": i_b, "tail_v": (v_a + v_b) / 2}
 
 
+def fit_code(fit, freq):
+    """Integral code at which the fit's two runs put the ring at freq, by interpolation."""
+    (low, high), f_a, f_b = fit["codes"], fit["f_a"], fit["f_b"]
+    return low + (high - low) * (freq - f_a) / (f_b - f_a)
+
+
+def inside_fit(fit, code):
+    low, high = fit["codes"]
+    return low <= code <= high
+
+
 def settle_run(band, int_code, fit):
-    add = [
-        "* BEHAVIOURAL OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER",
-        f"Xosc vbb vbn irep fb vdd vss osc_model f_a={fit['f_a']:.9g} i_a={fit['i_a']:.9g} "
-        f"k_i={fit['k_i']:.9g} n={DIVIDE} t_first={REF_DELAY + START_LAG:.6g} v_tail={TAIL_DRAIN}",
-    ]
-    top = top_variant("almquad_settle", drop=OSCILLATOR_PATH, add=add)
+    parameters = {"osc_f_a": fit["f_a"], "osc_i_a": fit["i_a"], "osc_k_i": fit["k_i"], "osc_n": DIVIDE,
+                  "osc_t_first": REF_DELAY + REF_PERIOD, "osc_v_tail": TAIL_DRAIN}
+    includes = [".param " + " ".join(f"{key}={value:.9g}" for key, value in parameters.items())]
+    includes += composites("model")
     body = logic_lines(LOGIC, band, int_code) + [""] + static_lines(static_levels(band))
-    initial = register_ics(preset_states(int_code)) + ["v(xtop.xosc.phase)=0"]
-    stop = CYCLES * REF_PERIOD + REF_DELAY
+    initial = register_ics(preset_states(int_code)) + ["v(xtop.xosc.xmodel.phase)=0"]
+    reference, stop = loop_reference(CYCLES)
     control = loop_control(stop) + ["wrdata settle.txt ref fb i_vdd vprop early hold up dn vbn code"]
-    cpu = run("settle", deck(f"almquad settling run at {CORNER}, N = {DIVIDE}", top, "almquad_settle",
-                             body, initial, control, periodic_reference(REF_DELAY)))
-    return cpu
+    return run("settle", deck(f"almquad settling run at {CORNER}, N = {DIVIDE}", includes, body, initial,
+                              control, reference))
 
 
 def transistor_run(band, int_code):
-    top = top_variant("almquad_loop")
     body = logic_lines(LOGIC, band, int_code) + [""] + static_lines(static_levels(band))
     initial = register_ics(preset_states(int_code)) + [RING_IC]
-    stop = CYCLES * REF_PERIOD + REF_DELAY
+    reference, stop = loop_reference(CYCLES)
     control = loop_control(stop) + ["wrdata loop.txt ref fb i_vdd vprop early hold up dn vbn code"]
-    return run("loop", deck(f"almquad closed loop at {CORNER}, N = {DIVIDE}", top, "almquad_loop",
-                            body, initial, control, periodic_reference(REF_DELAY)))
+    return run("loop", deck(f"almquad closed loop at {CORNER}, N = {DIVIDE}", composites("transistor"), body,
+                            initial, control, reference))
 
 
 def check_run(band, int_code, first_rise=None, name="check"):
-    """The whole top on transistors at int_code with the tracking logic, hold high at the start.
+    """The whole top on transistors at int_code with the tracking logic.
 
-    The ring starts from its initial condition with hold high, so the bias filters that hold bypasses
-    take the start's charge on vbb and the tails' gates at once. A rising reference edge at
-    RELEASE - REF_PERIOD / 2 and a falling one at RELEASE clock hold low, and the reference then
-    stays low until first_rise and runs on from there. With first_rise None (the align run) it stays
-    low: that deck is the check deck up to its first rising edge after RELEASE, so its first feedback
-    edge after RELEASE is the check run's, and its early rising reference edge gives the driver's
-    delay.
+    The ring starts from its initial condition with hold and load high from the logic's reset. The
+    reference's rising edge at CHECK_RELEASE clears them, it falls half a period later, and then stays
+    low until first_rise and runs on from there. With first_rise None (the align run) it stays low:
+    that deck is the check deck up to its first rising edge after the release, so its first feedback
+    edge after the release is the check run's, and its releasing edge gives the driver's delay.
     """
-    top = top_variant("almquad_loop")
-    levels = static_levels(band)
-    levels["hold"] = 0
-    body = logic_lines(LOGIC_TRACK, band, int_code, drive_hold=False) + [""] + static_lines(levels)
-    initial = register_ics(preset_states(int_code, hold=1)) + [RING_IC]
-    toggles = [RELEASE - REF_PERIOD / 2, RELEASE]
+    body = logic_lines(LOGIC_TRACK, band, int_code) + [""] + static_lines(static_levels(band))
+    initial = register_ics(preset_states(int_code)) + [RING_IC]
+    toggles = [CHECK_RELEASE, CHECK_RELEASE + REF_PERIOD / 2]
     if first_rise is None:
-        stop = RELEASE + REF_PERIOD + 2e-9
+        stop = CHECK_RELEASE + REF_PERIOD + 3e-9
     else:
         toggles += list(first_rise + REF_PERIOD / 2 * np.arange(2 * CHECK_CYCLES + 1))
         stop = first_rise + (CHECK_CYCLES + 0.5) * REF_PERIOD
-    control = loop_control(stop, ["let ring = v(xtop.xcore.ip) - v(xtop.xcore.in)"])
-    control += [f"wrdata {name}.txt ref fb i_vdd vprop early hold up dn vbn code ring"]
-    return run(name, deck(f"almquad {name} run at {CORNER}, N = {DIVIDE}", top, "almquad_loop",
-                          body, initial, control, listed_reference(toggles)))
+    control = loop_control(stop, ["let ring = v(xtop.xosc.xcore.ip) - v(xtop.xosc.xcore.in)",
+                                  "let load = v(xtop.load_q)"])
+    control += [f"wrdata {name}.txt ref fb i_vdd vprop early hold up dn vbn code ring load"]
+    return run(name, deck(f"almquad {name} run at {CORNER}, N = {DIVIDE}", composites("transistor"), body,
+                          initial, control, listed_reference(toggles)))
 
 
 def check_start(static_phase):
-    """Time of the check run's first rising reference edge on ref_src, from the align run."""
+    """Time of the check run's first compared reference edge on ref_src, from the align run.
+
+    Also returns the ring cycles from the fall of load_q to that feedback edge.
+    """
     data = read("align")
     t = data["time"]
     rises = edges(t, column(data, "ref"), VDD / 2, "rise", 0.1 * VDD)
     if len(rises) != 1:
         sys.exit(f"align: {len(rises)} rising reference edges, 1 expected")
     # ref_clk crosses mid-supply this long after its source's ramp starts
-    lag = rises[0] - (RELEASE - REF_PERIOD / 2)
+    lag = rises[0] - CHECK_RELEASE
     fb_rises = edges(t, column(data, "fb"), VDD / 2, "rise", 0.1 * VDD)
-    fb_rises = fb_rises[fb_rises >= RELEASE + RELEASE_MARGIN]
+    fb_rises = fb_rises[fb_rises >= CHECK_RELEASE + RELEASE_MARGIN]
     if len(fb_rises) == 0:
-        sys.exit("align: no feedback edge after hold is released")
-    return fb_rises[0] - static_phase - CHECK_OFFSET - lag
+        sys.exit("align: no feedback edge after the release")
+    released = edges(t, column(data, "load"), VDD / 2, "fall", 0.1 * VDD)
+    released = released[released < fb_rises[0]]
+    ring = crossings(t, column(data, "ring"), 0.0, "rise")
+    cycles = None
+    if len(released) > 0:
+        cycles = int(np.count_nonzero((ring > released[-1]) & (ring <= fb_rises[0])))
+    return fb_rises[0] - static_phase - CHECK_OFFSET - lag, cycles
 
 
 # FIGURES
@@ -471,21 +491,42 @@ def main():
     for library in (LOGIC, LOGIC_TRACK):
         if not os.path.exists(library):
             sys.exit(f"{library} is missing: run make first")
-    band, int_code = lock_codes(CORNER, DIVIDE)
     names = {}
     figures = {}
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        codes = find_start_codes(os.path.join(OUT, "start"), RING_HZ)
+    except StartCodeError as error:
+        sys.exit(f"start codes: {error}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"start codes: {cpu / 60:.3g} CPU minutes in {len(codes['measured'])} runs", file=sys.stderr)
+    band, int_code = codes["band"], codes["int_code"]
+    figures.update({"start_band": band, "start_code": int_code})
+    names.update({"start_band": f"band search for {RING_HZ / 1e6:g} MHz at integral code 512 (ring deck)",
+                  "start_code": "integral code interpolated between two ring deck runs in that band"})
 
     if RUN == "transistor":
         transistor_run(band, int_code)
         data_path = os.path.join(OUT, "loop.txt")
         try:
-            figures = loop_figures(data_path, vdd=VDD, ref_period=REF_PERIOD, last=LAST, hunt=HUNT)
+            loop = loop_figures(data_path, vdd=VDD, ref_period=REF_PERIOD, last=LAST, hunt=HUNT)
             decisions = early_decisions(read("loop"), LAST)
         except WaveformError as error:
             sys.exit(f"loop figures: {error}")
-        names = {name: "whole loop on transistors" for name in figures}
+        figures.update(loop)
+        names.update({name: "whole loop on transistors" for name in loop})
     else:
         fit = fit_oscillator(band, int_code)
+        fits = 1
+        predicted = fit_code(fit, RING_HZ)
+        if not inside_fit(fit, predicted):
+            print(f"fit: {RING_HZ / 1e6:g} MHz falls at code {predicted:.1f}, outside the fit, so it is "
+                  f"fitted again around it", file=sys.stderr)
+            fit = fit_oscillator(band, int(round(predicted)))
+            fits += 1
+        settle_fit = fit
         settle_run(band, int_code, fit)
         try:
             settled = loop_figures(os.path.join(OUT, "settle.txt"), vdd=VDD, ref_period=REF_PERIOD,
@@ -499,22 +540,39 @@ def main():
         figures.update(settled)
         names.update({name: "settling run (behavioural oscillator and divider)" for name in settled})
 
+        # The check run starts from a ring the fit interpolates, never one it extrapolates
         check_code = int(round(code))
+        if not inside_fit(fit, check_code):
+            print(f"fit: the settled code {code:.1f} is outside the fit's codes {fit['codes']}, so it is "
+                  f"fitted again around it", file=sys.stderr)
+            fit = fit_oscillator(band, check_code)
+            fits += 1
+
         check_run(band, check_code, None, "align")
-        check_run(band, check_code, check_start(settled["static_phase_ps"] * 1e-12))
+        first_rise, release_cycles = check_start(settled["static_phase_ps"] * 1e-12)
+        check_run(band, check_code, first_rise)
         try:
             checked = check_figures(os.path.join(OUT, "check.txt"), DIVIDE,
                                     settled["static_phase_ps"] * 1e-12, CHECK_CYCLES, vdd=VDD,
-                                    ref_period=REF_PERIOD, start=RELEASE + RELEASE_MARGIN / 2)
+                                    ref_period=REF_PERIOD, start=CHECK_RELEASE + RELEASE_MARGIN / 2)
         except WaveformError as error:
             sys.exit(f"check run figures: {error}")
         figures.update(checked)
         names.update({name: "check run (ten cycles on transistors)" for name in checked})
-        extra = {"fit_f_a_mhz": fit["f_a"] / 1e6, "fit_f_b_mhz": fit["f_b"] / 1e6,
-                 "fit_k_i_mhz_per_ua": fit["k_i"] * 1e-12, "fit_tail_v": fit["tail_v"],
-                 "settled_code": code}
+        extra = {"fit_code_a": settle_fit["codes"][0], "fit_code_b": settle_fit["codes"][1],
+                 "fit_f_a_mhz": settle_fit["f_a"] / 1e6, "fit_f_b_mhz": settle_fit["f_b"] / 1e6,
+                 "fit_k_i_mhz_per_ua": settle_fit["k_i"] * 1e-12, "fit_tail_v": settle_fit["tail_v"],
+                 "fit_runs": 2 * fits, "settled_code": code,
+                 "check_fit_mhz": (fit["f_a"] + (fit["f_b"] - fit["f_a"]) * (check_code - fit["codes"][0])
+                                   / (fit["codes"][1] - fit["codes"][0])) / 1e6}
+        if release_cycles is not None:
+            extra["release_ring_cycles"] = release_cycles
         figures.update(extra)
-        names.update({name: "fit and settling runs" for name in extra})
+        names.update({name: "fit runs (bias chain and oscillator path, loop held) and settling run"
+                      for name in extra})
+        names["check_fit_mhz"] = "ring frequency at the check run's code, interpolated between fit runs"
+        names["release_ring_cycles"] = ("ring cycles from the fall of load_q to the first feedback edge "
+                                        "(align run)")
 
     # A loop that never sees both decisions in the window may be holding its preset, not locking: the
     # project row settle_decisions holds this count to 2

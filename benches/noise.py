@@ -12,9 +12,10 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from tools.lock_codes import LOCK_CODES  # noqa: E402
-from tools.noise_budget import (BAND, frequency_to_time, integrate, isf_phase_density,  # noqa: E402
-                                open_loop, sigma_delta_time_density, transfers)
+from benches.start_codes import find_start_codes  # noqa: E402
+from tools.noise_budget import (BAND, by_instance, frequency_to_time, integrate,  # noqa: E402
+                                isf_phase_density, open_loop, read_device_noise, sigma_delta_time_density,
+                                transfers)
 from tools.waveform import WaveformError, column, edges, read_wrdata  # noqa: E402
 
 ROOT = os.getcwd()
@@ -41,8 +42,16 @@ KI_TRACK = 2 / 64          # DAC LSB a cycle
 # describing-function gain is taken from 5 to 12 ps rms.
 SAMPLER_JITTER = (5e-12, 12e-12)
 GATE_STAGES = 14           # tap, div2, div456, PFD and sampler gates between the ring and a decision
+CORE_BIAS = ("irep", "idbl0", "idbl1", "itap0", "itap1", "itap2", "itap3")
+VBP_STEP = 5e-3
+REPLICA_SHOWN = 8          # devices listed on stderr
 TAIL_BAND = "sky130_fd_pr__nfet_01v8 w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74"
 TAIL_FAST = "sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16"
+
+
+def lock_point():
+    found = find_start_codes(os.path.join(OUT, "start_codes"), N * F_REF)
+    return found["band"], found["int_code"]
 
 
 def run(name, lines, control):
@@ -78,8 +87,12 @@ def kit_cells():
     return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
 
 
-def chain(band, code, vprop_offset=0.0):
-    """bias_gen, band_dac, int_dac and vtoi at fixed codes, vprop held by a noiseless source."""
+def chain(band, code, vprop_offset=0.0, core=None):
+    """bias_gen, band_dac, int_dac and vtoi at fixed codes, vprop held by a noiseless source.
+
+    core names the tail gate nets of a quadrature core that takes the chain's other bias outputs,
+    loaded as in the ring bench.
+    """
     units = code >> 7
     lines = [f".include {HEADER}", f".include {NETLIST}", *ring.chain_includes(), ".option method=trap",
              "Vdd vdd 0 {vdd} ac 1", "Ven en 0 {vdd}", "Vhold hold 0 0"]
@@ -93,10 +106,29 @@ def chain(band, code, vprop_offset=0.0):
         "Xvtoi iband icopy vprop vprop_ref hold vbb vbn vdd 0 vtoi",
         "Vref vprop_ref 0 {vdd/2}",
         f"Vprop vprop vprop_ref {vprop_offset}",
-        *[f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-          for net in ("iprop_ref", "icp_ref", "idbl0", "idbl1", "itap0", "itap1", "itap2", "itap3", "ibuf", "irep")],
     ]
+    unused = ("iprop_ref", "icp_ref", "ibuf") + (() if core else CORE_BIAS)
+    lines += [f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+              for net in unused]
+    if core:
+        lines += core_lines(*core)
     return lines
+
+
+def core_lines(vbb, vbn):
+    return [f".include {ROOT}/analog/quad_core.sp",
+            f"Xcore {vbb} {vbn} {' '.join(CORE_BIAS)} outp outn tap_out vdd 0 quad_core",
+            "Xbuf_p 0 outp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "Xbuf_n 0 outn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "Xdiv tap_out 0 0 vdd vdd div_clk sky130_fd_sc_hd__inv_2"]
+
+
+def operating_point(band, code):
+    """Bias lines and the ring's balanced common mode with every block as transistors."""
+    text = run("chain_op", chain(band, code, core=("vbb", "vbn")),
+               ["op", 'echo "vbb = $&v(vbb)"', 'echo "vbn = $&v(vbn)"', 'echo "vbp = $&v(xcore.vbp)"',
+                'echo "cm = $&v(xcore.ip)"'])
+    return {key: value(text, key) for key in ("vbb", "vbn", "vbp", "cm")}
 
 
 # OSCILLATOR FREQUENCY AND GAINS
@@ -150,16 +182,8 @@ def isf(band, code, period):
     return np.array(phases)[order], np.array(sensitivity)[order], amplitude, period0
 
 
-def cell_noise(band, code, amplitude):
+def cell_noise(bias, amplitude):
     """Differential current noise at a delay cell's output at points of the cycle, bias held noiseless."""
-    text = run("chain_op", chain(band, code) + [
-        f".include {ROOT}/analog/quad_core.sp",
-        "Xcore vbb vbn irep_q idbl0_q idbl1_q itap0_q itap1_q itap2_q itap3_q outp outn tap_out vdd 0 quad_core",
-        *[f"Xcopy_{net} {net}_q {net}_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-          for net in ("irep", "idbl0", "idbl1", "itap0", "itap1", "itap2", "itap3")],
-    ], ["op", 'echo "vbb = $&v(vbb)"', 'echo "vbn = $&v(vbn)"', 'echo "vbp = $&v(xcore.vbp)"',
-        'echo "cm = $&v(xcore.ip)"'])
-    bias = {key: value(text, key) for key in ("vbb", "vbn", "vbp", "cm")}
     white, low = [], []
     for j in range(BIAS_POINTS):
         theta = 2 * math.pi * j / BIAS_POINTS
@@ -208,6 +232,48 @@ def tail_current(band, code, vprop_offset=0.0):
                                                "Vm1 d1 0 1.0"]
     tag = f"tail_{code}_{vprop_offset:g}".replace("-", "m").replace(".", "p")
     return abs(value(run(tag, lines, ["op", 'echo "tail = $&i(vm1)"']), "tail"))
+
+
+# REPLICA BIAS
+
+def replica_noise(bias):
+    """Noise of vbp with the replica's loop closed and vbb and vbn held noiseless at the lock point.
+
+    The chain's flicker reaches vbp through the replica's tails as it reaches the ring's tails, and K_f
+    already carries it, so only the replica's own devices, its fixed bias from bias_gen and the ring's
+    loads on vbp are counted. Returns the density and each instance's, in V^2/Hz on the budget's grid.
+    """
+    lines = [f".include {HEADER}", f".include {NETLIST}", *ring.chain_includes(), ".option method=trap",
+             "Vdd vdd 0 {vdd} ac 1", "Ven en 0 {vdd}",
+             f"Vbb_held vbb_held 0 {bias['vbb']}", f"Vbn_held vbn_held 0 {bias['vbn']}",
+             f"Xbias en iband_ref iprop_ref icp_ref {' '.join(CORE_BIAS[1:])} ibuf irep vdd 0 bias_gen",
+             *[f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+               for net in ("iband_ref", "iprop_ref", "icp_ref", "ibuf")],
+             *core_lines("vbb_held", "vbn_held")]
+    control = ["op", 'echo "vbp = $&v(xcore.vbp)"',
+               f"noise v(xcore.vbp) vdd dec 20 {F[0]:g} {F[-1]:g} 1", "setplot noise1",
+               "set wr_singlescale", "set wr_vecnames", "wrdata replica_noise.txt all"]
+    text = run("replica_noise", lines, control)
+    try:
+        f, total, devices = read_device_noise(os.path.join(OUT, "replica_noise.txt"))
+    except WaveformError as error:
+        sys.exit(str(error))
+
+    def on_grid(density):
+        return np.interp(np.log(F), np.log(f), density) ** 2
+
+    return on_grid(total), {name: on_grid(d) for name, d in by_instance(devices).items()}, value(text, "vbp")
+
+
+def vbp_gain(band, code, vbp):
+    """d ln f / d vbp of the ring at the lock codes, vbp forced either side of its operating value."""
+    freq = []
+    for sign, tag in ((1, "f_vbp_up"), (-1, "f_vbp_down")):
+        lines = ring.circuit(band, code) + [f"Vforce xcore.vbp 0 {vbp + sign * VBP_STEP:.6f}"]
+        freq.append(value(ring.run_deck(tag, lines, ring.period_control(tag, 600e6)), tag))
+    if min(freq) <= 0:
+        sys.exit("no ring frequency with vbp forced")
+    return math.log(freq[0] / freq[1]) / (2 * VBP_STEP)
 
 
 # PROPORTIONAL PATH
@@ -263,7 +329,7 @@ def gate_jitter():
 
 def main():
     start = time.time()
-    band, code = LOCK_CODES[CORNER]
+    band, code = lock_point()
     other = code + CODE_STEP if code + CODE_STEP <= 1023 else code - CODE_STEP
 
     # GAINS
@@ -284,7 +350,8 @@ def main():
 
     # SOURCES
     phases, sensitivity, amplitude, period = isf(band, code, 1 / f_lock)
-    white, low = cell_noise(band, code, amplitude)
+    bias = operating_point(band, code)
+    white, low = cell_noise(bias, amplitude)
     grid = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     theta = 2 * math.pi * phases
     white_k = np.interp(theta, grid, white, period=2 * math.pi)
@@ -292,6 +359,9 @@ def main():
     s_ring = 4 * isf_phase_density(F, sensitivity, white_k, low_k) / (2 * math.pi / period) ** 2
     shared, _, tail = bias_chain(band, code)
     s_bias = frequency_to_time(F, kf ** 2 * shared)
+    s_vbp, replica_devices, vbp = replica_noise(bias)
+    vbp_slope = vbp_gain(band, code, vbp)
+    s_replica = frequency_to_time(F, vbp_slope ** 2 * s_vbp)
     s_vprop, icp, resistance, ripple_pole = proportional_path()
     s_prop = frequency_to_time(F, kv ** 2 * s_vprop)
     s_sd = sigma_delta_time_density(F, gamma, F_REF)
@@ -308,14 +378,15 @@ def main():
         lines = {
             "ring": s_ring * oscillator,
             "bias_chain": s_bias * oscillator,
+            "replica": s_replica * oscillator,
             "proportional": s_prop * oscillator,
             "sigma_delta": s_sd * oscillator,
             "dividers_sampler": s_gate * reference,
         }
         total = math.sqrt(sum(integrate(F, s) for s in lines.values()))
         if worst is None or total > worst[0]:
-            worst = (total, sigma, lines)
-    total, sigma, lines = worst
+            worst = (total, sigma, lines, oscillator)
+    total, sigma, lines, oscillator = worst
 
     with open(os.path.join(OUT, "phase_noise.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -342,6 +413,17 @@ def main():
     print(f"isf_dc = {np.mean(sensitivity):.4g}")
     print(f"tail_ua = {tail * 1e6:.2f}")
     print(f"gate_jitter_fs = {sigma_gate * 1e15:.2f}")
+    print(f"vbp_v = {vbp:.4f}")
+    print(f"vbp_gain_per_v = {vbp_slope:.3f}")
+    for f, label in ((1e4, "10khz"), (1e5, "100khz"), (1e6, "1mhz")):
+        print(f"vbp_noise_{label}_nv = {math.sqrt(np.interp(f, F, s_vbp)) * 1e9:.2f}")
+
+    # replica line device by device, at the worse sampler jitter
+    parts = {device: math.sqrt(integrate(F, frequency_to_time(F, vbp_slope ** 2 * density) * oscillator))
+             for device, density in replica_devices.items()}
+    print("replica line by device (ps, in quadrature):", file=sys.stderr)
+    for device in sorted(parts, key=parts.get, reverse=True)[:REPLICA_SHOWN]:
+        print(f"  {device:36s} {parts[device] * 1e12:7.3f}", file=sys.stderr)
     print(f"estimate: random jitter {BAND[0]:g} to {BAND[1]:g} Hz from device noise through the linear loop, "
           "bang-bang hunting not included", file=sys.stderr)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from tools.waveform import WaveformError
@@ -92,3 +94,75 @@ def sigma_delta_time_density(f, gamma, f_ref):
     f = np.asarray(f, dtype=float)
     variance = (gamma / f_ref) ** 2 / 12
     return np.where(f < f_ref / 2, variance / (f_ref / 2), 0.0)
+
+
+def read_device_noise(path):
+    """Output noise density of each device from an ngspice noise run with a summary point on every frequency.
+
+    The file is written by wrdata with wr_singlescale and wr_vecnames from the noise1 plot with all its
+    vectors, so the frequency may be repeated and each device's generators sit beside its total. A total
+    is a vector with no other vector as its name less a last part. Returns the frequencies, the output
+    density and each device's, in V/sqrt(Hz); the devices must add up to the output in power.
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot read ({error.strerror})") from None
+    if len(rows) < 4:
+        raise WaveformError(f"{path}: {max(len(rows) - 1, 0)} data rows, at least 3 needed")
+    names = rows[0]
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise WaveformError(f"{path}: no frequency and onoise_spectrum header")
+    try:
+        table = np.array([[float(x) for x in row] for row in rows[1:]])
+    except ValueError:
+        raise WaveformError(f"{path}: not a number in the data") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise WaveformError(f"{path}: rows do not match the header")
+    f = table[:, 0]
+    for column, name in enumerate(names):
+        if name == "frequency" and not np.array_equal(table[:, column], f):
+            raise WaveformError(f"{path}: two different frequency columns")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise WaveformError(f"{path}: non-finite values or frequencies not increasing")
+
+    index = {}
+    for column, name in enumerate(names):
+        if name in index and name != "frequency":
+            raise WaveformError(f"{path}: repeated column {name}")
+        index.setdefault(name, column)
+    devices = {}
+    for name, column in index.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum":
+            continue
+        if any(sep in name and name.rsplit(sep, 1)[0] in index for sep in "._"):
+            continue
+        devices[name] = table[:, column]
+    total = table[:, index["onoise_spectrum"]]
+    if not devices:
+        raise WaveformError(f"{path}: no device noise (run noise with a summary point)")
+    if np.any(total < 0) or any(np.any(d < 0) for d in devices.values()):
+        raise WaveformError(f"{path}: negative noise density")
+    if not np.allclose(sum(d ** 2 for d in devices.values()), total ** 2, rtol=1e-3, atol=0):
+        raise WaveformError(f"{path}: device noise does not add up to the output noise")
+    return f, total, devices
+
+
+def instance(device):
+    """The netlist instance of a device's noise vector, without the kit's own levels."""
+    name = device[len("onoise"):].lstrip("._") if device.startswith("onoise") else device
+    parts = name.split(".")
+    if len(parts) < 3:
+        return parts[-1]
+    parts = [p for p in parts[1:-1] if not re.fullmatch(r"x\d+", p)]
+    return ".".join(p[1:] if p.startswith("x") else p for p in parts)
+
+
+def by_instance(devices):
+    """Device densities summed in power over each instance."""
+    grouped = {}
+    for name, density in devices.items():
+        key = instance(name)
+        grouped[key] = grouped.get(key, 0.0) + np.asarray(density, dtype=float) ** 2
+    return {key: np.sqrt(power) for key, power in grouped.items()}

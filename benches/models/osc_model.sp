@@ -1,15 +1,18 @@
 * Behavioural oscillator and feedback divider for the loop's settling run.
 *
 * The settling run keeps every loop block as transistors up to the ring's tail gates (vbb, vbn) and
-* puts this model in place of the quadrature core, the output path and the divider, so a run of a few
-* hundred reference cycles costs minutes. The loop bench fits it at each corner from transistor runs of
-* the whole analog top at two integral codes:
+* puts this model in place of the quadrature core, the output path and the divider (through the
+* osc_path wrapper in this folder), so a run of a few hundred reference cycles costs minutes. The loop
+* bench fits it at each corner from transistor runs of the bias chain and the oscillator path at two
+* integral codes:
 *
 *   f(t)   = f_a + k_i * (I_tail(t) - i_a)         ring frequency from the sensed tail current
 *   phi(t) = integral of (f - f_a) dt              ring cycles ahead of a ring at f_a
 *   fb(t)  = high while frac((f_a * t + phi) / n - t_first * f_a / n) < 1/2
 *
-* so the first rising feedback edge comes at t_first while the frequency is still f_a.
+* so the first rising feedback edge comes at t_first while the frequency is still f_a. Like the
+* divider, it gives no edge while load is high, and none before a quarter of its period ahead of
+* t_first, so the release of load does not cut an edge short.
 
 .subckt tail_sense vbb vbn drain vss
 * The four stages' tails on one held drain: they load vbb and vbn as the ring does and carry its tail current
@@ -19,7 +22,7 @@ Xtail3 drain vbb vbn vss ring_tail
 Xtail4 drain vbb vbn vss ring_tail
 .ends
 
-.subckt osc_model vbb vbn irep fb vdd vss
+.subckt osc_model vbb vbn irep load fb vdd vss
 + f_a=600e6 i_a=1e-3 k_i=1e11 n=12 t_first=15e-9 v_tail=1.0
 
 * LOADS ON THE BIAS LINES
@@ -39,6 +42,7 @@ Rphase phase vss 1e15
 * FEEDBACK EDGES
 * A steep tanh of the divided phase's sine gives edges of about 100 ps; 1 kOhm stands for a kit
 * flip-flop's output.
-Bfb fb_src vss V = v(vdd) / 2 * (1 + tanh(60 * sin(2 * pi * ({f_a} * (time - {t_first}) + v(phase)) / {n})))
+Bfb fb_src vss V = (v(load) > v(vdd) / 2 || time < {t_first - n / (4 * f_a)}) ? 0 :
++ v(vdd) / 2 * (1 + tanh(60 * sin(2 * pi * ({f_a} * (time - {t_first}) + v(phase)) / {n})))
 Rfb fb_src fb 1k
 .ends

@@ -14,9 +14,9 @@ almquad is a hybrid PLL for the core clock of a many-core accelerator on SKY130 
                                                          duty_detector ◄──┘
 ```
 
-Each ring stage has two tails. The band tail carries 3.12 `Iband` from a gate that sits behind a filter near 4 kHz, because the band current is static once the search is done, and the flicker of `bias_gen` and `band_dac` must not reach the ring. The fast tail takes the integral DAC's output and the proportional pair's current from `vbn` 1:1, so the proportional path stays fast. `hold` bypasses every gate filter while the band moves. `int_dac` steers each of its pfet units between `vbn` and a dump node held near `vbn` by a replica of the tail diode, so no cell turns off when the code moves. The integral range is ±14% of the tail current.
+Each ring stage has two tails, whose pair is the leaf `ring_tail`. The band tail carries 3.12 `Iband` from a gate that sits behind a filter near 4 kHz, because the band current is static once the search is done, and the flicker of `bias_gen` and `band_dac` must not reach the ring. The fast tail takes the integral DAC's output and the proportional pair's current from `vbn` 1:1, so the proportional path stays fast. `hold` bypasses every gate filter while the band moves. It reaches `int_dac`, `vtoi`, `pfd` and `cp_filter` through one kit buffer and no register, so it takes effect with the reference stopped, and every block it gates starts held at power-up. `int_dac` steers each of its pfet units between `vbn` and a dump node held near `vbn` by a replica of the tail diode, so no cell turns off when the code moves. The integral range is ±14% of the tail current.
 
-Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on the kit's devices, with the reason for each size beside the device. The composites are `quad_core` (ring, replica bias, doubler, divider tap and the dummies that load stages 2 and 4 like stages 1 and 3) and `almquad_analog` (the analog top). Only the running codes (integral code and `hold`) pass through `code_regs` kit flip-flops on the falling reference edge; the static codes pass through kit buffers. The logic is synthesisable SystemVerilog under `rtl/`. In the closed-loop deck it runs as the real RTL inside ngspice through d_cosim and Verilator (`sim/loop_logic.sv` is the deck's wrapper).
+Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on the kit's devices, with the reason for each size beside the device. The composites are `ring`, `quad_core` (ring, replica bias, doubler, divider tap and the dummies that load stages 2 and 4 like stages 1 and 3), `osc_path` (quadrature core, output buffer, duty detector and the dividers, which the loop bench's settling run replaces by a fitted model) and `almquad_analog` (the analog top). Only the integral code passes through `code_regs` kit flip-flops on the falling reference edge; `hold`, the dividers' `load` and the static codes pass through kit buffers. `load` holds both dividers in the state after their terminal count, so that released on a reference edge the divider runs one whole count and its first `fb` edge comes N ring cycles later. The logic is synthesisable SystemVerilog under `rtl/`. In the closed-loop deck it runs as the real RTL inside ngspice through d_cosim and Verilator (`sim/loop_logic.sv` is the deck's wrapper).
 
 ## Results
 
@@ -114,10 +114,10 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 | Command | What it does |
 |---|---|
 | `make` | Builds the co-simulated logic (`build/cosim/loop_logic.so`, and `loop_logic_track.so` at the tracking step for the loop's check run), lints the RTL and synthesises it with Yosys |
-| `make test` | What CI runs: the pytest tests of `tools/`, then `signoff run` on every configuration in `signoff/`, then every block bench at tt |
+| `make test` | What CI runs: the pytest tests of `tools/`, then `signoff run` on every configuration in `signoff/`, with the CPU time of each command bench and of each whole run |
 | `make sim` | Runs the loop bench at tt and writes `doc/plots/lock_tt.png` from its settling run |
 | `make benches` | Runs every block bench once at tt and prints figures and times |
-| `make crossings` | Runs every block bench and the ring bench at the two crossings, outside CI |
+| `make crossings` | Runs every block bench, the ring bench and the hold bench at the two crossings, outside CI |
 | `make loop-n` | Closes the whole loop on transistors at N = 8 and N = 10 at tt for 64 cycles, outside CI (about 40 CPU minutes each) |
 | `make loop-long` | Runs the whole loop on transistors at tt for 150 reference cycles, outside CI (about 90 CPU minutes) |
 

@@ -13,3 +13,5 @@ Cause: in the first version the proportional pair's tail came straight from the 
 Attempt 3 was not kept whole. The proportional mirror pfets and the pair at L = 4 um pulled the proportional path's pole down to 5.9 MHz, against 10 MHz or more (R4). The fast tails at 0.6 V of overdrive lifted `vbn` to about 1.2 V, which put the pfet switches of `int_dac` deep in triode: in the first CI run of this design the step bench read boundary DNL of 6 to 21 LSB and kicks of 28 to 94 ps. Both were put back, and only the proportional tail at L = 4 um stayed. The figure kept is the CI run's.
 
 What is left: the `vbn` diode's flicker falls as 1/(I L²) for a fixed pole, so the next step is a 2:1 diode-to-tail ratio, which doubles the integral DAC and proportional currents (about 0.2 mW). That is not tried yet.
+
+With the resized replica (doc/notes/replica-noise.md) the noise bench reads 4.60, 4.66 and 4.59 ps on this line at tt, ss_hot and ff_cold (schematic, estimate). The drop from 5.0 ps follows K_f, which fell from 0.83 to 0.71 at tt with the replica's shorter fast tail. The chain itself did not change, and the line is still over its 3 ps.

@@ -1,6 +1,6 @@
 # Closed loop at N = 8 and N = 10
 
-The transistor loop had only been closed at N = 12. `make loop-n` closes it at tt at N = 8 (800 MHz, ring at 400 MHz) and N = 10 (1 GHz, ring at 500 MHz), with the presets that the band search rule gives on the ring bench's tuning table at tt: band 4, code 570 and band 8, code 580 (`tools/lock_codes.py`). Everything else is the CI deck: 64 reference cycles, the integral path held for 12, lock figures over the last 20 and hunting over the last 40 (loop bench, schematic, outside CI).
+The transistor loop had only been closed at N = 12. `make loop-n` closes it at tt at N = 8 (800 MHz, ring at 400 MHz) and N = 10 (1 GHz, ring at 500 MHz), with the presets that the band search rule gives on the ring bench's tuning table at tt: band 4, code 570 and band 8, code 580. The bench now finds its start codes at its own corner and N (doc/notes/loop-start-codes.md); the runs below used these table values. Everything else is the CI deck: 64 reference cycles, the integral path held for 12, lock figures over the last 20 and hunting over the last 40 (loop bench, schematic, outside CI).
 
 | Run | Design | N | Lock error | Static phase | Power | Hunting rms | CPU |
 |---|---|---|---|---|---|---|---|

@@ -4,10 +4,13 @@ The whole transistor loop took 40.4, 36.0 and 52.3 CPU minutes at tt, ss_hot and
 
 ## The runs
 
-- Fit: two runs of the whole analog top on transistors, 24 ns each, with the loop held, the reference low and every code static, at the preset integral code less and plus 32 LSB. Each gives the ring's frequency from 8 ns on and the current of a copy of the ring's eight tails (`tail_sense` in `benches/models/osc_model.sp`) on the same `vbb` and `vbn`, drains held at the ring's mean tail voltage (0.99 V at tt in the fit runs). The fit is a line of frequency against that current.
-- Settling run: the analog top without the quadrature core, the output buffer, the duty detector and the two dividers. `osc_model` stands in for them: the replica bias and the tail copies as transistors load the bias lines, the sensed current sets the frequency through the fitted line, a 1 F capacitor integrates the frequency offset into ring cycles, and a tanh of the divided phase gives feedback edges of about 100 ps through 1 kOhm. Every other block is transistors and the logic is co-simulated as before. It starts 5 ns late at the preset codes and runs 150 reference cycles; the start, lock, static phase and hunting figures come from it.
-- Check run: the whole top on transistors at the settling run's mean code over its last 40 cycles, with the logic built for the tracking step from the first enabled cycle (`build/cosim/loop_logic_track.so`). The ring starts from its initial condition with `hold` high; one reference cycle at 5 ns clocks `hold` low at 15 ns, and the reference then stays low until it meets the first feedback edge after 16 ns, 200 ps early against the settling run's static phase, and runs on for ten cycles. It gives the count of ring cycles in each feedback period, the share of the start lag that the loop removes by the tenth edge, the sampler's first decision and the power.
-- Align run: the check deck with the reference stopped after its first cycle. Up to the check run's next rising reference edge the two runs are the same, so its first feedback edge after 16 ns is the check run's, and its rising reference edge at 5 ns gives the kit driver's delay.
+- Start codes: `benches/start_codes.py` finds the band and integral code that put the ring at N x 50 MHz at the bench's own corner, from short runs of the ring bench's deck (bias chain and quadrature core). The band comes from successive approximation at integral code 512, keeping the largest band still slow and then the next band up if it reads nearer, as the band search does. The integral code is interpolated between two runs in that band that bracket the frequency. Six or seven runs, under half a CPU minute at tt (doc/notes/loop-start-codes.md).
+- Fit: two runs of the bias chain, the held proportional filter and the oscillator path (`analog/osc_path.sp`) on transistors, 22 ns each, with `hold` and `load` high and every code static, at the start code less and plus 32 LSB. Each gives the ring's frequency from 8 ns on and the current of a copy of the ring's four tails (`tail_sense` in `benches/models/osc_model.sp`) on the same `vbb` and `vbn`, drains held at the ring's mean tail voltage (0.98 V at tt). The fit is a line of frequency against that current. When the code at which the line gives N x 50 MHz falls outside the two codes, the fit is made again around it before the settling run.
+- Settling run: the analog top with `benches/models/osc_path.sp` in place of `analog/osc_path.sp`. That subcircuit has the same ports and wraps `osc_model`: the replica bias and the tail copies as transistors load the bias lines, the sensed current sets the frequency through the fitted line, a 1 F capacitor integrates the frequency offset into ring cycles, and a tanh of the divided phase gives feedback edges of about 100 ps through 1 kOhm. Like the divider it gives no edge while `load` is high. Every other block is transistors, and the logic is co-simulated with `hold`, `load` and the integral code from the logic and `rst_n` from the deck. The reference's first rising edge at 10 ns clears `hold` and `load`; the next comes 15 ns later and the rest every 20 ns, and the model's first feedback edge comes 20 ns after the release, so the first compared edge has the feedback about 5 ns late. It runs 150 compared reference cycles; the start, lock, static phase and hunting figures come from it.
+- Check run: the whole top on transistors (`analog/ring.sp`, `quad_core.sp`, `osc_path.sp` and `almquad_analog.sp` included) at the settling run's mean code over its last 40 cycles, with the logic built for the tracking step from the first enabled cycle (`build/cosim/loop_logic_track.so`). The ring starts from its initial condition with `hold` and `load` high from the logic's reset. A rising reference edge at 8 ns releases both, so the dividers restart on it; the reference falls 10 ns later and then stays low until it meets the first feedback edge after the release, 200 ps early against the settling run's static phase, and runs on for ten cycles. It gives the count of ring cycles in each feedback period, the share of the start lag that the loop removes by the tenth edge, the sampler's first decision and the power. When the settled code is outside the fit's two codes, the fit is made again around it first, so the check run's code is one that the fitted line interpolates.
+- Align run: the check deck with the reference stopped after the releasing cycle. Up to the check run's next rising reference edge the two runs are the same, so its first feedback edge after the release is the check run's, and its releasing edge gives the kit driver's delay.
+
+With `load`, the dividers restart on the releasing edge, and their first feedback edge comes a fixed number of ring cycles after `load_q` falls: 12 rising crossings of the ring at tt, 20.8 ns after the releasing reference edge (align run). The align run still places the check run's reference, for two reasons. The ring's phase when `load_q` falls is not known before the deck is run, and it moves the first feedback edge by up to a ring cycle (1.67 ns at 600 MHz) against a start lag of 200 ps. The logic's own output delay (about 1.2 ns, doc/notes/loop-reset-at-start.md) and the divider's gate delays add to it. The align run is now 31 ns long and took 0.67 CPU minutes at tt.
 
 ## Start of the check run
 
@@ -43,3 +46,36 @@ The first whole CI run of the two runs (figures in the README, schematic; settli
 - Hunting at ss_hot was 3.02 ps against 3 (doc/notes/loop-hunting.md).
 
 CPU, one ngspice thread a run, while every bench shared the cores: 43.2 minutes at ss_hot and 52.5 at ff_cold; at tt the fit, settling, align and check runs took 2.5, 33.0, 1.6 and 7.8 minutes before the bench stopped. The settling run alone took 23.4 minutes at tt outside CI. In the next whole CI run, with the same decks, the bench took 45.9, 45.4 and 53.7 minutes at tt, ss_hot and ff_cold, and gave the same figures. The loop stays over the 30 minutes a corner (`loop-cpu-time` in `signoff/pending`).
+
+## CPU after the split of the oscillator path
+
+The bench now takes its start codes from its own runs, fits on the bias chain and oscillator path alone, and swaps the oscillator path's instance instead of editing the top's text. Two runs at tt through `signoff sim` (schematic, other engineers' runs on the machine, the working tree's `replica_bias` under rework in both):
+
+| Run | CPU minutes, first run | CPU minutes, second run |
+|---|---|---|
+| Start codes, 6 runs of the ring deck | 0.45 | 0.46 |
+| Fit, 2 runs | 0.40 | 0.34 |
+| Settling run, 150 compared cycles (77,890 and 77,847 time points) | 10.4 | 11.7 |
+| Align run | 0.67 | 0.77 |
+| Check run | 2.74 | 3.19 |
+| Whole bench | 14.7 | 16.5 |
+
+The settling run keeps the 40 ps cap, `trtol` of 7 and no device bypass.
+
+| Figure | First run | Second run |
+|---|---|---|
+| Start band, code | 13, 593 | 13, 584 |
+| Fit codes, MHz | 561, 625: 595.0, 602.3 | 552, 616: 596.1, 603.1 |
+| Settled code | 601.6 | 584.0 |
+| Start error | 4633 ps | 4638 ps |
+| Largest error, last 20 | 10.4 ps | 11.3 ps |
+| Static phase, last 20 | -6.8 ps | -8.4 ps |
+| Hunting, last 40 (rms, peak) | 2.41, 5.08 ps | 2.61, 4.98 ps |
+| Values of `early`, last 20 | 2 | 2 |
+| Check count | 12 in every period | 12 in every period |
+| Check lag, start and end | 199.4, -20.9 ps | 197.0, 60.3 ps |
+| Check correction | 110.5% | 69.4% |
+| Check first decision | late | late |
+| Check power | 11.2 mW | 11.2 mW |
+
+The start code moved by 9 LSB between the runs (the ring read 591.2 and 592.1 MHz at band 13, code 512) while `replica_bias` was being changed in the tree.
