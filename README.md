@@ -20,7 +20,7 @@ Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on t
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the last whole CI run of this design (`.ci/run` on a clean clone). The loop bench's settling-run figures are marked: in that run a behavioural oscillator and divider, fitted to the transistors at the corner, stand for the quadrature core, the output path and the dividers. Jitter figures are estimates from device noise, never from a noiseless transient.
+Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the last whole CI run of the design before this one (`.ci/run` on a clean clone), except where a row names a run of this design (`signoff sim` of one bench at one corner, or `make crossings`). This design changed the replica bias, the dividers' `load`, the hold switch of `cp_filter` and the loop bench, and its own CI run's figures are in the closing record of that run, not yet copied here. The loop bench's settling-run figures are marked: in that run a behavioural oscillator and divider, fitted to the transistors at the corner, stand for the quadrature core, the output path and the dividers. Jitter figures are estimates from device noise, never from a noiseless transient.
 
 ### Specification rows
 
@@ -42,8 +42,13 @@ These hold the lines of the architecture's budgets that the specification's rows
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Random jitter, 10 kHz to 25 MHz, hunting not included (`noise.rj_ps`) | at most 12 ps | 9.62 | 10.81 | 8.65 | Estimate, `noise` bench |
-| Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **5.02** | **4.98** | **5.41** | Estimate, `noise` bench (unmet) |
+| Random jitter, 10 kHz to 25 MHz, replica included, hunting not included (`noise.rj_ps`) | at most 12 ps | **12.97** | **13.26** | **12.59** | Estimate, `noise` bench runs of this design (unmet) |
+| Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **4.60** | **4.66** | **4.59** | Estimate, `noise` bench runs of this design (unmet) |
+| Replica bias line (`noise.replica_ps`) | at most 2 ps | **8.66** | **7.84** | **8.89** | Estimate, `noise` bench runs of this design (unmet, out of reach within the power row, doc/notes/replica-noise.md) |
+| Ring line (`noise.ring_ps`) | at most 5 ps | **8.32** | **9.46** | **7.45** | Estimate, `noise` bench runs of this design (unmet) |
+| Divider release spread over eight reference phases (`div.release_spread_ps`) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | Schematic, `div` bench runs of this design |
+| `vprop` off `vprop_ref` after a hold with the reference stopped (`hold.ref_stop_mv`) | at most 5 mV | 0.22 | 0.96 | 0.04 | Schematic, `hold` bench runs of this design |
+| `en` to the ring tails at 90% with the reference dead (`hold.powerup_us`) | at most 5 µs | 1.94 | 2.23 | 1.67 | Schematic, `hold` bench runs of this design |
 | Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | 2.59 | **3.02** | 2.05 | `loop` bench, settling run (unmet at ss_hot, see below) |
 | Sampler decision values over the settling run's last 20 cycles (`loop.early_values`) | at least 2 | **1** | 2 | 2 | `loop` bench, settling run (unmet at tt, see below) |
 | Check run: feedback periods whose ring-cycle count is not 12 (`loop.check_count_errors`) | at most 0 | 0 | 0 | 0 | Schematic, `loop` bench, check run |
@@ -60,11 +65,13 @@ The `noise` bench (`benches/noise.py`, `tools/noise_budget.py`) estimates random
 | Line (ps rms, 10 kHz to 25 MHz) | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Ring (thermal and flicker of the cells, impulse sensitivity) | 5 | 7.97 | 9.40 | 6.40 |
+| Replica bias (`vbp` noise on all eight loads), this design | 2 | 8.66 | 7.84 | 8.89 |
 | Bias chain shared by the tails | 3 | 5.03 | 4.99 | 5.41 |
 | Proportional path | 2 | 1.39 | 1.39 | 1.45 |
 | Integral DAC sigma-delta | 1.5 | 1.37 | 1.27 | 1.60 |
 | Dividers, PFD, sampler | 2 | 0.13 | 0.19 | 0.10 |
-| Total | 12 | 9.62 | 10.81 | 8.65 |
+| Total without the replica | 12 | 9.62 | 10.81 | 8.65 |
+| Total with the replica, this design | 12 | 12.97 | 13.26 | 12.59 |
 
 The loop crosses over at 1.81, 1.59 and 2.14 MHz (proportional gain 0.227, 0.200 and 0.269 a cycle). The ring line is over its budget at every corner and the bias chain line is over by two thirds, so the total has little margin left for the hunting. `doc/plots/phase_noise_ss_hot.png` shows the phase noise at 1.2 GHz by source at ss_hot, from the bench's `phase_noise.csv` in the CI run (estimate), made by `tools/plot_phase_noise.py`.
 
@@ -129,9 +136,10 @@ The project also needs ngspice 45 with d_cosim, Verilator, Yosys, Icarus Verilog
 
 The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 reference cycles, and the hunting row needs about 150, so the `loop` bench (`benches/loop.py`) makes the two runs that the specification puts in place of one over 30 minutes (doc/notes/loop-two-runs.md). Each figure names its run in the bench's log.
 
-- Fit runs: the whole analog top on transistors, 24 ns each, loop held, at the preset integral code less and plus 32 LSB. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
-- Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which `benches/models/osc_model.sp` stands in (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The band and integral codes are where the band search puts the ring for 600 MHz, read off the ring bench (`tools/lock_codes.py`), with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
-- Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) at the settling run's mean integral code, with the logic at its tracking step from the start. An align run, the same deck up to its first locked reference edge, places that edge 200 ps before the feedback against the settling run's static phase. Over ten reference cycles it counts the ring cycles in each feedback period, measures the share of the 200 ps removed, reads the sampler's first decision and measures the supply power.
+- Start codes: `benches/start_codes.py` finds the band and integral code for N x 50 MHz at the bench's own corner and N from six short runs of the bias chain and quadrature core (a band search at code 512, then the code between two bracketing runs), about 0.45 CPU minutes.
+- Fit runs: the bias chain, a held `cp_filter`, the real `osc_path` and the tail copies, 22 ns each, at the start code less and plus 32 LSB, fitted again around the settled code when the settling run ends outside the two. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
+- Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp`, (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The logic's reset sets `hold` and `load`, the first reference edge releases both, and the feedback then starts about 5 ns late. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
+- Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) at the settling run's mean integral code, with the logic at its tracking step from the start. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle; it places that edge 200 ps before the feedback against the settling run's static phase. Over ten reference cycles it counts the ring cycles in each feedback period, measures the share of the 200 ps removed, reads the sampler's first decision and measures the supply power.
 
 In the CI run the settling run locks at every corner with 9.3 to 20.4 ps of largest error over its last 20 cycles and 2.05 to 3.02 ps rms of hunting over its last 40, and the check run counts 12 ring cycles in every feedback period at every corner, reads the first decision as late, and removes 72, 75 and 44% of its start lag at tt, ss_hot and ff_cold. Three project rows are missed and listed in `signoff/pending`:
 
@@ -143,7 +151,7 @@ In the CI run the settling run locks at every corner with 9.3 to 20.4 ps of larg
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
-CPU time in the CI run, one ngspice thread a run, with every bench sharing the cores: the loop bench took 45.9 minutes at tt, 45.4 at ss_hot and 53.7 at ff_cold (the settling run 32.4, 32.8 and 35.7 of them; 23.4 at tt when it ran alone outside CI), still over the 30 minutes a corner (listed as `loop-cpu-time`). The ring bench took 20.3, 18.8 and 22.8 minutes, the noise bench 9.4, 9.6 and 10.1, the `int_dac_step` bench 9.9, 9.7 and 10.0, at tt, ss_hot and ff_cold. The ring bench's time-out is 45 minutes, since one earlier CI run timed it out at 20. CI prints these times for every bench.
+At tt, run alone with `signoff sim` on this design, the loop bench took 16.5 CPU minutes (settling run 11.7, check 3.2, align 0.8, start codes and fits 0.8) and met every loop row: 4638 ps start error, 11.3 ps largest error, -8.4 ps static phase, 2.61 ps rms hunting, two decision values, 12 ring cycles in every checked period, 69.4% correction, 11.2 mW. The ring bench took 4.1 and the `int_dac_step` bench 2.2 CPU minutes alone at tt, since each sweep now runs in one ngspice process (doc/notes/bench-cost.md). Outside CI the loop bench at the slow-cold crossing and at N = 8 at ss_hot locked with 12.8 and 9.4 ps of largest error (doc/notes/loop-start-codes.md). In the CI run of the design before this one, one ngspice thread a run, with every bench sharing the cores: the loop bench took 45.9 minutes at tt, 45.4 at ss_hot and 53.7 at ff_cold (the settling run 32.4, 32.8 and 35.7 of them; 23.4 at tt when it ran alone outside CI), still over the 30 minutes a corner (listed as `loop-cpu-time`). The ring bench took 20.3, 18.8 and 22.8 minutes, the noise bench 9.4, 9.6 and 10.1, the `int_dac_step` bench 9.9, 9.7 and 10.0, at tt, ss_hot and ff_cold. The ring bench's time-out is 45 minutes, since one earlier CI run timed it out at 20. CI prints these times for every bench.
 
 ## Layout of the repository
 
