@@ -167,4 +167,9 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - Loss of lock on a one-sided run well beyond the limit cycle's longest, and loss of lock returns Ki to acquisition.
      - Not built yet (``lock_detect`` and its logic-bench cases).
+   * - R32
+     - The loop bench took its start codes from a table copied from an earlier CI run, one LSB stale at tt and ss_hot and absent for any other corner, crossing or N, and its behavioural ring was a line through two points that the settling run could end outside.
+     - moderate
+     - ``benches/start_codes.py`` finds the band and integral code at the bench's own corner and N from six short runs of the bias chain and quadrature core. The fit is made around the start code and again around the settled code when the settling run ends outside it, so the check run starts from an interpolated ring.
+     - The loop bench run once outside CI at the slow-cold crossing and at N = 8 at ss_hot (doc/notes/loop-start-codes.md): both locked (12.8 and 9.4 ps of largest error) and neither needed a second fit. The noise bench finds its lock codes the same way.
 
