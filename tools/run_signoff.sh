@@ -14,7 +14,8 @@ for config in signoff/*.toml; do
     *) echo "signoff on $config did not pass: $verdict"; status=1 ;;
   esac
   python3 tools/bench_times.py "build/signoff/$name" || status=1
-  if read -r user system < "build/signoff-$name.time"; then
+  # time writes a line of its own first when the command exits non-zero
+  if read -r user system < <(tail -n 1 "build/signoff-$name.time"); then
     minutes=$(awk -v u="$user" -v s="$system" 'BEGIN { printf "%.1f", (u + s) / 60 }')
     echo "signoff run $config: $minutes CPU minutes, every bench and corner"
     total=$(awk -v t="$total" -v m="$minutes" 'BEGIN { printf "%.1f", t + m }')

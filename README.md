@@ -20,7 +20,7 @@ Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on t
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the last whole CI run of the design before this one (`.ci/run` on a clean clone), except where a row names a run of this design (`signoff sim` of one bench at one corner, or `make crossings`). This design changed the replica bias, the dividers' `load`, the hold switch of `cp_filter` and the loop bench, and its own CI run's figures are in the closing record of that run, not yet copied here. The loop bench's settling-run figures are marked: in that run a behavioural oscillator and divider, fitted to the transistors at the corner, stand for the quadrature core, the output path and the dividers. Jitter figures are estimates from device noise, never from a noiseless transient.
+Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the last whole CI run of the design before this one (`.ci/run` on a clean clone), except where a row names a run of this design (`signoff sim` of one bench at one corner, or `make crossings`). This design changed the replica bias, the dividers' `load`, the hold switch of `cp_filter` and the loop bench. Its CI run on a clean clone (commit with the replica, ring, total noise and loop bench of this design) gave these loop figures at tt, ss_hot and ff_cold: start error 4638, 4623 and 4615 ps, largest error over the last 20 cycles 11.3, 8.1 and 19.6 ps, static phase -8.4, 3.7 and -17.6 ps, hunting 2.61, 2.96 and 1.60 ps rms, two decision values at each corner (settling run), 12 ring cycles in every checked period, 69.4, 73.3 and 64.8% of the start lag removed, first decision late, 11.2 mW at tt (check run). The ring rows read 270.3, 244.6 and 282.5 MHz lowest, 1008.3, 852.8 and 1203.9 MHz highest, 9.85, 9.14 and 12.61% overlap, drift margin 4.08, 2.87 and 1.61%, load headroom 37.7, 27.2 and 67.7 mV. CPU in that run: loop 21.8, 19.0 and 25.6, ring 5.5, 4.8 and 6.9, noise 4.4, 4.5 and 4.6, int_dac_step 3.4, 3.4 and 3.6, hold 1.1 a corner, 112 CPU minutes and 26 wall minutes for the whole `.ci/run` on 8 cores. The tables below that name no run of this design still carry the earlier run's figures. The loop bench's settling-run figures are marked: in that run a behavioural oscillator and divider, fitted to the transistors at the corner, stand for the quadrature core, the output path and the dividers. Jitter figures are estimates from device noise, never from a noiseless transient.
 
 ### Specification rows
 
