@@ -35,6 +35,21 @@ header() {
 EOF
 }
 
+# A command bench at one crossing, with the listed cells as its netlist
+command_bench() {
+  local bench=$1
+  shift
+  mkdir -p "$out/$bench"
+  cat "$@" > "$out/$bench/cells.spice"
+  if SIGNOFF_DIR=$PWD/$out/$bench SIGNOFF_HEADER=$PWD/$out/header.spice SIGNOFF_NETLIST=$PWD/$out/$bench/cells.spice \
+     SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd python3 "benches/$bench.py" > "$out/$bench.txt" 2> "$out/$bench.err"; then
+    echo "$name $bench: $(tr '\n' ' ' < "$out/$bench.txt")"
+  else
+    echo "$name $bench: FAILED, see $out/$bench.err"
+    status=1
+  fi
+}
+
 status=0
 for crossing in $crossings; do
   IFS=: read -r name process temp vdd rc <<< "$crossing"
@@ -61,27 +76,9 @@ for crossing in $crossings; do
     fi
   done
 
-  # RING BENCH
-  mkdir -p "$out/ring"
-  cat analog/ring_tail.sp analog/delay_cell.sp analog/ring.sp > "$out/ring/cells.spice"
-  if SIGNOFF_DIR=$PWD/$out/ring SIGNOFF_HEADER=$PWD/$out/header.spice SIGNOFF_NETLIST=$PWD/$out/ring/cells.spice \
-     SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd python3 benches/ring.py > "$out/ring.txt" 2> "$out/ring.err"; then
-    echo "$name ring: $(tr '\n' ' ' < "$out/ring.txt")"
-  else
-    echo "$name ring: FAILED, see $out/ring.err"
-    status=1
-  fi
-
-  # HOLD BENCH
-  mkdir -p "$out/hold"
-  cat analog/bias_gen.sp analog/band_dac.sp analog/int_dac.sp analog/vtoi.sp analog/ring_tail.sp analog/pfd.sp \
-    analog/cp_filter.sp analog/code_regs.sp > "$out/hold/cells.spice"
-  if SIGNOFF_DIR=$PWD/$out/hold SIGNOFF_HEADER=$PWD/$out/header.spice SIGNOFF_NETLIST=$PWD/$out/hold/cells.spice \
-     SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd python3 benches/hold.py > "$out/hold.txt" 2> "$out/hold.err"; then
-    echo "$name hold: $(tr '\n' ' ' < "$out/hold.txt")"
-  else
-    echo "$name hold: FAILED, see $out/hold.err"
-    status=1
-  fi
+  # COMMAND BENCHES
+  command_bench ring analog/ring_tail.sp analog/delay_cell.sp analog/ring.sp
+  command_bench hold analog/bias_gen.sp analog/band_dac.sp analog/int_dac.sp analog/vtoi.sp analog/ring_tail.sp \
+    analog/pfd.sp analog/cp_filter.sp analog/code_regs.sp
 done
 exit $status
