@@ -1,38 +1,79 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/almquad.toml
-COSIM := build/cosim/loop_logic.so
-# The same logic with the tracking step from the first cycle and no hold, for the loop's check run
-COSIM_TRACK := build/cosim/loop_logic_track.so
-LOGIC_SOURCES := sim/loop_logic.sv rtl/integral_path.sv
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+RTL := rtl/integral_path.sv rtl/band_search.sv rtl/lock_detect.sv rtl/ref_monitor.sv rtl/duty_trim.sv \
+       rtl/regs.sv rtl/sequencer.sv rtl/almquad_ctrl.sv
+COSIM := build/cosim/loop_host.so
+# The same logic with the tracking step from the first cycle, for the loop's check run
+COSIM_TRACK := build/cosim/loop_host_track.so
+LOGIC_SOURCES := sim/loop_host.sv $(RTL)
+PRESET := build/sim/preset_levels.vvp
+MODEL := $(wildcard model/*.sv)
+LOGIC_BENCH := build/logic/logic_bench
+LOGIC_RESET := build/logic/logic_reset.vvp
 
-.PHONY: all cosim lint test signoff sim benches crossings loop-n loop-long clean
+.PHONY: all cosim logic lint synth test signoff sim benches crossings loop-n loop-long clean
 
-all: cosim lint
+all: cosim $(PRESET) logic lint synth
 
 # CO-SIMULATED LOGIC
 # vlnggen names its library after the first .v file, and our sources are .sv, so the
 # library comes out as .so and is renamed.
+# Verilator starts every variable at 0 with no edge, so an asynchronous reset driven by a reset
+# synchroniser's output, low from time zero, never fires, and the live flag would start low where
+# the silicon holds it high. --x-initial-edge gives those time-zero edges.
+VERILATOR_RESET := --x-initial-edge
 cosim: $(COSIM) $(COSIM_TRACK)
 
 $(COSIM): $(LOGIC_SOURCES)
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- --top-module loop_logic -Wno-fatal \
+	cd build/cosim && ngspice vlnggen -- --top-module loop_host -Wno-fatal $(VERILATOR_RESET) \
 		$(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f build/cosim/.so || (cat build/cosim/vlnggen.log; exit 1)
 	mv build/cosim/.so $@
 
 $(COSIM_TRACK): $(LOGIC_SOURCES) $(COSIM)
 	rm -rf build/cosim_track && mkdir -p build/cosim_track
-	cd build/cosim_track && ngspice vlnggen -- --top-module loop_logic -Wno-fatal \
-		-GHOLD_CYCLES=2 -GKI_ACQUIRE=2 \
+	cd build/cosim_track && ngspice vlnggen -- --top-module loop_host -Wno-fatal $(VERILATOR_RESET) \
+		-GPHASE_SETTLE=1 -GKI_ACQUIRE=2 \
 		$(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f build/cosim_track/.so || (cat build/cosim_track/vlnggen.log; exit 1)
 	mv build/cosim_track/.so $@
 
+# The loop bench reads the RTL's levels at hold release from this
+$(PRESET): sim/preset_levels.sv $(LOGIC_SOURCES)
+	mkdir -p build/sim
+	iverilog -g2012 -o $@ -s preset_levels sim/preset_levels.sv $(LOGIC_SOURCES)
+
+# LOGIC BENCH AND RESET TEST
+logic: $(LOGIC_BENCH) $(LOGIC_RESET)
+
+$(LOGIC_BENCH): benches/logic_bench.sv $(MODEL) $(RTL)
+	mkdir -p build/logic
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) --top-module logic_bench \
+		-Mdir build/logic/obj -o logic_bench benches/logic_bench.sv $(MODEL) $(RTL) \
+		> build/logic/verilator.log 2>&1 || (cat build/logic/verilator.log; exit 1)
+	cp build/logic/obj/logic_bench $@
+
+$(LOGIC_RESET): benches/logic_reset.sv $(RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ -s logic_reset benches/logic_reset.sv $(RTL)
+
+# LINT AND SYNTHESIS
 lint:
-	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL rtl/integral_path.sv
-	TMPDIR=/tmp yosys -q -p "read_slang rtl/integral_path.sv; synth -top integral_path" > build/synth.log 2>&1 || (cat build/synth.log; exit 1)
+	verilator --lint-only -Wall --top-module almquad_ctrl $(RTL)
+	verilator --lint-only -Wall --top-module loop_host $(LOGIC_SOURCES)
+
+synth: build/synth/almquad_ctrl.v
+
+build/synth/almquad_ctrl.v: $(RTL)
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); read_slang $(RTL); synth -top almquad_ctrl; \
+		dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; check -assert; \
+		tee -o build/synth/stat.txt stat -liberty $(LIBERTY); write_verilog -noattr $@" \
+		|| (cat build/synth/yosys.log; exit 1)
+	grep -i "chip area" build/synth/stat.txt
 
 # TESTS AND SIGN-OFF
 test: all

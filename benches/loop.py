@@ -18,9 +18,11 @@ HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 CORNER = os.environ["SIGNOFF_CORNER"]
 VDD = float(os.environ["SIGNOFF_VDD"])
-LOGIC = os.path.join(ROOT, "build", "cosim", "loop_logic.so")
-# The same logic built with the tracking step from the first cycle, for the check run
-LOGIC_TRACK = os.path.join(ROOT, "build", "cosim", "loop_logic_track.so")
+LOGIC = os.path.join(ROOT, "build", "cosim", "loop_host.so")
+# The same logic and host built with the tracking step from the first cycle, for the check run
+LOGIC_TRACK = os.path.join(ROOT, "build", "cosim", "loop_host_track.so")
+# The RTL's own levels at hold release, for the deck's start state
+PRESET_LEVELS = os.path.join(ROOT, "build", "sim", "preset_levels.vvp")
 
 # two: start codes, fit runs, the settling run and the check run; transistor: the whole loop on
 # transistors for LOOP_CYCLES, as make loop-n and loop-long run it
@@ -38,13 +40,20 @@ if DIVIDE not in MODES:
     sys.exit(f"LOOP_N = {DIVIDE}: the divider has N = 8, 10 and 12")
 MODE = MODES[DIVIDE]
 RING_HZ = DIVIDE / REF_PERIOD
-TRIM_UNITS = 15
+TRIM_CODE = 15
 
-# rst_n rises at RESET_RELEASE, and the reference's first rising edge at REF_DELAY clears hold and load.
-# The next edge, the first the phase detector compares, comes START_LAG early against a period, so the
-# divider's first edge after its release is that much late.
+# rst_n rises at RESET_RELEASE, the host writes the start codes on HOST_EDGES edges of pclk, and then
+# the logic leaves reset. Its reset synchroniser and sequencer take a few reference edges, which come
+# PRE_EDGE_SPACING apart, before the edge that sets load; that one comes ALIGN_TIME before the edge at
+# REF_DELAY, which clears hold and load. The next edge, the first the phase detector compares, comes
+# START_LAG early against a period, so the divider's first edge after its release is that much late.
 RESET_RELEASE = 3e-9
-REF_DELAY = 10e-9
+HOST_START = 3.2e-9
+HOST_PERIOD = 0.2e-9
+HOST_EDGES = 24
+PRE_EDGE_SPACING = 1.5e-9
+ALIGN_TIME = 4e-9
+REF_DELAY = 16e-9
 START_LAG = 5e-9
 
 FIT_STEP = 32          # integral LSBs each side of the centre code for the oscillator fit
@@ -56,7 +65,7 @@ CHECK_CYCLES = 10
 # with 100 ps the lag first grew by 40 ps while the filter's mean offset built up from hold, which hid
 # the correction, so the lag is twice that.
 CHECK_OFFSET = 200e-12
-CHECK_RELEASE = 8e-9    # the check run's releasing reference edge
+CHECK_RELEASE = REF_DELAY    # the check run's releasing reference edge
 RELEASE_MARGIN = 1e-9   # the first feedback edge at least this long after it starts the check
 
 # The sensing tails' gates take vbb and vbn through a 2 ns RC, so that they read the lines' mean under
@@ -84,12 +93,17 @@ def bits(value, width):
 # DECK PARTS
 
 def logic_lines(library, band, int_code):
-    """The co-simulated logic drives the integral code, hold and load; rst_n comes from the deck."""
+    """almquad_ctrl, behind its host, drives the integral code, hold and load; rst_n comes from the deck."""
     # d_cosim takes its vectors most significant bit first
     inputs = []
-    for value, width in ((TRIM_UNITS, 5), (MODE, 2), (band, 5), (int_code, 10)):
+    for value, width in ((TRIM_CODE, 5), (MODE, 2), (band, 5), (int_code, 10)):
         inputs += ["d_hi" if bit else "d_lo" for bit in bits(value, width)]
-    inputs += ["d_rst_n", "d_early", "d_ref"]
+    inputs += ["d_pclk", "d_rst_n", "d_fb", "d_early", "d_ref"]
+    host_clock = ["0 0"]
+    for edge in range(HOST_EDGES):
+        at = HOST_START + edge * HOST_PERIOD
+        host_clock += [f"{at:.6g} 0", f"{at + 10e-12:.6g} {{vdd}}", f"{at + HOST_PERIOD / 2:.6g} {{vdd}}",
+                       f"{at + HOST_PERIOD / 2 + 10e-12:.6g} 0"]
     outputs = (["chop"] + [f"t{i}" for i in reversed(range(31))] + [f"u{i}" for i in reversed(range(7))]
                + [f"c{i}" for i in reversed(range(7))] + [f"b{i}" for i in reversed(range(5))]
                + ["m1", "m0", "load", "hold", "en"])
@@ -105,9 +119,10 @@ def logic_lines(library, band, int_code):
         # operating point is found with them high, as the reset would set them.
         f"Vrst_n rst_n 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.6n 0 {RESET_RELEASE:.6g} 0 "
         f"{RESET_RELEASE + 100e-12:.6g} {{vdd}})",
+        f"Vpclk pclk 0 PWL({' '.join(host_clock)})",
         "Vpower_on power_on 0 PWL(0 {vdd} 2.5n {vdd} 2.6n 0)",
         "aconst [hi lo power_on] [d_hi d_lo d_power_on] bridge_in",
-        "asense [ref_clk early rst_n] [d_ref d_early d_rst_n] bridge_in",
+        "asense [ref_clk early rst_n pclk fb] [d_ref d_early d_rst_n d_pclk d_fb] bridge_in",
         f".model bridge_in adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p",
         f"alogic [{' '.join(inputs)}] [{' '.join(digital)}] logic",
         f'.model logic d_cosim simulation="{library}"',
@@ -120,19 +135,42 @@ def logic_lines(library, band, int_code):
     ]
 
 
-def static_levels(band, int_code=None, held=False):
+def rtl_levels(band, int_code):
+    """Levels of almquad_ctrl's outputs at hold release with these start codes, from the RTL in Icarus.
+
+    Also returns the count of reference edges up to and including the one that clears hold.
+    """
+    command = ["vvp", "-n", PRESET_LEVELS, f"+band={band}", f"+code={int_code}", f"+mode={MODE}",
+               f"+trim={TRIM_CODE}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"preset levels: vvp failed with code {result.returncode}\n{result.stdout}{result.stderr}")
+    levels = {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[1].isdigit():
+            levels[fields[0]] = int(fields[1])
+    expected = set(PORTS) - {"hold"} | {"release_edge"}
+    if set(levels) != expected:
+        sys.exit(f"preset levels: vvp printed {sorted(levels)}, expected {sorted(expected)}")
+    release_edge = levels.pop("release_edge")
+    if levels["load"] != 0:
+        sys.exit("preset levels: load is still high after the edge that clears hold")
+    return levels, release_edge
+
+
+def static_levels(band, int_code, held=None):
     """Levels of the codes that come from bench sources.
 
     The co-simulated outputs only become valid about 1 ns into the run, and a wrong band code at the
     operating point would sit behind the band gate filter (tens of microseconds) for the whole run, so
-    the static codes that the logic passes through unchanged are set here. Without the logic (fit runs)
-    the integral code, hold and load come from here too.
+    the static codes that the logic passes through unchanged are set here, at the RTL's own levels.
+    Without the logic (fit runs) the integral code, hold and load come from here too.
     """
-    levels = {"en": 1, "chop": 0, "m0": MODE & 1, "m1": MODE >> 1}
-    levels.update({f"b{i}": (band >> i) & 1 for i in range(5)})
-    levels.update({f"t{i}": int(i < TRIM_UNITS) for i in range(31)})
-    if int_code is not None:
-        levels.update(preset_states(int_code))
+    rtl, _ = rtl_levels(band, int_code)
+    levels = {name: rtl[name] for name in ["en", "chop", "m0", "m1"] + [f"b{i}" for i in range(5)] + TRIM}
+    if held is not None:
+        levels.update(preset_states(band, int_code))
         levels.update({"hold": int(held), "load": int(held)})
     return levels
 
@@ -147,13 +185,10 @@ def static_lines(levels):
     return lines
 
 
-def preset_states(int_code):
-    """State of the integral code registers at a code."""
-    state = {}
-    for i in range(7):
-        state[f"c{i}"] = (int_code >> i) & 1
-        state[f"u{i}"] = 1 if i < (int_code >> 7) else 0
-    return state
+def preset_states(band, int_code):
+    """State of the integral code registers at a code, as the RTL drives them."""
+    rtl, _ = rtl_levels(band, int_code)
+    return {name: rtl[name] for name in [f"c{i}" for i in range(7)] + [f"u{i}" for i in range(7)]}
 
 
 def kit_cells():
@@ -195,10 +230,25 @@ def listed_reference(toggles):
     return ["* REFERENCE THROUGH A KIT DRIVER", f"Vref_src ref_src 0 PWL({' '.join(points)})"]
 
 
-def loop_reference(cycles):
+def pre_release(band, int_code, release):
+    """Reference toggles ahead of the releasing edge at release, as many edges as the RTL takes."""
+    _, release_edge = rtl_levels(band, int_code)
+    edges_before = [release - ALIGN_TIME - PRE_EDGE_SPACING * k for k in reversed(range(release_edge - 1))]
+    host_done = HOST_START + HOST_EDGES * HOST_PERIOD
+    if edges_before and edges_before[0] < host_done:
+        sys.exit(f"reference: {release_edge - 1} edges ahead of the release start at {edges_before[0]:.3g} s, "
+                 f"before the host's writes end at {host_done:.3g} s")
+    toggles = []
+    for at in edges_before:
+        toggles += [at, at + min(PRE_EDGE_SPACING, ALIGN_TIME) / 2]
+    return toggles
+
+
+def loop_reference(band, int_code, cycles):
     """The releasing edge at REF_DELAY, then cycles periods from START_LAG less than a period on."""
     first = REF_DELAY + REF_PERIOD - START_LAG
-    toggles = [REF_DELAY, REF_DELAY + REF_PERIOD / 2 - START_LAG / 2]
+    toggles = pre_release(band, int_code, REF_DELAY)
+    toggles += [REF_DELAY, REF_DELAY + REF_PERIOD / 2 - START_LAG / 2]
     toggles += list(first + REF_PERIOD / 2 * np.arange(2 * cycles))
     return listed_reference(toggles), first + (cycles - 0.25) * REF_PERIOD
 
@@ -400,18 +450,18 @@ def settle_run(band, int_code, fit):
                   "osc_t_first": REF_DELAY + REF_PERIOD, "osc_v_tail": TAIL_DRAIN}
     includes = [".param " + " ".join(f"{key}={value:.9g}" for key, value in parameters.items())]
     includes += composites("model")
-    body = logic_lines(LOGIC, band, int_code) + [""] + static_lines(static_levels(band))
-    initial = register_ics(preset_states(int_code)) + ["v(xtop.xosc.xmodel.phase)=0"]
-    reference, stop = loop_reference(CYCLES)
+    body = logic_lines(LOGIC, band, int_code) + [""] + static_lines(static_levels(band, int_code))
+    initial = register_ics(preset_states(band, int_code)) + ["v(xtop.xosc.xmodel.phase)=0"]
+    reference, stop = loop_reference(band, int_code, CYCLES)
     control = loop_control(stop) + ["wrdata settle.txt ref fb i_vdd vprop early hold up dn vbn code"]
     return run("settle", deck(f"almquad settling run at {CORNER}, N = {DIVIDE}", includes, body, initial,
                               control, reference))
 
 
 def transistor_run(band, int_code):
-    body = logic_lines(LOGIC, band, int_code) + [""] + static_lines(static_levels(band))
-    initial = register_ics(preset_states(int_code)) + [RING_IC]
-    reference, stop = loop_reference(CYCLES)
+    body = logic_lines(LOGIC, band, int_code) + [""] + static_lines(static_levels(band, int_code))
+    initial = register_ics(preset_states(band, int_code)) + [RING_IC]
+    reference, stop = loop_reference(band, int_code, CYCLES)
     control = loop_control(stop) + ["wrdata loop.txt ref fb i_vdd vprop early hold up dn vbn code"]
     return run("loop", deck(f"almquad closed loop at {CORNER}, N = {DIVIDE}", composites("transistor"), body,
                             initial, control, reference))
@@ -426,9 +476,9 @@ def check_run(band, int_code, first_rise=None, name="check"):
     that deck is the check deck up to its first rising edge after the release, so its first feedback
     edge after the release is the check run's, and its releasing edge gives the driver's delay.
     """
-    body = logic_lines(LOGIC_TRACK, band, int_code) + [""] + static_lines(static_levels(band))
-    initial = register_ics(preset_states(int_code)) + [RING_IC]
-    toggles = [CHECK_RELEASE, CHECK_RELEASE + REF_PERIOD / 2]
+    body = logic_lines(LOGIC_TRACK, band, int_code) + [""] + static_lines(static_levels(band, int_code))
+    initial = register_ics(preset_states(band, int_code)) + [RING_IC]
+    toggles = pre_release(band, int_code, CHECK_RELEASE) + [CHECK_RELEASE, CHECK_RELEASE + REF_PERIOD / 2]
     if first_rise is None:
         stop = CHECK_RELEASE + REF_PERIOD + 3e-9
     else:
@@ -449,8 +499,9 @@ def check_start(static_phase):
     data = read("align")
     t = data["time"]
     rises = edges(t, column(data, "ref"), VDD / 2, "rise", 0.1 * VDD)
+    rises = rises[rises >= CHECK_RELEASE]
     if len(rises) != 1:
-        sys.exit(f"align: {len(rises)} rising reference edges, 1 expected")
+        sys.exit(f"align: {len(rises)} rising reference edges after the setup edges, 1 expected")
     # ref_clk crosses mid-supply this long after its source's ramp starts
     lag = rises[0] - CHECK_RELEASE
     fb_rises = edges(t, column(data, "fb"), VDD / 2, "rise", 0.1 * VDD)
@@ -488,7 +539,7 @@ def settled_code(data, cycles):
 
 def main():
     start = time.time()
-    for library in (LOGIC, LOGIC_TRACK):
+    for library in (LOGIC, LOGIC_TRACK, PRESET_LEVELS):
         if not os.path.exists(library):
             sys.exit(f"{library} is missing: run make first")
     names = {}
@@ -511,7 +562,8 @@ def main():
         transistor_run(band, int_code)
         data_path = os.path.join(OUT, "loop.txt")
         try:
-            loop = loop_figures(data_path, vdd=VDD, ref_period=REF_PERIOD, last=LAST, hunt=HUNT)
+            loop = loop_figures(data_path, vdd=VDD, ref_period=REF_PERIOD, last=LAST, hunt=HUNT,
+                                start=REF_DELAY + RELEASE_MARGIN)
             decisions = early_decisions(read("loop"), LAST)
         except WaveformError as error:
             sys.exit(f"loop figures: {error}")
@@ -530,7 +582,7 @@ def main():
         settle_run(band, int_code, fit)
         try:
             settled = loop_figures(os.path.join(OUT, "settle.txt"), vdd=VDD, ref_period=REF_PERIOD,
-                                   last=LAST, hunt=HUNT)
+                                   last=LAST, hunt=HUNT, start=REF_DELAY + RELEASE_MARGIN)
             data = read("settle")
             decisions = early_decisions(data, LAST)
             code = settled_code(data, HUNT)

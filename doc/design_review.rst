@@ -21,12 +21,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Band search with the proportional path closed locks on any band within 10%, so the search ends codes short.
      - serious
      - ``pfd`` and ``cp_filter`` have a ``hold`` input that resets the PFD, gates the pump and ties ``vprop`` to ``vprop_ref``.
-     - ``cp_filter`` bench prints ``hold_offset_mv`` with a 10% frequency error. The logic-bench case at a band edge and the model assertion are not built yet.
+     - ``cp_filter`` bench prints ``hold_offset_mv`` with a 10% frequency error. Logic bench: ``band_edge`` cases at each N with the target just below bands 1 to 9, and the model's assertion that counts any ``up`` or ``dn`` pulse while the sequencer shows a count window.
    * - R3
      - A truncating search leaves the target a full band step (8.3%) above band 0, beyond a ±8% integral DAC.
      - serious
      - ``int_dac`` spans ±14% of the tail current (R19). The final next-code window belongs to ``band_search``.
-     - ``int_dac`` bench prints the full-scale current. The cold-start cases and the drift run are not built yet.
+     - ``int_dac`` bench prints the full-scale current. Logic bench: ``band_edge`` cases (band within two counts of the best, integral code never at a rail) and ``drift`` cases at N = 8 and 12 with the ring ramped by ±6.41% after lock. The model is not yet fitted at each corner.
    * - R4
      - The replica-bias loop is a pole in the proportional path, so a 2 MHz crossover peaked by 2.3 to 3.2 dB.
      - serious
@@ -36,17 +36,17 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A reference that stops after lock leaves ``lock`` high and the pump stuck, and nothing restarts.
      - serious
      - Sticky ``ref_dead`` in the feedback domain clears ``lock``, holds the pump and resets the reference logic.
-     - Not built yet (``ref_monitor``, logic bench).
+     - Logic bench: ``reference_loss`` cases at each N, the reference stopped high and then low for 2 µs and returned at a random phase (``lock`` falls within 22 feedback cycles, a band search comes before the loop restarts, lock returns within 20 µs).
    * - R6
      - A reference dead from power-up is never reported because the bias waits for the sequencer.
      - serious
      - Bias and ring enabled from ``regs`` at reset release, band code 0, so the feedback clock runs.
-     - Not built yet (logic bench, Icarus case, C bring-up).
+     - Logic bench: ``dead_reference`` cases with the reference held low and then high from reset (``ref_dead`` read over APB with ``lock`` low). The Icarus reset test counts unknown outputs with both clocks dead and after the reference stops high. The C bring-up is not built yet.
    * - R7
      - A mode change leaves the loop railed and re-running the search overshoots ``clk_out``.
      - serious
      - Mode writes go through the sequencer, which holds the PFD, loads the divider at its terminal count and walks the band. ``div456`` takes a new mode only at its terminal count.
-     - ``div456`` bench starts each mode from another mode's state. The logic-bench case is not built yet.
+     - ``div456`` bench starts each mode from another mode's state. Logic bench: ``mode_change`` cases, every change between N = 8, 10 and 12 at the nominal and both end parameter sets (``lock`` falls within 8 cycles, no ``clk_out`` period shorter than the faster mode's less 8% over the whole change, lock back within 20 µs, band within two counts of the best).
    * - R8
      - A 2.7 mW ring at 145 dB figure of merit and an 8-bit sigma-delta DAC give more than 12 ps.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The cold-start budget left out tracking and the trim search.
      - serious
      - Binary duty search during tracking, 15.7 us in all.
-     - Not built yet (``cold_start_lock`` row).
+     - Logic bench: ``duty`` cases with the duty offset near both ends of the trim range, and the cold starts, whose lock time includes the duty search. The ``cold_start_lock`` row waits for the model fitted at each corner.
    * - R12
      - A top band at 700 MHz on the schematic leaves too little for extraction.
      - moderate
@@ -81,7 +81,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A slow sampler resolution can change ``early`` at its own capture edge.
      - moderate
      - ``early`` is retimed by a kit flip-flop on the falling reference edge.
-     - ``bb_sampler`` bench prints the resolution time. The logic-bench assertion is not built yet.
+     - ``bb_sampler`` bench prints the resolution time. The sampler model delays ``early`` by its resolution time, and the model's assertion checks that the accumulator moves by exactly the scheduled Ki in every tracking cycle of the logic bench.
    * - R15
      - The sampler decision point follows gate delay and reaches 45 ps of static phase at ss_hot.
      - moderate
@@ -91,12 +91,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A reference that starts late or returns after a loss restarts at acquisition from band 0, which the integral range cannot reach.
      - serious
      - After the reference returns the sequencer restarts at band search. ``hold`` and the reference-domain reset follow a live-reference flag; the monitor's divide-by-4 stays outside that reset.
-     - Not built yet (``sequencer``, ``ref_monitor``, logic-bench cases).
+     - Logic bench: ``late_reference`` (the reference starting 1 ms after reset, ``hold`` high and ``lock`` low throughout) and ``reference_loss`` at each N, which fails when any state other than bias settle or search comes before the new band search.
    * - R17
      - Hold released just after a feedback edge leaves 19 ns of error, and the bang-bang path pulls the wrong way until the loop slips.
      - serious
      - The divider restarts on a reference edge at hold release. ``fb`` is high for 40 to 60% of its period.
-     - ``div456`` bench prints the ``fb`` duty (49 to 51%). The start-phase sweep of the cold start is not built yet.
+     - ``div456`` bench prints the ``fb`` duty (49 to 51%). Logic bench: ``cold_start`` at N = 8, 10 and 12 with the reference's start phase swept over four quarters, at the nominal and both end parameter sets.
    * - R18
      - A loop bench that presets the lock code lets the proportional path settle the phase, so an inverted ``early`` passes.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Averaged chopped decisions do not cancel a 25 mV comparator offset, so trimmed duty can be 1.4% off.
      - serious
      - ``duty_trim`` finds the code in each chop state and uses the mean, during tracking too.
-     - Not built yet (``duty_trim``, duty bench with offset).
+     - Logic bench: ``duty`` cases with a comparator offset of ±25 mV as a stimulus, held to the after-trim budget of 0.53% (the planted fault that drops the mean fails them). The duty bench on transistors is not built yet.
    * - R21
      - Bang-bang hunting was in no budget. One LSB a cycle held a ±125 ps limit cycle, a quarter LSB still wandered 31 ps rms.
      - serious
@@ -141,7 +141,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The duty chain was characterised at tt only and too coarsely, and the duty search takes 3 µs, not 1.6 µs.
      - moderate
      - Trim range and detector threshold at every corner, cold-start budget with 3 µs of duty search.
-     - Not built yet (duty bench, cold start).
+     - Logic bench: ``duty`` cases at both ends of the trim range and the cold starts with the duty search in them. The duty bench at every corner is not built yet.
    * - R27
      - Only N = 12 was closed on transistors, and the sampler was characterised with equal loads on ref and fb.
      - moderate
@@ -156,17 +156,17 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The dividers had no load or restart input, so whatever the sequencer did, the first ``fb`` edge after ``hold`` fell landed anywhere in the reference period. The loop bench hid it by placing its reference after the divider.
      - serious
      - ``div2`` and ``div456`` have a ``load`` input and the analog top a ``load`` pin. ``div2`` is held low through a copy of ``load`` retimed on the ring clock, and ``div456`` is held in the state that follows its terminal count with ``fb`` high, so after release both run one whole count and the first ``fb`` edge comes N ring cycles after the ring edge that takes the release. That puts it near the next reference edge, which the terminal count itself would not (doc/notes/div-load-release.md).
-     - ``div`` bench releases ``load`` from a reference-clocked kit flip-flop at eight phases across a ring period at every corner and prints ``release_spread_ps`` (project row ``release_spread``, one ring period at most). The model's cold start with the start phase swept is not built yet.
+     - ``div`` bench releases ``load`` from a reference-clocked kit flip-flop at eight phases across a ring period at every corner and prints ``release_spread_ps`` (project row ``release_spread``, one ring period at most). Logic bench: ``cold_start`` with the start phase swept at each N.
    * - R30
      - ``hold`` passed through a register on the reference clock. With the reference lost after lock it never rose, ``fb`` set DN with nothing to reset it and ``vprop`` fell about 0.4 V. With the reference dead from power-up the gate filters stayed in and the tails took 100 µs to start.
      - serious
      - ``hold`` reaches ``int_dac``, ``vtoi``, ``pfd`` and ``cp_filter`` through one kit buffer and no register. In the co-simulated logic it comes from a flip-flop set asynchronously at reset and cleared on a reference edge. The ``cp_filter`` hold switch was widened so that it clears the offset left by a dead reference within a few nanoseconds (doc/notes/hold-switch-speed.md).
-     - ``hold`` bench at every corner: ``ref_stop_mv`` (project row ``hold_ref_stop``, 5 mV) and ``powerup_us`` (project row ``hold_powerup``, 5 µs). The ``pfd`` bench clears a set DN with ``hold`` and no clock. The logic's own hold flip-flop and its dead-reference case are not built yet.
+     - ``hold`` bench at every corner: ``ref_stop_mv`` (project row ``hold_ref_stop``, 5 mV) and ``powerup_us`` (project row ``hold_powerup``, 5 µs). The ``pfd`` bench clears a set DN with ``hold`` and no clock. The sequencer's hold flip-flop is checked by the model's assertion (``hold`` high within one feedback cycle of the live flag falling) in the logic bench's ``reference_loss`` and ``dead_reference`` cases, and the Icarus reset test finds ``hold`` known with both clocks dead.
    * - R31
      - The locked loop's ``early`` read late for 22 cycles in a row at the tracking step in the CI settling run at tt, so a loss-of-lock rule on a shorter one-sided run reports loss of lock in lock, and ``integral_path`` never returns Ki to acquisition after a real loss.
      - moderate
      - Loss of lock on a one-sided run well beyond the limit cycle's longest, and loss of lock returns Ki to acquisition.
-     - Not built yet (``lock_detect`` and its logic-bench cases).
+     - Logic bench: ``early_runs`` forces ``early`` in lock with one-sided runs of up to 30 cycles, paired as the limit cycle's are and unpaired, and ``lock`` must stay high; ``frequency_step`` at 4% must drop lock, put Ki back at its acquisition value within four cycles and relock, and at 15% must drop lock on the slip and relock.
    * - R32
      - The loop bench took its start codes from a table copied from an earlier CI run, one LSB stale at tt and ss_hot and absent for any other corner, crossing or N, and its behavioural ring was a line through two points that the settling run could end outside.
      - moderate

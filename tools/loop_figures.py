@@ -11,11 +11,13 @@ HYSTERESIS = 0.1  # of vdd, for slow edges with supply noise
 
 
 def loop_figures(path, ref="ref", fb="fb", supply_current="i_vdd", vdd=1.8,
-                 ref_period=20e-9, last=20, hunt=40):
+                 ref_period=20e-9, last=20, hunt=40, start=0.0):
+    """Figures of a closed-loop run; reference edges before start (the bench's setup edges) are left out."""
     data = read_wrdata(path)
     t = data["time"]
     level = vdd / 2
     ref_edges = edges(t, column(data, ref), level, "rise", HYSTERESIS * vdd)
+    ref_edges = ref_edges[ref_edges >= start]
     fb_edges = edges(t, column(data, fb), level, "rise", HYSTERESIS * vdd)
     current = column(data, supply_current)
 

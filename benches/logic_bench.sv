@@ -1,0 +1,742 @@
+`timescale 1ps / 1fs
+module logic_bench;
+
+  localparam real F_REF = 50.0e6;
+  localparam real REF_PERIOD = 20000.0;       // ps
+  localparam real PCLK_PERIOD = 25000.0;      // ps
+  localparam real LOCK_LIMIT = 20.0e6;        // ps, cold start and every relock
+  localparam int LOCK_LIMIT_CYCLES = 1000;
+  localparam int HELD_CYCLES = 100;           // lock watched after it rises
+  localparam int SEED = 17;
+  localparam real WATCHDOG = 20.0e9;          // ps of simulated time for the whole bench
+
+  // Count windows of the band search are 64 reference cycles, so a count is within one of the
+  // true count and the chosen band may be up to two counts worse than the best one.
+  localparam real BAND_TOLERANCE = 2.0 / 64.0;
+
+  // STATUS FIELDS
+  localparam logic [5:0] ADDR_CTRL = 6'h00;
+  localparam logic [5:0] ADDR_STATUS = 6'h08;
+  localparam logic [2:0] STATE_SETTLE = 3'd0;
+  localparam logic [2:0] STATE_SEARCH = 3'd1;
+  localparam logic [2:0] STATE_ERROR = 3'd7;
+
+  // NOMINAL MODEL
+  localparam real RING_F0 = 300.0e6;          // Hz, band 0 at mid-code, near the ring bench's 270 MHz lowest at code 0
+  localparam real UNIT = 1.8e-6;              // band_dac bench, 21.9 uA at code 0
+  localparam int BASE = 12;
+  localparam real PUMP = 40.0e-6;
+
+  // PARAMETER SETS
+  // Each set takes every parameter to the same end of its range.
+  localparam int NOMINAL = 0;
+  localparam int LOW = 1;
+  localparam int HIGH = 2;
+
+  string set_name [3] = '{"nominal", "low", "high"};
+  // ring bench fmax at ss_hot and ff_cold against tt, about 15% either way
+  real ring_scale [3] = '{1.0, 0.85, 1.15};
+  // ring bench K_f at tt, ss_hot and ff_cold
+  real gain [3] = '{0.86, 0.80, 0.97};
+  // pump current over corners and bias mismatch
+  real pump_scale [3] = '{1.0, 0.8, 1.2};
+  // twice the 3-sigma sampler offset of the static phase budget
+  real sampler_offset [3] = '{0.0, -10.0e-12, 10.0e-12};
+  // the noise bench's two ends of sampler jitter
+  real sampler_jitter [3] = '{8.0e-12, 5.0e-12, 12.0e-12};
+  // the duty bench's comparator offset stimulus
+  real comparator_offset [3] = '{0.0, -25.0e-3, 25.0e-3};
+
+  // ring bench drift at the lock codes from -40 to 125 C, worst corner (ss_hot)
+  localparam real DRIFT = 0.0641;
+  // duty offsets near the ends of the 31-step trim range of +-4%
+  localparam real DUTY_END = 0.036;
+  // half a trim step, the chopped detector's 0.2% and 0.2% of drift inside the dead band
+  localparam real DUTY_BUDGET = 0.53;
+  localparam real FREQUENCY_STEP = 0.04;
+  localparam real SLIP_STEP = 0.15;                // beyond the integral range of +-12%
+
+  // MODEL CONNECTIONS
+  logic ref_clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic pclk = 1'b0;
+  logic presetn = 1'b0;
+  logic psel = 1'b0;
+  logic penable = 1'b0;
+  logic pwrite = 1'b0;
+  logic [5:0] paddr = '0;
+  logic [15:0] pwdata = '0;
+  logic [15:0] prdata;
+  logic pready;
+  logic lock;
+
+  logic clk_out;
+  logic fb;
+  logic early;
+  logic up;
+  logic dn;
+  logic hold;
+  logic load;
+  logic [1:0] mode;
+  logic [4:0] band;
+  logic [9:0] int_code;
+  logic [4:0] trim_code;
+  real vprop;
+  real ring_freq;
+
+  real i_unit = UNIT;
+  int band_base = BASE;
+  real int_full_scale = 0.12;                 // +-12% of Iband
+  real int_step_error = 1.0;                  // about the int_dac bench's worst step
+  real int_pole_hz = 3.0e6;
+  real band_share = 1.0;
+  real alpha = 0.1;                           // +-10% of Iband
+  real vprop_fs = 0.2;                        // with the pump and resistor, fc near 1.3 MHz
+  real vbn_pole_hz = 15.0e6;
+  real band_pole_hz = 50.0e3;
+  real f_point = RING_F0;
+  real i_point = UNIT * BASE;
+  real k_f = 0.86;
+  real replica_pole_hz = 13.6e6;
+  real drift = 0.0;
+  real pfd_reset_delay = 150.0e-12;
+  real i_up = PUMP;
+  real i_dn = PUMP;
+  real r_filter = 10.0e3;
+  real c_ripple = 1.5e-12;                    // ripple pole 10.6 MHz
+  real vprop_ref = 0.9;
+  real bb_offset = 0.0;
+  real bb_jitter = 8.0e-12;
+  int bb_seed = SEED;
+  real bb_resolution = 100.0e-12;             // sampler bench, 63 to 108 ps
+  real duty_offset = 0.0;
+  real trim_step = 0.0026;
+  real vdd = 1.8;
+  real detector_tau1 = 40.0e-9;               // about 300 ns a decision
+  real detector_tau2 = 30.0e-9;
+  real detector_offset = 0.0;
+
+  int search_pump_failures;
+  int ki_step_failures;
+  int period_failures;
+  int hold_failures;
+  int failures;
+
+  almquad_model dut (.*);
+
+  // CLOCKS
+  real ref_delay = 0.0;                       // ps from a start request to the first edge
+  bit ref_run = 1'b0;
+  int ref_edges = 0;
+  int fb_edges = 0;
+
+  always #(PCLK_PERIOD / 2.0) pclk = ~pclk;
+
+  always begin
+    wait (ref_run);
+    #(ref_delay);
+    while (ref_run) begin
+      ref_clk = ~ref_clk;
+      #(REF_PERIOD / 2.0);
+    end
+  end
+
+  always @(posedge ref_clk) ref_edges++;
+  always @(posedge fb) fb_edges++;
+
+  // cycles with the integral code at a rail, cleared at the start of each case
+  int rail_cycles = 0;
+
+  always @(posedge ref_clk) begin
+    if (dut.u_ctrl.at_rail) rail_cycles++;
+  end
+
+  initial begin
+    #(WATCHDOG);
+    $display("watchdog: %0.1f us of simulated time without reaching the end", WATCHDOG * 1.0e-6);
+    $fatal(1, "logic bench did not finish");
+  end
+
+  // CLK_OUT PERIOD AND DUTY
+  real out_rise = 0.0;
+  real out_fall = 0.0;
+  real shortest = 1.0e9;                      // ps, since the last reset_period
+  real high_sum = 0.0;
+  real period_sum = 0.0;
+
+  always @(posedge clk_out) begin
+    real period;
+    period = $realtime - out_rise;
+    if (period < shortest) shortest = period;
+    high_sum += out_fall - out_rise;
+    period_sum += period;
+    out_rise = $realtime;
+  end
+
+  always @(negedge clk_out) out_fall = $realtime;
+
+  task automatic reset_period();
+    @(posedge clk_out);
+    shortest = 1.0e9;
+  endtask
+
+  // REFERENCE CONTROL
+  // A stop takes effect on the next edge to the given level, and the reference stays there.
+  task automatic start_reference(input real delay);
+    ref_delay = delay;
+    ref_run = 1'b1;
+    #(delay);
+  endtask
+
+  task automatic stop_reference(input logic level, output real stop_time);
+    if (level) @(posedge ref_clk);
+    else @(negedge ref_clk);
+    ref_run = 1'b0;
+    stop_time = $realtime;
+  endtask
+
+  // APB
+  task automatic apb_write(input logic [5:0] address, input logic [15:0] data);
+    @(posedge pclk);
+    psel <= 1'b1;
+    pwrite <= 1'b1;
+    paddr <= address;
+    pwdata <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    psel <= 1'b0;
+    penable <= 1'b0;
+    pwrite <= 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [5:0] address, output logic [15:0] data);
+    @(posedge pclk);
+    psel <= 1'b1;
+    pwrite <= 1'b0;
+    paddr <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    data = prdata;
+    psel <= 1'b0;
+    penable <= 1'b0;
+  endtask
+
+  function automatic logic [15:0] ctrl_word(input int ratio);
+    logic [1:0] field;
+    field = ratio == 8 ? 2'd0 : ratio == 10 ? 2'd1 : 2'd2;
+    return {10'd0, 1'b1, 1'b0, 1'b0, field, 1'b1};   // duty_enable, mode, en
+  endfunction
+
+  // CHECKS AND CASE LINES
+  int total_failures = 0;
+  int case_failures = 0;
+  int model_start = 0;
+  string case_name;
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    case_failures = 0;
+    model_start = failures;
+    rail_cycles = 0;
+  endtask
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      case_failures++;
+      $display("  %s: %s", case_name, what);
+    end
+  endtask
+
+  task automatic end_case(input string conditions, input string figures);
+    int model_failures;
+    model_failures = failures - model_start;
+    case_failures += model_failures;
+    total_failures += case_failures;
+    $display("case %-16s %-28s %-4s failures=%0d model=%0d %s", case_name, conditions,
+             case_failures == 0 ? "pass" : "FAIL", case_failures, model_failures, figures);
+  endtask
+
+  // MODEL SETTINGS
+  task automatic apply_set(input int set);
+    f_point = RING_F0 * ring_scale[set];
+    k_f = gain[set];
+    i_up = PUMP * pump_scale[set];
+    i_dn = PUMP * pump_scale[set];
+    bb_offset = sampler_offset[set];
+    bb_jitter = sampler_jitter[set];
+    detector_offset = comparator_offset[set];
+    duty_offset = 0.0;
+    drift = 0.0;
+  endtask
+
+  function automatic real band_frequency(input int code);
+    return f_point * $pow(band_share * i_unit * real'(band_base + code) / i_point, k_f) * (1.0 + drift);
+  endfunction
+
+  function automatic real band_error(input int code, input int ratio);
+    real error;
+    error = band_frequency(code) / (real'(ratio) * F_REF) - 1.0;
+    return error < 0.0 ? -error : error;
+  endfunction
+
+  // Ring frequency at band 0, so that the target of N falls given_error below band code + 1
+  function automatic real edge_point(input int code, input int ratio, input real given_error);
+    return real'(ratio) * F_REF * (1.0 + given_error)
+           / $pow(real'(band_base + code + 1) / real'(band_base), k_f);
+  endfunction
+
+  task automatic check_band(input int ratio);
+    real best;
+    best = 1.0;
+    for (int code = 0; code < 32; code++) begin
+      if (band_error(code, ratio) < best) best = band_error(code, ratio);
+    end
+    check(band_error(int'(band), ratio) <= best + BAND_TOLERANCE,
+          $sformatf("band %0d is %.2f%% off the target, best band %.2f%%", band,
+                    100.0 * band_error(int'(band), ratio), 100.0 * best));
+  endtask
+
+  // POWER-ON
+  // Both resets are asserted with the reference stopped, the mode is written while the
+  // sequencer is held, and the reference starts after start_delay from the release of rst_n.
+  // A negative delay leaves it dead at dead_level.
+  real release_time;
+
+  task automatic power_on(input int ratio, input real start_delay, input logic dead_level = 1'b0);
+    rst_n = 1'b0;
+    presetn = 1'b0;
+    ref_run = 1'b0;
+    #(REF_PERIOD);
+    ref_clk = start_delay < 0.0 ? dead_level : 1'b0;
+    #(10.0 * REF_PERIOD);
+    presetn = 1'b1;
+    apb_write(ADDR_CTRL, ctrl_word(ratio));
+    #(REF_PERIOD);
+    rst_n = 1'b1;
+    release_time = $realtime;
+    if (start_delay >= 0.0) start_reference(start_delay);
+  endtask
+
+  // LOCK WAITS
+  task automatic wait_lock(input int cycles, output real lock_time);
+    int start;
+    start = ref_edges;
+    while (!lock && ref_edges - start < cycles) @(posedge ref_clk or posedge lock);
+    lock_time = lock ? $realtime : -1.0;
+  endtask
+
+  task automatic watch_lock(input int cycles, output int drops);
+    drops = 0;
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      if (!lock) drops++;
+    end
+  endtask
+
+  // Lock within the limit from start_time, then held
+  task automatic lock_from(input real start_time, output real lock_us);
+    real lock_time;
+    int drops;
+    wait_lock(LOCK_LIMIT_CYCLES, lock_time);
+    lock_us = lock_time < 0.0 ? -1.0 : (lock_time - start_time) * 1.0e-6;
+    check(lock_time >= 0.0 && lock_time - start_time <= LOCK_LIMIT,
+          $sformatf("no lock within %.0f us", LOCK_LIMIT * 1.0e-6));
+    if (lock_time >= 0.0) begin
+      watch_lock(HELD_CYCLES, drops);
+      check(drops == 0, $sformatf("lock low for %0d cycles after it rose", drops));
+    end
+  endtask
+
+  // COLD START
+  task automatic cold_start(input int ratio, input real start_delay, output real lock_us);
+    power_on(ratio, start_delay);
+    lock_from(release_time, lock_us);
+  endtask
+
+  task automatic cold_start_case(input int ratio, input int set, input int phase);
+    real lock_us;
+    begin_case("cold_start");
+    apply_set(set);
+    cold_start(ratio, REF_PERIOD * (real'(phase) + 0.3) / 4.0, lock_us);
+    check_band(ratio);
+    end_case($sformatf("N=%0d %s phase=%0d", ratio, set_name[set], phase),
+             $sformatf("lock_us=%.2f band=%0d code=%0d", lock_us, band, int_code));
+  endtask
+
+  // MODE CHANGE
+  task automatic mode_change_case(input int from_ratio, input int to_ratio, input int set);
+    real write_time;
+    real lock_us;
+    real limit;
+    int start;
+    int fall_cycles;
+    int fast_ratio;
+
+    begin_case("mode_change");
+    fast_ratio = from_ratio > to_ratio ? from_ratio : to_ratio;
+    limit = 0.92 * REF_PERIOD / real'(2 * fast_ratio);
+    reset_period();
+    apb_write(ADDR_CTRL, ctrl_word(to_ratio));
+    write_time = $realtime;
+
+    start = ref_edges;
+    while (lock && ref_edges - start < 50) @(posedge ref_clk);
+    fall_cycles = ref_edges - start;
+    check(fall_cycles <= 8, $sformatf("lock fell %0d reference cycles after the write", fall_cycles));
+
+    lock_from(write_time, lock_us);
+    check(shortest >= limit, $sformatf("clk_out period %.1f ps, shortest allowed %.1f ps", shortest, limit));
+    check_band(to_ratio);
+    end_case($sformatf("N=%0d to N=%0d %s", from_ratio, to_ratio, set_name[set]),
+             $sformatf("fall_cycles=%0d lock_us=%.2f shortest_ps=%.1f band=%0d", fall_cycles, lock_us,
+                       shortest, band));
+  endtask
+
+  // REFERENCE STARTING LATE
+  task automatic late_reference_case();
+    real lock_us;
+    int hold_low;
+    begin_case("late_reference");
+    apply_set(NOMINAL);
+    power_on(12, -1.0);
+    hold_low = 0;
+    repeat (1000) begin
+      #(1.0e6);
+      if (!hold || lock) hold_low++;
+    end
+    check(hold_low == 0, $sformatf("hold low or lock high at %0d of 1000 points while the reference was dead",
+                                   hold_low));
+    start_reference(0.0);
+    lock_from($realtime, lock_us);
+    check_band(12);
+    end_case("N=12 nominal 1 ms late", $sformatf("lock_us=%.2f band=%0d", lock_us, band));
+  endtask
+
+  // REFERENCE LOST AFTER LOCK
+  task automatic reference_loss_case(input int ratio, input logic level);
+    real lock_us;
+    real stop_time;
+    real return_delay;
+    int start;
+    int fall_fb;
+    real return_time;
+    int order_errors;
+    bit searched;
+
+    begin_case("reference_loss");
+    apply_set(NOMINAL);
+    cold_start(ratio, 0.3 * REF_PERIOD, lock_us);
+
+    stop_reference(level, stop_time);
+    start = fb_edges;
+    while (lock && fb_edges - start < 200) @(posedge fb or negedge lock);
+    fall_fb = fb_edges - start;
+    #1;
+    check(!lock && fall_fb <= 22, $sformatf("lock fell %0d feedback cycles after the stop", fall_fb));
+    check(hold, "hold low when lock fell");
+
+    #(2.0e6 - ($realtime - stop_time));
+    return_delay = real'($urandom_range(0, 19999));
+    start_reference(return_delay);
+    return_time = $realtime;
+
+    // The sequencer must pass through a band search before any locked state.
+    order_errors = 0;
+    searched = 1'b0;
+    start = ref_edges;
+    while (!lock && ref_edges - start < LOCK_LIMIT_CYCLES) begin
+      @(posedge ref_clk);
+      if (dut.u_ctrl.status_state == STATE_SEARCH && dut.u_ctrl.band_start) searched = 1'b1;
+      if (!searched && dut.u_ctrl.status_state != STATE_SETTLE && dut.u_ctrl.status_state != STATE_SEARCH)
+        order_errors++;
+    end
+    check(searched && order_errors == 0,
+          $sformatf("no band search before the loop restarted (%0d cycles out of order)", order_errors));
+    lock_from(return_time, lock_us);
+    check_band(ratio);
+    end_case($sformatf("N=%0d nominal stopped %s", ratio, level ? "high" : "low"),
+             $sformatf("fall_fb_cycles=%0d return_ps=%.0f lock_us=%.2f", fall_fb, return_delay, lock_us));
+  endtask
+
+  // REFERENCE DEAD FROM RESET
+  task automatic dead_reference_case(input logic level);
+    logic [15:0] status;
+    real found_us;
+    begin_case("dead_reference");
+    apply_set(NOMINAL);
+    power_on(12, -1.0, level);
+    found_us = -1.0;
+    repeat (20) begin
+      #(250.0e3);
+      apb_read(ADDR_STATUS, status);
+      if (found_us < 0.0 && status[1]) begin
+        found_us = ($realtime - release_time) * 1.0e-6;
+        check(!status[0] && !lock, "lock high with ref_dead set");
+      end
+    end
+    check(found_us >= 0.0, "ref_dead not set within 5 us");
+    end_case($sformatf("N=12 nominal held %s", level ? "high" : "low"), $sformatf("ref_dead_us=%.2f", found_us));
+  endtask
+
+  // TARGET AT A BAND EDGE
+  // The ring is scaled so that the next code up runs 1.7% fast, more than one count, so the
+  // successive approximation keeps the code below and only the last window finds the nearer one.
+  task automatic band_edge_case(input int ratio, input int code);
+    real lock_us;
+    begin_case("band_edge");
+    apply_set(NOMINAL);
+    f_point = edge_point(code, ratio, 0.017);
+    cold_start(ratio, 0.3 * REF_PERIOD, lock_us);
+    check(rail_cycles == 0, $sformatf("integral code at a rail for %0d cycles", rail_cycles));
+    check_band(ratio);
+    end_case($sformatf("N=%0d nominal below band %0d", ratio, code + 1),
+             $sformatf("lock_us=%.2f band=%0d code=%0d", lock_us, band, int_code));
+  endtask
+
+  // CALIBRATION THAT CANNOT SUCCEED
+  task automatic cal_error_case(input int ratio, input real scale);
+    logic [15:0] status;
+    real error_us;
+    int lock_seen;
+    begin_case("cal_error");
+    apply_set(NOMINAL);
+    f_point = RING_F0 * scale;
+    power_on(ratio, 0.3 * REF_PERIOD);
+    error_us = -1.0;
+    lock_seen = 0;
+    repeat (20) begin
+      #(1.0e6);
+      if (lock) lock_seen++;
+      apb_read(ADDR_STATUS, status);
+      if (error_us < 0.0 && status[2] && status[7:5] == STATE_ERROR)
+        error_us = ($realtime - release_time) * 1.0e-6;
+    end
+    check(error_us >= 0.0, "cal_error not set within 20 us");
+    check(lock_seen == 0 && !status[0], "lock high with the ring out of range");
+    end_case($sformatf("N=%0d ring x%.2f", ratio, scale), $sformatf("cal_error_us=%.2f band=%0d", error_us, band));
+  endtask
+
+  // DUTY SEARCH
+  task automatic duty_case(input int set, input real offset);
+    real lock_us;
+    real duty;
+    logic [15:0] status;
+    begin_case("duty");
+    apply_set(set);
+    duty_offset = offset;
+    cold_start(12, 0.3 * REF_PERIOD, lock_us);
+    @(posedge clk_out);
+    high_sum = 0.0;
+    period_sum = 0.0;
+    repeat (256) @(posedge clk_out);
+    duty = 100.0 * high_sum / period_sum;
+    apb_read(ADDR_STATUS, status);
+    check(duty >= 48.5 && duty <= 51.5, $sformatf("duty %.2f%% after the search", duty));
+    check(duty >= 50.0 - DUTY_BUDGET && duty <= 50.0 + DUTY_BUDGET,
+          $sformatf("duty %.2f%% outside the after-trim budget of %.2f%%", duty, DUTY_BUDGET));
+    check(!status[4], "duty_error set");
+    end_case($sformatf("N=12 offset %.1f%% comparator %.0f mV", 100.0 * offset, 1.0e3 * detector_offset),
+             $sformatf("lock_us=%.2f trim=%0d duty_pct=%.2f", lock_us, trim_code, duty));
+  endtask
+
+  // DRIFT AFTER LOCK
+  // The ramp takes 20000 reference cycles, because the tracking step of 1/32 LSB a cycle moves
+  // the ring by only about 0.03% a microsecond and the loop must follow it without losing lock.
+  localparam int DRIFT_CYCLES = 20000;
+  localparam int DRIFT_HOLD_CYCLES = 500;
+
+  task automatic drift_case(input int ratio, input real shift);
+    real lock_us;
+    int drops;
+    int lowest;
+    int highest;
+    begin_case("drift");
+    apply_set(NOMINAL);
+    cold_start(ratio, 0.3 * REF_PERIOD, lock_us);
+    drops = 0;
+    rail_cycles = 0;
+    lowest = 1023;
+    highest = 0;
+    for (int cycle = 1; cycle <= DRIFT_CYCLES + DRIFT_HOLD_CYCLES; cycle++) begin
+      @(posedge ref_clk);
+      if (cycle <= DRIFT_CYCLES) drift = shift * real'(cycle) / real'(DRIFT_CYCLES);
+      if (!lock) drops++;
+      if (int'(int_code) < lowest) lowest = int'(int_code);
+      if (int'(int_code) > highest) highest = int'(int_code);
+    end
+    check(drops == 0, $sformatf("lock low for %0d cycles", drops));
+    check(rail_cycles == 0, $sformatf("integral code at a rail for %0d cycles", rail_cycles));
+    end_case($sformatf("N=%0d nominal drift %.2f%%", ratio, 100.0 * shift),
+             $sformatf("lock_us=%.2f code=%0d..%0d", lock_us, lowest, highest));
+  endtask
+
+  // ONE-SIDED RUNS OF EARLY
+  // The sampler output is forced with runs of up to 30 cycles of one sign, past the 22-cycle
+  // runs of the tracking limit cycle, and each value is applied on the falling reference edge
+  // where the sampler retimes it. With paired set, each late run repeats the length of the early
+  // run before it, as the limit cycle's runs do in lock, so the forced decisions sum to zero.
+  // Without it the lengths are drawn independently and their excess moves the integral code.
+  localparam int FORCED_CYCLES = 1000;
+
+  task automatic early_runs_case(input bit paired);
+    real lock_us;
+    int drops;
+    int longest;
+    int cycle;
+    int run;
+    logic value;
+    begin_case("early_runs");
+    apply_set(NOMINAL);
+    cold_start(12, 0.3 * REF_PERIOD, lock_us);
+    drops = 0;
+    longest = 0;
+    cycle = 0;
+    value = 1'b0;
+    while (cycle < FORCED_CYCLES || (paired && value)) begin
+      if (!paired || !value) run = cycle < 60 ? 30 : $urandom_range(1, 30);
+      if (run > longest) longest = run;
+      value = ~value;
+      repeat (run) begin
+        @(negedge ref_clk);
+        if (value) force dut.early = 1'b1;
+        else force dut.early = 1'b0;
+        @(posedge ref_clk);
+        if (!lock) drops++;
+        cycle++;
+      end
+    end
+    @(negedge ref_clk);
+    release dut.early;
+    watch_lock(HELD_CYCLES, run);
+    drops += run;
+    check(drops == 0, $sformatf("lock low for %0d cycles with runs up to %0d", drops, longest));
+    end_case($sformatf("N=12 nominal forced early %s", paired ? "paired" : "unpaired"),
+             $sformatf("cycles=%0d longest_run=%0d", cycle, longest));
+  endtask
+
+  // FREQUENCY RAMP IN LOCK
+  // The ring moves by the slip step over RAMP_CYCLES, far faster than the tracking step follows,
+  // so lock must fall before any clk_out period in lock is too short, and come back after a walk.
+  localparam int RAMP_CYCLES = 100;
+
+  task automatic frequency_ramp_case(input real step);
+    real lock_us;
+    real start_time;
+    int start;
+    int loss_cycles;
+    begin_case("frequency_ramp");
+    apply_set(NOMINAL);
+    cold_start(12, 0.3 * REF_PERIOD, lock_us);
+    start_time = $realtime;
+    start = ref_edges;
+    loss_cycles = -1;
+    for (int cycle = 1; cycle <= RAMP_CYCLES; cycle++) begin
+      @(posedge ref_clk);
+      drift = step * real'(cycle) / real'(RAMP_CYCLES);
+      if (!lock && loss_cycles < 0) loss_cycles = ref_edges - start;
+    end
+    while (lock && ref_edges - start < LOCK_LIMIT_CYCLES) @(posedge ref_clk);
+    if (loss_cycles < 0) loss_cycles = ref_edges - start;
+    check(!lock, "lock held through the frequency ramp");
+    lock_from(start_time, lock_us);
+    end_case($sformatf("N=12 nominal ramp %.0f%% in %0d cycles", 100.0 * step, RAMP_CYCLES),
+             $sformatf("loss_cycles=%0d relock_us=%.2f band=%0d", loss_cycles, lock_us, band));
+  endtask
+
+  // FREQUENCY STEP IN LOCK
+  // A step beyond the integral range makes the loop slip cycles, and lock must fall on the slip
+  // or the rail and return after a walk of the band. Ki is checked after the smaller step only,
+  // because the larger one reloads the integral path at the end of its walk.
+  task automatic frequency_step_case(input real step);
+    real lock_us;
+    real step_time;
+    int start;
+    int loss_cycles;
+    int ki_cycles;
+    begin_case("frequency_step");
+    apply_set(NOMINAL);
+    cold_start(12, 0.3 * REF_PERIOD, lock_us);
+    @(posedge ref_clk);
+    drift = step;
+    step_time = $realtime;
+    start = ref_edges;
+    while (lock && ref_edges - start < LOCK_LIMIT_CYCLES) @(posedge ref_clk);
+    loss_cycles = ref_edges - start;
+    check(!lock, "lock held through the frequency step");
+
+    ki_cycles = 0;
+    if (step < int_full_scale) begin
+      start = ref_edges;
+      while (dut.u_ctrl.u_integral_path.ki != dut.u_ctrl.ki_acquire && ref_edges - start < 4) @(posedge ref_clk);
+      ki_cycles = ref_edges - start;
+      check(dut.u_ctrl.u_integral_path.ki == dut.u_ctrl.ki_acquire,
+            $sformatf("ki %0d four cycles after the loss, ki_acquire %0d", dut.u_ctrl.u_integral_path.ki,
+                      dut.u_ctrl.ki_acquire));
+    end
+    lock_from(step_time, lock_us);
+    end_case($sformatf("N=12 nominal step %.0f%%", 100.0 * step),
+             $sformatf("loss_cycles=%0d ki_cycles=%0d relock_us=%.2f", loss_cycles, ki_cycles, lock_us));
+  endtask
+
+  // CASES
+  initial begin
+    int ratios [3] = '{8, 10, 12};
+    int chain [7] = '{8, 10, 12, 8, 12, 10, 8};
+    real lock_us;
+
+    void'($urandom(SEED));
+
+    foreach (ratios[i]) begin
+      for (int set = 0; set < 3; set++) begin
+        for (int phase = 0; phase < 4; phase++) cold_start_case(ratios[i], set, phase);
+      end
+    end
+
+    // every change between two modes, in one chain from a cold start for each parameter set
+    for (int set = 0; set < 3; set++) begin
+      begin_case("mode_start");
+      apply_set(set);
+      cold_start(chain[0], 0.3 * REF_PERIOD, lock_us);
+      end_case($sformatf("N=8 %s", set_name[set]), $sformatf("lock_us=%.2f", lock_us));
+      for (int i = 1; i < 7; i++) mode_change_case(chain[i - 1], chain[i], set);
+    end
+
+    late_reference_case();
+    foreach (ratios[i]) begin
+      reference_loss_case(ratios[i], 1'b1);
+      reference_loss_case(ratios[i], 1'b0);
+    end
+    dead_reference_case(1'b0);
+    dead_reference_case(1'b1);
+
+    foreach (ratios[i]) begin
+      for (int code = 0; code <= 8; code++) band_edge_case(ratios[i], code);
+    end
+
+    cal_error_case(12, 0.45);
+    cal_error_case(8, 1.6);
+
+    duty_case(NOMINAL, DUTY_END);
+    duty_case(NOMINAL, -DUTY_END);
+    duty_case(LOW, 0.0);
+    duty_case(HIGH, 0.0);
+
+    drift_case(12, -DRIFT);
+    drift_case(12, DRIFT);
+    drift_case(8, -DRIFT);
+    drift_case(8, DRIFT);
+
+    early_runs_case(1'b0);
+    early_runs_case(1'b1);
+    frequency_step_case(FREQUENCY_STEP);
+    frequency_step_case(SLIP_STEP);
+    frequency_ramp_case(SLIP_STEP);
+    frequency_ramp_case(-SLIP_STEP);
+
+    $display("failures = %0d", total_failures);
+    $finish;
+  end
+
+endmodule

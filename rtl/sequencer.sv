@@ -1,0 +1,271 @@
+// Start-up, acquisition and mode-change sequencer of the loop.
+module sequencer (
+  input  logic       clk,
+  input  logic       rst_n,               // reference-domain reset, follows the live flag
+  input  logic       code_rst_n,          // rst_n alone, for the codes the ring runs on
+
+  input  logic [1:0] mode_select,         // host field, not yet synchronised
+  input  logic       search_bypass,
+  input  logic       preset_enable,
+  input  logic       duty_enable,
+  input  logic [9:0] int_preset,
+  input  logic [7:0] bias_settle,
+  input  logic [7:0] phase_settle,
+
+  input  logic       band_done,
+  input  logic       band_rail_error,
+  input  logic       at_rail,
+  input  logic       tracking,
+  input  logic       detect_lock,
+  input  logic       detect_loss,
+  input  logic       detect_slip,
+  input  logic       duty_done,
+
+  output logic       hold,
+  output logic       load,
+  output logic       lock,
+  output logic [1:0] mode,
+  output logic       band_start,
+  output logic       band_walk,
+  output logic       band_override_select,
+  output logic       start_select,        // integral code taken from start_code
+  output logic [9:0] start_code,
+  output logic       int_enable,
+  output logic       reacquire,
+  output logic       lock_enable,
+  output logic       duty_start,
+  output logic [2:0] status_state,
+  output logic       cal_error
+);
+
+  // The first eight states are the ones shown in STATUS. SWITCH and RELOAD are shown as
+  // ALIGN and the band walk as SEARCH.
+  typedef enum logic [3:0] {
+    SETTLE  = 4'd0,
+    SEARCH  = 4'd1,
+    ALIGN   = 4'd2,
+    PHASE   = 4'd3,
+    ACQUIRE = 4'd4,
+    TRACK   = 4'd5,
+    LOCKED  = 4'd6,
+    ERROR   = 4'd7,
+    SWITCH  = 4'd8,
+    RELOAD  = 4'd9,
+    WALK    = 4'd10
+  } state_t;
+
+  typedef enum logic [1:0] {
+    COLD,                                 // INT_PRESET or mid-code
+    CENTRE,                               // mid-code after a rail
+    KEEP                                  // the integral path's own code
+  } source_t;
+
+  localparam logic [9:0] MID_CODE = 10'd512;
+
+  state_t state;
+  state_t next_state;
+  source_t source;
+  source_t next_source;
+  logic [7:0] cycle_count;
+  logic duty_ready;
+  logic restart_search;
+  logic adopt_mode;
+
+  // MODE SYNCHRONISER
+  // A new mode is acted on only after the synchronised value has held for two cycles, so a
+  // write seen half-way through its bits never starts a mode change.
+  logic [1:0] mode_meta;
+  logic [1:0] mode_sync;
+  logic [1:0] mode_last;
+  logic mode_stable;
+  logic mode_change;
+
+  always_ff @(posedge clk or negedge code_rst_n) begin
+    if (!code_rst_n) begin
+      mode_meta <= 2'd2;
+      mode_sync <= 2'd2;
+      mode_last <= 2'd2;
+    end else begin
+      mode_meta <= mode_select;
+      mode_sync <= mode_meta;
+      mode_last <= mode_sync;
+    end
+  end
+
+  assign mode_stable = mode_sync == mode_last;
+  assign mode_change = mode_stable && mode_sync != mode;
+
+  // NEXT STATE
+  logic band_finished;
+  logic running;
+  logic duty_settled;
+
+  assign band_finished = band_done && !band_start && !band_walk;
+  assign running = state == ACQUIRE || state == TRACK || state == LOCKED;
+  assign duty_settled = duty_ready || !duty_enable;
+
+  always_comb begin
+    next_state = state;
+    next_source = source;
+    restart_search = 1'b0;
+    adopt_mode = 1'b0;
+    reacquire = 1'b0;
+
+    case (state)
+      SETTLE: begin
+        if (mode_stable) adopt_mode = 1'b1;
+        if (cycle_count >= bias_settle) begin
+          if (search_bypass) next_state = ALIGN;
+          else next_state = SEARCH;
+          next_source = COLD;
+        end
+      end
+
+      SEARCH: begin
+        if (mode_change) begin
+          adopt_mode = 1'b1;
+          restart_search = 1'b1;
+        end else if (band_finished) begin
+          if (band_rail_error) next_state = ERROR;
+          else next_state = ALIGN;
+        end
+      end
+
+      ALIGN: begin
+        if (phase_settle == 8'd0) next_state = ACQUIRE;
+        else next_state = PHASE;
+        if (source == KEEP) reacquire = 1'b1;
+      end
+
+      PHASE: begin
+        if (mode_change) begin
+          next_state = SWITCH;
+          next_source = CENTRE;
+        end else if (cycle_count >= phase_settle) begin
+          next_state = ACQUIRE;
+        end
+      end
+
+      ACQUIRE, TRACK, LOCKED: begin
+        // A mode change walks with the integral code at mid-code, as the search does, because a
+        // kept code far from mid biases the band it ends on by its own offset.
+        if (mode_change) begin
+          next_state = SWITCH;
+          next_source = CENTRE;
+        end else if (at_rail || detect_slip) begin
+          // A slip leaves the decisions balanced, so the code may never reach a rail, and the
+          // band is walked as after one.
+          next_state = SWITCH;
+          next_source = CENTRE;
+        end else if (state == ACQUIRE) begin
+          if (tracking) next_state = TRACK;
+        end else if (detect_loss || (state == LOCKED && !detect_lock)) begin
+          next_state = ACQUIRE;
+          reacquire = 1'b1;
+        end else if (state == TRACK && detect_lock && duty_settled) begin
+          next_state = LOCKED;
+        end
+      end
+
+      ERROR: begin
+        if (mode_change) begin
+          adopt_mode = 1'b1;
+          next_state = SEARCH;
+          next_source = COLD;
+          restart_search = 1'b1;
+        end
+      end
+
+      SWITCH: begin
+        next_state = RELOAD;
+        if (mode_stable) adopt_mode = 1'b1;
+      end
+
+      RELOAD: next_state = WALK;
+
+      WALK: begin
+        if (band_finished && band_rail_error) next_state = ERROR;
+        else if (band_finished) next_state = ALIGN;
+      end
+
+      default: next_state = SETTLE;
+    endcase
+  end
+
+  // STATE AND COUNTERS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= SETTLE;
+      source <= COLD;
+      cycle_count <= '0;
+    end else begin
+      state <= next_state;
+      source <= next_source;
+      if (next_state == PHASE && state != PHASE) cycle_count <= 8'd1;
+      else if ((state == SETTLE || state == PHASE) && cycle_count != 8'hff)
+        cycle_count <= cycle_count + 8'd1;
+    end
+  end
+
+  // HOLD, LOAD AND LOCK
+  // hold is set with no clock edge whenever rst_n falls, so the PFD, pump and V-to-I are held
+  // as soon as the reference is lost. It falls on the edge that clears load, so the loop is
+  // released on the reference edge that restarts the divider.
+  // A walk from a running loop goes through SWITCH, which raises hold a cycle before STATUS
+  // shows SEARCH. The reference edge that raises hold also sets the PFD's up flop, so the short
+  // up pulse it gives falls ahead of the search.
+  // Note that if the reference stops during the single ALIGN cycle, load stays high and the
+  // divider stops, so the monitor sees no feedback clock and the live flag cannot fall. The
+  // sequence resumes when the reference returns.
+  logic hold_next;
+
+  assign hold_next = next_state != PHASE && next_state != ACQUIRE && next_state != TRACK
+                     && next_state != LOCKED;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hold <= 1'b1;
+      load <= 1'b0;
+      lock <= 1'b0;
+      status_state <= '0;
+      cal_error <= 1'b0;
+      band_start <= 1'b0;
+      band_walk <= 1'b0;
+      duty_start <= 1'b0;
+      duty_ready <= 1'b0;
+    end else begin
+      hold <= hold_next;
+      load <= next_state == ALIGN || next_state == RELOAD;
+      lock <= next_state == LOCKED;
+      status_state <= next_state == WALK ? 3'(SEARCH) : next_state[3] ? 3'(ALIGN) : next_state[2:0];
+      cal_error <= next_state == ERROR;
+      band_start <= next_state == SEARCH && (state != SEARCH || restart_search);
+      band_walk <= next_state == WALK && state != WALK;
+      duty_start <= next_state == ACQUIRE && state != ACQUIRE && duty_enable;
+      if (duty_start) duty_ready <= 1'b0;
+      else if (duty_done) duty_ready <= 1'b1;
+    end
+  end
+
+  assign int_enable = running;
+  assign lock_enable = state == TRACK || state == LOCKED;
+
+  // CODES KEPT THROUGH A REFERENCE LOSS
+  // These flops are reset by rst_n alone, so the ring keeps its mode, band and integral code
+  // while the live flag holds the rest of the sequencer in reset.
+  always_ff @(posedge clk or negedge code_rst_n) begin
+    if (!code_rst_n) begin
+      mode <= 2'd2;
+      start_select <= 1'b1;
+      band_override_select <= 1'b0;
+    end else begin
+      if (adopt_mode) mode <= mode_sync;
+      start_select <= hold_next && next_source != KEEP;
+      if (band_start || band_walk) band_override_select <= 1'b0;
+      else if (state == SETTLE) band_override_select <= search_bypass;
+    end
+  end
+
+  assign start_code = source == COLD && preset_enable ? int_preset : MID_CODE;
+
+endmodule

@@ -16,11 +16,52 @@ almquad is a hybrid PLL for the core clock of a many-core accelerator on SKY130 
 
 Each ring stage has two tails, whose pair is the leaf `ring_tail`. The band tail carries 3.12 `Iband` from a gate that sits behind a filter near 4 kHz, because the band current is static once the search is done, and the flicker of `bias_gen` and `band_dac` must not reach the ring. The fast tail takes the integral DAC's output and the proportional pair's current from `vbn` 1:1, so the proportional path stays fast. `hold` bypasses every gate filter while the band moves. It reaches `int_dac`, `vtoi`, `pfd` and `cp_filter` through one kit buffer and no register, so it takes effect with the reference stopped, and every block it gates starts held at power-up. `int_dac` steers each of its pfet units between `vbn` and a dump node held near `vbn` by a replica of the tail diode, so no cell turns off when the code moves. The integral range is ±14% of the tail current.
 
-Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on the kit's devices, with the reason for each size beside the device. The composites are `ring`, `quad_core` (ring, replica bias, doubler, divider tap and the dummies that load stages 2 and 4 like stages 1 and 3), `osc_path` (quadrature core, output buffer, duty detector and the dividers, which the loop bench's settling run replaces by a fitted model) and `almquad_analog` (the analog top). Only the integral code passes through `code_regs` kit flip-flops on the falling reference edge; `hold`, the dividers' `load` and the static codes pass through kit buffers. `load` holds both dividers in the state after their terminal count, so that released on a reference edge the divider runs one whole count and its first `fb` edge comes N ring cycles later. The logic is synthesisable SystemVerilog under `rtl/`. In the closed-loop deck it runs as the real RTL inside ngspice through d_cosim and Verilator (`sim/loop_logic.sv` is the deck's wrapper).
+Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on the kit's devices, with the reason for each size beside the device. The composites are `ring`, `quad_core` (ring, replica bias, doubler, divider tap and the dummies that load stages 2 and 4 like stages 1 and 3), `osc_path` (quadrature core, output buffer, duty detector and the dividers, which the loop bench's settling run replaces by a fitted model) and `almquad_analog` (the analog top). Only the integral code passes through `code_regs` kit flip-flops on the falling reference edge; `hold`, the dividers' `load` and the static codes pass through kit buffers. `load` holds both dividers in the state after their terminal count, so that released on a reference edge the divider runs one whole count and its first `fb` edge comes N ring cycles later. The logic is synthesisable SystemVerilog under `rtl/`. In the closed-loop deck its top, `almquad_ctrl`, runs as the real RTL inside ngspice through d_cosim and Verilator, behind `sim/loop_host.sv`, which writes the deck's start codes over APB before it releases the logic's reset. The loop bench reads the levels that the RTL drives at hold release, and the count of reference edges it takes to get there, from the same RTL in Icarus (`sim/preset_levels.sv`).
+
+## Logic
+
+The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `almquad_ctrl` as its top. It is lint-clean in `verilator --lint-only -Wall`, and `make synth` maps it to sky130_fd_sc_hd with Yosys (`read_slang`) in 22405 µm² of cells by the tt Liberty file, before placement.
+
+| Module | Clock | Does |
+|---|---|---|
+| `sequencer` | `ref_clk` | Bias settle, band search, divider load, acquisition, tracking and lock. Holds the PFD and pump in every count window, at a mode change and while the reference is not live |
+| `band_search` | `ref_clk` | Five-step SAR over the band by counting feedback edges in 64-cycle windows, then one window at the next code up, keeping the nearer. A mode change walks one code at a time on 16-cycle windows and ends with the full windows |
+| `integral_path` | `ref_clk` | Accumulator with first-order sigma-delta, Ki halved at each change of sign of `early` from its acquisition value to its tracking value, and back to acquisition after a loss of lock. While tracking, a one-sided run of 32 cycles doubles Ki every 4 cycles, twice at most, until the next change of sign |
+| `lock_detect` | `ref_clk` | Lock after `lock_cycles` cycles with both decisions seen, no slip and the integral code inside 64 to 959. Loss of lock on a slip (a reference period with no feedback edge or two), on `at_rail`, or on a one-sided run of `loss_run` cycles. A slip or a rail makes the sequencer walk the band again |
+| `ref_monitor` | `fb_clk` | Live-reference flag and the sticky `ref_dead`. The reference domain is held in reset while the flag is low |
+| `duty_trim` | `ref_clk` | Binary search of the 31-unit trim in each chop state, then the mean of the two codes, and ±1 tracking bursts in both chop states |
+| `regs` | `pclk` | APB registers and two-flop status synchronisers |
+
+`hold` comes from a flip-flop that is set asynchronously by reset and by the live flag, and it falls on the reference edge that clears the dividers' `load`, so the divider restarts on the edge that the loop compares first. Bias and ring are enabled from `regs` at reset release, so the feedback clock and the monitor run with the reference dead. A returning reference restarts the sequencer at bias settle and band search.
+
+### Register map
+
+`paddr` is a word index and every register is 16 bits wide.
+
+| Address | Name | Fields (reset value) |
+|---|---|---|
+| 0x00 | CTRL | [0] `en` (1), [2:1] `mode` 0, 1, 2 for N = 8, 10, 12 (2), [3] `search_bypass` (0), [4] `preset_enable` (0), [5] `duty_enable` (1) |
+| 0x01 | BAND | [4:0] band used when the search is bypassed (16) |
+| 0x02 | INT_PRESET | [9:0] integral start code with `preset_enable` (512) |
+| 0x03 | KI | [7:0] acquisition Ki (64), [15:8] tracking Ki (2), in 1/64 of an integral LSB a cycle |
+| 0x04 | TIMING | [7:0] bias settle in reference cycles (140), [15:8] reference cycles with the integral path held after the release (11) |
+| 0x05 | TRIM | [4:0] trim code while `duty_enable` is 0 (15) |
+| 0x06 | LOCK_CFG | [7:0] one-sided run that drops lock (64), [15:8] cycles of alternating decisions for lock (64) |
+| 0x08 | STATUS | [0] `lock`, [1] `ref_dead` (write 1 to clear), [2] `cal_error`, [3] `at_rail`, [4] `duty_error`, [7:5] state, [12:8] band (read only apart from bit 1) |
+| 0x09 | INT_CODE | [9:0] integral code (read only) |
+| 0x0A | TRIM_STATUS | [4:0] trim code, [9:5] code found in chop state 0, [14:10] in chop state 1 (read only) |
+
+The state field reads 0 bias settle, 1 band search or walk, 2 divider load, 3 phase settle, 4 acquisition, 5 tracking, 6 locked and 7 calibration error. The reference domain reads the configuration fields without a synchroniser, so they must be written while `rst_n` holds the logic in reset. The exceptions are `mode`, which the sequencer synchronises and takes only when it is stable, and `en` and `duty_enable`, which are static in use.
+
+### Model and logic bench
+
+`model/` holds one real-number SystemVerilog model a block (`band_dac`, `int_dac` with its step error, `vtoi`, `ring` with its bands, tuning and drift, `divider` with `load`, `pfd_cp` into the filter, `bb_sampler` with offset, resolution time and seeded jitter, `out_buffer` with its trim, `duty_detector` with a comparator offset), each with its parameters as inputs. `model/almquad_model.sv` closes them around the real `almquad_ctrl` and counts four assertions: no `up` or `dn` pulse in a count window, an accumulator step of exactly the scheduled Ki in every tracking cycle, no `clk_out` period in lock shorter than the faster mode's less 8%, and `hold` high within one feedback cycle of the live flag falling.
+
+`benches/logic_bench.sv` runs in Verilator (`make logic`) and prints a line per case and `failures`, the count of failed checks and assertions. Its parameters are set at their nominal value and at both ends of their range (ring frequency ±15%, K_f 0.80 to 0.97, pump current ±20%, sampler offset ±10 ps, sampler jitter 5 to 12 ps, comparator offset ±25 mV). `benches/logic_reset.sv` runs in Icarus and counts the output bits that are unknown after reset with both clocks dead, after a few edges and after the reference stops high, every register read included.
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the last whole CI run of the design before this one (`.ci/run` on a clean clone), except where a row names a run of this design (`signoff sim` of one bench at one corner, or `make crossings`). This design changed the replica bias, the dividers' `load`, the hold switch of `cp_filter` and the loop bench. Its CI run on a clean clone (commit with the replica, ring, total noise and loop bench of this design) gave these loop figures at tt, ss_hot and ff_cold: start error 4638, 4623 and 4615 ps, largest error over the last 20 cycles 11.3, 8.1 and 19.6 ps, static phase -8.4, 3.7 and -17.6 ps, hunting 2.61, 2.96 and 1.60 ps rms, two decision values at each corner (settling run), 12 ring cycles in every checked period, 69.4, 73.3 and 64.8% of the start lag removed, first decision late, 11.2 mW at tt (check run). The ring rows read 270.3, 244.6 and 282.5 MHz lowest, 1008.3, 852.8 and 1203.9 MHz highest, 9.85, 9.14 and 12.61% overlap, drift margin 4.08, 2.87 and 1.61%, load headroom 37.7, 27.2 and 67.7 mV. CPU in that run: loop 21.8, 19.0 and 25.6, ring 5.5, 4.8 and 6.9, noise 4.4, 4.5 and 4.6, int_dac_step 3.4, 3.4 and 3.6, hold 1.1 a corner, 112 CPU minutes and 26 wall minutes for the whole `.ci/run` on 8 cores. The tables below that name no run of this design still carry the earlier run's figures. The loop bench's settling-run figures are marked: in that run a behavioural oscillator and divider, fitted to the transistors at the corner, stand for the quadrature core, the output path and the dividers. Jitter figures are estimates from device noise, never from a noiseless transient.
+Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the last whole CI run of the design before this one (`.ci/run` on a clean clone), except where a row names a run of this design (`signoff sim` of one bench at one corner, or `make crossings`). This design changed the replica bias, the dividers' `load`, the hold switch of `cp_filter` and the loop bench. Its CI run on a clean clone (commit with the replica, ring, total noise and loop bench of this design) gave these loop figures at tt, ss_hot and ff_cold: start error 4638, 4623 and 4615 ps, largest error over the last 20 cycles 11.3, 8.1 and 19.6 ps, static phase -8.4, 3.7 and -17.6 ps, hunting 2.61, 2.96 and 1.60 ps rms, two decision values at each corner (settling run), 12 ring cycles in every checked period, 69.4, 73.3 and 64.8% of the start lag removed, first decision late, 11.2 mW at tt (check run). The ring rows read 270.3, 244.6 and 282.5 MHz lowest, 1008.3, 852.8 and 1203.9 MHz highest, 9.85, 9.14 and 12.61% overlap, drift margin 4.08, 2.87 and 1.61%, load headroom 37.7, 27.2 and 67.7 mV. CPU in that run: loop 21.8, 19.0 and 25.6, ring 5.5, 4.8 and 6.9, noise 4.4, 4.5 and 4.6, int_dac_step 3.4, 3.4 and 3.6, hold 1.1 a corner, 112 CPU minutes and 26 wall minutes for the whole `.ci/run` on 8 cores. The logic's top, `almquad_ctrl`, now runs in the loop deck in place of the deck's own wrapper. Its loop bench run at tt (`signoff sim` of this design, settling and check runs, 18.5 CPU minutes with other work on the cores) gave 4600 ps start error, 11.33 ps largest error, -8.35 ps static phase, 2.61 ps rms and 4.98 ps peak of hunting and two decision values (settling run), and 12 ring cycles in every checked period, 68.5% of the start lag removed, the first decision late and 11.19 mW (check run). The tables below that name no run of this design still carry the earlier run's figures. The loop bench's settling-run figures are marked: in that run a behavioural oscillator and divider, fitted to the transistors at the corner, stand for the quadrature core, the output path and the dividers. Jitter figures are estimates from device noise, never from a noiseless transient.
 
 ### Specification rows
 
@@ -33,8 +74,10 @@ Every figure below comes from a simulation of the schematic (no layout is drawn 
 | Largest phase error, last 20 reference cycles | at most 100 ps | 9.34 | 10.16 | 20.39 | `loop` bench, settling run |
 | Static phase error, last 20 reference cycles | ±40 ps | -5.08 | 4.94 | -16.15 | `loop` bench, settling run |
 | Supply power in lock at 1.2 GHz into 200 fF | at most 16 mW | 9.16 | 8.26 | 10.30 | Schematic, `loop` bench, check run (ten cycles, every block as transistors) |
+| Failed checks of the logic bench (`logic.failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench run of this design (unmet, see below) |
+| Unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 | | | RTL in Icarus, `logic` bench run of this design |
 
-The quadrature, duty, model, cold-start, logic and flow rows have no bench yet. The specification's jitter row is the model's, which is not built; the noise bench's estimate below stands in.
+The quadrature, duty, model, cold-start and flow rows have no bench yet. The logic rows have no process corner and are judged at tt. The specification's jitter row is the model's, which is not built; the noise bench's estimate below stands in.
 
 ### Project rows
 
@@ -57,6 +100,27 @@ These hold the lines of the architecture's budgets that the specification's rows
 | Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 6.33 | 1.29 | 3.29 | Schematic, `ring` bench |
 | Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 47.0 | 36.6 | 90.6 | Schematic, `ring` bench |
 | Worst int_dac boundary kick, K_f taken as 1 (`int_dac_step.kick_ps`) | at most 5 ps | 3.14 | 3.08 | 3.72 | Schematic, `int_dac_step` bench |
+| Logic bench failures by case group: cold start, mode change, reference, band edge, calibration error, duty, drift (`logic.*_failures`) | 0 each | 0 each | | | Model with the real RTL, `logic` bench run of this design |
+| Logic bench failures of the loss-of-lock group (`logic.loss_of_lock_failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench run of this design (unmet, see below) |
+
+### Logic bench
+
+These figures come from one `logic` bench run of this design (`signoff sim signoff/almquad.toml logic`), the model with the real RTL, nominal parameters unless a set is named. The bench and the reset test took about 10 CPU seconds together.
+
+| Group | Cases | Result |
+|---|---|---|
+| Cold start | N = 8, 10, 12, four start phases, nominal, low and high sets (36) | all lock, 14.0 to 18.2 µs from reset release, band within two counts of the best |
+| Mode change | every change between N = 8, 10 and 12 at each set (18) | `lock` falls 4 cycles after the write, lock back in 7.3 to 14.9 µs, shortest `clk_out` period 804 ps at N = 12 (limit 767 ps) |
+| Reference | 1 ms late start, stopped high and low after lock at each N, dead from reset held low and high (9) | `lock` falls 17 to 19 feedback cycles after the stop, band search before the restart, relock in 15.5 to 16.8 µs, `ref_dead` read 0.9 µs after reset |
+| Band edge | target 1.7% below bands 1 to 9 at each N (27) | lock in 15.9 to 19.6 µs, no cycle at a rail |
+| Calibration error | ring at 0.45 and 1.6 times its range (2) | `cal_error` at 10.5 and 12.6 µs with `lock` low |
+| Duty | offset ±3.6%, comparator offset ±25 mV (4) | 49.83 to 49.91% after the search, inside the after-trim budget of 50 ± 0.53% |
+| Drift | ±6.41% ramp over 20000 cycles after lock at N = 8 and 12 (4) | lock held, integral code 159 to 826 |
+| Loss of lock | forced one-sided runs of up to 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 67 cycles with Ki back at acquisition at once and relocks in 8.7 µs; the ramps drop lock on the slip and relock in 10.9 and 13.2 µs; the 15% step fails |
+
+The 15% step is the one miss. The model's ring jumps by 15% in one step with `lock` high, so 112 `clk_out` periods (about four reference cycles) are shorter than the faster mode's less 8% before `lock_detect` sees the slip and drops `lock` eight cycles after the step. No logic clocked by the reference can drop `lock` before the first short period. The loop then walks the band and relocks in 10.1 µs. `doc/notes/logic-loss-of-lock.md` has the analysis, and the row stands in `signoff/pending`.
+
+The planted fault `tests/faults/duty_trim_no_mean.patch` takes the second chop state's code in place of the mean at the end of the duty search. It leaves the comparator offset on the output (48.6 and 51.2% duty) and fails the two duty cases with the ±25 mV offset.
 
 ### Noise budget
 
@@ -120,7 +184,8 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the co-simulated logic (`build/cosim/loop_logic.so`, and `loop_logic_track.so` at the tracking step for the loop's check run), lints the RTL and synthesises it with Yosys |
+| `make` | Builds the co-simulated logic (`build/cosim/loop_host.so`, and `loop_host_track.so` at the tracking step for the loop's check run), the preset program, the logic bench and the reset test, lints the RTL and synthesises it with Yosys |
+| `make logic` | Builds the logic bench (`build/logic/logic_bench`, Verilator) and the reset test (`build/logic/logic_reset.vvp`, Icarus), which `benches/logic.py` runs |
 | `make test` | What CI runs: the pytest tests of `tools/`, then `signoff run` on every configuration in `signoff/`, with the CPU time of each command bench and of each whole run |
 | `make sim` | Runs the loop bench at tt and writes `doc/plots/lock_tt.png` from its settling run |
 | `make benches` | Runs every block bench once at tt and prints figures and times |
@@ -138,7 +203,7 @@ The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 referenc
 
 - Start codes: `benches/start_codes.py` finds the band and integral code for N x 50 MHz at the bench's own corner and N from six short runs of the bias chain and quadrature core (a band search at code 512, then the code between two bracketing runs), about 0.45 CPU minutes.
 - Fit runs: the bias chain, a held `cp_filter`, the real `osc_path` and the tail copies, 22 ns each, at the start code less and plus 32 LSB, fitted again around the settled code when the settling run ends outside the two. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
-- Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp`, (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The logic's reset sets `hold` and `load`, the first reference edge releases both, and the feedback then starts about 5 ns late. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
+- Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp`, (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The host shim writes the start codes over APB and releases the logic's reset, the logic's reset synchroniser and sequencer take reference edges 1.5 ns apart up to the edge that sets `load`, and the edge at 16 ns clears `hold` and `load`, so the feedback then starts about 5 ns late against the next edge. `benches/loop.py` reads the count of those edges and the levels at the release from the RTL in Icarus. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
 - Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) at the settling run's mean integral code, with the logic at its tracking step from the start. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle; it places that edge 200 ps before the feedback against the settling run's static phase. Over ten reference cycles it counts the ring cycles in each feedback period, measures the share of the 200 ps removed, reads the sampler's first decision and measures the supply power.
 
 In the CI run the settling run locks at every corner with 9.3 to 20.4 ps of largest error over its last 20 cycles and 2.05 to 3.02 ps rms of hunting over its last 40, and the check run counts 12 ring cycles in every feedback period at every corner, reads the first decision as late, and removes 72, 75 and 44% of its start lag at tt, ss_hot and ff_cold. Three project rows are missed and listed in `signoff/pending`:
@@ -158,10 +223,12 @@ At tt, run alone with `signoff sim` on this design, the loop bench took 16.5 CPU
 | Folder | Contents |
 |---|---|
 | `analog/` | One subcircuit a file, and the composites `quad_core.sp` and `almquad_analog.sp` |
-| `benches/` | One plain ngspice deck a block, and the command benches `ring.py`, `loop.py`, `int_dac_step.py` and `noise.py` |
+| `benches/` | One plain ngspice deck a block, the command benches `ring.py`, `loop.py`, `int_dac_step.py`, `noise.py`, `hold.py` and `logic.py`, and the logic bench and reset test |
 | `benches/models/` | The behavioural oscillator and divider of the loop bench's settling run, and the tail copies its fit runs sense |
-| `rtl/`, `sim/` | Logic, and the d_cosim wrapper of the closed-loop deck |
+| `rtl/` | Logic, one module a file |
+| `model/` | Real-number models of the analog blocks and `almquad_model`, which closes them around the logic |
+| `sim/` | The host shim of the closed-loop deck's co-simulated logic, and the preset program |
 | `tools/` | Measurement code (edges, phase error, hunting, power, duty, quadrature, DAC steps), the noise budget's integration, plots, CI helpers, the crossing runs |
-| `tests/` | pytest tests of `tools/`, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests of `tools/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `doc/` | Design review table, notes on design failures, plots |
