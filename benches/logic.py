@@ -101,6 +101,8 @@ def main():
     print(f"reset_unknowns = {unknowns}")
     for group, count in groups.items():
         print(f"{group}_failures = {count}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)
     print(f"wall_minutes = {(time.time() - start) / 60:.3g}", file=sys.stderr)
 
 
