@@ -116,7 +116,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Bang-bang hunting was in no budget. One LSB a cycle held a ±125 ps limit cycle, a quarter LSB still wandered 31 ps rms.
      - serious
      - ``integral_path`` starts at the acquisition Ki (1 LSB a cycle) and halves it at each change of sign of ``early`` down to a tracking Ki of 1/32 LSB.
-     - ``loop`` bench prints ``hunting_peak_ps`` and ``hunting_rms_ps`` over the last 40 of its settling run's 150 cycles (project row ``hunting``: 2.59, 3.02 and 2.05 ps rms at tt, ss_hot and ff_cold in CI, unmet at ss_hot by 0.02 ps and listed, doc/notes/loop-hunting.md). ``make loop-long`` runs 150 cycles of the whole transistor loop at tt. The model's ``rj_ps`` with hunting inside is not built yet.
+     - ``loop`` bench prints ``hunting_peak_ps`` and ``hunting_rms_ps`` over the last 40 of its settling run's 150 cycles (project row ``hunting``: 2.61, 2.96 and 1.60 ps rms at tt, ss_hot and ff_cold in the CI run with ``almquad_ctrl`` in the loop, doc/notes/loop-hunting.md). ``make loop-long`` runs 150 cycles of the whole transistor loop at tt. Logic bench: the model's assertion holds the accumulator to the scheduled Ki in every tracking cycle, and the tracking boost acts only on runs of 32 cycles, beyond the longest run of 23 that monitored runs of the logic bench saw in lock (doc/notes/logic-loss-of-lock.md). The model's ``rj_ps`` with hunting inside is not built yet.
    * - R22
      - ``int_dac`` switched its units off and on. The major carry moved the feedback edge 400 ps, and dithering pumped charge against a 12 nA LSB.
      - serious
