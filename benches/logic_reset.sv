@@ -34,32 +34,7 @@ module logic_reset;
   logic chop;
   logic lock;
 
-  almquad_ctrl dut (
-    .ref_clk(ref_clk),
-    .fb_clk(fb_clk),
-    .rst_n(rst_n),
-    .pclk(pclk),
-    .presetn(presetn),
-    .psel(psel),
-    .penable(penable),
-    .pwrite(pwrite),
-    .paddr(paddr),
-    .pwdata(pwdata),
-    .prdata(prdata),
-    .pready(pready),
-    .early(early),
-    .duty_high(duty_high),
-    .en(en),
-    .hold(hold),
-    .load(load),
-    .mode(mode),
-    .band(band),
-    .int_binary(int_binary),
-    .int_units(int_units),
-    .trim(trim),
-    .chop(chop),
-    .lock(lock)
-  );
+  almquad_ctrl dut (.*);
 
   always #(PCLK_HALF) pclk = ~pclk;
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import functools
 import os
 import resource
 import subprocess
@@ -135,10 +136,12 @@ def logic_lines(library, band, int_code):
     ]
 
 
+@functools.lru_cache(maxsize=None)
 def rtl_levels(band, int_code):
     """Levels of almquad_ctrl's outputs at hold release with these start codes, from the RTL in Icarus.
 
-    Also returns the count of reference edges up to and including the one that clears hold.
+    Also returns the count of reference edges up to and including the one that clears hold. Each deck
+    asks for them three times, so one vvp run serves them all; callers must not change the levels.
     """
     command = ["vvp", "-n", PRESET_LEVELS, f"+band={band}", f"+code={int_code}", f"+mode={MODE}",
                f"+trim={TRIM_CODE}"]
