@@ -56,8 +56,7 @@ module sequencer (
 
   typedef enum logic [1:0] {
     COLD,                                 // INT_PRESET or mid-code
-    CENTRE,                               // mid-code after a rail
-    KEEP                                  // the integral path's own code
+    CENTRE                                // mid-code after a mode change, rail or slip
   } source_t;
 
   localparam logic [9:0] MID_CODE = 10'd512;
@@ -134,7 +133,6 @@ module sequencer (
       ALIGN: begin
         if (phase_settle == 8'd0) next_state = ACQUIRE;
         else next_state = PHASE;
-        if (source == KEEP) reacquire = 1'b1;
       end
 
       PHASE: begin
@@ -260,7 +258,7 @@ module sequencer (
       band_override_select <= 1'b0;
     end else begin
       if (adopt_mode) mode <= mode_sync;
-      start_select <= hold_next && next_source != KEEP;
+      start_select <= hold_next;
       if (band_start || band_walk) band_override_select <= 1'b0;
       else if (state == SETTLE) band_override_select <= search_bypass;
     end
