@@ -15,3 +15,9 @@ Fix: `lock_detect` toggles a flip-flop on every feedback edge and samples it on 
 ## What is still missed
 
 With the 15% as a single step, the first 112 `clk_out` periods after the step, about four reference cycles, are already short while `lock` is still high. No detector clocked at 50 MHz can drop `lock` before the first of them, so the case fails the model's period assertion and stays listed.
+
+## Slip flagged at the release
+
+With slip detection in place, the loop bench's check run at tt (`signoff sim` of this design, logic built with the tracking step from the first cycle) walked the band 80 ns after the release and lost its feedback edges. The divider stops while `load` is high, and the feedback toggle waits two feedback edges after reset, so the samples taken across the release compared equal just as `lock_detect` was enabled.
+
+Fix: a slip counts only after seven cycles of enable, well past the three samples that one comparison spans. A 250 ns run of the same check deck then released once and walked no band, and the loop bench at tt met every loop row.
