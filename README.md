@@ -20,7 +20,7 @@ Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on t
 
 ## Logic
 
-The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `almquad_ctrl` as its top. It is lint-clean in `verilator --lint-only -Wall`, and `make synth` maps it to sky130_fd_sc_hd with Yosys (`read_slang`) in 22405 µm² of cells by the tt Liberty file, before placement.
+The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `almquad_ctrl` as its top. It is lint-clean in `verilator --lint-only -Wall`, and `make synth` maps it to sky130_fd_sc_hd with Yosys (`read_slang`) in 22455 µm² of cells by the tt Liberty file, before placement.
 
 | Module | Clock | Does |
 |---|---|---|
