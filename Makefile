@@ -12,10 +12,11 @@ PRESET := build/sim/preset_levels.vvp
 MODEL := $(wildcard model/*.sv)
 LOGIC_BENCH := build/logic/logic_bench
 LOGIC_RESET := build/logic/logic_reset.vvp
+MODEL_BENCH := build/model/model_bench
 
-.PHONY: all cosim logic lint synth test signoff sim benches crossings loop-n loop-long clean
+.PHONY: all cosim logic model lint synth test signoff sim benches crossings loop-n loop-long clean
 
-all: cosim $(PRESET) logic lint synth
+all: cosim $(PRESET) logic model lint synth
 
 # CO-SIMULATED LOGIC
 # vlnggen names its library after the first .v file, and our sources are .sv, so the
@@ -49,9 +50,9 @@ $(PRESET): sim/preset_levels.sv $(LOGIC_SOURCES)
 # LOGIC BENCH AND RESET TEST
 logic: $(LOGIC_BENCH) $(LOGIC_RESET)
 
-$(LOGIC_BENCH): benches/logic_bench.sv $(MODEL) $(RTL)
+$(LOGIC_BENCH): benches/logic_bench.sv benches/model_top.svh $(MODEL) $(RTL)
 	mkdir -p build/logic
-	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) --top-module logic_bench \
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) --top-module logic_bench -Ibenches \
 		-Mdir build/logic/obj -o logic_bench benches/logic_bench.sv $(MODEL) $(RTL) \
 		> build/logic/verilator.log 2>&1 || (cat build/logic/verilator.log; exit 1)
 	cp build/logic/obj/logic_bench $@
@@ -59,6 +60,16 @@ $(LOGIC_BENCH): benches/logic_bench.sv $(MODEL) $(RTL)
 $(LOGIC_RESET): benches/logic_reset.sv $(RTL)
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ -s logic_reset benches/logic_reset.sv $(RTL)
+
+# MODEL BENCH
+model: $(MODEL_BENCH)
+
+$(MODEL_BENCH): benches/model_bench.sv benches/model_top.svh $(MODEL) $(RTL)
+	mkdir -p build/model
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) --top-module model_bench -Ibenches \
+		-Mdir build/model/obj -o model_bench benches/model_bench.sv $(MODEL) $(RTL) \
+		> build/model/verilator.log 2>&1 || (cat build/model/verilator.log; exit 1)
+	cp build/model/obj/model_bench $@
 
 # LINT AND SYNTHESIS
 lint:

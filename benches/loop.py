@@ -9,8 +9,10 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+from benches import model_fit  # noqa: E402
 from benches.start_codes import StartCodeError, find_start_codes  # noqa: E402
-from tools.loop_figures import check_figures, loop_figures  # noqa: E402
+from tools.loop_figures import check_figures, compared_errors, loop_figures, step_mismatch  # noqa: E402
+from tools.model_figures import run_bench  # noqa: E402
 from tools.waveform import WaveformError, column, crossings, edges, read_wrdata  # noqa: E402
 
 ROOT = os.getcwd()
@@ -24,9 +26,11 @@ LOGIC = os.path.join(ROOT, "build", "cosim", "loop_host.so")
 LOGIC_TRACK = os.path.join(ROOT, "build", "cosim", "loop_host_track.so")
 # The RTL's own levels at hold release, for the deck's start state
 PRESET_LEVELS = os.path.join(ROOT, "build", "sim", "preset_levels.vvp")
+MODEL = os.path.join(ROOT, "build", "model", "model_bench")
 
-# two: start codes, fit runs, the settling run and the check run; transistor: the whole loop on
-# transistors for LOOP_CYCLES, as make loop-n and loop-long run it
+# two: the model's block fits and cold start, fit runs, the settling run, the check run from the model's
+# lock point and the model's step from the same start; transistor: the whole loop on transistors for
+# LOOP_CYCLES, as make loop-n and loop-long run it
 RUN = os.environ.get("LOOP_RUN", "two")
 if RUN not in ("two", "transistor"):
     sys.exit(f"LOOP_RUN = {RUN}: two or transistor")
@@ -67,6 +71,7 @@ CHECK_CYCLES = 10
 # the correction, so the lag is twice that.
 CHECK_OFFSET = 200e-12
 CHECK_RELEASE = REF_DELAY    # the check run's releasing reference edge
+MODEL_PHASE = 0.3            # first reference edge of the model's cold start, in periods after reset
 RELEASE_MARGIN = 1e-9   # the first feedback edge at least this long after it starts the check
 
 # The sensing tails' gates take vbb and vbn through a 2 ns RC, so that they read the lines' mean under
@@ -520,6 +525,39 @@ def check_start(static_phase):
     return fb_rises[0] - static_phase - CHECK_OFFSET - lag, cycles
 
 
+# MODEL
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def model_run(name, case, params, arguments, required):
+    """One run of the model bench at DIVIDE with the fitted parameters; returns its figures and steps."""
+    try:
+        values, steps, _ = run_bench(MODEL, OUT, name, case, DIVIDE, params, arguments)
+    except WaveformError as error:
+        sys.exit(str(error))
+    missing = set(required) - set(values)
+    if missing:
+        sys.exit(f"{name}: the model bench printed no {', '.join(sorted(missing))}")
+    return values, steps
+
+
+def fit_model():
+    """Block fits at this corner for DIVIDE, with every input of the model present."""
+    try:
+        params, fitted = model_fit.fit_blocks(os.path.join(OUT, "model_fit"), ratios=(DIVIDE,))
+    except model_fit.FitError as error:
+        sys.exit(f"model fit: {error}")
+    if DIVIDE not in params:
+        sys.exit(f"model fit: no parameters for N = {DIVIDE}")
+    expected = set(model_fit.nominal())
+    if set(params[DIVIDE]) != expected:
+        sys.exit(f"model fit: parameters {sorted(set(params[DIVIDE]) ^ expected)} missing or unknown")
+    return params[DIVIDE], fitted
+
+
 # FIGURES
 
 def early_decisions(data, last):
@@ -542,21 +580,27 @@ def settled_code(data, cycles):
 
 def main():
     start = time.time()
-    for library in (LOGIC, LOGIC_TRACK, PRESET_LEVELS):
+    needed = (LOGIC, LOGIC_TRACK, PRESET_LEVELS) + ((MODEL,) if RUN == "two" else ())
+    for library in needed:
         if not os.path.exists(library):
             sys.exit(f"{library} is missing: run make first")
     names = {}
     figures = {}
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        codes = find_start_codes(os.path.join(OUT, "start"), RING_HZ)
-    except StartCodeError as error:
-        sys.exit(f"start codes: {error}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"start codes: {cpu / 60:.3g} CPU minutes in {len(codes['measured'])} runs", file=sys.stderr)
-    band, int_code = codes["band"], codes["int_code"]
+    before = child_cpu()
+    if RUN == "transistor":
+        try:
+            codes = find_start_codes(os.path.join(OUT, "start"), RING_HZ)
+        except StartCodeError as error:
+            sys.exit(f"start codes: {error}")
+        print(f"start codes: {(child_cpu() - before) / 60:.3g} CPU minutes in {len(codes['measured'])} runs",
+              file=sys.stderr)
+        band, int_code = codes["band"], codes["int_code"]
+    else:
+        # The block fits find the start codes as find_start_codes does, so they are not searched twice
+        params, fitted = fit_model()
+        print(f"model fit: {(child_cpu() - before) / 60:.3g} CPU minutes", file=sys.stderr)
+        band, int_code = int(fitted[f"start_band_n{DIVIDE}"]), int(fitted[f"start_code_n{DIVIDE}"])
     figures.update({"start_band": band, "start_code": int_code})
     names.update({"start_band": f"band search for {RING_HZ / 1e6:g} MHz at integral code 512 (ring deck)",
                   "start_code": "integral code interpolated between two ring deck runs in that band"})
@@ -573,6 +617,17 @@ def main():
         figures.update(loop)
         names.update({name: "whole loop on transistors" for name in loop})
     else:
+        # MODEL LOCK POINT
+        before = child_cpu()
+        locked, _ = model_run("model_coldstart", "coldstart", params, [f"+phase={MODEL_PHASE}"],
+                              ["lock_us", "band", "code_mean", "static_phase_ps"])
+        model_cpu = child_cpu() - before
+        if locked["lock_us"] < 0:
+            sys.exit(f"model cold start: no lock in the run, see {OUT}/model_coldstart.log")
+        model_band = int(locked["band"])
+        model_static = locked["static_phase_ps"] * 1e-12
+
+        # SETTLING RUN
         fit = fit_oscillator(band, int_code)
         fits = 1
         predicted = fit_code(fit, RING_HZ)
@@ -595,31 +650,83 @@ def main():
         figures.update(settled)
         names.update({name: "settling run (behavioural oscillator and divider)" for name in settled})
 
-        # The check run starts from a ring the fit interpolates, never one it extrapolates
-        check_code = int(round(code))
-        if not inside_fit(fit, check_code):
+        # The fit must bracket the code where the settling run ends, so that run never extrapolates
+        if not inside_fit(fit, int(round(code))):
             print(f"fit: the settled code {code:.1f} is outside the fit's codes {fit['codes']}, so it is "
                   f"fitted again around it", file=sys.stderr)
-            fit = fit_oscillator(band, check_code)
+            fit = fit_oscillator(band, int(round(code)))
             fits += 1
 
-        check_run(band, check_code, None, "align")
-        first_rise, release_cycles = check_start(settled["static_phase_ps"] * 1e-12)
-        check_run(band, check_code, first_rise)
+        # CHECK RUN FROM THE MODEL'S LOCK POINT
+        check_code = int(round(locked["code_mean"]))
+        if model_band != band:
+            print(f"model: locked in band {model_band}, the start codes' band is {band}; the check run "
+                  f"takes the model's", file=sys.stderr)
+        check_run(model_band, check_code, None, "align")
+        first_rise, release_cycles = check_start(model_static)
+        check_run(model_band, check_code, first_rise)
+        check_path = os.path.join(OUT, "check.txt")
+        start_at = CHECK_RELEASE + RELEASE_MARGIN / 2
         try:
-            checked = check_figures(os.path.join(OUT, "check.txt"), DIVIDE,
-                                    settled["static_phase_ps"] * 1e-12, CHECK_CYCLES, vdd=VDD,
-                                    ref_period=REF_PERIOD, start=CHECK_RELEASE + RELEASE_MARGIN / 2)
+            checked = check_figures(check_path, DIVIDE, model_static, CHECK_CYCLES, vdd=VDD,
+                                    ref_period=REF_PERIOD, start=start_at)
+            transistor = compared_errors(check_path, CHECK_CYCLES + 1, vdd=VDD, ref_period=REF_PERIOD,
+                                         start=start_at)
         except WaveformError as error:
             sys.exit(f"check run figures: {error}")
         figures.update(checked)
         names.update({name: "check run (ten cycles on transistors)" for name in checked})
+
+        # MODEL STEP FROM THE SAME START
+        before = child_cpu()
+        arguments = [f"+band={model_band}", f"+code={check_code}", f"+lag_ps={transistor[0] * 1e12:.4f}",
+                     f"+cycles={CHECK_CYCLES}"]
+        stepped_values, stepped = model_run("model_step", "step", params, arguments, [])
+        model_cpu += child_cpu() - before
+        print(f"model runs: {model_cpu / 60:.3g} CPU minutes", file=sys.stderr)
+        model = np.array(stepped) * 1e-12
+        step = transistor[0] - model_static
+        try:
+            mismatch = step_mismatch(transistor, model, step, CHECK_CYCLES)
+        except WaveformError as error:
+            sys.exit(f"step comparison: {error}")
+        print("step response, fb - ref in ps (k transistor model)", file=sys.stderr)
+        for k, (ours, theirs) in enumerate(zip(transistor, model[:CHECK_CYCLES + 1])):
+            print(f"step {k} {ours * 1e12:.3f} {theirs * 1e12:.3f}", file=sys.stderr)
+
+        compared = {"step_mismatch_pct": mismatch, "step_ps": step * 1e12, "model_band": model_band,
+                    "model_code": locked["code_mean"], "model_static_phase_ps": model_static * 1e12,
+                    "settled_code": code}
+        figures.update(compared)
+        names.update({
+            "step_mismatch_pct": (f"largest |transistor - model| phase error over reference edges 1 to "
+                                  f"{CHECK_CYCLES} of the check run's step, in % of step_ps (check run "
+                                  f"and model)"),
+            "step_ps": "check run's first phase error less the model's static phase (check run and model)",
+            "model_band": "band of the fitted model's cold start, taken by the check run (model)",
+            "model_code": "mean integral code of the fitted model's cold start over its last 64 cycles (model)",
+            "model_static_phase_ps": "mean fb - ref of the fitted model's cold start over its last 64 "
+                                     "cycles (model)",
+            "settled_code": "mean integral code over the settling run's last 40 cycles (settling run)",
+        })
+        for name, value in fitted.items():
+            if name in figures:
+                sys.exit(f"model fit: figure {name} is the loop bench's own")
+            figures[name] = value
+            names[name] = "block fits of the model (transistor block runs)"
+        figures["model_failures"] = int(locked["failures"] + stepped_values["failures"])
+        names["model_failures"] = "assertion failures of the model's cold start and step runs (model)"
+
         extra = {"fit_code_a": settle_fit["codes"][0], "fit_code_b": settle_fit["codes"][1],
                  "fit_f_a_mhz": settle_fit["f_a"] / 1e6, "fit_f_b_mhz": settle_fit["f_b"] / 1e6,
                  "fit_k_i_mhz_per_ua": settle_fit["k_i"] * 1e-12, "fit_tail_v": settle_fit["tail_v"],
-                 "fit_runs": 2 * fits, "settled_code": code,
-                 "check_fit_mhz": (fit["f_a"] + (fit["f_b"] - fit["f_a"]) * (check_code - fit["codes"][0])
-                                   / (fit["codes"][1] - fit["codes"][0])) / 1e6}
+                 "fit_runs": 2 * fits}
+        if model_band == band and inside_fit(fit, check_code):
+            extra["check_fit_mhz"] = (fit["f_a"] + (fit["f_b"] - fit["f_a"]) * (check_code - fit["codes"][0])
+                                      / (fit["codes"][1] - fit["codes"][0])) / 1e6
+        else:
+            print(f"fit: the check run's band {model_band} and code {check_code} are outside the fit, so "
+                  f"check_fit_mhz is not given", file=sys.stderr)
         if release_cycles is not None:
             extra["release_ring_cycles"] = release_cycles
         figures.update(extra)
@@ -637,8 +744,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
         print(f"{name}: {names[name]}", file=sys.stderr)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)
+    print(f"cpu_minutes = {child_cpu() / 60:.3g}", file=sys.stderr)
     print(f"wall_minutes = {(time.time() - start) / 60:.3g}", file=sys.stderr)
 
 

@@ -327,9 +327,12 @@ def gate_jitter():
     return vnoise / value(text, "slew")
 
 
-def main():
-    start = time.time()
-    band, code = lock_point()
+def sources(band, code):
+    """Noise sources and linear-loop gains at the lock codes, densities on F.
+
+    ring, bias_chain, replica and proportional are relative frequency densities (1/Hz), sigma_delta and
+    dividers_sampler time-error densities (s^2/Hz).
+    """
     other = code + CODE_STEP if code + CODE_STEP <= 1023 else code - CODE_STEP
 
     # GAINS
@@ -348,7 +351,7 @@ def main():
                    "let diff = v(xcore.ip) - v(xcore.in)", "wrdata step_wave.txt diff"])
     prop_pole, _ = ring.step_fit(os.path.join(OUT, "step_wave.txt"), step_at)
 
-    # SOURCES
+    # RING
     phases, sensitivity, amplitude, period = isf(band, code, 1 / f_lock)
     bias = operating_point(band, code)
     white, low = cell_noise(bias, amplitude)
@@ -356,37 +359,75 @@ def main():
     theta = 2 * math.pi * phases
     white_k = np.interp(theta, grid, white, period=2 * math.pi)
     low_k = np.array([np.interp(theta, grid, low[:, i], period=2 * math.pi) for i in range(len(F))]).T
-    s_ring = 4 * isf_phase_density(F, sensitivity, white_k, low_k) / (2 * math.pi / period) ** 2
+    s_ring = 4 * isf_phase_density(F, sensitivity, white_k, low_k) * (F * period) ** 2
+
+    # SHARED BIAS
     shared, _, tail = bias_chain(band, code)
-    s_bias = frequency_to_time(F, kf ** 2 * shared)
     s_vbp, replica_devices, vbp = replica_noise(bias)
     vbp_slope = vbp_gain(band, code, vbp)
-    s_replica = frequency_to_time(F, vbp_slope ** 2 * s_vbp)
-    s_vprop, icp, resistance, ripple_pole = proportional_path()
-    s_prop = frequency_to_time(F, kv ** 2 * s_vprop)
-    s_sd = sigma_delta_time_density(F, gamma, F_REF)
-    sigma_gate = gate_jitter()
-    s_gate = np.where(F < F_REF / 2, GATE_STAGES * sigma_gate ** 2 / (F_REF / 2), 0.0)
 
-    # THROUGH THE LOOP
-    beta = kv * resistance * icp
+    # PROPORTIONAL PATH, DIVIDERS AND SAMPLER
+    s_vprop, icp, resistance, ripple_pole = proportional_path()
+    sigma_gate = gate_jitter()
+
+    return {
+        "ring": s_ring,
+        "bias_chain": kf ** 2 * shared,
+        "replica": vbp_slope ** 2 * s_vbp,
+        "proportional": kv ** 2 * s_vprop,
+        "sigma_delta": sigma_delta_time_density(F, gamma, F_REF),
+        "dividers_sampler": np.where(F < F_REF / 2, GATE_STAGES * sigma_gate ** 2 / (F_REF / 2), 0.0),
+        "gamma": gamma,
+        "kf": kf,
+        "kv": kv,
+        "beta": kv * resistance * icp,
+        "icp": icp,
+        "resistance": resistance,
+        "ripple_pole": ripple_pole,
+        "prop_pole": prop_pole,
+        "sigma_gate": sigma_gate,
+        "isf": sensitivity,
+        "tail": tail,
+        "vbp": vbp,
+        "vbp_gain": vbp_slope,
+        "vbp_noise": s_vbp,
+        "replica_devices": replica_devices,
+    }
+
+
+def loop_lines(found):
+    """Time-error density of each source through the loop, at the sampler jitter that gives the most.
+
+    Returns the total (s rms over the budget's band), that sampler jitter, the lines and the
+    oscillator's error transfer.
+    """
+    oscillator_side = {name: frequency_to_time(F, found[name])
+                       for name in ("ring", "bias_chain", "replica", "proportional")}
     worst = None
     for sigma in SAMPLER_JITTER:
         k_bb = math.sqrt(2 / math.pi) / sigma
-        gain = open_loop(F, beta, F_REF, gamma * KI_TRACK * k_bb, (ripple_pole, prop_pole))
+        gain = open_loop(F, found["beta"], F_REF, found["gamma"] * KI_TRACK * k_bb,
+                         (found["ripple_pole"], found["prop_pole"]))
         reference, oscillator = transfers(gain)
-        lines = {
-            "ring": s_ring * oscillator,
-            "bias_chain": s_bias * oscillator,
-            "replica": s_replica * oscillator,
-            "proportional": s_prop * oscillator,
-            "sigma_delta": s_sd * oscillator,
-            "dividers_sampler": s_gate * reference,
-        }
+        lines = {name: density * oscillator for name, density in oscillator_side.items()}
+        lines["sigma_delta"] = found["sigma_delta"] * oscillator
+        lines["dividers_sampler"] = found["dividers_sampler"] * reference
         total = math.sqrt(sum(integrate(F, s) for s in lines.values()))
         if worst is None or total > worst[0]:
             worst = (total, sigma, lines, oscillator)
-    total, sigma, lines, oscillator = worst
+    return worst
+
+
+def main():
+    start = time.time()
+    band, code = lock_point()
+    found = sources(band, code)
+    total, sigma, lines, oscillator = loop_lines(found)
+    kf, gamma, kv, beta = found["kf"], found["gamma"], found["kv"], found["beta"]
+    icp, resistance = found["icp"], found["resistance"]
+    ripple_pole, prop_pole = found["ripple_pole"], found["prop_pole"]
+    sensitivity, tail, sigma_gate = found["isf"], found["tail"], found["sigma_gate"]
+    vbp, vbp_slope, s_vbp = found["vbp"], found["vbp_gain"], found["vbp_noise"]
 
     with open(os.path.join(OUT, "phase_noise.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -420,7 +461,7 @@ def main():
 
     # replica line device by device, at the worse sampler jitter
     parts = {device: math.sqrt(integrate(F, frequency_to_time(F, vbp_slope ** 2 * density) * oscillator))
-             for device, density in replica_devices.items()}
+             for device, density in found["replica_devices"].items()}
     print("replica line by device (ps, in quadrature):", file=sys.stderr)
     for device in sorted(parts, key=parts.get, reverse=True)[:REPLICA_SHOWN]:
         print(f"  {device:36s} {parts[device] * 1e12:7.3f}", file=sys.stderr)

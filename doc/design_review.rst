@@ -26,12 +26,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A truncating search leaves the target a full band step (8.3%) above band 0, beyond a ±8% integral DAC.
      - serious
      - ``int_dac`` spans ±14% of the tail current (R19). The final next-code window belongs to ``band_search``.
-     - ``int_dac`` bench prints the full-scale current. Logic bench: ``band_edge`` cases (band within two counts of the best, integral code never at a rail) and ``drift`` cases at N = 8 and 12 with the ring ramped by ±6.41% after lock. The model is not yet fitted at each corner.
+     - ``int_dac`` bench prints the full-scale current. Logic bench: ``band_edge`` cases (band within two counts of the best, integral code never at a rail) and ``drift`` cases at N = 8 and 12 with the ring ramped by ±6.41% after lock. ``model`` bench at each corner: the fitted model's cold start at N = 8, 10 and 12 and at the worst N with band 1 1.7% fast of the target, and its drift run at N = 12 ramped to the ring's measured drift at -40 and 125 °C (no lock drop, no rail cycle).
    * - R4
      - The replica-bias loop is a pole in the proportional path, so a 2 MHz crossover peaked by 2.3 to 3.2 dB.
      - serious
      - Crossover aimed at 1.3 MHz, replica and ``vbn`` poles at 10 MHz or more at ss_hot.
-     - ``ring`` bench steps the proportional input and prints ``prop_step_pole_mhz``. The ``bandwidth``, ``peaking`` and ``model_agreement`` rows are not built yet.
+     - ``ring`` bench steps the proportional input and prints ``prop_step_pole_mhz``. ``model`` bench: jitter transfer at N = 8, 10 and 12 with the bang-bang gain of 5 and 12 ps of sampler jitter, the replica and ``vbn`` poles fitted at each corner (``bandwidth`` met, ``peaking`` unmet and listed, doc/notes/model-peaking.md). ``loop`` bench: ``step_mismatch_pct`` (row ``model_agreement``).
    * - R5
      - A reference that stops after lock leaves ``lock`` high and the pump stuck, and nothing restarts.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A 2.7 mW ring at 145 dB figure of merit and an 8-bit sigma-delta DAC give more than 12 ps.
      - serious
      - Ring budget 4.5 mW, ``int_dac`` of 10 bits with a pole near 3 MHz.
-     - ``int_dac`` bench prints its full scale. The ``noise`` bench prints the ring and sigma-delta lines.
+     - ``int_dac`` bench prints its full scale. The ``noise`` bench prints the ring and sigma-delta lines. ``model`` bench: ``rj_ps`` from the locked model with the noise bench's sources injected (row ``random_jitter``, unmet and listed).
    * - R9
      - Flicker of one small nfet in the shared bias chain gives 15 to 17 ps through the loop.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The cold-start budget left out tracking and the trim search.
      - serious
      - Binary duty search during tracking, 15.7 us in all.
-     - Logic bench: ``duty`` cases with the duty offset near both ends of the trim range, and the cold starts, whose lock time includes the duty search. The ``cold_start_lock`` row waits for the model fitted at each corner.
+     - Logic bench: ``duty`` cases with the duty offset near both ends of the trim range, and the cold starts, whose lock time includes the duty search. ``model`` bench: ``coldstart_us`` at every corner, the worst of N = 8, 10 and 12 over four start phases with the duty error near the trim rail and the fitted bias start time, and of the case with the target at the top of band 0's spacing (row ``cold_start_lock``).
    * - R12
      - A top band at 700 MHz on the schematic leaves too little for extraction.
      - moderate
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Hold released just after a feedback edge leaves 19 ns of error, and the bang-bang path pulls the wrong way until the loop slips.
      - serious
      - The divider restarts on a reference edge at hold release. ``fb`` is high for 40 to 60% of its period.
-     - ``div456`` bench prints the ``fb`` duty (49 to 51%). Logic bench: ``cold_start`` at N = 8, 10 and 12 with the reference's start phase swept over four quarters, at the nominal and both end parameter sets.
+     - ``div456`` bench prints the ``fb`` duty (49 to 51%). Logic bench: ``cold_start`` at N = 8, 10 and 12 with the reference's start phase swept over four quarters, at the nominal and both end parameter sets. ``model`` bench: the same sweep with the model fitted at each corner, the divider's delay included.
    * - R18
      - A loop bench that presets the lock code lets the proportional path settle the phase, so an inverted ``early`` passes.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - At fixed codes the first ring moved 7.2% from -40 to 125 °C against a ±9.4% integral range, so a part locked cold can rail the integral code as it warms.
      - serious
      - More PTAT in the ``bias_gen`` mix, and an integral range of ±14% of the tail current.
-     - ``ring`` bench prints ``drift_pct`` and ``drift_margin_pct`` at every corner (project row ``drift_margin``).
+     - ``ring`` bench prints ``drift_pct`` and ``drift_margin_pct`` at every corner (project row ``drift_margin``). ``model`` bench: drift run after lock at N = 12 ramped to the drift that its own ring runs measure at the lock codes at -40 and 125 °C.
    * - R20
      - Averaged chopped decisions do not cancel a 25 mV comparator offset, so trimmed duty can be 1.4% off.
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Bang-bang hunting was in no budget. One LSB a cycle held a ±125 ps limit cycle, a quarter LSB still wandered 31 ps rms.
      - serious
      - ``integral_path`` starts at the acquisition Ki (1 LSB a cycle) and halves it at each change of sign of ``early`` down to a tracking Ki of 1/32 LSB.
-     - ``loop`` bench prints ``hunting_peak_ps`` and ``hunting_rms_ps`` over the last 40 of its settling run's 150 cycles (project row ``hunting``: 2.61, 2.96 and 1.60 ps rms at tt, ss_hot and ff_cold in the CI run with ``almquad_ctrl`` in the loop, doc/notes/loop-hunting.md). ``make loop-long`` runs 150 cycles of the whole transistor loop at tt. Logic bench: the model's assertion holds the accumulator to the scheduled Ki in every tracking cycle, and the tracking boost acts only on runs of 32 cycles, beyond the longest run of 23 that monitored runs of the logic bench saw in lock (doc/notes/logic-loss-of-lock.md). The model's ``rj_ps`` with hunting inside is not built yet.
+     - ``loop`` bench prints ``hunting_peak_ps`` and ``hunting_rms_ps`` over the last 40 of its settling run's 150 cycles (project row ``hunting``: 2.61, 2.96 and 1.60 ps rms at tt, ss_hot and ff_cold in the CI run with ``almquad_ctrl`` in the loop, doc/notes/loop-hunting.md). ``make loop-long`` runs 150 cycles of the whole transistor loop at tt. Logic bench: the model's assertion holds the accumulator to the scheduled Ki in every tracking cycle, and the tracking boost acts only on runs of 32 cycles, beyond the longest run of 23 that monitored runs of the logic bench saw in lock (doc/notes/logic-loss-of-lock.md). ``model`` bench: ``rj_ps`` from a locked run of the model with the noise sources injected, so the hunting and the sigma-delta are inside it, beside ``rj_frozen_ps`` with the integral code held and ``rj_linear_ps``, the linear sum.
    * - R22
      - ``int_dac`` switched its units off and on. The major carry moved the feedback edge 400 ps, and dithering pumped charge against a 12 nA LSB.
      - serious
@@ -141,7 +141,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The duty chain was characterised at tt only and too coarsely, and the duty search takes 3 µs, not 1.6 µs.
      - moderate
      - Trim range and detector threshold at every corner, cold-start budget with 3 µs of duty search.
-     - Logic bench: ``duty`` cases at both ends of the trim range and the cold starts with the duty search in them. The duty bench at every corner is not built yet.
+     - Logic bench: ``duty`` cases at both ends of the trim range and the cold starts with the duty search in them. ``model`` bench: cold starts with the duty error near the trim rail at every corner. The duty bench at every corner is not built yet.
    * - R27
      - Only N = 12 was closed on transistors, and the sampler was characterised with equal loads on ref and fb.
      - moderate
@@ -151,7 +151,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The noise budget held ``vbp`` ideal and left ``replica_bias`` out, yet ``vbp`` sets all eight loads at once. The quarter-scale replica's ``vbp`` noise through the ring's d ln f / d vbp came to about 30 ps, against a 12 ps row whose budget read 10.8 ps.
      - serious
      - The noise bench carries a replica line: ``.noise`` of ``vbp`` with the replica's loop closed at the lock point, times d ln f / d vbp of the ring at the lock codes, device by device. The replica was resized against it in three recorded attempts (five cells' current, long followers, wide OTA pair, 1.8 pF compensation) and reads about 8 to 9 ps. The line is thermal noise of the replica's own tail and load near the crossover, which falls only as the square root of its current, so its 2 ps line would take about 16 to 22 mA (doc/notes/replica-noise.md).
-     - ``noise`` bench prints ``replica_ps`` (project row ``replica_jitter``, 2 ps) and ``ring_ps`` (project row ``ring_jitter``, 5 ps) at every corner, and ``rj_ps`` includes the replica. Both lines are unmet and listed. The ``ring`` bench prints the replica pole at band 31 and code 1023 and the load headroom.
+     - ``noise`` bench prints ``replica_ps`` (project row ``replica_jitter``, 2 ps) and ``ring_ps`` (project row ``ring_jitter``, 5 ps) at every corner, and ``rj_ps`` includes the replica. ``model`` bench: the replica's ``vbp`` noise is one of the sources injected into the locked model for ``rj_ps``. Both lines are unmet and listed. The ``ring`` bench prints the replica pole at band 31 and code 1023 and the load headroom.
    * - R29
      - The dividers had no load or restart input, so whatever the sequencer did, the first ``fb`` edge after ``hold`` fell landed anywhere in the reference period. The loop bench hid it by placing its reference after the divider.
      - serious
@@ -171,5 +171,5 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The loop bench took its start codes from a table copied from an earlier CI run, one LSB stale at tt and ss_hot and absent for any other corner, crossing or N, and its behavioural ring was a line through two points that the settling run could end outside.
      - moderate
      - ``benches/start_codes.py`` finds the band and integral code at the bench's own corner and N from six short runs of the bias chain and quadrature core. The fit is made around the start code and again around the settled code when the settling run ends outside it, so the check run starts from an interpolated ring.
-     - The loop bench run once outside CI at the slow-cold crossing and at N = 8 at ss_hot (doc/notes/loop-start-codes.md): both locked (12.8 and 9.4 ps of largest error) and neither needed a second fit. The noise bench finds its lock codes the same way.
+     - The loop bench run once outside CI at the slow-cold crossing and at N = 8 at ss_hot (doc/notes/loop-start-codes.md): both locked (12.8 and 9.4 ps of largest error) and neither needed a second fit. The noise bench and the model's block fits find their lock codes the same way. The check run now starts from the lock code and static phase of the model fitted at the corner, so the fitted model's offset against the whole transistor top shows in the check rows.
 

@@ -57,6 +57,11 @@ module almquad_model (
   input  real         k_f,
   input  real         replica_pole_hz,
   input  real         drift,
+  input  real         ring_noise,
+  input  real         bias_start,      // s
+
+  // DIVIDER
+  input  real         fb_delay,        // s
 
   // PFD AND CHARGE PUMP
   input  real         pfd_reset_delay, // s
@@ -175,6 +180,8 @@ module almquad_model (
     .k_f(k_f),
     .replica_pole_hz(replica_pole_hz),
     .drift(drift),
+    .ring_noise(ring_noise),
+    .bias_start(bias_start),
     .clk_i(ring_clk),
     .freq(ring_freq)
   );
@@ -183,6 +190,7 @@ module almquad_model (
     .clk_i(ring_clk),
     .load(load),
     .mode(mode),
+    .fb_delay(fb_delay),
     .fb(fb)
   );
 

@@ -12,10 +12,11 @@ module bb_sampler (
 
   localparam int HISTORY = 8;     // fb transitions kept, more than fit in half a reference period
 
-  // $dist_normal reads and updates state through its seed argument, which lint counts as unused.
-  /* verilator lint_off UNUSEDSIGNAL */
-  int state;
-  /* verilator lint_on UNUSEDSIGNAL */
+  // $dist_normal reads and updates state through its seed argument. state is public, because
+  // otherwise the Verilator build keeps it as a local of the decision block, cleared on every
+  // call, and every draw then repeats the first, which turns the jitter into a fixed offset.
+  int state /* verilator public_flat_rw */;
+  int seed_taken;
   real t_fb [HISTORY];            // ps, fb transitions, newest first
   logic level_fb [HISTORY];       // fb after each transition
   real t_ref;                     // ps, last rising reference edge
@@ -29,9 +30,9 @@ module bb_sampler (
     t_ref = -1.0e30;
     previous = 1'b0;
     early = 1'b0;
+    seed_taken = 0;
+    state = 0;
   end
-
-  always @(seed) state = seed;
 
   // FB HISTORY
   always @(fb) begin
@@ -53,6 +54,12 @@ module bb_sampler (
     real t_sample;
     logic decision;
 
+    // The seed is taken at the first decision after it changes. An always block on seed alone
+    // would be run again before every draw.
+    if (seed != seed_taken) begin
+      state = seed;
+      seed_taken = seed;
+    end
     t_sample = t_ref - (offset + jitter * real'($dist_normal(state, 0, 1000000)) * 1.0e-6) * 1.0e12;
     decision = ~level_fb[HISTORY - 1];
     for (int i = HISTORY - 1; i >= 0; i--) begin

@@ -4,6 +4,7 @@ module divider (
   input  logic       clk_i,      // ring I phase
   input  logic       load,
   input  logic [1:0] mode,       // 0: N = 8, 1: N = 10, 2: N = 12
+  input  real        fb_delay,   // s from the ring edge to the fb edge it makes
   output logic       fb
 );
 
@@ -11,6 +12,7 @@ module divider (
   logic half;                    // div2 output
   int count;                     // div456 state, 0 follows the terminal count
   int modulus;
+  logic level;                   // fb at the ring edge, ahead of fb_delay
 
   function automatic int mode_modulus(input logic [1:0] value);
     return value == 2'd0 ? 4 : value == 2'd1 ? 5 : 6;
@@ -21,6 +23,7 @@ module divider (
     half = 1'b1;
     count = 0;
     modulus = 6;
+    level = 1'b1;
     fb = 1'b1;
   end
 
@@ -31,7 +34,7 @@ module divider (
     int modulus_next;
 
     half_next = ~half;
-    fb_next = fb;
+    fb_next = level;
     count_next = count;
     modulus_next = modulus;
 
@@ -63,8 +66,16 @@ module divider (
     half <= half_next;
     count <= count_next;
     modulus <= modulus_next;
-    fb <= fb_next;
+    level <= fb_next;
+    if (fb_delay == 0.0) fb <= fb_next;
     load_sync <= load;
+  end
+
+  // FB DELAY
+  // A delayed assignment in the block above changes how Verilator schedules it even while
+  // fb_delay is zero, so the delayed copy comes from a process of its own.
+  always @(level) begin
+    if (fb_delay > 0.0) fb <= #(fb_delay * 1.0e12) level;
   end
 
 endmodule

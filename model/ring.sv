@@ -8,6 +8,8 @@ module ring (
   input  real  k_f,               // d ln f / d ln I
   input  real  replica_pole_hz,
   input  real  drift,             // relative frequency shift, ramped by the bench
+  input  real  ring_noise,        // relative frequency noise, set by the bench each reference cycle
+  input  real  bias_start,        // s from en to a running ring
   output logic clk_i,
   output real  freq               // Hz, mean over the half-cycle in progress
 );
@@ -20,14 +22,20 @@ module ring (
   real f_start;
   real f_end;
   real half;                      // s
+  real t_enabled;                 // ps, last rise of en
+  real t_start;                   // ps, rise of en that the bias start counts from
 
   function automatic real tuning(input real current);
-    return f_point * $pow(current / i_point, k_f) * (1.0 + drift);
+    return f_point * $pow(current / i_point, k_f) * (1.0 + drift + ring_noise);
   endfunction
 
   function automatic real pole_step(input real start, input real dt);
     return i_target + (start - i_target) * $exp(-TWO_PI * replica_pole_hz * dt);
   endfunction
+
+  initial t_enabled = 0.0;
+
+  always @(posedge en) t_enabled = $realtime;
 
   initial begin
     clk_i = 1'b0;
@@ -35,6 +43,11 @@ module ring (
     forever begin
       // START
       wait (en && itail > 0.0);
+      if ($realtime < t_enabled + bias_start * 1.0e12) begin
+        t_start = t_enabled;
+        #(t_enabled + bias_start * 1.0e12 - $realtime);
+        if (!(en && itail > 0.0) || t_enabled != t_start) continue;
+      end
       i_eff = itail;
       t_edge = $realtime;
 

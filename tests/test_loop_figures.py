@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from conftest import ROOT
-from tools.loop_figures import check_figures, loop_figures
+from tools.loop_figures import check_figures, compared_errors, loop_figures, model_output, step_mismatch
 from tools.waveform import WaveformError
 
 EXPECTED = {
@@ -128,3 +128,117 @@ def test_check_start_drops_earlier_edges(cases):
     figures = check_figures(cases / "check_good.txt", 12, CHECK_STATIC, cycles=9, start=25e-9)
     assert figures["check_start_ps"] == pytest.approx(70.0, abs=1e-3)
     assert figures["check_count_errors"] == 0
+
+
+# STEP COMPARISON
+
+def test_compared_errors(cases):
+    errors = compared_errors(cases / "check_good.txt", 10)
+    expected = [80, 50, 30, 15, 5, -2, -8, -11, -14, -16]
+    assert errors * 1e12 == pytest.approx(expected, abs=1e-3)
+
+
+def test_compared_errors_drop_earlier_edges(cases):
+    errors = compared_errors(cases / "check_good.txt", 9, start=25e-9)
+    assert errors[0] * 1e12 == pytest.approx(50.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, count", [("check_good.txt", 11), ("check_truncated.txt", 10),
+                                         ("absent.txt", 10)])
+def test_compared_errors_bad_record_raises(cases, name, count):
+    with pytest.raises(WaveformError):
+        compared_errors(cases / name, count)
+
+
+TRANSISTOR = [200, 150, 100, 60, 30, 10, 0, -5, -5, -2, 0]
+
+
+def shifted(errors, changes):
+    errors = list(errors)
+    for k, change in changes.items():
+        errors[k] += change
+    return errors
+
+
+def test_step_mismatch_known():
+    model = shifted(TRANSISTOR, {3: 18})
+    assert step_mismatch(TRANSISTOR, model, 180) == pytest.approx(10.0)
+    assert step_mismatch(TRANSISTOR, model, -180) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("changes", [{2: 12, 9: -36}, {2: -36, 9: 12}])
+def test_step_mismatch_picks_the_worst_in_either_order(changes):
+    model = shifted(TRANSISTOR, changes)
+    assert step_mismatch(TRANSISTOR, model, 180) == pytest.approx(20.0)
+    assert step_mismatch(model, TRANSISTOR, 180) == pytest.approx(20.0)
+
+
+def test_step_mismatch_leaves_out_the_first_edge():
+    model = shifted(TRANSISTOR, {0: 500})
+    assert step_mismatch(TRANSISTOR, model, 180) == 0.0
+
+
+def test_step_mismatch_catches_half_response_and_swapped_sign():
+    half = TRANSISTOR[:1] + [e / 2 for e in TRANSISTOR[1:]]
+    assert step_mismatch(TRANSISTOR, half, 150) == pytest.approx(50.0)
+    swapped = TRANSISTOR[:1] + [-e for e in TRANSISTOR[1:]]
+    assert step_mismatch(TRANSISTOR, swapped, 150) == pytest.approx(200.0)
+
+
+def test_step_mismatch_shorter_window():
+    model = shifted(TRANSISTOR, {8: 90})
+    assert step_mismatch(TRANSISTOR, model, 180, cycles=5) == 0.0
+
+
+@pytest.mark.parametrize("step", [0.0, float("nan")])
+def test_step_mismatch_bad_step_raises(step):
+    with pytest.raises(WaveformError):
+        step_mismatch(TRANSISTOR, TRANSISTOR, step)
+
+
+@pytest.mark.parametrize("transistor, model", [(TRANSISTOR[:10], TRANSISTOR), (TRANSISTOR, TRANSISTOR[:10]),
+                                               (TRANSISTOR, shifted(TRANSISTOR, {4: float("nan")}))])
+def test_step_mismatch_short_or_bad_run_raises(transistor, model):
+    with pytest.raises(WaveformError):
+        step_mismatch(transistor, model, 180)
+
+
+COLDSTART = """lock_us = 14.52
+band = 9
+trim = 15
+%Error: model/ring.sv:40: period = 1.9 ns outside its range
+lock_drops = 0
+code_mean = 517.25
+static_phase_ps = -6.5
+failures = 1
+done
+"""
+
+
+def test_model_output():
+    values, steps = model_output(COLDSTART)
+    assert values == {"lock_us": 14.52, "band": 9, "trim": 15, "lock_drops": 0, "code_mean": 517.25,
+                      "static_phase_ps": -6.5, "failures": 1}
+    assert steps == []
+
+
+def test_model_output_steps():
+    values, steps = model_output("step 0 210.5\nstep 1 160\nstep 2 -3.25e1\nfailures = 0\ndone\n")
+    assert steps == [210.5, 160.0, -32.5]
+    assert values == {"failures": 0}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    COLDSTART.replace("done\n", ""),
+    COLDSTART.replace("code_mean = 517.25", "code_mean = 517.2x"),
+    COLDSTART.replace("failures = 1\n", ""),
+    COLDSTART.replace("band = 9", "band = 9\nband = 10"),
+    COLDSTART.replace("static_phase_ps = -6.5", "static_phase_ps = nan"),
+    "step 0 210.5\nstep 2 160\nfailures = 0\ndone\n",
+    "step 1 210.5\nfailures = 0\ndone\n",
+    "step 0 21O.5\nfailures = 0\ndone\n",
+])
+def test_model_output_garbled_raises(text):
+    with pytest.raises(WaveformError):
+        model_output(text)

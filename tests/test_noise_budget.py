@@ -10,21 +10,21 @@ F = np.logspace(3, 9, 61)
 
 def test_integral_of_inverse_square_matches_closed_form():
     a = 3e-20
-    assert integrate(F, a / F ** 2) == pytest.approx(a * (1 / 10e3 - 1 / 25e6), rel=1e-9)
+    assert integrate(F, a / F ** 2) == pytest.approx(a * (1 / 10e3 - 1 / 25e6), rel=1e-9, abs=0)
 
 
 def test_integral_of_flicker_matches_closed_form():
     a = 2e-14
-    assert integrate(F, a / F) == pytest.approx(a * np.log(25e6 / 10e3), rel=1e-9)
+    assert integrate(F, a / F) == pytest.approx(a * np.log(25e6 / 10e3), rel=1e-9, abs=0)
 
 
 def test_integral_of_flat_density_and_a_sub_band():
-    assert integrate(F, np.full_like(F, 4e-26), 1e5, 1e6) == pytest.approx(4e-26 * 9e5, rel=1e-9)
+    assert integrate(F, np.full_like(F, 4e-26), 1e5, 1e6) == pytest.approx(4e-26 * 9e5, rel=1e-9, abs=0)
 
 
 def test_integral_is_not_a_factor_off_on_a_coarse_grid():
     coarse = np.array([1e3, 1e5, 1e7, 1e9])
-    assert integrate(coarse, 1 / coarse ** 2) == pytest.approx(1 / 10e3 - 1 / 25e6, rel=1e-9)
+    assert integrate(coarse, 1 / coarse ** 2) == pytest.approx(1 / 10e3 - 1 / 25e6, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("band", [(100.0, 1e6), (1e4, 1e10)])
@@ -48,7 +48,7 @@ def test_bad_spectra_raise():
 
 def test_frequency_noise_becomes_inverse_square_time_noise():
     s_y = np.full_like(F, 1e-16)
-    assert frequency_to_time(F, s_y) == pytest.approx(1e-16 / (2 * np.pi * F) ** 2)
+    assert frequency_to_time(F, s_y) == pytest.approx(1e-16 / (2 * np.pi * F) ** 2, rel=1e-6, abs=0)
 
 
 def test_transfers_split_at_crossover():
@@ -69,7 +69,7 @@ def test_proportional_crossover_frequency():
 def test_isf_white_noise_with_flat_sensitivity():
     h = np.full(8, 2e13)
     density = isf_phase_density(F, h, np.full(8, 1e-24), np.zeros((8, len(F))))
-    assert density == pytest.approx((2e13) ** 2 * 1e-24 / (2 * np.pi * F) ** 2)
+    assert density == pytest.approx((2e13) ** 2 * 1e-24 / (2 * np.pi * F) ** 2, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -85,7 +85,7 @@ def test_isf_flicker_uses_the_mean_sensitivity(order):
     h = np.array([3, 1, 3, 1, 3, 1, 3, 1])[::order] * 1e13
     low = np.tile(1e-20 / F, (8, 1))
     density = isf_phase_density(F, h, np.zeros(8), low)
-    assert density == pytest.approx((2e13) ** 2 * 1e-20 / F / (2 * np.pi * F) ** 2)
+    assert density == pytest.approx((2e13) ** 2 * 1e-20 / F / (2 * np.pi * F) ** 2, rel=1e-6, abs=0)
 
 
 def test_isf_mismatched_shapes_raise():
@@ -96,7 +96,7 @@ def test_isf_mismatched_shapes_raise():
 def test_sigma_delta_variance():
     gamma, f_ref = 1.8e-4, 50e6
     density = sigma_delta_time_density(np.array([1e3, 1e6, 24e6]), gamma, f_ref)
-    assert density[1] * f_ref / 2 == pytest.approx((gamma / f_ref) ** 2 / 12)
+    assert density[1] * f_ref / 2 == pytest.approx((gamma / f_ref) ** 2 / 12, rel=1e-6, abs=0)
     assert np.all(density == density[0])
 
 
@@ -136,10 +136,10 @@ def test_device_noise_keeps_totals_and_drops_generators(tmp_path):
     path = tmp_path / "summary.txt"
     freq = write_summary(path, good_columns())
     f, total, devices = read_device_noise(path)
-    assert f == pytest.approx(freq)
+    assert f == pytest.approx(freq, rel=1e-6, abs=0)
     assert sorted(devices) == sorted([MOS, BODY, HEAD])
-    assert devices[MOS][0] == pytest.approx(3e-8 * np.sqrt(1e4 / 1e3 + 1), rel=1e-6)
-    assert total ** 2 == pytest.approx(sum(d ** 2 for d in devices.values()), rel=1e-6)
+    assert devices[MOS][0] == pytest.approx(3e-8 * np.sqrt(1e4 / 1e3 + 1), rel=1e-6, abs=0)
+    assert total ** 2 == pytest.approx(sum(d ** 2 for d in devices.values()), rel=1e-6, abs=0)
 
 
 def test_instances_drop_the_kit_levels():
@@ -153,7 +153,7 @@ def test_instance_sums_in_power(order):
     pairs = [(BODY, np.array([3e-9, 6e-9])), (HEAD, np.array([4e-9, 8e-9]))][::order]
     grouped = by_instance(dict(pairs))
     assert list(grouped) == ["core.replica.div1"]
-    assert grouped["core.replica.div1"] == pytest.approx([5e-9, 10e-9])
+    assert grouped["core.replica.div1"] == pytest.approx([5e-9, 10e-9], rel=1e-6, abs=0)
 
 
 def test_devices_that_miss_the_output_raise(tmp_path):

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -55,27 +56,45 @@ def loop_figures(path, ref="ref", fb="fb", supply_current="i_vdd", vdd=1.8,
     }
 
 
-def check_figures(path, divide, static_phase_s, cycles=10, ring="ring", early="early",
-                  vdd=1.8, ref_period=20e-9, start=0.0):
-    """Figures of a short transistor run started in lock with the feedback a little late.
+def compared_errors(path, count, vdd=1.8, ref_period=20e-9, start=0.0):
+    """fb - ref in seconds at the first count rising reference edges from start on.
 
-    The phase error of each reference edge is taken less static_phase_s, the settling run's static
-    phase, so it measures how far the loop is from where it settles. counts are the ring's rising
-    zero crossings in each whole feedback period after the first reference edge. Reference edges
-    before start (a bench's edges that set up the run) are left out.
+    Each reference edge takes the nearest feedback edge within half a period, and one without any
+    raises, as does a record with fewer than count reference edges after start.
     """
     data = read_wrdata(path)
+    _, _, errors = _compared(path, data, count, vdd, ref_period, start)
+    return errors
+
+
+def _compared(path, data, count, vdd, ref_period, start):
     t = data["time"]
     level = vdd / 2
     ref_edges = edges(t, column(data, "ref"), level, "rise", HYSTERESIS * vdd)
     ref_edges = ref_edges[ref_edges >= start]
     fb_edges = edges(t, column(data, "fb"), level, "rise", HYSTERESIS * vdd)
-    if len(ref_edges) < cycles:
-        raise WaveformError(f"{path}: {len(ref_edges)} reference edges, {cycles} needed")
-    ref_edges = ref_edges[:cycles]
+    if len(ref_edges) < count:
+        raise WaveformError(f"{path}: {len(ref_edges)} reference edges, {count} needed")
+    ref_edges = ref_edges[:count]
     errors = partner_errors(ref_edges, fb_edges, ref_period)
     if not np.all(np.isfinite(errors)):
         raise WaveformError(f"{path}: a reference edge without a feedback edge within half a period")
+    return ref_edges, fb_edges, errors
+
+
+def check_figures(path, divide, static_phase_s, cycles=10, ring="ring", early="early",
+                  vdd=1.8, ref_period=20e-9, start=0.0):
+    """Figures of a short transistor run started in lock with the feedback a little late.
+
+    The phase error of each reference edge is taken less static_phase_s, the static phase where the
+    loop is expected to settle, so it measures how far the loop is from there. counts are the ring's
+    rising zero crossings in each whole feedback period after the first reference edge. Reference
+    edges before start (a bench's edges that set up the run) are left out.
+    """
+    data = read_wrdata(path)
+    t = data["time"]
+    level = vdd / 2
+    ref_edges, fb_edges, errors = _compared(path, data, cycles, vdd, ref_period, start)
     errors = errors - static_phase_s
     if errors[0] <= 0:
         raise WaveformError(f"{path}: feedback not late at the first edge ({errors[0] * 1e12:.3g} ps)")
@@ -101,6 +120,76 @@ def check_figures(path, divide, static_phase_s, cycles=10, ring="ring", early="e
         "check_first_early": first_early,
         "power_mw": power * 1e3,
     }
+
+
+def step_mismatch(transistor, model, step, cycles=10):
+    """Largest |transistor - model| over edges 1 to cycles, in percent of the step.
+
+    transistor and model are the phase errors fb - ref of the same phase step at reference edges 0 to
+    cycles, in the unit of step. The step is the transistors' first error less the model's static
+    phase, so it is the lag the model must remove to settle. Edge 0 is left out because the model's
+    run is started at the transistors' first error.
+    """
+    if cycles < 1:
+        raise WaveformError(f"cycles must be 1 or more, not {cycles}")
+    if not np.isfinite(step) or step == 0:
+        raise WaveformError(f"step of {step}: the comparison needs a nonzero step")
+    runs = []
+    for name, errors in (("transistor", transistor), ("model", model)):
+        errors = np.asarray(errors, dtype=float)
+        if errors.ndim != 1 or len(errors) < cycles + 1:
+            raise WaveformError(f"{name}: {errors.size} phase errors, edges 0 to {cycles} needed")
+        errors = errors[:cycles + 1]
+        if not np.all(np.isfinite(errors)):
+            raise WaveformError(f"{name}: non-finite phase error")
+        runs.append(errors)
+    difference = np.abs(runs[0][1:] - runs[1][1:])
+    return float(100 * np.max(difference) / abs(step))
+
+
+# MODEL BENCH OUTPUT
+
+NAMED = re.compile(r"(\w+) = (\S+)")
+STEP = re.compile(r"step (\S+) (\S+)")
+
+
+def model_output(text):
+    """Figures and step errors that a model bench run printed.
+
+    Returns a dict of the lines `name = value` and the list of e_ps from the lines `step k e_ps`,
+    which must count k from 0. The last line must be `done` and one line must give the failures;
+    other lines (the model's assertion messages) are passed over.
+    """
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines or lines[-1] != "done":
+        raise WaveformError("the model run did not end with done")
+    values = {}
+    steps = []
+    for line in lines[:-1]:
+        named = NAMED.fullmatch(line)
+        step = STEP.fullmatch(line)
+        if named:
+            name = named.group(1)
+            if name in values:
+                raise WaveformError(f"{name} printed twice")
+            values[name] = _number(named.group(2), line)
+        elif step:
+            if step.group(1) != str(len(steps)):
+                raise WaveformError(f"step {step.group(1)} where step {len(steps)} was due")
+            steps.append(_number(step.group(2), line))
+    if "failures" not in values:
+        raise WaveformError("the model run printed no failures count")
+    return values, steps
+
+
+def _number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise WaveformError(f"not a number in '{line}'") from None
+    if not np.isfinite(value):
+        raise WaveformError(f"non-finite value in '{line}'")
+    return value
 
 
 def main(argv=None):

@@ -1,0 +1,311 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches.model_fit import (NOT_FITTED, FitError, band_line, corner_frequency, crossover_hz, edge_delays,
+                               fit_blocks, flip_point, full_scale, measured, model_tail, nominal, pole_less,
+                               power_law, printed, reset_delay, resolution_at, settled_cycles, step_error,
+                               time_constant)
+
+
+def dac_tail(band_current, scale, error, code):
+    """Tail current of a DAC whose units each carry error LSB beyond 128."""
+    lsb = (code >> 7) * (128 + error) + (code & 127)
+    return band_current * (1 + scale * (lsb - 512) / 512)
+
+
+def boundary_step(span, error):
+    """A unit-boundary step of error LSB less one, with the LSB set by span as the model sets it."""
+    return (1 + error) * span / (1023 + 7 * error)
+
+
+# POWER LAW
+
+def test_power_law_exponent():
+    assert power_law(1e-4, 5e8, 2e-4, 5e8 * 2 ** 0.8) == pytest.approx(0.8, rel=1e-12)
+
+
+def test_power_law_falling_frequency_is_negative():
+    assert power_law(1e-4, 5e8, 2e-4, 5e8 / 2 ** 0.8) == pytest.approx(-0.8, rel=1e-12)
+
+
+@pytest.mark.parametrize("points", [(0.0, 5e8, 2e-4, 6e8), (1e-4, 5e8, 1e-4, 6e8), (1e-4, -5e8, 2e-4, 6e8),
+                                    ("x", 5e8, 2e-4, 6e8), (1e-4, math.nan, 2e-4, 6e8)])
+def test_power_law_rejects_bad_points(points):
+    with pytest.raises(FitError):
+        power_law(*points)
+
+
+# BAND LINE
+
+def test_band_line_unit_and_base():
+    bands = [0, 8, 13, 31]
+    unit, base = band_line(bands, [8e-6 * (11 + band) for band in bands])
+    assert (unit, base) == (pytest.approx(8e-6, rel=1e-12), 11)
+
+
+def test_band_line_rounds_base():
+    bands = [0, 16, 31]
+    unit, base = band_line(bands, [8e-6 * (11.3 + band) for band in bands])
+    assert base == 11
+    assert unit == pytest.approx(8e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("bands, tails", [([5], [1e-4]), ([0, 8], [2e-4, 1e-4]), ([0, 8], [1e-4, -1e-4]),
+                                          ([0, 8, 16], [1e-4, 2e-4]), ([0, 8], [1e-4, math.inf])])
+def test_band_line_rejects_bad_input(bands, tails):
+    with pytest.raises(FitError):
+        band_line(bands, tails)
+
+
+# INTEGRAL DAC
+
+def test_step_error_of_model_dac():
+    span = dac_tail(1e-4, 0.12, 0.3, 1023) - dac_tail(1e-4, 0.12, 0.3, 0)
+    step = dac_tail(1e-4, 0.12, 0.3, 128) - dac_tail(1e-4, 0.12, 0.3, 127)
+    assert step_error([step], span) == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors, worst", [([0.3, -0.5, 0.1], -0.5), ([-0.3, 0.5, 0.1], 0.5), ([0.1, -0.2], -0.2)])
+def test_step_error_keeps_worst_with_sign(errors, worst):
+    span = 5e-5
+    assert step_error([boundary_step(span, error) for error in errors], span) == pytest.approx(worst, abs=1e-9)
+
+
+@pytest.mark.parametrize("steps, span", [([], 5e-5), ([5e-8], 0.0), ([5e-8], -5e-5), ([math.nan], 5e-5),
+                                         ([1e-5], 5e-5), ("abc", 5e-5)])
+def test_step_error_rejects_bad_input(steps, span):
+    with pytest.raises(FitError):
+        step_error(steps, span)
+
+
+@pytest.mark.parametrize("error", [0.0, 0.3, -0.4])
+def test_full_scale_of_model_dac(error):
+    tails = [dac_tail(1e-4, 0.12, error, code) for code in (0, 512, 1023)]
+    assert full_scale(*tails, error) == pytest.approx(0.12, rel=1e-9)
+
+
+@pytest.mark.parametrize("tails", [(1.2e-4, 1e-4, 0.9e-4), (0.9e-4, 1.2e-4, 1.1e-4), (0.0, 1e-4, 1.1e-4),
+                                   (0.9e-4, math.nan, 1.1e-4)])
+def test_full_scale_rejects_bad_tails(tails):
+    with pytest.raises(FitError):
+        full_scale(*tails, 0.0)
+
+
+def test_model_tail_at_known_codes():
+    assert model_tail(8e-6, 11, 2, 512, 0.12, 0.0) == pytest.approx(8e-6 * 13, rel=1e-12)
+    assert model_tail(8e-6, 11, 2, 1023, 0.12, 0.0) == pytest.approx(8e-6 * 13 * (1 + 0.12 * 511 / 512), rel=1e-12)
+    assert model_tail(8e-6, 11, 2, 128, 0.12, 0.5) == pytest.approx(8e-6 * 13 * (1 + 0.12 * (128.5 - 512) / 512),
+                                                                    rel=1e-12)
+
+
+# POLES
+
+def single_pole(freq, pole):
+    return 1 / np.sqrt(1 + (freq / pole) ** 2)
+
+
+def test_corner_of_single_pole():
+    freq = np.logspace(5, 9, 161)
+    assert corner_frequency(freq, 3.0 * single_pole(freq, 8e6)) == pytest.approx(8e6, rel=0.01)
+
+
+def test_corner_of_two_poles():
+    freq = np.logspace(5, 9, 161)
+    # two equal poles fall 3 dB at sqrt(sqrt(2) - 1) of either
+    expected = 20e6 * math.sqrt(math.sqrt(2) - 1)
+    assert corner_frequency(freq, single_pole(freq, 20e6) ** 2) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("freq, magnitude", [
+    (np.logspace(5, 6, 41), single_pole(np.logspace(5, 6, 41), 8e6)),
+    (np.logspace(7, 9, 81), single_pole(np.logspace(7, 9, 81), 1e6)),
+    (np.logspace(9, 5, 161), single_pole(np.logspace(9, 5, 161), 8e6)),
+    (np.logspace(5, 9, 161), np.zeros(161)),
+    (np.logspace(5, 9, 161), single_pole(np.logspace(5, 9, 160), 8e6)),
+])
+def test_corner_rejects_bad_sweeps(freq, magnitude):
+    with pytest.raises(FitError):
+        corner_frequency(freq, magnitude)
+
+
+def test_pole_less_subtracts_time_constants():
+    pole, guarded = pole_less(10e6, 20e6)
+    assert pole == pytest.approx(20e6, rel=1e-12)
+    assert not guarded
+    pole, guarded = pole_less(10e6, 40e6)
+    assert pole == pytest.approx(40e6 / 3, rel=1e-12)
+
+
+@pytest.mark.parametrize("cascade, known", [(10e6, 9e6), (10e6, 5e6)])
+def test_pole_less_guard(cascade, known):
+    pole, guarded = pole_less(cascade, known, share=0.1)
+    assert guarded
+    assert pole == pytest.approx(10 * cascade, rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [(-10e6, 20e6), (10e6, 0.0), (10e6, 20e6, 1.5), (math.nan, 20e6)])
+def test_pole_less_rejects_bad_input(values):
+    with pytest.raises(FitError):
+        pole_less(*values)
+
+
+def rc_step(tau, start=10e-9, stop=60e-9, points=2001):
+    times = np.linspace(0, stop, points)
+    values = 0.9 + 0.1 * np.where(times > start, 1 - np.exp(-(times - start) / tau), 0.0)
+    return times, values
+
+
+@pytest.mark.parametrize("tau", [4e-9, 2e-9])
+def test_time_constant_of_rc_step(tau):
+    times, values = rc_step(tau)
+    assert time_constant(times, values, 10e-9) == pytest.approx(tau, rel=0.005)
+
+
+def test_time_constant_of_falling_step():
+    times, values = rc_step(3e-9)
+    assert time_constant(times, 1.8 - values, 10e-9) == pytest.approx(3e-9, rel=0.005)
+
+
+@pytest.mark.parametrize("times, values, start", [
+    (np.linspace(0, 60e-9, 2001), np.full(2001, 0.9), 10e-9),
+    (*rc_step(4e-9), 70e-9),
+    (np.linspace(0, 60e-9, 5), np.linspace(0, 1, 5), 10e-9),
+    (np.linspace(60e-9, 0, 2001), rc_step(4e-9)[1], 10e-9),
+])
+def test_time_constant_rejects_bad_records(times, values, start):
+    with pytest.raises(FitError):
+        time_constant(times, values, start)
+
+
+# SAMPLER
+
+def test_flip_point_halfway():
+    offsets = np.arange(-10e-12, 11e-12, 2e-12)
+    assert flip_point(offsets, offsets < 3e-12) == pytest.approx(3e-12, abs=1e-18)
+
+
+def test_flip_point_in_any_order():
+    offsets = np.array([8e-12, -4e-12, 2e-12, 0.0, 6e-12, 4e-12])
+    assert flip_point(offsets, offsets < 3e-12) == pytest.approx(3e-12, abs=1e-18)
+    assert flip_point(offsets[::-1], offsets[::-1] < -2e-12) == pytest.approx(-2e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("offsets, early", [
+    ([-2e-12, 0.0, 2e-12], [0, 1, 1]),
+    ([-2e-12, 0.0, 2e-12], [1, 0, 1]),
+    ([-2e-12, 0.0, 2e-12], [1, 1, 1]),
+    ([-2e-12, 0.0, 2e-12], [1, 2, 0]),
+    ([-2e-12, 0.0, 0.0], [1, 0, 0]),
+    ([-2e-12, 0.0], [1, 0, 0]),
+])
+def test_flip_point_rejects_bad_decisions(offsets, early):
+    with pytest.raises(FitError):
+        flip_point(offsets, early)
+
+
+def test_settled_cycles_drop_undecided_and_next():
+    times = [200e-12, math.inf, 300e-12, 250e-12, 3e-9, 200e-12, 210e-12]
+    assert list(settled_cycles(times, 2e-9)) == [True, False, False, True, False, False, True]
+
+
+@pytest.mark.parametrize("times", [[200e-12, math.nan], [200e-12, -1e-12], [[200e-12]]])
+def test_settled_cycles_reject_garbled_times(times):
+    with pytest.raises(FitError):
+        settled_cycles(times, 2e-9)
+
+
+def test_resolution_takes_slower_side():
+    offsets = np.arange(-30e-12, 31e-12, 4e-12)
+    distance = np.abs(offsets - 1e-12)
+    early_slow = np.where(offsets < 1e-12, 300e-12 - 5 * distance, 250e-12 - 3 * distance)
+    late_slow = np.where(offsets < 1e-12, 250e-12 - 3 * distance, 300e-12 - 5 * distance)
+    assert resolution_at(offsets, early_slow, 1e-12, 10e-12) == pytest.approx(250e-12, rel=1e-9)
+    assert resolution_at(offsets, late_slow, 1e-12, 10e-12) == pytest.approx(250e-12, rel=1e-9)
+    assert resolution_at(offsets, late_slow, 1e-12, 20e-12) == pytest.approx(200e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("small", [40e-12, 0.0])
+def test_resolution_rejects_unreached_input(small):
+    offsets = np.arange(-30e-12, 31e-12, 4e-12)
+    with pytest.raises(FitError):
+        resolution_at(offsets, np.full(len(offsets), 200e-12), 1e-12, small)
+
+
+def test_reset_delay_of_model_pfd():
+    skews = np.arange(-20e-12, 21e-12, 4e-12)
+    up = 150e-12 + np.maximum(skews, 0)
+    down = 150e-12 + np.maximum(-skews, 0)
+    assert reset_delay(skews, up, down, 12e-12) == pytest.approx(150e-12, rel=1e-9)
+
+
+def test_reset_delay_uses_window():
+    skews = np.array([-30e-12, -2e-12, 2e-12, 30e-12])
+    up = np.array([100e-12, 150e-12, 152e-12, 400e-12])
+    down = np.array([400e-12, 152e-12, 150e-12, 100e-12])
+    assert reset_delay(skews, up, down, 5e-12) == pytest.approx(150e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("skews, up, down", [([20e-12], [150e-12], [150e-12]), ([0.0], [-1e-12], [150e-12]),
+                                             ([0.0, 1e-12], [150e-12], [150e-12]), ([0.0], [math.nan], [150e-12])])
+def test_reset_delay_rejects_bad_input(skews, up, down):
+    with pytest.raises(FitError):
+        reset_delay(skews, up, down, 12e-12)
+
+
+# DELAYS AND LOOP
+
+def test_edge_delays_back_to_latest_cause():
+    assert edge_delays([20.0, 0.0, 10.0], [3.0, 14.0, 27.0]) == pytest.approx([3.0, 4.0, 7.0])
+
+
+@pytest.mark.parametrize("causes, effects", [([10.0, 20.0], [5.0]), ([10.0], []), ([10.0], ["a"])])
+def test_edge_delays_rejects_orphan_edges(causes, effects):
+    with pytest.raises(FitError):
+        edge_delays(causes, effects)
+
+
+def test_crossover():
+    assert crossover_hz(1.0, 0.1, 40e-6, 10e3, 0.2) == pytest.approx(0.1 * 2 * 50e6 / (2 * math.pi), rel=1e-12)
+    assert crossover_hz(0.5, 0.1, 40e-6, 10e3, 0.4) == pytest.approx(0.25 * 0.1 * 2 * 50e6 / (2 * math.pi))
+
+
+@pytest.mark.parametrize("values", [(1.0, 0.1, 40e-6, 10e3, 0.0), (1.0, 0.1, 40e-6, math.nan, 0.2)])
+def test_crossover_rejects_bad_input(values):
+    with pytest.raises(FitError):
+        crossover_hz(*values)
+
+
+# OUTPUT PARSING
+
+def test_printed_reads_one_value():
+    assert printed("tail_b0 = 9.16e-05\nother = 1\n", "tail_b0") == pytest.approx(9.16e-5)
+
+
+@pytest.mark.parametrize("text", ["", "tail_b0 = 1\ntail_b0 = 2\n", "tail_b0 = nan\n", "tail_b0 = garbled\n",
+                                  "tail_b01 = 1\n"])
+def test_printed_rejects_missing_or_garbled(text):
+    with pytest.raises(FitError):
+        printed(text, "tail_b0")
+
+
+def test_measured_rejects_failed_meas():
+    assert measured("t_ref_0 = 2.1e-09\n", "t_ref_0") == pytest.approx(2.1e-9)
+    with pytest.raises(FitError):
+        measured("t_ref_0 = -1.0000e+00\n", "t_ref_0")
+
+
+# PARAMETER SETS
+
+def test_nominal_names_every_model_input():
+    params = nominal()
+    assert len(params) == 34
+    assert all(params[name] == value for name, value in NOT_FITTED.items())
+    assert params["fb_delay"] == params["bias_start"] == params["ring_noise"] == 0
+
+
+@pytest.mark.parametrize("ratios", [(), (9,), (8, 8), (12, 16)])
+def test_fit_blocks_rejects_unknown_ratios(ratios):
+    with pytest.raises(FitError):
+        fit_blocks("/nonexistent", ratios)

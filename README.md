@@ -55,9 +55,9 @@ The state field reads 0 bias settle, 1 band search or walk, 2 divider load, 3 ph
 
 ### Model and logic bench
 
-`model/` holds one real-number SystemVerilog model a block (`band_dac`, `int_dac` with its step error, `vtoi`, `ring` with its bands, tuning and drift, `divider` with `load`, `pfd_cp` into the filter, `bb_sampler` with offset, resolution time and seeded jitter, `out_buffer` with its trim, `duty_detector` with a comparator offset), each with its parameters as inputs. `model/almquad_model.sv` closes them around the real `almquad_ctrl` and counts four assertions: no `up` or `dn` pulse in a count window, an accumulator step of exactly the scheduled Ki in every tracking cycle, no `clk_out` period in lock shorter than the faster mode's less 8%, and `hold` high within one feedback cycle of the live flag falling.
+`model/` holds one real-number SystemVerilog model a block (`band_dac`, `int_dac` with its step error, `vtoi`, `ring` with its bands, tuning, drift, injected frequency noise and bias start time, `divider` with `load` and its delay, `pfd_cp` into the filter, `bb_sampler` with offset, resolution time and seeded jitter, `out_buffer` with its trim, `duty_detector` with a comparator offset), each with its parameters as inputs. `model/almquad_model.sv` closes them around the real `almquad_ctrl` and counts four assertions: no `up` or `dn` pulse in a count window, an accumulator step of exactly the scheduled Ki in every tracking cycle, no `clk_out` period in lock shorter than the faster mode's less 8%, and `hold` high within one feedback cycle of the live flag falling.
 
-`benches/logic_bench.sv` runs in Verilator (`make logic`) and prints a line per case and `failures`, the count of failed checks and assertions. Its parameters are set at their nominal value and at both ends of their range (ring frequency ±15%, K_f 0.80 to 0.97, pump current ±20%, sampler offset ±10 ps, sampler jitter 5 to 12 ps, comparator offset ±25 mV). `benches/logic_reset.sv` runs in Icarus and counts the output bits that are unknown after reset with both clocks dead, after a few edges and after the reference stops high, every register read included.
+The logic bench and the model bench (`benches/model_bench.sv`, below) share the model's connections and nominal parameters through `benches/model_top.svh`. `benches/logic_bench.sv` runs in Verilator (`make logic`) and prints a line per case and `failures`, the count of failed checks and assertions. Its parameters are set at their nominal value and at both ends of their range (ring frequency ±15%, K_f 0.80 to 0.97, pump current ±20%, sampler offset ±10 ps, sampler jitter 5 to 12 ps, comparator offset ±25 mV). `benches/logic_reset.sv` runs in Icarus and counts the output bits that are unknown after reset with both clocks dead, after a few edges and after the reference stops high, every register read included.
 
 ## Results
 
@@ -74,10 +74,15 @@ Every figure below comes from a simulation of the schematic (no layout is drawn 
 | Largest phase error, last 20 reference cycles | at most 100 ps | 11.33 | 8.05 | 19.59 | `loop` bench, settling run |
 | Static phase error, last 20 reference cycles | ±40 ps | -8.35 | 3.74 | -17.59 | `loop` bench, settling run |
 | Supply power in lock at 1.2 GHz into 200 fF | at most 16 mW | 11.19 | 10.44 | 12.45 | Schematic, `loop` bench, check run (ten cycles, every block as transistors) |
+| Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter | 1 to 4 MHz | 2.94 | 2.79 | 3.50 | Model fitted at the corner, `model` bench runs of this design |
+| Jitter peaking, worst of the same cases | at most 3 dB | **3.44** | **4.34** | 2.55 | Model, `model` bench runs of this design (unmet, see Model bench) |
+| Random jitter, 10 kHz to 25 MHz | at most 12 ps | **12.24** | **12.57** | 11.24 | Estimate, device noise injected into the model, `model` bench runs of this design (unmet) |
+| Cold start to lock, band search and duty search included | at most 20 µs | 15.73 | 16.39 | 15.54 | Model, `model` bench runs of this design |
+| Model against transistors on a 200 ps reference phase step (`loop.step_mismatch_pct`) | at most 20% | 16.78 | 9.48 | 16.49 | Check run (transistors) and the model's step case, `loop` bench runs of this design |
 | Failed checks of the logic bench (`logic.failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench run of this design (unmet, see below) |
 | Unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 | | | RTL in Icarus, `logic` bench run of this design |
 
-The quadrature, duty, model, cold-start and flow rows have no bench yet. The logic rows have no process corner and are judged at tt. The specification's jitter row is the model's, which is not built; the noise bench's estimate below stands in.
+The quadrature, duty and flow rows have no bench yet. The logic rows have no process corner and are judged at tt. The model's rows come from the model fitted at each corner to transistor runs of the blocks (Model bench, below).
 
 ### Project rows
 
@@ -95,7 +100,7 @@ These hold the lines of the architecture's budgets that the specification's rows
 | Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | 2.61 | 2.96 | 1.60 | `loop` bench, settling run |
 | Sampler decision values over the settling run's last 20 cycles (`loop.early_values`) | at least 2 | 2 | 2 | 2 | `loop` bench, settling run |
 | Check run: feedback periods whose ring-cycle count is not 12 (`loop.check_count_errors`) | at most 0 | 0 | 0 | 0 | Schematic, `loop` bench, check run |
-| Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 68.5 | 75.4 | 77.0 | Schematic, `loop` bench, check run |
+| Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 85.2 | 96.2 | 113.2 | Schematic, `loop` bench runs of this design, check run from the fitted model's lock point; over 100% where the transistor top settles below the model's static phase |
 | Check run: first sampler decision with the feedback late (`loop.check_first_early`) | 0 (late) | 0 | 0 | 0 | Schematic, `loop` bench, check run |
 | Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 4.08 | 2.87 | 1.61 | Schematic, `ring` bench |
 | Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 37.7 | 27.2 | 67.7 | Schematic, `ring` bench |
@@ -105,22 +110,51 @@ These hold the lines of the architecture's budgets that the specification's rows
 
 ### Logic bench
 
-These figures come from one `logic` bench run of this design (`signoff sim signoff/almquad.toml logic`), the model with the real RTL, nominal parameters unless a set is named. The bench and the reset test took about 10 CPU seconds together.
+These figures come from one `logic` bench run of this design, with the sampler model's jitter drawn afresh at every decision (doc/notes/model-sampler-seed.md), the model with the real RTL, nominal parameters unless a set is named. The bench and the reset test took about 10 CPU seconds together.
 
 | Group | Cases | Result |
 |---|---|---|
-| Cold start | N = 8, 10, 12, four start phases, nominal, low and high sets (36) | all lock, 14.0 to 18.2 µs from reset release, band within two counts of the best |
-| Mode change | every change between N = 8, 10 and 12 at each set (18) | `lock` falls 4 cycles after the write, lock back in 7.3 to 14.9 µs, shortest `clk_out` period 804 ps at N = 12 (limit 767 ps) |
-| Reference | 1 ms late start, stopped high and low after lock at each N, dead from reset held low and high (9) | `lock` falls 17 to 19 feedback cycles after the stop, band search before the restart, relock in 15.5 to 16.8 µs, `ref_dead` read 0.9 µs after reset |
-| Band edge | target 1.7% below bands 1 to 9 at each N (27) | lock in 15.9 to 19.6 µs, no cycle at a rail |
+| Cold start | N = 8, 10, 12, four start phases, nominal, low and high sets (36) | all lock, 13.7 to 17.3 µs from reset release, band within two counts of the best |
+| Mode change | every change between N = 8, 10 and 12 at each set (18) | `lock` falls 4 cycles after the write, lock back in 7.0 to 14.8 µs, shortest `clk_out` period 804 ps at N = 12 (limit 767 ps) |
+| Reference | 1 ms late start, stopped high and low after lock at each N, dead from reset held low and high (9) | `lock` falls 17 to 19 feedback cycles after the stop, band search before the restart, relock in 14.5 to 15.8 µs, `ref_dead` read 0.9 µs after reset |
+| Band edge | target 1.7% below bands 1 to 9 at each N (27) | lock in 14.8 to 19.9 µs, no cycle at a rail |
 | Calibration error | ring at 0.45 and 1.6 times its range (2) | `cal_error` at 10.5 and 12.6 µs with `lock` low |
 | Duty | offset ±3.6%, comparator offset ±25 mV (4) | 49.83 to 49.91% after the search, inside the after-trim budget of 50 ± 0.53% |
 | Drift | ±6.41% ramp over 20000 cycles after lock at N = 8 and 12 (4) | lock held, integral code 159 to 826 |
-| Loss of lock | forced one-sided runs of up to 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 67 cycles with Ki back at acquisition at once and relocks in 8.7 µs; the ramps drop lock on the slip and relock in 10.9 and 13.2 µs; the 15% step fails |
+| Loss of lock | forced one-sided runs of up to 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 66 cycles with Ki back at acquisition at once and relocks in 7.6 µs; the ramps drop lock on the slip and relock in 9.7 and 12.1 µs; the 15% step fails |
 
-The 15% step is the one miss. The model's ring jumps by 15% in one step with `lock` high, so 112 `clk_out` periods (about four reference cycles) are shorter than the faster mode's less 8% before `lock_detect` sees the slip and drops `lock` eight cycles after the step. No logic clocked by the reference can drop `lock` before the first short period. The loop then walks the band and relocks in 10.1 µs. `doc/notes/logic-loss-of-lock.md` has the analysis, and the row stands in `signoff/pending`.
+The 15% step is the one miss. The model's ring jumps by 15% in one step with `lock` high, so 112 `clk_out` periods (about four reference cycles) are shorter than the faster mode's less 8% before `lock_detect` sees the slip and drops `lock` eight cycles after the step. No logic clocked by the reference can drop `lock` before the first short period. The loop then walks the band and relocks in 9.7 µs. `doc/notes/logic-loss-of-lock.md` has the analysis, and the row stands in `signoff/pending`.
 
 The planted fault `tests/faults/duty_trim_no_mean.patch` takes the second chop state's code in place of the mean at the end of the duty search. It leaves the comparator offset on the output (48.6 and 51.2% duty) and fails the two duty cases with the ±25 mV offset.
+
+### Model bench
+
+The `model` bench (`benches/model.py`) fits the real-number model to short transistor runs of the blocks at its own corner and then runs it around the real RTL. `benches/model_fit.py` finds the lock point at N = 8, 10 and 12 as `benches/start_codes.py` does, and measures the ring's frequency and K_f there, the band and integral DAC currents into one tail, the integral DAC's unit steps, the proportional path's gain, saturation and poles (`vbn`, the replica from the ring's step response, the band gate filter), the pump currents, filter resistor and ripple pole, the PFD's reset delay, the sampler's decision point and resolution with its real loads, the tap and divider delay, the bias start time and the ring's drift at the lock codes over -40 to 125 °C. The duty path's parameters, which no block run sets yet, keep the logic bench's nominal values. The fits take about 2.3 CPU minutes a corner. `build/model/model_bench` (`benches/model_bench.sv`, Verilator) then runs these cases:
+
+| Case | What it gives |
+|---|---|
+| `transfer` | The reference phase-modulated at 16 frequencies from 0.1 to 16 MHz, 16000 cycles each, at N = 8, 10 and 12 with the sampler's jitter at 5 and 12 ps. A lock-in of the feedback phase gives the jitter transfer, its -3 dB bandwidth and its peaking. The worst bandwidth is the one farthest from 2 MHz in ratio |
+| `coldstart` | Reset to lock at N = 8, 10 and 12 over four start phases, with the duty error near the trim rail and the fitted bias start time, and again at the slowest N with the target at the top of band 0's spacing |
+| `drift` | The ring ramped after lock at N = 12 to the drift that the fit measured at -40 and 125 °C, over 20000 cycles |
+| `noise` | The noise bench's sources at the N = 12 lock point (ring, bias chain, replica and proportional path as frequency noise, dividers and sampler as reference edge jitter) injected as seeded sequences of 2^17 reference cycles into the locked model. The time-interval error of the ring's edges is integrated from 10 kHz to 25 MHz, once with the integral path live (`rj_ps`, hunting and sigma-delta included) and once with its code held (`rj_frozen_ps`), beside the noise budget's linear sum (`rj_linear_ps`) |
+| `step` | The loop bench's check run in the model (below) |
+
+Model figures, `signoff sim` runs of the `model` bench of this design at each corner (model fitted to schematic block runs):
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Bandwidth, worst case (`model.bandwidth_mhz`) | 1 to 4 MHz | 2.94 | 2.79 | 3.50 |
+| Peaking, worst case (`model.peaking_db`) | at most 3 dB | **3.44** | **4.34** | 2.55 |
+| Linear loop at the worst cases, bandwidth and peaking | | 3.61, 3.48 | 3.35, 4.56 | 4.40, 2.64 |
+| Random jitter, integral path live (`model.rj_ps`) | at most 12 ps | **12.24** | **12.57** | 11.24 |
+| Random jitter, integral code held (`model.rj_frozen_ps`) | | 13.88 | 13.33 | 13.51 |
+| Linear sum of the same sources (`model.rj_linear_ps`) | | 12.97 | 13.26 | 12.59 |
+| Cold start, worst (`model.coldstart_us`) | at most 20 µs | 15.73 | 16.39 | 15.54 |
+| Lock drops after lock, drift runs' drops and rail cycles | | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+
+Peaking is worst at N = 12 with 5 ps of sampler jitter, where the bang-bang path's integral corner sits near half the crossover; the model and the architecture's linear equations agree on it, so the miss is the design's (doc/notes/model-peaking.md). The live random jitter is lower than the frozen one, because the integral path takes out flicker below about 100 kHz that the proportional path alone leaves; the replica and ring lines, both over their budgets, keep it above 12 ps at tt and ss_hot. `doc/plots/jitter_transfer_ss_hot.png` shows the jitter transfer at ss_hot, the worst corner, made by `tools/plot_transfer.py` from the bench's transfer records in the `signoff sim` run of this design (model).
+
+The planted fault `tests/faults/cp_filter_pump_double.patch` draws both pump mirrors with four units where two give 40 µA. The fit measures 78 and 81 µA, and the model's bandwidth rises to 5.73 MHz at tt (`signoff sim` of the patched copy), which fails the bandwidth row; its peaking falls to 1.53 dB and its random jitter to 8.83 ps, which shows the trade that doc/notes/model-peaking.md describes.
 
 ### Noise budget
 
@@ -184,7 +218,8 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the co-simulated logic (`build/cosim/loop_host.so`, and `loop_host_track.so` at the tracking step for the loop's check run), the preset program, the logic bench and the reset test, lints the RTL and synthesises it with Yosys |
+| `make` | Builds the co-simulated logic (`build/cosim/loop_host.so`, and `loop_host_track.so` at the tracking step for the loop's check run), the preset program, the logic bench, the model bench and the reset test, lints the RTL and synthesises it with Yosys |
+| `make model` | Builds the model bench (`build/model/model_bench`, Verilator), which `benches/model.py` and the loop bench run |
 | `make logic` | Builds the logic bench (`build/logic/logic_bench`, Verilator) and the reset test (`build/logic/logic_reset.vvp`, Icarus), which `benches/logic.py` runs |
 | `make test` | What CI runs: the pytest tests of `tools/`, then `signoff run` on every configuration in `signoff/`, with the CPU time of each command bench and of each whole run |
 | `make sim` | Runs the loop bench at tt and writes `doc/plots/lock_tt.png` from its settling run |
@@ -204,7 +239,9 @@ The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 referenc
 - Start codes: `benches/start_codes.py` finds the band and integral code for N x 50 MHz at the bench's own corner and N from six short runs of the bias chain and quadrature core (a band search at code 512, then the code between two bracketing runs), about 0.45 CPU minutes.
 - Fit runs: the bias chain, a held `cp_filter`, the real `osc_path` and the tail copies, 22 ns each, at the start code less and plus 32 LSB, fitted again around the settled code when the settling run ends outside the two. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
 - Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp`, (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The host shim writes the start codes over APB and releases the logic's reset, the logic's reset synchroniser and sequencer take reference edges 1.5 ns apart up to the edge that sets `load`, and the edge at 16 ns clears `hold` and `load`, so the feedback then starts about 5 ns late against the next edge. `benches/loop.py` reads the count of those edges and the levels at the release from the RTL in Icarus. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
-- Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) at the settling run's mean integral code, with the logic at its tracking step from the start. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle; it places that edge 200 ps before the feedback against the settling run's static phase. Over ten reference cycles it counts the ring cycles in each feedback period, measures the share of the 200 ps removed, reads the sampler's first decision and measures the supply power.
+- Model: the loop bench makes the model bench's block fits at N = 12, whose lock point also gives the start codes above, and the model's cold start, whose mean integral code and static phase over its last 64 cycles are the fitted model's lock point.
+- Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) at the fitted model's lock code, with the logic at its tracking step from the start. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle; it places that edge 200 ps before the feedback against the model's static phase, so that any offset between the fitted model and the whole transistor top shows in the check rows. Over ten reference cycles it counts the ring cycles in each feedback period, measures the share of the 200 ps removed, reads the sampler's first decision and measures the supply power.
+- Step comparison: the model's `step` case repeats the check run in the model, from the same band, code and first phase error. `step_mismatch_pct` is the largest difference of the two phase errors over the ten edges as a share of the step (the first error less the model's static phase), the `model_agreement` row.
 
 In the CI run of the design with every logic module, the settling run locks at every corner with 8.05 to 19.59 ps of largest error over its last 20 cycles and 1.60 to 2.96 ps rms of hunting over its last 40, and the check run counts 12 ring cycles in every feedback period at every corner, reads the first decision as late, and removes 68.5, 75.4 and 77.0% of its start lag at tt, ss_hot and ff_cold. Every loop row is met at every corner. Hunting at ss_hot is the closest, 2.96 ps against 3, because the lock code there sits near the integral DAC's 511/512 unit carry (doc/notes/loop-hunting.md).
 
@@ -219,12 +256,12 @@ At tt, run alone with `signoff sim` on this design, the loop bench took 16.5 CPU
 | Folder | Contents |
 |---|---|
 | `analog/` | One subcircuit a file, and the composites `quad_core.sp` and `almquad_analog.sp` |
-| `benches/` | One plain ngspice deck a block, the command benches `ring.py`, `loop.py`, `int_dac_step.py`, `noise.py`, `hold.py` and `logic.py`, and the logic bench and reset test |
+| `benches/` | One plain ngspice deck a block, the command benches `ring.py`, `loop.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
 | `benches/models/` | The behavioural oscillator and divider of the loop bench's settling run, and the tail copies its fit runs sense |
 | `rtl/` | Logic, one module a file |
 | `model/` | Real-number models of the analog blocks and `almquad_model`, which closes them around the logic |
 | `sim/` | The host shim of the closed-loop deck's co-simulated logic, and the preset program |
-| `tools/` | Measurement code (edges, phase error, hunting, power, duty, quadrature, DAC steps), the noise budget's integration, plots, CI helpers, the crossing runs |
+| `tools/` | Measurement code (edges, phase error, hunting, power, duty, quadrature, DAC steps, step comparison, jitter transfer, time-interval error and its spectrum), the noise budget's integration, plots, CI helpers, the crossing runs |
 | `tests/` | pytest tests of `tools/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `doc/` | Design review table, notes on design failures, plots |
