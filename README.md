@@ -61,7 +61,9 @@ The logic bench and the model bench (`benches/model_bench.sv`, below) share the 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the last whole CI run of the design before this one (`.ci/run` on a clean clone), except where a row names a run of this design (`signoff sim` of one bench at one corner, or `make crossings`). This design changed the replica bias, the dividers' `load`, the hold switch of `cp_filter` and the loop bench. Its CI run on a clean clone (commit with the replica, ring, total noise and loop bench of this design) gave these loop figures at tt, ss_hot and ff_cold: start error 4638, 4623 and 4615 ps, largest error over the last 20 cycles 11.3, 8.1 and 19.6 ps, static phase -8.4, 3.7 and -17.6 ps, hunting 2.61, 2.96 and 1.60 ps rms, two decision values at each corner (settling run), 12 ring cycles in every checked period, 69.4, 73.3 and 64.8% of the start lag removed, first decision late, 11.2 mW at tt (check run). The ring rows read 270.3, 244.6 and 282.5 MHz lowest, 1008.3, 852.8 and 1203.9 MHz highest, 9.85, 9.14 and 12.61% overlap, drift margin 4.08, 2.87 and 1.61%, load headroom 37.7, 27.2 and 67.7 mV. CPU in that run: loop 21.8, 19.0 and 25.6, ring 5.5, 4.8 and 6.9, noise 4.4, 4.5 and 4.6, int_dac_step 3.4, 3.4 and 3.6, hold 1.1 a corner, 112 CPU minutes and 26 wall minutes for the whole `.ci/run` on 8 cores. The logic's top, `almquad_ctrl`, now runs in the loop deck in place of the deck's own wrapper. The CI run of that design on a clean clone (commit with every logic module and the logic bench) gave these loop figures at tt, ss_hot and ff_cold: start error 4600, 4585 and 4573 ps, largest error 11.33, 8.05 and 19.59 ps, static phase -8.35, 3.74 and -17.59 ps, hunting 2.61, 2.96 and 1.60 ps rms (4.98, 5.36 and 3.18 ps peak), two decision values at each corner (settling run), 12 ring cycles in every checked period, 68.5, 75.4 and 77.0% of the start lag removed, the first decision late, and 11.19, 10.44 and 12.45 mW (check run). Its ring rows read as in the run before. CPU in that run: loop 20.3, 18.6 and 24.7, ring 4.9, 4.6 and 6.2, noise 4.7, 4.0 and 4.5, int_dac_step 3.7, 3.3 and 4.2, hold 1.0, 1.1 and 1.0 minutes, and the logic bench 0.17 wall minutes, 109.6 CPU minutes and 29 wall minutes for the whole `.ci/run` on 8 cores. The tables below that name no run of this design still carry the earlier run's figures. The loop bench's settling-run figures are marked: in that run a behavioural oscillator and divider, fitted to the transistors at the corner, stand for the quadrature core, the output path and the dividers. Jitter figures are estimates from device noise, never from a noiseless transient.
+Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the model bench's figures and the noise lines come from the CI run of this design on a clean clone (`.ci/run` on the commit that added the fitted model, SIGNOFF OPEN), and a table that names another run carries that run's figures. The loop bench's settling-run figures come from a behavioural oscillator and divider fitted to the transistors at the corner, which stand for the quadrature core, the output path and the dividers. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner. Jitter figures are estimates from device noise, never from a noiseless transient.
+
+That CI run took 134.6 CPU minutes for the whole `signoff run` and about 31 wall minutes for `.ci/run` on 8 cores with nothing else running. By bench, at tt, ss_hot and ff_cold: loop 16.1, 15.1 and 19.8 CPU minutes, model 7.3, 7.2 and 7.6, ring 4.5, 4.0 and 5.4, noise 3.6, 3.5 and 3.7, `int_dac_step` 2.5, 2.5 and 2.8, hold 0.7, 0.8 and 0.8, and the logic bench 0.15. The two planted faults took 488 s of wall time.
 
 ### Specification rows
 
@@ -74,11 +76,11 @@ Every figure below comes from a simulation of the schematic (no layout is drawn 
 | Largest phase error, last 20 reference cycles | at most 100 ps | 11.33 | 8.05 | 19.59 | `loop` bench, settling run |
 | Static phase error, last 20 reference cycles | ±40 ps | -8.35 | 3.74 | -17.59 | `loop` bench, settling run |
 | Supply power in lock at 1.2 GHz into 200 fF | at most 16 mW | 11.19 | 10.44 | 12.45 | Schematic, `loop` bench, check run (ten cycles, every block as transistors) |
-| Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter | 1 to 4 MHz | 2.94 | 2.79 | 3.50 | Model fitted at the corner, `model` bench runs of this design |
-| Jitter peaking, worst of the same cases | at most 3 dB | **3.44** | **4.34** | 2.55 | Model, `model` bench runs of this design (unmet, see Model bench) |
-| Random jitter, 10 kHz to 25 MHz | at most 12 ps | **12.24** | **12.57** | 11.24 | Estimate, device noise injected into the model, `model` bench runs of this design (unmet) |
-| Cold start to lock, band search and duty search included | at most 20 µs | 15.73 | 16.39 | 15.54 | Model, `model` bench runs of this design |
-| Model against transistors on a 200 ps reference phase step (`loop.step_mismatch_pct`) | at most 20% | 16.78 | 9.48 | 16.49 | Check run (transistors) and the model's step case, `loop` bench runs of this design |
+| Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter | 1 to 4 MHz | 2.94 | 2.79 | 3.50 | Model fitted at the corner, `model` bench, CI run |
+| Jitter peaking, worst of the same cases | at most 3 dB | **3.44** | **4.34** | 2.55 | Model, `model` bench, CI run (unmet, see Model bench) |
+| Random jitter, 10 kHz to 25 MHz | at most 12 ps | **12.24** | **12.57** | 11.24 | Estimate, device noise injected into the model, `model` bench, CI run (unmet) |
+| Cold start to lock, band search and duty search included | at most 20 µs | 15.73 | 16.39 | 15.54 | Model, `model` bench, CI run |
+| Model against transistors on a 200 ps reference phase step (`loop.step_mismatch_pct`) | at most 20% | 16.78 | 9.48 | 16.49 | Check run (transistors) and the model's step case, `loop` bench, CI run |
 | Failed checks of the logic bench (`logic.failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench run of this design (unmet, see below) |
 | Unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 | | | RTL in Icarus, `logic` bench run of this design |
 
@@ -90,17 +92,17 @@ These hold the lines of the architecture's budgets that the specification's rows
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Random jitter, 10 kHz to 25 MHz, replica included, hunting not included (`noise.rj_ps`) | at most 12 ps | **12.97** | **13.26** | **12.59** | Estimate, `noise` bench runs of this design (unmet) |
-| Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **4.60** | **4.66** | **4.59** | Estimate, `noise` bench runs of this design (unmet) |
-| Replica bias line (`noise.replica_ps`) | at most 2 ps | **8.66** | **7.84** | **8.89** | Estimate, `noise` bench runs of this design (unmet, out of reach within the power row, doc/notes/replica-noise.md) |
-| Ring line (`noise.ring_ps`) | at most 5 ps | **8.32** | **9.46** | **7.45** | Estimate, `noise` bench runs of this design (unmet) |
-| Divider release spread over eight reference phases (`div.release_spread_ps`) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | Schematic, `div` bench runs of this design |
-| `vprop` off `vprop_ref` after a hold with the reference stopped (`hold.ref_stop_mv`) | at most 5 mV | 0.22 | 0.96 | 0.04 | Schematic, `hold` bench runs of this design |
-| `en` to the ring tails at 90% with the reference dead (`hold.powerup_us`) | at most 5 µs | 1.94 | 2.23 | 1.67 | Schematic, `hold` bench runs of this design |
+| Random jitter, 10 kHz to 25 MHz, replica included, hunting not included (`noise.rj_ps`) | at most 12 ps | **12.97** | **13.26** | **12.59** | Estimate, `noise` bench, CI run (unmet) |
+| Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **4.60** | **4.66** | **4.59** | Estimate, `noise` bench, CI run (unmet) |
+| Replica bias line (`noise.replica_ps`) | at most 2 ps | **8.66** | **7.84** | **8.89** | Estimate, `noise` bench, CI run (unmet, out of reach within the power row, doc/notes/replica-noise.md) |
+| Ring line (`noise.ring_ps`) | at most 5 ps | **8.32** | **9.46** | **7.45** | Estimate, `noise` bench, CI run (unmet) |
+| Divider release spread over eight reference phases (`div.release_spread_ps`) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | Schematic, `div` bench, CI run |
+| `vprop` off `vprop_ref` after a hold with the reference stopped (`hold.ref_stop_mv`) | at most 5 mV | 0.22 | 0.96 | 0.04 | Schematic, `hold` bench, CI run |
+| `en` to the ring tails at 90% with the reference dead (`hold.powerup_us`) | at most 5 µs | 1.94 | 2.23 | 1.67 | Schematic, `hold` bench, CI run |
 | Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | 2.61 | 2.96 | 1.60 | `loop` bench, settling run |
 | Sampler decision values over the settling run's last 20 cycles (`loop.early_values`) | at least 2 | 2 | 2 | 2 | `loop` bench, settling run |
 | Check run: feedback periods whose ring-cycle count is not 12 (`loop.check_count_errors`) | at most 0 | 0 | 0 | 0 | Schematic, `loop` bench, check run |
-| Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 85.2 | 96.2 | 113.2 | Schematic, `loop` bench runs of this design, check run from the fitted model's lock point; over 100% where the transistor top settles below the model's static phase |
+| Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 85.2 | 96.2 | 113.2 | Schematic, `loop` bench, CI run, check run from the fitted model's lock point; over 100% where the transistor top settles below the model's static phase |
 | Check run: first sampler decision with the feedback late (`loop.check_first_early`) | 0 (late) | 0 | 0 | 0 | Schematic, `loop` bench, check run |
 | Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 4.08 | 2.87 | 1.61 | Schematic, `ring` bench |
 | Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 37.7 | 27.2 | 67.7 | Schematic, `ring` bench |
@@ -139,7 +141,7 @@ The `model` bench (`benches/model.py`) fits the real-number model to short trans
 | `noise` | The noise bench's sources at the N = 12 lock point (ring, bias chain, replica and proportional path as frequency noise, dividers and sampler as reference edge jitter) injected as seeded sequences of 2^17 reference cycles into the locked model. The time-interval error of the ring's edges is integrated from 10 kHz to 25 MHz, once with the integral path live (`rj_ps`, hunting and sigma-delta included) and once with its code held (`rj_frozen_ps`), beside the noise budget's linear sum (`rj_linear_ps`) |
 | `step` | The loop bench's check run in the model (below) |
 
-Model figures, `signoff sim` runs of the `model` bench of this design at each corner (model fitted to schematic block runs):
+Model figures in the CI run of this design (model fitted to schematic block runs at each corner):
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -152,7 +154,7 @@ Model figures, `signoff sim` runs of the `model` bench of this design at each co
 | Cold start, worst (`model.coldstart_us`) | at most 20 µs | 15.73 | 16.39 | 15.54 |
 | Lock drops after lock, drift runs' drops and rail cycles | | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 
-Peaking is worst at N = 12 with 5 ps of sampler jitter, where the bang-bang path's integral corner sits near half the crossover; the model and the architecture's linear equations agree on it, so the miss is the design's (doc/notes/model-peaking.md). The live random jitter is lower than the frozen one, because the integral path takes out flicker below about 100 kHz that the proportional path alone leaves; the replica and ring lines, both over their budgets, keep it above 12 ps at tt and ss_hot. `doc/plots/jitter_transfer_ss_hot.png` shows the jitter transfer at ss_hot, the worst corner, made by `tools/plot_transfer.py` from the bench's transfer records in the `signoff sim` run of this design (model).
+Peaking is worst at N = 12 with 5 ps of sampler jitter, where the bang-bang path's integral corner sits near half the crossover; the model and the architecture's linear equations agree on it, so the miss is the design's (doc/notes/model-peaking.md). The live random jitter is lower than the frozen one, because the integral path takes out flicker below about 100 kHz that the proportional path alone leaves; the replica and ring lines, both over their budgets, keep it above 12 ps at tt and ss_hot. `doc/plots/jitter_transfer_ss_hot.png` shows the jitter transfer at ss_hot, the worst corner, made by `tools/plot_transfer.py` from the bench's transfer records at ss_hot in the CI run of this design (model).
 
 The planted fault `tests/faults/cp_filter_pump_double.patch` draws both pump mirrors with four units where two give 40 µA. The fit measures 78 and 81 µA, and the model's bandwidth rises to 5.73 MHz at tt (`signoff sim` of the patched copy), which fails the bandwidth row; its peaking falls to 1.53 dB and its random jitter to 8.83 ps, which shows the trade that doc/notes/model-peaking.md describes.
 
@@ -162,16 +164,15 @@ The `noise` bench (`benches/noise.py`, `tools/noise_budget.py`) estimates random
 
 | Line (ps rms, 10 kHz to 25 MHz) | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Ring (thermal and flicker of the cells, impulse sensitivity) | 5 | 7.97 | 9.40 | 6.40 |
-| Replica bias (`vbp` noise on all eight loads), this design | 2 | 8.66 | 7.84 | 8.89 |
-| Bias chain shared by the tails | 3 | 5.03 | 4.99 | 5.41 |
-| Proportional path | 2 | 1.39 | 1.39 | 1.45 |
-| Integral DAC sigma-delta | 1.5 | 1.37 | 1.27 | 1.60 |
-| Dividers, PFD, sampler | 2 | 0.13 | 0.19 | 0.10 |
-| Total without the replica | 12 | 9.62 | 10.81 | 8.65 |
-| Total with the replica, this design | 12 | 12.97 | 13.26 | 12.59 |
+| Ring (thermal and flicker of the cells, impulse sensitivity) | 5 | 8.32 | 9.46 | 7.45 |
+| Replica bias (`vbp` noise on all eight loads) | 2 | 8.66 | 7.84 | 8.89 |
+| Bias chain shared by the tails | 3 | 4.60 | 4.66 | 4.59 |
+| Proportional path | 2 | 1.23 | 1.32 | 1.25 |
+| Integral DAC sigma-delta | 1.5 | 1.11 | 1.16 | 1.25 |
+| Dividers, PFD, sampler | 2 | 0.12 | 0.18 | 0.09 |
+| Total | 12 | 12.97 | 13.26 | 12.59 |
 
-The loop crosses over at 1.81, 1.59 and 2.14 MHz (proportional gain 0.227, 0.200 and 0.269 a cycle). The ring line is over its budget at every corner and the bias chain line is over by two thirds, so the total has little margin left for the hunting. `doc/plots/phase_noise_ss_hot.png` shows the phase noise at 1.2 GHz by source at ss_hot, from the bench's `phase_noise.csv` in the CI run (estimate), made by `tools/plot_phase_noise.py`.
+These are the noise bench's figures in the CI run of this design (estimate). The loop crosses over at 1.50, 1.45 and 1.69 MHz (proportional gain 0.188, 0.182 and 0.212 a cycle). The ring line is over its budget at every corner and the bias chain line is over by two thirds, so the total has little margin left for the hunting. `doc/plots/phase_noise_ss_hot.png` shows the phase noise at 1.2 GHz by source at ss_hot, from the bench's `phase_noise.csv` in the CI run (estimate), made by `tools/plot_phase_noise.py`.
 
 ### Review findings with a bench figure
 
@@ -243,7 +244,7 @@ The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 referenc
 - Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) at the fitted model's lock code, with the logic at its tracking step from the start. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle; it places that edge 200 ps before the feedback against the model's static phase, so that any offset between the fitted model and the whole transistor top shows in the check rows. Over ten reference cycles it counts the ring cycles in each feedback period, measures the share of the 200 ps removed, reads the sampler's first decision and measures the supply power.
 - Step comparison: the model's `step` case repeats the check run in the model, from the same band, code and first phase error. `step_mismatch_pct` is the largest difference of the two phase errors over the ten edges as a share of the step (the first error less the model's static phase), the `model_agreement` row.
 
-In the CI run of the design with every logic module, the settling run locks at every corner with 8.05 to 19.59 ps of largest error over its last 20 cycles and 1.60 to 2.96 ps rms of hunting over its last 40, and the check run counts 12 ring cycles in every feedback period at every corner, reads the first decision as late, and removes 68.5, 75.4 and 77.0% of its start lag at tt, ss_hot and ff_cold. Every loop row is met at every corner. Hunting at ss_hot is the closest, 2.96 ps against 3, because the lock code there sits near the integral DAC's 511/512 unit carry (doc/notes/loop-hunting.md).
+In the CI run of this design the settling run locks at every corner with 8.05 to 19.59 ps of largest error over its last 20 cycles and 1.60 to 2.96 ps rms of hunting over its last 40. The check run starts from the fitted model's lock code (583.5, 522.9 and 528.9 against the settling run's 584.0, 522.5 and 526.8 at tt, ss_hot and ff_cold) and static phase (12.9, 24.8 and 6.2 ps), counts 12 ring cycles in every feedback period, reads the first decision as late, and removes 85.2, 96.2 and 113.2% of its start lag. The model's step from the same start differs from the transistors' by 16.8, 9.5 and 16.5% of the step at most. At tt the transistor top hardly corrects over the first two edges (201 and 196 ps against the model's 194 and 166 ps) and ends 30 ps later than the model. At ff_cold it tracks the model for four edges and then runs past the model's static phase, ending about 20 ps earlier. Every loop row is met at every corner. Hunting at ss_hot is the closest, 2.96 ps against 3, because the lock code there sits near the integral DAC's 511/512 unit carry (doc/notes/loop-hunting.md).
 
 `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the settling run at tt in the CI run (behavioural oscillator and divider, other blocks schematic).
 
