@@ -15,8 +15,6 @@ module logic_bench;
   localparam real BAND_TOLERANCE = 2.0 / 64.0;
 
   // STATUS FIELDS
-  localparam logic [5:0] ADDR_CTRL = 6'h00;
-  localparam logic [5:0] ADDR_STATUS = 6'h08;
   localparam logic [2:0] STATE_SETTLE = 3'd0;
   localparam logic [2:0] STATE_SEARCH = 3'd1;
   localparam logic [2:0] STATE_ERROR = 3'd7;

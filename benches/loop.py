@@ -545,16 +545,11 @@ def model_run(name, case, params, arguments, required):
 
 
 def fit_model():
-    """Block fits at this corner for DIVIDE, with every input of the model present."""
+    """Block fits at this corner for DIVIDE; fit_blocks raises unless every input of the model is set."""
     try:
         params, fitted = model_fit.fit_blocks(os.path.join(OUT, "model_fit"), ratios=(DIVIDE,))
     except model_fit.FitError as error:
         sys.exit(f"model fit: {error}")
-    if DIVIDE not in params:
-        sys.exit(f"model fit: no parameters for N = {DIVIDE}")
-    expected = set(model_fit.nominal())
-    if set(params[DIVIDE]) != expected:
-        sys.exit(f"model fit: parameters {sorted(set(params[DIVIDE]) ^ expected)} missing or unknown")
     return params[DIVIDE], fitted
 
 
@@ -636,7 +631,6 @@ def main():
                   f"fitted again around it", file=sys.stderr)
             fit = fit_oscillator(band, int(round(predicted)))
             fits += 1
-        settle_fit = fit
         settle_run(band, int_code, fit)
         try:
             settled = loop_figures(os.path.join(OUT, "settle.txt"), vdd=VDD, ref_period=REF_PERIOD,
@@ -649,13 +643,6 @@ def main():
         del settled["power_mw"]  # the behavioural oscillator draws nothing
         figures.update(settled)
         names.update({name: "settling run (behavioural oscillator and divider)" for name in settled})
-
-        # The fit must bracket the code where the settling run ends, so that run never extrapolates
-        if not inside_fit(fit, int(round(code))):
-            print(f"fit: the settled code {code:.1f} is outside the fit's codes {fit['codes']}, so it is "
-                  f"fitted again around it", file=sys.stderr)
-            fit = fit_oscillator(band, int(round(code)))
-            fits += 1
 
         # CHECK RUN FROM THE MODEL'S LOCK POINT
         check_code = int(round(locked["code_mean"]))
@@ -717,9 +704,9 @@ def main():
         figures["model_failures"] = int(locked["failures"] + stepped_values["failures"])
         names["model_failures"] = "assertion failures of the model's cold start and step runs (model)"
 
-        extra = {"fit_code_a": settle_fit["codes"][0], "fit_code_b": settle_fit["codes"][1],
-                 "fit_f_a_mhz": settle_fit["f_a"] / 1e6, "fit_f_b_mhz": settle_fit["f_b"] / 1e6,
-                 "fit_k_i_mhz_per_ua": settle_fit["k_i"] * 1e-12, "fit_tail_v": settle_fit["tail_v"],
+        extra = {"fit_code_a": fit["codes"][0], "fit_code_b": fit["codes"][1],
+                 "fit_f_a_mhz": fit["f_a"] / 1e6, "fit_f_b_mhz": fit["f_b"] / 1e6,
+                 "fit_k_i_mhz_per_ua": fit["k_i"] * 1e-12, "fit_tail_v": fit["tail_v"],
                  "fit_runs": 2 * fits}
         if model_band == band and inside_fit(fit, check_code):
             extra["check_fit_mhz"] = (fit["f_a"] + (fit["f_b"] - fit["f_a"]) * (check_code - fit["codes"][0])

@@ -20,11 +20,6 @@ BINARY = os.path.join(ROOT, "build", "model", "model_bench")
 
 F_REF = 50e6
 RATIOS = (8, 10, 12)
-PARAMETERS = ("i_unit", "band_base", "int_full_scale", "int_step_error", "int_pole_hz", "band_share", "alpha",
-              "vprop_fs", "vbn_pole_hz", "band_pole_hz", "f_point", "i_point", "k_f", "replica_pole_hz", "drift",
-              "pfd_reset_delay", "i_up", "i_dn", "r_filter", "c_ripple", "vprop_ref", "bb_offset", "bb_jitter",
-              "bb_seed", "bb_resolution", "duty_offset", "trim_step", "vdd", "detector_tau1", "detector_tau2",
-              "detector_offset", "fb_delay", "bias_start", "ring_noise")
 
 # TRANSFER
 # The noise bench's two ends of sampler jitter. The reference is modulated by half the sampler's
@@ -43,16 +38,6 @@ EDGE_ERROR = 0.017                      # band 1 this much fast of the target, t
 cpu_model = 0.0
 runs = 0
 model_failures = 0
-
-
-def check_parameters(params):
-    for ratio in RATIOS:
-        if ratio not in params:
-            sys.exit(f"fit: no parameters for N = {ratio}")
-        missing = set(PARAMETERS) - set(params[ratio])
-        extra = set(params[ratio]) - set(PARAMETERS)
-        if missing or extra:
-            sys.exit(f"fit: parameters for N = {ratio} miss {sorted(missing)} and add {sorted(extra)}")
 
 
 def run_model(name, case, ratio, params, **arguments):
@@ -185,7 +170,6 @@ def main():
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     fit_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"block fits: {fit_cpu / 60:.3g} CPU minutes", file=sys.stderr)
-    check_parameters(params)
     figures = dict(figures)
 
     transfer_figures(params, figures)

@@ -17,14 +17,6 @@ module model_bench;
   real modulation_hz [MODULATIONS] = '{0.1e6, 0.25e6, 0.5e6, 0.75e6, 1.0e6, 1.25e6, 1.5e6, 2.0e6, 2.5e6,
                                        3.0e6, 3.5e6, 4.0e6, 5.0e6, 6.0e6, 9.0e6, 16.0e6};
 
-  // REGISTERS
-  localparam logic [5:0] ADDR_CTRL = 6'h00;
-  localparam logic [5:0] ADDR_BAND = 6'h01;
-  localparam logic [5:0] ADDR_INT_PRESET = 6'h02;
-  localparam logic [5:0] ADDR_KI = 6'h03;
-  localparam logic [5:0] ADDR_TIMING = 6'h04;
-  localparam logic [5:0] ADDR_TRIM = 6'h05;
-
   // CHECK RUN SETTINGS, AS THE LOOP BENCH'S HOST
   localparam logic [7:0] PHASE_SETTLE = 8'd1;
   localparam logic [7:0] KI_ACQUIRE = 8'd2;

@@ -1,3 +1,12 @@
+  // REGISTERS
+  localparam logic [5:0] ADDR_CTRL = 6'h00;
+  localparam logic [5:0] ADDR_BAND = 6'h01;
+  localparam logic [5:0] ADDR_INT_PRESET = 6'h02;
+  localparam logic [5:0] ADDR_KI = 6'h03;
+  localparam logic [5:0] ADDR_TIMING = 6'h04;
+  localparam logic [5:0] ADDR_TRIM = 6'h05;
+  localparam logic [5:0] ADDR_STATUS = 6'h08;
+
   // NOMINAL MODEL
   localparam real RING_F0 = 300.0e6;          // Hz, band 0 at mid-code, near the ring bench's 270 MHz lowest at code 0
   localparam real UNIT = 1.8e-6;              // band_dac bench, 21.9 uA at code 0

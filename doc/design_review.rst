@@ -170,6 +170,6 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R32
      - The loop bench took its start codes from a table copied from an earlier CI run, one LSB stale at tt and ss_hot and absent for any other corner, crossing or N, and its behavioural ring was a line through two points that the settling run could end outside.
      - moderate
-     - ``benches/start_codes.py`` finds the band and integral code at the bench's own corner and N from six short runs of the bias chain and quadrature core. The fit is made around the start code and again around the settled code when the settling run ends outside it, so the check run starts from an interpolated ring.
+     - ``benches/start_codes.py`` finds the band and integral code at the bench's own corner and N from six short runs of the bias chain and quadrature core. The behavioural oscillator's fit is made around the start code and again around the target's code when that falls outside it. The check run starts from the lock code of the model fitted at the corner, whose ring is interpolated between the two bracketing runs of the start-code search.
      - The loop bench run once outside CI at the slow-cold crossing and at N = 8 at ss_hot (doc/notes/loop-start-codes.md): both locked (12.8 and 9.4 ps of largest error) and neither needed a second fit. The noise bench and the model's block fits find their lock codes the same way. The check run now starts from the lock code and static phase of the model fitted at the corner, so the fitted model's offset against the whole transistor top shows in the check rows.
 

@@ -238,7 +238,7 @@ The project also needs ngspice 45 with d_cosim, Verilator, Yosys, Icarus Verilog
 The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 reference cycles, and the hunting row needs about 150, so the `loop` bench (`benches/loop.py`) makes the two runs that the specification puts in place of one over 30 minutes (doc/notes/loop-two-runs.md). Each figure names its run in the bench's log.
 
 - Start codes: `benches/start_codes.py` finds the band and integral code for N x 50 MHz at the bench's own corner and N from six short runs of the bias chain and quadrature core (a band search at code 512, then the code between two bracketing runs), about 0.45 CPU minutes.
-- Fit runs: the bias chain, a held `cp_filter`, the real `osc_path` and the tail copies, 22 ns each, at the start code less and plus 32 LSB, fitted again around the settled code when the settling run ends outside the two. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
+- Fit runs: the bias chain, a held `cp_filter`, the real `osc_path` and the tail copies, 22 ns each, at the start code less and plus 32 LSB, fitted again around the code that the line gives for the target when it falls outside the two. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
 - Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp`, (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The host shim writes the start codes over APB and releases the logic's reset, the logic's reset synchroniser and sequencer take reference edges 1.5 ns apart up to the edge that sets `load`, and the edge at 16 ns clears `hold` and `load`, so the feedback then starts about 5 ns late against the next edge. `benches/loop.py` reads the count of those edges and the levels at the release from the RTL in Icarus. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
 - Model: the loop bench makes the model bench's block fits at N = 12, whose lock point also gives the start codes above, and the model's cold start, whose mean integral code and static phase over its last 64 cycles are the fitted model's lock point.
 - Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) at the fitted model's lock code, with the logic at its tracking step from the start. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle; it places that edge 200 ps before the feedback against the model's static phase, so that any offset between the fitted model and the whole transistor top shows in the check rows. Over ten reference cycles it counts the ring cycles in each feedback period, measures the share of the 200 ps removed, reads the sampler's first decision and measures the supply power.
