@@ -61,9 +61,7 @@ The logic bench and the model bench (`benches/model_bench.sv`, below) share the 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the model bench's figures and the noise lines come from the CI run of this design on a clean clone (`.ci/run` on the commit that added the fitted model, SIGNOFF OPEN), and a table that names another run carries that run's figures. The loop bench's settling-run figures come from a behavioural oscillator and divider fitted to the transistors at the corner, which stand for the quadrature core, the output path and the dividers. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner. Jitter figures are estimates from device noise, never from a noiseless transient.
-
-That CI run took 134.6 CPU minutes for the whole `signoff run` and about 31 wall minutes for `.ci/run` on 8 cores with nothing else running. By bench, at tt, ss_hot and ff_cold: loop 16.1, 15.1 and 19.8 CPU minutes, model 7.3, 7.2 and 7.6, ring 4.5, 4.0 and 5.4, noise 3.6, 3.5 and 3.7, `int_dac_step` 2.5, 2.5 and 2.8, hold 0.7, 0.8 and 0.8, and the logic bench 0.15. The two planted faults took 488 s of wall time.
+Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the model bench's figures and the noise lines come from the CI run of this design on a clean clone (`.ci/run` on the last commit of the fitted model's work, SIGNOFF OPEN; an earlier CI run of the same design gave every figure the same), and a table that names another run carries that run's figures. The loop bench's settling-run figures come from a behavioural oscillator and divider fitted to the transistors at the corner, which stand for the quadrature core, the output path and the dividers. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner. Jitter figuresThat CI run took 146.2 CPU minutes for the whole `signoff run` and about 35 wall minutes for `.ci/run` on 8 cores with nothing else running. By bench, at tt, ss_hot and ff_cold: loop 17.7, 17.5 and 21.1 CPU minutes, model 8.1, 7.9 and 8.4, ring 4.8, 4.4 and 5.9, noise 4.1, 3.8 and 4.2, `int_dac_step` 2.7, 2.5 and 2.9, hold 0.9, 0.8 and 1.0, and the logic bench 0.17. The two planted faults took 495 s of wall time. The earlier CI run of the same design took 134.6 CPU minutes.the logic bench 0.15. The two planted faults took 488 s of wall time.
 
 ### Specification rows
 
