@@ -32,6 +32,7 @@ GROUPS = {
     "dead_reference": "reference",
     "band_edge": "band_edge",
     "cal_error": "cal_error",
+    "cal_reach": "cal_error",
     "duty": "duty",
     "drift": "drift",
     "early_runs": "loss_of_lock",

@@ -10,9 +10,10 @@ module logic_bench;
   localparam int SEED = 17;
   localparam real WATCHDOG = 20.0e9;          // ps of simulated time for the whole bench
 
-  // Count windows of the band search are 64 reference cycles, so a count is within one of the
-  // true count and the chosen band may be up to two counts worse than the best one.
-  localparam real BAND_TOLERANCE = 2.0 / 64.0;
+  // The band search compares its last two candidates in half counts of 64-cycle windows, each
+  // within half a count of the phase moved, so the chosen band may be up to one count worse than
+  // the best one.
+  localparam real BAND_TOLERANCE = 1.0 / 64.0;
 
   // STATUS FIELDS
   localparam logic [2:0] STATE_SETTLE = 3'd0;
@@ -49,6 +50,9 @@ module logic_bench;
   localparam real DUTY_BUDGET = 0.53;
   localparam real FREQUENCY_STEP = 0.04;
   localparam real SLIP_STEP = 0.15;                // beyond the integral range of +-12%
+  // ring errors at an end band between the lock window's reach and the search's rail count
+  real END_ERRORS [3] = '{0.105, 0.11, 0.12};
+  localparam real REACH_ERROR = 0.09;
 
 
   // CLOCKS
@@ -431,6 +435,59 @@ module logic_bench;
     end_case($sformatf("N=%0d ring x%.2f", ratio, scale), $sformatf("cal_error_us=%.2f band=%0d", error_us, band));
   endtask
 
+  // RING JUST OUT OF REACH AT AN END BAND
+  // The ring at band 0 (N = 8) runs fast, or at band 31 (N = 12) slow, by the given error at
+  // mid-code. The lock window of codes 64 to 959 reaches about 0.12 * 448/512 * K_f of frequency,
+  // so with K_f = 0.86 every error here is out of reach and no count of 64 cycles can tell it.
+  function automatic real end_point(input int code, input int ratio, input real given_error);
+    return real'(ratio) * F_REF * (1.0 + given_error) / $pow(real'(band_base + code) / real'(band_base), k_f);
+  endfunction
+
+  task automatic end_band_case(input int ratio, input int code, input real given_error);
+    logic [15:0] status;
+    real error_us;
+    int lock_seen;
+    int walks;
+    begin_case("cal_error");
+    apply_set(NOMINAL);
+    f_point = end_point(code, ratio, given_error);
+    power_on(ratio, 0.3 * REF_PERIOD);
+    error_us = -1.0;
+    lock_seen = 0;
+    walks = 0;
+    repeat (20) begin
+      repeat (50) begin
+        @(posedge ref_clk);
+        if (lock) lock_seen++;
+        if (dut.u_ctrl.band_walk) walks++;
+      end
+      apb_read(ADDR_STATUS, status);
+      if (error_us < 0.0 && status[2] && status[7:5] == STATE_ERROR)
+        error_us = ($realtime - release_time) * 1.0e-6;
+    end
+    check(error_us >= 0.0 && error_us <= LOCK_LIMIT * 1.0e-6, "cal_error not set within 20 us");
+    check(lock_seen == 0 && !status[0], $sformatf("lock high for %0d cycles with the ring out of reach", lock_seen));
+    end_case($sformatf("N=%0d band %0d %.1f%%", ratio, code, 100.0 * given_error),
+             $sformatf("cal_error_us=%.2f band=%0d walks=%0d", error_us, band, walks));
+  endtask
+
+  // RING JUST IN REACH AT AN END BAND
+  // At the highest K_f the lock window reaches about 10.2% of frequency, so 9% still locks.
+  task automatic end_band_reach_case(input int ratio, input int code, input real given_error);
+    real lock_us;
+    logic [15:0] status;
+    begin_case("cal_reach");
+    apply_set(NOMINAL);
+    k_f = gain[HIGH];
+    f_point = end_point(code, ratio, given_error);
+    cold_start(ratio, 0.3 * REF_PERIOD, lock_us);
+    apb_read(ADDR_STATUS, status);
+    check(!status[2], "cal_error set with the ring in reach");
+    check(int'(band) == code, $sformatf("band %0d, not the end band %0d", band, code));
+    end_case($sformatf("N=%0d band %0d %.1f%% K_f %.2f", ratio, code, 100.0 * given_error, k_f),
+             $sformatf("lock_us=%.2f band=%0d code=%0d", lock_us, band, int_code));
+  endtask
+
   // DUTY SEARCH
   task automatic duty_case(input int set, input real offset);
     real lock_us;
@@ -455,8 +512,9 @@ module logic_bench;
   endtask
 
   // DRIFT AFTER LOCK
-  // The ramp takes 20000 reference cycles, because the tracking step of 1/32 LSB a cycle moves
-  // the ring by only about 0.03% a microsecond and the loop must follow it without losing lock.
+  // The ramp takes 20000 reference cycles, about 0.016% a microsecond, which is as fast as the
+  // tracking step of 1/64 LSB a cycle moves the ring on its own, so the loop must follow it
+  // without losing lock.
   localparam int DRIFT_CYCLES = 20000;
   localparam int DRIFT_HOLD_CYCLES = 500;
 
@@ -630,6 +688,12 @@ module logic_bench;
 
     cal_error_case(12, 0.45);
     cal_error_case(8, 1.6);
+    foreach (END_ERRORS[i]) begin
+      end_band_case(8, 0, END_ERRORS[i]);
+      end_band_case(12, 31, -END_ERRORS[i]);
+    end
+    end_band_reach_case(8, 0, REACH_ERROR);
+    end_band_reach_case(12, 31, -REACH_ERROR);
 
     duty_case(NOMINAL, DUTY_END);
     duty_case(NOMINAL, -DUTY_END);

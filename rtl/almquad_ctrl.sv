@@ -136,8 +136,12 @@ module almquad_ctrl (
 
   // SEQUENCER
   logic band_done;
+  logic residual_valid;
+  logic [9:0] residual;
   logic band_rail_error;
+  logic band_return;
   logic at_rail;
+  logic end_rail;
   logic tracking;
   logic detect_lock;
   logic detect_loss;
@@ -165,8 +169,12 @@ module almquad_ctrl (
     .bias_settle(bias_settle),
     .phase_settle(phase_settle),
     .band_done(band_done),
+    .residual_valid(residual_valid),
+    .residual(residual),
     .band_rail_error(band_rail_error),
+    .band_return(band_return),
     .at_rail(at_rail),
+    .end_rail(end_rail),
     .tracking(tracking),
     .detect_lock(detect_lock),
     .detect_loss(detect_loss),
@@ -207,11 +215,15 @@ module almquad_ctrl (
     .start(band_start),
     .walk(band_walk),
     .band_in(band),
+    .early(early),
     .mode(mode),
     .band(search_band),
     .busy(band_busy),
     .done(band_done),
     .rail_error(band_rail_error),
+    .end_return(band_return),
+    .residual_valid(residual_valid),
+    .residual(residual),
     .count(band_count)
   );
 
@@ -251,6 +263,17 @@ module almquad_ctrl (
   assign int_code = start_select ? start_code : integral_code;
   assign int_binary = start_select ? start_code[6:0] : integral_binary;
   assign int_units = start_select ? ~(7'h7f << start_code[9:7]) : integral_units;
+
+  // CODE PAST THE LOCK WINDOW AT AN END BAND
+  // In band 0 below the lock window, or in band 31 above it, no band is left to walk to. The code
+  // can settle there inside the DAC's range, where lock is never declared, so once tracking it
+  // counts as a rail does.
+  localparam logic [9:0] WINDOW_LOW = 10'd64;
+  localparam logic [9:0] WINDOW_HIGH = 10'd959;
+
+  assign end_rail = (at_rail || lock_enable)
+                    && ((band == 5'd0 && integral_code < WINDOW_LOW)
+                        || (band == 5'd31 && integral_code > WINDOW_HIGH));
 
   // A flop ahead of the status synchroniser, because at_rail is decoded from the accumulator.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin

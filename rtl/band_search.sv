@@ -5,7 +5,12 @@ module band_search #(
   // stop up to two codes short of the target and full windows finish the walk.
   parameter int WALK_WINDOW = 16,
   parameter int GUARD = 6,          // settling cycles after each band change
-  parameter int RANGE = 7           // counts the integral path can still pull from a rail band
+  // Codes 64 to 959 of the lock window give 0.895 to 1.105 of Iband (+-12% about mid-code), which
+  // moves the ring by 0.898 to 1.102 at the highest K_f of 0.97 (ff_cold). A mid-code count at
+  // band 0 beyond 64 / 0.898 = 71.3, or at band 31 below 64 / 1.102 = 58.1, is out of reach once
+  // the count's own error of one is added.
+  parameter int FAST_LIMIT = 73,    // count at band 0 that flags a rail
+  parameter int SLOW_LIMIT = 57     // count at band 31 that flags a rail
 ) (
   input  logic       ref_clk,
   input  logic       ref_rst_n,
@@ -14,6 +19,7 @@ module band_search #(
   input  logic       start,         // successive approximation from scratch
   input  logic       walk,          // one code at a time from band_in
   input  logic [4:0] band_in,
+  input  logic       early,         // sampler decision, retimed on the falling reference edge
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic [1:0] mode,          // N only sets the ring frequency, the count target is the same
   /* verilator lint_on UNUSEDSIGNAL */
@@ -21,12 +27,15 @@ module band_search #(
   output logic       busy,
   output logic       done,
   output logic       rail_error,
+  output logic       end_return,    // walk ended on the end band it began at, ring beyond it
+  output logic       residual_valid,
+  output logic [9:0] residual,      // chosen band's count in half counts, from the last search or walk
   output logic [8:0] count
 );
 
   localparam logic [8:0] TARGET = 9'(WINDOW);
-  localparam logic [8:0] FAST_LIMIT = 9'(WINDOW + RANGE);
-  localparam logic [8:0] SLOW_LIMIT = 9'(WINDOW - RANGE);
+  localparam logic [8:0] FAST_RAIL = 9'(FAST_LIMIT);
+  localparam logic [8:0] SLOW_RAIL = 9'(SLOW_LIMIT);
   localparam logic [6:0] GUARD_LAST = 7'(GUARD - 1);
   localparam logic [6:0] WINDOW_LAST = 7'(WINDOW - 1);
   localparam logic [8:0] WALK_TARGET = 9'(WALK_WINDOW);
@@ -68,25 +77,46 @@ module band_search #(
     for (int i = 0; i < 9; i++) edges[i] = ^(gray_sync >> i);
   end
 
+  // RESIDUAL PHASE AT THE WINDOW ENDS
+  // A count of edges is short of the phase moved in the window by the feedback's phase at its
+  // start less that at its end, anything from -1 to 1 count. The sampler tells which half of
+  // its period the feedback was in at each end, so twice the count plus the start decision less
+  // the end decision gives the phase moved in half counts to within half a count. edges lags the
+  // reference by two cycles and early by one, so early is delayed once more to match.
+  logic early_last;
+  logic start_high;
+  logic [9:0] fine;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) early_last <= 1'b0;
+    else early_last <= early;
+  end
+
   // CANDIDATE SELECTION
-  // The lower candidate is code_low and the upper one is code_low + 1. A single valid
-  // candidate is taken as it is.
+  // The lower candidate is code_low and the upper one is code_low + 1, compared in half counts.
+  // A single valid candidate is taken as it is.
+  localparam logic [9:0] FINE_TARGET = 10'(2 * WINDOW);
+
   logic [4:0] code_low;
   logic [8:0] count_low;
   logic [8:0] count_high;
+  logic [9:0] fine_low;
+  logic [9:0] fine_high;
   logic low_valid;
   logic high_valid;
-  logic [8:0] error_low;
-  logic [8:0] error_high;
+  logic [9:0] error_low;
+  logic [9:0] error_high;
   logic pick_high;
   logic [4:0] chosen_band;
   logic [8:0] chosen_count;
+  logic [9:0] chosen_fine;
 
-  assign error_low = count_low >= TARGET ? count_low - TARGET : TARGET - count_low;
-  assign error_high = count_high >= TARGET ? count_high - TARGET : TARGET - count_high;
+  assign error_low = fine_low >= FINE_TARGET ? fine_low - FINE_TARGET : FINE_TARGET - fine_low;
+  assign error_high = fine_high >= FINE_TARGET ? fine_high - FINE_TARGET : FINE_TARGET - fine_high;
   assign pick_high = high_valid && (!low_valid || error_high < error_low);
   assign chosen_band = pick_high ? code_low + 5'd1 : code_low;
   assign chosen_count = pick_high ? count_high : count_low;
+  assign chosen_fine = pick_high ? fine_high : fine_low;
 
   // SEARCH STATE MACHINE
   typedef enum logic [2:0] {
@@ -105,6 +135,7 @@ module band_search #(
   logic walk_short;                 // walk steps on short windows
   logic walk_heading;               // walk_up set by a short window
   logic [4:0] trial_bit;            // one-hot bit under trial, 0 once the five steps are done
+  logic [4:0] walk_from;
   logic [6:0] timer;
   logic [8:0] edges_start;
   logic slow;
@@ -139,10 +170,18 @@ module band_search #(
       code_low <= '0;
       count_low <= '0;
       count_high <= '0;
+      fine <= '0;
+      fine_low <= '0;
+      fine_high <= '0;
+      start_high <= 1'b0;
       low_valid <= 1'b0;
       high_valid <= 1'b0;
       done <= 1'b0;
       rail_error <= 1'b0;
+      end_return <= 1'b0;
+      walk_from <= '0;
+      residual_valid <= 1'b0;
+      residual <= '0;
     end else begin
       done <= 1'b0;
 
@@ -157,9 +196,12 @@ module band_search #(
         low_valid <= 1'b0;
         high_valid <= 1'b0;
         rail_error <= 1'b0;
+        end_return <= 1'b0;
+        residual_valid <= 1'b0;
       end else if (walk) begin
         state <= SETTLING;
         band <= band_in;
+        walk_from <= band_in;
         walking <= 1'b1;
         walk_short <= 1'b1;
         walk_heading <= 1'b0;
@@ -168,6 +210,8 @@ module band_search #(
         low_valid <= 1'b0;
         high_valid <= 1'b0;
         rail_error <= 1'b0;
+        end_return <= 1'b0;
+        residual_valid <= 1'b0;
       end else begin
         case (state)
           SETTLING: begin
@@ -176,6 +220,7 @@ module band_search #(
               state <= COUNTING;
               timer <= '0;
               edges_start <= edges;
+              start_high <= early_last;
             end
           end
 
@@ -184,6 +229,7 @@ module band_search #(
             if (timer == (walk_short ? WALK_WINDOW_LAST : WINDOW_LAST)) begin
               state <= DECIDE;
               count <= edges - edges_start;
+              fine <= {edges - edges_start, 1'b0} + 10'(start_high) - 10'(early_last);
             end
           end
 
@@ -200,6 +246,7 @@ module band_search #(
                 state <= COUNTING;
                 timer <= '0;
                 edges_start <= edges;
+                start_high <= early_last;
               end
             end else if (walking) begin
               // Walk: the first full window sets the direction, and the walk stops at the first
@@ -208,31 +255,37 @@ module band_search #(
               if (!slow && !fast) begin
                 code_low <= band;
                 count_low <= count;
+                fine_low <= fine;
                 low_valid <= 1'b1;
                 high_valid <= 1'b0;
                 state <= FINISH;
               end else if (low_valid && walk_up && !slow) begin
                 count_high <= count;
+                fine_high <= fine;
                 high_valid <= 1'b1;
                 state <= FINISH;
               end else if (high_valid && !walk_up && !fast) begin
                 code_low <= band;
                 count_low <= count;
+                fine_low <= fine;
                 low_valid <= 1'b1;
                 state <= FINISH;
               end else if (slow) begin
                 code_low <= band;
                 count_low <= count;
+                fine_low <= fine;
                 low_valid <= 1'b1;
                 high_valid <= 1'b0;
                 if (band == 5'd31) state <= FINISH;
               end else begin
                 code_low <= band;
                 count_high <= count;
+                fine_high <= fine;
                 high_valid <= 1'b1;
                 low_valid <= 1'b0;
                 if (band == 5'd0) begin
                   count_low <= count;
+                  fine_low <= fine;
                   low_valid <= 1'b1;
                   high_valid <= 1'b0;
                   state <= FINISH;
@@ -240,19 +293,25 @@ module band_search #(
               end
             end else if (trial_bit != '0) begin
               trial_bit <= trial_bit >> 1;
+              // The last fast trial is always code_low + 1 once the steps are done, so its
+              // count serves as the upper candidate and no window is spent on it again.
               if (!fast) begin
                 code_low <= band;
                 count_low <= count;
+                fine_low <= fine;
                 low_valid <= 1'b1;
-              end else if (trial_bit == 5'b00001) begin
+              end else begin
                 count_high <= count;
+                fine_high <= fine;
                 high_valid <= 1'b1;
               end
             end else if (band == code_low) begin
               count_low <= count;
+              fine_low <= fine;
               low_valid <= 1'b1;
             end else begin
               count_high <= count;
+              fine_high <= fine;
               high_valid <= 1'b1;
             end
           end
@@ -280,8 +339,13 @@ module band_search #(
             timer <= '0;
             band <= chosen_band;
             count <= chosen_count;
-            rail_error <= (chosen_band == 5'd0 && chosen_count > FAST_LIMIT)
-                          || (chosen_band == 5'd31 && chosen_count < SLOW_LIMIT);
+            residual <= chosen_fine;
+            residual_valid <= 1'b1;
+            rail_error <= (chosen_band == 5'd0 && chosen_count >= FAST_RAIL)
+                          || (chosen_band == 5'd31 && chosen_count <= SLOW_RAIL);
+            end_return <= walking && chosen_band == walk_from
+                          && ((chosen_band == 5'd0 && chosen_count > TARGET)
+                              || (chosen_band == 5'd31 && chosen_count < TARGET));
           end
 
           // The chosen band may differ from the last one counted, so the guard time is given

@@ -71,11 +71,11 @@ module regs (
       band_override <= 5'd16;
       int_preset <= 10'd512;
       ki_acquire <= 8'd64;
-      ki_track <= 8'd2;
+      ki_track <= 8'd1;
       bias_settle <= 8'd140;
       phase_settle <= 8'd11;
       manual_trim <= 5'd15;
-      loss_run <= 8'd64;
+      loss_run <= 8'd128;
       lock_cycles <= 8'd64;
     end else if (write_enable) begin
       case (paddr)

@@ -13,8 +13,12 @@ module sequencer (
   input  logic [7:0] phase_settle,
 
   input  logic       band_done,
+  input  logic       residual_valid,
+  input  logic [9:0] residual,            // chosen band's count in half counts
   input  logic       band_rail_error,
+  input  logic       band_return,         // walk ended on the end band it began at, ring beyond it
   input  logic       at_rail,
+  input  logic       end_rail,            // code past the lock window at an end band, on the side no band mends
   input  logic       tracking,
   input  logic       detect_lock,
   input  logic       detect_loss,
@@ -60,6 +64,9 @@ module sequencer (
   } source_t;
 
   localparam logic [9:0] MID_CODE = 10'd512;
+  localparam logic [9:0] CODE_LOW = 10'd64;     // lock window
+  localparam logic [9:0] CODE_HIGH = 10'd959;
+  localparam int HALF_COUNTS = 128;             // 64-cycle window in half counts
 
   state_t state;
   state_t next_state;
@@ -69,6 +76,8 @@ module sequencer (
   logic duty_ready;
   logic restart_search;
   logic adopt_mode;
+  logic recover;                          // walk after a rail or slip
+  logic next_recover;
 
   // MODE SYNCHRONISER
   // A new mode is acted on only after the synchronised value has held for two cycles, so a
@@ -106,6 +115,7 @@ module sequencer (
   always_comb begin
     next_state = state;
     next_source = source;
+    next_recover = recover;
     restart_search = 1'b0;
     adopt_mode = 1'b0;
     reacquire = 1'b0;
@@ -139,6 +149,7 @@ module sequencer (
         if (mode_change) begin
           next_state = SWITCH;
           next_source = CENTRE;
+          next_recover = 1'b0;
         end else if (cycle_count >= phase_settle) begin
           next_state = ACQUIRE;
         end
@@ -150,11 +161,16 @@ module sequencer (
         if (mode_change) begin
           next_state = SWITCH;
           next_source = CENTRE;
+          next_recover = 1'b0;
+        end else if (end_rail) begin
+          next_state = ERROR;
         end else if (at_rail || detect_slip) begin
           // A slip leaves the decisions balanced, so the code may never reach a rail, and the
-          // band is walked as after one.
+          // band is walked as after one. A slip tells nothing of the ring's side, so at an end
+          // band the walk's own count at mid-code decides whether the ring is out of reach.
           next_state = SWITCH;
           next_source = CENTRE;
+          next_recover = 1'b1;
         end else if (state == ACQUIRE) begin
           if (tracking) next_state = TRACK;
         end else if (detect_loss || (state == LOCKED && !detect_lock)) begin
@@ -182,7 +198,7 @@ module sequencer (
       RELOAD: next_state = WALK;
 
       WALK: begin
-        if (band_finished && band_rail_error) next_state = ERROR;
+        if (band_finished && (band_rail_error || (recover && band_return))) next_state = ERROR;
         else if (band_finished) next_state = ALIGN;
       end
 
@@ -195,10 +211,12 @@ module sequencer (
     if (!rst_n) begin
       state <= SETTLE;
       source <= COLD;
+      recover <= 1'b0;
       cycle_count <= '0;
     end else begin
       state <= next_state;
       source <= next_source;
+      recover <= next_recover;
       if (next_state == PHASE && state != PHASE) cycle_count <= 8'd1;
       else if ((state == SETTLE || state == PHASE) && cycle_count != 8'hff)
         cycle_count <= cycle_count + 8'd1;
@@ -264,6 +282,23 @@ module sequencer (
     end
   end
 
-  assign start_code = source == COLD && preset_enable ? int_preset : MID_CODE;
+  // START CODE FROM THE SEARCH'S RESIDUAL
+  // A half count is 1/128 of frequency, which the DAC's 0.12/512 of Iband a code moves in 34 to
+  // 42 codes over K_f of 0.97 to 0.80. Taking 32 codes a half count starts acquisition at most a
+  // few codes past the lock code and otherwise short of it on the same side, so a ring up to
+  // about 10% off at an end band starts inside the proportional path's pull-in range.
+  logic signed [10:0] residual_error;
+  logic signed [16:0] counted_offset;
+  logic [9:0] counted_code;
+
+  assign residual_error = $signed(11'(HALF_COUNTS)) - $signed({1'b0, residual});
+  assign counted_offset = $signed({7'd0, MID_CODE}) + $signed({{6{residual_error[10]}}, residual_error}) * 17'sd32;
+
+  assign counted_code = counted_offset < $signed({7'd0, CODE_LOW}) ? CODE_LOW
+                      : counted_offset > $signed({7'd0, CODE_HIGH}) ? CODE_HIGH
+                      : counted_offset[9:0];
+
+  assign start_code = source == COLD && preset_enable ? int_preset
+                    : residual_valid ? counted_code : MID_CODE;
 
 endmodule
