@@ -30,6 +30,7 @@ GROUPS = {
     "late_reference": "reference",
     "reference_loss": "reference",
     "dead_reference": "reference",
+    "load_stop": "reference",
     "band_edge": "band_edge",
     "cal_error": "cal_error",
     "cal_reach": "cal_error",

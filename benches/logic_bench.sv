@@ -10,10 +10,9 @@ module logic_bench;
   localparam int SEED = 17;
   localparam real WATCHDOG = 20.0e9;          // ps of simulated time for the whole bench
 
-  // The band search compares its last two candidates in half counts of 64-cycle windows, each
-  // within half a count of the phase moved, so the chosen band may be up to one count worse than
-  // the best one.
-  localparam real BAND_TOLERANCE = 1.0 / 64.0;
+  // Count windows of the band search are 64 reference cycles, so a count is within one of the
+  // true count and the chosen band may be up to two counts worse than the best one.
+  localparam real BAND_TOLERANCE = 2.0 / 64.0;
 
   // STATUS FIELDS
   localparam logic [2:0] STATE_SETTLE = 3'd0;
@@ -377,6 +376,66 @@ module logic_bench;
              $sformatf("fall_fb_cycles=%0d return_ps=%.0f lock_us=%.2f", fall_fb, return_delay, lock_us));
   endtask
 
+  // REFERENCE LOST WHILE LOAD HOLDS THE DIVIDERS
+  // The reference stops in the cycle that raises load, at the divider release after the search
+  // (ALIGN) or at the reload of a mode change (RELOAD), high on the edge that raised load or low on
+  // the falling edge after it. ref_dead must come within the time that the reference stays
+  // stopped in the reference-loss case.
+  localparam real STOP_TIME = 2.0e6;          // ps
+
+  task automatic load_stop_case(input int ratio, input bit reload, input logic level);
+    real lock_us;
+    real stop_time;
+    real dead_us;
+    real return_delay;
+    real return_time;
+    int start;
+    bit searched;
+    int order_errors;
+
+    begin_case("load_stop");
+    apply_set(NOMINAL);
+    if (reload) begin
+      cold_start(ratio, 0.3 * REF_PERIOD, lock_us);
+      apb_write(ADDR_CTRL, ctrl_word(ratio == 12 ? 8 : 12));
+    end else begin
+      power_on(ratio, 0.3 * REF_PERIOD);
+    end
+
+    @(posedge load);
+    if (!level) @(negedge ref_clk);
+    ref_run = 1'b0;
+    stop_time = $realtime;
+
+    dead_us = -1.0;
+    while (dead_us < 0.0 && $realtime - stop_time < STOP_TIME) begin
+      #(1000.0);
+      if (dut.u_ctrl.ref_dead) dead_us = ($realtime - stop_time) * 1.0e-6;
+    end
+    check(dead_us >= 0.0, $sformatf("ref_dead not set within %.1f us of the stop", STOP_TIME * 1.0e-6));
+    check(!load && hold && !lock, $sformatf("load %b, hold %b, lock %b with the reference stopped", load, hold, lock));
+
+    #(STOP_TIME - ($realtime - stop_time));
+    return_delay = real'($urandom_range(0, 19999));
+    start_reference(return_delay);
+    return_time = $realtime;
+
+    order_errors = 0;
+    searched = 1'b0;
+    start = ref_edges;
+    while (!lock && ref_edges - start < LOCK_LIMIT_CYCLES) begin
+      @(posedge ref_clk);
+      if (dut.u_ctrl.status_state == STATE_SEARCH && dut.u_ctrl.band_start) searched = 1'b1;
+      if (!searched && dut.u_ctrl.status_state != STATE_SETTLE && dut.u_ctrl.status_state != STATE_SEARCH)
+        order_errors++;
+    end
+    check(searched && order_errors == 0,
+          $sformatf("no band search before the loop restarted (%0d cycles out of order)", order_errors));
+    lock_from(return_time, lock_us);
+    end_case($sformatf("N=%0d nominal %s stopped %s", ratio, reload ? "RELOAD" : "ALIGN", level ? "high" : "low"),
+             $sformatf("ref_dead_us=%.2f return_ps=%.0f lock_us=%.2f", dead_us, return_delay, lock_us));
+  endtask
+
   // REFERENCE DEAD FROM RESET
   task automatic dead_reference_case(input logic level);
     logic [15:0] status;
@@ -681,6 +740,10 @@ module logic_bench;
     end
     dead_reference_case(1'b0);
     dead_reference_case(1'b1);
+    load_stop_case(12, 1'b0, 1'b1);
+    load_stop_case(8, 1'b0, 1'b0);
+    load_stop_case(12, 1'b1, 1'b1);
+    load_stop_case(8, 1'b1, 1'b0);
 
     foreach (ratios[i]) begin
       for (int code = 0; code <= 8; code++) band_edge_case(ratios[i], code);

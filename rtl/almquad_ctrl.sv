@@ -91,19 +91,23 @@ module almquad_ctrl (
 
   // REFERENCE MONITOR
   logic live;
+  logic load_stalled;
 
   ref_monitor u_ref_monitor (
     .ref_clk(ref_clk),
     .fb_clk(fb_clk),
+    .pclk(pclk),
     .rst_n(rst_n),
     .clear_dead(clear_dead),
+    .load(load),
     .live(live),
+    .load_stalled(load_stalled),
     .ref_dead(ref_dead)
   );
 
   // RESET SYNCHRONISERS
-  // ref_rst_n also follows the live flag and clears the reference domain with no reference
-  // edge. code_rst_n follows rst_n alone and resets the mode, band and integral code, so the
+  // ref_rst_n also follows the live flag and the load watch, and clears the reference domain
+  // with no reference edge. code_rst_n follows rst_n alone and resets the mode, band and integral code, so the
   // ring keeps its frequency while the reference is dead.
   logic ref_reset_source_n;
   logic [1:0] ref_reset_sync;
@@ -113,7 +117,7 @@ module almquad_ctrl (
   logic code_rst_n;
   logic fb_rst_n;
 
-  assign ref_reset_source_n = rst_n & live;
+  assign ref_reset_source_n = rst_n & live & ~load_stalled;
 
   always_ff @(posedge ref_clk or negedge ref_reset_source_n) begin
     if (!ref_reset_source_n) ref_reset_sync <= '0;

@@ -81,8 +81,10 @@ module band_search #(
   // A count of edges is short of the phase moved in the window by the feedback's phase at its
   // start less that at its end, anything from -1 to 1 count. The sampler tells which half of
   // its period the feedback was in at each end, so twice the count plus the start decision less
-  // the end decision gives the phase moved in half counts to within half a count. edges lags the
-  // reference by two cycles and early by one, so early is delayed once more to match.
+  // the end decision gives the phase moved in half counts, to within half a count unless a
+  // feedback edge falls on an end, where the count and the sampler may disagree and that end is
+  // off by up to three quarters of a count. edges lags the reference by two cycles and early by
+  // one, so early is delayed once more to match.
   logic early_last;
   logic start_high;
   logic [9:0] fine;

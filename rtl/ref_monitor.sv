@@ -1,12 +1,19 @@
 // Reference activity monitor clocked by the feedback clock.
 module ref_monitor #(
-  parameter int DEAD_CYCLES = 16
+  parameter int DEAD_CYCLES = 16,
+  // pclk edges with load seen high that mean the reference stopped while load held the dividers.
+  // load lasts one reference period, so with two edges of synchroniser any pclk up to 700 MHz
+  // never gets there with the reference running.
+  parameter int LOAD_EDGES = 16
 ) (
   input  logic ref_clk,
   input  logic fb_clk,
+  input  logic pclk,
   input  logic rst_n,               // power-on reset only
   input  logic clear_dead,          // toggle from the host domain
+  input  logic load,                // dividers held, feedback clock stopped
   output logic live,
+  output logic load_stalled,        // reference lost while load was high
   output logic ref_dead
 );
 
@@ -72,6 +79,44 @@ module ref_monitor #(
     end else if (idle_count != DEAD_COUNT) begin
       idle_count <= idle_count + 1'b1;
       if (going_dead) live <= 1'b0;
+    end
+  end
+
+  // LOAD WATCH
+  // With load high the dividers stop, so a reference lost in that cycle leaves the feedback clock,
+  // and this monitor with it, stopped. The host clock times load out instead. load_stalled resets
+  // the reference domain as the live flag does, which clears load, and the feedback clock then
+  // runs for the live flag to fall. The watch needs pclk running, and does nothing while it is not.
+  localparam int WATCH_BITS = $clog2(LOAD_EDGES + 1);
+  localparam logic [WATCH_BITS-1:0] WATCH_LAST = WATCH_BITS'(LOAD_EDGES - 1);
+
+  logic [1:0] host_reset_sync;
+  logic host_rst_n;
+  logic [1:0] load_sync;
+  logic [WATCH_BITS-1:0] load_edges;
+
+  always_ff @(posedge pclk or negedge rst_n) begin
+    if (!rst_n) host_reset_sync <= '0;
+    else host_reset_sync <= {host_reset_sync[0], 1'b1};
+  end
+
+  assign host_rst_n = host_reset_sync[1];
+
+  always_ff @(posedge pclk or negedge host_rst_n) begin
+    if (!host_rst_n) begin
+      load_sync <= '0;
+      load_edges <= '0;
+      load_stalled <= 1'b0;
+    end else begin
+      load_sync <= {load_sync[0], load};
+      if (!load_sync[1]) begin
+        load_edges <= '0;
+        load_stalled <= 1'b0;
+      end else if (load_edges == WATCH_LAST) begin
+        load_stalled <= 1'b1;
+      end else begin
+        load_edges <= load_edges + 1'b1;
+      end
     end
   end
 

@@ -230,9 +230,9 @@ module sequencer (
   // A walk from a running loop goes through SWITCH, which raises hold a cycle before STATUS
   // shows SEARCH. The reference edge that raises hold also sets the PFD's up flop, so the short
   // up pulse it gives falls ahead of the search.
-  // Note that if the reference stops during the single ALIGN cycle, load stays high and the
-  // divider stops, so the monitor sees no feedback clock and the live flag cannot fall. The
-  // sequence resumes when the reference returns.
+  // A reference lost in the ALIGN or RELOAD cycle leaves load high and the feedback clock
+  // stopped, so the live flag cannot fall. The load watch of ref_monitor resets this domain
+  // instead, which clears load.
   logic hold_next;
 
   assign hold_next = next_state != PHASE && next_state != ACQUIRE && next_state != TRACK
