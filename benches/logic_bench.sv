@@ -413,7 +413,8 @@ module logic_bench;
       if (dut.u_ctrl.ref_dead) dead_us = ($realtime - stop_time) * 1.0e-6;
     end
     check(dead_us >= 0.0, $sformatf("ref_dead not set within %.1f us of the stop", STOP_TIME * 1.0e-6));
-    check(!load && hold && !lock, $sformatf("load %b, hold %b, lock %b with the reference stopped", load, hold, lock));
+    check(!load && hold && !lock,
+          $sformatf("load %b, hold %b, lock %b with the reference stopped", load, hold, lock));
 
     #(STOP_TIME - ($realtime - stop_time));
     return_delay = real'($urandom_range(0, 19999));
@@ -432,7 +433,8 @@ module logic_bench;
     check(searched && order_errors == 0,
           $sformatf("no band search before the loop restarted (%0d cycles out of order)", order_errors));
     lock_from(return_time, lock_us);
-    end_case($sformatf("N=%0d nominal %s stopped %s", ratio, reload ? "RELOAD" : "ALIGN", level ? "high" : "low"),
+    end_case($sformatf("N=%0d nominal %s stopped %s", ratio, reload ? "RELOAD" : "ALIGN",
+                       level ? "high" : "low"),
              $sformatf("ref_dead_us=%.2f return_ps=%.0f lock_us=%.2f", dead_us, return_delay, lock_us));
   endtask
 
@@ -525,7 +527,8 @@ module logic_bench;
         error_us = ($realtime - release_time) * 1.0e-6;
     end
     check(error_us >= 0.0 && error_us <= LOCK_LIMIT * 1.0e-6, "cal_error not set within 20 us");
-    check(lock_seen == 0 && !status[0], $sformatf("lock high for %0d cycles with the ring out of reach", lock_seen));
+    check(lock_seen == 0 && !status[0],
+          $sformatf("lock high for %0d cycles with the ring out of reach", lock_seen));
     end_case($sformatf("N=%0d band %0d %.1f%%", ratio, code, 100.0 * given_error),
              $sformatf("cal_error_us=%.2f band=%0d walks=%0d", error_us, band, walks));
   endtask

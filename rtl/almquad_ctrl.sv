@@ -107,8 +107,8 @@ module almquad_ctrl (
 
   // RESET SYNCHRONISERS
   // ref_rst_n also follows the live flag and the load watch, and clears the reference domain
-  // with no reference edge. code_rst_n follows rst_n alone and resets the mode, band and integral code, so the
-  // ring keeps its frequency while the reference is dead.
+  // with no reference edge. code_rst_n follows rst_n alone and resets the mode, band and integral
+  // code, so the ring keeps its frequency while the reference is dead.
   logic ref_reset_source_n;
   logic [1:0] ref_reset_sync;
   logic [1:0] code_reset_sync;

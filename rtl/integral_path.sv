@@ -2,11 +2,12 @@
 module integral_path #(
   parameter int CODE_BITS = 10,
   parameter int FRAC_BITS = 6,
-  // Runs of the tracking limit cycle reach 22 cycles (R31), so a run of 32 means an offset that the
-  // tracking step is not taking up. Ki then doubles every 4 cycles, twice at most, which takes up
-  // about 3 LSB before the loss-of-lock run of 64. The run after a boosted one doubles once at
-  // most, because at four times the step the overshoot over the loop's delay of about 10 cycles is
-  // more than the tracking step takes up in 32 cycles, and the two runs would go on hunting.
+  // Runs of the tracking limit cycle reached 22 cycles at 1/32 LSB (R31). A run of 32 is taken as
+  // an offset that the tracking step is not taking up, and Ki then doubles every 4 cycles, twice
+  // at most, which takes up about 6 LSB from the tracking step of 1/64 LSB before the loss-of-lock
+  // run of 128. The run after a boosted one doubles once at most, because at four times the step
+  // the overshoot over the loop's delay of about 10 cycles is more than the tracking step takes up
+  // in 32 cycles, and the two runs would go on hunting.
   parameter int BOOST_RUN = 32,
   parameter int BOOST_STEP = 4,
   parameter int BOOST_DOUBLINGS = 2

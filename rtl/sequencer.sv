@@ -18,7 +18,7 @@ module sequencer (
   input  logic       band_rail_error,
   input  logic       band_return,         // walk ended on the end band it began at, ring beyond it
   input  logic       at_rail,
-  input  logic       end_rail,            // code past the lock window at an end band, on the side no band mends
+  input  logic       end_rail,            // code past the lock window on an end band's outer side
   input  logic       tracking,
   input  logic       detect_lock,
   input  logic       detect_loss,
@@ -292,7 +292,8 @@ module sequencer (
   logic [9:0] counted_code;
 
   assign residual_error = $signed(11'(HALF_COUNTS)) - $signed({1'b0, residual});
-  assign counted_offset = $signed({7'd0, MID_CODE}) + $signed({{6{residual_error[10]}}, residual_error}) * 17'sd32;
+  assign counted_offset = $signed({7'd0, MID_CODE})
+                          + $signed({{6{residual_error[10]}}, residual_error}) * 17'sd32;
 
   assign counted_code = counted_offset < $signed({7'd0, CODE_LOW}) ? CODE_LOW
                       : counted_offset > $signed({7'd0, CODE_HIGH}) ? CODE_HIGH
