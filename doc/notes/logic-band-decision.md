@@ -13,11 +13,11 @@ Fix:
 
 The same case then locked at band 2 in 15.9 µs, and the worst lock over the cold start, band edge, mode change, reference and duty cases was 17.0 µs (run of this design before the start code below).
 
-A feedback edge that falls within a few picoseconds of a window's end can be counted while the sampler still reads the feedback low, or the other way round, and that end is then off by up to three quarters of a count. With the bench's band tolerance tightened from two counts to one as a trial, one band-edge case of 27 chose the lower band for this reason (N = 10, below band 4, band 3 chosen 3.79% off where band 4 was 1.70%). The tolerance stays at two counts.
+A feedback edge that falls within a few picoseconds of a window's end can be counted while the sampler still reads the feedback low, or the other way round, and that end is then off by up to three quarters of a count. With the bench's band tolerance tightened from two counts to one as a trial, four runs with different seeds passed and in a fifth one band-edge case of 27 chose the lower band for this reason (N = 10, below band 4, band 3 chosen 3.79% off where band 4 was 1.70%). The tolerance stays at two counts.
 
 ## Drift: one-sided runs of 64
 
-The drift ramp of 6.41% over 20000 cycles is about 0.016% a microsecond, as fast as the tracking step of 1/64 LSB moves the ring on its own. The loop followed it with the run boost of `integral_path`, but its one-sided runs reached 44 to 64 cycles, and `lock_detect` dropped lock on the run of 64 in two of four drift cases in the first run and in one or two of four with other bench seeds. At 1/64 LSB the model bench's noisy locked run also dropped lock on one-sided runs of 64, for 326 cycles.
+The drift ramp of 6.41% over 20000 cycles is about 0.016% a microsecond, as fast as the tracking step of 1/64 LSB moves the ring on its own. The loop followed it with the run boost of `integral_path`, but its one-sided runs reached 44 to 64 cycles, and `lock_detect` dropped lock on the run of 64 in two of the four drift cases, and in none to two of them with four other seeds of the bench's random draws. At 1/64 LSB the model bench's noisy locked run also dropped lock on one-sided runs of 64, for 326 cycles.
 
 Fix: the loss-of-lock run (LOCK_CFG[7:0]) defaults to 128, well beyond the longest runs that the tracking limit cycle gives at 1/64 LSB. The frequency step of 4% then drops lock after 128 cycles instead of 66, Ki returns to its acquisition value at once and the loop relocks in 9.3 µs. All four drift cases held lock with six seeds of the bench's random draws. The model bench at tt (model fitted to schematic block runs, run of this design) then gives no lock drop in its noisy locked run of 131072 cycles with the integral path live, none in its drift runs, and a worst cold start of 15.18 µs.
 

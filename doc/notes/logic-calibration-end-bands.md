@@ -4,7 +4,7 @@
 
 ## What failed
 
-We added logic-bench cases with the ring at band 0 fast (N = 8) and at band 31 slow (N = 12) by 10.5, 11 and 12% at mid-code, nominal parameters. With the old logic four of the six gave no `cal_error` within 20 µs (logic bench, model with the real RTL, run of this design). The trace showed why: acquisition started at mid-code, the loop slipped cycles because the proportional path cannot pull in 10%, the slips toggled `early` so Ki fell to the tracking step within 2 µs, and the slip in tracking walked the band back to the same end band. Nothing ever reached a rail.
+We added logic-bench cases with the ring at band 0 fast (N = 8) and at band 31 slow (N = 12) by 10.5, 11 and 12% at mid-code, nominal parameters. With the old logic four of the six gave no `cal_error` within 20 µs (logic bench, model with the real RTL, run of this design). The trace showed why: acquisition started at mid-code, the loop slipped cycles because the proportional path cannot pull in 10%, the slips toggled `early` so Ki fell to the tracking step in about 2 µs, and the slip in tracking walked the band back to the same end band. Nothing ever reached a rail.
 
 ## Fix
 
