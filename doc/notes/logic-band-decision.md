@@ -19,7 +19,7 @@ A feedback edge that falls within a few picoseconds of a window's end can be cou
 
 The drift ramp of 6.41% over 20000 cycles is about 0.016% a microsecond, as fast as the tracking step of 1/64 LSB moves the ring on its own. The loop followed it with the run boost of `integral_path`, but its one-sided runs reached 44 to 64 cycles, and `lock_detect` dropped lock on the run of 64 in two of the four drift cases, and in none to two of them with four other seeds of the bench's random draws. At 1/64 LSB the model bench's noisy locked run also dropped lock on one-sided runs of 64, for 326 cycles.
 
-Fix: the loss-of-lock run (LOCK_CFG[7:0]) defaults to 128, well beyond the longest runs that the tracking limit cycle gives at 1/64 LSB. The frequency step of 4% then drops lock after 128 cycles instead of 66, Ki returns to its acquisition value at once and the loop relocks in 9.3 µs. All four drift cases held lock with six seeds of the bench's random draws. The model bench at tt (model fitted to schematic block runs, run of this design) then gives no lock drop in its noisy locked run of 131072 cycles with the integral path live, none in its drift runs, and a worst cold start of 15.18 µs.
+Fix: the loss-of-lock run (LOCK_CFG[7:0]) defaults to 128, twice the runs that the tracking limit cycle reached at 1/64 LSB with the model's noise, as R31 asks of the rule. The frequency step of 4% then drops lock after 128 cycles instead of 66, Ki returns to its acquisition value at once and the loop relocks in 9.3 µs. All four drift cases held lock with six seeds of the bench's random draws. The model bench at tt (model fitted to schematic block runs, run of this design) then gives no lock drop in its noisy locked run of 131072 cycles with the integral path live, none in its drift runs, and a worst cold start of 15.18 µs.
 
 ## Acquisition after the search
 
