@@ -80,7 +80,7 @@ Xosc ref_clk vbb vbn irep idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf t0_q t1_q t2_
 
 * PROPORTIONAL PATH
 Xpfd ref_clk fb hold_q up dn vdd vss pfd
-Xcp up dn hold_q icp_ref iprop_ref vprop vprop_ref vdd vss cp_filter
+Xcp up dn hold_q m0_q m1_q icp_ref iprop_ref vprop vprop_ref vdd vss cp_filter
 
 * INTEGRAL PATH SAMPLER
 Xsampler ref_clk fb early vdd vss bb_sampler

@@ -56,27 +56,35 @@ Xdrv_hold_release release_src 0 0 vdd vdd hold_release sky130_fd_sc_hd__inv_2
 Xdrv_static_high high_src 0 0 vdd vdd static_high sky130_fd_sc_hd__inv_2
 Xdrv_static_low low_src 0 0 vdd vdd static_low sky130_fd_sc_hd__inv_2
 
+* MODE
+* N = 12 unless the pump run selects another mode
+.param m0_level=0 m1_level=1
+Vmode0_src mode0_src 0 {(1-m0_level)*vdd}
+Vmode1_src mode1_src 0 {(1-m1_level)*vdd}
+Xdrv_mode0 mode0_src 0 0 vdd vdd mode0 sky130_fd_sc_hd__inv_2
+Xdrv_mode1 mode1_src 0 0 vdd vdd mode1 sky130_fd_sc_hd__inv_2
+
 * PHASE PATHS
 * ref leads fb by 200 ps (lead), fb leads ref by 200 ps (lag), aligned (lock), fb 10% slow with hold set,
 * and aligned with hold released half way through the run
 Xpfd_lead ref_lead fb_lead hold_low up_lead dn_lead vdd 0 pfd
-Xcp_lead up_lead dn_lead hold_low icp_lead iprop_lead vprop_lead vref_lead vdd 0 cp_filter
+Xcp_lead up_lead dn_lead hold_low mode0 mode1 icp_lead iprop_lead vprop_lead vref_lead vdd 0 cp_filter
 Xpfd_lag ref_lag fb_lag hold_low up_lag dn_lag vdd 0 pfd
-Xcp_lag up_lag dn_lag hold_low icp_lag iprop_lag vprop_lag vref_lag vdd 0 cp_filter
+Xcp_lag up_lag dn_lag hold_low mode0 mode1 icp_lag iprop_lag vprop_lag vref_lag vdd 0 cp_filter
 Xpfd_lock ref_lock fb_lock hold_low up_lock dn_lock vdd 0 pfd
-Xcp_lock up_lock dn_lock hold_low icp_lock iprop_lock vprop_lock vref_lock vdd 0 cp_filter
+Xcp_lock up_lock dn_lock hold_low mode0 mode1 icp_lock iprop_lock vprop_lock vref_lock vdd 0 cp_filter
 Xpfd_hold ref_hold fb_hold hold_high up_hold dn_hold vdd 0 pfd
-Xcp_hold up_hold dn_hold hold_high icp_hold iprop_hold vprop_hold vref_hold vdd 0 cp_filter
+Xcp_hold up_hold dn_hold hold_high mode0 mode1 icp_hold iprop_hold vprop_hold vref_hold vdd 0 cp_filter
 Xpfd_release ref_release fb_release hold_release up_release dn_release vdd 0 pfd
-Xcp_release up_release dn_release hold_release icp_release iprop_release vprop_release vref_release vdd 0 cp_filter
+Xcp_release up_release dn_release hold_release mode0 mode1 icp_release iprop_release vprop_release vref_release vdd 0 cp_filter
 
 * STATIC PUMPS
 * vprop of each is forced to the same voltage, so the resistor current is common and cancels
 * vprop_ref is forced too because the buffer output moves with the dump current, which would shift
 * the resistor current between instances
-Xcp_up static_high static_low static_low icp_up iprop_up vprop_up ref_force vdd 0 cp_filter
-Xcp_dn static_low static_high static_low icp_dn iprop_dn vprop_dn ref_force vdd 0 cp_filter
-Xcp_off static_low static_low static_low icp_off iprop_off vprop_off ref_force vdd 0 cp_filter
+Xcp_up static_high static_low static_low mode0 mode1 icp_up iprop_up vprop_up ref_force vdd 0 cp_filter
+Xcp_dn static_low static_high static_low mode0 mode1 icp_dn iprop_dn vprop_dn ref_force vdd 0 cp_filter
+Xcp_off static_low static_low static_low mode0 mode1 icp_off iprop_off vprop_off ref_force vdd 0 cp_filter
 Vref_force ref_force 0 {vdd/2}
 Vforce force_mid 0 {vdd/2}
 Vstep force force_mid 0
@@ -100,8 +108,32 @@ XMn_load_vref_release 0 vref_release 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.
 set num_threads=1
 
 * PUMP CURRENTS
-* Currents into each vprop pin, at mid-rail and 0.2 V either side
+* Currents into each vprop pin in each mode at mid-rail, and at 0.2 V either side in N = 12's mode,
+* which the phase paths below use
+alterparam m0_level=0
+alterparam m1_level=0
+reset
 dc Vstep -0.2 0.2 0.2
+let iup_n8_ua = (-i(Vsense_up)[1] + i(Vsense_off)[1])*1e6
+let idn_n8_ua = (i(Vsense_dn)[1] - i(Vsense_off)[1])*1e6
+echo "iup_n8_ua = $&iup_n8_ua"
+echo "idn_n8_ua = $&idn_n8_ua"
+alterparam m0_level=1
+alterparam m1_level=0
+reset
+dc Vstep -0.2 0.2 0.2
+let iup_n10_ua = (-i(Vsense_up)[1] + i(Vsense_off)[1])*1e6
+let idn_n10_ua = (i(Vsense_dn)[1] - i(Vsense_off)[1])*1e6
+echo "iup_n10_ua = $&iup_n10_ua"
+echo "idn_n10_ua = $&idn_n10_ua"
+alterparam m0_level=0
+alterparam m1_level=1
+reset
+dc Vstep -0.2 0.2 0.2
+let iup_n12_ua = (-i(Vsense_up)[1] + i(Vsense_off)[1])*1e6
+let idn_n12_ua = (i(Vsense_dn)[1] - i(Vsense_off)[1])*1e6
+echo "iup_n12_ua = $&iup_n12_ua"
+echo "idn_n12_ua = $&idn_n12_ua"
 let i_up = -i(Vsense_up) + i(Vsense_off)
 let i_dn = i(Vsense_dn) - i(Vsense_off)
 let mismatch = (i_up - i_dn)/((i_up + i_dn)/2)*100

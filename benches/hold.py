@@ -19,6 +19,7 @@ REF_PERIOD = 20e-9
 FIRST_EDGE = 10e-9
 BAND = 16
 INT_CODE = 512
+MODE = 2                   # N = 12
 TAIL_V = 1.0
 
 # REFERENCE STOP
@@ -67,6 +68,7 @@ def chain(registered):
         "Xbuf_en en vss vss vdd vdd en_q sky130_fd_sc_hd__buf_1",
         "Xbuf_hold hold vss vss vdd vdd hold_q sky130_fd_sc_hd__buf_2",
         *[f"Xbuf_b{i} {rail((BAND >> i) & 1)} vss vss vdd vdd b{i}_q sky130_fd_sc_hd__buf_1" for i in range(5)],
+        *[f"Xbuf_m{i} {rail((MODE >> i) & 1)} vss vss vdd vdd m{i}_q sky130_fd_sc_hd__buf_1" for i in range(2)],
         "",
     ]
     if registered:
@@ -98,7 +100,7 @@ def chain(registered):
         "",
         "* PROPORTIONAL PATH",
         "Xpfd ref_clk fb hold_q up dn vdd vss pfd",
-        "Xcp up dn hold_q icp_ref iprop_ref vprop vprop_ref vdd vss cp_filter",
+        "Xcp up dn hold_q m0_q m1_q icp_ref iprop_ref vprop vprop_ref vdd vss cp_filter",
         "",
         "* RING TAILS",
         "* The four stages' tails on one drain held at its operating voltage",

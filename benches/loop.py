@@ -375,7 +375,7 @@ def fit_deck(title, band, int_code):
         "Xint " + " ".join(f"l_c{i}" for i in range(7)) + " " + " ".join(f"l_u{i}" for i in range(7))
         + " l_hold icopy vbn vdd 0 int_dac",
         "Xvtoi iband icopy vprop vprop_ref l_hold vbb vbn vdd 0 vtoi",
-        "Xcp l_up l_dn l_hold icp_ref iprop_ref vprop vprop_ref vdd 0 cp_filter",
+        "Xcp l_up l_dn l_hold l_m0 l_m1 icp_ref iprop_ref vprop vprop_ref vdd 0 cp_filter",
         "",
         "* OSCILLATOR PATH",
         f"Xosc l_ref vbb vbn irep {currents} {trim} l_chop l_m0 l_m1 l_load fb clk_out duty_high vdd 0 osc_path",
