@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from benches import model_fit, model_noise  # noqa: E402
 from tools.model_figures import (bandwidth, linear_transfer, peaking, read_record, response,  # noqa: E402
-                                 run_bench, worst_bandwidth, worst_peaking)
+                                 run_bench, spread_pct, worst_bandwidth, worst_peaking)
 from tools.waveform import WaveformError  # noqa: E402
 
 ROOT = os.getcwd()
@@ -58,6 +58,17 @@ def locked(name, values):
     if values.get("lock_us", -1.0) < 0:
         sys.exit(f"{name}: no lock, so there is no lock time to give")
     return values["lock_us"]
+
+
+# CROSSOVER
+
+def crossover_figures(figures):
+    for ratio in RATIOS:
+        figures[f"crossover_n{ratio}_mhz"] = figures[f"fit_crossover_mhz_n{ratio}"]
+    try:
+        figures["crossover_spread_pct"] = spread_pct(figures[f"crossover_n{ratio}_mhz"] for ratio in RATIOS)
+    except WaveformError as error:
+        sys.exit(f"crossover: {error}")
 
 
 # BANDWIDTH AND PEAKING
@@ -171,6 +182,7 @@ def main():
     fit_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"block fits: {fit_cpu / 60:.3g} CPU minutes", file=sys.stderr)
     figures = dict(figures)
+    crossover_figures(figures)
 
     transfer_figures(params, figures)
     coldstart_figures(params, figures)

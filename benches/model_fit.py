@@ -18,6 +18,7 @@ TOP_CODE = 1023
 UNITS = 7                  # thermometer units of 128 LSB
 BOUNDARIES = ((127, 128), (511, 512), (895, 896))
 SPAN_BANDS = (0, 8, 16, 24, 31)
+MODE_BITS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}   # m0, m1 of the divider and the pump
 SATURATED_V = 0.4
 SLOPE_V = 0.02
 # A proportional step 0.1 V beyond SATURATED_V must move the tail by less than this share of the
@@ -395,16 +396,23 @@ def tail_lines(noise, band, code):
         "Vtail drain 0 1.0",
         "",
         "* PUMP AND FILTER",
-        "Xcp up dn hold icp_ref iprop_ref pump pump_ref vdd 0 cp_filter",
+        "Xcp up dn hold m0 m1 icp_ref iprop_ref pump pump_ref vdd 0 cp_filter",
         "Vup up 0 0",
         "Vdn dn 0 0",
+        "Vm0 m0 0 0",
+        "Vm1 m1 0 0",
         "Eref ref_copy 0 pump_ref 0 1",
         "Vforce pump ref_copy 0",
     ]
 
 
-def tail_point(ring, tag, band, code, supply, offset=0.0, up=0, down=0, force=0.0):
+def mode_alters(ratio, supply):
+    return [f"alter @vm{bit}[dc] = {level * supply!r}" for bit, level in enumerate(MODE_BITS[ratio])]
+
+
+def tail_point(ring, tag, band, code, supply, offset=0.0, up=0, down=0, force=0.0, ratio=TOP_RATIO):
     return [*ring.code_alters(band, code, supply),
+            *mode_alters(ratio, supply),
             f"alter @vprop[dc] = {offset!r}",
             f"alter @vup[dc] = {up * supply!r}",
             f"alter @vdn[dc] = {down * supply!r}",
@@ -431,10 +439,11 @@ def fit_tails(folder, noise, ring, supply, points):
     for value in bands:
         control += tail_point(ring, f"b{value}", value, MID_CODE, supply)
     control += tail_point(ring, "off", band, code, supply)
-    control += tail_point(ring, "up", band, code, supply, up=1)
-    control += tail_point(ring, "down", band, code, supply, down=1)
     control += tail_point(ring, "filter", band, code, supply, force=FILTER_V)
     for ratio, (band, code, bracket) in points.items():
+        control += tail_point(ring, f"n{ratio}_off", band, code, supply, ratio=ratio)
+        control += tail_point(ring, f"n{ratio}_up", band, code, supply, up=1, ratio=ratio)
+        control += tail_point(ring, f"n{ratio}_down", band, code, supply, down=1, ratio=ratio)
         for value in point_codes(code, bracket):
             control += tail_point(ring, f"n{ratio}_c{value}", band, value, supply)
         for sign, name in ((1, "plus"), (-1, "minus")):
@@ -448,15 +457,9 @@ def fit_tails(folder, noise, ring, supply, points):
             raise FitError(f"no tail current at {tag}")
         return value
 
-    # The up pump's current flows into vprop and on through the forcing source, the down pump's out.
     off = printed(text, "pump_off")
     found = {"band_tails": {value: tail(f"b{value}") for value in bands},
-             "i_up": printed(text, "pump_up") - off,
-             "i_dn": off - printed(text, "pump_down"),
              "vprop_ref": printed(text, "ref_off")}
-    if found["i_up"] <= 0 or found["i_dn"] <= 0:
-        raise FitError(f"pump currents {found['i_up']:.4g} A up and {found['i_dn']:.4g} A down: up must "
-                       "raise vprop and down lower it")
     conductance = (off - printed(text, "pump_filter")) / FILTER_V
     if conductance <= 0:
         raise FitError("the filter resistor does not conduct")
@@ -466,7 +469,19 @@ def fit_tails(folder, noise, ring, supply, points):
             "tails": {value: tail(f"n{ratio}_c{value}") for value in point_codes(code, bracket)},
             "prop": {(label, sign): tail(f"n{ratio}_{label}_{name}")
                      for sign, name in ((1, "plus"), (-1, "minus")) for label in ("slope", "full", "beyond")},
+            **pump_currents(text, ratio),
         }
+    return found
+
+
+def pump_currents(text, ratio):
+    """Up and down pump currents in N's mode. The up pump's current flows into vprop and on through the
+    forcing source, the down pump's out."""
+    off = printed(text, f"pump_n{ratio}_off")
+    found = {"i_up": printed(text, f"pump_n{ratio}_up") - off, "i_dn": off - printed(text, f"pump_n{ratio}_down")}
+    if found["i_up"] <= 0 or found["i_dn"] <= 0:
+        raise FitError(f"N = {ratio}: pump currents {found['i_up']:.4g} A up and {found['i_dn']:.4g} A down: "
+                       "up must raise vprop and down lower it")
     return found
 
 
@@ -484,9 +499,11 @@ def pole_lines(noise, band, code):
     return lines + [
         "",
         "* PUMP AND FILTER",
-        "Xcp up dn hold icp_ref iprop_ref vprop vprop_ref vdd 0 cp_filter",
+        "Xcp up dn hold m0 m1 icp_ref iprop_ref vprop vprop_ref vdd 0 cp_filter",
         "Vup up 0 0",
         "Vdn dn 0 0",
+        "Vm0 m0 0 0",
+        "Vm1 m1 0 0",
         "",
         "* SMALL-SIGNAL INPUTS",
         "Iprop_ac 0 vprop dc 0 ac 0",
@@ -502,8 +519,9 @@ def pole_lines(noise, band, code):
     ]
 
 
-def ac_sweep(ring, tag, band, code, supply, source, start, stop, vectors):
+def ac_sweep(ring, tag, band, code, supply, source, start, stop, vectors, ratio=TOP_RATIO):
     return [*ring.code_alters(band, code, supply),
+            *mode_alters(ratio, supply),
             f"alter @{source}[acmag] = 1",
             f"ac dec 40 {start:g} {stop:g}",
             *[f"let {name} = {expression}" for name, expression in vectors],
@@ -527,9 +545,9 @@ def fit_poles(folder, noise, ring, supply, points):
     for ratio, (band, code, _) in points.items():
         control += ac_sweep(ring, f"prop_n{ratio}", band, code, supply, "iprop_ac", 1e5, 1e9,
                             [("ripple", "mag(v(vprop) - v(vprop_ref))"),
-                             ("steer", "mag(i(vtail)) / mag(v(vprop) - v(vprop_ref))")])
+                             ("steer", "mag(i(vtail)) / mag(v(vprop) - v(vprop_ref))")], ratio)
         control += ac_sweep(ring, f"int_n{ratio}", band, code, supply, "iint_ac", 1e5, 1e9,
-                            [("integral", "mag(i(vtail))")])
+                            [("integral", "mag(i(vtail))")], ratio)
     band, code, _ = points[max(points)]
     control += ac_sweep(ring, "band", band, code, supply, "iband_ac", 10, 1e7,
                         [("gate", "mag(v(vbb)) / mag(v(xvtoi.band_d))")])
@@ -794,7 +812,6 @@ def fit_blocks(folder, ratios=RATIOS):
     # replica bias, whose time constants add up to the fitted one's.
     known_hz = 1 / (1 / oscillator["input_hz"] + 1 / poles[TOP_RATIO]["steer_hz"])
     replica_hz, replica_guard = pole_less(oscillator["cascade_hz"], known_hz)
-    icp = (tails["i_up"] + tails["i_dn"]) / 2
     shared = {
         "band_base": base,
         "band_share": 1.0,
@@ -802,8 +819,6 @@ def fit_blocks(folder, ratios=RATIOS):
         "replica_pole_hz": replica_hz,
         "drift": 0.0,
         "pfd_reset_delay": sampler["pfd_reset_delay"],
-        "i_up": tails["i_up"],
-        "i_dn": tails["i_dn"],
         "r_filter": tails["r_filter"],
         "vprop_ref": tails["vprop_ref"],
         "bb_offset": sampler["bb_offset"],
@@ -818,8 +833,6 @@ def fit_blocks(folder, ratios=RATIOS):
     lock_hz = oscillator[corner_temp]
     figures = {
         "fit_band_base": base,
-        "fit_i_up_ua": tails["i_up"] * 1e6,
-        "fit_i_dn_ua": tails["i_dn"] * 1e6,
         "fit_r_kohm": tails["r_filter"] / 1e3,
         "fit_vprop_ref_v": tails["vprop_ref"],
         "fit_band_pole_khz": poles["band_hz"] / 1e3,
@@ -895,10 +908,15 @@ def fit_blocks(folder, ratios=RATIOS):
             "i_point": i_point,
             "k_f": k_f,
             "c_ripple": c_ripple,
+            "i_up": tails[ratio]["i_up"],
+            "i_dn": tails[ratio]["i_dn"],
         }
+        icp = (tails[ratio]["i_up"] + tails[ratio]["i_dn"]) / 2
         figures.update({
             f"start_band_n{ratio}": band,
             f"start_code_n{ratio}": code,
+            f"fit_i_up_ua_n{ratio}": tails[ratio]["i_up"] * 1e6,
+            f"fit_i_dn_ua_n{ratio}": tails[ratio]["i_dn"] * 1e6,
             f"fit_f_point_mhz_n{ratio}": f_point / 1e6,
             f"fit_kf_n{ratio}": k_f,
             f"fit_gamma_ppm_n{ratio}": math.log(f_high / f_low) / (high - low) * 1e6,

@@ -37,7 +37,7 @@ KICK_SPACING = 6           # ring cycles between kicks
 KICK_CHARGE = 2e-15
 BIAS_POINTS = 8
 CODE_STEP = 64
-KI_TRACK = 2 / 64          # DAC LSB a cycle
+KI_TRACK = 1 / 64          # DAC LSB a cycle
 # The sampler sees the whole random jitter of both clocks, which this budget puts near 10 ps, so its
 # describing-function gain is taken from 5 to 12 ps rms.
 SAMPLER_JITTER = (5e-12, 12e-12)
@@ -279,10 +279,14 @@ def vbp_gain(band, code, vbp):
 # PROPORTIONAL PATH
 
 def proportional_path():
+    # The pump runs in N's mode on bias_gen's own references, whose current moves with the corner.
     lines = [f".include {HEADER}", f".include {NETLIST}", *kit_cells(), ".option method=trap",
-             "Vdd vdd 0 {vdd} ac 1", "Vup up 0 0", "Vdn dn 0 0", "Vhold hold 0 0",
-             "Iicp vdd icp 20u", "Iiprop vdd iprop 20u",
-             "Xcp up dn hold icp iprop vprop vprop_ref vdd 0 cp_filter",
+             "Vdd vdd 0 {vdd} ac 1", "Vup up 0 0", "Vdn dn 0 0", "Vhold hold 0 0", "Ven en 0 {vdd}",
+             f"Vm0 m0 0 {{{int(N == 10)}*vdd}}", f"Vm1 m1 0 {{{int(N == 12)}*vdd}}",
+             f"Xbias en iband_ref iprop icp {' '.join(CORE_BIAS[1:])} ibuf irep vdd 0 bias_gen",
+             *[f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+               for net in ("iband_ref", *CORE_BIAS[1:], "ibuf", "irep")],
+             "Xcp up dn hold m0 m1 icp iprop vprop vprop_ref vdd 0 cp_filter",
              "Eref ref_copy 0 vprop_ref 0 1"]
     control = [f"noise v(vprop,vprop_ref) vdd dec 20 {F[0]:g} {F[-1]:g}", "setplot noise1",
                "set wr_singlescale", "set wr_vecnames", "wrdata prop_noise.txt onoise_spectrum"]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from tools.model_figures import (bandwidth, linear_transfer, loop_gains, peaking, read_record, response,
-                                 worst_bandwidth, worst_peaking)
+                                 spread_pct, worst_bandwidth, worst_peaking)
 from tools.waveform import WaveformError
 
 PERIOD = 20e-9
@@ -158,13 +158,30 @@ def test_worst_of_nothing():
         worst_bandwidth({"a": float("nan")}, 1e6, 4e6)
 
 
+# SPREAD
+
+@pytest.mark.parametrize("values", [(1.5, 1.8, 1.6), (1.8, 1.6, 1.5), (1.6, 1.5, 1.8)])
+def test_spread_in_any_order(values):
+    assert spread_pct(values) == pytest.approx(20.0, rel=1e-12)
+
+
+def test_spread_of_equal_values_is_zero():
+    assert spread_pct([2.0, 2.0]) == 0.0
+
+
+@pytest.mark.parametrize("values", [[], [1.5], [1.5, 0.0], [1.5, -1.8], [1.5, math.nan], ["x", 1.5]])
+def test_spread_rejects_bad_values(values):
+    with pytest.raises(WaveformError):
+        spread_pct(values)
+
+
 # LINEAR LOOP
 
 def test_loop_gains():
     beta, integral, poles = loop_gains(LOOP, 5e-12)
     assert beta == pytest.approx(0.86 * 0.1 / 0.2 * 40e-6 * 10e3)
     gamma = 0.86 * 0.12 / 512
-    assert integral == pytest.approx(gamma * 2 / 64 * math.sqrt(2 / math.pi) / 5e-12)
+    assert integral == pytest.approx(gamma / 64 * math.sqrt(2 / math.pi) / 5e-12)
     assert poles == pytest.approx((1 / (2 * math.pi * 10e3 * 1.5e-12), 15e6, 13.6e6))
 
 

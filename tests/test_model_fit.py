@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from benches.model_fit import (NOT_FITTED, FitError, band_line, corner_frequency, crossover_hz, edge_delays,
-                               fit_blocks, flip_point, full_scale, measured, model_tail, nominal, pole_less,
-                               power_law, printed, reset_delay, resolution_at, settled_cycles, step_error,
-                               time_constant)
+                               fit_blocks, flip_point, full_scale, measured, mode_alters, model_tail, nominal,
+                               pole_less, power_law, printed, pump_currents, reset_delay, resolution_at,
+                               settled_cycles, step_error, time_constant)
 
 
 def dac_tail(band_current, scale, error, code):
@@ -275,6 +275,37 @@ def test_crossover():
 def test_crossover_rejects_bad_input(values):
     with pytest.raises(FitError):
         crossover_hz(*values)
+
+
+# PUMP
+
+PUMP_TEXT = "pump_n10_off = 2.0e-06\npump_n10_up = 5.0e-05\npump_n10_down = -4.6e-05\n"
+
+
+def test_pump_currents_of_one_mode():
+    found = pump_currents(PUMP_TEXT, 10)
+    assert found["i_up"] == pytest.approx(48e-6, rel=1e-12)
+    assert found["i_dn"] == pytest.approx(48e-6, rel=1e-12)
+
+
+def test_pump_currents_take_their_own_mode():
+    text = PUMP_TEXT + "pump_n8_off = 0\npump_n8_up = 4.4e-05\npump_n8_down = -4.5e-05\n"
+    assert pump_currents(text, 8) == {"i_up": pytest.approx(44e-6), "i_dn": pytest.approx(45e-6)}
+
+
+@pytest.mark.parametrize("text", [PUMP_TEXT.replace("up = 5.0e-05", "up = -5.0e-05"),
+                                  PUMP_TEXT.replace("down = -4.6e-05", "down = 5.0e-05"),
+                                  PUMP_TEXT.replace("pump_n10_up", "pump_n8_up"),
+                                  PUMP_TEXT.replace("2.0e-06", "garbled")])
+def test_pump_currents_reject_wrong_sign_or_missing(text):
+    with pytest.raises(FitError):
+        pump_currents(text, 10)
+
+
+def test_mode_bits_of_each_ratio():
+    assert mode_alters(8, 1.8) == ["alter @vm0[dc] = 0.0", "alter @vm1[dc] = 0.0"]
+    assert mode_alters(10, 1.8) == ["alter @vm0[dc] = 1.8", "alter @vm1[dc] = 0.0"]
+    assert mode_alters(12, 1.71) == ["alter @vm0[dc] = 0.0", "alter @vm1[dc] = 1.71"]
 
 
 # OUTPUT PARSING

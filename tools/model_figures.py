@@ -10,7 +10,7 @@ from tools.noise_budget import open_loop, transfers
 from tools.waveform import WaveformError
 
 HALF_POWER_DB = 10 * math.log10(0.5)
-KI_TRACK = 2 / 64        # DAC LSB a cycle
+KI_TRACK = 1 / 64        # DAC LSB a cycle
 MID_CODE = 512
 LOOP_PARAMETERS = ("k_f", "alpha", "vprop_fs", "i_up", "i_dn", "r_filter", "c_ripple", "int_full_scale",
                    "band_share", "vbn_pole_hz", "replica_pole_hz")
@@ -187,6 +187,19 @@ def worst_peaking(values):
     values = _values(values)
     name = max(values, key=values.get)
     return name, values[name]
+
+
+def spread_pct(values):
+    """100 (max / min - 1) of two or more positive values, such as the crossover at each N."""
+    try:
+        array = np.asarray(list(values), dtype=float)
+    except (TypeError, ValueError):
+        raise WaveformError("spread of values that are not numbers") from None
+    if array.ndim != 1 or len(array) < 2:
+        raise WaveformError("a spread needs two values or more")
+    if not (np.all(np.isfinite(array)) and np.all(array > 0)):
+        raise WaveformError("a spread needs positive finite values")
+    return float(100 * (array.max() / array.min() - 1))
 
 
 # LINEAR LOOP
