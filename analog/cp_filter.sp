@@ -15,8 +15,8 @@ Xinv_dn_on dn_on vss vss vdd vdd dn_off sky130_fd_sc_hd__inv_1
 
 * PUMP MIRRORS
 * The pump is set per mode because vtoi's full-scale input grows with the band current at the lock
-* point. icp_ref is about 18 uA at tt, and the base units give 44 uA at N = 8, the m0 units 48 uA at
-* N = 10 and the m1 units 50 uA at N = 12.
+* point. icp_ref is about 18 uA at tt, and the base units give 44 uA at N = 8, with the m0 units 47 uA
+* at N = 10 and with the m1 units 49 uA at N = 12.
 * long L for matching
 XMn_cp_diode icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMn_dn_src ndn icp_ref vss vss sky130_fd_pr__nfet_01v8 w=9.65 l=2 m=2 ad=2.7985 as=2.7985 pd=19.88 ps=19.88
