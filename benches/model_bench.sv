@@ -19,8 +19,8 @@ module model_bench;
 
   // CHECK RUN SETTINGS, AS THE LOOP BENCH'S HOST
   localparam logic [7:0] PHASE_SETTLE = 8'd1;
-  localparam logic [7:0] KI_ACQUIRE = 8'd2;
-  localparam logic [7:0] KI_TRACK = 8'd2;
+  localparam logic [7:0] KI_ACQUIRE = 8'd64;
+  localparam logic [7:0] KI_TRACK = 8'd1;
   localparam logic [4:0] TRIM_CODE = 5'd15;
 
   `include "model_top.svh"
@@ -398,7 +398,8 @@ module model_bench;
   // band reaches its DAC from time zero as the deck's static sources give it, and the reference
   // runs until the edge that releases hold and load. The first compared edge then comes lag_ps
   // before the fb edge that the release makes, predicted from the ring edge that takes the
-  // release, because the reference edge must come first.
+  // release, because the reference edge must come first. Each compared edge prints its phase
+  // error and the integral DAC's code just ahead of it.
   real t_load_taken;                          // ps, ring edge that took the last load release
   logic [4:0] forced_band;
 
@@ -411,6 +412,7 @@ module model_bench;
     real lag;
     real t_first;
     int waited;
+    int dac_code;
 
     if (!$value$plusargs("band=%d", band_code) || band_code < 0 || band_code > 31)
       $fatal(1, "step needs +band=<0..31>");
@@ -450,16 +452,17 @@ module model_bench;
     if (mode != mode_field(ratio)) $fatal(1, "the divider was released in mode %0d, not in the mode written", mode);
 
     // COMPARED EDGES
-    t_first = t_load_taken + real'(ratio) * 1.0e12 / ring_freq + fb_delay * 1.0e12 - lag;
+    t_first = t_load_taken + real'(ratio - 1) * 1.0e12 / ring_freq + fb_delay * 1.0e12 - lag;
     if (t_first <= $realtime) $fatal(1, "lag of %.1f ps puts the first compared edge before the release", lag);
     for (int k = 0; k <= cycles; k++) begin
       wait_until(t_first + real'(k) * REF_PERIOD);
+      dac_code = $countones(dut.dac_units) * 128 + int'(dut.dac_binary);
       ref_clk = 1'b1;
       #(REF_PERIOD / 2.0);
       ref_clk = 1'b0;
       @(pair_made);
       if (!paired) $fatal(1, "compared edge %0d has no fb edge within half a period", k);
-      $display("step %0d %.4f", k, error_ps);
+      $display("step %0d %.4f %0d", k, error_ps, dac_code);
     end
   endtask
 

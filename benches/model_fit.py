@@ -719,25 +719,37 @@ def divider_lines(ratio, ring_hz):
 
 def fit_divider(folder, header, netlist, supply, ratio, ring_hz, step=20e-12):
     """Delay from a tap_out rising edge to the fb rising edge it makes, back through the div2 edge
-    that clocked div456's output flop."""
+    that clocked div456's output flop.
+
+    Also checks the restart that the model's divider makes: the first fb edge after the release of
+    load comes from the tap edge ratio - 1 edges after the one that takes the release.
+    """
     stop = LOAD_RELEASE + (ratio + DIVIDER_CYCLES) / ring_hz
     lines = [f".include {header}", f".include {netlist}", ".option method=trap", ""]
     lines += divider_lines(ratio, ring_hz)
     control = [f"tran 5p {stop:.6e} 0 {step:.3e}", "set wr_singlescale", "set wr_vecnames",
-               "wrdata divider.txt v(tap_out) v(div2_out) v(fb)"]
+               "wrdata divider.txt v(tap_out) v(div2_out) v(fb) v(load)"]
     simulate(folder, "divider", f"feedback divider, N = {ratio}", lines, control)
     try:
         data = read_wrdata(os.path.join(folder, "divider.txt"))
         t = data["time"]
         taps, halves, fb = (crossings(t, column(data, name), supply / 2, "rise")
                             for name in ("tap_out", "div2_out", "fb"))
+        released = crossings(t, column(data, "load"), supply / 2, "fall")
     except WaveformError as error:
         raise FitError(f"divider: {error}") from None
     fb = fb[fb > LOAD_RELEASE]
-    if len(fb) == 0:
-        raise FitError(f"no fb edge after the load release at N = {ratio}")
+    if len(fb) == 0 or len(released) != 1:
+        raise FitError(f"{len(fb)} fb edges and {len(released)} falls of load after the release at N = {ratio}")
     clocks = fb - edge_delays(halves, fb)
-    return float(np.mean(fb - (clocks - edge_delays(taps, clocks))))
+    causes = clocks - edge_delays(taps, clocks)
+
+    # RESTART
+    restart = int(np.count_nonzero((taps > released[0]) & (taps <= causes[0]))) - 1
+    if restart != ratio - 1:
+        raise FitError(f"the divider's first fb edge comes {restart} ring cycles after the edge that takes "
+                       f"the release, the model's {ratio - 1}")
+    return float(np.mean(fb - causes))
 
 
 # BIAS START

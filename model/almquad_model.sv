@@ -131,6 +131,17 @@ module almquad_model (
   assign int_code = 10'($countones(int_units)) * 10'd128 + {3'd0, int_binary};
   assign trim_code = 5'($countones(trim));
 
+  // CODE REGISTERS
+  // The integral DAC takes the code on the falling reference edge, half a period after the logic,
+  // as the flip-flops beside the transistor DAC do. They have no reset and start at mid-code.
+  logic [6:0] dac_binary = 7'd0;
+  logic [6:0] dac_units = 7'b0001111;
+
+  always @(negedge ref_clk) begin
+    dac_binary <= int_binary;
+    dac_units <= int_units;
+  end
+
   // TAIL CURRENT
   logic ring_clk;
   real iband;
@@ -145,8 +156,8 @@ module almquad_model (
   );
 
   int_dac u_int_dac (
-    .binary(int_binary),
-    .units(int_units),
+    .binary(dac_binary),
+    .units(dac_units),
     .hold(hold),
     .tick(ring_clk),
     .iband(iband),

@@ -20,7 +20,7 @@ module divider (
 
   initial begin
     load_sync = 1'b1;
-    half = 1'b1;
+    half = 1'b0;
     count = 0;
     modulus = 6;
     level = 1'b1;
@@ -41,9 +41,9 @@ module divider (
     if (load_sync) begin
       // LOAD
       // Both stages sit in the state after the terminal count with fb high, and div2 holds its
-      // output high, so the first fb rising edge comes N ring cycles after the edge that takes
-      // the release.
-      half_next = 1'b1;
+      // output low as the transistor div2 does, so its first rising edge comes on the ring edge
+      // after the one that takes the release, and the first fb rising edge N - 1 ring cycles after it.
+      half_next = 1'b0;
       count_next = 0;
       fb_next = 1'b1;
       modulus_next = mode_modulus(mode);
