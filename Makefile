@@ -5,8 +5,8 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 RTL := rtl/integral_path.sv rtl/band_search.sv rtl/lock_detect.sv rtl/ref_monitor.sv rtl/duty_trim.sv \
        rtl/regs.sv rtl/sequencer.sv rtl/almquad_ctrl.sv
 COSIM := build/cosim/loop_host.so
-# The same logic with the tracking step from the first cycle, for the loop's check run
-COSIM_TRACK := build/cosim/loop_host_track.so
+# The same logic with one cycle of phase settle, for the loop's check run
+COSIM_CHECK := build/cosim/loop_host_check.so
 LOGIC_SOURCES := sim/loop_host.sv $(RTL)
 PRESET := build/sim/preset_levels.vvp
 MODEL := $(wildcard model/*.sv)
@@ -25,7 +25,7 @@ all: cosim $(PRESET) logic model lint synth
 # synchroniser's output, low from time zero, never fires, and the live flag would start low where
 # the silicon holds it high. --x-initial-edge gives those time-zero edges.
 VERILATOR_RESET := --x-initial-edge
-cosim: $(COSIM) $(COSIM_TRACK)
+cosim: $(COSIM) $(COSIM_CHECK)
 
 $(COSIM): $(LOGIC_SOURCES)
 	rm -rf build/cosim && mkdir -p build/cosim
@@ -34,13 +34,13 @@ $(COSIM): $(LOGIC_SOURCES)
 	test -f build/cosim/.so || (cat build/cosim/vlnggen.log; exit 1)
 	mv build/cosim/.so $@
 
-$(COSIM_TRACK): $(LOGIC_SOURCES) $(COSIM)
-	rm -rf build/cosim_track && mkdir -p build/cosim_track
-	cd build/cosim_track && ngspice vlnggen -- --top-module loop_host -Wno-fatal $(VERILATOR_RESET) \
-		-GPHASE_SETTLE=1 -GKI_ACQUIRE=2 \
+$(COSIM_CHECK): $(LOGIC_SOURCES) $(COSIM)
+	rm -rf build/cosim_check && mkdir -p build/cosim_check
+	cd build/cosim_check && ngspice vlnggen -- --top-module loop_host -Wno-fatal $(VERILATOR_RESET) \
+		-GPHASE_SETTLE=1 \
 		$(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
-	test -f build/cosim_track/.so || (cat build/cosim_track/vlnggen.log; exit 1)
-	mv build/cosim_track/.so $@
+	test -f build/cosim_check/.so || (cat build/cosim_check/vlnggen.log; exit 1)
+	mv build/cosim_check/.so $@
 
 # The loop bench reads the RTL's levels at hold release from this
 $(PRESET): sim/preset_levels.sv $(LOGIC_SOURCES)

@@ -11,7 +11,8 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from benches import model_fit  # noqa: E402
 from benches.start_codes import StartCodeError, find_start_codes  # noqa: E402
-from tools.loop_figures import check_figures, compared_errors, loop_figures, step_mismatch  # noqa: E402
+from tools.loop_figures import (check_figures, code_mismatch, compared_codes, compared_errors,  # noqa: E402
+                                loop_figures, step_mismatch)
 from tools.model_figures import run_bench  # noqa: E402
 from tools.waveform import WaveformError, column, crossings, edges, read_wrdata  # noqa: E402
 
@@ -22,8 +23,8 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 CORNER = os.environ["SIGNOFF_CORNER"]
 VDD = float(os.environ["SIGNOFF_VDD"])
 LOGIC = os.path.join(ROOT, "build", "cosim", "loop_host.so")
-# The same logic and host built with the tracking step from the first cycle, for the check run
-LOGIC_TRACK = os.path.join(ROOT, "build", "cosim", "loop_host_track.so")
+# The same logic and host with one cycle of phase settle, for the check run
+LOGIC_CHECK = os.path.join(ROOT, "build", "cosim", "loop_host_check.so")
 # The RTL's own levels at hold release, for the deck's start state
 PRESET_LEVELS = os.path.join(ROOT, "build", "sim", "preset_levels.vvp")
 MODEL = os.path.join(ROOT, "build", "model", "model_bench")
@@ -70,6 +71,10 @@ CHECK_CYCLES = 10
 # with 100 ps the lag first grew by 40 ps while the filter's mean offset built up from hold, which hid
 # the correction, so the lag is twice that.
 CHECK_OFFSET = 200e-12
+# The check run starts this many LSB below the model's lock code, so the integral path, at one LSB a
+# cycle from the third edge, moves the code past the lock code within the ten cycles and shapes the
+# phase as much as the proportional path does
+CHECK_CODE_OFFSET = -6
 CHECK_RELEASE = REF_DELAY    # the check run's releasing reference edge
 MODEL_PHASE = 0.3            # first reference edge of the model's cold start, in periods after reset
 RELEASE_MARGIN = 1e-9   # the first feedback edge at least this long after it starts the check
@@ -453,9 +458,9 @@ def inside_fit(fit, code):
     return low <= code <= high
 
 
-def settle_run(band, int_code, fit):
+def settle_run(band, int_code, fit, pole_hz):
     parameters = {"osc_f_a": fit["f_a"], "osc_i_a": fit["i_a"], "osc_k_i": fit["k_i"], "osc_n": DIVIDE,
-                  "osc_t_first": REF_DELAY + REF_PERIOD, "osc_v_tail": TAIL_DRAIN}
+                  "osc_t_first": REF_DELAY + REF_PERIOD, "osc_v_tail": TAIL_DRAIN, "osc_pole_hz": pole_hz}
     includes = [".param " + " ".join(f"{key}={value:.9g}" for key, value in parameters.items())]
     includes += composites("model")
     body = logic_lines(LOGIC, band, int_code) + [""] + static_lines(static_levels(band, int_code))
@@ -476,7 +481,7 @@ def transistor_run(band, int_code):
 
 
 def check_run(band, int_code, first_rise=None, name="check"):
-    """The whole top on transistors at int_code with the tracking logic.
+    """The whole top on transistors at int_code with the check run's logic.
 
     The ring starts from its initial condition with hold and load high from the logic's reset. The
     reference's rising edge at CHECK_RELEASE clears them, it falls half a period later, and then stays
@@ -484,7 +489,7 @@ def check_run(band, int_code, first_rise=None, name="check"):
     that deck is the check deck up to its first rising edge after the release, so its first feedback
     edge after the release is the check run's, and its releasing edge gives the driver's delay.
     """
-    body = logic_lines(LOGIC_TRACK, band, int_code) + [""] + static_lines(static_levels(band, int_code))
+    body = logic_lines(LOGIC_CHECK, band, int_code) + [""] + static_lines(static_levels(band, int_code))
     initial = register_ics(preset_states(band, int_code)) + [RING_IC]
     toggles = pre_release(band, int_code, CHECK_RELEASE) + [CHECK_RELEASE, CHECK_RELEASE + REF_PERIOD / 2]
     if first_rise is None:
@@ -575,7 +580,7 @@ def settled_code(data, cycles):
 
 def main():
     start = time.time()
-    needed = (LOGIC, LOGIC_TRACK, PRESET_LEVELS) + ((MODEL,) if RUN == "two" else ())
+    needed = (LOGIC, LOGIC_CHECK, PRESET_LEVELS) + ((MODEL,) if RUN == "two" else ())
     for library in needed:
         if not os.path.exists(library):
             sys.exit(f"{library} is missing: run make first")
@@ -631,7 +636,7 @@ def main():
                   f"fitted again around it", file=sys.stderr)
             fit = fit_oscillator(band, int(round(predicted)))
             fits += 1
-        settle_run(band, int_code, fit)
+        settle_run(band, int_code, fit, params["replica_pole_hz"])
         try:
             settled = loop_figures(os.path.join(OUT, "settle.txt"), vdd=VDD, ref_period=REF_PERIOD,
                                    last=LAST, hunt=HUNT, start=REF_DELAY + RELEASE_MARGIN)
@@ -645,7 +650,7 @@ def main():
         names.update({name: "settling run (behavioural oscillator and divider)" for name in settled})
 
         # CHECK RUN FROM THE MODEL'S LOCK POINT
-        check_code = int(round(locked["code_mean"]))
+        check_code = int(round(locked["code_mean"])) + CHECK_CODE_OFFSET
         if model_band != band:
             print(f"model: locked in band {model_band}, the start codes' band is {band}; the check run "
                   f"takes the model's", file=sys.stderr)
@@ -659,6 +664,8 @@ def main():
                                     ref_period=REF_PERIOD, start=start_at)
             transistor = compared_errors(check_path, CHECK_CYCLES + 1, vdd=VDD, ref_period=REF_PERIOD,
                                          start=start_at)
+            transistor_codes = compared_codes(check_path, CHECK_CYCLES + 1, vdd=VDD, ref_period=REF_PERIOD,
+                                              start=start_at)
         except WaveformError as error:
             sys.exit(f"check run figures: {error}")
         figures.update(checked)
@@ -671,24 +678,34 @@ def main():
         stepped_values, stepped = model_run("model_step", "step", params, arguments, [])
         model_cpu += child_cpu() - before
         print(f"model runs: {model_cpu / 60:.3g} CPU minutes", file=sys.stderr)
-        model = np.array(stepped) * 1e-12
+        model = np.array([error for error, _ in stepped]) * 1e-12
+        model_codes = [code for _, code in stepped]
         step = transistor[0] - model_static
         try:
             mismatch = step_mismatch(transistor, model, step, CHECK_CYCLES)
+            code_difference = code_mismatch(transistor_codes, model_codes, CHECK_CYCLES)
         except WaveformError as error:
             sys.exit(f"step comparison: {error}")
-        print("step response, fb - ref in ps (k transistor model)", file=sys.stderr)
-        for k, (ours, theirs) in enumerate(zip(transistor, model[:CHECK_CYCLES + 1])):
-            print(f"step {k} {ours * 1e12:.3f} {theirs * 1e12:.3f}", file=sys.stderr)
+        print("step response, fb - ref in ps and integral code (k transistor model code_transistor "
+              "code_model)", file=sys.stderr)
+        for k, (ours, theirs, our_code, their_code) in enumerate(zip(transistor, model, transistor_codes,
+                                                                     model_codes)):
+            print(f"step {k} {ours * 1e12:.3f} {theirs * 1e12:.3f} {our_code:.0f} {their_code}", file=sys.stderr)
 
-        compared = {"step_mismatch_pct": mismatch, "step_ps": step * 1e12, "model_band": model_band,
+        compared = {"step_mismatch_pct": mismatch, "step_code_mismatch_lsb": code_difference,
+                    "step_ps": step * 1e12, "check_code": check_code, "model_band": model_band,
                     "model_code": locked["code_mean"], "model_static_phase_ps": model_static * 1e12,
                     "settled_code": code}
         figures.update(compared)
         names.update({
             "step_mismatch_pct": (f"largest |transistor - model| phase error over reference edges 1 to "
-                                  f"{CHECK_CYCLES} of the check run's step, in % of step_ps (check run "
-                                  f"and model)"),
+                                  f"{CHECK_CYCLES}, in % of step_ps, both started {CHECK_OFFSET * 1e12:g} "
+                                  f"ps late at check_code with the integral path at one LSB a cycle "
+                                  f"(check run and model)"),
+            "step_code_mismatch_lsb": (f"largest |transistor - model| integral DAC code over reference edges "
+                                       f"0 to {CHECK_CYCLES}, read 1 ns ahead of each (check run and model)"),
+            "check_code": (f"integral start code of the check run and the model's step, the model's lock "
+                           f"code {CHECK_CODE_OFFSET:+d} LSB (model)"),
             "step_ps": "check run's first phase error less the model's static phase (check run and model)",
             "model_band": "band of the fitted model's cold start, taken by the check run (model)",
             "model_code": "mean integral code of the fitted model's cold start over its last 64 cycles (model)",

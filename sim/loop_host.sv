@@ -3,7 +3,7 @@
 module loop_host #(
   parameter logic [7:0] PHASE_SETTLE = 8'd11,   // proportional path alone while the preset phase error settles
   parameter logic [7:0] KI_ACQUIRE = 8'd64,     // one DAC LSB a cycle
-  parameter logic [7:0] KI_TRACK = 8'd2         // 1/32 LSB, halved down to from KI_ACQUIRE
+  parameter logic [7:0] KI_TRACK = 8'd1         // 1/64 LSB as the register's reset value, halved down to from KI_ACQUIRE
 ) (
   input  logic [26:0] in,        // {trim_code[4:0], mode[1:0], band[4:0], int_preset[9:0], pclk, rst_n, fb, early, ref_clk}
   output logic [31:0] trim_out,  // {chop, trim[30:0]}

@@ -4,7 +4,10 @@ import sys
 import pytest
 
 from conftest import ROOT
-from tools.loop_figures import check_figures, compared_errors, loop_figures, model_output, step_mismatch
+import numpy as np
+
+from tools.loop_figures import (check_figures, code_mismatch, compared_codes, compared_errors, loop_figures,
+                                model_output, step_mismatch)
 from tools.waveform import WaveformError
 
 EXPECTED = {
@@ -150,6 +153,66 @@ def test_compared_errors_bad_record_raises(cases, name, count):
         compared_errors(cases / name, count)
 
 
+# Reference edges rise at 10, 30, 50 and 70 ns, and the code moves on the falling edges at 20, 40 and
+# 60 ns, each move a 200 ps ramp.
+CODE_RISES = [10e-9, 30e-9, 50e-9, 70e-9]
+CODE_STEPS = [(20e-9, 501), (40e-9, 503), (60e-9, 506)]
+
+
+def code_record(path, rises=CODE_RISES, steps=CODE_STEPS, end=75e-9):
+    t = np.arange(0, end, 50e-12)
+    ref_times, ref_levels = [0.0], [0.0]
+    for at in rises:
+        ref_times += [at, at + 100e-12, at + 10e-9, at + 10.1e-9]
+        ref_levels += [0.0, 1.8, 1.8, 0.0]
+    code_times, code_levels = [0.0], [500.0]
+    for at, code in steps:
+        code_times += [at, at + 200e-12]
+        code_levels += [code_levels[-1], code]
+    ref = np.interp(t, ref_times, ref_levels)
+    code = np.interp(t, code_times, code_levels)
+    rows = [f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t, ref, code)]
+    path.write_text("time ref code\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_compared_codes_known(tmp_path):
+    codes = compared_codes(code_record(tmp_path / "codes.txt"), 4)
+    assert list(codes) == [500, 501, 503, 506]
+
+
+def test_compared_codes_drop_earlier_edges(tmp_path):
+    codes = compared_codes(code_record(tmp_path / "codes.txt"), 2, start=25e-9)
+    assert list(codes) == [501, 503]
+
+
+def test_compared_codes_read_ahead_of_the_edge(tmp_path):
+    path = code_record(tmp_path / "codes.txt")
+    assert list(compared_codes(path, 3, start=25e-9, ahead=9.7e-9)) == [501, 503, 506]
+    # 9.9 ns ahead falls on the ramp of each code move
+    with pytest.raises(WaveformError):
+        compared_codes(path, 3, start=25e-9, ahead=9.9e-9)
+
+
+def test_compared_codes_read_on_a_register_edge_raises(tmp_path):
+    # The second code move lands 1 ns ahead of the edge at 50 ns, so the read falls on its ramp
+    path = code_record(tmp_path / "codes.txt", steps=[(20e-9, 501), (48.9e-9, 503)])
+    with pytest.raises(WaveformError):
+        compared_codes(path, 3)
+
+
+@pytest.mark.parametrize("count, start", [(5, 0.0), (3, 40e-9), (0, 0.0)])
+def test_compared_codes_too_few_edges_raises(tmp_path, count, start):
+    with pytest.raises(WaveformError):
+        compared_codes(code_record(tmp_path / "codes.txt"), count, start=start)
+
+
+@pytest.mark.parametrize("name", ["check_good.txt", "check_truncated.txt", "absent.txt"])
+def test_compared_codes_bad_record_raises(cases, name):
+    with pytest.raises(WaveformError):
+        compared_codes(cases / name, 4)
+
+
 TRANSISTOR = [200, 150, 100, 60, 30, 10, 0, -5, -5, -2, 0]
 
 
@@ -158,6 +221,34 @@ def shifted(errors, changes):
     for k, change in changes.items():
         errors[k] += change
     return errors
+
+
+CODES = [574, 574, 574, 575, 576, 577, 578, 579, 580, 581, 582]
+
+
+def test_code_mismatch_known():
+    assert code_mismatch(CODES, shifted(CODES, {5: 2})) == 2.0
+    assert code_mismatch(CODES, shifted(CODES, {0: -1})) == 1.0
+    assert code_mismatch(CODES, CODES) == 0.0
+
+
+@pytest.mark.parametrize("changes", [{2: 1, 9: -3}, {2: -3, 9: 1}])
+def test_code_mismatch_picks_the_worst_in_either_order(changes):
+    model = shifted(CODES, changes)
+    assert code_mismatch(CODES, model) == 3.0
+    assert code_mismatch(model, CODES) == 3.0
+
+
+def test_code_mismatch_shorter_window():
+    assert code_mismatch(CODES, shifted(CODES, {8: 4}), cycles=5) == 0.0
+
+
+@pytest.mark.parametrize("transistor, model, cycles", [
+    (CODES[:10], CODES, 10), (CODES, CODES[:10], 10), (CODES, shifted(CODES, {4: float("nan")}), 10),
+    (CODES, shifted(CODES, {4: 500}), 10), (shifted(CODES, {1: -600}), CODES, 10), (CODES, CODES, 0)])
+def test_code_mismatch_short_or_bad_run_raises(transistor, model, cycles):
+    with pytest.raises(WaveformError):
+        code_mismatch(transistor, model, cycles)
 
 
 def test_step_mismatch_known():
@@ -223,8 +314,8 @@ def test_model_output():
 
 
 def test_model_output_steps():
-    values, steps = model_output("step 0 210.5\nstep 1 160\nstep 2 -3.25e1\nfailures = 0\ndone\n")
-    assert steps == [210.5, 160.0, -32.5]
+    values, steps = model_output("step 0 210.5 578\nstep 1 160 578\nstep 2 -3.25e1 579\nfailures = 0\ndone\n")
+    assert steps == [(210.5, 578), (160.0, 578), (-32.5, 579)]
     assert values == {"failures": 0}
 
 
@@ -235,9 +326,13 @@ def test_model_output_steps():
     COLDSTART.replace("failures = 1\n", ""),
     COLDSTART.replace("band = 9", "band = 9\nband = 10"),
     COLDSTART.replace("static_phase_ps = -6.5", "static_phase_ps = nan"),
-    "step 0 210.5\nstep 2 160\nfailures = 0\ndone\n",
-    "step 1 210.5\nfailures = 0\ndone\n",
-    "step 0 21O.5\nfailures = 0\ndone\n",
+    "step 0 210.5 578\nstep 2 160 578\nfailures = 0\ndone\n",
+    "step 1 210.5 578\nfailures = 0\ndone\n",
+    "step 0 21O.5 578\nfailures = 0\ndone\n",
+    "step 0 210.5\nfailures = 0\ndone\n",
+    "step 0 210.5 578.5\nfailures = 0\ndone\n",
+    "step 0 210.5 5x8\nfailures = 0\ndone\n",
+    "step 0 210.5 578 1\nfailures = 0\ndone\n",
 ])
 def test_model_output_garbled_raises(text):
     with pytest.raises(WaveformError):

@@ -67,6 +67,31 @@ def compared_errors(path, count, vdd=1.8, ref_period=20e-9, start=0.0):
     return errors
 
 
+def compared_codes(path, count, vdd=1.8, ref_period=20e-9, start=0.0, ahead=1e-9, code="code"):
+    """Integral DAC code ahead of each of the first count rising reference edges from start on.
+
+    The code is read ahead seconds before each edge, after the code registers have settled, and must
+    lie within a quarter LSB of a whole code, so a read across a register edge raises.
+    """
+    data = read_wrdata(path)
+    t = data["time"]
+    ref_edges = edges(t, column(data, "ref"), vdd / 2, "rise", HYSTERESIS * vdd)
+    ref_edges = ref_edges[ref_edges >= start]
+    if len(ref_edges) < count:
+        raise WaveformError(f"{path}: {len(ref_edges)} reference edges, {count} needed")
+    if count < 1 or not 0 < ahead < ref_period / 2:
+        raise WaveformError(f"count {count} and ahead {ahead:.3g} s: at least one edge, ahead under half a period")
+    when = ref_edges[:count] - ahead
+    if when[0] < t[0]:
+        raise WaveformError(f"{path}: record starts after the first code read")
+    values = np.interp(when, t, column(data, code))
+    whole = np.round(values)
+    if np.any(np.abs(values - whole) > 0.25):
+        worst = values[np.argmax(np.abs(values - whole))]
+        raise WaveformError(f"{path}: code {worst:.3f} read between two codes")
+    return whole
+
+
 def _compared(path, data, count, vdd, ref_period, start):
     t = data["time"]
     level = vdd / 2
@@ -147,18 +172,34 @@ def step_mismatch(transistor, model, step, cycles=10):
     return float(100 * np.max(difference) / abs(step))
 
 
+def code_mismatch(transistor, model, cycles=10):
+    """Largest |transistor - model| integral code over reference edges 0 to cycles, in LSB."""
+    if cycles < 1:
+        raise WaveformError(f"cycles must be 1 or more, not {cycles}")
+    runs = []
+    for name, codes in (("transistor", transistor), ("model", model)):
+        codes = np.asarray(codes, dtype=float)
+        if codes.ndim != 1 or len(codes) < cycles + 1:
+            raise WaveformError(f"{name}: {codes.size} codes, edges 0 to {cycles} needed")
+        codes = codes[:cycles + 1]
+        if not np.all(np.isfinite(codes)) or np.any(codes < 0) or np.any(codes > 1023):
+            raise WaveformError(f"{name}: code outside 0 to 1023")
+        runs.append(codes)
+    return float(np.max(np.abs(runs[0] - runs[1])))
+
+
 # MODEL BENCH OUTPUT
 
 NAMED = re.compile(r"(\w+) = (\S+)")
-STEP = re.compile(r"step (\S+) (\S+)")
+STEP = re.compile(r"step (\S+) (\S+) (\S+)")
 
 
 def model_output(text):
-    """Figures and step errors that a model bench run printed.
+    """Figures and step records that a model bench run printed.
 
-    Returns a dict of the lines `name = value` and the list of e_ps from the lines `step k e_ps`,
-    which must count k from 0. The last line must be `done` and one line must give the failures;
-    other lines (the model's assertion messages) are passed over.
+    Returns a dict of the lines `name = value` and the list of (e_ps, code) from the lines
+    `step k e_ps code`, which must count k from 0 and give a whole code. The last line must be `done`
+    and one line must give the failures; other lines (the model's assertion messages) are passed over.
     """
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     if not lines or lines[-1] != "done":
@@ -176,7 +217,12 @@ def model_output(text):
         elif step:
             if step.group(1) != str(len(steps)):
                 raise WaveformError(f"step {step.group(1)} where step {len(steps)} was due")
-            steps.append(_number(step.group(2), line))
+            code = _number(step.group(3), line)
+            if code != round(code):
+                raise WaveformError(f"code not whole in '{line}'")
+            steps.append((_number(step.group(2), line), int(code)))
+        elif line.startswith("step "):
+            raise WaveformError(f"step line '{line}' is not 'step k e_ps code'")
     if "failures" not in values:
         raise WaveformError("the model run printed no failures count")
     return values, steps

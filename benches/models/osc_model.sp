@@ -6,7 +6,8 @@
 * bench fits it at each corner from transistor runs of the bias chain and the oscillator path at two
 * integral codes:
 *
-*   f(t)   = f_a + k_i * (I_tail(t) - i_a)         ring frequency from the sensed tail current
+*   f(t)   = f_a + k_i * (I_slow(t) - i_a)         ring frequency from the sensed tail current
+*   I_slow = I_tail through one pole at pole_hz     the replica bias's pole, from the model's block fits
 *   phi(t) = integral of (f - f_a) dt              ring cycles ahead of a ring at f_a
 *   fb(t)  = high while frac((f_a * t + phi) / n - t_first * f_a / n) < 1/2
 *
@@ -23,7 +24,7 @@ Xtail4 drain vbb vbn vss ring_tail
 .ends
 
 .subckt osc_model vbb vbn irep load fb vdd vss
-+ f_a=600e6 i_a=1e-3 k_i=1e11 n=12 t_first=15e-9 v_tail=1.0
++ f_a=600e6 i_a=1e-3 k_i=1e11 n=12 t_first=15e-9 v_tail=1.0 pole_hz=13.6e6
 
 * LOADS ON THE BIAS LINES
 * The replica bias as transistors: its tail copies load vbb and vbn, and irep keeps its usual load.
@@ -33,9 +34,16 @@ Xsense vbb vbn drain vss tail_sense
 Vtail drain_src vss {v_tail}
 Vsense drain_src drain 0 $ carries the tail current from drain_src into the tails
 
+* REPLICA POLE
+* The loads follow a tail-current step only as fast as the replica moves vbp, which this model's own
+* replica does not do for them, so the sensed current (A as V) passes through 1 Ohm into 1/(2 pi pole_hz) F.
+Bcurrent current vss V = i(Vsense)
+Rpole current slow 1
+Cpole slow vss {1 / (6.283185307 * pole_hz)}
+
 * PHASE
 * 1 F integrates (f - f_a) in Hz into ring cycles.
-Bphase vss phase I = {k_i} * (i(Vsense) - {i_a})
+Bphase vss phase I = {k_i} * (v(slow) - {i_a})
 Cphase phase vss 1
 Rphase phase vss 1e15
 

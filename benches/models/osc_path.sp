@@ -2,10 +2,10 @@
 
 * FITTED OSCILLATOR AND DIVIDER
 * The loop bench sets osc_f_a, osc_i_a, osc_k_i, osc_n, osc_t_first and osc_v_tail in the deck from
-* its fit runs at the corner. The doubler, tap and output buffer currents, the trim, chop and mode
+* its fit runs at the corner, and osc_pole_hz from the model's block fits. The doubler, tap and output buffer currents, the trim, chop and mode
 * inputs and ref_clk have nothing behind them here.
 Xmodel vbb vbn irep load fb vdd vss osc_model f_a={osc_f_a} i_a={osc_i_a} k_i={osc_k_i} n={osc_n}
-+ t_first={osc_t_first} v_tail={osc_v_tail}
++ t_first={osc_t_first} v_tail={osc_v_tail} pole_hz={osc_pole_hz}
 
 * OUTPUTS WITH NO DRIVER
 * clk_out and duty_high would otherwise float on their wire and spine capacitance
