@@ -29,8 +29,8 @@ LOGIC_CHECK = os.path.join(ROOT, "build", "cosim", "loop_host_check.so")
 PRESET_LEVELS = os.path.join(ROOT, "build", "sim", "preset_levels.vvp")
 MODEL = os.path.join(ROOT, "build", "model", "model_bench")
 
-# two: the model's block fits and cold start, fit runs, the settling run, the check run from the model's
-# lock point and the model's step from the same start; transistor: the whole loop on transistors for
+# two: the model's block fits and cold start, fit runs, the settling run, the check run from near the
+# model's lock point and the model's step from the same start; transistor: the whole loop on transistors for
 # LOOP_CYCLES, as make loop-n and loop-long run it
 RUN = os.environ.get("LOOP_RUN", "two")
 if RUN not in ("two", "transistor"):
@@ -649,7 +649,7 @@ def main():
         figures.update(settled)
         names.update({name: "settling run (behavioural oscillator and divider)" for name in settled})
 
-        # CHECK RUN FROM THE MODEL'S LOCK POINT
+        # CHECK RUN FROM NEAR THE MODEL'S LOCK POINT
         check_code = int(round(locked["code_mean"])) + CHECK_CODE_OFFSET
         if model_band != band:
             print(f"model: locked in band {model_band}, the start codes' band is {band}; the check run "
