@@ -31,6 +31,10 @@ FREQUENCY_RANGE = 1.2      # frequency runs last long enough for a ring this muc
 # is kept at this share of the cascade's at least.
 POLE_SHARE = 0.1
 
+# AC sweeps widen a decade at a time, in decades of Hz, between these bounds
+AC_BOUND = (-1, 10)
+AC_BOUND_REASON = "0.1 Hz or 10 GHz, past which no pole bears on a loop with a 50 MHz reference"
+
 # SAMPLER AND PFD RUN
 # The cycles run at 200 MHz rather than 50 MHz, because the run costs its number of time steps and
 # the sampler and PFD settle well within a cycle. At 500 MHz the latch was still biased by the
@@ -42,12 +46,20 @@ WARM_CYCLES = 2            # the kit flip-flops leave their power-up state
 # towards the ends. The pins see fb about 20 ps earlier than these, because ref carries more load.
 SWEEP_PS = np.array([6.0, 14, 20, 24, 27, 30, 32, 34, 36, 38, 41, 44, 50, 58, 68])
 SAMPLE_AFTER = 2e-9        # SR latch read this long after each reference edge
+# A crossing can move the decision point past the sweep, which then widens up to 1 ns either way. That
+# is several reset pulses of the PFD, so a decision point beyond it is a broken sampler, not a corner.
+SAMPLER_BOUND = (-1e-9, 1e-9)
+SAMPLER_BOUND_REASON = "1 ns of fb delay at the drivers, beyond which the sampler is broken"
 SMALL_INPUT = 10e-12       # resolution taken at this distance from the decision point
 PFD_WINDOW = 12e-12        # cycles with ref and fb this close give the reset delay
 
 # DIVIDER RUN
 LOAD_RELEASE = 2e-9
 DIVIDER_CYCLES = 2         # ring cycles simulated past the first fb edge after the release
+
+# POWER-UP RUN
+BIAS_START_BOUND = 80e-6
+BIAS_START_BOUND_REASON = "80 us, four times the cold start's whole budget"
 
 # Quantities that no block run sets, kept at the logic bench's values
 NOT_FITTED = {
@@ -63,6 +75,14 @@ SAMPLER_JITTER = 8.0e-12   # the model benches sweep it
 
 class FitError(RuntimeError):
     pass
+
+
+class Unbracketed(FitError):
+    """What a sweep measures lies past its lower end (side -1) or its upper end (side +1)."""
+
+    def __init__(self, side, message):
+        super().__init__(message)
+        self.side = side
 
 
 def nominal():
@@ -119,6 +139,41 @@ def _array(values, name):
     if array.ndim != 1 or not np.all(np.isfinite(array)):
         raise FitError(f"{name}: not a list of finite numbers")
     return array
+
+
+def bracketed(measure, points, bound, reason, step=None):
+    """measure(sweep) for the first sweep that brackets what it measures, and that sweep.
+
+    measure raises Unbracketed when the quantity lies past one end of the sweep. The sweep then gains
+    the first sweep's own spacing past that end, or one point step further when step is given, each
+    widening twice as far as the one before. bound is the (lowest, highest) point that means anything
+    physically, and reason says why; a sweep that has reached it stops with a FitError.
+    """
+    pattern = np.unique(_array(points, "sweep points"))
+    low, high = _finite(*bound)
+    if step is None and len(pattern) < 2:
+        raise FitError("a sweep of one point needs a widening step")
+    if step is not None and not _finite(step)[0] > 0:
+        raise FitError("the widening step must be positive")
+    if not low <= pattern[0] <= pattern[-1] <= high:
+        raise FitError(f"the sweep {pattern[0]:g} to {pattern[-1]:g} lies outside its bound {low:g} to {high:g}")
+    sweep = pattern
+    widening = 0
+    while True:
+        try:
+            return measure(sweep), sweep
+        except Unbracketed as short:
+            side, message = short.side, str(short)
+        if side not in (-1, 1):
+            raise FitError(f"a sweep can be short below (-1) or above (1), not {side!r}")
+        spacing = np.array([step]) if step is not None else (pattern[1:] - pattern[0] if side > 0
+                                                                 else pattern[-1] - pattern[:-1])
+        end, limit = (sweep[-1], high) if side > 0 else (sweep[0], low)
+        if end == limit:
+            raise FitError(f"{message}, and the sweep has reached {limit:g}, {reason}")
+        added = np.clip(end + side * spacing * 2 ** widening, low, high)
+        sweep = np.unique(np.concatenate((sweep, added)))
+        widening += 1
 
 
 def power_law(current_low, freq_low, current_high, freq_high):
@@ -196,11 +251,11 @@ def corner_frequency(freq, magnitude):
     level = 20 * np.log10(magnitude / magnitude[0])
     below = np.flatnonzero(level < -10 * math.log10(2))
     if len(below) == 0:
-        raise FitError(f"no -3 dB point up to {freq[-1]:.4g} Hz")
+        raise Unbracketed(1, f"no -3 dB point up to {freq[-1]:.4g} Hz")
     k = below[0]
     # The response must be flat halfway to the corner, or its start is no low-frequency reference.
     if k < 2 or level[k // 2] < -0.5:
-        raise FitError(f"the sweep starts too near its corner ({freq[0]:.4g} Hz)")
+        raise Unbracketed(-1, f"the sweep starts too near its corner ({freq[0]:.4g} Hz)")
     x0, x1 = math.log(freq[k - 1]), math.log(freq[k])
     y0, y1 = level[k - 1], level[k]
     return math.exp(x0 + (-10 * math.log10(2) - y0) * (x1 - x0) / (y1 - y0))
@@ -523,22 +578,40 @@ def response_corner(folder, tag, name):
 def fit_poles(folder, noise, ring, supply, points):
     """Ripple, proportional and integral poles into the tails at each lock point, and the band gate
     filter at the top ratio's."""
-    control = ["alter @vdd[acmag] = 0", "set wr_singlescale", "set wr_vecnames"]
+    sweeps = {}
     for ratio, (band, code, _) in points.items():
-        control += ac_sweep(ring, f"prop_n{ratio}", band, code, supply, "iprop_ac", 1e5, 1e9,
-                            [("ripple", "mag(v(vprop) - v(vprop_ref))"),
-                             ("steer", "mag(i(vtail)) / mag(v(vprop) - v(vprop_ref))")])
-        control += ac_sweep(ring, f"int_n{ratio}", band, code, supply, "iint_ac", 1e5, 1e9,
-                            [("integral", "mag(i(vtail))")])
+        sweeps[f"prop_n{ratio}"] = (band, code, "iprop_ac", 1e5, 1e9,
+                                    [("ripple", "mag(v(vprop) - v(vprop_ref))"),
+                                     ("steer", "mag(i(vtail)) / mag(v(vprop) - v(vprop_ref))")])
+        sweeps[f"int_n{ratio}"] = (band, code, "iint_ac", 1e5, 1e9, [("integral", "mag(i(vtail))")])
     band, code, _ = points[max(points)]
-    control += ac_sweep(ring, "band", band, code, supply, "iband_ac", 10, 1e7,
-                        [("gate", "mag(v(vbb)) / mag(v(xvtoi.band_d))")])
-    simulate(folder, "poles", "small-signal poles into the ring tails", pole_lines(noise, band, code), control)
-    found = {ratio: {"ripple_hz": response_corner(folder, f"prop_n{ratio}", "ripple"),
-                     "steer_hz": response_corner(folder, f"prop_n{ratio}", "steer"),
-                     "integral_hz": response_corner(folder, f"int_n{ratio}", "integral")}
+    sweeps["band"] = (band, code, "iband_ac", 10, 1e7, [("gate", "mag(v(vbb)) / mag(v(xvtoi.band_d))")])
+    lines = pole_lines(noise, band, code)
+    control = ["alter @vdd[acmag] = 0", "set wr_singlescale", "set wr_vecnames"]
+    for tag, sweep in sweeps.items():
+        control += ac_sweep(ring, tag, *sweep[:2], supply, *sweep[2:])
+    simulate(folder, "poles", "small-signal poles into the ring tails", lines, control)
+
+    # A corner past either end of its sweep is found by running that sweep alone, wider.
+    def corner(tag, name):
+        at_band, at_code, source, start, stop, vectors = sweeps[tag]
+        first = (math.log10(start), math.log10(stop))
+
+        def measure(decades):
+            if (decades[0], decades[-1]) != first:
+                control = ["alter @vdd[acmag] = 0", "set wr_singlescale", "set wr_vecnames"]
+                control += ac_sweep(ring, tag, at_band, at_code, supply, source, 10 ** decades[0],
+                                    10 ** decades[-1], vectors)
+                simulate(folder, f"poles_{tag}", f"small-signal {tag} sweep, widened", lines, control)
+            return response_corner(folder, tag, name)
+
+        return bracketed(measure, first, AC_BOUND, AC_BOUND_REASON, step=1)[0]
+
+    found = {ratio: {"ripple_hz": corner(f"prop_n{ratio}", "ripple"),
+                     "steer_hz": corner(f"prop_n{ratio}", "steer"),
+                     "integral_hz": corner(f"int_n{ratio}", "integral")}
              for ratio in points}
-    found["band_hz"] = response_corner(folder, "band", "gate")
+    found["band_hz"] = corner("band", "gate")
     return found
 
 
@@ -569,13 +642,31 @@ def fit_ring(folder, ring, supply, corner_temp, band, code, target_hz):
     title = f"ring at band {band}, integral code {code}"
     text = simulate(folder, "ring", title, ring.circuit(band, code), control)
 
+    # A frequency run that the ring outran, or whose last timed crossing it did not reach, is made
+    # again alone over a wider range.
     found = {}
+    first = (math.log(f_stop), math.log(f_step))
     for temp in temps:
         tag = f"f_{temp:g}".replace("-", "m").replace(".", "p")
-        freq = printed(text, tag)
-        if not 0 < freq <= f_step:
-            raise FitError(f"ring frequency at {temp:g} C: {freq:.6g} Hz, outside 0 to {f_step:.6g} Hz")
-        found[temp] = freq
+
+        def measure(span, temp=temp, tag=tag):
+            output, low, high = text, f_stop, f_step
+            if (span[0], span[-1]) != first:
+                low, high = math.exp(span[0]), math.exp(span[-1])
+                control = ring.corner_setup(temp, supply)
+                control += ring.frequency_lines(tag, high, low, FREQUENCY_CYCLES, margin=1)
+                output = simulate(folder, f"ring_{tag}", f"ring at {temp:g} C, band {band}, integral code {code}",
+                                  ring.circuit(band, code), control)
+            freq = printed(output, tag)
+            if freq <= 0:
+                raise Unbracketed(-1, f"no ring frequency at {temp:g} C down to {low:.6g} Hz")
+            if freq > high:
+                raise Unbracketed(1, f"the ring ran at {freq:.6g} Hz at {temp:g} C, past {high:.6g} Hz")
+            return freq
+
+        bound = (math.log(target_hz / 2), math.log(target_hz * 2))
+        found[temp] = bracketed(measure, first, bound, "half or twice the target, a drift that no integral "
+                                "range could hold", step=math.log(FREQUENCY_RANGE))[0]
 
     # TAP DELAY BEFORE THE STEP
     rows = ring.load_columns(os.path.join(folder, "step_wave.txt"))
@@ -662,26 +753,28 @@ def sampler_control(count):
     return control
 
 
-def fit_sampler(folder, header, netlist, supply, offsets=SWEEP_PS * 1e-12):
-    """Decision point and decision time of bb_sampler, and the PFD's reset delay."""
-    lines = [f".include {header}", f".include {netlist}", ".option method=trap", ""] + sampler_lines(offsets)
-    text = simulate(folder, "sampler", "bang-bang sampler and PFD, fb stepped across ref", lines,
-                    sampler_control(len(offsets)))
-    skews, early, decision, up, down = [], [], [], [], []
-    for k in range(len(offsets)):
-        t_ref = measured(text, f"t_ref_{k}")
-        skews.append(measured(text, f"t_fb_{k}") - t_ref)
-        split = printed(text, f"t_split_{k}")
-        decision.append(split - t_ref if split > 0 else math.inf)
-        up.append(measured(text, f"w_up_{k}"))
-        down.append(measured(text, f"w_dn_{k}"))
-        early.append(int(measured(text, f"q_{k}") > supply / 2))
-    skews, early, decision = np.array(skews), np.array(early), np.array(decision)
-    if np.any(np.diff(skews) <= 0):
-        raise FitError("the ref-to-fb skew at the pins does not rise with the source offset")
+def decision_figures(skews, early, decision, up, down):
+    """Decision point, decision time and PFD figures of one sampler run, skews rising.
+
+    Raises Unbracketed when the decision point, the inputs SMALL_INPUT either side of it or the PFD's
+    window lie past an end of the skews.
+    """
+    skews, early, decision = np.asarray(skews), np.asarray(early), np.asarray(decision)
     usable = settled_cycles(decision, SAMPLE_AFTER)
-    flip = flip_point(skews[usable], early[usable])
+    kept = early[usable]
+    if len(kept) and np.all(kept == 1):
+        raise Unbracketed(1, f"every decision reads early up to {skews[-1] * 1e12:.4g} ps at the pins")
+    if len(kept) and np.all(kept == 0):
+        raise Unbracketed(-1, f"every decision reads late down to {skews[0] * 1e12:.4g} ps at the pins")
+    flip = flip_point(skews[usable], kept)
+    for side in (-1, 1):
+        beyond = side * (skews[usable] - flip)
+        if np.count_nonzero(beyond > 0) < 2 or beyond.max() < SMALL_INPUT:
+            raise Unbracketed(side, f"the decisions do not reach {SMALL_INPUT:.3g} s "
+                                    f"{'above' if side > 0 else 'below'} the decision point at {flip:.4g} s")
     near = np.abs(skews) <= PFD_WINDOW
+    if not np.any(near) and (np.all(skews > 0) or np.all(skews < 0)):
+        raise Unbracketed(-1 if skews[0] > 0 else 1, f"no cycle with ref and fb within {PFD_WINDOW:.3g} s")
     return {
         "bb_offset": -flip,
         "bb_resolution": resolution_at(skews[usable], decision[usable], flip, SMALL_INPUT),
@@ -689,6 +782,48 @@ def fit_sampler(folder, header, netlist, supply, offsets=SWEEP_PS * 1e-12):
         "pfd_skew": float(np.mean(np.array(up)[near] - np.array(down)[near] - skews[near])),
         "unresolved": int(np.sum(decision >= SAMPLE_AFTER)),
     }
+
+
+def fit_sampler(folder, header, netlist, supply, offsets=SWEEP_PS * 1e-12):
+    """Decision point and decision time of bb_sampler, and the PFD's reset delay."""
+    found = {}
+
+    def run(sweep):
+        lines = [f".include {header}", f".include {netlist}", ".option method=trap", ""] + sampler_lines(sweep)
+        text = simulate(folder, "sampler", "bang-bang sampler and PFD, fb stepped across ref", lines,
+                        sampler_control(len(sweep)))
+        skews, early, decision, up, down = [], [], [], [], []
+        for k in range(len(sweep)):
+            t_ref = measured(text, f"t_ref_{k}")
+            skews.append(measured(text, f"t_fb_{k}") - t_ref)
+            split = printed(text, f"t_split_{k}")
+            decision.append(split - t_ref if split > 0 else math.inf)
+            up.append(measured(text, f"w_up_{k}"))
+            down.append(measured(text, f"w_dn_{k}"))
+            early.append(int(measured(text, f"q_{k}") > supply / 2))
+        skews, early, decision = np.array(skews), np.array(early), np.array(decision)
+        if np.any(np.diff(skews) <= 0):
+            raise FitError("the ref-to-fb skew at the pins does not rise with the source offset")
+        found.update(skews=skews, early=early, decision=decision)
+        return decision_figures(skews, early, decision, up, down)
+
+    figures, sweep = bracketed(run, offsets, SAMPLER_BOUND, SAMPLER_BOUND_REASON)
+    if len(sweep) == len(offsets):
+        return figures
+
+    # A widened sweep is coarse where it found the decision point, so the offsets either side of it
+    # are filled in at the first sweep's finest spacing and run once more.
+    usable = settled_cycles(found["decision"], SAMPLE_AFTER)
+    flip = -figures["bb_offset"]
+    below = sweep[usable & (found["skews"] < flip)].max()
+    above = sweep[usable & (found["skews"] > flip)].min()
+    fine = np.min(np.diff(np.unique(offsets)))
+    if above - below <= fine * 1.01:
+        return figures
+    try:
+        return run(np.unique(np.concatenate((sweep, np.arange(below + fine, above - fine / 2, fine)))))
+    except Unbracketed as error:
+        raise FitError(f"sampler: the filled-in sweep lost its bracket: {error}") from None
 
 
 # DIVIDER
@@ -717,10 +852,10 @@ def divider_lines(ratio, ring_hz):
     ]
 
 
-def fit_divider(folder, header, netlist, supply, ratio, ring_hz, step=20e-12):
+def fit_divider(folder, header, netlist, supply, ratio, ring_hz, step=20e-12, cycles=None):
     """Delay from a tap_out rising edge to the fb rising edge it makes, back through the div2 edge
-    that clocked div456's output flop."""
-    stop = LOAD_RELEASE + (ratio + DIVIDER_CYCLES) / ring_hz
+    that clocked div456's output flop, in a run of cycles ring cycles after the release."""
+    stop = LOAD_RELEASE + (cycles or ratio + DIVIDER_CYCLES) / ring_hz
     lines = [f".include {header}", f".include {netlist}", ".option method=trap", ""]
     lines += divider_lines(ratio, ring_hz)
     control = [f"tran 5p {stop:.6e} 0 {step:.3e}", "set wr_singlescale", "set wr_vecnames",
@@ -735,7 +870,7 @@ def fit_divider(folder, header, netlist, supply, ratio, ring_hz, step=20e-12):
         raise FitError(f"divider: {error}") from None
     fb = fb[fb > LOAD_RELEASE]
     if len(fb) == 0:
-        raise FitError(f"no fb edge after the load release at N = {ratio}")
+        raise Unbracketed(1, f"no fb edge within {stop - LOAD_RELEASE:.4g} s of the load release at N = {ratio}")
     clocks = fb - edge_delays(halves, fb)
     return float(np.mean(fb - (clocks - edge_delays(taps, clocks))))
 
@@ -746,11 +881,21 @@ def fit_bias_start(folder):
     """The hold bench's power-up run: en to the ring tails at 90% of their final current, hold high."""
     hold = _bench("hold")
     hold.OUT = folder
-    try:
-        path = hold.simulate("powerup", hold.powerup_deck())
-        figures = hold.powerup_figures(path, hold.VDD, hold.FINAL_WINDOW, hold.POWERUP_END)
-    except (SystemExit, WaveformError) as error:
-        raise FitError(f"power-up: {error}") from None
+
+    # A run too short for the tails to settle is made again longer
+    def measure(ends):
+        hold.POWERUP_END = ends[-1]
+        try:
+            path = hold.simulate("powerup", hold.powerup_deck())
+        except SystemExit as error:
+            raise FitError(f"power-up: {error}") from None
+        try:
+            return hold.powerup_figures(path, hold.VDD, hold.FINAL_WINDOW, hold.POWERUP_END)
+        except WaveformError as error:
+            raise Unbracketed(1, f"power-up: {error}") from None
+
+    first = hold.POWERUP_END
+    figures, _ = bracketed(measure, [first], (first, BIAS_START_BOUND), BIAS_START_BOUND_REASON, step=first)
     return figures["powerup_us"] * 1e-6
 
 
@@ -784,7 +929,10 @@ def fit_blocks(folder, ratios=RATIOS):
     top_band, top_code, _ = points[TOP_RATIO]
     oscillator = fit_ring(folder, ring, supply, corner_temp, top_band, top_code, TOP_RATIO * F_REF)
     sampler = fit_sampler(folder, header, netlist, supply)
-    divider_delay = fit_divider(folder, header, netlist, supply, TOP_RATIO, TOP_RATIO * F_REF)
+    divider_delay, _ = bracketed(
+        lambda cycles: fit_divider(folder, header, netlist, supply, TOP_RATIO, TOP_RATIO * F_REF, cycles=cycles[-1]),
+        [TOP_RATIO + DIVIDER_CYCLES], (TOP_RATIO, 2 * TOP_RATIO + DIVIDER_CYCLES),
+        "a second whole count, by which a released divider has given its first edge", step=TOP_RATIO)
     bias_start = fit_bias_start(folder)
 
     # SHARED PARAMETERS

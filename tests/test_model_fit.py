@@ -3,10 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from benches.model_fit import (NOT_FITTED, FitError, band_line, corner_frequency, crossover_hz, edge_delays,
-                               fit_blocks, flip_point, full_scale, measured, model_tail, nominal, pole_less,
-                               power_law, printed, reset_delay, resolution_at, settled_cycles, step_error,
-                               time_constant)
+from benches.model_fit import (NOT_FITTED, FitError, Unbracketed, band_line, bracketed, corner_frequency,
+                               crossover_hz, decision_figures, edge_delays, fit_blocks, flip_point, full_scale,
+                               measured, model_tail, nominal, pole_less, power_law, printed, reset_delay,
+                               resolution_at, settled_cycles, step_error, time_constant)
 
 
 def dac_tail(band_current, scale, error, code):
@@ -18,6 +18,84 @@ def dac_tail(band_current, scale, error, code):
 def boundary_step(span, error):
     """A unit-boundary step of error LSB less one, with the LSB set by span as the model sets it."""
     return (1 + error) * span / (1023 + 7 * error)
+
+
+# BRACKETING SWEEPS
+
+class Threshold:
+    """A sweep measurement whose answer is the point where a step lies, with a record of each sweep."""
+
+    def __init__(self, at):
+        self.at = at
+        self.sweeps = []
+
+    def __call__(self, sweep):
+        self.sweeps.append(list(sweep))
+        if self.at > sweep[-1]:
+            raise Unbracketed(1, f"no step up to {sweep[-1]:g}")
+        if self.at < sweep[0]:
+            raise Unbracketed(-1, f"no step down to {sweep[0]:g}")
+        return self.at
+
+
+def test_bracketed_at_once_runs_the_first_sweep_alone():
+    measure = Threshold(3.5)
+    assert bracketed(measure, [4.0, 1.0, 2.0, 3.0], (-100, 100), "a bound") == (3.5, pytest.approx([1, 2, 3, 4]))
+    assert measure.sweeps == [[1, 2, 3, 4]]
+
+
+def test_bracketed_widens_above_with_the_sweep_spacing():
+    measure = Threshold(6.5)
+    result, sweep = bracketed(measure, [0.0, 1.0, 3.0], (-100, 100), "a bound")
+    assert result == 6.5
+    assert measure.sweeps == [[0, 1, 3], [0, 1, 3, 4, 6]] + [[0, 1, 3, 4, 6, 8, 12]]
+    assert list(sweep) == [0, 1, 3, 4, 6, 8, 12]
+
+
+def test_bracketed_widens_below_mirrored():
+    measure = Threshold(-5.0)
+    result, sweep = bracketed(measure, [0.0, 1.0, 3.0], (-100, 100), "a bound")
+    assert result == -5.0
+    assert list(sweep) == [-9, -7, -3, -2, 0, 1, 3]
+
+
+def test_bracketed_widens_a_range_by_doubling_steps():
+    measure = Threshold(12.0)
+    result, sweep = bracketed(measure, [5.0, 9.0], (-1, 20), "a bound", step=1)
+    assert result == 12.0
+    assert list(sweep) == [5, 9, 10, 12]
+
+
+@pytest.mark.parametrize("at, end", [(150.0, "100"), (-150.0, "-100")])
+def test_bracketed_stops_at_its_bound_with_the_reason(at, end):
+    measure = Threshold(at)
+    with pytest.raises(FitError, match=f"reached {end}, the widest a fault allows"):
+        bracketed(measure, [0.0, 10.0, 20.0], (-100, 100), "the widest a fault allows")
+    assert measure.sweeps[-1][0 if at < 0 else -1] == float(end)
+
+
+@pytest.mark.parametrize("points, bound, step", [([1.0], (0, 10), None), ([1.0, 2.0], (1.5, 10), None),
+                                                 ([1.0, "x"], (0, 10), None), ([1.0, math.nan], (0, 10), None),
+                                                 ([1.0], (0, 10), -1.0), ([1.0], (0, 10), 0.0)])
+def test_bracketed_rejects_bad_sweeps(points, bound, step):
+    with pytest.raises(FitError):
+        bracketed(Threshold(1.0), points, bound, "a bound", step=step)
+
+
+def test_bracketed_rejects_a_side_of_zero():
+    def measure(sweep):
+        raise Unbracketed(0, "garbled")
+
+    with pytest.raises(FitError, match="not 0"):
+        bracketed(measure, [1.0, 2.0], (0, 10), "a bound")
+
+
+def test_bracketed_passes_other_errors_on():
+    def measure(sweep):
+        raise FitError("ngspice failed")
+
+    with pytest.raises(FitError, match="ngspice failed"):
+        bracketed(measure, [1.0, 2.0], (0, 10), "a bound")
 
 
 # POWER LAW
@@ -130,6 +208,23 @@ def test_corner_rejects_bad_sweeps(freq, magnitude):
         corner_frequency(freq, magnitude)
 
 
+@pytest.mark.parametrize("freq, pole, side", [(np.logspace(5, 6, 41), 8e6, 1), (np.logspace(7, 9, 81), 1e6, -1)])
+def test_corner_past_an_end_names_that_end(freq, pole, side):
+    with pytest.raises(Unbracketed) as short:
+        corner_frequency(freq, single_pole(freq, pole))
+    assert short.value.side == side
+
+
+def test_corner_found_once_sweep_widens():
+    def measure(decades):
+        freq = np.logspace(decades[0], decades[-1], int(40 * (decades[-1] - decades[0])) + 1)
+        return corner_frequency(freq, single_pole(freq, 30e9 / 1e3))
+
+    pole, decades = bracketed(measure, [5.0, 7.0], (-1, 10), "a bound", step=1)
+    assert pole == pytest.approx(30e6, rel=0.02)
+    assert list(decades) == [5, 7, 8]
+
+
 def test_pole_less_subtracts_time_constants():
     pole, guarded = pole_less(10e6, 20e6)
     assert pole == pytest.approx(20e6, rel=1e-12)
@@ -231,6 +326,60 @@ def test_resolution_rejects_unreached_input(small):
     offsets = np.arange(-30e-12, 31e-12, 4e-12)
     with pytest.raises(FitError):
         resolution_at(offsets, np.full(len(offsets), 200e-12), 1e-12, small)
+
+
+def sampler_run(skews, flip, resolution=300e-12):
+    """A sampler that reads early below flip and resolves more slowly nearer it, and a PFD of 150 ps."""
+    skews = np.asarray(skews)
+    early = (skews < flip).astype(int)
+    decision = resolution + 60e-24 / np.maximum(np.abs(skews - flip), 1e-12)
+    up = 150e-12 + np.maximum(skews, 0)
+    down = 150e-12 + np.maximum(-skews, 0)
+    return skews, early, decision, up, down
+
+
+def test_decision_figures_of_known_sampler():
+    skews = np.arange(-20e-12, 41e-12, 4e-12)
+    figures = decision_figures(*sampler_run(skews, 13e-12))
+    assert figures["bb_offset"] == pytest.approx(-14e-12, abs=1e-18)
+    assert figures["pfd_reset_delay"] == pytest.approx(150e-12, rel=1e-9)
+    assert figures["unresolved"] == 0
+
+
+@pytest.mark.parametrize("flip, side", [(60e-12, 1), (-30e-12, -1), (35e-12, 1), (-14e-12, -1)])
+def test_decision_figures_short_side(flip, side):
+    skews = np.arange(-20e-12, 41e-12, 4e-12)
+    with pytest.raises(Unbracketed) as short:
+        decision_figures(*sampler_run(skews, flip))
+    assert short.value.side == side
+
+
+@pytest.mark.parametrize("skews, side", [(np.arange(20e-12, 81e-12, 4e-12), -1),
+                                         (np.arange(-80e-12, -19e-12, 4e-12), 1)])
+def test_decision_figures_need_the_pfd_window(skews, side):
+    with pytest.raises(Unbracketed) as short:
+        decision_figures(*sampler_run(skews, float(np.mean(skews)) + 1e-12))
+    assert short.value.side == side
+
+
+def test_sampler_sweep_widens_to_a_far_decision_point():
+    pins = 20e-12
+
+    def measure(offsets):
+        return decision_figures(*sampler_run(np.asarray(offsets) - pins, 120e-12))
+
+    figures, sweep = bracketed(measure, np.array([6.0, 14, 20, 24, 27, 30, 32, 34, 36, 38, 41, 44, 50, 58, 68]) * 1e-12,
+                               (-1e-9, 1e-9), "a bound")
+    assert -figures["bb_offset"] == pytest.approx(120e-12, abs=8e-12)
+    assert sweep[-1] > 140e-12
+
+
+def test_sampler_sweep_fails_past_its_bound():
+    def measure(offsets):
+        return decision_figures(*sampler_run(np.asarray(offsets) - 20e-12, 2e-9))
+
+    with pytest.raises(FitError, match="every decision reads early.*reached 1e-09, the sampler is broken"):
+        bracketed(measure, np.arange(6, 70, 4) * 1e-12, (-1e-9, 1e-9), "the sampler is broken")
 
 
 def test_reset_delay_of_model_pfd():
