@@ -12,6 +12,7 @@ BAND_BITS = 5
 CODE_STEP_GUESS = 1.8e-4
 CODE_MARGIN = 16
 CYCLES = (5, 9)            # rising zero crossings of the ring between which it is timed
+SLOWEST = 8                # a ring this many times slower than the target is in no band's reach of it
 
 
 class StartCodeError(RuntimeError):
@@ -29,12 +30,13 @@ def ring_frequency(ring, folder, band, int_code, f_guess):
     """Frequency of the ring in the ring bench's deck (bias chain and quadrature core).
 
     A ring much slower than f_guess does not reach its last timed crossing in the run, which is then
-    made again for half the frequency.
+    made again for half the frequency, down to f_guess / SLOWEST.
     """
     name = f"ring_{band}_{int_code}"
     first, last = CYCLES
     deck = os.path.join(folder, name + ".sp")
-    for guess in (f_guess, f_guess / 2):
+    guesses = [f_guess / 2 ** k for k in range(SLOWEST.bit_length())]
+    for guess in guesses:
         period = 1 / guess
         control = [
             ".control",
@@ -63,7 +65,9 @@ def ring_frequency(ring, folder, band, int_code, f_guess):
         found = re.findall(r"^ring_hz = (\S+)", result.stdout, re.M)
         if len(found) == 1:
             return float(found[0])
-    raise StartCodeError(f"no ring frequency at band {band}, integral code {int_code}: see {deck[:-3]}.log")
+    raise StartCodeError(f"no ring frequency at band {band}, integral code {int_code} down to "
+                         f"{guesses[-1] / 1e6:.4g} MHz, 1/{SLOWEST} of the target, below which no band "
+                         f"could reach it: see {deck[:-3]}.log")
 
 
 def find_start_codes(folder, ring_hz):
