@@ -99,9 +99,9 @@ benches:
 
 
 # CROSSINGS
-# Each block bench and the ring bench once at ss, -40 C, low R and C and at ff, 125 C, high R and C,
-# both at 1.71 V. Outside CI; results in build/crossings.
-crossings:
+# Every bench of crossings/almquad.toml at ss, -40 C, low R and C and at ff, 125 C, high R and C, both
+# at 1.71 V, as many at once as the machine has cores. Outside CI; results in build/crossings.
+crossings: cosim $(PRESET) model
 	bash tools/crossings.sh
 
 # CLOSED LOOP AT TT
