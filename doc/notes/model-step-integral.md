@@ -65,3 +65,19 @@ A doubled integral gain moves the last edge by 73 ps and fails the row. A halved
 | `check_count_errors` | 0 | 0 |
 
 The patched model locks 36 LSB nearer mid-code, so the check run starts the transistor ring 43 LSB below its own lock code while the model starts 6.5 LSB below its own. The transistor lag grows to 778 ps by the ninth edge, and the model's peaks at 269 ps and falls to 109 ps by the tenth. The codes still match, because the feedback stays late in both runs and the code ramps from 541 to 549 in each. The settling run's figures are the same in both runs, since the settling run does not use the model. The model-only runs above show that a doubled gain fails the row even from a start that keeps the model's lock point.
+
+## Other corners
+
+`signoff sim` of the `loop` bench on this tree, unpatched (schematic; settling run with behavioural oscillator and divider):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `check_code` (model's lock code) | 578 (583.5) | 517 (523.0) | 523 (528.9) |
+| `step_mismatch_pct` | 17.28 | 13.63 | 18.61 |
+| `step_code_mismatch_lsb` | 0 | 0 | 0 |
+| `check_correction_pct` | 53.37 | 68.50 | 97.93 |
+| `check_first_early` | 0 | 0 | 0 |
+| `check_count_errors` | 0 | 0 | 0 |
+| CPU minutes of the bench | 15.9 | 18.7 | 31.1 |
+
+At ss_hot the transistor top leads the model by up to 22 ps from the fifth edge on, and at ff_cold by up to 38 ps from the fifth edge on, ending 21 ps earlier. The ff_cold run shared the cores with other runs (its settling run alone took 18.7 CPU minutes, against 21.1 for the whole bench in the last CI run).
