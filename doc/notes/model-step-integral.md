@@ -80,4 +80,4 @@ The patched model locks 36 LSB nearer mid-code, so the check run starts the tran
 | `check_count_errors` | 0 | 0 | 0 |
 | CPU minutes of the bench | 15.9 | 18.7 | 31.1 |
 
-At ss_hot the transistor top leads the model by up to 22 ps from the fifth edge on, and at ff_cold by up to 38 ps from the fifth edge on, ending 21 ps earlier. The ff_cold run shared the cores with other runs (its settling run alone took 18.7 CPU minutes, against 21.1 for the whole bench in the last CI run).
+At ss_hot the transistor top lags the model by up to 18 ps over the first three edges and leads it by up to 27 ps from the fifth edge on, and at ff_cold by up to 38 ps from the fifth edge on, ending 21 ps earlier. The ff_cold run shared the cores with other runs (its settling run alone took 18.7 CPU minutes, against 21.1 for the whole bench in the last CI run).
