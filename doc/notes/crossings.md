@@ -9,7 +9,7 @@ The sign-off corners pair slow process with heat and fast process with cold. The
 
 `crossings/almquad.toml` is a configuration of its own with these two as its corners, so `signoff` writes each corner's header. It includes `crossings/corners.limits.toml` in place of the locked limits. That file carries every locked row that a bench here measures, under the locked row's name and with the locked limit: the ring, loop, model, hold, divider release and `int_dac_step` rows. `lock_typical` and `power`, which the specification holds at tt alone, and the quadrature and duty rows, which have no bench yet, are left out. Its benches are those of `signoff/almquad.toml` but the logic bench, which has no corner. The configuration lives outside `signoff/`, so CI never runs it. The model and loop benches at both crossings would take CI past its CPU budget.
 
-`make crossings` builds the co-simulated logic, the preset program and the model bench, and then `tools/crossings.sh` runs `signoff sim` for every bench at both corners, as many at once as the machine has cores (`JOBS` sets another count), longest first. Each run lands in `build/crossings/BENCH_CORNER`, and the script prints every row's verdict and fails on a missed row or a bench that gave no figures. A `signoff run` would leave out the block decks, which hold no row. The whole set takes about 110 CPU minutes, most of it in the two loop benches.
+`make crossings` builds the co-simulated logic, the preset program and the model bench, and then `tools/crossings.sh` runs `signoff sim` for every bench at both corners, as many at once as the machine has cores (`JOBS` sets another count), longest first. Each run lands in `build/crossings/BENCH_CORNER`, and the script prints every row's verdict and fails on a missed row or a bench that gave no figures. A `signoff run` would leave out the block decks, which hold no row. The whole set took 125 CPU minutes and 32 wall minutes with four runs at once, 54 of them in the two loop benches.
 
 ## What broke and was mended
 
@@ -20,10 +20,22 @@ The start codes, the fit of the behavioural oscillator and the check run found t
 
 ## Figures
 
-Every figure below comes from the schematic (no layout is drawn), from `signoff sim` of `crossings/almquad.toml`, one bench at a time, on the design before the proportional path, logic and model changes that were made alongside the fits. The loop figures come from the one `make crossings` run of the same design. They are this design's figures, not the final ones.
+Every figure below comes from the schematic (no layout is drawn), on the design before the proportional path, logic and model changes that were made alongside the fits, so they are this design's figures and not the final ones. The ring, hold, model and block deck figures come from `signoff sim` of `crossings/almquad.toml`, one bench at a time, and the `make crossings` run of the same design repeated each of them exactly. The loop, noise and `int_dac_step` figures come from that `make crossings` run alone.
 
 | Row or figure | Limit | `ss_cold_low` | `ff_hot_high` | Run |
 |---|---|---|---|---|
+| `loop.start_error_ps` | at least 500 | 4604 | 4567 | `loop` bench, settling run (behavioural oscillator and divider fitted at the crossing) |
+| `loop.lock_error_ps` | at most 100 | 12.75 | 3.82 | `loop` bench, settling run |
+| `loop.static_phase_ps` | ±40 | 9.67 | 1.08 | `loop` bench, settling run |
+| `loop.hunting_rms_ps` | at most 3 | **3.10** | 1.96 | `loop` bench, settling run |
+| `loop.early_values` | at least 2 | 2 | 2 | `loop` bench, settling run |
+| `loop.check_count_errors` | at most 0 | 0 | 0 | `loop` bench, check run (transistors) |
+| `loop.check_correction_pct` | at least 50 | 99.6 | 105.0 | `loop` bench, check run |
+| `loop.check_first_early` | at most 0 | 0 | 0 | `loop` bench, check run |
+| `loop.step_mismatch_pct` | at most 20 | 12.28 | 19.13 | check run and the model's step |
+| Start codes, fit codes, settled code | | 7, 553; 521 and 585; 552.7 | 22, 472; 440 and 504; 469.3 | `loop` bench |
+| Model lock code and static phase | | 551.8, 31.4 ps | 471.2, 10.6 ps | `loop` bench (model) |
+| Check run power | | 9.16 mW | 10.70 mW | `loop` bench, check run |
 | `ring.fmin_mhz` | at most 400 | 362.1 | 207.2 | `ring` bench |
 | `ring.fmax_mhz` | at least 600 | 1218.3 | 816.8 | `ring` bench |
 | `ring.overlap_pct` | at least 5 | 7.52 | 11.98 | `ring` bench |
@@ -34,6 +46,8 @@ Every figure below comes from the schematic (no layout is drawn), from `signoff 
 | `hold.ref_stop_mv` | at most 5 | **5.96** | 0.12 | `hold` bench |
 | `hold.powerup_us` | at most 5 | 2.70 | 2.23 | `hold` bench |
 | `div.release_spread_ps` | at most 1667 | 1458.3 | 1458.3 | `div` bench |
+| `int_dac_step.kick_ps` | at most 5 | **5.32** | **6.12** | `int_dac_step` bench |
+| `noise.rj_ps` (ring, replica, bias chain lines) | | 17.34 (13.37, 10.06, 4.33) | 14.16 (10.05, 8.45, 4.95) | `noise` bench (estimate) |
 | `model.bandwidth_mhz` (worst case) | 1 to 4 | 2.83 | 2.98 | `model` bench (model fitted at the crossing) |
 | `model.peaking_db` (worst case) | at most 3 | 2.70 | **4.49** | `model` bench |
 | `model.rj_ps` | at most 12 | **15.85** | **13.73** | `model` bench (estimate) |
@@ -42,7 +56,7 @@ Every figure below comes from the schematic (no layout is drawn), from `signoff 
 | Random jitter with the integral code held, linear sum | | 18.24, 17.34 | 14.68, 14.16 | `model` bench (estimate) |
 | Reference cycles with `lock` low in the noise run | | **163** | 0 | `model` bench |
 
-The model bench took 9.3 and 8.9 CPU minutes and the ring bench 5.5 and 4.0. The worst bandwidth is N = 8 with 5 ps of sampler jitter at both crossings. The worst peaking is N = 10 at `ss_cold_low` and N = 12 at `ff_hot_high`, both with 5 ps, where the bang-bang path's gain is highest. At `ff_hot_high` the fitted ripple pole is 5.9 MHz, under the 8 MHz that the architecture keeps it above, and K_f is 0.77. At `ss_cold_low` K_f falls to 0.57 to 0.62 and the N = 8 lock point sits in band 0 at code 718.
+The model bench took 9.3 and 8.9 CPU minutes, the ring bench 5.5 and 4.0 alone, and the loop bench 29.5 and 24.2 in the shared run (settling run 17.0 and 16.7, check 6.9 and 4.5). Both settling runs lock, every check-run figure is in line, and the check run counts 12 ring cycles in every feedback period at both crossings. At `ss_cold_low` the model's static phase (31.4 ps) sits 22 ps from the settling run's, which follows the sampler offset that the fit puts at 30 ps there. The worst bandwidth is N = 8 with 5 ps of sampler jitter at both crossings. The worst peaking is N = 10 at `ss_cold_low` and N = 12 at `ff_hot_high`, both with 5 ps, where the bang-bang path's gain is highest. At `ff_hot_high` the fitted ripple pole is 5.9 MHz, under the 8 MHz that the architecture keeps it above, and K_f is 0.77. At `ss_cold_low` K_f falls to 0.57 to 0.62 and the N = 8 lock point sits in band 0 at code 718.
 
 Block decks at the crossings:
 
@@ -63,6 +77,8 @@ Block decks at the crossings:
 
 ## What stays listed
 
+- Hunting at `ss_cold_low` (3.10 ps rms against 3), as in the earlier loop run at this crossing (doc/notes/loop-start-codes.md).
+- The `int_dac` kick across a segment boundary (5.32 and 6.12 ps against 5), which no earlier run measured at the crossings.
 - `hold.ref_stop_mv` at `ss_cold_low` (5.96 mV against 5), where the hold switch in `cp_filter` has the least overdrive.
 - The output buffer's trim range, which misses 50% at `ss_cold_low` and reaches it only at the end of the range at `ff_hot_high`. The buffer is reworked with the duty bench.
 - The duty detector's offset at `ss_cold_low` (0.63% of duty against the 0.2% of the duty budget). The chopped trim search cancels such an offset in the logic bench, but no transistor run has shown it at the crossing.
