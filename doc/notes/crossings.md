@@ -56,7 +56,7 @@ Every figure below comes from the schematic (no layout is drawn), on the design 
 | Random jitter with the integral code held, linear sum | | 18.24, 17.34 | 14.68, 14.16 | `model` bench (estimate) |
 | Reference cycles with `lock` low in the noise run | | **163** | 0 | `model` bench |
 
-The model bench took 9.3 and 8.9 CPU minutes, the ring bench 5.5 and 4.0 alone, and the loop bench 29.5 and 24.2 in the shared run (settling run 17.0 and 16.7, check 6.9 and 4.5). Both settling runs lock, every check-run figure is in line, and the check run counts 12 ring cycles in every feedback period at both crossings. At `ss_cold_low` the model's static phase (31.4 ps) sits 22 ps from the settling run's, which follows the sampler offset that the fit puts at 30 ps there. The worst bandwidth is N = 8 with 5 ps of sampler jitter at both crossings. The worst peaking is N = 10 at `ss_cold_low` and N = 12 at `ff_hot_high`, both with 5 ps, where the bang-bang path's gain is highest. At `ff_hot_high` the fitted ripple pole is 5.9 MHz, under the 8 MHz that the architecture keeps it above, and K_f is 0.77. At `ss_cold_low` K_f falls to 0.57 to 0.62 and the N = 8 lock point sits in band 0 at code 718.
+The model bench took 9.3 and 8.9 CPU minutes, the ring bench 5.5 and 4.0 alone, and the loop bench 29.5 and 24.2 in the shared run (settling run 17.0 and 16.7, check 6.9 and 4.5). Both settling runs lock, every check-run figure is in line, and the check run counts 12 ring cycles in every feedback period at both crossings. At `ss_cold_low` the model's static phase (31.4 ps) sits 22 ps from the settling run's, close to the 30 ps sampler offset that the fit puts there. The worst bandwidth is N = 8 with 5 ps of sampler jitter at both crossings. The worst peaking is N = 10 at `ss_cold_low` and N = 12 at `ff_hot_high`, both with 5 ps, where the bang-bang path's gain is highest. At `ff_hot_high` the fitted ripple pole is 5.9 MHz, under the 8 MHz that the architecture keeps it above, and K_f is 0.77. At `ss_cold_low` K_f falls to 0.57 to 0.62 and the N = 8 lock point sits in band 0 at code 718.
 
 Block decks at the crossings:
 
