@@ -67,6 +67,7 @@ FIT_TIME = 22e-9       # fit runs; the ring is read from FIT_FROM on
 FIT_FROM = 8e-9
 TAIL_DRAIN = 1.0       # held drain of the sensing tails: the ring's mean tail voltage is 0.98 V at tt
 CHECK_CYCLES = 10
+MAX_FITS = 4                # oscillator fits before the bench gives up on bracketing the target
 # Feedback lag at the check run's first compared edge, beyond the settled static phase. In a run at tt
 # with 100 ps the lag first grew by 40 ps while the filter's mean offset built up from hold, which hid
 # the correction, so the lag is twice that.
@@ -631,11 +632,17 @@ def main():
         fit = fit_oscillator(band, int_code)
         fits = 1
         predicted = fit_code(fit, RING_HZ)
-        if not inside_fit(fit, predicted):
+        # Each refit moves to where the last one put the target, until a fit brackets it. A code
+        # past the DAC's range is a ring that this band cannot reach.
+        while not inside_fit(fit, predicted):
+            if not 0 <= predicted <= 1023 or fits == MAX_FITS:
+                sys.exit(f"fit: {RING_HZ / 1e6:g} MHz falls at code {predicted:.1f} after {fits} fits in band "
+                         f"{band}, outside codes 0 to 1023 or not bracketed")
             print(f"fit: {RING_HZ / 1e6:g} MHz falls at code {predicted:.1f}, outside the fit, so it is "
                   f"fitted again around it", file=sys.stderr)
             fit = fit_oscillator(band, int(round(predicted)))
             fits += 1
+            predicted = fit_code(fit, RING_HZ)
         settle_run(band, int_code, fit, params["replica_pole_hz"])
         try:
             settled = loop_figures(os.path.join(OUT, "settle.txt"), vdd=VDD, ref_period=REF_PERIOD,
