@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, R16 to R27 came from a second reading of the plan and a reading of the first closed loop's netlists and waveforms, and R28 to R32 from a reading of the reworked loop's netlists, benches and CI waveforms. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, R16 to R27 came from a second reading of the plan and a reading of the first closed loop's netlists and waveforms, R28 to R32 from a reading of the reworked loop's netlists, benches and CI waveforms, and R33 to R38 from a reading of the logic and the fitted model. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,4 +172,33 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - ``benches/start_codes.py`` finds the band and integral code at the bench's own corner and N from six short runs of the bias chain and quadrature core. The behavioural oscillator's fit is made around the start code and again around the target's code when that falls outside it. The check run starts from the lock code of the model fitted at the corner, whose ring is interpolated between the two bracketing runs of the start-code search.
      - The loop bench run once outside CI at the slow-cold crossing and at N = 8 at ss_hot (doc/notes/loop-start-codes.md): both locked (12.8 and 9.4 ps of largest error) and neither needed a second fit. The noise bench and the model's block fits find their lock codes the same way. The check run now starts from the lock code and static phase of the model fitted at the corner, so the fitted model's offset against the whole transistor top shows in the check rows.
-
+   * - R33
+     - ``band_search`` flagged a rail only when band 0 counted 72 or more or band 31 56 or fewer (the ring 12.5% off), but the integral path reaches only about ±9% inside the lock window. A ring 9 to 12.5% off at an end band neither locked nor raised ``cal_error``, and ``STATUS`` cycled search, acquisition and tracking.
+     - serious
+     - ``cal_error`` is raised on behaviour: the integral code rails, or settles outside codes 64 to 959 while tracking, in band 0 below the window or in band 31 above it, or a walk after a rail or slip ends on the end band it began at with the ring beyond it. The count thresholds (73 and 57) come from the lock window's reach at K_f 0.97 (doc/notes/logic-calibration-end-bands.md).
+     - Logic bench, ``cal_error`` group: band 0 fast and band 31 slow by 10.5, 11 and 12% reach ``cal_error`` in 10.5 to 14.7 µs with ``lock`` low, and ``cal_reach`` at 9% with K_f 0.97 locks at both ends (row ``logic_cal_error``).
+   * - R34
+     - ``model_agreement`` could not see the integral path. The check run and the model's step case both tracked at 1/32 LSB from the first cycle, so the code moved by about 0.3 LSB, and doubling the model's integral DAC gain moved the last edge by 0.13 ps. The model also left out the code register's half period.
+     - serious
+     - The check run and the model's step case start six LSB below the fitted model's lock code and acquire at one LSB a cycle, so the code ramps through the lock code within the ten cycles. Phase errors and integral codes are compared edge by edge (``step_mismatch_pct``, ``step_code_mismatch_lsb``). The model's integral DAC takes its code on the falling reference edge.
+     - ``loop`` bench at every corner: ``step_mismatch_pct`` (row ``model_agreement``) and ``step_code_mismatch_lsb``. Outside CI, the model's integral DAC gain doubled by a planted patch gave 327.6% against 17.3% unpatched at tt (doc/notes/model-step-integral.md).
+   * - R35
+     - The block fits swept ranges sized on the three corners, so at the slow-cold crossing the sampler's decision point lay past the sweep and neither the model nor the loop bench gave a figure.
+     - serious
+     - Every block fit and the start-code search widen their sweeps until they bracket what they measure and stop only past a stated physical bound. The loop bench refits its oscillator until a fit brackets the target code. The crossings have a configuration of their own (``crossings/almquad.toml``), so signoff writes each crossing's header (doc/notes/fit-sweep-bracket.md).
+     - ``make crossings`` runs every bench, the model and loop benches included, at both crossings; figures and listed misses in doc/notes/crossings.md. ``tests/test_model_fit.py`` and ``tests/test_start_codes.py`` cover a sweep that brackets at once, one that widens and one that never brackets.
+   * - R36
+     - Peaking was 3.44 and 4.34 dB at tt and ss_hot against 3 dB, because the crossover spread 1.14 over N and 1.54 from its lowest case (ss_hot, N = 12) to its highest (ff_cold, N = 8) (``Vprop_fs`` grows with the band current at the lock point, and K_f is highest at ff_cold), so the integral corner sat near half the crossover at N = 12.
+     - serious
+     - ``icp_ref`` is four copies of the constant-gm current less 2.5 copies of the CTAT current, so the pump follows the corner as ``Vprop_fs/K_f`` does, and ``cp_filter`` switches mirror units per mode (×1.08 at N = 10, ×1.13 at N = 12) from the buffered mode bits. The crossover sits near 1.97 MHz ±6.2% over N and corners (β 0.23 to 0.26), the ripple capacitor was cut to keep its pole over 8 MHz at ss_hot, and the tracking Ki is 1/64 LSB, the accumulator's smallest step, which puts the integral corner at 0.15 to 0.17 of the crossover at 5 ps (doc/notes/model-peaking.md, doc/notes/gain-ripple-pole.md).
+     - ``model`` bench at every corner: ``crossover_n8_mhz`` to ``crossover_n12_mhz`` and ``crossover_spread_pct`` (project row ``crossover_spread``), rows ``bandwidth``, ``peaking`` and ``random_jitter``. The planted fault ``cp_filter_pump_double`` fails ``bandwidth``.
+   * - R37
+     - The model's divider gave the first ``fb`` edge N ring cycles after the release where the transistors give N − 1, the loop bench's behavioural oscillator followed the tail current with no replica pole, and the model's ``int_dac`` followed the logic at once.
+     - moderate
+     - The model holds ``div2`` low under ``load`` as the transistors do, and ``fit_divider`` stops unless the transistor divider restarts N − 1 ring cycles after the releasing edge. The behavioural oscillator senses the tail current through the fitted replica pole (39 to 74 MHz; the 10 to 14 MHz seen in the step response also holds the step's input RC and ``vtoi``'s pole, doc/notes/loop-replica-pole.md). The model registers the code on the falling reference edge (doc/notes/model-divider-restart.md).
+     - Block fits at every corner (the divider restart check), the step comparison of R34, and ``hunting`` from the settling run with the pole in (row ``hunting``).
+   * - R38
+     - ``load`` was raised on reference edges in ALIGN and in RELOAD, so a reference stopping in either left ``load`` high, the dividers and feedback clock stopped, and ``ref_monitor`` could not see the dead reference.
+     - moderate
+     - The live flag falls only on feedback edges, so it cannot clear ``load`` by itself. ``ref_monitor`` watches ``load`` from ``pclk`` and, after 16 ``pclk`` edges with it high, resets the reference domain as the live flag does, which clears ``load`` and restarts the feedback clock. The watch needs ``pclk`` running and below about 700 MHz (doc/notes/logic-load-stop.md).
+     - Logic bench, ``reference`` group: ``load_stop`` cases stop the reference in ALIGN at N = 12 and 8 and in RELOAD from 12 to 8 and 8 to 12; ``ref_dead`` comes 0.67 to 0.97 µs after the stop and the loop relocks when the reference returns (row ``logic_reference``).

@@ -20,19 +20,19 @@ Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on t
 
 ## Logic
 
-The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `almquad_ctrl` as its top. It is lint-clean in `verilator --lint-only -Wall`, and `make synth` maps it to sky130_fd_sc_hd with Yosys (`read_slang`) in 22455 µm² of cells by the tt Liberty file, before placement.
+The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `almquad_ctrl` as its top. It is lint-clean in `verilator --lint-only -Wall`, and `make synth` maps it to sky130_fd_sc_hd with Yosys (`read_slang`) in 25293 µm² of cells by the tt Liberty file, before placement.
 
 | Module | Clock | Does |
 |---|---|---|
-| `sequencer` | `ref_clk` | Bias settle, band search, divider load, acquisition, tracking and lock. Holds the PFD and pump in every count window, at a mode change and while the reference is not live |
-| `band_search` | `ref_clk` | Five-step SAR over the band by counting feedback edges in 64-cycle windows, then one window at the next code up, keeping the nearer. A mode change walks one code at a time on 16-cycle windows and ends with the full windows |
+| `sequencer` | `ref_clk` | Bias settle, band search, divider load, acquisition, tracking and lock. Holds the PFD and pump in every count window, at a mode change and while the reference is not live. Acquisition starts from the search's residual, 32 codes a half count from mid-code inside the lock window. Raises `cal_error` when the code rails, or settles past the lock window while tracking, in band 0 below it or band 31 above it, and when a walk after a rail or slip ends on the end band it began at with the ring beyond it |
+| `band_search` | `ref_clk` | Five-step SAR over the band by counting feedback edges in 64-cycle windows. The last trial that read fast is the upper candidate, and the nearer of the last two is kept, read in half counts from the count and the sampler's decision at each end of its window. A count of 73 or more at band 0, or 57 or fewer at band 31, flags a rail at once (the lock window's reach at K_f 0.97, plus one count). A mode change walks one code at a time on 16-cycle windows and ends with the full windows |
 | `integral_path` | `ref_clk` | Accumulator with first-order sigma-delta, Ki halved at each change of sign of `early` from its acquisition value to its tracking value, and back to acquisition after a loss of lock. While tracking, a one-sided run of 32 cycles doubles Ki every 4 cycles, twice at most, until the next change of sign |
 | `lock_detect` | `ref_clk` | Lock after `lock_cycles` cycles with both decisions seen, no slip and the integral code inside 64 to 959. Loss of lock on a slip (a reference period with no feedback edge or two), on `at_rail`, or on a one-sided run of `loss_run` cycles. A slip or a rail makes the sequencer walk the band again |
-| `ref_monitor` | `fb_clk` | Live-reference flag and the sticky `ref_dead`. The reference domain is held in reset while the flag is low |
+| `ref_monitor` | `fb_clk`, `pclk` | Live-reference flag and the sticky `ref_dead`. The reference domain is held in reset while the flag is low, and also after `load` has been high for 16 `pclk` edges, because a reference lost in the cycle that loads the dividers stops the feedback clock. This watch needs `pclk` running and below about 700 MHz |
 | `duty_trim` | `ref_clk` | Binary search of the 31-unit trim in each chop state, then the mean of the two codes, and ±1 tracking bursts in both chop states |
 | `regs` | `pclk` | APB registers and two-flop status synchronisers |
 
-`hold` comes from a flip-flop that is set asynchronously by reset and by the live flag, and it falls on the reference edge that clears the dividers' `load`, so the divider restarts on the edge that the loop compares first. Bias and ring are enabled from `regs` at reset release, so the feedback clock and the monitor run with the reference dead. A returning reference restarts the sequencer at bias settle and band search.
+`hold` comes from a flip-flop that is set asynchronously by reset, by the live flag and by the load watch, and it falls on the reference edge that clears the dividers' `load`, so the divider restarts on the edge that the loop compares first. Bias and ring are enabled from `regs` at reset release, so the feedback clock and the monitor run with the reference dead. A returning reference restarts the sequencer at bias settle and band search.
 
 ### Register map
 
@@ -43,10 +43,10 @@ The control logic is synthesisable SystemVerilog under `rtl/`, one module a file
 | 0x00 | CTRL | [0] `en` (1), [2:1] `mode` 0, 1, 2 for N = 8, 10, 12 (2), [3] `search_bypass` (0), [4] `preset_enable` (0), [5] `duty_enable` (1) |
 | 0x01 | BAND | [4:0] band used when the search is bypassed (16) |
 | 0x02 | INT_PRESET | [9:0] integral start code with `preset_enable` (512) |
-| 0x03 | KI | [7:0] acquisition Ki (64), [15:8] tracking Ki (2), in 1/64 of an integral LSB a cycle |
+| 0x03 | KI | [7:0] acquisition Ki (64), [15:8] tracking Ki (1), in 1/64 of an integral LSB a cycle |
 | 0x04 | TIMING | [7:0] bias settle in reference cycles (140), [15:8] reference cycles with the integral path held after the release (11) |
 | 0x05 | TRIM | [4:0] trim code while `duty_enable` is 0 (15) |
-| 0x06 | LOCK_CFG | [7:0] one-sided run that drops lock (64), [15:8] cycles of alternating decisions for lock (64) |
+| 0x06 | LOCK_CFG | [7:0] one-sided run that drops lock (128), [15:8] cycles of alternating decisions for lock (64) |
 | 0x08 | STATUS | [0] `lock`, [1] `ref_dead` (write 1 to clear), [2] `cal_error`, [3] `at_rail`, [4] `duty_error`, [7:5] state, [12:8] band (read only apart from bit 1) |
 | 0x09 | INT_CODE | [9:0] integral code (read only) |
 | 0x0A | TRIM_STATUS | [4:0] trim code, [9:5] code found in chop state 0, [14:10] in chop state 1 (read only) |
@@ -61,7 +61,7 @@ The logic bench and the model bench (`benches/model_bench.sv`, below) share the 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the model bench's figures and the noise lines come from the CI run of this design on a clean clone (`.ci/run` on the last commit of the fitted model's work, SIGNOFF OPEN; an earlier CI run of the same design gave every figure the same), and a table that names another run carries that run's figures. The loop bench's settling-run figures come from a behavioural oscillator and divider fitted to the transistors at the corner, which stand for the quadrature core, the output path and the dividers. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner. Jitter figuresThat CI run took 146.2 CPU minutes for the whole `signoff run` and about 35 wall minutes for `.ci/run` on 8 cores with nothing else running. By bench, at tt, ss_hot and ff_cold: loop 17.7, 17.5 and 21.1 CPU minutes, model 8.1, 7.9 and 8.4, ring 4.8, 4.4 and 5.9, noise 4.1, 3.8 and 4.2, `int_dac_step` 2.7, 2.5 and 2.9, hold 0.9, 0.8 and 1.0, and the logic bench 0.17. The two planted faults took 495 s of wall time. The earlier CI run of the same design took 134.6 CPU minutes.the logic bench 0.15. The two planted faults took 488 s of wall time.
+Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the model bench's figures and the noise lines come from the CI run of this design on a clean clone (`.ci/run` on the last commit of the fitted model's work, SIGNOFF OPEN; an earlier CI run of the same design gave every figure the same), and a table that names another run carries that run's figures. The loop bench's settling-run figures come from a behavioural oscillator and divider fitted to the transistors at the corner, which stand for the quadrature core, the output path and the dividers. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner. The tables below that name the CI run carry the figures of the CI run before the flat proportional gain; the Model bench and Noise budget sections and `signoff/pending` carry the figures of this design's own `signoff sim` runs at each corner.
 
 ### Specification rows
 
@@ -139,22 +139,24 @@ The `model` bench (`benches/model.py`) fits the real-number model to short trans
 | `noise` | The noise bench's sources at the N = 12 lock point (ring, bias chain, replica and proportional path as frequency noise, dividers and sampler as reference edge jitter) injected as seeded sequences of 2^17 reference cycles into the locked model. The time-interval error of the ring's edges is integrated from 10 kHz to 25 MHz, once with the integral path live (`rj_ps`, hunting and sigma-delta included) and once with its code held (`rj_frozen_ps`), beside the noise budget's linear sum (`rj_linear_ps`) |
 | `step` | The loop bench's check run in the model (below) |
 
-Model figures in the CI run of this design (model fitted to schematic block runs at each corner):
+Model figures from `signoff sim` runs of this design's model bench at each corner (model fitted to schematic block runs at the corner):
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Bandwidth, worst case (`model.bandwidth_mhz`) | 1 to 4 MHz | 2.94 | 2.79 | 3.50 |
-| Peaking, worst case (`model.peaking_db`) | at most 3 dB | **3.44** | **4.34** | 2.55 |
-| Linear loop at the worst cases, bandwidth and peaking | | 3.61, 3.48 | 3.35, 4.56 | 4.40, 2.64 |
-| Random jitter, integral path live (`model.rj_ps`) | at most 12 ps | **12.24** | **12.57** | 11.24 |
-| Random jitter, integral code held (`model.rj_frozen_ps`) | | 13.88 | 13.33 | 13.51 |
-| Linear sum of the same sources (`model.rj_linear_ps`) | | 12.97 | 13.26 | 12.59 |
-| Cold start, worst (`model.coldstart_us`) | at most 20 µs | 15.73 | 16.39 | 15.54 |
+| Crossover at N = 8, 10, 12 from the fits (`model.crossover_n8_mhz` and on), MHz | | 1.91, 1.85, 1.89 | 1.96, 2.00, 2.03 | 1.98, 2.09, 2.02 |
+| Crossover spread over N (`model.crossover_spread_pct`) | at most 20% | 3.39 | 3.33 | 5.46 |
+| Bandwidth, worst case (`model.bandwidth_mhz`) | 1 to 4 MHz | 2.84 | 3.33 | 3.07 |
+| Peaking, worst case (`model.peaking_db`) | at most 3 dB | 1.11 | 1.18 | 0.99 |
+| Linear loop at the worst cases, bandwidth and peaking | | 3.54, 1.25 | 3.89, 1.35 | 3.52, 1.23 |
+| Random jitter, integral path live (`model.rj_ps`) | at most 12 ps | 10.62 | 9.96 | 10.72 |
+| Random jitter, integral code held (`model.rj_frozen_ps`) | | 11.92 | 10.56 | 12.79 |
+| Linear sum of the same sources (`model.rj_linear_ps`) | | 11.19 | 10.74 | 11.36 |
+| Cold start, worst (`model.coldstart_us`) | at most 20 µs | 15.28 | 15.18 | 15.18 |
 | Lock drops after lock, drift runs' drops and rail cycles | | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 
-Peaking is worst at N = 12 with 5 ps of sampler jitter, where the bang-bang path's integral corner sits near half the crossover; the model and the architecture's linear equations agree on it, so the miss is the design's (doc/notes/model-peaking.md). The live random jitter is lower than the frozen one, because the integral path takes out flicker below about 100 kHz that the proportional path alone leaves; the replica and ring lines, both over their budgets, keep it above 12 ps at tt and ss_hot. `doc/plots/jitter_transfer_ss_hot.png` shows the jitter transfer at ss_hot, the worst corner, made by `tools/plot_transfer.py` from the bench's transfer records at ss_hot in the CI run of this design (model).
+The proportional gain is flat over N and corners by construction. `vtoi`'s full-scale input grows with the band current at the lock point and K_f is highest at ff_cold, so `cp_filter` switches extra mirror units into both pumps per mode (×1.08 at N = 10, ×1.13 at N = 12, from the buffered mode bits), and `bias_gen` makes `icp_ref` from four copies of its constant-gm current less 2.5 copies of its CTAT current, so the pump rises at ss_hot and falls at ff_cold as the gain needs. Over the nine cases the fitted crossover is 1.85 to 2.09 MHz (β 0.23 to 0.26). The tracking Ki is 1/64 LSB, the accumulator's smallest step, which puts the integral corner at 0.15 to 0.17 of the crossover at 5 ps of sampler jitter, slightly above the 0.15 that the plan asks; a higher crossover would take ss_hot's linear bandwidth past 4 MHz, so it was not raised (doc/notes/model-peaking.md). The live random jitter is lower than the frozen one, because the integral path takes out flicker below about 100 kHz that the proportional path alone leaves. `doc/plots/jitter_transfer_ss_hot.png` shows the jitter transfer at ss_hot, made by `tools/plot_transfer.py` from the transfer records of this design's model bench run at ss_hot (model).
 
-The planted fault `tests/faults/cp_filter_pump_double.patch` draws both pump mirrors with four units where two give 40 µA. The fit measures 78 and 81 µA, and the model's bandwidth rises to 5.73 MHz at tt (`signoff sim` of the patched copy), which fails the bandwidth row; its peaking falls to 1.53 dB and its random jitter to 8.83 ps, which shows the trade that doc/notes/model-peaking.md describes.
+The planted fault `tests/faults/cp_filter_pump_double.patch` draws both base pump mirrors with four units where two set the pump. The fit measures 84.6 and 87.6 µA at N = 8, and the model's bandwidth rises to 6.42 MHz at tt (`signoff sim` of the patched copy before the logic and model changes were merged), which fails the bandwidth row; its peaking falls to 0.67 dB and its random jitter to 7.91 ps.
 
 ### Noise budget
 
@@ -217,7 +219,7 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the co-simulated logic (`build/cosim/loop_host.so`, and `loop_host_track.so` at the tracking step for the loop's check run), the preset program, the logic bench, the model bench and the reset test, lints the RTL and synthesises it with Yosys |
+| `make` | Builds the co-simulated logic (`build/cosim/loop_host.so`, and `loop_host_check.so` with one cycle of phase settle for the loop's check run), the preset program, the logic bench, the model bench and the reset test, lints the RTL and synthesises it with Yosys |
 | `make model` | Builds the model bench (`build/model/model_bench`, Verilator), which `benches/model.py` and the loop bench run |
 | `make logic` | Builds the logic bench (`build/logic/logic_bench`, Verilator) and the reset test (`build/logic/logic_reset.vvp`, Icarus), which `benches/logic.py` runs |
 | `make test` | What CI runs: the pytest tests of `tools/`, then `signoff run` on every configuration in `signoff/`, with the CPU time of each command bench and of each whole run |
@@ -237,10 +239,10 @@ The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 referenc
 
 - Start codes: `benches/start_codes.py` finds the band and integral code for N x 50 MHz at the bench's own corner and N from six short runs of the bias chain and quadrature core (a band search at code 512, then the code between two bracketing runs), about 0.45 CPU minutes.
 - Fit runs: the bias chain, a held `cp_filter`, the real `osc_path` and the tail copies, 22 ns each, at the start code less and plus 32 LSB, fitted again around the code that the line gives for the target when it falls outside the two. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
-- Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp`, (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The host shim writes the start codes over APB and releases the logic's reset, the logic's reset synchroniser and sequencer take reference edges 1.5 ns apart up to the edge that sets `load`, and the edge at 16 ns clears `hold` and `load`, so the feedback then starts about 5 ns late against the next edge. `benches/loop.py` reads the count of those edges and the levels at the release from the RTL in Icarus. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/32 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
+- Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp`, (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset behind one pole at the block fits' replica pole, and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The host shim writes the start codes over APB and releases the logic's reset, the logic's reset synchroniser and sequencer take reference edges 1.5 ns apart up to the edge that sets `load`, and the edge at 16 ns clears `hold` and `load`, so the feedback then starts about 5 ns late against the next edge. `benches/loop.py` reads the count of those edges and the levels at the release from the RTL in Icarus. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/64 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
 - Model: the loop bench makes the model bench's block fits at N = 12, whose lock point also gives the start codes above, and the model's cold start, whose mean integral code and static phase over its last 64 cycles are the fitted model's lock point.
-- Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) at the fitted model's lock code, with the logic at its tracking step from the start. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle; it places that edge 200 ps before the feedback against the model's static phase, so that any offset between the fitted model and the whole transistor top shows in the check rows. Over ten reference cycles it counts the ring cycles in each feedback period, measures the share of the 200 ps removed, reads the sampler's first decision and measures the supply power.
-- Step comparison: the model's `step` case repeats the check run in the model, from the same band, code and first phase error. `step_mismatch_pct` is the largest difference of the two phase errors over the ten edges as a share of the step (the first error less the model's static phase), the `model_agreement` row.
+- Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) in the fitted model's lock band, six LSB below its lock code, with the logic built with one cycle of phase settle (`build/cosim/loop_host_check.so`), so the integral path acquires at one LSB a cycle from the third edge and passes the lock code within the run. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle. It places that edge 200 ps before the feedback against the model's static phase. Over ten reference cycles the run counts the ring cycles in each feedback period, measures the share of the 200 ps removed by the tenth edge, reads the sampler's first decision and the integral code ahead of each edge, and measures the supply power.
+- Step comparison: the model's `step` case repeats the check run in the model from the same band, code and first phase error. `step_mismatch_pct`, the `model_agreement` row, is the largest difference of the two phase errors over edges 1 to 10 as a share of the step (the first error less the model's static phase), and `step_code_mismatch_lsb` is the largest difference of the integral codes over edges 0 to 10. With the model's integral DAC gain doubled by a planted patch, `step_mismatch_pct` reads 327.6% at tt against 17.3% unpatched (doc/notes/model-step-integral.md, loop bench runs outside CI before the per-mode pump was merged).
 
 In the CI run of this design the settling run locks at every corner with 8.05 to 19.59 ps of largest error over its last 20 cycles and 1.60 to 2.96 ps rms of hunting over its last 40. The check run starts from the fitted model's lock code (583.5, 522.9 and 528.9 against the settling run's 584.0, 522.5 and 526.8 at tt, ss_hot and ff_cold) and static phase (12.9, 24.8 and 6.2 ps), counts 12 ring cycles in every feedback period, reads the first decision as late, and removes 85.2, 96.2 and 113.2% of its start lag. The model's step from the same start differs from the transistors' by 16.8, 9.5 and 16.5% of the step at most. At tt the transistor top hardly corrects over the first two edges (201 and 196 ps against the model's 194 and 166 ps) and ends 30 ps later than the model. At ff_cold it tracks the model for four edges and then runs past the model's static phase, ending about 20 ps earlier. Every loop row is met at every corner. Hunting at ss_hot is the closest, 2.96 ps against 3, because the lock code there sits near the integral DAC's 511/512 unit carry (doc/notes/loop-hunting.md).
 
