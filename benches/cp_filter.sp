@@ -20,12 +20,15 @@ XMp_icp_hold icp_hold nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9
 XMp_iprop_hold iprop_hold nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMp_icp_release icp_release nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMp_iprop_release iprop_release nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMp_icp_up icp_up nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMp_icp_up icp_up_src nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMp_iprop_up iprop_up nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMp_icp_dn icp_dn nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMp_icp_dn icp_dn_src nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMp_iprop_dn iprop_dn nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMp_icp_off icp_off nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMp_iprop_off iprop_off nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* the static pumps' icp_ref currents, for the pump's gain from icp_ref
+Vsense_icp_up icp_up_src icp_up 0
+Vsense_icp_dn icp_dn_src icp_dn 0
 
 * CLOCK SOURCES
 * The drivers invert, so each rising clock edge comes from a falling source edge at 10 ns plus the offset
@@ -134,6 +137,10 @@ let iup_n12_ua = (-i(Vsense_up)[1] + i(Vsense_off)[1])*1e6
 let idn_n12_ua = (i(Vsense_dn)[1] - i(Vsense_off)[1])*1e6
 echo "iup_n12_ua = $&iup_n12_ua"
 echo "idn_n12_ua = $&idn_n12_ua"
+* The pump's gain from icp_ref is the mirror ratio of its units, which sets the proportional gain
+* with the bias chain's icp_ref; the mean of the up and down pumps'
+let pump_gain_n12 = (iup_n12_ua/i(Vsense_icp_up)[1] + idn_n12_ua/i(Vsense_icp_dn)[1])/2e6
+echo "pump_gain_n12 = $&pump_gain_n12"
 let i_up = -i(Vsense_up) + i(Vsense_off)
 let i_dn = i(Vsense_dn) - i(Vsense_off)
 let mismatch = (i_up - i_dn)/((i_up + i_dn)/2)*100

@@ -331,15 +331,37 @@ module logic_bench;
   endtask
 
   // REFERENCE LOST AFTER LOCK
+  // The reference returns at a random phase, and the sequencer must pass through a band search
+  // before any locked state.
+  task automatic return_and_relock(output real return_delay, output real lock_us);
+    real return_time;
+    int start;
+    int order_errors;
+    bit searched;
+
+    return_delay = real'($urandom_range(0, 19999));
+    start_reference(return_delay);
+    return_time = $realtime;
+    order_errors = 0;
+    searched = 1'b0;
+    start = ref_edges;
+    while (!lock && ref_edges - start < LOCK_LIMIT_CYCLES) begin
+      @(posedge ref_clk);
+      if (dut.u_ctrl.status_state == STATE_SEARCH && dut.u_ctrl.band_start) searched = 1'b1;
+      if (!searched && dut.u_ctrl.status_state != STATE_SETTLE && dut.u_ctrl.status_state != STATE_SEARCH)
+        order_errors++;
+    end
+    check(searched && order_errors == 0,
+          $sformatf("no band search before the loop restarted (%0d cycles out of order)", order_errors));
+    lock_from(return_time, lock_us);
+  endtask
+
   task automatic reference_loss_case(input int ratio, input logic level);
     real lock_us;
     real stop_time;
     real return_delay;
     int start;
     int fall_fb;
-    real return_time;
-    int order_errors;
-    bit searched;
 
     begin_case("reference_loss");
     apply_set(NOMINAL);
@@ -354,23 +376,7 @@ module logic_bench;
     check(hold, "hold low when lock fell");
 
     #(2.0e6 - ($realtime - stop_time));
-    return_delay = real'($urandom_range(0, 19999));
-    start_reference(return_delay);
-    return_time = $realtime;
-
-    // The sequencer must pass through a band search before any locked state.
-    order_errors = 0;
-    searched = 1'b0;
-    start = ref_edges;
-    while (!lock && ref_edges - start < LOCK_LIMIT_CYCLES) begin
-      @(posedge ref_clk);
-      if (dut.u_ctrl.status_state == STATE_SEARCH && dut.u_ctrl.band_start) searched = 1'b1;
-      if (!searched && dut.u_ctrl.status_state != STATE_SETTLE && dut.u_ctrl.status_state != STATE_SEARCH)
-        order_errors++;
-    end
-    check(searched && order_errors == 0,
-          $sformatf("no band search before the loop restarted (%0d cycles out of order)", order_errors));
-    lock_from(return_time, lock_us);
+    return_and_relock(return_delay, lock_us);
     check_band(ratio);
     end_case($sformatf("N=%0d nominal stopped %s", ratio, level ? "high" : "low"),
              $sformatf("fall_fb_cycles=%0d return_ps=%.0f lock_us=%.2f", fall_fb, return_delay, lock_us));
@@ -388,10 +394,6 @@ module logic_bench;
     real stop_time;
     real dead_us;
     real return_delay;
-    real return_time;
-    int start;
-    bit searched;
-    int order_errors;
 
     begin_case("load_stop");
     apply_set(NOMINAL);
@@ -417,22 +419,7 @@ module logic_bench;
           $sformatf("load %b, hold %b, lock %b with the reference stopped", load, hold, lock));
 
     #(STOP_TIME - ($realtime - stop_time));
-    return_delay = real'($urandom_range(0, 19999));
-    start_reference(return_delay);
-    return_time = $realtime;
-
-    order_errors = 0;
-    searched = 1'b0;
-    start = ref_edges;
-    while (!lock && ref_edges - start < LOCK_LIMIT_CYCLES) begin
-      @(posedge ref_clk);
-      if (dut.u_ctrl.status_state == STATE_SEARCH && dut.u_ctrl.band_start) searched = 1'b1;
-      if (!searched && dut.u_ctrl.status_state != STATE_SETTLE && dut.u_ctrl.status_state != STATE_SEARCH)
-        order_errors++;
-    end
-    check(searched && order_errors == 0,
-          $sformatf("no band search before the loop restarted (%0d cycles out of order)", order_errors));
-    lock_from(return_time, lock_us);
+    return_and_relock(return_delay, lock_us);
     end_case($sformatf("N=%0d nominal %s stopped %s", ratio, reload ? "RELOAD" : "ALIGN",
                        level ? "high" : "low"),
              $sformatf("ref_dead_us=%.2f return_ps=%.0f lock_us=%.2f", dead_us, return_delay, lock_us));

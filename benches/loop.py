@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import functools
+import math
 import os
 import resource
 import subprocess
@@ -550,6 +551,15 @@ def model_run(name, case, params, arguments, required):
     return values, steps
 
 
+def model_coldstart(name, params):
+    """The model's cold start at DIVIDE; its figures, or an exit when it does not lock."""
+    locked, steps = model_run(name, "coldstart", params, [f"+phase={MODEL_PHASE}"],
+                              ["lock_us", "band", "code_mean", "static_phase_ps"])
+    if locked["lock_us"] < 0:
+        sys.exit(f"model cold start: no lock in the run, see {OUT}/{name}.log")
+    return locked, steps
+
+
 def fit_model():
     """Block fits at this corner for DIVIDE; fit_blocks raises unless every input of the model is set."""
     try:
@@ -618,16 +628,6 @@ def main():
         figures.update(loop)
         names.update({name: "whole loop on transistors" for name in loop})
     else:
-        # MODEL LOCK POINT
-        before = child_cpu()
-        locked, _ = model_run("model_coldstart", "coldstart", params, [f"+phase={MODEL_PHASE}"],
-                              ["lock_us", "band", "code_mean", "static_phase_ps"])
-        model_cpu = child_cpu() - before
-        if locked["lock_us"] < 0:
-            sys.exit(f"model cold start: no lock in the run, see {OUT}/model_coldstart.log")
-        model_band = int(locked["band"])
-        model_static = locked["static_phase_ps"] * 1e-12
-
         # SETTLING RUN
         fit = fit_oscillator(band, int_code)
         fits = 1
@@ -655,6 +655,22 @@ def main():
         del settled["power_mw"]  # the behavioural oscillator draws nothing
         figures.update(settled)
         names.update({name: "settling run (behavioural oscillator and divider)" for name in settled})
+
+        # MODEL LOCK POINT, SET ON THE SETTLING RUN'S
+        # The ring deck's frequency at the lock code, which f_point takes, and the closed transistor
+        # loop's lock code differ by a few LSB, and each LSB moves the phase by gamma * T (about 4 ps)
+        # every cycle, 40 ps over the ten compared cycles. So the model's ring is moved by gamma times
+        # the difference of the two lock codes, and the check run and the model's step then start the
+        # same number of LSB below their own lock codes.
+        before = child_cpu()
+        first, _ = model_coldstart("model_coldstart_fit", params)
+        gamma = fitted[f"fit_gamma_ppm_n{DIVIDE}"] * 1e-6
+        trim = math.exp(gamma * (first["code_mean"] - code))
+        params = {**params, "f_point": params["f_point"] * trim}
+        locked, _ = model_coldstart("model_coldstart", params)
+        model_cpu = child_cpu() - before
+        model_band = int(locked["band"])
+        model_static = locked["static_phase_ps"] * 1e-12
 
         # CHECK RUN FROM NEAR THE MODEL'S LOCK POINT
         check_code = int(round(locked["code_mean"])) + CHECK_CODE_OFFSET
@@ -702,7 +718,8 @@ def main():
         compared = {"step_mismatch_pct": mismatch, "step_code_mismatch_lsb": code_difference,
                     "step_ps": step * 1e12, "check_code": check_code, "model_band": model_band,
                     "model_code": locked["code_mean"], "model_static_phase_ps": model_static * 1e12,
-                    "settled_code": code}
+                    "settled_code": code, "model_fit_code": first["code_mean"],
+                    "model_ring_trim_ppm": (trim - 1) * 1e6}
         figures.update(compared)
         names.update({
             "step_mismatch_pct": (f"largest |transistor - model| phase error over reference edges 1 to "
@@ -715,9 +732,14 @@ def main():
                            f"code {CHECK_CODE_OFFSET:+d} LSB (model)"),
             "step_ps": "check run's first phase error less the model's static phase (check run and model)",
             "model_band": "band of the fitted model's cold start, taken by the check run (model)",
-            "model_code": "mean integral code of the fitted model's cold start over its last 64 cycles (model)",
-            "model_static_phase_ps": "mean fb - ref of the fitted model's cold start over its last 64 "
-                                     "cycles (model)",
+            "model_code": ("mean integral code of the model's cold start over its last 64 cycles, with its "
+                           "ring moved by model_ring_trim_ppm (model)"),
+            "model_fit_code": ("the same with the ring as fitted, before the move onto the settling run's "
+                               "lock code (model)"),
+            "model_ring_trim_ppm": ("move of the model's ring frequency, gamma times model_fit_code less "
+                                    "settled_code (model and settling run)"),
+            "model_static_phase_ps": "mean fb - ref of the model's cold start over its last 64 "
+                                     "cycles, ring moved (model)",
             "settled_code": "mean integral code over the settling run's last 40 cycles (settling run)",
         })
         for name, value in fitted.items():

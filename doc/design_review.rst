@@ -180,7 +180,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R34
      - ``model_agreement`` could not see the integral path. The check run and the model's step case both tracked at 1/32 LSB from the first cycle, so the code moved by about 0.3 LSB, and doubling the model's integral DAC gain moved the last edge by 0.13 ps. The model also left out the code register's half period.
      - serious
-     - The check run and the model's step case start six LSB below the fitted model's lock code and acquire at one LSB a cycle, so the code ramps through the lock code within the ten cycles. Phase errors and integral codes are compared edge by edge (``step_mismatch_pct``, ``step_code_mismatch_lsb``). The model's integral DAC takes its code on the falling reference edge.
+     - The check run and the model's step case start six LSB below the fitted model's lock code and acquire at one LSB a cycle, so the code ramps through the lock code within the ten cycles. Phase errors and integral codes are compared edge by edge (``step_mismatch_pct``, ``step_code_mismatch_lsb``). The model's integral DAC takes its code on the falling reference edge. The model's ring frequency is moved onto the settling run's lock code before its cold start, so both runs start six LSB below their own lock code; unmoved, the model's lock code sat 1.7 to 4.7 LSB above the closed transistor loop's, and each LSB moved the phase about 4 ps a cycle (doc/notes/model-step-lock-code.md).
      - ``loop`` bench at every corner: ``step_mismatch_pct`` (row ``model_agreement``) and ``step_code_mismatch_lsb``. Outside CI, the model's integral DAC gain doubled by a planted patch gave 327.6% against 17.3% unpatched at tt (doc/notes/model-step-integral.md).
    * - R35
      - The block fits swept ranges sized on the three corners, so at the slow-cold crossing the sampler's decision point lay past the sweep and neither the model nor the loop bench gave a figure.

@@ -147,6 +147,25 @@ def check_figures(path, divide, static_phase_s, cycles=10, ring="ring", early="e
     }
 
 
+def compared_runs(transistor, model, cycles, what):
+    """The transistor and model records at reference edges 0 to cycles, as two float arrays.
+
+    Raises WaveformError for a window of no cycle, a record too short for it, or one that is not finite.
+    """
+    if cycles < 1:
+        raise WaveformError(f"cycles must be 1 or more, not {cycles}")
+    runs = []
+    for name, values in (("transistor", transistor), ("model", model)):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or len(values) < cycles + 1:
+            raise WaveformError(f"{name}: {values.size} {what}, edges 0 to {cycles} needed")
+        values = values[:cycles + 1]
+        if not np.all(np.isfinite(values)):
+            raise WaveformError(f"{name}: non-finite {what}")
+        runs.append(values)
+    return runs
+
+
 def step_mismatch(transistor, model, step, cycles=10):
     """Largest |transistor - model| over edges 1 to cycles, in percent of the step.
 
@@ -155,37 +174,19 @@ def step_mismatch(transistor, model, step, cycles=10):
     phase, so it is the lag the model must remove to settle. Edge 0 is left out because the model's
     run is started at the transistors' first error.
     """
-    if cycles < 1:
-        raise WaveformError(f"cycles must be 1 or more, not {cycles}")
     if not np.isfinite(step) or step == 0:
         raise WaveformError(f"step of {step}: the comparison needs a nonzero step")
-    runs = []
-    for name, errors in (("transistor", transistor), ("model", model)):
-        errors = np.asarray(errors, dtype=float)
-        if errors.ndim != 1 or len(errors) < cycles + 1:
-            raise WaveformError(f"{name}: {errors.size} phase errors, edges 0 to {cycles} needed")
-        errors = errors[:cycles + 1]
-        if not np.all(np.isfinite(errors)):
-            raise WaveformError(f"{name}: non-finite phase error")
-        runs.append(errors)
-    difference = np.abs(runs[0][1:] - runs[1][1:])
-    return float(100 * np.max(difference) / abs(step))
+    ours, theirs = compared_runs(transistor, model, cycles, "phase errors")
+    return float(100 * np.max(np.abs(ours[1:] - theirs[1:])) / abs(step))
 
 
 def code_mismatch(transistor, model, cycles=10):
     """Largest |transistor - model| integral code over reference edges 0 to cycles, in LSB."""
-    if cycles < 1:
-        raise WaveformError(f"cycles must be 1 or more, not {cycles}")
-    runs = []
-    for name, codes in (("transistor", transistor), ("model", model)):
-        codes = np.asarray(codes, dtype=float)
-        if codes.ndim != 1 or len(codes) < cycles + 1:
-            raise WaveformError(f"{name}: {codes.size} codes, edges 0 to {cycles} needed")
-        codes = codes[:cycles + 1]
-        if not np.all(np.isfinite(codes)) or np.any(codes < 0) or np.any(codes > 1023):
+    ours, theirs = compared_runs(transistor, model, cycles, "codes")
+    for name, codes in (("transistor", ours), ("model", theirs)):
+        if np.any(codes < 0) or np.any(codes > 1023):
             raise WaveformError(f"{name}: code outside 0 to 1023")
-        runs.append(codes)
-    return float(np.max(np.abs(runs[0] - runs[1])))
+    return float(np.max(np.abs(ours - theirs)))
 
 
 # MODEL BENCH OUTPUT

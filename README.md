@@ -110,20 +110,22 @@ These hold the lines of the architecture's budgets that the specification's rows
 
 ### Logic bench
 
-These figures come from one `logic` bench run of this design, with the sampler model's jitter drawn afresh at every decision (doc/notes/model-sampler-seed.md), the model with the real RTL, nominal parameters unless a set is named. The bench and the reset test took about 10 CPU seconds together.
+These figures come from the `logic` bench in the CI run of this design on a clean clone, with the sampler model's jitter drawn afresh at every decision (doc/notes/model-sampler-seed.md), the model with the real RTL, nominal parameters unless a set is named. The bench and the reset test took 0.23 CPU minutes together.
 
 | Group | Cases | Result |
 |---|---|---|
-| Cold start | N = 8, 10, 12, four start phases, nominal, low and high sets (36) | all lock, 13.7 to 17.3 µs from reset release, band within two counts of the best |
-| Mode change | every change between N = 8, 10 and 12 at each set (18) | `lock` falls 4 cycles after the write, lock back in 7.0 to 14.8 µs, shortest `clk_out` period 804 ps at N = 12 (limit 767 ps) |
-| Reference | 1 ms late start, stopped high and low after lock at each N, dead from reset held low and high (9) | `lock` falls 17 to 19 feedback cycles after the stop, band search before the restart, relock in 14.5 to 15.8 µs, `ref_dead` read 0.9 µs after reset |
-| Band edge | target 1.7% below bands 1 to 9 at each N (27) | lock in 14.8 to 19.9 µs, no cycle at a rail |
-| Calibration error | ring at 0.45 and 1.6 times its range (2) | `cal_error` at 10.5 and 12.6 µs with `lock` low |
+| Cold start | N = 8, 10, 12, four start phases, nominal, low and high sets (36) | all lock, 13.72 to 15.59 µs from reset release |
+| Mode change | every change between N = 8, 10 and 12 at each set (18) | `lock` falls 4 cycles after the write, lock back in 7.83 to 15.31 µs, shortest `clk_out` period 804.3 ps at N = 12 (limit 767 ps) |
+| Reference | 1 ms late start, stopped high and low after lock at each N, dead from reset held low and high (9) | `lock` falls 18 to 19 feedback cycles after the stop, band search before the restart, relock in 13.83 to 15.00 µs, `ref_dead` read 0.90 µs after reset |
+| Reference stopped while `load` is high | stopped high and low in ALIGN and in RELOAD, at N = 8 and 12 (4) | `ref_dead` 0.67 to 0.97 µs after the stop, within the 0.90 µs of the dead-reference case, and relock in 13.82 to 14.44 µs when it returns |
+| Band edge | target 1.7% below bands 1 to 9 at each N (27) | lock in 13.93 to 16.09 µs, no cycle at a rail |
+| Calibration error | ring at 0.45 and 1.6 times its range; ring 10.5, 11 and 12% beyond band 0 at N = 8 and band 31 at N = 12 (8) | `cal_error` with `lock` low at 10.50 to 15.75 µs, no band walk |
+| Calibration reach | ring 9% beyond band 0 at N = 8 and band 31 at N = 12, K_f 0.97 (2) | lock in 15.29 and 15.81 µs, at codes 148 and 941 |
 | Duty | offset ±3.6%, comparator offset ±25 mV (4) | 49.83 to 49.91% after the search, inside the after-trim budget of 50 ± 0.53% |
 | Drift | ±6.41% ramp over 20000 cycles after lock at N = 8 and 12 (4) | lock held, integral code 159 to 826 |
-| Loss of lock | forced one-sided runs of up to 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 66 cycles with Ki back at acquisition at once and relocks in 7.6 µs; the ramps drop lock on the slip and relock in 9.7 and 12.1 µs; the 15% step fails |
+| Loss of lock | forced one-sided runs of 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 130 cycles with Ki back at acquisition at once and relocks in 10.30 µs; the ramps drop lock on the slip and relock in 9.00 and 11.94 µs; the 15% step fails |
 
-The 15% step is the one miss. The model's ring jumps by 15% in one step with `lock` high, so 112 `clk_out` periods (about four reference cycles) are shorter than the faster mode's less 8% before `lock_detect` sees the slip and drops `lock` eight cycles after the step. No logic clocked by the reference can drop `lock` before the first short period. The loop then walks the band and relocks in 9.7 µs. `doc/notes/logic-loss-of-lock.md` has the analysis, and the row stands in `signoff/pending`.
+The 15% step is the one miss. The model's ring jumps by 15% in one step with `lock` high, so 112 `clk_out` periods (about four reference cycles) are shorter than the faster mode's less 8% before `lock_detect` sees the slip and drops `lock` eight cycles after the step. No logic clocked by the reference can drop `lock` before the first short period. The loop then walks the band and relocks in 10.68 µs. `doc/notes/logic-loss-of-lock.md` has the analysis, and the row stands in `signoff/pending`.
 
 The planted fault `tests/faults/duty_trim_no_mean.patch` takes the second chop state's code in place of the mean at the end of the duty search. It leaves the comparator offset on the output (48.6 and 51.2% duty) and fails the two duty cases with the ±25 mV offset.
 
@@ -191,11 +193,11 @@ R12: the top band reaches 878.2 MHz at ss_hot on the schematic. An extracted rin
 
 ### Blocks at tt
 
-Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `bias_gen`, `band_dac`, `int_dac`, `delay_cell` and `bb_sampler` lines come from `signoff sim` runs of the final design, the others from the first loop's `make benches`, since those blocks and their decks did not change.
+Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `bias_gen` and `cp_filter` lines come from `signoff sim` runs of this design, the `band_dac`, `int_dac`, `delay_cell` and `bb_sampler` lines from `signoff sim` runs of the design before the flat proportional gain, and the others from the first loop's `make benches`, since those blocks and their decks did not change.
 
 | Block | Figures |
 |---|---|
-| `bias_gen` | 20.3 uA at each of eleven outputs, 266 uA from the supply, +793 ppm/K on `iband_ref` from -40 to 125 °C, 2.5 us from `en` to 90% of its current |
+| `bias_gen` | 20.3 uA at each of its ten other outputs and 18.2 uA at `icp_ref` (four copies of the constant-gm current less 2.5 of the CTAT current, so the pump follows the corner), 275 uA from the supply, +793 ppm/K on `iband_ref` from -40 to 125 °C, 2.5 us from `en` to 90% of its current |
 | `band_dac` | `Iband` 21.9 to 83.1 uA over codes 0 to 31, steps of 9.1% at code 0 and 3.8% at code 15 |
 | `int_dac` | 55.2 uA full scale at `Iband` 49.8 uA (1.11 `Iband`), 0.14 LSB DNL at 127 to 128, 0.08 LSB INL at 512, unit gate filter 6.4 kHz, 5.5 MHz with `hold` set |
 | `delay_cell` | 180 ps delay, 434 mV swing, 224 uA tail |
@@ -204,14 +206,14 @@ Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `
 | `div2` | divides by 2 at 600 and 800 MHz |
 | `div456` | divides by 4, 5 and 6, with `fb` high for 49.4 to 50.2% of its period |
 | `pfd` | 257 ps reset pulse in lock, both outputs held low by `hold` |
-| `cp_filter` | 39.4 uA up and 40.4 uA down, 10.0 kOhm, `vprop_ref` 0.890 V |
+| `cp_filter` | 47.5 uA up and 48.8 uA down at N = 8, 51.3 and 52.9 uA at N = 10, 53.6 and 55.3 uA at N = 12 from the deck's own reference, a gain of 2.69 from `icp_ref` at N = 12 (2.69 and 2.68 at ss_hot and ff_cold), 9.99 kOhm, `vprop_ref` 0.888 V |
 | `bb_sampler` | with its pins loaded as in the analog top: decision point 17.5 ps of `fb` delay at the pins, right decisions at -72, -32, -12 and +28 ps, resolution 63 to 108 ps |
 | `duty_detector` | reads 49.0% as low and 51.0% as high in both chop states |
 | `out_buffer` | 50.2% duty at mid-code, 46.2 to 54.8% over the trim range in steps of 0.28%, 2.35 mW |
 
 ### Crossings
 
-`make crossings` runs every block deck and the ring bench once at ss, -40 °C, low R and C and at ff, 125 °C, high R and C, both at 1.71 V. `doc/notes/crossings.md` has what broke and what was mended. The ring's lowest band was over 400 MHz at the slow-cold crossing and the band DAC's base was lowered for it; the ring bench rerun at both crossings then met the ring rows (379.9 and 212.0 MHz lowest, 1342.1 and 866.3 MHz highest, 16.6 and 19.4% overlap). The ring's drift margin at the slow-cold crossing, 0.06% against 1%, and the output buffer's trim range, which misses 50% at both crossings, stay listed.
+`make crossings` runs every bench but the logic bench once at ss, -40 °C, low R and C and at ff, 125 °C, high R and C, both at 1.71 V, through the configuration `crossings/almquad.toml`, whose corners are the two crossings and whose rows are the locked rows that its benches measure, with their limits. It lives outside `signoff/`, so CI does not run it. `doc/notes/crossings.md` has the figures of its run of this design (144.6 CPU minutes, schematic, before the model's ring was moved onto the settling run's lock code) and what broke and was mended. At both crossings the ring, hold, divider and check-run rows are met, the model locks from cold in 15.59 and 15.18 µs, and its bandwidth is 1.79 and 3.86 MHz with 1.56 and 1.14 dB of peaking. The step comparison (24.49 and 35.38%), the hunting at the slow-cold crossing (8.90 ps rms, one decision value), the model's random jitter there (16.21 ps), the `int_dac` kick (5.32 and 6.12 ps) and the output buffer's trim range stay listed.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -225,7 +227,7 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 | `make test` | What CI runs: the pytest tests of `tools/`, then `signoff run` on every configuration in `signoff/`, with the CPU time of each command bench and of each whole run |
 | `make sim` | Runs the loop bench at tt and writes `doc/plots/lock_tt.png` from its settling run |
 | `make benches` | Runs every block bench once at tt and prints figures and times |
-| `make crossings` | Runs every block bench, the ring bench and the hold bench at the two crossings, outside CI |
+| `make crossings` | Runs every bench but the logic bench at the two crossings through `crossings/almquad.toml`, outside CI (about 145 CPU minutes) |
 | `make loop-n` | Closes the whole loop on transistors at N = 8 and N = 10 at tt for 64 cycles, outside CI (about 40 CPU minutes each) |
 | `make loop-long` | Runs the whole loop on transistors at tt for 150 reference cycles, outside CI (about 90 CPU minutes) |
 

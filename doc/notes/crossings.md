@@ -71,7 +71,7 @@ The block deck figures below come from the earlier crossings run of the design b
 
 ## What stays listed
 
-- The step comparison at both crossings (24.49 and 35.38% against 20), as at ss_hot and ff_cold. The integral codes of the two runs agree at every edge, so the difference is in the phase response.
+- The step comparison at both crossings (24.49 and 35.38% against 20), as it was at ss_hot and ff_cold then. The integral codes of the two runs agree at every edge, so the difference is in the phase response. Since this run the model's ring is moved onto the settling run's lock code before the comparison, which took ss_hot from 32.32 to 12.92% (doc/notes/model-step-lock-code.md); the crossings have not been run with it.
 - Hunting at `ss_cold_low` (8.90 ps rms against 3, one decision value over the last 20 cycles). The proportional gain is lowest there (bandwidth 1.79 MHz), and the tracking step of 1/64 LSB gives long one-sided runs. Not yet analysed.
 - The model's random jitter at `ss_cold_low` (16.21 ps), with the ring and replica lines leading.
 - The `int_dac` kick across a segment boundary (5.32 and 6.12 ps against 5).
