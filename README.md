@@ -158,7 +158,7 @@ Model figures from `signoff sim` runs of this design's model bench at each corne
 
 The proportional gain is flat over N and corners by construction. `vtoi`'s full-scale input grows with the band current at the lock point and K_f is highest at ff_cold, so `cp_filter` switches extra mirror units into both pumps per mode (×1.08 at N = 10, ×1.13 at N = 12, from the buffered mode bits), and `bias_gen` makes `icp_ref` from four copies of its constant-gm current less 2.5 copies of its CTAT current, so the pump rises at ss_hot and falls at ff_cold as the gain needs. Over the nine cases the fitted crossover is 1.85 to 2.09 MHz (β 0.23 to 0.26). The tracking Ki is 1/64 LSB, the accumulator's smallest step, which puts the integral corner at 0.15 to 0.17 of the crossover at 5 ps of sampler jitter, slightly above the 0.15 that the plan asks; a higher crossover would take ss_hot's linear bandwidth past 4 MHz, so it was not raised (doc/notes/model-peaking.md). The live random jitter is lower than the frozen one, because the integral path takes out flicker below about 100 kHz that the proportional path alone leaves. `doc/plots/jitter_transfer_ss_hot.png` shows the jitter transfer at ss_hot, made by `tools/plot_transfer.py` from the transfer records of this design's model bench run at ss_hot (model).
 
-The planted fault `tests/faults/cp_filter_pump_double.patch` draws both base pump mirrors with four units where two set the pump. The fit measures 84.6 and 87.6 µA at N = 8, and the model's bandwidth rises to 6.42 MHz at tt (`signoff sim` of the patched copy before the logic and model changes were merged), which fails the bandwidth row; its peaking falls to 0.67 dB and its random jitter to 7.91 ps.
+The planted fault `tests/faults/cp_filter_pump_double.patch` draws both base pump mirrors with four units where two set the pump. The `cp_filter` deck then reads a gain of 4.99 from `icp_ref` at N = 12, against 2.5 to 3.06 in the project row `pump_gain` (`signoff sim` of the patched copy at tt), and that row is the one that CI's fault check reruns, in seconds at each corner. On the model bench the same patch made the fit read 84.6 and 87.6 µA at N = 8 and took the bandwidth to 6.42 MHz at tt, past the bandwidth row, with 0.67 dB of peaking and 7.91 ps of random jitter (`signoff sim` of the patched copy before the logic and model changes were merged).
 
 ### Noise budget
 
@@ -242,17 +242,17 @@ The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 referenc
 - Start codes: `benches/start_codes.py` finds the band and integral code for N x 50 MHz at the bench's own corner and N from six short runs of the bias chain and quadrature core (a band search at code 512, then the code between two bracketing runs), about 0.45 CPU minutes.
 - Fit runs: the bias chain, a held `cp_filter`, the real `osc_path` and the tail copies, 22 ns each, at the start code less and plus 32 LSB, fitted again around the code that the line gives for the target when it falls outside the two. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
 - Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp`, (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset behind one pole at the block fits' replica pole, and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The host shim writes the start codes over APB and releases the logic's reset, the logic's reset synchroniser and sequencer take reference edges 1.5 ns apart up to the edge that sets `load`, and the edge at 16 ns clears `hold` and `load`, so the feedback then starts about 5 ns late against the next edge. `benches/loop.py` reads the count of those edges and the levels at the release from the RTL in Icarus. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/64 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
-- Model: the loop bench makes the model bench's block fits at N = 12, whose lock point also gives the start codes above, and the model's cold start, whose mean integral code and static phase over its last 64 cycles are the fitted model's lock point.
-- Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) in the fitted model's lock band, six LSB below its lock code, with the logic built with one cycle of phase settle (`build/cosim/loop_host_check.so`), so the integral path acquires at one LSB a cycle from the third edge and passes the lock code within the run. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle. It places that edge 200 ps before the feedback against the model's static phase. Over ten reference cycles the run counts the ring cycles in each feedback period, measures the share of the 200 ps removed by the tenth edge, reads the sampler's first decision and the integral code ahead of each edge, and measures the supply power.
-- Step comparison: the model's `step` case repeats the check run in the model from the same band, code and first phase error. `step_mismatch_pct`, the `model_agreement` row, is the largest difference of the two phase errors over edges 1 to 10 as a share of the step (the first error less the model's static phase), and `step_code_mismatch_lsb` is the largest difference of the integral codes over edges 0 to 10. With the model's integral DAC gain doubled by a planted patch, `step_mismatch_pct` reads 327.6% at tt against 17.3% unpatched (doc/notes/model-step-integral.md, loop bench runs outside CI before the per-mode pump was merged).
+- Model: the loop bench makes the model bench's block fits at N = 12, whose lock point also gives the start codes above. After the settling run it runs the model's cold start, moves the model's ring frequency by γ (the fitted d ln f / d code) times the model's lock code less the settling run's, and runs the cold start again, whose mean integral code and static phase over its last 64 cycles are the lock point that the check run and the model's step start from (doc/notes/model-step-lock-code.md).
+- Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) in the model's lock band, six LSB below its lock code, with the logic built with one cycle of phase settle (`build/cosim/loop_host_check.so`), so the integral path acquires at one LSB a cycle from the third edge and passes the lock code within the run. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle. It places that edge 200 ps before the feedback against the model's static phase. Over ten reference cycles the run counts the ring cycles in each feedback period, measures the share of the 200 ps removed by the tenth edge, reads the sampler's first decision and the integral code ahead of each edge, and measures the supply power.
+- Step comparison: the model's `step` case repeats the check run in the model from the same band, code and first phase error. `step_mismatch_pct`, the `model_agreement` row, is the largest difference of the two phase errors over edges 1 to 10 as a share of the step (the first error less the model's static phase), and `step_code_mismatch_lsb` is the largest difference of the integral codes over edges 0 to 10. With the model's integral DAC gain doubled by a planted patch, `step_mismatch_pct` reads 608.9% at tt, since the patched model's tuning no longer follows the fitted γ and the move cannot put it on the transistors' lock code (`signoff sim` of the loop bench on a patched copy, outside CI, doc/notes/model-step-lock-code.md; 327.6% against 17.3% before the move, doc/notes/model-step-integral.md).
 
-In the CI run of this design the settling run locks at every corner with 8.05 to 19.59 ps of largest error over its last 20 cycles and 1.60 to 2.96 ps rms of hunting over its last 40. The check run starts from the fitted model's lock code (583.5, 522.9 and 528.9 against the settling run's 584.0, 522.5 and 526.8 at tt, ss_hot and ff_cold) and static phase (12.9, 24.8 and 6.2 ps), counts 12 ring cycles in every feedback period, reads the first decision as late, and removes 85.2, 96.2 and 113.2% of its start lag. The model's step from the same start differs from the transistors' by 16.8, 9.5 and 16.5% of the step at most. At tt the transistor top hardly corrects over the first two edges (201 and 196 ps against the model's 194 and 166 ps) and ends 30 ps later than the model. At ff_cold it tracks the model for four edges and then runs past the model's static phase, ending about 20 ps earlier. Every loop row is met at every corner. Hunting at ss_hot is the closest, 2.96 ps against 3, because the lock code there sits near the integral DAC's 511/512 unit carry (doc/notes/loop-hunting.md).
+CLOSEDLOOP_CI_PARAGRAPH
 
 `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the settling run at tt in the CI run (behavioural oscillator and divider, other blocks schematic).
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
-At tt, run alone with `signoff sim` on this design, the loop bench took 16.5 CPU minutes (settling run 11.7, check 3.2, align 0.8, start codes and fits 0.8) and met every loop row: 4638 ps start error, 11.3 ps largest error, -8.4 ps static phase, 2.61 ps rms hunting, two decision values, 12 ring cycles in every checked period, 69.4% correction, 11.2 mW. The ring bench took 4.1 and the `int_dac_step` bench 2.2 CPU minutes alone at tt, since each sweep now runs in one ngspice process (doc/notes/bench-cost.md). Outside CI the loop bench at the slow-cold crossing and at N = 8 at ss_hot locked with 12.8 and 9.4 ps of largest error (doc/notes/loop-start-codes.md). In the CI run of the design with every logic module, one ngspice thread a run and every bench sharing the cores, the loop bench took 20.3, 18.6 and 24.7 CPU minutes at tt, ss_hot and ff_cold, under the 30 minutes a corner, the ring bench 4.9, 4.6 and 6.2, the noise bench 4.7, 4.0 and 4.5 and the `int_dac_step` bench 3.7, 3.3 and 4.2. The ring bench's time-out is 45 minutes, since one earlier CI run timed it out at 20. CI prints these times for every bench.
+CPU_PARAGRAPH
 
 ## Layout of the repository
 

@@ -28,7 +28,21 @@ The model's step case was first rerun alone against the CI run's transistor reco
 
 ## Runs
 
-`signoff sim` of the `loop` bench at ss_hot with the fix (schematic; 26.6 CPU minutes, nothing else running): the model's lock code moved from 522.8 to 520.5 (438 ppm), both runs started at 515, and `step_mismatch_pct` is 12.92% (was 32.32%). Every other loop row held: 7.06 ps largest error, 5.44 ps static phase, 2.27 ps rms hunting, two decision values, 97.7% correction, 10.52 mW.
+`signoff sim` of the `loop` bench at each corner with the fix, one at a time with nothing else running (schematic; settling run with behavioural oscillator and divider, check run on transistors, model fitted at the corner):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `model_fit_code` (model's lock code as fitted) | 583.6 | 522.8 | 528.9 |
+| `settled_code` | 581.9 | 520.5 | 524.2 |
+| `model_ring_trim_ppm` | 316 | 438 | 962 |
+| `model_code` (moved) | 581.9 | 520.5 | 524.2 |
+| `check_code` | 576 | 515 | 518 |
+| `step_mismatch_pct` (at most 20) | 10.58 | 12.92 | 14.66 |
+| The same before the move (CI run) | 11.74 | 32.32 | 27.33 |
+| `check_correction_pct` (at least 50) | 78.79 | 97.69 | 67.88 |
+| CPU minutes of the bench | 24.3 | 26.6 | 30.1 |
+
+The largest differences now sit at the first two edges, where the transistor top's lag grows by 10 to 21 ps while the model's falls, as the filter's mean offset builds up from `hold` (doc/notes/model-step-integral.md). Every other loop row held at each corner; the settling run is unchanged, so `early_values` is still 1 at tt (row `settle_decisions`, listed).
 
 ## Planted fault
 
