@@ -191,7 +191,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Peaking was 3.44 and 4.34 dB at tt and ss_hot against 3 dB, because the crossover spread 1.14 over N and 1.54 from its lowest case (ss_hot, N = 12) to its highest (ff_cold, N = 8) (``Vprop_fs`` grows with the band current at the lock point, and K_f is highest at ff_cold), so the integral corner sat near half the crossover at N = 12.
      - serious
      - ``icp_ref`` is four copies of the constant-gm current less 2.5 copies of the CTAT current, so the pump follows the corner as ``Vprop_fs/K_f`` does, and ``cp_filter`` switches mirror units per mode (×1.08 at N = 10, ×1.13 at N = 12) from the buffered mode bits. The crossover sits near 1.97 MHz ±6.2% over N and corners (β 0.23 to 0.26), the ripple capacitor was cut to keep its pole over 8 MHz at ss_hot, and the tracking Ki is 1/64 LSB, the accumulator's smallest step, which puts the integral corner at 0.15 to 0.17 of the crossover at 5 ps (doc/notes/model-peaking.md, doc/notes/gain-ripple-pole.md).
-     - ``model`` bench at every corner: ``crossover_n8_mhz`` to ``crossover_n12_mhz`` and ``crossover_spread_pct`` (project row ``crossover_spread``), rows ``bandwidth``, ``peaking`` and ``random_jitter``. Project row ``pump_gain`` on the ``cp_filter`` deck holds the pump's gain from ``icp_ref`` at N = 12 within 10% of its drawn ratio; the planted fault ``cp_filter_pump_double`` fails it (4.99 against 2.5 to 3.06), and on the model bench took ``bandwidth`` to 6.42 MHz at tt.
+     - ``model`` bench at every corner: ``crossover_n8_mhz`` to ``crossover_n12_mhz`` and ``crossover_spread_pct`` (project row ``crossover_spread``), rows ``bandwidth``, ``peaking`` and ``random_jitter``. Project row ``pump_gain`` on the ``cp_pump`` deck holds the pump's gain from ``icp_ref`` at N = 12 within 10% of its drawn ratio; the planted fault ``cp_filter_pump_double`` fails it (4.99 against 2.5 to 3.06), and on the model bench took ``bandwidth`` to 6.42 MHz at tt.
    * - R37
      - The model's divider gave the first ``fb`` edge N ring cycles after the release where the transistors give N − 1, the loop bench's behavioural oscillator followed the tail current with no replica pole, and the model's ``int_dac`` followed the logic at once.
      - moderate

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Runs every block bench once at tt through signoff sim, four at a time, and prints figures and times.
 set -u
-benches="bias_gen band_dac int_dac delay_cell doubler tap div2 div456 pfd cp_filter bb_sampler duty_detector out_buffer"
+benches="bias_gen band_dac int_dac delay_cell doubler tap div2 div456 pfd cp_filter cp_pump bb_sampler duty_detector out_buffer"
 mkdir -p build/benches
 run_one() {
   local bench=$1

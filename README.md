@@ -61,7 +61,9 @@ The logic bench and the model bench (`benches/model_bench.sv`, below) share the 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the model bench's figures and the noise lines come from the CI run of this design on a clean clone (`.ci/run` on the last commit of the fitted model's work, SIGNOFF OPEN; an earlier CI run of the same design gave every figure the same), and a table that names another run carries that run's figures. The loop bench's settling-run figures come from a behavioural oscillator and divider fitted to the transistors at the corner, which stand for the quadrature core, the output path and the dividers. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner. The tables below that name the CI run carry the figures of the CI run before the flat proportional gain; the Model bench and Noise budget sections and `signoff/pending` carry the figures of this design's own `signoff sim` runs at each corner.
+Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on CI_COMMIT, SIGNOFF OPEN). A table or paragraph that names another run carries that run's figures.
+
+The loop bench's settling-run figures come from a behavioural oscillator and divider fitted to the transistors at the corner, which stand for the quadrature core, the output path and the dividers; its check run has every block as transistors. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner. The noise lines are estimates from device noise through the linear loop.
 
 ### Specification rows
 
@@ -158,7 +160,7 @@ Model figures from `signoff sim` runs of this design's model bench at each corne
 
 The proportional gain is flat over N and corners by construction. `vtoi`'s full-scale input grows with the band current at the lock point and K_f is highest at ff_cold, so `cp_filter` switches extra mirror units into both pumps per mode (×1.08 at N = 10, ×1.13 at N = 12, from the buffered mode bits), and `bias_gen` makes `icp_ref` from four copies of its constant-gm current less 2.5 copies of its CTAT current, so the pump rises at ss_hot and falls at ff_cold as the gain needs. Over the nine cases the fitted crossover is 1.85 to 2.09 MHz (β 0.23 to 0.26). The tracking Ki is 1/64 LSB, the accumulator's smallest step, which puts the integral corner at 0.15 to 0.17 of the crossover at 5 ps of sampler jitter, slightly above the 0.15 that the plan asks; a higher crossover would take ss_hot's linear bandwidth past 4 MHz, so it was not raised (doc/notes/model-peaking.md). The live random jitter is lower than the frozen one, because the integral path takes out flicker below about 100 kHz that the proportional path alone leaves. `doc/plots/jitter_transfer_ss_hot.png` shows the jitter transfer at ss_hot, made by `tools/plot_transfer.py` from the transfer records of this design's model bench run at ss_hot (model).
 
-The planted fault `tests/faults/cp_filter_pump_double.patch` draws both base pump mirrors with four units where two set the pump. The `cp_filter` deck then reads a gain of 4.99 from `icp_ref` at N = 12, against 2.5 to 3.06 in the project row `pump_gain` (`signoff sim` of the patched copy at tt), and that row is the one that CI's fault check reruns, in seconds at each corner. On the model bench the same patch made the fit read 84.6 and 87.6 µA at N = 8 and took the bandwidth to 6.42 MHz at tt, past the bandwidth row, with 0.67 dB of peaking and 7.91 ps of random jitter (`signoff sim` of the patched copy before the logic and model changes were merged).
+The planted fault `tests/faults/cp_filter_pump_double.patch` draws both base pump mirrors with four units where two set the pump. The `cp_pump` deck then reads a gain of 4.99 from `icp_ref` at N = 12, against 2.5 to 3.06 in the project row `pump_gain` (`signoff sim` of the patched copy at tt), and that row is the one that CI's fault check reruns, in about 2 CPU seconds a corner. On the model bench the same patch made the fit read 84.6 and 87.6 µA at N = 8 and took the bandwidth to 6.42 MHz at tt, past the bandwidth row, with 0.67 dB of peaking and 7.91 ps of random jitter (`signoff sim` of the patched copy before the logic and model changes were merged).
 
 ### Noise budget
 
