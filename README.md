@@ -61,7 +61,7 @@ The logic bench and the model bench (`benches/model_bench.sv`, below) share the 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on CI_COMMIT, SIGNOFF OPEN). A table or paragraph that names another run carries that run's figures.
+Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on 27c4698, SIGNOFF OPEN; the commits after it change only documents). A table or paragraph that names another run carries that run's figures.
 
 The loop bench's settling-run figures come from a behavioural oscillator and divider fitted to the transistors at the corner, which stand for the quadrature core, the output path and the dividers; its check run has every block as transistors. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner. The noise lines are estimates from device noise through the linear loop.
 
@@ -69,46 +69,48 @@ The loop bench's settling-run figures come from a behavioural oscillator and div
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest ring frequency (band 0, integral code 0) | at most 400 MHz | 270.3 | 244.6 | 282.5 | Schematic, `ring` bench |
-| Highest ring frequency (band 31, integral code 1023) | at least 600 MHz | 1008.3 | 852.8 | 1203.9 | Schematic, `ring` bench |
-| Smallest band overlap | at least 5% | 9.85 | 9.14 | 12.61 | Schematic, `ring` bench |
-| Phase error at the first reference edge | at least 500 ps | 4600 | 4585 | 4573 | `loop` bench, settling run (behavioural oscillator and divider, other blocks schematic) |
-| Largest phase error, last 20 reference cycles | at most 100 ps | 11.33 | 8.05 | 19.59 | `loop` bench, settling run |
-| Static phase error, last 20 reference cycles | ±40 ps | -8.35 | 3.74 | -17.59 | `loop` bench, settling run |
-| Supply power in lock at 1.2 GHz into 200 fF | at most 16 mW | 11.19 | 10.44 | 12.45 | Schematic, `loop` bench, check run (ten cycles, every block as transistors) |
-| Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter | 1 to 4 MHz | 2.94 | 2.79 | 3.50 | Model fitted at the corner, `model` bench, CI run |
-| Jitter peaking, worst of the same cases | at most 3 dB | **3.44** | **4.34** | 2.55 | Model, `model` bench, CI run (unmet, see Model bench) |
-| Random jitter, 10 kHz to 25 MHz | at most 12 ps | **12.24** | **12.57** | 11.24 | Estimate, device noise injected into the model, `model` bench, CI run (unmet) |
-| Cold start to lock, band search and duty search included | at most 20 µs | 15.73 | 16.39 | 15.54 | Model, `model` bench, CI run |
-| Model against transistors on a 200 ps reference phase step (`loop.step_mismatch_pct`) | at most 20% | 16.78 | 9.48 | 16.49 | Check run (transistors) and the model's step case, `loop` bench, CI run |
-| Failed checks of the logic bench (`logic.failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench run of this design (unmet, see below) |
-| Unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 | | | RTL in Icarus, `logic` bench run of this design |
+| Lowest ring frequency (band 0, integral code 0) | at most 400 MHz | 270.3 | 244.6 | 282.5 | Schematic, `ring` bench, CI run |
+| Highest ring frequency (band 31, integral code 1023) | at least 600 MHz | 1008.3 | 852.8 | 1203.9 | Schematic, `ring` bench, CI run |
+| Smallest band overlap | at least 5% | 9.85 | 9.14 | 12.61 | Schematic, `ring` bench, CI run |
+| Phase error at the first reference edge | at least 500 ps | 4670 | 4655 | 4650 | `loop` bench, settling run (behavioural oscillator and divider, other blocks schematic), CI run |
+| Largest phase error, last 20 reference cycles | at most 100 ps | 8.57 | 7.06 | 20.63 | `loop` bench, settling run, CI run |
+| Static phase error, last 20 reference cycles | ±40 ps | -6.03 | 5.44 | -16.27 | `loop` bench, settling run, CI run |
+| Supply power in lock at 1.2 GHz into 200 fF (judged at tt) | at most 16 mW | 11.24 | 10.52 | 12.48 | Schematic, `loop` bench, check run (ten cycles, every block as transistors), CI run |
+| Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter | 1 to 4 MHz | 2.84 | 3.33 | 3.07 | Model fitted at the corner, `model` bench, CI run |
+| Jitter peaking, worst of the same cases | at most 3 dB | 1.11 | 1.18 | 0.99 | Model, `model` bench, CI run |
+| Random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 10.62 | 9.96 | 10.72 | Estimate, device noise injected into the model, `model` bench, CI run (the stretch limit is missed) |
+| Cold start to lock, band search and duty search included | at most 20 µs | 15.28 | 15.18 | 15.18 | Model, `model` bench, CI run |
+| Model against transistors on a 200 ps reference phase step (`loop.step_mismatch_pct`) | at most 20% | 10.58 | 12.92 | 14.66 | Check run (transistors) and the model's step case, `loop` bench, CI run |
+| Failed checks of the logic bench (`logic.failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench, CI run (unmet, see Logic bench) |
+| Unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 | | | RTL in Icarus, `logic` bench, CI run |
 
 The quadrature, duty and flow rows have no bench yet. The logic rows have no process corner and are judged at tt. The model's rows come from the model fitted at each corner to transistor runs of the blocks (Model bench, below).
 
 ### Project rows
 
-These hold the lines of the architecture's budgets that the specification's rows rest on.
+These hold the lines of the architecture's budgets that the specification's rows rest on. Every figure comes from the same CI run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Random jitter, 10 kHz to 25 MHz, replica included, hunting not included (`noise.rj_ps`) | at most 12 ps | **12.97** | **13.26** | **12.59** | Estimate, `noise` bench, CI run (unmet) |
-| Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **4.60** | **4.66** | **4.59** | Estimate, `noise` bench, CI run (unmet) |
-| Replica bias line (`noise.replica_ps`) | at most 2 ps | **8.66** | **7.84** | **8.89** | Estimate, `noise` bench, CI run (unmet, out of reach within the power row, doc/notes/replica-noise.md) |
-| Ring line (`noise.ring_ps`) | at most 5 ps | **8.32** | **9.46** | **7.45** | Estimate, `noise` bench, CI run (unmet) |
-| Divider release spread over eight reference phases (`div.release_spread_ps`) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | Schematic, `div` bench, CI run |
-| `vprop` off `vprop_ref` after a hold with the reference stopped (`hold.ref_stop_mv`) | at most 5 mV | 0.22 | 0.96 | 0.04 | Schematic, `hold` bench, CI run |
-| `en` to the ring tails at 90% with the reference dead (`hold.powerup_us`) | at most 5 µs | 1.94 | 2.23 | 1.67 | Schematic, `hold` bench, CI run |
-| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | 2.61 | 2.96 | 1.60 | `loop` bench, settling run |
-| Sampler decision values over the settling run's last 20 cycles (`loop.early_values`) | at least 2 | 2 | 2 | 2 | `loop` bench, settling run |
+| Random jitter, 10 kHz to 25 MHz, replica included, hunting not included (`noise.rj_ps`) | at most 12 ps | 11.19 | 10.74 | 11.36 | Estimate, `noise` bench |
+| Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **4.03** | **3.78** | **4.23** | Estimate, `noise` bench (unmet) |
+| Replica bias line (`noise.replica_ps`) | at most 2 ps | **7.65** | **6.35** | **8.16** | Estimate, `noise` bench (unmet, out of reach within the power row, doc/notes/replica-noise.md) |
+| Ring line (`noise.ring_ps`) | at most 5 ps | **6.94** | **7.64** | **6.48** | Estimate, `noise` bench (unmet) |
+| Crossover spread over N = 8, 10, 12 (`model.crossover_spread_pct`) | at most 20% | 3.39 | 3.33 | 5.46 | Model's block fits, `model` bench |
+| Pump gain from `icp_ref` at N = 12 (`cp_pump.pump_gain_n12`) | 2.5 to 3.06 | 2.685 | 2.693 | 2.683 | Schematic, `cp_pump` deck |
+| Divider release spread over eight reference phases (`div.release_spread_ps`) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | Schematic, `div` deck |
+| `vprop` off `vprop_ref` after a hold with the reference stopped (`hold.ref_stop_mv`) | at most 5 mV | 0.18 | 0.37 | 0.04 | Schematic, `hold` bench |
+| `en` to the ring tails at 90% with the reference dead (`hold.powerup_us`) | at most 5 µs | 1.90 | 2.20 | 1.61 | Schematic, `hold` bench |
+| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | 1.44 | 2.27 | 2.43 | `loop` bench, settling run |
+| Sampler decision values over the settling run's last 20 cycles (`loop.early_values`) | at least 2 | **1** | 2 | 2 | `loop` bench, settling run (unmet at tt, doc/notes/loop-decisions-track64.md) |
 | Check run: feedback periods whose ring-cycle count is not 12 (`loop.check_count_errors`) | at most 0 | 0 | 0 | 0 | Schematic, `loop` bench, check run |
-| Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 85.2 | 96.2 | 113.2 | Schematic, `loop` bench, CI run, check run from the fitted model's lock point; over 100% where the transistor top settles below the model's static phase |
+| Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 78.8 | 97.7 | 67.9 | Schematic, `loop` bench, check run from six LSB below the lock code |
 | Check run: first sampler decision with the feedback late (`loop.check_first_early`) | 0 (late) | 0 | 0 | 0 | Schematic, `loop` bench, check run |
 | Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 4.08 | 2.87 | 1.61 | Schematic, `ring` bench |
 | Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 37.7 | 27.2 | 67.7 | Schematic, `ring` bench |
 | Worst int_dac boundary kick, K_f taken as 1 (`int_dac_step.kick_ps`) | at most 5 ps | 3.14 | 3.08 | 3.72 | Schematic, `int_dac_step` bench |
-| Logic bench failures by case group: cold start, mode change, reference, band edge, calibration error, duty, drift (`logic.*_failures`) | 0 each | 0 each | | | Model with the real RTL, `logic` bench run of this design |
-| Logic bench failures of the loss-of-lock group (`logic.loss_of_lock_failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench run of this design (unmet, see below) |
+| Logic bench failures by case group: cold start, mode change, reference, band edge, calibration error, duty, drift (`logic.*_failures`) | 0 each | 0 each | | | Model with the real RTL, `logic` bench |
+| Logic bench failures of the loss-of-lock group (`logic.loss_of_lock_failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench (unmet, see below) |
 
 ### Logic bench
 
@@ -143,7 +145,7 @@ The `model` bench (`benches/model.py`) fits the real-number model to short trans
 | `noise` | The noise bench's sources at the N = 12 lock point (ring, bias chain, replica and proportional path as frequency noise, dividers and sampler as reference edge jitter) injected as seeded sequences of 2^17 reference cycles into the locked model. The time-interval error of the ring's edges is integrated from 10 kHz to 25 MHz, once with the integral path live (`rj_ps`, hunting and sigma-delta included) and once with its code held (`rj_frozen_ps`), beside the noise budget's linear sum (`rj_linear_ps`) |
 | `step` | The loop bench's check run in the model (below) |
 
-Model figures from `signoff sim` runs of this design's model bench at each corner (model fitted to schematic block runs at the corner):
+Model figures from the CI run of this design (model fitted to schematic block runs at the corner; the `signoff sim` runs of the model bench at each corner gave the same):
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -168,30 +170,30 @@ The `noise` bench (`benches/noise.py`, `tools/noise_budget.py`) estimates random
 
 | Line (ps rms, 10 kHz to 25 MHz) | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Ring (thermal and flicker of the cells, impulse sensitivity) | 5 | 8.32 | 9.46 | 7.45 |
-| Replica bias (`vbp` noise on all eight loads) | 2 | 8.66 | 7.84 | 8.89 |
-| Bias chain shared by the tails | 3 | 4.60 | 4.66 | 4.59 |
-| Proportional path | 2 | 1.23 | 1.32 | 1.25 |
-| Integral DAC sigma-delta | 1.5 | 1.11 | 1.16 | 1.25 |
-| Dividers, PFD, sampler | 2 | 0.12 | 0.18 | 0.09 |
-| Total | 12 | 12.97 | 13.26 | 12.59 |
+| Ring (thermal and flicker of the cells, impulse sensitivity) | 5 | 6.94 | 7.64 | 6.48 |
+| Replica bias (`vbp` noise on all eight loads) | 2 | 7.65 | 6.35 | 8.16 |
+| Bias chain shared by the tails | 3 | 4.03 | 3.78 | 4.23 |
+| Proportional path | 2 | 1.03 | 1.08 | 1.08 |
+| Integral DAC sigma-delta | 1.5 | 1.09 | 1.15 | 1.22 |
+| Dividers, PFD, sampler | 2 | 0.10 | 0.17 | 0.08 |
+| Total | 12 | 11.19 | 10.74 | 11.36 |
 
-These are the noise bench's figures in the CI run of this design (estimate). The loop crosses over at 1.50, 1.45 and 1.69 MHz (proportional gain 0.188, 0.182 and 0.212 a cycle). The ring line is over its budget at every corner and the bias chain line is over by two thirds, so the total has little margin left for the hunting. `doc/plots/phase_noise_ss_hot.png` shows the phase noise at 1.2 GHz by source at ss_hot, from the bench's `phase_noise.csv` in the CI run (estimate), made by `tools/plot_phase_noise.py`.
+These are the noise bench's figures in the CI run of this design (estimate). The loop crosses over at 1.86, 2.02 and 2.00 MHz (proportional gain 0.234, 0.253 and 0.252 a cycle), up from 1.50, 1.45 and 1.69 MHz before the gain was made flat, so every oscillator-side line fell. The replica and ring lines are still over their budgets and the bias chain line is over by a third; the total meets the 12 ps row with 0.6 to 1.3 ps of margin. `doc/plots/phase_noise_ss_hot.png` shows the phase noise at 1.2 GHz by source at ss_hot, from the bench's `phase_noise.csv` in a `signoff sim` run of this design's noise bench at ss_hot (estimate), made by `tools/plot_phase_noise.py`.
 
 ### Review findings with a bench figure
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Pole of the response to a proportional step at band 16 (R4), MHz | 13.6 | 11.0 | 16.3 | Schematic, `ring` bench |
-| Same at band 31 and code 1023 (R25), MHz | 18.7 | 14.2 | 23.5 | Schematic, `ring` bench |
-| K_f (d ln f / d ln I at band 16) | 0.86 | 0.80 | 0.97 | Schematic, `ring` bench |
-| Ring drift at the lock codes, -40 to 125 °C and 1.71 to 1.89 V (R19), % | 1.67 | 6.41 | 5.94 | Schematic, `ring` bench |
-| Lock codes for 600 MHz (band, integral code) | 13, 480 | 18, 522 | 9, 548 | Schematic, `ring` bench |
-| int_dac dither error, worst pair (R22), LSB | -1.07 | -0.36 | -0.50 | Schematic, `int_dac_step` bench |
+| Pole of the response to a proportional step at band 16 (R4), MHz | 12.6 | 10.3 | 15.2 | Schematic, `ring` bench, CI run |
+| Same at band 31 and code 1023 (R25), MHz | 16.3 | 11.5 | 21.0 | Schematic, `ring` bench, CI run |
+| K_f (d ln f / d ln I at band 16) | 0.81 | 0.76 | 0.91 | Schematic, `ring` bench, CI run |
+| Ring drift at the lock codes, -40 to 125 °C and 1.71 to 1.89 V (R19), % | 1.86 | 3.80 | 4.80 | Schematic, `ring` bench, CI run |
+| Lock codes for 600 MHz (band, integral code) | 13, 560 | 19, 502 | 10, 504 | Schematic, `ring` bench, CI run |
+| int_dac dither error, worst pair (R22), LSB | -1.07 | -0.36 | -0.50 | Schematic, `int_dac_step` bench, CI run |
 
-R12: the top band reaches 878.2 MHz at ss_hot on the schematic. An extracted ring at 0.8 of its schematic would still reach 703 MHz, and one at 0.68 or less would miss 600 MHz, so the extracted core's fmax margin rests on the top of the 0.45 to 0.8 spread that was seen elsewhere.
+R12: the top band reaches 852.8 MHz at ss_hot on the schematic (CI run). An extracted ring at 0.8 of its schematic would still reach 682 MHz, and one at 0.70 or less would miss 600 MHz, so the extracted core's fmax margin rests on the top of the 0.45 to 0.8 spread that was seen elsewhere.
 
-`doc/plots/tuning_tt.png` was made by `tools/plot_tuning.py` from the `tuning.csv` of the `ring` bench at tt in the CI run (schematic).
+`doc/plots/tuning_tt.png` was made by `tools/plot_tuning.py` from the `tuning.csv` of the `ring` bench at tt in the CI run of this design (schematic).
 
 ### Blocks at tt
 
@@ -208,7 +210,7 @@ Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `
 | `div2` | divides by 2 at 600 and 800 MHz |
 | `div456` | divides by 4, 5 and 6, with `fb` high for 49.4 to 50.2% of its period |
 | `pfd` | 257 ps reset pulse in lock, both outputs held low by `hold` |
-| `cp_filter` | 47.5 uA up and 48.8 uA down at N = 8, 51.3 and 52.9 uA at N = 10, 53.6 and 55.3 uA at N = 12 from the deck's own reference, a gain of 2.69 from `icp_ref` at N = 12 (2.69 and 2.68 at ss_hot and ff_cold), 9.99 kOhm, `vprop_ref` 0.888 V |
+| `cp_filter` | `cp_pump` deck: 47.5 uA up and 48.8 uA down at N = 8, 51.3 and 52.9 uA at N = 10, 53.6 and 55.3 uA at N = 12 from the deck's own reference, a gain of 2.69 from `icp_ref` at N = 12 (2.69 and 2.68 at ss_hot and ff_cold), 9.99 kOhm; `cp_filter` deck: `vprop_ref` 0.888 V, 7.6 and -6.2 mV on `vprop` for 200 ps of lead and lag |
 | `bb_sampler` | with its pins loaded as in the analog top: decision point 17.5 ps of `fb` delay at the pins, right decisions at -72, -32, -12 and +28 ps, resolution 63 to 108 ps |
 | `duty_detector` | reads 49.0% as low and 51.0% as high in both chop states |
 | `out_buffer` | 50.2% duty at mid-code, 46.2 to 54.8% over the trim range in steps of 0.28%, 2.35 mW |
@@ -248,20 +250,20 @@ The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 referenc
 - Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) in the model's lock band, six LSB below its lock code, with the logic built with one cycle of phase settle (`build/cosim/loop_host_check.so`), so the integral path acquires at one LSB a cycle from the third edge and passes the lock code within the run. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle. It places that edge 200 ps before the feedback against the model's static phase. Over ten reference cycles the run counts the ring cycles in each feedback period, measures the share of the 200 ps removed by the tenth edge, reads the sampler's first decision and the integral code ahead of each edge, and measures the supply power.
 - Step comparison: the model's `step` case repeats the check run in the model from the same band, code and first phase error. `step_mismatch_pct`, the `model_agreement` row, is the largest difference of the two phase errors over edges 1 to 10 as a share of the step (the first error less the model's static phase), and `step_code_mismatch_lsb` is the largest difference of the integral codes over edges 0 to 10. With the model's integral DAC gain doubled by a planted patch, `step_mismatch_pct` reads 608.9% at tt, since the patched model's tuning no longer follows the fitted γ and the move cannot put it on the transistors' lock code (`signoff sim` of the loop bench on a patched copy, outside CI, doc/notes/model-step-lock-code.md; 327.6% against 17.3% before the move, doc/notes/model-step-integral.md).
 
-CLOSEDLOOP_CI_PARAGRAPH
+In the CI run of this design the settling run locks at every corner with 7.06 to 20.63 ps of largest error over its last 20 cycles and 1.44 to 2.43 ps rms of hunting over its last 40; at tt `early` reads late over all of the last 20 cycles (row `settle_decisions`, listed). The model's lock code as fitted sat 1.7, 2.3 and 4.7 LSB above the settling run's (583.6, 522.8 and 528.9 against 581.9, 520.5 and 524.2 at tt, ss_hot and ff_cold), so its ring was moved by 316, 438 and 962 ppm. The check run then starts at codes 576, 515 and 518 against the moved model's static phase (11.6, 21.9 and 5.6 ps), counts 12 ring cycles in every feedback period, reads the first decision as late, removes 78.8, 97.7 and 67.9% of its start lag and draws 11.24, 10.52 and 12.48 mW. The model's step from the same start differs from the transistors' by 10.58, 12.92 and 14.66% of the step at most, the largest differences at the first two edges, where the transistor top's lag grows while the filter's offset builds up from `hold`.
 
 `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the settling run at tt in the CI run (behavioural oscillator and divider, other blocks schematic).
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
-CPU_PARAGRAPH
+CPU of CI's own run of this design on a clean clone (8 cores, nothing else running, one ngspice thread a run): 164.9 CPU minutes for `signoff run`, 32 wall minutes for `.ci/run`. By bench, at tt, ss_hot and ff_cold: `loop` 24.9, 25.0 and 30.5 (its settling run 16 to 18 a corner); `model` 10.1, 10.1 and 10.4; `ring` 6.3, 5.3 and 7.5; `noise` 5.0, 4.9 and 5.7; `int_dac_step` 3.1, 3.0 and 4.2; `hold` 1.1, 1.4 and 1.5; `logic` 0.26; the faults 34 s of wall time. Each bench's `minutes` in `signoff/almquad.toml` is about three times its time alone. The run before the pump row moved to its DC deck printed 202.4 CPU minutes (doc/notes/ci-cpu-budget.md).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | One subcircuit a file, and the composites `quad_core.sp` and `almquad_analog.sp` |
-| `benches/` | One plain ngspice deck a block, the command benches `ring.py`, `loop.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
+| `benches/` | One plain ngspice deck a block (two for `cp_filter`: `cp_filter.sp` for its phase gain and hold, `cp_pump.sp` for its static pump currents), the command benches `ring.py`, `loop.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
 | `benches/models/` | The behavioural oscillator and divider of the loop bench's settling run, and the tail copies its fit runs sense |
 | `rtl/` | Logic, one module a file |
 | `model/` | Real-number models of the analog blocks and `almquad_model`, which closes them around the logic |
