@@ -61,7 +61,7 @@ The logic bench and the model bench (`benches/model_bench.sv`, below) share the 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on 27c4698, SIGNOFF OPEN; the commits after it change only documents). A table or paragraph that names another run carries that run's figures.
+Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on 27c4698, SIGNOFF OPEN; the commits after it change only documents and plots). A table or paragraph that names another run carries that run's figures.
 
 The loop bench's settling-run figures come from a behavioural oscillator and divider fitted to the transistors at the corner, which stand for the quadrature core, the output path and the dividers; its check run has every block as transistors. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner. The noise lines are estimates from device noise through the linear loop.
 
