@@ -747,8 +747,8 @@ def main():
                 sys.exit(f"model fit: figure {name} is the loop bench's own")
             figures[name] = value
             names[name] = "block fits of the model (transistor block runs)"
-        figures["model_failures"] = int(locked["failures"] + stepped_values["failures"])
-        names["model_failures"] = "assertion failures of the model's cold start and step runs (model)"
+        figures["model_failures"] = int(first["failures"] + locked["failures"] + stepped_values["failures"])
+        names["model_failures"] = "assertion failures of the model's two cold starts and step run (model)"
 
         extra = {"fit_code_a": fit["codes"][0], "fit_code_b": fit["codes"][1],
                  "fit_f_a_mhz": fit["f_a"] / 1e6, "fit_f_b_mhz": fit["f_b"] / 1e6,
