@@ -47,3 +47,7 @@ The largest differences now sit at the first two edges, where the transistor top
 ## Planted fault
 
 `tests/planted/model_int_dac_double.patch` (doubles the model integral DAC's current for every code away from mid-code; a deliberate test bug applied to a copy) was run with the fix: `signoff sim` of the `loop` bench at tt on a patched copy, 25.3 CPU minutes. The patched model locks at 547.5 as fitted, 34 LSB from the settling run's 581.9, so the move is -6320 ppm. Since each of the patched model's LSB moves its ring twice as far as γ says, the moved model locks at 487.7, not at 581.9, and the check run starts the transistor ring at 482, about 100 LSB below its own lock code. `step_mismatch_pct` reads 608.9% (row `model_agreement` missed), with the codes 11 LSB apart by the tenth edge. The move takes γ from the block fits and is made once, so a model whose tuning does not follow its fit is not moved onto the transistors' lock code, and the comparison shows it.
+
+## Assertion count
+
+The first version of the fix did not add the assertion failures of the first cold start (the ring as fitted) to `model_failures`, so a failed assertion there would have gone unreported. `model_failures` now sums both cold starts and the step run.
