@@ -14,9 +14,9 @@ LOGIC_BENCH := build/logic/logic_bench
 LOGIC_RESET := build/logic/logic_reset.vvp
 MODEL_BENCH := build/model/model_bench
 
-.PHONY: all cosim logic model lint synth test signoff sim benches crossings loop-n loop-long clean
+.PHONY: all cosim logic model lint synth layout layout-plot test signoff sim benches crossings loop-n loop-long clean
 
-all: cosim $(PRESET) logic model lint synth
+all: cosim $(PRESET) logic model lint synth layout
 
 # CO-SIMULATED LOGIC
 # vlnggen names its library after the first .v file, and our sources are .sv, so the
@@ -85,6 +85,21 @@ build/synth/almquad_ctrl.v: $(RTL)
 		tee -o build/synth/stat.txt stat -liberty $(LIBERTY); write_verilog -noattr $@" \
 		|| (cat build/synth/yosys.log; exit 1)
 	grep -i "chip area" build/synth/stat.txt
+
+# LAYOUT
+# The quadrature core, drawn by one Magic script into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/quad_core.mag
+
+build/layout/quad_core.mag: layout/quad_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/quad_core.tcl < /dev/null > build/layout.log 2>&1 \
+		|| (cat build/layout.log; exit 1)
+	test -f build/layout/quad_core.gds || (cat build/layout.log; exit 1)
+
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/quad_core.gds doc/plots/quad_core_layout.png
 
 # TESTS AND SIGN-OFF
 test: all

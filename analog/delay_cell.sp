@@ -21,9 +21,4 @@ Xcap_n outn vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 Xtail tail vbb vbn vss ring_tail
 * shunts tail noise near 2f
 Xtail_cap tail vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-
-* WIRE ESTIMATES
-Cw_outp outp vss 3f
-Cw_outn outn vss 3f
-Cw_tail tail vss 2f
 .ends

@@ -34,19 +34,4 @@ Xup_b_4 outn qn yb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 * SHARED LOADS
 Xload_p vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.84 $ 0.4 V at 600 uA
 Xload_n vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.84 $ 0.4 V at 600 uA
-
-* WIRE ESTIMATES
-Cw_ibias ibias vss 3f $ wire estimate
-Cw_tail_a tail_a vss 3f $ wire estimate
-Cw_tail_b tail_b vss 3f $ wire estimate
-Cw_ip_ls ip_ls vss 2f $ wire estimate
-Cw_in_ls in_ls vss 2f $ wire estimate
-Cw_qp_ls qp_ls vss 2f $ wire estimate
-Cw_qn_ls qn_ls vss 2f $ wire estimate
-Cw_xa xa vss 1f $ wire estimate
-Cw_ya ya vss 1f $ wire estimate
-Cw_xb xb vss 1f $ wire estimate
-Cw_yb yb vss 1f $ wire estimate
-Cw_outp outp vss 5f $ wire estimate
-Cw_outn outn vss 5f $ wire estimate
 .ends

@@ -50,18 +50,4 @@ Xmir_out vbp mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=2 ad=1.74 as
 * the wider pair and followers have more gm: with 0.2 pF the loop rang at tt and ff_cold, and with
 * 0.8 pF it still rang at ff_cold in band 0.
 Xcomp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* WIRE ESTIMATES
-Cw_rep rep vss 10f
-Cw_rep_tail rep_tail vss 8f
-Cw_vref vref vss 2f
-Cw_div_a div_a vss 1f
-Cw_div_b div_b vss 1f
-Cw_ibias ibias vss 2f
-Cw_sh_rep sh_rep vss 3f
-Cw_sh_ref sh_ref vss 3f
-Cw_pbias pbias vss 1f
-Cw_ota_tail ota_tail vss 3f
-Cw_mirror mirror vss 2f
-Cw_vbp vbp vss 5f
 .ends

@@ -6,14 +6,4 @@ Xstage1 s4n s4p ip in vbp vbb vbn vdd vss delay_cell
 Xstage2 ip in s2p s2n vbp vbb vbn vdd vss delay_cell
 Xstage3 s2p s2n qp qn vbp vbb vbn vdd vss delay_cell
 Xstage4 qp qn s4p s4n vbp vbb vbn vdd vss delay_cell
-
-* WIRE ESTIMATES
-Cw_ip ip vss 3f
-Cw_in in vss 3f
-Cw_qp qp vss 3f
-Cw_qn qn vss 3f
-Cw_s2p s2p vss 3f
-Cw_s2n s2n vss 3f
-Cw_s4n s4n vss 5f
-Cw_s4p s4p vss 5f
 .ends

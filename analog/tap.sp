@@ -19,15 +19,7 @@ Xload_out amp mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * CMOS DRIVERS
 Xinv1_p mid amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip point at amp mid swing
 Xinv1_n mid amp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ trip point at amp mid swing
-Xinv2 mid vss vss vdd vdd out sky130_fd_sc_hd__inv_2
-
-* WIRE ESTIMATES
-Cw_ibias ibias vss 2f $ wire estimate
-Cw_inp_ls inp_ls vss 1f $ wire estimate
-Cw_inn_ls inn_ls vss 1f $ wire estimate
-Cw_tail tail vss 1f $ wire estimate
-Cw_mirror mirror vss 1f $ wire estimate
-Cw_amp amp vss 1f $ wire estimate
-Cw_mid mid vss 1f $ wire estimate
-Cw_out out vss 3f $ wire estimate
+* The kit's inv_2 as two devices with its total widths, so that the drawn tap can match it
+Xinv2_p out mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xinv2_n out mid vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 .ends
