@@ -349,7 +349,10 @@ proc clear_x {start spec nets} {
 # TRACKS
 proc track_height {spec} {
     set h 0.0
-    foreach entry $spec {set h [expr {$h + 0.5 + [lindex $entry 1]}]}
+    foreach entry $spec {
+        set gap [expr {[llength $entry] > 2 ? [lindex $entry 2] : 0.5}]
+        set h [expr {$h + $gap + [lindex $entry 1]}]
+    }
     return [expr {$h + 1.0}]
 }
 
@@ -364,7 +367,8 @@ proc tracks {spec shared width} {
     array set track_y {}
     foreach entry $spec {
         lassign $entry nets w
-        set y [expr {$previous + 0.5 + $w / 2.0}]
+        set gap [expr {[llength $entry] > 2 ? [lindex $entry 2] : 0.5}]
+        set y [expr {$previous + $gap + $w / 2.0}]
         set previous [expr {$y + $w / 2.0}]
         foreach net $nets {
             set track_y($net) [list $y $w]
@@ -520,7 +524,7 @@ set c1 [cap xtail_cap 8 8 [expr {$x0 + 2.5}] $cap_top tail vss]
 set c2 [cap xcap_n 4.6 4.6 [expr {max($c1, $x1 + 2.5)}] $cap_top outn vss]
 set c3 [cap xcap_p 4.6 4.6 [expr {max($c2, $x4)}] $cap_top outp vss]
 set width [expr {max($x6, $c3) + 0.3}]
-set top [tracks [concat $RING_TRACKS {{tail 0.4} {outn 0.4} {outp 0.4} {inp 0.4} {inn 0.4}}] $RING_SHARED $width]
+set top [tracks [concat $RING_TRACKS {{tail 0.4 1.2} {outn 0.4 1.2} {outp 0.4 1.2} {inp 0.4 1.2} {inn 0.4 1.2}}] $RING_SHARED $width]
 foreach net {inp inn outp outn} {port_auto $net $top}
 leaf_end $top
 
@@ -613,14 +617,14 @@ foreach name $names device $devices column $columns {
 }
 set width [expr {2 * $axis}]
 set top [tracks {{vss 1.0} {vdd 1.0} {ibias 0.4} {{tail_a tail_b} 0.4} {ip_ls 0.4} {qp_ls 0.4} {in_ls 0.4} {qn_ls 0.4}
-    {{xa xb} 0.4} {{ya yb} 0.4} {outp 0.4} {outn 0.4} {{ip qp} 0.4} {{in qn} 0.4}} {vss vdd} $width]
+    {{xa xb} 0.4} {{ya yb} 0.4} {outp 0.4 1.0} {outn 0.4 1.0} {{ip qp} 0.4 1.2} {{in qn} 0.4 1.2}} {vss vdd} $width]
 foreach {left right} {ip qp in qn} {port_pair $left $right $axis $top}
 foreach net {outp outn ibias} {port_auto $net $top}
 leaf_end $top
 
 # TAP
 # Input stage on the lower row, mirror load and drivers upside down above the tracks
-set TAP_TRACKS {{ibias 0.4} {inp_ls 0.4} {inn_ls 0.4} {tail 0.4} {inp 0.4} {inn 0.4} {mirror 0.4} {amp 0.4}
+set TAP_TRACKS {{ibias 0.4} {inp_ls 0.4} {inn_ls 0.4} {tail 0.4} {inp 0.4 1.2} {inn 0.4 1.2} {mirror 0.4 1.2} {amp 0.4}
     {vss 1.0} {vdd 1.0} {mid 0.4} {out 0.4}}
 leaf_begin tap
 set upper_bottom [expr {[track_height $TAP_TRACKS] + 0.5}]
@@ -708,14 +712,15 @@ set stage3 [place xstage3 delay_cell [expr {2 * $W}] 0 h]
 set stage2 [place xstage2 delay_cell [expr {3 * $W}] 0 h]
 array set stage {1 stage1 2 stage2 3 stage3 4 stage4}
 
-# top channel tracks
+# top channel tracks, spaced wide to keep the links' coupling small
+set PITCH 1.6
 set channel {{s4p s2p} {s4n s2n} ip qp in qn}
 set y [expr {$ring_top + 1.0}]
 foreach entry $channel {
     foreach net $entry {set cy($net) $y}
-    set y [expr {$y + 0.9}]
+    set y [expr {$y + $PITCH}]
 }
-set channel_top [expr {$y - 0.45}]
+set channel_top [expr {$y - $PITCH / 2}]
 
 # taps upside down above the channel; I and Q at the inner ends of their stages, leaving a gap on
 # the axis for the doubler's inputs
@@ -728,17 +733,17 @@ set tap_s2 [place xtap_s2 tap [expr {4 * $W - $tap_w}] $tap_y 180]
 # doubler upside down above the taps, on the axis, with a channel between for its inputs
 set upper_channel [expr {$tap_y - $tap_bottom + 1.0}]
 foreach net {ip qp} {set uy($net) $upper_channel}
-foreach net {in qn} {set uy($net) [expr {$upper_channel + 0.9}]}
-set dbl_y [expr {$upper_channel + 0.9 + 1.45 + $dbl_top}]
+foreach net {in qn} {set uy($net) [expr {$upper_channel + $PITCH}]}
+set dbl_y [expr {$upper_channel + $PITCH + 1.45 + $dbl_top}]
 set doubler [place xdoubler doubler [expr {$axis - $dbl_w / 2}] $dbl_y v]
 
 # dummy doubler under the ring, mirrored so its I inputs face stage 2
 set lower_channel [expr {$ring_bottom - 2.0}]
 set ly(s4p) $lower_channel
 set ly(s2p) $lower_channel
-set ly(s4n) [expr {$lower_channel - 0.9}]
-set ly(s2n) [expr {$lower_channel - 0.9}]
-set dummy_y [expr {$lower_channel - 0.9 - 1.45 - $dbl_top}]
+set ly(s4n) [expr {$lower_channel - $PITCH}]
+set ly(s2n) [expr {$lower_channel - $PITCH}]
+set dummy_y [expr {$lower_channel - $PITCH - 1.45 - $dbl_top}]
 set dummy [place xdoubler_dummy doubler [expr {$axis - $dbl_w / 2}] $dummy_y h]
 
 # replica under the dummy, centred
