@@ -116,14 +116,15 @@ while done = 0
     let t_cycle = (t_last - t_first)/(cycles - 1)
     let f_run = 1/t_cycle
     let phase = delay/(2*cycles)/t_cycle*360
-    let error = abs(phase[3] - 90)
+    let lag = phase[3]
+    let error = abs(lag - 90)
     let stage12 = phase[2]
     let stage23 = phase[3] - phase[2]
     let stage34 = phase[4] - phase[3]
     let stage41 = 180 - phase[4]
     set f_text = "$&f_run"
     set error_text = "$&error"
-    set lag_text = "$&phase[3]"
+    set lag_text = "$&lag"
     set stage12_text = "$&stage12"
     set stage23_text = "$&stage23"
     set stage34_text = "$&stage34"
