@@ -76,9 +76,14 @@ while done = 0
     tran $&tstep $&tstop 0 $&tstep
     let d1 = v(xcore.ip)-v(xcore.in)
     let tfrom = period*2
+    let t_start = -1
+    let t_end = -1
     meas tran t_start when d1=0 rise=1 td=$&tfrom
     meas tran t_end when d1=0 rise=3 td=$&tfrom
-    let f_run = 2/(t_end-t_start)
+    let f_run = 0
+    if t_start > 0 & t_end > t_start
+      let f_run = 2/(t_end-t_start)
+    end
     set f_text = "$&f_run"
   else
 
@@ -96,11 +101,17 @@ while done = 0
     let t_first = 0
     let t_last = 0
     let cycles = 5
+    let missing = 0
     let k = 0
     while k < cycles
       let k = k + 1
+      let ti_rise = -1
+      let ti_fall = -1
       meas tran ti_rise when d1=0 rise=$&k td=$&tset
       meas tran ti_fall when d1=0 fall=$&k td=$&tset
+      if ti_rise < 0 | ti_fall < 0
+        let missing = 1
+      end
       if k = 1
         let t_first = ti_rise
       end
@@ -108,13 +119,21 @@ while done = 0
       let s = 1
       while s < 4
         let s = s + 1
+        let ts_rise = -1
+        let ts_fall = -1
         meas tran ts_rise when d$&s=0 rise=1 td=$&ti_rise
         meas tran ts_fall when d$&s=0 fall=1 td=$&ti_fall
+        if ts_rise < 0 | ts_fall < 0
+          let missing = 1
+        end
         let delay[s] = delay[s] + ts_rise - ti_rise + ts_fall - ti_fall
       end
     end
     let t_cycle = (t_last - t_first)/(cycles - 1)
     let f_run = 1/t_cycle
+    if missing = 1
+      let f_run = 0
+    end
     let phase = delay/(2*cycles)/t_cycle*360
     let lag = phase[3]
     let error = abs(lag - 90)
@@ -133,6 +152,9 @@ while done = 0
   destroy all
 
   let f_run = $f_text
+  if f_run <= 0
+    break
+  end
   if run > 1
     let kf = ln(f_run/f_last)/ln(iband/i_last)
     if kf < 0.3
@@ -154,16 +176,23 @@ while done = 0
 end
 
 * FIGURES
-let freq_mhz = f_last*1e-6
-let iband_ua = i_last*1e6
+* A run that lost an edge or ended more than 1% off the target prints its error as failed.
 echo "search_runs = $&run"
-echo "iband_ua = $&iband_ua"
-echo "freq_mhz = $&freq_mhz"
-echo "stage_phase_12_deg = $stage12_text"
-echo "stage_phase_23_deg = $stage23_text"
-echo "stage_phase_34_deg = $stage34_text"
-echo "stage_phase_41_deg = $stage41_text"
-echo "q_lag_deg = $lag_text"
-echo "error_deg = $error_text"
+if f_run > 0 & run > 1
+  let freq_mhz = f_run*1e-6
+  let iband_ua = i_last*1e6
+  echo "iband_ua = $&iband_ua"
+  echo "freq_mhz = $&freq_mhz"
+  echo "stage_phase_12_deg = $stage12_text"
+  echo "stage_phase_23_deg = $stage23_text"
+  echo "stage_phase_34_deg = $stage34_text"
+  echo "stage_phase_41_deg = $stage41_text"
+  echo "q_lag_deg = $lag_text"
+end
+if f_run > 0 & run > 1 & abs(f_run/target - 1) <= 0.01
+  echo "error_deg = $error_text"
+else
+  echo "error_deg = failed"
+end
 .endc
 .end
