@@ -35,10 +35,12 @@ Itap3 vdd itap3 20u
 Xcore vbb vbn irep idbl0 idbl1 itap0 itap1 itap2 itap3 outp outn tap_out vdd 0 quad_core
 
 * LOADS
-* out_buffer input pair and the div2 clock input
+* out_buffer input pair, and a kit inv_2 as two devices for the div2 clock input, because the kit's
+* standard cell would be simulated from its schematic beside the extracted core
 Xbuf_p 0 outp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbuf_n 0 outn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdiv tap_out 0 0 vdd vdd div_clk sky130_fd_sc_hd__inv_2
+Xdiv_p div_clk tap_out vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdiv_n div_clk tap_out 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * RUNNING START
 * Every stage output starts on the limit cycle, each 45 degrees behind the one before, so the ring
@@ -55,11 +57,14 @@ let target = 600e6
 let period = 1/target
 
 * FREQUENCY SEARCH
-* Each run sets both tail references from iband. The first run is short and gives only the frequency.
-* After it every run is a whole measurement, and the next current comes from the slope of log
-* frequency against log current between the last two runs, until a run lands within 0.5%.
-let iband = 49e-6
-let kf = 0.9
+* Each run sets both tail references from iband and reads the frequency from one cycle after a
+* three-cycle settle. A run within 1% of the target goes on to the phases; otherwise the next current
+* comes from the slope of log frequency against log current between the last two runs.
+* The first current is a fit through the nominal extracted core's at the three corners' supplies.
+* It only saves runs.
+let supply = @vdd[dc]
+let iband = 69.8e-6 - 87.8e-6*(supply - 1.8) + 432e-6*(supply - 1.8)^2
+let kf = 0.85
 let f_last = 0
 let i_last = 0
 let run = 0
@@ -70,37 +75,30 @@ while done = 0
   let i_fast = 0.96*iband
   alter ivbb dc = $&i_slow
   alter ivbn dc = $&i_fast
-  let tstep = period/50
-  if run = 1
-    let tstop = period*9
-    tran $&tstep $&tstop 0 $&tstep
-    let d1 = v(xcore.ip)-v(xcore.in)
-    let tfrom = period*2
-    let t_start = -1
-    let t_end = -1
-    meas tran t_start when d1=0 rise=1 td=$&tfrom
-    meas tran t_end when d1=0 rise=3 td=$&tfrom
-    let f_run = 0
-    if t_start > 0 & t_end > t_start
-      let f_run = 2/(t_end-t_start)
-    end
-    set f_text = "$&f_run"
-  else
+  let tstep = period/40
+  let tstop = period*9
+  let tset = period*3
+  tran $&tstep $&tstop 0 $&tstep
+  let d1 = v(xcore.ip)-v(xcore.in)
+  let t_start = -1
+  let t_end = -1
+  meas tran t_start when d1=0 rise=1 td=$&tset
+  meas tran t_end when d1=0 rise=2 td=$&tset
+  let f_run = 0
+  if t_start > 0 & t_end > t_start
+    let f_run = 1/(t_end - t_start)
+  end
+  let measured = 0
+  if f_run > 0 & abs(f_run/target - 1) <= 0.01
 
 * PHASES
 * After a rise of I and after a fall of I the next edge of the same sense on each other stage is
-* taken, so a duty error of I cancels. Both are averaged over five cycles.
-    let tstop = period*12
-    tran $&tstep $&tstop 0 $&tstep
-    let d1 = v(xcore.ip)-v(xcore.in)
+* taken, so a duty error of I cancels. Both are averaged over four cycles.
     let d2 = v(xcore.s2p)-v(xcore.s2n)
     let d3 = v(xcore.qp)-v(xcore.qn)
     let d4 = v(xcore.s4p)-v(xcore.s4n)
-    let tset = period*5
     let delay = vector(5)*0
-    let t_first = 0
-    let t_last = 0
-    let cycles = 5
+    let cycles = 4
     let missing = 0
     let k = 0
     while k < cycles
@@ -112,10 +110,6 @@ while done = 0
       if ti_rise < 0 | ti_fall < 0
         let missing = 1
       end
-      if k = 1
-        let t_first = ti_rise
-      end
-      let t_last = ti_rise
       let s = 1
       while s < 4
         let s = s + 1
@@ -129,11 +123,14 @@ while done = 0
         let delay[s] = delay[s] + ts_rise - ti_rise + ts_fall - ti_fall
       end
     end
-    let t_cycle = (t_last - t_first)/(cycles - 1)
-    let f_run = 1/t_cycle
-    if missing = 1
-      let f_run = 0
+    let t_last = -1
+    meas tran t_last when d1=0 rise=5 td=$&tset
+    let f_run = 0
+    if missing = 0 & t_last > t_start
+      let f_run = cycles/(t_last - t_start)
+      let measured = 1
     end
+    let t_cycle = 1/f_run
     let phase = delay/(2*cycles)/t_cycle*360
     let lag = phase[3]
     let error = abs(lag - 90)
@@ -141,7 +138,6 @@ while done = 0
     let stage23 = phase[3] - phase[2]
     let stage34 = phase[4] - phase[3]
     let stage41 = 180 - phase[4]
-    set f_text = "$&f_run"
     set error_text = "$&error"
     set lag_text = "$&lag"
     set stage12_text = "$&stage12"
@@ -149,11 +145,17 @@ while done = 0
     set stage34_text = "$&stage34"
     set stage41_text = "$&stage41"
   end
+  set f_text = "$&f_run"
+  set measured_text = "$&measured"
   destroy all
 
   let f_run = $f_text
+  let measured = $measured_text
   if f_run <= 0
     break
+  end
+  if measured = 1 & abs(f_run/target - 1) <= 0.01
+    let done = 1
   end
   if run > 1
     let kf = ln(f_run/f_last)/ln(iband/i_last)
@@ -167,29 +169,24 @@ while done = 0
   let f_last = f_run
   let i_last = iband
   let iband = iband*(target/f_run)^(1/kf)
-  if run > 1 & abs(f_run/target - 1) < 0.005
-    let done = 1
-  end
   if run = 6
     let done = 1
   end
 end
 
 * FIGURES
-* A run that lost an edge or ended more than 1% off the target prints its error as failed.
+* A run that lost an edge or never came within 1% of the target prints its error as failed.
+let iband_ua = i_last*1e6
+let freq_mhz = f_run*1e-6
 echo "search_runs = $&run"
-if f_run > 0 & run > 1
-  let freq_mhz = f_run*1e-6
-  let iband_ua = i_last*1e6
-  echo "iband_ua = $&iband_ua"
-  echo "freq_mhz = $&freq_mhz"
+echo "iband_ua = $&iband_ua"
+echo "freq_mhz = $&freq_mhz"
+if done = 1 & measured = 1
   echo "stage_phase_12_deg = $stage12_text"
   echo "stage_phase_23_deg = $stage23_text"
   echo "stage_phase_34_deg = $stage34_text"
   echo "stage_phase_41_deg = $stage41_text"
   echo "q_lag_deg = $lag_text"
-end
-if f_run > 0 & run > 1 & abs(f_run/target - 1) <= 0.01
   echo "error_deg = $error_text"
 else
   echo "error_deg = failed"
