@@ -59,9 +59,10 @@ let period = 1/target
 * FREQUENCY SEARCH
 * Each run sets both tail references from iband and reads the frequency from one cycle after a
 * three-cycle settle. A run within 1% of the target goes on to the phases; otherwise the next current
-* comes from the slope of log frequency against log current between the last two runs.
-* The first current is a fit through the nominal extracted core's at the three corners' supplies.
-* It only saves runs.
+* comes from the slope of log frequency against log current between the last two runs. The first
+* current is a fit through the nominal extracted core's at the three corners' supplies, which only
+* saves runs. The step is 1/40.5 of the target period rather than 1/40, so that the grid moves by
+* about half a step from one cycle to the next and its error on the crossings averages out.
 let supply = @vdd[dc]
 let iband = 69.8e-6 - 87.8e-6*(supply - 1.8) + 432e-6*(supply - 1.8)^2
 let kf = 0.85
@@ -75,30 +76,48 @@ while done = 0
   let i_fast = 0.96*iband
   alter ivbb dc = $&i_slow
   alter ivbn dc = $&i_fast
-  let tstep = period/40
-  let tstop = period*9
+  let tstep = period/40.5
+  let tstop = period*8
   let tset = period*3
-  tran $&tstep $&tstop 0 $&tstep
-  let d1 = v(xcore.ip)-v(xcore.in)
-  let t_start = -1
-  let t_end = -1
-  meas tran t_start when d1=0 rise=1 td=$&tset
-  meas tran t_end when d1=0 rise=2 td=$&tset
+  let tpause = period*5.5
+  let pass = 0
   let f_run = 0
-  if t_start > 0 & t_end > t_start
-    let f_run = 1/(t_end - t_start)
+  delete all
+  stop when time > $&tpause
+  tran $&tstep $&tstop 0 $&tstep
+
+* The run pauses once the first cycle after the settle is over, and goes on only if that cycle is
+* within 1% of the target or missing, so most runs of the search end there. ngspice reports each
+* pause as "Too many iterations without convergence", and a stop set after a pause as one in the past.
+  while pass < 2
+    let pass = pass + 1
+    let d1 = v(xcore.ip)-v(xcore.in)
+    let t_start = -1
+    let t_end = -1
+    meas tran t_start when d1=0 rise=1 td=$&tset
+    meas tran t_end when d1=0 rise=2 td=$&tset
+    let f_run = 0
+    if t_start > 0 & t_end > t_start
+      let f_run = 1/(t_end - t_start)
+    end
+    if pass = 1 & (f_run = 0 | abs(f_run/target - 1) <= 0.01)
+      delete all
+      resume
+    else
+      break
+    end
   end
   let measured = 0
   if f_run > 0 & abs(f_run/target - 1) <= 0.01
 
 * PHASES
 * After a rise of I and after a fall of I the next edge of the same sense on each other stage is
-* taken, so a duty error of I cancels. Both are averaged over four cycles.
+* taken, so a duty error of I cancels. Both are averaged over three cycles.
     let d2 = v(xcore.s2p)-v(xcore.s2n)
     let d3 = v(xcore.qp)-v(xcore.qn)
     let d4 = v(xcore.s4p)-v(xcore.s4n)
     let delay = vector(5)*0
-    let cycles = 4
+    let cycles = 3
     let missing = 0
     let k = 0
     while k < cycles
@@ -124,26 +143,25 @@ while done = 0
       end
     end
     let t_last = -1
-    meas tran t_last when d1=0 rise=5 td=$&tset
+    meas tran t_last when d1=0 rise=4 td=$&tset
     let f_run = 0
     if missing = 0 & t_last > t_start
       let f_run = cycles/(t_last - t_start)
       let measured = 1
+      let phase = delay/(2*cycles)*f_run*360
+      let lag = phase[3]
+      let error = abs(lag - 90)
+      let stage12 = phase[2]
+      let stage23 = phase[3] - phase[2]
+      let stage34 = phase[4] - phase[3]
+      let stage41 = 180 - phase[4]
+      set error_text = "$&error"
+      set lag_text = "$&lag"
+      set stage12_text = "$&stage12"
+      set stage23_text = "$&stage23"
+      set stage34_text = "$&stage34"
+      set stage41_text = "$&stage41"
     end
-    let t_cycle = 1/f_run
-    let phase = delay/(2*cycles)/t_cycle*360
-    let lag = phase[3]
-    let error = abs(lag - 90)
-    let stage12 = phase[2]
-    let stage23 = phase[3] - phase[2]
-    let stage34 = phase[4] - phase[3]
-    let stage41 = 180 - phase[4]
-    set error_text = "$&error"
-    set lag_text = "$&lag"
-    set stage12_text = "$&stage12"
-    set stage23_text = "$&stage23"
-    set stage34_text = "$&stage34"
-    set stage41_text = "$&stage41"
   end
   set f_text = "$&f_run"
   set measured_text = "$&measured"
@@ -181,7 +199,7 @@ let freq_mhz = f_run*1e-6
 echo "search_runs = $&run"
 echo "iband_ua = $&iband_ua"
 echo "freq_mhz = $&freq_mhz"
-if done = 1 & measured = 1
+if measured = 1 & abs(f_run/target - 1) <= 0.01
   echo "stage_phase_12_deg = $stage12_text"
   echo "stage_phase_23_deg = $stage23_text"
   echo "stage_phase_34_deg = $stage34_text"
