@@ -15,11 +15,11 @@ Vdd vdd 0 {vdd}
 * TAIL BIAS
 * vtoi's two tail references at mid integral code and a balanced proportional pair: 0.78 Iband into
 * the band diode and 0.96 Iband into the fast diode. The control block scales both together.
-Ivbb vdd band_d 38.2u
+Ivbb vdd band_d 54.4u
 Xband_ref band_d band_d 0 0 sky130_fd_pr__nfet_01v8 w=8.5 l=2 ad=2.465 as=2.465 pd=17.58 ps=17.58
 Xfilter_r band_d vbb 0 sky130_fd_pr__res_xhigh_po w=0.35 l=700
 Xfilter_c vbb 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-Ivbn vdd vbn 47u
+Ivbn vdd vbn 67u
 Xref_diode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16
 Cw_vbn vbn 0 30f $ int_dac output and vtoi wiring
 
