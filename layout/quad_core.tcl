@@ -103,13 +103,12 @@ proc mos_geometry {cell} {
 }
 
 # LEAF STATE
-# risers: net -> list of {x y layer}; a pin's riser runs up from y to the net's track.
+# risers: net -> list of {x y layer}; a pin's riser runs from y to the net's track.
 # met3: vertical metal3 spans, checked against each other before the cell is finished.
 proc leaf_begin {name} {
-    global leaf risers met3 row_bottom ROW_TOP
+    global leaf risers met3 row_bottom ROW_TOP upper_bottom upper_top
     set leaf $name
     set row_bottom $ROW_TOP
-    global upper_bottom upper_top
     set upper_bottom 0
     set upper_top 0
     load $name
@@ -126,8 +125,8 @@ proc add_riser {net x y {layer metal3}} {
 set ROW_TOP -1.0
 set SLOT 0.8
 
-# Places a transistor with its outline's left edge at x (or its right edge when mirrored about its
-# own column) and wires its terminals: the even diffusion strips (a) and the odd ones (b) on metal2
+# Places a transistor in a column that starts at x, mirrored about the column's centre line when
+# asked, and wires its terminals: the even diffusion strips (a) and the odd ones (b) on metal2
 # bars, the gate contacts on metal1 bars, and the guard ring's bottom bar. Each then rises on metal3
 # from a slot of its own.
 proc mos {name gen params x nets {mirror 0} {upper 0}} {
@@ -147,7 +146,6 @@ proc mos {name gen params x nets {mirror 0} {upper 0}} {
     set left_room 0.9
     set ox [expr {$x + $left_room - $ox1}]
     set strips [dict get $g strips]
-    set nstrips [llength $strips]
     set width_needed [expr {0.55 + 3 * $SLOT}]
     set span [expr {$ox2 - $ox1}]
     set right_edge [expr {$x + 2 * $left_room + max($span, $width_needed)}]
