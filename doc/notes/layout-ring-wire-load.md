@@ -6,7 +6,7 @@ The cause is wire on the eight ring nodes. The schematic carried about 10 fF of 
 
 We tried two changes:
 
-- Wider spacing of the ring's tracks (1.2 um in the leaves, a 1.6 um channel pitch) took about 3 fF off each node. It was kept.
+- Wider spacing of the ring's tracks (1.2 um in the leaves, a 1.6 um channel pitch) took about 3 fF off each node. It was kept, and the `ring` bench at tt on that layout gave 197.3 MHz at band 0 and code 0, 754.1 MHz at band 31 and code 1023, 10.1% of smallest band overlap and 45.1 degrees from I to stage 2 at band 16 (extracted core of commit cac63fa, tuning table and mid-band wave of the run, which again stopped in its headroom step).
 - Stages in the order 1, 2, 4, 3 with the doubler and the I and Q taps straight on the channel cut the I and Q nodes to 61 fF but raised the nodes of stages 2 and 4 to 82 fF. The quadrature deck at tt then needed 1.9% less tail current for 600 MHz, but its stage phases spread to 45.9, 44.3, 45.8 and 44.0 degrees, against 45.2, 44.6, 45.1 and 45.1 with the order 4, 1, 3, 2, where every stage sees about the same wire. It was not kept.
 
 A smaller load needs a denser delay cell and doubler, whose device columns now leave most of each leaf empty. Until then the tail currents are set again from the extracted ring's measured gain, as the architecture plans.
