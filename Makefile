@@ -87,7 +87,9 @@ build/synth/almquad_ctrl.v: $(RTL)
 	grep -i "chip area" build/synth/stat.txt
 
 # LAYOUT
-# The quadrature core, drawn by one Magic script into build/layout
+# The quadrature core, drawn by one Magic script into build/layout. Magic's extraction writes every
+# finger as a transistor; the benches simulate it with the fingers merged, which halves their time.
+# Magic's netlist comes from a copy of the core's configuration without the merged one in it.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 layout: build/layout/quad_core.mag
@@ -97,6 +99,9 @@ build/layout/quad_core.mag: layout/quad_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/quad_core.tcl < /dev/null > build/layout.log 2>&1 \
 		|| (cat build/layout.log; exit 1)
 	test -f build/layout/quad_core.gds || (cat build/layout.log; exit 1)
+	grep -v '^extracted' signoff/quad_core.toml > build/layout/quad_core.toml
+	$(SIGNOFF) extract build/layout/quad_core.toml quad_core > build/layout/extract.log 2>&1 || (cat build/layout/extract.log; exit 1)
+	$(PYTHON) tools/merge_fingers.py build/extracted/quad_core.spice build/layout/quad_core_merged.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) tools/plot_layout.py build/layout/quad_core.gds doc/plots/quad_core_layout.png
