@@ -14,4 +14,4 @@ The first deck that ran on the extracted quadrature core took about 14 CPU secon
 - A run settles for three cycles and measures three. It pauses after the first cycle past the settle and goes on only if that cycle is within 1% of 600 MHz, so a search run that misses costs 5.5 cycles instead of 8.
 - The step is 1/40.5 of the target period, so the grid moves by about half a step from cycle to cycle. On the same ff_cold sample, averages of three cycles then read 2.294 to 2.316 deg, and the deck read 2.305 deg. On the worst tt sample the deck read 1.699 deg against 1.697 deg from 16 cycles at 1/200 of the period.
 
-With the fix, a sample took 3.4 to 5.6 CPU seconds (signoff sim, 20 samples at each corner, with the cores shared with other runs at a load average near 5). A quarter to a half of the samples at each corner needed a second search run.
+With the fix, a sample took 3.4 to 5.6 CPU seconds (signoff sim, 20 samples at each corner, with the cores shared with other runs at a load average near 5). A quarter to a half of the samples at each corner needed a second search run. On the extracted core with its fingers merged (142 transistors in place of 427) a sample took 1.4 to 2.5 CPU seconds in the same runs.
