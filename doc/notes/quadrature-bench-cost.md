@@ -10,7 +10,7 @@ The first deck that ran on the extracted quadrature core took about 14 CPU secon
 
 ## Fix
 
-- The first current comes from a fit through the nominal extracted core's at the three corners' supplies (69.8, 81.2 and 65.4 uA at 1.8, 1.71 and 1.89 V). Most samples then land within 1% in one run.
+- The first current comes from a fit through the nominal extracted core's at the three corners' supplies (69.8, 81.2 and 65.4 uA at 1.8, 1.71 and 1.89 V). About half to two thirds of the samples then land within 1% in one run.
 - A run settles for three cycles and measures three. It pauses after the first cycle past the settle and goes on only if that cycle is within 1% of 600 MHz, so a search run that misses costs 5.5 cycles instead of 8.
 - The step is 1/40.5 of the target period, so the grid moves by about half a step from cycle to cycle. On the same ff_cold sample, averages of three cycles then read 2.294 to 2.316 deg, and the deck read 2.305 deg. On the worst tt sample the deck read 1.699 deg against 1.697 deg from 16 cycles at 1/200 of the period.
 
