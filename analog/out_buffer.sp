@@ -18,89 +18,104 @@ XMpair_n diode_n shift_n tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9
 XMload_p diode_p diode_p vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low Vsg for pair headroom
 XMload_n diode_n diode_n vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low Vsg for pair headroom
 
-* SINGLE-ENDED CONVERSION
+* SINGLE-ENDED CONVERSION, BOTH POLARITIES
+* convert_b is convert's mirror image, so each output edge has a twin of the other polarity that
+* comes through the other mirror path and meets the opposite inverter threshold.
 XMcopy_p fold diode_p vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unity mirror
 XMfold fold fold vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast diode
 XMpull_down convert fold vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unity mirror
 XMpull_up convert diode_n vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unity mirror
+XMcopy_n fold_b diode_n vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMcopy_p
+XMfold_b fold_b fold_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMfold
+XMpull_down_b convert_b fold_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMpull_down
+XMpull_up_b convert_b diode_p vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMpull_up
 
 * DUTY TRIM UNITS
-* Each unit adds about 1.1 uA to the pull-down diode, so convert falls faster and rises slower and clk_out stays
-* high longer. The 15 fixed units on the pull-up diode balance the two mirrors at code 15.
+* Each unit adds about 0.9 uA to diode_p, so convert falls faster and convert_b rises faster, and both keep
+* clk_out high longer. The fixed units on diode_n set the duty near 50% at code 15.
 XMswitch0 diode_p t0 unit0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-XMunit0 unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L sets the small unit
+XMunit0 unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L sets the small unit, about 0.36% of duty at tt
 XMswitch1 diode_p t1 unit1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit1 unit1 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit1 unit1 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch2 diode_p t2 unit2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit2 unit2 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit2 unit2 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch3 diode_p t3 unit3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit3 unit3 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit3 unit3 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch4 diode_p t4 unit4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit4 unit4 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit4 unit4 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch5 diode_p t5 unit5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit5 unit5 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit5 unit5 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch6 diode_p t6 unit6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit6 unit6 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit6 unit6 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch7 diode_p t7 unit7 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit7 unit7 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit7 unit7 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch8 diode_p t8 unit8 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit8 unit8 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit8 unit8 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch9 diode_p t9 unit9 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit9 unit9 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit9 unit9 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch10 diode_p t10 unit10 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit10 unit10 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit10 unit10 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch11 diode_p t11 unit11 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit11 unit11 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit11 unit11 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch12 diode_p t12 unit12 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit12 unit12 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit12 unit12 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch13 diode_p t13 unit13 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit13 unit13 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit13 unit13 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch14 diode_p t14 unit14 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit14 unit14 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit14 unit14 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch15 diode_p t15 unit15 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit15 unit15 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit15 unit15 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch16 diode_p t16 unit16 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit16 unit16 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit16 unit16 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch17 diode_p t17 unit17 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit17 unit17 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit17 unit17 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch18 diode_p t18 unit18 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit18 unit18 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit18 unit18 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch19 diode_p t19 unit19 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit19 unit19 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit19 unit19 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch20 diode_p t20 unit20 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit20 unit20 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit20 unit20 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch21 diode_p t21 unit21 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit21 unit21 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit21 unit21 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch22 diode_p t22 unit22 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit22 unit22 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit22 unit22 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch23 diode_p t23 unit23 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit23 unit23 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit23 unit23 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch24 diode_p t24 unit24 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit24 unit24 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit24 unit24 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch25 diode_p t25 unit25 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit25 unit25 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit25 unit25 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch26 diode_p t26 unit26 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit26 unit26 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit26 unit26 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch27 diode_p t27 unit27 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit27 unit27 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit27 unit27 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch28 diode_p t28 unit28 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit28 unit28 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit28 unit28 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch29 diode_p t29 unit29 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit29 unit29 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit29 unit29 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswitch30 diode_p t30 unit30 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMunit30 unit30 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit30 unit30 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FIXED AND DUMMY UNITS
-XMswitch_fixed diode_n vdd fixed_on vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches code switches
-XMunit_fixed fixed_on ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 units always on
-XMswitch_dummy diode_n vss fixed_off vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal cap on both diodes
-XMunit_dummy fixed_off ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal cap on both diodes
+XMswitch_fixed diode_n vdd fixed_on vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches code switches
+XMunit_fixed fixed_on ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 m=19 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four over the balance of code 15 centre the range over the corners
+XMswitch_dummy diode_n vss fixed_off vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 31 units on each diode
+XMunit_dummy fixed_off ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2.2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 31 units on each diode
 
 * TAPERED DRIVER
-* The inv1 threshold sits on the slow convert edges. Duty moves by about 0.5% per 0.1 um of XMinv1_p width, which is
-* set for 50% at code 15.
+* The first inverters' threshold sits on the slow convert edges, and alone it moved the mid-code duty from 43%
+* to 54% over the corners. The cross-coupled pair holds drive1 and drive1_b complementary, so each crossing
+* falls between the two polarities' threshold errors, which have opposite signs.
 XMinv1_n drive1 convert vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on convert
-XMinv1_p drive1 convert vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ centers duty at mid-code
+XMinv1_p drive1 convert vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMinv1b_n drive1_b convert_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMinv1_n
+XMinv1b_p drive1_b convert_b vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XMinv1_p
+XMcross_n drive1_b drive1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as strong as inv1, not a latch
+XMcross_p drive1_b drive1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcrossb_n drive1 drive1_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcrossb_p drive1 drive1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMinv2b_n drive2_b drive1_b vss vss sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ loads drive1_b as inv2 loads drive1
+XMinv2b_p drive2_b drive1_b vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 m=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMinv2_n drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fan-out 4
 XMinv2_p drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 m=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fan-out 4
 XMinv3_n clk_out drive2 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 200 fF spine
@@ -114,6 +129,10 @@ Cw_diode_p diode_p vss 4f $ wire estimate
 Cw_diode_n diode_n vss 4f $ wire estimate
 Cw_fold fold vss 2f $ wire estimate
 Cw_convert convert vss 3f $ wire estimate
+Cw_fold_b fold_b vss 2f $ wire estimate
+Cw_convert_b convert_b vss 3f $ wire estimate
+Cw_drive1_b drive1_b vss 2f $ wire estimate
+Cw_drive2_b drive2_b vss 2f $ wire estimate
 Cw_drive1 drive1 vss 2f $ wire estimate
 Cw_drive2 drive2 vss 4f $ wire estimate
 Cw_clk_out clk_out vss 5f $ wire estimate

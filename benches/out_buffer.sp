@@ -128,6 +128,12 @@ if valid = 1
   echo "duty_code31_pct = $&duty31"
   echo "duty_step_avg_pct = $&step"
   echo "duty_step_15_16_pct = $&step_mid"
+  * ROOM ABOUT 50%
+  let room = 50 - duty0
+  if duty31 - 50 < room
+    let room = duty31 - 50
+  end
+  echo "trim_room_pct = $&room"
   echo "rise_ps = $&rise_ps"
   echo "fall_ps = $&fall_ps"
   echo "isup_ma = $&isup_ma"

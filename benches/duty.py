@@ -1,0 +1,396 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.getcwd())
+from tools.duty import mean_code, search_step, threshold, window, worst  # noqa: E402
+from tools.waveform import WaveformError, column, edges, read_wrdata  # noqa: E402
+
+ROOT = os.getcwd()
+OUT = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+# OUTPUT FREQUENCIES AND STIMULUS
+# The comparator offset is referred to the chopper's inputs, where it has the sign of the chop state:
+# the clk_out filter nodes are preset that much below the mean of clk_out in chop state 0 and above
+# it in chop state 1. Each sign is applied at one frequency and none at the third.
+FREQUENCIES = (1.2e9, 1.0e9, 0.8e9)
+OFFSETS = {1.2e9: 0.0, 1.0e9: 0.025, 0.8e9: -0.025}
+RESET_CODE = 15            # duty_trim's code with the search off, where the fixed units balance
+START_CODE = 16
+START_BIT = 16
+
+# BIAS SEARCH
+# Ring frequency goes about as the tail current to the 0.85 on the schematic core
+IBAND_GUESS = 49e-6        # band current for 1.2 GHz out on the schematic core at tt
+TUNING_EXPONENT = 0.85
+FREQUENCY_TOLERANCE = 0.015
+ATTEMPTS = 5
+BAND_SHARE = 0.78          # vtoi's band reference current, a quarter of one band tail
+FAST_SHARE = 0.955         # int_dac at mid-code and half the proportional pair, into one fast tail
+
+# TIMING
+# 55 steps a period keep the duty within about 0.05% of a run at a third of the step.
+STEPS_PER_PERIOD = 55
+PROBE_PERIODS = 12
+FREQUENCY_RISES = (4, 10)
+UNTRIMMED_RISE = 6
+UNTRIMMED_PERIODS = 4
+SETTLE = 1e-9              # trim or chop change to the window
+WINDOW_PERIODS = 2         # one ring cycle, so both doubler edges count
+PRESET = 0.5e-9            # also lets the comparator inputs follow through the chopper
+CLOCK_HIGH = 0.8e-9
+READ = 0.4e-9
+TRIMMED_PERIODS = 4
+PRESET_NODES = ("avg_1", "avg", "mid", "ref")
+SAVE = "save clk_out high xduty.avg xduty.avg_1 xduty.mid xduty.ref xduty.out_p xduty.out_m"
+
+
+def defined_cells():
+    with open(NETLIST) as handle:
+        return set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
+
+
+def includes():
+    cells = defined_cells()
+    lines = []
+    if "quad_core" not in cells:
+        lines += [f".include {ROOT}/analog/ring.sp", f".include {ROOT}/analog/quad_core.sp"]
+    if not {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxtp_1"} <= cells:
+        lines.append(f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/"
+                     "sky130_fd_sc_hd.spice")
+    return lines
+
+
+def trim_level(code, unit):
+    return VDD if code > unit else 0.0
+
+
+def deck():
+    lines = [
+        "almquad duty trim search on the quadrature core, output buffer and duty detector",
+        f".include {HEADER}",
+        f".include {NETLIST}",
+        *includes(),
+        ".option method=trap",
+        "",
+        "* SUPPLY AND BIAS",
+        "Vdd vdd 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Xbias en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen",
+    ]
+    for net in ("iband_ref", "iprop_ref", "icp_ref"):
+        lines.append(f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    lines += [
+        "",
+        "* TAIL BIAS",
+        f"Iband vdd vbb {BAND_SHARE * IBAND_GUESS:.6g}",
+        "Xband_ref vbb vbb 0 0 sky130_fd_pr__nfet_01v8 w=8.5 l=2 ad=2.465 as=2.465 pd=17.58 ps=17.58",
+        "Cband vbb 0 3.2p",
+        f"Ifast vdd vbn {FAST_SHARE * IBAND_GUESS:.6g}",
+        "Xfast_ref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=2.8275 as=5.655 pd=20.08 ps=40.16",
+        "",
+        "* CORE, BUFFER AND SPINE",
+        "Xcore vbb vbn irep idbl0 idbl1 itap0 itap1 itap2 itap3 dbl_p dbl_n tap_out vdd 0 quad_core",
+        "Xdiv_load tap_out 0 0 vdd vdd div_clk sky130_fd_sc_hd__inv_2",
+        "Cw_dbl_p dbl_p 0 5f",
+        "Cw_dbl_n dbl_n 0 5f",
+        "Xbuffer dbl_p dbl_n " + " ".join(f"t{unit}" for unit in range(31)) + " ibuf clk_out vdd 0 out_buffer",
+        "* The MIM model adds 0.15 um to each side at 2 fF/um2, so 9.85 um square gives 200 fF",
+        "XCspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
+    ]
+    lines += [f"Vt{unit} t{unit} 0 {trim_level(RESET_CODE, unit):g}" for unit in range(31)]
+    lines += [
+        "",
+        "* DETECTOR, ITS CLOCK AND CHOP",
+        "Vclk_src clk_src 0 {vdd}",
+        "Xclk_drv clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2",
+        "Vchop_src chop_src 0 {vdd}",
+        "Xchop_drv chop_src 0 0 vdd vdd chop sky130_fd_sc_hd__inv_1",
+        "Xduty clk_out clk chop high vdd 0 duty_detector",
+        "Xhigh_load 0 high 0 0 vdd vdd high_q sky130_fd_sc_hd__dfxtp_1",
+        "",
+        "* RC PRESET",
+        "* Before each decision both clk_out filter nodes are set to the mean of clk_out over the last ring",
+        "* cycle, where they would settle after about 300 ns, and both reference nodes to their operating",
+        "* point, which the last decision's kickback has moved.",
+        "Vpreset_on preset_on 0 0",
+    ]
+    for node in PRESET_NODES:
+        lines += [f"Vpreset_{node} preset_{node} 0 {{vdd/2}}",
+                  f"Spreset_{node} preset_{node} xduty.{node} preset_on 0 preset_switch"]
+    lines += [
+        ".model preset_switch sw vt={vdd/2} vh=0 ron=10 roff=1e14",
+        "",
+        ".ic v(xcore.ip)={vdd} v(xcore.in)={vdd-0.4} v(xduty.avg_1)={vdd/2} v(xduty.avg)={vdd/2}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# NGSPICE SESSION
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Session:
+    """ngspice in pipe mode, so that the trim search can stop the transient, read and go on."""
+
+    FAILURES = ("error", "timestep too small", "aborted", "singular matrix", "no convergence")
+
+    def __init__(self, path, transcript):
+        self.transcript = open(transcript, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", path], cwd=OUT, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        bufsize=1)
+        self.send("set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames")
+
+    def send(self, *commands):
+        for command in commands:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.write("echo @@done\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.transcript.write("".join(lines))
+                raise SimulationError("ngspice ended during: " + "; ".join(commands))
+            if line.strip() == "@@done":
+                break
+            lines.append(line)
+        self.transcript.write("".join(lines))
+        self.transcript.flush()
+        for line in lines:
+            lowered = line.lower()
+            if not line.startswith("ngspice ") and any(word in lowered for word in self.FAILURES):
+                raise SimulationError(f"{line.strip()} (after: {'; '.join(commands)})")
+        return lines
+
+    def values(self, *names):
+        """Read vectors of the current plot; each must have been set since the last read."""
+        lines = self.send(*[f"print {name}" for name in names])
+        found = {}
+        for line in lines:
+            fields = line.split()
+            if len(fields) == 3 and fields[0] in names and fields[1] == "=":
+                found[fields[0]] = float(fields[2])
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SimulationError(f"not read: {', '.join(missing)}")
+        self.send(*[f"unlet {name}" for name in names])
+        return [found[name] for name in names]
+
+    def run_to(self, stop):
+        self.send("delete all", f"stop when time > {stop:.6e}", "resume")
+        return self.now()
+
+    def now(self):
+        self.send("let now_time = time[length(time)-1]")
+        return self.values("now_time")[0]
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        code = self.process.wait()
+        self.transcript.close()
+        return code
+
+
+# SEARCH
+
+def set_code(session, code):
+    session.send(*[f"alter vt{unit} dc = {trim_level(code, unit):g}" for unit in range(31)])
+
+
+def set_chop(session, chop):
+    # the kit inverter between source and pin inverts
+    session.send(f"alter vchop_src dc = {0.0 if chop else VDD:g}")
+
+
+def record(session, name):
+    session.send(f"wrdata {name} v(clk_out)")
+    try:
+        data = read_wrdata(os.path.join(OUT, name))
+        return data["time"], column(data, "clk_out")
+    except WaveformError as error:
+        raise SimulationError(str(error)) from None
+
+
+def measure(t, v, start, periods):
+    try:
+        return window(t, v, VDD / 2, start, periods)
+    except WaveformError as error:
+        raise SimulationError(f"clk_out: {error}") from None
+
+
+def start(session, iband, period, step, name):
+    """Start a transient at RESET_CODE, stop after PROBE_PERIODS of the target and return the
+    frequency and the duty there."""
+    session.send(f"alter iband dc = {BAND_SHARE * iband:.6e}", f"alter ifast dc = {FAST_SHARE * iband:.6e}",
+                 "alter vpreset_on dc = 0", f"alter vclk_src dc = {VDD:g}")
+    set_code(session, RESET_CODE)
+    set_chop(session, False)
+    session.send("delete all", SAVE, f"stop when time > {PROBE_PERIODS * period:.6e}",
+                 f"tran {step:.4e} 1e-6 0 {step:.4e}")
+    session.send("let mid_op = v(xduty.mid)[0]", "let ref_op = v(xduty.ref)[0]")
+    mid, ref = session.values("mid_op", "ref_op")
+    session.send(f"alter vpreset_mid dc = {mid:.9g}", f"alter vpreset_ref dc = {ref:.9g}")
+
+    t, v = record(session, name)
+    try:
+        rises = edges(t, v, VDD / 2, "rise", 0.0)
+    except WaveformError as error:
+        raise SimulationError(f"clk_out: {error}") from None
+    first, last = FREQUENCY_RISES
+    if len(rises) < first + 2:
+        raise SimulationError(f"{len(rises)} clk_out rises in {PROBE_PERIODS} periods of the target")
+    last = min(last, len(rises))
+    frequency = (last - first) / (rises[last - 1] - rises[first - 1])
+    untrimmed = None
+    if len(rises) >= UNTRIMMED_RISE + UNTRIMMED_PERIODS:
+        untrimmed = measure(t, v, rises[UNTRIMMED_RISE - 1], UNTRIMMED_PERIODS)["duty"]
+    return frequency, untrimmed
+
+
+def bias_for(target, history):
+    """Band current for the target from the runs so far, a power law through the last two."""
+    if not history:
+        return IBAND_GUESS
+    exponent = TUNING_EXPONENT
+    current, frequency = history[-1]
+    if len(history) > 1:
+        current_1, frequency_1 = history[-2]
+        if current != current_1:
+            fitted = math.log(frequency / frequency_1) / math.log(current / current_1)
+            if 0.3 < fitted < 1.5:
+                exponent = fitted
+    return current * (target / frequency) ** (1 / exponent)
+
+
+def decide(session, code, chop, now, period, name, offset):
+    """One decision: code and chop, settle, preset the filters, clock the comparator and read."""
+    set_code(session, code)
+    set_chop(session, chop)
+    start = now + SETTLE
+    session.run_to(start + (WINDOW_PERIODS + 1.05) * period)
+    slot = measure(*record(session, name), start, WINDOW_PERIODS)
+    preset = slot["mean"] + (offset if chop else -offset)
+    session.send(f"alter vpreset_avg_1 dc = {preset:.9g}", f"alter vpreset_avg dc = {preset:.9g}",
+                 f"alter vpreset_on dc = {VDD:g}")
+    now = session.run_to(session.now() + PRESET)
+    session.send("alter vpreset_on dc = 0", "alter vclk_src dc = 0")
+    now = session.run_to(now + CLOCK_HIGH)
+    session.send("let out_p_level = v(xduty.out_p)[length(time)-1]",
+                 "let out_m_level = v(xduty.out_m)[length(time)-1]")
+    out_p, out_m = session.values("out_p_level", "out_m_level")
+    if min(out_p, out_m) > VDD / 2 or max(out_p, out_m) < VDD / 2:
+        raise SimulationError(f"comparator unresolved at {now:.6e} (out_p {out_p:.3f} V, out_m {out_m:.3f} V)")
+    session.send(f"alter vclk_src dc = {VDD:g}")
+    now = session.run_to(now + READ)
+    session.send("let high_level = v(high)[length(time)-1]")
+    level, = session.values("high_level")
+    slot.update(code=code, chop=chop, high=level > VDD / 2)
+    return slot, now
+
+
+def frequency_run(session, target, history):
+    period = 1 / target
+    step = period / STEPS_PER_PERIOD
+    name = f"clk_out_{tag(target)}.txt"
+    for attempt in range(ATTEMPTS):
+        iband = bias_for(target, history)
+        measured, untrimmed = start(session, iband, period, step, name)
+        history.append((iband, measured))
+        print(f"{target / 1e9:g} GHz: {iband * 1e6:.3f} uA gives {measured / 1e9:.4f} GHz", file=sys.stderr)
+        if abs(measured / target - 1) < FREQUENCY_TOLERANCE and untrimmed is not None:
+            break
+    else:
+        raise SimulationError(f"no bias within {FREQUENCY_TOLERANCE:.1%} of {target / 1e9:g} GHz "
+                              f"in {ATTEMPTS} runs")
+
+    result = {"iband": iband, "frequency": measured, "untrimmed": untrimmed, "slots": []}
+    now = session.now()
+    for chop in (False, True):
+        code, bit = START_CODE, START_BIT
+        while bit:
+            slot, now = decide(session, code, chop, now, period, name, OFFSETS[target])
+            result["slots"].append(slot)
+            code, bit = search_step(code, bit, slot["high"])
+        result["chop1" if chop else "chop0"] = code
+    result["code"] = mean_code(result["chop0"], result["chop1"])
+    set_code(session, result["code"])
+    set_chop(session, False)
+    start_at = now + SETTLE
+    session.run_to(start_at + (TRIMMED_PERIODS + 1.05) * period)
+    result["trimmed"] = measure(*record(session, name), start_at, TRIMMED_PERIODS)["duty"]
+    result["thresholds"] = [threshold([(slot["duty"], slot["high"]) for slot in result["slots"]
+                                       if slot["chop"] == chop]) for chop in (False, True)]
+    return result
+
+
+def tag(target):
+    return f"{target / 1e9:.1f}".replace(".", "p")
+
+
+def main():
+    begin = time.time()
+    path = os.path.join(OUT, "duty.sp")
+    with open(path, "w") as handle:
+        handle.write(deck())
+    session = Session(path, os.path.join(OUT, "duty_session.log"))
+    report = {}
+    try:
+        history = []
+        results = {}
+        for target in FREQUENCIES:
+            results[target] = frequency_run(session, target, history)
+    except SimulationError as error:
+        session.close()
+        sys.exit(f"duty bench: {error}")
+    session.close()
+
+    untrimmed_all, trimmed_all, thresholds = [], [], []
+    for target in FREQUENCIES:
+        result = results[target]
+        name = tag(target)
+        untrimmed_all.append(result["untrimmed"])
+        trimmed_all.append(result["trimmed"])
+        report[f"frequency_{name}_ghz"] = result["frequency"] / 1e9
+        report[f"iband_{name}_ua"] = result["iband"] * 1e6
+        report[f"offset_{name}_mv"] = OFFSETS[target] * 1e3
+        report[f"untrimmed_{name}_pct"] = result["untrimmed"]
+        report[f"trimmed_{name}_pct"] = result["trimmed"]
+        report[f"code_{name}"] = result["code"]
+        report[f"code_chop0_{name}"] = result["chop0"]
+        report[f"code_chop1_{name}"] = result["chop1"]
+        for chop, value in enumerate(result["thresholds"]):
+            if value is not None:
+                report[f"threshold_chop{chop}_{name}_pct"] = value
+        if None not in result["thresholds"]:
+            report[f"threshold_{name}_pct"] = sum(result["thresholds"]) / 2
+            thresholds.append(report[f"threshold_{name}_pct"])
+        for index, slot in enumerate(result["slots"]):
+            print(f"{name} decision {index}: chop {int(slot['chop'])} code {slot['code']} duty {slot['duty']:.3f} "
+                  f"mean {slot['mean']:.5f} high {int(slot['high'])}", file=sys.stderr)
+    report["untrimmed_pct"] = worst(untrimmed_all)
+    report["trimmed_pct"] = worst(trimmed_all)
+    if thresholds:
+        report["threshold_pct"] = worst(thresholds)
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)
+    print(f"wall_minutes = {(time.time() - begin) / 60:.3g}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,132 @@
+import numpy as np
+import pytest
+
+from tools.duty import mean_code, search_step, threshold, window, worst
+from tools.waveform import WaveformError
+
+VDD = 1.8
+
+
+def clock(period, high, cycles, delay=0.1e-9, edge=20e-12, step=1e-12):
+    """A trapezoid clock with rises at delay + k * period, high for high seconds at mid-level."""
+    t = np.arange(0, delay + (cycles + 0.5) * period, step)
+    phase = (t - delay + edge) % period - edge
+    rising = np.clip((phase + edge / 2) / edge, 0, 1)
+    falling = np.clip((high + edge / 2 - phase) / edge, 0, 1)
+    v = VDD * np.minimum(rising, falling)
+    v[t < delay - edge / 2] = 0.0
+    return t, v
+
+
+# SEARCH
+
+def search(threshold_code):
+    """duty_trim's search against a detector that reads high at or above threshold_code."""
+    code, bit = 16, 16
+    trials = []
+    while bit:
+        trials.append(code)
+        code, bit = search_step(code, bit, code >= threshold_code)
+    return code, trials
+
+
+@pytest.mark.parametrize("threshold_code, found", [(0, 0), (1, 0), (11, 10), (16, 15), (17, 16), (31, 30),
+                                                   (32, 31)])
+def test_search_ends_below_the_first_high_code(threshold_code, found):
+    assert search(threshold_code)[0] == found
+
+
+def test_search_trials_as_the_rtl():
+    assert search(11)[1] == [16, 8, 12, 10, 11]
+
+
+def test_search_step_rejects_a_code_without_its_bit():
+    with pytest.raises(ValueError):
+        search_step(8, 16, True)
+    with pytest.raises(ValueError):
+        search_step(16, 3, True)
+
+
+def test_mean_code_rounds_up_at_a_half():
+    assert mean_code(10, 20) == 15
+    assert mean_code(10, 21) == 16
+    assert mean_code(21, 10) == 16
+    assert mean_code(0, 31) == 16
+    with pytest.raises(ValueError):
+        mean_code(-1, 31)
+
+
+# WINDOW
+
+def test_window_known_duty_and_mean():
+    period = 0.8e-9
+    t, v = clock(period, 0.3e-9, 8)
+    figures = window(t, v, VDD / 2, 2e-9, 2)
+    assert figures["duty"] == pytest.approx(37.5, abs=0.01)
+    assert figures["mean"] == pytest.approx(0.375 * VDD, abs=1e-3)
+    assert figures["end"] - figures["start"] == pytest.approx(2 * period, rel=1e-6)
+    assert figures["start"] >= 2e-9
+
+
+def test_window_counts_alternate_cycles_alike():
+    # a doubler with skewed I: cycles alternate between 45% and 55%
+    period, step = 1e-9, 1e-12
+    t = np.arange(0, 10e-9, step)
+    phase = t % (2 * period)
+    high = (phase < 0.45e-9) | ((phase >= period) & (phase < period + 0.55e-9))
+    v = np.where(high, VDD, 0.0)
+    assert window(t, v, VDD / 2, 1.5e-9, 2)["duty"] == pytest.approx(50.0, abs=0.2)
+    assert window(t, v, VDD / 2, 1.5e-9, 1)["duty"] == pytest.approx(45.0, abs=0.2)
+    assert window(t, v, VDD / 2, 0.5e-9, 1)["duty"] == pytest.approx(55.0, abs=0.2)
+
+
+def test_window_inverted_clock_reads_the_complement():
+    t, v = clock(1e-9, 0.3e-9, 8)
+    assert window(t, VDD - v, VDD / 2, 1.5e-9, 4)["duty"] == pytest.approx(70.0, abs=0.01)
+
+
+def test_window_too_short_fails():
+    t, v = clock(1e-9, 0.5e-9, 3)
+    with pytest.raises(WaveformError):
+        window(t, v, VDD / 2, 1.5e-9, 4)
+
+
+def test_window_garbled_trace_fails():
+    t, v = clock(1e-9, 0.5e-9, 6)
+    v[100] = np.nan
+    with pytest.raises(WaveformError):
+        window(t, v, VDD / 2, 0.0, 2)
+    with pytest.raises(WaveformError):
+        window(t[::-1], v, VDD / 2, 0.0, 2)
+
+
+def test_window_flat_trace_fails():
+    t = np.linspace(0, 5e-9, 500)
+    with pytest.raises(WaveformError):
+        window(t, np.full_like(t, VDD), VDD / 2, 0.0, 1)
+
+
+# WORST AND THRESHOLD
+
+@pytest.mark.parametrize("values, picked", [([49.0, 50.5], 49.0), ([50.5, 49.0], 49.0), ([51.2, 49.5], 51.2),
+                                            ([49.5, 51.2], 51.2), ([50.3, 49.7], 50.3)])
+def test_worst_is_furthest_from_50(values, picked):
+    assert worst(values) == picked
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(WaveformError):
+        worst([])
+    with pytest.raises(WaveformError):
+        worst([50.0, None])
+
+
+def test_threshold_between_the_closest_decisions():
+    decisions = [(50.4, True), (48.8, False), (49.6, False), (50.0, True), (49.8, False)]
+    assert threshold(decisions) == pytest.approx(49.9)
+    assert threshold(list(reversed(decisions))) == pytest.approx(49.9)
+
+
+def test_threshold_needs_both_decisions():
+    assert threshold([(50.4, True), (48.8, True)]) is None
+    assert threshold([(50.4, False)]) is None
