@@ -28,8 +28,8 @@ START_CODE = 16
 START_BIT = 16
 
 # BIAS SEARCH
-# Ring frequency goes about as the tail current to the 0.85 on the schematic core
-IBAND_GUESS = 49e-6        # band current for 1.2 GHz out on the schematic core at tt
+# Ring frequency goes about as the tail current to the 0.85
+IBAND_GUESS = 70e-6        # band current for 1.2 GHz out on the extracted core at tt
 TUNING_EXPONENT = 0.85
 FREQUENCY_TOLERANCE = 0.015
 ATTEMPTS = 5
@@ -37,16 +37,17 @@ BAND_SHARE = 0.78          # vtoi's band reference current, a quarter of one ban
 FAST_SHARE = 0.955         # int_dac at mid-code and half the proportional pair, into one fast tail
 
 # TIMING
-# 55 steps a period keep the duty within about 0.05% of a run at a third of the step.
-STEPS_PER_PERIOD = 55
-PROBE_PERIODS = 12
-FREQUENCY_RISES = (4, 10)
-UNTRIMMED_RISE = 6
+# 50 steps a period keep the duty within about 0.05% of a run at a third of the step.
+STEPS_PER_PERIOD = 50
+PROBE_PERIODS = 11
+FREQUENCY_RISES = (3, 9)
+UNTRIMMED_RISE = 5
 UNTRIMMED_PERIODS = 4
-SETTLE = 1e-9              # trim or chop change to the window
+SETTLE = 0.7e-9            # trim or chop change to the window
 WINDOW_PERIODS = 2         # one ring cycle, so both doubler edges count
-PRESET = 0.5e-9            # also lets the comparator inputs follow through the chopper
-CLOCK_HIGH = 0.8e-9
+PRESET = 0.35e-9           # also lets the comparator inputs follow through the chopper
+CLOCK_HIGH = 0.7e-9
+MARGIN = 0.15              # of a period, after the window's predicted last rise
 READ = 0.4e-9
 TRIMMED_PERIODS = 4
 PRESET_NODES = ("avg_1", "avg", "mid", "ref")
@@ -234,7 +235,7 @@ def measure(t, v, start, periods):
 
 def start(session, iband, period, step, name):
     """Start a transient at RESET_CODE, stop after PROBE_PERIODS of the target and return the
-    frequency and the duty there."""
+    frequency, the duty there and the last rise."""
     session.send(f"alter iband dc = {BAND_SHARE * iband:.6e}", f"alter ifast dc = {FAST_SHARE * iband:.6e}",
                  "alter vpreset_on dc = 0", f"alter vclk_src dc = {VDD:g}")
     set_code(session, RESET_CODE)
@@ -258,7 +259,7 @@ def start(session, iband, period, step, name):
     untrimmed = None
     if len(rises) >= UNTRIMMED_RISE + UNTRIMMED_PERIODS:
         untrimmed = measure(t, v, rises[UNTRIMMED_RISE - 1], UNTRIMMED_PERIODS)["duty"]
-    return frequency, untrimmed
+    return frequency, untrimmed, rises[-1]
 
 
 def bias_for(target, history):
@@ -276,13 +277,17 @@ def bias_for(target, history):
     return current * (target / frequency) ** (1 / exponent)
 
 
-def decide(session, code, chop, now, period, name, offset):
-    """One decision: code and chop, settle, preset the filters, clock the comparator and read."""
+def decide(session, code, chop, now, period, name, offset, last_rise):
+    """One decision: code and chop, settle, preset the filters, clock the comparator and read.
+
+    The window starts at the first rise after the settling time, predicted from an earlier rise,
+    so that the run stops just after the window's last rise.
+    """
     set_code(session, code)
     set_chop(session, chop)
-    start = now + SETTLE
-    session.run_to(start + (WINDOW_PERIODS + 1.05) * period)
-    slot = measure(*record(session, name), start, WINDOW_PERIODS)
+    first = last_rise + math.ceil((now + SETTLE - last_rise) / period) * period
+    session.run_to(first + (WINDOW_PERIODS + MARGIN) * period)
+    slot = measure(*record(session, name), first - MARGIN * period, WINDOW_PERIODS)
     preset = slot["mean"] + (offset if chop else -offset)
     session.send(f"alter vpreset_avg_1 dc = {preset:.9g}", f"alter vpreset_avg dc = {preset:.9g}",
                  f"alter vpreset_on dc = {VDD:g}")
@@ -308,7 +313,7 @@ def frequency_run(session, target, history):
     name = f"clk_out_{tag(target)}.txt"
     for attempt in range(ATTEMPTS):
         iband = bias_for(target, history)
-        measured, untrimmed = start(session, iband, period, step, name)
+        measured, untrimmed, last_rise = start(session, iband, period, step, name)
         history.append((iband, measured))
         print(f"{target / 1e9:g} GHz: {iband * 1e6:.3f} uA gives {measured / 1e9:.4f} GHz", file=sys.stderr)
         if abs(measured / target - 1) < FREQUENCY_TOLERANCE and untrimmed is not None:
@@ -319,19 +324,21 @@ def frequency_run(session, target, history):
 
     result = {"iband": iband, "frequency": measured, "untrimmed": untrimmed, "slots": []}
     now = session.now()
+    period = 1 / measured
     for chop in (False, True):
         code, bit = START_CODE, START_BIT
         while bit:
-            slot, now = decide(session, code, chop, now, period, name, OFFSETS[target])
+            slot, now = decide(session, code, chop, now, period, name, OFFSETS[target], last_rise)
+            last_rise = slot["end"]
             result["slots"].append(slot)
             code, bit = search_step(code, bit, slot["high"])
         result["chop1" if chop else "chop0"] = code
     result["code"] = mean_code(result["chop0"], result["chop1"])
     set_code(session, result["code"])
     set_chop(session, False)
-    start_at = now + SETTLE
-    session.run_to(start_at + (TRIMMED_PERIODS + 1.05) * period)
-    result["trimmed"] = measure(*record(session, name), start_at, TRIMMED_PERIODS)["duty"]
+    first = last_rise + math.ceil((now + SETTLE - last_rise) / period) * period
+    session.run_to(first + (TRIMMED_PERIODS + MARGIN) * period)
+    result["trimmed"] = measure(*record(session, name), first - MARGIN * period, TRIMMED_PERIODS)["duty"]
     result["thresholds"] = [threshold([(slot["duty"], slot["high"]) for slot in result["slots"]
                                        if slot["chop"] == chop]) for chop in (False, True)]
     return result
