@@ -18,15 +18,17 @@ Xr_ref mid ref vss sky130_fd_pr__res_high_po_0p35 l=100
 Xc_ref ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as Xc_avg_2
 
 * INPUT CHOPPER
+* Wide gates, because each decision's kickback pulls the comparator inputs about 100 mV down through
+* them, and with 1 um gates their mismatch left up to 3% of duty uncancelled by the chop.
 Xchop_inv chop vss vss vdd vdd chop_b sky130_fd_sc_hd__inv_1
-Xpass_avg_n avg chop_b cmp_p vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpass_avg_p avg chop cmp_p vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpass_ref_n ref chop_b cmp_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpass_ref_p ref chop cmp_n vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xswap_avg_n avg chop cmp_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xswap_avg_p avg chop_b cmp_n vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xswap_ref_n ref chop cmp_p vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xswap_ref_p ref chop_b cmp_p vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpass_avg_n avg chop_b cmp_p vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpass_avg_p avg chop cmp_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpass_ref_n ref chop_b cmp_n vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpass_ref_p ref chop cmp_n vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xswap_avg_n avg chop cmp_n vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xswap_avg_p avg chop_b cmp_n vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xswap_ref_n ref chop cmp_p vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xswap_ref_p ref chop_b cmp_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CLOCK BUFFER
 Xclk_in clk vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_1

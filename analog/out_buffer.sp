@@ -110,10 +110,10 @@ XMinv1_n drive1 convert vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.
 XMinv1_p drive1 convert vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMinv1b_n drive1_b convert_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMinv1_n
 XMinv1b_p drive1_b convert_b vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XMinv1_p
-XMcross_n drive1_b drive1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as strong as inv1, not a latch
-XMcross_p drive1_b drive1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcrossb_n drive1 drive1_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcrossb_p drive1 drive1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcross_n drive1_b drive1 vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ weaker than inv1, or it holds at code 0
+XMcross_p drive1_b drive1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMcrossb_n drive1 drive1_b vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMcrossb_p drive1 drive1_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMinv2b_n drive2_b drive1_b vss vss sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ loads drive1_b as inv2 loads drive1
 XMinv2b_p drive2_b drive1_b vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 m=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMinv2_n drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fan-out 4
