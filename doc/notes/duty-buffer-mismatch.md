@@ -2,7 +2,7 @@
 
 The first duty bench runs with mismatch (tt, schematic and extracted core) put the untrimmed duty at 1.2 GHz anywhere from 41.6 to 54.0% over a handful of samples, where the nominal device gives 50.2%. The doubler's own differential output stayed at 49.9 and 50.5% in two of those samples (scratch runs of the bench's deck with the doubler's outputs written out), so the spread is the output buffer's.
 
-A sensitivity run moved one device's threshold by 10 mV at a time (nominal tt, 1.2 GHz, doubler drive):
+A sensitivity run moved one device's threshold by 10 mV at a time (nominal tt, 1.2 GHz, schematic doubler drive, the buffer with its first and stronger cross-coupled pair):
 
 | Device | Duty per 10 mV |
 |---|---|
