@@ -48,6 +48,7 @@ WINDOW_PERIODS = 2         # one ring cycle, so both doubler edges count
 PRESET = 0.35e-9           # also lets the comparator inputs follow through the chopper
 CLOCK_HIGH = 0.7e-9
 MARGIN = 0.15              # of a period, after the window's predicted last rise
+EXTENSIONS = 3
 READ = 0.4e-9
 TRIMMED_PERIODS = 4
 PRESET_NODES = ("avg_1", "avg", "mid", "ref")
@@ -277,6 +278,19 @@ def bias_for(target, history):
     return current * (target / frequency) ** (1 / exponent)
 
 
+def window_after(session, name, first, periods, period):
+    """Run past the predicted last rise of a window and measure it, running on by a period at a
+    time while the ring's frequency drifts from the probe's."""
+    stop = first + (periods + MARGIN) * period
+    for extra in range(EXTENSIONS + 1):
+        session.run_to(stop + extra * period)
+        try:
+            return window(*record(session, name), VDD / 2, first - MARGIN * period, periods)
+        except WaveformError as error:
+            problem = error
+    raise SimulationError(f"clk_out: {problem}")
+
+
 def decide(session, code, chop, now, period, name, offset, last_rise):
     """One decision: code and chop, settle, preset the filters, clock the comparator and read.
 
@@ -286,8 +300,7 @@ def decide(session, code, chop, now, period, name, offset, last_rise):
     set_code(session, code)
     set_chop(session, chop)
     first = last_rise + math.ceil((now + SETTLE - last_rise) / period) * period
-    session.run_to(first + (WINDOW_PERIODS + MARGIN) * period)
-    slot = measure(*record(session, name), first - MARGIN * period, WINDOW_PERIODS)
+    slot = window_after(session, name, first, WINDOW_PERIODS, period)
     preset = slot["mean"] + (offset if chop else -offset)
     session.send(f"alter vpreset_avg_1 dc = {preset:.9g}", f"alter vpreset_avg dc = {preset:.9g}",
                  f"alter vpreset_on dc = {VDD:g}")
@@ -330,6 +343,7 @@ def frequency_run(session, target, history):
         while bit:
             slot, now = decide(session, code, chop, now, period, name, OFFSETS[target], last_rise)
             last_rise = slot["end"]
+            period = (slot["end"] - slot["start"]) / WINDOW_PERIODS
             result["slots"].append(slot)
             code, bit = search_step(code, bit, slot["high"])
         result["chop1" if chop else "chop0"] = code
@@ -337,8 +351,7 @@ def frequency_run(session, target, history):
     set_code(session, result["code"])
     set_chop(session, False)
     first = last_rise + math.ceil((now + SETTLE - last_rise) / period) * period
-    session.run_to(first + (TRIMMED_PERIODS + MARGIN) * period)
-    result["trimmed"] = measure(*record(session, name), first - MARGIN * period, TRIMMED_PERIODS)["duty"]
+    result["trimmed"] = window_after(session, name, first, TRIMMED_PERIODS, period)["duty"]
     result["thresholds"] = [threshold([(slot["duty"], slot["high"]) for slot in result["slots"]
                                        if slot["chop"] == chop]) for chop in (False, True)]
     return result
