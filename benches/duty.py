@@ -46,13 +46,13 @@ UNTRIMMED_PERIODS = 4
 SETTLE = 0.7e-9            # trim or chop change to the window
 WINDOW_PERIODS = 2         # one ring cycle, so both doubler edges count
 PRESET = 0.35e-9           # also lets the comparator inputs follow through the chopper
-CLOCK_HIGH = 0.7e-9
+CLOCK_HIGH = 1.2e-9        # comparator, SR latch and chop decode at ss_hot
 MARGIN = 0.15              # of a period, after the window's predicted last rise
 EXTENSIONS = 3
-READ = 0.4e-9
+READ = 0.8e-9              # the retiming flop's clock to output at ss_hot
 TRIMMED_PERIODS = 4
 PRESET_NODES = ("avg_1", "avg", "mid", "ref")
-SAVE = "save clk_out high xduty.avg xduty.avg_1 xduty.mid xduty.ref xduty.out_p xduty.out_m"
+SAVE = "save clk_out high xduty.avg xduty.avg_1 xduty.mid xduty.ref xduty.out_p xduty.out_m xduty.decision"
 
 
 def defined_cells():
@@ -112,10 +112,15 @@ def deck():
     lines += [
         "",
         "* DETECTOR, ITS CLOCK AND CHOP",
+        "* The sources step when altered, so an RC gives the drivers a 50 ps edge",
         "Vclk_src clk_src 0 {vdd}",
-        "Xclk_drv clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2",
+        "Rclk_edge clk_src clk_edge 1k",
+        "Cclk_edge clk_edge 0 50f",
+        "Xclk_drv clk_edge 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2",
         "Vchop_src chop_src 0 {vdd}",
-        "Xchop_drv chop_src 0 0 vdd vdd chop sky130_fd_sc_hd__inv_1",
+        "Rchop_edge chop_src chop_edge 1k",
+        "Cchop_edge chop_edge 0 50f",
+        "Xchop_drv chop_edge 0 0 vdd vdd chop sky130_fd_sc_hd__inv_1",
         "Xduty clk_out clk chop high vdd 0 duty_detector",
         "Xhigh_load 0 high 0 0 vdd vdd high_q sky130_fd_sc_hd__dfxtp_1",
         "",
@@ -314,8 +319,11 @@ def decide(session, code, chop, now, period, name, offset, last_rise):
         raise SimulationError(f"comparator unresolved at {now:.6e} (out_p {out_p:.3f} V, out_m {out_m:.3f} V)")
     session.send(f"alter vclk_src dc = {VDD:g}")
     now = session.run_to(now + READ)
-    session.send("let high_level = v(high)[length(time)-1]")
-    level, = session.values("high_level")
+    session.send("let high_level = v(high)[length(time)-1]",
+                 "let decision_level = v(xduty.decision)[length(time)-1]")
+    level, decision = session.values("high_level", "decision_level")
+    if (level > VDD / 2) != (decision > VDD / 2):
+        raise SimulationError(f"detector output not settled at {now:.6e} (high {level:.3f} V, decision {decision:.3f} V)")
     slot.update(code=code, chop=chop, high=level > VDD / 2)
     return slot, now
 
