@@ -78,6 +78,9 @@ CHECK_OFFSET = 200e-12
 # phase as much as the proportional path does
 CHECK_CODE_OFFSET = -6
 CHECK_RELEASE = REF_DELAY    # the check run's releasing reference edge
+# The check run ends this long after its last compared reference edge, whose feedback edge comes within
+# a few hundred ps of it. A feedback edge later than this fails the comparison for want of a partner.
+CHECK_TAIL = 2e-9
 MODEL_PHASE = 0.3            # first reference edge of the model's cold start, in periods after reset
 RELEASE_MARGIN = 1e-9   # the first feedback edge at least this long after it starts the check
 
@@ -314,8 +317,16 @@ CODE = ("(" + " + ".join(f"{1 << i}*v(xtop.c{i}_q)" for i in range(7)) + " + "
         + " + ".join(f"128*v(xtop.u{i}_q)" for i in range(7)) + ") / vdd")
 
 
-def loop_control(stop, extra=()):
+LOOP_PROBES = (["v(ref_clk)", "v(fb)", "i(vdd)", "v(vdd)", "v(early)", "v(xtop.vprop)", "v(xtop.vprop_ref)",
+                "v(xtop.hold_q)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vbn)"]
+               + [f"v(xtop.c{i}_q)" for i in range(7)] + [f"v(xtop.u{i}_q)" for i in range(7)])
+
+
+def loop_control(stop, extra=(), probes=()):
+    # Only the probed vectors are kept. Without the save, ngspice holds every node of the top for every
+    # time point, 3.3 GB in the settling run, and the results are the same either way.
     return [
+        "save " + " ".join(LOOP_PROBES + list(probes)),
         f"tran 10p {stop:.6g} 0 40p",
         "let i_vdd = -i(vdd)",
         "let ref = v(ref_clk)",
@@ -498,9 +509,10 @@ def check_run(band, int_code, first_rise=None, name="check"):
         stop = CHECK_RELEASE + REF_PERIOD + 3e-9
     else:
         toggles += list(first_rise + REF_PERIOD / 2 * np.arange(2 * CHECK_CYCLES + 1))
-        stop = first_rise + (CHECK_CYCLES + 0.5) * REF_PERIOD
+        stop = first_rise + CHECK_CYCLES * REF_PERIOD + CHECK_TAIL
     control = loop_control(stop, ["let ring = v(xtop.xosc.xcore.ip) - v(xtop.xosc.xcore.in)",
-                                  "let load = v(xtop.load_q)"])
+                                  "let load = v(xtop.load_q)"],
+                           ["v(xtop.xosc.xcore.ip)", "v(xtop.xosc.xcore.in)", "v(xtop.load_q)"])
     control += [f"wrdata {name}.txt ref fb i_vdd vprop early hold up dn vbn code ring load"]
     return run(name, deck(f"almquad {name} run at {CORNER}, N = {DIVIDE}", composites("transistor"), body,
                           initial, control, listed_reference(toggles)))
