@@ -51,6 +51,16 @@ def kit_cells():
     return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
 
 
+def tail_cell():
+    # The model and loop benches call this deck with the drawn core's netlist, which has no ring_tail of
+    # its own, so the tails then come from the schematic
+    with open(NETLIST) as handle:
+        text = handle.read()
+    if ".subckt ring_tail " in text:
+        return []
+    return [f".include {os.path.join(os.getcwd(), 'analog', 'ring_tail.sp')}"]
+
+
 def code_bits():
     bits = {f"c{i}": (INT_CODE >> i) & 1 for i in range(7)}
     bits.update({f"u{i}": int(i < INT_CODE >> 7) for i in range(7)})
@@ -123,6 +133,7 @@ def deck(title, supply, sources, registered, method, control, record):
         f".include {HEADER}",
         f".include {NETLIST}",
         *kit_cells(),
+        *tail_cell(),
         f".option method={method}",
         "",
         "* SUPPLIES",

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from benches import model_fit  # noqa: E402
-from benches.start_codes import StartCodeError, find_start_codes  # noqa: E402
+from benches.start_codes import StartCodeError, find_start_codes, ring_bench  # noqa: E402
 from tools.loop_figures import (check_figures, code_mismatch, compared_codes, compared_errors,  # noqa: E402
                                 loop_figures, step_mismatch)
 from tools.model_figures import run_bench  # noqa: E402
@@ -29,6 +29,7 @@ LOGIC_CHECK = os.path.join(ROOT, "build", "cosim", "loop_host_check.so")
 # The RTL's own levels at hold release, for the deck's start state
 PRESET_LEVELS = os.path.join(ROOT, "build", "sim", "preset_levels.vvp")
 MODEL = os.path.join(ROOT, "build", "model", "model_bench")
+RING = ring_bench()
 
 # two: the model's block fits and cold start, fit runs, the settling run, the check run from near the
 # model's lock point and the model's step from the same start; transistor: the whole loop on transistors for
@@ -220,10 +221,14 @@ def kit_cells():
 def composites(oscillator):
     """Includes of the composite cells, with the transistor or the behavioural oscillator path."""
     if oscillator == "model":
+        # The behavioural core's replica and tail copies are the schematic's cells, which an extracted
+        # core does not bring
+        cells = RING.schematic_includes(("ring_tail", "replica_bias"))
         paths = ["benches/models/osc_model.sp", "benches/models/osc_path.sp", "analog/almquad_analog.sp"]
     else:
-        paths = ["analog/ring.sp", "analog/quad_core.sp", "analog/osc_path.sp", "analog/almquad_analog.sp"]
-    return [f".include {os.path.join(ROOT, path)}" for path in paths]
+        cells = RING.core_includes()
+        paths = ["analog/osc_path.sp", "analog/almquad_analog.sp"]
+    return cells + [f".include {os.path.join(ROOT, path)}" for path in paths]
 
 
 def register_ics(states):
@@ -379,6 +384,7 @@ def fit_deck(title, band, int_code):
         f".include {NETLIST}",
         *kit_cells(),
         *composites("transistor"),
+        *RING.schematic_includes(("ring_tail",)),
         f".include {ROOT}/benches/models/osc_model.sp",
         ".option method=trap klu",
         "",
@@ -418,7 +424,7 @@ def fit_deck(title, band, int_code):
         f"tran 10p {FIT_TIME:.6g} 0 40p",
         "let ring = v(xosc.xcore.ip) - v(xosc.xcore.in)",
         "let isense = i(vsense)",
-        "let vtail = v(xosc.xcore.xring.xstage1.tail)",
+        f"let vtail = v(xosc.xcore.{RING.core_net('xring.xstage1.tail')})",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata {name}.txt ring isense vtail",

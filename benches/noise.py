@@ -116,8 +116,7 @@ def chain(band, code, vprop_offset=0.0, core=None):
 
 
 def core_lines(vbb, vbn):
-    return [f".include {ROOT}/analog/quad_core.sp",
-            f"Xcore {vbb} {vbn} {' '.join(CORE_BIAS)} outp outn tap_out vdd 0 quad_core",
+    return [f"Xcore {vbb} {vbn} {' '.join(CORE_BIAS)} outp outn tap_out vdd 0 quad_core",
             "Xbuf_p 0 outp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
             "Xbuf_n 0 outn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
             "Xdiv tap_out 0 0 vdd vdd div_clk sky130_fd_sc_hd__inv_2"]
@@ -188,7 +187,10 @@ def cell_noise(bias, amplitude):
     for j in range(BIAS_POINTS):
         theta = 2 * math.pi * j / BIAS_POINTS
         vd = amplitude * math.sin(theta + math.pi / 4)
-        lines = [f".include {HEADER}", f".include {NETLIST}", ".option method=trap",
+        # The drawn core is extracted whole, so a lone delay cell comes from its schematic, without the
+        # wiring capacitance of the drawn core
+        lines = [f".include {HEADER}", f".include {NETLIST}", *ring.schematic_includes(("ring_tail", "delay_cell")),
+                 ".option method=trap",
                  "Vdd vdd 0 {vdd}",
                  f"Vbb vbb 0 {bias['vbb']}", f"Vbn vbn 0 {bias['vbn']}", f"Vbp vbp 0 {bias['vbp']}",
                  f"Vinp inp 0 {bias['cm'] + vd / 2}", f"Vinn inn 0 {bias['cm'] - vd / 2}",

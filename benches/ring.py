@@ -13,7 +13,9 @@ OUT = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 
-CHAIN = ("bias_gen", "band_dac", "int_dac", "vtoi", "replica_bias", "doubler", "tap", "ring")
+CHAIN = ("bias_gen", "band_dac", "int_dac", "vtoi", "quad_core")
+# The schematic's cells under quad_core, included with it when the netlist has no core of its own
+CORE_LEAVES = ("ring_tail", "delay_cell", "replica_bias", "doubler", "tap", "ring")
 IU = 2e-6
 BANDS = range(32)
 INT_CODES = (0, 1023)
@@ -35,13 +37,32 @@ def tail_reference(band, int_code):
 
 # CIRCUIT
 
-def chain_includes():
+def netlist_cells():
     with open(NETLIST) as handle:
-        defined = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
+        return set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
+
+
+def extracted_core():
+    """True when the netlist holds the drawn quadrature core, which Magic writes flat."""
+    defined = netlist_cells()
+    return "quad_core" in defined and "ring" not in defined
+
+
+def core_net(path):
+    """A net inside quad_core by its schematic path (xreplica.rep), as the netlist in use names it.
+
+    The extracted core is flat and keeps the schematic's net names, with x1.n written x1_n.
+    """
+    return path.replace(".", "_") if extracted_core() else path
+
+
+def schematic_includes(cells):
+    """Includes of the schematic files of the cells that the netlist does not define."""
+    defined = netlist_cells()
     # RING_EXTRA_CELLS names folders of stand-in cells, searched before analog/
     folders = [f for f in os.environ.get("RING_EXTRA_CELLS", "").split(":") if f] + [os.path.join(ROOT, "analog")]
     includes = []
-    for cell in CHAIN:
+    for cell in cells:
         if cell in defined:
             continue
         paths = [os.path.join(folder, cell + ".sp") for folder in folders]
@@ -49,6 +70,17 @@ def chain_includes():
         if not found:
             sys.exit(f"no netlist for {cell}")
         includes.append(f".include {found[0]}")
+    return includes
+
+
+def core_includes():
+    """The schematic quadrature core and its cells, where the netlist has no core."""
+    return [] if "quad_core" in netlist_cells() else schematic_includes(CORE_LEAVES + ("quad_core",))
+
+
+def chain_includes():
+    defined = netlist_cells()
+    includes = core_includes() + schematic_includes(CHAIN)
     if "sky130_fd_sc_hd__inv_2" not in defined:
         includes.append(f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     return includes
@@ -63,7 +95,6 @@ def circuit(band, int_code, step_at=None, temp=None, supply=None):
         f".include {HEADER}",
         f".include {NETLIST}",
         *chain_includes(),
-        f".include {ROOT}/analog/quad_core.sp",
         ".option method=trap",
         *([f".temp {temp}"] if temp is not None else []),
         "",
@@ -366,7 +397,7 @@ def load_headrooms(temps):
     """
     lines = circuit(31, 1023) + [
         "Eprobe_g probe_g 0 xcore.vbp 0 1",
-        "Eprobe_d probe_d 0 xcore.xreplica.rep 0 1",
+        f"Eprobe_d probe_d 0 xcore.{core_net('xreplica.rep')} 0 1",
         "Xprobe probe_d probe_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
     ]
     control = []
@@ -377,7 +408,7 @@ def load_headrooms(temps):
             f"option temp={temp!r}",
             "op",
             "let vsg = v(vdd) - v(xcore.vbp)",
-            "let vsw = v(vdd) - v(xcore.xreplica.rep)",
+            f"let vsw = v(vdd) - v(xcore.{core_net('xreplica.rep')})",
             "let vth = abs(@m.xprobe.msky130_fd_pr__pfet_01v8[vth])",
             "let headroom = vsg - vth - vsw",
             f'echo "{tag} = $&headroom"',
