@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from benches import model_fit  # noqa: E402
-from benches.start_codes import StartCodeError, find_start_codes  # noqa: E402
+from benches.start_codes import StartCodeError, find_start_codes, ring_bench  # noqa: E402
 from tools.loop_figures import (check_figures, code_mismatch, compared_codes, compared_errors,  # noqa: E402
                                 loop_figures, step_mismatch)
 from tools.model_figures import run_bench  # noqa: E402
@@ -29,6 +29,7 @@ LOGIC_CHECK = os.path.join(ROOT, "build", "cosim", "loop_host_check.so")
 # The RTL's own levels at hold release, for the deck's start state
 PRESET_LEVELS = os.path.join(ROOT, "build", "sim", "preset_levels.vvp")
 MODEL = os.path.join(ROOT, "build", "model", "model_bench")
+RING = ring_bench()
 
 # two: the model's block fits and cold start, fit runs, the settling run, the check run from near the
 # model's lock point and the model's step from the same start; transistor: the whole loop on transistors for
@@ -78,6 +79,9 @@ CHECK_OFFSET = 200e-12
 # phase as much as the proportional path does
 CHECK_CODE_OFFSET = -6
 CHECK_RELEASE = REF_DELAY    # the check run's releasing reference edge
+# The check run ends this long after its last compared reference edge, whose feedback edge comes within
+# a few hundred ps of it. A feedback edge later than this fails the comparison for want of a partner.
+CHECK_TAIL = 2e-9
 MODEL_PHASE = 0.3            # first reference edge of the model's cold start, in periods after reset
 RELEASE_MARGIN = 1e-9   # the first feedback edge at least this long after it starts the check
 
@@ -217,10 +221,14 @@ def kit_cells():
 def composites(oscillator):
     """Includes of the composite cells, with the transistor or the behavioural oscillator path."""
     if oscillator == "model":
+        # The behavioural core's replica and tail copies are the schematic's cells, which an extracted
+        # core does not bring
+        cells = RING.schematic_includes(("ring_tail", "replica_bias"))
         paths = ["benches/models/osc_model.sp", "benches/models/osc_path.sp", "analog/almquad_analog.sp"]
     else:
-        paths = ["analog/ring.sp", "analog/quad_core.sp", "analog/osc_path.sp", "analog/almquad_analog.sp"]
-    return [f".include {os.path.join(ROOT, path)}" for path in paths]
+        cells = RING.core_includes()
+        paths = ["analog/osc_path.sp", "analog/almquad_analog.sp"]
+    return cells + [f".include {os.path.join(ROOT, path)}" for path in paths]
 
 
 def register_ics(states):
@@ -314,8 +322,16 @@ CODE = ("(" + " + ".join(f"{1 << i}*v(xtop.c{i}_q)" for i in range(7)) + " + "
         + " + ".join(f"128*v(xtop.u{i}_q)" for i in range(7)) + ") / vdd")
 
 
-def loop_control(stop, extra=()):
+LOOP_PROBES = (["v(ref_clk)", "v(fb)", "i(vdd)", "v(vdd)", "v(early)", "v(xtop.vprop)", "v(xtop.vprop_ref)",
+                "v(xtop.hold_q)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vbn)"]
+               + [f"v(xtop.c{i}_q)" for i in range(7)] + [f"v(xtop.u{i}_q)" for i in range(7)])
+
+
+def loop_control(stop, extra=(), probes=()):
+    # Only the probed vectors are kept. Without the save, ngspice holds every node of the top for every
+    # time point, 3.3 GB in the settling run, and the results are the same either way.
     return [
+        "save " + " ".join(LOOP_PROBES + list(probes)),
         f"tran 10p {stop:.6g} 0 40p",
         "let i_vdd = -i(vdd)",
         "let ref = v(ref_clk)",
@@ -368,6 +384,7 @@ def fit_deck(title, band, int_code):
         f".include {NETLIST}",
         *kit_cells(),
         *composites("transistor"),
+        *RING.schematic_includes(("ring_tail",)),
         f".include {ROOT}/benches/models/osc_model.sp",
         ".option method=trap klu",
         "",
@@ -407,7 +424,7 @@ def fit_deck(title, band, int_code):
         f"tran 10p {FIT_TIME:.6g} 0 40p",
         "let ring = v(xosc.xcore.ip) - v(xosc.xcore.in)",
         "let isense = i(vsense)",
-        "let vtail = v(xosc.xcore.xring.xstage1.tail)",
+        f"let vtail = v(xosc.xcore.{RING.core_net('xring.xstage1.tail')})",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata {name}.txt ring isense vtail",
@@ -498,9 +515,10 @@ def check_run(band, int_code, first_rise=None, name="check"):
         stop = CHECK_RELEASE + REF_PERIOD + 3e-9
     else:
         toggles += list(first_rise + REF_PERIOD / 2 * np.arange(2 * CHECK_CYCLES + 1))
-        stop = first_rise + (CHECK_CYCLES + 0.5) * REF_PERIOD
+        stop = first_rise + CHECK_CYCLES * REF_PERIOD + CHECK_TAIL
     control = loop_control(stop, ["let ring = v(xtop.xosc.xcore.ip) - v(xtop.xosc.xcore.in)",
-                                  "let load = v(xtop.load_q)"])
+                                  "let load = v(xtop.load_q)"],
+                           ["v(xtop.xosc.xcore.ip)", "v(xtop.xosc.xcore.in)", "v(xtop.load_q)"])
     control += [f"wrdata {name}.txt ref fb i_vdd vprop early hold up dn vbn code ring load"]
     return run(name, deck(f"almquad {name} run at {CORNER}, N = {DIVIDE}", composites("transistor"), body,
                           initial, control, listed_reference(toggles)))
