@@ -40,7 +40,7 @@ FAST_SHARE = 0.955         # int_dac at mid-code and half the proportional pair,
 # 50 steps a period keep the duty within about 0.05% of a run at a third of the step.
 STEPS_PER_PERIOD = 50
 PROBE_PERIODS = 11
-FREQUENCY_RISES = (3, 9)
+RING_RISES = 3             # ring periods at the end of the probe
 UNTRIMMED_RISE = 5
 UNTRIMMED_PERIODS = 4
 SETTLE = 0.7e-9            # trim or chop change to the window
@@ -52,7 +52,7 @@ EXTENSIONS = 3
 READ = 0.8e-9              # the retiming flop's clock to output at ss_hot
 TRIMMED_PERIODS = 4
 PRESET_NODES = ("avg_1", "avg", "mid", "ref")
-SAVE = "save clk_out high xduty.avg xduty.avg_1 xduty.mid xduty.ref xduty.out_p xduty.out_m xduty.decision"
+SAVE = "save clk_out xcore.ip xcore.in high xduty.avg xduty.avg_1 xduty.mid xduty.ref xduty.out_p xduty.out_m xduty.decision"
 
 
 def defined_cells():
@@ -252,20 +252,27 @@ def start(session, iband, period, step, name):
     mid, ref = session.values("mid_op", "ref_op")
     session.send(f"alter vpreset_mid dc = {mid:.9g}", f"alter vpreset_ref dc = {ref:.9g}")
 
+    # The frequency comes from the ring, so that a bias far too high, where the buffer cannot
+    # follow, still gives a measure to correct it by.
+    session.send("let ring_diff = v(xcore.ip) - v(xcore.in)", "wrdata ring.txt ring_diff")
+    try:
+        ring_data = read_wrdata(os.path.join(OUT, "ring.txt"))
+        ring_rises = edges(ring_data["time"], column(ring_data, "ring_diff"), 0.0, "rise", 0.0)
+    except WaveformError as error:
+        raise SimulationError(f"ring: {error}") from None
+    if len(ring_rises) < RING_RISES + 1:
+        raise SimulationError(f"{len(ring_rises)} ring rises in {PROBE_PERIODS} periods of the target")
+    frequency = 2 * RING_RISES / (ring_rises[-1] - ring_rises[-1 - RING_RISES])
+
     t, v = record(session, name)
     try:
         rises = edges(t, v, VDD / 2, "rise", 0.0)
     except WaveformError as error:
         raise SimulationError(f"clk_out: {error}") from None
-    first, last = FREQUENCY_RISES
-    if len(rises) < first + 2:
-        raise SimulationError(f"{len(rises)} clk_out rises in {PROBE_PERIODS} periods of the target")
-    last = min(last, len(rises))
-    frequency = (last - first) / (rises[last - 1] - rises[first - 1])
     untrimmed = None
     if len(rises) >= UNTRIMMED_RISE + UNTRIMMED_PERIODS:
         untrimmed = measure(t, v, rises[UNTRIMMED_RISE - 1], UNTRIMMED_PERIODS)["duty"]
-    return frequency, untrimmed, rises[-1]
+    return frequency, untrimmed, rises[-1] if len(rises) else 0.0
 
 
 def bias_for(target, history):

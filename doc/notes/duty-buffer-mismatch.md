@@ -23,3 +23,5 @@ A sensitivity run moved one device's threshold by 10 mV at a time (nominal tt, 1
 With the kit's mismatch coefficients these devices have 4.3 to 5.0 mV of threshold sigma, and there are fourteen of them on the signal path (the `_n` twins of the input devices included), so the duty has a sigma near 3%. The cause is that `convert` and `convert_b` integrate the difference of two mirrored currents over edges of 150 to 190 ps: a 10 mV threshold error in a minimum-length mirror at this overdrive is about 10% of current, which moves an edge by 10 to 15 ps.
 
 Neither a longer mirror nor a wider trim is a fix. Mirrors at twice the length and width left `clk_out` stuck at 1.2 GHz (scratch run), and a trim wide enough for three sigma would need steps near 1% and a mirror imbalance of more than half the tail current at its ends. The converter needs a topology whose crossing does not rest on a current balance, for example self-biased inverters, AC-coupled to each doubler output, with the trim current injected at their inputs. This is not done yet, so the duty bench's trimmed row misses wherever a sample's untrimmed duty falls outside the trim range.
+
+In the duty bench's runs of this design on the extracted core (10 samples a corner, `signoff sim`), the untrimmed duty at 1.2 GHz spans 49.5 to 58.0% at tt, 51.6 to 69.4% at ss_hot and 48.7 to 56.0% at ff_cold, and the trimmed row misses in the samples whose code 0 still reads above 51.5% (two at tt, two at ss_hot, one at ff_cold).
