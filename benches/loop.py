@@ -79,9 +79,6 @@ CHECK_OFFSET = 200e-12
 # phase as much as the proportional path does
 CHECK_CODE_OFFSET = -6
 CHECK_RELEASE = REF_DELAY    # the check run's releasing reference edge
-# The check run ends this long after its last compared reference edge, whose feedback edge comes within
-# a few hundred ps of it. A feedback edge later than this fails the comparison for want of a partner.
-CHECK_TAIL = 2e-9
 MODEL_PHASE = 0.3            # first reference edge of the model's cold start, in periods after reset
 RELEASE_MARGIN = 1e-9   # the first feedback edge at least this long after it starts the check
 
@@ -515,7 +512,7 @@ def check_run(band, int_code, first_rise=None, name="check"):
         stop = CHECK_RELEASE + REF_PERIOD + 3e-9
     else:
         toggles += list(first_rise + REF_PERIOD / 2 * np.arange(2 * CHECK_CYCLES + 1))
-        stop = first_rise + CHECK_CYCLES * REF_PERIOD + CHECK_TAIL
+        stop = first_rise + (CHECK_CYCLES + 0.5) * REF_PERIOD
     control = loop_control(stop, ["let ring = v(xtop.xosc.xcore.ip) - v(xtop.xosc.xcore.in)",
                                   "let load = v(xtop.load_q)"],
                            ["v(xtop.xosc.xcore.ip)", "v(xtop.xosc.xcore.in)", "v(xtop.load_q)"])

@@ -21,13 +21,13 @@ What moved is the CPU time of the same work, with what else ran on the machine. 
 ## Fix
 
 - The settling, align and check runs save only the vectors that the bench reads (25, and the ring and `load` in the align and check runs). The written records are the same to the last digit (0.4 µs settling deck both ways). The settling run now peaks at 1.1 to 1.2 GB and the check run at 1.6 to 1.7 GB.
-- The check run ends 2 ns after its last compared reference edge instead of half a period after it.
+- The check run ended 2 ns after its last compared reference edge for a while. At ff_cold on the extracted core its feedback came 3 ns late at the tenth edge, so the bench stopped with no figure at all where the check rows alone should have failed, and the run again ends half a period after that edge.
 
 These are not changed, because the rows read them:
 
 - The settling run's 150 cycles. At tt the integral step reaches the tracking value of 1/64 LSB at the sixth change of sign of `early`, in cycle 116 (settling run of the clean-clone CI run), so the hunting row's last 40 cycles start at cycle 110. A shorter run would read the hunting at 1/32 LSB or more.
 - The 40 ps cap. With 80 ps the tenth edge moved by 8 ps and the hunting over 150 cycles read 7.57 ps rms against 2.63 ps (doc/notes/loop-two-runs.md). A 100 ps cap moved the settling run's edges 4 to 27 ps from the 40 ps run's over its first 18 cycles.
-- The ten check cycles, the align run and the fit runs.
+- The ten check cycles and their half period after the last edge, the align run and the fit runs.
 
 ## Runs
 
