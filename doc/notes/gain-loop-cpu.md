@@ -38,5 +38,6 @@ These are not changed, because the rows read them:
 | tt, schematic, before the fix (`loop_tt_1`) | 22.2 | 5.19 | 1.22 | 2.52 | 0.91 | 32.0 |
 | tt, extracted core (`loop_tt_2`) | 15.1 | 6.38 | 1.35 | 2.65 | 0.69 | 26.2 |
 | ss_hot, extracted core | 19.9 | 6.61 | 1.23 | 2.82 | 0.51 | 31.1 |
+| ff_cold, extracted core, stopped after the check run (doc/notes/gain-model-band-trim.md) | 23.4 | 9.0 | 3.39 | 4.03 | 1.66 | |
 
 The settling deck is the same with either core, since its oscillator is behavioural. Its CPU time still follows the machine's load. At tt the saved deck took 15.1 CPU minutes in the bench and 14.6 in a run by hand, against 22.2 for the deck without the save an hour earlier, but at ss_hot it took 19.9 against 18.6 for the deck without the save run alone. The bench is not at the 15 CPU minutes a corner that CI's budget asks. What is left to cut is the settling run's length or time step, which the rows read, so the bench stays at about 26 to 31 CPU minutes a corner with the cores shared. The extracted core adds about a minute to the check run.
