@@ -681,6 +681,14 @@ def main():
         first, _ = model_coldstart("model_coldstart_fit", params)
         gamma = fitted[f"fit_gamma_ppm_n{DIVIDE}"] * 1e-6
         trim = math.exp(gamma * (first["code_mean"] - code))
+        # Codes of two bands do not compare, so a model locked in another band is moved by the
+        # fitted band ratio as well, to put its ring at the target on the settling run's band and code.
+        first_band = int(first["band"])
+        if first_band != band:
+            base = fitted["fit_band_base"]
+            trim *= ((base + first_band) / (base + band)) ** fitted[f"fit_kf_n{DIVIDE}"]
+            print(f"model: locked in band {first_band} as fitted, the settling run in band {band}; the move "
+                  f"takes the band ratio too", file=sys.stderr)
         params = {**params, "f_point": params["f_point"] * trim}
         locked, _ = model_coldstart("model_coldstart", params)
         model_cpu = child_cpu() - before

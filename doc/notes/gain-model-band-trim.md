@@ -10,4 +10,4 @@ The model's cold start with its ring as fitted locked in band 18 at code 576.0, 
 
 ## Fix
 
-Not made yet. The move must be taken only when the model's band is the settling run's, or be computed from the model's frequency at the settling run's band and code. Until then the ff_cold figures on the extracted core are missing.
+When the model's cold start as fitted locks in another band than the settling run, the move also takes the fitted band ratio, ((base + model band) / (base + settling band)) to the power K_f, so that the moved model runs at the target on the settling run's band and code. With the ff_cold fit above (base 11, K_f near 0.93) the move is about -0.6% in place of 2.5%. The CI run of this design is the first loop bench run at ff_cold with the fix; its figures are in the README.
