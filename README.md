@@ -225,7 +225,9 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the co-simulated logic (`build/cosim/loop_host.so`, and `loop_host_check.so` with one cycle of phase settle for the loop's check run), the preset program, the logic bench, the model bench and the reset test, lints the RTL and synthesises it with Yosys |
+| `make` | Builds the drawn quadrature core and its netlist (`make layout`), the co-simulated logic (`build/cosim/loop_host.so`, and `loop_host_check.so` with one cycle of phase settle for the loop's check run), the preset program, the logic bench, the model bench and the reset test, lints the RTL and synthesises it with Yosys |
+| `make layout` | Draws the quadrature core with `layout/quad_core.tcl` (Magic and the kit's device generators) into `build/layout`, extracts it through `signoff extract` and writes the netlist that the benches simulate, with Magic's fingers merged back into multi-finger devices (`tools/merge_fingers.py`) |
+| `make layout-plot` | Writes `doc/plots/quad_core_layout.png` from the built GDS (`tools/plot_layout.py`, run with `$PYTHON_EXE` and its klayout module) |
 | `make model` | Builds the model bench (`build/model/model_bench`, Verilator), which `benches/model.py` and the loop bench run |
 | `make logic` | Builds the logic bench (`build/logic/logic_bench`, Verilator) and the reset test (`build/logic/logic_reset.vvp`, Icarus), which `benches/logic.py` runs |
 | `make test` | What CI runs: the pytest tests of `tools/`, then `signoff run` on every configuration in `signoff/`, with the CPU time of each command bench and of each whole run |
@@ -237,7 +239,7 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 The sign-off is the `signoff` command, which this project needs on the machine. It judges the benches against the locked limits in `signoff/almquad.limits.toml` (a copy of the specification's lock, never edited). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The project also needs ngspice 45 with d_cosim, Verilator, Yosys, Icarus Verilog, the SKY130 kit in `$PDK_ROOT`, and Python 3 with numpy and pytest. `tools/plot_*.py` need matplotlib. `.ci/run` installs the Python packages and the system packages that it uses.
+The project also needs ngspice 45 with d_cosim, Verilator, Yosys, Icarus Verilog, Magic, the SKY130 kit in `$PDK_ROOT`, and Python 3 with numpy and pytest. `tools/plot_*.py` need matplotlib. `.ci/run` installs the Python packages and the system packages that it uses.
 
 ## Closed-loop run
 
@@ -265,10 +267,11 @@ CPU of CI's own run of this design on a clean clone (8 cores, nothing else runni
 | `analog/` | One subcircuit a file, and the composites `quad_core.sp` and `almquad_analog.sp` |
 | `benches/` | One plain ngspice deck a block (two for `cp_filter`: `cp_filter.sp` for its phase gain and hold, `cp_pump.sp` for its static pump currents), the command benches `ring.py`, `loop.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
 | `benches/models/` | The behavioural oscillator and divider of the loop bench's settling run, and the tail copies its fit runs sense |
+| `layout/` | The Magic script that draws the quadrature core |
 | `rtl/` | Logic, one module a file |
 | `model/` | Real-number models of the analog blocks and `almquad_model`, which closes them around the logic |
 | `sim/` | The host shim of the closed-loop deck's co-simulated logic, and the preset program |
 | `tools/` | Measurement code (edges, phase error, hunting, power, duty, quadrature, DAC steps, step comparison, jitter transfer, time-interval error and its spectrum), the noise budget's integration, plots, CI helpers, the crossing runs |
 | `tests/` | pytest tests of `tools/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | The configuration, the locked limits and the pending list |
+| `signoff/` | The configurations of the whole PLL (`almquad.toml`) and of the drawn core (`quad_core.toml`), the locked limits and the pending list |
 | `doc/` | Design review table, notes on design failures, plots |
