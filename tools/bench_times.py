@@ -1,32 +1,56 @@
+"""Prints the wall and CPU minutes that each command bench of a signoff run wrote into its log.
+
+    python3 tools/bench_times.py signoff/almquad.toml build/signoff/almquad
+
+The configuration says which benches are command benches. Deck benches print no times of their own,
+so a configuration with none has nothing to print. A command bench with no log, or a log with no
+time in it, is printed as such and makes the exit status 1.
+"""
 import pathlib
 import re
 import sys
+import tomllib
 
 FIELDS = ("wall_minutes", "cpu_minutes")
 
 
-def bench_times(folder):
+def command_benches(config):
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    return [bench["name"] for bench in data.get("bench", []) if "command" in bench]
+
+
+def bench_times(folder, names):
+    """One row a command bench run: bench, corner (or corner and sample), wall and CPU minutes."""
     rows = []
-    for log in sorted(pathlib.Path(folder).glob("spec/*/*/command.log")):
-        text = log.read_text(errors="replace")
-        values = {}
-        for field in FIELDS:
-            found = re.findall(rf"^{field} = ([0-9.eE+-]+)\s*$", text, re.M)
-            values[field] = found[-1] if found else "not recorded"
-        rows.append((log.parts[-3], log.parts[-2], values["wall_minutes"], values["cpu_minutes"]))
+    for name in names:
+        logs = sorted(pathlib.Path(folder).glob(f"spec/{name}/*/command.log"))
+        if not logs:
+            rows.append((name, "-", "no log", "no log"))
+        for log in logs:
+            text = log.read_text(errors="replace")
+            values = {}
+            for field in FIELDS:
+                found = re.findall(rf"^{field} = ([0-9.eE+-]+)\s*$", text, re.M)
+                values[field] = found[-1] if found else "not recorded"
+            rows.append((name, log.parts[-2], values["wall_minutes"], values["cpu_minutes"]))
     return rows
 
 
-def main(folder):
-    rows = bench_times(folder)
-    if not rows:
-        print(f"bench_times: no command bench logs under {folder}", file=sys.stderr)
-        return 1
+def main(config, folder):
+    names = command_benches(config)
+    if not names:
+        print(f"bench_times: {config} has no command bench, so no bench times to print")
+        return 0
+    rows = bench_times(folder, names)
     print("bench corner wall_minutes cpu_minutes")
     for row in rows:
         print(" ".join(row))
-    return 0
+    missing = [row for row in rows if row[2] == "no log"]
+    for row in missing:
+        print(f"bench_times: command bench {row[0]} has no log under {folder}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))
+    sys.exit(main(sys.argv[1], sys.argv[2]))

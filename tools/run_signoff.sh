@@ -13,7 +13,7 @@ for config in signoff/*.toml; do
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
     *) echo "signoff on $config did not pass: $verdict"; status=1 ;;
   esac
-  python3 tools/bench_times.py "build/signoff/$name" || status=1
+  python3 tools/bench_times.py "$config" "build/signoff/$name" || status=1
   # time writes a line of its own first when the command exits non-zero
   if read -r user system < <(tail -n 1 "build/signoff-$name.time"); then
     minutes=$(awk -v u="$user" -v s="$system" 'BEGIN { printf "%.1f", (u + s) / 60 }')
