@@ -267,9 +267,10 @@ def main():
 
     # MID BAND CALIBRATION AND STAGE PHASE
     # A crossing can run the mid band faster than the guess allows for, so that run is made again
-    # with its step set from the frequency it measured.
+    # with its step set from the frequency it measured. A ring much slower than the guess makes too
+    # few rises before the run ends, so that run is made again at half the guess.
     f_guess = 600e6 * tail_reference(MID_BAND, 0) / tail_reference(MID_BAND, 512)
-    for _ in range(2):
+    for _ in range(3):
         control = frequency_lines("f_mid", f_guess * MID_MARGIN, f_guess, (6, 10), margin=4)
         control += [
             "let s2 = v(xcore.s2p) - v(xcore.s2n)",
@@ -286,15 +287,16 @@ def main():
             'echo "vbn = $&vbn_end"',
         ]
         text = run_deck("mid", circuit(MID_BAND, 0), control)
-        f_mid = values(text, "f_mid")
-        if not f_mid or f_mid[0] <= 0:
-            sys.exit("no oscillation at mid band")
-        f_mid = f_mid[0]
-        if f_mid <= f_guess * MID_MARGIN:
+        f_mid = (values(text, "f_mid") or [-1])[0]
+        if f_mid <= 0:
+            f_guess /= 2
+        elif f_mid <= f_guess * MID_MARGIN:
             break
-        f_guess = f_mid
+        else:
+            f_guess = f_mid
     else:
-        sys.exit(f"mid band at {f_mid / 1e6:.1f} MHz, faster than its time step allows")
+        sys.exit(f"no mid-band frequency in three runs, the last at {f_mid / 1e6:.1f} MHz against a "
+                 f"guess of {f_guess / 1e6:.1f} MHz")
     phase = stage_phase(os.path.join(OUT, "mid_wave.txt"))
     swing = values(text, "swing")[0]
     vbp = values(text, "vbp")[0]
