@@ -128,7 +128,7 @@ crossings: cosim $(PRESET) model
 sim: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/almquad.sim.loop/spec/loop/tt/settle.txt doc/plots/lock_tt.png \
-		"Settling run at tt: behavioural oscillator and divider, other blocks as transistors"
+		"Settling run at tt, oscillator and divider fitted to the extracted core"
 
 # WHOLE-TRANSISTOR LOOP RUNS AT TT, OUTSIDE CI
 # CI's loop bench makes a settling run with the behavioural oscillator and divider and ten cycles on
