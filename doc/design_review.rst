@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - I and Q taken from adjacent stages are 45 degrees apart, so the doubler gives 25% duty.
      - serious
      - I is stage 1 and Q stage 3. Stages 2 and 4 carry a dummy doubler and tap dummies (``quad_core``).
-     - ``ring`` bench prints ``stage_phase_deg`` at every corner. The ``quadrature`` and untrimmed duty rows are not built yet.
+     - ``ring`` bench prints ``stage_phase_deg`` at every corner (45.08, 45.06 and 45.20 degrees on the extracted core in the CI run). ``quadrature`` bench on the extracted core at 600 MHz, 20 mismatch samples a corner: worst 0.56, 0.68 and 0.69 degrees (rows ``quadrature_error`` and ``core_quadrature_error``), and the planted layout fault ``layout_i_detour`` takes it to 3.23 to 4.82 degrees. ``duty`` bench: untrimmed duty at mid-code over 10 samples a corner (stretch row ``duty_untrimmed``, missed through output buffer mismatch).
    * - R2
      - Band search with the proportional path closed locks on any band within 10%, so the search ends codes short.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Ninety slow trim searches and a 4 us loop run overrun the CI time.
      - serious
      - Binary trim search, preset RC node, a loop run counted in reference cycles, and the deck's step control restored.
-     - CI prints the wall and CPU time of every bench.
+     - CI prints the wall and CPU time of every bench. The ``duty`` bench makes one search of each chop state at each frequency with the RC nodes preset near mid-rail, in one ngspice session a mismatch sample: 0.69 to 1.0 CPU minutes a run and 25.4 for its 30 runs in the CI run, and the whole CI run printed CICPU CPU minutes.
    * - R11
      - The cold-start budget left out tracking and the trim search.
      - serious
@@ -71,12 +71,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A top band at 700 MHz on the schematic leaves too little for extraction.
      - moderate
      - Top band aimed at 800 MHz at ss_hot on the schematic.
-     - ``ring`` bench prints ``fmax_mhz`` at ss_hot. The extracted ring is not built yet.
+     - ``ring`` bench on the extracted core: ``fmax_mhz`` 754.2, 638.7 and 890.9 MHz at tt, ss_hot and ff_cold, 0.73 to 0.75 of the schematic (row ``ring_fmax``), load headroom at band 31 and code 1023 of 37.7, 27.2 and 67.7 mV (row ``load_headroom``). ``Iu`` and the loop fractions were kept, since every ring and loop row holds. At ss_hot N = 12 locks in band 31 (listed as ``ring-top-band-ss-hot``). Not yet run at the slow-cold crossing on the extracted core.
    * - R13
      - Binary codes stepped on a running clock pass through far codes during bit skew.
      - moderate
      - Thermometer trim DAC of 31 units, top 3 ``int_dac`` bits as 7 units, every bit through ``code_regs``.
-     - The closed-loop deck drives every code through ``code_regs``. The 15 to 16 trim step bench is not built yet.
+     - The closed-loop deck drives every code through ``code_regs``. ``out_buffer_step`` deck at every corner: trim steps 15 to 16, 16 to 24 and 16 to 8 on a running 1.2 GHz clock, bits 0 to 100 ps apart, eight step phases, every cycle's duty (project row ``trim_step_excursion``, at most 0.97% outside the settled duties). Its first run found 9.14% on the 8-unit step, because an off unit's node fell to ground; the units now steer into a held node and each bit drives a matching charge on ``diode_n``, which left 0.28 to 0.54% (doc/notes/duty-trim-step.md).
    * - R14
      - A slow sampler resolution can change ``early`` at its own capture edge.
      - moderate
@@ -111,7 +111,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Averaged chopped decisions do not cancel a 25 mV comparator offset, so trimmed duty can be 1.4% off.
      - serious
      - ``duty_trim`` finds the code in each chop state and uses the mean, during tracking too.
-     - Logic bench: ``duty`` cases with a comparator offset of ±25 mV as a stimulus, held to the after-trim budget of 0.53% (the planted fault that drops the mean fails them). The duty bench on transistors is not built yet.
+     - Logic bench: ``duty`` cases with a comparator offset of ±25 mV as a stimulus, held to the after-trim budget of 0.53% (the planted fault that drops the mean fails them). ``duty`` bench on the extracted core: the search of each chop state against the detector's own decisions with ±25 mV of input-referred offset. Where neither chop code rails, the trimmed duty stays within 0.77% of the same sample's at 1.2 GHz, where no offset is applied (listed as ``case-chop-offset``, since most samples rail one code).
    * - R21
      - Bang-bang hunting was in no budget. One LSB a cycle held a ±125 ps limit cycle, a quarter LSB still wandered 31 ps rms.
      - serious
@@ -136,12 +136,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - At ss, 1.71 V and the top band the replica load left triode and the OTA ran out of headroom.
      - serious
      - The OTA and its followers run from a fixed 20 uA from ``bias_gen``, the OTA mirror is low-threshold, and the loads stay at W = 8 um.
-     - ``ring`` bench prints ``load_headroom_mv`` (worst of -40 and 125 °C at the corner's supply, project row ``load_headroom``) and ``top_step_pole_mhz`` at band 31, code 1023.
+     - ``ring`` bench prints ``load_headroom_mv`` (worst of -40 and 125 °C at the corner's supply, project row ``load_headroom``) and ``top_step_pole_mhz`` at band 31, code 1023: 37.7, 27.2 and 67.7 mV and 15.55, 11.01 and 20.04 MHz at tt, ss_hot and ff_cold on the extracted core (CI run). The pole at band 16 is 9.81 MHz at ss_hot, under 10 MHz (listed as ``replica-pole-ss-hot``). Not yet run at the crossings on the extracted core (``crossing-ring-headroom``).
    * - R26
      - The duty chain was characterised at tt only and too coarsely, and the duty search takes 3 µs, not 1.6 µs.
      - moderate
      - Trim range and detector threshold at every corner, cold-start budget with 3 µs of duty search.
-     - Logic bench: ``duty`` cases at both ends of the trim range and the cold starts with the duty search in them. ``model`` bench: cold starts with the duty error near the trim rail at every corner. The duty bench at every corner is not built yet.
+     - Logic bench: ``duty`` cases at both ends of the trim range and the cold starts with the duty search in them. ``model`` bench: cold starts with the duty error near the trim rail at every corner. ``out_buffer`` deck at every corner: trim range about 50% (row ``buffer_trim_room``, 4.63, 3.16 and 5.94%; the planted fault ``out_buffer_fixed_units_off`` fails it). ``duty`` bench at every corner on the extracted core, 10 samples at 0.8, 1.0 and 1.2 GHz: trimmed duty 47.64 to 51.63%, one sample a corner outside 48.5 to 51.5% through output buffer mismatch (listed). The detector's chopped threshold at the crossings is listed as ``crossing-detector-offset``.
    * - R27
      - Only N = 12 was closed on transistors, and the sampler was characterised with equal loads on ref and fb.
      - moderate
