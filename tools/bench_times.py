@@ -1,11 +1,3 @@
-"""Prints the wall and CPU minutes that each command bench of a signoff run wrote into its log.
-
-    python3 tools/bench_times.py signoff/almquad.toml build/signoff/almquad
-
-The configuration says which benches are command benches. Deck benches print no times of their own,
-so a configuration with none has nothing to print. A command bench with no log, or a log with no
-time in it, is printed as such and makes the exit status 1.
-"""
 import pathlib
 import re
 import sys

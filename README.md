@@ -61,30 +61,33 @@ The logic bench and the model bench (`benches/model_bench.sv`, below) share the 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet), with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on 27c4698, SIGNOFF OPEN; the commits after it change only documents and plots). A table or paragraph that names another run carries that run's figures.
+The quadrature core (ring, replica bias, doubler, taps and dummies) is drawn, and every bench that holds it simulates its extracted netlist, with the wiring capacitance of the layout (C only). The other blocks are simulated from their schematics with junction areas and no wire load. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on CICOMMIT, SIGNOFF OPEN; the commits after it change only documents). A table or paragraph that names another run carries that run's figures.
 
-The loop bench's settling-run figures come from a behavioural oscillator and divider fitted to the transistors at the corner, which stand for the quadrature core, the output path and the dividers; its check run has every block as transistors. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner. The noise lines are estimates from device noise through the linear loop.
+The loop bench's settling-run figures come from a behavioural oscillator and divider fitted at the corner to transistor runs of the extracted core, the output path and the dividers; its check run has every block as transistors, the extracted core included. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner (the ring and its gains from the extracted core). The noise lines are estimates from device noise through the linear loop.
 
 ### Specification rows
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest ring frequency (band 0, integral code 0) | at most 400 MHz | 270.3 | 244.6 | 282.5 | Schematic, `ring` bench, CI run |
-| Highest ring frequency (band 31, integral code 1023) | at least 600 MHz | 1008.3 | 852.8 | 1203.9 | Schematic, `ring` bench, CI run |
-| Smallest band overlap | at least 5% | 9.85 | 9.14 | 12.61 | Schematic, `ring` bench, CI run |
-| Phase error at the first reference edge | at least 500 ps | 4670 | 4655 | 4650 | `loop` bench, settling run (behavioural oscillator and divider, other blocks schematic), CI run |
-| Largest phase error, last 20 reference cycles | at most 100 ps | 8.57 | 7.06 | 20.63 | `loop` bench, settling run, CI run |
-| Static phase error, last 20 reference cycles | ±40 ps | -6.03 | 5.44 | -16.27 | `loop` bench, settling run, CI run |
-| Supply power in lock at 1.2 GHz into 200 fF (judged at tt) | at most 16 mW | 11.24 | 10.52 | 12.48 | Schematic, `loop` bench, check run (ten cycles, every block as transistors), CI run |
-| Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter | 1 to 4 MHz | 2.84 | 3.33 | 3.07 | Model fitted at the corner, `model` bench, CI run |
-| Jitter peaking, worst of the same cases | at most 3 dB | 1.11 | 1.18 | 0.99 | Model, `model` bench, CI run |
-| Random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 10.62 | 9.96 | 10.72 | Estimate, device noise injected into the model, `model` bench, CI run (the stretch limit is missed) |
-| Cold start to lock, band search and duty search included | at most 20 µs | 15.28 | 15.18 | 15.18 | Model, `model` bench, CI run |
-| Model against transistors on a 200 ps reference phase step (`loop.step_mismatch_pct`) | at most 20% | 10.58 | 12.92 | 14.66 | Check run (transistors) and the model's step case, `loop` bench, CI run |
-| Failed checks of the logic bench (`logic.failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench, CI run (unmet, see Logic bench) |
-| Unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 | | | RTL in Icarus, `logic` bench, CI run |
+| Lowest ring frequency (band 0, integral code 0) | at most 400 MHz | 197.3 | 182.0 | 200.5 | Extracted core, `ring` bench |
+| Highest ring frequency (band 31, integral code 1023) | at least 600 MHz | 754.2 | 638.7 | 890.9 | Extracted core, `ring` bench |
+| Smallest band overlap | at least 5% | 10.13 | 9.54 | 12.87 | Extracted core, `ring` bench |
+| Quadrature error at 600 MHz, worst of 20 mismatch samples | at most 3° | 0.56 | 0.68 | 0.69 | Extracted core, `quadrature` bench |
+| Duty cycle after trim, worst of 0.8, 1.0 and 1.2 GHz, over 10 mismatch samples | 48.5 to 51.5% | **48.41** to 50.95 | 49.03 to **51.63** | **47.64** to 50.60 | Extracted core with schematic `out_buffer` and `duty_detector`, `duty` bench (unmet in one sample at each corner) |
+| Duty cycle at mid-code, same samples (stretch row) | 48.5 to 51.5% | 43.98 to 54.87 | 40.33 to 59.06 | 43.32 to 53.60 | Same runs (stretch limit missed) |
+| Phase error at the first reference edge | at least 500 ps | 4663 | 4652 | 4643 | `loop` bench, settling run |
+| Largest phase error, last 20 reference cycles | at most 100 ps | 8.05 | 7.00 | 17.69 | `loop` bench, settling run |
+| Static phase error, last 20 reference cycles | ±40 ps | -5.98 | 3.63 | -15.62 | `loop` bench, settling run |
+| Supply power in lock at 1.2 GHz into 200 fF (judged at tt) | at most 16 mW | 13.67 | 13.02 | 14.95 | `loop` bench, check run (ten cycles, every block as transistors, extracted core) |
+| Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter | 1 to 4 MHz | 2.78 | 3.12 | 2.67 | Model fitted at the corner, `model` bench |
+| Jitter peaking, worst of the same cases | at most 3 dB | 1.36 | 1.36 | 1.27 | Model, `model` bench |
+| Random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 9.29 | 9.31 | 9.81 | Estimate, device noise injected into the model, `model` bench (the stretch limit is missed) |
+| Cold start to lock, band search and duty search included | at most 20 µs | 15.18 | 15.29 | 15.18 | Model, `model` bench |
+| Model against transistors on a 200 ps reference phase step (`loop.step_mismatch_pct`) | at most 20% | 15.82 | 16.87 | **27.68** | Check run (transistors, extracted core) and the model's step case, `loop` bench (unmet at ff_cold, doc/notes/gain-model-band-trim.md) |
+| Failed checks of the logic bench (`logic.failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench (unmet, see Logic bench) |
+| Unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 | | | RTL in Icarus, `logic` bench |
 
-The quadrature, duty and flow rows have no bench yet. The logic rows have no process corner and are judged at tt. The model's rows come from the model fitted at each corner to transistor runs of the blocks (Model bench, below).
+The flow rows have no bench yet. The logic rows have no process corner and are judged at tt. The model's rows come from the model fitted at each corner to transistor runs of the blocks (Model bench, below).
 
 ### Project rows
 
@@ -92,25 +95,28 @@ These hold the lines of the architecture's budgets that the specification's rows
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Random jitter, 10 kHz to 25 MHz, replica included, hunting not included (`noise.rj_ps`) | at most 12 ps | 11.19 | 10.74 | 11.36 | Estimate, `noise` bench |
-| Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **4.03** | **3.78** | **4.23** | Estimate, `noise` bench (unmet) |
-| Replica bias line (`noise.replica_ps`) | at most 2 ps | **7.65** | **6.35** | **8.16** | Estimate, `noise` bench (unmet, out of reach within the power row, doc/notes/replica-noise.md) |
-| Ring line (`noise.ring_ps`) | at most 5 ps | **6.94** | **7.64** | **6.48** | Estimate, `noise` bench (unmet) |
-| Crossover spread over N = 8, 10, 12 (`model.crossover_spread_pct`) | at most 20% | 3.39 | 3.33 | 5.46 | Model's block fits, `model` bench |
+| Random jitter, 10 kHz to 25 MHz, replica included, hunting not included (`noise.rj_ps`) | at most 12 ps | 9.58 | 9.84 | 10.09 | Estimate, `noise` bench, extracted core |
+| Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **3.33** | **3.15** | **3.57** | Estimate, `noise` bench (unmet) |
+| Replica bias line (`noise.replica_ps`) | at most 2 ps | **6.12** | **6.08** | **7.20** | Estimate, `noise` bench, extracted core (unmet, out of reach within the power row, doc/notes/replica-noise.md) |
+| Ring line (`noise.ring_ps`) | at most 5 ps | **6.40** | **6.90** | **5.90** | Estimate, `noise` bench, extracted core (unmet) |
+| Crossover spread over N = 8, 10, 12 (`model.crossover_spread_pct`) | at most 20% | 10.09 | 1.66 | 7.91 | Model's block fits on the extracted core, `model` bench |
 | Pump gain from `icp_ref` at N = 12 (`cp_pump.pump_gain_n12`) | 2.5 to 3.06 | 2.685 | 2.693 | 2.683 | Schematic, `cp_pump` deck |
 | Divider release spread over eight reference phases (`div.release_spread_ps`) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | Schematic, `div` deck |
 | `vprop` off `vprop_ref` after a hold with the reference stopped (`hold.ref_stop_mv`) | at most 5 mV | 0.18 | 0.37 | 0.04 | Schematic, `hold` bench |
 | `en` to the ring tails at 90% with the reference dead (`hold.powerup_us`) | at most 5 µs | 1.90 | 2.20 | 1.61 | Schematic, `hold` bench |
-| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | 1.44 | 2.27 | 2.43 | `loop` bench, settling run |
+| Distance from 50% to the nearer end of the output buffer's trim range (`out_buffer.trim_room_pct`) | at least 3.1% | 4.63 | 3.16 | 5.94 | Schematic, `out_buffer` deck |
+| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | 1.65 | 1.78 | 1.42 | `loop` bench, settling run |
 | Sampler decision values over the settling run's last 20 cycles (`loop.early_values`) | at least 2 | **1** | 2 | 2 | `loop` bench, settling run (unmet at tt, doc/notes/loop-decisions-track64.md) |
-| Check run: feedback periods whose ring-cycle count is not 12 (`loop.check_count_errors`) | at most 0 | 0 | 0 | 0 | Schematic, `loop` bench, check run |
-| Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 78.8 | 97.7 | 67.9 | Schematic, `loop` bench, check run from six LSB below the lock code |
-| Check run: first sampler decision with the feedback late (`loop.check_first_early`) | 0 (late) | 0 | 0 | 0 | Schematic, `loop` bench, check run |
-| Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 4.08 | 2.87 | 1.61 | Schematic, `ring` bench |
-| Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 37.7 | 27.2 | 67.7 | Schematic, `ring` bench |
+| Check run: feedback periods whose ring-cycle count is not 12 (`loop.check_count_errors`) | at most 0 | 0 | 0 | 0 | `loop` bench, check run, extracted core |
+| Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 56.5 | 92.1 | 53.96 | `loop` bench, check run from six LSB below the lock code |
+| Check run: first sampler decision with the feedback late (`loop.check_first_early`) | 0 (late) | 0 | 0 | 0 | `loop` bench, check run |
+| Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 2.86 | 1.43 | 5.97 | Extracted core, `ring` bench |
+| Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 37.7 | 27.2 | 67.7 | Extracted core, `ring` bench |
 | Worst int_dac boundary kick, K_f taken as 1 (`int_dac_step.kick_ps`) | at most 5 ps | 3.14 | 3.08 | 3.72 | Schematic, `int_dac_step` bench |
 | Logic bench failures by case group: cold start, mode change, reference, band edge, calibration error, duty, drift (`logic.*_failures`) | 0 each | 0 each | | | Model with the real RTL, `logic` bench |
 | Logic bench failures of the loss-of-lock group (`logic.loss_of_lock_failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench (unmet, see below) |
+
+The drawn core's own configuration, `signoff/quad_core.toml`, judges the core alone: its quadrature row at 600 MHz (20 mismatch samples at each corner, the same bench and seeds as above, worst 0.56, 0.68 and 0.69°, mean 0.235, 0.161 and 0.319°) and its area, 61176 µm², in the same CI run (SIGNOFF PASS).
 
 ### Logic bench
 
@@ -135,7 +141,7 @@ The planted fault `tests/faults/duty_trim_no_mean.patch` takes the second chop s
 
 ### Model bench
 
-The `model` bench (`benches/model.py`) fits the real-number model to short transistor runs of the blocks at its own corner and then runs it around the real RTL. `benches/model_fit.py` finds the lock point at N = 8, 10 and 12 as `benches/start_codes.py` does, and measures the ring's frequency and K_f there, the band and integral DAC currents into one tail, the integral DAC's unit steps, the proportional path's gain, saturation and poles (`vbn`, the replica from the ring's step response, the band gate filter), the pump currents, filter resistor and ripple pole, the PFD's reset delay, the sampler's decision point and resolution with its real loads, the tap and divider delay, the bias start time and the ring's drift at the lock codes over -40 to 125 °C. The duty path's parameters, which no block run sets yet, keep the logic bench's nominal values. The fits take about 2.3 CPU minutes a corner. `build/model/model_bench` (`benches/model_bench.sv`, Verilator) then runs these cases:
+The `model` bench (`benches/model.py`) fits the real-number model to short transistor runs of the blocks at its own corner and then runs it around the real RTL. `benches/model_fit.py` finds the lock point at N = 8, 10 and 12 as `benches/start_codes.py` does, and measures the ring's frequency and K_f there, the band and integral DAC currents into one tail, the integral DAC's unit steps, the proportional path's gain, saturation and poles (`vbn`, the replica from the ring's step response, the band gate filter), the pump currents, filter resistor and ripple pole, the PFD's reset delay, the sampler's decision point and resolution with its real loads, the tap and divider delay, the bias start time and the ring's drift at the lock codes over -40 to 125 °C. The duty path's parameters, which no block run sets yet, keep the logic bench's nominal values. The fits take about 2.9 CPU minutes at tt on the extracted core. `build/model/model_bench` (`benches/model_bench.sv`, Verilator) then runs these cases:
 
 | Case | What it gives |
 |---|---|
@@ -145,22 +151,22 @@ The `model` bench (`benches/model.py`) fits the real-number model to short trans
 | `noise` | The noise bench's sources at the N = 12 lock point (ring, bias chain, replica and proportional path as frequency noise, dividers and sampler as reference edge jitter) injected as seeded sequences of 2^17 reference cycles into the locked model. The time-interval error of the ring's edges is integrated from 10 kHz to 25 MHz, once with the integral path live (`rj_ps`, hunting and sigma-delta included) and once with its code held (`rj_frozen_ps`), beside the noise budget's linear sum (`rj_linear_ps`) |
 | `step` | The loop bench's check run in the model (below) |
 
-Model figures from the CI run of this design (model fitted to schematic block runs at the corner; the `signoff sim` runs of the model bench at each corner gave the same):
+Model figures from the CI run of this design (model fitted at the corner to block runs with the extracted core):
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Crossover at N = 8, 10, 12 from the fits (`model.crossover_n8_mhz` and on), MHz | | 1.91, 1.85, 1.89 | 1.96, 2.00, 2.03 | 1.98, 2.09, 2.02 |
-| Crossover spread over N (`model.crossover_spread_pct`) | at most 20% | 3.39 | 3.33 | 5.46 |
-| Bandwidth, worst case (`model.bandwidth_mhz`) | 1 to 4 MHz | 2.84 | 3.33 | 3.07 |
-| Peaking, worst case (`model.peaking_db`) | at most 3 dB | 1.11 | 1.18 | 0.99 |
-| Linear loop at the worst cases, bandwidth and peaking | | 3.54, 1.25 | 3.89, 1.35 | 3.52, 1.23 |
-| Random jitter, integral path live (`model.rj_ps`) | at most 12 ps | 10.62 | 9.96 | 10.72 |
-| Random jitter, integral code held (`model.rj_frozen_ps`) | | 11.92 | 10.56 | 12.79 |
-| Linear sum of the same sources (`model.rj_linear_ps`) | | 11.19 | 10.74 | 11.36 |
-| Cold start, worst (`model.coldstart_us`) | at most 20 µs | 15.28 | 15.18 | 15.18 |
+| Crossover at N = 8, 10, 12 from the fits (`model.crossover_n8_mhz` and on), MHz | | 1.79, 1.71, 1.62 | 1.82, 1.85, 1.85 | 1.89, 1.88, 1.76 |
+| Crossover spread over N (`model.crossover_spread_pct`) | at most 20% | 10.09 | 1.66 | 7.91 |
+| Bandwidth, worst case (`model.bandwidth_mhz`) | 1 to 4 MHz | 2.78 | 3.12 | 2.67 |
+| Peaking, worst case (`model.peaking_db`) | at most 3 dB | 1.36 | 1.36 | 1.27 |
+| Linear loop at the worst cases, bandwidth and peaking | | 3.26, 1.52 | 3.74, 1.53 | 3.33, 1.40 |
+| Random jitter, integral path live (`model.rj_ps`) | at most 12 ps | 9.29 | 9.31 | 9.81 |
+| Random jitter, integral code held (`model.rj_frozen_ps`) | | 10.87 | 10.07 | 12.32 |
+| Linear sum of the same sources (`model.rj_linear_ps`) | | 9.58 | 9.84 | 10.09 |
+| Cold start, worst (`model.coldstart_us`) | at most 20 µs | 15.18 | 15.29 | 15.18 |
 | Lock drops after lock, drift runs' drops and rail cycles | | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 
-The proportional gain is flat over N and corners by construction. `vtoi`'s full-scale input grows with the band current at the lock point and K_f is highest at ff_cold, so `cp_filter` switches extra mirror units into both pumps per mode (×1.08 at N = 10, ×1.13 at N = 12, from the buffered mode bits), and `bias_gen` makes `icp_ref` from four copies of its constant-gm current less 2.5 copies of its CTAT current, so the pump rises at ss_hot and falls at ff_cold as the gain needs. Over the nine cases the fitted crossover is 1.85 to 2.09 MHz (β 0.23 to 0.26). The tracking Ki is 1/64 LSB, the accumulator's smallest step, which puts the integral corner at 0.15 to 0.17 of the crossover at 5 ps of sampler jitter, slightly above the 0.15 that the plan asks; a higher crossover would take ss_hot's linear bandwidth past 4 MHz, so it was not raised (doc/notes/model-peaking.md). The live random jitter is lower than the frozen one, because the integral path takes out flicker below about 100 kHz that the proportional path alone leaves. `doc/plots/jitter_transfer_ss_hot.png` shows the jitter transfer at ss_hot, made by `tools/plot_transfer.py` from the transfer records of this design's model bench run at ss_hot (model).
+The proportional gain is flat over N and corners by construction. `vtoi`'s full-scale input grows with the band current at the lock point and K_f is highest at ff_cold, so `cp_filter` switches extra mirror units into both pumps per mode (×1.08 at N = 10, ×1.13 at N = 12, from the buffered mode bits), and `bias_gen` makes `icp_ref` from four copies of its constant-gm current less 2.5 copies of its CTAT current, so the pump rises at ss_hot and falls at ff_cold as the gain needs. Over the nine cases the fitted crossover on the extracted core is 1.62 to 1.89 MHz, against 1.85 to 2.09 MHz on the schematic core. The gain was not set again for the extracted ring, since every loop and model row holds at the lower crossover. The tracking Ki is 1/64 LSB, the accumulator's smallest step, which put the integral corner at 0.15 to 0.17 of the crossover at 5 ps of sampler jitter on the schematic core, slightly above the 0.15 that the plan asks; a higher crossover would take ss_hot's linear bandwidth past 4 MHz, so it was not raised (doc/notes/model-peaking.md). The live random jitter is lower than the frozen one, because the integral path takes out flicker below about 100 kHz that the proportional path alone leaves. `doc/plots/jitter_transfer_ss_hot.png` shows the jitter transfer at ss_hot, made by `tools/plot_transfer.py` from the transfer records of the model bench at ss_hot in the CI run (model fitted to the extracted core).
 
 The planted fault `tests/faults/cp_filter_pump_double.patch` draws both base pump mirrors with four units where two set the pump. The `cp_pump` deck then reads a gain of 4.99 from `icp_ref` at N = 12, against 2.5 to 3.06 in the project row `pump_gain` (`signoff sim` of the patched copy at tt), and that row is the one that CI's fault check reruns, in about 2 CPU seconds a corner. On the model bench the same patch made the fit read 84.6 and 87.6 µA at N = 8 and took the bandwidth to 6.42 MHz at tt, past the bandwidth row, with 0.67 dB of peaking and 7.91 ps of random jitter (`signoff sim` of the patched copy before the logic and model changes were merged).
 
@@ -170,34 +176,57 @@ The `noise` bench (`benches/noise.py`, `tools/noise_budget.py`) estimates random
 
 | Line (ps rms, 10 kHz to 25 MHz) | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Ring (thermal and flicker of the cells, impulse sensitivity) | 5 | 6.94 | 7.64 | 6.48 |
-| Replica bias (`vbp` noise on all eight loads) | 2 | 7.65 | 6.35 | 8.16 |
-| Bias chain shared by the tails | 3 | 4.03 | 3.78 | 4.23 |
-| Proportional path | 2 | 1.03 | 1.08 | 1.08 |
-| Integral DAC sigma-delta | 1.5 | 1.09 | 1.15 | 1.22 |
-| Dividers, PFD, sampler | 2 | 0.10 | 0.17 | 0.08 |
-| Total | 12 | 11.19 | 10.74 | 11.36 |
+| Ring (thermal and flicker of the cells, impulse sensitivity) | 5 | 6.40 | 6.90 | 5.90 |
+| Replica bias (`vbp` noise on all eight loads) | 2 | 6.12 | 6.08 | 7.20 |
+| Bias chain shared by the tails | 3 | 3.33 | 3.15 | 3.57 |
+| Proportional path | 2 | 0.96 | 1.00 | 1.00 |
+| Integral DAC sigma-delta | 1.5 | 1.09 | 1.11 | 1.21 |
+| Dividers, PFD, sampler | 2 | 0.10 | 0.16 | 0.08 |
+| Total | 12 | 9.58 | 9.84 | 10.09 |
 
-These are the noise bench's figures in the CI run of this design (estimate). The loop crosses over at 1.86, 2.02 and 2.00 MHz (proportional gain 0.234, 0.253 and 0.252 a cycle), up from 1.50, 1.45 and 1.69 MHz before the gain was made flat, so every oscillator-side line fell. The replica and ring lines are still over their budgets and the bias chain line is over by a third; the total meets the 12 ps row with 0.6 to 1.3 ps of margin. `doc/plots/phase_noise_ss_hot.png` shows the phase noise at 1.2 GHz by source at ss_hot, from the bench's `phase_noise.csv` in a `signoff sim` run of this design's noise bench at ss_hot (estimate), made by `tools/plot_phase_noise.py`.
+These are the noise bench's figures in the CI run of this design, on the extracted core (estimate). The loop crosses over at 1.65, 1.77 and 1.79 MHz at N = 12 (proportional gain 0.207, 0.223 and 0.225 a cycle). Against the schematic core's CI run (11.19, 10.74 and 11.36 ps in all), every line but the sigma-delta fell, and the extracted ring runs its tails at 287, 334 and 268 µA at the N = 12 lock point; the share of each cause was not traced. The replica and ring lines are still over their budgets and the bias chain line is over by up to a fifth; the total meets the 12 ps row with 1.9 to 2.4 ps of margin. `doc/plots/phase_noise_ss_hot.png` shows the phase noise at 1.2 GHz by source at ss_hot, from the bench's `phase_noise.csv` in the CI run (extracted core, estimate), made by `tools/plot_phase_noise.py`.
 
 ### Review findings with a bench figure
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Pole of the response to a proportional step at band 16 (R4), MHz | 12.6 | 10.3 | 15.2 | Schematic, `ring` bench, CI run |
-| Same at band 31 and code 1023 (R25), MHz | 16.3 | 11.5 | 21.0 | Schematic, `ring` bench, CI run |
-| K_f (d ln f / d ln I at band 16) | 0.81 | 0.76 | 0.91 | Schematic, `ring` bench, CI run |
-| Ring drift at the lock codes, -40 to 125 °C and 1.71 to 1.89 V (R19), % | 1.86 | 3.80 | 4.80 | Schematic, `ring` bench, CI run |
-| Lock codes for 600 MHz (band, integral code) | 13, 560 | 19, 502 | 10, 504 | Schematic, `ring` bench, CI run |
-| int_dac dither error, worst pair (R22), LSB | -1.07 | -0.36 | -0.50 | Schematic, `int_dac_step` bench, CI run |
+| Pole of the response to a proportional step at band 16 (R4), MHz | 12.07 | **9.81** | 14.52 | Extracted core, `ring` bench (under 10 MHz at ss_hot, listed) |
+| Same at band 31 and code 1023 (R25), MHz | 15.55 | 11.01 | 20.04 | Extracted core, `ring` bench |
+| K_f (d ln f / d ln I at band 16) | 0.83 | 0.77 | 0.93 | Extracted core, `ring` bench |
+| Ring drift at the lock codes, -40 to 125 °C and 1.71 to 1.89 V (R19), % | 3.79 | 5.75 | 1.13 | Extracted core, `ring` bench |
+| Lock codes for 600 MHz (band, integral code) | 24, 502 | 31, 670 | 18, 582 | Extracted core, `ring` bench |
+| int_dac dither error, worst pair (R22), LSB | -1.07 | -0.36 | -0.50 | Schematic, `int_dac_step` bench |
 
-R12: the top band reaches 852.8 MHz at ss_hot on the schematic (CI run). An extracted ring at 0.8 of its schematic would still reach 682 MHz, and one at 0.70 or less would miss 600 MHz, so the extracted core's fmax margin rests on the top of the 0.45 to 0.8 spread that was seen elsewhere.
+Every figure of this table comes from the CI run. R12: the top band reaches 638.7 MHz at ss_hot on the extracted core, 0.75 of the schematic's 852.8 MHz, so the fmax row holds with 6.4% to spare, and N = 12 locks in band 31 there at code 670 (listed as `ring-top-band-ss-hot`).
 
-`doc/plots/tuning_tt.png` was made by `tools/plot_tuning.py` from the `tuning.csv` of the `ring` bench at tt in the CI run of this design (schematic).
+`doc/plots/tuning_tt.png` was made by `tools/plot_tuning.py` from the `tuning.csv` of the `ring` bench at tt in the CI run (extracted core).
+
+### Quadrature core layout
+
+`layout/quad_core.tcl` draws `quad_core` in Magic from the kit's device generators, and `make layout` extracts it (C only) and merges Magic's fingers back into multi-finger devices (doc/notes/layout-finger-merge.md). The four delay cells sit in one row in the order 4, 1, 3, 2, the outer two mirrored, so every stage drives the same length of channel wire. The doubler and its dummy sit above and below the row and are mirror-symmetric about its centre, so I and Q reach the doubler on mirrored paths of equal length. The replica bias, the tail and load capacitors and the taps sit along the bottom. Each leaf is drawn once and placed, and every port is labelled on metal in the top cell.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area (bounding box) | 61176 µm² | `signoff run signoff/quad_core.toml`, CI run |
+| DRC | 0 errors (Magic and KLayout decks) | Same run |
+| LVS | match, 164 devices and 14 ports | Same run |
+| Extracted wiring | 2737.6 fF in 676 capacitors, 71 to 79 fF on each ring node against about 10 fF estimated on the schematic | `signoff extract` of this layout (doc/notes/layout-ring-wire-load.md) |
+| Ring frequency against the schematic, band 0 and band 31 at code 1023 | 0.73 to 0.75 at every corner | Extracted core against the schematic CI run before the layout |
+| Phase of stages 1 to 2 at band 16 | 45.08, 45.06 and 45.20° at tt, ss_hot and ff_cold | Extracted core, `ring` bench |
+
+The ring runs at 0.73 to 0.75 of its schematic, inside the 0.45 to 0.8 that the architecture plans for, so the top band still reaches 638.7 MHz at ss_hot (R12). `Iu` and the loop fractions were not set again, because K_f on the extracted ring (0.83, 0.77 and 0.93) and the crossover (1.62 to 1.89 MHz over N and corners) keep every ring and loop row met; the replica pole at band 16 fell to 9.81 MHz at ss_hot and N = 12 locks in band 31 there, both listed in `signoff/pending`. `doc/plots/quad_core_layout.png` is made by `make layout-plot` from the built GDS.
+
+The `quadrature` bench (`benches/quadrature.sp`) runs the extracted core alone at 600 MHz, with the ring's band current found by a short search, and prints `error_deg`, the magnitude of Q less I less 90° at the doubler inputs, averaged over three cycles, and the phase between each pair of stages. It takes 1.4 to 2.5 CPU seconds a sample. The planted fault `tests/faults/layout_i_detour.patch` routes the I pair 2.4 mm further in metal 2 (about 125 fF on each wire) before it reaches the doubler, and the quadrature row then reads 3.23 to 4.82° over the 60 samples (fault check of `signoff run signoff/quad_core.toml` in the CI run).
+
+### Duty cycle
+
+The `duty` bench (`benches/duty.py`) runs the extracted core with the schematic `out_buffer` into 200 fF and the schematic `duty_detector`, one mismatch sample a run, in one interactive ngspice session, so the sample keeps its mismatch across `alterparam` and `reset`. At 1.2, 1.0 and 0.8 GHz it reads the duty at mid-code, then runs the search of `duty_trim` against the detector's own decisions: a binary search of the 31-unit trim in each chop state, with the RC node preset near mid-rail before each decision, then the mean of the two codes. A comparator offset of 25 mV referred to the chopper's inputs is applied as a preset of the filter nodes, of opposite sign in the two chop states, positive at 1.0 GHz, negative at 0.8 GHz and none at 1.2 GHz. A run takes 0.69 to 1.0 CPU minutes.
+
+In the CI run the trimmed duty misses in one of ten samples at each corner: 48.41% at tt and 47.64% at ff_cold, where the untrimmed duty (43.98 and 43.32%) lies below the trim range and both chop codes end at 31, and 51.63% at ss_hot at 0.8 GHz, where the untrimmed 54.33% puts the chop-state-0 code on the rail at 0 and the offset is no longer cancelled. The spread is mismatch in the output buffer, whose converter integrates the difference of two mirrored currents and has a duty sigma near 3% (doc/notes/duty-buffer-mismatch.md), and the row stands in `signoff/pending`. The nominal buffer's trim range reaches 50% with 3.16 to 5.94% to spare at every corner (`out_buffer` deck, row `buffer_trim_room`). The planted fault `tests/faults/out_buffer_fixed_units_off.patch` turns the buffer's fixed trim units off, which takes that row to -3.44 to -0.90% (fault check in the CI run).
 
 ### Blocks at tt
 
-Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `bias_gen` and `cp_filter` lines come from `signoff sim` runs of this design, the `band_dac`, `int_dac`, `delay_cell` and `bb_sampler` lines from `signoff sim` runs of the design before the flat proportional gain, and the others from the first loop's `make benches`, since those blocks and their decks did not change.
+Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `out_buffer` line comes from the CI run (schematic, driven by 400 mV pulses through two res_high_po resistors), the `bias_gen` and `cp_filter` lines from `signoff sim` runs of this design, the `band_dac`, `int_dac`, `delay_cell` and `bb_sampler` lines from `signoff sim` runs of the design before the flat proportional gain, and the others from the first loop's `make benches`, since those blocks and their decks did not change.
 
 | Block | Figures |
 |---|---|
@@ -213,11 +242,11 @@ Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `
 | `cp_filter` | `cp_pump` deck: 47.5 uA up and 48.8 uA down at N = 8, 51.3 and 52.9 uA at N = 10, 53.6 and 55.3 uA at N = 12 from the deck's own reference, a gain of 2.69 from `icp_ref` at N = 12 (2.69 and 2.68 at ss_hot and ff_cold), 9.99 kOhm; `cp_filter` deck: `vprop_ref` 0.888 V, 7.6 and -6.2 mV on `vprop` for 200 ps of lead and lag |
 | `bb_sampler` | with its pins loaded as in the analog top: decision point 17.5 ps of `fb` delay at the pins, right decisions at -72, -32, -12 and +28 ps, resolution 63 to 108 ps |
 | `duty_detector` | reads 49.0% as low and 51.0% as high in both chop states |
-| `out_buffer` | 50.2% duty at mid-code, 46.2 to 54.8% over the trim range in steps of 0.28%, 2.35 mW |
+| `out_buffer` | 50.05% duty at code 15 and 50.37% at code 16, 45.37 to 55.56% over the trim range in steps of 0.33%, 81.5 ps rise and 79.6 ps fall into 200 fF, 3.02 mW |
 
 ### Crossings
 
-`make crossings` runs every bench but the logic bench once at ss, -40 °C, low R and C and at ff, 125 °C, high R and C, both at 1.71 V, through the configuration `crossings/almquad.toml`, whose corners are the two crossings and whose rows are the locked rows that its benches measure, with their limits. It lives outside `signoff/`, so CI does not run it. `doc/notes/crossings.md` has the figures of its run of this design (144.6 CPU minutes, schematic, before the model's ring was moved onto the settling run's lock code) and what broke and was mended. At both crossings the ring, hold, divider and check-run rows are met, the model locks from cold in 15.59 and 15.18 µs, and its bandwidth is 1.79 and 3.86 MHz with 1.56 and 1.14 dB of peaking. The step comparison (24.49 and 35.38%), the hunting at the slow-cold crossing (8.90 ps rms, one decision value), the model's random jitter there (16.21 ps), the `int_dac` kick (5.32 and 6.12 ps) and the output buffer's trim range stay listed.
+`make crossings` runs every bench but the logic bench once at ss, -40 °C, low R and C and at ff, 125 °C, high R and C, both at 1.71 V, through the configuration `crossings/almquad.toml`, whose corners are the two crossings and whose rows are the locked rows that its benches measure, with their limits. It lives outside `signoff/`, so CI does not run it. `doc/notes/crossings.md` has the figures of its run of this design (144.6 CPU minutes, schematic, before the model's ring was moved onto the settling run's lock code) and what broke and was mended. They have not been run on the extracted core yet, though `crossings/almquad.toml` now names it. At both crossings the ring, hold, divider and check-run rows are met, the model locks from cold in 15.59 and 15.18 µs, and its bandwidth is 1.79 and 3.86 MHz with 1.56 and 1.14 dB of peaking. The step comparison (24.49 and 35.38%), the hunting at the slow-cold crossing (8.90 ps rms, one decision value), the model's random jitter there (16.21 ps), the `int_dac` kick (5.32 and 6.12 ps) and the output buffer's trim range stay listed.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -248,13 +277,13 @@ The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 referenc
 - Start codes: `benches/start_codes.py` finds the band and integral code for N x 50 MHz at the bench's own corner and N from six short runs of the bias chain and quadrature core (a band search at code 512, then the code between two bracketing runs), about 0.45 CPU minutes.
 - Fit runs: the bias chain, a held `cp_filter`, the real `osc_path` and the tail copies, 22 ns each, at the start code less and plus 32 LSB, fitted again around the code that the line gives for the target when it falls outside the two. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
 - Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp`, (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset behind one pole at the block fits' replica pole, and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The host shim writes the start codes over APB and releases the logic's reset, the logic's reset synchroniser and sequencer take reference edges 1.5 ns apart up to the edge that sets `load`, and the edge at 16 ns clears `hold` and `load`, so the feedback then starts about 5 ns late against the next edge. `benches/loop.py` reads the count of those edges and the levels at the release from the RTL in Icarus. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/64 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
-- Model: the loop bench makes the model bench's block fits at N = 12, whose lock point also gives the start codes above. After the settling run it runs the model's cold start, moves the model's ring frequency by γ (the fitted d ln f / d code) times the model's lock code less the settling run's, and runs the cold start again, whose mean integral code and static phase over its last 64 cycles are the lock point that the check run and the model's step start from (doc/notes/model-step-lock-code.md).
-- Check run: the whole top on transistors (every analog block, the 200 fF spine, the duty detector) in the model's lock band, six LSB below its lock code, with the logic built with one cycle of phase settle (`build/cosim/loop_host_check.so`), so the integral path acquires at one LSB a cycle from the third edge and passes the lock code within the run. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle. It places that edge 200 ps before the feedback against the model's static phase. Over ten reference cycles the run counts the ring cycles in each feedback period, measures the share of the 200 ps removed by the tenth edge, reads the sampler's first decision and the integral code ahead of each edge, and measures the supply power.
+- Model: the loop bench makes the model bench's block fits at N = 12, whose lock point also gives the start codes above. After the settling run it runs the model's cold start, moves the model's ring frequency by γ (the fitted d ln f / d code) times the model's lock code less the settling run's, and runs the cold start again, whose mean integral code and static phase over its last 64 cycles are the lock point that the check run and the model's step start from (doc/notes/model-step-lock-code.md). Where the model locks in another band than the settling run, the move also takes the fitted band ratio, the check run starts from the settling run's band and code, and the model's step from its own, each six LSB below its lock code (doc/notes/gain-model-band-trim.md).
+- Check run: the whole top on transistors (every analog block, the extracted core, the 200 fF spine, the duty detector) in the model's lock band, six LSB below its lock code, with the logic built with one cycle of phase settle (`build/cosim/loop_host_check.so`), so the integral path acquires at one LSB a cycle from the third edge and passes the lock code within the run. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle. It places that edge 200 ps before the feedback against the model's static phase. Over ten reference cycles the run counts the ring cycles in each feedback period, measures the share of the 200 ps removed by the tenth edge, reads the sampler's first decision and the integral code ahead of each edge, and measures the supply power.
 - Step comparison: the model's `step` case repeats the check run in the model from the same band, code and first phase error. `step_mismatch_pct`, the `model_agreement` row, is the largest difference of the two phase errors over edges 1 to 10 as a share of the step (the first error less the model's static phase), and `step_code_mismatch_lsb` is the largest difference of the integral codes over edges 0 to 10. With the model's integral DAC gain doubled by a planted patch, `step_mismatch_pct` reads 608.9% at tt, since the patched model's tuning no longer follows the fitted γ and the move cannot put it on the transistors' lock code (`signoff sim` of the loop bench on a patched copy, outside CI, doc/notes/model-step-lock-code.md; 327.6% against 17.3% before the move, doc/notes/model-step-integral.md).
 
-In the CI run of this design the settling run locks at every corner with 7.06 to 20.63 ps of largest error over its last 20 cycles and 1.44 to 2.43 ps rms of hunting over its last 40; at tt `early` reads late over all of the last 20 cycles (row `settle_decisions`, listed). The model's lock code as fitted sat 1.7, 2.3 and 4.7 LSB above the settling run's (583.6, 522.8 and 528.9 against 581.9, 520.5 and 524.2 at tt, ss_hot and ff_cold), so its ring was moved by 316, 438 and 962 ppm. The check run then starts at codes 576, 515 and 518 against the moved model's static phase (11.6, 21.9 and 5.6 ps), counts 12 ring cycles in every feedback period, reads the first decision as late, removes 78.8, 97.7 and 67.9% of its start lag and draws 11.24, 10.52 and 12.48 mW. The model's step from the same start differs from the transistors' by 10.58, 12.92 and 14.66% of the step at most, the largest differences at the first two edges, where the transistor top's lag grows while the filter's offset builds up from `hold`.
+In the CI run of this design the settling run locks at every corner with 7.00 to 17.69 ps of largest error over its last 20 cycles and 1.42 to 1.78 ps rms of hunting over its last 40; at tt `early` reads late over all of the last 20 cycles (row `settle_decisions`, listed). At tt the model's lock code as fitted sat 5 LSB above the settling run's and at ss_hot 0.7 LSB below it (515 and 677.4 against 510 and 678.1), so its ring was moved by 917 and -130 ppm, and the check run starts at codes 504 and 672 against the moved model's static phase (11.5 and 21.6 ps), counts 12 ring cycles in every feedback period, reads the first decision as late, removes 56.5 and 92.1% of its start lag and draws 13.67 and 13.02 mW. The model's step from the same start differs from the transistors' by 15.82 and 16.87% of the step at most. At ff_cold the model locks in band 18 and the settling run in band 19 (code 438.9), so the check run starts from band 19 and code 433 and the model's step from band 18 and code 558. The check run removes 53.96% of its start lag and draws 14.95 mW, but the transistor lag grows by 44 ps over the first reference cycle where the model's falls by 4 ps, and the step mismatch is 27.68% (unmet, doc/notes/gain-model-band-trim.md). The first cycle's difference also shows at tt, about 28 ps, and its cause is not traced.
 
-`doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the settling run at tt in the CI run (behavioural oscillator and divider, other blocks schematic).
+`doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the settling run at tt in the CI run (behavioural oscillator and divider fitted to the extracted core, other blocks schematic).
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
@@ -265,7 +294,7 @@ CPU of CI's own run of this design on a clean clone (8 cores, nothing else runni
 | Folder | Contents |
 |---|---|
 | `analog/` | One subcircuit a file, and the composites `quad_core.sp` and `almquad_analog.sp` |
-| `benches/` | One plain ngspice deck a block (two for `cp_filter`: `cp_filter.sp` for its phase gain and hold, `cp_pump.sp` for its static pump currents), the command benches `ring.py`, `loop.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
+| `benches/` | One plain ngspice deck a block (two for `cp_filter`: `cp_filter.sp` for its phase gain and hold, `cp_pump.sp` for its static pump currents; two for `out_buffer`: `out_buffer.sp` for its trim range, edges and power, `out_buffer_step.sp` for single cycles through trim steps), the quadrature deck of the core alone (`quadrature.sp`), the command benches `ring.py`, `loop.py`, `duty.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
 | `benches/models/` | The behavioural oscillator and divider of the loop bench's settling run, and the tail copies its fit runs sense |
 | `layout/` | The Magic script that draws the quadrature core |
 | `rtl/` | Logic, one module a file |
