@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Ninety slow trim searches and a 4 us loop run overrun the CI time.
      - serious
      - Binary trim search, preset RC node, a loop run counted in reference cycles, and the deck's step control restored.
-     - CI prints the wall and CPU time of every bench. The ``duty`` bench makes one search of each chop state at each frequency with the RC nodes preset near mid-rail, in one ngspice session a mismatch sample: 0.69 to 1.0 CPU minutes a run and 25.4 for its 30 runs in the CI run, and the whole CI run printed CICPU CPU minutes.
+     - CI prints the wall and CPU time of every bench. The ``duty`` bench makes one search of each chop state at each frequency with the RC nodes preset near mid-rail, in one ngspice session a mismatch sample: 1.0 to 1.5 CPU minutes a run and 35.5 for its 30 runs in the CI run, and the whole CI run printed 193.9 CPU minutes.
    * - R11
      - The cold-start budget left out tracking and the trim search.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Binary codes stepped on a running clock pass through far codes during bit skew.
      - moderate
      - Thermometer trim DAC of 31 units, top 3 ``int_dac`` bits as 7 units, every bit through ``code_regs``.
-     - The closed-loop deck drives every code through ``code_regs``. ``out_buffer_step`` deck at every corner: trim steps 15 to 16, 16 to 24 and 16 to 8 on a running 1.2 GHz clock, bits 0 to 100 ps apart, eight step phases, every cycle's duty (project row ``trim_step_excursion``, at most 0.97% outside the settled duties). Its first run found 9.14% on the 8-unit step, because an off unit's node fell to ground; the units now steer into a held node and each bit drives a matching charge on ``diode_n``, which left 0.28 to 0.54% (doc/notes/duty-trim-step.md).
+     - The closed-loop deck drives every code through ``code_regs``. ``out_buffer_step`` deck at every corner: trim steps 15 to 16, 16 to 24 and 16 to 8 on a running 1.2 GHz clock, bits 0 to 100 ps apart, eight step phases, every cycle's duty (project row ``trim_step_excursion``, at most 0.97% outside the settled duties). Its first run found 9.14% on the 8-unit step, because an off unit's node fell to ground; the units now steer into a held node and each bit drives a matching charge on ``diode_n``, which left 0.28 to 0.54% in the CI run (doc/notes/duty-trim-step.md).
    * - R14
      - A slow sampler resolution can change ``early`` at its own capture edge.
      - moderate
@@ -111,7 +111,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Averaged chopped decisions do not cancel a 25 mV comparator offset, so trimmed duty can be 1.4% off.
      - serious
      - ``duty_trim`` finds the code in each chop state and uses the mean, during tracking too.
-     - Logic bench: ``duty`` cases with a comparator offset of ±25 mV as a stimulus, held to the after-trim budget of 0.53% (the planted fault that drops the mean fails them). ``duty`` bench on the extracted core: the search of each chop state against the detector's own decisions with ±25 mV of input-referred offset. Where neither chop code rails, the trimmed duty stays within 0.77% of the same sample's at 1.2 GHz, where no offset is applied (listed as ``case-chop-offset``, since most samples rail one code).
+     - Logic bench: ``duty`` cases with a comparator offset of ±25 mV as a stimulus, held to the after-trim budget of 0.53% (the planted fault that drops the mean fails them). ``duty`` bench on the extracted core: the search of each chop state against the detector's own decisions with ±25 mV of input-referred offset. Where neither chop code rails, the trimmed duty stays within 0.72% of the same sample's at 1.2 GHz, where no offset is applied (listed as ``case-chop-offset``, since most samples rail one code).
    * - R21
      - Bang-bang hunting was in no budget. One LSB a cycle held a ±125 ps limit cycle, a quarter LSB still wandered 31 ps rms.
      - serious
@@ -141,7 +141,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The duty chain was characterised at tt only and too coarsely, and the duty search takes 3 µs, not 1.6 µs.
      - moderate
      - Trim range and detector threshold at every corner, cold-start budget with 3 µs of duty search.
-     - Logic bench: ``duty`` cases at both ends of the trim range and the cold starts with the duty search in them. ``model`` bench: cold starts with the duty error near the trim rail at every corner. ``out_buffer`` deck at every corner: trim range about 50% (row ``buffer_trim_room``, 4.63, 3.16 and 5.94%; the planted fault ``out_buffer_fixed_units_off`` fails it). ``duty`` bench at every corner on the extracted core, 10 samples at 0.8, 1.0 and 1.2 GHz: trimmed duty 47.64 to 51.63%, one sample a corner outside 48.5 to 51.5% through output buffer mismatch (listed). The detector's chopped threshold at the crossings is listed as ``crossing-detector-offset``.
+     - Logic bench: ``duty`` cases at both ends of the trim range and the cold starts with the duty search in them. ``model`` bench: cold starts with the duty error near the trim rail at every corner. ``out_buffer`` deck at every corner: trim range about 50% (row ``buffer_trim_room``, 5.19, 3.49 and 6.03%; the planted fault ``out_buffer_fixed_units_off`` fails it). ``duty`` bench at every corner on the extracted core, 10 samples at 0.8, 1.0 and 1.2 GHz: trimmed duty 48.67 to 51.95%, three of the 30 samples outside 48.5 to 51.5% through output buffer mismatch (listed). The detector's chopped threshold at the crossings is listed as ``crossing-detector-offset``.
    * - R27
      - Only N = 12 was closed on transistors, and the sampler was characterised with equal loads on ref and fb.
      - moderate

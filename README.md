@@ -61,7 +61,7 @@ The logic bench and the model bench (`benches/model_bench.sv`, below) share the 
 
 ## Results
 
-The quadrature core (ring, replica bias, doubler, taps and dummies) is drawn, and every bench that holds it simulates its extracted netlist, with the wiring capacitance of the layout (C only). The other blocks are simulated from their schematics with junction areas and no wire load. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on CICOMMIT, SIGNOFF OPEN; the commits after it change only documents). A table or paragraph that names another run carries that run's figures.
+The quadrature core (ring, replica bias, doubler, taps and dummies) is drawn, and every bench that holds it simulates its extracted netlist, with the wiring capacitance of the layout (C only). The other blocks are simulated from their schematics with junction areas and no wire load. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on d8fb63e, SIGNOFF OPEN for the whole PLL and SIGNOFF PASS for the drawn core; the commits after it change only documents and a bench time-out). A table or paragraph that names another run carries that run's figures.
 
 The loop bench's settling-run figures come from a behavioural oscillator and divider fitted at the corner to transistor runs of the extracted core, the output path and the dividers; its check run has every block as transistors, the extracted core included. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner (the ring and its gains from the extracted core). The noise lines are estimates from device noise through the linear loop.
 
@@ -73,17 +73,17 @@ The loop bench's settling-run figures come from a behavioural oscillator and div
 | Highest ring frequency (band 31, integral code 1023) | at least 600 MHz | 754.2 | 638.7 | 890.9 | Extracted core, `ring` bench |
 | Smallest band overlap | at least 5% | 10.13 | 9.54 | 12.87 | Extracted core, `ring` bench |
 | Quadrature error at 600 MHz, worst of 20 mismatch samples | at most 3° | 0.56 | 0.68 | 0.69 | Extracted core, `quadrature` bench |
-| Duty cycle after trim, worst of 0.8, 1.0 and 1.2 GHz, over 10 mismatch samples | 48.5 to 51.5% | **48.41** to 50.95 | 49.03 to **51.63** | **47.64** to 50.60 | Extracted core with schematic `out_buffer` and `duty_detector`, `duty` bench (unmet in one sample at each corner) |
-| Duty cycle at mid-code, same samples (stretch row) | 48.5 to 51.5% | 43.98 to 54.87 | 40.33 to 59.06 | 43.32 to 53.60 | Same runs (stretch limit missed) |
-| Phase error at the first reference edge | at least 500 ps | 4663 | 4652 | 4643 | `loop` bench, settling run |
-| Largest phase error, last 20 reference cycles | at most 100 ps | 8.05 | 7.00 | 17.69 | `loop` bench, settling run |
-| Static phase error, last 20 reference cycles | ±40 ps | -5.98 | 3.63 | -15.62 | `loop` bench, settling run |
-| Supply power in lock at 1.2 GHz into 200 fF (judged at tt) | at most 16 mW | 13.67 | 13.02 | 14.95 | `loop` bench, check run (ten cycles, every block as transistors, extracted core) |
+| Duty cycle after trim, worst of 0.8, 1.0 and 1.2 GHz, over 10 mismatch samples | 48.5 to 51.5% | 48.67 to **51.62** | 50.33 to **51.95** | 48.68 to 51.05 | Extracted core with schematic `out_buffer` and `duty_detector`, `duty` bench (unmet in one sample at tt and two at ss_hot) |
+| Duty cycle at mid-code, same samples (stretch row) | 48.5 to 51.5% | 44.46 to 55.95 | 40.11 to 61.24 | 43.88 to 53.96 | Same runs (stretch limit missed) |
+| Phase error at the first reference edge | at least 500 ps | 4664 | 4652 | 4642 | `loop` bench, settling run |
+| Largest phase error, last 20 reference cycles | at most 100 ps | 5.34 | 6.95 | 17.73 | `loop` bench, settling run |
+| Static phase error, last 20 reference cycles | ±40 ps | -4.63 | 3.65 | -15.65 | `loop` bench, settling run |
+| Supply power in lock at 1.2 GHz into 200 fF (judged at tt) | at most 16 mW | 13.74 | 13.08 | 15.03 | `loop` bench, check run (ten cycles, every block as transistors, extracted core) |
 | Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter | 1 to 4 MHz | 2.78 | 3.12 | 2.67 | Model fitted at the corner, `model` bench |
 | Jitter peaking, worst of the same cases | at most 3 dB | 1.36 | 1.36 | 1.27 | Model, `model` bench |
 | Random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 9.29 | 9.31 | 9.81 | Estimate, device noise injected into the model, `model` bench (the stretch limit is missed) |
 | Cold start to lock, band search and duty search included | at most 20 µs | 15.18 | 15.29 | 15.18 | Model, `model` bench |
-| Model against transistors on a 200 ps reference phase step (`loop.step_mismatch_pct`) | at most 20% | 15.82 | 16.87 | **27.68** | Check run (transistors, extracted core) and the model's step case, `loop` bench (unmet at ff_cold, doc/notes/gain-model-band-trim.md) |
+| Model against transistors on a 200 ps reference phase step (`loop.step_mismatch_pct`) | at most 20% | 16.41 | 17.77 | **26.50** | Check run (transistors, extracted core) and the model's step case, `loop` bench (unmet at ff_cold, doc/notes/gain-model-band-trim.md) |
 | Failed checks of the logic bench (`logic.failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench (unmet, see Logic bench) |
 | Unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 | | | RTL in Icarus, `logic` bench |
 
@@ -104,11 +104,12 @@ These hold the lines of the architecture's budgets that the specification's rows
 | Divider release spread over eight reference phases (`div.release_spread_ps`) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | Schematic, `div` deck |
 | `vprop` off `vprop_ref` after a hold with the reference stopped (`hold.ref_stop_mv`) | at most 5 mV | 0.18 | 0.37 | 0.04 | Schematic, `hold` bench |
 | `en` to the ring tails at 90% with the reference dead (`hold.powerup_us`) | at most 5 µs | 1.90 | 2.20 | 1.61 | Schematic, `hold` bench |
-| Distance from 50% to the nearer end of the output buffer's trim range (`out_buffer.trim_room_pct`) | at least 3.1% | 4.63 | 3.16 | 5.94 | Schematic, `out_buffer` deck |
-| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | 1.65 | 1.78 | 1.42 | `loop` bench, settling run |
+| Distance from 50% to the nearer end of the output buffer's trim range (`out_buffer.trim_room_pct`) | at least 3.1% | 5.19 | 3.49 | 6.03 | Schematic, `out_buffer` deck |
+| One cycle's duty outside the settled duties through trim steps 15 to 16, 16 to 24 and 16 to 8 at 1.2 GHz (`out_buffer_step.excursion_pct`) | at most 0.97% | 0.41 | 0.28 | 0.54 | Schematic, `out_buffer_step` deck |
+| Hunting, rms about the mean over the last 40 cycles (`loop.hunting_rms_ps`) | at most 3 ps | 1.27 | 2.14 | 1.43 | `loop` bench, settling run |
 | Sampler decision values over the settling run's last 20 cycles (`loop.early_values`) | at least 2 | **1** | 2 | 2 | `loop` bench, settling run (unmet at tt, doc/notes/loop-decisions-track64.md) |
 | Check run: feedback periods whose ring-cycle count is not 12 (`loop.check_count_errors`) | at most 0 | 0 | 0 | 0 | `loop` bench, check run, extracted core |
-| Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 56.5 | 92.1 | 53.96 | `loop` bench, check run from six LSB below the lock code |
+| Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 68.5 | 95.7 | 54.7 | `loop` bench, check run from six LSB below the lock code |
 | Check run: first sampler decision with the feedback late (`loop.check_first_early`) | 0 (late) | 0 | 0 | 0 | `loop` bench, check run |
 | Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 2.86 | 1.43 | 5.97 | Extracted core, `ring` bench |
 | Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 37.7 | 27.2 | 67.7 | Extracted core, `ring` bench |
@@ -220,9 +221,11 @@ The `quadrature` bench (`benches/quadrature.sp`) runs the extracted core alone a
 
 ### Duty cycle
 
-The `duty` bench (`benches/duty.py`) runs the extracted core with the schematic `out_buffer` into 200 fF and the schematic `duty_detector`, one mismatch sample a run, in one interactive ngspice session, so the sample keeps its mismatch across `alterparam` and `reset`. At 1.2, 1.0 and 0.8 GHz it reads the duty at mid-code, then runs the search of `duty_trim` against the detector's own decisions: a binary search of the 31-unit trim in each chop state, with the RC node preset near mid-rail before each decision, then the mean of the two codes. A comparator offset of 25 mV referred to the chopper's inputs is applied as a preset of the filter nodes, of opposite sign in the two chop states, positive at 1.0 GHz, negative at 0.8 GHz and none at 1.2 GHz. A run takes 0.69 to 1.0 CPU minutes.
+The `duty` bench (`benches/duty.py`) runs the extracted core with the schematic `out_buffer` into 200 fF and the schematic `duty_detector`, one mismatch sample a run, in one interactive ngspice session, so the sample keeps its mismatch across `alterparam` and `reset`. At 1.2, 1.0 and 0.8 GHz it reads the duty at mid-code, then runs the search of `duty_trim` against the detector's own decisions: a binary search of the 31-unit trim in each chop state, with the RC node preset near mid-rail before each decision, then the mean of the two codes. A comparator offset of 25 mV referred to the chopper's inputs is applied as a preset of the filter nodes, of opposite sign in the two chop states, positive at 1.0 GHz, negative at 0.8 GHz and none at 1.2 GHz. A run takes 1.0 to 1.5 CPU minutes.
 
-In the CI run the trimmed duty misses in one of ten samples at each corner: 48.41% at tt and 47.64% at ff_cold, where the untrimmed duty (43.98 and 43.32%) lies below the trim range and both chop codes end at 31, and 51.63% at ss_hot at 0.8 GHz, where the untrimmed 54.33% puts the chop-state-0 code on the rail at 0 and the offset is no longer cancelled. The spread is mismatch in the output buffer, whose converter integrates the difference of two mirrored currents and has a duty sigma near 3% (doc/notes/duty-buffer-mismatch.md), and the row stands in `signoff/pending`. The nominal buffer's trim range reaches 50% with 3.16 to 5.94% to spare at every corner (`out_buffer` deck, row `buffer_trim_room`). The planted fault `tests/faults/out_buffer_fixed_units_off.patch` turns the buffer's fixed trim units off, which takes that row to -3.44 to -0.90% (fault check in the CI run).
+In the CI run the trimmed duty misses in three of the 30 samples. At ss_hot one sample's untrimmed duty, 60.19% at 1.2 GHz, lies above the trim range and every code ends at 0 (51.95%). In the other two (51.62% at tt and 51.88% at ss_hot, both at 1.0 GHz) the untrimmed duty puts the chop-state-1 code on the rail at 0, so the mean of the two codes no longer cancels the +25 mV offset. The spread is mismatch in the output buffer, whose converter integrates the difference of two mirrored currents and has a duty sigma near 3% (doc/notes/duty-buffer-mismatch.md), and the row stands in `signoff/pending`. The nominal buffer's trim range reaches 50% with 3.49 to 6.03% to spare at every corner (`out_buffer` deck, row `buffer_trim_room`). The planted fault `tests/faults/out_buffer_fixed_units_off.patch` turns the buffer's fixed trim units off, which takes that row to -4.22 to -0.40% (fault check in the CI run).
+
+The trim code reaches the buffer through kit buffers while the loop tracks, so `benches/out_buffer_step.sp` steps it on a running 1.2 GHz clock with its bits 0 to 100 ps apart, at eight phases of the step, and measures every cycle's duty. Its first run found one cycle 9.14% outside the settled duties on an 8-unit step, because an off unit's node fell to ground and the unit's turn-on kicked the shared bias (R13). The units now steer their current into a held node while off, and each bit drives a matching charge on the other diode, so the worst cycle lies 0.41, 0.28 and 0.54% outside at tt, ss_hot and ff_cold (row `trim_step_excursion`, doc/notes/duty-trim-step.md).
 
 ### Blocks at tt
 
@@ -242,7 +245,7 @@ Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `
 | `cp_filter` | `cp_pump` deck: 47.5 uA up and 48.8 uA down at N = 8, 51.3 and 52.9 uA at N = 10, 53.6 and 55.3 uA at N = 12 from the deck's own reference, a gain of 2.69 from `icp_ref` at N = 12 (2.69 and 2.68 at ss_hot and ff_cold), 9.99 kOhm; `cp_filter` deck: `vprop_ref` 0.888 V, 7.6 and -6.2 mV on `vprop` for 200 ps of lead and lag |
 | `bb_sampler` | with its pins loaded as in the analog top: decision point 17.5 ps of `fb` delay at the pins, right decisions at -72, -32, -12 and +28 ps, resolution 63 to 108 ps |
 | `duty_detector` | reads 49.0% as low and 51.0% as high in both chop states |
-| `out_buffer` | 50.05% duty at code 15 and 50.37% at code 16, 45.37 to 55.56% over the trim range in steps of 0.33%, 81.5 ps rise and 79.6 ps fall into 200 fF, 3.02 mW |
+| `out_buffer` | 49.96% duty at code 15 and 50.31% at code 16, 44.81 to 55.94% over the trim range in steps of 0.36%, 81.6 ps rise and 79.6 ps fall into 200 fF, 3.09 mW |
 
 ### Crossings
 
@@ -281,13 +284,13 @@ The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 referenc
 - Check run: the whole top on transistors (every analog block, the extracted core, the 200 fF spine, the duty detector) in the model's lock band, six LSB below its lock code, with the logic built with one cycle of phase settle (`build/cosim/loop_host_check.so`), so the integral path acquires at one LSB a cycle from the third edge and passes the lock code within the run. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle. It places that edge 200 ps before the feedback against the model's static phase. Over ten reference cycles the run counts the ring cycles in each feedback period, measures the share of the 200 ps removed by the tenth edge, reads the sampler's first decision and the integral code ahead of each edge, and measures the supply power.
 - Step comparison: the model's `step` case repeats the check run in the model from the same band, code and first phase error. `step_mismatch_pct`, the `model_agreement` row, is the largest difference of the two phase errors over edges 1 to 10 as a share of the step (the first error less the model's static phase), and `step_code_mismatch_lsb` is the largest difference of the integral codes over edges 0 to 10. With the model's integral DAC gain doubled by a planted patch, `step_mismatch_pct` reads 608.9% at tt, since the patched model's tuning no longer follows the fitted γ and the move cannot put it on the transistors' lock code (`signoff sim` of the loop bench on a patched copy, outside CI, doc/notes/model-step-lock-code.md; 327.6% against 17.3% before the move, doc/notes/model-step-integral.md).
 
-In the CI run of this design the settling run locks at every corner with 7.00 to 17.69 ps of largest error over its last 20 cycles and 1.42 to 1.78 ps rms of hunting over its last 40; at tt `early` reads late over all of the last 20 cycles (row `settle_decisions`, listed). At tt the model's lock code as fitted sat 5 LSB above the settling run's and at ss_hot 0.7 LSB below it (515 and 677.4 against 510 and 678.1), so its ring was moved by 917 and -130 ppm, and the check run starts at codes 504 and 672 against the moved model's static phase (11.5 and 21.6 ps), counts 12 ring cycles in every feedback period, reads the first decision as late, removes 56.5 and 92.1% of its start lag and draws 13.67 and 13.02 mW. The model's step from the same start differs from the transistors' by 15.82 and 16.87% of the step at most. At ff_cold the model locks in band 18 and the settling run in band 19 (code 438.9), so the check run starts from band 19 and code 433 and the model's step from band 18 and code 558. The check run removes 53.96% of its start lag and draws 14.95 mW, but the transistor lag grows by 44 ps over the first reference cycle where the model's falls by 4 ps, and the step mismatch is 27.68% (unmet, doc/notes/gain-model-band-trim.md). The first cycle's difference also shows at tt, about 28 ps, and its cause is not traced.
+In the CI run of this design the settling run locks at every corner with 5.34 to 17.73 ps of largest error over its last 20 cycles and 1.27 to 2.14 ps rms of hunting over its last 40; at tt `early` reads late over all of the last 20 cycles (row `settle_decisions`, listed). At tt the model's lock code as fitted sat 5.1 LSB above the settling run's and at ss_hot 0.3 LSB below it (515 and 677.4 against 509.9 and 677.7), so its ring was moved by 930 and -69 ppm, and the check run starts at codes 504 and 672 against the moved model's static phase (11.8 and 22.0 ps), counts 12 ring cycles in every feedback period, reads the first decision as late, removes 68.5 and 95.7% of its start lag and draws 13.74 and 13.08 mW. The model's step from the same start differs from the transistors' by 16.41 and 17.77% of the step at most. At ff_cold the model locks in band 18 and the settling run in band 19 (code 438.9), so the check run starts from band 19 and code 433 and the model's step from band 18 and code 558. The check run removes 54.7% of its start lag and draws 15.03 mW, but the transistor lag grows by 34 ps over the first reference cycle where the model's falls by 4 ps, and the two then differ by a nearly constant 36 to 51 ps, a step mismatch of 26.50% (unmet, doc/notes/gain-model-band-trim.md). The first cycle's difference also shows at tt, about 26 ps, and its cause is not traced.
 
 `doc/plots/lock_tt.png` was made by `tools/plot_lock.py` from the settling run at tt in the CI run (behavioural oscillator and divider fitted to the extracted core, other blocks schematic).
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
-CPU of CI's own run of this design on a clean clone (8 cores, nothing else running, one ngspice thread a run): 164.9 CPU minutes for `signoff run`, 32 wall minutes for `.ci/run`. By bench, at tt, ss_hot and ff_cold: `loop` 24.9, 25.0 and 30.5 (its settling run 16 to 18 a corner); `model` 10.1, 10.1 and 10.4; `ring` 6.3, 5.3 and 7.5; `noise` 5.0, 4.9 and 5.7; `int_dac_step` 3.1, 3.0 and 4.2; `hold` 1.1, 1.4 and 1.5; `logic` 0.26; the faults 34 s of wall time. Each bench's `minutes` in `signoff/almquad.toml` is about three times its time alone. The run before the pump row moved to its DC deck printed 202.4 CPU minutes (doc/notes/ci-cpu-budget.md).
+CPU of CI's own run of this design on a clean clone (`.ci/run` on d8fb63e, 8 cores, nothing else running, one ngspice thread a run): 190.7 CPU minutes for `signoff run signoff/almquad.toml` and 3.2 for `signoff run signoff/quad_core.toml`, 193.9 in all, and 41.7 wall minutes for `.ci/run`. By bench, at tt, ss_hot and ff_cold: `loop` 24.3, 22.9 and 32.5 (its settling run 13 to 16 a corner); `model` 7.7, 7.4 and 8.2; `ring` 4.9, 4.4 and 5.8; `noise` 4.0, 3.8 and 3.9; `int_dac_step` 3.9, 3.7 and 4.5; `hold` 1.3, 1.2 and 1.4; `duty` 35.5 for its 30 runs (1.0 to 1.5 a run); `logic` 0.17; the decks and the sign-off's own steps the rest; the faults 45 s of wall time, and the layout fault 23 s. Against the CI run on the schematic core (164.9 CPU minutes), the extracted core with its fingers merged costs less in the model, ring and noise benches and about the same in the loop bench, and the duty bench and the new decks take up more than that saved, so the run stands 6 minutes under the 200 that a 2-core machine allows for. Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall time in this run. The run before the pump row moved to its DC deck printed 202.4 CPU minutes (doc/notes/ci-cpu-budget.md).
 
 ## Layout of the repository
 

@@ -24,4 +24,4 @@ With the kit's mismatch coefficients these devices have 4.3 to 5.0 mV of thresho
 
 Neither a longer mirror nor a wider trim is a fix. Mirrors at twice the length and width left `clk_out` stuck at 1.2 GHz (scratch run), and a trim wide enough for three sigma would need steps near 1% and a mirror imbalance of more than half the tail current at its ends. The converter needs a topology whose crossing does not rest on a current balance, for example self-biased inverters, AC-coupled to each doubler output, with the trim current injected at their inputs. This is not done yet, so the duty bench's trimmed row misses wherever a sample's untrimmed duty falls outside the trim range.
 
-In earlier `signoff sim` runs of the duty bench on the extracted core with every finger apart (10 samples a corner), the untrimmed duty at 1.2 GHz spanned 49.5 to 58.0% at tt, 51.6 to 69.4% at ss_hot and 48.7 to 56.0% at ff_cold. In the CI run on the core with its fingers merged, where the same seeds give other draws, it spans 43.98 to 54.87%, 40.33 to 59.06% and 43.32 to 53.60%, and the trimmed row misses in one sample at each corner: two whose duty sits below the range with both chop codes at 31 (48.41% at tt, 47.64% at ff_cold) and one at ss_hot whose chop-state-0 code rails at 0 at 0.8 GHz (51.63%).
+In earlier `signoff sim` runs of the duty bench on the extracted core with every finger apart (10 samples a corner), the untrimmed duty at 1.2 GHz spanned 49.5 to 58.0% at tt, 51.6 to 69.4% at ss_hot and 48.7 to 56.0% at ff_cold. In the CI run on f1bea69, on the core with its fingers merged, where the same seeds give other draws, it spans 43.98 to 54.87%, 40.33 to 59.06% and 43.32 to 53.60%, and the trimmed row missed in one sample at each corner. After the trim units were made to steer their current (doc/notes/duty-trim-step.md), the CI run on d8fb63e gives 44.46 to 55.95%, 40.11 to 61.24% and 43.88 to 53.96%, and the trimmed row misses in three of the 30 samples: one at ss_hot whose duty lies above the range with every code at 0 (51.95%), and two whose chop-state-1 code rails at 0 at 1.0 GHz, so the offset is not cancelled (51.62% at tt, 51.88% at ss_hot).

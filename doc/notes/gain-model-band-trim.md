@@ -10,7 +10,7 @@ The model's cold start with its ring as fitted locked in band 18 at code 576.0, 
 
 ## Fix
 
-When the model's cold start as fitted locks in another band than the settling run, the move also takes the fitted band ratio, ((base + model band) / (base + settling band)) to the power K_f, so that the moved model runs at the target on the settling run's band and code. With the ff_cold fit above (base 11, K_f near 0.93) the move is about -0.6% in place of 2.5%. The CI run of this design is the first loop bench run at ff_cold with the fix; its figures are in the README.
+When the model's cold start as fitted locks in another band than the settling run, the move also takes the fitted band ratio, ((base + model band) / (base + settling band)) to the power K_f, so that the moved model runs at the target on the settling run's band and code. With the ff_cold fit above (base 11, K_f near 0.93) the move is about -0.6% in place of 2.5%. The CI run on f1bea69 was the first loop bench run at ff_cold with the fix.
 
 ## Second failure
 
@@ -19,3 +19,5 @@ The CI run of the design with that fix (`.ci/run` on f1bea69) still failed at ff
 ## Second fix
 
 Where the model locks in another band than the settling run, the check run now starts from the settling run's band and settled code less six LSB, and the model's step from its own band and lock code less six LSB. In the same band nothing changes. The loop bench at ff_cold then gave (`signoff sim`, 27.5 CPU minutes): check run from band 19 and code 433, 53.96% of the start lag removed, 12 ring cycles in every feedback period, the first decision late, 14.95 mW, and a step mismatch of 27.68%. The transistor lag grows by 44 ps over the first reference cycle where the model's falls by 4 ps, and after that the two differ by a nearly constant 36 to 54 ps (the same shape at tt, where the offset is about 28 ps and the mismatch 15.82%). The cause of the first cycle's difference was not traced, and `model_agreement` at ff_cold stands in `signoff/pending`. The code mismatch, 125 LSB, only compares codes of two bands.
+
+In the CI run on d8fb63e, with the output buffer's trim units steered, the check run at ff_cold removes 54.7% of its start lag and draws 15.03 mW, the first cycle's growth is 34 ps, and the step mismatch is 26.50%.
