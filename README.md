@@ -167,7 +167,7 @@ Model figures from the CI run of this design (model fitted at the corner to bloc
 | Cold start, worst (`model.coldstart_us`) | at most 20 µs | 15.18 | 15.29 | 15.18 |
 | Lock drops after lock, drift runs' drops and rail cycles | | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 
-The proportional gain is flat over N and corners by construction. `vtoi`'s full-scale input grows with the band current at the lock point and K_f is highest at ff_cold, so `cp_filter` switches extra mirror units into both pumps per mode (×1.08 at N = 10, ×1.13 at N = 12, from the buffered mode bits), and `bias_gen` makes `icp_ref` from four copies of its constant-gm current less 2.5 copies of its CTAT current, so the pump rises at ss_hot and falls at ff_cold as the gain needs. Over the nine cases the fitted crossover on the extracted core is 1.62 to 1.89 MHz, against 1.85 to 2.09 MHz on the schematic core. The gain was not set again for the extracted ring, since every loop and model row holds at the lower crossover. The tracking Ki is 1/64 LSB, the accumulator's smallest step, which put the integral corner at 0.15 to 0.17 of the crossover at 5 ps of sampler jitter on the schematic core, slightly above the 0.15 that the plan asks; a higher crossover would take ss_hot's linear bandwidth past 4 MHz, so it was not raised (doc/notes/model-peaking.md). The live random jitter is lower than the frozen one, because the integral path takes out flicker below about 100 kHz that the proportional path alone leaves. `doc/plots/jitter_transfer_ss_hot.png` shows the jitter transfer at ss_hot, made by `tools/plot_transfer.py` from the transfer records of the model bench at ss_hot in the CI run (model fitted to the extracted core).
+The proportional gain is flat over N and corners by construction. `vtoi`'s full-scale input grows with the band current at the lock point and K_f is highest at ff_cold, so `cp_filter` switches extra mirror units into both pumps per mode (×1.08 at N = 10, ×1.13 at N = 12, from the buffered mode bits), and `bias_gen` makes `icp_ref` from four copies of its constant-gm current less 2.5 copies of its CTAT current, so the pump rises at ss_hot and falls at ff_cold as the gain needs. Over the nine cases the fitted crossover on the extracted core is 1.62 to 1.89 MHz, against 1.85 to 2.09 MHz on the schematic core. The gain was not set again for the extracted ring, since every loop and model row but the step comparison at ff_cold holds at the lower crossover. The tracking Ki is 1/64 LSB, the accumulator's smallest step, which put the integral corner at 0.15 to 0.17 of the crossover at 5 ps of sampler jitter on the schematic core, slightly above the 0.15 that the plan asks; a higher crossover would take ss_hot's linear bandwidth past 4 MHz, so it was not raised (doc/notes/model-peaking.md). The live random jitter is lower than the frozen one, because the integral path takes out flicker below about 100 kHz that the proportional path alone leaves. `doc/plots/jitter_transfer_ss_hot.png` shows the jitter transfer at ss_hot, made by `tools/plot_transfer.py` from the transfer records of the model bench at ss_hot in the CI run (model fitted to the extracted core).
 
 The planted fault `tests/faults/cp_filter_pump_double.patch` draws both base pump mirrors with four units where two set the pump. The `cp_pump` deck then reads a gain of 4.99 from `icp_ref` at N = 12, against 2.5 to 3.06 in the project row `pump_gain` (`signoff sim` of the patched copy at tt), and that row is the one that CI's fault check reruns, in about 2 CPU seconds a corner. On the model bench the same patch made the fit read 84.6 and 87.6 µA at N = 8 and took the bandwidth to 6.42 MHz at tt, past the bandwidth row, with 0.67 dB of peaking and 7.91 ps of random jitter (`signoff sim` of the patched copy before the logic and model changes were merged).
 
@@ -215,7 +215,7 @@ Every figure of this table comes from the CI run. R12: the top band reaches 638.
 | Ring frequency against the schematic, band 0 and band 31 at code 1023 | 0.73 to 0.75 at every corner | Extracted core against the schematic CI run before the layout |
 | Phase of stages 1 to 2 at band 16 | 45.08, 45.06 and 45.20° at tt, ss_hot and ff_cold | Extracted core, `ring` bench |
 
-The ring runs at 0.73 to 0.75 of its schematic, inside the 0.45 to 0.8 that the architecture plans for, so the top band still reaches 638.7 MHz at ss_hot (R12). `Iu` and the loop fractions were not set again, because K_f on the extracted ring (0.83, 0.77 and 0.93) and the crossover (1.62 to 1.89 MHz over N and corners) keep every ring and loop row met; the replica pole at band 16 fell to 9.81 MHz at ss_hot and N = 12 locks in band 31 there, both listed in `signoff/pending`. `doc/plots/quad_core_layout.png` is made by `make layout-plot` from the built GDS.
+The ring runs at 0.73 to 0.75 of its schematic, inside the 0.45 to 0.8 that the architecture plans for, so the top band still reaches 638.7 MHz at ss_hot (R12). `Iu` and the loop fractions were not set again, because K_f on the extracted ring (0.83, 0.77 and 0.93) and the crossover (1.62 to 1.89 MHz over N and corners) keep every ring and loop row met apart from the step comparison at ff_cold, whose first-cycle difference is not traced (doc/notes/gain-model-band-trim.md); the replica pole at band 16 fell to 9.81 MHz at ss_hot and N = 12 locks in band 31 there, both listed in `signoff/pending`. `doc/plots/quad_core_layout.png` is made by `make layout-plot` from the built GDS.
 
 The `quadrature` bench (`benches/quadrature.sp`) runs the extracted core alone at 600 MHz, with the ring's band current found by a short search, and prints `error_deg`, the magnitude of Q less I less 90° at the doubler inputs, averaged over three cycles, and the phase between each pair of stages. It takes 1.4 to 2.5 CPU seconds a sample. The planted fault `tests/faults/layout_i_detour.patch` routes the I pair 2.4 mm further in metal 2 (about 125 fF on each wire) before it reaches the doubler, and the quadrature row then reads 3.23 to 4.82° over the 60 samples (fault check of `signoff run signoff/quad_core.toml` in the CI run).
 
