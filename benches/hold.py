@@ -6,8 +6,13 @@ import sys
 import time
 
 sys.path.insert(0, os.getcwd())
+from benches.start_codes import ring_bench  # noqa: E402
 from tools.hold_figures import powerup_figures, ref_stop_figures  # noqa: E402
 from tools.waveform import WaveformError  # noqa: E402
+
+# The model bench runs these decks with the drawn core's netlist, which has no ring_tail of its own,
+# so the tails then come from the schematic
+RING = ring_bench()
 
 OUT = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -49,16 +54,6 @@ def kit_cells():
     if all(f".subckt sky130_fd_sc_hd__{cell} " in text for cell in KIT_CELLS):
         return []
     return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
-
-
-def tail_cell():
-    # The model and loop benches call this deck with the drawn core's netlist, which has no ring_tail of
-    # its own, so the tails then come from the schematic
-    with open(NETLIST) as handle:
-        text = handle.read()
-    if ".subckt ring_tail " in text:
-        return []
-    return [f".include {os.path.join(os.getcwd(), 'analog', 'ring_tail.sp')}"]
 
 
 def code_bits():
@@ -133,7 +128,7 @@ def deck(title, supply, sources, registered, method, control, record):
         f".include {HEADER}",
         f".include {NETLIST}",
         *kit_cells(),
-        *tail_cell(),
+        *RING.schematic_includes(("ring_tail",)),
         f".option method={method}",
         "",
         "* SUPPLIES",

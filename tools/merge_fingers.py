@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Merge the fingers of an extracted netlist back into multi-finger transistors.
-
-Magic writes every gate finger as a transistor of its own, so the drawn core has about three times
-the devices of its schematic and every deck that holds it runs about three times slower. Fingers
-that share gate, bulk, model, length and finger width and join the same two diffusion nets are one
-device with nf fingers, as in the schematic. Diffusion areas and perimeters are summed per net, and
-every capacitor, resistor and other line is kept as it is.
-"""
-
 import re
 import sys
 
