@@ -80,3 +80,18 @@ The block deck figures below come from the earlier crossings run of the design b
 - `bias_gen` takes about 2.5 us to reach 90% of its current at both crossings, against the 1 us bias settle of the cold-start budget. The model's cold start, which waits for the fitted bias start, still locks within 20 us.
 
 The hold bench's `ref_stop_mv` at `ss_cold_low` now meets its row (2.50 mV), and the replica load's headroom at `ff_hot_high` meets its row with little margin (1.7 mV).
+
+## Ring bench on the drawn core
+
+Only the ring bench has been run at the crossings on the extracted core so far (`signoff sim crossings/almquad.toml ring`, one crossing at a time). Its first run at `ff_hot_high` stopped at the mid band, which the bench now retries at half its guess (doc/notes/ring-mid-band-guess.md).
+
+| Figure | `ss_cold_low` | `ff_hot_high` |
+|---|---|---|
+| Band 0 at code 0, band 31 at code 1023 | 269.3, 892.4 MHz | 151.4, 613.0 MHz |
+| Smallest band overlap | 6.92% | 12.36% |
+| Lock band and code for 600 MHz | 16, 476 | 31, 911 |
+| Drift at the lock codes, drift margin | 4.42%, **0.823%** | 3.01%, 5.14% |
+| Load headroom at band 31, code 1023 | 131.3 mV | 1.7 mV |
+| Proportional-step pole at band 16 | 14.85 MHz | **9.16 MHz** |
+
+The drift margin at `ss_cold_low` misses the 1% of its row, and the replica pole at `ff_hot_high` is under 10 MHz, both listed. The fast-hot crossing also runs the top band within 2.2% of 600 MHz and locks N = 12 at code 911, so the extracted ring's top band has little room left there. The other benches have not been run at the crossings on the extracted core.
