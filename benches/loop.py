@@ -696,19 +696,19 @@ def main():
         model_static = locked["static_phase_ps"] * 1e-12
 
         # CHECK RUN FROM NEAR THE MODEL'S LOCK POINT
-        # Where the model locks in another band, the check run starts from the settling run's band and
-        # code, because the model's band law is a few LSB off the ring's (24 LSB at ff_cold).
+        # The check run takes the settling run's band. Where the model locks in another band, it starts
+        # from the settling run's code instead of the model's, because the model's band law is a few LSB
+        # off the ring's (24 LSB at ff_cold).
         model_check_code = int(round(locked["code_mean"])) + CHECK_CODE_OFFSET
         if model_band == band:
-            check_band, check_code = model_band, model_check_code
+            check_code = model_check_code
         else:
-            check_band, check_code = band, int(round(code)) + CHECK_CODE_OFFSET
+            check_code = int(round(code)) + CHECK_CODE_OFFSET
             print(f"model: locked in band {model_band}, the settling run in band {band}; the check run "
-                  f"starts from the settling run's band and code, the model's step from its own",
-                  file=sys.stderr)
-        check_run(check_band, check_code, None, "align")
+                  f"starts from the settling run's code, the model's step from its own", file=sys.stderr)
+        check_run(band, check_code, None, "align")
         first_rise, release_cycles = check_start(model_static)
-        check_run(check_band, check_code, first_rise)
+        check_run(band, check_code, first_rise)
         check_path = os.path.join(OUT, "check.txt")
         start_at = CHECK_RELEASE + RELEASE_MARGIN / 2
         try:
@@ -745,7 +745,7 @@ def main():
             print(f"step {k} {ours * 1e12:.3f} {theirs * 1e12:.3f} {our_code:.0f} {their_code}", file=sys.stderr)
 
         compared = {"step_mismatch_pct": mismatch, "step_code_mismatch_lsb": code_difference,
-                    "step_ps": step * 1e12, "check_band": check_band, "check_code": check_code,
+                    "step_ps": step * 1e12, "check_code": check_code,
                     "model_check_code": model_check_code, "model_band": model_band,
                     "model_code": locked["code_mean"], "model_static_phase_ps": model_static * 1e12,
                     "settled_code": code, "model_fit_code": first["code_mean"],
@@ -758,10 +758,9 @@ def main():
                                   f"(check run and model)"),
             "step_code_mismatch_lsb": (f"largest |transistor - model| integral DAC code over reference edges "
                                        f"0 to {CHECK_CYCLES}, read 1 ns ahead of each (check run and model)"),
-            "check_band": "band of the check run, the model's if it locked in the settling run's band",
-            "check_code": (f"integral start code of the check run, the model's lock code {CHECK_CODE_OFFSET:+d} "
-                           f"LSB, or the settled code {CHECK_CODE_OFFSET:+d} LSB where the model locked in "
-                           f"another band (model or settling run)"),
+            "check_code": (f"integral start code of the check run in start_band, the model's lock code "
+                           f"{CHECK_CODE_OFFSET:+d} LSB, or the settled code {CHECK_CODE_OFFSET:+d} LSB where "
+                           f"the model locked in another band (model or settling run)"),
             "model_check_code": (f"integral start code of the model's step, its lock code "
                                  f"{CHECK_CODE_OFFSET:+d} LSB (model)"),
             "step_ps": "check run's first phase error less the model's static phase (check run and model)",
@@ -788,11 +787,11 @@ def main():
                  "fit_f_a_mhz": fit["f_a"] / 1e6, "fit_f_b_mhz": fit["f_b"] / 1e6,
                  "fit_k_i_mhz_per_ua": fit["k_i"] * 1e-12, "fit_tail_v": fit["tail_v"],
                  "fit_runs": 2 * fits}
-        if check_band == band and inside_fit(fit, check_code):
+        if inside_fit(fit, check_code):
             extra["check_fit_mhz"] = (fit["f_a"] + (fit["f_b"] - fit["f_a"]) * (check_code - fit["codes"][0])
                                       / (fit["codes"][1] - fit["codes"][0])) / 1e6
         else:
-            print(f"fit: the check run's band {check_band} and code {check_code} are outside the fit, so "
+            print(f"fit: the check run's code {check_code} is outside the fit, so "
                   f"check_fit_mhz is not given", file=sys.stderr)
         if release_cycles is not None:
             extra["release_ring_cycles"] = release_cycles

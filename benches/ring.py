@@ -295,8 +295,9 @@ def main():
         else:
             f_guess = f_mid
     else:
-        sys.exit(f"no mid-band frequency in three runs, the last at {f_mid / 1e6:.1f} MHz against a "
-                 f"guess of {f_guess / 1e6:.1f} MHz")
+        measured = f"{f_mid / 1e6:.1f} MHz" if f_mid > 0 else "no frequency"
+        sys.exit(f"no mid-band frequency in three runs, the last giving {measured} before the guess moved "
+                 f"to {f_guess / 1e6:.1f} MHz")
     phase = stage_phase(os.path.join(OUT, "mid_wave.txt"))
     swing = values(text, "swing")[0]
     vbp = values(text, "vbp")[0]
