@@ -71,6 +71,33 @@ $(MODEL_BENCH): benches/model_bench.sv benches/model_top.svh $(MODEL) $(RTL)
 		> build/model/verilator.log 2>&1 || (cat build/model/verilator.log; exit 1)
 	cp build/model/obj/model_bench $@
 
+# C BRING-UP
+# The bring-up code and its DPI-C glue are compiled by the C compiler into a library, since
+# Verilator would build C sources on its command line as C++.
+BRINGUP_DIR := build/bringup
+BRINGUP_SIM := $(BRINGUP_DIR)/bringup_sim
+BRINGUP_LIB := $(BRINGUP_DIR)/libbringup.a
+BRINGUP_C := sw/almquad.c sw/sim/bridge.c sw/sim/cases.c
+BRINGUP_CFLAGS := -std=c99 -O2 -Wall -Wextra -pedantic -Werror -Isw -Isw/sim
+
+.PHONY: bringup
+bringup: $(BRINGUP_SIM)
+	/usr/bin/time -f "bring-up cases: %U s user, %S s system, %e s wall" bash sw/sim/run_cases.sh $(BRINGUP_SIM)
+
+$(BRINGUP_LIB): $(BRINGUP_C) sw/almquad.h sw/sim/bridge.h
+	mkdir -p $(BRINGUP_DIR)
+	rm -f $@
+	for source in $(BRINGUP_C); do \
+		$(CC) $(BRINGUP_CFLAGS) -c $$source -o $(BRINGUP_DIR)/$$(basename $$source .c).o || exit 1; \
+	done
+	ar rcs $@ $(addprefix $(BRINGUP_DIR)/,$(notdir $(BRINGUP_C:.c=.o)))
+
+$(BRINGUP_SIM): sw/sim/bringup_harness.sv benches/model_top.svh $(MODEL) $(RTL) $(BRINGUP_LIB)
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) --top-module bringup_harness -Ibenches \
+		-Mdir $(BRINGUP_DIR)/obj -o bringup_sim sw/sim/bringup_harness.sv $(MODEL) $(RTL) $(CURDIR)/$(BRINGUP_LIB) \
+		-LDFLAGS "-pthread -lm" > $(BRINGUP_DIR)/verilator.log 2>&1 || (cat $(BRINGUP_DIR)/verilator.log; exit 1)
+	cp $(BRINGUP_DIR)/obj/bringup_sim $@
+
 # LINT AND SYNTHESIS
 lint:
 	verilator --lint-only -Wall --top-module almquad_ctrl $(RTL)
@@ -110,6 +137,7 @@ layout-plot: layout
 test: all
 	$(PYTHON) -m pytest -q tests
 	bash tools/run_signoff.sh
+test: bringup
 
 
 signoff: all
