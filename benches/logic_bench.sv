@@ -461,11 +461,36 @@ module logic_bench;
   endtask
 
   // CALIBRATION THAT CANNOT SUCCEED
-  task automatic cal_error_case(input int ratio, input real scale);
+  // The ring is then brought back to its nominal range and the host retries, by a write of the
+  // same mode or by en written low and high again, and the loop must lock with no reset.
+  task automatic retry_calibration(input int ratio, input bit toggle_en, output real retry_us,
+                                   output real clear_us);
+    logic [15:0] status;
+    real write_time;
+    if (toggle_en) begin
+      apb_write(ADDR_CTRL, ctrl_word(ratio) & ~16'd1);
+      #(1.0e6);
+    end
+    apb_write(ADDR_CTRL, ctrl_word(ratio));
+    write_time = $realtime;
+    clear_us = -1.0;
+    repeat (40) begin
+      apb_read(ADDR_STATUS, status);
+      if (clear_us < 0.0 && !status[2]) clear_us = ($realtime - write_time) * 1.0e-6;
+    end
+    check(clear_us >= 0.0, "cal_error still set 40 reads after the retry");
+    lock_from(write_time, retry_us);
+  endtask
+
+  task automatic cal_error_case(input int ratio, input real scale, input bit toggle_en);
     logic [15:0] status;
     real error_us;
+    real retry_us;
+    real clear_us;
     int lock_seen;
+    string write_name;
     begin_case("cal_error");
+    write_name = toggle_en ? "en" : "mode";
     apply_set(NOMINAL);
     f_point = RING_F0 * scale;
     power_on(ratio, 0.3 * REF_PERIOD);
@@ -480,7 +505,13 @@ module logic_bench;
     end
     check(error_us >= 0.0, "cal_error not set within 20 us");
     check(lock_seen == 0 && !status[0], "lock high with the ring out of range");
-    end_case($sformatf("N=%0d ring x%.2f", ratio, scale), $sformatf("cal_error_us=%.2f band=%0d", error_us, band));
+
+    f_point = RING_F0;
+    retry_calibration(ratio, toggle_en, retry_us, clear_us);
+    check_band(ratio);
+    end_case($sformatf("N=%0d ring x%.2f retry %s", ratio, scale, write_name),
+             $sformatf("cal_error_us=%.2f retry_lock_us=%.2f clear_us=%.2f band=%0d", error_us, retry_us,
+                       clear_us, band));
   endtask
 
   // RING JUST OUT OF REACH AT AN END BAND
@@ -739,8 +770,8 @@ module logic_bench;
       for (int code = 0; code <= 8; code++) band_edge_case(ratios[i], code);
     end
 
-    cal_error_case(12, 0.45);
-    cal_error_case(8, 1.6);
+    cal_error_case(12, 0.45, 1'b0);
+    cal_error_case(8, 1.6, 1'b1);
     foreach (END_ERRORS[i]) begin
       end_band_case(8, 0, END_ERRORS[i]);
       end_band_case(12, 31, -END_ERRORS[i]);

@@ -41,6 +41,7 @@ module almquad_ctrl (
   logic [7:0] loss_run;
   logic [7:0] lock_cycles;
   logic clear_dead;
+  logic retry;
   logic ref_dead;
   logic cal_error;
   logic at_rail_status;
@@ -76,6 +77,7 @@ module almquad_ctrl (
     .loss_run(loss_run),
     .lock_cycles(lock_cycles),
     .clear_dead(clear_dead),
+    .retry(retry),
     .status_lock(lock),
     .status_ref_dead(ref_dead),
     .status_cal_error(cal_error),
@@ -166,6 +168,7 @@ module almquad_ctrl (
     .rst_n(ref_rst_n),
     .code_rst_n(code_rst_n),
     .mode_select(mode_select),
+    .retry(retry),
     .search_bypass(search_bypass),
     .preset_enable(preset_enable),
     .duty_enable(duty_enable),

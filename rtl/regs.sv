@@ -25,6 +25,7 @@ module regs (
   output logic [7:0]  loss_run,
   output logic [7:0]  lock_cycles,
   output logic        clear_dead,         // toggles on each write of 1 to STATUS[1]
+  output logic        retry,              // toggles on each write of CTRL with en set
 
   input  logic        status_lock,
   input  logic        status_ref_dead,
@@ -104,6 +105,17 @@ module regs (
       clear_dead <= 1'b0;
     end else if (write_enable && paddr == ADDR_STATUS && pwdata[1]) begin
       clear_dead <= ~clear_dead;
+    end
+  end
+
+  // CALIBRATION RETRY
+  // A toggle as for the clear, because the sequencer samples it in the reference domain. It
+  // only acts in the calibration error state, so a write of CTRL at any other time is harmless.
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) begin
+      retry <= 1'b0;
+    end else if (write_enable && paddr == ADDR_CTRL && pwdata[0]) begin
+      retry <= ~retry;
     end
   end
 

@@ -5,6 +5,7 @@ module sequencer (
   input  logic       code_rst_n,          // rst_n alone, for the codes the ring runs on
 
   input  logic [1:0] mode_select,         // host field, not yet synchronised
+  input  logic       retry,               // host toggle, not yet synchronised
   input  logic       search_bypass,
   input  logic       preset_enable,
   input  logic       duty_enable,
@@ -103,6 +104,17 @@ module sequencer (
   assign mode_stable = mode_sync == mode_last;
   assign mode_change = mode_stable && mode_sync != mode;
 
+  // RETRY SYNCHRONISER
+  logic [2:0] retry_sync;                 // two flops, then the previous value
+  logic retry_write;
+
+  always_ff @(posedge clk or negedge code_rst_n) begin
+    if (!code_rst_n) retry_sync <= '0;
+    else retry_sync <= {retry_sync[1:0], retry};
+  end
+
+  assign retry_write = retry_sync[2] != retry_sync[1];
+
   // NEXT STATE
   logic band_finished;
   logic running;
@@ -181,9 +193,12 @@ module sequencer (
         end
       end
 
+      // A write of another mode, or a retry (a write of the same mode or of en), searches again
+      // from scratch. A retry that lands while a new mode is still settling searches in the old
+      // mode, and SEARCH restarts in the new one when it is stable.
       ERROR: begin
-        if (mode_change) begin
-          adopt_mode = 1'b1;
+        if (mode_change || retry_write) begin
+          if (mode_stable) adopt_mode = 1'b1;
           next_state = SEARCH;
           next_source = COLD;
           restart_search = 1'b1;
