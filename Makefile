@@ -82,7 +82,7 @@ BRINGUP_CFLAGS := -std=c99 -O2 -Wall -Wextra -pedantic -Werror -Isw -Isw/sim
 
 .PHONY: bringup
 bringup: $(BRINGUP_SIM)
-	/usr/bin/time -f "bring-up cases: %U s user, %S s system, %e s wall" bash sw/sim/run_cases.sh $(BRINGUP_SIM)
+	/usr/bin/time -f "bringup cases: %U s user, %S s system, %e s wall" bash sw/sim/run_cases.sh $(BRINGUP_SIM)
 
 $(BRINGUP_LIB): $(BRINGUP_C) sw/almquad.h sw/sim/bridge.h
 	mkdir -p $(BRINGUP_DIR)
@@ -92,7 +92,10 @@ $(BRINGUP_LIB): $(BRINGUP_C) sw/almquad.h sw/sim/bridge.h
 	done
 	ar rcs $@ $(addprefix $(BRINGUP_DIR)/,$(notdir $(BRINGUP_C:.c=.o)))
 
+# Verilator skips its build when the sources are unchanged, even for a new library, so it starts
+# from an empty folder.
 $(BRINGUP_SIM): sw/sim/bringup_harness.sv benches/model_top.svh $(MODEL) $(RTL) $(BRINGUP_LIB)
+	rm -rf $(BRINGUP_DIR)/obj
 	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) --top-module bringup_harness -Ibenches \
 		-Mdir $(BRINGUP_DIR)/obj -o bringup_sim sw/sim/bringup_harness.sv $(MODEL) $(RTL) $(CURDIR)/$(BRINGUP_LIB) \
 		-LDFLAGS "-pthread -lm" > $(BRINGUP_DIR)/verilator.log 2>&1 || (cat $(BRINGUP_DIR)/verilator.log; exit 1)

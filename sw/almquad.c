@@ -92,11 +92,8 @@ static int follow(struct almquad *pll, uint32_t start, int (*condition)(uint16_t
     for (;;) {
         uint16_t status = read_stable(pll, ALMQUAD_STATUS);
 
-        if ((status & ALMQUAD_STATUS_REF_DEAD) != 0) {
-            if (still_dead(pll))
-                return ALMQUAD_ERR_REF_DEAD;
-            continue;
-        }
+        if ((status & ALMQUAD_STATUS_REF_DEAD) != 0 && still_dead(pll))
+            return ALMQUAD_ERR_REF_DEAD;
         if ((status & ALMQUAD_STATUS_CAL_ERROR) != 0 || state_of(status) == ALMQUAD_STATE_ERROR)
             return ALMQUAD_ERR_CALIBRATION;
         if (condition(status))
@@ -108,9 +105,9 @@ static int follow(struct almquad *pll, uint32_t start, int (*condition)(uint16_t
 }
 
 /* RETRY
- * A write of CTRL with the same mode takes the sequencer out of ERROR into a new calibration,
- * with no reset. ERROR must be seen to end before STATUS is followed again, because the write
- * reaches the reference domain a few cycles later. */
+ * A write of CTRL with en set takes the sequencer from ERROR into a new band search, with no
+ * reset. ERROR must be seen to end before STATUS is followed again, because the write reaches the
+ * reference domain a few cycles later. */
 static int retry(struct almquad *pll)
 {
     unsigned waited;

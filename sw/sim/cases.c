@@ -228,10 +228,11 @@ static int retry_recovers(const char *name)
 }
 
 /* LOCK TIME-OUT
- * The reference leaves out one rising edge in every 50. Each gap is a cycle slip to lock_detect,
- * which drops lock, and the sequencer walks the band again, so 64 clean tracking cycles never
- * follow a walk. The gap is far shorter than the 16 feedback cycles that mark the reference dead,
- * and the walk never leaves the middle band, so neither error is raised. */
+ * The reference leaves out one rising edge in every 50. lock_detect takes each gap in tracking for
+ * a cycle slip, two feedback edges in one sampled period, and the sequencer walks the band again,
+ * so tracking never lasts the 64 clean cycles that lock needs. The gap is far shorter than the 16
+ * feedback cycles that mark the reference dead, and the walks stay in bands 9 and 10, so neither
+ * error is raised. */
 static int lock_timeout(const char *name)
 {
     struct outcome run;
@@ -294,6 +295,8 @@ enum {
     RING_FAST,
     BAND_31,
     BAND_0,
+    BAND_31_NEAR,
+    BAND_0_NEAR,
     RETRY,
     TIMEOUT,
     DUTY
@@ -315,6 +318,8 @@ static const struct bringup_test tests[] = {
     {"cal_ring_fast", RING_FAST, 8, 8, NULL},
     {"cal_band31", BAND_31, 12, 12, NULL},
     {"cal_band0", BAND_0, 8, 8, NULL},
+    {"cal_band31_near", BAND_31_NEAR, 12, 12, NULL},
+    {"cal_band0_near", BAND_0_NEAR, 8, 8, NULL},
     {"retry_recovers", RETRY, 12, 12, NULL},
     {"lock_timeout", TIMEOUT, 10, 10, NULL},
     {"duty_error", DUTY, 12, 12, NULL},
@@ -341,6 +346,10 @@ static int run_test(const struct bringup_test *test)
         return calibration_error(test->name, test->from, end_point(31, test->from, -0.12));
     case BAND_0:
         return calibration_error(test->name, test->from, end_point(0, test->from, 0.12));
+    case BAND_31_NEAR:
+        return calibration_error(test->name, test->from, end_point(31, test->from, -0.105));
+    case BAND_0_NEAR:
+        return calibration_error(test->name, test->from, end_point(0, test->from, 0.105));
     case RETRY:
         return retry_recovers(test->name);
     case TIMEOUT:

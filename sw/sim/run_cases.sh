@@ -36,5 +36,6 @@ while IFS=$'\t' read -r name reason; do
   fi
 done <<< "$cases"
 
-echo "bring-up cases: $passed passed, $failed failed, $known known failures"
+echo "bringup: $known known failures"
+echo "bringup: $passed passed, $failed failed"
 exit $status
