@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-set -u
+set -uo pipefail
 simulator=$(realpath "$1")
 folder=$(dirname "$simulator")
 status=0
