@@ -36,6 +36,8 @@ GROUPS = {
     "cal_reach": "cal_error",
     "duty": "duty",
     "drift": "drift",
+    "drift_walk": "drift",
+    "drift_end": "drift",
     "early_runs": "loss_of_lock",
     "frequency_step": "loss_of_lock",
     "frequency_ramp": "loss_of_lock",

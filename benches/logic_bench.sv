@@ -623,6 +623,148 @@ module logic_bench;
              $sformatf("lock_us=%.2f code=%0d..%0d", lock_us, lowest, highest));
   endtask
 
+  // DRIFT OUT OF THE LOCK WINDOW
+  // The ring drifts at the rate of the ramps above until the code that holds it on frequency in
+  // the band it locked in is target_code. The drift is found from the mean code in lock and the
+  // integral DAC's current at each code, its segment steps included.
+  localparam int MEAN_CYCLES = 256;
+  localparam int WINDOW_LOW = 64;
+  localparam int WINDOW_HIGH = 959;
+  localparam int AFTER_RAMP_CYCLES = 2000;
+
+  function automatic real dac_share(input real code);
+    real units;
+    units = $floor(code / 128.0);
+    return 1.0 + int_full_scale * (units * (128.0 + int_step_error) + code - 128.0 * units - 512.0) / 512.0;
+  endfunction
+
+  task automatic mean_code(output real mean);
+    mean = 0.0;
+    repeat (MEAN_CYCLES) begin
+      @(posedge ref_clk);
+      mean += real'(int_code) / real'(MEAN_CYCLES);
+    end
+  endtask
+
+  function automatic real drift_to(input real from_code, input int target_code);
+    return (1.0 + drift) * $pow(dac_share(from_code) / dac_share(real'(target_code)), k_f) - 1.0;
+  endfunction
+
+  function automatic bit outside_window(input int code);
+    return code < WINDOW_LOW || code > WINDOW_HIGH;
+  endfunction
+
+  // A middle band: lock must hold while the code is inside the window, and once the code stays
+  // outside it the band must walk towards the side that brings the code back and lock return.
+  task automatic drift_walk_case(input int ratio, input int target_code);
+    real lock_us;
+    real relock_us;
+    real start_code;
+    real shift;
+    real from_drift;
+    int ramp_cycles;
+    int first_band;
+    int peak;
+    int out_cycle;
+    int drop_cycle;
+    int walk_cycle;
+    int relock_cycle;
+    int end_code;
+    bit up;
+    begin_case("drift_walk");
+    apply_set(NOMINAL);
+    cold_start(ratio, 0.3 * REF_PERIOD, lock_us);
+    mean_code(start_code);
+    first_band = int'(band);
+    up = target_code > WINDOW_HIGH;
+    from_drift = drift;
+    shift = drift_to(start_code, target_code);
+    ramp_cycles = int'($ceil((shift < 0.0 ? -shift : shift) / DRIFT * real'(DRIFT_CYCLES)));
+    rail_cycles = 0;
+    peak = int'(int_code);
+    out_cycle = -1;
+    drop_cycle = -1;
+    walk_cycle = -1;
+    relock_cycle = -1;
+    for (int cycle = 1; cycle <= ramp_cycles + AFTER_RAMP_CYCLES; cycle++) begin
+      @(posedge ref_clk);
+      if (cycle <= ramp_cycles) drift = from_drift + shift * real'(cycle) / real'(ramp_cycles);
+      if (walk_cycle < 0 && int'(band) == first_band)
+        peak = up ? (int'(int_code) > peak ? int'(int_code) : peak) : (int'(int_code) < peak ? int'(int_code) : peak);
+      if (out_cycle < 0 && outside_window(int'(int_code))) out_cycle = cycle;
+      if (drop_cycle < 0 && !lock) drop_cycle = cycle;
+      if (walk_cycle < 0 && dut.u_ctrl.band_walk) walk_cycle = cycle;
+      if (drop_cycle >= 0 && relock_cycle < 0 && lock) relock_cycle = cycle;
+    end
+    end_code = int'(int_code);
+    relock_us = relock_cycle < 0 ? -1.0 : real'(relock_cycle - drop_cycle) * REF_PERIOD * 1.0e-6;
+
+    check(out_cycle >= 0, $sformatf("code never left the window, highest %0d", peak));
+    check(drop_cycle >= out_cycle, $sformatf("lock fell at cycle %0d, before the code left the window at %0d",
+                                             drop_cycle, out_cycle));
+    check(walk_cycle >= 0, "no band walk");
+    check(up ? int'(band) > first_band : int'(band) < first_band,
+          $sformatf("band %0d after the walk from band %0d", band, first_band));
+    check(rail_cycles == 0, $sformatf("integral code at a rail for %0d cycles", rail_cycles));
+    check(relock_cycle >= 0 && relock_us <= LOCK_LIMIT * 1.0e-6,
+          $sformatf("no lock within %.0f us of the drop", LOCK_LIMIT * 1.0e-6));
+    check(lock && !outside_window(end_code) && !dut.u_ctrl.cal_error,
+          $sformatf("lock %b, code %0d, cal_error %b at the end", lock, end_code, dut.u_ctrl.cal_error));
+    end_case($sformatf("N=%0d nominal drift %.2f%% to code %0d", ratio, 100.0 * shift, target_code),
+             $sformatf("code=%.0f..%0d walk_cycles=%0d band=%0d..%0d relock_us=%.2f end_code=%0d", start_code,
+                       peak, walk_cycle - out_cycle, first_band, band, relock_us, end_code));
+  endtask
+
+  // An end band: with no band left on that side, the code past the window raises cal_error with
+  // lock low, and a retry after the ring is brought back locks in the same band.
+  task automatic drift_end_case(input int ratio, input int code, input real given_error, input int target_code);
+    logic [15:0] status;
+    real lock_us;
+    real retry_us;
+    real clear_us;
+    real start_code;
+    real shift;
+    int ramp_cycles;
+    int peak;
+    int error_cycle;
+    int lock_errors;
+    bit up;
+    begin_case("drift_end");
+    apply_set(NOMINAL);
+    f_point = end_point(code, ratio, given_error);
+    cold_start(ratio, 0.3 * REF_PERIOD, lock_us);
+    check(int'(band) == code, $sformatf("locked in band %0d, not the end band %0d", band, code));
+    mean_code(start_code);
+    up = target_code > WINDOW_HIGH;
+    shift = drift_to(start_code, target_code);
+    ramp_cycles = int'($ceil((shift < 0.0 ? -shift : shift) / DRIFT * real'(DRIFT_CYCLES)));
+    peak = int'(int_code);
+    error_cycle = -1;
+    lock_errors = 0;
+    for (int cycle = 1; cycle <= ramp_cycles + AFTER_RAMP_CYCLES && error_cycle < 0; cycle++) begin
+      @(posedge ref_clk);
+      if (cycle <= ramp_cycles) drift = shift * real'(cycle) / real'(ramp_cycles);
+      peak = up ? (int'(int_code) > peak ? int'(int_code) : peak) : (int'(int_code) < peak ? int'(int_code) : peak);
+      if (dut.u_ctrl.cal_error) error_cycle = cycle;
+    end
+    repeat (4) begin
+      apb_read(ADDR_STATUS, status);
+      if (lock || status[0]) lock_errors++;
+    end
+    check(error_cycle >= 0 && status[2] && status[7:5] == STATE_ERROR,
+          $sformatf("no cal_error with the code at %0d in band %0d", peak, band));
+    check(lock_errors == 0, "lock high in the error state");
+    check(int'(band) == code, $sformatf("band %0d at the error, not the end band %0d", band, code));
+
+    drift = 0.0;
+    retry_calibration(ratio, 1'b0, retry_us, clear_us);
+    check(int'(band) == code && !outside_window(int'(int_code)),
+          $sformatf("relocked in band %0d at code %0d", band, int_code));
+    end_case($sformatf("N=%0d band %0d drift %.2f%% to code %0d", ratio, code, 100.0 * shift, target_code),
+             $sformatf("code=%.0f..%0d error_cycle=%0d retry_lock_us=%.2f band=%0d code=%0d", start_code, peak,
+                       error_cycle, retry_us, band, int_code));
+  endtask
+
   // ONE-SIDED RUNS OF EARLY
   // The sampler output is forced with runs of up to 30 cycles of one sign, past the 22-cycle
   // runs of the tracking limit cycle, and each value is applied on the falling reference edge
@@ -788,6 +930,10 @@ module logic_bench;
     drift_case(12, DRIFT);
     drift_case(8, -DRIFT);
     drift_case(8, DRIFT);
+    drift_walk_case(10, 980);
+    drift_walk_case(10, 44);
+    drift_end_case(12, 31, -0.06, 970);
+    drift_end_case(8, 0, 0.06, 54);
 
     early_runs_case(1'b0);
     early_runs_case(1'b1);

@@ -152,6 +152,7 @@ module almquad_ctrl (
   logic detect_lock;
   logic detect_loss;
   logic detect_slip;
+  logic window_walk;
   logic duty_done;
   logic band_start;
   logic band_walk;
@@ -186,6 +187,7 @@ module almquad_ctrl (
     .detect_lock(detect_lock),
     .detect_loss(detect_loss),
     .detect_slip(detect_slip),
+    .window_walk(window_walk),
     .duty_done(duty_done),
     .hold(hold),
     .load(load),
@@ -302,7 +304,8 @@ module almquad_ctrl (
     .loss_run(loss_run),
     .lock(detect_lock),
     .loss(detect_loss),
-    .slipped(detect_slip)
+    .slipped(detect_slip),
+    .window_walk(window_walk)
   );
 
   // DUTY TRIM

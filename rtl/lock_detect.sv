@@ -1,7 +1,13 @@
 // Lock and loss-of-lock detection on the bang-bang decisions, the integral code and cycle slips.
 module lock_detect #(
   parameter logic [9:0] CODE_LOW = 10'd64,
-  parameter logic [9:0] CODE_HIGH = 10'd959
+  parameter logic [9:0] CODE_HIGH = 10'd959,
+  // After acquisition the code stayed one LSB or more past its settled value for up to 130
+  // tracking cycles, and two LSB or more for up to 57 (logic bench starts). A code that left the
+  // window near its edge may therefore take those 130 cycles and then lock_cycles (64 at reset) to
+  // lock again, which 256 covers with room. The locked limit cycle's one-sided runs of about 30
+  // cycles move the code by half an LSB and never come near it.
+  parameter int WINDOW_CYCLES = 256
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -15,7 +21,8 @@ module lock_detect #(
   input  logic [7:0] loss_run,      // one-sided run of early that drops lock
   output logic       lock,
   output logic       loss,          // one cycle at the onset of a fault
-  output logic       slipped
+  output logic       slipped,
+  output logic       window_walk    // code out of the window and no lock for WINDOW_CYCLES
 );
 
   logic early_last;
@@ -73,8 +80,10 @@ module lock_detect #(
   end
 
   // FAULTS
+  // A code outside the window holds lock low but is no fault, so Ki stays at the tracking step
+  // while the ring is on frequency.
   assign in_window = (code >= CODE_LOW) && (code <= CODE_HIGH);
-  assign fault = enable && (run_next >= loss_run || at_rail || !in_window || slip);
+  assign fault = enable && (run_next >= loss_run || at_rail || slip);
 
   // GOOD CYCLES
   assign good_next = (good_count == 8'hff) ? good_count : good_count + 8'd1;
@@ -102,7 +111,7 @@ module lock_detect #(
       end else begin
         early_last <= early;
         run <= run_next;
-        if (fault) begin
+        if (fault || !in_window) begin
           good_count <= '0;
           both_seen <= 1'b0;
           lock <= 1'b0;
@@ -115,5 +124,21 @@ module lock_detect #(
       end
     end
   end
+
+  // CODE OUTSIDE THE LOCK WINDOW
+  // The count starts with the code outside the window and runs until lock returns, not until the
+  // code is back inside, because the sigma-delta dithers a code at the edge in and out every few
+  // cycles and such a code would never lock nor walk.
+  localparam logic [8:0] WINDOW_LAST = 9'(WINDOW_CYCLES);
+  logic [8:0] outside_count;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) outside_count <= '0;
+    else if (!enable || lock) outside_count <= '0;
+    else if ((outside_count != '0 || !in_window) && outside_count != WINDOW_LAST)
+      outside_count <= outside_count + 9'd1;
+  end
+
+  assign window_walk = outside_count == WINDOW_LAST;
 
 endmodule

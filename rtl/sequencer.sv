@@ -24,6 +24,7 @@ module sequencer (
   input  logic       detect_lock,
   input  logic       detect_loss,
   input  logic       detect_slip,
+  input  logic       window_walk,         // code held outside the lock window while tracking
   input  logic       duty_done,
 
   output logic       hold,
@@ -176,18 +177,23 @@ module sequencer (
           next_recover = 1'b0;
         end else if (end_rail) begin
           next_state = ERROR;
-        end else if (at_rail || detect_slip) begin
+        end else if (at_rail || detect_slip || window_walk) begin
           // A slip leaves the decisions balanced, so the code may never reach a rail, and the
           // band is walked as after one. A slip tells nothing of the ring's side, so at an end
           // band the walk's own count at mid-code decides whether the ring is out of reach.
+          // A code held outside the lock window is walked the same way, and the walk's count at
+          // mid-code takes the band towards the side that brings the code back.
           next_state = SWITCH;
           next_source = CENTRE;
           next_recover = 1'b1;
         end else if (state == ACQUIRE) begin
           if (tracking) next_state = TRACK;
-        end else if (detect_loss || (state == LOCKED && !detect_lock)) begin
+        end else if (detect_loss) begin
           next_state = ACQUIRE;
           reacquire = 1'b1;
+        end else if (state == LOCKED && !detect_lock) begin
+          // Every fault comes with detect_loss, so lock fell with the code leaving the window
+          next_state = TRACK;
         end else if (state == TRACK && detect_lock && duty_settled) begin
           next_state = LOCKED;
         end

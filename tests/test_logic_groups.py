@@ -50,3 +50,10 @@ def test_verdict_against_count_fails():
     assert "failures=3" in text
     with pytest.raises(SystemExit):
         group_failures(text, 3)
+
+
+def test_drift_cases_count_in_the_drift_group():
+    groups = group_failures(bench_text({"drift_walk": 3, "drift_end": 2}), 5)
+    assert groups["drift"] == 5
+    assert groups["cal_error"] == 0
+    assert groups["loss_of_lock"] == 0
