@@ -59,7 +59,7 @@ The figures come from `make bringup` on the model with the logic bench's nominal
 | `lock_timeout` | N = 10, one reference edge in 50 left out | lock_timeout | 0 | 40.45 | 9, 568 |
 | `duty_error` | N = 12, output duty 6% high | duty | 0 | 16.95 | 15, 488 |
 
-Every case passes, with `lock` low in each error case and `cal_error` raised twice where a calibration error is returned. At 12% beyond an end band the search's rail count ends both attempts. At 10.5% the first attempt reaches acquisition and fails when the integral code rails past the lock window. The lock time-out's cause is in doc/notes/sw-lock-timeout-cause.md. The 20 cases take 1.1 CPU seconds, and `make bringup` from a clean `build/bringup` takes 15.4 (13.55 s user and 1.88 s system, most of it the Verilator build).
+Every case passes, with `lock` low in each error case and `cal_error` raised twice where a calibration error is returned. At 12% beyond an end band the search's rail count ends both attempts. At 10.5% the first attempt reaches acquisition and fails when the integral code rails past the lock window. The lock time-out's cause is in doc/notes/sw-lock-timeout-cause.md. The 20 cases take 1.0 CPU seconds, and `make bringup` from a clean `build/bringup` takes 14.0 (12.58 s user and 1.43 s system, most of it the Verilator build).
 
 ## Not run
 

@@ -11,7 +11,7 @@ The bring-up's lock time-out case needs a fault that keeps `lock` from being dec
 Both runs are at N = 10 with the nominal model, in a copy of the bring-up harness that prints each change of state, band and `lock`, with the `lock_timeout` case given a time-out of 400 µs (neither copy is committed).
 
 - One edge in 100 left out: lock rises three times in the first 55 µs, and each time the next gap drops it (at 38.3, 46.3 and 54.3 µs). With a time-out of 400 µs the driver returned ok at 54.75 µs, and `lock` was low again when the case read it. The model counted 57 `clk_out` periods in lock as too short at those gaps, which is a false alarm of its own (below).
-- One edge in 50 left out: with a time-out of 400 µs the driver returned the time-out code, with no lock and no error on the way. The trace repeats every 7 µs: a walk between bands 10 and 9 (3.4 µs), load, phase settle and acquisition (2.7 µs), then 37 cycles of tracking before the next gap is taken for a slip. The `lock_timeout` case uses this setting and returns the time-out code after 40.45 µs with `lock` low.
+- One edge in 50 left out: with a time-out of 400 µs the driver returned the time-out code, with no lock and no error on the way. The trace repeats every 7 µs: a walk between bands 10 and 9 (3.4 µs), load, phase settle and acquisition (2.7 µs), then 37 to 39 cycles of tracking before the next gap is taken for a slip. The `lock_timeout` case uses this setting and returns the time-out code after 40.45 µs with `lock` low.
 
 ## Model assertion with a missing edge
 
