@@ -6,7 +6,7 @@ module lock_detect #(
   // tracking cycles, and two LSB or more for up to 57 (logic bench starts). A code that left the
   // window near its edge may therefore take those 130 cycles and then lock_cycles (64 at reset) to
   // lock again, which 256 covers with room. The locked limit cycle's one-sided runs of about 30
-  // cycles move the code by half an LSB and never come near it.
+  // cycles move the code by only half an LSB.
   parameter int WINDOW_CYCLES = 256
 ) (
   input  logic       clk,
