@@ -137,17 +137,16 @@ layout-plot: layout
 	$(PYTHON_EXE) tools/plot_layout.py build/layout/quad_core.gds doc/plots/quad_core_layout.png
 
 # TESTS AND SIGN-OFF
-test: all
+test: all bringup
 	$(PYTHON) -m pytest -q tests
 	bash tools/run_signoff.sh
-test: bringup
 
 
 signoff: all
 	bash tools/run_signoff.sh
 
-benches:
-
+benches: all
+	bash tools/run_benches.sh
 
 # CROSSINGS
 # Every bench of crossings/almquad.toml at ss, -40 C, low R and C and at ff, 125 C, high R and C, both

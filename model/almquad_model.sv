@@ -307,6 +307,7 @@ module almquad_model (
   // The one before is forgotten when lock rises in the new mode.
   real t_ref_rise;
   real ref_period;                // ps
+  real ref_period_before;         // ps
   real t_out_rise;
   logic [1:0] mode_in_use;
   logic [1:0] mode_before;
@@ -324,6 +325,7 @@ module almquad_model (
 
   always @(posedge ref_clk) begin
     ref_period <= $realtime - t_ref_rise;
+    ref_period_before <= ref_period;
     t_ref_rise <= $realtime;
   end
 
@@ -342,7 +344,9 @@ module almquad_model (
     real shortest;
 
     n_fast = ratio(mode) > ratio(mode_before) ? ratio(mode) : ratio(mode_before);
-    shortest = 0.92 * ref_period / real'(2 * n_fast);
+
+    // A reference that skips an edge doubles one period, so the shorter of the last two sets the limit
+    shortest = 0.92 * (ref_period < ref_period_before ? ref_period : ref_period_before) / real'(2 * n_fast);
     if (lock && $realtime - t_out_rise < shortest) begin
       period_failures <= period_failures + 1;
       $display("%0t ps: clk_out period %.1f ps in lock, shortest allowed %.1f ps", $time,
