@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, R16 to R27 came from a second reading of the plan and a reading of the first closed loop's netlists and waveforms, R28 to R32 from a reading of the reworked loop's netlists, benches and CI waveforms, and R33 to R38 from a reading of the logic and the fitted model. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, R16 to R27 came from a second reading of the plan and a reading of the first closed loop's netlists and waveforms, R28 to R32 from a reading of the reworked loop's netlists, benches and CI waveforms, R33 to R38 from a reading of the logic and the fitted model, and R39 to R44 from a reading of the drawn core and the flat gain. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A reference dead from power-up is never reported because the bias waits for the sequencer.
      - serious
      - Bias and ring enabled from ``regs`` at reset release, band code 0, so the feedback clock runs.
-     - Logic bench: ``dead_reference`` cases with the reference held low and then high from reset (``ref_dead`` read over APB with ``lock`` low). The Icarus reset test counts unknown outputs with both clocks dead and after the reference stops high. The C bring-up is not built yet.
+     - Logic bench: ``dead_reference`` cases with the reference held low and then high from reset (``ref_dead`` read over APB with ``lock`` low). The Icarus reset test counts unknown outputs with both clocks dead and after the reference stops high. C bring-up on the model (``make bringup``): the ``dead_low`` and ``dead_high`` cases return the dead-reference code 2.85 µs after the start with ``lock`` low.
    * - R7
      - A mode change leaves the loop railed and re-running the search overshoots ``clk_out``.
      - serious
@@ -202,3 +202,33 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - The live flag falls only on feedback edges, so it cannot clear ``load`` by itself. ``ref_monitor`` watches ``load`` from ``pclk`` and, after 16 ``pclk`` edges with it high, resets the reference domain as the live flag does, which clears ``load`` and restarts the feedback clock. The watch needs ``pclk`` running and below about 700 MHz (doc/notes/logic-load-stop.md).
      - Logic bench, ``reference`` group: ``load_stop`` cases stop the reference in ALIGN at N = 12 and 8 and in RELOAD from 12 to 8 and 8 to 12; ``ref_dead`` comes 0.67 to 0.97 µs after the stop and the loop relocks when the reference returns (row ``logic_reference``).
+   * - R39
+     - The lock window (integral codes 64 to 959) was narrower than the range that the rows measured. Drift that carried the code to 960 to 1022 (or 1 to 63) in a middle band dropped ``lock`` for good: ``at_rail`` fires only at codes 0 and 1023, so the band never walked, and the clock stayed on frequency with ``lock`` low. In band 0 or 31 the same case went to ERROR, which only a write of another mode left. ``drift_margin_pct`` and ``fmax_mhz`` were measured against codes 0 and 1023.
+     - serious
+     - A code outside the window drops ``lock`` at the tracking step (no loss of lock, so Ki is not raised), and when lock has not returned 256 tracking cycles after the code left the window, the band walks as after a rail; the count covers the 130 cycles that acquisition's code overshoot lasted in the logic bench's starts plus ``lock_cycles`` (doc/notes/logic-lock-window.md). Band 0 below the window and band 31 above it raise ``cal_error`` at once, as before. ERROR is left by a retry, any write of CTRL with ``en`` set (the same mode, or ``en`` again), which searches the band again without a reset. The ring bench measures the drift margin against the window from its lock codes and prints the top band's frequency at code 959 beside code 1023.
+     - Logic bench, ``drift`` group (row ``logic_drift``): a ramp in band 10 at N = 10 toward codes 980 and 44 walks the band 267 cycles after the code left the window and relocks in 13.14 and 13.66 µs; a ramp past the window in band 31 at N = 12 and band 0 at N = 8 reaches ``cal_error`` and locks 12.83 and 13.63 µs after a retry with the ring brought back; the ±6.41% ramps inside the window keep ``lock``. ``cal_error`` group: the two out-of-range cases retry by a mode write and by an ``en`` write and lock. C bring-up (``make bringup``): every calibration case returns its code after one retry, and ``retry_recovers`` locks after its retry. ``ring`` bench at every corner: RING_FIGURES
+   * - R40
+     - The proportional gain was flat only on the sign-off diagonal. ``icp_ref`` is four copies of the constant-gm current less 2.5 of a CTAT current, so it follows temperature, not process: its ratio to ``iband_ref`` reads 0.74 to 1.12 over the corners and crossings, and the crossings gave model bandwidths of 1.79 and 3.86 MHz and 16.21 ps of random jitter at the slow-cold one.
+     - serious
+     - The pump current becomes a copy of the band current that the ring's tails carry, and ``vtoi`` is degenerated by a resistor of the filter resistor's type, so the gain is a current ratio times a resistor ratio and only K_f spreads. The crossover is held within ±15% of its design value at every corner, at both crossings and at both temperature ends at tt.
+     - Open: the circuit change, the model bench's crossover row and the crossing runs are the next piece of work; the crossing figures stand in ``signoff/pending``.
+   * - R41
+     - No planted fault in CI moved a row of the model: the pump fault fails ``pump_gain``, a DC deck. The planted model patch fails ``model_agreement`` through the static move onto the lock code, and at ff_cold the check run and the model's step start in different bands (26.50%).
+     - serious
+     - The pump fault fails a model row (bandwidth or the crossover) with room for its rerun in CI's time; both runs of the comparison start in the same band from the same code; a planted patch that leaves the lock code alone fails ``model_agreement``.
+     - Open: built with the gain by ratios; ``model_agreement`` at ff_cold stands in ``signoff/pending``.
+   * - R42
+     - The duty after trim missed in 3 of 30 samples (51.62 to 51.95%): the buffer's converter integrates the difference of two mirrored currents, so fourteen minimum-length devices give the untrimmed duty a sigma near 3% against a trim range of 3.5 to 6% from 50%.
+     - serious
+     - The converter's crossing rests on the matching of a few large devices (self-biased inverters with resistive feedback, AC-coupled to each doubler output, trim current at their inputs), with the trim range covering four sigma of the untrimmed spread plus 3° of quadrature error and the comparator's 25 mV in either chop state.
+     - Open: the converter is the next piece of work; ``duty_trimmed`` stands in ``signoff/pending`` with its figure.
+   * - R43
+     - The layout fault added 2.4 mm of metal 2 (about 125 fF) to each I wire, which shows that the extraction is simulated, not that symmetry is kept. A slip a designer makes adds 5 to 10 fF and moves the quadrature error by about 0.15 to 0.3°, which nothing caught against the 3° row.
+     - moderate
+     - A project row on the drawn core that sees a 5 to 10 fF slip (the extracted capacitance difference between each I node and its Q twin, or the nominal sample's quadrature error), and a layout fault of that size.
+     - Open: the symmetry row and the new layout fault come with the layout work after the gain and duty changes.
+   * - R44
+     - The model's fit of the proportional path still stopped on a fixed bound (saturation within ±0.4 V of ``vprop_ref``), and the README's extracted-wiring figure came from an earlier layout.
+     - moderate
+     - Every fit's bounds come from what it measures. Every figure names the run of this design that made it.
+     - The extracted wiring in the README is now from ``make layout`` of this layout (2737.6 fF in 669 capacitors, 70.8 to 75.6 fF on each ring node). Open: the fit bound goes with the gain by ratios, which rebuilds the proportional path's fit.
