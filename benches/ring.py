@@ -19,6 +19,8 @@ CORE_LEAVES = ("ring_tail", "delay_cell", "replica_bias", "doubler", "tap", "rin
 IU = 2e-6
 BANDS = range(32)
 INT_CODES = (0, 1023)
+WINDOW = (64, 959)         # integral codes in which lock_detect declares lock
+MID_CODE = 512
 MID_BAND = 16
 PROP_STEP_V = 0.1
 F_LOCK = 600e6
@@ -317,21 +319,23 @@ def main():
     # BAND SWEEP AND PROPORTIONAL STEP
     # The tail ratio overstates the fall of frequency below mid band (K_f under 1), so the estimate
     # there is the ratio to the power 0.7, which stays above the frequency for K_f from 0.7 to 1.
-    points = []
-    for int_code in INT_CODES:
-        for band in BANDS:
-            ratio = tail_reference(band, int_code) / tail_reference(MID_BAND, 0)
-            f_est = f_mid * (ratio if ratio >= 1 else ratio ** 0.7)
-            points.append((f"f_{band}_{int_code}", code_alters(band, int_code, supply), f_est, f_est))
+    def estimate(band, int_code):
+        ratio = tail_reference(band, int_code) / tail_reference(MID_BAND, 0)
+        return f_mid * (ratio if ratio >= 1 else ratio ** 0.7)
+
+    codes = [(band, int_code) for int_code in INT_CODES for band in BANDS] + [(31, WINDOW[1])]
+    points = [(f"f_{band}_{int_code}", code_alters(band, int_code, supply), estimate(band, int_code),
+               estimate(band, int_code)) for band, int_code in codes]
     step_at = 12 / f_mid
     after = code_alters(MID_BAND, 0, supply) + step_lines(step_at, f_mid, "step_wave.txt")
     found = sweep("bands", circuit(MID_BAND, 0), points, after)
-    freq = {(band, int_code): found[f"f_{band}_{int_code}"] for int_code in INT_CODES for band in BANDS}
+    freq = {(band, int_code): found[f"f_{band}_{int_code}"] for band, int_code in codes}
     with open(os.path.join(OUT, "tuning.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "int_code", "freq_mhz"])
         for (band, int_code), f in sorted(freq.items(), key=lambda item: (item[0][1], item[0][0])):
-            writer.writerow([band, int_code, f"{f / 1e6:.3f}"])
+            if int_code in INT_CODES:
+                writer.writerow([band, int_code, f"{f / 1e6:.3f}"])
 
     low, high = INT_CODES
     overlap = min((freq[k, high] - freq[k + 1, low]) / freq[k + 1, low] * 100 for k in range(31))
@@ -345,23 +349,38 @@ def main():
     lock_band = min(BANDS, key=lambda b: abs((freq[b, low] + freq[b, high]) / 2 - F_LOCK))
     f_low, f_high = freq[lock_band, low], freq[lock_band, high]
     lock_code = min(max(round(1023 * (F_LOCK - f_low) / (f_high - f_low)), 0), 1023)
-    half_range = (f_high - f_low) / (f_high + f_low) * 100
     neighbours = [b for b in (lock_band - 1, lock_band + 1) if b in BANDS]
     spacing = max(abs(freq[b, low] / f_low - 1) for b in neighbours) * 100
     residual = spacing / 2 + 100 / SEARCH_COUNT
 
-    # DRIFT AT THE LOCK CODES AND REPLICA POLE AT THE TOP BAND AND CODE
+    # DRIFT AT THE LOCK CODES, LOCK BAND AT THE WINDOW'S EDGES, REPLICA POLE AT THE TOP
+    # The window's points run after the drift points, because their alters move the codes off the
+    # lock codes.
     points = []
     for temp, vdd in [(corner_temp, supply)] + [(t, v) for t in TEMPS for v in SUPPLIES]:
         tag = f"drift_{temp:g}_{vdd:g}".replace("-", "m").replace(".", "p")
         points.append((tag, corner_setup(temp, vdd), F_LOCK * STEP_MARGIN, F_LOCK))
+    drift_tags = [tag for tag, _, _, _ in points]
+    for int_code in WINDOW:
+        if (lock_band, int_code) not in freq:
+            f_est = f_low + (f_high - f_low) * int_code / high
+            setup = corner_setup(corner_temp, supply) + code_alters(lock_band, int_code, supply)
+            points.append((f"f_{lock_band}_{int_code}", setup, f_est * STEP_MARGIN, f_est))
     f_top = freq[31, high]
     step_at = 12 / f_top
     after = corner_setup(corner_temp, supply) + code_alters(31, high, supply)
     after += step_lines(step_at, f_top, "top_step_wave.txt")
     found = sweep("drift", circuit(lock_band, lock_code), points, after)
-    drift_freq = [found[tag] for tag, _, _, _ in points]
+    drift_freq = [found[tag] for tag in drift_tags]
     drift = (max(drift_freq) - min(drift_freq)) / drift_freq[0] * 100
+    band_freq = {int_code: f for (band, int_code), f in freq.items() if band == lock_band}
+    band_freq.update({int_code: found[f"f_{lock_band}_{int_code}"] for int_code in WINDOW
+                      if f"f_{lock_band}_{int_code}" in found})
+    band_freq[lock_code] = drift_freq[0]
+    try:
+        margin = window_margin(band_freq, drift_freq, residual)
+    except MarginError as error:
+        sys.exit(f"drift margin: {error}")
     top_pole, top_pct = step_fit(os.path.join(OUT, "top_step_wave.txt"), step_at)
     if top_pct / 100 >= STEP_MARGIN - 1:
         sys.exit("top band step ran faster than its time step allows")
@@ -371,6 +390,7 @@ def main():
 
     print(f"fmin_mhz = {freq[0, low] / 1e6:.2f}")
     print(f"fmax_mhz = {freq[31, high] / 1e6:.2f}")
+    print(f"fmax_window_mhz = {freq[31, WINDOW[1]] / 1e6:.2f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"stage_phase_deg = {phase:.2f}")
     print(f"kf = {kf:.3f}")
@@ -383,7 +403,14 @@ def main():
     print(f"lock_band = {lock_band}")
     print(f"lock_code = {lock_code}")
     print(f"drift_pct = {drift:.3f}")
-    print(f"drift_margin_pct = {half_range - residual - drift:.3f}")
+    print(f"drift_margin_pct = {margin['margin']:.3f}")
+    print(f"room_up_pct = {margin['room_up']:.3f}")
+    print(f"room_down_pct = {margin['room_down']:.3f}")
+    print(f"drift_up_pct = {margin['drift_up']:.3f}")
+    print(f"drift_down_pct = {margin['drift_down']:.3f}")
+    print(f"residual_pct = {residual:.3f}")
+    print(f"search_room_up_pct = {margin['search_room_up']:.3f}")
+    print(f"search_room_down_pct = {margin['search_room_down']:.3f}")
     print(f"load_headroom_mv = {headroom * 1e3:.1f}")
     print(f"top_step_pole_mhz = {top_pole / 1e6:.2f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -435,6 +462,68 @@ def load_headrooms(temps):
 def load_headroom(temp):
     """Vsg - |Vt| - Vsw of the replica load at band 31 and code 1023 at one temperature."""
     return load_headrooms([temp])[0]
+
+
+# DRIFT MARGIN AGAINST THE LOCK WINDOW
+# An end that slows the ring drives the integral code up, and one that speeds it up drives it down.
+# Past the lock window an end band raises cal_error and a middle band walks, so the margin is the
+# least room to the window's edge less the drift towards it. The bench's lock code moves by the
+# drift from the corner. A lock made at another temperature or supply sits up to the search's
+# residual from mid-code, and moves by the whole drift.
+
+class MarginError(ValueError):
+    pass
+
+
+def band_frequency(band_freq, code):
+    """Frequency of a band at an integral code, on a straight line between its nearest measured codes."""
+    below = max((c for c in band_freq if c <= code), default=None)
+    above = min((c for c in band_freq if c >= code), default=None)
+    if below is None or above is None:
+        raise MarginError(f"no measured code on both sides of {code}")
+    if below == above:
+        return band_freq[below]
+    share = (code - below) / (above - below)
+    return band_freq[below] + share * (band_freq[above] - band_freq[below])
+
+
+def window_margin(band_freq, drift_freq, residual):
+    """Drift margin against the lock window and its parts, in percent.
+
+    band_freq holds the lock band's frequencies at the corner by integral code, the window's edges
+    among them. drift_freq holds the ring at the lock codes at the corner first, then at the four
+    temperature and supply ends. residual is the band search's worst residual in percent.
+    """
+    bottom, top = WINDOW
+    for code in (bottom, top):
+        if code not in band_freq:
+            raise MarginError(f"no frequency at the window's edge, code {code}")
+    if len(drift_freq) != 1 + len(TEMPS) * len(SUPPLIES):
+        raise MarginError(f"{len(drift_freq)} drift frequencies, not the corner and its four ends")
+    for value in list(band_freq.values()) + list(drift_freq) + [residual]:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MarginError(f"unreadable value {value!r}")
+    if min(list(band_freq.values()) + list(drift_freq)) <= 0:
+        raise MarginError("a frequency at or below zero")
+    if residual < 0:
+        raise MarginError(f"negative residual {residual}")
+    if band_freq[top] <= band_freq[bottom]:
+        raise MarginError("the window's top edge is not above its bottom edge")
+
+    f_lock = drift_freq[0]
+    f_mid = band_frequency(band_freq, MID_CODE)
+    parts = {
+        "room_up": (band_freq[top] / f_lock - 1) * 100,
+        "room_down": (1 - band_freq[bottom] / f_lock) * 100,
+        "drift_up": (max(drift_freq) / f_lock - 1) * 100,
+        "drift_down": (1 - min(drift_freq) / f_lock) * 100,
+        "search_room_up": (band_freq[top] / f_mid - 1) * 100 - residual,
+        "search_room_down": (1 - band_freq[bottom] / f_mid) * 100 - residual,
+    }
+    drift = parts["drift_up"] + parts["drift_down"]
+    parts["margin"] = min(parts["room_up"] - parts["drift_down"], parts["room_down"] - parts["drift_up"],
+                          parts["search_room_up"] - drift, parts["search_room_down"] - drift)
+    return parts
 
 
 # WAVEFORM ANALYSIS
