@@ -24,10 +24,10 @@ The control logic is synthesisable SystemVerilog under `rtl/`, one module a file
 
 | Module | Clock | Does |
 |---|---|---|
-| `sequencer` | `ref_clk` | Bias settle, band search, divider load, acquisition, tracking and lock. Holds the PFD and pump in every count window, at a mode change and while the reference is not live. Acquisition starts from the search's residual, 32 codes a half count from mid-code inside the lock window. Raises `cal_error` when the code rails, or settles past the lock window while tracking, in band 0 below it or band 31 above it, and when a walk after a rail or slip ends on the end band it began at with the ring beyond it |
+| `sequencer` | `ref_clk` | Bias settle, band search, divider load, acquisition, tracking and lock. Holds the PFD and pump in every count window, at a mode change and while the reference is not live. Acquisition starts from the search's residual, 32 codes a half count from mid-code inside the lock window. Raises `cal_error` when the code rails, or settles past the lock window while tracking, in band 0 below it or band 31 above it, and when a walk after a rail or slip ends on the end band it began at with the ring beyond it. A write of CTRL with `en` set leaves the calibration error state and searches the band again without a reset, and `cal_error` clears as the search starts |
 | `band_search` | `ref_clk` | Five-step SAR over the band by counting feedback edges in 64-cycle windows. The last trial that read fast is the upper candidate, and the nearer of the last two is kept, read in half counts from the count and the sampler's decision at each end of its window. A count of 73 or more at band 0, or 57 or fewer at band 31, flags a rail at once (the lock window's reach at K_f 0.97, plus one count). A mode change walks one code at a time on 16-cycle windows and ends with the full windows |
 | `integral_path` | `ref_clk` | Accumulator with first-order sigma-delta, Ki halved at each change of sign of `early` from its acquisition value to its tracking value, and back to acquisition after a loss of lock. While tracking, a one-sided run of 32 cycles doubles Ki every 4 cycles, twice at most, until the next change of sign |
-| `lock_detect` | `ref_clk` | Lock after `lock_cycles` cycles with both decisions seen, no slip and the integral code inside 64 to 959. Loss of lock on a slip (a reference period with no feedback edge or two), on `at_rail`, or on a one-sided run of `loss_run` cycles. A slip or a rail makes the sequencer walk the band again |
+| `lock_detect` | `ref_clk` | Lock after `lock_cycles` cycles with both decisions seen, no slip and the integral code inside 64 to 959. Loss of lock on a slip (a reference period with no feedback edge or two), on `at_rail`, or on a one-sided run of `loss_run` cycles, which returns Ki to acquisition. A code outside the window holds `lock` low at the tracking step, and if lock has not returned 256 tracking cycles after the code left the window, the band is walked toward the side that brings the code back. A slip, a rail or that count makes the sequencer walk the band again |
 | `ref_monitor` | `fb_clk`, `pclk` | Live-reference flag and the sticky `ref_dead`. The reference domain is held in reset while the flag is low, and also after `load` has been high for 16 `pclk` edges, because a reference lost in the cycle that loads the dividers stops the feedback clock. This watch needs `pclk` running and below about 700 MHz |
 | `duty_trim` | `ref_clk` | Binary search of the 31-unit trim in each chop state, then the mean of the two codes, and ±1 tracking bursts in both chop states |
 | `regs` | `pclk` | APB registers and two-flop status synchronisers |
@@ -51,13 +51,53 @@ The control logic is synthesisable SystemVerilog under `rtl/`, one module a file
 | 0x09 | INT_CODE | [9:0] integral code (read only) |
 | 0x0A | TRIM_STATUS | [4:0] trim code, [9:5] code found in chop state 0, [14:10] in chop state 1 (read only) |
 
-The state field reads 0 bias settle, 1 band search or walk, 2 divider load, 3 phase settle, 4 acquisition, 5 tracking, 6 locked and 7 calibration error. The reference domain reads the configuration fields without a synchroniser, so they must be written while `rst_n` holds the logic in reset. The exceptions are `mode`, which the sequencer synchronises and takes only when it is stable, and `en` and `duty_enable`, which are static in use.
+The state field reads 0 bias settle, 1 band search or walk, 2 divider load, 3 phase settle, 4 acquisition, 5 tracking, 6 locked and 7 calibration error. The reference domain reads the configuration fields without a synchroniser, so they must be written while `rst_n` holds the logic in reset. The exceptions are `mode`, which the sequencer synchronises and takes only when it is stable, and `en` and `duty_enable`, which are static in use. Any write of CTRL with `en` at 1, whether it repeats the mode or sets `en` again, reaches the reference domain as a toggle through two flip-flops, and in the calibration error state (7) it starts the band search again without a reset.
 
 ### Model and logic bench
 
 `model/` holds one real-number SystemVerilog model a block (`band_dac`, `int_dac` with its step error, `vtoi`, `ring` with its bands, tuning, drift, injected frequency noise and bias start time, `divider` with `load` and its delay, `pfd_cp` into the filter, `bb_sampler` with offset, resolution time and seeded jitter, `out_buffer` with its trim, `duty_detector` with a comparator offset), each with its parameters as inputs. `model/almquad_model.sv` closes them around the real `almquad_ctrl` and counts four assertions: no `up` or `dn` pulse in a count window, an accumulator step of exactly the scheduled Ki in every tracking cycle, no `clk_out` period in lock shorter than the faster mode's less 8%, and `hold` high within one feedback cycle of the live flag falling.
 
 The logic bench and the model bench (`benches/model_bench.sv`, below) share the model's connections and nominal parameters through `benches/model_top.svh`. `benches/logic_bench.sv` runs in Verilator (`make logic`) and prints a line per case and `failures`, the count of failed checks and assertions. Its parameters are set at their nominal value and at both ends of their range (ring frequency ±15%, K_f 0.80 to 0.97, pump current ±20%, sampler offset ±10 ps, sampler jitter 5 to 12 ps, comparator offset ±25 mV). `benches/logic_reset.sv` runs in Icarus and counts the output bits that are unknown after reset with both clocks dead, after a few edges and after the reference stops high, every register read included.
+
+### C bring-up
+
+`sw/` holds the bring-up code that an SoC's firmware runs against the register map, in plain C99 (`almquad.h`, `almquad.c`). It reaches the block through a port of five hooks: register read and write, the logic's `rst_n`, a delay and a free-running microsecond timer. `make bringup` builds it with its DPI-C glue into a Verilator binary of the model with the real RTL (`sw/sim/bringup_harness.sv`), where the C program runs in a thread of its own and hands each bus access to the simulator on a `pclk` edge, since Verilator lets no simulated time pass inside a task called from C. `make test` runs the same cases, and `tests/test_bringup.py` reports each one.
+
+| Function | Does |
+|---|---|
+| `almquad_init(pll, port)` | Takes the port and sets the 40 µs lock time-out |
+| `almquad_reset(pll, ratio)` | Asserts `rst_n` and writes CTRL with `en`, the mode of N = `ratio` and `duty_enable` |
+| `almquad_enable(pll)` | Releases `rst_n`, which starts bias settle and the band search |
+| `almquad_band_search(pll)` | Follows STATUS until the search has ended |
+| `almquad_wait_lock(pll)` | Follows STATUS until `lock`, for at most the lock time-out |
+| `almquad_trim_duty(pll, status)` | Once locked, reads the trim codes and `duty_error` |
+| `almquad_read_status(pll, status)` | Reads STATUS, INT_CODE and TRIM_STATUS into a structure |
+| `almquad_start(pll, ratio)` | Reset, enable, search, lock and trim, with one retry (a write of CTRL with `en` set) after a calibration error |
+| `almquad_set_ratio(pll, ratio)` | Writes a new mode, waits for `lock` to fall, then continues as `almquad_start` from the search on |
+
+| Code | Name | Returned when |
+|---|---|---|
+| 0 | `ALMQUAD_OK` | Locked, with the duty trim inside its range |
+| 1 | `ALMQUAD_ERR_REF_DEAD` | `ref_dead` set again 1 µs after it was cleared |
+| 2 | `ALMQUAD_ERR_CALIBRATION` | Calibration error after one retry |
+| 3 | `ALMQUAD_ERR_LOCK_TIMEOUT` | No lock and no error within 40 µs of the start of an attempt |
+| 4 | `ALMQUAD_ERR_DUTY` | Locked, but a chop state's trim code is at 0 or 31 |
+| 5 | `ALMQUAD_ERR_ARGUMENT` | Ratio other than 8, 10 or 12 |
+
+The cases run on the model with its nominal parameters unless a case names another. These figures come from `make bringup` on this design, and the times run from the call to its return.
+
+| Case | Returned | Retries | Time |
+|---|---|---|---|
+| Start at N = 8, 10 and 12 | `ALMQUAD_OK`, `lock` high | 0 | 15.85, 17.15, 16.95 µs |
+| Mode change from each N to each other N (6) | `ALMQUAD_OK`, `lock` high | 0 | 11.00 to 13.40 µs |
+| Reference dead from reset, held low and held high | `ALMQUAD_ERR_REF_DEAD`, `lock` low | 0 | 2.85 µs |
+| Ring at 0.45 and 1.6 times its range | `ALMQUAD_ERR_CALIBRATION`, `lock` low | 1 | 19.85, 22.35 µs |
+| Ring 12% and 10.5% beyond band 31 at N = 12 and beyond band 0 at N = 8 (4) | `ALMQUAD_ERR_CALIBRATION`, `lock` low | 1 | 19.85 to 28.75 µs |
+| Ring 12% beyond band 31, brought back 10% at the first error | `ALMQUAD_OK`, `lock` high | 1 | 24.45 µs |
+| Reference that leaves out one rising edge in 50, N = 10 | `ALMQUAD_ERR_LOCK_TIMEOUT`, `lock` low | 0 | 40.45 µs |
+| Output duty 6% high, beyond the trim | `ALMQUAD_ERR_DUTY`, `lock` high | 0 | 16.95 µs |
+
+In the lock time-out case each missing edge counts as a slip while tracking, so the band is walked again and tracking never lasts the 64 clean cycles that lock needs, while a one-edge gap is far shorter than the 16 feedback cycles that mark the reference dead (doc/notes/sw-lock-timeout-cause.md). The 20 cases take about 1 CPU second, and 14 with the build.
 
 ## Results
 
@@ -262,7 +302,8 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 | `make layout-plot` | Writes `doc/plots/quad_core_layout.png` from the built GDS (`tools/plot_layout.py`, run with `$PYTHON_EXE` and its klayout module) |
 | `make model` | Builds the model bench (`build/model/model_bench`, Verilator), which `benches/model.py` and the loop bench run |
 | `make logic` | Builds the logic bench (`build/logic/logic_bench`, Verilator) and the reset test (`build/logic/logic_reset.vvp`, Icarus), which `benches/logic.py` runs |
-| `make test` | What CI runs: the pytest tests of `tools/`, then `signoff run` on every configuration in `signoff/`, with the CPU time of each command bench and of each whole run |
+| `make bringup` | Builds the C bring-up harness (`build/bringup/bringup_sim`, Verilator with DPI-C) and runs its cases on the model |
+| `make test` | What CI runs: the C bring-up cases, the pytest tests of `tools/` and `sw/`, then `signoff run` on every configuration in `signoff/`, with the CPU time of each command bench and of each whole run |
 | `make sim` | Runs the loop bench at tt and writes `doc/plots/lock_tt.png` from its settling run |
 | `make benches` | Runs every block bench once at tt and prints figures and times |
 | `make crossings` | Runs every bench but the logic bench at the two crossings through `crossings/almquad.toml`, outside CI (about 145 CPU minutes) |
@@ -301,6 +342,7 @@ CPU of CI's own run of this design on a clean clone (`.ci/run` on d8fb63e, 8 cor
 | `benches/models/` | The behavioural oscillator and divider of the loop bench's settling run, and the tail copies its fit runs sense |
 | `layout/` | The Magic script that draws the quadrature core |
 | `rtl/` | Logic, one module a file |
+| `sw/` | C bring-up code (`almquad.h`, `almquad.c`) and its harness on the model (`sw/sim/`) |
 | `model/` | Real-number models of the analog blocks and `almquad_model`, which closes them around the logic |
 | `sim/` | The host shim of the closed-loop deck's co-simulated logic, and the preset program |
 | `tools/` | Measurement code (edges, phase error, hunting, power, duty, quadrature, DAC steps, step comparison, jitter transfer, time-interval error and its spectrum), the noise budget's integration, plots, CI helpers, the crossing runs |
