@@ -118,6 +118,13 @@ signoff: all
 benches:
 
 
+# OPENROAD FLOW
+# The logic through the stock flow for sky130hd into build/flow. It also writes the logic's power
+# in lock to flow/logic_power.txt, which the loop bench reads.
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py --write-power
+
 # CROSSINGS
 # Every bench of crossings/almquad.toml at ss, -40 C, low R and C and at ff, 125 C, high R and C, both
 # at 1.71 V, as many at once as the machine has cores. Outside CI; results in build/crossings.

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = os.getcwd()
+WORK = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow")
+SCRIPT = os.path.join(ROOT, "flow", "run.sh")
+POWER_FILE = os.path.join(ROOT, "flow", "logic_power.txt")
+BASE = ("sky130hd", "almquad_ctrl", "base")
+CORNERS = ("slow", "fast")
+
+# The loop bench reads the committed figure, so a fresh one that has moved further than this
+# fails here until flow/logic_power.txt is made again.
+POWER_TOLERANCE = 0.05
+
+NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+
+def fail(message):
+    sys.exit(f"flow: {message}")
+
+
+def read(path):
+    if not os.path.isfile(path):
+        fail(f"{path} is missing")
+    with open(path) as handle:
+        return handle.read()
+
+
+def single(pattern, text, what):
+    """The one number that pattern finds in text; none, several or a non-finite one fails."""
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != 1:
+        fail(f"{len(found)} lines of {what}, one expected")
+    value = float(found[0])
+    if not math.isfinite(value):
+        fail(f"{what} is {found[0]}")
+    return value
+
+
+# REPORT READING
+def check_parasitics(text):
+    """The extraction of 6_final must have been read, with no net of it cut short. Drivers with
+    no parasitics at all are the unused outputs of adders and tie cells."""
+    if len(re.findall(r"^Parasitics from 6_final\.spef$", text, re.MULTILINE)) != 1:
+        fail("a report does not say that it read the extraction of 6_final")
+    if single(rf"^Found {NUMBER} partially unannotated drivers\.$", text, "partially unannotated drivers") != 0:
+        fail("a report has nets whose parasitics were read in part")
+
+
+def corner_slacks(text):
+    """Worst setup and hold slack in ns from one corner's report."""
+    check_parasitics(text)
+    setup = single(rf"^worst slack max {NUMBER}$", text, "worst setup slack")
+    hold = single(rf"^worst slack min {NUMBER}$", text, "worst hold slack")
+    return setup, hold
+
+
+def worst_slacks(reports):
+    """Worst setup and hold slack over the corners, from {corner: report text}."""
+    slacks = {corner: corner_slacks(text) for corner, text in reports.items()}
+    if not slacks:
+        fail("no corner report")
+    setup = min(value[0] for value in slacks.values())
+    hold = min(value[1] for value in slacks.values())
+    return setup, hold, slacks
+
+
+def route_violations(log, drc_report):
+    """Routing violations after detailed routing and antenna repair, from the routing step's log
+    and the router's last DRC report, which must agree."""
+    counts = re.findall(rf"^\[INFO DRT-0199\]\s+Number of violations = {NUMBER}\.$", log, re.MULTILINE)
+    if not counts:
+        fail("the routing log has no violation count")
+    drc = int(counts[-1])
+    listed = len(re.findall(r"^violation type:", drc_report, re.MULTILINE))
+    if listed != drc:
+        fail(f"the router's last count is {drc}, its DRC report lists {listed}")
+
+    # The last antenna check follows the last repair.
+    nets = re.findall(rf"^\[INFO ANT-0002\] Found {NUMBER} net violations\.$", log, re.MULTILINE)
+    if not nets:
+        fail("the routing log has no antenna check")
+    return drc + int(nets[-1])
+
+
+def layout_figures(text):
+    area = single(rf"^Core area {NUMBER} um\^2$", text, "core area")
+    cells = single(rf"^Cells {NUMBER}$", text, "cell count")
+    if area <= 0 or cells <= 0:
+        fail("the core area and the cell count must be positive")
+    return area, int(cells)
+
+
+def power_mw(text):
+    """Total power in mW from the Total row of OpenSTA's report_power."""
+    total = re.findall(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+100\.0%$", text, re.MULTILINE)
+    if len(total) != 1:
+        fail(f"{len(total)} Total rows in the power report, one expected")
+    internal, switching, leakage, watts = (float(value) for value in total[0])
+    if watts <= 0 or not math.isclose(internal + switching + leakage, watts, rel_tol=1e-3):
+        fail(f"the power report's Total row does not add up: {' '.join(total[0])}")
+    return watts * 1e3
+
+
+def committed_power(text):
+    """The figure of flow/logic_power.txt: comment lines, then one line of logic_power_mw."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not text.startswith("#") or len(lines) != 1:
+        fail("flow/logic_power.txt must hold its comment lines and one line of logic_power_mw")
+    match = re.fullmatch(rf"logic_power_mw = {NUMBER}", lines[0])
+    if not match:
+        fail(f"unparsed line in flow/logic_power.txt: {lines[0]}")
+    return float(match.group(1))
+
+
+def power_drift(fresh, committed):
+    if committed <= 0:
+        fail("the committed logic power is not positive")
+    return abs(fresh - committed) / committed
+
+
+def power_file_text(power):
+    return ("# Generated by make flow (python3 benches/flow.py --write-power), which runs the logic\n"
+            "# through the OpenROAD flow. Do not edit: run make flow again after a change of the logic.\n"
+            f"logic_power_mw = {power:.3f}\n")
+
+
+# RUN
+def run_flow():
+    os.makedirs(WORK, exist_ok=True)
+    log = os.path.join(WORK, "flow.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["bash", SCRIPT, WORK], stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        with open(log) as handle:
+            sys.stderr.write("".join(handle.readlines()[-40:]))
+        fail(f"{SCRIPT} exited with code {result.returncode}, see {log}")
+
+
+def main():
+    write = sys.argv[1:] == ["--write-power"]
+    if sys.argv[1:] and not write:
+        fail("the only option is --write-power")
+    start = time.time()
+    run_flow()
+
+    reports = os.path.join(WORK, "reports", *BASE)
+    logs = os.path.join(WORK, "logs", *BASE)
+    setup, hold, slacks = worst_slacks(
+        {corner: read(os.path.join(reports, f"almquad_{corner}.rpt")) for corner in CORNERS})
+    violations = route_violations(read(os.path.join(logs, "5_2_route.log")),
+                                  read(os.path.join(reports, "5_route_drc.rpt")))
+    typical = read(os.path.join(reports, "almquad_typical.rpt"))
+    check_parasitics(typical)
+    area, cells = layout_figures(typical)
+    power = power_mw(typical)
+
+    print(f"setup_slack_ns = {setup:.3f}")
+    print(f"hold_slack_ns = {hold:.3f}")
+    for corner, (corner_setup, corner_hold) in slacks.items():
+        print(f"setup_slack_{corner}_ns = {corner_setup:.3f}")
+        print(f"hold_slack_{corner}_ns = {corner_hold:.3f}")
+    print(f"route_violations = {violations}")
+    print(f"core_area_um2 = {area:.1f}")
+    print(f"cells = {cells}")
+    print(f"logic_power_mw = {power:.3f}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)
+    print(f"wall_minutes = {(time.time() - start) / 60:.3g}", file=sys.stderr)
+
+    if write:
+        with open(POWER_FILE, "w") as handle:
+            handle.write(power_file_text(power))
+        return
+    drift = power_drift(power, committed_power(read(POWER_FILE)))
+    if drift > POWER_TOLERANCE:
+        fail(f"the logic's power has moved {100 * drift:.1f}% from flow/logic_power.txt; "
+             "run make flow and commit the file")
+
+
+if __name__ == "__main__":
+    main()
