@@ -13,7 +13,7 @@ sys.path.insert(0, os.getcwd())
 from benches import model_fit  # noqa: E402
 from benches.start_codes import StartCodeError, find_start_codes, ring_bench  # noqa: E402
 from tools.loop_figures import (check_figures, code_mismatch, compared_codes, compared_errors,  # noqa: E402
-                                loop_figures, step_mismatch)
+                                logic_power, loop_figures, step_mismatch, tracking_cycle)
 from tools.model_figures import run_bench  # noqa: E402
 from tools.waveform import WaveformError, column, crossings, edges, read_wrdata  # noqa: E402
 
@@ -29,6 +29,8 @@ LOGIC_CHECK = os.path.join(ROOT, "build", "cosim", "loop_host_check.so")
 # The RTL's own levels at hold release, for the deck's start state
 PRESET_LEVELS = os.path.join(ROOT, "build", "sim", "preset_levels.vvp")
 MODEL = os.path.join(ROOT, "build", "model", "model_bench")
+# The logic's power from the flow, which the power row adds to the analog top's
+LOGIC_POWER = os.environ.get("LOOP_LOGIC_POWER", os.path.join(ROOT, "flow", "logic_power.txt"))
 RING = ring_bench()
 
 # two: the model's block fits and cold start, fit runs, the settling run, the check run from near the
@@ -40,6 +42,10 @@ if RUN not in ("two", "transistor"):
 REF_PERIOD = 20e-9
 LAST = 20
 HUNT = 40
+# The host's phase settle holds the integral path over the first 12 compared edges, and its step halves
+# six times from 1 LSB to the tracking step of 1/64 LSB
+HELD_EDGES = 12
+HALVINGS = 6
 CYCLES = int(os.environ.get("LOOP_CYCLES", "150" if RUN == "two" else "64"))
 # N = 12 (1.2 GHz) in CI; make loop-n sets 8 and 10 at tt
 DIVIDE = int(os.environ.get("LOOP_N", "12"))
@@ -586,13 +592,17 @@ def fit_model():
 
 # FIGURES
 
-def early_decisions(data, last):
+def early_decisions(data, last=None, start=0.0):
+    """Decisions ahead of the last reference edges, or of every edge from start on."""
     t = data["time"]
     ref_edges = edges(t, column(data, "ref"), VDD / 2, "rise", 0.1 * VDD)
-    if len(ref_edges) < last:
-        raise WaveformError(f"fewer than {last} reference edges")
+    ref_edges = ref_edges[ref_edges >= start]
+    if last is not None:
+        if len(ref_edges) < last:
+            raise WaveformError(f"fewer than {last} reference edges")
+        ref_edges = ref_edges[-last:]
     # early is retimed on the falling reference edge, so read it just before each rising edge
-    samples = np.interp(ref_edges[-last:] - 1e-9, t, column(data, "early"))
+    samples = np.interp(ref_edges - 1e-9, t, column(data, "early"))
     return [int(value > VDD / 2) for value in samples]
 
 
@@ -612,6 +622,10 @@ def main():
             sys.exit(f"{library} is missing: run make first")
     names = {}
     figures = {}
+    try:
+        logic_mw = logic_power(LOGIC_POWER)
+    except WaveformError as error:
+        sys.exit(f"logic power: {error}")
 
     before = child_cpu()
     if RUN == "transistor":
@@ -642,6 +656,7 @@ def main():
             sys.exit(f"loop figures: {error}")
         figures.update(loop)
         names.update({name: "whole loop on transistors" for name in loop})
+        power_run = "whole loop on transistors, last 20 cycles"
     else:
         # SETTLING RUN
         fit = fit_oscillator(band, int_code)
@@ -670,6 +685,17 @@ def main():
         del settled["power_mw"]  # the behavioural oscillator draws nothing
         figures.update(settled)
         names.update({name: "settling run (behavioural oscillator and divider)" for name in settled})
+        # Where the schedule ends inside the hunting window, the hunting figure holds some of its last
+        # halvings, so the edge is printed beside the window's first edge
+        try:
+            tracking = tracking_cycle(early_decisions(data, start=REF_DELAY + RELEASE_MARGIN), HELD_EDGES,
+                                      HALVINGS)
+            figures["tracking_edge"] = tracking
+            names["tracking_edge"] = (f"compared reference edge from which the integral step is 1/64 LSB, the "
+                                      f"{HALVINGS}th change of sign of early after the {HELD_EDGES} held edges; "
+                                      f"the hunting window starts at edge {CYCLES - HUNT} (settling run)")
+        except WaveformError as error:
+            print(f"settling run: no tracking edge, {error}", file=sys.stderr)
 
         # MODEL LOCK POINT, SET ON THE SETTLING RUN'S
         # The ring deck's frequency at the lock code, which f_point takes, and the closed transistor
@@ -722,6 +748,7 @@ def main():
             sys.exit(f"check run figures: {error}")
         figures.update(checked)
         names.update({name: "check run (ten cycles on transistors)" for name in checked})
+        power_run = "check run, third to tenth reference edge"
 
         # MODEL STEP FROM THE SAME START
         before = child_cpu()
@@ -801,6 +828,13 @@ def main():
         names["check_fit_mhz"] = "ring frequency at the check run's code, interpolated between fit runs"
         names["release_ring_cycles"] = ("ring cycles from the fall of load_q to the first feedback edge "
                                         "(align run)")
+
+    # POWER OF THE WHOLE IP
+    analog_mw = figures.pop("power_mw")
+    figures.update({"analog_power_mw": analog_mw, "logic_power_mw": logic_mw, "power_mw": analog_mw + logic_mw})
+    names.update({"analog_power_mw": f"supply power of the analog top into the 200 fF spine ({power_run})",
+                  "logic_power_mw": f"power of the logic from the flow ({os.path.relpath(LOGIC_POWER, ROOT)})",
+                  "power_mw": "analog_power_mw plus logic_power_mw"})
 
     # A loop that never sees both decisions in the window may be holding its preset, not locking: the
     # project row settle_decisions holds this count to 2

@@ -6,8 +6,8 @@ import pytest
 from conftest import ROOT
 import numpy as np
 
-from tools.loop_figures import (check_figures, code_mismatch, compared_codes, compared_errors, loop_figures,
-                                model_output, step_mismatch)
+from tools.loop_figures import (check_figures, code_mismatch, compared_codes, compared_errors, logic_power,
+                                loop_figures, model_output, step_mismatch, tracking_cycle)
 from tools.waveform import WaveformError
 
 EXPECTED = {
@@ -88,6 +88,38 @@ def test_cli_fails_on_bad_record(cases, name):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "loop_figures:" in result.stderr
+
+
+# GAIN SCHEDULE
+
+# Changes of sign at edges 2 (held), 5, 6, 9 and 13
+DECISIONS = [0, 0, 1, 1, 1, 0, 1, 1, 1, 0, 0, 0, 0, 1, 1]
+
+
+def test_tracking_cycle_known():
+    assert tracking_cycle(DECISIONS, 3, 1) == 5
+    assert tracking_cycle(DECISIONS, 3, 3) == 9
+    assert tracking_cycle(DECISIONS, 3, 4) == 13
+
+
+def test_tracking_cycle_leaves_out_held_edges():
+    assert tracking_cycle(DECISIONS, 0, 1) == 2
+    assert tracking_cycle(DECISIONS, 1, 1) == 2
+    # edge 2 changes sign against edge 1, which the path does not take at held = 2
+    assert tracking_cycle(DECISIONS, 2, 1) == 5
+    assert tracking_cycle(DECISIONS, 5, 1) == 6
+
+
+def test_tracking_cycle_swapped_decisions():
+    assert tracking_cycle([1 - value for value in DECISIONS], 3, 4) == 13
+
+
+@pytest.mark.parametrize("decisions, held, halvings", [
+    (DECISIONS, 3, 5), (DECISIONS, 14, 1), ([0] * 20, 0, 1), (DECISIONS[:-1] + [2], 3, 1),
+    (DECISIONS[:-1] + [0.5], 3, 1), (DECISIONS, -1, 1), (DECISIONS, 3, 0), ([], 0, 1)])
+def test_tracking_cycle_too_few_changes_or_bad_input_raises(decisions, held, halvings):
+    with pytest.raises(WaveformError):
+        tracking_cycle(decisions, held, halvings)
 
 
 # CHECK RUN
@@ -292,6 +324,43 @@ def test_step_mismatch_bad_step_raises(step):
 def test_step_mismatch_short_or_bad_run_raises(transistor, model):
     with pytest.raises(WaveformError):
         step_mismatch(transistor, model, 180)
+
+
+# LOGIC POWER
+
+def test_logic_power(cases):
+    assert logic_power(cases / "logic_power.txt") == pytest.approx(0.412, abs=1e-9)
+
+
+def test_logic_power_blank_lines_and_spaces(cases, tmp_path):
+    path = tmp_path / "logic_power.txt"
+    path.write_text("\n" + (cases / "logic_power.txt").read_text().replace("logic", "  logic") + "\n")
+    assert logic_power(path) == pytest.approx(0.412, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["absent.txt", "logic_power_commented.txt", "empty.txt"])
+def test_logic_power_missing_raises(cases, name):
+    with pytest.raises(WaveformError):
+        logic_power(cases / name)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("0.412", "0.4l2"),
+    ("0.412", "nan"),
+    ("0.412", "0"),
+    ("0.412", "-0.412"),
+    ("logic_power_mw = ", "logic_power_mw "),
+    ("logic_power_mw", "logic_power_uw"),
+    ("0.412\n", "0.412\nlogic_power_mw = 0.5\n"),
+    ("0.412\n", "0.412 mW\n"),
+])
+def test_logic_power_garbled_raises(cases, tmp_path, old, new):
+    path = tmp_path / "logic_power.txt"
+    text = (cases / "logic_power.txt").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(WaveformError):
+        logic_power(path)
 
 
 COLDSTART = """lock_us = 14.52

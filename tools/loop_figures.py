@@ -56,6 +56,25 @@ def loop_figures(path, ref="ref", fb="fb", supply_current="i_vdd", vdd=1.8,
     }
 
 
+def tracking_cycle(decisions, held, halvings):
+    """Reference edge at which a halving gain schedule reaches its last step.
+
+    decisions are the sampler's decisions (0 or 1) at reference edges 0, 1 and on. The integral path
+    takes none of the first held edges and halves its step at each change of sign between two decisions
+    that it takes, so the step is at its last value from the edge of the halvings-th change on. Fewer
+    changes, or a decision other than 0 or 1, raise.
+    """
+    values = np.asarray(decisions)
+    if values.ndim != 1 or not np.all((values == 0) | (values == 1)):
+        raise WaveformError("decisions must be a list of 0 and 1")
+    if held < 0 or halvings < 1:
+        raise WaveformError(f"held {held} and halvings {halvings}: 0 or more, and 1 or more")
+    changes = np.flatnonzero(np.diff(values[held:]) != 0) + held + 1
+    if len(changes) < halvings:
+        raise WaveformError(f"{len(changes)} changes of sign after edge {held}, {halvings} needed")
+    return int(changes[halvings - 1])
+
+
 def compared_errors(path, count, vdd=1.8, ref_period=20e-9, start=0.0):
     """fb - ref in seconds at the first count rising reference edges from start on.
 
@@ -187,6 +206,35 @@ def code_mismatch(transistor, model, cycles=10):
         if np.any(codes < 0) or np.any(codes > 1023):
             raise WaveformError(f"{name}: code outside 0 to 1023")
     return float(np.max(np.abs(ours - theirs)))
+
+
+# LOGIC POWER FROM THE FLOW
+
+LOGIC_POWER = re.compile(r"logic_power_mw = (\S+)")
+
+
+def logic_power(path):
+    """The logic's power in mW from the flow's file.
+
+    Lines that start with # are comments, and the one other line must be `logic_power_mw = X` with X
+    above zero. A missing file, no such line, a second line or a garbled value raises.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise WaveformError(f"{path}: {error.strerror}") from None
+    lines = [line.strip() for line in text.splitlines()]
+    lines = [line for line in lines if line and not line.startswith("#")]
+    if len(lines) != 1:
+        raise WaveformError(f"{path}: {len(lines)} lines besides comments, one 'logic_power_mw = X' expected")
+    matched = LOGIC_POWER.fullmatch(lines[0])
+    if not matched:
+        raise WaveformError(f"{path}: '{lines[0]}' is not 'logic_power_mw = X'")
+    value = _number(matched.group(1), lines[0])
+    if value <= 0:
+        raise WaveformError(f"{path}: logic power of {value} mW")
+    return value
 
 
 # MODEL BENCH OUTPUT
