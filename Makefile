@@ -25,6 +25,9 @@ all: cosim $(PRESET) logic model lint synth layout
 # synchroniser's output, low from time zero, never fires, and the live flag would start low where
 # the silicon holds it high. --x-initial-edge gives those time-zero edges.
 VERILATOR_RESET := --x-initial-edge
+# The model's long runs are about 15% faster with the C++ compiler at -O2 than at Verilator's -Os,
+# with the same output.
+VERILATOR_SPEED := -MAKEFLAGS "OPT_FAST=-O2"
 cosim: $(COSIM) $(COSIM_CHECK)
 
 $(COSIM): $(LOGIC_SOURCES)
@@ -52,7 +55,7 @@ logic: $(LOGIC_BENCH) $(LOGIC_RESET)
 
 $(LOGIC_BENCH): benches/logic_bench.sv benches/model_top.svh $(MODEL) $(RTL)
 	mkdir -p build/logic
-	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) --top-module logic_bench -Ibenches \
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) $(VERILATOR_SPEED) --top-module logic_bench -Ibenches \
 		-Mdir build/logic/obj -o logic_bench benches/logic_bench.sv $(MODEL) $(RTL) \
 		> build/logic/verilator.log 2>&1 || (cat build/logic/verilator.log; exit 1)
 	cp build/logic/obj/logic_bench $@
@@ -66,7 +69,7 @@ model: $(MODEL_BENCH)
 
 $(MODEL_BENCH): benches/model_bench.sv benches/model_top.svh $(MODEL) $(RTL)
 	mkdir -p build/model
-	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) --top-module model_bench -Ibenches \
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) $(VERILATOR_SPEED) --top-module model_bench -Ibenches \
 		-Mdir build/model/obj -o model_bench benches/model_bench.sv $(MODEL) $(RTL) \
 		> build/model/verilator.log 2>&1 || (cat build/model/verilator.log; exit 1)
 	cp build/model/obj/model_bench $@
@@ -96,7 +99,7 @@ $(BRINGUP_LIB): $(BRINGUP_C) sw/almquad.h sw/sim/bridge.h
 # from an empty folder.
 $(BRINGUP_SIM): sw/sim/bringup_harness.sv benches/model_top.svh $(MODEL) $(RTL) $(BRINGUP_LIB)
 	rm -rf $(BRINGUP_DIR)/obj
-	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) --top-module bringup_harness -Ibenches \
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style $(VERILATOR_RESET) $(VERILATOR_SPEED) --top-module bringup_harness -Ibenches \
 		-Mdir $(BRINGUP_DIR)/obj -o bringup_sim sw/sim/bringup_harness.sv $(MODEL) $(RTL) $(CURDIR)/$(BRINGUP_LIB) \
 		-LDFLAGS "-pthread -lm" > $(BRINGUP_DIR)/verilator.log 2>&1 || (cat $(BRINGUP_DIR)/verilator.log; exit 1)
 	cp $(BRINGUP_DIR)/obj/bringup_sim $@
