@@ -125,20 +125,6 @@ module logic_bench;
     stop_time = $realtime;
   endtask
 
-  // APB READ
-  task automatic apb_read(input logic [5:0] address, output logic [15:0] data);
-    @(posedge pclk);
-    psel <= 1'b1;
-    pwrite <= 1'b0;
-    paddr <= address;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(posedge pclk);
-    data = prdata;
-    psel <= 1'b0;
-    penable <= 1'b0;
-  endtask
-
   function automatic logic [15:0] ctrl_word(input int ratio);
     logic [1:0] field;
     field = ratio == 8 ? 2'd0 : ratio == 10 ? 2'd1 : 2'd2;

@@ -98,3 +98,16 @@
     penable <= 1'b0;
     pwrite <= 1'b0;
   endtask
+
+  task automatic apb_read(input logic [5:0] address, output logic [15:0] data);
+    @(posedge pclk);
+    psel <= 1'b1;
+    pwrite <= 1'b0;
+    paddr <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    data = prdata;
+    psel <= 1'b0;
+    penable <= 1'b0;
+  endtask

@@ -75,20 +75,6 @@ module bringup_harness;
     error_last = dut.u_ctrl.cal_error;
   end
 
-  // APB READ
-  task automatic apb_read(input logic [5:0] address, output logic [15:0] data);
-    @(posedge pclk);
-    psel <= 1'b1;
-    pwrite <= 1'b0;
-    paddr <= address;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(posedge pclk);
-    data = prdata;
-    psel <= 1'b0;
-    penable <= 1'b0;
-  endtask
-
   // ITEMS
   task automatic set_item(input int item, input real value);
     case (item)
