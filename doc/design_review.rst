@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Ninety slow trim searches and a 4 us loop run overrun the CI time.
      - serious
      - Binary trim search, preset RC node, a loop run counted in reference cycles, and the deck's step control restored.
-     - CI prints the wall and CPU time of every bench. The ``duty`` bench makes one search of each chop state at each frequency with the RC nodes preset near mid-rail, in one ngspice session a mismatch sample: 1.0 to 1.5 CPU minutes a run and 35.5 for its 30 runs in the CI run, and the whole CI run printed 193.9 CPU minutes.
+     - CI prints the wall and CPU time of every bench. The ``duty`` bench makes one search of each chop state at each frequency with the RC nodes preset near mid-rail, in one ngspice session a mismatch sample: 1.0 to 1.5 CPU minutes a run and 35.5 for its 30 runs in the CI run, and the whole CI run printed 193.9 CPU minutes. The loop bench took 23.7 CPU minutes at tt in ``signoff sim``, 14.7 of it the settling run, whose 40 ps step is kept because a cheaper step hunts more in lock (doc/notes/loop-settle-step-hunting.md).
    * - R11
      - The cold-start budget left out tracking and the trim search.
      - serious

@@ -33,12 +33,14 @@ puts "Cells $cells"
 
 # POWER IN LOCK
 # The feedback clock runs at the reference frequency in lock, and pclk is taken at 50 MHz too,
-# because the load watch of the reference monitor needs it running. Every input is given 0.1
-# transitions a cycle of its clock, early 0.5 because in lock the decision alternates about every
-# other cycle, and OpenSTA carries the activity through the logic and the registers.
+# because the load watch of the reference monitor needs it running. In lock the bus is idle and
+# the resets and configuration inputs are static, early alternates about every other cycle and the
+# duty comparator's decision about one cycle in ten. OpenSTA carries the activity through the
+# logic and the registers.
 create_clock -name fb_clk -period 20.0 [get_ports fb_clk]
 create_clock -name pclk -period 20.0 [get_ports pclk]
 set_propagated_clock [all_clocks]
-set_power_activity -input -activity 0.1
+set_power_activity -input -activity 0.0
 set_power_activity -input_ports [get_ports early] -activity 0.5
+set_power_activity -input_ports [get_ports duty_high] -activity 0.1
 report_power -digits 6

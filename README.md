@@ -321,9 +321,9 @@ The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 referenc
 
 - Start codes: `benches/start_codes.py` finds the band and integral code for N x 50 MHz at the bench's own corner and N from six short runs of the bias chain and quadrature core (a band search at code 512, then the code between two bracketing runs), about 0.45 CPU minutes.
 - Fit runs: the bias chain, a held `cp_filter`, the real `osc_path` and the tail copies, 22 ns each, at the start code less and plus 32 LSB, fitted again around the code that the line gives for the target when it falls outside the two. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
-- Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp`, (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset behind one pole at the block fits' replica pole, and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The host shim writes the start codes over APB and releases the logic's reset, the logic's reset synchroniser and sequencer take reference edges 1.5 ns apart up to the edge that sets `load`, and the edge at 16 ns clears `hold` and `load`, so the feedback then starts about 5 ns late against the next edge. `benches/loop.py` reads the count of those edges and the levels at the release from the RTL in Icarus. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/64 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20.
+- Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp`, (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset behind one pole at the block fits' replica pole, and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The host shim writes the start codes over APB and releases the logic's reset, the logic's reset synchroniser and sequencer take reference edges 1.5 ns apart up to the edge that sets `load`, and the edge at 16 ns clears `hold` and `load`, so the feedback then starts about 5 ns late against the next edge. `benches/loop.py` reads the count of those edges and the levels at the release from the RTL in Icarus. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/64 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20. `tracking_edge` gives the compared edge from which the integral step is 1/64 LSB (122 at tt in `signoff sim` of this design, against the hunting window's first edge at 110).
 - Model: the loop bench makes the model bench's block fits at N = 12, whose lock point also gives the start codes above. After the settling run it runs the model's cold start, moves the model's ring frequency by γ (the fitted d ln f / d code) times the model's lock code less the settling run's, and runs the cold start again, whose mean integral code and static phase over its last 64 cycles are the lock point that the check run and the model's step start from (doc/notes/model-step-lock-code.md). Where the model locks in another band than the settling run, the move also takes the fitted band ratio, the check run starts from the settling run's band and code, and the model's step from its own, each six LSB below its lock code (doc/notes/gain-model-band-trim.md).
-- Check run: the whole top on transistors (every analog block, the extracted core, the 200 fF spine, the duty detector) in the settling run's band, six LSB below the model's lock code (the settling run's where the model locks in another band), with the logic built with one cycle of phase settle (`build/cosim/loop_host_check.so`), so the integral path acquires at one LSB a cycle from the third edge and passes the lock code within the run. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle. It places that edge 200 ps before the feedback against the model's static phase. Over ten reference cycles the run counts the ring cycles in each feedback period, measures the share of the 200 ps removed by the tenth edge, reads the sampler's first decision and the integral code ahead of each edge, and measures the supply power.
+- Check run: the whole top on transistors (every analog block, the extracted core, the 200 fF spine, the duty detector) in the settling run's band, six LSB below the model's lock code (the settling run's where the model locks in another band), with the logic built with one cycle of phase settle (`build/cosim/loop_host_check.so`), so the integral path acquires at one LSB a cycle from the third edge and passes the lock code within the run. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle. It places that edge 200 ps before the feedback against the model's static phase. Over ten reference cycles the run counts the ring cycles in each feedback period, measures the share of the 200 ps removed by the tenth edge, reads the sampler's first decision and the integral code ahead of each edge, and measures the analog top's supply power (`analog_power_mw`). The power row's `power_mw` adds the logic's power in lock from the flow (`logic_power_mw`, the one line `logic_power_mw = X` of `flow/logic_power.txt`, which `make flow` writes and the `flow` bench checks against its own run), and the bench fails at its start when that file or line is missing.
 - Step comparison: the model's `step` case repeats the check run in the model from the same band, code and first phase error, or from its own band and code where it locks in another band. `step_mismatch_pct`, the `model_agreement` row, is the largest difference of the two phase errors over edges 1 to 10 as a share of the step (the first error less the model's static phase), and `step_code_mismatch_lsb` is the largest difference of the integral codes over edges 0 to 10. With the model's integral DAC gain doubled by a planted patch, `step_mismatch_pct` reads 608.9% at tt, since the patched model's tuning no longer follows the fitted γ and the move cannot put it on the transistors' lock code (`signoff sim` of the loop bench on a patched copy, outside CI, doc/notes/model-step-lock-code.md; 327.6% against 17.3% before the move, doc/notes/model-step-integral.md).
 
 In the CI run of this design the settling run locks at every corner with 5.34 to 17.73 ps of largest error over its last 20 cycles and 1.27 to 2.14 ps rms of hunting over its last 40; at tt `early` reads late over all of the last 20 cycles (row `settle_decisions`, listed). At tt the model's lock code as fitted sat 5.1 LSB above the settling run's and at ss_hot 0.3 LSB below it (515 and 677.4 against 509.9 and 677.7), so its ring was moved by 930 and -69 ppm, and the check run starts at codes 504 and 672 against the moved model's static phase (11.8 and 22.0 ps), counts 12 ring cycles in every feedback period, reads the first decision as late, removes 68.5 and 95.7% of its start lag and draws 13.74 and 13.08 mW. The model's step from the same start differs from the transistors' by 16.41 and 17.77% of the step at most. At ff_cold the model locks in band 18 and the settling run in band 19 (code 438.9), so the check run starts from band 19 and code 433 and the model's step from band 18 and code 558. The check run removes 54.7% of its start lag and draws 15.03 mW, but the transistor lag grows by 34 ps over the first reference cycle where the model's falls by 4 ps, and the two then differ by a nearly constant 36 to 51 ps, a step mismatch of 26.50% (unmet, doc/notes/gain-model-band-trim.md). The first cycle's difference also shows at tt, about 26 ps, and its cause is not traced.
