@@ -30,9 +30,6 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # CLOCK TREE
 # Timing repair after the tree runs in post_cts.tcl, after the SDC is read again with the tree built.
 export SKIP_CTS_REPAIR_TIMING = 1
-# The clusters drive 4 to 13 sinks each, which the kit's clkbuf_4 serves at 50 MHz. With the
-# default clkbuf_16 throughout, the tree took 1.21 of the logic's 2.34 mW in lock.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
 export POST_CTS_TCL = $(ALMQUAD_ROOT)/flow/post_cts.tcl
 
 # ROUTING
