@@ -1,6 +1,6 @@
 # Settling run: a cheaper time step moves the hunting row
 
-CI must find about 10 CPU minutes over its three corners for the flow bench. The loop bench is the largest command bench, and its settling run is most of it, so we measured where the bench's time goes at tt and tried to shorten what its figures allow. The settling run's time step can be made about half as costly with no loss of accuracy in its pull-in, but the hunting row at tt then reads 3.84 ps against 3. The step is not changed, and the settling run's length cannot be cut either.
+CI must find about 10 CPU minutes over its three corners for the flow bench. The loop bench is the largest command bench, and its settling run is most of it, so we measured where the bench's time goes at tt and tried to shorten what its figures allow. The settling run's time step can be made about half as costly with no loss of accuracy in its pull-in, but in lock the loop then hunts more, and the hunting row at tt reads 3.84 ps against 3. The step is not changed, and the settling run's length cannot be cut either.
 
 ## Where the time goes
 
@@ -36,21 +36,22 @@ With the trtol of 1 that the XSPICE bridges set when `xtrtol` is not given, the 
 | Run | CPU minutes | Tracking edge | Lock error | Static phase | Hunting rms (peak) | `early` values | Settled code |
 |---|---|---|---|---|---|---|---|
 | trtol 7, 40 ps (the bench) | 14.7 | 122 | 5.34 | -4.63 | 1.27 (3.09) | 1 | 509.9 |
-| trtol 7, 40 ps, 190 cycles | 16.7 | 122 | 11.08 | -8.78 | 1.69 (3.61) | 1 | 510.33 |
+| trtol 7, 40 ps, 190 cycles, start lag 5 or 4.9 ns | 16.7, 17.1 | 122 | 11.08 | -8.78 | 1.69 (3.61) | 1 | 510.33 |
 | trtol 7, 20 ps | 27.1 | 111 | 5.24 | -3.37 | 1.48 (3.22) | 2 | 510.08 |
 | trtol 1, 500 ps | 6.86 | 127 | 6.64 | +4.12 | 3.84 (8.09) | 1 | 509.95 |
 | trtol 1, 500 ps, 190 cycles | 7.39 | 127 | 6.36 | -4.95 | 3.45 (6.35) | 1 | 510.28 |
+| trtol 1, 500 ps, 190 cycles, start lag 4.9 ns | 8.07 | 130 | 7.56 | -6.08 | 4.16 (6.21) | 1 | 510.28 |
 | trtol 7, 40 ps, start lag 1.5 ns (1164 ps at the first edge) | 14.7 | 115 | 9.03 | -6.04 | 1.91 (3.54) | 1 | 510.2 |
 
 Figures in ps over the last 20 (lock) and 40 (hunting) cycles, settling run at tt, oscillator and divider fitted to the extracted core, other blocks schematic. The tracking edge is the compared reference edge of the sixth change of sign of `early` after the 12 held edges, from which the integral step is 1/64 LSB. The whole bench with the 500 ps step took 15.4 CPU minutes against 23.7, and its check run and step comparison changed only through the settled code. The check run started from code 504 in both, 0.3 ps later against its reference, and removed 63.7% of its lag against 68.5%, and the step comparison read 10.7% against 16.4%.
 
 ## Cause
 
-The bang-bang loop does not repeat a trajectory. Any change to the settling deck (its step, its start lag, a fit) moves the decisions, and with them the edge at which the gain schedule reaches its tracking step. At tt that edge lies between 111 and 127 in these runs, while the hunting window of a 150-cycle run opens at edge 110. So the window holds the last halvings and 23 to 39 cycles of the tracking step, which is less than one period of the tracking limit cycle, whose one-sided runs last about 30 cycles (doc/notes/loop-decisions-track64.md).
+The gain schedule reaches its tracking step at edges 111 to 130 in these runs, while the hunting window of a 150-cycle run opens at edge 110. So the window holds the last halvings and 20 to 39 cycles of the tracking step, which is less than one period of the tracking limit cycle, whose one-sided runs last about 30 cycles (doc/notes/loop-decisions-track64.md). The 150-cycle runs with the 40 ps and 20 ps steps end with 4.1 and 6.2 ps peak to peak after their tracking edges.
 
-In the 190-cycle run with the 500 ps step the limit cycle holds the phase near +3.7 ps for 29 cycles and near -5 ps for the next 24, 13.0 ps peak to peak, and every 40-cycle window after its tracking edge reads 2.71 to 3.99 ps rms. The bench's own step, run for 190 cycles, swings 10.1 ps peak to peak after its tracking edge, and its windows there read 1.69 to 2.60 ps. The 150-cycle runs with the 40 ps and 20 ps steps end before a whole period, with 4.1 and 6.2 ps peak to peak after their tracking edges.
+With the bench's step, the 190-cycle runs from start lags of 5 and 4.9 ns give the same lock to 0.01 ps. Their phase swings 10.1 ps peak to peak after the tracking edge, and every 40-cycle window there reads 1.69 to 2.60 ps rms. With the 500 ps step the two start lags give two trajectories, which swing 13.0 and 14.2 ps peak to peak after their tracking edges (edges 127 and 130), with windows of 2.71 to 3.99 and 2.71 to 4.40 ps. In the first of them the limit cycle holds the phase near +3.7 ps for 29 cycles and near -5 ps for the next 24.
 
-So the row at tt depends on which part of the limit cycle the window holds, which the trajectory sets. Part of the larger hunting with the 500 ps step may also come from the step itself. One trajectory of each step cannot tell how much.
+So the 500 ps step follows the pull-in, but both of its trajectories hunt more in lock than the bench's step does. The cause of that was not traced. The row at tt also depends on where the window falls in the limit cycle. With the bench's step it holds at every window placement seen here, and its margin there is 0.4 ps at the worst.
 
 ## What was done
 
@@ -58,4 +59,4 @@ So the row at tt depends on which part of the limit cycle the window holds, whic
 - The bench prints `tracking_edge`, so a run shows how much of its hunting window lies on the tracking step.
 - The `int_dac_step` bench was not changed. With a 200 ps cap in place of 100 ps it took 117 CPU seconds against 181 at tt, but `kick_ps` moved from 3.141 to 3.383 and `dither_error_lsb` from -1.066 to -0.473. Its settle and hold cycles (one and two) are the least that its figures accept, and a shorter dither would average fewer cycles.
 
-Before the cheaper step can be taken, the hunting row needs a window that holds whole periods of the tracking limit cycle, and runs of both steps over such a window must show whether the 500 ps step hunts more. Only tt was run. ss_hot and ff_cold were not run with either step.
+Another step control for the settling run must be judged on the limit cycle in lock over whole periods, not on the pull-in. Only tt was run. ss_hot and ff_cold were not run with either step.
