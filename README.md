@@ -101,7 +101,7 @@ In the lock time-out case each missing edge counts as a slip while tracking, so 
 
 ## Results
 
-The quadrature core (ring, replica bias, doubler, taps and dummies) is drawn, and every bench that holds it simulates its extracted netlist, with the wiring capacitance of the layout (C only). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on d8fb63e, SIGNOFF OPEN for the whole PLL and SIGNOFF PASS for the drawn core; the commits after it change only documents and a bench time-out). A table or paragraph that names another run carries that run's figures.
+The quadrature core (ring, replica bias, doubler, taps and dummies) is drawn, and every bench that holds it simulates its extracted netlist, with the wiring capacitance of the layout (C only). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on 132638b, SIGNOFF OPEN for the whole PLL and SIGNOFF PASS for the drawn core; the commits after it change only documents). Every figure of the benches that this design did not change came out exactly as in the CI run on d8fb63e. A table or paragraph that names another run carries that run's figures.
 
 The loop bench's settling-run figures come from a behavioural oscillator and divider fitted at the corner to transistor runs of the extracted core, the output path and the dividers; its check run has every block as transistors, the extracted core included. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner (the ring and its gains from the extracted core). The noise lines are estimates from device noise through the linear loop.
 
@@ -118,7 +118,7 @@ The loop bench's settling-run figures come from a behavioural oscillator and div
 | Phase error at the first reference edge | at least 500 ps | 4664 | 4652 | 4642 | `loop` bench, settling run |
 | Largest phase error, last 20 reference cycles | at most 100 ps | 5.34 | 6.95 | 17.73 | `loop` bench, settling run |
 | Static phase error, last 20 reference cycles | ±40 ps | -4.63 | 3.65 | -15.65 | `loop` bench, settling run |
-| Supply power in lock at 1.2 GHz into 200 fF (judged at tt) | at most 16 mW | 13.74 | 13.08 | 15.03 | `loop` bench, check run (ten cycles, every block as transistors, extracted core) |
+| Supply power in lock at 1.2 GHz into 200 fF, logic included (judged at tt) | at most 16 mW | **16.08** | 15.42 | 17.36 | `loop` bench, check run (ten cycles, every block as transistors, extracted core), plus the logic's 2.335 mW in lock from the flow at tt_025C_1v80 at every corner (unmet, see Power) |
 | Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter | 1 to 4 MHz | 2.78 | 3.12 | 2.67 | Model fitted at the corner, `model` bench |
 | Jitter peaking, worst of the same cases | at most 3 dB | 1.36 | 1.36 | 1.27 | Model, `model` bench |
 | Random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 9.29 | 9.31 | 9.81 | Estimate, device noise injected into the model, `model` bench (the stretch limit is missed) |
@@ -126,8 +126,24 @@ The loop bench's settling-run figures come from a behavioural oscillator and div
 | Model against transistors on a 200 ps reference phase step (`loop.step_mismatch_pct`) | at most 20% | 16.41 | 17.77 | **26.50** | Check run (transistors, extracted core) and the model's step case, `loop` bench (unmet at ff_cold, doc/notes/gain-model-band-trim.md) |
 | Failed checks of the logic bench (`logic.failures`) | 0 | **112** | | | Model with the real RTL, `logic` bench (unmet, see Logic bench) |
 | Unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 | | | RTL in Icarus, `logic` bench |
+| Worst setup slack of the routed logic at ss_100C_1v60 and ff_n40C_1v95, 5% derate (`flow.setup_slack_ns`) | at least 0 ns | 0.323 (slow; 2.729 fast) | | | `flow` bench, routed logic on its extraction |
+| Worst hold slack, same corners and derate (`flow.hold_slack_ns`) | at least 0 ns | 0.118 (fast; 0.272 slow) | | | `flow` bench, routed logic on its extraction |
+| Violations after detailed routing and antenna repair (`flow.route_violations`) | 0 | 0 | | | `flow` bench |
+| Core area of the routed logic (`flow.core_area_um2`, reported) | | 73454.2 µm² | | | `flow` bench, 3273 cells at 40% utilisation |
 
 The flow rows come from the `flow` bench, which runs the logic through the stock OpenROAD flow and times the routed layout on its extraction at ss_100C_1v60 and ff_n40C_1v95, one corner a session, with a 5% derate. The logic and flow rows have no process corner and are judged at tt. The model's rows come from the model fitted at each corner to transistor runs of the blocks (Model bench, below).
+
+### Power
+
+The power row counts the whole IP in lock at 1.2 GHz into the 200 fF spine. The analog top is measured on transistors in the loop bench's check run, and the logic is estimated by OpenSTA on the routed layout's extraction at tt_025C_1v80, with `ref_clk`, the feedback clock and `pclk` at 50 MHz, the bus idle and the resets static (`flow/report.tcl`). The logic's figure is the same at every corner, because the flow gives it at the typical Liberty only.
+
+| Part | Budget | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Analog top (ring, replica, `vtoi`, doubler, output buffer into 200 fF, tap, dividers, PFD, pump, sampler, bias, DACs, detector) | 10.4 mW | 13.74 | 13.08 | 15.03 | `loop` bench, check run, extracted core and schematic blocks (`loop.analog_power_mw`) |
+| Logic at 50 MHz in lock, from the flow | 0.5 mW | 2.335 | 2.335 | 2.335 | `make flow` of this design, committed in `flow/logic_power.txt` and checked by the `flow` bench (`loop.logic_power_mw`) |
+| Whole IP (`loop.power_mw`) | 16 mW (specification, at tt) | **16.08** | 15.42 | 17.36 | Sum of the two |
+
+The logic is 4.7 times its budget line. Its 3273 cells clock every register on every edge, and the clock trees (1.21 mW) and the registers' internal power (1.10 mW) make nearly all of it, so the IP misses the power row at tt by 0.08 mW. Clock gates on the registers that hold in lock are the planned fix (doc/notes/flow-logic-power.md), and the row stands in `signoff/pending`.
 
 ### Project rows
 
@@ -151,7 +167,8 @@ These hold the lines of the architecture's budgets that the specification's rows
 | Check run: feedback periods whose ring-cycle count is not 12 (`loop.check_count_errors`) | at most 0 | 0 | 0 | 0 | `loop` bench, check run, extracted core |
 | Check run: share of the 200 ps start lag removed by the tenth edge (`loop.check_correction_pct`) | at least 50% | 68.5 | 95.7 | 54.7 | `loop` bench, check run from six LSB below the lock code |
 | Check run: first sampler decision with the feedback late (`loop.check_first_early`) | 0 (late) | 0 | 0 | 0 | `loop` bench, check run |
-| Drift margin at the lock codes (`ring.drift_margin_pct`) | at least 1% | 2.86 | 1.43 | 5.97 | Extracted core, `ring` bench |
+| Drift margin against the lock window, codes 64 to 959 (`ring.drift_margin_pct`) | at least 1% | 1.60 | **0.21** | 4.55 | Extracted core, `ring` bench (unmet at ss_hot, doc/notes/ring-drift-margin-window.md) |
+| Highest ring frequency inside the lock window, band 31 at code 959 (`ring.fmax_window_mhz`) | at least 600 MHz | 746.22 | 631.58 | 881.21 | Extracted core, `ring` bench |
 | Replica load headroom at band 31, code 1023 (`ring.load_headroom_mv`) | at least 0 mV | 37.7 | 27.2 | 67.7 | Extracted core, `ring` bench |
 | Worst int_dac boundary kick, K_f taken as 1 (`int_dac_step.kick_ps`) | at most 5 ps | 3.14 | 3.08 | 3.72 | Schematic, `int_dac_step` bench |
 | Logic bench failures by case group: cold start, mode change, reference, band edge, calibration error, duty, drift (`logic.*_failures`) | 0 each | 0 each | | | Model with the real RTL, `logic` bench |
@@ -161,7 +178,7 @@ The drawn core's own configuration, `signoff/quad_core.toml`, judges the core al
 
 ### Logic bench
 
-These figures come from the `logic` bench in the CI run of this design on a clean clone, with the sampler model's jitter drawn afresh at every decision (doc/notes/model-sampler-seed.md), the model with the real RTL, nominal parameters unless a set is named. The bench and the reset test took 0.23 CPU minutes together.
+These figures come from the `logic` bench in the CI run of this design on a clean clone, with the sampler model's jitter drawn afresh at every decision (doc/notes/model-sampler-seed.md), the model with the real RTL, nominal parameters unless a set is named. The bench and the reset test took 0.21 CPU minutes together.
 
 | Group | Cases | Result |
 |---|---|---|
@@ -170,13 +187,13 @@ These figures come from the `logic` bench in the CI run of this design on a clea
 | Reference | 1 ms late start, stopped high and low after lock at each N, dead from reset held low and high (9) | `lock` falls 18 to 19 feedback cycles after the stop, band search before the restart, relock in 13.83 to 15.00 µs, `ref_dead` read 0.90 µs after reset |
 | Reference stopped while `load` is high | stopped high and low in ALIGN and in RELOAD, at N = 8 and 12 (4) | `ref_dead` 0.67 to 0.97 µs after the stop, within the 0.90 µs of the dead-reference case, and relock in 13.82 to 14.44 µs when it returns |
 | Band edge | target 1.7% below bands 1 to 9 at each N (27) | lock in 13.93 to 16.09 µs, no cycle at a rail |
-| Calibration error | ring at 0.45 and 1.6 times its range; ring 10.5, 11 and 12% beyond band 0 at N = 8 and band 31 at N = 12 (8) | `cal_error` with `lock` low at 10.50 to 15.75 µs, no band walk |
-| Calibration reach | ring 9% beyond band 0 at N = 8 and band 31 at N = 12, K_f 0.97 (2) | lock in 15.29 and 15.81 µs, at codes 148 and 941 |
-| Duty | offset ±3.6%, comparator offset ±25 mV (4) | 49.83 to 49.91% after the search, inside the after-trim budget of 50 ± 0.53% |
-| Drift | ±6.41% ramp over 20000 cycles after lock at N = 8 and 12 (4) | lock held, integral code 159 to 826 |
-| Loss of lock | forced one-sided runs of 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 130 cycles with Ki back at acquisition at once and relocks in 10.30 µs; the ramps drop lock on the slip and relock in 9.00 and 11.94 µs; the 15% step fails |
+| Calibration error | ring at 0.45 and 1.6 times its range, then brought back and retried by a write of the same mode or of `en` (2); ring 10.5, 11 and 12% beyond band 0 at N = 8 and band 31 at N = 12 (6) | `cal_error` with `lock` low at 10.50 to 15.75 µs, no band walk; after the retry `cal_error` clears in 0.15 µs and the loop locks 11.34 and 11.65 µs after the write |
+| Calibration reach | ring 9% beyond band 0 at N = 8 and band 31 at N = 12, K_f 0.97 (2) | lock in 15.45 and 15.43 µs, at codes 148 and 940 |
+| Duty | offset ±3.6%, comparator offset ±25 mV (4) | lock in 13.85 to 15.73 µs, 49.83 to 49.91% after the search, inside the after-trim budget of 50 ± 0.53% |
+| Drift | ±6.41% ramp over 20000 cycles after lock at N = 8 and 12 (4); a ramp in band 10 at N = 10 that would carry the code to 980 or 44 (2); a ramp past the window in band 31 at N = 12 and band 0 at N = 8, then a retry with the ring brought back (2) | lock held through the ±6.41% ramps, integral code 159 to 826; in band 10 the band walks 267 cycles after the code left the window (at 965 and 60), to band 12 and band 8, and lock returns 13.14 and 13.66 µs after the drop; at the end bands `cal_error` at codes 960 and 63, and lock 12.83 and 13.63 µs after the retry |
+| Loss of lock | forced one-sided runs of 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 129 cycles with Ki back at acquisition at once and relocks in 9.32 µs; the ramps drop lock on the slip and relock in 8.76 and 11.46 µs; the 15% step fails |
 
-The 15% step is the one miss. The model's ring jumps by 15% in one step with `lock` high, so 112 `clk_out` periods (about four reference cycles) are shorter than the faster mode's less 8% before `lock_detect` sees the slip and drops `lock` eight cycles after the step. No logic clocked by the reference can drop `lock` before the first short period. The loop then walks the band and relocks in 10.68 µs. `doc/notes/logic-loss-of-lock.md` has the analysis, and the row stands in `signoff/pending`.
+The 15% step is the one miss. The model's ring jumps by 15% in one step with `lock` high, so 112 `clk_out` periods (about four reference cycles) are shorter than the faster mode's less 8% before `lock_detect` sees the slip and drops `lock` eight cycles after the step. No logic clocked by the reference can drop `lock` before the first short period. The loop then walks the band and relocks in 10.38 µs. `doc/notes/logic-loss-of-lock.md` has the analysis, and the row stands in `signoff/pending`.
 
 The planted fault `tests/faults/duty_trim_no_mean.patch` takes the second chop state's code in place of the mean at the end of the duty search. It leaves the comparator offset on the output (48.6 and 51.2% duty) and fails the two duty cases with the ±25 mV offset.
 
@@ -251,7 +268,7 @@ Every figure of this table comes from the CI run. R12: the top band reaches 638.
 | Area (bounding box) | 61176 µm² | `signoff run signoff/quad_core.toml`, CI run |
 | DRC | 0 errors (Magic and KLayout decks) | Same run |
 | LVS | match, 164 devices and 14 ports | Same run |
-| Extracted wiring | 2737.6 fF in 676 capacitors, 71 to 79 fF on each ring node against about 10 fF estimated on the schematic | `signoff extract` of this layout (doc/notes/layout-ring-wire-load.md) |
+| Extracted wiring | 2737.6 fF in 669 capacitors, 70.8 to 75.6 fF on each ring node against about 10 fF estimated on the schematic | `make layout` of this layout (`signoff extract`, C only) on 8d45056, whose `layout/quad_core.tcl` is unchanged since (doc/notes/layout-ring-wire-load.md) |
 | Ring frequency against the schematic, band 0 and band 31 at code 1023 | 0.73 to 0.75 at every corner | Extracted core against the schematic CI run before the layout |
 | Phase of stages 1 to 2 at band 16 | 45.08, 45.06 and 45.20° at tt, ss_hot and ff_cold | Extracted core, `ring` bench |
 
@@ -332,7 +349,7 @@ In the CI run of this design the settling run locks at every corner with 5.34 to
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
-CPU of CI's own run of this design on a clean clone (`.ci/run` on d8fb63e, 8 cores, nothing else running, one ngspice thread a run): 190.7 CPU minutes for `signoff run signoff/almquad.toml` and 3.2 for `signoff run signoff/quad_core.toml`, 193.9 in all, and 41.7 wall minutes for `.ci/run`. By bench, at tt, ss_hot and ff_cold: `loop` 24.3, 22.9 and 32.5 (its settling run 13 to 16 a corner); `model` 7.7, 7.4 and 8.2; `ring` 4.9, 4.4 and 5.8; `noise` 4.0, 3.8 and 3.9; `int_dac_step` 3.9, 3.7 and 4.5; `hold` 1.3, 1.2 and 1.4; `duty` 35.5 for its 30 runs (1.0 to 1.5 a run); `logic` 0.17; the decks and the sign-off's own steps the rest; the faults 45 s of wall time, and the layout fault 23 s. Against the CI run on the schematic core (164.9 CPU minutes), the extracted core with its fingers merged costs less in the model, ring and noise benches and about the same in the loop bench, and the duty bench and the new decks take up more than that saved, so the run stands 6 minutes under the 200 that a 2-core machine allows for. Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall time in this run. The run before the pump row moved to its DC deck printed 202.4 CPU minutes (doc/notes/ci-cpu-budget.md).
+CPU of CI's own run of this design on a clean clone (`.ci/run` on 132638b, 8 cores, nothing else running, one ngspice thread a run): 245.7 CPU minutes for `signoff run signoff/almquad.toml` and 4.9 for `signoff run signoff/quad_core.toml`, 250.6 in all, and 52.5 wall minutes for `.ci/run`. By bench, at tt, ss_hot and ff_cold: `loop` 31.0, 28.9 and 41.1; `model` 9.9, 9.3 and 9.8; `ring` 6.3, 5.1 and 7.4; `noise` 5.6, 5.9 and 6.4; `int_dac_step` 3.9, 3.7 and 4.6; `hold` 1.6, 1.8 and 2.1; `duty` 40.5 for its 30 runs (1.1 to 1.7 a run); `flow` 5.6; `logic` 0.21; the decks and the sign-off's own steps the rest; the faults 68 s of wall time, and the layout fault 36 s. This is over the 200 CPU minutes that a 2-core machine allows for. The flow added 5.6 and the ring bench's window points about 0.6, but every ngspice bench also ran 18 to 50% slower than the same work in the CI run on d8fb63e (193.9 in all), and the noise bench alone at tt on the idle machine took 4.65 CPU minutes against 5.6 in this run and 4.0 in that one, so this machine is both slower and slower again with all its cores busy (doc/notes/ci-cpu-over-budget.md). Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall time alone. The run before the pump row moved to its DC deck printed 202.4 CPU minutes (doc/notes/ci-cpu-budget.md).
 
 ## Layout of the repository
 

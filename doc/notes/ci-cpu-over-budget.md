@@ -1,0 +1,26 @@
+# CI's CPU minutes over 200
+
+CI's run on a clean clone of 132638b printed 245.7 CPU minutes for `signoff run signoff/almquad.toml` and 4.9 for the drawn core, 250.6 in all, against the 200 that keep a 2-core machine within CI's 120 minutes. The CI run on d8fb63e printed 193.9 for a design whose benches did the same work apart from this change's additions.
+
+## Cause
+
+The additions are small: the flow bench took 5.6 CPU minutes, the ring bench's points at the lock window's edges about 0.6 over the three corners (helper runs of the ring bench), and the logic bench 0.04 more. The rest is the machine. Bench by bench, the same work took longer than in the run on d8fb63e:
+
+| Bench | d8fb63e (tt, ss_hot, ff_cold) | 132638b | Ratio |
+|---|---|---|---|
+| `loop` | 24.3, 22.9, 32.5 | 31.0, 28.9, 41.1 | 1.27 |
+| `model` | 7.7, 7.4, 8.2 | 9.9, 9.3, 9.8 | 1.24 |
+| `noise` | 4.0, 3.8, 3.9 | 5.6, 5.9, 6.4 | 1.50 |
+| `hold` | 1.3, 1.2, 1.4 | 1.6, 1.8, 2.1 | 1.43 |
+| `duty` (30 runs) | 35.5 | 40.5 | 1.14 |
+| `int_dac_step` | 3.9, 3.7, 4.5 | 3.9, 3.7, 4.6 | 1.00 |
+
+Every figure of these benches came out the same, so the work was the same. The noise bench alone at tt on the idle machine took 4.65 CPU minutes (`signoff sim` of the CI clone), against 5.6 in the CI run with every core busy and 4.0 on d8fb63e's machine. So this machine is about 16% slower than that one for one run, and about 20% slower again when all eight cores are loaded. The `int_dac_step` runs, which end last, when few runs share the machine, show no slowdown.
+
+## What would make room
+
+Nothing was cut in this change, because no cut was found that keeps every figure (doc/notes/loop-settle-step-hunting.md). The candidates, in order of size:
+
+- The settling run's step: trtol 1 and a 500 ps cap halve its cost (7.8 CPU minutes a corner at tt), but the hunting row then reads 3.84 ps at tt against 3. The hunting window first needs to hold whole periods of the tracking limit cycle.
+- The noise bench's sources are simulated twice at each corner, once by the noise bench and once by the model bench's noise run, which calls the same code (about 4 to 6 CPU minutes a corner). The model bench can print the budget's lines itself, and the noise rows can take their figures from it.
+- The duty bench's 30 runs (40.5 CPU minutes) are set again with the buffer's new converter.
