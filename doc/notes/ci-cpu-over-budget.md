@@ -15,7 +15,7 @@ The additions are small: the flow bench took 5.6 CPU minutes, the ring bench's p
 | `duty` (30 runs) | 35.5 | 40.5 | 1.14 |
 | `int_dac_step` | 3.9, 3.7, 4.5 | 3.9, 3.7, 4.6 | 1.00 |
 
-Every figure of these benches came out the same, so the work was the same. The noise bench alone at tt on the idle machine took 4.65 CPU minutes (`signoff sim` of the CI clone), against 5.6 in the CI run with every core busy and 4.0 on d8fb63e's machine. So this machine is about 16% slower than that one for one run, and about 20% slower again when all eight cores are loaded. The `int_dac_step` runs, which end last, when few runs share the machine, show no slowdown.
+Every figure of these benches came out the same, so the work was the same. The noise bench alone at tt on the idle machine took 4.65 CPU minutes (`signoff sim` of the CI clone), against 5.6 in the CI run with every core busy and 4.0 on d8fb63e's machine. So this machine is about 16% slower than that one for one run, and about 20% slower again when all eight cores are loaded. The `int_dac_step` runs, which ran while the machine was fully loaded too, show no slowdown, and why they differ was not traced.
 
 ## What would make room
 
