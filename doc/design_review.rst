@@ -206,7 +206,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The lock window (integral codes 64 to 959) was narrower than the range that the rows measured. Drift that carried the code to 960 to 1022 (or 1 to 63) in a middle band dropped ``lock`` for good: ``at_rail`` fires only at codes 0 and 1023, so the band never walked, and the clock stayed on frequency with ``lock`` low. In band 0 or 31 the same case went to ERROR, which only a write of another mode left. ``drift_margin_pct`` and ``fmax_mhz`` were measured against codes 0 and 1023.
      - serious
      - A code outside the window drops ``lock`` at the tracking step (no loss of lock, so Ki is not raised), and when lock has not returned 256 tracking cycles after the code left the window, the band walks as after a rail; the count covers the 130 cycles that acquisition's code overshoot lasted in the logic bench's starts plus ``lock_cycles`` (doc/notes/logic-lock-window.md). Band 0 below the window and band 31 above it raise ``cal_error`` at once, as before. ERROR is left by a retry, any write of CTRL with ``en`` set (the same mode, or ``en`` again), which searches the band again without a reset. The ring bench measures the drift margin against the window from its lock codes and prints the top band's frequency at code 959 beside code 1023.
-     - Logic bench, ``drift`` group (row ``logic_drift``): a ramp in band 10 at N = 10 toward codes 980 and 44 walks the band 267 cycles after the code left the window and relocks in 13.14 and 13.66 µs; a ramp past the window in band 31 at N = 12 and band 0 at N = 8 reaches ``cal_error`` and locks 12.83 and 13.63 µs after a retry with the ring brought back; the ±6.41% ramps inside the window keep ``lock``. ``cal_error`` group: the two out-of-range cases retry by a mode write and by an ``en`` write and lock. C bring-up (``make bringup``): every calibration case returns its code after one retry, and ``retry_recovers`` locks after its retry. ``ring`` bench at every corner: RING_FIGURES
+     - Logic bench, ``drift`` group (row ``logic_drift``): a ramp in band 10 at N = 10 toward codes 980 and 44 walks the band 267 cycles after the code left the window and relocks in 13.14 and 13.66 µs; a ramp past the window in band 31 at N = 12 and band 0 at N = 8 reaches ``cal_error`` and locks 12.83 and 13.63 µs after a retry with the ring brought back; the ±6.41% ramps inside the window keep ``lock``. ``cal_error`` group: the two out-of-range cases retry by a mode write and by an ``en`` write and lock. C bring-up (``make bringup``): every calibration case returns its code after one retry, and ``retry_recovers`` locks after its retry. ``ring`` bench at every corner (CI run on 132638b, extracted core): ``drift_margin_pct`` against the window 1.596, 0.214 and 4.548% at tt, ss_hot and ff_cold (row ``drift_margin``, unmet at ss_hot and listed until the ring's range is set again), and ``fmax_window_mhz`` 746.22, 631.58 and 881.21 MHz (row ``ring_fmax_window``).
    * - R40
      - The proportional gain was flat only on the sign-off diagonal. ``icp_ref`` is four copies of the constant-gm current less 2.5 of a CTAT current, so it follows temperature, not process: its ratio to ``iband_ref`` reads 0.74 to 1.12 over the corners and crossings, and the crossings gave model bandwidths of 1.79 and 3.86 MHz and 16.21 ps of random jitter at the slow-cold one.
      - serious
