@@ -200,7 +200,8 @@ def main():
         print(f"{name} = {value:.4g}")
     print("Every figure above is the model's: its parameters fitted to block runs on transistors at this "
           "corner, or a run of the real-number model around the real RTL at those parameters. Random jitter "
-          "is an estimate from device noise injected into the model.", file=sys.stderr)
+          "is an estimate from device noise injected into the model, and the budget_* lines are the linear "
+          "noise budget of the same sources.", file=sys.stderr)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)
     print(f"wall_minutes = {(time.time() - start) / 60:.3g}", file=sys.stderr)

@@ -130,12 +130,14 @@ def model_jitter(binary, params, folder, band, code):
     """Random jitter of the model with the noise bench's sources at the transistor lock codes injected.
 
     params is the fitted set for N = 12. rj_linear_ps is the noise budget's linear sum of the same
-    sources, the sigma-delta line included, which the live run makes itself.
+    sources, the sigma-delta line included, which the live run makes itself, and the budget's lines
+    come as budget_*, with its phase noise by source in folder/phase_noise.csv.
     """
     noise = noise_bench(os.path.join(folder, "sources"))
     found = noise.sources(band, code)
     s_y = sum(found[name] for name in RING_SOURCES)
     figures = injected_jitter(binary, params, folder, noise.F, s_y, found["dividers_sampler"])
-    total, _, _, _ = noise.loop_lines(found)
-    figures["rj_linear_ps"] = total * 1e12
+    budget = noise.budget(found, folder)
+    figures["rj_linear_ps"] = budget["rj_ps"]
+    figures.update({f"budget_{name}": value for name, value in budget.items()})
     return figures

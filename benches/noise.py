@@ -424,18 +424,13 @@ def loop_lines(found):
     return worst
 
 
-def main():
-    start = time.time()
-    band, code = lock_point()
-    found = sources(band, code)
-    total, sigma, lines, oscillator = loop_lines(found)
-    kf, gamma, kv, beta = found["kf"], found["gamma"], found["kv"], found["beta"]
-    icp, resistance = found["icp"], found["resistance"]
-    ripple_pole, prop_pole = found["ripple_pole"], found["prop_pole"]
-    sensitivity, tail, sigma_gate = found["isf"], found["tail"], found["sigma_gate"]
-    vbp, vbp_slope, s_vbp = found["vbp"], found["vbp_gain"], found["vbp_noise"]
+def budget(found, folder):
+    """The budget's lines and total in ps, with its phase noise by source written to folder.
 
-    with open(os.path.join(OUT, "phase_noise.csv"), "w", newline="") as handle:
+    The replica line is given device by device on stderr, at the worse sampler jitter.
+    """
+    total, sigma, lines, oscillator = loop_lines(found)
+    with open(os.path.join(folder, "phase_noise.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["freq_hz"] + [f"{name}_dbc_hz" for name in lines])
         carrier = 2 * math.pi * 2 * N * F_REF
@@ -443,10 +438,31 @@ def main():
             writer.writerow([f"{f:.4g}"] + [f"{10 * math.log10(max(s[i], 1e-60) * carrier ** 2 / 2):.2f}"
                                             for s in lines.values()])
 
-    for name, density in lines.items():
-        print(f"{name}_ps = {math.sqrt(integrate(F, density)) * 1e12:.3f}")
-    print(f"rj_ps = {total * 1e12:.3f}")
-    print(f"sampler_jitter_ps = {sigma * 1e12:.3g}")
+    parts = {device: math.sqrt(integrate(F, frequency_to_time(F, found["vbp_gain"] ** 2 * density) * oscillator))
+             for device, density in found["replica_devices"].items()}
+    print("replica line by device (ps, in quadrature):", file=sys.stderr)
+    for device in sorted(parts, key=parts.get, reverse=True)[:REPLICA_SHOWN]:
+        print(f"  {device:36s} {parts[device] * 1e12:7.3f}", file=sys.stderr)
+
+    figures = {f"{name}_ps": math.sqrt(integrate(F, density)) * 1e12 for name, density in lines.items()}
+    figures["rj_ps"] = total * 1e12
+    figures["sampler_jitter_ps"] = sigma * 1e12
+    return figures
+
+
+def main():
+    start = time.time()
+    band, code = lock_point()
+    found = sources(band, code)
+    figures = budget(found, OUT)
+    kf, gamma, kv, beta = found["kf"], found["gamma"], found["kv"], found["beta"]
+    icp, resistance = found["icp"], found["resistance"]
+    ripple_pole, prop_pole = found["ripple_pole"], found["prop_pole"]
+    sensitivity, tail, sigma_gate = found["isf"], found["tail"], found["sigma_gate"]
+    vbp, vbp_slope, s_vbp = found["vbp"], found["vbp_gain"], found["vbp_noise"]
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.3g}" if name == "sampler_jitter_ps" else f"{name} = {value:.3f}")
     print(f"kf = {kf:.3f}")
     print(f"gamma_ppm = {gamma * 1e6:.1f}")
     print(f"kv_per_v = {kv:.3f}")
@@ -465,12 +481,6 @@ def main():
     for f, label in ((1e4, "10khz"), (1e5, "100khz"), (1e6, "1mhz")):
         print(f"vbp_noise_{label}_nv = {math.sqrt(np.interp(f, F, s_vbp)) * 1e9:.2f}")
 
-    # replica line device by device, at the worse sampler jitter
-    parts = {device: math.sqrt(integrate(F, frequency_to_time(F, vbp_slope ** 2 * density) * oscillator))
-             for device, density in found["replica_devices"].items()}
-    print("replica line by device (ps, in quadrature):", file=sys.stderr)
-    for device in sorted(parts, key=parts.get, reverse=True)[:REPLICA_SHOWN]:
-        print(f"  {device:36s} {parts[device] * 1e12:7.3f}", file=sys.stderr)
     print(f"estimate: random jitter {BAND[0]:g} to {BAND[1]:g} Hz from device noise through the linear loop, "
           "bang-bang hunting not included", file=sys.stderr)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

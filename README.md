@@ -151,10 +151,10 @@ These hold the lines of the architecture's budgets that the specification's rows
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Random jitter, 10 kHz to 25 MHz, replica included, hunting not included (`noise.rj_ps`) | at most 12 ps | 9.58 | 9.84 | 10.09 | Estimate, `noise` bench, extracted core |
-| Bias chain line (`noise.bias_chain_ps`) | at most 3 ps | **3.33** | **3.15** | **3.57** | Estimate, `noise` bench (unmet) |
-| Replica bias line (`noise.replica_ps`) | at most 2 ps | **6.12** | **6.08** | **7.20** | Estimate, `noise` bench, extracted core (unmet, out of reach within the power row, doc/notes/replica-noise.md) |
-| Ring line (`noise.ring_ps`) | at most 5 ps | **6.40** | **6.90** | **5.90** | Estimate, `noise` bench, extracted core (unmet) |
+| Random jitter, 10 kHz to 25 MHz, replica included, hunting not included (`model.budget_rj_ps`, which was `noise.rj_ps`) | at most 12 ps | 9.58 | 9.84 | 10.09 | Estimate, noise budget, extracted core |
+| Bias chain line (`model.budget_bias_chain_ps`) | at most 3 ps | **3.33** | **3.15** | **3.57** | Estimate, noise budget (unmet) |
+| Replica bias line (`model.budget_replica_ps`) | at most 2 ps | **6.12** | **6.08** | **7.20** | Estimate, noise budget, extracted core (unmet, out of reach within the power row, doc/notes/replica-noise.md) |
+| Ring line (`model.budget_ring_ps`) | at most 5 ps | **6.40** | **6.90** | **5.90** | Estimate, noise budget, extracted core (unmet) |
 | Crossover spread over N = 8, 10, 12 (`model.crossover_spread_pct`) | at most 20% | 10.09 | 1.66 | 7.91 | Model's block fits on the extracted core, `model` bench |
 | Pump gain from `icp_ref` at N = 12 (`cp_pump.pump_gain_n12`) | 2.5 to 3.06 | 2.685 | 2.693 | 2.683 | Schematic, `cp_pump` deck |
 | Divider release spread over eight reference phases (`div.release_spread_ps`) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | Schematic, `div` deck |
@@ -230,7 +230,7 @@ The planted fault `tests/faults/cp_filter_pump_double.patch` draws both base pum
 
 ### Noise budget
 
-The `noise` bench (`benches/noise.py`, `tools/noise_budget.py`) estimates random jitter at each corner from device noise. It measures the ring's impulse sensitivity from 30 charge kicks of 2 fC spread over the cycle in one transient, and the differential noise current of a delay cell at eight points of the cycle with `.noise` (bias held noiseless, so the shared chain is not counted twice). It runs `.noise` from `bias_gen` through the DACs and `vtoi` to the tails of two stages and keeps the part they share, and `.noise` of the charge pump and filter. The sigma-delta line takes one LSB of uniform error each cycle, and the gates between the ring and a decision take 14 kit inverter stages with the noise and slew of one. The loop's transfer functions use gains that the bench measures at the same corner: K_f, the frequency step of an LSB, the proportional gain from the pump current, the resistor and `vtoi`, the ripple and proportional poles, and the bang-bang gain for 5 and 12 ps of sampler jitter (the worse of the two is reported). Bang-bang hunting is not in this estimate. The loop bench measures it, and the model will carry both.
+The noise budget (`benches/noise.py`, `tools/noise_budget.py`) estimates random jitter at each corner from device noise. The model bench runs it at the N = 12 lock point, injects the same sources into the model and prints the budget's lines as `model.budget_*`, which the project rows read, so the sources are simulated once a corner in CI. The `noise` bench runs the same budget alone (`signoff sim signoff/almquad.toml noise`), with the gains it measures as extra figures. It measures the ring's impulse sensitivity from 30 charge kicks of 2 fC spread over the cycle in one transient, and the differential noise current of a delay cell at eight points of the cycle with `.noise` (bias held noiseless, so the shared chain is not counted twice). It runs `.noise` from `bias_gen` through the DACs and `vtoi` to the tails of two stages and keeps the part they share, and `.noise` of the charge pump and filter. The sigma-delta line takes one LSB of uniform error each cycle, and the gates between the ring and a decision take 14 kit inverter stages with the noise and slew of one. The loop's transfer functions use gains that the bench measures at the same corner: K_f, the frequency step of an LSB, the proportional gain from the pump current, the resistor and `vtoi`, the ripple and proportional poles, and the bang-bang gain for 5 and 12 ps of sampler jitter (the worse of the two is reported). Bang-bang hunting is not in this estimate. The loop bench measures it, and the model will carry both.
 
 | Line (ps rms, 10 kHz to 25 MHz) | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -242,7 +242,7 @@ The `noise` bench (`benches/noise.py`, `tools/noise_budget.py`) estimates random
 | Dividers, PFD, sampler | 2 | 0.10 | 0.16 | 0.08 |
 | Total | 12 | 9.58 | 9.84 | 10.09 |
 
-These are the noise bench's figures in the CI run of this design, on the extracted core (estimate). The loop crosses over at 1.65, 1.77 and 1.79 MHz at N = 12 (proportional gain 0.207, 0.223 and 0.225 a cycle). Against the schematic core's CI run (11.19, 10.74 and 11.36 ps in all), every line but the sigma-delta fell, and the extracted ring runs its tails at 287, 334 and 268 µA at the N = 12 lock point; the share of each cause was not traced. The replica and ring lines are still over their budgets and the bias chain line is over by up to a fifth; the total meets the 12 ps row with 1.9 to 2.4 ps of margin. `doc/plots/phase_noise_ss_hot.png` shows the phase noise at 1.2 GHz by source at ss_hot, from the bench's `phase_noise.csv` in the CI run (extracted core, estimate), made by `tools/plot_phase_noise.py`.
+These are the noise bench's figures in the CI run on 132638b, on the extracted core (estimate), and the model bench's `budget_*` figures give the same sources at the same lock point. The loop crosses over at 1.65, 1.77 and 1.79 MHz at N = 12 (proportional gain 0.207, 0.223 and 0.225 a cycle). Against the schematic core's CI run (11.19, 10.74 and 11.36 ps in all), every line but the sigma-delta fell, and the extracted ring runs its tails at 287, 334 and 268 µA at the N = 12 lock point; the share of each cause was not traced. The replica and ring lines are still over their budgets and the bias chain line is over by up to a fifth; the total meets the 12 ps row with 1.9 to 2.4 ps of margin. `doc/plots/phase_noise_ss_hot.png` shows the phase noise at 1.2 GHz by source at ss_hot, from the noise bench's `phase_noise.csv` in the CI run on d8fb63e (extracted core, estimate; the model bench now writes the same file in its `noise` folder), made by `tools/plot_phase_noise.py`.
 
 ### Review findings with a bench figure
 
