@@ -19,8 +19,9 @@ Every figure of these benches came out the same, so the work was the same. The n
 
 ## What would make room
 
-Nothing was cut in this change, because no cut was found that keeps every figure (doc/notes/loop-settle-step-hunting.md). The candidates, in order of size:
+One cut keeps every figure: the noise bench's sources were simulated twice at each corner, once by the noise bench and once by the model bench's noise run, which calls the same code at the same lock point. The model bench now prints the budget's lines (`model.budget_*`), the noise rows read them there, and signoff no longer runs the noise bench, whose figures at tt came out the same from both (`signoff sim` of each at tt on 4869c41: 9.577, 3.334, 6.123 and 6.404 ps). That saves 17.9 CPU minutes of the run on 132638b.
+
+The other candidates, in order of size:
 
 - The settling run's step: trtol 1 and a 500 ps cap halve its cost (7.8 CPU minutes a corner at tt), but the hunting row then reads 3.84 ps at tt against 3. The hunting window first needs to hold whole periods of the tracking limit cycle.
-- The noise bench's sources are simulated twice at each corner, once by the noise bench and once by the model bench's noise run, which calls the same code (about 4 to 6 CPU minutes a corner). The model bench can print the budget's lines itself, and the noise rows can take their figures from it.
 - The duty bench's 30 runs (40.5 CPU minutes) are set again with the buffer's new converter.
