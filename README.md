@@ -101,7 +101,7 @@ In the lock time-out case each missing edge counts as a slip while tracking, so 
 
 ## Results
 
-The quadrature core (ring, replica bias, doubler, taps and dummies) is drawn, and every bench that holds it simulates its extracted netlist, with the wiring capacitance of the layout (C only). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on 132638b, SIGNOFF OPEN for the whole PLL and SIGNOFF PASS for the drawn core; the commits after it change only documents). Every figure of the benches that this design did not change came out exactly as in the CI run on d8fb63e. A table or paragraph that names another run carries that run's figures.
+The quadrature core (ring, replica bias, doubler, taps and dummies) is drawn, and every bench that holds it simulates its extracted netlist, with the wiring capacitance of the layout (C only). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on 132638b, SIGNOFF OPEN for the whole PLL and SIGNOFF PASS for the drawn core). The CI run on 4869c41, where the noise rows read the model bench's budget, gave every figure the same and ended in `tools/bench_times.py`, which found no log of the noise bench that signoff no longer ran; the commit after it takes the noise bench out of the sign-off configuration, and the later ones change only documents. Every figure of the benches that this design did not change came out exactly as in the CI run on d8fb63e. A table or paragraph that names another run carries that run's figures.
 
 The loop bench's settling-run figures come from a behavioural oscillator and divider fitted at the corner to transistor runs of the extracted core, the output path and the dividers; its check run has every block as transistors, the extracted core included. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner (the ring and its gains from the extracted core). The noise lines are estimates from device noise through the linear loop.
 
@@ -152,9 +152,9 @@ These hold the lines of the architecture's budgets that the specification's rows
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Random jitter, 10 kHz to 25 MHz, replica included, hunting not included (`model.budget_rj_ps`, which was `noise.rj_ps`) | at most 12 ps | 9.58 | 9.84 | 10.09 | Estimate, noise budget, extracted core |
-| Bias chain line (`model.budget_bias_chain_ps`) | at most 3 ps | **3.33** | **3.15** | **3.57** | Estimate, noise budget (unmet) |
-| Replica bias line (`model.budget_replica_ps`) | at most 2 ps | **6.12** | **6.08** | **7.20** | Estimate, noise budget, extracted core (unmet, out of reach within the power row, doc/notes/replica-noise.md) |
-| Ring line (`model.budget_ring_ps`) | at most 5 ps | **6.40** | **6.90** | **5.90** | Estimate, noise budget, extracted core (unmet) |
+| Bias chain line (`model.budget_bias_chain_ps`) | at most 3 ps | **3.33** | **3.15** | **3.57** | Estimate, noise budget of the `model` bench (unmet) |
+| Replica bias line (`model.budget_replica_ps`) | at most 2 ps | **6.12** | **6.08** | **7.20** | Estimate, noise budget of the `model` bench, extracted core (unmet, out of reach within the power row, doc/notes/replica-noise.md) |
+| Ring line (`model.budget_ring_ps`) | at most 5 ps | **6.40** | **6.90** | **5.90** | Estimate, noise budget of the `model` bench, extracted core (unmet) |
 | Crossover spread over N = 8, 10, 12 (`model.crossover_spread_pct`) | at most 20% | 10.09 | 1.66 | 7.91 | Model's block fits on the extracted core, `model` bench |
 | Pump gain from `icp_ref` at N = 12 (`cp_pump.pump_gain_n12`) | 2.5 to 3.06 | 2.685 | 2.693 | 2.683 | Schematic, `cp_pump` deck |
 | Divider release spread over eight reference phases (`div.release_spread_ps`) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | Schematic, `div` deck |
@@ -230,7 +230,7 @@ The planted fault `tests/faults/cp_filter_pump_double.patch` draws both base pum
 
 ### Noise budget
 
-The noise budget (`benches/noise.py`, `tools/noise_budget.py`) estimates random jitter at each corner from device noise. The model bench runs it at the N = 12 lock point, injects the same sources into the model and prints the budget's lines as `model.budget_*`, which the project rows read, so the sources are simulated once a corner in CI. The `noise` bench runs the same budget alone (`signoff sim signoff/almquad.toml noise`), with the gains it measures as extra figures. It measures the ring's impulse sensitivity from 30 charge kicks of 2 fC spread over the cycle in one transient, and the differential noise current of a delay cell at eight points of the cycle with `.noise` (bias held noiseless, so the shared chain is not counted twice). It runs `.noise` from `bias_gen` through the DACs and `vtoi` to the tails of two stages and keeps the part they share, and `.noise` of the charge pump and filter. The sigma-delta line takes one LSB of uniform error each cycle, and the gates between the ring and a decision take 14 kit inverter stages with the noise and slew of one. The loop's transfer functions use gains that the bench measures at the same corner: K_f, the frequency step of an LSB, the proportional gain from the pump current, the resistor and `vtoi`, the ripple and proportional poles, and the bang-bang gain for 5 and 12 ps of sampler jitter (the worse of the two is reported). Bang-bang hunting is not in this estimate. The loop bench measures it, and the model will carry both.
+The noise budget (`benches/noise.py`, `tools/noise_budget.py`) estimates random jitter at each corner from device noise. The model bench runs it at the N = 12 lock point, injects the same sources into the model and prints the budget's lines as `model.budget_*`, which the project rows read, so the sources are simulated once a corner in CI. The `noise` bench runs the same budget alone, with the gains it measures as extra figures, in the crossings configuration (`make crossings`); the sign-off configuration no longer lists it, since no row reads it. It measures the ring's impulse sensitivity from 30 charge kicks of 2 fC spread over the cycle in one transient, and the differential noise current of a delay cell at eight points of the cycle with `.noise` (bias held noiseless, so the shared chain is not counted twice). It runs `.noise` from `bias_gen` through the DACs and `vtoi` to the tails of two stages and keeps the part they share, and `.noise` of the charge pump and filter. The sigma-delta line takes one LSB of uniform error each cycle, and the gates between the ring and a decision take 14 kit inverter stages with the noise and slew of one. The loop's transfer functions use gains that the bench measures at the same corner: K_f, the frequency step of an LSB, the proportional gain from the pump current, the resistor and `vtoi`, the ripple and proportional poles, and the bang-bang gain for 5 and 12 ps of sampler jitter (the worse of the two is reported). Bang-bang hunting is not in this estimate. The loop bench measures it, and the model will carry both.
 
 | Line (ps rms, 10 kHz to 25 MHz) | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -242,7 +242,7 @@ The noise budget (`benches/noise.py`, `tools/noise_budget.py`) estimates random 
 | Dividers, PFD, sampler | 2 | 0.10 | 0.16 | 0.08 |
 | Total | 12 | 9.58 | 9.84 | 10.09 |
 
-These are the noise bench's figures in the CI run on 132638b, on the extracted core (estimate), and the model bench's `budget_*` figures give the same sources at the same lock point. The loop crosses over at 1.65, 1.77 and 1.79 MHz at N = 12 (proportional gain 0.207, 0.223 and 0.225 a cycle). Against the schematic core's CI run (11.19, 10.74 and 11.36 ps in all), every line but the sigma-delta fell, and the extracted ring runs its tails at 287, 334 and 268 µA at the N = 12 lock point; the share of each cause was not traced. The replica and ring lines are still over their budgets and the bias chain line is over by up to a fifth; the total meets the 12 ps row with 1.9 to 2.4 ps of margin. `doc/plots/phase_noise_ss_hot.png` shows the phase noise at 1.2 GHz by source at ss_hot, from the noise bench's `phase_noise.csv` in the CI run on d8fb63e (extracted core, estimate; the model bench now writes the same file in its `noise` folder), made by `tools/plot_phase_noise.py`.
+These are the model bench's `budget_*` figures in the CI run on 4869c41, on the extracted core (estimate), the same to the last digit as the noise bench's in the CI run on 132638b. The loop crosses over at 1.65, 1.77 and 1.79 MHz at N = 12 (proportional gain 0.207, 0.223 and 0.225 a cycle). Against the schematic core's CI run (11.19, 10.74 and 11.36 ps in all), every line but the sigma-delta fell, and the extracted ring runs its tails at 287, 334 and 268 µA at the N = 12 lock point; the share of each cause was not traced. The replica and ring lines are still over their budgets and the bias chain line is over by up to a fifth; the total meets the 12 ps row with 1.9 to 2.4 ps of margin. `doc/plots/phase_noise_ss_hot.png` shows the phase noise at 1.2 GHz by source at ss_hot, from the noise bench's `phase_noise.csv` in the CI run on d8fb63e (extracted core, estimate; the model bench now writes the same file in its `noise` folder), made by `tools/plot_phase_noise.py`.
 
 ### Review findings with a bench figure
 
@@ -349,7 +349,7 @@ In the CI run of this design the settling run locks at every corner with 5.34 to
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
-CPU of CI's own run of this design on a clean clone (`.ci/run` on 132638b, 8 cores, nothing else running, one ngspice thread a run): 245.7 CPU minutes for `signoff run signoff/almquad.toml` and 4.9 for `signoff run signoff/quad_core.toml`, 250.6 in all, and 52.5 wall minutes for `.ci/run`. By bench, at tt, ss_hot and ff_cold: `loop` 31.0, 28.9 and 41.1; `model` 9.9, 9.3 and 9.8; `ring` 6.3, 5.1 and 7.4; `noise` 5.6, 5.9 and 6.4; `int_dac_step` 3.9, 3.7 and 4.6; `hold` 1.6, 1.8 and 2.1; `duty` 40.5 for its 30 runs (1.1 to 1.7 a run); `flow` 5.6; `logic` 0.21; the decks and the sign-off's own steps the rest; the faults 68 s of wall time, and the layout fault 36 s. This is over the 200 CPU minutes that a 2-core machine allows for. The flow added 5.6 and the ring bench's window points about 0.6, but every ngspice bench also ran 18 to 50% slower than the same work in the CI run on d8fb63e (193.9 in all), and the noise bench alone at tt on the idle machine took 4.65 CPU minutes against 5.6 in this run and 4.0 in that one, so this machine is both slower and slower again with all its cores busy (doc/notes/ci-cpu-over-budget.md). Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall time alone. The run before the pump row moved to its DC deck printed 202.4 CPU minutes (doc/notes/ci-cpu-budget.md).
+CPU of CI's own run of this design on a clean clone (`.ci/run` on 4869c41, 8 cores, nothing else running, one ngspice thread a run): 194.9 CPU minutes for `signoff run signoff/almquad.toml` and 3.8 for `signoff run signoff/quad_core.toml`, 198.7 in all, and 47 wall minutes for `.ci/run`. By bench, at tt, ss_hot and ff_cold: `loop` 23.9, 22.4 and 31.7; `model` 9.4, 8.6 and 9.3 (the noise budget's sources included); `ring` 5.3, 5.3 and 7.4; `int_dac_step` 2.9, 3.9 and 4.1; `hold` 1.2, 1.2 and 1.0; `duty` 39.3 for its 30 runs (1.0 to 1.6 a run); `flow` 5.3; `logic` 0.21; the decks and the sign-off's own steps the rest; the faults 58 s of wall time. The same design with the noise bench still in CI printed 250.6 in the CI run on 132638b, where every ngspice bench ran 14 to 50% slower than the same work on d8fb63e, so the figure moves by a fifth or more with the machine's load, and the run stands just under the 200 CPU minutes that a 2-core machine allows for (doc/notes/ci-cpu-over-budget.md). Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall time alone. The run before the pump row moved to its DC deck printed 202.4 CPU minutes (doc/notes/ci-cpu-budget.md).
 
 ## Layout of the repository
 

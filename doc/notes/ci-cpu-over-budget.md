@@ -19,7 +19,9 @@ Every figure of these benches came out the same, so the work was the same. The n
 
 ## What would make room
 
-One cut keeps every figure: the noise bench's sources were simulated twice at each corner, once by the noise bench and once by the model bench's noise run, which calls the same code at the same lock point. The model bench now prints the budget's lines (`model.budget_*`), the noise rows read them there, and signoff no longer runs the noise bench, whose figures at tt came out the same from both (`signoff sim` of each at tt on 4869c41: 9.577, 3.334, 6.123 and 6.404 ps). That saves 17.9 CPU minutes of the run on 132638b.
+One cut keeps every figure: the noise bench's sources were simulated twice at each corner, once by the noise bench and once by the model bench's noise run, which calls the same code at the same lock point. The model bench now prints the budget's lines (`model.budget_*`), the noise rows read them there, and the sign-off configuration no longer lists the noise bench, whose figures came out the same from both (`signoff sim` of each at tt on 4869c41, 9.577, 3.334, 6.123 and 6.404 ps, and the CI run on 4869c41 at every corner). That saves 17.9 CPU minutes of the run on 132638b.
+
+The CI run on 4869c41 then printed 194.9 and 3.8 CPU minutes, 198.7 in all, with the loop bench at 23.9, 22.4 and 31.7 against 31.0, 28.9 and 41.1 on 132638b for the same work. The machine was less loaded in that run, so the figure stands just under 200 and can move by a fifth with the machine.
 
 The other candidates, in order of size:
 
