@@ -101,7 +101,7 @@ In the lock time-out case each missing edge counts as a slip while tracking, so 
 
 ## Results
 
-The quadrature core (ring, replica bias, doubler, taps and dummies) is drawn, and every bench that holds it simulates its extracted netlist, with the wiring capacitance of the layout (C only). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on 132638b, SIGNOFF OPEN for the whole PLL and SIGNOFF PASS for the drawn core). The CI run on 4869c41, where the noise rows read the model bench's budget, gave every figure the same and ended in `tools/bench_times.py`, which found no log of the noise bench that signoff no longer ran; the commit after it takes the noise bench out of the sign-off configuration, and the later ones change only documents. Every figure of the benches that this design did not change came out exactly as in the CI run on d8fb63e. A table or paragraph that names another run carries that run's figures.
+The quadrature core (ring, replica bias, doubler, taps and dummies) is drawn, and every bench that holds it simulates its extracted netlist, with the wiring capacitance of the layout (C only). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The specification and project rows, the logic bench's figures and the CPU times come from the CI run of this design on a clean clone (`.ci/run` on 132638b, SIGNOFF OPEN for the whole PLL and SIGNOFF PASS for the drawn core). The CI run on 4869c41, where the noise rows read the model bench's budget, gave every figure the same and ended in `tools/bench_times.py`, which found no log of the noise bench that signoff no longer ran; the CI run on b7827d9, which takes the noise bench out of the sign-off configuration, passed with every figure the same again, and the commits after it change only documents. Every figure of the benches that this design did not change came out exactly as in the CI run on d8fb63e. A table or paragraph that names another run carries that run's figures.
 
 The loop bench's settling-run figures come from a behavioural oscillator and divider fitted at the corner to transistor runs of the extracted core, the output path and the dividers; its check run has every block as transistors, the extracted core included. The model's figures come from the real-number model with its parameters fitted to transistor runs of the blocks at the same corner (the ring and its gains from the extracted core). The noise lines are estimates from device noise through the linear loop.
 
@@ -349,7 +349,7 @@ In the CI run of this design the settling run locks at every corner with 5.34 to
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
-CPU of CI's own run of this design on a clean clone (`.ci/run` on 4869c41, 8 cores, nothing else running, one ngspice thread a run): 194.9 CPU minutes for `signoff run signoff/almquad.toml` and 3.8 for `signoff run signoff/quad_core.toml`, 198.7 in all, and 47 wall minutes for `.ci/run`. By bench, at tt, ss_hot and ff_cold: `loop` 23.9, 22.4 and 31.7; `model` 9.4, 8.6 and 9.3 (the noise budget's sources included); `ring` 5.3, 5.3 and 7.4; `int_dac_step` 2.9, 3.9 and 4.1; `hold` 1.2, 1.2 and 1.0; `duty` 39.3 for its 30 runs (1.0 to 1.6 a run); `flow` 5.3; `logic` 0.21; the decks and the sign-off's own steps the rest; the faults 58 s of wall time. The same design with the noise bench still in CI printed 250.6 in the CI run on 132638b, where every ngspice bench ran 14 to 50% slower than the same work on d8fb63e, so the figure moves by a fifth or more with the machine's load, and the run stands just under the 200 CPU minutes that a 2-core machine allows for (doc/notes/ci-cpu-over-budget.md). Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall time alone. The run before the pump row moved to its DC deck printed 202.4 CPU minutes (doc/notes/ci-cpu-budget.md).
+CPU of CI's own run of this design on a clean clone (`.ci/run` on b7827d9, 8 cores, nothing else running, one ngspice thread a run): 159.1 CPU minutes for `signoff run signoff/almquad.toml` and 3.9 for `signoff run signoff/quad_core.toml`, 163.0 in all, and 35 wall minutes for `.ci/run`. By bench, at tt, ss_hot and ff_cold: `loop` 17.9, 16.9 and 25.8; `model` 7.7, 7.2 and 7.8 (the noise budget's sources included); `ring` 4.8, 4.3 and 6.6; `int_dac_step` 2.6, 2.5 and 3.2; `hold` 1.0, 1.0 and 0.9; `duty` 33.5 for its 30 runs; `flow` 4.6; `logic` 0.24; the decks and the sign-off's own steps the rest. The same work printed 198.7 in the CI run on 4869c41 and 250.6 with the noise bench still in it on 132638b, where every ngspice bench ran 14 to 50% slower than on d8fb63e, so the figure moves by a fifth or more with the machine's load (doc/notes/ci-cpu-over-budget.md). Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall time alone. The run before the pump row moved to its DC deck printed 202.4 CPU minutes (doc/notes/ci-cpu-budget.md).
 
 ## Layout of the repository
 

@@ -27,3 +27,5 @@ The other candidates, in order of size:
 
 - The settling run's step: trtol 1 and a 500 ps cap halve its cost (7.8 CPU minutes a corner at tt), but the hunting row then reads 3.84 ps at tt against 3. The hunting window first needs to hold whole periods of the tracking limit cycle.
 - The duty bench's 30 runs (40.5 CPU minutes) are set again with the buffer's new converter.
+
+The CI run on b7827d9, the same work with the noise bench out of the configuration, printed 159.1 and 3.9 CPU minutes, 163.0 in all, with the loop bench at 17.9, 16.9 and 25.8.
