@@ -7,6 +7,10 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.getcwd())
+from tools import loop_figures  # noqa: E402
+from tools.waveform import WaveformError  # noqa: E402
+
 ROOT = os.getcwd()
 WORK = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow")
 SCRIPT = os.path.join(ROOT, "flow", "run.sh")
@@ -108,15 +112,14 @@ def power_mw(text):
     return watts * 1e3
 
 
-def committed_power(text):
-    """The figure of flow/logic_power.txt: comment lines, then one line of logic_power_mw."""
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    if not text.startswith("#") or len(lines) != 1:
-        fail("flow/logic_power.txt must hold its comment lines and one line of logic_power_mw")
-    match = re.fullmatch(rf"logic_power_mw = {NUMBER}", lines[0])
-    if not match:
-        fail(f"unparsed line in flow/logic_power.txt: {lines[0]}")
-    return float(match.group(1))
+def committed_power(path):
+    """The figure of flow/logic_power.txt, read as the loop bench reads it, below its generator's comment."""
+    if not read(path).startswith("#"):
+        fail(f"{path} must begin with the comment lines of its generator")
+    try:
+        return loop_figures.logic_power(path)
+    except WaveformError as error:
+        fail(str(error))
 
 
 def power_drift(fresh, committed):
@@ -179,7 +182,7 @@ def main():
         with open(POWER_FILE, "w") as handle:
             handle.write(power_file_text(power))
         return
-    drift = power_drift(power, committed_power(read(POWER_FILE)))
+    drift = power_drift(power, committed_power(POWER_FILE))
     if drift > POWER_TOLERANCE:
         fail(f"the logic's power has moved {100 * drift:.1f}% from flow/logic_power.txt; "
              "run make flow and commit the file")

@@ -99,16 +99,22 @@ def test_garbled_typical_report_fails(reports, edit):
 
 
 # COMMITTED POWER
-def test_committed_power_and_its_drift(reports):
-    committed = flow.committed_power(reports["logic_power.txt"])
+def power_file(tmp_path, text):
+    path = tmp_path / "logic_power.txt"
+    path.write_text(text)
+    return str(path)
+
+
+def test_committed_power_and_its_drift(reports, tmp_path):
+    committed = flow.committed_power(power_file(tmp_path, reports["logic_power.txt"]))
     assert committed == 3.441
     assert flow.power_drift(3.441269, committed) < 0.001
     assert flow.power_drift(3.441 * 1.06, committed) == pytest.approx(0.06)
     assert flow.power_drift(3.441 * 0.94, committed) == pytest.approx(0.06)
 
 
-def test_written_file_reads_back():
-    assert flow.committed_power(flow.power_file_text(3.4412)) == 3.441
+def test_written_file_reads_back(tmp_path):
+    assert flow.committed_power(power_file(tmp_path, flow.power_file_text(3.4412))) == 3.441
 
 
 @pytest.mark.parametrize("text", [
@@ -117,6 +123,6 @@ def test_written_file_reads_back():
     "# generated\nlogic_power = 3.441\n",
     "# generated\n",
 ])
-def test_garbled_power_file_fails(text):
+def test_garbled_power_file_fails(text, tmp_path):
     with pytest.raises(SystemExit):
-        flow.committed_power(text)
+        flow.committed_power(power_file(tmp_path, text))
