@@ -36,14 +36,17 @@ Xvr_diode vc vc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20
 
 * CURRENT MIX
 Xmix_ctat ns vc vdd vdd sky130_fd_pr__pfet_01v8 w=8.2 l=1 m=8 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ CTAT share
-Xmix_core ns vp vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=4 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ PTAT share, sized with the CTAT share for the flattest ring over the three corners
+Xmix_core ns vp vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=4 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ PTAT share
 Xmix_diode ns ns vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmix_sink vg ns vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmix_out vg vg vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ trims the outputs to 20 uA
 Xdecap_vg vg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ mirror gate decoupling, 1 pF
 
 * OUTPUT SOURCES
+* iband_ref adds a share of the core current to its copy of the mix, because at a fixed band current the
+* ring runs 11 to 13% slower at 125 C than at -40 C, more than the mix's own rise makes up.
 Xout_iband_ref iband_ref vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xout_iband_core iband_ref vp vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=4 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ sized for the flattest ring at ss_hot and ff_cold
 Xout_iprop_ref iprop_ref vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xout_idbl0 idbl0 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xout_idbl1 idbl1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
