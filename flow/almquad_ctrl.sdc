@@ -2,9 +2,9 @@
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 
 # The feedback clock is fastest in the band search at N = 8, in band 31 with the integral code at
-# its top, where the ring reaches 890.9 MHz at ff_cold (ring bench on the extracted core, CI run).
-# That is 111.4 MHz, and 8.9 ns is used.
-create_clock -name fb_clk -period 8.9 [get_ports fb_clk]
+# its top, where the ring reaches 971.2 MHz at ff_cold (ring bench on the extracted core, signoff
+# sim run of this design). That is 121.4 MHz, and 8.2 ns is used.
+create_clock -name fb_clk -period 8.2 [get_ports fb_clk]
 
 # pclk is taken as a 100 MHz APB clock, a usual figure for a host's peripheral bus and far below
 # the 700 MHz up to which the load watch in ref_monitor works.
@@ -69,6 +69,6 @@ set_false_path -from [get_clocks {ref_clk fb_clk}] -to [get_cells {u_regs.status
 # GRAY-CODED FEEDBACK COUNT
 # Bounded by one feedback period so that the synchroniser never sees two codes in flight. The top
 # bit comes from the binary count, with which synthesis merges it.
-set_max_delay 8.9 -ignore_clock_latency -from [get_clocks fb_clk] \
+set_max_delay 8.2 -ignore_clock_latency -from [get_clocks fb_clk] \
   -to [get_cells {u_band_search.gray_meta*}]
 set_false_path -hold -from [get_clocks fb_clk] -to [get_cells {u_band_search.gray_meta*}]

@@ -20,7 +20,7 @@ Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on t
 
 ## Logic
 
-The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `almquad_ctrl` as its top. It is lint-clean in `verilator --lint-only -Wall`, and `make synth` maps it to sky130_fd_sc_hd with Yosys (`read_slang`) in 25907 µm² of cells by the tt Liberty file, before placement. `make flow` runs `almquad_ctrl` through the stock OpenROAD flow for sky130hd into `build/flow` (`flow/run.sh`, with its configuration, SDC and hooks in `flow/`): 3273 cells in a core of 73454.2 µm² at 40% utilisation, routed with no violation, with 0.323 ns of setup slack at the slow corner and 0.118 ns of hold slack at the fast one on the layout's extraction with a 5% derate (`make flow` on this design). The SDC takes `pclk` at 100 MHz and the feedback clock at 8.9 ns, the ring's top at ff_cold divided by 8. Synchroniser first stages are cut as asynchronous, the Gray-coded feedback count is bounded at one feedback period, and the configuration fields that the reference domain reads without a synchroniser stay timed. `presetn` has no synchroniser, so the host must release it on a `pclk` edge.
+The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `almquad_ctrl` as its top. It is lint-clean in `verilator --lint-only -Wall`, and `make synth` maps it to sky130_fd_sc_hd with Yosys (`read_slang`) in 25907 µm² of cells by the tt Liberty file, before placement. `make flow` runs `almquad_ctrl` through the stock OpenROAD flow for sky130hd into `build/flow` (`flow/run.sh`, with its configuration, SDC and hooks in `flow/`): 3273 cells in a core of 73454.2 µm² at 40% utilisation, routed with no violation, with 0.323 ns of setup slack at the slow corner and 0.118 ns of hold slack at the fast one on the layout's extraction with a 5% derate (`make flow` on this design). The SDC takes `pclk` at 100 MHz and the feedback clock at 8.2 ns, the ring's top at ff_cold (971.2 MHz) divided by 8. Synchroniser first stages are cut as asynchronous, the Gray-coded feedback count is bounded at one feedback period, and the configuration fields that the reference domain reads without a synchroniser stay timed. `presetn` has no synchroniser, so the host must release it on a `pclk` edge.
 
 | Module | Clock | Does |
 |---|---|---|
