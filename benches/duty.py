@@ -8,7 +8,7 @@ import sys
 import time
 
 sys.path.insert(0, os.getcwd())
-from tools.duty import mean_code, search_step, threshold, window, worst  # noqa: E402
+from tools.duty import mean_code, read_samples, search_step, spread, threshold, window, worst  # noqa: E402
 from tools.waveform import WaveformError, column, edges, read_wrdata  # noqa: E402
 
 ROOT = os.getcwd()
@@ -37,20 +37,20 @@ BAND_SHARE = 0.78          # vtoi's band reference current, a quarter of one ban
 FAST_SHARE = 0.955         # int_dac at mid-code and half the proportional pair, into one fast tail
 
 # TIMING
-# 50 steps a period keep the duty within about 0.05% of a run at a third of the step.
-STEPS_PER_PERIOD = 50
+# 30 steps a period moved the duty by up to 0.15% against 50, so 40 are taken.
+STEPS_PER_PERIOD = 40
 PROBE_PERIODS = 11
 RING_RISES = 3             # ring periods at the end of the probe
-UNTRIMMED_RISE = 5
 UNTRIMMED_PERIODS = 4
-SETTLE = 0.7e-9            # trim or chop change to the window
+INPUT_SETTLE = 12          # periods from the operating point until the buffer's inputs have settled
+SETTLE = 2.0e-9            # trim or chop change to the window, 1.4 of the buffer's time constants
 WINDOW_PERIODS = 2         # one ring cycle, so both doubler edges count
 PRESET = 0.35e-9           # also lets the comparator inputs follow through the chopper
 CLOCK_HIGH = 1.2e-9        # comparator, SR latch and chop decode at ss_hot
 MARGIN = 0.15              # of a period, after the window's predicted last rise
 EXTENSIONS = 3
 READ = 0.8e-9              # the retiming flop's clock to output at ss_hot
-TRIMMED_PERIODS = 4
+TRIMMED_PERIODS = 2
 PRESET_NODES = ("avg_1", "avg", "mid", "ref")
 SAVE = "save clk_out xcore.ip xcore.in high xduty.avg xduty.avg_1 xduty.mid xduty.ref xduty.out_p xduty.out_m xduty.decision"
 
@@ -232,16 +232,9 @@ def record(session, name):
         raise SimulationError(str(error)) from None
 
 
-def measure(t, v, start, periods):
-    try:
-        return window(t, v, VDD / 2, start, periods)
-    except WaveformError as error:
-        raise SimulationError(f"clk_out: {error}") from None
-
-
 def start(session, iband, period, step, name):
     """Start a transient at RESET_CODE, stop after PROBE_PERIODS of the target and return the
-    frequency, the duty there and the last rise."""
+    frequency and the last rise of clk_out, None where it has not toggled."""
     session.send(f"alter iband dc = {BAND_SHARE * iband:.6e}", f"alter ifast dc = {FAST_SHARE * iband:.6e}",
                  "alter vpreset_on dc = 0", f"alter vclk_src dc = {VDD:g}")
     set_code(session, RESET_CODE)
@@ -269,10 +262,7 @@ def start(session, iband, period, step, name):
         rises = edges(t, v, VDD / 2, "rise", 0.0)
     except WaveformError as error:
         raise SimulationError(f"clk_out: {error}") from None
-    untrimmed = None
-    if len(rises) >= UNTRIMMED_RISE + UNTRIMMED_PERIODS:
-        untrimmed = measure(t, v, rises[UNTRIMMED_RISE - 1], UNTRIMMED_PERIODS)["duty"]
-    return frequency, untrimmed, rises[-1] if len(rises) else 0.0
+    return frequency, rises[-1] if len(rises) > UNTRIMMED_PERIODS else None
 
 
 def bias_for(target, history):
@@ -303,15 +293,20 @@ def window_after(session, name, first, periods, period):
     raise SimulationError(f"clk_out: {problem}")
 
 
-def decide(session, code, chop, now, period, name, offset, last_rise):
-    """One decision: code and chop, settle, preset the filters, clock the comparator and read.
+def first_rise(last_rise, changed, period):
+    """The first rise predicted from an earlier one at least SETTLE after the trim or chop changed."""
+    return last_rise + max(math.ceil((changed + SETTLE - last_rise) / period), 1) * period
+
+
+def evaluate(session, code, chop, changed, period, name, offset, last_rise):
+    """One decision up to the comparator's result: settle, window, preset the filters and clock.
 
     The window starts at the first rise after the settling time, predicted from an earlier rise,
-    so that the run stops just after the window's last rise.
+    so that the run stops just after the window's last rise. The chop decode has settled by the end
+    of the clock, so the decision is read there and the next code can be set while the retiming
+    flop's output is read.
     """
-    set_code(session, code)
-    set_chop(session, chop)
-    first = last_rise + math.ceil((now + SETTLE - last_rise) / period) * period
+    first = first_rise(last_rise, changed, period)
     slot = window_after(session, name, first, WINDOW_PERIODS, period)
     preset = slot["mean"] + (offset if chop else -offset)
     session.send(f"alter vpreset_avg_1 dc = {preset:.9g}", f"alter vpreset_avg dc = {preset:.9g}",
@@ -324,15 +319,23 @@ def decide(session, code, chop, now, period, name, offset, last_rise):
     out_p, out_m = session.values("out_p_level", "out_m_level")
     if min(out_p, out_m) > VDD / 2 or max(out_p, out_m) < VDD / 2:
         raise SimulationError(f"comparator unresolved at {now:.6e} (out_p {out_p:.3f} V, out_m {out_m:.3f} V)")
+    session.send("let decision_level = v(xduty.decision)[length(time)-1]")
+    decision = session.values("decision_level")[0] > VDD / 2
+    slot.update(code=code, chop=chop, high=decision)
+    return slot, now
+
+
+def confirm(session, now, decision):
+    """Let the clock fall, read the retiming flop after READ and fail unless it holds the decision."""
     session.send(f"alter vclk_src dc = {VDD:g}")
     now = session.run_to(now + READ)
     session.send("let high_level = v(high)[length(time)-1]",
                  "let decision_level = v(xduty.decision)[length(time)-1]")
-    level, decision = session.values("high_level", "decision_level")
-    if (level > VDD / 2) != (decision > VDD / 2):
-        raise SimulationError(f"detector output not settled at {now:.6e} (high {level:.3f} V, decision {decision:.3f} V)")
-    slot.update(code=code, chop=chop, high=level > VDD / 2)
-    return slot, now
+    level, settled = session.values("high_level", "decision_level")
+    if (level > VDD / 2) != decision or (settled > VDD / 2) != decision:
+        raise SimulationError(f"detector output not settled at {now:.6e} (high {level:.3f} V, "
+                              f"decision {settled:.3f} V, {int(decision)} at the clock's end)")
+    return now
 
 
 def frequency_run(session, target, history):
@@ -341,31 +344,52 @@ def frequency_run(session, target, history):
     name = f"clk_out_{tag(target)}.txt"
     for attempt in range(ATTEMPTS):
         iband = bias_for(target, history)
-        measured, untrimmed, last_rise = start(session, iband, period, step, name)
+        measured, last_rise = start(session, iband, period, step, name)
         history.append((iband, measured))
         print(f"{target / 1e9:g} GHz: {iband * 1e6:.3f} uA gives {measured / 1e9:.4f} GHz", file=sys.stderr)
-        if abs(measured / target - 1) < FREQUENCY_TOLERANCE and untrimmed is not None:
+        if abs(measured / target - 1) < FREQUENCY_TOLERANCE and last_rise is not None:
             break
     else:
         raise SimulationError(f"no bias within {FREQUENCY_TOLERANCE:.1%} of {target / 1e9:g} GHz "
                               f"in {ATTEMPTS} runs")
 
-    result = {"iband": iband, "frequency": measured, "untrimmed": untrimmed, "slots": []}
-    now = session.now()
+    # UNTRIMMED DUTY
+    # The buffer's coupling caps start from the operating point, so the probe's own cycles still
+    # carry the inputs' settling and the untrimmed window opens INPUT_SETTLE periods from the start.
     period = 1 / measured
+    first = last_rise + max(math.ceil((INPUT_SETTLE * period - last_rise) / period), 0) * period
+    untrimmed = window_after(session, name, first, UNTRIMMED_PERIODS, period)
+    result = {"iband": iband, "frequency": measured, "untrimmed": untrimmed["duty"], "slots": []}
+    last_rise = untrimmed["end"]
+
+    # SEARCH IN EACH CHOP STATE
+    # The next trial code is set as soon as the comparator has decided, so the buffer settles
+    # while the retiming flop is read. The chop changes only after that read.
+    now = session.now()
+    set_code(session, START_CODE)
+    set_chop(session, False)
+    changed = now
     for chop in (False, True):
         code, bit = START_CODE, START_BIT
         while bit:
-            slot, now = decide(session, code, chop, now, period, name, OFFSETS[target], last_rise)
+            slot, now = evaluate(session, code, chop, changed, period, name, OFFSETS[target], last_rise)
             last_rise = slot["end"]
             period = (slot["end"] - slot["start"]) / WINDOW_PERIODS
             result["slots"].append(slot)
             code, bit = search_step(code, bit, slot["high"])
+            if bit:
+                set_code(session, code)
+            changed = now
+            now = confirm(session, now, slot["high"])
         result["chop1" if chop else "chop0"] = code
+        if not chop:
+            set_code(session, START_CODE)
+            set_chop(session, True)
+            changed = now
     result["code"] = mean_code(result["chop0"], result["chop1"])
     set_code(session, result["code"])
     set_chop(session, False)
-    first = last_rise + math.ceil((now + SETTLE - last_rise) / period) * period
+    first = first_rise(last_rise, now, period)
     result["trimmed"] = window_after(session, name, first, TRIMMED_PERIODS, period)["duty"]
     result["thresholds"] = [threshold([(slot["duty"], slot["high"]) for slot in result["slots"]
                                        if slot["chop"] == chop]) for chop in (False, True)]
@@ -418,6 +442,18 @@ def main():
                   f"mean {slot['mean']:.5f} high {int(slot['high'])}", file=sys.stderr)
     report["untrimmed_pct"] = worst(untrimmed_all)
     report["trimmed_pct"] = worst(trimmed_all)
+
+    # SPREAD OVER THE SAMPLES RUN SO FAR
+    # A run is one sample, so each run adds its untrimmed duties to a file beside the corner's
+    # sample folders and prints the sigma over every sample recorded there. The last sample of a
+    # corner prints the sigma of them all.
+    record = os.path.join(os.path.dirname(OUT), f"untrimmed_{os.environ['SIGNOFF_CORNER']}.txt")
+    with open(record, "a") as handle:
+        handle.write(os.path.basename(OUT) + " " + " ".join(f"{value:.6f}" for value in untrimmed_all) + "\n")
+    samples = read_samples(record)
+    report["untrimmed_samples"] = len(samples)
+    if len(samples) > 1:
+        report["untrimmed_sigma_pct"] = spread(samples)
     if thresholds:
         report["threshold_pct"] = worst(thresholds)
     for name, value in report.items():

@@ -69,7 +69,10 @@ while index < 4
   let value = codes[index]
   alterparam code = $&value
   reset
-  tran 1p 7n
+  * The coupling caps start from the operating point, which is not the running one, so the measures
+  * wait 10 ns, 12 cycles, for the inputs' DC level to settle. A 5 ps step moves the duty by under
+  * 0.01% against 1 ps, at a quarter of the CPU time.
+  tran 5p 14n
   let vhalf = v(vdd)[0]/2
   let vlow = v(vdd)[0]*0.1
   let vhigh = v(vdd)[0]*0.9
@@ -78,7 +81,7 @@ while index < 4
   let t_rise = -1
   let t_fall = -1
   let t_next = -1
-  meas tran t_rise when v(clk_out)=$&vhalf rise=5
+  meas tran t_rise when v(clk_out)=$&vhalf rise=1 td=10n
   meas tran t_fall when v(clk_out)=$&vhalf fall=1 td=$&t_rise
   meas tran t_next when v(clk_out)=$&vhalf rise=1 td=$&t_fall
   if t_rise < 0 or t_fall < 0 or t_next < 0
@@ -93,14 +96,14 @@ while index < 4
     let tf_s = -1
     let qin = 0
     let isup = 0
-    meas tran tr_s trig v(clk_out) val=$&vlow rise=5 targ v(clk_out) val=$&vhigh rise=5
-    meas tran tf_s trig v(clk_out) val=$&vhigh fall=5 targ v(clk_out) val=$&vlow fall=5
-    meas tran isup avg i(vsup) from=2.5n to=5.83333n
+    meas tran tr_s trig v(clk_out) val=$&vlow rise=1 td=$&t_fall targ v(clk_out) val=$&vhigh rise=1 td=$&t_fall
+    meas tran tf_s trig v(clk_out) val=$&vhigh fall=1 td=$&t_rise targ v(clk_out) val=$&vlow fall=1 td=$&t_rise
+    meas tran isup avg i(vsup) from=10n to=13.33333n
     * Input capacitance is the charge into inp over one rising half period divided by the step, so it includes
-    * the follower Miller effect.
-    meas tran qin integ i(vsense_p) from=4.25n to=4.66667n
-    meas tran vin_start find v(inp) at=4.25n
-    meas tran vin_end find v(inp) at=4.66667n
+    * the Miller effect of the self-biased inverter.
+    meas tran qin integ i(vsense_p) from=10.91667n to=11.33333n
+    meas tran vin_start find v(inp) at=10.91667n
+    meas tran vin_end find v(inp) at=11.33333n
     if tr_s < 0 or tf_s < 0 or qin = 0 or isup = 0
       echo "error: edges, supply or input charge not measured"
       let valid = 0

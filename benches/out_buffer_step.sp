@@ -91,18 +91,18 @@ let high = 0
 let t_step = 0
 
 * SETTLED DUTY
-* Each settled duty comes from a static run, which starts from the operating point at its code. After
-* an 8-unit step the bias line needs about 20 cycles to bring the duty within 0.02%, far longer than
-* the step runs.
+* Each settled duty comes from a static run at its code. The buffer's coupling caps start from the
+* operating point, which is not the running one, so the duty is read after 12 cycles, where it has
+* settled within 0.02%. Every run below starts its step after the same 12 cycles.
 while index < 4
   let code = codes[index]
   alterparam code_from = $&code
   alterparam code_to = $&code
   reset
-  let t_stop = 4.2*period
+  let t_stop = 14.2*period
   tran 5p $&t_stop
   let vhalf = v(vdd)[0]/2
-  let t_start = 2*period
+  let t_start = 12*period
   let t_rise = -1
   let t_fall = -1
   let t_next = -1
@@ -135,7 +135,7 @@ while step < 3
   let distance[step] = -100
   let phase = 0
   while phase < phases
-    let t_step = (3 + phase/phases)*period
+    let t_step = (12 + phase/phases)*period
     alterparam t_step = $&t_step
     reset
     let t_stop = t_step + (cycles_after + 1.1)*period

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tools.duty import mean_code, search_step, threshold, window, worst
+from tools.duty import mean_code, read_samples, search_step, spread, threshold, window, worst
 from tools.waveform import WaveformError
 
 VDD = 1.8
@@ -130,3 +130,26 @@ def test_threshold_between_the_closest_decisions():
 def test_threshold_needs_both_decisions():
     assert threshold([(50.4, True), (48.8, True)]) is None
     assert threshold([(50.4, False)]) is None
+
+
+# SPREAD OVER SAMPLES
+
+def test_spread_is_the_widest_column():
+    rows = [[50.0, 49.0, 51.0], [51.0, 49.0, 50.0], [52.0, 49.0, 49.0]]
+    assert spread(rows) == pytest.approx(1.0)
+    assert spread([[49.0], [51.0]]) == pytest.approx(np.sqrt(2))
+
+
+def test_spread_needs_two_complete_samples():
+    with pytest.raises(WaveformError):
+        spread([[50.0, 49.0]])
+    with pytest.raises(WaveformError):
+        spread([[50.0, 49.0], [51.0]])
+    with pytest.raises(WaveformError):
+        spread([[50.0, np.nan], [51.0, 49.0]])
+
+
+def test_read_samples_keeps_one_row_a_sample(tmp_path):
+    path = tmp_path / "untrimmed_tt.txt"
+    path.write_text("tt_sample_2 51.0 49.5\ntt_sample_1 50.0 50.5\n\ntt_sample_2 51.0 49.5\n")
+    assert read_samples(path) == [[50.0, 50.5], [51.0, 49.5]]
