@@ -28,8 +28,11 @@ START_CODE = 16
 START_BIT = 16
 
 # BIAS SEARCH
-# Ring frequency goes about as the tail current to the 0.85
-IBAND_GUESS = 70e-6        # band current for 1.2 GHz out on the extracted core at tt
+# Ring frequency goes about as the tail current to the 0.85. The first guess at the sign-off corners
+# comes from their earlier runs, since a guess 2% off costs a whole probe, and any other corner
+# starts from the typical one.
+IBAND_GUESSES = {"tt": 68.3e-6, "ss_hot": 79.0e-6, "ff_cold": 64.5e-6}   # 1.2 GHz out, extracted core
+IBAND_GUESS = IBAND_GUESSES.get(os.environ["SIGNOFF_CORNER"], IBAND_GUESSES["tt"])
 TUNING_EXPONENT = 0.85
 FREQUENCY_TOLERANCE = 0.015
 ATTEMPTS = 5
@@ -43,7 +46,8 @@ PROBE_PERIODS = 11
 RING_RISES = 3             # ring periods at the end of the probe
 UNTRIMMED_PERIODS = 4
 INPUT_SETTLE = 12          # periods from the operating point until the buffer's inputs have settled
-SETTLE = 2.0e-9            # trim or chop change to the window, 1.4 of the buffer's time constants
+SETTLE = 1.2e-9            # trim or chop change to the window, the flop's read included
+FINAL_SETTLE = 4e-9        # before the trimmed window, which may follow a move of several units
 WINDOW_PERIODS = 2         # one ring cycle, so both doubler edges count
 PRESET = 0.35e-9           # also lets the comparator inputs follow through the chopper
 CLOCK_HIGH = 1.2e-9        # comparator, SR latch and chop decode at ss_hot
@@ -389,7 +393,7 @@ def frequency_run(session, target, history):
     result["code"] = mean_code(result["chop0"], result["chop1"])
     set_code(session, result["code"])
     set_chop(session, False)
-    first = first_rise(last_rise, now, period)
+    first = first_rise(last_rise, now + FINAL_SETTLE - SETTLE, period)
     result["trimmed"] = window_after(session, name, first, TRIMMED_PERIODS, period)["duty"]
     result["thresholds"] = [threshold([(slot["duty"], slot["high"]) for slot in result["slots"]
                                        if slot["chop"] == chop]) for chop in (False, True)]

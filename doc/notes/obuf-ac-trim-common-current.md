@@ -5,4 +5,4 @@ The first form of the self-biased converter kept the old trim array as it was: 3
 The mean of `convert` follows the DC level of its input, so a current drawn from the input moves the duty by about that current times the resistor over the supply, and the whole array's current must stay far below a volt over the resistor. We made two changes:
 
 - Each unit now draws from `in_n` while its bit is high and from `in_p` while it is low, so the common current is the same at every code and only the difference moves the duty. A higher code lengthens the high time, as before.
-- The units went to W 0.42 and L 3.3 (about 0.25 uA) and the resistor to about 31 kOhm. In the final design the range at tt is 43.0 to 58.0% at 1.2 GHz (`out_buffer` deck, schematic).
+- The units went to W 0.42 and L 3 (about 0.28 uA) and the resistor to about 31 kOhm. In the final design the range at tt is 42.3 to 58.7% at 1.2 GHz (`out_buffer` deck, schematic).
