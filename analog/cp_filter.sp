@@ -1,4 +1,4 @@
-.subckt cp_filter up dn hold m0 m1 icp_ref iprop_ref vprop vprop_ref vdd vss
+.subckt cp_filter up dn hold icp_ref iprop_ref vprop vprop_ref vdd vss
 
 * SWITCH DRIVE
 * Both paths use the same inv and nor2 cells so the pulse widths distort alike, and up runs one inverter
@@ -14,23 +14,12 @@ Xgate_dn dn_b hold vss vss vdd vdd dn_on sky130_fd_sc_hd__nor2_1
 Xinv_dn_on dn_on vss vss vdd vdd dn_off sky130_fd_sc_hd__inv_1
 
 * PUMP MIRRORS
-* The pump is set per mode because vtoi's full-scale input grows with the band current at the lock
-* point. icp_ref is about 18 uA at tt, and the base units give 44 uA at N = 8, with the m0 units 47 uA
-* at N = 10 and with the m1 units 49 uA at N = 12.
+* icp_ref is vtoi's copy of the band current, so one ratio serves every mode.
 * long L for matching
 XMn_cp_diode icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMn_dn_src ndn icp_ref vss vss sky130_fd_pr__nfet_01v8 w=9.65 l=2 m=2 ad=2.7985 as=2.7985 pd=19.88 ps=19.88
-XMn_dn_m0 ndn_m0 icp_ref vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.78 ps=4.78
-XMn_dn_m1 ndn_m1 icp_ref vss vss sky130_fd_pr__nfet_01v8 w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48
-XMn_up_feed nfeed icp_ref vss vss sky130_fd_pr__nfet_01v8 w=9.65 l=2 m=2 ad=2.7985 as=2.7985 pd=19.88 ps=19.88
-XMn_up_m0 nfeed_m0 icp_ref vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.78 ps=4.78
-XMn_up_m1 nfeed_m1 icp_ref vss vss sky130_fd_pr__nfet_01v8 w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48
-* mode switches, wide so the unit drains sit with the base units'
-XMn_dn_sw0 ndn m0 ndn_m0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn_dn_sw1 ndn m1 ndn_m1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn_up_sw0 nfeed m0 nfeed_m0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn_up_sw1 nfeed m1 nfeed_m1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wide for headroom at 50 uA
+XMn_dn_src ndn icp_ref vss vss sky130_fd_pr__nfet_01v8 w=11.125 l=2 m=2 ad=3.226 as=3.226 pd=22.83 ps=22.83 $ 2.78 icp_ref
+XMn_up_feed nfeed icp_ref vss vss sky130_fd_pr__nfet_01v8 w=11.125 l=2 m=2 ad=3.226 as=3.226 pd=22.83 ps=22.83
+* wide for headroom at 70 uA
 XMp_up_diode nfeed nfeed vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * same as diode
 XMp_up_src nup nfeed vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -92,10 +81,6 @@ Cw_dn_off dn_off vss 2f
 Cw_ndn ndn vss 2f
 Cw_nup nup vss 2f
 Cw_nfeed nfeed vss 2f
-Cw_ndn_m0 ndn_m0 vss 1f
-Cw_ndn_m1 ndn_m1 vss 1f
-Cw_nfeed_m0 nfeed_m0 vss 1f
-Cw_nfeed_m1 nfeed_m1 vss 1f
 Cw_vmid vmid vss 2f
 Cw_ntail ntail vss 1f
 Cw_nmirror nmirror vss 1f

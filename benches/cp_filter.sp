@@ -48,27 +48,19 @@ Xdrv_ref_release ref_src 0 0 vdd vdd ref_release sky130_fd_sc_hd__inv_2
 Xdrv_fb_release ref_src 0 0 vdd vdd fb_release sky130_fd_sc_hd__inv_2
 Xdrv_hold_release release_src 0 0 vdd vdd hold_release sky130_fd_sc_hd__inv_2
 
-* MODE
-* N = 12
-.param m0_level=0 m1_level=1
-Vmode0_src mode0_src 0 {(1-m0_level)*vdd}
-Vmode1_src mode1_src 0 {(1-m1_level)*vdd}
-Xdrv_mode0 mode0_src 0 0 vdd vdd mode0 sky130_fd_sc_hd__inv_2
-Xdrv_mode1 mode1_src 0 0 vdd vdd mode1 sky130_fd_sc_hd__inv_2
-
 * PHASE PATHS
 * ref leads fb by 200 ps (lead), fb leads ref by 200 ps (lag), aligned (lock), fb 10% slow with hold set,
 * and aligned with hold released half way through the run
 Xpfd_lead ref_lead fb_lead hold_low up_lead dn_lead vdd 0 pfd
-Xcp_lead up_lead dn_lead hold_low mode0 mode1 icp_lead iprop_lead vprop_lead vref_lead vdd 0 cp_filter
+Xcp_lead up_lead dn_lead hold_low icp_lead iprop_lead vprop_lead vref_lead vdd 0 cp_filter
 Xpfd_lag ref_lag fb_lag hold_low up_lag dn_lag vdd 0 pfd
-Xcp_lag up_lag dn_lag hold_low mode0 mode1 icp_lag iprop_lag vprop_lag vref_lag vdd 0 cp_filter
+Xcp_lag up_lag dn_lag hold_low icp_lag iprop_lag vprop_lag vref_lag vdd 0 cp_filter
 Xpfd_lock ref_lock fb_lock hold_low up_lock dn_lock vdd 0 pfd
-Xcp_lock up_lock dn_lock hold_low mode0 mode1 icp_lock iprop_lock vprop_lock vref_lock vdd 0 cp_filter
+Xcp_lock up_lock dn_lock hold_low icp_lock iprop_lock vprop_lock vref_lock vdd 0 cp_filter
 Xpfd_hold ref_hold fb_hold hold_high up_hold dn_hold vdd 0 pfd
-Xcp_hold up_hold dn_hold hold_high mode0 mode1 icp_hold iprop_hold vprop_hold vref_hold vdd 0 cp_filter
+Xcp_hold up_hold dn_hold hold_high icp_hold iprop_hold vprop_hold vref_hold vdd 0 cp_filter
 Xpfd_release ref_release fb_release hold_release up_release dn_release vdd 0 pfd
-Xcp_release up_release dn_release hold_release mode0 mode1 icp_release iprop_release vprop_release vref_release vdd 0 cp_filter
+Xcp_release up_release dn_release hold_release icp_release iprop_release vprop_release vref_release vdd 0 cp_filter
 
 * VTOI INPUT PAIR LOADS
 XMn_load_vprop_lead 0 vprop_lead 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,4 @@
-Charge pump currents in each mode, up and down matching, loop resistor and gain from icp_ref
+Charge pump currents, up and down matching, loop resistor and gain from icp_ref
 .include ../analog/cp_filter.sp
 
 .option method=trap
@@ -19,27 +19,19 @@ XMp_iprop_dn iprop_dn nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9
 XMp_icp_off icp_off nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMp_iprop_off iprop_off nref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* STATIC LEVELS AND MODE
+* STATIC LEVELS
 Vlow_src low_src 0 {vdd}
 Vhigh_src high_src 0 0
 Xdrv_static_high high_src 0 0 vdd vdd static_high sky130_fd_sc_hd__inv_2
 Xdrv_static_low low_src 0 0 vdd vdd static_low sky130_fd_sc_hd__inv_2
 
-* MODE
-* N = 12 unless a run selects another mode
-.param m0_level=0 m1_level=1
-Vmode0_src mode0_src 0 {(1-m0_level)*vdd}
-Vmode1_src mode1_src 0 {(1-m1_level)*vdd}
-Xdrv_mode0 mode0_src 0 0 vdd vdd mode0 sky130_fd_sc_hd__inv_2
-Xdrv_mode1 mode1_src 0 0 vdd vdd mode1 sky130_fd_sc_hd__inv_2
-
 * STATIC PUMPS
 * vprop of each is forced to the same voltage, so the resistor current is common and cancels
 * vprop_ref is forced too because the buffer output moves with the dump current, which would shift
 * the resistor current between instances
-Xcp_up static_high static_low static_low mode0 mode1 icp_up iprop_up vprop_up ref_force vdd 0 cp_filter
-Xcp_dn static_low static_high static_low mode0 mode1 icp_dn iprop_dn vprop_dn ref_force vdd 0 cp_filter
-Xcp_off static_low static_low static_low mode0 mode1 icp_off iprop_off vprop_off ref_force vdd 0 cp_filter
+Xcp_up static_high static_low static_low icp_up iprop_up vprop_up ref_force vdd 0 cp_filter
+Xcp_dn static_low static_high static_low icp_dn iprop_dn vprop_dn ref_force vdd 0 cp_filter
+Xcp_off static_low static_low static_low icp_off iprop_off vprop_off ref_force vdd 0 cp_filter
 Vref_force ref_force 0 {vdd/2}
 Vforce force_mid 0 {vdd/2}
 Vstep force force_mid 0
@@ -51,36 +43,9 @@ Vsense_off force vprop_off 0
 set num_threads=1
 
 * PUMP CURRENTS
-* Currents into each vprop pin in each mode at mid-rail, and at 0.2 V either side in N = 12's mode,
-* the mode of the phase paths in the cp_filter deck
-alterparam m0_level=0
-alterparam m1_level=0
-reset
+* Currents into each vprop pin at mid-rail and at 0.2 V either side. The pump has one ratio for every
+* mode, so the row's N = 12 figure is the gain at any N.
 dc Vstep -0.2 0.2 0.2
-let iup_n8_ua = (-i(Vsense_up)[1] + i(Vsense_off)[1])*1e6
-let idn_n8_ua = (i(Vsense_dn)[1] - i(Vsense_off)[1])*1e6
-echo "iup_n8_ua = $&iup_n8_ua"
-echo "idn_n8_ua = $&idn_n8_ua"
-alterparam m0_level=1
-alterparam m1_level=0
-reset
-dc Vstep -0.2 0.2 0.2
-let iup_n10_ua = (-i(Vsense_up)[1] + i(Vsense_off)[1])*1e6
-let idn_n10_ua = (i(Vsense_dn)[1] - i(Vsense_off)[1])*1e6
-echo "iup_n10_ua = $&iup_n10_ua"
-echo "idn_n10_ua = $&idn_n10_ua"
-alterparam m0_level=0
-alterparam m1_level=1
-reset
-dc Vstep -0.2 0.2 0.2
-let iup_n12_ua = (-i(Vsense_up)[1] + i(Vsense_off)[1])*1e6
-let idn_n12_ua = (i(Vsense_dn)[1] - i(Vsense_off)[1])*1e6
-echo "iup_n12_ua = $&iup_n12_ua"
-echo "idn_n12_ua = $&idn_n12_ua"
-* The pump's gain from icp_ref is the mirror ratio of its units, which sets the proportional gain
-* with the bias chain's icp_ref; the mean of the up and down pumps'
-let pump_gain_n12 = (iup_n12_ua/i(Vsense_icp_up)[1] + idn_n12_ua/i(Vsense_icp_dn)[1])/2e6
-echo "pump_gain_n12 = $&pump_gain_n12"
 let i_up = -i(Vsense_up) + i(Vsense_off)
 let i_dn = i(Vsense_dn) - i(Vsense_off)
 let mismatch = (i_up - i_dn)/((i_up + i_dn)/2)*100
@@ -91,6 +56,9 @@ let mismatch_pct = mismatch[1]
 let mismatch_low_pct = mismatch[0]
 let mismatch_high_pct = mismatch[2]
 let r_prop_kohm = r_prop/1e3
+* The pump's gain from icp_ref is the mirror ratio of its units, the mean of the up and down pumps'
+let pump_gain_n12 = (i_up[1]/i(Vsense_icp_up)[1] + i_dn[1]/i(Vsense_icp_dn)[1])/2
+echo "pump_gain_n12 = $&pump_gain_n12"
 echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"
 echo "mismatch_pct = $&mismatch_pct"

@@ -16,8 +16,9 @@ Iband iband 0 56u
 Iint vdd vbn 30u
 Irep vdd irep 20u
 Vhold hold 0 0
-Xvtoi iband icopy vprop vprop_ref hold vbb vbn vdd 0 vtoi
+Xvtoi iband icopy icp vprop vprop_ref hold vbb vbn vdd 0 vtoi
 Xcopy icopy icopy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpump icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xref_top vdd vprop_ref 0 sky130_fd_pr__res_high_po_0p35 l=20
 Xref_bottom vprop_ref 0 0 sky130_fd_pr__res_high_po_0p35 l=20
 Xprop vprop_ref vprop 0 sky130_fd_pr__res_high_po_0p35 l=10

@@ -451,7 +451,7 @@ def tail_lines(noise, band, code):
         "Vtail drain 0 1.0",
         "",
         "* PUMP AND FILTER",
-        "Xcp up dn hold m0 m1 icp_ref iprop_ref pump pump_ref vdd 0 cp_filter",
+        "Xcp up dn hold icp_ref iprop_ref pump pump_ref vdd 0 cp_filter",
         "Vup up 0 0",
         "Vdn dn 0 0",
         "Vm0 m0 0 0",
@@ -554,7 +554,7 @@ def pole_lines(noise, band, code):
     return lines + [
         "",
         "* PUMP AND FILTER",
-        "Xcp up dn hold m0 m1 icp_ref iprop_ref vprop vprop_ref vdd 0 cp_filter",
+        "Xcp up dn hold icp_ref iprop_ref vprop vprop_ref vdd 0 cp_filter",
         "Vup up 0 0",
         "Vdn dn 0 0",
         "Vm0 m0 0 0",
