@@ -7,7 +7,7 @@ Xband_tail band_d iband vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=39 ad=0.29 as=
 Xband_copy icopy iband vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ int_dac reference
 Xband_prop prop_bias iband vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.52 Iband
 * The pump reference is a copy of the band current, so Icp over the tail current is a fixed ratio.
-Xband_pump icp iband vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.26 Iband
+Xband_pump icp iband vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.22 Iband
 
 * BAND TAIL REFERENCE
 * A quarter of the ring's band tail, so the four band tails carry 3.12 Iband.
@@ -51,7 +51,7 @@ Xfeed_n source_n drive_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 m=4 ad=1.
 Xsink_p source_p prop_gate vss vss sky130_fd_pr__nfet_01v8 w=26 l=4 nf=2 ad=3.77 as=7.54 pd=28.58 ps=57.16 $ 0.52 Iband
 Xsink_n source_n prop_gate vss vss sky130_fd_pr__nfet_01v8 w=26 l=4 nf=2 ad=3.77 as=7.54 pd=28.58 ps=57.16
 * same type and width as the loop filter resistor, so the gain is their ratio
-Xdegen source_p source_n vss sky130_fd_pr__res_high_po w=1 l=11.8 $ 5.1 kOhm at tt
+Xdegen source_p source_n vss sky130_fd_pr__res_high_po w=1 l=9.8 $ 4.3 kOhm at tt
 Xprop_out vbn drive_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as feed pfet
 
 * FAST TAIL REFERENCE
