@@ -19,7 +19,7 @@ Xinv_dn_on dn_on vss vss vdd vdd dn_off sky130_fd_sc_hd__inv_1
 XMn_cp_diode icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMn_dn_src ndn icp_ref vss vss sky130_fd_pr__nfet_01v8 w=11.125 l=2 m=2 ad=3.226 as=3.226 pd=22.83 ps=22.83 $ 2.78 icp_ref
 XMn_up_feed nfeed icp_ref vss vss sky130_fd_pr__nfet_01v8 w=11.125 l=2 m=2 ad=3.226 as=3.226 pd=22.83 ps=22.83
-* wide for headroom at 70 uA
+* wide for headroom at 55 uA
 XMp_up_diode nfeed nfeed vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * same as diode
 XMp_up_src nup nfeed vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
