@@ -43,8 +43,8 @@ Xfollow_src_n drive_n follow_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 ad
 * lvt and wide for source headroom at ss, -40 C and 1.71 V
 Xfollow_p drive_p vprop source_p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xfollow_n drive_n vprop_ref source_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Short and lvt so the loop at drive_p closes near 35 MHz, yet l=1.5 keeps the copy's drift with
-* source_p under 2% of full scale past the clip.
+* Short and lvt so the loop at drive_p closes near 35 MHz. Past the clip source_p still rises with
+* vprop, and l=1.5 keeps the copy's rise from channel-length modulation under 2% of full scale.
 Xfeed_p source_p drive_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfeed_n source_n drive_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * long L so the sinks' output conductance adds little to the resistor's
