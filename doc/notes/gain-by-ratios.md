@@ -4,11 +4,11 @@ The linear loop crosses over at `2 pi fc = K_f * (Icp R) * G / I_tail * f_ref`, 
 
 - `vtoi` copies 0.22 Iband onto a new output `icp`, which feeds `cp_filter`'s `icp_ref` input. The pump mirrors it by 22.25 to 8, so Icp is 0.61 Iband, and I_tail is a fixed multiple of Iband apart from the integral code's share.
 - The differential pair of `vtoi` is replaced by two super source followers, one on `vprop` and one on `vprop_ref`, whose sources are joined by a res_high_po resistor of the filter resistor's width (4.3 kOhm, l=9.8). Each follower runs at a fixed 0.12 Iband, so its Vgs is fixed and the resistor carries `(vprop - vprop_ref) / R_d`. The feedback pfet on the `vprop` side supplies 0.4 Iband plus that current, and its copy drives `vbn`. G is then `1 / R_d` to within the followers' loop gain, and the crossover reduces to `K_f * 0.61 * (R / R_d) / (I_tail / Iband) * f_ref / 2 pi`.
-- The current clips at 0 and about 0.92 Iband, so `alpha` is 11% of the tail as before and the full-scale input is `alpha * R_d` times the tail over the followers' range (0.09 to 0.18 V).
+- The current clips at 0 and about 0.92 Iband, so `alpha` is 11% of the tail as before. The fitted full-scale input (`vprop_fs`), the resistor's drop at 0.4 Iband, is 0.06 to 0.18 V and grows with the band current as the pump does.
 
 `cp_filter`'s per-mode pump units and their switches are gone. They stepped the pump by 1.08 and 1.13 at N = 10 and 12 because the old pair's full-scale input grew with the band current at each N's lock point. The resistor-defined full scale now grows with Iband exactly as the pump does, so the units have no reason left, and the `m0` and `m1` ports of `cp_filter` went with them. The pump's gain from `icp_ref` is 2.74 in every mode (`cp_pump` deck at tt, schematic), inside the `pump_gain` row.
 
-`bias_gen` still makes `icp_ref` from its constant-gm and CTAT currents, but no block uses it. Every deck ties it to a diode on `icp_unused`, so that removing the output from `bias_gen` takes one line out of each deck.
+`bias_gen` still makes `icp_ref` from its constant-gm and CTAT currents, but no block uses it. Every deck that holds `vtoi` or `cp_filter` ties it to a diode on `icp_unused`, so that removing the output from `bias_gen` takes one line out of each deck.
 
 ## Gain over corners
 
@@ -23,18 +23,32 @@ These are the model bench's block fits (`signoff sim` of the model bench, model 
 | tt | 0.722, 0.708, 0.694 | 1.967, 1.943, 1.919 | 3.10 | 1.06 | 8.90 |
 | ss_hot | 0.699, 0.716, 0.730 | 1.927, 2.005, 2.092 | 3.42 | 1.34 | 9.17 |
 | ff_cold | 0.800, 0.786, 0.777 | 2.174, 2.147, 2.130 | 3.35 | 0.98 | 9.17 |
-| ss_cold_low | SSCL_KF | SSCL_FC | | | |
+| ss_cold_low | 0.602, 0.630, 0.624 | 1.576, 1.665, 1.667 | | | |
 | ff_hot_high | 0.797, 0.793, 0.810 | 2.201, 2.216, 2.278 | 3.87 | 1.29 | 10.14 |
-| tt at -40 C | TTM40_KF | TTM40_FC | TTM40_BW | TTM40_PK | TTM40_RJ |
-| tt at 125 C | TT125_KF | TT125_FC | TT125_BW | TT125_PK | TT125_RJ |
+| tt at -40 C | 0.693, 0.698, 0.677 | 1.868, 1.893, 1.853 | 2.89 | 1.19 | 9.56 |
+| tt at 125 C | 0.746, 0.752, 0.760 | 2.058, 2.091, 2.134 | 3.61 | 1.11 | 9.77 |
 
 The tt figures at -40 and 125 C come from a scratch configuration under `build/` with those two corners, the crossings' benches and no rows.
 
-Against the CI run of the previous design (1.62 to 1.89 MHz at the sign-off corners, 10.09% of spread over N at tt) the crossover is higher and flat over N within 2.5% at tt, 1.8% at ff_cold and 8.6% at ss_hot, where N = 12 locks in band 31 near the top of the integral range. What remains is K_f, which runs from SSCL_KFMIN at ss_cold_low to 0.810 at ff_hot_high. That is FCSPREAD of crossover from the lowest case to the highest.
+Against the CI run of the previous design (1.62 to 1.89 MHz at the sign-off corners, 10.09% of spread over N at tt) the crossover is higher and flat over N within 2.5% at tt, 2.1% at ff_cold and 8.6% at ss_hot, where N = 12 locks in band 31 near the top of the integral range. What remains is K_f, which runs from 0.602 at ss_cold_low to 0.810 at ff_hot_high, a ratio of 1.35, and the crossover follows it from 1.576 to 2.278 MHz (1.45). No single design value puts both crossings within 15%.
 
 ## Design crossover
 
-fc_design is FCD MHz. The crossover is set at the top that keeps the worst bandwidth at or under 4 MHz in every case: 3.87 MHz at ff_hot_high, the fastest K_f. FCD_REASON
+fc_design is 2.0 MHz. The gain is set at the top that keeps the worst bandwidth at or under 4 MHz in every case, which ff_hot_high, with the highest K_f, reaches first (3.87 MHz). Against 2.0 MHz the crossover deviates by at most:
+
+| Case | Worst of N of `abs(fc_N / fc_design - 1)` |
+|---|---|
+| tt | 4.1% (N = 12) |
+| ss_hot | 4.6% (N = 12) |
+| ff_cold | 8.7% (N = 8) |
+| ss_cold_low | **21.2%** (N = 8) |
+| ff_hot_high | 13.9% (N = 12) |
+| tt at -40 C | 7.4% (N = 12) |
+| tt at 125 C | 6.7% (N = 12) |
+
+A lower design value would take ff_hot_high past 15% before it brought ss_cold_low inside (1.96 MHz gives 16.2% and 19.6%), so 2.0 MHz leaves the slow-cold crossing as the one miss. Closing it needs K_f flatter in the ring, or a gain that tracks K_f, which a ratio of like devices cannot do.
+
+The integral corner at 5 ps of sampler jitter, `gamma * Ki * sqrt(2/pi) / sigma` over the proportional gain, is 278 to 308 kHz, which is 0.122 to 0.159 of the crossover (fitted gamma and crossover of the same runs). It is over 0.15 at tt (0.153 to 0.158) and at ss_hot for N = 8 (0.159), as it was before this change (0.146 to 0.170), and the bandwidth at ff_hot_high leaves no room to raise the crossover.
 
 ## Poles
 
@@ -43,19 +57,19 @@ fc_design is FCD MHz. The crossover is set at the top that keeps the worst bandw
 | Ripple (`fit_ripple_pole_mhz`) | 11.8 | 8.9 | 15.8 | 8.7 |
 | `vbn` at N = 8, 10, 12 (`fit_vbn_pole_mhz`) | 15.2, 19.1, 22.8 | 14.3, 17.8, 21.2 | 17.1, 21.1, 25.0 | 14.1, 17.5, 20.3 |
 | Replica, the ring's step less the known poles (`fit_replica_pole_mhz`) | 46.7 | 27.7 | 65.6 | 26.3 |
-| Ring's proportional step at band 16 (`ring.prop_step_pole_mhz`) | RINGPOLE | | | |
+| Ring's proportional step at band 16 (`ring.prop_step_pole_mhz`), `vbn` and replica in cascade | 10.52 | RINGSS | | |
 
-The integral corner at 5 ps of sampler jitter moves down against the crossover as the crossover rises, so it stays under the 0.15 fc that the plan asks wherever it was before.
+The other cases fall between these: the `vbn` pole is lowest at tt at 125 C (13.1 MHz at N = 8) and the ripple pole at ff_hot_high. At ss_cold_low the fits measured the ripple pole at 16.1 MHz and the `vbn` pole at 16.2 to 24.6 MHz before they stopped.
 
 ## Costs
 
-- The bias chain line (`budget_bias_chain_ps`) reads 3.85, 3.91 and 4.22 ps at tt, ss_hot and ff_cold, against 3.33, 3.15 and 3.57 in the CI run of the previous design. The shared noise of the chain into two tails is unchanged at 10 kHz but 8% higher at 100 kHz and 35% higher from 1 MHz up (`.noise` of the model bench's chain deck at the N = 12 lock point at tt with the old and the new `vtoi`, schematic). The followers put four devices in series with the static 0.4 Iband (the vprop-side sink and source, the feedback pfet and its copy), against the old pair's tail and one pfet mirror. Random jitter still falls, because the higher crossover lowers every oscillator-side line.
-- The followers' loop adds a pole near 35 MHz, so the `vbn` pole is 14 to 25 MHz where the old pair's one-tail response reached 48 MHz.
+- The bias chain line (`budget_bias_chain_ps`) reads 3.85, 3.91 and 4.22 ps at tt, ss_hot and ff_cold, against 3.33, 3.15 and 3.57 in the CI run of the previous design. The shared noise of the chain into two tails is unchanged at 10 kHz but 8% higher at 100 kHz and 35% higher from 1 MHz up (`.noise` of the model bench's chain deck at the N = 12 lock point at tt with the old and the new `vtoi`, schematic). The noise of four devices reaches `vbn` in full (the vprop-side sink and source, the feedback pfet and its copy), where the old pair passed half its tail's and one pfet mirror's. Random jitter still falls (`rj_ps` 8.90, 9.17 and 9.17 ps against 9.29, 9.31 and 9.81), because the higher crossover lowers every oscillator-side line.
+- The followers' loop adds a pole near 35 MHz, so the `vbn` pole is 13 to 27 MHz where the old pair's one-tail response reached 48 MHz. The ring bench's step at band 16 has its pole at 10.52 MHz at tt against 12.07 MHz in the CI run of the previous design (extracted core), and at band 31 and code 1023 at 14.85 against 15.55 MHz.
 - Past the clip the current still rises by 1.4 to 1.7% of full scale from 0.4 to 0.5 V at ff_hot_high (block fits), close to the 2% that the model's fit allows.
 
 ## Pump fault
 
-`tests/faults/cp_filter_pump_double.patch` draws both pump mirrors with four units where two set the pump. On a patched copy at tt FAULT_TEXT
+`tests/faults/cp_filter_pump_double.patch` draws both pump mirrors with four units where two set the pump. On a patched copy at tt the block fits read 51.8, 68.5 and 85.1 uA of pump current at N = 8, 10 and 12 and a crossover of 3.91, 3.86 and 3.80 MHz, 90 to 96% over the 2.0 MHz design value (`signoff sim` of the model bench on the patched copy, outside CI, model fitted to the extracted core). The same run misses the bandwidth row with 6.76 MHz and reads 1.17 dB of peaking and 6.63 ps of random jitter.
 
 ## Open points
 
