@@ -65,7 +65,7 @@ The other cases fall between these: the `vbn` pole is lowest at tt at 125 C (13.
 
 - The bias chain line (`budget_bias_chain_ps`) reads 3.85, 3.91 and 4.22 ps at tt, ss_hot and ff_cold, against 3.33, 3.15 and 3.57 in the CI run of the previous design. The shared noise of the chain into two tails is unchanged at 10 kHz but 8% higher at 100 kHz and 35% higher from 1 MHz up (`.noise` of the model bench's chain deck at the N = 12 lock point at tt with the old and the new `vtoi`, schematic). The noise of four devices reaches `vbn` in full (the vprop-side sink and source, the feedback pfet and its copy), where the old pair passed half its tail's and one pfet mirror's. Random jitter still falls (`rj_ps` 8.90, 9.17 and 9.17 ps against 9.29, 9.31 and 9.81), because the higher crossover lowers every oscillator-side line.
 - The followers' loop adds a pole near 35 MHz, so the `vbn` pole is 13 to 27 MHz where the old pair's one-tail response reached 48 MHz. The ring bench's step at band 16 has its pole at 10.52 MHz at tt and 7.98 MHz at ss_hot, against 12.07 and 9.81 MHz in the CI run of the previous design, and at band 31 and code 1023 at 14.85 and 10.28 MHz against 15.55 and 11.01 MHz (`signoff sim` of the ring bench, extracted core). The pole at ss_hot and band 16 was already a listed miss of the 10 MHz rule, and it is now further under.
-- At balance the copy puts about 1.8 uA more into the fast tail than the old pair did at tt (DC sweep above), so the ring bench's lock code for 600 MHz moved from 502 to 486 at tt. The ring bench's drift margin reads 1.347% at tt and 0.118% at ss_hot, against 1.596 and 0.214% in the CI run of the previous design (`signoff sim` of the ring bench, extracted core). The share of the followers' own temperature behaviour in that change was not traced.
+- At balance the copy puts 1.3 uA more into one fast tail than the old pair did at tt (65.8 against 64.5 uA in the DC sweep above), so the ring bench's lock code for 600 MHz moved from 502 to 486 at tt. The ring bench's drift margin reads 1.347% at tt and 0.118% at ss_hot, against 1.596 and 0.214% in the CI run of the previous design (`signoff sim` of the ring bench, extracted core). The share of the followers' own temperature behaviour in that change was not traced.
 - Past the clip the current still rises by 1.4 to 1.7% of full scale from 0.4 to 0.5 V at ff_hot_high (block fits), close to the 2% that the model's fit allows.
 
 ## Pump fault
