@@ -61,6 +61,10 @@ The integral corner at 5 ps of sampler jitter, `gamma * Ki * sqrt(2/pi) / sigma`
 
 The other cases fall between these: the `vbn` pole is lowest at tt at 125 C (13.1 MHz at N = 8) and the ripple pole at ff_hot_high. At ss_cold_low the fits measured the ripple pole at 16.1 MHz and the `vbn` pole at 16.2 to 24.6 MHz before they stopped.
 
+## Closed loop at tt
+
+The loop bench at tt (`signoff sim`, settling run with the behavioural oscillator fitted to the extracted core, check run with every block as transistors) locks with 7.39 ps of largest error and -5.58 ps of static phase error over the last 20 cycles and 1.57 ps rms of hunting over the last 40. The check run removes 77.2% of its start lag, and the model's step differs from it by 13.72% of the step at most, against 68.5% and 16.41% in the CI run of the previous design. The analog top draws 13.76 mW against 13.74 mW, so the power row reads 16.10 mW with the logic. `early` still takes one value over the last 20 cycles, as before.
+
 ## Costs
 
 - The bias chain line (`budget_bias_chain_ps`) reads 3.85, 3.91 and 4.22 ps at tt, ss_hot and ff_cold, against 3.33, 3.15 and 3.57 in the CI run of the previous design. The shared noise of the chain into two tails is unchanged at 10 kHz but 8% higher at 100 kHz and 35% higher from 1 MHz up (`.noise` of the model bench's chain deck at the N = 12 lock point at tt with the old and the new `vtoi`, schematic). The noise of four devices reaches `vbn` in full (the vprop-side sink and source, the feedback pfet and its copy), where the old pair passed half its tail's and one pfet mirror's. Random jitter still falls (`rj_ps` 8.90, 9.17 and 9.17 ps against 9.29, 9.31 and 9.81), because the higher crossover lowers every oscillator-side line.
