@@ -69,11 +69,10 @@ Xbuf_t30 t30 vss vss vdd vdd t30_q sky130_fd_sc_hd__buf_1
 Xbuf_chop chop vss vss vdd vdd chop_q sky130_fd_sc_hd__buf_1
 
 * BIAS, BAND AND INTEGRAL CURRENTS
-Xbias en_q iband_ref iprop_ref icp_unused idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd vss bias_gen
+Xbias en_q iband_ref iprop_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd vss bias_gen
 Xband b0_q b1_q b2_q b3_q b4_q iband_ref iband vdd vss band_dac
 Xint c0_q c1_q c2_q c3_q c4_q c5_q c6_q u0_q u1_q u2_q u3_q u4_q u5_q u6_q hold_q icopy vbn vdd vss int_dac
 Xvtoi iband icopy icp_ref vprop vprop_ref hold_q vbb vbn vdd vss vtoi
-Xdiode_icp_unused icp_unused icp_unused vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OSCILLATOR PATH
 * quadrature core, output buffer, duty detector and feedback divider

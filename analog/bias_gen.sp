@@ -1,4 +1,4 @@
-.subckt bias_gen en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd vss
+.subckt bias_gen en iband_ref iprop_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd vss
 
 * ENABLE
 Xinv_en en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
@@ -57,15 +57,6 @@ Xout_itap3 itap3 vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64
 Xout_ibuf ibuf vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xout_irep irep vg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* PUMP REFERENCE
-* icp_ref takes the core's current less a share of the CTAT current, not the flat mix, so Icp R rises
-* with temperature and slow process as vtoi's full-scale input does and the loop gain holds over corners.
-Xout_icp_core icp_ref vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 23.6 uA at tt
-Xicp_ctat_feed nctat vc vdd vdd sky130_fd_pr__pfet_01v8 w=8.2 l=1 m=10 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 5.3 uA at tt
-Xicp_ctat_diode nctat nctat vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xicp_ctat_sink icp_ref nctat vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xoff_nctat nctat enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * WIRE ESTIMATES
 Cw_enb enb vss 1f
 Cw_su su vss 1f
@@ -80,8 +71,6 @@ Cw_ns ns vss 3f
 Cw_vg vg vss 10f
 Cw_iband_ref iband_ref vss 20f
 Cw_iprop_ref iprop_ref vss 20f
-Cw_icp_ref icp_ref vss 20f
-Cw_nctat nctat vss 3f
 Cw_idbl0 idbl0 vss 20f
 Cw_idbl1 idbl1 vss 20f
 Cw_itap0 itap0 vss 20f

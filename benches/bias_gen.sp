@@ -8,12 +8,11 @@ Vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 Ven en_drive 0 dc {vdd} pwl(0 0 2u {vdd})
 Xr_en en_drive en 0 sky130_fd_pr__res_high_po w=1 l=30
 
-Xdut en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen
+Xdut en iband_ref iprop_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen
 
 * RECEIVING DIODES
 Vm_iband_ref iband_ref r_iband_ref 0
 Vm_iprop_ref iprop_ref r_iprop_ref 0
-Vm_icp_ref icp_ref r_icp_ref 0
 Vm_idbl0 idbl0 r_idbl0 0
 Vm_idbl1 idbl1 r_idbl1 0
 Vm_itap0 itap0 r_itap0 0
@@ -24,7 +23,6 @@ Vm_ibuf ibuf r_ibuf 0
 Vm_irep irep r_irep 0
 Xd_iband_ref r_iband_ref r_iband_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd_iprop_ref r_iprop_ref r_iprop_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd_icp_ref r_icp_ref r_icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd_idbl0 r_idbl0 r_idbl0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd_idbl1 r_idbl1 r_idbl1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd_itap0 r_itap0 r_itap0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -41,7 +39,6 @@ set num_threads=1
 op
 let iband_ref_ua = i(vm_iband_ref)*1e6
 let iprop_ref_ua = i(vm_iprop_ref)*1e6
-let icp_ref_ua = i(vm_icp_ref)*1e6
 let idbl0_ua = i(vm_idbl0)*1e6
 let idbl1_ua = i(vm_idbl1)*1e6
 let itap0_ua = i(vm_itap0)*1e6
@@ -60,7 +57,6 @@ let supply_v = v(vdd)
 set supply = $&supply_v
 echo "iband_ref_ua = $&iband_ref_ua"
 echo "iprop_ref_ua = $&iprop_ref_ua"
-echo "icp_ref_ua = $&icp_ref_ua"
 echo "idbl0_ua = $&idbl0_ua"
 echo "idbl1_ua = $&idbl1_ua"
 echo "itap0_ua = $&itap0_ua"

@@ -90,9 +90,9 @@ def deck():
         "* SUPPLY AND BIAS",
         "Vdd vdd 0 {vdd}",
         "Ven en 0 {vdd}",
-        "Xbias en iband_ref iprop_ref icp_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen",
+        "Xbias en iband_ref iprop_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen",
     ]
-    for net in ("iband_ref", "iprop_ref", "icp_ref"):
+    for net in ("iband_ref", "iprop_ref"):
         lines.append(f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58")
     lines += [
         "",

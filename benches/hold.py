@@ -95,13 +95,13 @@ def chain(registered):
     lines += [
         "",
         "* BIAS CHAIN",
-        "Xbias en_q iband_ref iprop_ref icp_unused idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd vss bias_gen",
+        "Xbias en_q iband_ref iprop_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd vss bias_gen",
         "Xband b0_q b1_q b2_q b3_q b4_q iband_ref iband vdd vss band_dac",
         f"Xint {code} hold_q icopy vbn vdd vss int_dac",
         "Xvtoi iband icopy icp_ref vprop vprop_ref hold_q vbb vbn vdd vss vtoi",
         "* bias outputs of the oscillator path end in nfet diodes",
         *[f"Xdiode_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-          for net in ("idbl0", "idbl1", "itap0", "itap1", "itap2", "itap3", "ibuf", "irep", "icp_unused")],
+          for net in ("idbl0", "idbl1", "itap0", "itap1", "itap2", "itap3", "ibuf", "irep")],
         "",
         "* PROPORTIONAL PATH",
         "Xpfd ref_clk fb hold_q up dn vdd vss pfd",

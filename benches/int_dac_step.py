@@ -102,11 +102,11 @@ def deck(codes, hold, title):
         "",
         "* BIAS AND BAND",
         *[f"Vb{i} b{i} 0 {{{(BAND >> i) & 1}*vdd}}" for i in range(5)],
-        "Xbias en iband_ref iprop_ref icp_unused idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen",
+        "Xbias en iband_ref iprop_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen",
         f"Xband {band_bits} iband_ref iband vdd 0 band_dac",
         "* unused bias outputs end in nfet diodes",
         *[f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-          for net in ("iprop_ref", "icp_ref", "icp_unused", "idbl0", "idbl1", "itap0", "itap1", "itap2", "itap3", "ibuf", "irep")],
+          for net in ("iprop_ref", "icp_ref", "idbl0", "idbl1", "itap0", "itap1", "itap2", "itap3", "ibuf", "irep")],
         "",
         "* DEVICE UNDER TEST AND VTOI",
         "Xdut c0_q c1_q c2_q c3_q c4_q c5_q c6_q u0_q u1_q u2_q u3_q u4_q u5_q u6_q hold icopy vbn vdd 0 int_dac",

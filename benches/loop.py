@@ -397,8 +397,7 @@ def fit_deck(title, band, int_code):
         *static_lines(levels),
         "",
         "* BIAS CHAIN AND HELD PROPORTIONAL FILTER",
-        f"Xbias l_en iband_ref iprop_ref icp_unused {currents} irep vdd 0 bias_gen",
-        "Xdiode_icp_unused icp_unused icp_unused 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"Xbias l_en iband_ref iprop_ref {currents} irep vdd 0 bias_gen",
         "Xband l_b0 l_b1 l_b2 l_b3 l_b4 iband_ref iband vdd 0 band_dac",
         "Xint " + " ".join(f"l_c{i}" for i in range(7)) + " " + " ".join(f"l_u{i}" for i in range(7))
         + " l_hold icopy vbn vdd 0 int_dac",

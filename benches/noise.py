@@ -100,14 +100,14 @@ def chain(band, code, vprop_offset=0.0, core=None):
     lines += [f"Vc{i} c{i} 0 {{{(code >> i) & 1}*vdd}}" for i in range(7)]
     lines += [f"Vu{i} u{i} 0 {{{int(i < units)}*vdd}}" for i in range(7)]
     lines += [
-        "Xbias en iband_ref iprop_ref icp_unused idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen",
+        "Xbias en iband_ref iprop_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen",
         "Xband b0 b1 b2 b3 b4 iband_ref iband vdd 0 band_dac",
         "Xint c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 hold icopy vbn vdd 0 int_dac",
         "Xvtoi iband icopy icp_ref vprop vprop_ref hold vbb vbn vdd 0 vtoi",
         "Vref vprop_ref 0 {vdd/2}",
         f"Vprop vprop vprop_ref {vprop_offset}",
     ]
-    unused = ("iprop_ref", "icp_ref", "icp_unused", "ibuf") + (() if core else CORE_BIAS)
+    unused = ("iprop_ref", "icp_ref", "ibuf") + (() if core else CORE_BIAS)
     lines += [f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
               for net in unused]
     if core:
@@ -248,9 +248,9 @@ def replica_noise(bias):
     lines = [f".include {HEADER}", f".include {NETLIST}", *ring.chain_includes(), ".option method=trap",
              "Vdd vdd 0 {vdd} ac 1", "Ven en 0 {vdd}",
              f"Vbb_held vbb_held 0 {bias['vbb']}", f"Vbn_held vbn_held 0 {bias['vbn']}",
-             f"Xbias en iband_ref iprop_ref icp_unused {' '.join(CORE_BIAS[1:])} ibuf irep vdd 0 bias_gen",
+             f"Xbias en iband_ref iprop_ref {' '.join(CORE_BIAS[1:])} ibuf irep vdd 0 bias_gen",
              *[f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-               for net in ("iband_ref", "iprop_ref", "icp_unused", "ibuf")],
+               for net in ("iband_ref", "iprop_ref", "ibuf")],
              *core_lines("vbb_held", "vbn_held")]
     control = ["op", 'echo "vbp = $&v(xcore.vbp)"',
                f"noise v(xcore.vbp) vdd dec 20 {F[0]:g} {F[-1]:g} 1", "setplot noise1",
@@ -280,16 +280,13 @@ def vbp_gain(band, code, vbp):
 
 # PROPORTIONAL PATH
 
-def proportional_path():
-    # The pump runs in N's mode on bias_gen's own references, whose current moves with the corner.
-    lines = [f".include {HEADER}", f".include {NETLIST}", *kit_cells(), ".option method=trap",
-             "Vdd vdd 0 {vdd} ac 1", "Vup up 0 0", "Vdn dn 0 0", "Vhold hold 0 0", "Ven en 0 {vdd}",
-             f"Vm0 m0 0 {{{int(N == 10)}*vdd}}", f"Vm1 m1 0 {{{int(N == 12)}*vdd}}",
-             f"Xbias en iband_ref iprop icp {' '.join(CORE_BIAS[1:])} ibuf irep vdd 0 bias_gen",
-             *[f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-               for net in ("iband_ref", *CORE_BIAS[1:], "ibuf", "irep")],
-             "Xcp up dn hold icp iprop vprop vprop_ref vdd 0 cp_filter",
-             "Eref ref_copy 0 vprop_ref 0 1"]
+def proportional_path(band, code):
+    # The pump takes vtoi's copy of the band current at the lock codes, as in the analog top.
+    held = ("Vref ", "Vprop ", "Xdiode_iprop_ref ", "Xdiode_icp_ref ")
+    lines = [line for line in chain(band, code) if not line.startswith(held)]
+    lines += ["Vup up 0 0", "Vdn dn 0 0",
+              "Xcp up dn hold icp_ref iprop_ref vprop vprop_ref vdd 0 cp_filter",
+              "Eref ref_copy 0 vprop_ref 0 1"]
     control = [f"noise v(vprop,vprop_ref) vdd dec 20 {F[0]:g} {F[-1]:g}", "setplot noise1",
                "set wr_singlescale", "set wr_vecnames", "wrdata prop_noise.txt onoise_spectrum"]
     run("prop_noise", lines, control)
@@ -373,7 +370,7 @@ def sources(band, code):
     vbp_slope = vbp_gain(band, code, vbp)
 
     # PROPORTIONAL PATH, DIVIDERS AND SAMPLER
-    s_vprop, icp, resistance, ripple_pole = proportional_path()
+    s_vprop, icp, resistance, ripple_pole = proportional_path(band, code)
     sigma_gate = gate_jitter()
 
     return {

@@ -112,7 +112,7 @@ def circuit(band, int_code, step_at=None, temp=None, supply=None):
         lines.append(f"Vu{i} u{i} 0 {{{bit}*{supply or 'vdd'}}}")
     lines += [
         "",
-        "Xbias en iband_ref iprop_ref icp_unused idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen",
+        "Xbias en iband_ref iprop_ref idbl0 idbl1 itap0 itap1 itap2 itap3 ibuf irep vdd 0 bias_gen",
         "Xband b0 b1 b2 b3 b4 iband_ref iband vdd 0 band_dac",
         "Xint c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 hold icopy vbn vdd 0 int_dac",
         "Xvtoi iband icopy icp_ref vprop vprop_ref hold vbb vbn vdd 0 vtoi",
@@ -120,7 +120,7 @@ def circuit(band, int_code, step_at=None, temp=None, supply=None):
         "",
         "* unused bias outputs end in their usual nfet diodes",
     ]
-    for net in ("iprop_ref", "icp_ref", "icp_unused", "ibuf"):
+    for net in ("iprop_ref", "icp_ref", "ibuf"):
         lines.append(f"Xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58")
     lines += [
         "",
