@@ -68,7 +68,9 @@ HOST_EDGES = 24
 PRE_EDGE_SPACING = 1.5e-9
 ALIGN_TIME = 4e-9
 REF_DELAY = 16e-9
-START_LAG = 5e-9
+# About 1.2 ns at the first compared edge, over twice the start error row's 500 ps. A lag of 5 ns took
+# some ten more cycles to pull in.
+START_LAG = 1.5e-9
 
 FIT_STEP = 32          # integral LSBs each side of the centre code for the oscillator fit
 FIT_TIME = 22e-9       # fit runs; the ring is read from FIT_FROM on
@@ -85,7 +87,8 @@ CHECK_OFFSET = 200e-12
 # phase as much as the proportional path does
 CHECK_CODE_OFFSET = -6
 CHECK_RELEASE = REF_DELAY    # the check run's releasing reference edge
-MODEL_PHASE = 0.3            # first reference edge of the model's cold start, in periods after reset
+MODEL_CODE_TOLERANCE = 0.5  # LSB between the moved model's lock code and the settling run's
+MAX_MOVES = 4
 RELEASE_MARGIN = 1e-9   # the first feedback edge at least this long after it starts the check
 
 # The sensing tails' gates take vbb and vbn through a 2 ns RC, so that they read the lines' mean under
@@ -572,12 +575,15 @@ def model_run(name, case, params, arguments, required):
     return values, steps
 
 
-def model_coldstart(name, params):
-    """The model's cold start at DIVIDE; its figures, or an exit when it does not lock."""
-    locked, steps = model_run(name, "coldstart", params, [f"+phase={MODEL_PHASE}"],
+def model_preset(name, params, band, int_code):
+    """The model locked at DIVIDE from a preset band and code; its figures, or an exit when it does not
+    lock in that band."""
+    locked, steps = model_run(name, "preset", params, [f"+band={band}", f"+code={int_code}"],
                               ["lock_us", "band", "code_mean", "static_phase_ps"])
     if locked["lock_us"] < 0:
-        sys.exit(f"model cold start: no lock in the run, see {OUT}/{name}.log")
+        sys.exit(f"model lock: no lock in the run, see {OUT}/{name}.log")
+    if int(locked["band"]) != band:
+        sys.exit(f"model lock: preset in band {band}, locked in band {int(locked['band'])}, see {OUT}/{name}.log")
     return locked, steps
 
 
@@ -658,6 +664,17 @@ def main():
         names.update({name: "whole loop on transistors" for name in loop})
         power_run = "whole loop on transistors, last 20 cycles"
     else:
+        # MODEL LOCK POINT IN THE START BAND
+        # The model locks from the start codes with its band held, and the settling run starts from its
+        # lock code, so that the integral path has a few LSB to go where the start codes leave it more
+        before = child_cpu()
+        first, _ = model_preset("model_preset_fit", params, band, int_code)
+        model_cpu = child_cpu() - before
+        int_code = int(round(first["code_mean"]))
+        figures["settle_start_code"] = int_code
+        names["settle_start_code"] = ("integral code the settling run starts from, the model's lock code in "
+                                      "start_band as fitted (model)")
+
         # SETTLING RUN
         fit = fit_oscillator(band, int_code)
         fits = 1
@@ -700,38 +717,30 @@ def main():
         # MODEL LOCK POINT, SET ON THE SETTLING RUN'S
         # The ring deck's frequency at the lock code, which f_point takes, and the closed transistor
         # loop's lock code differ by a few LSB, and each LSB moves the phase by gamma * T (about 4 ps)
-        # every cycle, 40 ps over the ten compared cycles. So the model's ring is moved by gamma times
-        # the difference of the two lock codes, and the check run and the model's step then start the
-        # same number of LSB below their own lock codes.
+        # every cycle, 40 ps over the ten compared cycles. So the model's ring is moved by gamma times the
+        # difference of the two lock codes, in the settling run's band, until the model locks on the
+        # settling run's code. The check run and the model's step then start from the same band and code.
         before = child_cpu()
-        first, _ = model_coldstart("model_coldstart_fit", params)
         gamma = fitted[f"fit_gamma_ppm_n{DIVIDE}"] * 1e-6
-        trim = math.exp(gamma * (first["code_mean"] - code))
-        # Codes of two bands do not compare, so a model locked in another band is moved by the
-        # fitted band ratio as well, to put its ring at the target on the settling run's band and code.
-        first_band = int(first["band"])
-        if first_band != band:
-            base = fitted["fit_band_base"]
-            trim *= ((base + first_band) / (base + band)) ** fitted[f"fit_kf_n{DIVIDE}"]
-            print(f"model: locked in band {first_band} as fitted, the settling run in band {band}; the move "
-                  f"takes the band ratio too", file=sys.stderr)
+        locked = first
+        trim = 1.0
+        moves = 0
+        failures = int(first["failures"])
+        while abs(locked["code_mean"] - code) > MODEL_CODE_TOLERANCE and moves < MAX_MOVES:
+            trim *= math.exp(gamma * (locked["code_mean"] - code))
+            moves += 1
+            locked, _ = model_preset(f"model_preset_{moves}", {**params, "f_point": params["f_point"] * trim},
+                                     band, int(round(code)))
+            failures += int(locked["failures"])
+        if abs(locked["code_mean"] - code) > MODEL_CODE_TOLERANCE:
+            print(f"model: {moves} moves leave its lock code at {locked['code_mean']:.2f} against the settling "
+                  f"run's {code:.2f}, so the comparison starts off the model's lock point", file=sys.stderr)
         params = {**params, "f_point": params["f_point"] * trim}
-        locked, _ = model_coldstart("model_coldstart", params)
-        model_cpu = child_cpu() - before
-        model_band = int(locked["band"])
+        model_cpu += child_cpu() - before
         model_static = locked["static_phase_ps"] * 1e-12
 
         # CHECK RUN FROM NEAR THE MODEL'S LOCK POINT
-        # The check run takes the settling run's band. Where the model locks in another band, it starts
-        # from the settling run's code instead of the model's, because the model's band law is a few LSB
-        # off the ring's (24 LSB at ff_cold).
-        model_check_code = int(round(locked["code_mean"])) + CHECK_CODE_OFFSET
-        if model_band == band:
-            check_code = model_check_code
-        else:
-            check_code = int(round(code)) + CHECK_CODE_OFFSET
-            print(f"model: locked in band {model_band}, the settling run in band {band}; the check run "
-                  f"starts from the settling run's code, the model's step from its own", file=sys.stderr)
+        check_code = int(round(locked["code_mean"])) + CHECK_CODE_OFFSET
         check_run(band, check_code, None, "align")
         first_rise, release_cycles = check_start(model_static)
         check_run(band, check_code, first_rise)
@@ -752,7 +761,7 @@ def main():
 
         # MODEL STEP FROM THE SAME START
         before = child_cpu()
-        arguments = [f"+band={model_band}", f"+code={model_check_code}", f"+lag_ps={transistor[0] * 1e12:.4f}",
+        arguments = [f"+band={band}", f"+code={check_code}", f"+lag_ps={transistor[0] * 1e12:.4f}",
                      f"+cycles={CHECK_CYCLES}"]
         stepped_values, stepped = model_run("model_step", "step", params, arguments, [])
         model_cpu += child_cpu() - before
@@ -772,8 +781,7 @@ def main():
             print(f"step {k} {ours * 1e12:.3f} {theirs * 1e12:.3f} {our_code:.0f} {their_code}", file=sys.stderr)
 
         compared = {"step_mismatch_pct": mismatch, "step_code_mismatch_lsb": code_difference,
-                    "step_ps": step * 1e12, "check_code": check_code,
-                    "model_check_code": model_check_code, "model_band": model_band,
+                    "step_ps": step * 1e12, "check_code": check_code, "model_moves": moves,
                     "model_code": locked["code_mean"], "model_static_phase_ps": model_static * 1e12,
                     "settled_code": code, "model_fit_code": first["code_mean"],
                     "model_ring_trim_ppm": (trim - 1) * 1e6}
@@ -785,21 +793,18 @@ def main():
                                   f"(check run and model)"),
             "step_code_mismatch_lsb": (f"largest |transistor - model| integral DAC code over reference edges "
                                        f"0 to {CHECK_CYCLES}, read 1 ns ahead of each (check run and model)"),
-            "check_code": (f"integral start code of the check run in start_band, the model's lock code "
-                           f"{CHECK_CODE_OFFSET:+d} LSB, or the settled code {CHECK_CODE_OFFSET:+d} LSB where "
-                           f"the model locked in another band (model or settling run)"),
-            "model_check_code": (f"integral start code of the model's step, its lock code "
-                                 f"{CHECK_CODE_OFFSET:+d} LSB (model)"),
+            "check_code": (f"integral start code of the check run and of the model's step in start_band, "
+                           f"the moved model's lock code {CHECK_CODE_OFFSET:+d} LSB (model)"),
             "step_ps": "check run's first phase error less the model's static phase (check run and model)",
-            "model_band": "band of the fitted model's cold start, taken by its step run (model)",
-            "model_code": ("mean integral code of the model's cold start over its last 64 cycles, with its "
-                           "ring moved by model_ring_trim_ppm (model)"),
+            "model_code": ("mean integral code of the model locked in start_band from preset codes, over its "
+                           "last 64 cycles, with its ring moved by model_ring_trim_ppm (model)"),
             "model_fit_code": ("the same with the ring as fitted, before the move onto the settling run's "
                                "lock code (model)"),
-            "model_ring_trim_ppm": ("move of the model's ring frequency, gamma times model_fit_code less "
-                                    "settled_code (model and settling run)"),
-            "model_static_phase_ps": "mean fb - ref of the model's cold start over its last 64 "
-                                     "cycles, ring moved (model)",
+            "model_ring_trim_ppm": ("move of the model's ring frequency, gamma times the model's lock code "
+                                    "less settled_code at each move (model and settling run)"),
+            "model_moves": (f"moves of the model's ring until its lock code is within "
+                            f"{MODEL_CODE_TOLERANCE:g} LSB of settled_code, at most {MAX_MOVES} (model)"),
+            "model_static_phase_ps": "mean fb - ref of the moved model's lock over its last 64 cycles (model)",
             "settled_code": "mean integral code over the settling run's last 40 cycles (settling run)",
         })
         for name, value in fitted.items():
@@ -807,8 +812,8 @@ def main():
                 sys.exit(f"model fit: figure {name} is the loop bench's own")
             figures[name] = value
             names[name] = "block fits of the model (transistor block runs)"
-        figures["model_failures"] = int(first["failures"] + locked["failures"] + stepped_values["failures"])
-        names["model_failures"] = "assertion failures of the model's two cold starts and step run (model)"
+        figures["model_failures"] = failures + int(stepped_values["failures"])
+        names["model_failures"] = "assertion failures of the model's preset locks and step run (model)"
 
         extra = {"fit_code_a": fit["codes"][0], "fit_code_b": fit["codes"][1],
                  "fit_f_a_mhz": fit["f_a"] / 1e6, "fit_f_b_mhz": fit["f_b"] / 1e6,

@@ -19,6 +19,7 @@ module model_bench;
 
   // CHECK RUN SETTINGS, AS THE LOOP BENCH'S HOST
   localparam logic [7:0] PHASE_SETTLE = 8'd1;
+  localparam logic [7:0] SETTLE_PHASE = 8'd11;      // the settling run's host
   localparam logic [7:0] KI_ACQUIRE = 8'd64;
   localparam logic [7:0] KI_TRACK = 8'd1;
   localparam logic [4:0] TRIM_CODE = 5'd15;
@@ -143,6 +144,8 @@ module model_bench;
     ref_edges++;
   end
 
+  logic [4:0] forced_band;
+
   // EDGE PAIRS
   // Each rising reference edge is paired at the falling edge with the nearest rising fb edge
   // within half a period, and the error goes into a window of the last MEAN_CYCLES cycles.
@@ -229,19 +232,13 @@ module model_bench;
     repeat (HELD_CYCLES) @(posedge ref_clk);
   endtask
 
-  // COLD START
-  task automatic coldstart_case(input int ratio);
-    real phase;
-    real lock_us;
+  // LOCK POINT
+  // Means over the last MEAN_CYCLES compared edges, HELD_CYCLES after lock
+  task automatic lock_point(input real lock_us);
     real error_sum;
     real code_sum;
     int pairs;
 
-    phase = 0.0;
-    void'($value$plusargs("phase=%f", phase));
-    if (phase < 0.0 || phase > 1.0) $fatal(1, "phase %f is outside 0 to 1", phase);
-    power_on(ratio, phase * REF_PERIOD);
-    wait_lock(lock_us);
     repeat (HELD_CYCLES) @(posedge ref_clk);
     @(pair_made);
 
@@ -263,6 +260,55 @@ module model_bench;
     // A cycle with no fb edge near the reference leaves no static phase to give.
     if (pairs == MEAN_CYCLES) $display("static_phase_ps = %.3f", error_sum / MEAN_CYCLES);
     else $display("static_phase_ps = nan");
+  endtask
+
+  // COLD START
+  task automatic coldstart_case(input int ratio);
+    real phase;
+    real lock_us;
+
+    phase = 0.0;
+    void'($value$plusargs("phase=%f", phase));
+    if (phase < 0.0 || phase > 1.0) $fatal(1, "phase %f is outside 0 to 1", phase);
+    power_on(ratio, phase * REF_PERIOD);
+    wait_lock(lock_us);
+    lock_point(lock_us);
+  endtask
+
+  // PRESET LOCK
+  // The loop bench's settling run in the model: the band and integral code are written as its host
+  // writes them, with no band search, and the band reaches its DAC from time zero. A lock that walks
+  // off the band prints the band it ends in, which the caller must check.
+  task automatic preset_case(input int ratio);
+    int band_code;
+    int start_code;
+    real lock_us;
+
+    if (!$value$plusargs("band=%d", band_code) || band_code < 0 || band_code > 31)
+      $fatal(1, "preset needs +band=<0..31>");
+    if (!$value$plusargs("code=%d", start_code) || start_code < 0 || start_code > 1023)
+      $fatal(1, "preset needs +code=<0..1023>");
+
+    bias_start = 0.0;
+    forced_band = 5'(band_code);
+    force dut.u_band_dac.code = forced_band;
+    rst_n = 1'b0;
+    presetn = 1'b0;
+    #(REF_PERIOD);
+    presetn = 1'b1;
+    apb_write(ADDR_CTRL, {10'd0, 1'b0, 1'b1, 1'b1, mode_field(ratio), 1'b1});   // preset, no search, en
+    apb_write(ADDR_BAND, {11'd0, 5'(band_code)});
+    apb_write(ADDR_INT_PRESET, {6'd0, 10'(start_code)});
+    apb_write(ADDR_KI, {KI_TRACK, KI_ACQUIRE});
+    apb_write(ADDR_TIMING, {SETTLE_PHASE, 8'd0});                                    // no bias settle
+    apb_write(ADDR_TRIM, {11'd0, TRIM_CODE});
+    #(REF_PERIOD);
+    rst_n = 1'b1;
+    release_time = $realtime;
+    ref_start = $realtime + 0.3 * REF_PERIOD;
+    ref_run = 1'b1;
+    wait_lock(lock_us);
+    lock_point(lock_us);
   endtask
 
   // TRANSFER
@@ -401,7 +447,6 @@ module model_bench;
   // release, because the reference edge must come first. Each compared edge prints its phase
   // error and the integral DAC's code just ahead of it.
   real t_load_taken;                          // ps, ring edge that took the last load release
-  logic [4:0] forced_band;
 
   always @(negedge dut.u_divider.load_sync) t_load_taken = $realtime;
 
@@ -472,7 +517,7 @@ module model_bench;
     int ratio;
 
     read_parameters();
-    if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case=<coldstart|transfer|noise|step|drift>");
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case=<coldstart|preset|transfer|noise|step|drift>");
     if (!$value$plusargs("ratio=%d", ratio) || (ratio != 8 && ratio != 10 && ratio != 12))
       $fatal(1, "+ratio must be 8, 10 or 12");
 
@@ -481,6 +526,7 @@ module model_bench;
       "transfer": transfer_case(ratio);
       "noise": noise_case(ratio);
       "step": step_case(ratio);
+      "preset": preset_case(ratio);
       "drift": drift_case(ratio);
       default: $fatal(1, "unknown case %s", name);
     endcase

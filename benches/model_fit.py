@@ -19,11 +19,14 @@ UNITS = 7                  # thermometer units of 128 LSB
 BOUNDARIES = ((127, 128), (511, 512), (895, 896))
 SPAN_BANDS = (0, 8, 16, 24, 31)
 MODE_BITS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}   # m0, m1 of the divider and the pump
-SATURATED_V = 0.4
 SLOPE_V = 0.02
-# A proportional step 0.1 V beyond SATURATED_V must move the tail by less than this share of the
-# saturated change, or SATURATED_V is not yet at full scale.
+# First offsets of vprop against vprop_ref for the proportional path's full scale, widened upwards
+# until the tail stops moving
+SATURATION_SWEEP_V = (0.4, 0.5)
+# The step to the next offset must move the tail by less than this share of the change from zero
+# offset, or the tail is not yet at full scale
 SATURATION_MARGIN = 0.02
+SATURATION_BOUND_REASON = "the supply rail as far from vprop_ref as vprop can swing"
 FILTER_V = 0.1
 DRIFT_TEMPS = (-40, 125)
 FREQUENCY_CYCLES = (5, 9)
@@ -484,6 +487,49 @@ def point_codes(code, bracket):
     return sorted({0, MID_CODE, TOP_CODE, code, *bracket, *(value for pair in BOUNDARIES for value in pair)})
 
 
+def prop_tag(ratio, volts, sign):
+    return f"n{ratio}_prop{round(volts * 1e4)}_{'plus' if sign > 0 else 'minus'}"
+
+
+def prop_points(ring, supply, ratio, band, offsets):
+    """Tail points at band and mid-code with vprop each offset above and below vprop_ref."""
+    control = []
+    for volts in offsets:
+        for sign in (1, -1):
+            control += tail_point(ring, prop_tag(ratio, volts, sign), band, MID_CODE, supply, sign * volts)
+    return control
+
+
+def prop_tails(text, ratio, offsets):
+    found = {}
+    for volts in offsets:
+        for sign in (1, -1):
+            value = printed(text, f"tail_{prop_tag(ratio, volts, sign)}")
+            if value <= 0:
+                raise FitError(f"no tail current at {sign * volts:+g} V of vprop, N = {ratio}")
+            found[volts, sign] = value
+    return found
+
+
+def saturation(offsets, tails, zero, margin=SATURATION_MARGIN):
+    """First offset of a rising sweep at which the tail has stopped moving, and the tail there.
+
+    The tail is at full scale at an offset when the step to the next one moves it by at most margin
+    times its change from zero offset. Raises Unbracketed above when no offset of the sweep is.
+    """
+    offsets = _array(offsets, "offsets")
+    tails = _array(tails, "tail currents")
+    (zero,) = _finite(zero)
+    if len(offsets) != len(tails) or len(offsets) < 2 or np.any(np.diff(offsets) <= 0):
+        raise FitError("a saturation sweep needs two rising offsets or more, each with its tail current")
+    for k in range(len(offsets) - 1):
+        change = tails[k] - zero
+        if change != 0 and abs(tails[k + 1] - tails[k]) <= margin * abs(change):
+            return float(offsets[k]), float(tails[k])
+    raise Unbracketed(1, f"the tail still moves by more than {margin:.0%} of its change between "
+                         f"{offsets[-2]:g} and {offsets[-1]:g} V")
+
+
 def fit_tails(folder, noise, ring, supply, points):
     """Tail currents at each lock point (points maps N to band, code and bracketing codes) and across
     the bands, and the pump and filter."""
@@ -501,9 +547,7 @@ def fit_tails(folder, noise, ring, supply, points):
         control += tail_point(ring, f"n{ratio}_down", band, code, supply, down=1, ratio=ratio)
         for value in point_codes(code, bracket):
             control += tail_point(ring, f"n{ratio}_c{value}", band, value, supply)
-        for sign, name in ((1, "plus"), (-1, "minus")):
-            for volts, label in ((SLOPE_V, "slope"), (SATURATED_V, "full"), (SATURATED_V + 0.1, "beyond")):
-                control += tail_point(ring, f"n{ratio}_{label}_{name}", band, MID_CODE, supply, sign * volts)
+        control += prop_points(ring, supply, ratio, band, (SLOPE_V, *SATURATION_SWEEP_V))
     text = simulate(folder, "tails", "tail currents, pump and filter", lines, control)
 
     def tail(tag):
@@ -522,8 +566,7 @@ def fit_tails(folder, noise, ring, supply, points):
     for ratio, (band, code, bracket) in points.items():
         found[ratio] = {
             "tails": {value: tail(f"n{ratio}_c{value}") for value in point_codes(code, bracket)},
-            "prop": {(label, sign): tail(f"n{ratio}_{label}_{name}")
-                     for sign, name in ((1, "plus"), (-1, "minus")) for label in ("slope", "full", "beyond")},
+            "prop": prop_tails(text, ratio, (SLOPE_V, *SATURATION_SWEEP_V)),
             **pump_currents(text, ratio),
         }
     return found
@@ -932,6 +975,30 @@ def fit_bias_start(folder):
     return figures["powerup_us"] * 1e-6
 
 
+def full_scale_tails(folder, noise, ring, supply, tails, ratio, band):
+    """Offset and tail at full scale on each side of vprop_ref, at N's band and mid-code.
+
+    The tail runs' first sweep is widened by its own runs until both sides have stopped moving.
+    """
+    prop = tails[ratio]["prop"]
+    zero = tails[ratio]["tails"][MID_CODE]
+    runs = [0]
+
+    def measure(sweep):
+        extra = [volts for volts in sweep if (volts, 1) not in prop]
+        if extra:
+            runs[0] += 1
+            name = f"prop_n{ratio}_{runs[0]}"
+            text = simulate(folder, name, f"proportional full scale at N = {ratio}",
+                            tail_lines(noise, band, MID_CODE), prop_points(ring, supply, ratio, band, extra))
+            prop.update(prop_tails(text, ratio, extra))
+        return {sign: saturation(sweep, [prop[volts, sign] for volts in sweep], zero) for sign in (1, -1)}
+
+    headroom = min(tails["vprop_ref"], supply - tails["vprop_ref"])
+    full, _ = bracketed(measure, SATURATION_SWEEP_V, (SLOPE_V, headroom), SATURATION_BOUND_REASON)
+    return full
+
+
 def fit_blocks(folder, ratios=RATIOS):
     """Model parameters for each N in ratios from short block runs at the corner of the environment,
     and the figures of the fit. Drift, the replica pole and the divider delay come from N = 12's lock
@@ -1033,13 +1100,9 @@ def fit_blocks(folder, ratios=RATIOS):
         f_point = f_low * (own[code] / own[low]) ** k_f
         i_point = model_tail(i_unit, base, band, code, scale, error)
 
-        for sign in (1, -1):
-            full = prop["full", sign] - mid
-            if abs(prop["beyond", sign] - prop["full", sign]) > SATURATION_MARGIN * abs(full):
-                raise FitError(f"N = {ratio}: the proportional current is not saturated at "
-                               f"{sign * SATURATED_V:+g} V")
-        alpha = (prop["full", 1] - prop["full", -1]) / 2 / mid
-        slope = (prop["slope", 1] - prop["slope", -1]) / (2 * SLOPE_V) / mid
+        full = full_scale_tails(folder, noise, ring, supply, tails, ratio, band)
+        alpha = (full[1][1] - full[-1][1]) / 2 / mid
+        slope = (prop[SLOPE_V, 1] - prop[SLOPE_V, -1]) / (2 * SLOPE_V) / mid
         if alpha <= 0 or slope <= 0:
             raise FitError(f"N = {ratio}: the tail current does not rise with vprop")
         vprop_fs = alpha / slope
@@ -1092,7 +1155,8 @@ def fit_blocks(folder, ratios=RATIOS):
             f"fit_int_pole_mhz_n{ratio}": int_hz / 1e6,
             f"fit_int_pole_guard_n{ratio}": float(int_guard),
             f"fit_alpha_pct_n{ratio}": alpha * 100,
-            f"fit_prop_asymmetry_pct_n{ratio}": (prop["full", 1] + prop["full", -1] - 2 * mid) / mid * 100,
+            f"fit_prop_asymmetry_pct_n{ratio}": (full[1][1] + full[-1][1] - 2 * mid) / mid * 100,
+            f"fit_prop_saturation_v_n{ratio}": max(full[1][0], full[-1][0]),
             f"fit_vprop_fs_v_n{ratio}": vprop_fs,
             f"fit_vbn_pole_mhz_n{ratio}": vbn_hz / 1e6,
             f"fit_ripple_pole_mhz_n{ratio}": poles[ratio]["ripple_hz"] / 1e6,
