@@ -68,9 +68,7 @@ HOST_EDGES = 24
 PRE_EDGE_SPACING = 1.5e-9
 ALIGN_TIME = 4e-9
 REF_DELAY = 16e-9
-# About 1.2 ns at the first compared edge, over twice the start error row's 500 ps. A lag of 5 ns took
-# some ten more cycles to pull in.
-START_LAG = 1.5e-9
+START_LAG = 5e-9
 
 FIT_STEP = 32          # integral LSBs each side of the centre code for the oscillator fit
 FIT_TIME = 22e-9       # fit runs; the ring is read from FIT_FROM on
@@ -664,17 +662,6 @@ def main():
         names.update({name: "whole loop on transistors" for name in loop})
         power_run = "whole loop on transistors, last 20 cycles"
     else:
-        # MODEL LOCK POINT IN THE START BAND
-        # The model locks from the start codes with its band held, and the settling run starts from its
-        # lock code, so that the integral path has a few LSB to go where the start codes leave it more
-        before = child_cpu()
-        first, _ = model_preset("model_preset_fit", params, band, int_code)
-        model_cpu = child_cpu() - before
-        int_code = int(round(first["code_mean"]))
-        figures["settle_start_code"] = int_code
-        names["settle_start_code"] = ("integral code the settling run starts from, the model's lock code in "
-                                      "start_band as fitted (model)")
-
         # SETTLING RUN
         fit = fit_oscillator(band, int_code)
         fits = 1
@@ -721,6 +708,7 @@ def main():
         # difference of the two lock codes, in the settling run's band, until the model locks on the
         # settling run's code. The check run and the model's step then start from the same band and code.
         before = child_cpu()
+        first, _ = model_preset("model_preset_fit", params, band, int_code)
         gamma = fitted[f"fit_gamma_ppm_n{DIVIDE}"] * 1e-6
         locked = first
         trim = 1.0
@@ -736,7 +724,7 @@ def main():
             print(f"model: {moves} moves leave its lock code at {locked['code_mean']:.2f} against the settling "
                   f"run's {code:.2f}, so the comparison starts off the model's lock point", file=sys.stderr)
         params = {**params, "f_point": params["f_point"] * trim}
-        model_cpu += child_cpu() - before
+        model_cpu = child_cpu() - before
         model_static = locked["static_phase_ps"] * 1e-12
 
         # CHECK RUN FROM NEAR THE MODEL'S LOCK POINT

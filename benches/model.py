@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from benches import model_fit, model_noise  # noqa: E402
-from tools.model_figures import (bandwidth, linear_transfer, peaking, read_record, response,  # noqa: E402
-                                 run_bench, spread_pct, worst_bandwidth, worst_peaking)
+from tools.model_figures import (bandwidth, deviation_pct, linear_transfer, peaking, read_record,  # noqa: E402
+                                 response, run_bench, spread_pct, worst_bandwidth, worst_peaking)
 from tools.waveform import WaveformError  # noqa: E402
 
 ROOT = os.getcwd()
@@ -20,6 +20,8 @@ BINARY = os.path.join(ROOT, "build", "model", "model_bench")
 
 F_REF = 50e6
 RATIOS = (8, 10, 12)
+# Design value of the proportional crossover, the mean of N = 8, 10 and 12 at tt
+CROSSOVER_DESIGN_HZ = 1.707e6
 
 # TRANSFER
 # The noise bench's two ends of sampler jitter. The reference is modulated by half the sampler's
@@ -67,6 +69,8 @@ def crossover_figures(figures):
         figures[f"crossover_n{ratio}_mhz"] = figures[f"fit_crossover_mhz_n{ratio}"]
     try:
         figures["crossover_spread_pct"] = spread_pct(figures[f"crossover_n{ratio}_mhz"] for ratio in RATIOS)
+        figures["crossover_deviation_pct"] = deviation_pct(
+            (figures[f"crossover_n{ratio}_mhz"] for ratio in RATIOS), CROSSOVER_DESIGN_HZ / 1e6)
     except WaveformError as error:
         sys.exit(f"crossover: {error}")
 

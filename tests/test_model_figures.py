@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from tools.model_figures import (bandwidth, linear_transfer, loop_gains, peaking, read_record, response,
-                                 spread_pct, worst_bandwidth, worst_peaking)
+from tools.model_figures import (bandwidth, deviation_pct, linear_transfer, loop_gains, peaking, read_record,
+                                 response, spread_pct, worst_bandwidth, worst_peaking)
 from tools.waveform import WaveformError
 
 PERIOD = 20e-9
@@ -173,6 +173,25 @@ def test_spread_of_equal_values_is_zero():
 def test_spread_rejects_bad_values(values):
     with pytest.raises(WaveformError):
         spread_pct(values)
+
+
+# DEVIATION FROM THE DESIGN VALUE
+
+@pytest.mark.parametrize("values, expected", [((1.8, 1.7, 1.6), 100 / 17), ((1.7, 1.7, 1.7), 0.0),
+                                              ((1.5, 1.75, 1.7), 200 / 17), ((2.04,), 20.0)])
+def test_deviation_takes_the_farthest_side(values, expected):
+    assert deviation_pct(values, 1.7) == pytest.approx(expected, rel=1e-12)
+
+
+def test_deviation_reads_a_generator():
+    assert deviation_pct((value for value in (1.0, 1.1)), 1.0) == pytest.approx(10.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("values, design", [([], 1.7), ([1.5, 0.0], 1.7), ([1.5, math.nan], 1.7),
+                                            (["x"], 1.7), ([1.5], 0.0), ([1.5], -1.7), ([1.5], math.inf)])
+def test_deviation_rejects_bad_values(values, design):
+    with pytest.raises(WaveformError):
+        deviation_pct(values, design)
 
 
 # LINEAR LOOP

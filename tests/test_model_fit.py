@@ -6,8 +6,8 @@ import pytest
 from benches.model_fit import (NOT_FITTED, FitError, Unbracketed, band_line, bracketed, corner_frequency,
                                crossover_hz, decision_figures, edge_delays, fit_blocks, flip_point, full_scale,
                                measured, mode_alters, model_tail, nominal, pole_less, power_law, printed,
-                               pump_currents, reset_delay, resolution_at, settled_cycles, step_error,
-                               time_constant)
+                               pump_currents, reset_delay, resolution_at, saturation, settled_cycles,
+                               step_error, time_constant)
 
 
 def dac_tail(band_current, scale, error, code):
@@ -89,6 +89,50 @@ def test_bracketed_rejects_a_side_of_zero():
 
     with pytest.raises(FitError, match="not 0"):
         bracketed(measure, [1.0, 2.0], (0, 10), "a bound")
+
+
+# PROPORTIONAL FULL SCALE
+
+def clipped(volts, slope, full=10e-6):
+    """Tail current of a linear V-to-I that clips, as a degenerated pair does."""
+    return 100e-6 + np.clip(slope * np.asarray(volts), -full, full)
+
+
+def test_saturation_of_a_tanh_at_the_first_offset():
+    volts = np.array([0.4, 0.5])
+    tails = 100e-6 + 10e-6 * np.tanh(volts / 0.08)
+    assert saturation(volts, tails, 100e-6) == (0.4, pytest.approx(tails[0]))
+
+
+def test_saturation_of_a_clipped_line_past_the_first_sweep():
+    sweep = [0.4, 0.5]
+    slope = 10e-6 / 0.55
+    with pytest.raises(Unbracketed) as short:
+        saturation(sweep, clipped(sweep, slope), 100e-6)
+    assert short.value.side == 1
+    full, widened = bracketed(lambda points: saturation(points, clipped(points, slope), 100e-6), sweep,
+                              (0.02, 0.9), "the rail")
+    assert full == (pytest.approx(0.6), pytest.approx(110e-6))
+    assert list(widened) == pytest.approx([0.4, 0.5, 0.6, 0.8])
+
+
+def test_saturation_below_vprop_ref():
+    volts = [0.4, 0.5]
+    tails = 100e-6 - 10e-6 * np.tanh(np.array(volts) / 0.08)
+    assert saturation(volts, tails, 100e-6)[1] == pytest.approx(tails[0])
+
+
+def test_saturation_that_never_comes_stops_at_the_rail():
+    with pytest.raises(FitError, match="reached 0.9, the rail"):
+        bracketed(lambda points: saturation(points, clipped(points, 10e-6 / 2.0), 100e-6), [0.4, 0.5],
+                  (0.02, 0.9), "the rail")
+
+
+@pytest.mark.parametrize("volts, tails", [([0.4], [1e-6]), ([0.5, 0.4], [1e-6, 1e-6]), ([0.4, 0.5], [1e-6]),
+                                          ([0.4, math.nan], [1e-6, 1e-6])])
+def test_saturation_rejects_bad_sweeps(volts, tails):
+    with pytest.raises(FitError):
+        saturation(volts, tails, 0.0)
 
 
 def test_bracketed_passes_other_errors_on():

@@ -202,6 +202,20 @@ def spread_pct(values):
     return float(100 * (array.max() / array.min() - 1))
 
 
+def deviation_pct(values, design):
+    """100 |value / design - 1| at its largest over one or more positive values."""
+    try:
+        array = np.asarray(list(values), dtype=float)
+        design = float(design)
+    except (TypeError, ValueError):
+        raise WaveformError("deviation of values that are not numbers") from None
+    if array.ndim != 1 or len(array) < 1:
+        raise WaveformError("a deviation needs one value or more")
+    if not (np.all(np.isfinite(array)) and np.all(array > 0) and np.isfinite(design) and design > 0):
+        raise WaveformError("a deviation needs positive finite values and design value")
+    return float(100 * np.max(np.abs(array / design - 1)))
+
+
 # LINEAR LOOP
 
 def loop_gains(params, sigma, code=MID_CODE):
