@@ -21,7 +21,7 @@ BINARY = os.path.join(ROOT, "build", "model", "model_bench")
 F_REF = 50e6
 RATIOS = (8, 10, 12)
 # Design value of the proportional crossover, the mean of N = 8, 10 and 12 at tt
-CROSSOVER_DESIGN_HZ = 1.707e6
+CROSSOVER_DESIGN_HZ = 1.708e6
 
 # TRANSFER
 # The noise bench's two ends of sampler jitter. The reference is modulated by half the sampler's

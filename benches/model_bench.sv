@@ -308,6 +308,9 @@ module model_bench;
     ref_start = $realtime + 0.3 * REF_PERIOD;
     ref_run = 1'b1;
     wait_lock(lock_us);
+    // The divider can take the reset mode at its release, so the ratio is checked on the ring
+    if (lock_us >= 0.0 && (ring_freq < 0.99e12 * ratio / REF_PERIOD || ring_freq > 1.01e12 * ratio / REF_PERIOD))
+      $fatal(1, "locked with the ring at %.4g Hz, not at N = %0d times the reference", ring_freq, ratio);
     lock_point(lock_us);
   endtask
 
