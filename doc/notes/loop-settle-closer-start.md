@@ -47,4 +47,4 @@ The final runs of this tree took 19.2, 18.2 and 29.7 CPU minutes at tt, ss_hot a
 
 ## The model bench
 
-The model bench took 8.04, 7.63 and 8.74 CPU minutes at tt, ss_hot and ff_cold (`signoff sim` of this tree, extracted core). At tt the block fits took 2.79 of them, the 24 model runs 1.37 and the two noise runs of the model 0.27. The rest, about 3.6, is the noise budget's source runs, most of it the impulse sensitivity run (30 kicks, about 2.3 minutes of wall time) and the ring's proportional step (about 0.7). That step is the same deck as the block fits' own proportional step at the same lock point, so sharing it within the bench would save about 0.7 CPU minutes a corner. Fewer kicks would save more but change the budget's figures. Both are in the noise budget's code, which this work did not change. The block fits and the model runs are what the rows read, and we found nothing there to cut.
+The model bench took 8.04, 7.63 and 8.74 CPU minutes at tt, ss_hot and ff_cold (`signoff sim` of this tree, extracted core). At tt the block fits took 2.79 of them, the 24 model runs 1.37 and the two noise runs of the model 0.27. The rest, about 3.6, is the noise budget's source runs, most of it the impulse sensitivity run (30 kicks, about 2.3 minutes of wall time) and the ring's proportional step (about 0.7). That step is the block fits' own proportional step on the same circuit at the same lock point, run 200 ns past the step instead of 60 ns and at another time step, so one run shared within the bench would save about 0.7 CPU minutes a corner and move the budget's pole a little. Fewer kicks would save more but change the budget's figures. Both are in the noise budget's code, which this work did not change. The block fits and the model runs are what the rows read, and we found nothing there to cut.
