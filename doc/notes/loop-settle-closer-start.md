@@ -4,7 +4,7 @@ CI must make room for a fault rerun of the whole model bench at three corners (a
 
 ## Where the time goes
 
-`signoff sim` of the `loop` bench on this tree, one corner at a time with at most one other run on the machine (schematic blocks, extracted core; settling run with behavioural oscillator and divider):
+`signoff sim` of the `loop` bench on this tree, one corner at a time with at most one other run on the machine (schematic blocks and extracted core, settling run with behavioural oscillator and divider):
 
 | Part | tt, 5 ns lag | tt, 1.5 ns lag | ff_cold, 1.5 ns lag |
 |---|---|---|---|
@@ -39,7 +39,7 @@ At tt the last four halvings take 15 to 31 cycles each whatever the start, so th
 
 ## What is left
 
-The final runs of this tree took 19.2, 18.2 and 29.7 CPU minutes at tt, ss_hot and ff_cold, 67.1 in all, with other runs sharing the machine (CI's run on b7827d9 read 60.6). That is well above the 45 asked. Reaching 45 needs one of these, none of which is in the bench alone:
+The final runs of this tree took 19.2, 18.2 and 29.7 CPU minutes at tt, ss_hot and ff_cold, 67.1 in all, with other runs sharing the machine (CI's run on b7827d9 read 60.6). That is well above the target of 45. Reaching it needs one of these, none of which is in the bench alone:
 
 - A tracking schedule that reaches 1/64 LSB sooner, for example fewer halvings in the settling run's host or a halving that does not wait for a change of sign, which is a change to `sim/loop_host.sv` or `rtl/integral_path.sv`.
 - A check run that places its first compared edge without the align run, which would save 1.2 to 2.7 CPU minutes a corner. The reference would have to come from the deck's own ring edges after the release.

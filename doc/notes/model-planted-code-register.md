@@ -16,7 +16,7 @@
 | `step_mismatch_pct` (`model_agreement`, at most 20) | 16.48 | 16.13 |
 | `step_code_mismatch_lsb` | 0 | 0 |
 
-The patched model's ring takes each one-LSB step half a period sooner, so its phase gains a little under 1 ps at each of the eight steps, 6.7 ps by the tenth edge. The largest difference from the transistor record lies at the first three edges, before the code moves, and the patch does not reach it.
+The patched model's ring takes each one-LSB step half a period sooner, so its phase gains a little under 1 ps at each of the eight steps, 6.7 ps by the tenth edge. The largest difference from the transistor record lies at the second edge unpatched and the third patched (33.7 and 33.0 ps), where the code has moved by one LSB at most and the patch moves the model by under 1 ps.
 
 Model runs alone against the transistor record of an earlier run at tt (the same check deck but for a reference 0.1 ps earlier) show the same for the integral DAC pole:
 

@@ -8,7 +8,7 @@ The cold start with its band search is no longer part of the loop bench. It was 
 
 ## Runs
 
-`signoff sim` of the `loop` bench on this tree (schematic blocks, extracted core; settling run with behavioural oscillator and divider, check run on transistors, model fitted at the corner):
+`signoff sim` of the `loop` bench on this tree (schematic blocks and extracted core, settling run with behavioural oscillator and divider, check run on transistors, model fitted at the corner):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -44,7 +44,7 @@ At tt and ss_hot the model already locked in the settling run's band, so the run
 
 The largest difference is 52.8 ps at the fourth edge, 27.69% of the 190.8 ps step.
 
-Over the first compared cycle the transistor ring runs at 598.0 to 598.9 MHz (check run, 5 ns windows), where the model's falls behind by no more than a few ps. From the second edge the two move in parallel, with the transistor top a nearly constant 30 to 50 ps later, and the integral codes agree at every edge. So the miss is made in the first one or two cycles after the release, and the rest is that offset carried along.
+Over the first compared cycle the transistor ring runs at 598.0 to 598.9 MHz (check run, 5 ns windows) and its lag grows by 29.5 ps, where the model's falls by 2.3 ps. From the second edge the two move in parallel, with the transistor top a nearly constant 30 to 50 ps later, and the integral codes agree at every edge. So the miss is made in the first one or two cycles after the release, and the rest is that offset carried along.
 
 Two causes were looked at:
 
@@ -53,4 +53,4 @@ Two causes were looked at:
 
 So at the 40 ps cap, about 26 points a ring cycle, the transistor ring and dividers carry a few hundred ppm and several ps a cycle of the time step's own error, which is of the order of the row's margin. The fit runs that set the settled code take the same cap, so the model is moved onto a lock code that carries it too. A comparison that can resolve the first cycles needs the fit, align and check runs at 50 or more points a ring cycle (a 16 ps cap), about 2.5 times their CPU, which CI cannot hold now (note "Settling run: a closer start does not shorten it"). It was not run at ff_cold.
 
-So the miss at ff_cold stands. It is listed as `almquad:spec:model_agreement`, now with both runs in band 19 from the same code.
+So the miss at ff_cold stands, now with both runs in band 19 from the same code.
