@@ -40,4 +40,4 @@ Either is a change to the check run and to the `model_agreement` measure, and ne
 
 ## The integral DAC gain fault again
 
-`tests/planted/model_int_dac_double.patch`, which doubles the model's integral DAC current away from mid-code, was run the same way on a patched copy of this tree (`signoff sim` of the `loop` bench at tt, 21.2 CPU minutes). It used to fail `model_agreement` only through the move onto the settling run's lock code, which left the patched model 94 LSB from it. Now the moves put the patched model's lock code at 510.1 against 509.9 after four moves (513.3 as fitted, 1208 ppm in all), and both runs start from 504. Six LSB below its lock code the patched ring runs twice as slow as the fitted one would, so its lag grows to 249.9 ps by the second edge where the transistors' falls to 228.4 ps, and `step_mismatch_pct` reads 31.82% against 16.48% unpatched, with the codes equal at every edge. So this fault is now caught through the integral DAC's gain, which sets how far from lock the shared start code puts each ring, and not through a static move.
+`tests/planted/model_int_dac_double.patch`, which doubles the model's integral DAC current away from mid-code, was run the same way on a patched copy of this tree (`signoff sim` of the `loop` bench at tt, 21.2 CPU minutes). It used to fail `model_agreement` only through the move onto the settling run's lock code, which left the patched model 94 LSB from it. Now the moves put the patched model's lock code at 510.1 against 509.9 after four moves (513.3 as fitted, 1208 ppm in all), and both runs start from 504. Six LSB below its lock code the patched ring is twice as far below its target as the fitted one would be, so its lag grows to 249.9 ps by the second edge where the transistors' falls to 228.4 ps, and `step_mismatch_pct` reads 31.82% against 16.48% unpatched, with the codes equal at every edge. So this fault is now caught through the integral DAC's gain, which sets how far from lock the shared start code puts each ring, and not through a static move.
