@@ -20,8 +20,9 @@ BINARY = os.path.join(ROOT, "build", "model", "model_bench")
 
 F_REF = 50e6
 RATIOS = (8, 10, 12)
-# Design value of the proportional crossover, the mean of N = 8, 10 and 12 at tt
-CROSSOVER_DESIGN_HZ = 1.708e6
+# Design value of the proportional crossover, as high as the 4 MHz bandwidth row allows at the
+# fast-hot crossing, where K_f is highest
+CROSSOVER_DESIGN_HZ = 2.0e6
 
 # TRANSFER
 # The noise bench's two ends of sampler jitter. The reference is modulated by half the sampler's

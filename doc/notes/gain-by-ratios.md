@@ -8,7 +8,7 @@ The linear loop crosses over at `2 pi fc = K_f * (Icp R) * G / I_tail * f_ref`, 
 
 `cp_filter`'s per-mode pump units and their switches are gone. They stepped the pump by 1.08 and 1.13 at N = 10 and 12 because the old pair's full-scale input grew with the band current at each N's lock point. The resistor-defined full scale now grows with Iband exactly as the pump does, so the units have no reason left, and the `m0` and `m1` ports of `cp_filter` went with them. The pump's gain from `icp_ref` is 2.74 in every mode (`cp_pump` deck at tt, schematic), inside the `pump_gain` row.
 
-`bias_gen` still makes `icp_ref` from its constant-gm and CTAT currents, but no block uses it. Every deck that holds `vtoi` or `cp_filter` ties it to a diode on `icp_unused`, so that removing the output from `bias_gen` takes one line out of each deck.
+`bias_gen`'s own pump reference (its constant-gm current less a CTAT share) is gone with its `icp_ref` output.
 
 ## Gain over corners
 
