@@ -7,8 +7,8 @@ Xsink_n inn_ls ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=
 Xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x for 80 uA
 
 * LEVEL SHIFT
-Xshift_p vdd inp inp_ls vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate load on ring
-Xshift_n vdd inn inn_ls vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate load on ring
+Xshift_p vdd inp inp_ls vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for a low Vgs: at ss, -40 C and 1.71 V a w=1 follower crushed the pair's tail
+Xshift_n vdd inn inn_ls vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xshift_p
 
 * DIFFERENTIAL TO SINGLE ENDED
 Xpair_p mirror inp_ls tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gain at 0.4 V swing
