@@ -268,7 +268,7 @@ Every figure of this table comes from the CI run. R12: the top band reaches 638.
 | Area (bounding box) | 61176 µm² | `signoff run signoff/quad_core.toml`, CI run |
 | DRC | 0 errors (Magic and KLayout decks) | Same run |
 | LVS | match, 164 devices and 14 ports | Same run |
-| Extracted wiring | 2737.6 fF in 669 capacitors, 70.8 to 75.6 fF on each ring node against about 10 fF estimated on the schematic | `make layout` of this layout (`signoff extract`, C only) on 8d45056, whose `layout/quad_core.tcl` is unchanged since (doc/notes/layout-ring-wire-load.md) |
+| Extracted wiring | 2752.4 fF in 669 capacitors, 71.2 to 76.0 fF on each ring node against about 10 fF estimated on the schematic | `make layout` of this layout (`signoff extract`, C only) on 0e4459c, with the taps' followers at W 4 (doc/notes/layout-ring-wire-load.md) |
 | Ring frequency against the schematic, band 0 and band 31 at code 1023 | 0.73 to 0.75 at every corner | Extracted core against the schematic CI run before the layout |
 | Phase of stages 1 to 2 at band 16 | 45.08, 45.06 and 45.20° at tt, ss_hot and ff_cold | Extracted core, `ring` bench |
 

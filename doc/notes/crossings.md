@@ -11,14 +11,41 @@ The sign-off corners pair slow process with heat and fast process with cold. The
 
 `make crossings` builds the co-simulated logic, the preset program and the model bench, and then `tools/crossings.sh` runs `signoff sim` for every bench at both corners, as many at once as the machine has cores (`JOBS` sets another count), longest first. Each run lands in `build/crossings/BENCH_CORNER`, and the script prints every row's verdict and fails on a missed row or a bench that gave no figures. A `signoff run` would leave out the block decks, which hold no row. The whole set took 125 CPU minutes and 32 wall minutes with four runs at once, 54 of them in the two loop benches.
 
-## What broke and was mended
+## Figures of this design
+
+The ring, model, loop and duty benches ran once at both crossings on this design (`signoff sim crossings/almquad.toml BENCH --corner CORNER`, extracted core, commit 0e4459c, eight runs at once with the sign-off corners' runs of the same benches). The other benches of the configuration were not run again.
+
+| Row or figure | Limit | `ss_cold_low` | `ff_hot_high` | Run |
+|---|---|---|---|---|
+| `ring.fmin_mhz`, `ring.fmax_mhz` | at most 400, at least 600 | 293.22, 951.79 | 172.18, 681.05 | `ring` bench |
+| `ring.fmax_window_mhz` | at least 600 | 943.64 | 672.9 | `ring` bench |
+| `ring.overlap_pct` | at least 5 | 8.11 | 12.79 | `ring` bench |
+| Lock band and code for 600 MHz | | 13, 453 | 30, 480 | `ring` bench |
+| `ring.drift_margin_pct` (drift at the lock codes) | at least 1 | 1.753 (1.752) | 4.689 (2.029) | `ring` bench |
+| `ring.load_headroom_mv` | at least 0 | 167.7 | 31.1 | `ring` bench |
+| Proportional-step pole at band 16 | 10 MHz or more | 14.18 | **7.98** | `ring` bench |
+| K_f at N = 8, 10, 12 | | 0.646, 0.605, 0.586 | 0.785, 0.793, 0.794 | `model` bench, block fits |
+| Crossover at N = 8, 10, 12 | | 1.689, 1.600, 1.567 MHz | 2.169, 2.218, 2.251 MHz | `model` bench |
+| `model.crossover_deviation_pct` | at most 15 | **21.66** | 12.53 | `model` bench |
+| `model.bandwidth_mhz`, `model.peaking_db` | 1 to 4, at most 3 | 2.589, 1.311 | 3.915, 1.322 | `model` bench |
+| `model.rj_ps` | at most 12 | 9.604 | 9.52 | `model` bench (estimate) |
+| `model.coldstart_us` | at most 20 | 16.47 | 15.18 | `model` bench |
+| `loop.lock_error_ps`, `loop.static_phase_ps` | at most 100, ±40 | 25.67, 16.84 | 4.99, 2.21 | `loop` bench, settling run |
+| `loop.hunting_rms_ps`, `loop.early_values` | at most 3, at least 2 | **7.71**, **1** | 1.57, 2 | `loop` bench, settling run |
+| `loop.step_mismatch_pct` | at most 20 | **32.15** | 14.11 | check run and the model's step, both from band 13 and code 463 and from band 30 and code 477 |
+| `loop.check_correction_pct` | at least 50 | 56.93 | 97.66 | `loop` bench, check run |
+| Duty at 1.2 GHz, nominal sample, untrimmed and trimmed | | no `clk_out` edge in the probe | 49.47, 49.55% | `duty` bench |
+
+The first runs of the model and loop benches at `ss_cold_low` stopped in the ring fit because the divider tap stopped toggling there on the extracted core; its followers are now wider (doc/notes/tap-slow-cold-follower.md). The duty bench stopped at `ss_cold_low` because the self-biased converter gave no edge within its 9.2 ns probe, and the `out_buffer` deck there gives no edge at trim codes 0 and 31 (pending row `crossing-duty-buffer`). The crossover misses its 15% at `ss_cold_low`, where K_f is lowest (doc/notes/gain-by-ratios.md), and the step comparison and the hunting miss there too; these stand in `signoff/pending`. The runs took 18.1 and 20.7 CPU minutes for the two loop benches, 7.5 and 9.5 for the model benches and 4.2 and 6.0 for the ring benches.
+
+## What broke and was mended in the first crossing runs
 
 - The model and loop benches stopped at `ss_cold_low` in the sampler fit, whose fixed sweep ended about 7 ps past the decision point there. Every block fit now widens its sweep until it brackets what it measures, up to a physical bound (doc/notes/fit-sweep-bracket.md). At `ss_cold_low` only the sampler fit widened, and the block fits took 4.1 CPU minutes. At `ff_hot_high` every first sweep bracketed, in 2.7 CPU minutes.
 - The hold bench's `ref_stop_mv` is a tenth of a millivolt at `ff_hot_high`, which `signoff` reads as a missing unit prefix, so the crossings' hold bench lists it as printed.
 
 The start codes, the fit of the behavioural oscillator and the check run found their codes at both crossings, so the loop bench now runs there as it does at the sign-off corners.
 
-## Figures
+## Figures of the first crossing runs
 
 Every figure below comes from the schematic (no layout is drawn) in the `make crossings` run of this design, with the flat proportional gain, the end-band calibration error and the step comparison through the integral path in. It took 144.6 CPU minutes and 42 wall minutes while other runs shared the cores.
 
@@ -69,7 +96,9 @@ The block deck figures below come from the earlier crossings run of the design b
 | `duty_detector` | threshold 0.63% of duty off 50% | 0.12% |
 | `out_buffer` | trim range 39.6 to 48.0% at 1.2 GHz | 49.1 to 59.1% |
 
-## What stays listed
+## What the first crossing runs left listed
+
+These items come from the first crossing runs; the list of this design is `signoff/pending`.
 
 - The step comparison at both crossings (24.49 and 35.38% against 20), as it was at ss_hot and ff_cold then. The integral codes of the two runs agree at every edge, so the difference is in the phase response. Since this run the model's ring is moved onto the settling run's lock code before the comparison, which took ss_hot from 32.32 to 12.92% (doc/notes/model-step-lock-code.md); the crossings have not been run with it.
 - Hunting at `ss_cold_low` (8.90 ps rms against 3, one decision value over the last 20 cycles). The proportional gain is lowest there (bandwidth 1.79 MHz), and the tracking step of 1/64 LSB gives long one-sided runs. Not yet analysed.
@@ -81,9 +110,9 @@ The block deck figures below come from the earlier crossings run of the design b
 
 The hold bench's `ref_stop_mv` at `ss_cold_low` now meets its row (2.50 mV), and the replica load's headroom at `ff_hot_high` meets its row with little margin (1.7 mV).
 
-## Ring bench on the drawn core
+## Ring bench on the drawn core, before the range was set again
 
-Only the ring bench has been run at the crossings on the extracted core so far (`signoff sim crossings/almquad.toml ring`, one crossing at a time). Its first run at `ff_hot_high` stopped at the mid band, which the bench now retries at half its guess (doc/notes/ring-mid-band-guess.md).
+Only the ring bench had been run at the crossings on the extracted core so far (`signoff sim crossings/almquad.toml ring`, one crossing at a time). Its first run at `ff_hot_high` stopped at the mid band, which the bench now retries at half its guess (doc/notes/ring-mid-band-guess.md).
 
 | Figure | `ss_cold_low` | `ff_hot_high` |
 |---|---|---|

@@ -80,3 +80,17 @@ The loop bench at tt (`signoff sim`, settling run with the behavioural oscillato
 
 - At ss_cold_low the block fit of the ring's proportional step finds no tap edges: `tap_out` stays low for the whole 113 ns run while the ring swings 0.34 V. The previous `vtoi` does the same in that deck, so the model bench gives no bandwidth or jitter there.
 - The noise bench's proportional path still runs the pump from `bias_gen`'s `icp_ref`, with no `vtoi` in its deck, so the budget's proportional gain takes the old reference's current at each corner.
+
+## With the ring's new range and the wider tap followers
+
+The figures above come from the gain's own tree, before `iband_ref` took its core share and before the taps' followers were widened. The model bench on this design (`signoff sim` at each corner and at both crossings, commit 0e4459c, extracted core) gives:
+
+| Case | K_f at N = 8, 10, 12 | Crossover at N = 8, 10, 12, MHz | `crossover_deviation_pct` | Worst bandwidth, MHz | `rj_ps` |
+|---|---|---|---|---|---|
+| tt | 0.713, 0.706, 0.704 | 1.945, 1.938, 1.947 | 3.11 | 3.11 | 8.90 |
+| ss_hot | 0.710, 0.738, 0.742 | 1.959, 2.066, 2.138 | 6.89 | 3.69 | 9.05 |
+| ff_cold | 0.805, 0.771, 0.755 | 2.188, 2.107, 2.073 | 9.38 | 3.34 | 9.26 |
+| ss_cold_low | 0.646, 0.605, 0.586 | 1.689, 1.600, 1.567 | **21.66** | 2.59 | 9.60 |
+| ff_hot_high | 0.785, 0.793, 0.794 | 2.169, 2.218, 2.251 | 12.53 | 3.92 | 9.52 |
+
+The tt runs at -40 and 125 °C were not repeated on this design. The slow-cold crossing still misses the 15% and stands in `signoff/pending` (`crossing-crossover`).
