@@ -221,7 +221,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The duty after trim missed in 3 of 30 samples (51.62 to 51.95%): the buffer's converter integrates the difference of two mirrored currents, so fourteen minimum-length devices give the untrimmed duty a sigma near 3% against a trim range of 3.5 to 6% from 50%.
      - serious
      - The converter's crossing rests on the matching of a few large devices (self-biased inverters with resistive feedback, AC-coupled to each doubler output, trim current at their inputs), with the trim range covering four sigma of the untrimmed spread plus 3° of quadrature error and the comparator's 25 mV in either chop state.
-     - ``out_buffer`` couples each doubler output through 170 fF into a self-biased inverter with a 31 kOhm feedback resistor, and the 31 trim units draw a steady total from the two inputs (doc/notes/obuf-self-biased-converter.md). ``out_buffer`` deck: room about 50% of 7.70, 9.78 and 5.55% at tt, ss_hot and ff_cold against 4 sigma plus 3.1% of 6.00, 7.89 and 5.31%; ``duty`` bench (10 samples a corner, ``signoff sim`` runs of the converter and the CI run on 0e4459c): untrimmed sigma 0.73, 1.20 and 0.55% at 1.2 GHz, trimmed duty 49.01 to 51.00% in every sample (row ``duty_trimmed``, met). At the slow-cold crossing the converter gives no edge at trim codes 0 and 31 (listed, ``crossing-duty-buffer``).
+     - ``out_buffer`` couples each doubler output through 170 fF into a self-biased inverter with a 31 kOhm feedback resistor, and the 31 trim units draw a steady total from the two inputs (doc/notes/obuf-self-biased-converter.md). CI run on 0e4459c: ``out_buffer`` deck room about 50% of 7.70, 9.78 and 5.55% at tt, ss_hot and ff_cold against 4 sigma plus 3.1% of 5.77, 7.32 and 5.70% (0.15% short at ff_cold, listed as ``duty-trim-room-ff-cold``); ``duty`` bench, 10 samples a corner: untrimmed sigma 0.67, 1.05 and 0.65%, trimmed duty 49.23 to 51.23% in every sample (row ``duty_trimmed``, met), no chop-state code on a rail. At the slow-cold crossing the converter gives no edge at trim codes 0 and 31 (listed, ``crossing-duty-buffer``).
    * - R43
      - The layout fault added 2.4 mm of metal 2 (about 125 fF) to each I wire, which shows that the extraction is simulated, not that symmetry is kept. A slip a designer makes adds 5 to 10 fF and moves the quadrature error by about 0.15 to 0.3°, which nothing caught against the 3° row.
      - moderate

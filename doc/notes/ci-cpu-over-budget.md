@@ -29,3 +29,17 @@ The other candidates, in order of size:
 - The duty bench's 30 runs (40.5 CPU minutes) are set again with the buffer's new converter.
 
 The CI run on b7827d9, the same work with the noise bench out of the configuration, printed 159.1 and 3.9 CPU minutes, 163.0 in all, with the loop bench at 17.9, 16.9 and 25.8.
+
+## The run with the gain by ratios
+
+CI's own run on 0e4459c (nothing else on the machine, 8 cores) printed 205.5 CPU minutes for `signoff/almquad.toml` and 4.1 for `signoff/quad_core.toml`, 209.6 in all. Against 163.0 on b7827d9:
+
+| Part | b7827d9 | 0e4459c | Why |
+|---|---|---|---|
+| `loop`, three corners | 60.6 | 71.4 | the same settling and check runs; the figures of the `signoff sim` runs of the same commit were identical at 19.4, 18.2 and 28.5 |
+| `model`, three corners | 22.7 | 23.8 | |
+| Pump fault's rerun | a DC deck | about 24 | the fault now fails the `crossover` row, so the fault check reruns the model bench at every corner, two at a time |
+| `duty`, 30 runs | 33.5 | 39.3 | the self-biased converter has more devices and each decision waits for its inputs to settle |
+| `out_buffer_step`, three corners | under 1 | about 7 | the step deck waits 12 cycles for the coupling caps |
+
+We did not shorten the settling run (its last halvings of the integral step take 15 to 31 cycles each at tt, doc/notes/loop-settle-closer-start.md) or the duty search (30 steps a period moved the duty by up to 0.15%). The budget stands in `signoff/pending` as `ci-cpu-budget`.
