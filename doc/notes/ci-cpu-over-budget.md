@@ -40,6 +40,6 @@ CI's own run on 0e4459c (nothing else on the machine, 8 cores) printed 205.5 CPU
 | `model`, three corners | 22.7 | 23.8 | |
 | Pump fault's rerun | a DC deck | about 24 | the fault now fails the `crossover` row, so the fault check reruns the model bench at every corner, two at a time |
 | `duty`, 30 runs | 33.5 | 39.3 | the self-biased converter has more devices and each decision waits for its inputs to settle |
-| `out_buffer_step`, three corners | under 1 | about 7 | the step deck waits 12 cycles for the coupling caps |
+| `out_buffer_step`, three corners | about 2 | about 7 | the step deck waits 12 cycles for the coupling caps |
 
 We did not shorten the settling run (its last halvings of the integral step take 15 to 31 cycles each at tt, doc/notes/loop-settle-closer-start.md) or the duty search (30 steps a period moved the duty by up to 0.15%). The budget stands in `signoff/pending` as `ci-cpu-budget`.
