@@ -275,20 +275,11 @@ module model_bench;
     lock_point(lock_us);
   endtask
 
-  // PRESET LOCK
-  // The loop bench's settling run in the model: the band and integral code are written as its host
-  // writes them, with no band search, and the band reaches its DAC from time zero. A lock that walks
-  // off the band prints the band it ends in, which the caller must check.
-  task automatic preset_case(input int ratio);
-    int band_code;
-    int start_code;
-    real lock_us;
-
-    if (!$value$plusargs("band=%d", band_code) || band_code < 0 || band_code > 31)
-      $fatal(1, "preset needs +band=<0..31>");
-    if (!$value$plusargs("code=%d", start_code) || start_code < 0 || start_code > 1023)
-      $fatal(1, "preset needs +code=<0..1023>");
-
+  // PRESET START
+  // Band and integral code written as the loop bench's hosts write them, with no band search and no
+  // bias settle; the band reaches its DAC from time zero. Leaves the logic just out of reset.
+  task automatic preset_start(input int ratio, input int band_code, input int start_code,
+                              input logic [7:0] phase_settle);
     bias_start = 0.0;
     forced_band = 5'(band_code);
     force dut.u_band_dac.code = forced_band;
@@ -300,10 +291,26 @@ module model_bench;
     apb_write(ADDR_BAND, {11'd0, 5'(band_code)});
     apb_write(ADDR_INT_PRESET, {6'd0, 10'(start_code)});
     apb_write(ADDR_KI, {KI_TRACK, KI_ACQUIRE});
-    apb_write(ADDR_TIMING, {SETTLE_PHASE, 8'd0});                                    // no bias settle
+    apb_write(ADDR_TIMING, {phase_settle, 8'd0});
     apb_write(ADDR_TRIM, {11'd0, TRIM_CODE});
     #(REF_PERIOD);
     rst_n = 1'b1;
+  endtask
+
+  // PRESET LOCK
+  // The loop bench's settling run in the model. A lock that walks off the band prints the band it
+  // ends in, which the caller must check.
+  task automatic preset_case(input int ratio);
+    int band_code;
+    int start_code;
+    real lock_us;
+
+    if (!$value$plusargs("band=%d", band_code) || band_code < 0 || band_code > 31)
+      $fatal(1, "preset needs +band=<0..31>");
+    if (!$value$plusargs("code=%d", start_code) || start_code < 0 || start_code > 1023)
+      $fatal(1, "preset needs +code=<0..1023>");
+
+    preset_start(ratio, band_code, start_code, SETTLE_PHASE);
     release_time = $realtime;
     ref_start = $realtime + 0.3 * REF_PERIOD;
     ref_run = 1'b1;
@@ -470,21 +477,7 @@ module model_bench;
     cycles = 10;
     void'($value$plusargs("cycles=%d", cycles));
 
-    bias_start = 0.0;
-    forced_band = 5'(band_code);
-    force dut.u_band_dac.code = forced_band;
-    rst_n = 1'b0;
-    presetn = 1'b0;
-    #(REF_PERIOD);
-    presetn = 1'b1;
-    apb_write(ADDR_CTRL, {10'd0, 1'b0, 1'b1, 1'b1, mode_field(ratio), 1'b1});   // preset, no search, en
-    apb_write(ADDR_BAND, {11'd0, 5'(band_code)});
-    apb_write(ADDR_INT_PRESET, {6'd0, 10'(start_code)});
-    apb_write(ADDR_KI, {KI_TRACK, KI_ACQUIRE});
-    apb_write(ADDR_TIMING, {PHASE_SETTLE, 8'd0});                                    // no bias settle
-    apb_write(ADDR_TRIM, {11'd0, TRIM_CODE});
-    #(REF_PERIOD);
-    rst_n = 1'b1;
+    preset_start(ratio, band_code, start_code, PHASE_SETTLE);
 
     // RELEASE
     waited = 0;
