@@ -141,7 +141,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The duty chain was characterised at tt only and too coarsely, and the duty search takes 3 µs, not 1.6 µs.
      - moderate
      - Trim range and detector threshold at every corner, cold-start budget with 3 µs of duty search.
-     - Logic bench: ``duty`` cases at both ends of the trim range and the cold starts with the duty search in them. ``model`` bench: cold starts with the duty error near the trim rail at every corner. ``out_buffer`` deck at every corner: trim range about 50% (row ``buffer_trim_room``, 5.19, 3.49 and 6.03%; the planted fault ``out_buffer_fixed_units_off`` fails it). ``duty`` bench at every corner on the extracted core, 10 samples at 0.8, 1.0 and 1.2 GHz: trimmed duty 48.67 to 51.95%, three of the 30 samples outside 48.5 to 51.5% through output buffer mismatch (listed). The detector's chopped threshold at the crossings is listed as ``crossing-detector-offset``.
+     - Logic bench: ``duty`` cases at both ends of the trim range and the cold starts with the duty search in them. ``model`` bench: cold starts with the duty error near the trim rail at every corner. ``out_buffer`` deck at every corner: trim range about 50% (row ``buffer_trim_room``, 7.70, 9.78 and 5.55% with the self-biased converter in the CI run on 0e4459c; the planted fault ``out_buffer_steer_on_bit`` fails it). ``duty`` bench at every corner on the extracted core, 10 samples at 0.8, 1.0 and 1.2 GHz, same run: trimmed duty 49.23 to 51.23% in every sample (R42). The detector's chopped threshold at the crossings is listed as ``crossing-detector-offset``.
    * - R27
      - Only N = 12 was closed on transistors, and the sampler was characterised with equal loads on ref and fb.
      - moderate
