@@ -42,4 +42,4 @@ CI's own run on 0e4459c (nothing else on the machine, 8 cores) printed 205.5 CPU
 | `duty`, 30 runs | 33.5 | 39.3 | the self-biased converter has more devices and each decision waits for its inputs to settle |
 | `out_buffer_step`, three corners | about 2 | about 7 | the step deck waits 12 cycles for the coupling caps |
 
-We did not shorten the settling run (its last halvings of the integral step take 15 to 31 cycles each at tt, doc/notes/loop-settle-closer-start.md) or the duty search (30 steps a period moved the duty by up to 0.15%). The budget stands in `signoff/pending` as `ci-cpu-budget`.
+We did not shorten the settling run (its last halvings of the integral step take 15 to 31 cycles each at tt, doc/notes/loop-settle-closer-start.md) or the duty search (30 steps a period moved the duty by up to 0.15%). The next CI run, on 7aef642 with the same benches, printed 192.4 and 3.6, 196.0 in all, under the 200; the two runs differ by 14 minutes with nothing else on the machine, so the budget holds by less than that spread.
