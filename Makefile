@@ -14,7 +14,8 @@ LOGIC_BENCH := build/logic/logic_bench
 LOGIC_RESET := build/logic/logic_reset.vvp
 MODEL_BENCH := build/model/model_bench
 
-.PHONY: all cosim logic model lint synth layout layout-plot test signoff sim benches crossings loop-n loop-long clean
+.PHONY: all cosim logic model lint synth layout layout-plot test signoff sim benches crossings loop-n loop-long clean \
+        plots plot-tuning plot-lock plot-transfer plot-noise
 
 all: cosim $(PRESET) logic model lint synth layout
 
@@ -137,7 +138,7 @@ build/layout/quad_core.mag: layout/quad_core.tcl
 	$(PYTHON) tools/merge_fingers.py build/extracted/quad_core.spice build/layout/quad_core_merged.spice
 
 layout-plot: layout
-	$(PYTHON_EXE) tools/plot_layout.py build/layout/quad_core.gds doc/plots/quad_core_layout.png
+	$(PYTHON_EXE) tools/plot_layout.py $(LAYOUT_GDS) doc/plots/quad_core_layout.png
 
 # TESTS AND SIGN-OFF
 test: all bringup
@@ -164,11 +165,34 @@ flow:
 crossings: cosim $(PRESET) model
 	bash tools/crossings.sh
 
+# PLOTS
+# Drawn from a sign-off run's output (make test or make signoff). PLOT_RUN and LAYOUT_GDS can name
+# another run's folder and layout, and PLOT_PYTHON an interpreter with matplotlib.
+PLOT_RUN ?= build/signoff/almquad/spec
+LAYOUT_GDS ?= build/layout/quad_core.gds
+PLOT_PYTHON ?= $(PYTHON)
+
+plots: plot-tuning plot-lock plot-transfer plot-noise
+
+plot-tuning:
+	$(PLOT_PYTHON) tools/plot_tuning.py $(PLOT_RUN)/ring/tt/tuning.csv doc/plots/tuning_tt.png
+
+plot-lock:
+	$(PLOT_PYTHON) tools/plot_lock.py $(PLOT_RUN)/loop/tt/settle.txt doc/plots/lock_tt.png \
+		"Settling run at tt, oscillator and divider fitted to the extracted core"
+
+plot-transfer:
+	$(PLOT_PYTHON) tools/plot_transfer.py $(PLOT_RUN)/model/ss_hot doc/plots/jitter_transfer_ss_hot.png \
+		"Jitter transfer at ss_hot, model fitted to the extracted core"
+
+plot-noise:
+	$(PLOT_PYTHON) tools/plot_phase_noise.py $(PLOT_RUN)/model/ss_hot/noise/phase_noise.csv \
+		doc/plots/phase_noise_ss_hot.png "Phase noise by source at ss_hot, estimate on the extracted core"
+
 # CLOSED LOOP AT TT
 sim: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/almquad.sim.loop/spec/loop/tt/settle.txt doc/plots/lock_tt.png \
-		"Settling run at tt, oscillator and divider fitted to the extracted core"
+	$(MAKE) plot-lock PLOT_RUN=build/signoff/almquad.sim.loop/spec
 
 # WHOLE-TRANSISTOR LOOP RUNS AT TT, OUTSIDE CI
 # CI's loop bench makes a settling run with the behavioural oscillator and divider and ten cycles on
