@@ -1,0 +1,409 @@
+# almquad datasheet
+
+almquad is a hybrid PLL for the core clock of a many-core accelerator on SKY130, at 1.8 V ±5% from -40 to 125 °C. It multiplies a 50 MHz reference by N = 8, 10 or 12 to 0.8, 1.0 or 1.2 GHz, with a duty cycle that both clock edges can use.
+
+A four-stage differential CML ring runs at half the output frequency, 400 to 600 MHz, and gives quadrature outputs (I from stage 1, Q from stage 3). A symmetric XOR doubler, two CML XOR cells with swapped inputs summed into one load, turns the 90° spacing into the output edges, so I and Q load the ring equally and both edges of `clk_out` come from matched paths. A CML-to-CMOS buffer drives the 200 fF clock spine, and a 31-unit current DAC in it skews the crossing point as the duty trim, closed by a chopped duty detector.
+
+The loop has two paths into the ring's tails:
+
+- The analog proportional path is a tri-state PFD and a charge pump into a res_high_po resistor with a small ripple capacitor. Its voltage reaches the tails through a degenerated V-to-I (`vtoi`), and the pump's reference is a copy of the band current, so the proportional gain is a current ratio times a resistor ratio and only the ring's K_f moves it.
+- The digital integral path is a bang-bang sampler, an accumulator with first-order sigma-delta in the logic, and a 10-bit current DAC spanning ±14% of the tail current. There is no large loop capacitor.
+
+A 5-bit DAC sets the band, which a five-step search picks at start-up. The logic is synthesised to sky130_fd_sc_hd and holds the sequencer, band search, integral path, lock detection, reference monitor, duty trim and an APB register block.
+
+## Block diagram
+
+```
+ ref_clk ──┬────────────► pfd ──► cp_filter ──► vprop ──────────────┐
+           │                                                      vtoi ──► vbb (filtered) ─┐
+           └──► bb_sampler ──► integral_path (RTL) ──► int_dac ───┤    └─► vbn (fast) ─────┤
+                   ▲ fb                                band_dac ───┘                        ▼
+                   │                                                          ring (4 delay_cells, two tails each)
+                   └──── div456 ◄── div2 ◄── tap ◄──── I ◄───────────────────────┘   │ I, Q
+                                                                     doubler ◄───────┘
+                                                     clk_out (200 fF) ◄── out_buffer ◄──┘
+                                                         duty_detector ◄──┘
+```
+
+Each ring stage has a band tail and a fast tail. The band tail's gate sits behind a filter near 4 kHz, because the band current is static once the search is done and the flicker of the bias chain must not reach the ring. The fast tail carries the integral DAC's current and the proportional current from `vbn`. `hold` bypasses every gate filter while the band moves, and it reaches `int_dac`, `vtoi`, `pfd` and `cp_filter` through one kit buffer and no register, so it takes effect with the reference stopped.
+
+The quadrature core (ring, replica bias, doubler, divider tap and the dummies that load stages 2 and 4 like stages 1 and 3) is drawn in Magic from the kit's device generators. Every other analog block is a schematic subcircuit on the kit's devices.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `ref_clk` | in | 50 MHz reference |
+| `clk_out` | out | Core clock, 0.8, 1.0 or 1.2 GHz, into a 200 fF spine |
+| `rst_n` | in | Reset of the logic, asserted low, released synchronously in each clock domain |
+| `lock` | out | Lock indicator. `clk_out` is valid only while it is high |
+| `pclk` | in | APB clock, 100 MHz in the logic's SDC |
+| `presetn` | in | APB reset, asserted low. It has no synchroniser, so it must be released on a `pclk` edge |
+| `psel`, `penable`, `pwrite` | in | APB control |
+| `paddr[5:0]` | in | Register word index |
+| `pwdata[15:0]`, `prdata[15:0]` | in, out | APB data |
+| `pready` | out | APB ready |
+| `vdd`, `vss` | supply | 1.8 V ±5% |
+
+The IP is built as two tops, the logic `almquad_ctrl` and the analog `almquad_analog`, which the integrator places side by side. They connect through the signals below, and no other signal crosses between them.
+
+| Signal | From | To | Description |
+|---|---|---|---|
+| `fb` (`fb_clk` in the logic) | analog | logic | Divided ring clock, 50 MHz in lock |
+| `early` | analog | logic | Sampler decision, retimed on the falling reference edge |
+| `duty_high` | analog | logic | Duty comparator decision |
+| `en` | logic | analog | Enables bias and ring at reset release |
+| `hold` | logic | analog | Holds the PFD and pump and bypasses the gate filters, set asynchronously |
+| `load` | logic | analog | Holds both dividers after their terminal count |
+| `mode[1:0]` (`m0`, `m1`) | logic | analog | Divider ratio |
+| `band[4:0]` (`b0` to `b4`) | logic | analog | Band DAC code |
+| `int_binary[6:0]`, `int_units[6:0]` (`c0` to `c6`, `u0` to `u6`) | logic | analog | Integral code, low bits binary and top three bits as seven units, registered in `code_regs` on the falling reference edge |
+| `trim[30:0]` (`t0` to `t30`) | logic | analog | Duty trim, thermometer |
+| `chop` | logic | analog | Chop state of the duty detector |
+
+## Modes
+
+| CTRL `mode` | N | Ring | `clk_out` |
+|---|---|---|---|
+| 0 | 8 | 400 MHz | 0.8 GHz |
+| 1 | 10 | 500 MHz | 1.0 GHz |
+| 2 (reset) | 12 | 600 MHz | 1.2 GHz |
+
+In normal use the band search, the integral path and the duty trim all run (CTRL reset value). Three CTRL bits change that for debug and characterisation:
+
+- `search_bypass` skips the band search and uses BAND.
+- `preset_enable` starts the integral path from INT_PRESET instead of mid-code.
+- `duty_enable` at 0 stops the duty trim loop and applies TRIM.
+
+## Registers
+
+`paddr` is a word index and every register is 16 bits wide.
+
+| Address | Name | Fields (reset value) |
+|---|---|---|
+| 0x00 | CTRL | [0] `en` (1), [2:1] `mode` (2), [3] `search_bypass` (0), [4] `preset_enable` (0), [5] `duty_enable` (1) |
+| 0x01 | BAND | [4:0] band used when the search is bypassed (16) |
+| 0x02 | INT_PRESET | [9:0] integral start code with `preset_enable` (512) |
+| 0x03 | KI | [7:0] acquisition Ki (64), [15:8] tracking Ki (1), in 1/64 of an integral LSB a cycle |
+| 0x04 | TIMING | [7:0] bias settle in reference cycles (140), [15:8] reference cycles with the integral path held after the release (11) |
+| 0x05 | TRIM | [4:0] trim code while `duty_enable` is 0 (15) |
+| 0x06 | LOCK_CFG | [7:0] one-sided run that drops lock (128), [15:8] cycles of alternating decisions for lock (64) |
+| 0x08 | STATUS | [0] `lock`, [1] `ref_dead` (write 1 to clear), [2] `cal_error`, [3] `at_rail`, [4] `duty_error`, [7:5] state, [12:8] band (read only apart from bit 1) |
+| 0x09 | INT_CODE | [9:0] integral code (read only) |
+| 0x0A | TRIM_STATUS | [4:0] trim code, [9:5] code found in chop state 0, [14:10] in chop state 1 (read only) |
+
+The state field reads 0 bias settle, 1 band search or walk, 2 divider load, 3 phase settle, 4 acquisition, 5 tracking, 6 locked and 7 calibration error. Status bits pass through two-flop synchronisers into the `pclk` domain.
+
+The reference domain reads the configuration fields without a synchroniser, so they must be written while `rst_n` holds the logic in reset. The exceptions are `mode`, which the sequencer synchronises and takes only when it is stable, and `en` and `duty_enable`, which are static in use. Any write of CTRL with `en` at 1 reaches the reference domain as a toggle, and in the calibration error state it starts the band search again without a reset.
+
+## Start-up and operation
+
+The host writes the configuration with `rst_n` low and then releases it. From there the logic runs on its own:
+
+1. Reset release enables the bias and the ring from the register block, so the feedback clock and the reference monitor run even with the reference dead. `hold` is high and every block it gates starts held.
+2. Bias settle waits TIMING[7:0] reference cycles (2.8 µs at reset).
+3. The band search makes five SAR steps by counting feedback edges in 64-cycle windows, with the PFD and pump held and the integral DAC at mid-code, and keeps the nearer of the last two candidates.
+4. The dividers are loaded and released on a reference edge, with `hold`, so the first feedback edge comes N ring cycles later and the first phase error is small.
+5. The integral path is held for TIMING[15:8] cycles while the proportional path removes the start error.
+6. Acquisition steps the integral code by the acquisition Ki (one LSB a cycle at reset) and halves the step at each change of sign of `early`, down to the tracking Ki (1/64 LSB).
+7. `lock` rises after LOCK_CFG[15:8] tracking cycles with both decisions seen, no slip and the integral code inside 64 to 959.
+8. The duty trim searches the 31-unit trim in each chop state, takes the mean of the two codes, and then tracks with ±1 bursts in both chop states.
+
+The model locks from reset release in 15.18 µs at worst over N and the corners (CI run on 7aef642, model fitted at the corner), against 20 µs.
+
+`clk_out` can exceed the top mode's frequency during the band search, so the cores' clock gate must stay closed while `lock` is low. In operation the logic handles these events:
+
+- Mode change. A write of `mode` drops `lock` four cycles later, holds the PFD, loads the dividers and walks the band one code at a time. `clk_out` stays between the old and new frequencies.
+- Drift. A code that leaves the lock window holds `lock` low, and if lock has not returned 256 tracking cycles later the band is walked toward the side that brings the code back.
+- Loss of lock. A slip (a reference period with no feedback edge or two), a rail or a one-sided run of LOCK_CFG[7:0] cycles drops `lock` and returns Ki to acquisition. A slip or a rail also walks the band.
+- Reference loss. The monitor, clocked by the feedback clock, holds the reference domain in reset, raises `hold` and sets the sticky `ref_dead` after 16 feedback cycles without a reference edge. When the reference returns the sequencer restarts at bias settle and band search. The load watch needs `pclk` running and below about 700 MHz.
+- Calibration error. A code at a rail, or past the lock window while tracking, in band 0 below it or band 31 above it, raises `cal_error` and enters state 7 with `lock` low. A write of CTRL with `en` set searches again.
+
+## Bring-up code
+
+`sw/` holds the bring-up code in plain C99 (`almquad.h`, `almquad.c`). It reaches the block through a port of five hooks: register read and write, the logic's `rst_n`, a delay and a free-running microsecond timer.
+
+| Function | Does |
+|---|---|
+| `almquad_init(pll, port)` | Takes the port and sets the 40 µs lock time-out |
+| `almquad_reset(pll, ratio)` | Asserts `rst_n` and writes CTRL with `en`, the mode of N = `ratio` and `duty_enable` |
+| `almquad_enable(pll)` | Releases `rst_n`, which starts bias settle and the band search |
+| `almquad_band_search(pll)` | Follows STATUS until the search has ended |
+| `almquad_wait_lock(pll)` | Follows STATUS until `lock`, for at most the lock time-out |
+| `almquad_trim_duty(pll, status)` | Once locked, reads the trim codes and `duty_error` |
+| `almquad_read_status(pll, status)` | Reads STATUS, INT_CODE and TRIM_STATUS into a structure |
+| `almquad_start(pll, ratio)` | Reset, enable, search, lock and trim, with one retry (a write of CTRL with `en` set) after a calibration error |
+| `almquad_set_ratio(pll, ratio)` | Writes a new mode, waits for `lock` to fall, then continues as `almquad_start` from the search on |
+
+| Code | Name | Returned when |
+|---|---|---|
+| 0 | `ALMQUAD_OK` | Locked, with the duty trim inside its range |
+| 1 | `ALMQUAD_ERR_REF_DEAD` | `ref_dead` set again 1 µs after it was cleared |
+| 2 | `ALMQUAD_ERR_CALIBRATION` | Calibration error after one retry |
+| 3 | `ALMQUAD_ERR_LOCK_TIMEOUT` | No lock and no error within 40 µs of the start of an attempt |
+| 4 | `ALMQUAD_ERR_DUTY` | Locked, but a chop state's trim code is at 0 or 31 |
+| 5 | `ALMQUAD_ERR_ARGUMENT` | Ratio other than 8, 10 or 12 |
+
+`make bringup` runs the code through DPI-C in Verilator against the model with the real RTL. These figures come from `make bringup` on this design, with the model's nominal parameters unless a case names others, and the times run from the call to its return.
+
+| Case | Returned | Retries | Time |
+|---|---|---|---|
+| Start at N = 8, 10 and 12 | `ALMQUAD_OK`, `lock` high | 0 | 15.85, 17.15, 16.95 µs |
+| Mode change from each N to each other N (6) | `ALMQUAD_OK`, `lock` high | 0 | 11.00 to 13.40 µs |
+| Reference dead from reset, held low and held high | `ALMQUAD_ERR_REF_DEAD`, `lock` low | 0 | 2.85 µs |
+| Ring at 0.45 and 1.6 times its range | `ALMQUAD_ERR_CALIBRATION`, `lock` low | 1 | 19.85, 22.35 µs |
+| Ring 12% and 10.5% beyond band 31 at N = 12 and beyond band 0 at N = 8 (4) | `ALMQUAD_ERR_CALIBRATION`, `lock` low | 1 | 19.85 to 28.75 µs |
+| Ring 12% beyond band 31, brought back 10% at the first error | `ALMQUAD_OK`, `lock` high | 1 | 24.45 µs |
+| Reference that leaves out one rising edge in 50, N = 10 | `ALMQUAD_ERR_LOCK_TIMEOUT`, `lock` low | 0 | 40.45 µs |
+| Output duty 6% high, beyond the trim | `ALMQUAD_ERR_DUTY`, `lock` high | 0 | 16.95 µs |
+
+In the lock time-out case each missing edge counts as a slip while tracking, so the band is walked again and tracking never lasts the 64 clean cycles that lock needs, while a one-edge gap is far shorter than the 16 feedback cycles that mark the reference dead (doc/notes/sw-lock-timeout-cause.md).
+
+## Results
+
+Unless a table names another run, every figure comes from CI's run on commit 7aef642 (`.ci/run` on a clean clone), which ended SIGNOFF OPEN for the whole PLL (`signoff/almquad.toml`) and SIGNOFF PASS for the drawn core (`signoff/quad_core.toml`). The corners are tt, ss_hot and ff_cold. The run column says what each figure was simulated on:
+
+- Extracted core means the quadrature core's extracted netlist (wiring capacitance only) with the other blocks of the bench from their schematics, with junction areas and estimated wire loads.
+- Schematic means every block from its schematic.
+- Settling run means the loop bench's closed loop with a behavioural oscillator and divider fitted at the corner to transistor runs of the extracted core, the output path and the dividers, and every other block as transistors.
+- Check run means ten reference cycles with every block as transistors, the extracted core included.
+- Model means the real-number model with the real RTL, its parameters fitted at the corner to transistor runs of the blocks on the extracted core.
+- Estimate means random jitter or phase noise computed from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so no figure here is the jitter of a transient run.
+
+A figure in bold misses its limit. Every unmet row stands in `signoff/pending` with its reason, under the name given in the table.
+
+### Specification rows
+
+| Row | Limit | tt | ss_hot | ff_cold | Status | Run |
+|---|---|---|---|---|---|---|
+| Lowest ring frequency, band 0 at integral code 0 | at most 400 MHz | 220.65 | 202.14 | 225.42 | met | Extracted core, `ring` bench |
+| Highest ring frequency, band 31 at code 1023 | at least 600 MHz | 819.5 | 704.18 | 965.54 | met | Extracted core, `ring` bench |
+| Smallest overlap of adjacent bands | at least 5% | 10.55 | 10.25 | 13.00 | met | Extracted core, `ring` bench |
+| Quadrature error before trim at 600 MHz, worst of 20 mismatch samples | at most 3° | 0.54 | 0.41 | 0.67 | met | Extracted core, `quadrature` bench |
+| Duty cycle after trim at 0.8, 1.0 and 1.2 GHz, 10 mismatch samples (%) | 48.5 to 51.5% | 49.49 to 51.16 | 49.23 to 51.23 | 49.37 to 50.81 | met | Extracted core, `duty` bench |
+| Duty cycle at mid-code, same samples (%, stretch) | 48.5 to 51.5% | 48.85 to 51.15 | 49.22 to **52.79** | 48.54 to 50.89 | stretch missed | Extracted core, `duty` bench |
+| Phase error at the first reference edge (ps) | at least 500 ps | 4663 | 4644 | 4645 | met | Settling run |
+| Largest phase error over the last 20 reference cycles (ps) | at most 100 ps | 9.06 | 7.73 | 18.42 | met | Settling run |
+| Static phase error over the last 20 reference cycles (ps) | ±40 ps | -6.20 | 5.99 | -15.75 | met | Settling run |
+| Supply power in lock at 1.2 GHz into 200 fF, logic included (mW, judged at tt) | at most 16 mW | 15.19 | 14.82 | 16.19 | met | Check run plus the logic's power from the flow (see Power) |
+| Model against transistors on a 200 ps reference phase step (%) | at most 20% | 12.76 | 17.33 | 16.30 | met | Check run and the model's step from the same band and code |
+| Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter (MHz) | 1 to 4 MHz | 3.11 | 3.69 | 3.34 | met | Model |
+| Jitter peaking, same cases (dB) | at most 3 dB | 1.18 | 1.27 | 0.94 | met | Model |
+| Random jitter, 10 kHz to 25 MHz (ps rms) | at most 12 ps | 8.90 | 9.05 | 9.26 | met | Estimate, device noise injected into the model |
+| Random jitter, stretch limit (ps rms) | at most 9 ps | 8.90 | **9.05** | **9.26** | stretch missed | Same run |
+| Cold start to lock, band search included, worst of N (µs) | at most 20 µs | 15.18 | 15.18 | 15.18 | met | Model |
+| Failed checks of the logic bench | 0 | **112** | | | unmet, `almquad:spec:logic_bench` | Model with the real RTL, `logic` bench |
+| Unknown output bits after reset | 0 | 0 | | | met | RTL in Icarus, `logic` bench |
+| Worst setup slack of the routed logic at ss_100C_1v60 and ff_n40C_1v95, 5% derate (ns) | at least 0 | 0.323 | | | met | `flow` bench, routed logic on its extraction |
+| Worst hold slack, same corners and derate (ns) | at least 0 | 0.118 | | | met | `flow` bench |
+| Violations after detailed routing and antenna repair | 0 | 0 | | | met | `flow` bench |
+| Core area of the routed logic (µm², reported) | | 73454.2 | | | reported | `flow` bench, 3273 cells at 40% utilisation |
+
+The logic and flow rows have no process corner and are judged at tt. The setup slack at the fast corner is 2.729 ns and the hold slack at the slow corner 0.272 ns. The power row adds the logic's 2.335 mW from the flow at tt_025C_1v80 at every corner, because the flow gives it at the typical Liberty only.
+
+### Design rows
+
+These rows hold the budget lines of the architecture that the specification's rows rest on.
+
+| Row | Limit | tt | ss_hot | ff_cold | Status | Run |
+|---|---|---|---|---|---|---|
+| Random jitter from the noise budget, replica included, hunting not (ps) | at most 12 ps | 9.48 | 9.98 | 9.79 | met | Estimate, noise budget of the `model` bench |
+| Bias chain line (ps) | at most 3 ps | **4.15** | **4.05** | **4.31** | unmet, `almquad:spec:bias_chain_jitter` | Estimate, same run |
+| Replica bias line (ps) | at most 2 ps | **5.69** | **5.86** | **6.57** | unmet, `almquad:spec:replica_jitter` | Estimate, same run |
+| Ring line (ps) | at most 5 ps | **6.12** | **6.77** | **5.56** | unmet, `almquad:spec:ring_jitter` | Estimate, same run |
+| Crossover off its 2.0 MHz design value, worst of N (%) | at most 15% | 3.11 | 6.89 | 9.38 | met | Model's block fits |
+| Crossover spread over N (%) | at most 20% | 0.50 | 9.11 | 5.53 | met | Model's block fits |
+| Pump gain from `icp_ref`, one ratio in every mode | 2.5 to 3.06 | 2.737 | 2.745 | 2.730 | met | Schematic, `cp_pump` deck |
+| Divider release spread over eight reference phases (ps) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | met | Schematic, `div` deck |
+| `vprop` off `vprop_ref` after a hold with the reference stopped (mV) | at most 5 mV | 0.55 | 0.67 | 0.34 | met | Schematic, `hold` bench |
+| `en` to the ring tails at 90% with the reference dead (µs) | at most 5 µs | 1.72 | 1.99 | 1.47 | met | Schematic, `hold` bench |
+| Trim room, 50% to the nearer end of the output buffer's range at 1.2 GHz (%) | at least 3.1% | 7.70 | 9.78 | 5.55 | met | Schematic, `out_buffer` deck |
+| One cycle's duty outside the settled duties through trim steps at 1.2 GHz (%) | at most 0.97% | 0.19 | 0.10 | 0.33 | met | Schematic, `out_buffer_step` deck |
+| Hunting, rms over the last 40 cycles (ps) | at most 3 ps | 1.62 | 2.24 | 1.88 | met | Settling run |
+| Sampler decision values over the last 20 cycles | at least 2 | 2 | 2 | 2 | met | Settling run |
+| Feedback periods whose ring-cycle count is not 12 | 0 | 0 | 0 | 0 | met | Check run |
+| Share of the 200 ps start lag removed by the tenth edge (%) | at least 50% | 80.4 | 102.7 | 74.4 | met | Check run |
+| First sampler decision with the feedback late | 0 (late) | 0 | 0 | 0 | met | Check run |
+| Drift margin against the lock window, codes 64 to 959 (%) | at least 1% | 3.44 | 2.05 | 2.10 | met | Extracted core, `ring` bench |
+| Highest ring frequency inside the lock window, band 31 at code 959 (MHz) | at least 600 MHz | 810.95 | 696.59 | 955.44 | met | Extracted core, `ring` bench |
+| Replica load headroom at band 31, code 1023 (mV) | at least 0 mV | 71.7 | 57.3 | 107.5 | met | Extracted core, `ring` bench |
+| Worst `int_dac` boundary kick, K_f taken as 1 (ps) | at most 5 ps | 2.93 | 3.45 | 3.50 | met | Schematic, `int_dac_step` bench |
+| Logic bench failures by group: cold start, mode change, reference, band edge, calibration error, duty, drift | 0 each | 0 each | | | met | Model with the real RTL, `logic` bench |
+| Logic bench failures of the loss-of-lock group | 0 | **112** | | | unmet, `almquad:spec:logic_loss_of_lock` | Model with the real RTL, `logic` bench |
+
+Other bench figures of the same run, with no row of their own:
+
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Pole of the response to a proportional step at band 16 (MHz, 10 MHz planned) | 10.76 | **8.75** | 13.55 | Extracted core, `ring` bench (listed as `replica-pole-ss-hot`) |
+| Same at band 31 and code 1023 (MHz) | 15.20 | 10.28 | 20.04 | Extracted core, `ring` bench |
+| K_f (d ln f / d ln I at band 16) | 0.81 | 0.77 | 0.91 | Extracted core, `ring` bench |
+| Ring drift at the lock codes, -40 to 125 °C and 1.71 to 1.89 V (%) | 1.81 | 3.91 | 3.36 | Extracted core, `ring` bench |
+| Lock band and integral code for 600 MHz | 20, 542 | 27, 542 | 15, 593 | Extracted core, `ring` bench |
+| Crossover at N = 8, 10, 12 (MHz) | 1.945, 1.938, 1.947 | 1.959, 2.066, 2.138 | 2.188, 2.107, 2.073 | Model's block fits |
+| Linear loop at the worst cases, bandwidth (MHz) and peaking (dB) | 3.65, 1.28 | 4.15, 1.60 | 4.01, 1.14 | Model's block fits |
+| Random jitter with the integral code held (ps) | 10.05 | 9.52 | 11.11 | Estimate, model |
+| Integral step reaches 1/64 LSB at compared edge (hunting window opens at 110) | 148 | 112 | 52 | Settling run (listed as `loop-hunting-window`) |
+| Check run start band and code | 20, 543 | 27, 540 | 16, 425 | Check run |
+
+### Crossings
+
+The specification's ranges also allow slow process at -40 °C and fast process at 125 °C. We run the benches there once, outside CI, through `crossings/almquad.toml`. These figures come from `signoff sim` of the `ring`, `model`, `loop` and `duty` benches on 0e4459c (extracted core), whose circuits are those of 7aef642 (doc/notes/crossings.md). The other benches were not run again at the crossings on this design. The `int_dac` kick comes from the `make crossings` run of an earlier design (schematic).
+
+| Row or figure | Limit | `ss_cold_low` (ss, 1.71 V, -40 °C, low R and C) | `ff_hot_high` (ff, 1.71 V, 125 °C, high R and C) | Run |
+|---|---|---|---|---|
+| Lowest and highest ring frequency (MHz) | at most 400, at least 600 | 293.22, 951.79 | 172.18, 681.05 | Extracted core, `ring` bench |
+| Smallest band overlap (%) | at least 5% | 8.11 | 12.79 | Extracted core, `ring` bench |
+| Highest ring frequency inside the lock window (MHz) | at least 600 | 943.64 | 672.9 | Extracted core, `ring` bench |
+| Lock band and code for 600 MHz | | 13, 453 | 30, 480 | Extracted core, `ring` bench |
+| Drift margin (%) | at least 1% | 1.753 | 4.689 | Extracted core, `ring` bench |
+| Replica load headroom (mV) | at least 0 | 167.7 | 31.1 | Extracted core, `ring` bench |
+| Proportional-step pole at band 16 (MHz) | 10 MHz planned | 14.18 | **7.98** (`replica-pole-ss-hot`) | Extracted core, `ring` bench |
+| Quadrature error | at most 3° | not run | not run | |
+| Duty at 1.2 GHz, nominal sample, untrimmed and trimmed (%) | 48.5 to 51.5% after trim | **no `clk_out` edge** (`crossing-duty-buffer`) | 49.47, 49.55 | Extracted core, `duty` bench |
+| Largest and static phase error, last 20 cycles (ps) | at most 100, ±40 | 25.67, 16.84 | 4.99, 2.21 | Settling run |
+| Hunting (ps rms) and decision values | at most 3, at least 2 | **7.71**, **1** (`crossing-hunting`) | 1.57, 2 | Settling run |
+| Share of the start lag removed by the tenth edge (%) | at least 50% | 56.93 | 97.66 | Check run |
+| Model against transistors on the phase step (%) | at most 20% | **32.15** (`crossing-model-agreement`) | 14.11 | Check run and the model's step |
+| K_f at N = 8, 10, 12 | | 0.646, 0.605, 0.586 | 0.785, 0.793, 0.794 | Model's block fits |
+| Crossover at N = 8, 10, 12 (MHz) | | 1.689, 1.600, 1.567 | 2.169, 2.218, 2.251 | Model's block fits |
+| Crossover off its design value (%) | at most 15% | **21.66** (`crossing-crossover`) | 12.53 | Model's block fits |
+| Bandwidth (MHz) and peaking (dB) | 1 to 4, at most 3 | 2.589, 1.311 | 3.915, 1.322 | Model |
+| Random jitter (ps rms) | at most 12 | 9.604 | 9.52 | Estimate, model |
+| Cold start (µs) | at most 20 | 16.47 | 15.18 | Model |
+| `int_dac` boundary kick (ps) | at most 5 | **5.32** | **6.12** (`crossing-int-dac-kick`) | Schematic, `int_dac_step` bench, earlier design |
+
+Power is judged at tt alone and was not recorded at the crossings on this design.
+
+### Duty cycle
+
+The `duty` bench runs the extracted core with the schematic `out_buffer` into 200 fF and the schematic `duty_detector`, one mismatch sample a run, and trims each sample with the search of `duty_trim` against the detector's own decisions, with 25 mV of comparator offset applied at 1.0 and 0.8 GHz.
+
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Duty after trim, 10 samples, 0.8 to 1.2 GHz (%) | 49.49 to 51.16 | 49.23 to 51.23 | 49.37 to 50.81 | Extracted core, `duty` bench |
+| Duty at mid-code, same samples (%) | 48.85 to 51.15 | 49.22 to **52.79** | 48.54 to 50.89 | Extracted core, `duty` bench |
+| Untrimmed duty sigma at 1.2 GHz over the 10 samples (%) | 0.67 | 1.05 | 0.65 | Extracted core, `duty` bench |
+| Trim room about 50% at 1.2 GHz (%) | 7.70 | 9.78 | 5.55 | Schematic, `out_buffer` deck |
+| Room needed: four sigma, 1.7% for 3° of quadrature error and 1.4% for 25 mV of comparator offset (%) | 5.77 | 7.32 | **5.70** | From the two figures above (listed as `duty-trim-room-ff-cold`) |
+| `out_buffer` power into 200 fF at 1.2 GHz (mW) | 2.05 | 1.98 | 2.23 | Schematic, `out_buffer` deck |
+
+No chop-state code rails in any of the 180 searches. At ff_cold the trim room is 0.15% short of the four-sigma figure, although the bench's spread already carries the ring's quadrature mismatch, which the 1.7% counts again.
+
+### Drawn quadrature core
+
+The four delay cells sit in one row in the order 4, 1, 3, 2, the outer two mirrored, so every stage drives the same length of channel wire. The doubler and its dummy sit above and below the row and are mirror-symmetric about its centre, so I and Q reach the doubler on mirrored paths of equal length.
+
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Area, bounding box (µm²) | 61176 | | | `signoff run signoff/quad_core.toml` |
+| DRC errors, Magic and KLayout decks | 0 | | | Same run |
+| LVS | match, 164 devices and 14 ports | | | Same run |
+| Extracted wiring capacitance (fF, C only) | 2752.4 in 669 capacitors | | | Same run |
+| Quadrature error at 600 MHz, worst of 20 samples (°, limit 3) | 0.54 | 0.41 | 0.67 | Extracted core, `quadrature` bench |
+| Quadrature error, mean of the same samples (°) | 0.229 | 0.151 | 0.315 | Extracted core, `quadrature` bench |
+| Phase of stages 1 to 2 at band 16 (°) | 45.09 | 45.07 | 45.15 | Extracted core, `ring` bench |
+| Ring frequency against the schematic, band 0 and band 31 | 0.73 to 0.75 | 0.73 to 0.75 | 0.73 to 0.75 | Extracted core against the schematic CI run before the layout |
+
+### Logic
+
+`make synth` maps `almquad_ctrl` to sky130_fd_sc_hd in 25907 µm² of cells (tt Liberty, before placement). The stock OpenROAD flow places and routes it in a core of 73454.2 µm² (3273 cells at 40% utilisation), with the figures of the Specification rows. The logic bench closes the logic's loops around the model at the nominal parameters and at both ends of their range.
+
+| Group | Cases | Result |
+|---|---|---|
+| Cold start | N = 8, 10, 12, four start phases, nominal, low and high sets (36) | all lock, 13.72 to 15.59 µs from reset release |
+| Mode change | every change between N = 8, 10 and 12 at each set (18) | `lock` falls 4 cycles after the write, lock back in 7.83 to 15.31 µs, shortest `clk_out` period 804.3 ps at N = 12 (limit 767 ps) |
+| Reference | 1 ms late start, stopped high and low after lock at each N, dead from reset held low and high (9) | `lock` falls 18 to 19 feedback cycles after the stop, relock in 13.83 to 15.00 µs, `ref_dead` read 0.90 µs after reset |
+| Reference stopped while `load` is high | stopped high and low in ALIGN and in RELOAD, at N = 8 and 12 (4) | `ref_dead` 0.67 to 0.97 µs after the stop, relock in 13.82 to 14.44 µs when it returns |
+| Band edge | target 1.7% below bands 1 to 9 at each N (27) | lock in 13.93 to 16.09 µs, no cycle at a rail |
+| Calibration error | ring at 0.45 and 1.6 times its range, then brought back and retried (2); ring 10.5, 11 and 12% beyond band 0 at N = 8 and band 31 at N = 12 (6) | `cal_error` with `lock` low at 10.50 to 15.75 µs; after the retry `cal_error` clears in 0.15 µs and the loop locks 11.34 and 11.65 µs after the write |
+| Calibration reach | ring 9% beyond band 0 at N = 8 and band 31 at N = 12, K_f 0.97 (2) | lock in 15.45 and 15.43 µs, at codes 148 and 940 |
+| Duty | offset ±3.6%, comparator offset ±25 mV (4) | lock in 13.85 to 15.73 µs, 49.83 to 49.91% after the search |
+| Drift | ±6.41% ramps after lock at N = 8 and 12 (4); ramps that carry the code out of the window in band 10 (2) and past an end band (2) | lock held through the ±6.41% ramps; the band walks and lock returns in 13.14 and 13.66 µs; at the end bands `cal_error`, and lock 12.83 and 13.63 µs after the retry |
+| Loss of lock | forced one-sided runs of 30 cycles; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step and the ramps drop lock and relock in 8.76 to 11.46 µs; **the 15% step fails (112 checks)** |
+
+The 15% step jumps the model's ring by 15% with `lock` high, so 112 `clk_out` periods (about four reference cycles) are shorter than the faster mode's less 8% before `lock_detect` sees the slip and drops `lock`. No logic clocked by the reference can drop `lock` before the first short period. The loop then walks the band and relocks in 10.38 µs (doc/notes/logic-loss-of-lock.md, pending row `almquad:spec:logic_bench`).
+
+### Power
+
+The analog top is measured on transistors in the loop bench's check run at 1.2 GHz into the 200 fF spine. The logic is estimated by OpenSTA on the routed layout's extraction at tt_025C_1v80 with every clock at 50 MHz, the bus idle and the resets static, and the same figure is used at every corner. The check run has one supply, so the blocks inside the analog top are given from their own benches where one measures power.
+
+| Part | Budget (mW) | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Ring, replica bias and `vtoi` | 4.5 | 4.06 | 4.39 | 4.10 | Schematic operating point at the lock codes, before the gain by ratios and the layout (doc/notes/replica-noise.md) |
+| Doubler | 1.4 | 1.32 | | | Schematic, `doubler` deck at 600 MHz, first loop's `make benches` |
+| Output buffer into 200 fF | 2.7 | 2.05 | 1.98 | 2.23 | Schematic, `out_buffer` deck |
+| Tap, dummy, dividers | 0.7 | 0.20 (tap alone) | | | Schematic, `tap` deck with the earlier 1 µm followers |
+| Bias and DACs | 0.5 | 0.50 (`bias_gen`, 277.6 µA) | | | Schematic, `bias_gen` deck |
+| PFD, pump, sampler, duty detector | 0.6 | not measured alone | | | |
+| Analog top | 10.4 | 12.85 | 12.48 | 13.86 | Check run |
+| Logic at 50 MHz in lock | 0.5 | **2.335** | 2.335 | 2.335 | `make flow` of this design (`flow/logic_power.txt`) |
+| Whole IP | 16 (specification, at tt) | 15.19 | 14.82 | 16.19 | Sum of the two |
+
+The IP meets the power row at tt with 0.81 mW to spare. The logic is 4.7 times its budget line, because its 3273 cells clock every register on every edge, and the clock trees (1.21 mW) and the registers' internal power (1.10 mW) make nearly all of it. Clock gating of the registers that hold in lock is not done yet (doc/notes/flow-logic-power.md).
+
+### Noise
+
+Random jitter and phase noise are estimates from simulated sensitivities and device noise. The budget takes the ring's impulse sensitivity from 30 charge kicks of 2 fC in one transient, the delay cell's noise current from `.noise` at eight points of the cycle, `.noise` of the bias chain, the replica, the pump and filter, and the loop's transfer functions with gains measured at the same corner. The model bench injects the same sources into the locked model as seeded sequences and integrates the edges' time-interval error from 10 kHz to 25 MHz.
+
+| Line (ps rms, 10 kHz to 25 MHz) | Budget | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Ring (thermal and flicker of the cells) | 5 | **6.12** | **6.77** | **5.56** |
+| Replica bias (`vbp` noise on all eight loads) | 2 | **5.69** | **5.86** | **6.57** |
+| Bias chain shared by the tails | 3 | **4.15** | **4.05** | **4.31** |
+| Proportional path | 2 | 1.23 | 1.25 | 1.29 |
+| Integral DAC sigma-delta | 1.5 | 1.10 | 1.17 | 1.22 |
+| Dividers, PFD, sampler | 2 | 0.10 | 0.17 | 0.08 |
+| Linear sum | 12 | 9.48 | 9.98 | 9.79 |
+| Model with the integral path live, hunting and sigma-delta included | 12 | 8.90 | 9.05 | 9.26 |
+
+These are the model bench's figures in the CI run on 7aef642, on the extracted core (estimate). The live figure is lower than the linear sum because the integral path removes flicker below about 100 kHz that the proportional path alone leaves. The replica line is out of reach within the power row, since it is thermal noise of the replica's own tail and load and 2 ps would take about 16 to 22 mA (doc/notes/replica-noise.md).
+
+## Plots
+
+![Ring tuning at tt](plots/tuning_tt.png)
+
+Ring frequency against the band code at integral codes 0 and 1023 at tt, from the `ring` bench's `tuning.csv` in the CI run on 7aef642 (extracted core). The shaded band is 400 to 600 MHz.
+
+![Lock transient at tt](plots/lock_tt.png)
+
+Phase error at each reference edge and the proportional voltage in the settling run at tt, CI run on 7aef642 (behavioural oscillator and divider fitted to the extracted core, other blocks schematic).
+
+![Phase noise by source at ss_hot](plots/phase_noise_ss_hot.png)
+
+Phase noise at 1.2 GHz by source at ss_hot, from the model bench's `phase_noise.csv` in the CI run on 7aef642 (estimate, extracted core). The shaded band is 10 kHz to 25 MHz.
+
+![Jitter transfer at ss_hot](plots/jitter_transfer_ss_hot.png)
+
+Jitter transfer at ss_hot at N = 8, 10 and 12 with 5 and 12 ps of sampler jitter, from the model bench's transfer records in the CI run on 7aef642 (model fitted to the extracted core). The shaded band is the 1 to 4 MHz of the bandwidth row.
+
+![Quadrature core layout](plots/quad_core_layout.png)
+
+The drawn quadrature core, from the GDS that `make layout` built in the CI run on 7aef642.
+
+`make plots` draws the first four from a sign-off run's output (`PLOT_RUN`, `build/signoff/almquad/spec` by default) and `make layout-plot` draws the layout from the built GDS. The plots here were drawn with `PLOT_RUN` and `LAYOUT_GDS` set to that CI run's folders.
+
+## Verification
+
+The `signoff` command runs every bench of `signoff/almquad.toml` at tt, ss_hot and ff_cold and judges it against the locked limits in `signoff/almquad.limits.toml`. `signoff/quad_core.toml` judges the drawn core alone, with DRC, LVS and its extracted netlist.
+
+- The closed loop on transistors takes 36 to 52 CPU minutes a corner for 64 reference cycles, so the `loop` bench makes two runs in its place (doc/notes/loop-two-runs.md). The settling run has every block as transistors but the oscillator and dividers, which are a behavioural model fitted at the corner, with the integral path co-simulated from the real RTL. It starts from preset codes with the feedback about 5 ns late and runs 150 reference cycles. The check run has every block as transistors for ten reference cycles, started six LSB below the fitted model's lock code, and the model repeats it from the same band, code and phase error for the `model_agreement` row.
+- The `model` bench fits the real-number model to short transistor runs of the blocks at its own corner and runs it around the real RTL: jitter transfer at N = 8, 10 and 12, cold start over four start phases, drift over -40 to 125 °C and the noise run.
+- Four planted faults are rerun at every corner: `cp_filter_pump_double` (crossover 93.54 to 118.2% off), `duty_trim_no_mean` (two duty cases of the logic bench fail), `out_buffer_steer_on_bit` (trim room -4.43 to -2.72%) and `layout_i_detour` (quadrature error 3.18 to 4.53°). Each fails its row in the CI run, so the fault check passes.
+- The CI run took 196.0 CPU minutes and about 52 wall minutes on 8 cores (doc/notes/ci-cpu-over-budget.md).
+
+Outside CI, `make loop-n` and `make loop-long` close the whole loop on transistors at tt (schematic, the bench's earlier deck). At N = 8 and 10 over 64 cycles the loop locks with 57.3 and 22.5 ps of largest error and -11.1 and -11.7 ps of static phase error. At N = 12 over 150 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error.
+
+## Open items
+
+`signoff/pending` lists every unmet row and unfinished part with its reason, and CI prints it. In short:
+
+- The logic bench's 15% frequency step (112 failed checks).
+- The ring, replica and bias chain lines of the noise budget, over their lines while the total meets 12 ps.
+- The proportional-step pole under 10 MHz at ss_hot and at the fast-hot crossing.
+- At the slow-cold crossing: the crossover (21.66%), the step comparison (32.15%), the hunting (7.71 ps) and the output buffer, which gives no edge at trim codes 0 and 31. At both crossings, the `int_dac` kick of an earlier run.
+- The trim room at ff_cold, 0.15% short of its four-sigma figure.
+- Model limits: one K_f for bands and paths, unmodelled PFD and sampler effects, a planted timing fault in the integral path that the step comparison does not catch, and the model's step case at N = 8 and 10 with a bias settle of 0.
+- The logic: the integral step reaches its tracking value late in the settling run at tt, an end band raises `cal_error` without the wait that a middle band's walk has, and a gate after the live flag ahead of the reset synchroniser.
+
+The logic's power, 4.7 times its budget line, is not a row and is not listed there. The power row is met with it.
