@@ -2,7 +2,9 @@
 import math
 import os
 import re
+import resource
 import sys
+import time
 
 CELL = "quad_core"
 TWINS = (("ip", "qp"), ("in", "qn"))
@@ -75,6 +77,7 @@ def twin_differences(loads):
 
 
 def main(argv):
+    start = time.time()
     path = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_NETLIST")
     if not path:
         print("core_symmetry: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
@@ -95,6 +98,9 @@ def main(argv):
     for (i_node, q_node), difference in differences.items():
         print(f"{i_node}_{q_node}_difference_ff = {difference:.3f}")
     print(f"iq_difference_ff = {max(abs(value) for value in differences.values()):.3f}")
+    cpu = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)
+    print(f"wall_minutes = {(time.time() - start) / 60:.3g}", file=sys.stderr)
     return 0
 
 
