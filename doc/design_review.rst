@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - I and Q taken from adjacent stages are 45 degrees apart, so the doubler gives 25% duty.
      - serious
      - I is stage 1 and Q stage 3. Stages 2 and 4 carry a dummy doubler and tap dummies (``quad_core``).
-     - ``ring`` bench prints ``stage_phase_deg`` at every corner (45.08, 45.06 and 45.20 degrees on the extracted core in the CI run). ``quadrature`` bench on the extracted core at 600 MHz, 20 mismatch samples a corner: worst 0.56, 0.68 and 0.69 degrees (rows ``quadrature_error`` and ``core_quadrature_error``), and the planted layout fault ``layout_i_detour`` takes it to 3.23 to 4.82 degrees. ``duty`` bench: untrimmed duty at mid-code over 10 samples a corner (stretch row ``duty_untrimmed``, missed through output buffer mismatch).
+     - ``ring`` bench prints ``stage_phase_deg`` at every corner (45.08, 45.06 and 45.20 degrees on the extracted core in the CI run). ``quadrature`` bench on the extracted core at 600 MHz, 20 mismatch samples a corner: worst 0.56, 0.68 and 0.69 degrees (rows ``quadrature_error`` and ``core_quadrature_error``), worst 0.54, 0.41 and 0.67 degrees in ``signoff run signoff/quad_core.toml`` on 7689d76, and the row ``core_iq_symmetry`` holds the capacitance difference between each I node and its Q twin to 2.4 fF (0.368 fF on this layout). ``duty`` bench: untrimmed duty at mid-code over 10 samples a corner (stretch row ``duty_untrimmed``, missed through output buffer mismatch).
    * - R2
      - Band search with the proportional path closed locks on any band within 10%, so the search ends codes short.
      - serious
@@ -225,8 +225,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R43
      - The layout fault added 2.4 mm of metal 2 (about 125 fF) to each I wire, which shows that the extraction is simulated, not that symmetry is kept. A slip a designer makes adds 5 to 10 fF and moves the quadrature error by about 0.15 to 0.3°, which nothing caught against the 3° row.
      - moderate
-     - A project row on the drawn core that sees a 5 to 10 fF slip (the extracted capacitance difference between each I node and its Q twin, or the nominal sample's quadrature error), and a layout fault of that size.
-     - Open: the symmetry row and the new layout fault come with the layout work after the gain and duty changes.
+     - Project row ``core_iq_symmetry`` on the drawn core: the extracted capacitance difference between each I node and its Q twin, every capacitor counted at full value on both its nodes, at most 2.4 fF (0.1° at the measured 0.040°/fF, 0.056% of duty). The layout fault ``layout_qn_stub`` lets the qn channel track run on 100 µm past its last drop (+8.4 fF). A row on the nominal sample's quadrature error would not have seen it, since the stub moves the nominal lag toward 90°.
+     - ``signoff run signoff/quad_core.toml`` on 7689d76 (extracted core): 0.368 fF on the clean layout, and the fault is caught at 7.878 fF (doc/notes/layout-iq-symmetry.md).
    * - R44
      - The model's fit of the proportional path still stopped on a fixed bound (saturation within ±0.4 V of ``vprop_ref``), and the README's extracted-wiring figure came from an earlier layout.
      - moderate

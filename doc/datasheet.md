@@ -325,6 +325,7 @@ The trim code reaches the buffer through kit buffers while the loop tracks, so `
 | DRC errors, Magic and KLayout decks | 0 | | | Same run |
 | LVS | match, 164 devices and 14 ports | | | Same run |
 | Extracted wiring capacitance (fF, C only) | 2752.4 in 669 capacitors, 71.2 to 76.0 on each ring node (about 10 estimated on the schematic) | | | Same run, and `make layout` of this layout on 0e4459c for the ring nodes (doc/notes/layout-ring-wire-load.md) |
+| Capacitance difference of an I node and its Q twin (fF, limit 2.4) | 0.368 (in against qn; ip against qp 0.280) | | | `core_symmetry` bench, `signoff run signoff/quad_core.toml` on 7689d76 |
 | Quadrature error at 600 MHz, worst of 20 samples (°, limit 3) | 0.54 | 0.41 | 0.67 | Extracted core, `quadrature` bench |
 | Quadrature error, mean of the same samples (°) | 0.229 | 0.151 | 0.315 | Extracted core, `quadrature` bench |
 | Phase of stages 1 to 2 at band 16 (°) | 45.09 | 45.07 | 45.15 | Extracted core, `ring` bench |
@@ -332,7 +333,7 @@ The trim code reaches the buffer through kit buffers while the loop tracks, so `
 
 The ring runs at 0.73 to 0.75 of its schematic, inside the 0.45 to 0.8 that the architecture plans for. `Iu` was not set again: the band current's new level and temperature law put 600 MHz below the top band at every corner and crossing, and the gain by ratios holds the crossover within 9.4% of its design value on the extracted ring. The taps' level-shift followers are W = 4 µm, because at ss, -40 °C and 1.71 V followers of W = 1 µm crushed the pair's tail and the divider tap stopped toggling (doc/notes/tap-slow-cold-follower.md); the I tap and its three dummies changed together.
 
-The `quadrature` bench (`benches/quadrature.sp`) runs the extracted core alone at 600 MHz, with the ring's band current found by a short search, and prints `error_deg`, the magnitude of Q less I less 90° at the doubler inputs, averaged over three cycles, and the phase between each pair of stages. It takes 1.4 to 2.5 CPU seconds a sample. The planted fault `tests/faults/layout_i_detour.patch` routes the I pair 2.4 mm further in metal 2 (about 125 fF on each wire) before it reaches the doubler, and the quadrature row then reads 3.18 to 4.53° over the 60 samples (fault check of `signoff run signoff/quad_core.toml` in the CI run on 7aef642).
+The `quadrature` bench (`benches/quadrature.sp`) runs the extracted core alone at 600 MHz, with the ring's band current found by a short search, and prints `error_deg`, the magnitude of Q less I less 90° at the doubler inputs, averaged over three cycles, and the phase between each pair of stages. It takes 1.4 to 2.5 CPU seconds a sample. The `core_symmetry` bench (`benches/core_symmetry.py`) reads the extracted netlist and prints the capacitance difference between each I node and its Q twin, every capacitor counted at full value on both its nodes; the row `core_iq_symmetry` holds it to 2.4 fF, which is 0.1° of quadrature at the measured 0.040°/fF. It reads 0.368 fF on this layout, and the planted fault `tests/faults/layout_qn_stub.patch`, which lets the qn channel track run on 100 µm past its last drop, fails it at 7.878 fF (`signoff run signoff/quad_core.toml` on 7689d76).
 
 ### Logic bench and flow
 
