@@ -119,6 +119,10 @@ module almquad_ctrl (
   logic code_rst_n;
   logic fb_rst_n;
 
+  // Each input of this AND is a pin or a flop output, so its output falls only when an input does.
+  // A high pulse needs two inputs moving in opposite directions at once, and it cannot release the
+  // domain, because ref_rst_n rises only after two reference edges with the clear high. Keep any
+  // other term out of this gate.
   assign ref_reset_source_n = rst_n & live & ~load_stalled;
 
   always_ff @(posedge ref_clk or negedge ref_reset_source_n) begin

@@ -62,8 +62,9 @@ module ref_monitor #(
   assign clear_request = clear_sync[2] != clear_sync[1];
 
   // LIVE FLAG
-  // live is an asynchronous reset of the reference domain and an asynchronous set of hold, so it
-  // must come straight from this flop with no gate after it, to avoid a glitch resetting the loop.
+  // live clears the reference domain's reset synchroniser, and through it sets hold, with no clock
+  // edge. It must therefore come straight from this flop, never from a decode, and past the flop it
+  // meets only rst_n and load_stalled in the AND ahead of that synchroniser.
   logic [COUNT_BITS-1:0] idle_count;
   logic going_dead;
 

@@ -14,7 +14,41 @@ Fix: `lock_detect` toggles a flip-flop on every feedback edge and samples it on 
 
 ## What is still missed
 
-With the 15% as a single step, the first 112 `clk_out` periods after the step, about four reference cycles, are already short while `lock` is still high. No detector clocked at 50 MHz can drop `lock` before the first of them, so the case fails the model's period assertion and stays listed.
+With the 15% as a single step, the first 112 `clk_out` periods after the step are already short while `lock` is still high, so the case fails the model's period assertion and stays listed. We traced it in a copy of the logic bench that runs the 15% step case alone (model with the real RTL, 112 failures as in the full bench). The step falls on a rising reference edge with the feedback edge on it.
+
+| Event after the step | Time (ns) | Short periods ended by then |
+|---|---|---|
+| First `clk_out` period, 724.6 ps against 766.7 ps | 0.725 | 1 |
+| First feedback edge | 17.39 | 24 |
+| First rising reference edge | 20.00 | 27 |
+| Fourth feedback edge, 0.48 ns after the falling reference edge at 70 ns | 70.48 | 96 |
+| Last short period (766.1 ps) | 82.66 | 112 |
+| Fifth feedback edge | 88.82 | 112 |
+| Falling-edge sample that holds two feedback edges in one period | 90.00 | 112 |
+| `lock` falls | 140.00 | 112 |
+
+The proportional path stretches the feedback period from 17.39 to 18.34 ns over the first five edges, so after 82.66 ns the periods are long enough and the rest of the case passes.
+
+## Why no detector on these clocks gets under 112
+
+Until the first feedback edge after the step, nothing that the logic receives differs from lock. A detector clocked by the feedback clock therefore lets at least 24 short periods pass, and one clocked by the reference at least 27.
+
+After that the logic has two kinds of evidence:
+
+- The bang-bang decisions read early from the first reference edge on. In lock the tracking limit cycle makes one-sided runs of up to 23 cycles, and the early_runs case holds lock through forced runs of 30, so four early decisions in a row are no fault. A detector that dropped lock on them would drop it in lock as well.
+- The order of the feedback edges against the falling reference edges, which lie half a period from them in lock. This is the slip, a phase error of 10 ns. It is first reached at 70.48 ns and can first be sampled at 88.82 ns in the feedback domain or 90 ns in the reference domain, both after the last short period. Even a detector with no latency after its sample leaves the count at 112.
+
+Counting feedback edges in each half reference period does not help, because in lock the feedback edge sits on the rising reference edge, so a window that ends there reads 0 or 1 at random, and windows between falling edges are the slip detector itself. A count of a ring-rate clock would need a new clock into the logic, and against its own ±1 of alignment it would still need about two reference periods, some 55 short periods (estimate from the traced periods, not simulated).
+
+So 0 failures cannot be reached with `lock_detect` clocked by the reference or by the feedback clock, and 112 is the best figure. It would take a detector that sees the 7% shortening of `clk_out` within its first period.
+
+## Attempt: slip seen half a period sooner
+
+The second synchroniser flop of the feedback toggle moved to the rising reference edge, which leaves it half a period to resolve, and the slip went to the sequencer without its register. The logic bench (`signoff sim` of this design with the change in place, model with the real RTL) gave 112 failures, all in the 15% step case, with every other case passing and 0 unknown bits in the reset test. `lock` fell at 120 ns instead of 140 (8 to 7 cycles), and the ±15% ramps lost lock at 68 and 59 cycles instead of 69 and 60. The count did not move, so the change was not kept.
+
+## Attempt: early slip in the feedback domain
+
+A toggle on each falling reference edge was resolved over half a feedback period (first flop on the rising feedback edge, second on the falling one). Two equal samples in a row, a feedback period with no falling reference edge, cleared a two-flop synchroniser in the reference domain whose output gated the `lock` pin. `lock` then fell at the sixth feedback edge, 107.5 ns after the step, and the step case still had 112 failures. The same flag fires when the reference stops, so in the six reference-loss cases `lock` fell two to three feedback cycles after the stop with `hold` still low, which the bench counts as a failure (118 in all, logic bench, `signoff sim` of this design with the change in place, model with the real RTL). The change was not kept.
 
 ## Slip flagged at the release
 
