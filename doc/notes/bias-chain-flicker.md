@@ -15,3 +15,5 @@ Attempt 3 was not kept whole. The proportional mirror pfets and the pair at L = 
 What is left: the `vbn` diode's flicker falls as 1/(I L²) for a fixed pole, so the next step is a 2:1 diode-to-tail ratio, which doubles the integral DAC and proportional currents (about 0.2 mW). That is not tried yet.
 
 With the resized replica (doc/notes/replica-noise.md) the noise bench reads 4.60, 4.66 and 4.59 ps on this line at tt, ss_hot and ff_cold (schematic, estimate). The drop from 5.0 ps follows K_f, which fell from 0.83 to 0.71 at tt with the replica's shorter fast tail. The chain itself did not change, and the line is still over its 3 ps.
+
+The 2:1 diode was tried on the design after the gain by ratios, see "Bias chain line after the gain by ratios".
