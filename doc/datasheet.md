@@ -387,7 +387,7 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 | Linear sum | 12 | 9.48 | 9.98 | 9.79 |
 | Model with the integral path live, hunting and sigma-delta included | 12 | 8.90 | 9.05 | 9.26 |
 
-These are the model bench's figures in the CI run on 7aef642, on the extracted core (estimate). The proportional path copies the band current, so the band chain's noise reaches the tails through the pump and the V-to-I as well, and the bias chain line rose from 3.15 to 3.57 ps to 4.05 to 4.31 ps when the gain was set by ratios, while the higher crossover lowered the ring and replica lines. The live figure is lower than the linear sum because the integral path removes flicker below about 100 kHz that the proportional path alone leaves. The replica line is out of reach within the power row, since it is thermal noise of the replica's own tail and load and 2 ps would take about 16 to 22 mA (doc/notes/replica-noise.md).
+These are the model bench's figures in the CI run on 7aef642, on the extracted core (estimate). The V-to-I's degenerated followers put their own thermal noise into `vbn` in full, so the bias chain line rose from 3.15 to 3.57 ps to 4.05 to 4.31 ps when the gain was set by ratios; the vbn diode and the V-to-I's vprop-side sink lead it, and `bias_gen` as a whole gives under 1 ps (doc/notes/bias-chain-jitter.md). The higher crossover lowered the ring and replica lines. The ring line is thermal noise of the ring's tails at a figure of merit of 148.5 to 149.1 dB, and 5 ps at ss_hot would take 1.83 times the ring current, past the power row (doc/notes/ring-jitter.md). The live figure is lower than the linear sum because the integral path removes flicker below about 100 kHz that the proportional path alone leaves. The replica line is out of reach within the power row, since it is thermal noise of the replica's own tail and load and 2 ps would take about 16 to 22 mA (doc/notes/replica-noise.md).
 
 ### Blocks at tt
 
