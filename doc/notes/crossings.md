@@ -55,7 +55,7 @@ The first runs of the model and loop benches at `ss_cold_low` stopped in the rin
 
 ### Other benches of 32b9942
 
-Every bench of these runs ran to its end and printed its figures at both crossings, so nothing was mended. The `int_dac_kick` row misses at both, by about as much as on the earlier design (doc/notes/crossing-int-dac-kick.md). The core's figures come from its extracted netlist, every other block's from its schematic.
+Every bench of these runs ran to its end and printed its figures at both crossings, so nothing was mended. The `int_dac_kick` row misses at both, by about as much as on the earlier design. Six attempts on `int_dac` are recorded in doc/notes/crossing-int-dac-kick.md, and none was kept, because the one that met the row at both crossings read 10.69 ps at ss_hot. The core's figures come from its extracted netlist, every other block's from its schematic.
 
 | Row or figure | Limit | `ss_cold_low` | `ff_hot_high` | Run |
 |---|---|---|---|---|
