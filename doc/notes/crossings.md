@@ -89,6 +89,8 @@ The block decks of 32b9942 at the crossings printed these figures.
 
 The pump gain lies inside the 2.5 to 3.06 of the project row `pump_gain`, which this configuration does not carry. The up and down currents differ by 5.0% at `ss_cold_low`.
 
+At `ss_cold_low` the CTAT follower of `bias_gen` has only 38 mV between drain and source (`ctat_follower_vds_v`), against 0.55 V at `ff_hot_high` and 0.348, 0.471 and 0.292 V at tt, ss_hot and ff_cold (`signoff sim` of the `bias_gen` deck on 3d507fe). The follower is in triode there, so the CTAT share of the mix is not what it is at the corners. Low R raises the constant-gm current and the follower's Vgs/R current together, and `iband_ref` is 26.7 uA at -40 °C against 18.7 uA at ss_hot's -40 °C point. No row reads it, and the ring rows hold at both crossings.
+
 ## What broke and was mended in the first crossing runs
 
 - The model and loop benches stopped at `ss_cold_low` in the sampler fit, whose fixed sweep ended about 7 ps past the decision point there. Every block fit now widens its sweep until it brackets what it measures, up to a physical bound (doc/notes/fit-sweep-bracket.md). At `ss_cold_low` only the sampler fit widened, and the block fits took 4.1 CPU minutes. At `ff_hot_high` every first sweep bracketed, in 2.7 CPU minutes.
