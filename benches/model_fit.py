@@ -18,7 +18,7 @@ TOP_CODE = 1023
 UNITS = 7                  # thermometer units of 128 LSB
 BOUNDARIES = ((127, 128), (511, 512), (895, 896))
 SPAN_BANDS = (0, 8, 16, 24, 31)
-MODE_BITS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}   # m0, m1 of the divider and the pump
+MODE_BITS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}   # m0, m1 of div456
 SLOPE_V = 0.02
 # First offsets of vprop against vprop_ref for the proportional path's full scale, widened upwards
 # until the tail stops moving
@@ -457,20 +457,13 @@ def tail_lines(noise, band, code):
         "Xcp up dn hold icp_ref iprop_ref pump pump_ref vdd 0 cp_filter",
         "Vup up 0 0",
         "Vdn dn 0 0",
-        "Vm0 m0 0 0",
-        "Vm1 m1 0 0",
         "Eref ref_copy 0 pump_ref 0 1",
         "Vforce pump ref_copy 0",
     ]
 
 
-def mode_alters(ratio, supply):
-    return [f"alter @vm{bit}[dc] = {level * supply!r}" for bit, level in enumerate(MODE_BITS[ratio])]
-
-
-def tail_point(ring, tag, band, code, supply, offset=0.0, up=0, down=0, force=0.0, ratio=TOP_RATIO):
+def tail_point(ring, tag, band, code, supply, offset=0.0, up=0, down=0, force=0.0):
     return [*ring.code_alters(band, code, supply),
-            *mode_alters(ratio, supply),
             f"alter @vprop[dc] = {offset!r}",
             f"alter @vup[dc] = {up * supply!r}",
             f"alter @vdn[dc] = {down * supply!r}",
@@ -542,9 +535,9 @@ def fit_tails(folder, noise, ring, supply, points):
     control += tail_point(ring, "off", band, code, supply)
     control += tail_point(ring, "filter", band, code, supply, force=FILTER_V)
     for ratio, (band, code, bracket) in points.items():
-        control += tail_point(ring, f"n{ratio}_off", band, code, supply, ratio=ratio)
-        control += tail_point(ring, f"n{ratio}_up", band, code, supply, up=1, ratio=ratio)
-        control += tail_point(ring, f"n{ratio}_down", band, code, supply, down=1, ratio=ratio)
+        control += tail_point(ring, f"n{ratio}_off", band, code, supply)
+        control += tail_point(ring, f"n{ratio}_up", band, code, supply, up=1)
+        control += tail_point(ring, f"n{ratio}_down", band, code, supply, down=1)
         for value in point_codes(code, bracket):
             control += tail_point(ring, f"n{ratio}_c{value}", band, value, supply)
         control += prop_points(ring, supply, ratio, band, (SLOPE_V, *SATURATION_SWEEP_V))
@@ -600,8 +593,6 @@ def pole_lines(noise, band, code):
         "Xcp up dn hold icp_ref iprop_ref vprop vprop_ref vdd 0 cp_filter",
         "Vup up 0 0",
         "Vdn dn 0 0",
-        "Vm0 m0 0 0",
-        "Vm1 m1 0 0",
         "",
         "* SMALL-SIGNAL INPUTS",
         "Iprop_ac 0 vprop dc 0 ac 0",
@@ -617,9 +608,8 @@ def pole_lines(noise, band, code):
     ]
 
 
-def ac_sweep(ring, tag, band, code, supply, source, start, stop, vectors, ratio=TOP_RATIO):
+def ac_sweep(ring, tag, band, code, supply, source, start, stop, vectors):
     return [*ring.code_alters(band, code, supply),
-            *mode_alters(ratio, supply),
             f"alter @{source}[acmag] = 1",
             f"ac dec 40 {start:g} {stop:g}",
             *[f"let {name} = {expression}" for name, expression in vectors],
@@ -643,11 +633,10 @@ def fit_poles(folder, noise, ring, supply, points):
     for ratio, (band, code, _) in points.items():
         sweeps[f"prop_n{ratio}"] = (band, code, "iprop_ac", 1e5, 1e9,
                                     [("ripple", "mag(v(vprop) - v(vprop_ref))"),
-                                     ("steer", "mag(i(vtail)) / mag(v(vprop) - v(vprop_ref))")], ratio)
-        sweeps[f"int_n{ratio}"] = (band, code, "iint_ac", 1e5, 1e9, [("integral", "mag(i(vtail))")], ratio)
+                                     ("steer", "mag(i(vtail)) / mag(v(vprop) - v(vprop_ref))")])
+        sweeps[f"int_n{ratio}"] = (band, code, "iint_ac", 1e5, 1e9, [("integral", "mag(i(vtail))")])
     band, code, _ = points[max(points)]
-    sweeps["band"] = (band, code, "iband_ac", 10, 1e7, [("gate", "mag(v(vbb)) / mag(v(xvtoi.band_d))")],
-                      max(points))
+    sweeps["band"] = (band, code, "iband_ac", 10, 1e7, [("gate", "mag(v(vbb)) / mag(v(xvtoi.band_d))")])
     lines = pole_lines(noise, band, code)
     control = ["alter @vdd[acmag] = 0", "set wr_singlescale", "set wr_vecnames"]
     for tag, sweep in sweeps.items():
@@ -656,14 +645,14 @@ def fit_poles(folder, noise, ring, supply, points):
 
     # A corner past either end of its sweep is found by running that sweep alone, wider.
     def corner(tag, name):
-        at_band, at_code, source, start, stop, vectors, at_ratio = sweeps[tag]
+        at_band, at_code, source, start, stop, vectors = sweeps[tag]
         first = (math.log10(start), math.log10(stop))
 
         def measure(decades):
             if (decades[0], decades[-1]) != first:
                 control = ["alter @vdd[acmag] = 0", "set wr_singlescale", "set wr_vecnames"]
                 control += ac_sweep(ring, tag, at_band, at_code, supply, source, 10 ** decades[0],
-                                    10 ** decades[-1], vectors, at_ratio)
+                                    10 ** decades[-1], vectors)
                 simulate(folder, f"poles_{tag}", f"small-signal {tag} sweep, widened", lines, control)
             return response_corner(folder, tag, name)
 
@@ -894,7 +883,7 @@ def divider_lines(ratio, ring_hz):
     """div2 and div456 clocked by a kit inverter as the tap drives them, load released after
     LOAD_RELEASE, fb loaded by the PFD and sampler inputs."""
     period = 1 / ring_hz
-    mode = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[ratio]
+    mode = MODE_BITS[ratio]
     return [
         "Vdd vdd 0 {vdd}",
         f"Vring ring_drive 0 PULSE(0 {{vdd}} 0 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",

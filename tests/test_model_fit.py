@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from benches.model_fit import (NOT_FITTED, FitError, Unbracketed, band_line, bracketed, corner_frequency,
-                               crossover_hz, decision_figures, edge_delays, fit_blocks, flip_point, full_scale,
-                               measured, mode_alters, model_tail, nominal, pole_less, power_law, printed,
-                               pump_currents, reset_delay, resolution_at, saturation, settled_cycles,
+                               crossover_hz, decision_figures, divider_lines, edge_delays, fit_blocks,
+                               flip_point, full_scale, measured, model_tail, nominal, pole_less, power_law,
+                               printed, pump_currents, reset_delay, resolution_at, saturation, settled_cycles,
                                step_error, time_constant)
 
 
@@ -496,10 +496,11 @@ def test_pump_currents_reject_wrong_sign_or_missing(text):
         pump_currents(text, 10)
 
 
-def test_mode_bits_of_each_ratio():
-    assert mode_alters(8, 1.8) == ["alter @vm0[dc] = 0.0", "alter @vm1[dc] = 0.0"]
-    assert mode_alters(10, 1.8) == ["alter @vm0[dc] = 1.8", "alter @vm1[dc] = 0.0"]
-    assert mode_alters(12, 1.71) == ["alter @vm0[dc] = 0.0", "alter @vm1[dc] = 1.71"]
+@pytest.mark.parametrize("ratio, levels", [(8, ("0", "0")), (10, ("1", "0")), (12, ("0", "1"))])
+def test_divider_deck_sets_mode_bits(ratio, levels):
+    lines = divider_lines(ratio, ratio * 50e6)
+    assert f"Vm0 m0 0 {{{levels[0]}*vdd}}" in lines
+    assert f"Vm1 m1 0 {{{levels[1]}*vdd}}" in lines
 
 
 # OUTPUT PARSING
