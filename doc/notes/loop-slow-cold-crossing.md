@@ -29,9 +29,9 @@ The settling run never reaches the tracking step. The integral path takes its fi
 | 73 to 110 | early | 1/8 LSB | 4.6 to 24.3 | 472 to 467 |
 | 111 to 149 (end of run) | late | 1/16 LSB | 11.8 to 34.8 | 467 to 470 |
 
-Each decision is taken at the edge before the one at which `early` is read. So the whole hunting window (edges 110 to 149) and the last 20 cycles lie on one run of late decisions at 1/16 LSB, and the figures are the ring-down of the gain schedule, not the hunting at the tracking step. At the sign-off corners the same schedule reaches its tracking step at edges 111 to 130 (note "Settling run: a cheaper time step moves the hunting row").
+Each decision is taken at the edge before the one at which `early` is read. So the whole hunting window (edges 110 to 149) and the last 20 cycles lie on one run of late decisions at 1/16 LSB, and the figures are the ring-down of the gain schedule, not the hunting at the tracking step. In the CI run on 7aef642 the same schedule reaches its tracking step at edges 148, 112 and 52 at tt, ss_hot and ff_cold (`tracking_edge`), so the sign-off corners make their six changes of sign within the run and the crossing makes four.
 
-The one-sided runs are 26 to 38 cycles long where the proportional path would turn the phase in a few cycles. The reason is the sampler. Over edges 96 to 108 a phase error of 11.9 to 19.4 ps is decided early, and over edges 136 to 148 an error of 11.8 to 18.4 ps is decided late. The decision turns to late only at 25.2 and 24.3 ps (edges 46 and 110) and back to early only at 6.2 ps (edge 72). A sampler with one decision point would have turned each run some 10 to 20 ps sooner.
+The one-sided runs are 26 to 38 cycles long where the proportional path would turn the phase in a few cycles. The reason is the sampler. Over edges 96 to 108 a phase error of 11.9 to 19.4 ps is decided early, and over edges 136 to 148 an error of 11.8 to 18.4 ps is decided late. The decision turns to late only at 25.2 and 24.3 ps (edges 46 and 110) and back to early only at 6.2 ps (edge 72). With one decision point the runs would turn at one phase error inside this band of 19 ps.
 
 ### Sampler alone
 
@@ -42,7 +42,16 @@ We ran `bb_sampler` and the PFD with the loads of the model's sampler fit at 50 
 | `ss_cold_low` | 27.6 ps (both sweeps) | 23.8 ps, then early from 15.8 ps | 23.8 and 27.6 ps | 1745 ps | 4.6 min |
 | tt | 8.1 ps | 12.0 ps, then early from 8.1 ps | none | 311.6 ps | 4.5 min |
 
-Only decisions whose StrongARM had split 2 ns after the edge are counted. At tt the decision follows the input alone, with the decision point between 8.1 and 12.0 ps, where the latch did not split within the cycle on the rising sweeps. At `ss_cold_low` the sampler decides by its earlier decisions over at least 23.8 to 27.6 ps, and at 27.6 ps it gave early and then late in two successive cycles with the same input, while the StrongARM split within 277 to 291 ps in each. In the loop, where the phase moves by a few ps a cycle, the band reached down to 6.2 ps. The cause inside the sampler was not isolated. The model's sampler fit sweeps upwards only, so it finds the upper end of this band (`fit_bb_offset_ps` -30.08) and the model has no band, which is why the model locks at a 29.6 ps static phase with both decision values.
+Only decisions whose StrongARM had split 2 ns after the edge are counted. At tt the decision follows the input alone, with the decision point between 8.1 and 12.0 ps, where the latch did not split within the cycle on the rising sweeps. At `ss_cold_low` the sampler decides by its earlier decisions over at least 23.8 to 27.6 ps, and at 27.6 ps it gave early and then late in two successive cycles with the same input, while the StrongARM split within 277 to 291 ps in each.
+
+A second run at `ss_cold_low` held each skew for three cycles, in 2 ps steps from 9.9 to 33.7 ps at the pins and back to 1.0 ps (same deck, 10.3 CPU minutes):
+
+| Sweep | Early | Not split within the cycle (previous decision kept) | Late |
+|---|---|---|---|
+| Rising | up to 27.6 ps (first cycle there) | 21.8 ps | from the second cycle at 27.6 ps |
+| Falling | from the second cycle at 19.0 ps | 19.0 ps (first cycle) | down to 21.0 ps |
+
+The StrongARM's metastable point lies near 20 to 22 ps, and coming from early decisions the sampler keeps deciding early for 6 ps beyond it, while coming from late decisions it turns at the point itself. The latch's own nodes (`xp`, `xn`, `tail`, `out_m`, `out_p`) stood at the same voltages 50 ps before every edge of both sweeps (1.710, 1.710, 1.082, 1.710 and 1.710 V), and the early decisions at 23.8 to 27.6 ps split within 291 to 368 ps, so they were not metastable. So the history is held outside the StrongARM's precharged nodes, most likely in the SR latch that `out_m` and `out_p` drive, whose load on them depends on its state. That was not isolated further. In the loop, where the phase moves by a few ps a cycle, the band reached down to 6.2 ps. The model's sampler fit sweeps upwards only, so it finds the upper end of this band (`fit_bb_offset_ps` -30.08) and the model has no band, so it locks at a 29.6 ps static phase.
 
 So the hunting and decision rows miss at this crossing because of the circuit. A longer settling run would not meet them. At the tracking step the static phase moves by about 0.14 ps a cycle (about 9 ps an LSB in this run), so it would take over 100 cycles to cross the band of 6 to 25 ps seen in the loop, and a triangle of 19 ps peak to peak is 5.5 ps rms. `bb_sampler` needs a decision that does not follow its history at `ss_cold_low`, with the band under a few ps, and then the bench must be run again at every corner. That is outside the loop bench and the model and is not tried here.
 
@@ -71,12 +80,12 @@ We tried two model terms in model-only runs of the bench's step case, against th
 
 | Model term | Moved lock code | `step_mismatch_pct` | Largest at edge |
 |---|---|---|---|
-| None (the bench's model) | 468.50 | 32.35 | 2 |
+| None (the bench's model, which read 32.15% in the bench at 468.6) | 468.50 | 32.35 | 2 |
 | Constant leak into the filter, 268 nA (2.20 mV over 8.2 kΩ) | 468.44 | 29.99 | 2 |
 | Charge at each PFD reset equal to the same mean, 15.8 µA over the 339 ps reset | 468.47 | 25.15 | 2 |
 | The same, 24 µA | 468.44 | 22.07 | 8 |
 
-A constant leak acts from the release, as the model's faster ring did, and gains little, which is what the earlier trial at ff_cold found (note "Step comparison from one band and one code"). A charge carried by the PFD's events behaves like the transistor offset and takes 7.2 points off at the measured size, but even a charge 50% larger leaves the row missed. The rest is the transistor ring's slower answer to the first pulses. So the model's proportional path misses a pulse-driven charge of the pump, whose size would have to be fitted from a transistor run of the pump and filter with coincident edges, and the model then needs the loop bench at every corner. That is not done here, and the model is unchanged.
+A constant leak acts from the release, as the model's faster ring did, and gains little, which is what the earlier trial at ff_cold found (note "Step comparison from one band and one code"). A charge carried by the PFD's events behaves like the transistor offset and takes 7.2 points off at the measured size, but even a charge 50% larger leaves the row missed. The rest also lies in the first two cycles (37.3 and 48.0 ps at edges 1 and 2 with the 15.8 µA charge) and was not traced. So the model's proportional path misses a pulse-driven charge of the pump, whose size would have to be fitted from a transistor run of the pump and filter with coincident edges, and the model then needs the loop bench at every corner. That is not done here, and the model is unchanged.
 
 ## What stays listed
 
