@@ -15,3 +15,5 @@
 | `bandwidth_n8_j5_mhz` (one case of the worst-case set) | 3.085 | 3.075 |
 
 Without the two sources the solver orders its matrix differently, and the fitted parameters that the model bench takes move in their tenth to twelfth significant digit (`k_f` at N = 8 0.7133760647034916 against 0.7133760647267672). The model bench is deterministic: with the CI run's parameters it writes the CI run's transfer record of N = 8 and 5 ps bit for bit. The bang-bang transfer run at N = 8 and 5 ps of sampler jitter moves by 0.3% with that change of its inputs, and no row takes that case as its worst.
+
+The loop bench, which takes the same block fits, gave every one of its 85 printed figures as in the CI run at tt (`signoff sim signoff/almquad.toml loop --corner tt` on this tree, extracted core, 18.0 CPU minutes against 19.5), `step_mismatch_pct` 12.76 and `hunting_rms_ps` 1.622 among them. ss_hot and ff_cold were not run again.
