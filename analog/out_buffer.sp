@@ -14,10 +14,10 @@ XCcouple_n inn in_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ as XCcouple_p
 * Each inverter holds its input at its own threshold through the feedback resistor, so its threshold
 * mismatch does not reach the duty. The mean of convert equals the DC level at in_p, so a current
 * drawn from in_p lowers the mean of convert by that current times the resistor, and the duty with it.
-XMself_p_n convert in_p vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ full swing on convert at 1.2 GHz
-XMself_p_p convert in_p vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ threshold near mid-rail
-XMself_n_n convert_b in_n vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMself_p_n
-XMself_n_p convert_b in_n vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as XMself_p_p
+XMself_p_n convert in_p vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt for gain at ss, -40 C, 1.71 V
+XMself_p_p convert in_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7.5 L=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ lvt minimum L
+XMself_n_n convert_b in_n vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMself_p_n
+XMself_n_p convert_b in_n vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7.5 L=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as XMself_p_p
 XRfeedback_p convert in_p vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 31 kOhm, sets the trim step with the unit current
 XRfeedback_n convert_b in_n vss sky130_fd_pr__res_high_po w=0.35 l=30 $ as XRfeedback_p
 
@@ -35,7 +35,7 @@ XMinvert0_n bar0 t0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0
 XMinvert0_p bar0 t0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMcancel0_n in_n bar0 in_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMswitch0, gate charge to match XMsteer0
 XMcancel0_p in_p t0 in_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMswitch0, gate charge to match XMswitch0
-XMunit0 unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets about 0.28 uA, 0.5% of duty at tt
+XMunit0 unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L sets about 0.28 uA, 0.6% of duty at tt
 XMswitch1 in_n t1 unit1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsteer1 in_p bar1 unit1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMinvert1_n bar1 t1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -248,8 +248,8 @@ XMcancel30_p in_p t30 in_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 a
 XMunit30 unit30 ibias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * FIXED UNITS
-XMswitch_fixed in_n vdd fixed_on vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches code switches
-XMunit_fixed fixed_on ibias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ five units on in_n centre the range over the corners
+XMswitch_fixed in_n vdd fixed_on vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches code switches
+XMunit_fixed fixed_on ibias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ six units on in_n centre the range over the corners
 
 * TAPERED DRIVER
 * The cross-coupled pair holds drive1 and drive1_b complementary, so each crossing falls between the two

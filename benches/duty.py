@@ -8,7 +8,7 @@ import sys
 import time
 
 sys.path.insert(0, os.getcwd())
-from tools.duty import mean_code, read_samples, search_step, spread, threshold, window, worst  # noqa: E402
+from tools.duty import mean_code, search_step, threshold, window, worst  # noqa: E402
 from tools.waveform import WaveformError, column, edges, read_wrdata  # noqa: E402
 
 ROOT = os.getcwd()
@@ -404,23 +404,10 @@ def tag(target):
     return f"{target / 1e9:.1f}".replace(".", "p")
 
 
-def main():
-    begin = time.time()
-    path = os.path.join(OUT, "duty.sp")
-    with open(path, "w") as handle:
-        handle.write(deck())
-    session = Session(path, os.path.join(OUT, "duty_session.log"))
+def figures(results):
+    """The sample's own figures. The spread over the samples is left to the rows' statistic, so no
+    figure depends on which samples ran before."""
     report = {}
-    try:
-        history = []
-        results = {}
-        for target in FREQUENCIES:
-            results[target] = frequency_run(session, target, history)
-    except SimulationError as error:
-        session.close()
-        sys.exit(f"duty bench: {error}")
-    session.close()
-
     untrimmed_all, trimmed_all, thresholds = [], [], []
     for target in FREQUENCIES:
         result = results[target]
@@ -441,26 +428,34 @@ def main():
         if None not in result["thresholds"]:
             report[f"threshold_{name}_pct"] = sum(result["thresholds"]) / 2
             thresholds.append(report[f"threshold_{name}_pct"])
-        for index, slot in enumerate(result["slots"]):
-            print(f"{name} decision {index}: chop {int(slot['chop'])} code {slot['code']} duty {slot['duty']:.3f} "
-                  f"mean {slot['mean']:.5f} high {int(slot['high'])}", file=sys.stderr)
     report["untrimmed_pct"] = worst(untrimmed_all)
     report["trimmed_pct"] = worst(trimmed_all)
-
-    # SPREAD OVER THE SAMPLES RUN SO FAR
-    # A run is one sample, so each run adds its untrimmed duties to a file beside the corner's
-    # sample folders and prints the sigma over every sample recorded there. The last sample of a
-    # corner prints the sigma of them all.
-    record = os.path.join(os.path.dirname(OUT), f"untrimmed_{os.environ['SIGNOFF_CORNER']}.txt")
-    with open(record, "a") as handle:
-        handle.write(os.path.basename(OUT) + " " + " ".join(f"{value:.6f}" for value in untrimmed_all) + "\n")
-    samples = read_samples(record)
-    report["untrimmed_samples"] = len(samples)
-    if len(samples) > 1:
-        report["untrimmed_sigma_pct"] = spread(samples)
     if thresholds:
         report["threshold_pct"] = worst(thresholds)
-    for name, value in report.items():
+    return report
+
+
+def main():
+    begin = time.time()
+    path = os.path.join(OUT, "duty.sp")
+    with open(path, "w") as handle:
+        handle.write(deck())
+    session = Session(path, os.path.join(OUT, "duty_session.log"))
+    try:
+        history = []
+        results = {}
+        for target in FREQUENCIES:
+            results[target] = frequency_run(session, target, history)
+    except SimulationError as error:
+        session.close()
+        sys.exit(f"duty bench: {error}")
+    session.close()
+
+    for target in FREQUENCIES:
+        for index, slot in enumerate(results[target]["slots"]):
+            print(f"{tag(target)} decision {index}: chop {int(slot['chop'])} code {slot['code']} "
+                  f"duty {slot['duty']:.3f} mean {slot['mean']:.5f} high {int(slot['high'])}", file=sys.stderr)
+    for name, value in figures(results).items():
         print(f"{name} = {value:.6g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)

@@ -1,7 +1,10 @@
+import importlib.util
+
 import numpy as np
 import pytest
 
-from tools.duty import mean_code, read_samples, search_step, spread, threshold, window, worst
+from conftest import ROOT
+from tools.duty import mean_code, search_step, threshold, window, worst
 from tools.waveform import WaveformError
 
 VDD = 1.8
@@ -132,24 +135,39 @@ def test_threshold_needs_both_decisions():
     assert threshold([(50.4, False)]) is None
 
 
-# SPREAD OVER SAMPLES
+# FIGURES OF ONE SAMPLE
 
-def test_spread_is_the_widest_column():
-    rows = [[50.0, 49.0, 51.0], [51.0, 49.0, 50.0], [52.0, 49.0, 49.0]]
-    assert spread(rows) == pytest.approx(1.0)
-    assert spread([[49.0], [51.0]]) == pytest.approx(np.sqrt(2))
-
-
-def test_spread_needs_two_complete_samples():
-    with pytest.raises(WaveformError):
-        spread([[50.0, 49.0]])
-    with pytest.raises(WaveformError):
-        spread([[50.0, 49.0], [51.0]])
-    with pytest.raises(WaveformError):
-        spread([[50.0, np.nan], [51.0, 49.0]])
+def duty_bench(monkeypatch, folder):
+    for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    spec = importlib.util.spec_from_file_location("duty_bench", ROOT / "benches" / "duty.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def test_read_samples_keeps_one_row_a_sample(tmp_path):
-    path = tmp_path / "untrimmed_tt.txt"
-    path.write_text("tt_sample_2 51.0 49.5\ntt_sample_1 50.0 50.5\n\ntt_sample_2 51.0 49.5\n")
-    assert read_samples(path) == [[50.0, 50.5], [51.0, 49.5]]
+def results(bench, untrimmed):
+    slots = [{"chop": chop, "duty": duty, "high": duty > 50.0} for chop in (False, True) for duty in (49.6, 50.4)]
+    return {target: {"iband": 68e-6, "frequency": target, "untrimmed": duty, "trimmed": 50.1, "code": 15,
+                     "chop0": 15, "chop1": 16, "thresholds": [50.0, 50.0], "slots": slots}
+            for target, duty in zip(bench.FREQUENCIES, untrimmed)}
+
+
+def test_figures_do_not_depend_on_other_samples(monkeypatch, tmp_path):
+    first = tmp_path / "tt_1"
+    second = tmp_path / "tt_2"
+    for folder in (first, second):
+        folder.mkdir()
+    bench = duty_bench(monkeypatch, second)
+    alone = bench.figures(results(bench, (50.2, 49.1, 51.3)))
+
+    bench.figures(results(bench, (47.0, 53.0, 52.0)))
+    (first / "run.log").write_text("untrimmed_1p2_pct = 47\n")
+    after_others = bench.figures(results(bench, (50.2, 49.1, 51.3)))
+
+    assert after_others == alone
+    assert alone["untrimmed_1p2_pct"] == 50.2
+    assert alone["untrimmed_pct"] == 51.3
+    assert not any(name.startswith("untrimmed_s") for name in alone)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["tt_1", "tt_2"]

@@ -78,28 +78,3 @@ def threshold(decisions):
     if not lows or not highs:
         return None
     return (max(lows) + min(highs)) / 2
-
-
-def spread(samples):
-    """Largest sample sigma, over the samples, of any one column of equal-length rows.
-
-    Each row holds one mismatch sample's untrimmed duties, a column each frequency.
-    """
-    try:
-        rows = np.asarray(samples, dtype=float)
-    except ValueError:
-        raise WaveformError(f"rows of unequal length: {samples}") from None
-    if rows.ndim != 2 or rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
-        raise WaveformError(f"two or more complete rows needed, not {samples}")
-    return float(np.max(np.std(rows, axis=0, ddof=1)))
-
-
-def read_samples(path):
-    """Rows of a spread file, one line a sample: its name, then its values."""
-    rows = {}
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if fields:
-                rows[fields[0]] = [float(field) for field in fields[1:]]
-    return [rows[name] for name in sorted(rows)]
