@@ -5,10 +5,10 @@ The converter turns the doubler's two CML outputs into `convert` and `convert_b`
 | Device | Size | Reason |
 |---|---|---|
 | Coupling caps | MIM 9 x 9 um, about 170 fF | settling after a code step without overshoot |
-| Self-biased inverters | nfet W 3, pfet W 7.5, L 0.15 | full swing on `convert` at 1.2 GHz |
+| Self-biased inverters | nfet_01v8_lvt W 3 L 0.15, pfet_01v8_lvt W 7.5 L 0.35 | gain at ss, -40 °C, 1.71 V, where regular-Vt devices left `clk_out` still |
 | Feedback resistors | res_high_po w 0.35, l 30, about 31 kOhm | sets the trim step with the unit current |
-| Trim units | nfet W 0.42, L 3, about 0.28 uA from the 20 uA `ibias` | 0.53% of duty a unit at tt |
-| Fixed units | five units on `in_n` | centre the range over the corners |
+| Trim units | nfet W 0.42, L 3, about 0.28 uA from the 20 uA `ibias` | 0.58% of duty a unit at tt |
+| Fixed units | six units on `in_n` | centre the range over the corners |
 | First inverters and cross-coupled pair | twice the old widths | their mismatch led once the converter's was gone |
 
 ## Trim
@@ -17,34 +17,34 @@ Each of the 31 units draws its current from `in_n` while its bit is high and fro
 
 ## Results
 
-`out_buffer` deck at 1.2 GHz (`signoff sim` of this design, schematic, ideal 400 mV drive through 1 kOhm):
+`out_buffer` deck at 1.2 GHz (`signoff sim` of this design, schematic, ideal 400 mV drive through 1 kOhm; the crossings through crossings/almquad.toml):
 
 | Corner | Code 0 | Code 15 | Code 16 | Code 31 | Step | Room about 50% | Rise, fall into 200 fF | Power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 42.30 | 50.29 | 50.79 | 58.75 | 0.53 | 7.70 | 81.0, 79.6 ps | 2.05 mW |
-| ss_hot | 40.22 | 51.19 | 51.87 | 62.75 | 0.73 | 9.78 | 106.5, 114.5 ps | 1.98 mW |
-| ff_cold | 44.45 | 50.24 | 50.59 | 56.17 | 0.38 | 5.55 | 59.6, 54.1 ps | 2.23 mW |
+| tt | 41.50 | 50.21 | 50.76 | 59.37 | 0.58 | 8.50 | 81.0, 79.6 ps | 2.45 mW |
+| ss_hot | 39.35 | 51.96 | 52.75 | 65.38 | 0.84 | 10.65 | 106.6, 114.6 ps | 2.18 mW |
+| ff_cold | 43.40 | 49.89 | 50.29 | 56.63 | 0.43 | 6.60 | 59.8, 54.2 ps | 3.00 mW |
+| ss_cold_low | 43.64 | 49.98 | 50.38 | 56.25 | 0.41 | 6.25 | 91.1, 77.8 ps | 1.69 mW |
+| ff_hot_high | 32.78 | 51.25 | 52.27 | 72.65 | 1.29 | 17.22 | 89.7, 102.1 ps | 2.68 mW |
 
-The old converter drew 3.09 mW at tt in the same deck with 81.6 and 79.6 ps edges, so the buffer saves about 1.04 mW at tt. The `out_buffer_step` deck (same runs) puts the worst cycle 0.19, 0.10 and 0.33% outside the settled duties at tt, ss_hot and ff_cold.
+The regular-Vt inverters of the first form drew 2.05 mW at tt in the same deck, and the old converter 3.09 mW. The `out_buffer_step` deck (same runs) puts the worst cycle 0.03, 0.15, 0.19, 0.25 and 0.21% (tt, ss_hot, ff_cold, ss_cold_low, ff_hot_high) outside the settled duties.
 
 ## Mismatch
 
-Twenty mismatch seeds of the `out_buffer` deck at tt and code 15 (scratch runs, schematic, ideal drive) give a duty sigma of 0.41% about a mean of 50.39%. Under the duty bench (extracted core with the schematic buffer and detector, 10 samples a corner, `signoff sim` of this design) the untrimmed duty at 1.2 GHz, which also carries the doubler's and the ring's mismatch, has these spreads:
+Under the duty bench (extracted core with the schematic buffer and detector, 10 samples a corner, `signoff sim` of this design) the untrimmed duty, which also carries the doubler's and the ring's mismatch, has these spreads. The sigma is that of the samples' own `untrimmed_1p2_pct`, taken by a row with `statistic = "sigma"` in a scratch copy of the configuration.
 
-| Corner | Untrimmed, 3 frequencies | Sigma at 1.2 GHz | Room needed | Room in the deck | Trimmed |
+| Corner | Untrimmed, 3 frequencies | Sigma at 1.2 GHz | Room needed | Room in the deck | Trimmed, 3 frequencies |
 |---|---|---|---|---|---|
-| tt | 48.57 to 50.98 | 0.73 | 6.00 | 7.70 | 49.78 to 50.69 |
-| ss_hot | 48.60 to 52.48 | 1.20 | 7.89 | 9.78 | 49.01 to 51.00 |
-| ff_cold | 48.49 to 50.37 | 0.55 | 5.31 | 5.55 | 49.37 to 50.30 |
+| tt | 48.75 to 51.26 | 0.66 | 5.72 | 8.50 | 49.67 to 51.32 |
+| ss_hot | 49.65 to 53.96 | 1.20 | 7.88 | 10.65 | 49.35 to 51.16 |
+| ff_cold | 48.41 to 50.76 | 0.61 | 5.54 | 6.60 | 49.54 to 50.77 |
 
-The old converter's untrimmed duty spanned 40.11 to 61.24% in the CI run of the design before this change, and its trimmed duty missed in 3 of 30 samples. Every sample now trims into 49.01 to 51.00%, and the stretch row `duty_untrimmed` holds at tt but not at ss_hot (52.48%) or ff_cold (48.49%).
-
-The trim range must hold four sigma of that spread plus 1.7% for 3 degrees of quadrature error and 1.4% for the comparator's 25 mV, so the room needed is 4 sigma plus 3.1%. The table gives that figure from the bench's sigma, and the range holds it at every corner, with least to spare at ff_cold. The bench's spread already carries the ring's quadrature mismatch, which the 1.7% counts again. The schematic buffer alone (scratch runs as above, 20, 12 and 14 seeds) has sigmas of 0.41, 0.57 and 0.31% at tt, ss_hot and ff_cold.
+The trim range must hold four sigma of that spread plus 1.7% for 3 degrees of quadrature error and 1.4% for the comparator's 25 mV, so the room needed is 4 sigma plus 3.1%. The range holds it at every corner, with least to spare at ff_cold (1.06%). The bench's spread already carries the ring's quadrature mismatch, which the 1.7% counts again. Every sample trims into 49.35 to 51.32%. That is wider than the 49.01 to 51.00% of the regular-Vt inverters. The tt sample at 51.32% reads its duty as high only above about 52.2% in chop state 0 and 50.9% in chop state 1, so the chop leaves part of the comparator's error there. The stretch row `duty_untrimmed` holds at tt and misses at ss_hot (53.96%) and ff_cold (48.41%).
 
 ## Benches
 
 The coupling caps start from the operating point, which is not the running one, and the inputs take about 10 ns to settle from it. The `out_buffer` deck therefore measures after 10 ns at a 5 ps step, the step deck starts its steps after 12 cycles, and the duty bench opens its untrimmed window 12 periods after the start. The duty bench sets the next code as soon as the comparator has decided, so the 0.8 ns read of the retiming flop counts toward the 1.2 ns or more that it waits before the next window, and it waits 4 ns before the trimmed window.
 
-The duty bench prints `untrimmed_sigma_pct`, the largest sigma over the three frequencies of the untrimmed duties of every sample run so far at its corner, with their count as `untrimmed_samples`. Each run appends its duties to a file beside the sample folders, so the last sample of a corner prints the spread of all of them.
+Each sample prints only its own figures, among them `untrimmed_1p2_pct`, `untrimmed_1p0_pct` and `untrimmed_0p8_pct`, and the spread over the samples is left to a row's `statistic = "sigma"`. The figure no longer depends on the order in which the samples ran, and no file is shared between sample folders.
 
-The bench took 11.9, 11.1 and 19.5 CPU minutes for its 10 samples at tt, ss_hot and ff_cold (ff_cold with two samples at once), 42.5 in all, against 33.5 for the old buffer in CI. The buffer has 238 device lines against 163, and each decision waits for the inputs to settle, so the bench misses the 20 CPU minutes planned for it. An earlier run with a 2 ns wait after each code change, before the units went from L 3.3 to L 3 and the fixed units from four to five, took 48.2 CPU minutes.
+With the lvt inverters the bench took 10.6, 9.5 and 16.8 CPU minutes for its 10 samples at tt, ss_hot and ff_cold, 37.0 in all, two samples at once (the `signoff sim` runs above). The regular-Vt inverters took 11.9, 11.1 and 19.5 CPU minutes in the same kind of run, and the old buffer 33.5 in CI.
