@@ -267,6 +267,57 @@ module logic_bench;
              $sformatf("lock_us=%.2f band=%0d code=%0d", lock_us, band, int_code));
   endtask
 
+  // PRESET START WITH NO BIAS SETTLE
+  // Band and integral code written as the loop bench's host writes them, with the bias settle at 0,
+  // so SETTLE leaves on its first cycle. The mode taken by the divider when load falls must be the
+  // one written during reset.
+  localparam int RELEASE_CYCLES = 20;
+
+  task automatic preset_start_case(input int ratio);
+    int best_code;
+    int start;
+    logic [1:0] written;
+    logic [1:0] released;
+    real lock_us;
+
+    begin_case("cold_start");
+    apply_set(NOMINAL);
+    best_code = 0;
+    for (int code = 1; code < 32; code++) begin
+      if (band_error(code, ratio) < band_error(best_code, ratio)) best_code = code;
+    end
+    written = ratio == 8 ? 2'd0 : ratio == 10 ? 2'd1 : 2'd2;
+
+    rst_n = 1'b0;
+    presetn = 1'b0;
+    ref_run = 1'b0;
+    #(REF_PERIOD);
+    ref_clk = 1'b0;
+    #(10.0 * REF_PERIOD);
+    presetn = 1'b1;
+    apb_write(ADDR_CTRL, {10'd0, 1'b1, 1'b1, 1'b1, written, 1'b1});   // duty, preset, no search, mode, en
+    apb_write(ADDR_BAND, {11'd0, 5'(best_code)});
+    apb_write(ADDR_TIMING, {8'd11, 8'd0});
+    #(REF_PERIOD);
+    rst_n = 1'b1;
+    release_time = $realtime;
+    start_reference(0.3 * REF_PERIOD);
+
+    start = ref_edges;
+    while (!load && ref_edges - start < RELEASE_CYCLES) @(posedge ref_clk);
+    while (load && ref_edges - start < RELEASE_CYCLES) @(posedge ref_clk or negedge load);
+    released = mode;
+    check(ref_edges - start < RELEASE_CYCLES,
+          $sformatf("load did not rise and fall within %0d reference cycles", RELEASE_CYCLES));
+    check(released == written, $sformatf("the divider was released in mode %0d, not in mode %0d as written",
+                                         released, written));
+
+    lock_from(release_time, lock_us);
+    check_band(ratio);
+    end_case($sformatf("N=%0d nominal preset settle=0", ratio),
+             $sformatf("lock_us=%.2f first_mode=%0d band=%0d code=%0d", lock_us, released, band, int_code));
+  endtask
+
   // MODE CHANGE
   task automatic mode_change_case(input int from_ratio, input int to_ratio, input int set);
     real write_time;
@@ -927,6 +978,9 @@ module logic_bench;
     frequency_step_case(SLIP_STEP);
     frequency_ramp_case(SLIP_STEP);
     frequency_ramp_case(-SLIP_STEP);
+
+    preset_start_case(8);
+    preset_start_case(10);
 
     $display("failures = %0d", total_failures);
     $finish;

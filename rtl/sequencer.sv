@@ -84,25 +84,32 @@ module sequencer (
   // MODE SYNCHRONISER
   // A new mode is acted on only after the synchronised value has held for two cycles, so a
   // write seen half-way through its bits never starts a mode change.
+  // The first two flops have no reset, so the mode written during reset has passed them when
+  // code_rst_n rises, and the first cycle adopts it without the compare. A reset value there read
+  // as a stable mode 2, in which a start with no bias settle left SETTLE.
   logic [1:0] mode_meta;
   logic [1:0] mode_sync;
   logic [1:0] mode_last;
+  logic first_cycle;                      // first cycle out of code reset
   logic mode_stable;
   logic mode_change;
 
+  always_ff @(posedge clk) begin
+    mode_meta <= mode_select;
+    mode_sync <= mode_meta;
+  end
+
   always_ff @(posedge clk or negedge code_rst_n) begin
     if (!code_rst_n) begin
-      mode_meta <= 2'd2;
-      mode_sync <= 2'd2;
       mode_last <= 2'd2;
+      first_cycle <= 1'b1;
     end else begin
-      mode_meta <= mode_select;
-      mode_sync <= mode_meta;
       mode_last <= mode_sync;
+      first_cycle <= 1'b0;
     end
   end
 
-  assign mode_stable = mode_sync == mode_last;
+  assign mode_stable = mode_sync == mode_last || first_cycle;
   assign mode_change = mode_stable && mode_sync != mode;
 
   // RETRY SYNCHRONISER
@@ -134,9 +141,10 @@ module sequencer (
     reacquire = 1'b0;
 
     case (state)
+      // The two reset synchronisers can release a cycle apart, so SETTLE waits for code_rst_n too.
       SETTLE: begin
         if (mode_stable) adopt_mode = 1'b1;
-        if (cycle_count >= bias_settle) begin
+        if (cycle_count >= bias_settle && code_rst_n) begin
           if (search_bypass) next_state = ALIGN;
           else next_state = SEARCH;
           next_source = COLD;
