@@ -29,4 +29,4 @@ The bench's failures stay at the 112 of the 15% frequency step, and every other 
 
 The model bench's step case at N = 8 and 10 no longer stops at the release. The loop bench at tt (`signoff sim` run of this change, extracted core and the other blocks as schematics) gives the same rows as before: lock error 9.064 ps, static phase -6.2 ps, hunting 1.622 ps, model agreement 12.76%, check correction 80.36% and start error 4663 ps, because N = 12 releases on the same edge in the same mode.
 
-`make flow` of this change maps the logic to 3259 cells (3273 before) with 0.243 ns of setup slack at the slow corner and 0.108 ns of hold slack at the fast one (0.323 and 0.118 ns before, on the same flow with the previous sequencer). The worst setup path is still `presetn` into `regs`, which the new placement moved. The logic's power in lock is 2.364 mW against 2.335 mW, so the loop bench's power row reads 12.85 plus 2.364, or 15.21 mW, at tt.
+`make flow` of this change maps the logic to 3259 cells (3273 before) with 0.243 ns of setup slack at the slow corner and 0.108 ns of hold slack at the fast one (0.323 and 0.118 ns before, on the same flow with the previous sequencer). The worst setup path is still `presetn` into `regs`, which the new placement moved. The logic's power in lock is 2.364 mW against 2.335 mW, and a second loop bench run at tt with it reads 15.21 mW on the power row (12.85 mW of it analog), every other row as above.
