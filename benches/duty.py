@@ -50,7 +50,9 @@ SETTLE = 1.2e-9            # trim or chop change to the window, the flop's read 
 FINAL_SETTLE = 4e-9        # before the trimmed window, which may follow a move of several units
 WINDOW_PERIODS = 2         # one ring cycle, so both doubler edges count
 PRESET = 0.35e-9           # also lets the comparator inputs follow through the chopper
-CLOCK_HIGH = 1.2e-9        # comparator, SR latch and chop decode at ss_hot
+# The comparator is clocked for half a 50 MHz reference period, as in the design, because a decision
+# near the threshold at the slow-cold crossing took over 1.2 ns to reach the chop decode.
+CLOCK_HIGH = 10e-9
 MARGIN = 0.15              # of a period, after the window's predicted last rise
 EXTENSIONS = 3
 READ = 0.8e-9              # the retiming flop's clock to output at ss_hot
