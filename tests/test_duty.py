@@ -1,4 +1,5 @@
 import importlib.util
+import re
 
 import numpy as np
 import pytest
@@ -171,3 +172,14 @@ def test_figures_do_not_depend_on_other_samples(monkeypatch, tmp_path):
     assert alone["untrimmed_pct"] == 51.3
     assert not any(name.startswith("untrimmed_s") for name in alone)
     assert sorted(path.name for path in tmp_path.iterdir()) == ["tt_1", "tt_2"]
+
+
+# DETECTOR TIMING
+
+def test_comparator_clock_is_half_the_detector_decks_period(monkeypatch, tmp_path):
+    bench = duty_bench(monkeypatch, tmp_path)
+    deck = (ROOT / "benches" / "duty_detector.sp").read_text()
+    period = re.search(r"^Vclk_src .*PULSE\((?:\S+\s+){6}([\d.]+)n\)", deck, re.M)
+    assert period, "no clock source in the detector deck"
+    assert bench.CLOCK_HIGH == pytest.approx(float(period.group(1)) * 1e-9 / 2)
+    assert bench.READ < bench.CLOCK_HIGH
