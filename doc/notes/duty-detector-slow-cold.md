@@ -19,7 +19,7 @@ At the slow-cold crossing the NAND latch and the XOR decode, whose pull-ups are 
 
 ## Fix
 
-The bench now holds the comparator clock high for 10 ns, half the reference period, as the detector runs in the design. The read of `high` 0.8 ns after the clock falls and the check that `high` and `decision` agree are unchanged. The detector is unchanged, so its deck's figures stand. The longer clock costs about 1.3 CPU minutes a sample.
+The bench now holds the comparator clock high for 10 ns, half the reference period, as the detector runs in the design. The read of `high` 0.8 ns after the clock falls and the check that `high` and `decision` agree are unchanged. The detector is unchanged, so its deck's figures stand. The longer clock costs about 1.3 CPU minutes a sample, which brings a sample to 2.0 to 2.6 CPU minutes at tt.
 
 ## Results
 
@@ -44,3 +44,5 @@ The duty bench at both crossings (`signoff sim` of the crossings, nominal sample
 | 0.8 GHz, -25 mV | 48.23% | 15, 19 | 49.66% | 51.49% | 12, 15 | 50.24% |
 
 At 1.2 GHz both chop states put the threshold at 49.28%, and with steps of about 1.05% the trimmed duty lies half a step below it.
+
+At tt with 10 mismatch samples (`signoff sim`, extracted core, 24.7 CPU minutes in all) every sample trims into 49.45 to 50.82%, and the untrimmed duty spans 48.75 to 51.26%.
