@@ -51,7 +51,7 @@ FINAL_SETTLE = 4e-9        # before the trimmed window, which may follow a move 
 WINDOW_PERIODS = 2         # one ring cycle, so both doubler edges count
 PRESET = 0.35e-9           # also lets the comparator inputs follow through the chopper
 # The comparator is clocked for half a 50 MHz reference period, as in the design, because a decision
-# near the threshold at the slow-cold crossing took over 1.2 ns to reach the chop decode.
+# near its threshold at the slow-cold crossing took 1.23 ns from the clock to the chop decode.
 CLOCK_HIGH = 10e-9
 MARGIN = 0.15              # of a period, after the window's predicted last rise
 EXTENSIONS = 3

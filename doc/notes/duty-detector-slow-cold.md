@@ -6,20 +6,20 @@ With the lvt converter in `out_buffer`, the duty bench at ss, -40 °C, 1.71 V, l
 
 ## Cause
 
-The bench clocked the comparator for 1.2 ns, a figure taken from the detector's settling at ss_hot, where the detector itself is clocked by the 50 MHz reference and has a 10 ns high phase before the retiming flop samples `decision`. A scratch deck of the detector alone (bench clock edges, filter nodes preset, nominal devices, schematic) gives these times from the rise of `clk` to mid-rail:
+The bench clocked the comparator for 1.2 ns, a figure taken from the detector's settling at ss_hot, whereas in the design the detector is clocked by the 50 MHz reference and has a 10 ns high phase before the retiming flop samples `decision`. We ran the detector alone in a scratch deck (the bench's clock edges, filter nodes preset, nominal devices, schematic) and took these times from the rise of `clk` to mid-rail:
 
 | Corner | Input | `out_p` or `out_m` | `q` | `decision` |
 |---|---|---|---|---|
-| tt | 16 mV | 0.31 ns | 0.48 ns | 0.60 ns |
-| ff_cold | 16 mV | 0.22 ns | 0.34 ns | 0.44 ns |
-| ss_cold_low | 16 mV | 0.50 ns | 0.75 ns | 0.94 ns |
-| ss_cold_low | about 1 mV from the threshold | 0.56 ns | 1.05 ns | 1.23 ns |
+| tt | ±16 mV about `ref` | 0.31 ns | 0.48 ns | 0.60 ns |
+| ff_cold | ±16 mV about `ref` | 0.22 ns | 0.34 ns | 0.44 ns |
+| ss_cold_low | ±16 mV about `ref` | 0.50 ns | 0.75 ns | 0.94 ns |
+| ss_cold_low | about 1 mV from its threshold | 0.56 ns | 1.05 ns | 1.23 ns |
 
 At the slow-cold crossing the NAND latch and the XOR decode, whose pull-ups are hvt pfets, take 0.43 ns of the total, and a decision near the threshold does not reach `decision` within 1.2 ns of the clock source. The retiming flop's output follows the falling clock by 0.32 to 0.36 ns there, well inside the bench's 0.8 ns read. The detector meets its own timing with a wide margin, so the fault was the bench's shortened clock.
 
 ## Fix
 
-The bench now holds the comparator clock high for 10 ns, half the reference period, as the detector runs in the design. The read of `high` 0.8 ns after the clock falls and the check that `high` and `decision` agree are unchanged. The detector is unchanged, so its deck's figures stand. The longer clock costs about 1.3 CPU minutes a sample, which brings a sample to 2.0 to 2.6 CPU minutes at tt.
+We now hold the bench's comparator clock high for 10 ns, half the reference period, as the detector runs in the design. The read of `high` 0.8 ns after the clock falls and the check that `high` and `decision` agree are unchanged. The detector is unchanged, so its deck's figures stand. The longer clock costs about 1.3 CPU minutes a sample, which brings a sample to 2.0 to 2.6 CPU minutes at tt.
 
 ## Results
 
