@@ -45,4 +45,9 @@ The duty bench at both crossings (`signoff sim` of the crossings, nominal sample
 
 At 1.2 GHz both chop states put the threshold at 49.28%, and with steps of about 1.05% the trimmed duty lies half a step below it.
 
-At tt with 10 mismatch samples (`signoff sim`, extracted core, 24.7 CPU minutes in all) every sample trims into 49.45 to 50.82%, and the untrimmed duty spans 48.75 to 51.26%.
+With 10 mismatch samples a corner (`signoff sim`, extracted core) every sample trims into the row:
+
+| Corner | Trimmed | Untrimmed | CPU in all |
+|---|---|---|---|
+| tt | 49.45 to 50.82% | 48.75 to 51.26% | 24.7 min |
+| ss_hot | 49.36 to 51.19% | 49.65 to 53.96% | 21.8 min |
