@@ -19,7 +19,7 @@ At the slow-cold crossing the NAND latch and the XOR decode, whose pull-ups are 
 
 ## Fix
 
-We now hold the bench's comparator clock high for 10 ns, half the reference period, as the detector runs in the design. The read of `high` 0.8 ns after the clock falls and the check that `high` and `decision` agree are unchanged. The detector is unchanged, so its deck's figures stand. The longer clock costs about 1.3 CPU minutes a sample, which brings a sample to 2.0 to 2.6 CPU minutes at tt.
+We now hold the bench's comparator clock high for 10 ns, half the reference period, as the detector runs in the design. The read of `high` 0.8 ns after the clock falls and the check that `high` and `decision` agree are unchanged. The detector is unchanged, so its deck's figures stand. The longer clock costs about 1.3 CPU minutes a sample, which brings a sample to 2.0 to 2.6 CPU minutes at tt and 3.5 to 4.2 at ff_cold.
 
 ## Results
 
@@ -51,3 +51,4 @@ With 10 mismatch samples a corner (`signoff sim`, extracted core) every sample t
 |---|---|---|---|
 | tt | 49.45 to 50.82% | 48.75 to 51.26% | 24.7 min |
 | ss_hot | 49.36 to 51.19% | 49.65 to 53.96% | 21.8 min |
+| ff_cold | 49.56 to 50.78% | 48.41 to 50.76% | 38.4 min |
