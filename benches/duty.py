@@ -50,9 +50,11 @@ SETTLE = 1.2e-9            # trim or chop change to the window, the flop's read 
 FINAL_SETTLE = 4e-9        # before the trimmed window, which may follow a move of several units
 WINDOW_PERIODS = 2         # one ring cycle, so both doubler edges count
 PRESET = 0.35e-9           # also lets the comparator inputs follow through the chopper
-# The comparator is clocked for half a 50 MHz reference period, as in the design, because a decision
-# near its threshold at the slow-cold crossing took 1.23 ns from the clock to the chop decode.
+# The comparator is clocked for at most half a 50 MHz reference period, as in the design. The clock
+# ends early once the chop decode shows the comparator's result, which the latch then holds to the
+# design's clock end; a decision near threshold at the slow-cold crossing took 1.23 ns.
 CLOCK_HIGH = 10e-9
+CLOCK_STEP = 1.2e-9
 MARGIN = 0.15              # of a period, after the window's predicted last rise
 EXTENSIONS = 3
 READ = 0.8e-9              # the retiming flop's clock to output at ss_hot
@@ -308,9 +310,8 @@ def evaluate(session, code, chop, changed, period, name, offset, last_rise):
     """One decision up to the comparator's result: settle, window, preset the filters and clock.
 
     The window starts at the first rise after the settling time, predicted from an earlier rise,
-    so that the run stops just after the window's last rise. The chop decode has settled by the end
-    of the clock, so the decision is read there and the next code can be set while the retiming
-    flop's output is read.
+    so that the run stops just after the window's last rise. The decision is read once the chop
+    decode has settled, and the next code can be set while the retiming flop's output is read.
     """
     first = first_rise(last_rise, changed, period)
     slot = window_after(session, name, first, WINDOW_PERIODS, period)
@@ -319,16 +320,31 @@ def evaluate(session, code, chop, changed, period, name, offset, last_rise):
                  f"alter vpreset_on dc = {VDD:g}")
     now = session.run_to(session.now() + PRESET)
     session.send("alter vpreset_on dc = 0", "alter vclk_src dc = 0")
-    now = session.run_to(now + CLOCK_HIGH)
-    session.send("let out_p_level = v(xduty.out_p)[length(time)-1]",
-                 "let out_m_level = v(xduty.out_m)[length(time)-1]")
-    out_p, out_m = session.values("out_p_level", "out_m_level")
-    if min(out_p, out_m) > VDD / 2 or max(out_p, out_m) < VDD / 2:
-        raise SimulationError(f"comparator unresolved at {now:.6e} (out_p {out_p:.3f} V, out_m {out_m:.3f} V)")
-    session.send("let decision_level = v(xduty.decision)[length(time)-1]")
-    decision = session.values("decision_level")[0] > VDD / 2
+    now, decision = clock_decision(session, now, chop)
     slot.update(code=code, chop=chop, high=decision)
     return slot, now
+
+
+def clock_decision(session, now, chop):
+    """Hold the clock high in CLOCK_STEP steps until the decode equals the comparator's result.
+
+    The latch is set when out_m falls, and the decode inverts it in chop state 1.
+    """
+    clock_end = now + CLOCK_HIGH
+    while True:
+        now = session.run_to(min(now + CLOCK_STEP, clock_end))
+        session.send("let out_p_level = v(xduty.out_p)[length(time)-1]",
+                     "let out_m_level = v(xduty.out_m)[length(time)-1]",
+                     "let decision_level = v(xduty.decision)[length(time)-1]")
+        out_p, out_m, level = session.values("out_p_level", "out_m_level", "decision_level")
+        resolved = min(out_p, out_m) < VDD / 2 < max(out_p, out_m)
+        decision = level > VDD / 2
+        if resolved and decision == ((out_p > out_m) != bool(chop)):
+            return now, decision
+        if now >= clock_end * (1 - 1e-9):
+            state = "unresolved" if not resolved else "resolved, decode not settled"
+            raise SimulationError(f"comparator {state} at {now:.6e} (out_p {out_p:.3f} V, "
+                                  f"out_m {out_m:.3f} V, decision {level:.3f} V)")
 
 
 def confirm(session, now, decision):

@@ -183,3 +183,51 @@ def test_comparator_clock_is_half_the_detector_decks_period(monkeypatch, tmp_pat
     assert period, "no clock source in the detector deck"
     assert bench.CLOCK_HIGH == pytest.approx(float(period.group(1)) * 1e-9 / 2)
     assert bench.READ < bench.CLOCK_HIGH
+
+
+class ClockSession:
+    """Detector nodes as a list of (time, out_p, out_m, decision) readings, the latest one before now."""
+
+    def __init__(self, readings):
+        self.readings = readings
+        self.time = 0.0
+        self.runs = []
+
+    def run_to(self, stop):
+        self.time = stop
+        self.runs.append(stop)
+        return stop
+
+    def send(self, *commands):
+        pass
+
+    def values(self, *names):
+        reading = [row for row in self.readings if row[0] <= self.time + 1e-15][-1]
+        return reading[1:]
+
+
+def test_clock_ends_when_the_decode_shows_the_result(monkeypatch, tmp_path):
+    bench = duty_bench(monkeypatch, tmp_path)
+    # comparator resolved at 1 ns, decode still at the old decision until 1.5 ns
+    session = ClockSession([(0.0, 1.8, 1.8, 0.0), (1e-9, 1.63, 0.06, 0.0), (1.5e-9, 1.63, 0.06, 1.76)])
+    now, decision = bench.clock_decision(session, 0.0, chop=False)
+    assert decision is True
+    assert now == pytest.approx(2 * bench.CLOCK_STEP)
+
+    # chop state 1 inverts the latch
+    session = ClockSession([(0.0, 0.06, 1.63, 1.76)])
+    now, decision = bench.clock_decision(session, 0.0, chop=True)
+    assert decision is True
+    assert now == pytest.approx(bench.CLOCK_STEP)
+    session = ClockSession([(0.0, 1.63, 0.06, 0.0)])
+    assert bench.clock_decision(session, 0.0, chop=True) == (pytest.approx(bench.CLOCK_STEP), False)
+
+
+def test_clock_fails_past_the_designs_clock_end(monkeypatch, tmp_path):
+    bench = duty_bench(monkeypatch, tmp_path)
+    with pytest.raises(bench.SimulationError, match="unresolved"):
+        bench.clock_decision(ClockSession([(0.0, 1.8, 1.8, 0.0)]), 0.0, chop=False)
+    session = ClockSession([(0.0, 1.63, 0.06, 0.0)])
+    with pytest.raises(bench.SimulationError, match="decode not settled"):
+        bench.clock_decision(session, 0.0, chop=False)
+    assert session.runs[-1] == pytest.approx(bench.CLOCK_HIGH)

@@ -19,7 +19,11 @@ At the slow-cold crossing the NAND latch and the XOR decode, whose pull-ups are 
 
 ## Fix
 
-We now hold the bench's comparator clock high for 10 ns, half the reference period, as the detector runs in the design. The read of `high` 0.8 ns after the clock falls and the check that `high` and `decision` agree are unchanged. The detector is unchanged, so its deck's figures stand. The longer clock costs about 1.3 CPU minutes a sample, which brings a sample to 2.0 to 2.6 CPU minutes at tt and 3.5 to 4.2 at ff_cold.
+We first held the bench's comparator clock high for 10 ns, half the reference period, as the detector runs in the design. That mended the slow-cold crossing, but it cost about 1.3 CPU minutes a sample, about 48 CPU minutes over CI's 30 samples, which CI's budget has no room for.
+
+The bench now holds the clock high in steps of 1.2 ns until the chop decode shows the comparator's result (the latch is set when `out_m` falls, and the decode inverts it in chop state 1), and fails if that has not happened by the design's 10 ns. Once the decode agrees, the latch holds that decision to the design's clock end, so the decision is the one the design takes. Most decisions end after the first step, and the slow-cold one after the second. The read of `high` 0.8 ns after the clock falls and the check that `high` and `decision` agree are unchanged, and the detector is unchanged.
+
+With the stepped clock (`signoff sim` of this design, extracted core) the duty bench at tt takes 1.04 to 1.28 CPU minutes a sample and trims every sample into 49.68 to 51.32%, the same as with the 1.2 ns clock, and at the crossings it trims the nominal sample to 48.75, 50.02 and 49.62% at ss_cold_low and finishes at ff_hot_high. The figures below are those of the 10 ns clock.
 
 ## Results
 
