@@ -21,8 +21,10 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
 # Two sites of padding in global placement and one in detailed placement give every pin room for
-# its access point and take about a fifth of the first routing pass's violations away.
-export CORE_UTILIZATION = 40
+# its access point and take about a fifth of the first routing pass's violations away. At 40%
+# utilization the sequencer of the preset start left two violations that the detailed router
+# took twelve more passes to clear, 9.6 against 4.0 CPU minutes.
+export CORE_UTILIZATION = 38
 export PLACE_DENSITY = 0.6
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -29,3 +29,7 @@ Note that an antenna repair after detailed routing reruns the router with the sa
 | Worst hold slack | 0.242 ns | 0.111 ns |
 
 Both are timed on the extraction of `6_final` with a 5% derate, one corner a session. The core is 71976.5 µm² with 3179 cells, and the logic draws 3.524 mW at tt_025C_1v80 in lock. Half of that is the `pclk` domain at 100 MHz: the same layout draws 2.64 mW with `pclk` at 50 MHz and 1.77 mW with it stopped.
+
+## Utilization after the preset-start change of the sequencer
+
+The sequencer change that takes the written mode on the first cycle gave a placement at 40% utilization where the detailed router cleared all but two or three violations after five passes and then took twelve more to clear them. The flow took 9.6 CPU minutes against 4.3 before, with the router's seed at 1, 2 or 3 alike (`make flow` on copies of this design). A placement density of 0.58 left the same hot spot (9.6 CPU minutes). At 38% utilization the router ends after its fifth pass with no violation, and the flow takes 4.0 CPU minutes. Slack is 0.313 ns setup at the slow corner and 0.120 ns hold at the fast one, the core is 77466.8 µm² with 3266 cells, and the logic draws 2.430 mW in lock against 2.364 at 40%, because the clock tree spans the larger core.
