@@ -13,7 +13,7 @@ The sign-off corners pair slow process with heat and fast process with cold. The
 
 ## Figures of this design
 
-Every bench of the configuration has now run at both crossings on this design, except the loop, model and duty benches, whose last runs are on 0e4459c, and the `out_buffer` and `out_buffer_step` decks. The runs of 32b9942 were made with `signoff sim crossings/almquad.toml BENCH --corner CORNER`, two at a time, and took 40.0 CPU minutes and 22 wall minutes in all. The blocks of 32b9942 are those of 0e4459c.
+Every bench of the configuration has run at both crossings on this design. The loop, model and duty benches and the `out_buffer` and `out_buffer_step` decks ran on 7380705, with the lvt output buffer and the duty bench's stepped comparator clock, by `signoff sim crossings/almquad.toml BENCH --corner CORNER`. The other benches ran the same way on 32b9942, two at a time, in 40.0 CPU minutes and 22 wall minutes. The blocks that those benches simulate did not change after 32b9942, and the buffer is in none of them.
 
 | Bench | Commit | CPU minutes, `ss_cold_low` | CPU minutes, `ff_hot_high` | Rows |
 |---|---|---|---|---|
@@ -23,12 +23,12 @@ Every bench of the configuration has now run at both crossings on this design, e
 | `hold` | 32b9942 | 1.02 | 0.96 | both met |
 | `quadrature` (20 samples) | 32b9942 | 0.83 | 0.53 | met |
 | Block decks but `out_buffer` and `out_buffer_step` | 32b9942 | 6.97 | 6.75 | `release_spread` met |
-| `loop` | 0e4459c | 18.1 and 20.7, corners not recorded | | see below |
-| `model` | 0e4459c | 7.5 and 9.5, corners not recorded | | see below |
-| `duty` | 0e4459c | | | stopped at `ss_cold_low` |
-| `out_buffer`, `out_buffer_step` | not run on this design | | | |
+| `loop` | 7380705 | not recorded | not recorded | `model_agreement`, `hunting` and `settle_decisions` missed at `ss_cold_low` |
+| `model` | 7380705 | not recorded | not recorded | `crossover` missed at `ss_cold_low` |
+| `duty`, nominal sample | 7380705 | not recorded | not recorded | none (the duty rows are left out) |
+| `out_buffer`, `out_buffer_step` | 7380705 | not recorded | not recorded | none |
 
-The loop, model and duty benches and the two output buffer decks are still to run on the design that this round merges. Until then their figures below are those of 0e4459c (extracted core, eight runs at once with the sign-off corners' runs of the same benches). The ring bench's figures of 32b9942 are the same as those of 0e4459c to the last digit.
+The core's figures come from its extracted netlist and every other block's from its schematic. The loop bench's settling run has the behavioural oscillator and divider fitted at the crossing, and its check run is every block on transistors.
 
 | Row or figure | Limit | `ss_cold_low` | `ff_hot_high` | Run |
 |---|---|---|---|---|
@@ -39,23 +39,31 @@ The loop, model and duty benches and the two output buffer decks are still to ru
 | `ring.drift_margin_pct` (drift at the lock codes) | at least 1 | 1.753 (1.752) | 4.689 (2.029) | `ring` bench, 32b9942 |
 | `ring.load_headroom_mv` | at least 0 | 167.7 | 31.1 | `ring` bench, 32b9942 |
 | Proportional-step pole at band 16 | 10 MHz or more | 14.18 | **7.98** | `ring` bench, 32b9942 |
-| K_f at N = 8, 10, 12 | | 0.646, 0.605, 0.586 | 0.785, 0.793, 0.794 | `model` bench, block fits, run on 0e4459c |
-| Crossover at N = 8, 10, 12 | | 1.689, 1.600, 1.567 MHz | 2.169, 2.218, 2.251 MHz | `model` bench, run on 0e4459c |
-| `model.crossover_deviation_pct` | at most 15 | **21.66** | 12.53 | `model` bench, run on 0e4459c |
-| `model.bandwidth_mhz`, `model.peaking_db` | 1 to 4, at most 3 | 2.589, 1.311 | 3.915, 1.322 | `model` bench, run on 0e4459c |
-| `model.rj_ps` | at most 12 | 9.604 | 9.52 | `model` bench (estimate), run on 0e4459c |
-| `model.coldstart_us` | at most 20 | 16.47 | 15.18 | `model` bench, run on 0e4459c |
-| `loop.lock_error_ps`, `loop.static_phase_ps` | at most 100, ±40 | 25.67, 16.84 | 4.99, 2.21 | `loop` bench, settling run, run on 0e4459c |
-| `loop.hunting_rms_ps`, `loop.early_values` | at most 3, at least 2 | **7.71**, **1** | 1.57, 2 | `loop` bench, settling run, run on 0e4459c |
-| `loop.step_mismatch_pct` | at most 20 | **32.15** | 14.11 | check run and the model's step, both from band 13 and code 463 and from band 30 and code 477, run on 0e4459c |
-| `loop.check_correction_pct` | at least 50 | 56.93 | 97.66 | `loop` bench, check run, run on 0e4459c |
-| Duty at 1.2 GHz, nominal sample, untrimmed and trimmed | | no `clk_out` edge in the probe | 49.47, 49.55% | `duty` bench, run on 0e4459c |
+| K_f at N = 8, 10, 12 | | 0.646, 0.605, 0.586 | 0.785, 0.793, 0.794 | `model` bench, block fits, 0e4459c (N = 8 reads 0.6459 and 0.7848 on 7380705) |
+| Crossover at N = 8, 10, 12 | | 1.689, 1.600, 1.567 MHz | 2.169, 2.218, 2.251 MHz | `model` bench, 0e4459c |
+| `model.crossover_deviation_pct` | at most 15 | **21.66** | 12.53 | `model` bench, 7380705 |
+| `model.bandwidth_mhz`, `model.peaking_db` | 1 to 4, at most 3 | 2.589, 1.311 | 3.913, 1.322 | `model` bench, 7380705 |
+| `model.rj_ps` | at most 12 | 9.604 | 9.52 | `model` bench (estimate), 7380705 |
+| `model.coldstart_us` | at most 20 | 16.47 | 15.18 | `model` bench, 7380705 |
+| `loop.start_error_ps` | at least 500 | 4672 | 4634 | `loop` bench, settling run, 7380705 |
+| `loop.lock_error_ps`, `loop.static_phase_ps` | at most 100, ±40 | 27.61, 17.28 | 6.006, 3.10 | `loop` bench, settling run, 7380705 |
+| `loop.hunting_rms_ps`, `loop.early_values` | at most 3, at least 2 | **8.418**, **1** | 1.538, 2 | `loop` bench, settling run, 7380705 |
+| `loop.check_count_errors`, `loop.check_first_early` | at most 0 | 0, 0 | 0, 0 | `loop` bench, check run, 7380705 |
+| `loop.check_correction_pct` | at least 50 | 50.99 | 102.4 | `loop` bench, check run, 7380705 |
+| `loop.step_mismatch_pct` | at most 20 | **29.37** | 13.73 | check run and the model's step, from band 13 and code 460 and from band 30 and code 477, 7380705 |
+| Duty at 1.2 GHz, nominal sample, untrimmed (%) | | 46.66 | 52.46 | `duty` bench, 7380705 |
+| Duty after trim at 1.2, 1.0 and 0.8 GHz, nominal sample (%) | | 48.75, 50.02, 49.62 | 50.92, 50.46, 50.26 | `duty` bench, 7380705 |
+| `out_buffer` duty at codes 0, 15 and 31 (%) | | 43.64, 49.98, 56.25 | 32.78, 51.25, 72.65 | `out_buffer` deck, 7380705 |
+| `out_buffer.trim_room_pct`, power | | 6.25%, 1.69 mW | 17.22%, 2.68 mW | `out_buffer` deck, 7380705 |
+| Worst cycle outside the settled duties through trim steps (%) | | 0.25 | 0.21 | `out_buffer_step` deck, 7380705 |
 
-The first runs of the model and loop benches at `ss_cold_low` stopped in the ring fit because the divider tap stopped toggling there on the extracted core; its followers are now wider (doc/notes/tap-slow-cold-follower.md). The duty bench stopped at `ss_cold_low` because the self-biased converter gave no edge within its 9.2 ns probe, and the `out_buffer` deck there gives no edge at trim codes 0 and 31 (pending row `crossing-duty-buffer`). The crossover misses its 15% at `ss_cold_low`, where K_f is lowest (doc/notes/gain-by-ratios.md), and the step comparison and the hunting miss there too; these stand in `signoff/pending`. On 0e4459c the runs took 18.1 and 20.7 CPU minutes for the two loop benches, 7.5 and 9.5 for the model benches and 4.2 and 6.0 for the ring benches.
+The three misses of the loop bench at `ss_cold_low` are analysed in the note "Loop bench at the slow-cold crossing". The step comparison is lost over the first two compared cycles, because the transistor loop's pulse-driven `vprop` offset in lock is gone after the hold and the model has none (pending row `crossing-model-agreement`). The hunting and decision count are the ring-down of the gain schedule on one run of late decisions, held there by `bb_sampler`'s history-dependent decision between about 6 and 25 ps of phase error (pending row `crossing-hunting`). With the lvt buffer the step comparison fell from 32.15 to 29.37% and the hunting rose from 7.71 to 8.42 ps (0e4459c against 7380705). The crossover misses its 15% at `ss_cold_low`, where K_f is lowest (pending row `crossing-crossover`, note "Proportional gain set by ratios").
+
+The regular-Vt converter gave no `clk_out` edge at `ss_cold_low`. The lvt inverters mended that, and the `out_buffer` deck now has edges at every code there (note "Output buffer without edges at the slow-cold crossing"). The duty bench then stopped in the detector at 1.0 GHz, because its shortened comparator clock ended before the chop decode showed the decision. It now holds the clock in 1.2 ns steps up to the design's 10 ns half reference period (note "Duty detector decision at the slow-cold crossing"), and it trims the nominal sample at both crossings. At 1.2 GHz the trimmed 48.75% at `ss_cold_low` lies half a step of about 1.05% below the detector's 49.28% threshold, inside the 48.5 to 51.5% of the row that the crossings do not carry.
 
 ### Other benches of 32b9942
 
-Every bench of these runs ran to its end and printed its figures at both crossings, so nothing was mended. The `int_dac_kick` row misses at both, by about as much as on the earlier design. Six attempts on `int_dac` are recorded in doc/notes/crossing-int-dac-kick.md, and none was kept, because the one that met the row at both crossings read 10.69 ps at ss_hot. The core's figures come from its extracted netlist, every other block's from its schematic.
+Every bench of these runs ran to its end and printed its figures at both crossings, so nothing was mended. The `int_dac_kick` row misses at both, by about as much as on the earlier design. Six attempts on `int_dac` are recorded in the note "int_dac code-step kick at the crossings", and none was kept, because the one that met the row at both crossings read 10.69 ps at ss_hot. The core's figures come from its extracted netlist, every other block's from its schematic.
 
 | Row or figure | Limit | `ss_cold_low` | `ff_hot_high` | Run |
 |---|---|---|---|---|
@@ -100,7 +108,7 @@ The start codes, the fit of the behavioural oscillator and the check run found t
 
 ## Figures of the first crossing runs
 
-Every figure below comes from the schematic (no layout is drawn) in the `make crossings` run of this design, with the flat proportional gain, the end-band calibration error and the step comparison through the integral path in. It took 144.6 CPU minutes and 42 wall minutes while other runs shared the cores.
+Every figure below comes from the schematic (no layout was drawn then) in the first `make crossings` run, on the design with the flat proportional gain, the end-band calibration error and the step comparison through the integral path in. It took 144.6 CPU minutes and 42 wall minutes while other runs shared the cores.
 
 | Row or figure | Limit | `ss_cold_low` | `ff_hot_high` | Run |
 |---|---|---|---|---|
@@ -136,17 +144,9 @@ The block decks of that run are replaced by those of 32b9942 above.
 
 ## What the first crossing runs left listed
 
-These items come from the first crossing runs; the list of this design is `signoff/pending`.
+The step comparison and the hunting at `ss_cold_low` and the `int_dac` kick at both crossings are still listed, with the figures of this design above. The step comparison at `ff_hot_high` meets its row since the model's ring is moved onto the settling run's lock code (note "Step comparison: the model's lock code against the transistor loop's"). The model's random jitter at `ss_cold_low` fell from 16.21 to 9.604 ps with the gain by ratios. The output buffer's trim range holds 50% at both crossings with the lvt converter, and the detector's 0.63% offset at `ss_cold_low` is taken out by the chopped search in the duty bench. `bias_gen` still takes about 2.5 us to reach 90% of its current at both crossings, against the 1 us bias settle of the cold-start budget, and the model's cold start, which waits for the fitted bias start, locks within 20 us at both.
 
-- The step comparison at both crossings (24.49 and 35.38% against 20), as it was at ss_hot and ff_cold then. The integral codes of the two runs agree at every edge, so the difference is in the phase response. Since this run the model's ring is moved onto the settling run's lock code before the comparison, which took ss_hot from 32.32 to 12.92% (doc/notes/model-step-lock-code.md); the crossings have not been run with it.
-- Hunting at `ss_cold_low` (8.90 ps rms against 3, one decision value over the last 20 cycles). The proportional gain is lowest there (bandwidth 1.79 MHz), and the tracking step of 1/64 LSB gives long one-sided runs. Not yet analysed.
-- The model's random jitter at `ss_cold_low` (16.21 ps), with the ring and replica lines leading.
-- The `int_dac` kick across a segment boundary (5.32 and 6.12 ps against 5), 5.341 and 6.041 ps on 32b9942 (doc/notes/crossing-int-dac-kick.md).
-- The output buffer's trim range, which misses 50% at `ss_cold_low` and reaches it only at the end of the range at `ff_hot_high`. The buffer is reworked with the duty bench.
-- The duty detector's offset at `ss_cold_low` (0.63% of duty against the 0.2% of the duty budget), until the duty bench shows the chopped search on transistors.
-- `bias_gen` takes about 2.5 us to reach 90% of its current at both crossings, against the 1 us bias settle of the cold-start budget. The model's cold start, which waits for the fitted bias start, still locks within 20 us.
-
-The hold bench's `ref_stop_mv` at `ss_cold_low` now meets its row (2.50 mV), and the replica load's headroom at `ff_hot_high` meets its row with little margin (1.7 mV).
+The hold bench's `ref_stop_mv` at `ss_cold_low` met its row in that run (2.50 mV), and the replica load's headroom at `ff_hot_high` met its row with little margin (1.7 mV).
 
 ## Ring bench on the drawn core, before the range was set again
 
