@@ -141,7 +141,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The duty chain was characterised at tt only and too coarsely, and the duty search takes 3 µs, not 1.6 µs.
      - moderate
      - Trim range and detector threshold at every corner, cold-start budget with 3 µs of duty search.
-     - Logic bench: ``duty`` cases at both ends of the trim range and the cold starts with the duty search in them. ``model`` bench: cold starts with the duty error near the trim rail at every corner. ``out_buffer`` deck at every corner: trim range about 50% (row ``buffer_trim_room``, 7.70, 9.78 and 5.55% with the self-biased converter in the CI run on 0e4459c; the planted fault ``out_buffer_steer_on_bit`` fails it). ``duty`` bench at every corner on the extracted core, 10 samples at 0.8, 1.0 and 1.2 GHz, same run: trimmed duty 49.23 to 51.23% in every sample (R42). The detector's chopped threshold at the crossings is listed as ``crossing-detector-offset``.
+     - Logic bench: ``duty`` cases at both ends of the trim range and the cold starts with the duty search in them. ``model`` bench: cold starts with the duty error near the trim rail at every corner. ``out_buffer`` deck at every corner: trim range about 50% (row ``buffer_trim_room``; the planted fault ``out_buffer_steer_on_bit`` fails it). ``duty`` bench at every corner on the extracted core, 10 samples at 0.8, 1.0 and 1.2 GHz (figures in R42). At both crossings the chopped search takes out the detector's threshold offset (0.63% at the slow-cold one) and trims the nominal sample.
    * - R27
      - Only N = 12 was closed on transistors, and the sampler was characterised with equal loads on ref and fb.
      - moderate
@@ -216,12 +216,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - No planted fault in CI moved a row of the model: the pump fault fails ``pump_gain``, a DC deck. The planted model patch fails ``model_agreement`` through the static move onto the lock code, and at ff_cold the check run and the model's step start in different bands (26.50%).
      - serious
      - The pump fault fails a model row (bandwidth or the crossover) with room for its rerun in CI's time; both runs of the comparison start in the same band from the same code; a planted patch that leaves the lock code alone fails ``model_agreement``.
-     - The pump fault now fails the ``crossover`` row, a model row, and CI reruns the model bench at every corner for it (on a scratch copy at tt the crossover read 3.80 to 3.91 MHz, 90 to 96% off). The loop bench locks the model with the settling run's band preset (model bench case ``preset``), moves its ring until its lock code is within 0.5 LSB of the settling run's, and starts the check run and the model's step from the same band and code (doc/notes/model-step-same-band.md): ``step_mismatch_pct`` 12.76, 17.33 and 16.3% at tt, ss_hot and ff_cold (row ``model_agreement``, met), 14.11% at the fast-hot crossing and 32.15% at the slow-cold one (listed). The planted patch that takes out the code register's half period leaves the lock code alone and is not caught (16.13% against 16.48% at tt, doc/notes/model-planted-code-register.md, listed as ``model-planted-timing``); the patch that doubles the integral DAC gain is caught at 31.82% through the start's distance from lock, not through a static move.
+     - The pump fault now fails the ``crossover`` row, a model row, and CI reruns the model bench at every corner for it (on a scratch copy at tt the crossover read 3.80 to 3.91 MHz, 90 to 96% off). The loop bench locks the model with the settling run's band preset (model bench case ``preset``), moves its ring until its lock code is within 0.5 LSB of the settling run's, and starts the check run and the model's step from the same band and code (doc/notes/model-step-same-band.md): ``step_mismatch_pct`` 14.89, 17.09 and 17.79% at tt, ss_hot and ff_cold (row ``model_agreement``, met), 13.73% at the fast-hot crossing and 29.37% at the slow-cold one (listed, ``crossing-model-agreement``), from the sign-off run of 663ec1f and the crossings' ``signoff sim`` on 7380705. The model bench's step case also runs at N = 8 and 10, since a preset start with no bias settle now releases the divider in the written mode. The planted patch that takes out the code register's half period leaves the lock code alone and is not caught (16.13% against 16.48% at tt, doc/notes/model-planted-code-register.md, listed as ``model-planted-timing``); the patch that doubles the integral DAC gain is caught at 31.82% through the start's distance from lock, not through a static move.
    * - R42
      - The duty after trim missed in 3 of 30 samples (51.62 to 51.95%): the buffer's converter integrates the difference of two mirrored currents, so fourteen minimum-length devices give the untrimmed duty a sigma near 3% against a trim range of 3.5 to 6% from 50%.
      - serious
      - The converter's crossing rests on the matching of a few large devices (self-biased inverters with resistive feedback, AC-coupled to each doubler output, trim current at their inputs), with the trim range covering four sigma of the untrimmed spread plus 3° of quadrature error and the comparator's 25 mV in either chop state.
-     - ``out_buffer`` couples each doubler output through 170 fF into a self-biased inverter with a 31 kOhm feedback resistor, and the 31 trim units draw a steady total from the two inputs (doc/notes/obuf-self-biased-converter.md). CI run on 0e4459c: ``out_buffer`` deck room about 50% of 7.70, 9.78 and 5.55% at tt, ss_hot and ff_cold against 4 sigma plus 3.1% of 5.77, 7.32 and 5.70% (0.15% short at ff_cold, listed as ``duty-trim-room-ff-cold``); ``duty`` bench, 10 samples a corner: untrimmed sigma 0.67, 1.05 and 0.65%, trimmed duty 49.23 to 51.23% in every sample (row ``duty_trimmed``, met), no chop-state code on a rail. At the slow-cold crossing the converter gives no edge at trim codes 0 and 31 (listed, ``crossing-duty-buffer``).
+     - ``out_buffer`` couples each doubler output through 170 fF into a self-biased inverter with a 31 kOhm feedback resistor, and the 31 trim units draw a steady total from the two inputs. The inverters are lvt (nfet W 3 L 0.15, pfet W 7.5 L 0.35), because regular-Vt devices gave no edge at the slow-cold crossing, and six fixed units centre the range (note "Output buffer converter on self-biased inverters"). ``out_buffer`` deck (schematic, sign-off run of 663ec1f, crossings by ``signoff sim`` on 7380705): room about 50% of 8.50, 10.65 and 6.60% at tt, ss_hot and ff_cold (row ``buffer_trim_room``) against four sigma plus 3.1% of 5.72, 7.88 and 5.54%, 6.25 and 17.22% at the slow-cold and fast-hot crossings, edges at every code. ``duty`` bench (extracted core, 10 samples a corner, same runs): untrimmed sigma 0.66, 1.20 and 0.61% (stretch row ``duty_untrimmed_sigma``), every sample trimmed into 49.35 to 51.32% (row ``duty_trimmed``). At both crossings the nominal sample trims to 48.75 to 50.92%.
    * - R43
      - The layout fault added 2.4 mm of metal 2 (about 125 fF) to each I wire, which shows that the extraction is simulated, not that symmetry is kept. A slip a designer makes adds 5 to 10 fF and moves the quadrature error by about 0.15 to 0.3°, which nothing caught against the 3° row.
      - moderate
