@@ -20,7 +20,7 @@ The datasheet (`doc/datasheet.md`) has the pins, registers, modes, start-up sequ
 
 ## Results
 
-These are the worst figures over tt, ss_hot and ff_cold in CI's run on 7aef642 (`.ci/run` on a clean clone), which ended SIGNOFF OPEN for the whole PLL and SIGNOFF PASS for the drawn core. The datasheet gives each corner and the crossings.
+These are the worst figures over tt, ss_hot and ff_cold in the sign-off run of 663ec1f (release check, `signoff run signoff/almquad.toml --release` on a clean clone), which ended SIGNOFF OPEN for the whole PLL. Its circuits, logic and benches are those of this design, which places the logic at 38% utilisation against 40%, so the flow's figures come from `make flow` of 7380705. The drawn core ended SIGNOFF PASS in the CI run on 7aef642 and has not changed since. The datasheet gives each corner and the crossings.
 
 | Row | Limit | Worst | Status | Run |
 |---|---|---|---|---|
@@ -28,22 +28,24 @@ These are the worst figures over tt, ss_hot and ff_cold in CI's run on 7aef642 (
 | Highest ring frequency, band 31 at code 1023 | at least 600 MHz | 704.18 MHz | met | Extracted core, `ring` bench |
 | Smallest band overlap | at least 5% | 10.25% | met | Extracted core, `ring` bench |
 | Quadrature error at 600 MHz, 20 mismatch samples | at most 3° | 0.67° | met | Extracted core, `quadrature` bench |
-| Duty cycle after trim, 0.8 to 1.2 GHz, 10 mismatch samples | 48.5 to 51.5% | 49.23 to 51.23% | met | Extracted core, `duty` bench |
-| Duty cycle before trim (stretch) | 48.5 to 51.5% | 48.54 to **52.79%** | stretch missed | Extracted core, `duty` bench |
-| Largest phase error in lock, last 20 cycles | at most 100 ps | 18.42 ps | met | Loop bench, settling run |
-| Static phase error | ±40 ps | -15.75 ps | met | Loop bench, settling run |
-| Power at 1.2 GHz into 200 fF, logic included, at tt | at most 16 mW | 15.19 mW | met | Loop bench, check run (transistors), and the flow |
+| Duty cycle after trim, 0.8 to 1.2 GHz, 10 mismatch samples | 48.5 to 51.5% | 49.35 to 51.32% | met | Extracted core, `duty` bench |
+| Duty cycle before trim (stretch) | 48.5 to 51.5% | 48.41 to **53.96%** | stretch missed | Extracted core, `duty` bench |
+| Largest phase error in lock, last 20 cycles | at most 100 ps | 19.31 ps | met | Loop bench, settling run |
+| Static phase error | ±40 ps | -16.72 ps | met | Loop bench, settling run |
+| Power at 1.2 GHz into 200 fF, logic included, at tt | at most 16 mW | about 15.76 mW | met | Loop bench, check run (transistors), and the flow of 7380705 |
 | Closed-loop bandwidth | 1 to 4 MHz | 3.11 to 3.69 MHz | met | Model |
 | Jitter peaking | at most 3 dB | 1.27 dB | met | Model |
 | Random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 9.26 ps | met, stretch missed | Estimate from device noise through the model |
 | Cold start to lock | at most 20 µs | 15.18 µs | met | Model |
-| Model against transistors on a phase step | at most 20% | 17.33% | met | Check run and model |
+| Model against transistors on a phase step | at most 20% | 17.79% | met | Check run and model |
 | Failed checks of the logic bench | 0 | **112** | unmet | Model with the real RTL |
 | Unknown outputs after reset | 0 | 0 | met | RTL in Icarus |
-| Setup and hold slack of the routed logic, 5% derate | at least 0 ns | 0.323, 0.118 ns | met | OpenROAD flow |
-| Area of the routed logic, of the drawn core | reported | 73454.2, 61176 µm² | | OpenROAD flow, `signoff/quad_core.toml` |
+| Setup and hold slack of the routed logic, 5% derate | at least 0 ns | 0.313, 0.120 ns | met | OpenROAD flow, `make flow` of 7380705 |
+| Area of the routed logic, of the drawn core | reported | 77466.8, 61176 µm² | | OpenROAD flow, `signoff/quad_core.toml` |
 
-The unmet logic row is a 15% frequency step that the reference-clocked logic cannot see before the first short `clk_out` period. Three lines of the noise budget (ring, replica bias, bias chain) are over their own lines while the total meets 12 ps, and several rows miss at the slow-cold crossing. Every open item stands with its reason in `signoff/pending`, which CI prints.
+The power figure is the run's check run (13.33 mW of analog top at tt) with the logic's 2.430 mW from this design's flow. The run itself read 15.69 mW with the 2.364 mW of the 40% flow, and CI's run of this design will give the row's own figure.
+
+The unmet logic row is a 15% frequency step that logic on the reference and feedback clocks cannot see before the first short `clk_out` period. Three lines of the noise budget (ring, replica bias, bias chain) are over their own lines while the total meets 12 ps. At the slow-cold crossing the crossover, the step comparison and the hunting miss, and the `int_dac` kick misses at both crossings. Every open item stands with its reason in `signoff/pending`, which CI prints.
 
 ## Use
 

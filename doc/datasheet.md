@@ -109,19 +109,19 @@ The host writes the configuration with `rst_n` low and then releases it. From th
 7. `lock` rises after LOCK_CFG[15:8] tracking cycles with both decisions seen, no slip and the integral code inside 64 to 959.
 8. The duty trim searches the 31-unit trim in each chop state, takes the mean of the two codes, and then tracks with ±1 bursts in both chop states.
 
-The model locks from reset release in 15.18 µs at worst over N and the corners (CI run on 7aef642, model fitted at the corner), against 20 µs.
+The model locks from reset release in 15.18 µs at worst over N and the corners (sign-off run of 663ec1f, model fitted at the corner), against 20 µs.
 
 `clk_out` can exceed the top mode's frequency during the band search, so the cores' clock gate must stay closed while `lock` is low. In operation the logic handles these events:
 
 - Mode change. A write of `mode` drops `lock` four cycles later, holds the PFD, loads the dividers and walks the band one code at a time. `clk_out` stays between the old and new frequencies.
 - Drift. A code that leaves the lock window holds `lock` low, and if lock has not returned 256 tracking cycles later the band is walked toward the side that brings the code back.
 - Loss of lock. A slip (a reference period with no feedback edge or two), a rail or a one-sided run of LOCK_CFG[7:0] cycles drops `lock` and returns Ki to acquisition. A slip or a rail also walks the band.
-- Reference loss. The monitor, clocked by the feedback clock, clears its live flag when the reference stops, which holds the reference domain in reset and raises `hold`, and it sets the sticky `ref_dead` after 16 feedback cycles without a reference edge. `lock` falls 18 to 19 feedback cycles after the stop. When the reference returns the sequencer restarts at bias settle and band search. The load watch needs `pclk` running and below about 700 MHz.
+- Reference loss. The monitor, clocked by the feedback clock, clears its live flag when the reference stops, which holds the reference domain in reset and raises `hold`, and it sets the sticky `ref_dead` after 16 feedback cycles without a reference edge. `lock` falls 17 to 19 feedback cycles after the stop. When the reference returns the sequencer restarts at bias settle and band search. The load watch needs `pclk` running and below about 700 MHz.
 - Calibration error. A code at a rail, or past the lock window while tracking, in band 0 below it or band 31 above it, raises `cal_error` and enters state 7 with `lock` low. A write of CTRL with `en` set searches again.
 
 ## Logic
 
-The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `almquad_ctrl` as its top. It is lint-clean in `verilator --lint-only -Wall`, and `make synth` maps it to sky130_fd_sc_hd with Yosys (`read_slang`) in 25907 µm² of cells by the tt Liberty file, before placement. `make flow` runs `almquad_ctrl` through the stock OpenROAD flow for sky130hd into `build/flow` (`flow/run.sh`, with its configuration, SDC and hooks in `flow/`): 3273 cells in a core of 73454.2 µm² at 40% utilisation, routed with no violation, with 0.323 ns of setup slack at the slow corner and 0.118 ns of hold slack at the fast one on the layout's extraction with a 5% derate (`make flow` on this design, and the `flow` bench of the CI run on 7aef642). The SDC takes `pclk` at 100 MHz and the feedback clock at 8.2 ns, the ring's top at ff_cold (971.2 MHz) divided by 8. Synchroniser first stages are cut as asynchronous, the Gray-coded feedback count is bounded at one feedback period, and the configuration fields that the reference domain reads without a synchroniser stay timed. `presetn` has no synchroniser, so the host must release it on a `pclk` edge.
+The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `almquad_ctrl` as its top. It is lint-clean in `verilator --lint-only -Wall`, and `make synth` maps it to sky130_fd_sc_hd with Yosys (`read_slang`) in 25907 µm² of cells by the tt Liberty file, before placement. `make flow` runs `almquad_ctrl` through the stock OpenROAD flow for sky130hd into `build/flow` (`flow/run.sh`, with its configuration, SDC and hooks in `flow/`): 3266 cells in a core of 77466.8 µm² at 38% utilisation, routed with no violation, with 0.313 ns of setup slack at the slow corner and 0.120 ns of hold slack at the fast one on the layout's extraction with a 5% derate (`make flow` of 7380705, 4.04 CPU minutes). At 40% the placement of the current sequencer left two violations that took the router twelve more passes (note "Flow: routing CPU of the logic"). The SDC takes `pclk` at 100 MHz and the feedback clock at 8.2 ns, the ring's top at ff_cold (971.2 MHz) divided by 8. Synchroniser first stages are cut as asynchronous, the Gray-coded feedback count is bounded at one feedback period, and the configuration fields that the reference domain reads without a synchroniser stay timed. `presetn` has no synchroniser, so the host must release it on a `pclk` edge.
 
 | Module | Clock | Does |
 |---|---|---|
@@ -177,7 +177,7 @@ In the lock time-out case each missing edge counts as a slip while tracking, so 
 
 ## Results
 
-Unless a table names another run, every figure comes from CI's run on commit 7aef642 (`.ci/run` on a clean clone), which ended SIGNOFF OPEN for the whole PLL (`signoff/almquad.toml`) and SIGNOFF PASS for the drawn core (`signoff/quad_core.toml`). The corners are tt, ss_hot and ff_cold. The run column says what each figure was simulated on:
+Unless a table names another run, every figure comes from the sign-off run of 663ec1f (release check), `signoff run signoff/almquad.toml --release` on a clean clone, which ended SIGNOFF OPEN for the whole PLL. The analog blocks, the logic and the benches of 663ec1f are those of this design (7380705), which differs only in the flow's utilisation, 38% against 40%. The flow rows therefore come from `make flow` of 7380705, and the power row adds the logic's power of that flow to the run's check run. The drawn core's own configuration (`signoff/quad_core.toml`) ended SIGNOFF PASS in the CI run on 7aef642, and its layout has not changed since. The corners are tt, ss_hot and ff_cold. The run column says what each figure was simulated on:
 
 - Extracted core means the quadrature core's extracted netlist (wiring capacitance only) with the other blocks of the bench from their schematics, with junction areas and estimated wire loads.
 - Schematic means every block from its schematic.
@@ -196,13 +196,13 @@ A figure in bold misses its limit. Every unmet row stands in `signoff/pending` w
 | Highest ring frequency, band 31 at code 1023 | at least 600 MHz | 819.5 | 704.18 | 965.54 | met | Extracted core, `ring` bench |
 | Smallest overlap of adjacent bands | at least 5% | 10.55 | 10.25 | 13.00 | met | Extracted core, `ring` bench |
 | Quadrature error before trim at 600 MHz, worst of 20 mismatch samples | at most 3° | 0.54 | 0.41 | 0.67 | met | Extracted core, `quadrature` bench |
-| Duty cycle after trim at 0.8, 1.0 and 1.2 GHz, 10 mismatch samples (%) | 48.5 to 51.5% | 49.49 to 51.16 | 49.23 to 51.23 | 49.37 to 50.81 | met | Extracted core, `duty` bench |
-| Duty cycle at mid-code, same samples (%, stretch) | 48.5 to 51.5% | 48.85 to 51.15 | 49.22 to **52.79** | 48.54 to 50.89 | stretch missed | Extracted core, `duty` bench |
-| Phase error at the first reference edge (ps) | at least 500 ps | 4663 | 4644 | 4645 | met | Settling run |
-| Largest phase error over the last 20 reference cycles (ps) | at most 100 ps | 9.06 | 7.73 | 18.42 | met | Settling run |
-| Static phase error over the last 20 reference cycles (ps) | ±40 ps | -6.20 | 5.99 | -15.75 | met | Settling run |
-| Supply power in lock at 1.2 GHz into 200 fF, logic included (mW, judged at tt) | at most 16 mW | 15.19 | 14.82 | 16.19 | met | Check run plus the logic's power from the flow (see Power) |
-| Model against transistors on a 200 ps reference phase step (%) | at most 20% | 12.76 | 17.33 | 16.30 | met | Check run and the model's step from the same band and code |
+| Duty cycle after trim at 0.8, 1.0 and 1.2 GHz, 10 mismatch samples (%) | 48.5 to 51.5% | 49.68 to 51.32 | 49.35 to 51.16 | 49.54 to 50.76 | met | Extracted core, `duty` bench |
+| Duty cycle at mid-code, same samples (%, stretch) | 48.5 to 51.5% | 48.75 to 51.26 | 49.65 to **53.96** | **48.41** to 50.76 | stretch missed | Extracted core, `duty` bench |
+| Phase error at the first reference edge (ps) | at least 500 ps | 4663 | 4645 | 4645 | met | Settling run |
+| Largest phase error over the last 20 reference cycles (ps) | at most 100 ps | 9.05 | 8.33 | 19.31 | met | Settling run |
+| Static phase error over the last 20 reference cycles (ps) | ±40 ps | -6.19 | 5.56 | -16.72 | met | Settling run |
+| Supply power in lock at 1.2 GHz into 200 fF, logic included (mW, judged at tt) | at most 16 mW | about 15.76 | about 15.17 | about 17.14 | met at tt | Check run plus the logic's power from the flow (see Power) |
+| Model against transistors on a 200 ps reference phase step (%) | at most 20% | 14.89 | 17.09 | 17.79 | met | Check run and the model's step from the same band and code |
 | Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter (MHz) | 1 to 4 MHz | 3.11 | 3.69 | 3.34 | met | Model |
 | Jitter peaking, same cases (dB) | at most 3 dB | 1.18 | 1.27 | 0.94 | met | Model |
 | Random jitter, 10 kHz to 25 MHz (ps rms) | at most 12 ps | 8.90 | 9.05 | 9.26 | met | Estimate, device noise injected into the model |
@@ -210,12 +210,12 @@ A figure in bold misses its limit. Every unmet row stands in `signoff/pending` w
 | Cold start to lock, band search included, worst of N (µs) | at most 20 µs | 15.18 | 15.18 | 15.18 | met | Model |
 | Failed checks of the logic bench | 0 | **112** | | | unmet, `almquad:spec:logic_bench` | Model with the real RTL, `logic` bench |
 | Unknown output bits after reset | 0 | 0 | | | met | RTL in Icarus, `logic` bench |
-| Worst setup slack of the routed logic at ss_100C_1v60 and ff_n40C_1v95, 5% derate (ns) | at least 0 | 0.323 | | | met | `flow` bench, routed logic on its extraction |
-| Worst hold slack, same corners and derate (ns) | at least 0 | 0.118 | | | met | `flow` bench |
-| Violations after detailed routing and antenna repair | 0 | 0 | | | met | `flow` bench |
-| Core area of the routed logic (µm², reported) | | 73454.2 | | | reported | `flow` bench, 3273 cells at 40% utilisation |
+| Worst setup slack of the routed logic at ss_100C_1v60 and ff_n40C_1v95, 5% derate (ns) | at least 0 | 0.313 | | | met | `make flow` of 7380705, routed logic on its extraction |
+| Worst hold slack, same corners and derate (ns) | at least 0 | 0.120 | | | met | `make flow` of 7380705 |
+| Violations after detailed routing and antenna repair | 0 | 0 | | | met | `make flow` of 7380705 |
+| Core area of the routed logic (µm², reported) | | 77466.8 | | | reported | `make flow` of 7380705, 3266 cells at 38% utilisation |
 
-The logic and flow rows have no process corner and are judged at tt. The setup slack at the fast corner is 2.729 ns and the hold slack at the slow corner 0.272 ns. The power row adds the logic's 2.335 mW from the flow at tt_025C_1v80 at every corner, because the flow gives it at the typical Liberty only.
+The logic and flow rows have no process corner and are judged at tt. In the same flow the setup slack at the fast corner is 2.746 ns and the hold slack at the slow corner 0.183 ns. The sign-off run's own `flow` bench, at the 40% of 663ec1f, gave 0.243 and 0.108 ns and 73330.3 µm² with no violation. The power row's figures are the run's check run with the logic's 2.430 mW of this design's flow at tt_025C_1v80, used at every corner because the flow gives it at the typical Liberty only. The run itself read 15.69 mW at tt with the 2.364 mW of the 40% flow, so CI's run of this design will give the row's own figure, about 15.76 mW.
 
 ### Design rows
 
@@ -233,12 +233,13 @@ These rows hold the budget lines of the architecture that the specification's ro
 | Divider release spread over eight reference phases (ps) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | met | Schematic, `div` deck |
 | `vprop` off `vprop_ref` after a hold with the reference stopped (mV) | at most 5 mV | 0.55 | 0.67 | 0.34 | met | Schematic, `hold` bench |
 | `en` to the ring tails at 90% with the reference dead (µs) | at most 5 µs | 1.72 | 1.99 | 1.47 | met | Schematic, `hold` bench |
-| Trim room, 50% to the nearer end of the output buffer's range at 1.2 GHz (%) | at least 3.1% | 7.70 | 9.78 | 5.55 | met | Schematic, `out_buffer` deck |
-| One cycle's duty outside the settled duties through trim steps at 1.2 GHz (%) | at most 0.97% | 0.19 | 0.10 | 0.33 | met | Schematic, `out_buffer_step` deck |
-| Hunting, rms over the last 40 cycles (ps) | at most 3 ps | 1.62 | 2.24 | 1.88 | met | Settling run |
+| Trim room, 50% to the nearer end of the output buffer's range at 1.2 GHz (%) | at least 3.1% | 8.50 | 10.65 | 6.60 | met | Schematic, `out_buffer` deck |
+| Untrimmed duty sigma at 1.2 GHz over 10 mismatch samples (%, stretch) | at most 0.87% | 0.66 | **1.20** | 0.61 | stretch missed | Extracted core, `duty` bench |
+| One cycle's duty outside the settled duties through trim steps at 1.2 GHz (%) | at most 0.97% | 0.03 | 0.15 | 0.19 | met | Schematic, `out_buffer_step` deck |
+| Hunting, rms over the last 40 cycles (ps) | at most 3 ps | 1.62 | 2.00 | 1.69 | met | Settling run |
 | Sampler decision values over the last 20 cycles | at least 2 | 2 | 2 | 2 | met | Settling run |
 | Feedback periods whose ring-cycle count is not 12 | 0 | 0 | 0 | 0 | met | Check run |
-| Share of the 200 ps start lag removed by the tenth edge (%) | at least 50% | 80.4 | 102.7 | 74.4 | met | Check run |
+| Share of the 200 ps start lag removed by the tenth edge (%) | at least 50% | 81.0 | 101.9 | 71.8 | met | Check run |
 | First sampler decision with the feedback late | 0 (late) | 0 | 0 | 0 | met | Check run |
 | Drift margin against the lock window, codes 64 to 959 (%) | at least 1% | 3.44 | 2.05 | 2.10 | met | Extracted core, `ring` bench |
 | Highest ring frequency inside the lock window, band 31 at code 959 (MHz) | at least 600 MHz | 810.95 | 696.59 | 955.44 | met | Extracted core, `ring` bench |
@@ -260,8 +261,9 @@ Other bench figures of the same run, with no row of their own:
 | K_f at N = 8, 10, 12 | 0.713, 0.706, 0.704 | 0.710, 0.738, 0.742 | 0.805, 0.771, 0.755 | Model's block fits |
 | Linear loop at the worst cases, bandwidth (MHz) and peaking (dB) | 3.65, 1.28 | 4.15, 1.60 | 4.01, 1.14 | Model's block fits |
 | Random jitter with the integral code held (ps) | 10.05 | 9.52 | 11.11 | Estimate, model |
-| Integral step reaches 1/64 LSB at compared edge (hunting window opens at 110) | 148 | 112 | 52 | Settling run (listed as `loop-hunting-window`) |
+| Integral step reaches 1/64 LSB at compared edge (hunting window opens at 110) | 148 | 98 | 78 | Settling run (listed as `loop-hunting-window`) |
 | Check run start band and code | 20, 543 | 27, 540 | 16, 425 | Check run |
+| Analog top's supply power in the check run (mW) | 13.33 | 12.74 | 14.71 | Check run |
 | `int_dac` dither error, worst pair (LSB) | -1.02 | -0.41 | -0.49 | Schematic, `int_dac_step` bench |
 | Lock drops after lock, drift runs' drops and rail cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | Model |
 
@@ -269,51 +271,58 @@ Other bench figures of the same run, with no row of their own:
 
 ### Crossings
 
-The specification's ranges also allow slow process at -40 °C and fast process at 125 °C. We run the benches there once, outside CI, through `crossings/almquad.toml`. These figures come from `signoff sim` of the `ring`, `model`, `loop` and `duty` benches on 0e4459c (extracted core), whose circuits are those of 7aef642 (doc/notes/crossings.md). The other benches were not run again at the crossings on this design. The `int_dac` kick comes from the `make crossings` run of an earlier design (schematic).
+The specification's ranges also allow slow process at -40 °C and fast process at 125 °C. We run the benches there once, outside CI, through `crossings/almquad.toml` (note "Crossing runs"). The loop, model and duty benches and the `out_buffer` decks come from `signoff sim` runs of 7380705, this design. The other benches come from `signoff sim` runs of 32b9942, whose blocks are those of this design but the output buffer, which none of them simulates.
 
 | Row or figure | Limit | `ss_cold_low` (ss, 1.71 V, -40 °C, low R and C) | `ff_hot_high` (ff, 1.71 V, 125 °C, high R and C) | Run |
 |---|---|---|---|---|
-| Lowest and highest ring frequency (MHz) | at most 400, at least 600 | 293.22, 951.79 | 172.18, 681.05 | Extracted core, `ring` bench |
-| Smallest band overlap (%) | at least 5% | 8.11 | 12.79 | Extracted core, `ring` bench |
-| Highest ring frequency inside the lock window (MHz) | at least 600 | 943.64 | 672.9 | Extracted core, `ring` bench |
-| Lock band and code for 600 MHz | | 13, 453 | 30, 480 | Extracted core, `ring` bench |
-| Drift margin (%) | at least 1% | 1.753 | 4.689 | Extracted core, `ring` bench |
-| Replica load headroom (mV) | at least 0 | 167.7 | 31.1 | Extracted core, `ring` bench |
-| Proportional-step pole at band 16 (MHz) | 10 MHz planned | 14.18 | **7.98** (`replica-pole-ss-hot`) | Extracted core, `ring` bench |
-| Quadrature error | at most 3° | not run | not run | |
-| Duty at 1.2 GHz, nominal sample, untrimmed and trimmed (%) | 48.5 to 51.5% after trim | **no `clk_out` edge** (`crossing-duty-buffer`) | 49.47, 49.55 | Extracted core, `duty` bench |
-| Largest and static phase error, last 20 cycles (ps) | at most 100, ±40 | 25.67, 16.84 | 4.99, 2.21 | Settling run |
-| Hunting (ps rms) and decision values | at most 3, at least 2 | **7.71**, **1** (`crossing-hunting`) | 1.57, 2 | Settling run |
-| Share of the start lag removed by the tenth edge (%) | at least 50% | 56.93 | 97.66 | Check run |
-| Model against transistors on the phase step (%) | at most 20% | **32.15** (`crossing-model-agreement`) | 14.11 | Check run and the model's step |
-| K_f at N = 8, 10, 12 | | 0.646, 0.605, 0.586 | 0.785, 0.793, 0.794 | Model's block fits |
-| Crossover at N = 8, 10, 12 (MHz) | | 1.689, 1.600, 1.567 | 2.169, 2.218, 2.251 | Model's block fits |
-| Crossover off its design value (%) | at most 15% | **21.66** (`crossing-crossover`) | 12.53 | Model's block fits |
-| Bandwidth (MHz) and peaking (dB) | 1 to 4, at most 3 | 2.589, 1.311 | 3.915, 1.322 | Model |
-| Random jitter (ps rms) | at most 12 | 9.604 | 9.52 | Estimate, model |
-| Cold start (µs) | at most 20 | 16.47 | 15.18 | Model |
-| `int_dac` boundary kick (ps) | at most 5 | **5.32** | **6.12** (`crossing-int-dac-kick`) | Schematic, `int_dac_step` bench, earlier design |
+| Lowest and highest ring frequency (MHz) | at most 400, at least 600 | 293.22, 951.79 | 172.18, 681.05 | Extracted core, `ring` bench, 32b9942 |
+| Smallest band overlap (%) | at least 5% | 8.11 | 12.79 | Extracted core, `ring` bench, 32b9942 |
+| Highest ring frequency inside the lock window (MHz) | at least 600 | 943.64 | 672.9 | Extracted core, `ring` bench, 32b9942 |
+| Lock band and code for 600 MHz | | 13, 453 | 30, 480 | Extracted core, `ring` bench, 32b9942 |
+| Drift margin (%) | at least 1% | 1.753 | 4.689 | Extracted core, `ring` bench, 32b9942 |
+| Replica load headroom (mV) | at least 0 | 167.7 | 31.1 | Extracted core, `ring` bench, 32b9942 |
+| Proportional-step pole at band 16 (MHz) | 10 MHz planned | 14.18 | **7.98** (`replica-pole-ss-hot`) | Extracted core, `ring` bench, 32b9942 |
+| Quadrature error, worst of 20 samples (°) | at most 3° | 0.765 | 0.329 | Extracted core, `quadrature` bench, 32b9942 |
+| `vprop` off `vprop_ref` after a hold, `en` to the tails at 90% | at most 5 mV, at most 5 µs | 3.30 mV, 2.90 µs | 0.36 mV, 1.95 µs | Schematic, `hold` bench, 32b9942 |
+| `int_dac` boundary kick (ps) | at most 5 | **5.341** | **6.041** (`crossing-int-dac-kick`) | Schematic, `int_dac_step` bench, 32b9942 |
+| Output buffer duty at codes 0, 15 and 31 (%) | | 43.64, 49.98, 56.25 | 32.78, 51.25, 72.65 | Schematic, `out_buffer` deck, 7380705 |
+| Trim room about 50% at 1.2 GHz (%) | at least 3.1% | 6.25 | 17.22 | Schematic, `out_buffer` deck, 7380705 |
+| Duty at 1.2 GHz before trim, nominal sample (%) | | 46.66 | 52.46 | Extracted core, `duty` bench, 7380705 |
+| Duty after trim at 1.2, 1.0 and 0.8 GHz, nominal sample (%) | 48.5 to 51.5% | 48.75, 50.02, 49.62 | 50.92, 50.46, 50.26 | Extracted core, `duty` bench, 7380705 |
+| Largest and static phase error, last 20 cycles (ps) | at most 100, ±40 | 27.61, 17.28 | 6.01, 3.10 | Settling run, 7380705 |
+| Hunting (ps rms) and decision values | at most 3, at least 2 | **8.42**, **1** (`crossing-hunting`) | 1.54, 2 | Settling run, 7380705 |
+| Share of the start lag removed by the tenth edge (%) | at least 50% | 50.99 | 102.4 | Check run, 7380705 |
+| Model against transistors on the phase step (%) | at most 20% | **29.37** (`crossing-model-agreement`) | 13.73 | Check run and the model's step, 7380705 |
+| K_f at N = 8, 10, 12 | | 0.646, 0.605, 0.586 | 0.785, 0.793, 0.794 | Model's block fits, 0e4459c (N = 8 the same on 7380705) |
+| Crossover at N = 8, 10, 12 (MHz) | | 1.689, 1.600, 1.567 | 2.169, 2.218, 2.251 | Model's block fits, 0e4459c |
+| Crossover off its design value (%) | at most 15% | **21.66** (`crossing-crossover`) | 12.53 | Model's block fits, 7380705 |
+| Bandwidth (MHz) and peaking (dB) | 1 to 4, at most 3 | 2.589, 1.311 | 3.913, 1.322 | Model, 7380705 |
+| Random jitter (ps rms) | at most 12 | 9.604 | 9.52 | Estimate, model, 7380705 |
+| Cold start (µs) | at most 20 | 16.47 | 15.18 | Model, 7380705 |
 
-Power is judged at tt alone and was not recorded at the crossings on this design.
+The hunting, the decision count and the step comparison miss at the slow-cold crossing for the reasons given in the note "Loop bench at the slow-cold crossing". `bb_sampler` there keeps its earlier decision over about 6 to 25 ps of phase error, so the settling run ends on one run of late decisions before the tracking step. The model has no counterpart of the transistor loop's pulse-driven `vprop` offset in lock, so its ring starts about 2000 ppm fast and the difference is made over the first two compared cycles. At the same crossing the CTAT follower of `bias_gen` is in triode, with 38 mV between drain and source (schematic, `bias_gen` deck, 3d507fe), which no row reads (listed, `crossing-bias-ctat-follower`). Power is judged at tt alone and was not recorded at the crossings.
 
 ### Duty cycle
 
-The `duty` bench (`benches/duty.py`) runs the extracted core with the schematic `out_buffer` into 200 fF and the schematic `duty_detector`, one mismatch sample a run, in one interactive ngspice session, so the sample keeps its mismatch across `alterparam` and `reset`. At 1.2, 1.0 and 0.8 GHz it reads the duty at mid-code, then runs the search of `duty_trim` against the detector's own decisions: a binary search of the 31-unit trim in each chop state, with the RC node preset near mid-rail before each decision, then the mean of the two codes. A comparator offset of 25 mV referred to the chopper's inputs is applied as a preset of the filter nodes, of opposite sign in the two chop states, positive at 1.0 GHz, negative at 0.8 GHz and none at 1.2 GHz. A run takes 0.96 to 1.96 CPU minutes (the most at ff_cold).
+The `duty` bench (`benches/duty.py`) runs the extracted core with the schematic `out_buffer` into 200 fF and the schematic `duty_detector`, one mismatch sample a run, in one interactive ngspice session, so the sample keeps its mismatch across `alterparam` and `reset`. At 1.2, 1.0 and 0.8 GHz it reads the duty at mid-code, then runs the search of `duty_trim` against the detector's own decisions: a binary search of the 31-unit trim in each chop state, with the RC node preset near mid-rail before each decision, then the mean of the two codes. A comparator offset of 25 mV referred to the chopper's inputs is applied as a preset of the filter nodes, of opposite sign in the two chop states, positive at 1.0 GHz, negative at 0.8 GHz and none at 1.2 GHz. The comparator clock is held high in steps of 1.2 ns until the chop decode shows the comparator's result, up to the design's 10 ns half reference period, because at the slow-cold crossing the latch and decode take longer than one step (note "Duty detector decision at the slow-cold crossing"). Each sample prints its own figures (`untrimmed_1p2_pct` and the others), and the rows take the spread over the samples. A sample took 0.84 to 1.66 CPU minutes in the sign-off run of 663ec1f (the most at ff_cold), 35.4 for the 30.
 
-The buffer's converter couples each doubler output through a 170 fF MIM cap into an inverter held at its own threshold by a 31 kOhm res_high_po feedback resistor, so the inverters' threshold mismatch does not reach the duty, and the 31 trim units draw a steady total current from the two inputs, split by the code (doc/notes/obuf-self-biased-converter.md). The followers, the pair and the four mirror paths of the converter before it, whose current balance gave the duty a sigma near 3% (doc/notes/duty-buffer-mismatch.md), are gone. The bench prints `untrimmed_sigma_pct`, the largest sigma over the three frequencies of the untrimmed duties of every sample of the corner run so far, beside the worst sample.
+The buffer's converter couples each doubler output through a 170 fF MIM cap into an inverter held at its own threshold by a 31 kOhm res_high_po feedback resistor, so the inverters' threshold mismatch does not reach the duty, and the 31 trim units draw a steady total current from the two inputs, split by the code. The inverters are lvt devices (nfet_01v8_lvt W 3 L 0.15, pfet_01v8_lvt W 7.5 L 0.35), because regular-Vt ones had too little gain at ss, -40 °C and 1.71 V and gave no `clk_out` edge there, and six fixed units on `in_n` centre the range (notes "Output buffer converter on self-biased inverters" and "Output buffer without edges at the slow-cold crossing"). Three other attempts at the slow-cold crossing failed and are recorded: a weaker cross-coupled pair, wider regular-Vt inverters and a second inverter after the converter.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Duty after trim, 10 samples, 0.8 to 1.2 GHz (%) | 49.49 to 51.16 | 49.23 to 51.23 | 49.37 to 50.81 | Extracted core, `duty` bench |
-| Duty at mid-code, same samples (%) | 48.85 to 51.15 | 49.22 to **52.79** | 48.54 to 50.89 | Extracted core, `duty` bench |
-| Untrimmed duty sigma at 1.2 GHz over the 10 samples (%) | 0.67 | 1.05 | 0.65 | Extracted core, `duty` bench |
-| Trim room about 50% at 1.2 GHz (%) | 7.70 | 9.78 | 5.55 | Schematic, `out_buffer` deck |
-| Room needed: four sigma, 1.7% for 3° of quadrature error and 1.4% for 25 mV of comparator offset (%) | 5.77 | 7.32 | 5.70 | From the two figures above (at ff_cold the room is 0.15% short, listed as `duty-trim-room-ff-cold`) |
-| `out_buffer` power into 200 fF at 1.2 GHz (mW) | 2.05 | 1.98 | 2.23 | Schematic, `out_buffer` deck |
+| Duty after trim, 10 samples, 0.8 to 1.2 GHz (%) | 49.68 to 51.32 | 49.35 to 51.16 | 49.54 to 50.76 | Extracted core, `duty` bench |
+| Duty at mid-code, same samples (%) | 48.75 to 51.26 | 49.65 to **53.96** | **48.41** to 50.76 | Extracted core, `duty` bench |
+| Untrimmed duty sigma at 1.2 GHz over the 10 samples (%) | 0.66 | **1.20** | 0.61 | Extracted core, `duty` bench (stretch row `duty_untrimmed_sigma`, at most 0.87) |
+| Output buffer duty at codes 0, 15 and 31 (%) | 41.50, 50.21, 59.37 | 39.35, 51.96, 65.38 | 43.40, 49.89, 56.63 | Schematic, `out_buffer` deck |
+| Trim room about 50% at 1.2 GHz (%) | 8.50 | 10.65 | 6.60 | Schematic, `out_buffer` deck |
+| Room needed: four sigma, 1.7% for 3° of quadrature error and 1.4% for 25 mV of comparator offset (%) | 5.72 | 7.88 | 5.54 | From the sigma and the 3.1% |
+| `out_buffer` power into 200 fF at 1.2 GHz (mW) | 2.45 | 2.18 | 3.00 | Schematic, `out_buffer` deck |
 
-Every sample trims into 48.5 to 51.5% at every corner (row `duty_trimmed`, 49.23 to 51.23% in all), no chop-state code rails in any of the 180 searches, and the untrimmed duty spans 48.54 to 52.79%. The room holds four sigma of the bench's spread plus the 3.1% at tt and ss_hot. At ff_cold it is 5.55% against 5.70%, 0.15% short, though the bench's spread already carries the ring's quadrature mismatch, which the 1.7% counts again (listed, `duty-trim-room-ff-cold`). The planted fault `tests/faults/out_buffer_steer_on_bit.patch` gives each steering nfet the unit's bit where its inverse belongs, so the difference of the two inputs' currents no longer follows the code, and the trim room row then fails (-4.43 to -2.72% in the fault check of the CI run on 7aef642). At the slow-cold crossing the converter gives no edge at trim codes 0 and 31 and the duty bench finds no edge in its probe (listed, `crossing-duty-buffer`).
+These figures come from the sign-off run of 663ec1f, the `out_buffer` deck with an ideal 400 mV drive through 1 kOhm.
 
-The trim code reaches the buffer through kit buffers while the loop tracks, so `benches/out_buffer_step.sp` steps it on a running 1.2 GHz clock with its bits 0 to 100 ps apart, at eight phases of the step, and measures every cycle's duty. Its first run found one cycle 9.14% outside the settled duties on an 8-unit step, because an off unit's node fell to ground and the unit's turn-on kicked the shared bias (R13). The units now steer their current into a held node while off, and each bit drives a matching charge on the other diode, so the worst cycle lies 0.19, 0.10 and 0.33% outside at tt, ss_hot and ff_cold with the self-biased converter (row `trim_step_excursion`, CI run on 7aef642; doc/notes/duty-trim-step.md). The coupling caps start from the operating point, not the running one, so the decks and the duty bench wait about 10 ns for the inputs to settle before they measure.
+Every sample trims into 48.5 to 51.5% at every corner (row `duty_trimmed`, 49.35 to 51.32% in all), and no chop-state code rails. The room holds four sigma of the bench's spread plus the 3.1% at every corner, with least to spare at ff_cold (1.06%), and the bench's spread already carries the ring's quadrature mismatch, which the 1.7% counts again. The tt sample at 51.32% reads its duty as high only above about 52.2% in chop state 0 and 50.9% in chop state 1, so the chop leaves part of the comparator's error there. The stretch rows miss at ss_hot, where the untrimmed duty reaches 53.96% and its sigma 1.20%, and `duty_untrimmed` also misses at ff_cold (48.41%). The planted fault `tests/faults/out_buffer_steer_on_bit.patch` gives each steering nfet the unit's bit where its inverse belongs, so the difference of the two inputs' currents no longer follows the code, and the trim room row then fails (-5.06 to -2.78% in the fault check of the sign-off run of 663ec1f). At the crossings the duty bench trims the nominal sample into 48.75 to 50.92% (see Crossings).
+
+The trim code reaches the buffer through kit buffers while the loop tracks, so `benches/out_buffer_step.sp` steps it on a running 1.2 GHz clock with its bits 0 to 100 ps apart, at eight phases of the step, and measures every cycle's duty. Its first run found one cycle 9.14% outside the settled duties on an 8-unit step, because an off unit's node fell to ground and the unit's turn-on kicked the shared bias (R13). The units now steer their current into a held node while off, and each bit drives a matching charge on the other diode, so the worst cycle lies 0.03, 0.15 and 0.19% outside at tt, ss_hot and ff_cold with the lvt converter (row `trim_step_excursion`, schematic, sign-off run of 663ec1f; note "Trim steps on a running clock"). The coupling caps start from the operating point, not the running one, so the decks and the duty bench wait about 10 ns for the inputs to settle before they measure.
 
 ### Drawn quadrature core
 
@@ -337,22 +346,22 @@ The `quadrature` bench (`benches/quadrature.sp`) runs the extracted core alone a
 
 ### Logic bench and flow
 
-`make synth` maps `almquad_ctrl` to sky130_fd_sc_hd in 25907 µm² of cells (tt Liberty, before placement). The stock OpenROAD flow places and routes it in a core of 73454.2 µm² (3273 cells at 40% utilisation), with the figures of the Specification rows. The logic bench closes the logic's loops around the model at the nominal parameters and at both ends of their range, with the sampler model's jitter drawn afresh at every decision (doc/notes/model-sampler-seed.md). It and the reset test took 0.21 CPU minutes together in the CI run on 7aef642.
+`make synth` maps `almquad_ctrl` to sky130_fd_sc_hd in 25907 µm² of cells (tt Liberty, before placement). The stock OpenROAD flow places and routes it in a core of 77466.8 µm² (3266 cells at 38% utilisation), with the figures of the Specification rows. The logic bench closes the logic's loops around the model at the nominal parameters and at both ends of their range, with the sampler model's jitter drawn afresh at every decision (doc/notes/model-sampler-seed.md). It and the reset test took 0.21 CPU minutes together in the CI run on 7aef642. The results below come from the logic bench of the sign-off run of 663ec1f, whose logic is that of this design.
 
 | Group | Cases | Result |
 |---|---|---|
-| Cold start | N = 8, 10, 12, four start phases, nominal, low and high sets (36) | all lock, 13.72 to 15.59 µs from reset release |
-| Mode change | every change between N = 8, 10 and 12 at each set (18) | `lock` falls 4 cycles after the write, lock back in 7.83 to 15.31 µs, shortest `clk_out` period 804.3 ps at N = 12 (limit 767 ps) |
-| Reference | 1 ms late start, stopped high and low after lock at each N, dead from reset held low and high (9) | `lock` falls 18 to 19 feedback cycles after the stop, band search before the restart, relock in 13.83 to 15.00 µs, `ref_dead` read 0.90 µs after reset |
-| Reference stopped while `load` is high | stopped high and low in ALIGN and in RELOAD, at N = 8 and 12 (4) | `ref_dead` 0.67 to 0.97 µs after the stop, within the 0.90 µs of the dead-reference case, and relock in 13.82 to 14.44 µs when it returns |
-| Band edge | target 1.7% below bands 1 to 9 at each N (27) | lock in 13.93 to 16.09 µs, no cycle at a rail |
-| Calibration error | ring at 0.45 and 1.6 times its range, then brought back and retried by a write of the same mode or of `en` (2); ring 10.5, 11 and 12% beyond band 0 at N = 8 and band 31 at N = 12 (6) | `cal_error` with `lock` low at 10.50 to 15.75 µs, no band walk; after the retry `cal_error` clears in 0.15 µs and the loop locks 11.34 and 11.65 µs after the write |
-| Calibration reach | ring 9% beyond band 0 at N = 8 and band 31 at N = 12, K_f 0.97 (2) | lock in 15.45 and 15.43 µs, at codes 148 and 940 |
-| Duty | offset ±3.6%, comparator offset ±25 mV (4) | lock in 13.85 to 15.73 µs, 49.83 to 49.91% after the search, inside the after-trim budget of 50 ± 0.53% |
-| Drift | ±6.41% ramp over 20000 cycles after lock at N = 8 and 12 (4); a ramp in band 10 at N = 10 that would carry the code to 980 or 44 (2); a ramp past the window in band 31 at N = 12 and band 0 at N = 8, then a retry with the ring brought back (2) | lock held through the ±6.41% ramps, integral code 159 to 826; in band 10 the band walks 267 cycles after the code left the window (at 965 and 60), to band 12 and band 8, and lock returns 13.14 and 13.66 µs after the drop; at the end bands `cal_error` at codes 960 and 63, and lock 12.83 and 13.63 µs after the retry |
-| Loss of lock | forced one-sided runs of 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 129 cycles with Ki back at acquisition at once and relocks in 9.32 µs; the ramps drop lock on the slip and relock in 8.76 and 11.46 µs; **the 15% step fails (112 checks)** |
+| Cold start | N = 8, 10, 12, four start phases, nominal, low and high sets (36); a preset band with no bias settle at N = 8 and 10, as the loop bench's host starts (2) | all lock, 13.72 to 15.59 µs from reset release; the preset starts release the divider in the written mode and lock in 5.43 and 4.69 µs |
+| Mode change | every change between N = 8, 10 and 12 at each set (18) | `lock` falls 4 cycles after the write, lock back in 7.47 to 15.26 µs, shortest `clk_out` period 804.3 ps at N = 12 (limit 767 ps) |
+| Reference | 1 ms late start, stopped high and low after lock at each N, dead from reset held low and high (9) | `lock` falls 17 to 19 feedback cycles after the stop, band search before the restart, relock in 14.22 to 14.99 µs, `ref_dead` read 0.90 µs after reset |
+| Reference stopped while `load` is high | stopped high and low in ALIGN and in RELOAD, at N = 8 and 12 (4) | `ref_dead` 0.68 to 0.97 µs after the stop, within the 0.90 µs of the dead-reference case, and relock in 13.84 to 14.79 µs when it returns |
+| Band edge | target 1.7% below bands 1 to 9 at each N (27) | lock in 13.73 to 15.83 µs, no cycle at a rail |
+| Calibration error | ring at 0.45 and 1.6 times its range, then brought back and retried by a write of the same mode or of `en` (2); ring 10.5, 11 and 12% beyond band 0 at N = 8 and band 31 at N = 12 (6) | `cal_error` with `lock` low at 10.50 to 14.71 µs, no band walk; after the retry `cal_error` clears in 0.15 µs and the loop locks 11.66 and 11.97 µs after the write |
+| Calibration reach | ring 9% beyond band 0 at N = 8 and band 31 at N = 12, K_f 0.97 (2) | lock in 15.51 and 15.13 µs, at codes 148 and 940 |
+| Duty | offset ±3.6%, comparator offset ±25 mV (4) | lock in 13.85 to 14.95 µs, 49.83 to 49.91% after the search, inside the after-trim budget of 50 ± 0.53% |
+| Drift | ±6.41% ramp over 20000 cycles after lock at N = 8 and 12 (4); a ramp in band 10 at N = 10 that would carry the code to 980 or 44 (2); a ramp past the window in band 31 at N = 12 and band 0 at N = 8, then a retry with the ring brought back (2) | lock held through the ±6.41% ramps, integral code 159 to 825; in band 10 the band walks 263 and 269 cycles after the code left the window (at 965 and 60), to band 12 and band 8, and lock returns 13.74 and 13.68 µs after the drop; at the end bands `cal_error` at codes 960 and 63, and lock 13.07 and 12.88 µs after the retry |
+| Loss of lock | forced one-sided runs of 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 131 cycles with Ki back at acquisition at once and relocks in 9.90 µs; the ramps drop lock on the slip and relock in 8.76 and 12.80 µs; **the 15% step fails (112 checks)** |
 
-The 15% step jumps the model's ring by 15% with `lock` high, so 112 `clk_out` periods (about four reference cycles) are shorter than the faster mode's less 8% before `lock_detect` sees the slip and drops `lock`. No logic clocked by the reference can drop `lock` before the first short period. The loop then walks the band and relocks in 10.38 µs (doc/notes/logic-loss-of-lock.md, pending row `almquad:spec:logic_bench`).
+The 15% step jumps the model's ring by 15% with `lock` high, so 112 `clk_out` periods (about four reference cycles) are shorter than the faster mode's less 8% before `lock_detect` sees the slip and drops `lock`. No logic clocked by the reference or the feedback clock can drop `lock` before the first short period, and three recorded attempts (slip detection with a band walk, the slip seen half a period sooner, an early slip in the feedback domain) each left the 112 failures. The loop then walks the band and relocks, in 9.46 µs in this run (note "Loss of lock: an offset the tracking step cannot take up, and slips", pending row `almquad:spec:logic_bench`).
 
 ### Power
 
@@ -362,15 +371,15 @@ The analog top is measured on transistors in the loop bench's check run at 1.2 G
 |---|---|---|---|---|---|
 | Ring, replica bias and `vtoi` | 4.5 | 4.06 | 4.39 | 4.10 | Schematic operating point at the lock codes, before the gain by ratios and the layout (doc/notes/replica-noise.md) |
 | Doubler | 1.4 | 1.32 | | | Schematic, `doubler` deck at 600 MHz, first loop's `make benches` |
-| Output buffer into 200 fF | 2.7 | 2.05 | 1.98 | 2.23 | Schematic, `out_buffer` deck |
+| Output buffer into 200 fF | 2.7 | 2.45 | 2.18 | 3.00 | Schematic, `out_buffer` deck |
 | Tap, dummy, dividers | 0.7 | 0.20 (tap alone) | | | Schematic, `tap` deck with the earlier 1 µm followers |
 | Bias and DACs | 0.5 | 0.50 (`bias_gen`, 277.6 µA) | | | Schematic, `bias_gen` deck |
 | PFD, pump, sampler, duty detector | 0.6 | not measured alone | | | |
-| Analog top | 10.4 | 12.85 | 12.48 | 13.86 | Check run |
-| Logic at 50 MHz in lock | 0.5 | **2.335** | 2.335 | 2.335 | `make flow` of this design (`flow/logic_power.txt`) |
-| Whole IP | 16 (specification, at tt) | 15.19 | 14.82 | 16.19 | Sum of the two |
+| Analog top | 10.4 | 13.33 | 12.74 | 14.71 | Check run |
+| Logic at 50 MHz in lock | 0.5 | **2.430** | 2.430 | 2.430 | `make flow` of 7380705 (`flow/logic_power.txt`) |
+| Whole IP | 16 (specification, at tt) | about 15.76 | about 15.17 | about 17.14 | Sum of the two |
 
-The IP meets the power row at tt with 0.81 mW to spare. The self-biased converter of the output buffer draws about 1.04 mW less than the converter before it (2.05 against 3.09 mW in the `out_buffer` deck at tt), which took the whole IP from 16.08 to 15.19 mW. The logic is 4.7 times its budget line, because its 3273 cells clock every register on every edge, and the clock trees (1.21 mW) and the registers' internal power (1.10 mW) make nearly all of it. Clock gating of the registers that hold in lock is not done yet (doc/notes/flow-logic-power.md).
+The IP meets the power row at tt with about 0.24 mW to spare. The sums are not yet a run's own figure, because the check run of the sign-off run of 663ec1f added the 2.364 mW of the 40% flow (15.69 mW at tt), and CI's run of this design will give the row with the 2.430 mW of the 38% flow. The row is judged at tt alone, and ff_cold lies over 16 mW. The lvt inverters of the buffer's converter draw 0.40 mW more at tt than the regular-Vt ones did (2.45 against 2.05 mW in the `out_buffer` deck), which is most of the analog top's rise from 12.85 mW in the CI run on 7aef642. The logic is 4.9 times its budget line, because its 3266 cells clock every register on every edge, and the clock trees and the registers' internal power make nearly all of it. At 38% utilisation the clock tree spans a larger core, which added 0.066 mW against the 40% placement of the same logic. Clock gating of the registers that hold in lock is not done yet (note "Logic power from the flow against its budget line").
 
 ### Noise
 
@@ -387,11 +396,11 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 | Linear sum | 12 | 9.48 | 9.98 | 9.79 |
 | Model with the integral path live, hunting and sigma-delta included | 12 | 8.90 | 9.05 | 9.26 |
 
-These are the model bench's figures in the CI run on 7aef642, on the extracted core (estimate). The V-to-I's degenerated followers put their own thermal noise into `vbn` in full, so the bias chain line rose from 3.15 to 3.57 ps to 4.05 to 4.31 ps when the gain was set by ratios; the vbn diode and the V-to-I's vprop-side sink lead it, and `bias_gen` as a whole gives under 1 ps (doc/notes/bias-chain-jitter.md). The higher crossover lowered the ring and replica lines. The ring line is thermal noise of the ring's tails at a figure of merit of 148.5 to 149.1 dB, and 5 ps at ss_hot would take 1.83 times the ring current, past the power row (doc/notes/ring-jitter.md). The live figure is lower than the linear sum because the integral path removes flicker below about 100 kHz that the proportional path alone leaves. The replica line is out of reach within the power row, since it is thermal noise of the replica's own tail and load and 2 ps would take about 16 to 22 mA (doc/notes/replica-noise.md).
+These are the model bench's figures in the CI run on 7aef642, on the extracted core (estimate), and the sign-off run of 663ec1f printed the same ring, replica, bias chain and total lines. The V-to-I's degenerated followers put their own thermal noise into `vbn` in full, so the bias chain line rose from 3.15 to 3.57 ps to 4.05 to 4.31 ps when the gain was set by ratios; the vbn diode and the V-to-I's vprop-side sink lead it, and `bias_gen` as a whole gives under 1 ps (doc/notes/bias-chain-jitter.md). The higher crossover lowered the ring and replica lines. The ring line is thermal noise of the ring's tails at a figure of merit of 148.5 to 149.1 dB, and 5 ps at ss_hot would take 1.83 times the ring current, past the power row (doc/notes/ring-jitter.md). The live figure is lower than the linear sum because the integral path removes flicker below about 100 kHz that the proportional path alone leaves. The replica line is out of reach within the power row, since it is thermal noise of the replica's own tail and load and 2 ps would take about 16 to 22 mA (doc/notes/replica-noise.md).
 
 ### Blocks at tt
 
-Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `out_buffer` line comes from the CI run on 7aef642 (schematic, driven by 400 mV pulses through 1 kOhm), the `bias_gen` and `cp_filter` lines from `signoff sim` runs of this design and its gain's tree, the `band_dac`, `int_dac`, `delay_cell` and `bb_sampler` lines from `signoff sim` runs of the design before the flat proportional gain, and the others from the first loop's `make benches`, since those blocks and their decks did not change.
+Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `out_buffer` line comes from the sign-off run of 663ec1f (schematic, driven by 400 mV pulses through 1 kOhm), the `bias_gen` and `cp_filter` lines from `signoff sim` runs of this design and its gain's tree, the `band_dac`, `int_dac`, `delay_cell` and `bb_sampler` lines from `signoff sim` runs of the design before the flat proportional gain, and the others from the first loop's `make benches`, since those blocks and their decks did not change.
 
 | Block | Figures |
 |---|---|
@@ -407,7 +416,7 @@ Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `
 | `cp_filter` | `cp_pump` deck: one pump ratio in every mode, a gain of 2.737 from `icp_ref` (22.25 to 8 drawn), 9.99 kOhm; the reference is `vtoi`'s copy of 0.22 `Iband` |
 | `bb_sampler` | with its pins loaded as in the analog top: decision point 17.5 ps of `fb` delay at the pins, right decisions at -72, -32, -12 and +28 ps, resolution 63 to 108 ps |
 | `duty_detector` | reads 49.0% as low and 51.0% as high in both chop states |
-| `out_buffer` | self-biased converter: 50.29% duty at code 15 and 50.79% at code 16, 42.30 to 58.75% over the trim range in steps of 0.53%, 81.0 ps rise and 79.6 ps fall into 200 fF, 2.05 mW (`signoff sim` of the converter's tree) |
+| `out_buffer` | lvt self-biased converter: 50.21% duty at code 15 and 50.76% at code 16, 41.50 to 59.37% over the trim range in steps of 0.58%, 81.0 ps rise and 79.6 ps fall into 200 fF, 2.45 mW |
 
 ## Plots
 
@@ -476,12 +485,12 @@ The whole loop on transistors took 36 to 52 CPU minutes a corner for 64 referenc
 
 - Start codes: `benches/start_codes.py` finds the band and integral code for N x 50 MHz at the bench's own corner and N from six short runs of the bias chain and quadrature core (a band search at code 512, then the code between two bracketing runs), about 0.45 CPU minutes.
 - Fit runs: the bias chain, a held `cp_filter`, the real `osc_path` and the tail copies, 22 ns each, at the start code less and plus 32 LSB, fitted again around the code that the line gives for the target when it falls outside the two. Each gives the ring's frequency and the current of a copy of the ring's eight tails on the same bias lines, and a line through the two is the behavioural oscillator's tuning at that corner.
-- Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp` (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset behind one pole at the block fits' replica pole, and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The host shim writes the start codes over APB and releases the logic's reset, the logic's reset synchroniser and sequencer take reference edges 1.5 ns apart up to the edge that sets `load`, and the edge at 16 ns clears `hold` and `load`, so the feedback then starts about 5 ns late against the next edge. `benches/loop.py` reads the count of those edges and the levels at the release from the RTL in Icarus. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/64 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20. `tracking_edge` gives the compared edge from which the integral step is 1/64 LSB (148, 112 and 52 at tt, ss_hot and ff_cold in the CI run on 7aef642, against the hunting window's first edge at 110, listed as `loop-hunting-window`).
+- Settling run: every block as transistors except the quadrature core, the output buffer, the duty detector and the dividers, for which the behavioural `osc_path` of `benches/models/osc_path.sp` (wrapping `osc_model.sp`) is included in place of `analog/osc_path.sp` (the replica bias and the tail copies as transistors, the fitted line, an integrator of the frequency offset behind one pole at the block fits' replica pole, and a divided-phase edge through 1 kOhm). The integral path is co-simulated, `ref_clk` comes through a kit inverter with 100 ps edges, and the run starts at the preset codes with the feedback 5 ns late. The host shim writes the start codes over APB and releases the logic's reset, the logic's reset synchroniser and sequencer take reference edges 1.5 ns apart up to the edge that sets `load`, and the edge at 16 ns clears `hold` and `load`, so the feedback then starts about 5 ns late against the next edge. `benches/loop.py` reads the count of those edges and the levels at the release from the RTL in Icarus. The band and integral codes are the start codes, with no regard to the integral DAC's unit boundaries. The integral path is held for 12 reference cycles while the proportional path removes the start error, then acquires at one LSB a cycle and halves its step at each change of sign of `early` down to 1/64 LSB. It runs 150 reference cycles; the lock figures come from the last 20, the hunting figures from the last 40, and the run fails when `early` does not take both values over the last 20. `tracking_edge` gives the compared edge from which the integral step is 1/64 LSB (148, 98 and 78 at tt, ss_hot and ff_cold in the sign-off run of 663ec1f, against the hunting window's first edge at 110, listed as `loop-hunting-window`).
 - Model: the loop bench makes the model bench's block fits at N = 12, whose lock point also gives the start codes above. After the settling run it locks the model with the settling run's band preset and no band search (model bench case `preset`), moves the model's ring frequency by γ (the fitted d ln f / d code) times the model's lock code less the settling run's, and locks it again until the two codes lie within 0.5 LSB (at most four moves). The mean integral code and static phase over the last 64 cycles are the lock point that the check run and the model's step start from, both in the settling run's band and from the same code (doc/notes/model-step-same-band.md).
 - Check run: the whole top on transistors (every analog block, the extracted core, the 200 fF spine, the duty detector) in the settling run's band, six LSB below the moved model's lock code, with the logic built with one cycle of phase settle (`build/cosim/loop_host_check.so`), so the integral path acquires at one LSB a cycle from the third edge and passes the lock code within the run. An align run of 31 ns, the same deck up to its first locked reference edge, is kept because the ring's phase when `load` falls is known only to within a ring cycle. It places that edge 200 ps before the feedback against the model's static phase. Over ten reference cycles the run counts the ring cycles in each feedback period, measures the share of the 200 ps removed by the tenth edge, reads the sampler's first decision and the integral code ahead of each edge, and measures the analog top's supply power (`analog_power_mw`). The power row's `power_mw` adds the logic's power in lock from the flow (`logic_power_mw`, the one line `logic_power_mw = X` of `flow/logic_power.txt`, which `make flow` writes and the `flow` bench checks against its own run), and the bench fails at its start when that file or line is missing.
 - Step comparison: the model's `step` case repeats the check run in the model from the same band, code and first phase error. `step_mismatch_pct`, the `model_agreement` row, is the largest difference of the two phase errors over edges 1 to 10 as a share of the step (the first error less the model's static phase), and `step_code_mismatch_lsb` is the largest difference of the integral codes over edges 0 to 10. Two planted patches were run on copies at tt outside CI (doc/notes/model-planted-code-register.md). With the model's integral DAC gain doubled, the moves still put the model on the lock code, and `step_mismatch_pct` reads 31.82% because six LSB below it the patched ring starts twice as far from its target. With the code register's half period taken out, which leaves the lock code alone, it reads 16.13% against 16.48% unpatched, since the check run's feedback edges scatter by up to 18 ps with its 40 ps time-step cap; that fault is not caught (listed, `model-planted-timing`).
 
-In the CI run on 7aef642 the settling run locks at every corner with 7.73 to 18.42 ps of largest error over its last 20 cycles, -15.75 to 5.99 ps of static phase error and 1.62 to 2.24 ps rms of hunting over its last 40, with both decision values over the last 20. The model as fitted locked 4.7, 1.7 and 8.6 LSB above the settling run's code at tt, ss_hot and ff_cold, so its ring was moved once by 861, 325 and 1754 ppm. The check run starts in bands 20, 27 and 16 at codes 543, 540 and 425, counts 12 ring cycles in every feedback period, reads the first decision as late, removes 80.4, 102.7 and 74.4% of its start lag and draws 12.85, 12.48 and 13.86 mW. The model's step from the same start differs from the transistors' by 12.76, 17.33 and 16.30% of the step at most (row `model_agreement`, met), and the integral codes agree at every edge.
+In the sign-off run of 663ec1f the settling run locks at every corner with 8.33 to 19.31 ps of largest error over its last 20 cycles, -16.72 to 5.56 ps of static phase error and 1.62 to 2.00 ps rms of hunting over its last 40, with both decision values over the last 20. The model as fitted locked 4.7, 1.4 and 8.0 LSB above the settling run's code at tt, ss_hot and ff_cold, so its ring was moved once by 861, 262 and 1627 ppm. The check run starts in bands 20, 27 and 16 at codes 543, 540 and 425, counts 12 ring cycles in every feedback period, reads the first decision as late, removes 81.0, 101.9 and 71.8% of its start lag and draws 13.33, 12.74 and 14.71 mW. The model's step from the same start differs from the transistors' by 14.89, 17.09 and 17.79% of the step at most (row `model_agreement`, met), and the integral codes agree at every edge. The lvt output buffer moved these figures from the CI run on 7aef642 (12.76, 17.33 and 16.30% of the step), since the fit runs and the check run carry the real output path. The model bench's `step` case, which runs the same comparison in the model alone, also runs at N = 8 and 10, because a preset start with no bias settle now releases the divider in the mode written during reset (note "Preset start with no bias settle: the divider released in mode 2").
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
@@ -491,13 +500,12 @@ CPU of CI's own run of this design on a clean clone (`.ci/run` on 7aef642, 8 cor
 
 `signoff/pending` lists every unmet row and unfinished part with its reason, and CI prints it. In short:
 
-- The logic bench's 15% frequency step (112 failed checks).
+- The logic bench's 15% frequency step (112 failed checks), the floor for logic clocked by the reference and the feedback clock after three recorded attempts.
 - The ring, replica and bias chain lines of the noise budget, over their lines while the total meets 12 ps.
-- The proportional-step pole under 10 MHz at ss_hot and at the fast-hot crossing.
-- At the slow-cold crossing: the crossover (21.66%), the step comparison (32.15%), the hunting (7.71 ps) and the output buffer, which gives no edge at trim codes 0 and 31. At both crossings, the `int_dac` kick of an earlier run.
-- The trim room at ff_cold, 0.15% short of its four-sigma figure.
+- The proportional-step pole under 10 MHz at ss_hot (8.75 MHz) and at the fast-hot crossing (7.98 MHz).
+- At the slow-cold crossing: the crossover (21.66%), the step comparison (29.37%), the hunting (8.42 ps, one decision value) and `bias_gen`'s CTAT follower in triode. At both crossings, the `int_dac` kick (5.341 and 6.041 ps).
 - The integral corner at 0.153 to 0.159 of the crossover at tt and at ss_hot for N = 8, against 0.15 planned.
-- Model limits: one K_f for bands and paths, unmodelled PFD and sampler effects, a planted timing fault in the integral path that the step comparison does not catch, and the model's step case at N = 8 and 10 with a bias settle of 0.
-- The logic: the integral step reaches its tracking value late in the settling run at tt, an end band raises `cal_error` without the wait that a middle band's walk has, and a gate after the live flag ahead of the reset synchroniser.
+- Model limits: one K_f for bands and paths, unmodelled PFD and sampler effects, and a planted timing fault in the integral path that the step comparison does not catch.
+- The logic: the integral step reaches its tracking value late in the settling run at tt, and an end band raises `cal_error` without the wait that a middle band's walk has.
 
-The logic's power, 4.7 times its budget line, is not a row and is not listed there. The power row is met with it.
+The logic's power, 4.9 times its budget line, is not a row and is not listed there. The power row is met with it.
