@@ -20,7 +20,7 @@ The datasheet (`doc/datasheet.md`) has the pins, registers, modes, start-up sequ
 
 ## Results
 
-These are the worst figures over tt, ss_hot and ff_cold in the sign-off run of 663ec1f (release check, `signoff run signoff/almquad.toml --release` on a clean clone), which ended SIGNOFF OPEN for the whole PLL. Its circuits, logic and benches are those of this design, which places the logic at 38% utilisation against 40%, so the flow's figures come from `make flow` of 7380705. The drawn core ended SIGNOFF PASS in the CI run on 7aef642 and has not changed since. The datasheet gives each corner and the crossings.
+These are the worst figures over tt, ss_hot and ff_cold in the sign-off run of 663ec1f (release check, `signoff run signoff/almquad.toml --release` on a clean clone). It ended FAIL, since the release bars fail every open item, and only the unmet rows of `signoff/pending` failed. Its circuits, logic and benches are those of this design, which places the logic at 38% utilisation against 40%, so the flow's figures come from `make flow` of 7380705. The drawn core ended SIGNOFF PASS in the CI run on 7aef642, and its layout has not changed since. The datasheet gives each corner and the crossings.
 
 | Row | Limit | Worst | Status | Run |
 |---|---|---|---|---|

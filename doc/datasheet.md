@@ -177,7 +177,7 @@ In the lock time-out case each missing edge counts as a slip while tracking, so 
 
 ## Results
 
-Unless a table names another run, every figure comes from the sign-off run of 663ec1f (release check), `signoff run signoff/almquad.toml --release` on a clean clone, which ended SIGNOFF OPEN for the whole PLL. The analog blocks, the logic and the benches of 663ec1f are those of this design (7380705), which differs only in the flow's utilisation, 38% against 40%. The flow rows therefore come from `make flow` of 7380705, and the power row adds the logic's power of that flow to the run's check run. The drawn core's own configuration (`signoff/quad_core.toml`) ended SIGNOFF PASS in the CI run on 7aef642, and its layout has not changed since. The corners are tt, ss_hot and ff_cold. The run column says what each figure was simulated on:
+Unless a table names another run, every figure comes from the sign-off run of 663ec1f (release check), `signoff run signoff/almquad.toml --release` on a clean clone. It ended FAIL, since the release bars fail every open item, and the rows that failed are exactly the unmet rows of `signoff/pending` (the logic bench's two rows and the three noise budget lines). Its fault check caught all three planted faults. The analog blocks, the logic and the benches of 663ec1f are those of this design (7380705), which differs only in the flow's utilisation, 38% against 40%. The flow rows therefore come from `make flow` of 7380705, and the power row adds the logic's power of that flow to the run's check run. The drawn core's own configuration (`signoff/quad_core.toml`) ended SIGNOFF PASS in the CI run on 7aef642, its layout has not changed since, and its symmetry row comes from `signoff run signoff/quad_core.toml` on 7689d76. The corners are tt, ss_hot and ff_cold. The run column says what each figure was simulated on:
 
 - Extracted core means the quadrature core's extracted netlist (wiring capacitance only) with the other blocks of the bench from their schematics, with junction areas and estimated wire loads.
 - Schematic means every block from its schematic.
@@ -473,7 +473,7 @@ The proportional gain is set by ratios (doc/notes/gain-by-ratios.md). `vtoi` cop
 
 The proportional path's fit takes as full scale the offset of `vprop` at which the tail stops moving, widening its sweep from ±0.4 and ±0.5 V up to the nearer rail from `vprop_ref` (doc/notes/fit-prop-saturation.md); it saturates within the first sweep at every corner.
 
-The planted fault `tests/faults/cp_filter_pump_double.patch` draws both pump mirrors with four units where two set the pump. CI's fault check reruns the model bench at every corner on the patched copy, and the crossover row fails there, 93.54 to 118.2% off the design value (fault check of the CI run on 7aef642). The `cp_pump` deck still reads the pump's gain from its reference (row `pump_gain`, 2.5 to 3.06).
+The planted fault `tests/faults/cp_filter_pump_double.patch` draws both pump mirrors with four units where two set the pump. CI's fault check reruns the model bench at every corner on the patched copy, and the crossover row fails there, 93.54 to 118.2% off the design value (fault check of the CI run on 7aef642, and the same in that of the sign-off run of 663ec1f). The `cp_pump` deck still reads the pump's gain from its reference (row `pump_gain`, 2.5 to 3.06).
 
 ### Noise budget
 
