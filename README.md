@@ -20,7 +20,7 @@ The datasheet (`doc/datasheet.md`) has the pins, registers, modes, start-up sequ
 
 ## Results
 
-These are the worst figures over tt, ss_hot and ff_cold in the sign-off run of 663ec1f (release check, `signoff run signoff/almquad.toml --release` on a clean clone). It ended FAIL, since the release bars fail every open item, and only the unmet rows of `signoff/pending` failed. Its circuits, logic and benches are those of this design, which places the logic at 38% utilisation against 40%, so the flow's figures come from `make flow` of 7380705. The drawn core ended SIGNOFF PASS in the CI run on 7aef642, and its layout has not changed since. The datasheet gives each corner and the crossings.
+These are the worst figures over tt, ss_hot and ff_cold in the sign-off run of 663ec1f (release check, `signoff run signoff/almquad.toml --release` on a clean clone). It ended FAIL, since the release bars fail every open item, and only the unmet rows of `signoff/pending` failed. Its circuits, logic and benches are those of this design, which places the logic at 38% utilisation against 40%, so the flow's figures come from `make flow` of 7380705. CI's run of 7380705 (`.ci/run` on a clean clone) gave the same figures with the flow at 38%, ended SIGNOFF OPEN for the whole PLL with only those rows open, and SIGNOFF PASS for the drawn core. The datasheet gives each corner and the crossings.
 
 | Row | Limit | Worst | Status | Run |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ These are the worst figures over tt, ss_hot and ff_cold in the sign-off run of 6
 | Duty cycle before trim (stretch) | 48.5 to 51.5% | 48.41 to **53.96%** | stretch missed | Extracted core, `duty` bench |
 | Largest phase error in lock, last 20 cycles | at most 100 ps | 19.31 ps | met | Loop bench, settling run |
 | Static phase error | ±40 ps | -16.72 ps | met | Loop bench, settling run |
-| Power at 1.2 GHz into 200 fF, logic included, at tt | at most 16 mW | about 15.76 mW | met | Loop bench, check run (transistors), and the flow of 7380705 |
+| Power at 1.2 GHz into 200 fF, logic included, at tt | at most 16 mW | 15.76 mW | met | Loop bench, check run (transistors), and the flow, CI run of 7380705 |
 | Closed-loop bandwidth | 1 to 4 MHz | 3.11 to 3.69 MHz | met | Model |
 | Jitter peaking | at most 3 dB | 1.27 dB | met | Model |
 | Random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 9.26 ps | met, stretch missed | Estimate from device noise through the model |
@@ -43,7 +43,7 @@ These are the worst figures over tt, ss_hot and ff_cold in the sign-off run of 6
 | Setup and hold slack of the routed logic, 5% derate | at least 0 ns | 0.313, 0.120 ns | met | OpenROAD flow, `make flow` of 7380705 |
 | Area of the routed logic, of the drawn core | reported | 77466.8, 61176 µm² | | OpenROAD flow, `signoff/quad_core.toml` |
 
-The power figure is the run's check run (13.33 mW of analog top at tt) with the logic's 2.430 mW from this design's flow. The run itself read 15.69 mW with the 2.364 mW of the 40% flow, and CI's run of this design will give the row's own figure.
+The power figure is CI's run of 7380705: the check run's 13.33 mW of analog top at tt with the logic's 2.430 mW from the flow at 38%. The release-check run read 15.69 mW with the 2.364 mW of the 40% flow.
 
 The unmet logic row is a 15% frequency step that logic on the reference and feedback clocks cannot see before the first short `clk_out` period. Three lines of the noise budget (ring, replica bias, bias chain) are over their own lines while the total meets 12 ps. At the slow-cold crossing the crossover, the step comparison and the hunting miss, and the `int_dac` kick misses at both crossings. Every open item stands with its reason in `signoff/pending`, which CI prints.
 
@@ -65,7 +65,7 @@ The unmet logic row is a 15% frequency step that logic on the reference and feed
 | `make crossings` | Runs the benches at the two crossings through `crossings/almquad.toml`, outside CI (about 145 CPU minutes) |
 | `make loop-n`, `make loop-long` | Close the whole loop on transistors at tt, at N = 8 and 10 for 64 cycles and at N = 12 for 150 cycles, outside CI (about 40 and 90 CPU minutes) |
 
-CI runs `.ci/run`, which builds with `make all` and tests with `make test`. The sign-off is the `signoff` command, which judges the benches against the locked limits in `signoff/almquad.limits.toml` (a copy of the specification's lock, never edited). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The whole run takes about 196 CPU minutes.
+CI runs `.ci/run`, which builds with `make all` and tests with `make test`. The sign-off is the `signoff` command, which judges the benches against the locked limits in `signoff/almquad.limits.toml` (a copy of the specification's lock, never edited). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. CI's run of 7380705 printed 181.3 CPU minutes for the whole PLL and 1.9 for the drawn core, 183.2 in all, in about 50 wall minutes with nothing else on the machine.
 
 The project needs these tools on the machine:
 

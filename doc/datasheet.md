@@ -201,7 +201,7 @@ A figure in bold misses its limit. Every unmet row stands in `signoff/pending` w
 | Phase error at the first reference edge (ps) | at least 500 ps | 4663 | 4645 | 4645 | met | Settling run |
 | Largest phase error over the last 20 reference cycles (ps) | at most 100 ps | 9.05 | 8.33 | 19.31 | met | Settling run |
 | Static phase error over the last 20 reference cycles (ps) | ±40 ps | -6.19 | 5.56 | -16.72 | met | Settling run |
-| Supply power in lock at 1.2 GHz into 200 fF, logic included (mW, judged at tt) | at most 16 mW | about 15.76 | about 15.17 | about 17.14 | met at tt | Check run plus the logic's power from the flow (see Power) |
+| Supply power in lock at 1.2 GHz into 200 fF, logic included (mW, judged at tt) | at most 16 mW | 15.76 | about 15.17 | about 17.14 | met at tt | Check run plus the logic's power from the flow, CI run of 7380705 at tt (see Power) |
 | Model against transistors on a 200 ps reference phase step (%) | at most 20% | 14.89 | 17.09 | 17.79 | met | Check run and the model's step from the same band and code |
 | Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter (MHz) | 1 to 4 MHz | 3.11 | 3.69 | 3.34 | met | Model |
 | Jitter peaking, same cases (dB) | at most 3 dB | 1.18 | 1.27 | 0.94 | met | Model |
@@ -377,9 +377,9 @@ The analog top is measured on transistors in the loop bench's check run at 1.2 G
 | PFD, pump, sampler, duty detector | 0.6 | not measured alone | | | |
 | Analog top | 10.4 | 13.33 | 12.74 | 14.71 | Check run |
 | Logic at 50 MHz in lock | 0.5 | **2.430** | 2.430 | 2.430 | `make flow` of 7380705 (`flow/logic_power.txt`) |
-| Whole IP | 16 (specification, at tt) | about 15.76 | about 15.17 | about 17.14 | Sum of the two |
+| Whole IP | 16 (specification, at tt) | 15.76 | about 15.17 | about 17.14 | Sum of the two (tt from CI's run of 7380705) |
 
-The IP meets the power row at tt with about 0.24 mW to spare. The sums are not yet a run's own figure, because the check run of the sign-off run of 663ec1f added the 2.364 mW of the 40% flow (15.69 mW at tt), and CI's run of this design will give the row with the 2.430 mW of the 38% flow. The row is judged at tt alone, and ff_cold lies over 16 mW. The lvt inverters of the buffer's converter draw 0.40 mW more at tt than the regular-Vt ones did (2.45 against 2.05 mW in the `out_buffer` deck), which is most of the analog top's rise from 12.85 mW in the CI run on 7aef642. The logic is 4.9 times its budget line, because its 3266 cells clock every register on every edge, and the clock trees and the registers' internal power make nearly all of it. At 38% utilisation the clock tree spans a larger core, which added 0.066 mW against the 40% placement of the same logic. Clock gating of the registers that hold in lock is not done yet (note "Logic power from the flow against its budget line").
+The IP meets the power row at tt with 0.24 mW to spare (15.76 mW in CI's run of 7380705, with the 2.430 mW of the 38% flow). The ss_hot and ff_cold sums add that logic power to the release-check run's analog top, which read 15.69 mW at tt with the 2.364 mW of the 40% flow. The row is judged at tt alone, and ff_cold lies over 16 mW. The lvt inverters of the buffer's converter draw 0.40 mW more at tt than the regular-Vt ones did (2.45 against 2.05 mW in the `out_buffer` deck), which is most of the analog top's rise from 12.85 mW in the CI run on 7aef642. The logic is 4.9 times its budget line, because its 3266 cells clock every register on every edge, and the clock trees and the registers' internal power make nearly all of it. At 38% utilisation the clock tree spans a larger core, which added 0.066 mW against the 40% placement of the same logic. Clock gating of the registers that hold in lock is not done yet (note "Logic power from the flow against its budget line").
 
 ### Noise
 
