@@ -43,3 +43,7 @@ CI's own run on 0e4459c (nothing else on the machine, 8 cores) printed 205.5 CPU
 | `out_buffer_step`, three corners | about 2 | about 7 | the step deck waits 12 cycles for the coupling caps |
 
 We did not shorten the settling run (its last halvings of the integral step take 15 to 31 cycles each at tt, doc/notes/loop-settle-closer-start.md) or the duty search (30 steps a period moved the duty by up to 0.15%). The next CI run, on 7aef642 with the same benches, printed 192.4 and 3.6, 196.0 in all, under the 200; the two runs differ by 14 minutes with nothing else on the machine, so the budget holds by less than that spread.
+
+## CI run of 7380705
+
+CI's own run of 7380705 (`.ci/run` on a clean clone, empty HOME, nothing else on the machine) printed 181.3 CPU minutes for the whole PLL and 1.9 for the drawn core, 183.2 in all. By bench (tt, ss_hot, ff_cold): loop 17.6, 15.9 and 24.0, model 7.3, 6.9 and 7.9, ring 4.6, 4.2 and 5.7, int_dac_step 2.5, 2.3 and 2.9, hold 0.9, 1.0 and 0.9, duty 38.1 for 30 samples, flow 4.3, logic 0.2. The drawn core's new fault reads the extraction again in place of rerunning the quadrature bench, and the duty bench's stepped comparator clock kept its cost, while the flow at 38% utilization routes in 4.3 CPU minutes. The faults took 889 s of the run's wall time.
