@@ -285,20 +285,20 @@ The specification's ranges also allow slow process at -40 °C and fast process a
 | Quadrature error, worst of 20 samples (°) | at most 3° | 0.765 | 0.329 | Extracted core, `quadrature` bench, 32b9942 |
 | `vprop` off `vprop_ref` after a hold, `en` to the tails at 90% | at most 5 mV, at most 5 µs | 3.30 mV, 2.90 µs | 0.36 mV, 1.95 µs | Schematic, `hold` bench, 32b9942 |
 | `int_dac` boundary kick (ps) | at most 5 | **5.341** | **6.041** (`crossing-int-dac-kick`) | Schematic, `int_dac_step` bench, 32b9942 |
-| Output buffer duty at codes 0, 15 and 31 (%) | | 43.64, 49.98, 56.25 | 32.78, 51.25, 72.65 | Schematic, `out_buffer` deck, 7380705 |
-| Trim room about 50% at 1.2 GHz (%) | at least 3.1% | 6.25 | 17.22 | Schematic, `out_buffer` deck, 7380705 |
-| Duty at 1.2 GHz before trim, nominal sample (%) | | 46.66 | 52.46 | Extracted core, `duty` bench, 7380705 |
-| Duty after trim at 1.2, 1.0 and 0.8 GHz, nominal sample (%) | 48.5 to 51.5% | 48.75, 50.02, 49.62 | 50.92, 50.46, 50.26 | Extracted core, `duty` bench, 7380705 |
-| Largest and static phase error, last 20 cycles (ps) | at most 100, ±40 | 27.61, 17.28 | 6.01, 3.10 | Settling run, 7380705 |
-| Hunting (ps rms) and decision values | at most 3, at least 2 | **8.42**, **1** (`crossing-hunting`) | 1.54, 2 | Settling run, 7380705 |
-| Share of the start lag removed by the tenth edge (%) | at least 50% | 50.99 | 102.4 | Check run, 7380705 |
-| Model against transistors on the phase step (%) | at most 20% | **29.37** (`crossing-model-agreement`) | 13.73 | Check run and the model's step, 7380705 |
-| K_f at N = 8, 10, 12 | | 0.646, 0.605, 0.586 | 0.785, 0.793, 0.794 | Model's block fits, 0e4459c (N = 8 the same on 7380705) |
+| Output buffer duty at codes 0, 15 and 31 (%) | | 43.64, 49.98, 56.25 | 32.78, 51.25, 72.65 | Schematic, `out_buffer` deck, 663ec1f |
+| Trim room about 50% at 1.2 GHz (%) | at least 3.1% | 6.25 | 17.22 | Schematic, `out_buffer` deck, 663ec1f |
+| Duty at 1.2 GHz before trim, nominal sample (%) | | 46.66 | 52.46 | Extracted core, `duty` bench, 663ec1f |
+| Duty after trim at 1.2, 1.0 and 0.8 GHz, nominal sample (%) | 48.5 to 51.5% | 48.75, 50.02, 49.62 | 50.92, 50.46, 50.26 | Extracted core, `duty` bench, 663ec1f |
+| Largest and static phase error, last 20 cycles (ps) | at most 100, ±40 | 27.61, 17.28 | 6.01, 3.10 | Settling run, 663ec1f |
+| Hunting (ps rms) and decision values | at most 3, at least 2 | **8.42**, **1** (`crossing-hunting`) | 1.54, 2 | Settling run, 663ec1f |
+| Share of the start lag removed by the tenth edge (%) | at least 50% | 50.99 | 102.4 | Check run, 663ec1f |
+| Model against transistors on the phase step (%) | at most 20% | **29.37** (`crossing-model-agreement`) | 13.73 | Check run and the model's step, 663ec1f |
+| K_f at N = 8, 10, 12 | | 0.646, 0.605, 0.586 | 0.785, 0.793, 0.794 | Model's block fits, 0e4459c (N = 8 the same on 663ec1f) |
 | Crossover at N = 8, 10, 12 (MHz) | | 1.689, 1.600, 1.567 | 2.169, 2.218, 2.251 | Model's block fits, 0e4459c |
-| Crossover off its design value (%) | at most 15% | **21.66** (`crossing-crossover`) | 12.53 | Model's block fits, 7380705 |
-| Bandwidth (MHz) and peaking (dB) | 1 to 4, at most 3 | 2.589, 1.311 | 3.913, 1.322 | Model, 7380705 |
-| Random jitter (ps rms) | at most 12 | 9.604 | 9.52 | Estimate, model, 7380705 |
-| Cold start (µs) | at most 20 | 16.47 | 15.18 | Model, 7380705 |
+| Crossover off its design value (%) | at most 15% | **21.66** (`crossing-crossover`) | 12.53 | Model's block fits, 663ec1f |
+| Bandwidth (MHz) and peaking (dB) | 1 to 4, at most 3 | 2.589, 1.311 | 3.913, 1.322 | Model, 663ec1f |
+| Random jitter (ps rms) | at most 12 | 9.604 | 9.52 | Estimate, model, 663ec1f |
+| Cold start (µs) | at most 20 | 16.47 | 15.18 | Model, 663ec1f |
 
 The hunting, the decision count and the step comparison miss at the slow-cold crossing for the reasons given in the note "Loop bench at the slow-cold crossing". `bb_sampler` there keeps its earlier decision over about 6 to 25 ps of phase error, so the settling run ends on one run of late decisions before the tracking step. The model has no counterpart of the transistor loop's pulse-driven `vprop` offset in lock, so its ring starts about 2000 ppm fast and the difference is made over the first two compared cycles. At the same crossing the CTAT follower of `bias_gen` is in triode, with 38 mV between drain and source (schematic, `bias_gen` deck, 3d507fe), which no row reads (listed, `crossing-bias-ctat-follower`). Power is judged at tt alone and was not recorded at the crossings.
 

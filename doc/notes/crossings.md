@@ -13,7 +13,7 @@ The sign-off corners pair slow process with heat and fast process with cold. The
 
 ## Figures of this design
 
-Every bench of the configuration has run at both crossings on this design. The loop, model and duty benches and the `out_buffer` and `out_buffer_step` decks ran on 7380705, with the lvt output buffer and the duty bench's stepped comparator clock, by `signoff sim crossings/almquad.toml BENCH --corner CORNER`. The other benches ran the same way on 32b9942, two at a time, in 40.0 CPU minutes and 22 wall minutes. The blocks that those benches simulate did not change after 32b9942, and the buffer is in none of them.
+Every bench of the configuration has run at both crossings on this design. The loop, model and duty benches and the `out_buffer` and `out_buffer_step` decks ran on 663ec1f, with the lvt output buffer and the duty bench's stepped comparator clock, by `signoff sim crossings/almquad.toml BENCH --corner CORNER`. The other benches ran the same way on 32b9942, two at a time, in 40.0 CPU minutes and 22 wall minutes. The blocks that those benches simulate did not change after 32b9942, and the buffer is in none of them.
 
 | Bench | Commit | CPU minutes, `ss_cold_low` | CPU minutes, `ff_hot_high` | Rows |
 |---|---|---|---|---|
@@ -23,10 +23,10 @@ Every bench of the configuration has run at both crossings on this design. The l
 | `hold` | 32b9942 | 1.02 | 0.96 | both met |
 | `quadrature` (20 samples) | 32b9942 | 0.83 | 0.53 | met |
 | Block decks but `out_buffer` and `out_buffer_step` | 32b9942 | 6.97 | 6.75 | `release_spread` met |
-| `loop` | 7380705 | not recorded | not recorded | `model_agreement`, `hunting` and `settle_decisions` missed at `ss_cold_low` |
-| `model` | 7380705 | not recorded | not recorded | `crossover` missed at `ss_cold_low` |
-| `duty`, nominal sample | 7380705 | not recorded | not recorded | none (the duty rows are left out) |
-| `out_buffer`, `out_buffer_step` | 7380705 | not recorded | not recorded | none |
+| `loop` | 663ec1f | not recorded | not recorded | `model_agreement`, `hunting` and `settle_decisions` missed at `ss_cold_low` |
+| `model` | 663ec1f | not recorded | not recorded | `crossover` missed at `ss_cold_low` |
+| `duty`, nominal sample | 663ec1f | not recorded | not recorded | none (the duty rows are left out) |
+| `out_buffer`, `out_buffer_step` | 663ec1f | not recorded | not recorded | none |
 
 The core's figures come from its extracted netlist and every other block's from its schematic. The loop bench's settling run has the behavioural oscillator and divider fitted at the crossing, and its check run is every block on transistors.
 
@@ -39,25 +39,25 @@ The core's figures come from its extracted netlist and every other block's from 
 | `ring.drift_margin_pct` (drift at the lock codes) | at least 1 | 1.753 (1.752) | 4.689 (2.029) | `ring` bench, 32b9942 |
 | `ring.load_headroom_mv` | at least 0 | 167.7 | 31.1 | `ring` bench, 32b9942 |
 | Proportional-step pole at band 16 | 10 MHz or more | 14.18 | **7.98** | `ring` bench, 32b9942 |
-| K_f at N = 8, 10, 12 | | 0.646, 0.605, 0.586 | 0.785, 0.793, 0.794 | `model` bench, block fits, 0e4459c (N = 8 reads 0.6459 and 0.7848 on 7380705) |
+| K_f at N = 8, 10, 12 | | 0.646, 0.605, 0.586 | 0.785, 0.793, 0.794 | `model` bench, block fits, 0e4459c (N = 8 reads 0.6459 and 0.7848 on 663ec1f) |
 | Crossover at N = 8, 10, 12 | | 1.689, 1.600, 1.567 MHz | 2.169, 2.218, 2.251 MHz | `model` bench, 0e4459c |
-| `model.crossover_deviation_pct` | at most 15 | **21.66** | 12.53 | `model` bench, 7380705 |
-| `model.bandwidth_mhz`, `model.peaking_db` | 1 to 4, at most 3 | 2.589, 1.311 | 3.913, 1.322 | `model` bench, 7380705 |
-| `model.rj_ps` | at most 12 | 9.604 | 9.52 | `model` bench (estimate), 7380705 |
-| `model.coldstart_us` | at most 20 | 16.47 | 15.18 | `model` bench, 7380705 |
-| `loop.start_error_ps` | at least 500 | 4672 | 4634 | `loop` bench, settling run, 7380705 |
-| `loop.lock_error_ps`, `loop.static_phase_ps` | at most 100, ±40 | 27.61, 17.28 | 6.006, 3.10 | `loop` bench, settling run, 7380705 |
-| `loop.hunting_rms_ps`, `loop.early_values` | at most 3, at least 2 | **8.418**, **1** | 1.538, 2 | `loop` bench, settling run, 7380705 |
-| `loop.check_count_errors`, `loop.check_first_early` | at most 0 | 0, 0 | 0, 0 | `loop` bench, check run, 7380705 |
-| `loop.check_correction_pct` | at least 50 | 50.99 | 102.4 | `loop` bench, check run, 7380705 |
-| `loop.step_mismatch_pct` | at most 20 | **29.37** | 13.73 | check run and the model's step, from band 13 and code 460 and from band 30 and code 477, 7380705 |
-| Duty at 1.2 GHz, nominal sample, untrimmed (%) | | 46.66 | 52.46 | `duty` bench, 7380705 |
-| Duty after trim at 1.2, 1.0 and 0.8 GHz, nominal sample (%) | | 48.75, 50.02, 49.62 | 50.92, 50.46, 50.26 | `duty` bench, 7380705 |
-| `out_buffer` duty at codes 0, 15 and 31 (%) | | 43.64, 49.98, 56.25 | 32.78, 51.25, 72.65 | `out_buffer` deck, 7380705 |
-| `out_buffer.trim_room_pct`, power | | 6.25%, 1.69 mW | 17.22%, 2.68 mW | `out_buffer` deck, 7380705 |
-| Worst cycle outside the settled duties through trim steps (%) | | 0.25 | 0.21 | `out_buffer_step` deck, 7380705 |
+| `model.crossover_deviation_pct` | at most 15 | **21.66** | 12.53 | `model` bench, 663ec1f |
+| `model.bandwidth_mhz`, `model.peaking_db` | 1 to 4, at most 3 | 2.589, 1.311 | 3.913, 1.322 | `model` bench, 663ec1f |
+| `model.rj_ps` | at most 12 | 9.604 | 9.52 | `model` bench (estimate), 663ec1f |
+| `model.coldstart_us` | at most 20 | 16.47 | 15.18 | `model` bench, 663ec1f |
+| `loop.start_error_ps` | at least 500 | 4672 | 4634 | `loop` bench, settling run, 663ec1f |
+| `loop.lock_error_ps`, `loop.static_phase_ps` | at most 100, ±40 | 27.61, 17.28 | 6.006, 3.10 | `loop` bench, settling run, 663ec1f |
+| `loop.hunting_rms_ps`, `loop.early_values` | at most 3, at least 2 | **8.418**, **1** | 1.538, 2 | `loop` bench, settling run, 663ec1f |
+| `loop.check_count_errors`, `loop.check_first_early` | at most 0 | 0, 0 | 0, 0 | `loop` bench, check run, 663ec1f |
+| `loop.check_correction_pct` | at least 50 | 50.99 | 102.4 | `loop` bench, check run, 663ec1f |
+| `loop.step_mismatch_pct` | at most 20 | **29.37** | 13.73 | check run and the model's step, from band 13 and code 460 and from band 30 and code 477, 663ec1f |
+| Duty at 1.2 GHz, nominal sample, untrimmed (%) | | 46.66 | 52.46 | `duty` bench, 663ec1f |
+| Duty after trim at 1.2, 1.0 and 0.8 GHz, nominal sample (%) | | 48.75, 50.02, 49.62 | 50.92, 50.46, 50.26 | `duty` bench, 663ec1f |
+| `out_buffer` duty at codes 0, 15 and 31 (%) | | 43.64, 49.98, 56.25 | 32.78, 51.25, 72.65 | `out_buffer` deck, 663ec1f |
+| `out_buffer.trim_room_pct`, power | | 6.25%, 1.69 mW | 17.22%, 2.68 mW | `out_buffer` deck, 663ec1f |
+| Worst cycle outside the settled duties through trim steps (%) | | 0.25 | 0.21 | `out_buffer_step` deck, 663ec1f |
 
-The three misses of the loop bench at `ss_cold_low` are analysed in the note "Loop bench at the slow-cold crossing". The step comparison is lost over the first two compared cycles, because the transistor loop's pulse-driven `vprop` offset in lock is gone after the hold and the model has none (pending row `crossing-model-agreement`). The hunting and decision count are the ring-down of the gain schedule on one run of late decisions, held there by `bb_sampler`'s history-dependent decision between about 6 and 25 ps of phase error (pending row `crossing-hunting`). With the lvt buffer the step comparison fell from 32.15 to 29.37% and the hunting rose from 7.71 to 8.42 ps (0e4459c against 7380705). The crossover misses its 15% at `ss_cold_low`, where K_f is lowest (pending row `crossing-crossover`, note "Proportional gain set by ratios").
+The three misses of the loop bench at `ss_cold_low` are analysed in the note "Loop bench at the slow-cold crossing". The step comparison is lost over the first two compared cycles, because the transistor loop's pulse-driven `vprop` offset in lock is gone after the hold and the model has none (pending row `crossing-model-agreement`). The hunting and decision count are the ring-down of the gain schedule on one run of late decisions, held there by `bb_sampler`'s history-dependent decision between about 6 and 25 ps of phase error (pending row `crossing-hunting`). With the lvt buffer the step comparison fell from 32.15 to 29.37% and the hunting rose from 7.71 to 8.42 ps (0e4459c against 663ec1f). The crossover misses its 15% at `ss_cold_low`, where K_f is lowest (pending row `crossing-crossover`, note "Proportional gain set by ratios").
 
 The regular-Vt converter gave no `clk_out` edge at `ss_cold_low`. The lvt inverters mended that, and the `out_buffer` deck now has edges at every code there (note "Output buffer without edges at the slow-cold crossing"). The duty bench then stopped in the detector at 1.0 GHz, because its shortened comparator clock ended before the chop decode showed the decision. It now holds the clock in 1.2 ns steps up to the design's 10 ns half reference period (note "Duty detector decision at the slow-cold crossing"), and it trims the nominal sample at both crossings. At 1.2 GHz the trimmed 48.75% at `ss_cold_low` lies half a step of about 1.05% below the detector's 49.28% threshold, inside the 48.5 to 51.5% of the row that the crossings do not carry.
 
