@@ -46,8 +46,8 @@ Xmir_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=2 ad=1.
 Xmir_out vbp mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * COMPENSATION
-* Tied to vdd rather than vss so that the loads keep their Vsg through supply steps. 1.8 pF because
-* the wider pair and followers have more gm: with 0.2 pF the loop rang at tt and ff_cold, and with
-* 0.8 pF it still rang at ff_cold in band 0.
-Xcomp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Across the replica load rather than from vbp to a rail. The load's gain from vbp to rep rises several
+* times as the band current falls, and across it the loop crosses unity at the OTA's gm over this
+* capacitor in every band, with the rep pole split away. 26 um leaves 54 deg at ss, -40 C and 1.89 V.
+Xcomp vbp rep sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 .ends

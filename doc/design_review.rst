@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, R16 to R27 came from a second reading of the plan and a reading of the first closed loop's netlists and waveforms, R28 to R32 from a reading of the reworked loop's netlists, benches and CI waveforms, R33 to R38 from a reading of the logic and the fitted model, and R39 to R44 from a reading of the drawn core and the flat gain. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, R16 to R27 came from a second reading of the plan and a reading of the first closed loop's netlists and waveforms, R28 to R32 from a reading of the reworked loop's netlists, benches and CI waveforms, R33 to R38 from a reading of the logic and the fitted model, R39 to R44 from a reading of the drawn core and the flat gain, and R45 from runs of the drawn core at slow process and -40 °C. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - Every fit's bounds come from what it measures. Every figure names the run of this design that made it.
      - The extracted wiring in the README is from ``make layout`` of this layout on 0e4459c (2752.4 fF in 669 capacitors, 71.2 to 76.0 fF on each ring node). The proportional path's fit widens its sweep until the tail stops moving, up to the nearer rail from ``vprop_ref``, and prints where it saturated (``fit_prop_saturation_v_nN``, 0.4 V at every corner in the runs of this design, doc/notes/fit-prop-saturation.md); the model and loop benches ran at both crossings once the divider tap ran there (doc/notes/tap-slow-cold-follower.md).
+   * - R45
+     - The replica loop oscillated in the low bands at slow process and -40 °C (-8.5° of phase margin).
+     - serious
+     - Miller capacitor across the replica load in place of the shunt on ``vbp``.
+     - ``replica_loop`` bench, row ``replica_phase_margin`` (doc/notes/replica-loop-margin.md).

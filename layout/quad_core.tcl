@@ -553,7 +553,7 @@ set x [res xdiv3 $RES035 {l 6} $x div_a div_b]
 set x [res xdiv4 $RES035 {l 6} $x div_b vss]
 set cap_top [expr {$row_bottom - 1.5}]
 set c1 [cap xvref_cap 30 30 2.0 $cap_top vref vdd]
-set c2 [cap xcomp 30 30 [expr {$c1 + 1.0}] $cap_top vbp vdd]
+set c2 [cap xcomp 26 26 [expr {$c1 + 1.0}] $cap_top vbp rep]
 set width [expr {max($x, $c2) + 0.3}]
 set top [tracks [concat $RING_TRACKS {{rep_tail 0.4} {rep 0.4} {sh_rep 0.4} {sh_ref 0.4} {ibias 0.4} {pbias 0.4}
     {ota_tail 0.4} {mirror 0.4} {vref 0.4} {div_a 0.4} {div_b 0.4}}] $RING_SHARED $width]

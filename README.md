@@ -80,7 +80,7 @@ The project needs these tools on the machine:
 | Folder | Contents |
 |---|---|
 | `analog/` | One subcircuit a file, and the composites `quad_core.sp` and `almquad_analog.sp` |
-| `benches/` | One plain ngspice deck a block (two for `cp_filter`: `cp_filter.sp` for its phase gain and hold, `cp_pump.sp` for its static pump currents; two for `out_buffer`: `out_buffer.sp` for its trim range, edges and power, `out_buffer_step.sp` for single cycles through trim steps), the quadrature deck of the core alone (`quadrature.sp`), the command benches `ring.py`, `loop.py`, `duty.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
+| `benches/` | One plain ngspice deck a block (two for `cp_filter`: `cp_filter.sp` for its phase gain and hold, `cp_pump.sp` for its static pump currents; two for `out_buffer`: `out_buffer.sp` for its trim range, edges and power, `out_buffer_step.sp` for single cycles through trim steps), the quadrature deck of the core alone (`quadrature.sp`), the command benches `ring.py`, `replica_loop.py`, `loop.py`, `duty.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
 | `benches/models/` | The behavioural oscillator and divider of the loop bench's settling run, and the tail copies its fit runs sense |
 | `layout/` | The Magic script that draws the quadrature core |
 | `rtl/` | Logic, one module a file |
@@ -88,8 +88,8 @@ The project needs these tools on the machine:
 | `sw/` | C bring-up code (`almquad.h`, `almquad.c`) and its harness on the model (`sw/sim/`) |
 | `model/` | Real-number models of the analog blocks and `almquad_model`, which closes them around the logic |
 | `sim/` | The host shim of the closed-loop deck's co-simulated logic, and the preset program |
-| `tools/` | Measurement code (edges, phase error, hunting, power, duty, quadrature, DAC steps, step comparison, jitter transfer, time-interval error and its spectrum), the noise budget's integration, plots, CI helpers, the crossing runs |
+| `tools/` | Measurement code (edges, phase error, hunting, power, duty, quadrature, DAC steps, step comparison, jitter transfer, time-interval error and its spectrum, loop gain and its margins), the noise budget's integration, plots, CI helpers, the crossing runs |
 | `tests/` | pytest tests of `tools/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | The configurations of the whole PLL (`almquad.toml`) and of the drawn core (`quad_core.toml`), the locked limits and the pending list |
+| `signoff/` | The configurations of the whole PLL (`almquad.toml`), of the drawn core (`quad_core.toml`) and of the replica bias loop at the sign-off corners and at slow process and -40 °C (`replica_loop.toml`), the locked limits and the pending list |
 | `crossings/` | The configuration and limits of the crossing runs |
 | `doc/` | Datasheet, design review table, notes on design failures, plots |

@@ -11,3 +11,5 @@ Free-running ring runs of 90 cycles at the lock codes (schematic) showed the cau
 | 1.8 pF, kept | 0.04 ps | 0.40 ps | 0.76 ps, 0.05 mV | 11.5 MHz |
 
 We kept 1.8 pF (a 30 x 30 um cap_mim_m3_1). The ring bench at ss_hot then read 11.5 MHz for the replica's step pole and 10.3 MHz at band 16, both over the 10 MHz that the replica's pole needs, but with little to spare. More gm in the OTA will need the compensation checked again at ff_cold in band 0, where the ringing lasted longest.
+
+The shunt on `vbp` still rang at slow process and -40 °C in the lowest bands, and the capacitor now sits across the replica load (doc/notes/replica-loop-margin.md).
