@@ -231,9 +231,9 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The model's fit of the proportional path still stopped on a fixed bound (saturation within ±0.4 V of ``vprop_ref``), and the README's extracted-wiring figure came from an earlier layout.
      - moderate
      - Every fit's bounds come from what it measures. Every figure names the run of this design that made it.
-     - The extracted wiring in the README is from ``make layout`` of this layout on 0e4459c (2752.4 fF in 669 capacitors, 71.2 to 76.0 fF on each ring node). The proportional path's fit widens its sweep until the tail stops moving, up to the nearer rail from ``vprop_ref``, and prints where it saturated (``fit_prop_saturation_v_nN``, 0.4 V at every corner in the runs of this design, doc/notes/fit-prop-saturation.md); the model and loop benches ran at both crossings once the divider tap ran there (doc/notes/tap-slow-cold-follower.md).
+     - The extracted wiring in the datasheet is from ``make layout`` of 64ca38e (2732.7 fF in 669 capacitors, 71.2 to 76.0 fF on each ring node). The proportional path's fit widens its sweep until the tail stops moving, up to the nearer rail from ``vprop_ref``, and prints where it saturated (``fit_prop_saturation_v_nN``, 0.4 V at every corner in the runs of this design, doc/notes/fit-prop-saturation.md); the model and loop benches ran at both crossings once the divider tap ran there (doc/notes/tap-slow-cold-follower.md).
    * - R45
-     - The replica loop oscillated in the low bands at slow process and -40 °C (-8.5° of phase margin).
+     - The replica loop oscillated in its low bands at slow process and -40 °C (-8.5° of margin).
      - serious
-     - Miller capacitor across the replica load in place of the shunt on ``vbp``.
-     - ``replica_loop`` bench, row ``replica_phase_margin`` (doc/notes/replica-loop-margin.md).
+     - Miller capacitor across the replica load, not on ``vbp``.
+     - Row ``replica_phase_margin``: 54.57° worst, CI run of 64ca38e (doc/notes/replica-loop-margin.md).

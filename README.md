@@ -20,32 +20,32 @@ The datasheet (`doc/datasheet.md`) has the pins, registers, modes, start-up sequ
 
 ## Results
 
-These are the worst figures over tt, ss_hot and ff_cold in the sign-off run of 663ec1f (release check, `signoff run signoff/almquad.toml --release` on a clean clone). It ended FAIL, since the release bars fail every open item, and only the unmet rows of `signoff/pending` failed. Its circuits, logic and benches are those of this design, which places the logic at 38% utilisation against 40%, so the flow's figures come from `make flow` of 7380705. CI's run of 7380705 (`.ci/run` on a clean clone) gave the same figures with the flow at 38%, ended SIGNOFF OPEN for the whole PLL with only those rows open, and SIGNOFF PASS for the drawn core. The datasheet gives each corner and the crossings.
+These are the worst figures over tt, ss_hot and ff_cold in CI's run of 64ca38e (`.ci/run` on a clean clone), whose sign-off of the whole PLL simulated every row at every corner before the run was stopped in its fault check. Only rows now listed in `signoff/pending` failed there, and the drawn core's configuration and the replica loop's ended SIGNOFF PASS. The flow's figures come from `make flow` of 7380705, whose logic this design keeps. The datasheet gives each corner and the crossings.
 
 | Row | Limit | Worst | Status | Run |
 |---|---|---|---|---|
-| Lowest ring frequency, band 0 at code 0 | at most 400 MHz | 225.42 MHz | met | Extracted core, `ring` bench |
-| Highest ring frequency, band 31 at code 1023 | at least 600 MHz | 704.18 MHz | met | Extracted core, `ring` bench |
-| Smallest band overlap | at least 5% | 10.25% | met | Extracted core, `ring` bench |
-| Quadrature error at 600 MHz, 20 mismatch samples | at most 3° | 0.67° | met | Extracted core, `quadrature` bench |
-| Duty cycle after trim, 0.8 to 1.2 GHz, 10 mismatch samples | 48.5 to 51.5% | 49.35 to 51.32% | met | Extracted core, `duty` bench |
-| Duty cycle before trim (stretch) | 48.5 to 51.5% | 48.41 to **53.96%** | stretch missed | Extracted core, `duty` bench |
-| Largest phase error in lock, last 20 cycles | at most 100 ps | 19.31 ps | met | Loop bench, settling run |
-| Static phase error | ±40 ps | -16.72 ps | met | Loop bench, settling run |
-| Power at 1.2 GHz into 200 fF, logic included, at tt | at most 16 mW | 15.76 mW | met | Loop bench, check run (transistors), and the flow, CI run of 7380705 |
-| Closed-loop bandwidth | 1 to 4 MHz | 3.11 to 3.69 MHz | met | Model |
-| Jitter peaking | at most 3 dB | 1.27 dB | met | Model |
-| Random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 9.26 ps | met, stretch missed | Estimate from device noise through the model |
-| Cold start to lock | at most 20 µs | 15.18 µs | met | Model |
-| Model against transistors on a phase step | at most 20% | 17.79% | met | Check run and model |
+| Lowest ring frequency, band 0 at code 0 | at most 400 MHz | 225.44 MHz | met | Extracted core, `ring` bench |
+| Highest ring frequency, band 31 at code 1023 | at least 600 MHz | 704.28 MHz | met | Extracted core, `ring` bench |
+| Smallest band overlap | at least 5% | 10.28% | met | Extracted core, `ring` bench |
+| Quadrature error at 600 MHz, 20 mismatch samples | at most 3° | 0.71° | met | Extracted core, `quadrature` bench |
+| Duty cycle after trim, 0.8 to 1.2 GHz, 10 mismatch samples | 48.5 to 51.5% | 49.31 to 51.20% | met | Extracted core, `duty` bench |
+| Duty cycle before trim (stretch) | 48.5 to 51.5% | 48.45 to **53.93%** | stretch missed | Extracted core, `duty` bench |
+| Largest phase error in lock, last 20 cycles | at most 100 ps | 19.85 ps | met | Loop bench, settling run |
+| Static phase error | ±40 ps | -16.27 ps | met | Loop bench, settling run |
+| Power at 1.2 GHz into 200 fF, logic included, at tt | at most 16 mW | 15.76 mW | met | Loop bench, check run (transistors), and the flow |
+| Closed-loop bandwidth | 1 to 4 MHz | 3.08 to 3.51 MHz | met | Model |
+| Jitter peaking | at most 3 dB | 1.26 dB | met | Model |
+| Random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 9.11 ps | met, stretch missed | Estimate from device noise through the model |
+| Cold start to lock | at most 20 µs | 15.51 µs | met | Model |
+| Model against transistors on a phase step | at most 20% | 16.79% | met | Check run and model |
 | Failed checks of the logic bench | 0 | **112** | unmet | Model with the real RTL |
 | Unknown outputs after reset | 0 | 0 | met | RTL in Icarus |
 | Setup and hold slack of the routed logic, 5% derate | at least 0 ns | 0.313, 0.120 ns | met | OpenROAD flow, `make flow` of 7380705 |
 | Area of the routed logic, of the drawn core | reported | 77466.8, 61176 µm² | | OpenROAD flow, `signoff/quad_core.toml` |
 
-The power figure is CI's run of 7380705: the check run's 13.33 mW of analog top at tt with the logic's 2.430 mW from the flow at 38%. The release-check run read 15.69 mW with the 2.364 mW of the 40% flow.
+The power figure is the check run's 13.33 mW of analog top at tt with the logic's 2.430 mW from the flow at 38%.
 
-The unmet logic row is a 15% frequency step that logic on the reference and feedback clocks cannot see before the first short `clk_out` period. Three lines of the noise budget (ring, replica bias, bias chain) are over their own lines while the total meets 12 ps. At the slow-cold crossing the crossover, the step comparison and the hunting miss, and the `int_dac` kick misses at both crossings. Every open item stands with its reason in `signoff/pending`, which CI prints.
+The unmet logic row is a 15% frequency step that logic on the reference and feedback clocks cannot see before the first short `clk_out` period. Three lines of the noise budget (ring, replica bias, bias chain) are over their own lines while the total meets 12 ps. At tt the settling run's sampler decision takes one value over its last 20 cycles, against the project row's two, because its one-sided runs there outlast the window. At the slow-cold crossing the crossover, the step comparison and the hunting miss, and the `int_dac` kick misses at both crossings. Every open item stands with its reason in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -65,7 +65,7 @@ The unmet logic row is a 15% frequency step that logic on the reference and feed
 | `make crossings` | Runs the benches at the two crossings through `crossings/almquad.toml`, outside CI (about 145 CPU minutes) |
 | `make loop-n`, `make loop-long` | Close the whole loop on transistors at tt, at N = 8 and 10 for 64 cycles and at N = 12 for 150 cycles, outside CI (about 40 and 90 CPU minutes) |
 
-CI runs `.ci/run`, which builds with `make all` and tests with `make test`. The sign-off is the `signoff` command, which judges the benches against the locked limits in `signoff/almquad.limits.toml` (a copy of the specification's lock, never edited). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. CI's run of 7380705 printed 181.3 CPU minutes for the whole PLL and 1.9 for the drawn core, 183.2 in all, in about 50 wall minutes with nothing else on the machine.
+CI runs `.ci/run`, which builds with `make all` and tests with `make test`. The sign-off is the `signoff` command, which judges the benches against the locked limits in `signoff/almquad.limits.toml` (a copy of the specification's lock, never edited). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. CI's run of 7380705 printed 181.3 CPU minutes for the whole PLL and 1.9 for the drawn core, 183.2 in all, in about 50 wall minutes with nothing else on the machine, and the replica loop's configuration adds 2.6.
 
 The project needs these tools on the machine:
 

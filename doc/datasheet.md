@@ -109,7 +109,7 @@ The host writes the configuration with `rst_n` low and then releases it. From th
 7. `lock` rises after LOCK_CFG[15:8] tracking cycles with both decisions seen, no slip and the integral code inside 64 to 959.
 8. The duty trim searches the 31-unit trim in each chop state, takes the mean of the two codes, and then tracks with ±1 bursts in both chop states.
 
-The model locks from reset release in 15.18 µs at worst over N and the corners (sign-off run of 663ec1f, model fitted at the corner), against 20 µs.
+The model locks from reset release in 15.51 µs at worst over N and the corners (CI's run of 64ca38e, model fitted at the corner), against 20 µs.
 
 `clk_out` can exceed the top mode's frequency during the band search, so the cores' clock gate must stay closed while `lock` is low. In operation the logic handles these events:
 
@@ -177,7 +177,7 @@ In the lock time-out case each missing edge counts as a slip while tracking, so 
 
 ## Results
 
-Unless a table names another run, every figure comes from the sign-off run of 663ec1f (release check), `signoff run signoff/almquad.toml --release` on a clean clone. It ended FAIL, since the release bars fail every open item, and the rows that failed are exactly the unmet rows of `signoff/pending` (the logic bench's two rows and the three noise budget lines). Its fault check caught all three planted faults. The analog blocks, the logic and the benches of 663ec1f are those of this design (7380705), which differs only in the flow's utilisation, 38% against 40%. The flow rows therefore come from `make flow` of 7380705, and the power row adds the logic's power of that flow to the run's check run. The drawn core's own configuration (`signoff/quad_core.toml`) ended SIGNOFF PASS in the CI run on 7aef642, its layout has not changed since, and its symmetry row comes from `signoff run signoff/quad_core.toml` on 7689d76. The corners are tt, ss_hot and ff_cold. The run column says what each figure was simulated on:
+Unless a table names another run, every figure comes from CI's run of 64ca38e (`.ci/run` on a clean clone), whose sign-off of the whole PLL simulated every row at every corner. That run was stopped in its fault check, so the planted faults' figures come from the release check of 663ec1f (`signoff run signoff/almquad.toml --release`), which caught all three and whose circuits differ from this design only in the replica bias's compensation (note "Replica loop oscillating in the low bands"). The rows that failed are exactly the unmet rows of `signoff/pending`: the logic bench's two rows, the three noise budget lines and the settling run's decision values at tt. The flow rows come from `make flow` of 7380705, whose logic this design keeps, and the power row adds the logic's power of that flow to the run's check run. The drawn core's own configuration (`signoff/quad_core.toml`) and the replica loop's (`signoff/replica_loop.toml`) ended SIGNOFF PASS in the same run. The corners are tt, ss_hot and ff_cold. The run column says what each figure was simulated on:
 
 - Extracted core means the quadrature core's extracted netlist (wiring capacitance only) with the other blocks of the bench from their schematics, with junction areas and estimated wire loads.
 - Schematic means every block from its schematic.
@@ -192,22 +192,22 @@ A figure in bold misses its limit. Every unmet row stands in `signoff/pending` w
 
 | Row | Limit | tt | ss_hot | ff_cold | Status | Run |
 |---|---|---|---|---|---|---|
-| Lowest ring frequency, band 0 at integral code 0 | at most 400 MHz | 220.65 | 202.14 | 225.42 | met | Extracted core, `ring` bench |
-| Highest ring frequency, band 31 at code 1023 | at least 600 MHz | 819.5 | 704.18 | 965.54 | met | Extracted core, `ring` bench |
-| Smallest overlap of adjacent bands | at least 5% | 10.55 | 10.25 | 13.00 | met | Extracted core, `ring` bench |
-| Quadrature error before trim at 600 MHz, worst of 20 mismatch samples | at most 3° | 0.54 | 0.41 | 0.67 | met | Extracted core, `quadrature` bench |
-| Duty cycle after trim at 0.8, 1.0 and 1.2 GHz, 10 mismatch samples (%) | 48.5 to 51.5% | 49.68 to 51.32 | 49.35 to 51.16 | 49.54 to 50.76 | met | Extracted core, `duty` bench |
-| Duty cycle at mid-code, same samples (%, stretch) | 48.5 to 51.5% | 48.75 to 51.26 | 49.65 to **53.96** | **48.41** to 50.76 | stretch missed | Extracted core, `duty` bench |
-| Phase error at the first reference edge (ps) | at least 500 ps | 4663 | 4645 | 4645 | met | Settling run |
-| Largest phase error over the last 20 reference cycles (ps) | at most 100 ps | 9.05 | 8.33 | 19.31 | met | Settling run |
-| Static phase error over the last 20 reference cycles (ps) | ±40 ps | -6.19 | 5.56 | -16.72 | met | Settling run |
-| Supply power in lock at 1.2 GHz into 200 fF, logic included (mW, judged at tt) | at most 16 mW | 15.76 | about 15.17 | about 17.14 | met at tt | Check run plus the logic's power from the flow, CI run of 7380705 at tt (see Power) |
-| Model against transistors on a 200 ps reference phase step (%) | at most 20% | 14.89 | 17.09 | 17.79 | met | Check run and the model's step from the same band and code |
-| Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter (MHz) | 1 to 4 MHz | 3.11 | 3.69 | 3.34 | met | Model |
-| Jitter peaking, same cases (dB) | at most 3 dB | 1.18 | 1.27 | 0.94 | met | Model |
-| Random jitter, 10 kHz to 25 MHz (ps rms) | at most 12 ps | 8.90 | 9.05 | 9.26 | met | Estimate, device noise injected into the model |
-| Random jitter, stretch limit (ps rms) | at most 9 ps | 8.90 | **9.05** | **9.26** | stretch missed | Same run |
-| Cold start to lock, band search included, worst of N (µs) | at most 20 µs | 15.18 | 15.18 | 15.18 | met | Model |
+| Lowest ring frequency, band 0 at integral code 0 | at most 400 MHz | 220.65 | 202.08 | 225.44 | met | Extracted core, `ring` bench |
+| Highest ring frequency, band 31 at code 1023 | at least 600 MHz | 819.91 | 704.28 | 966.08 | met | Extracted core, `ring` bench |
+| Smallest overlap of adjacent bands | at least 5% | 10.55 | 10.28 | 12.98 | met | Extracted core, `ring` bench |
+| Quadrature error before trim at 600 MHz, worst of 20 mismatch samples | at most 3° | 0.48 | 0.43 | 0.71 | met | Extracted core, `quadrature` bench |
+| Duty cycle after trim at 0.8, 1.0 and 1.2 GHz, 10 mismatch samples (%) | 48.5 to 51.5% | 49.68 to 50.60 | 49.31 to 51.20 | 49.54 to 50.77 | met | Extracted core, `duty` bench |
+| Duty cycle at mid-code, same samples (%, stretch) | 48.5 to 51.5% | 48.76 to 51.25 | 49.68 to **53.93** | **48.45** to 50.80 | stretch missed | Extracted core, `duty` bench |
+| Phase error at the first reference edge (ps) | at least 500 ps | 4663 | 4644 | 4647 | met | Settling run |
+| Largest phase error over the last 20 reference cycles (ps) | at most 100 ps | 6.48 | 7.42 | 19.85 | met | Settling run |
+| Static phase error over the last 20 reference cycles (ps) | ±40 ps | -4.15 | 5.15 | -16.27 | met | Settling run |
+| Supply power in lock at 1.2 GHz into 200 fF, logic included (mW, judged at tt) | at most 16 mW | 15.76 | about 15.17 | about 17.14 | met at tt | Check run plus the logic's power from the flow (see Power) |
+| Model against transistors on a 200 ps reference phase step (%) | at most 20% | 9.81 | 14.78 | 16.79 | met | Check run and the model's step from the same band and code |
+| Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter (MHz) | 1 to 4 MHz | 3.08 | 3.51 | 3.30 | met | Model |
+| Jitter peaking, same cases (dB) | at most 3 dB | 1.02 | 1.26 | 0.91 | met | Model |
+| Random jitter, 10 kHz to 25 MHz (ps rms) | at most 12 ps | 8.79 | 9.07 | 9.11 | met | Estimate, device noise injected into the model |
+| Random jitter, stretch limit (ps rms) | at most 9 ps | 8.79 | **9.07** | **9.11** | stretch missed | Same run |
+| Cold start to lock, band search included, worst of N (µs) | at most 20 µs | 15.18 | 15.51 | 15.18 | met | Model |
 | Failed checks of the logic bench | 0 | **112** | | | unmet, `almquad:spec:logic_bench` | Model with the real RTL, `logic` bench |
 | Unknown output bits after reset | 0 | 0 | | | met | RTL in Icarus, `logic` bench |
 | Worst setup slack of the routed logic at ss_100C_1v60 and ff_n40C_1v95, 5% derate (ns) | at least 0 | 0.313 | | | met | `make flow` of 7380705, routed logic on its extraction |
@@ -215,7 +215,7 @@ A figure in bold misses its limit. Every unmet row stands in `signoff/pending` w
 | Violations after detailed routing and antenna repair | 0 | 0 | | | met | `make flow` of 7380705 |
 | Core area of the routed logic (µm², reported) | | 77466.8 | | | reported | `make flow` of 7380705, 3266 cells at 38% utilisation |
 
-The logic and flow rows have no process corner and are judged at tt. In the same flow the setup slack at the fast corner is 2.746 ns and the hold slack at the slow corner 0.183 ns. The sign-off run's own `flow` bench, at the 40% of 663ec1f, gave 0.243 and 0.108 ns and 73330.3 µm² with no violation. The power row's figures are the run's check run with the logic's 2.430 mW of this design's flow at tt_025C_1v80, used at every corner because the flow gives it at the typical Liberty only. The run itself read 15.69 mW at tt with the 2.364 mW of the 40% flow, so CI's run of this design will give the row's own figure, about 15.76 mW.
+The logic and flow rows have no process corner and are judged at tt. In the same flow the setup slack at the fast corner is 2.746 ns and the hold slack at the slow corner 0.183 ns. CI's own `flow` bench gave the same figures. The power row's figures are the run's check run with the logic's 2.430 mW of the flow at tt_025C_1v80, used at every corner because the flow gives it at the typical Liberty only.
 
 ### Design rows
 
@@ -223,27 +223,28 @@ These rows hold the budget lines of the architecture that the specification's ro
 
 | Row | Limit | tt | ss_hot | ff_cold | Status | Run |
 |---|---|---|---|---|---|---|
-| Random jitter from the noise budget, replica included, hunting not (ps) | at most 12 ps | 9.48 | 9.98 | 9.79 | met | Estimate, noise budget of the `model` bench |
-| Bias chain line (ps) | at most 3 ps | **4.15** | **4.05** | **4.31** | unmet, `almquad:spec:bias_chain_jitter` | Estimate, same run |
-| Replica bias line (ps) | at most 2 ps | **5.69** | **5.86** | **6.57** | unmet, `almquad:spec:replica_jitter` | Estimate, same run |
-| Ring line (ps) | at most 5 ps | **6.12** | **6.77** | **5.56** | unmet, `almquad:spec:ring_jitter` | Estimate, same run |
-| Crossover off its 2.0 MHz design value, worst of N (%) | at most 15% | 3.11 | 6.89 | 9.38 | met | Model's block fits |
-| Crossover spread over N (%) | at most 20% | 0.50 | 9.11 | 5.53 | met | Model's block fits |
+| Random jitter from the noise budget, replica included, hunting not (ps) | at most 12 ps | 9.37 | 9.91 | 9.64 | met | Estimate, noise budget of the `model` bench |
+| Bias chain line (ps) | at most 3 ps | **4.14** | **4.00** | **4.30** | unmet, `almquad:spec:bias_chain_jitter` | Estimate, same run |
+| Replica bias line (ps) | at most 2 ps | **5.66** | **5.77** | **6.56** | unmet, `almquad:spec:replica_jitter` | Estimate, same run |
+| Ring line (ps) | at most 5 ps | **5.99** | **6.78** | **5.32** | unmet, `almquad:spec:ring_jitter` | Estimate, same run |
+| Crossover off its 2.0 MHz design value, worst of N (%) | at most 15% | 2.75 | 6.65 | 9.21 | met | Model's block fits |
+| Crossover spread over N (%) | at most 20% | 0.39 | 8.85 | 5.53 | met | Model's block fits |
 | Pump gain from `icp_ref`, one ratio in every mode | 2.5 to 3.06 | 2.737 | 2.745 | 2.730 | met | Schematic, `cp_pump` deck |
 | Divider release spread over eight reference phases (ps) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | met | Schematic, `div` deck |
 | `vprop` off `vprop_ref` after a hold with the reference stopped (mV) | at most 5 mV | 0.55 | 0.67 | 0.34 | met | Schematic, `hold` bench |
 | `en` to the ring tails at 90% with the reference dead (µs) | at most 5 µs | 1.72 | 1.99 | 1.47 | met | Schematic, `hold` bench |
 | Trim room, 50% to the nearer end of the output buffer's range at 1.2 GHz (%) | at least 3.1% | 8.50 | 10.65 | 6.60 | met | Schematic, `out_buffer` deck |
-| Untrimmed duty sigma at 1.2 GHz over 10 mismatch samples (%, stretch) | at most 0.87% | 0.66 | **1.20** | 0.61 | stretch missed | Extracted core, `duty` bench |
+| Untrimmed duty sigma at 1.2 GHz over 10 mismatch samples (%, stretch) | at most 0.87% | 0.65 | **1.17** | 0.61 | stretch missed | Extracted core, `duty` bench |
 | One cycle's duty outside the settled duties through trim steps at 1.2 GHz (%) | at most 0.97% | 0.03 | 0.15 | 0.19 | met | Schematic, `out_buffer_step` deck |
-| Hunting, rms over the last 40 cycles (ps) | at most 3 ps | 1.62 | 2.00 | 1.69 | met | Settling run |
-| Sampler decision values over the last 20 cycles | at least 2 | 2 | 2 | 2 | met | Settling run |
+| Hunting, rms over the last 40 cycles (ps) | at most 3 ps | 1.43 | 2.44 | 1.97 | met | Settling run |
+| Sampler decision values over the last 20 cycles | at least 2 | **1** | 2 | 2 | unmet, `almquad:spec:settle_decisions` | Settling run |
 | Feedback periods whose ring-cycle count is not 12 | 0 | 0 | 0 | 0 | met | Check run |
-| Share of the 200 ps start lag removed by the tenth edge (%) | at least 50% | 81.0 | 101.9 | 71.8 | met | Check run |
+| Share of the 200 ps start lag removed by the tenth edge (%) | at least 50% | 79.4 | 96.6 | 69.4 | met | Check run |
 | First sampler decision with the feedback late | 0 (late) | 0 | 0 | 0 | met | Check run |
-| Drift margin against the lock window, codes 64 to 959 (%) | at least 1% | 3.44 | 2.05 | 2.10 | met | Extracted core, `ring` bench |
-| Highest ring frequency inside the lock window, band 31 at code 959 (MHz) | at least 600 MHz | 810.95 | 696.59 | 955.44 | met | Extracted core, `ring` bench |
+| Drift margin against the lock window, codes 64 to 959 (%) | at least 1% | 3.48 | 2.13 | 2.02 | met | Extracted core, `ring` bench |
+| Highest ring frequency inside the lock window, band 31 at code 959 (MHz) | at least 600 MHz | 811.37 | 696.69 | 955.97 | met | Extracted core, `ring` bench |
 | Replica load headroom at band 31, code 1023 (mV) | at least 0 mV | 71.7 | 57.3 | 107.5 | met | Extracted core, `ring` bench |
+| Least phase margin of the replica bias loop, bands 0 to 4, 16 and 31 (°) | at least 45° | 59.70 | 61.89 | 57.82 | met | Extracted core, `replica_loop` bench (`signoff/replica_loop.toml`, which also runs the slow-cold corners, see Drawn quadrature core) |
 | Worst `int_dac` boundary kick, K_f taken as 1 (ps) | at most 5 ps | 2.93 | 3.45 | 3.50 | met | Schematic, `int_dac_step` bench |
 | Logic bench failures by group: cold start, mode change, reference, band edge, calibration error, duty, drift | 0 each | 0 each | | | met | Model with the real RTL, `logic` bench |
 | Logic bench failures of the loss-of-lock group | 0 | **112** | | | unmet, `almquad:spec:logic_loss_of_lock` | Model with the real RTL, `logic` bench |
@@ -252,37 +253,38 @@ Other bench figures of the same run, with no row of their own:
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Pole of the response to a proportional step at band 16 (MHz, 10 MHz planned) | 10.76 | **8.75** | 13.55 | Extracted core, `ring` bench (listed as `replica-pole-ss-hot`) |
-| Same at band 31 and code 1023 (MHz) | 15.20 | 10.28 | 20.04 | Extracted core, `ring` bench |
+| Pole of the response to a proportional step at band 16 (MHz, 10 MHz planned) | 11.27 | **9.16** | 14.18 | Extracted core, `ring` bench (listed as `replica-pole-ss-hot`) |
+| Same at band 31 and code 1023 (MHz) | 16.29 | 11.53 | 21.47 | Extracted core, `ring` bench |
 | K_f (d ln f / d ln I at band 16) | 0.81 | 0.77 | 0.91 | Extracted core, `ring` bench |
-| Ring drift at the lock codes, -40 to 125 °C and 1.71 to 1.89 V (%) | 1.81 | 3.91 | 3.36 | Extracted core, `ring` bench |
-| Lock band and integral code for 600 MHz | 20, 542 | 27, 542 | 15, 593 | Extracted core, `ring` bench |
-| Crossover at N = 8, 10, 12 (MHz) | 1.945, 1.938, 1.947 | 1.959, 2.066, 2.138 | 2.188, 2.107, 2.073 | Model's block fits |
-| K_f at N = 8, 10, 12 | 0.713, 0.706, 0.704 | 0.710, 0.738, 0.742 | 0.805, 0.771, 0.755 | Model's block fits |
-| Linear loop at the worst cases, bandwidth (MHz) and peaking (dB) | 3.65, 1.28 | 4.15, 1.60 | 4.01, 1.14 | Model's block fits |
-| Random jitter with the integral code held (ps) | 10.05 | 9.52 | 11.11 | Estimate, model |
-| Integral step reaches 1/64 LSB at compared edge (hunting window opens at 110) | 148 | 98 | 78 | Settling run (listed as `loop-hunting-window`) |
-| Check run start band and code | 20, 543 | 27, 540 | 16, 425 | Check run |
+| Ring drift at the lock codes, -40 to 125 °C and 1.71 to 1.89 V (%) | 1.77 | 3.84 | 3.43 | Extracted core, `ring` bench |
+| Lock band and integral code for 600 MHz | 20, 542 | 27, 540 | 15, 595 | Extracted core, `ring` bench |
+| Crossover at N = 8, 10, 12 (MHz) | 1.945, 1.949, 1.953 | 1.960, 2.072, 2.133 | 2.184, 2.103, 2.070 | Model's block fits |
+| K_f at N = 8, 10, 12 | 0.713, 0.710, 0.706 | 0.710, 0.740, 0.740 | 0.804, 0.769, 0.754 | Model's block fits |
+| Linear loop at the worst cases, bandwidth (MHz) and peaking (dB) | 3.61, 1.26 | 4.10, 1.50 | 3.95, 1.13 | Model's block fits |
+| Random jitter with the integral code held (ps) | 9.94 | 9.56 | 11.03 | Estimate, model |
+| Integral step reaches 1/64 LSB at compared edge (hunting window opens at 110) | after 150 | 109 | 64 | Settling run (listed as `loop-hunting-window`) |
+| Check run start band and code | 20, 543 | 27, 539 | 16, 425 | Check run |
 | Analog top's supply power in the check run (mW) | 13.33 | 12.74 | 14.71 | Check run |
 | `int_dac` dither error, worst pair (LSB) | -1.02 | -0.41 | -0.49 | Schematic, `int_dac_step` bench |
 | Lock drops after lock, drift runs' drops and rail cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | Model |
 
-`iband_ref` takes a share of the constant-gm core's current beside the mix, which makes the band current rise 15 to 20% from -40 to 125 °C and flattens the ring at fixed codes, and raises it by 11 to 15%, so 600 MHz locks in band 15 to 27 at the corners and in bands 13 and 30 at the crossings, below the top band everywhere (doc/notes/ring-range-window.md). The top band reaches 704.18 MHz at ss_hot.
+`iband_ref` takes a share of the constant-gm core's current beside the mix, which makes the band current rise 15 to 20% from -40 to 125 °C and flattens the ring at fixed codes, and raises it by 11 to 15%, so 600 MHz locks in band 15 to 27 at the corners and in bands 13 and 30 at the crossings, below the top band everywhere (doc/notes/ring-range-window.md). The top band reaches 704.28 MHz at ss_hot.
 
 ### Crossings
 
-The specification's ranges also allow slow process at -40 °C and fast process at 125 °C. We run the benches there once, outside CI, through `crossings/almquad.toml` (note "Crossing runs"). The loop, model and duty benches and the `out_buffer` decks come from `signoff sim` runs of 7380705, this design. The other benches come from `signoff sim` runs of 32b9942, whose blocks are those of this design but the output buffer, which none of them simulates.
+The specification's ranges also allow slow process at -40 °C and fast process at 125 °C. We run the benches there once, outside CI, through `crossings/almquad.toml` (note "Crossing runs"). The ring and quadrature benches come from `signoff sim` runs of 64ca38e, this design. The loop, model and duty benches and the `out_buffer` decks come from runs of 7380705, and the other benches from runs of 32b9942. Both differ from this design in the replica bias's compensation, and 32b9942 in the output buffer too, which none of its benches simulates.
 
 | Row or figure | Limit | `ss_cold_low` (ss, 1.71 V, -40 °C, low R and C) | `ff_hot_high` (ff, 1.71 V, 125 °C, high R and C) | Run |
 |---|---|---|---|---|
-| Lowest and highest ring frequency (MHz) | at most 400, at least 600 | 293.22, 951.79 | 172.18, 681.05 | Extracted core, `ring` bench, 32b9942 |
-| Smallest band overlap (%) | at least 5% | 8.11 | 12.79 | Extracted core, `ring` bench, 32b9942 |
-| Highest ring frequency inside the lock window (MHz) | at least 600 | 943.64 | 672.9 | Extracted core, `ring` bench, 32b9942 |
-| Lock band and code for 600 MHz | | 13, 453 | 30, 480 | Extracted core, `ring` bench, 32b9942 |
-| Drift margin (%) | at least 1% | 1.753 | 4.689 | Extracted core, `ring` bench, 32b9942 |
-| Replica load headroom (mV) | at least 0 | 167.7 | 31.1 | Extracted core, `ring` bench, 32b9942 |
-| Proportional-step pole at band 16 (MHz) | 10 MHz planned | 14.18 | **7.98** (`replica-pole-ss-hot`) | Extracted core, `ring` bench, 32b9942 |
-| Quadrature error, worst of 20 samples (°) | at most 3° | 0.765 | 0.329 | Extracted core, `quadrature` bench, 32b9942 |
+| Lowest and highest ring frequency (MHz) | at most 400, at least 600 | 292.78, 952.26 | 172.18, 681.21 | Extracted core, `ring` bench, 64ca38e |
+| Smallest band overlap (%) | at least 5% | 8.27 | 12.79 | Extracted core, `ring` bench, 64ca38e |
+| Highest ring frequency inside the lock window (MHz) | at least 600 | 944.12 | 673.08 | Extracted core, `ring` bench, 64ca38e |
+| Lock band and code for 600 MHz | | 13, 454 | 30, 478 | Extracted core, `ring` bench, 64ca38e |
+| Drift margin (%) | at least 1% | 1.73 | 4.69 | Extracted core, `ring` bench, 64ca38e |
+| Replica load headroom (mV) | at least 0 | 167.7 | 31.1 | Extracted core, `ring` bench, 64ca38e |
+| Proportional-step pole at band 16 (MHz) | 10 MHz planned | 14.85 | **8.35** (`replica-pole-ss-hot`) | Extracted core, `ring` bench, 64ca38e |
+| Quadrature error, worst of 20 samples (°) | at most 3° | 0.792 | 0.305 | Extracted core, `quadrature` bench, 64ca38e |
+| Least phase margin of the replica bias loop (°) | at least 45° | 56.62 | not run | Extracted core, `replica_loop` bench, CI run of 64ca38e |
 | `vprop` off `vprop_ref` after a hold, `en` to the tails at 90% | at most 5 mV, at most 5 µs | 3.30 mV, 2.90 µs | 0.36 mV, 1.95 µs | Schematic, `hold` bench, 32b9942 |
 | `int_dac` boundary kick (ps) | at most 5 | **5.341** | **6.041** (`crossing-int-dac-kick`) | Schematic, `int_dac_step` bench, 32b9942 |
 | Output buffer duty at codes 0, 15 and 31 (%) | | 43.64, 49.98, 56.25 | 32.78, 51.25, 72.65 | Schematic, `out_buffer` deck, 663ec1f |
@@ -310,17 +312,17 @@ The buffer's converter couples each doubler output through a 170 fF MIM cap into
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Duty after trim, 10 samples, 0.8 to 1.2 GHz (%) | 49.68 to 51.32 | 49.35 to 51.16 | 49.54 to 50.76 | Extracted core, `duty` bench |
-| Duty at mid-code, same samples (%) | 48.75 to 51.26 | 49.65 to **53.96** | **48.41** to 50.76 | Extracted core, `duty` bench |
-| Untrimmed duty sigma at 1.2 GHz over the 10 samples (%) | 0.66 | **1.20** | 0.61 | Extracted core, `duty` bench (stretch row `duty_untrimmed_sigma`, at most 0.87) |
+| Duty after trim, 10 samples, 0.8 to 1.2 GHz (%) | 49.68 to 50.60 | 49.31 to 51.20 | 49.54 to 50.77 | Extracted core, `duty` bench |
+| Duty at mid-code, same samples (%) | 48.76 to 51.25 | 49.68 to **53.93** | **48.45** to 50.80 | Extracted core, `duty` bench |
+| Untrimmed duty sigma at 1.2 GHz over the 10 samples (%) | 0.65 | **1.17** | 0.61 | Extracted core, `duty` bench (stretch row `duty_untrimmed_sigma`, at most 0.87) |
 | Output buffer duty at codes 0, 15 and 31 (%) | 41.50, 50.21, 59.37 | 39.35, 51.96, 65.38 | 43.40, 49.89, 56.63 | Schematic, `out_buffer` deck |
 | Trim room about 50% at 1.2 GHz (%) | 8.50 | 10.65 | 6.60 | Schematic, `out_buffer` deck |
-| Room needed: four sigma, 1.7% for 3° of quadrature error and 1.4% for 25 mV of comparator offset (%) | 5.72 | 7.88 | 5.54 | From the sigma and the 3.1% |
+| Room needed: four sigma, 1.7% for 3° of quadrature error and 1.4% for 25 mV of comparator offset (%) | 5.72 | 7.79 | 5.53 | From the sigma and the 3.1% |
 | `out_buffer` power into 200 fF at 1.2 GHz (mW) | 2.45 | 2.18 | 3.00 | Schematic, `out_buffer` deck |
 
-These figures come from the sign-off run of 663ec1f, the `out_buffer` deck with an ideal 400 mV drive through 1 kOhm.
+The `duty` bench's figures come from CI's run of 64ca38e, and the `out_buffer` deck's from the sign-off run of 663ec1f, with an ideal 400 mV drive through 1 kOhm.
 
-Every sample trims into 48.5 to 51.5% at every corner (row `duty_trimmed`, 49.35 to 51.32% in all), and no chop-state code rails. The room holds four sigma of the bench's spread plus the 3.1% at every corner, with least to spare at ff_cold (1.06%), and the bench's spread already carries the ring's quadrature mismatch, which the 1.7% counts again. The tt sample at 51.32% reads its duty as high only above about 52.2% in chop state 0 and 50.9% in chop state 1, so the chop leaves part of the comparator's error there. The stretch rows miss at ss_hot, where the untrimmed duty reaches 53.96% and its sigma 1.20%, and `duty_untrimmed` also misses at ff_cold (48.41%). The planted fault `tests/faults/out_buffer_steer_on_bit.patch` gives each steering nfet the unit's bit where its inverse belongs, so the difference of the two inputs' currents no longer follows the code, and the trim room row then fails (-5.06 to -2.78% in the fault check of the sign-off run of 663ec1f). At the crossings the duty bench trims the nominal sample into 48.75 to 50.92% (see Crossings).
+Every sample trims into 48.5 to 51.5% at every corner (row `duty_trimmed`, 49.31 to 51.20% in all), and no chop-state code rails. The room holds four sigma of the bench's spread plus the 3.1% at every corner, with least to spare at ff_cold (1.07%), and the bench's spread already carries the ring's quadrature mismatch, which the 1.7% counts again. In the sign-off run of 663ec1f a tt sample that trimmed to 51.32% read its duty as high only above about 52.2% in chop state 0 and 50.9% in chop state 1, so the chop left part of the comparator's error there. The stretch rows miss at ss_hot, where the untrimmed duty reaches 53.93% and its sigma 1.17%, and `duty_untrimmed` also misses at ff_cold (48.45%). The planted fault `tests/faults/out_buffer_steer_on_bit.patch` gives each steering nfet the unit's bit where its inverse belongs, so the difference of the two inputs' currents no longer follows the code, and the trim room row then fails (-5.06 to -2.78% in the fault check of the sign-off run of 663ec1f). At the crossings the duty bench trims the nominal sample into 48.75 to 50.92% (see Crossings).
 
 The trim code reaches the buffer through kit buffers while the loop tracks, so `benches/out_buffer_step.sp` steps it on a running 1.2 GHz clock with its bits 0 to 100 ps apart, at eight phases of the step, and measures every cycle's duty. Its first run found one cycle 9.14% outside the settled duties on an 8-unit step, because an off unit's node fell to ground and the unit's turn-on kicked the shared bias (R13). The units now steer their current into a held node while off, and each bit drives a matching charge on the other diode, so the worst cycle lies 0.03, 0.15 and 0.19% outside at tt, ss_hot and ff_cold with the lvt converter (row `trim_step_excursion`, schematic, sign-off run of 663ec1f; note "Trim steps on a running clock"). The coupling caps start from the operating point, not the running one, so the decks and the duty bench wait about 10 ns for the inputs to settle before they measure.
 
@@ -333,16 +335,31 @@ The trim code reaches the buffer through kit buffers while the loop tracks, so `
 | Area, bounding box (µm²) | 61176 | | | `signoff run signoff/quad_core.toml` |
 | DRC errors, Magic and KLayout decks | 0 | | | Same run |
 | LVS | match, 164 devices and 14 ports | | | Same run |
-| Extracted wiring capacitance (fF, C only) | 2752.4 in 669 capacitors, 71.2 to 76.0 on each ring node (about 10 estimated on the schematic) | | | Same run, and `make layout` of this layout on 0e4459c for the ring nodes (doc/notes/layout-ring-wire-load.md) |
-| Capacitance difference of an I node and its Q twin (fF, limit 2.4) | 0.368 (in against qn; ip against qp 0.280) | | | `core_symmetry` bench, `signoff run signoff/quad_core.toml` on 7689d76 |
-| Quadrature error at 600 MHz, worst of 20 samples (°, limit 3) | 0.54 | 0.41 | 0.67 | Extracted core, `quadrature` bench |
-| Quadrature error, mean of the same samples (°) | 0.229 | 0.151 | 0.315 | Extracted core, `quadrature` bench |
+| Extracted wiring capacitance (fF, C only) | 2732.7 in 669 capacitors, 71.2 to 76.0 on each ring node (about 10 estimated on the schematic) | | | `make layout` of 64ca38e (doc/notes/layout-ring-wire-load.md) |
+| Capacitance difference of an I node and its Q twin (fF, limit 2.4) | 0.368 (in against qn; ip against qp 0.280) | | | `core_symmetry` bench, `signoff run signoff/quad_core.toml` on 7689d76, and 0.368 in CI's run of 64ca38e |
+| Quadrature error at 600 MHz, worst of 20 samples (°, limit 3) | 0.48 | 0.43 | 0.71 | Extracted core, `quadrature` bench |
+| Quadrature error, mean of the same samples (°) | 0.228 | 0.160 | 0.320 | Extracted core, `quadrature` bench |
 | Phase of stages 1 to 2 at band 16 (°) | 45.09 | 45.07 | 45.15 | Extracted core, `ring` bench |
 | Ring frequency against the schematic, band 0 and band 31 | 0.73 to 0.75 | 0.73 to 0.75 | 0.73 to 0.75 | Extracted core against the schematic CI run before the layout |
 
 The ring runs at 0.73 to 0.75 of its schematic, inside the 0.45 to 0.8 that the architecture plans for. `Iu` was not set again: the band current's new level and temperature law put 600 MHz below the top band at every corner and crossing, and the gain by ratios holds the crossover within 9.4% of its design value on the extracted ring. The taps' level-shift followers are W = 4 µm, because at ss, -40 °C and 1.71 V followers of W = 1 µm crushed the pair's tail and the divider tap stopped toggling (doc/notes/tap-slow-cold-follower.md); the I tap and its three dummies changed together.
 
 The `quadrature` bench (`benches/quadrature.sp`) runs the extracted core alone at 600 MHz, with the ring's band current found by a short search, and prints `error_deg`, the magnitude of Q less I less 90° at the doubler inputs, averaged over three cycles, and the phase between each pair of stages. It takes 1.4 to 2.5 CPU seconds a sample. The `core_symmetry` bench (`benches/core_symmetry.py`) reads the extracted netlist and prints the capacitance difference between each I node and its Q twin, every capacitor counted at full value on both its nodes; the row `core_iq_symmetry` holds it to 2.4 fF, which is 0.1° of quadrature at the measured 0.040°/fF. It reads 0.368 fF on this layout, and the planted fault `tests/faults/layout_qn_stub.patch`, which lets the qn channel track run on 100 µm past its last drop, fails it at 7.878 fF (`signoff run signoff/quad_core.toml` on 7689d76).
+
+### Replica bias loop
+
+The replica bias holds the ring's swing at `Vsw` through an OTA that drives `vbp`, the gate of the replica load and of the eight ring loads. Its 26 x 26 µm cap_mim_m3_1 sits across the replica load, from `vbp` to `rep`, so the loop crosses unity at the OTA's transconductance over this capacitor in every band, while the load's gain from `vbp` to `rep` rises several times toward band 0. A capacitor from `vbp` to the supply let the loop oscillate in the lowest bands at slow process and -40 °C (note "Replica loop oscillating in the low bands").
+
+The `replica_loop` bench (`benches/replica_loop.py`) breaks the loop at the OTA's replica-side gate, where every path around it passes, on the ring bench's bias chain and the extracted core, and takes the loop gain by Middlebrook's double injection from 100 kHz to 3 GHz in bands 0 to 4 at code 0, band 16 at code 512 and band 31 at code 1023. `signoff/replica_loop.toml` runs it at the sign-off corners and at ss, -40 °C, low R and C at both ends of the supply, and its project row `replica_phase_margin` asks 45° at every one. The least margin falls in band 0 at code 0 everywhere. Figures from CI's run of 64ca38e:
+
+| Figure | tt | ss_hot | ff_cold | ss, -40 °C, 1.71 V | ss, -40 °C, 1.89 V |
+|---|---|---|---|---|---|
+| Least phase margin (°, at least 45) | 59.70 | 61.89 | 57.82 | 56.62 | 54.57 |
+| Unity gain at that point (MHz) | 34.4 | 25.4 | 45.8 | 42.4 | 51.2 |
+| Unity gain over the seven points (MHz) | 28.0 to 34.4 | 16.9 to 25.4 | 41.2 to 45.8 | 29.3 to 42.4 | 41.6 to 51.2 |
+| Least gain margin (dB) | 20.6 | 21.1 | 20.1 | 19.5 | 18.5 |
+
+Six mismatch samples at each slow-cold supply read 54.02 to 55.00° at 1.89 V and 56.26 to 56.76° at 1.71 V (`signoff sim --samples 6` on 64ca38e's core, four of the six at 1.71 V, since two ran out of time on a loaded machine). A 400 ns free-running transient at ss, -40 °C, low R and C leaves 0.07 to 0.16 mV of ripple on `vbp` in bands 0 to 4 at both supplies. The bench takes 0.34 to 0.57 CPU minutes a corner.
 
 ### Logic bench and flow
 
@@ -377,9 +394,9 @@ The analog top is measured on transistors in the loop bench's check run at 1.2 G
 | PFD, pump, sampler, duty detector | 0.6 | not measured alone | | | |
 | Analog top | 10.4 | 13.33 | 12.74 | 14.71 | Check run |
 | Logic at 50 MHz in lock | 0.5 | **2.430** | 2.430 | 2.430 | `make flow` of 7380705 (`flow/logic_power.txt`) |
-| Whole IP | 16 (specification, at tt) | 15.76 | about 15.17 | about 17.14 | Sum of the two (tt from CI's run of 7380705) |
+| Whole IP | 16 (specification, at tt) | 15.76 | about 15.17 | about 17.14 | Sum of the two |
 
-The IP meets the power row at tt with 0.24 mW to spare (15.76 mW in CI's run of 7380705, with the 2.430 mW of the 38% flow). The ss_hot and ff_cold sums add that logic power to the release-check run's analog top, which read 15.69 mW at tt with the 2.364 mW of the 40% flow. The row is judged at tt alone, and ff_cold lies over 16 mW. The lvt inverters of the buffer's converter draw 0.40 mW more at tt than the regular-Vt ones did (2.45 against 2.05 mW in the `out_buffer` deck), which is most of the analog top's rise from 12.85 mW in the CI run on 7aef642. The logic is 4.9 times its budget line, because its 3266 cells clock every register on every edge, and the clock trees and the registers' internal power make nearly all of it. At 38% utilisation the clock tree spans a larger core, which added 0.066 mW against the 40% placement of the same logic. Clock gating of the registers that hold in lock is not done yet (note "Logic power from the flow against its budget line").
+The IP meets the power row at tt with 0.24 mW to spare (15.76 mW, with the 2.430 mW of the 38% flow). The ss_hot and ff_cold sums add that logic power to the same run's analog top. The row is judged at tt alone, and ff_cold lies over 16 mW. The lvt inverters of the buffer's converter draw 0.40 mW more at tt than the regular-Vt ones did (2.45 against 2.05 mW in the `out_buffer` deck), which is most of the analog top's rise from 12.85 mW in the CI run on 7aef642. The logic is 4.9 times its budget line, because its 3266 cells clock every register on every edge, and the clock trees and the registers' internal power make nearly all of it. At 38% utilisation the clock tree spans a larger core, which added 0.066 mW against the 40% placement of the same logic. Clock gating of the registers that hold in lock is not done yet (note "Logic power from the flow against its budget line").
 
 ### Noise
 
@@ -387,16 +404,16 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 | Line (ps rms, 10 kHz to 25 MHz) | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Ring (thermal and flicker of the cells) | 5 | **6.12** | **6.77** | **5.56** |
-| Replica bias (`vbp` noise on all eight loads) | 2 | **5.69** | **5.86** | **6.57** |
-| Bias chain shared by the tails | 3 | **4.15** | **4.05** | **4.31** |
-| Proportional path | 2 | 1.23 | 1.25 | 1.29 |
+| Ring (thermal and flicker of the cells) | 5 | **5.99** | **6.78** | **5.32** |
+| Replica bias (`vbp` noise on all eight loads) | 2 | **5.66** | **5.77** | **6.56** |
+| Bias chain shared by the tails | 3 | **4.14** | **4.00** | **4.30** |
+| Proportional path | 2 | 1.22 | 1.24 | 1.28 |
 | Integral DAC sigma-delta | 1.5 | 1.10 | 1.17 | 1.22 |
 | Dividers, PFD, sampler | 2 | 0.10 | 0.17 | 0.08 |
-| Linear sum | 12 | 9.48 | 9.98 | 9.79 |
-| Model with the integral path live, hunting and sigma-delta included | 12 | 8.90 | 9.05 | 9.26 |
+| Linear sum | 12 | 9.37 | 9.91 | 9.64 |
+| Model with the integral path live, hunting and sigma-delta included | 12 | 8.79 | 9.07 | 9.11 |
 
-These are the model bench's figures in the CI run on 7aef642, on the extracted core (estimate), and the sign-off run of 663ec1f printed the same ring, replica, bias chain and total lines. The V-to-I's degenerated followers put their own thermal noise into `vbn` in full, so the bias chain line rose from 3.15 to 3.57 ps to 4.05 to 4.31 ps when the gain was set by ratios; the vbn diode and the V-to-I's vprop-side sink lead it, and `bias_gen` as a whole gives under 1 ps (doc/notes/bias-chain-jitter.md). The higher crossover lowered the ring and replica lines. The ring line is thermal noise of the ring's tails at a figure of merit of 148.5 to 149.1 dB, and 5 ps at ss_hot would take 1.83 times the ring current, past the power row (doc/notes/ring-jitter.md). The live figure is lower than the linear sum because the integral path removes flicker below about 100 kHz that the proportional path alone leaves. The replica line is out of reach within the power row, since it is thermal noise of the replica's own tail and load and 2 ps would take about 16 to 22 mA (doc/notes/replica-noise.md).
+These are the model bench's figures in CI's run of 64ca38e, on the extracted core (estimate). Against the CI run on 7aef642, before the replica's Miller capacitor, the ring line moved by -0.24 to +0.01 ps and the replica line by under 0.1 ps. The V-to-I's degenerated followers put their own thermal noise into `vbn` in full, so the bias chain line rose from 3.15 to 3.57 ps to 4.05 to 4.31 ps when the gain was set by ratios; the vbn diode and the V-to-I's vprop-side sink lead it, and `bias_gen` as a whole gives under 1 ps (doc/notes/bias-chain-jitter.md). The higher crossover lowered the ring and replica lines. The ring line is thermal noise of the ring's tails at a figure of merit of 148.5 to 149.1 dB, and 5 ps at ss_hot would take 1.83 times the ring current, past the power row (doc/notes/ring-jitter.md). The live figure is lower than the linear sum because the integral path removes flicker below about 100 kHz that the proportional path alone leaves. The replica line is out of reach within the power row, since it is thermal noise of the replica's own tail and load and 2 ps would take about 16 to 22 mA (doc/notes/replica-noise.md).
 
 ### Blocks at tt
 
@@ -444,7 +461,7 @@ The drawn quadrature core, from the GDS that `make layout` built in the CI run o
 
 ## Verification
 
-The `signoff` command runs every bench of `signoff/almquad.toml` at tt, ss_hot and ff_cold and judges it against the locked limits in `signoff/almquad.limits.toml`. `signoff/quad_core.toml` judges the drawn core alone, with DRC, LVS and its extracted netlist.
+The `signoff` command runs every bench of `signoff/almquad.toml` at tt, ss_hot and ff_cold and judges it against the locked limits in `signoff/almquad.limits.toml`. `signoff/quad_core.toml` judges the drawn core alone, with DRC, LVS and its extracted netlist, and `signoff/replica_loop.toml` the replica bias loop's phase margin at the sign-off corners and at slow process and -40 °C.
 
 ### Model and logic bench
 
@@ -494,7 +511,7 @@ In the sign-off run of 663ec1f the settling run locks at every corner with 8.33 
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
-CPU of CI's own run of this design on a clean clone (`.ci/run` on 7aef642, 8 cores, nothing else running, one ngspice thread a run): 192.4 CPU minutes for `signoff run signoff/almquad.toml` and 3.6 for `signoff run signoff/quad_core.toml`, 196.0 in all, and about 52 wall minutes. By bench, at tt, ss_hot and ff_cold: `loop` 19.5, 18.4 and 26.7; `model` 7.4, 7.2 and 8.1 (the noise budget's sources included), and about as much again for the pump fault's rerun of the model bench at every corner, which CI's fault check makes for the `crossover` row; `ring` 4.7, 4.2 and 5.7; `int_dac_step` 2.4, 2.3 and 2.9; `hold` 0.9, 0.9 and 1.0; `duty` 38.4 for its 30 runs; `flow` 4.4; `logic` 0.2. The same work printed 209.6 on 0e4459c an hour earlier, so the run sits within the 200 minutes by a margin smaller than the machine's load moves it (doc/notes/ci-cpu-over-budget.md). Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall time alone.
+CPU of CI's own run of an earlier design on a clean clone (`.ci/run` on 7aef642, 8 cores, nothing else running, one ngspice thread a run): 192.4 CPU minutes for `signoff run signoff/almquad.toml` and 3.6 for `signoff run signoff/quad_core.toml`, 196.0 in all, and about 52 wall minutes. By bench, at tt, ss_hot and ff_cold: `loop` 19.5, 18.4 and 26.7; `model` 7.4, 7.2 and 8.1 (the noise budget's sources included), and about as much again for the pump fault's rerun of the model bench at every corner, which CI's fault check makes for the `crossover` row; `ring` 4.7, 4.2 and 5.7; `int_dac_step` 2.4, 2.3 and 2.9; `hold` 0.9, 0.9 and 1.0; `duty` 38.4 for its 30 runs; `flow` 4.4; `logic` 0.2. The same work printed 209.6 on 0e4459c an hour earlier, so the run sits within the 200 minutes by a margin smaller than the machine's load moves it (doc/notes/ci-cpu-over-budget.md). Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall time alone. `signoff run signoff/replica_loop.toml` took 2.6 CPU minutes in CI's run of 64ca38e. That run read 2.0 to 2.8 times the figures above for benches whose circuits it did not change (`int_dac_step` 6.8, 6.1 and 8.1, `hold` 2.5 to 2.6, `flow` 8.6), on a machine that ran slower under full load, so its totals do not compare with these.
 
 ## Open items
 
@@ -502,7 +519,8 @@ CPU of CI's own run of this design on a clean clone (`.ci/run` on 7aef642, 8 cor
 
 - The logic bench's 15% frequency step (112 failed checks), the floor for logic clocked by the reference and the feedback clock after three recorded attempts.
 - The ring, replica and bias chain lines of the noise budget, over their lines while the total meets 12 ps.
-- The proportional-step pole under 10 MHz at ss_hot (8.75 MHz) and at the fast-hot crossing (7.98 MHz).
+- The proportional-step pole under 10 MHz at ss_hot (9.16 MHz) and at the fast-hot crossing (8.35 MHz).
+- The settling run's decision values at tt: one value over its last 20 cycles, because the integral step's one-sided runs there outlast the window.
 - At the slow-cold crossing: the crossover (21.66%), the step comparison (29.37%), the hunting (8.42 ps, one decision value) and `bias_gen`'s CTAT follower in triode. At both crossings, the `int_dac` kick (5.341 and 6.041 ps).
 - The integral corner at 0.153 to 0.159 of the crossover at tt and at ss_hot for N = 8, against 0.15 planned.
 - Model limits: one K_f for bands and paths, unmodelled PFD and sampler effects, and a planted timing fault in the integral path that the step comparison does not catch.

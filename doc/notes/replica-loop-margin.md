@@ -6,7 +6,7 @@ At ss, -40 °C, low R and C, the replica bias loop oscillated in the lowest band
 
 The load's small-signal gain from `vbp` to `rep` is its gate transconductance over its channel conductance, and it rises several times as the band current falls, because the load then sits near the edge of triode. With the 1.8 pF compensation from `vbp` to `vdd`, the loop's unity-gain frequency therefore rose from about 30 MHz in the top band to 80 to 140 MHz in band 0, past the OTA's mirror pole (about 65 MHz) and the pole of `rep` (about 110 MHz at band 0). The ringing note had checked the compensation at tt and ff_cold only. The ring bench reads frequencies over a few tens of ns from the operating point, before the oscillation has grown, so no bench saw it.
 
-The `replica_loop` bench breaks the loop at the OTA's replica-side gate, where every path around it passes, and takes the loop gain by Middlebrook's double injection over bands 0 to 4 at code 0, band 16 and band 31. On the previous design it read (extracted core, `signoff run signoff/replica_loop.toml`):
+The `replica_loop` bench breaks the loop at the OTA's replica-side gate, where every path around it passes, and takes the loop gain by Middlebrook's double injection over bands 0 to 4 at code 0, band 16 and band 31. On the previous design it read (extracted core, `signoff run signoff/replica_loop.toml` on 0bd0ab8):
 
 | Corner | Least phase margin, band 0 code 0 | Unity gain | Gain margin |
 |---|---|---|---|
@@ -32,4 +32,6 @@ The compensation capacitor now sits across the replica load, from `vbp` to `rep`
 
 The step pole rose a little with every Miller size, because a step of tail current moves `rep`, and the capacitor carries part of that straight to `vbp` in the direction that the loop then completes. The layout script draws the 26 x 26 µm capacitor with its top plate on `vbp` and its bottom plate on `rep`, in the place of the old one.
 
-On the drawn core (`signoff run signoff/replica_loop.toml`), the least phase margin is now 59.70°, 61.90° and 57.82° at tt, ss_hot and ff_cold and 56.62° and 54.57° at ss, -40 °C, 1.71 and 1.89 V, all in band 0 at code 0, with 18.5 to 21.1 dB of gain margin and unity gain at 17 to 51 MHz over every band. Six mismatch samples at each slow-cold supply read 56.26 to 56.76° (four of six at 1.71 V, where two samples ran out of time on a loaded machine) and 54.02 to 55.00° (`signoff sim --samples 6`). The same 400 ns transient on the new core leaves 0.07 to 0.16 mV of `vbp` ripple over the last 40 ns in bands 0 to 4 at both supplies, with period spreads of 0.01% or less.
+On the drawn core (CI's run of 64ca38e), the least phase margin is now 59.70°, 61.89° and 57.82° at tt, ss_hot and ff_cold and 56.62° and 54.57° at ss, -40 °C, 1.71 and 1.89 V, all in band 0 at code 0, with 18.5 to 21.1 dB of gain margin and unity gain at 17 to 51 MHz over the bench's seven points. Six mismatch samples at each slow-cold supply read 56.26 to 56.76° (four of six at 1.71 V, where two samples ran out of time on a loaded machine) and 54.02 to 55.00° (`signoff sim --samples 6`). The same 400 ns transient on the new core leaves 0.07 to 0.16 mV of `vbp` ripple over the last 40 ns in bands 0 to 4 at both supplies, with period spreads of 0.01% or less.
+
+The rest of CI's run of 64ca38e held every row where it held before but one: the settling run's decision values at tt (note "One decision value in the settling run's last 20 cycles at tt"). The ring bench's step pole at band 16 rose from 8.75 to 9.16 MHz at ss_hot, the quadrature error's worst sample moved from 0.67 to 0.71°, and the noise lines moved by under 0.25 ps.
