@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from benches import model_fit  # noqa: E402
+from tools.together import WORKERS, together  # noqa: E402
 from benches.start_codes import StartCodeError, find_start_codes, ring_bench  # noqa: E402
 from tools.loop_figures import (check_figures, code_mismatch, compared_codes, compared_errors,  # noqa: E402
                                 logic_power, loop_figures, step_mismatch, tracking_cycle)
@@ -357,12 +358,13 @@ def run(name, text):
     path = os.path.join(OUT, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "-o", name + ".log", name + ".sp"], cwd=OUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    if result.returncode != 0:
-        sys.exit(f"ngspice failed on {name} with code {result.returncode}, see {OUT}/{name}.log")
+    # wait4 gives this run's own CPU time, also while the fit runs go two at a time
+    process = subprocess.Popen(["ngspice", "-b", "-o", name + ".log", name + ".sp"], cwd=OUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        sys.exit(f"ngspice failed on {name} with code {process.returncode}, see {OUT}/{name}.log")
     print(f"{name}: {cpu / 60:.3g} CPU minutes", file=sys.stderr)
     return cpu
 
@@ -461,7 +463,7 @@ def fit_run(band, int_code):
 
 def fit_oscillator(band, centre):
     codes = (max(centre - FIT_STEP, 0), min(centre + FIT_STEP, 1023))
-    points = [fit_run(band, code) for code in codes]
+    points = together([lambda code=code: fit_run(band, code) for code in codes])
     (f_a, i_a, v_a), (f_b, i_b, v_b) = points
     if not (f_b > f_a and i_b > i_a):
         sys.exit(f"fit: frequency {f_a:.6e} to {f_b:.6e} Hz and tail current {i_a:.6e} to {i_b:.6e} A "
@@ -586,12 +588,15 @@ def model_preset(name, params, band, int_code):
 
 
 def fit_model():
-    """Block fits at this corner for DIVIDE; fit_blocks raises unless every input of the model is set."""
+    """Block fits at this corner for DIVIDE; fit_blocks raises unless every input of the model is set.
+    The oscillator's fit runs go with the block runs, at the lock point that the fits search."""
     try:
-        params, fitted = model_fit.fit_blocks(os.path.join(OUT, "model_fit"), ratios=(DIVIDE,))
+        params, fitted, fit = model_fit.fit_blocks(
+            os.path.join(OUT, "model_fit"), ratios=(DIVIDE,),
+            beside=lambda points: fit_oscillator(points[DIVIDE][0], points[DIVIDE][1]), workers=WORKERS)
     except model_fit.FitError as error:
         sys.exit(f"model fit: {error}")
-    return params[DIVIDE], fitted
+    return params[DIVIDE], fitted, fit
 
 
 # FIGURES
@@ -642,8 +647,9 @@ def main():
         band, int_code = codes["band"], codes["int_code"]
     else:
         # The block fits find the start codes as find_start_codes does, so they are not searched twice
-        params, fitted = fit_model()
-        print(f"model fit: {(child_cpu() - before) / 60:.3g} CPU minutes", file=sys.stderr)
+        params, fitted, first_fit = fit_model()
+        print(f"model fit, the oscillator's two fit runs included: {(child_cpu() - before) / 60:.3g} CPU "
+              f"minutes", file=sys.stderr)
         band, int_code = int(fitted[f"start_band_n{DIVIDE}"]), int(fitted[f"start_code_n{DIVIDE}"])
     figures.update({"start_band": band, "start_code": int_code})
     names.update({"start_band": f"band search for {RING_HZ / 1e6:g} MHz at integral code 512 (ring deck)",
@@ -663,7 +669,7 @@ def main():
         power_run = "whole loop on transistors, last 20 cycles"
     else:
         # SETTLING RUN
-        fit = fit_oscillator(band, int_code)
+        fit = first_fit
         fits = 1
         predicted = fit_code(fit, RING_HZ)
         # Each refit moves to where the last one put the target, until a fit brackets it. A code

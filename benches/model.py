@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from benches import model_fit, model_noise  # noqa: E402
-from tools.model_figures import (bandwidth, deviation_pct, linear_transfer, peaking, read_record,  # noqa: E402
-                                 response, run_bench, spread_pct, worst_bandwidth, worst_peaking)
+from tools.model_figures import (bandwidth, linear_transfer, peaking, read_record, response,  # noqa: E402
+                                 run_bench, worst_bandwidth, worst_peaking)
 from tools.waveform import WaveformError  # noqa: E402
 
 ROOT = os.getcwd()
@@ -20,10 +20,6 @@ BINARY = os.path.join(ROOT, "build", "model", "model_bench")
 
 F_REF = 50e6
 RATIOS = (8, 10, 12)
-# Design value of the proportional crossover, as high as the 4 MHz bandwidth row allows at the
-# fast-hot crossing, where K_f is highest
-CROSSOVER_DESIGN_HZ = 2.0e6
-
 # TRANSFER
 # The noise bench's two ends of sampler jitter. The reference is modulated by half the sampler's
 # jitter, which lowers the bang-bang gain by a few percent. A smaller modulation is lost in the
@@ -61,19 +57,6 @@ def locked(name, values):
     if values.get("lock_us", -1.0) < 0:
         sys.exit(f"{name}: no lock, so there is no lock time to give")
     return values["lock_us"]
-
-
-# CROSSOVER
-
-def crossover_figures(figures):
-    for ratio in RATIOS:
-        figures[f"crossover_n{ratio}_mhz"] = figures[f"fit_crossover_mhz_n{ratio}"]
-    try:
-        figures["crossover_spread_pct"] = spread_pct(figures[f"crossover_n{ratio}_mhz"] for ratio in RATIOS)
-        figures["crossover_deviation_pct"] = deviation_pct(
-            (figures[f"crossover_n{ratio}_mhz"] for ratio in RATIOS), CROSSOVER_DESIGN_HZ / 1e6)
-    except WaveformError as error:
-        sys.exit(f"crossover: {error}")
 
 
 # BANDWIDTH AND PEAKING
@@ -187,7 +170,6 @@ def main():
     fit_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"block fits: {fit_cpu / 60:.3g} CPU minutes", file=sys.stderr)
     figures = dict(figures)
-    crossover_figures(figures)
 
     transfer_figures(params, figures)
     coldstart_figures(params, figures)

@@ -7,6 +7,7 @@ import subprocess
 import numpy as np
 
 from benches.start_codes import StartCodeError, find_start_codes
+from tools.together import WORKERS, together
 from tools.waveform import WaveformError, column, crossings, read_wrdata
 
 ROOT = os.getcwd()
@@ -988,10 +989,81 @@ def full_scale_tails(folder, noise, ring, supply, tails, ratio, band):
     return full
 
 
-def fit_blocks(folder, ratios=RATIOS):
+def proportional_gain(start, point, tails, full, ratio):
+    """K_f, the proportional path's alpha and full scale, the pump current and the crossover of N's lock
+    point, from its start code search, the tail runs and the full-scale tail runs."""
+    _, _, (low, high) = point
+    own = tails[ratio]["tails"]
+    prop = tails[ratio]["prop"]
+    mid = own[MID_CODE]
+    (_, f_low), (_, f_high) = start["bracket"]
+    k_f = power_law(own[low], f_low, own[high], f_high)
+    alpha = (full[1][1] - full[-1][1]) / 2 / mid
+    slope = (prop[SLOPE_V, 1] - prop[SLOPE_V, -1]) / (2 * SLOPE_V) / mid
+    if alpha <= 0 or slope <= 0:
+        raise FitError(f"N = {ratio}: the tail current does not rise with vprop")
+    vprop_fs = alpha / slope
+    icp = (tails[ratio]["i_up"] + tails[ratio]["i_dn"]) / 2
+    return {"k_f": k_f, "alpha": alpha, "vprop_fs": vprop_fs, "icp": icp,
+            "crossover_hz": crossover_hz(k_f, alpha, icp, tails["r_filter"], vprop_fs)}
+
+
+def lock_points(folder, ratios, workers=1):
+    """The start code search of each N in ratios, workers at a time, and its lock point (band, code,
+    bracketing codes)."""
+
+    def start(ratio):
+        try:
+            return find_start_codes(os.path.join(folder, f"start_n{ratio}"), ratio * F_REF)
+        except StartCodeError as error:
+            raise FitError(f"start codes for N = {ratio}: {error}") from None
+
+    starts = dict(zip(ratios, together([lambda ratio=ratio: start(ratio) for ratio in ratios], workers)))
+    points = {}
+    for ratio in ratios:
+        (low, _), (high, _) = starts[ratio]["bracket"]
+        points[ratio] = (starts[ratio]["band"], starts[ratio]["int_code"], (low, high))
+    return starts, points
+
+
+def fit_crossovers(folder, ratios=RATIOS, workers=WORKERS):
+    """The proportional crossover of each N in ratios, and what it is made of, from the runs of
+    fit_blocks that set it: the lock point searches, the tail runs and the full-scale tail runs, workers
+    at a time. The same runs and arithmetic as fit_blocks, so the two give the same figures."""
+    ratios = tuple(ratios)
+    if not ratios or len(set(ratios)) != len(ratios) or not set(ratios) <= set(RATIOS):
+        raise FitError(f"ratios {ratios}: each of {RATIOS} at most once")
+    supply, = _finite(os.environ["SIGNOFF_VDD"])
+    os.makedirs(folder, exist_ok=True)
+    ring = _bench("ring")
+    noise = _bench("noise")
+    searched = sorted(set(ratios) | {TOP_RATIO})
+    starts, points = lock_points(folder, searched, workers)
+    tails = fit_tails(folder, noise, ring, supply, points)
+    fulls = dict(zip(searched, together([
+        lambda ratio=ratio: full_scale_tails(folder, noise, ring, supply, tails, ratio, points[ratio][0])
+        for ratio in searched], workers)))
+    figures = {"r_kohm": tails["r_filter"] / 1e3}
+    for ratio in ratios:
+        gain = proportional_gain(starts[ratio], points[ratio], tails, fulls[ratio], ratio)
+        figures.update({
+            f"start_band_n{ratio}": points[ratio][0],
+            f"start_code_n{ratio}": points[ratio][1],
+            f"kf_n{ratio}": gain["k_f"],
+            f"alpha_pct_n{ratio}": gain["alpha"] * 100,
+            f"vprop_fs_v_n{ratio}": gain["vprop_fs"],
+            f"icp_ua_n{ratio}": gain["icp"] * 1e6,
+            f"crossover_n{ratio}_mhz": gain["crossover_hz"] / 1e6,
+        })
+    return {name: float(value) for name, value in figures.items()}
+
+
+def fit_blocks(folder, ratios=RATIOS, beside=None, workers=1):
     """Model parameters for each N in ratios from short block runs at the corner of the environment,
     and the figures of the fit. Drift, the replica pole and the divider delay come from N = 12's lock
-    point, which is searched whether or not 12 is in ratios."""
+    point, which is searched whether or not 12 is in ratios. A function beside, given the lock points
+    ({N: (band, integral code, bracketing codes)}), runs with the block runs, and its result is returned
+    third. Independent runs go workers at a time."""
     ratios = tuple(ratios)
     if not ratios or len(set(ratios)) != len(ratios) or not set(ratios) <= set(RATIOS):
         raise FitError(f"ratios {ratios}: each of {RATIOS} at most once")
@@ -1003,26 +1075,23 @@ def fit_blocks(folder, ratios=RATIOS):
 
     # LOCK POINTS
     searched = sorted(set(ratios) | {TOP_RATIO})
-    starts, points = {}, {}
-    for ratio in searched:
-        try:
-            starts[ratio] = find_start_codes(os.path.join(folder, f"start_n{ratio}"), ratio * F_REF)
-        except StartCodeError as error:
-            raise FitError(f"start codes for N = {ratio}: {error}") from None
-        (low, _), (high, _) = starts[ratio]["bracket"]
-        points[ratio] = (starts[ratio]["band"], starts[ratio]["int_code"], (low, high))
+
+    starts, points = lock_points(folder, searched, workers)
 
     # BLOCK RUNS
-    tails = fit_tails(folder, noise, ring, supply, points)
-    poles = fit_poles(folder, noise, ring, supply, points)
     top_band, top_code, _ = points[TOP_RATIO]
-    oscillator = fit_ring(folder, ring, supply, corner_temp, top_band, top_code, TOP_RATIO * F_REF)
-    sampler = fit_sampler(folder, header, netlist, supply)
-    divider_delay, _ = bracketed(
-        lambda cycles: fit_divider(folder, header, netlist, supply, TOP_RATIO, TOP_RATIO * F_REF, cycles=cycles[-1]),
-        [TOP_RATIO + DIVIDER_CYCLES], (TOP_RATIO, 2 * TOP_RATIO + DIVIDER_CYCLES),
-        "a second whole count, by which a released divider has given its first edge", step=TOP_RATIO)
-    bias_start = fit_bias_start(folder)
+    tails, poles, oscillator, sampler, (divider_delay, _), bias_start, *besides = together([
+        lambda: fit_tails(folder, noise, ring, supply, points),
+        lambda: fit_poles(folder, noise, ring, supply, points),
+        lambda: fit_ring(folder, ring, supply, corner_temp, top_band, top_code, TOP_RATIO * F_REF),
+        lambda: fit_sampler(folder, header, netlist, supply),
+        lambda: bracketed(
+            lambda cycles: fit_divider(folder, header, netlist, supply, TOP_RATIO, TOP_RATIO * F_REF,
+                                       cycles=cycles[-1]),
+            [TOP_RATIO + DIVIDER_CYCLES], (TOP_RATIO, 2 * TOP_RATIO + DIVIDER_CYCLES),
+            "a second whole count, by which a released divider has given its first edge", step=TOP_RATIO),
+        lambda: fit_bias_start(folder),
+    ] + ([lambda: beside(points)] if beside else []), workers)
 
     # SHARED PARAMETERS
     bands = sorted(tails["band_tails"])
@@ -1074,27 +1143,24 @@ def fit_blocks(folder, ratios=RATIOS):
     }
 
     # EACH RATIO
+    fulls = dict(zip(searched, together([
+        lambda ratio=ratio: full_scale_tails(folder, noise, ring, supply, tails, ratio, points[ratio][0])
+        for ratio in searched], workers)))
     params = {}
     for ratio in searched:
         band, code, (low, high) = points[ratio]
         own = tails[ratio]["tails"]
-        prop = tails[ratio]["prop"]
         mid = own[MID_CODE]
         error = step_error([own[b] - own[a] for a, b in BOUNDARIES], own[TOP_CODE] - own[0])
         scale = full_scale(own[0], mid, own[TOP_CODE], error)
         # i_unit puts the model's tail at this band and code 512 on the measured one
         i_unit = mid / (base + band) / (1 + scale * 4 * error / MID_CODE)
         (_, f_low), (_, f_high) = starts[ratio]["bracket"]
-        k_f = power_law(own[low], f_low, own[high], f_high)
+        full = fulls[ratio]
+        gain = proportional_gain(starts[ratio], points[ratio], tails, full, ratio)
+        k_f, alpha, vprop_fs = gain["k_f"], gain["alpha"], gain["vprop_fs"]
         f_point = f_low * (own[code] / own[low]) ** k_f
         i_point = model_tail(i_unit, base, band, code, scale, error)
-
-        full = full_scale_tails(folder, noise, ring, supply, tails, ratio, band)
-        alpha = (full[1][1] - full[-1][1]) / 2 / mid
-        slope = (prop[SLOPE_V, 1] - prop[SLOPE_V, -1]) / (2 * SLOPE_V) / mid
-        if alpha <= 0 or slope <= 0:
-            raise FitError(f"N = {ratio}: the tail current does not rise with vprop")
-        vprop_fs = alpha / slope
         # The integral current reaches the tails through vbn alone, which the model puts after its
         # int_dac pole as it does for the proportional current, so int_pole_hz is what the integral
         # path's own pole leaves over once vbn_pole_hz is taken out.
@@ -1126,7 +1192,6 @@ def fit_blocks(folder, ratios=RATIOS):
             "i_up": tails[ratio]["i_up"],
             "i_dn": tails[ratio]["i_dn"],
         }
-        icp = (tails[ratio]["i_up"] + tails[ratio]["i_dn"]) / 2
         figures.update({
             f"start_band_n{ratio}": band,
             f"start_code_n{ratio}": code,
@@ -1150,7 +1215,7 @@ def fit_blocks(folder, ratios=RATIOS):
             f"fit_vbn_pole_mhz_n{ratio}": vbn_hz / 1e6,
             f"fit_ripple_pole_mhz_n{ratio}": poles[ratio]["ripple_hz"] / 1e6,
             f"fit_c_ripple_pf_n{ratio}": c_ripple * 1e12,
-            f"fit_crossover_mhz_n{ratio}": crossover_hz(k_f, alpha, icp, tails["r_filter"], vprop_fs) / 1e6,
+            f"fit_crossover_mhz_n{ratio}": gain["crossover_hz"] / 1e6,
         })
     figures[f"fit_f_lock_mhz_n{TOP_RATIO}"] = lock_hz / 1e6
     figures[f"fit_lock_error_ppm_n{TOP_RATIO}"] = (lock_hz / params[TOP_RATIO]["f_point"] - 1) * 1e6
@@ -1160,4 +1225,5 @@ def fit_blocks(folder, ratios=RATIOS):
     for ratio in ratios:
         if set(params[ratio]) != expected:
             raise FitError(f"parameters {sorted(set(params[ratio]) ^ expected)} missing or unknown")
-    return {ratio: params[ratio] for ratio in ratios}, figures
+    fitted = {ratio: params[ratio] for ratio in ratios}
+    return (fitted, figures, besides[0]) if beside else (fitted, figures)

@@ -5,6 +5,7 @@ import pytest
 
 from benches.model_fit import (NOT_FITTED, FitError, Unbracketed, band_line, bracketed, corner_frequency,
                                crossover_hz, decision_figures, divider_lines, edge_delays, fit_blocks,
+                               fit_crossovers, proportional_gain,
                                flip_point, full_scale, measured, model_tail, nominal, pole_less, power_law,
                                printed, pump_currents, reset_delay, resolution_at, saturation, settled_cycles,
                                step_error, time_constant)
@@ -535,3 +536,36 @@ def test_nominal_names_every_model_input():
 def test_fit_blocks_rejects_unknown_ratios(ratios):
     with pytest.raises(FitError):
         fit_blocks("/nonexistent", ratios)
+
+
+@pytest.mark.parametrize("ratios", [(), (9,), (8, 8), (12, 16)])
+def test_fit_crossovers_rejects_unknown_ratios(ratios):
+    with pytest.raises(FitError):
+        fit_crossovers("/nonexistent", ratios)
+
+
+def gain_inputs(swing=0.01, slope_step=0.004):
+    """A lock point whose ring goes as the tail to the 0.8, with the tail 100 uA at mid-code."""
+    own = {500: 99e-6, 512: 100e-6, 560: 104e-6}
+    start = {"bracket": ((500, 400e6 * (99 / 100) ** 0.8), (560, 400e6 * (104 / 100) ** 0.8))}
+    point = (6, 512, (500, 560))
+    prop = {(0.02, 1): 100e-6 + slope_step * 1e-4, (0.02, -1): 100e-6 - slope_step * 1e-4}
+    tails = {"r_filter": 8e3, 8: {"tails": own, "prop": prop, "i_up": 25e-6, "i_dn": 27e-6}}
+    full = {1: (0.3, 100e-6 * (1 + swing)), -1: (0.3, 100e-6 * (1 - swing))}
+    return start, point, tails, full
+
+
+def test_proportional_gain_is_the_crossover_of_its_parts():
+    start, point, tails, full = gain_inputs()
+    gain = proportional_gain(start, point, tails, full, 8)
+    assert gain["k_f"] == pytest.approx(0.8, rel=1e-9)
+    assert gain["alpha"] == pytest.approx(0.01)
+    assert gain["vprop_fs"] == pytest.approx(0.01 / (0.004 * 1e-4 / 0.02 / 100e-6))
+    assert gain["icp"] == pytest.approx(26e-6)
+    assert gain["crossover_hz"] == pytest.approx(crossover_hz(gain["k_f"], 0.01, 26e-6, 8e3, gain["vprop_fs"]))
+
+
+def test_proportional_gain_rejects_a_tail_that_falls_with_vprop():
+    start, point, tails, full = gain_inputs(swing=-0.01)
+    with pytest.raises(FitError):
+        proportional_gain(start, point, tails, full, 8)

@@ -1,13 +1,38 @@
 #!/usr/bin/env bash
 # Runs signoff on every configuration under signoff/, prints the pending list, the bench times and the CPU time in all.
+# The first configuration (the PLL's, whose loop runs set the wall time) prints as it runs; the others run
+# beside it and print when it has ended.
 set -u
 status=0
 total=0
+mkdir -p build
+configs=()
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
+  configs+=("$config")
+done
+
+run() {
+  local name
+  name=$(basename "$1" .toml)
+  /usr/bin/time -f "%U %S" -o "build/signoff-$name.time" signoff run "$1" > "build/signoff-$name.log" 2>&1
+}
+
+pids=()
+for config in "${configs[@]:1}"; do
+  run "$config" &
+  pids+=($!)
+done
+first=$(basename "${configs[0]}" .toml)
+echo "=== signoff run ${configs[0]}"
+/usr/bin/time -f "%U %S" -o "build/signoff-$first.time" signoff run "${configs[0]}" 2>&1 | tee "build/signoff-$first.log"
+for pid in "${pids[@]}"; do
+  wait "$pid"
+done
+
+for config in "${configs[@]}"; do
   name=$(basename "$config" .toml)
-  echo "=== signoff run $config"
-  /usr/bin/time -f "%U %S" -o "build/signoff-$name.time" signoff run "$config" 2>&1 | tee "build/signoff-$name.log"
+  [ "$name" = "$first" ] || { echo "=== signoff run $config"; cat "build/signoff-$name.log"; }
   verdict=$(tail -n 1 "build/signoff-$name.log")
   case "$verdict" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;

@@ -80,7 +80,7 @@ The project needs these tools on the machine:
 | Folder | Contents |
 |---|---|
 | `analog/` | One subcircuit a file, and the composites `quad_core.sp` and `almquad_analog.sp` |
-| `benches/` | One plain ngspice deck a block (two for `cp_filter`: `cp_filter.sp` for its phase gain and hold, `cp_pump.sp` for its static pump currents; two for `out_buffer`: `out_buffer.sp` for its trim range, edges and power, `out_buffer_step.sp` for single cycles through trim steps), the quadrature deck of the core alone (`quadrature.sp`), the command benches `ring.py`, `replica_loop.py`, `loop.py`, `duty.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
+| `benches/` | One plain ngspice deck a block (two for `cp_filter`: `cp_filter.sp` for its phase gain and hold, `cp_pump.sp` for its static pump currents; two for `out_buffer`: `out_buffer.sp` for its trim range, edges and power, `out_buffer_step.sp` for single cycles through trim steps), the quadrature deck of the core alone (`quadrature.sp`), the command benches `ring.py`, `replica_loop.py`, `loop.py`, `duty.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py`, `model_gain.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
 | `benches/models/` | The behavioural oscillator and divider of the loop bench's settling run, and the tail copies its fit runs sense |
 | `layout/` | The Magic script that draws the quadrature core |
 | `rtl/` | Logic, one module a file |

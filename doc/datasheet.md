@@ -227,8 +227,8 @@ These rows hold the budget lines of the architecture that the specification's ro
 | Bias chain line (ps) | at most 3 ps | **4.14** | **4.00** | **4.30** | unmet, `almquad:spec:bias_chain_jitter` | Estimate, same run |
 | Replica bias line (ps) | at most 2 ps | **5.66** | **5.77** | **6.56** | unmet, `almquad:spec:replica_jitter` | Estimate, same run |
 | Ring line (ps) | at most 5 ps | **5.99** | **6.78** | **5.32** | unmet, `almquad:spec:ring_jitter` | Estimate, same run |
-| Crossover off its 2.0 MHz design value, worst of N (%) | at most 15% | 2.75 | 6.65 | 9.21 | met | Model's block fits |
-| Crossover spread over N (%) | at most 20% | 0.39 | 8.85 | 5.53 | met | Model's block fits |
+| Crossover off its 2.0 MHz design value, worst of N (%) | at most 15% | 2.75 | 6.65 | 9.21 | met | Model's block fits (`model_gain` bench) |
+| Crossover spread over N (%) | at most 20% | 0.39 | 8.85 | 5.53 | met | Model's block fits (`model_gain` bench) |
 | Pump gain from `icp_ref`, one ratio in every mode | 2.5 to 3.06 | 2.737 | 2.745 | 2.730 | met | Schematic, `cp_pump` deck |
 | Divider release spread over eight reference phases (ps) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | met | Schematic, `div` deck |
 | `vprop` off `vprop_ref` after a hold with the reference stopped (mV) | at most 5 mV | 0.55 | 0.67 | 0.34 | met | Schematic, `hold` bench |
@@ -258,7 +258,7 @@ Other bench figures of the same run, with no row of their own:
 | K_f (d ln f / d ln I at band 16) | 0.81 | 0.77 | 0.91 | Extracted core, `ring` bench |
 | Ring drift at the lock codes, -40 to 125 °C and 1.71 to 1.89 V (%) | 1.77 | 3.84 | 3.43 | Extracted core, `ring` bench |
 | Lock band and integral code for 600 MHz | 20, 542 | 27, 540 | 15, 595 | Extracted core, `ring` bench |
-| Crossover at N = 8, 10, 12 (MHz) | 1.945, 1.949, 1.953 | 1.960, 2.072, 2.133 | 2.184, 2.103, 2.070 | Model's block fits |
+| Crossover at N = 8, 10, 12 (MHz) | 1.945, 1.949, 1.953 | 1.960, 2.072, 2.133 | 2.184, 2.103, 2.070 | Model's block fits (`model_gain` bench) |
 | K_f at N = 8, 10, 12 | 0.713, 0.710, 0.706 | 0.710, 0.740, 0.740 | 0.804, 0.769, 0.754 | Model's block fits |
 | Linear loop at the worst cases, bandwidth (MHz) and peaking (dB) | 3.61, 1.26 | 4.10, 1.50 | 3.95, 1.13 | Model's block fits |
 | Random jitter with the integral code held (ps) | 9.94 | 9.56 | 11.03 | Estimate, model |
@@ -490,7 +490,7 @@ The proportional gain is set by ratios (doc/notes/gain-by-ratios.md). `vtoi` cop
 
 The proportional path's fit takes as full scale the offset of `vprop` at which the tail stops moving, widening its sweep from ±0.4 and ±0.5 V up to the nearer rail from `vprop_ref` (doc/notes/fit-prop-saturation.md); it saturates within the first sweep at every corner.
 
-The planted fault `tests/faults/cp_filter_pump_double.patch` draws both pump mirrors with four units where two set the pump. CI's fault check reruns the model bench at every corner on the patched copy, and the crossover row fails there, 93.54 to 118.2% off the design value (fault check of the CI run on 7aef642, and the same in that of the sign-off run of 663ec1f). The `cp_pump` deck still reads the pump's gain from its reference (row `pump_gain`, 2.5 to 3.06).
+The crossover rows come from the `model_gain` bench (`benches/model_gain.py`), which makes the fits' lock point searches, tail runs and full-scale tail runs alone, with the same arithmetic, so its crossovers equal the model bench's `fit_crossover_mhz_n8` to `_n12` (2.184, 2.103 and 2.07 MHz from both at ff_cold, `signoff sim` of each on this design). The planted fault `tests/faults/cp_filter_pump_double.patch` draws both pump mirrors with four units where two set the pump. CI's fault check reruns the `model_gain` bench at every corner on the patched copy, and the crossover row fails there, 93.66, 109.8 and 117.8% off the design value at tt, ss_hot and ff_cold, in 2.4 to 2.7 wall minutes a corner (`signoff run signoff/almquad.toml --only faults` on this design, model fitted to the extracted core). The `cp_pump` deck still reads the pump's gain from its reference (row `pump_gain`, 2.5 to 3.06).
 
 ### Noise budget
 
