@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Runs signoff on every configuration under signoff/, prints the pending list, the bench times and the CPU time in all.
 # The first configuration (the PLL's, whose loop runs set the wall time) prints as it runs; the others run
-# beside it and print when it has ended.
+# beside it on one core each and print when it has ended.
 set -u
 status=0
 total=0
@@ -12,15 +12,15 @@ for config in signoff/*.toml; do
   configs+=("$config")
 done
 
-run() {
+run_beside() {
   local name
   name=$(basename "$1" .toml)
-  /usr/bin/time -f "%U %S" -o "build/signoff-$name.time" signoff run "$1" > "build/signoff-$name.log" 2>&1
+  /usr/bin/time -f "%U %S" -o "build/signoff-$name.time" signoff run -j 1 "$1" > "build/signoff-$name.log" 2>&1
 }
 
 pids=()
 for config in "${configs[@]:1}"; do
-  run "$config" &
+  run_beside "$config" &
   pids+=($!)
 done
 first=$(basename "${configs[0]}" .toml)
