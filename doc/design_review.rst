@@ -191,7 +191,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Peaking was 3.44 and 4.34 dB at tt and ss_hot against 3 dB, because the crossover spread 1.14 over N and 1.54 from its lowest case (ss_hot, N = 12) to its highest (ff_cold, N = 8) (``Vprop_fs`` grows with the band current at the lock point, and K_f is highest at ff_cold), so the integral corner sat near half the crossover at N = 12.
      - serious
      - ``icp_ref`` is four copies of the constant-gm current less 2.5 copies of the CTAT current, so the pump follows the corner as ``Vprop_fs/K_f`` does, and ``cp_filter`` switches mirror units per mode (×1.08 at N = 10, ×1.13 at N = 12) from the buffered mode bits. The crossover sits near 1.97 MHz ±6.2% over N and corners (β 0.23 to 0.26), the ripple capacitor was cut to keep its pole over 8 MHz at ss_hot, and the tracking Ki is 1/64 LSB, the accumulator's smallest step, which puts the integral corner at 0.15 to 0.17 of the crossover at 5 ps (doc/notes/model-peaking.md, doc/notes/gain-ripple-pole.md).
-     - ``model`` bench at every corner: ``crossover_n8_mhz`` to ``crossover_n12_mhz`` and ``crossover_spread_pct`` (project row ``crossover_spread``), rows ``bandwidth``, ``peaking`` and ``random_jitter``. Project row ``pump_gain`` on the ``cp_pump`` deck holds the pump's gain from ``icp_ref`` at N = 12 within 10% of its drawn ratio; the planted fault ``cp_filter_pump_double`` fails it (4.99 against 2.5 to 3.06), and on the model bench took ``bandwidth`` to 6.42 MHz at tt.
+     - ``model_gain`` bench at every corner: ``crossover_n8_mhz`` to ``crossover_n12_mhz`` and ``crossover_spread_pct`` (project row ``crossover_spread``); ``model`` bench: rows ``bandwidth``, ``peaking`` and ``random_jitter``. Project row ``pump_gain`` on the ``cp_pump`` deck holds the pump's gain from ``icp_ref`` at N = 12 within 10% of its drawn ratio; the planted fault ``cp_filter_pump_double`` fails it (4.99 against 2.5 to 3.06), and on the model bench took ``bandwidth`` to 6.42 MHz at tt.
    * - R37
      - The model's divider gave the first ``fb`` edge N ring cycles after the release where the transistors give N − 1, the loop bench's behavioural oscillator followed the tail current with no replica pole, and the model's ``int_dac`` followed the logic at once.
      - moderate
@@ -216,7 +216,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - No planted fault in CI moved a row of the model: the pump fault fails ``pump_gain``, a DC deck. The planted model patch fails ``model_agreement`` through the static move onto the lock code, and at ff_cold the check run and the model's step start in different bands (26.50%).
      - serious
      - The pump fault fails a model row (bandwidth or the crossover) with room for its rerun in CI's time; both runs of the comparison start in the same band from the same code; a planted patch that leaves the lock code alone fails ``model_agreement``.
-     - The pump fault now fails the ``crossover`` row, a model row, and CI reruns the model bench at every corner for it (on a scratch copy at tt the crossover read 3.80 to 3.91 MHz, 90 to 96% off). The loop bench locks the model with the settling run's band preset (model bench case ``preset``), moves its ring until its lock code is within 0.5 LSB of the settling run's, and starts the check run and the model's step from the same band and code (doc/notes/model-step-same-band.md): ``step_mismatch_pct`` 14.89, 17.09 and 17.79% at tt, ss_hot and ff_cold (row ``model_agreement``, met), 13.73% at the fast-hot crossing and 29.37% at the slow-cold one (listed, ``crossing-model-agreement``), from the sign-off run of 663ec1f and the crossings' ``signoff sim`` on 7380705. The model bench's step case also runs at N = 8 and 10, since a preset start with no bias settle now releases the divider in the written mode. The planted patch that takes out the code register's half period leaves the lock code alone and is not caught (16.13% against 16.48% at tt, doc/notes/model-planted-code-register.md, listed as ``model-planted-timing``); the patch that doubles the integral DAC gain is caught at 31.82% through the start's distance from lock, not through a static move.
+     - The pump fault now fails the ``crossover`` row, a row of the model's block fits, which the ``model_gain`` bench prints from the fits' lock point, tail and full-scale tail runs alone, so CI reruns those at every corner for it (93.66 to 117.8% off, ``signoff run --only faults`` on d56b29b). The loop bench locks the model with the settling run's band preset (model bench case ``preset``), moves its ring until its lock code is within 0.5 LSB of the settling run's, and starts the check run and the model's step from the same band and code (doc/notes/model-step-same-band.md): ``step_mismatch_pct`` 14.89, 17.09 and 17.79% at tt, ss_hot and ff_cold (row ``model_agreement``, met), 13.73% at the fast-hot crossing and 29.37% at the slow-cold one (listed, ``crossing-model-agreement``), from the sign-off run of 663ec1f and the crossings' ``signoff sim`` on 7380705. The model bench's step case also runs at N = 8 and 10, since a preset start with no bias settle now releases the divider in the written mode. The planted patch that takes out the code register's half period leaves the lock code alone and is not caught (16.13% against 16.48% at tt, doc/notes/model-planted-code-register.md, listed as ``model-planted-timing``); the patch that doubles the integral DAC gain is caught at 31.82% through the start's distance from lock, not through a static move.
    * - R42
      - The duty after trim missed in 3 of 30 samples (51.62 to 51.95%): the buffer's converter integrates the difference of two mirrored currents, so fourteen minimum-length devices give the untrimmed duty a sigma near 3% against a trim range of 3.5 to 6% from 50%.
      - serious

@@ -47,3 +47,32 @@ We did not shorten the settling run (its last halvings of the integral step take
 ## CI run of 7380705
 
 CI's own run of 7380705 (`.ci/run` on a clean clone, empty HOME, nothing else on the machine) printed 181.3 CPU minutes for the whole PLL and 1.9 for the drawn core, 183.2 in all. By bench (tt, ss_hot, ff_cold): loop 17.6, 15.9 and 24.0, model 7.3, 6.9 and 7.9, ring 4.6, 4.2 and 5.7, int_dac_step 2.5, 2.3 and 2.9, hold 0.9, 1.0 and 0.9, duty 38.1 for 30 samples, flow 4.3, logic 0.2. The drawn core's new fault reads the extraction again in place of rerunning the quadrature bench, and the duty bench's stepped comparator clock kept its cost, while the flow at 38% utilization routes in 4.3 CPU minutes. The faults took 889 s of the run's wall time.
+
+## CI's run of 3a4b05c: over CI's 7200 s
+
+CI's run of 3a4b05c did not finish within its 7200 s. It was in the fault check when it stopped, after three duty runs at ff_cold had already run past their 6-minute time-out.
+
+### Cause
+
+The machine. The same work took about 2.4 times the CPU time of CI's run of 7380705: the hold bench at tt alone read 2.17 CPU minutes (`signoff sim`, nothing else running) against 0.9 there, and in a CI run of 64ca38e on this machine, eight runs at once, `int_dac_step` took 6.8, 6.1 and 8.1, `hold` 2.5 to 2.6 and the flow 8.6, against 2.5, 2.3, 2.9, 0.9 to 1.0 and 4.3, for benches whose circuits did not change. The loop bench, at 55 to 78 wall minutes a corner, sets the run's length, and three things made it longer still:
+
+- signoff starts the benches in the order of the rows of the locked limits, so the loop benches start only once the 30 duty runs have started: 19 minutes into the spec stage in a `.ci/run` of 3a4b05c on a clean clone here, which shared the machine with other runs at its start;
+- the pump fault's check reran the whole model bench (14 to 20 wall minutes a corner on this machine) at every corner, two at a time, so the fault check took about two model runs end to end;
+- the drawn core's and the replica loop's configurations ran after the PLL's.
+
+### What was done
+
+- The loop bench's block fits go three at a time (`tools/together.py`), and its oscillator's two fit runs go beside them: 2.3 wall minutes at tt in place of about 7 under load. Each run writes its own files, so no figure moves; a model bench at ff_cold gave the same figures in two runs, and a loop bench run of 44 cycles at tt went through every run. The model bench keeps one run at a time, so as not to take cores from the loop runs beside it.
+- The crossover rows come from the `model_gain` bench: the model's lock point searches, tail runs and full-scale tail runs alone, with the same arithmetic (`proportional_gain`), 2.2 wall minutes a corner. Its crossovers at ff_cold equal the model bench's `fit_crossover` figures (2.184, 2.103, 2.07 MHz). The pump fault now reruns this bench, and still fails the crossover row, 93.66 to 117.8% off, in 2.4 to 2.7 wall minutes a corner.
+- `tools/run_signoff.sh` runs the two small configurations beside the PLL's.
+- Each bench's `minutes` is about three times its wall minutes in the CI run of 64ca38e on this machine, whose duty runs at ff_cold took up to 5.3 of their 6 minutes.
+
+Nothing was cut from a bench, and no row, corner or sample was dropped. The settling run's step stays as it was (doc/notes/loop-settle-step-hunting.md).
+
+The small configurations first ran beside the PLL's with every core (d56b29b); their quadrature and replica loop runs then shared the machine with the PLL's eight runs and ran past their time-outs, so they now run on one core each.
+
+### CI's run of 1e126ea
+
+`.ci/run` on a clean clone of 1e126ea, empty HOME, nothing else on the machine, took 90 wall minutes: about 2 to build and test, 83.5 for the PLL's spec stage and 4.4 for its fault check. The two small configurations ended inside that time, beside it. The loop benches started 21.5 minutes into the spec stage, and the loop at ff_cold took 62.5 wall minutes: 3 for the fits, 32.1 CPU minutes for the settling run, 4.8 for the align run and 19.6 for the check run. Every row's figure came out as in CI's run of 64ca38e, the crossover rows included.
+
+It printed 489.5 CPU minutes for the PLL, 4.6 for the drawn core and 3.6 for the replica loop, 497.7 in all, against the 200 of the budget. By bench at tt, ss_hot and ff_cold: loop 46.3, 44.6 and 63.5; model 20.5, 19.4 and 22.2; model_gain 4.3, 3.8 and 5.8; ring 14.0, 13.0 and 17.5; int_dac_step 7.1, 8.0 and 10.7; hold 3.0, 3.0 and 3.2; duty 122.8 for its 30 runs; flow 8.5; logic 0.4. The same work was 183.2 CPU minutes in CI's run of 7380705. Runs side by side seem to cost more CPU time each on this machine (the model bench at tt took 24 CPU minutes with its runs three at a time in a `signoff sim` that shared the machine with two other runs, against 18 one at a time in the CI run of 64ca38e), which is one more reason the model bench keeps one run at a time. The budget of 200 CPU minutes is not met on this machine. Halving the CPU means halving the settling run's cost or the duty bench's 30 runs, and the settling run's cheaper step moves the hunting row (above). Neither was done.
