@@ -1,7 +1,7 @@
 import math
 import os
+import resource
 import subprocess
-import tempfile
 
 import numpy as np
 
@@ -40,23 +40,18 @@ def run_bench(binary, folder, name, case, ratio, params, arguments=()):
         raise WaveformError(f"no model bench at {binary} (make model)")
     command = [binary, f"+case={case}", f"+ratio={ratio}", *plusargs(params), *arguments]
     log = os.path.join(folder, name + ".log")
-    # wait4 gives this run's own CPU time, also while other runs go beside it
-    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
-        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, text=True)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        out.seek(0)
-        err.seek(0)
-        stdout, stderr = out.read(), err.read()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        handle.write(" ".join(command) + "\n" + stdout + stderr)
-    if process.returncode != 0:
-        raise WaveformError(f"{name}: the model bench exited with code {process.returncode}, see {log}")
+        handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise WaveformError(f"{name}: the model bench exited with code {result.returncode}, see {log}")
     try:
-        values, steps = model_output(stdout)
+        values, steps = model_output(result.stdout)
     except WaveformError as error:
         raise WaveformError(f"{name}: {error}, see {log}") from None
-    return values, steps, usage.ru_utime + usage.ru_stime
+    return values, steps, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 # TRANSFER RECORD
