@@ -47,6 +47,8 @@ module logic_bench;
   localparam real DUTY_END = 0.036;
   // half a trim step, the chopped detector's 0.2% and 0.2% of drift inside the dead band
   localparam real DUTY_BUDGET = 0.53;
+  localparam real BUFFER_STEP = 0.0075;            // duty bench at tt, 1.2 GHz, codes 8 to 24
+  localparam int TRACK_CYCLES = 2 * 1024 + 64;     // two tracking bursts and a margin
   localparam real FREQUENCY_STEP = 0.04;
   localparam real SLIP_STEP = 0.15;                // beyond the integral range of +-12%
   // ring errors at an end band between the lock window's reach and the search's rail count
@@ -94,10 +96,22 @@ module logic_bench;
   real high_sum = 0.0;
   real period_sum = 0.0;
 
+  // Duty of each clk_out cycle while watch_cycles is set
+  bit watch_cycles = 1'b0;
+  int outside_cycles = 0;
+  real worst_duty = 50.0;                     // %, farthest from 50%
+
   always @(posedge clk_out) begin
     real period;
+    real cycle_duty;
     period = $realtime - out_rise;
     if (period < shortest) shortest = period;
+    if (watch_cycles) begin
+      cycle_duty = 100.0 * (out_fall - out_rise) / period;
+      if (cycle_duty < 48.5 || cycle_duty > 51.5) outside_cycles++;
+      if ((cycle_duty > 50.0 ? cycle_duty - 50.0 : 50.0 - cycle_duty)
+          > (worst_duty > 50.0 ? worst_duty - 50.0 : 50.0 - worst_duty)) worst_duty = cycle_duty;
+    end
     high_sum += out_fall - out_rise;
     period_sum += period;
     out_rise = $realtime;
@@ -605,14 +619,21 @@ module logic_bench;
              $sformatf("lock_us=%.2f band=%0d code=%0d", lock_us, band, int_code));
   endtask
 
-  // DUTY SEARCH
-  task automatic duty_case(input int set, input real offset);
+  // DUTY SEARCH AND TRACKING
+  // The search is judged on the mean duty of 256 cycles after lock, and tracking on every cycle's
+  // own duty through two bursts.
+  task automatic duty_case(input int set, input real offset, input real step);
     real lock_us;
     real duty;
+    real design_step;
+    int bursts;                               // ended inside the watch
+    logic chop_before;
     logic [15:0] status;
     begin_case("duty");
     apply_set(set);
     duty_offset = offset;
+    design_step = trim_step;
+    trim_step = step;
     cold_start(12, 0.3 * REF_PERIOD, lock_us);
     @(posedge clk_out);
     high_sum = 0.0;
@@ -624,8 +645,27 @@ module logic_bench;
     check(duty >= 50.0 - DUTY_BUDGET && duty <= 50.0 + DUTY_BUDGET,
           $sformatf("duty %.2f%% outside the after-trim budget of %.2f%%", duty, DUTY_BUDGET));
     check(!status[4], "duty_error set");
-    end_case($sformatf("N=12 offset %.1f%% comparator %.0f mV", 100.0 * offset, 1.0e3 * detector_offset),
-             $sformatf("lock_us=%.2f trim=%0d duty_pct=%.2f", lock_us, trim_code, duty));
+
+    // tracking
+    outside_cycles = 0;
+    worst_duty = 50.0;
+    bursts = 0;
+    chop_before = dut.chop;
+    @(posedge clk_out);
+    watch_cycles = 1'b1;
+    repeat (TRACK_CYCLES) begin
+      @(posedge ref_clk);
+      if (chop_before && !dut.chop) bursts++;
+      chop_before = dut.chop;
+    end
+    watch_cycles = 1'b0;
+    check(outside_cycles == 0, $sformatf("%0d clk_out cycles outside 48.5 to 51.5%% while tracking, worst %.2f%%",
+                                         outside_cycles, worst_duty));
+    trim_step = design_step;
+    end_case($sformatf("N=12 offset %.1f%% comparator %.0f mV step %.2f%%", 100.0 * offset,
+                       1.0e3 * detector_offset, 100.0 * step),
+             $sformatf("lock_us=%.2f trim=%0d duty_pct=%.2f bursts=%0d track_worst_pct=%.2f", lock_us, trim_code,
+                       duty, bursts, worst_duty));
   endtask
 
   // DRIFT AFTER LOCK
@@ -958,10 +998,13 @@ module logic_bench;
     end_band_reach_case(8, 0, REACH_ERROR);
     end_band_reach_case(12, 31, -REACH_ERROR);
 
-    duty_case(NOMINAL, DUTY_END);
-    duty_case(NOMINAL, -DUTY_END);
-    duty_case(LOW, 0.0);
-    duty_case(HIGH, 0.0);
+    // the model's design step, then the buffer's own
+    duty_case(NOMINAL, DUTY_END, trim_step);
+    duty_case(NOMINAL, -DUTY_END, trim_step);
+    duty_case(LOW, 0.0, trim_step);
+    duty_case(HIGH, 0.0, trim_step);
+    duty_case(LOW, 0.0, BUFFER_STEP);
+    duty_case(HIGH, 0.0, BUFFER_STEP);
 
     drift_case(12, -DRIFT);
     drift_case(12, DRIFT);
