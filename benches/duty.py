@@ -8,7 +8,7 @@ import sys
 import time
 
 sys.path.insert(0, os.getcwd())
-from tools.duty import mean_code, search_step, threshold, window, worst  # noqa: E402
+from tools.duty import burst_codes, mean_code, search_step, threshold, track_burst, window, worst  # noqa: E402
 from tools.waveform import WaveformError, column, edges, read_wrdata  # noqa: E402
 
 ROOT = os.getcwd()
@@ -61,6 +61,13 @@ READ = 0.8e-9              # the retiming flop's clock to output at ss_hot
 TRIMMED_PERIODS = 2
 PRESET_NODES = ("avg_1", "avg", "mid", "ref")
 SAVE = "save clk_out xcore.ip xcore.in high xduty.avg xduty.avg_1 xduty.mid xduty.ref xduty.out_p xduty.out_m xduty.decision"
+
+# TRACKING
+# Two bursts follow the trimmed window at the first frequency. Their decision windows wait
+# FINAL_SETTLE, as the trimmed window does, because their duties are figures and the design holds
+# each code for a whole decision.
+TRACK_FREQUENCY = FREQUENCIES[0]
+BURSTS = 2
 
 
 def defined_cells():
@@ -412,10 +419,53 @@ def frequency_run(session, target, history):
     set_code(session, result["code"])
     set_chop(session, False)
     first = first_rise(last_rise, now + FINAL_SETTLE - SETTLE, period)
-    result["trimmed"] = window_after(session, name, first, TRIMMED_PERIODS, period)["duty"]
+    trimmed = window_after(session, name, first, TRIMMED_PERIODS, period)
+    result["trimmed"] = trimmed["duty"]
     result["thresholds"] = [threshold([(slot["duty"], slot["high"]) for slot in result["slots"]
                                        if slot["chop"] == chop]) for chop in (False, True)]
+    if target == TRACK_FREQUENCY:
+        result["track"] = track(session, result, trimmed, period, name)
     return result
+
+
+def track(session, result, trimmed, period, name):
+    """duty_trim's tracking bursts from the searched codes, and the window at the code applied after them.
+
+    The applied codes and their duties start with the trimmed window's.
+    """
+    chop0, chop1 = result["chop0"], result["chop1"]
+    applied = [(result["code"], trimmed["duty"])]
+    slots = []
+    last_rise = trimmed["end"]
+    now = session.now()
+    set_code(session, burst_codes(chop0, chop1)[0])
+    changed = now
+    for burst in range(BURSTS):
+        codes = burst_codes(chop0, chop1)
+        highs = []
+        for chop, code in zip((False, True), codes):
+            slot, now = evaluate(session, code, chop, changed + FINAL_SETTLE - SETTLE, period, name,
+                                 OFFSETS[TRACK_FREQUENCY], last_rise)
+            last_rise = slot["end"]
+            period = (slot["end"] - slot["start"]) / WINDOW_PERIODS
+            slot["burst"] = burst
+            slots.append(slot)
+            applied.append((code, slot["duty"]))
+            highs.append(slot["high"])
+            # The next burst's first code is set at once, because the design's gap at the mean is not run.
+            if chop:
+                chop0, chop1, mean = track_burst(chop0, chop1, *highs)
+                set_code(session, burst_codes(chop0, chop1)[0] if burst + 1 < BURSTS else mean)
+            else:
+                set_code(session, codes[1])
+            now = confirm(session, now, slot["high"])
+            set_chop(session, not chop)
+            changed = now
+
+    first = first_rise(last_rise, changed + FINAL_SETTLE - SETTLE, period)
+    final = window_after(session, name, first, TRIMMED_PERIODS, period)["duty"]
+    applied.append((mean, final))
+    return {"chop0": chop0, "chop1": chop1, "code": mean, "final": final, "slots": slots, "applied": applied}
 
 
 def tag(target):
@@ -446,6 +496,13 @@ def figures(results):
         if None not in result["thresholds"]:
             report[f"threshold_{name}_pct"] = sum(result["thresholds"]) / 2
             thresholds.append(report[f"threshold_{name}_pct"])
+    track = results[TRACK_FREQUENCY]["track"]
+    name = tag(TRACK_FREQUENCY)
+    report[f"track_code_{name}"] = track["code"]
+    report[f"track_code_chop0_{name}"] = track["chop0"]
+    report[f"track_code_chop1_{name}"] = track["chop1"]
+    report[f"track_final_{name}_pct"] = track["final"]
+    report["tracking_pct"] = worst([duty for _, duty in track["applied"]])
     report["untrimmed_pct"] = worst(untrimmed_all)
     report["trimmed_pct"] = worst(trimmed_all)
     if thresholds:
@@ -473,6 +530,13 @@ def main():
         for index, slot in enumerate(results[target]["slots"]):
             print(f"{tag(target)} decision {index}: chop {int(slot['chop'])} code {slot['code']} "
                   f"duty {slot['duty']:.3f} mean {slot['mean']:.5f} high {int(slot['high'])}", file=sys.stderr)
+    track = results[TRACK_FREQUENCY]["track"]
+    for index, slot in enumerate(track["slots"]):
+        print(f"{tag(TRACK_FREQUENCY)} track {slot['burst']} decision {index}: chop {int(slot['chop'])} "
+              f"code {slot['code']} duty {slot['duty']:.3f} mean {slot['mean']:.5f} high {int(slot['high'])}",
+              file=sys.stderr)
+    print(f"{tag(TRACK_FREQUENCY)} track applied: "
+          + ", ".join(f"code {code} duty {duty:.3f}" for code, duty in track["applied"]), file=sys.stderr)
     for name, value in figures(results).items():
         print(f"{name} = {value:.6g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from tools.duty import mean_code, search_step, threshold, window, worst
+from tools.duty import burst_codes, mean_code, search_step, step_code, threshold, track_burst, window, worst
 from tools.waveform import WaveformError
 
 VDD = 1.8
@@ -58,6 +58,34 @@ def test_mean_code_rounds_up_at_a_half():
     assert mean_code(0, 31) == 16
     with pytest.raises(ValueError):
         mean_code(-1, 31)
+
+
+# TRACKING
+
+def test_step_code_moves_against_the_decision_and_holds_at_the_ends():
+    assert step_code(12, True) == 11
+    assert step_code(12, False) == 13
+    assert step_code(0, True) == 0
+    assert step_code(31, False) == 31
+    with pytest.raises(ValueError):
+        step_code(32, True)
+
+
+def test_burst_applies_each_chop_code_in_its_own_state():
+    assert burst_codes(12, 19) == (12, 19)
+    with pytest.raises(ValueError):
+        burst_codes(12, 32)
+
+
+@pytest.mark.parametrize("high0, high1, moved", [(True, True, (11, 18, 15)), (False, False, (13, 20, 17)),
+                                                 (True, False, (11, 20, 16)), (False, True, (13, 18, 16))])
+def test_burst_steps_each_chop_code_on_its_own_decision(high0, high1, moved):
+    assert track_burst(12, 19, high0, high1) == moved
+
+
+def test_burst_holds_the_chop_codes_at_the_ends():
+    assert track_burst(0, 31, True, False) == (0, 31, 16)
+    assert track_burst(0, 31, False, True) == (1, 30, 16)
 
 
 # WINDOW
@@ -148,11 +176,14 @@ def duty_bench(monkeypatch, folder):
     return module
 
 
-def results(bench, untrimmed):
+def results(bench, untrimmed, applied=((15, 50.1), (15, 49.6), (16, 50.4), (15, 49.8), (16, 50.6), (16, 50.3))):
     slots = [{"chop": chop, "duty": duty, "high": duty > 50.0} for chop in (False, True) for duty in (49.6, 50.4)]
-    return {target: {"iband": 68e-6, "frequency": target, "untrimmed": duty, "trimmed": 50.1, "code": 15,
-                     "chop0": 15, "chop1": 16, "thresholds": [50.0, 50.0], "slots": slots}
-            for target, duty in zip(bench.FREQUENCIES, untrimmed)}
+    found = {target: {"iband": 68e-6, "frequency": target, "untrimmed": duty, "trimmed": 50.1, "code": 15,
+                      "chop0": 15, "chop1": 16, "thresholds": [50.0, 50.0], "slots": slots}
+             for target, duty in zip(bench.FREQUENCIES, untrimmed)}
+    found[bench.TRACK_FREQUENCY]["track"] = {"chop0": 15, "chop1": 17, "code": 16, "final": applied[-1][1],
+                                             "slots": [], "applied": list(applied)}
+    return found
 
 
 def test_figures_do_not_depend_on_other_samples(monkeypatch, tmp_path):
@@ -172,6 +203,71 @@ def test_figures_do_not_depend_on_other_samples(monkeypatch, tmp_path):
     assert alone["untrimmed_pct"] == 51.3
     assert not any(name.startswith("untrimmed_s") for name in alone)
     assert sorted(path.name for path in tmp_path.iterdir()) == ["tt_1", "tt_2"]
+
+
+def test_tracking_figure_is_the_worst_applied_duty(monkeypatch, tmp_path):
+    bench = duty_bench(monkeypatch, tmp_path)
+    report = bench.figures(results(bench, (50.2, 49.1, 51.3)))
+    assert report["tracking_pct"] == 50.6
+    assert report["track_code_1p2"] == 16
+    assert report["track_final_1p2_pct"] == 50.3
+    report = bench.figures(results(bench, (50.2, 49.1, 51.3), applied=((15, 50.1), (12, 48.2), (19, 51.0))))
+    assert report["tracking_pct"] == 48.2
+
+
+# TRACKING ON THE BENCH
+
+class Detector:
+    """The buffer and detector as the bench's steps see them, with a duty of DUTY_STEP a code and a
+    threshold code in each chop state."""
+
+    DUTY_STEP = 0.8
+
+    def __init__(self, bench, monkeypatch, thresholds):
+        self.thresholds = thresholds
+        self.code, self.chop, self.time = None, None, 0.0
+        self.decisions = []
+        monkeypatch.setattr(bench, "set_code", lambda session, code: setattr(self, "code", code))
+        monkeypatch.setattr(bench, "set_chop", lambda session, chop: setattr(self, "chop", chop))
+        monkeypatch.setattr(bench, "evaluate", self.evaluate)
+        monkeypatch.setattr(bench, "confirm", lambda session, now, decision: now + 1e-9)
+        monkeypatch.setattr(bench, "window_after", self.window_after)
+
+    def now(self):
+        return self.time
+
+    def duty(self):
+        return 50 + self.DUTY_STEP * (self.code - 15.5)
+
+    def window_after(self, session, name, first, periods, period):
+        self.time = first + periods * period
+        return {"duty": self.duty(), "start": first, "end": self.time, "mean": 0.9}
+
+    def evaluate(self, session, code, chop, changed, period, name, offset, last_rise):
+        assert (self.code, self.chop) == (code, chop), "the code or chop state on the buffer is not the one judged"
+        assert offset == 0.0
+        slot = self.window_after(session, name, last_rise + period, 2, period)
+        slot.update(code=code, chop=chop, high=code >= self.thresholds[chop])
+        self.decisions.append((code, chop))
+        return slot, self.time
+
+
+def test_bench_tracks_as_the_rtl(monkeypatch, tmp_path):
+    bench = duty_bench(monkeypatch, tmp_path)
+    # the detector's thresholds have moved up since the search, which found 12 and 17
+    detector = Detector(bench, monkeypatch, {False: 17, True: 19})
+    found = {"chop0": 12, "chop1": 17, "code": 15}
+    detector.code, detector.chop = 15, False
+    period = 1 / bench.TRACK_FREQUENCY
+    trimmed = {"duty": detector.duty(), "end": 0.0}
+
+    track = bench.track(detector, found, trimmed, period, "clk_out.txt")
+
+    assert detector.decisions == [(12, False), (17, True), (13, False), (18, True)]
+    assert [code for code, _ in track["applied"]] == [15, 12, 17, 13, 18, 17]
+    assert (track["chop0"], track["chop1"], track["code"]) == (14, 19, 17)
+    assert (detector.code, detector.chop) == (17, False)
+    assert track["final"] == pytest.approx(50 + 0.8 * 1.5)
 
 
 # DETECTOR TIMING

@@ -30,6 +30,30 @@ def mean_code(first, second):
     return (first + second + 1) >> 1
 
 
+def step_code(code, high):
+    """One code down after a high decision and one up after a low one, held at 0 and LAST_CODE."""
+    if not 0 <= code <= LAST_CODE:
+        raise ValueError(f"code {code} outside 0 to {LAST_CODE}")
+    return max(code - 1, 0) if high else min(code + 1, LAST_CODE)
+
+
+def burst_codes(chop0, chop1):
+    """The codes that a tracking burst applies for its decision in chop state 0 and then in chop state 1."""
+    for code in (chop0, chop1):
+        if not 0 <= code <= LAST_CODE:
+            raise ValueError(f"code {code} outside 0 to {LAST_CODE}")
+    return chop0, chop1
+
+
+def track_burst(chop0, chop1, high0, high1):
+    """One burst of duty_trim's tracking: the new chop codes and the code applied until the next burst.
+
+    Each chop code steps on its own chop state's decision.
+    """
+    chop0, chop1 = step_code(chop0, high0), step_code(chop1, high1)
+    return chop0, chop1, mean_code(chop0, chop1)
+
+
 def window(t, v, level, start, periods):
     """Duty in percent and mean level over the first whole periods from the first rise at or after start.
 
