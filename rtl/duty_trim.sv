@@ -1,4 +1,4 @@
-// Duty-cycle trim: chopped binary search of the trim code, then tracking in both chop states.
+// Duty-cycle trim: chopped binary search of the trim code, then tracking of their mean.
 module duty_trim #(
   parameter int DECISION = 16,            // reference cycles from a trim or chop change to the read
   parameter int TRACK_INTERVAL = 1024     // burst to burst while tracking, more than 2 * DECISION
@@ -42,6 +42,7 @@ module duty_trim #(
   logic [4:0] code_chop1_next;
   logic done_next;
   logic duty_error_next;
+  logic decision_chop0, decision_chop0_next;  // duty_high at the end of a burst's chop state 0
 
   // CODE ARITHMETIC
   // The trim DAC raises the duty with the code, so a high decision must lower the code.
@@ -77,6 +78,7 @@ module duty_trim #(
     code_chop1_next = code_chop1;
     done_next = done;
     duty_error_next = duty_error;
+    decision_chop0_next = decision_chop0;
 
     if (!enable) begin
       state_next = IDLE;
@@ -118,29 +120,31 @@ module duty_trim #(
           end
         end
 
-        // Each burst puts the two chop codes on the output for one decision each, so clk_out
-        // carries their offset from the mean for 2 * DECISION cycles in every TRACK_INTERVAL.
+        // The chop codes are never applied while tracking, because each sits one comparator offset
+        // from 50%. A burst only flips the chop, and both codes step together when the two chop
+        // states agree, so the mean holds while they disagree.
         TRACK_WAIT: begin
           state_next = BURST_CHOP0;
           timer_next = DECISION_LOAD;
-          code_next = code_chop0;
         end
 
         BURST_CHOP0: begin
-          code_chop0_next = step_code(code_chop0, duty_high);
+          decision_chop0_next = duty_high;
           state_next = BURST_CHOP1;
           timer_next = DECISION_LOAD;
-          code_next = code_chop1;
           chop_next = 1'b1;
         end
 
         BURST_CHOP1: begin
-          code_chop1_next = step_code(code_chop1, duty_high);
+          if (decision_chop0 == duty_high) begin
+            code_chop0_next = step_code(code_chop0, duty_high);
+            code_chop1_next = step_code(code_chop1, duty_high);
+          end
           state_next = TRACK_WAIT;
           timer_next = GAP_LOAD;
-          code_next = mean_code(code_chop0, code_chop1_next);
+          code_next = mean_code(code_chop0_next, code_chop1_next);
           chop_next = 1'b0;
-          duty_error_next = at_end(code_chop0) || at_end(code_chop1_next);
+          duty_error_next = at_end(code_chop0_next) || at_end(code_chop1_next);
         end
 
         default: state_next = IDLE;
@@ -163,6 +167,7 @@ module duty_trim #(
       code_chop1 <= RESET_CODE;
       done <= 1'b0;
       duty_error <= 1'b0;
+      decision_chop0 <= 1'b0;
     end else begin
       state <= state_next;
       test_bit <= test_bit_next;
@@ -174,6 +179,7 @@ module duty_trim #(
       code_chop1 <= code_chop1_next;
       done <= done_next;
       duty_error <= duty_error_next;
+      decision_chop0 <= decision_chop0_next;
     end
   end
 
