@@ -48,7 +48,7 @@ module logic_bench;
   // half a trim step, the chopped detector's 0.2% and 0.2% of drift inside the dead band
   localparam real DUTY_BUDGET = 0.53;
   localparam real BUFFER_STEP = 0.0075;            // duty bench at tt, 1.2 GHz, codes 8 to 24
-  localparam int TRACK_CYCLES = 2 * 1024 + 64;     // two tracking bursts and a margin
+  localparam int TRACK_CYCLES = 2 * 1024 + 64;     // tracking watched after the search
   localparam real FREQUENCY_STEP = 0.04;
   localparam real SLIP_STEP = 0.15;                // beyond the integral range of +-12%
   // ring errors at an end band between the lock window's reach and the search's rail count
@@ -668,6 +668,47 @@ module logic_bench;
                        duty, bursts, worst_duty));
   endtask
 
+  // DUTY DRIFT WHILE TRACKING
+  // The duty moves by shift after the search, over the ring drift case's ramp, and then holds.
+  // Tracking holds the code while the chop states disagree, so the duty may drift up to one
+  // comparator offset from 50% before a burst steps it back, and every cycle must stay in the row.
+  localparam int DUTY_DRIFT_CYCLES = 20000;
+  localparam int DUTY_HOLD_CYCLES = 2 * 1024 + 64;
+
+  task automatic duty_drift_case(input int set, input real shift);
+    real lock_us;
+    real design_step;
+    int start_code;
+    logic [15:0] status;
+    begin_case("duty");
+    apply_set(set);
+    design_step = trim_step;
+    trim_step = BUFFER_STEP;
+    cold_start(12, 0.3 * REF_PERIOD, lock_us);
+    start_code = trim_code;
+    outside_cycles = 0;
+    worst_duty = 50.0;
+    @(posedge clk_out);
+    watch_cycles = 1'b1;
+    for (int cycle = 1; cycle <= DUTY_DRIFT_CYCLES; cycle++) begin
+      @(posedge ref_clk);
+      duty_offset = shift * cycle / DUTY_DRIFT_CYCLES;
+    end
+    repeat (DUTY_HOLD_CYCLES) @(posedge ref_clk);
+    watch_cycles = 1'b0;
+    apb_read(ADDR_STATUS, status);
+    check(outside_cycles == 0, $sformatf("%0d clk_out cycles outside 48.5 to 51.5%% while the duty drifts, worst %.2f%%",
+                                         outside_cycles, worst_duty));
+    check(shift > 0.0 ? int'(trim_code) < start_code : int'(trim_code) > start_code,
+          $sformatf("trim code %0d after the drift, %0d after the search", trim_code, start_code));
+    check(!status[4], "duty_error set");
+    trim_step = design_step;
+    end_case($sformatf("N=12 drift %.1f%% comparator %.0f mV step %.2f%%", 100.0 * shift,
+                       1.0e3 * detector_offset, 100.0 * BUFFER_STEP),
+             $sformatf("lock_us=%.2f trim=%0d from %0d track_worst_pct=%.2f", lock_us, trim_code, start_code,
+                       worst_duty));
+  endtask
+
   // DRIFT AFTER LOCK
   // The ramp takes 20000 reference cycles, about 0.016% a microsecond, which is as fast as the
   // tracking step of 1/64 LSB a cycle moves the ring on its own, so the loop must follow it
@@ -1005,6 +1046,8 @@ module logic_bench;
     duty_case(HIGH, 0.0, trim_step);
     duty_case(LOW, 0.0, BUFFER_STEP);
     duty_case(HIGH, 0.0, BUFFER_STEP);
+    duty_drift_case(LOW, 0.025);
+    duty_drift_case(HIGH, -0.025);
 
     drift_case(12, -DRIFT);
     drift_case(12, DRIFT);

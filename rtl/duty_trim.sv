@@ -1,7 +1,7 @@
 // Duty-cycle trim: chopped binary search of the trim code, then tracking of their mean.
 module duty_trim #(
   parameter int DECISION = 16,            // reference cycles from a trim or chop change to the read
-  parameter int TRACK_INTERVAL = 1024     // burst to burst while tracking, more than 2 * DECISION
+  parameter int TRACK_INTERVAL = 256      // burst to burst while tracking, more than 2 * DECISION
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -122,7 +122,8 @@ module duty_trim #(
 
         // The chop codes are never applied while tracking, because each sits one comparator offset
         // from 50%. A burst only flips the chop, and both codes step together when the two chop
-        // states agree, so the mean holds while they disagree.
+        // states agree, so the mean holds while they disagree. Bursts run every 256 cycles to keep
+        // the drift between two of them small beside the margin that the offset leaves.
         TRACK_WAIT: begin
           state_next = BURST_CHOP0;
           timer_next = DECISION_LOAD;
