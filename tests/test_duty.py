@@ -71,21 +71,24 @@ def test_step_code_moves_against_the_decision_and_holds_at_the_ends():
         step_code(32, True)
 
 
-def test_burst_applies_each_chop_code_in_its_own_state():
-    assert burst_codes(12, 19) == (12, 19)
+def test_burst_applies_the_mean_in_both_chop_states():
+    assert burst_codes(12, 19) == (16, 16)
+    assert burst_codes(19, 12) == (16, 16)
+    assert burst_codes(14, 14) == (14, 14)
     with pytest.raises(ValueError):
         burst_codes(12, 32)
 
 
 @pytest.mark.parametrize("high0, high1, moved", [(True, True, (11, 18, 15)), (False, False, (13, 20, 17)),
-                                                 (True, False, (11, 20, 16)), (False, True, (13, 18, 16))])
-def test_burst_steps_each_chop_code_on_its_own_decision(high0, high1, moved):
+                                                 (True, False, (12, 19, 16)), (False, True, (12, 19, 16))])
+def test_burst_moves_both_chop_codes_only_when_the_decisions_agree(high0, high1, moved):
     assert track_burst(12, 19, high0, high1) == moved
 
 
 def test_burst_holds_the_chop_codes_at_the_ends():
+    assert track_burst(0, 31, True, True) == (0, 30, 15)
+    assert track_burst(0, 31, False, False) == (1, 31, 16)
     assert track_burst(0, 31, True, False) == (0, 31, 16)
-    assert track_burst(0, 31, False, True) == (1, 30, 16)
 
 
 # WINDOW
@@ -252,22 +255,33 @@ class Detector:
         return slot, self.time
 
 
-def test_bench_tracks_as_the_rtl(monkeypatch, tmp_path):
+def bench_track(monkeypatch, tmp_path, thresholds):
+    """The bench's bursts after a search that found 12 and 17, against the detector's thresholds."""
     bench = duty_bench(monkeypatch, tmp_path)
-    # the detector's thresholds have moved up since the search, which found 12 and 17
-    detector = Detector(bench, monkeypatch, {False: 17, True: 19})
+    detector = Detector(bench, monkeypatch, thresholds)
     found = {"chop0": 12, "chop1": 17, "code": 15}
     detector.code, detector.chop = 15, False
-    period = 1 / bench.TRACK_FREQUENCY
     trimmed = {"duty": detector.duty(), "end": 0.0}
+    track = bench.track(detector, found, trimmed, 1 / bench.TRACK_FREQUENCY, "clk_out.txt")
+    return detector, track
 
-    track = bench.track(detector, found, trimmed, period, "clk_out.txt")
 
-    assert detector.decisions == [(12, False), (17, True), (13, False), (18, True)]
-    assert [code for code, _ in track["applied"]] == [15, 12, 17, 13, 18, 17]
+def test_bench_tracks_a_drift_as_the_rtl(monkeypatch, tmp_path):
+    # both thresholds have moved up since the search
+    detector, track = bench_track(monkeypatch, tmp_path, {False: 17, True: 19})
+    assert detector.decisions == [(15, False), (15, True), (16, False), (16, True)]
+    assert [code for code, _ in track["applied"]] == [15, 15, 15, 16, 16, 17]
     assert (track["chop0"], track["chop1"], track["code"]) == (14, 19, 17)
     assert (detector.code, detector.chop) == (17, False)
     assert track["final"] == pytest.approx(50 + 0.8 * 1.5)
+
+
+def test_bench_holds_the_mean_between_the_thresholds(monkeypatch, tmp_path):
+    detector, track = bench_track(monkeypatch, tmp_path, {False: 13, True: 18})
+    assert detector.decisions == [(15, False), (15, True), (15, False), (15, True)]
+    assert [code for code, _ in track["applied"]] == [15] * 6
+    assert (track["chop0"], track["chop1"], track["code"]) == (12, 17, 15)
+    assert (detector.code, detector.chop) == (15, False)
 
 
 # DETECTOR TIMING

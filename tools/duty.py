@@ -38,19 +38,22 @@ def step_code(code, high):
 
 
 def burst_codes(chop0, chop1):
-    """The codes that a tracking burst applies for its decision in chop state 0 and then in chop state 1."""
-    for code in (chop0, chop1):
-        if not 0 <= code <= LAST_CODE:
-            raise ValueError(f"code {code} outside 0 to {LAST_CODE}")
-    return chop0, chop1
+    """The codes that a tracking burst applies for its decision in chop state 0 and then in chop state 1.
+
+    Both are the chop codes' mean, so clk_out keeps the trimmed duty through the burst.
+    """
+    code = mean_code(chop0, chop1)
+    return code, code
 
 
 def track_burst(chop0, chop1, high0, high1):
     """One burst of duty_trim's tracking: the new chop codes and the code applied until the next burst.
 
-    Each chop code steps on its own chop state's decision.
+    The chop codes step together, and only when the two decisions agree. Decisions that differ put the
+    mean between the two chop states' thresholds, where it stays.
     """
-    chop0, chop1 = step_code(chop0, high0), step_code(chop1, high1)
+    if high0 == high1:
+        chop0, chop1 = step_code(chop0, high0), step_code(chop1, high1)
     return chop0, chop1, mean_code(chop0, chop1)
 
 
