@@ -47,7 +47,7 @@ module logic_bench;
   localparam real DUTY_END = 0.036;
   // half a trim step, the chopped detector's 0.2% and 0.2% of drift inside the dead band
   localparam real DUTY_BUDGET = 0.53;
-  localparam real BUFFER_STEP = 0.0075;            // duty bench at tt, 1.2 GHz, codes 8 to 24
+  localparam real BUFFER_STEP = 0.0078;            // duty bench at tt, 1.2 GHz, codes 8 to 24
   localparam int TRACK_CYCLES = 2 * 1024 + 64;     // tracking watched after the search
   localparam real FREQUENCY_STEP = 0.04;
   localparam real SLIP_STEP = 0.15;                // beyond the integral range of +-12%

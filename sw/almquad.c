@@ -185,9 +185,9 @@ int almquad_wait_lock(struct almquad *pll)
     return follow(pll, now(pll), locked);
 }
 
-/* The sequencer declares lock only after the trim's search, so the trim is read once locked. A
- * tracking burst shows a chop state's own code for 16 reference cycles in every 1024, so the code
- * is read until it is the mean of the two. */
+/* The sequencer declares lock only after the trim's search, so the trim is read once locked.
+ * Tracking moves the three codes together, and the status synchronisers can catch them mid-move,
+ * so the code is read until it is the mean of the two chop codes. */
 int almquad_trim_duty(struct almquad *pll, struct almquad_status *status)
 {
     struct almquad_status local;

@@ -11,7 +11,7 @@ The bring-up code in `sw/` is plain C99: `almquad.h` holds the register map, the
 - STATUS is polled every 1 µs, first until the state has left bias settle and band search, then until `lock`. Both share one time-out of 40 µs (`ALMQUAD_LOCK_TIMEOUT_US`, twice the cold-start limit of 20 µs).
 - A calibration error (`cal_error`, or state 7) is retried once: CTRL is written again with `en` set, ERROR must be seen to end within 4 µs, and STATUS is followed again with a fresh time-out. A second calibration error is returned.
 - `ref_dead` is cleared by a write of 1 and read again 1 µs later. It is reported only when set again, because `ref_monitor` holds it set while the reference is absent.
-- Once locked, TRIM_STATUS is read until the trim code is the mean of the two chop codes (a tracking burst shows one chop code for 16 cycles in 1024), and `duty_error` is reported.
+- Once locked, TRIM_STATUS is read until the trim code is the mean of the two chop codes (the status synchronisers can catch the three codes in the middle of a tracking step), and `duty_error` is reported.
 
 `almquad_set_ratio` writes the new mode, waits up to 4 µs for `lock` to fall, so that the old lock is not taken for the new one, and then follows STATUS as above, with the same retry.
 
