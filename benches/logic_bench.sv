@@ -621,7 +621,17 @@ module logic_bench;
 
   // DUTY SEARCH AND TRACKING
   // The search is judged on the mean duty of 256 cycles after lock, and tracking on every cycle's
-  // own duty through two bursts.
+  // own duty through the bursts that follow.
+  task automatic duty_start(input int set, input real offset, input real step, output real design_step,
+                            output real lock_us);
+    begin_case("duty");
+    apply_set(set);
+    duty_offset = offset;
+    design_step = trim_step;
+    trim_step = step;
+    cold_start(12, 0.3 * REF_PERIOD, lock_us);
+  endtask
+
   task automatic duty_case(input int set, input real offset, input real step);
     real lock_us;
     real duty;
@@ -629,12 +639,7 @@ module logic_bench;
     int bursts;                               // ended inside the watch
     logic chop_before;
     logic [15:0] status;
-    begin_case("duty");
-    apply_set(set);
-    duty_offset = offset;
-    design_step = trim_step;
-    trim_step = step;
-    cold_start(12, 0.3 * REF_PERIOD, lock_us);
+    duty_start(set, offset, step, design_step, lock_us);
     @(posedge clk_out);
     high_sum = 0.0;
     period_sum = 0.0;
@@ -673,18 +678,13 @@ module logic_bench;
   // Tracking holds the code while the chop states disagree, so the duty may drift up to one
   // comparator offset from 50% before a burst steps it back, and every cycle must stay in the row.
   localparam int DUTY_DRIFT_CYCLES = 20000;
-  localparam int DUTY_HOLD_CYCLES = 2 * 1024 + 64;
 
   task automatic duty_drift_case(input int set, input real shift);
     real lock_us;
     real design_step;
     int start_code;
     logic [15:0] status;
-    begin_case("duty");
-    apply_set(set);
-    design_step = trim_step;
-    trim_step = BUFFER_STEP;
-    cold_start(12, 0.3 * REF_PERIOD, lock_us);
+    duty_start(set, 0.0, BUFFER_STEP, design_step, lock_us);
     start_code = trim_code;
     outside_cycles = 0;
     worst_duty = 50.0;
@@ -694,7 +694,7 @@ module logic_bench;
       @(posedge ref_clk);
       duty_offset = shift * cycle / DUTY_DRIFT_CYCLES;
     end
-    repeat (DUTY_HOLD_CYCLES) @(posedge ref_clk);
+    repeat (TRACK_CYCLES) @(posedge ref_clk);
     watch_cycles = 1'b0;
     apb_read(ADDR_STATUS, status);
     check(outside_cycles == 0, $sformatf("%0d clk_out cycles outside 48.5 to 51.5%% while the duty drifts, worst %.2f%%",
