@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, R16 to R27 came from a second reading of the plan and a reading of the first closed loop's netlists and waveforms, R28 to R32 from a reading of the reworked loop's netlists, benches and CI waveforms, R33 to R38 from a reading of the logic and the fitted model, R39 to R44 from a reading of the drawn core and the flat gain, and R45 from runs of the drawn core at slow process and -40 °C. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, R16 to R27 came from a second reading of the plan and a reading of the first closed loop's netlists and waveforms, R28 to R32 from a reading of the reworked loop's netlists, benches and CI waveforms, R33 to R38 from a reading of the logic and the fitted model, R39 to R44 from a reading of the drawn core and the flat gain, R45 from runs of the drawn core at slow process and -40 °C, and R46 from runs of the duty trim's tracking on transistors. Each row is a failing case that was shown on the plan, with its fix and what covers it now. "Not built yet" means the test or run that will cover it belongs to a part that does not exist yet, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - serious
      - Miller capacitor across the replica load, not on ``vbp``.
      - Row ``replica_phase_margin``: 54.57° worst, CI run of 64ca38e (doc/notes/replica-loop-margin.md).
+   * - R46
+     - Tracking bursts put each chop code on ``clk_out``, up to 52.17% at tt.
+     - serious
+     - Bursts keep the mean, and both codes step when the chop states agree.
+     - Row ``duty_tracking``, logic bench duty cases (doc/notes/duty-track-chop-codes.md).

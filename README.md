@@ -30,6 +30,7 @@ These are the worst figures over tt, ss_hot and ff_cold in CI's run of 64ca38e (
 | Quadrature error at 600 MHz, 20 mismatch samples | at most 3° | 0.71° | met | Extracted core, `quadrature` bench |
 | Duty cycle after trim, 0.8 to 1.2 GHz, 10 mismatch samples | 48.5 to 51.5% | 49.31 to 51.20% | met | Extracted core, `duty` bench |
 | Duty cycle before trim (stretch) | 48.5 to 51.5% | 48.45 to **53.93%** | stretch missed | Extracted core, `duty` bench |
+| Duty cycle at every code that tracking applies, 1.2 GHz, 10 mismatch samples | 48.5 to 51.5% | 49.67 to 51.20% | met | Extracted core, `duty` bench, `signoff sim` of 82f8847 (tt) and f8bb4c5 |
 | Largest phase error in lock, last 20 cycles | at most 100 ps | 19.85 ps | met | Loop bench, settling run |
 | Static phase error | ±40 ps | -16.27 ps | met | Loop bench, settling run |
 | Power at 1.2 GHz into 200 fF, logic included, at tt | at most 16 mW | 15.76 mW | met | Loop bench, check run (transistors), and the flow |

@@ -90,7 +90,7 @@ In normal use the band search, the integral path and the duty trim all run (CTRL
 | 0x06 | LOCK_CFG | [7:0] one-sided run that drops lock (128), [15:8] cycles of alternating decisions for lock (64) |
 | 0x08 | STATUS | [0] `lock`, [1] `ref_dead` (write 1 to clear), [2] `cal_error`, [3] `at_rail`, [4] `duty_error`, [7:5] state, [12:8] band (read only apart from bit 1) |
 | 0x09 | INT_CODE | [9:0] integral code (read only) |
-| 0x0A | TRIM_STATUS | [4:0] trim code, [9:5] code found in chop state 0, [14:10] in chop state 1 (read only) |
+| 0x0A | TRIM_STATUS | [4:0] trim code, [9:5] chop state 0 code, [14:10] chop state 1 code, both from the search and moved together by tracking (read only) |
 
 The state field reads 0 bias settle, 1 band search or walk, 2 divider load, 3 phase settle, 4 acquisition, 5 tracking, 6 locked and 7 calibration error. Status bits pass through two-flop synchronisers into the `pclk` domain.
 
@@ -107,7 +107,7 @@ The host writes the configuration with `rst_n` low and then releases it. From th
 5. The integral path is held for TIMING[15:8] cycles while the proportional path removes the start error.
 6. Acquisition steps the integral code by the acquisition Ki (one LSB a cycle at reset) and halves the step at each change of sign of `early`, down to the tracking Ki (1/64 LSB).
 7. `lock` rises after LOCK_CFG[15:8] tracking cycles with both decisions seen, no slip and the integral code inside 64 to 959.
-8. The duty trim searches the 31-unit trim in each chop state, takes the mean of the two codes, and then tracks with ±1 bursts in both chop states.
+8. The duty trim searches the 31-unit trim in each chop state and applies the mean of the two codes. While tracking, a burst every 256 cycles reads the detector at that mean in both chop states, and when both decisions agree both codes step by one, so the mean moves with them.
 
 The model locks from reset release in 15.51 µs at worst over N and the corners (CI's run of 64ca38e, model fitted at the corner), against 20 µs.
 
@@ -130,7 +130,7 @@ The control logic is synthesisable SystemVerilog under `rtl/`, one module a file
 | `integral_path` | `ref_clk` | Accumulator with first-order sigma-delta, Ki halved at each change of sign of `early` from its acquisition value to its tracking value, and back to acquisition after a loss of lock. While tracking, a one-sided run of 32 cycles doubles Ki every 4 cycles, twice at most, until the next change of sign |
 | `lock_detect` | `ref_clk` | Lock after `lock_cycles` cycles with both decisions seen, no slip and the integral code inside 64 to 959. Loss of lock on a slip (a reference period with no feedback edge or two), on `at_rail`, or on a one-sided run of `loss_run` cycles, which returns Ki to acquisition. A code outside the window holds `lock` low at the tracking step, and if lock has not returned 256 tracking cycles after the code left the window, the band is walked toward the side that brings the code back. A slip, a rail or that count makes the sequencer walk the band again |
 | `ref_monitor` | `fb_clk`, `pclk` | Live-reference flag and the sticky `ref_dead`. The reference domain is held in reset while the flag is low, and also after `load` has been high for 16 `pclk` edges, because a reference lost in the cycle that loads the dividers stops the feedback clock. This watch needs `pclk` running and below about 700 MHz |
-| `duty_trim` | `ref_clk` | Binary search of the 31-unit trim in each chop state, then the mean of the two codes, and ±1 tracking bursts in both chop states |
+| `duty_trim` | `ref_clk` | Binary search of the 31-unit trim in each chop state, then the mean of the two codes. Every 256 cycles a tracking burst reads both chop states at the mean and steps both codes together when the two decisions agree |
 | `regs` | `pclk` | APB registers and two-flop status synchronisers |
 
 `hold` comes from a flip-flop that is set asynchronously by reset, by the live flag and by the load watch, and it falls on the reference edge that clears the dividers' `load`, so the divider restarts on the edge that the loop compares first. Bias and ring are enabled from `regs` at reset release, so the feedback clock and the monitor run with the reference dead. A returning reference restarts the sequencer at bias settle and band search.
@@ -198,6 +198,7 @@ A figure in bold misses its limit. Every unmet row stands in `signoff/pending` w
 | Quadrature error before trim at 600 MHz, worst of 20 mismatch samples | at most 3° | 0.48 | 0.43 | 0.71 | met | Extracted core, `quadrature` bench |
 | Duty cycle after trim at 0.8, 1.0 and 1.2 GHz, 10 mismatch samples (%) | 48.5 to 51.5% | 49.68 to 50.60 | 49.31 to 51.20 | 49.54 to 50.77 | met | Extracted core, `duty` bench |
 | Duty cycle at mid-code, same samples (%, stretch) | 48.5 to 51.5% | 48.76 to 51.25 | 49.68 to **53.93** | **48.45** to 50.80 | stretch missed | Extracted core, `duty` bench |
+| Duty cycle at every code that tracking applies, 1.2 GHz, same samples (%) | 48.5 to 51.5% | 49.67 to 50.48 | 49.72 to 51.20 | 49.67 to 50.77 | met | Extracted core, `duty` bench, `signoff sim` of 82f8847 (tt) and f8bb4c5 |
 | Phase error at the first reference edge (ps) | at least 500 ps | 4663 | 4644 | 4647 | met | Settling run |
 | Largest phase error over the last 20 reference cycles (ps) | at most 100 ps | 6.48 | 7.42 | 19.85 | met | Settling run |
 | Static phase error over the last 20 reference cycles (ps) | ±40 ps | -4.15 | 5.15 | -16.27 | met | Settling run |
@@ -313,6 +314,7 @@ The buffer's converter couples each doubler output through a 170 fF MIM cap into
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
 | Duty after trim, 10 samples, 0.8 to 1.2 GHz (%) | 49.68 to 50.60 | 49.31 to 51.20 | 49.54 to 50.77 | Extracted core, `duty` bench |
+| Duty at every code that tracking applies, same samples, 1.2 GHz (%) | 49.67 to 50.48 | 49.72 to 51.20 | 49.67 to 50.77 | Extracted core, `duty` bench, `signoff sim` of 82f8847 (tt) and f8bb4c5 |
 | Duty at mid-code, same samples (%) | 48.76 to 51.25 | 49.68 to **53.93** | **48.45** to 50.80 | Extracted core, `duty` bench |
 | Untrimmed duty sigma at 1.2 GHz over the 10 samples (%) | 0.65 | **1.17** | 0.61 | Extracted core, `duty` bench (stretch row `duty_untrimmed_sigma`, at most 0.87) |
 | Output buffer duty at codes 0, 15 and 31 (%) | 41.50, 50.21, 59.37 | 39.35, 51.96, 65.38 | 43.40, 49.89, 56.63 | Schematic, `out_buffer` deck |
@@ -320,9 +322,11 @@ The buffer's converter couples each doubler output through a 170 fF MIM cap into
 | Room needed: four sigma, 1.7% for 3° of quadrature error and 1.4% for 25 mV of comparator offset (%) | 5.72 | 7.79 | 5.53 | From the sigma and the 3.1% |
 | `out_buffer` power into 200 fF at 1.2 GHz (mW) | 2.45 | 2.18 | 3.00 | Schematic, `out_buffer` deck |
 
-The `duty` bench's figures come from CI's run of 64ca38e, and the `out_buffer` deck's from the sign-off run of 663ec1f, with an ideal 400 mV drive through 1 kOhm.
+The `duty` bench's figures come from CI's run of 64ca38e, except the tracking row's, which the table names, and the `out_buffer` deck's from the sign-off run of 663ec1f, with an ideal 400 mV drive through 1 kOhm.
 
 Every sample trims into 48.5 to 51.5% at every corner (row `duty_trimmed`, 49.31 to 51.20% in all), and no chop-state code rails. The room holds four sigma of the bench's spread plus the 3.1% at every corner, with least to spare at ff_cold (1.07%), and the bench's spread already carries the ring's quadrature mismatch, which the 1.7% counts again. In the sign-off run of 663ec1f a tt sample that trimmed to 51.32% read its duty as high only above about 52.2% in chop state 0 and 50.9% in chop state 1, so the chop left part of the comparator's error there. The stretch rows miss at ss_hot, where the untrimmed duty reaches 53.93% and its sigma 1.17%, and `duty_untrimmed` also misses at ff_cold (48.45%). The planted fault `tests/faults/out_buffer_steer_on_bit.patch` gives each steering nfet the unit's bit where its inverse belongs, so the difference of the two inputs' currents no longer follows the code, and the trim room row then fails (-5.06 to -2.78% in the fault check of the sign-off run of 663ec1f). At the crossings the duty bench trims the nominal sample into 48.75 to 50.92% (see Crossings).
+
+While `lock` is high, tracking keeps the search's mean on the buffer and flips only the chop, in a burst every 256 cycles. When both chop states read the same way, both codes step by one and the mean moves with them, and otherwise nothing moves. The search's mean still cancels the comparator's offset, but a later drift is not corrected until it passes one offset from 50%, so at the 25 mV budget the duty can drift to about 51.4% before tracking moves (the logic bench's drift cases). The bench follows the search at 1.2 GHz with two bursts as the logic makes them and reads the duty at every code they apply (row `duty_tracking`). At tt every burst's decisions disagreed and the code held, and at ff_cold one sample moved once. At ss_hot, where a code moves the duty by 1.2 to 1.7%, four samples moved once, and three of them stepped back on the next burst, between a code 0.2 to 0.7% below 50% and one 0.7 to 1.2% above it.
 
 The trim code reaches the buffer through kit buffers while the loop tracks, so `benches/out_buffer_step.sp` steps it on a running 1.2 GHz clock with its bits 0 to 100 ps apart, at eight phases of the step, and measures every cycle's duty. Its first run found one cycle 9.14% outside the settled duties on an 8-unit step, because an off unit's node fell to ground and the unit's turn-on kicked the shared bias (R13). The units now steer their current into a held node while off, and each bit drives a matching charge on the other diode, so the worst cycle lies 0.03, 0.15 and 0.19% outside at tt, ss_hot and ff_cold with the lvt converter (row `trim_step_excursion`, schematic, sign-off run of 663ec1f; note "Trim steps on a running clock"). The coupling caps start from the operating point, not the running one, so the decks and the duty bench wait about 10 ns for the inputs to settle before they measure.
 
@@ -363,20 +367,20 @@ Six mismatch samples at each slow-cold supply read 54.02 to 55.00° at 1.89 V an
 
 ### Logic bench and flow
 
-`make synth` maps `almquad_ctrl` to sky130_fd_sc_hd in 25907 µm² of cells (tt Liberty, before placement). The stock OpenROAD flow places and routes it in a core of 77466.8 µm² (3266 cells at 38% utilisation), with the figures of the Specification rows. The logic bench closes the logic's loops around the model at the nominal parameters and at both ends of their range, with the sampler model's jitter drawn afresh at every decision (doc/notes/model-sampler-seed.md). It and the reset test took 0.21 CPU minutes together in the CI run on 7aef642. The results below come from the logic bench of the sign-off run of 663ec1f, whose logic is that of this design.
+`make synth` maps `almquad_ctrl` to sky130_fd_sc_hd in 25907 µm² of cells (tt Liberty, before placement). The stock OpenROAD flow places and routes it in a core of 77466.8 µm² (3266 cells at 38% utilisation), with the figures of the Specification rows. The logic bench closes the logic's loops around the model at the nominal parameters and at both ends of their range, with the sampler model's jitter drawn afresh at every decision (doc/notes/model-sampler-seed.md). It and the reset test took 0.21 CPU minutes together in the CI run on 7aef642. The results below come from a logic bench run of f8bb4c5, whose logic is that of this design.
 
 | Group | Cases | Result |
 |---|---|---|
-| Cold start | N = 8, 10, 12, four start phases, nominal, low and high sets (36); a preset band with no bias settle at N = 8 and 10, as the loop bench's host starts (2) | all lock, 13.72 to 15.59 µs from reset release; the preset starts release the divider in the written mode and lock in 5.43 and 4.69 µs |
+| Cold start | N = 8, 10, 12, four start phases, nominal, low and high sets (36); a preset band with no bias settle at N = 8 and 10, as the loop bench's host starts (2) | all lock, 13.72 to 15.59 µs from reset release; the preset starts release the divider in the written mode and lock in 4.77 and 5.11 µs |
 | Mode change | every change between N = 8, 10 and 12 at each set (18) | `lock` falls 4 cycles after the write, lock back in 7.47 to 15.26 µs, shortest `clk_out` period 804.3 ps at N = 12 (limit 767 ps) |
 | Reference | 1 ms late start, stopped high and low after lock at each N, dead from reset held low and high (9) | `lock` falls 17 to 19 feedback cycles after the stop, band search before the restart, relock in 14.22 to 14.99 µs, `ref_dead` read 0.90 µs after reset |
 | Reference stopped while `load` is high | stopped high and low in ALIGN and in RELOAD, at N = 8 and 12 (4) | `ref_dead` 0.68 to 0.97 µs after the stop, within the 0.90 µs of the dead-reference case, and relock in 13.84 to 14.79 µs when it returns |
 | Band edge | target 1.7% below bands 1 to 9 at each N (27) | lock in 13.73 to 15.83 µs, no cycle at a rail |
 | Calibration error | ring at 0.45 and 1.6 times its range, then brought back and retried by a write of the same mode or of `en` (2); ring 10.5, 11 and 12% beyond band 0 at N = 8 and band 31 at N = 12 (6) | `cal_error` with `lock` low at 10.50 to 14.71 µs, no band walk; after the retry `cal_error` clears in 0.15 µs and the loop locks 11.66 and 11.97 µs after the write |
 | Calibration reach | ring 9% beyond band 0 at N = 8 and band 31 at N = 12, K_f 0.97 (2) | lock in 15.51 and 15.13 µs, at codes 148 and 940 |
-| Duty | offset ±3.6%, comparator offset ±25 mV (4) | lock in 13.85 to 14.95 µs, 49.83 to 49.91% after the search, inside the after-trim budget of 50 ± 0.53% |
-| Drift | ±6.41% ramp over 20000 cycles after lock at N = 8 and 12 (4); a ramp in band 10 at N = 10 that would carry the code to 980 or 44 (2); a ramp past the window in band 31 at N = 12 and band 0 at N = 8, then a retry with the ring brought back (2) | lock held through the ±6.41% ramps, integral code 159 to 825; in band 10 the band walks 263 and 269 cycles after the code left the window (at 965 and 60), to band 12 and band 8, and lock returns 13.74 and 13.68 µs after the drop; at the end bands `cal_error` at codes 960 and 63, and lock 13.07 and 12.88 µs after the retry |
-| Loss of lock | forced one-sided runs of 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 131 cycles with Ki back at acquisition at once and relocks in 9.90 µs; the ramps drop lock on the slip and relock in 8.76 and 12.80 µs; **the 15% step fails (112 checks)** |
+| Duty | offset ±3.6%, comparator offset ±25 mV (4); comparator offset ±25 mV with the buffer's step of 0.78% a code (2); a 2.5% drift of the duty either way over 20000 cycles after the search, same step and offsets (2). Every `clk_out` cycle's duty is watched through 2112 cycles of tracking, or through the drift | lock in 13.73 to 15.05 µs, 49.61 to 49.91% after the search, inside the after-trim budget of 50 ± 0.53%; every cycle within 49.61 to 50.17% while tracking, and within 48.58 to 51.41% through the drift, with the code following it |
+| Drift | ±6.41% ramp over 20000 cycles after lock at N = 8 and 12 (4); a ramp in band 10 at N = 10 that would carry the code to 980 or 44 (2); a ramp past the window in band 31 at N = 12 and band 0 at N = 8, then a retry with the ring brought back (2) | lock held through the ±6.41% ramps, integral code 159 to 826; in band 10 the band walks 264 and 271 cycles after the code left the window (at 964 and 60), to band 12 and band 8, and lock returns 13.18 and 13.56 µs after the drop; at the end bands `cal_error` at codes 960 and 63, and lock 12.24 and 13.38 µs after the retry |
+| Loss of lock | forced one-sided runs of 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 131 cycles with Ki back at acquisition at once and relocks in 9.54 µs; the ramps drop lock on the slip and relock in 9.52 and 12.06 µs; **the 15% step fails (112 checks)** |
 
 The 15% step jumps the model's ring by 15% with `lock` high, so 112 `clk_out` periods (about four reference cycles) are shorter than the faster mode's less 8% before `lock_detect` sees the slip and drops `lock`. No logic clocked by the reference or the feedback clock can drop `lock` before the first short period, and three recorded attempts (slip detection with a band walk, the slip seen half a period sooner, an early slip in the feedback domain) each left the 112 failures. The loop then walks the band and relocks, in 9.46 µs in this run (note "Loss of lock: an offset the tracking step cannot take up, and slips", pending row `almquad:spec:logic_bench`).
 
@@ -471,11 +475,11 @@ The logic bench and the model bench (`benches/model_bench.sv`, below) share the 
 
 `make bringup` builds the bring-up code with its DPI-C glue into a Verilator binary of the model with the real RTL (`sw/sim/bringup_harness.sv`), where the C program runs in a thread of its own and hands each bus access to the simulator on a `pclk` edge, since Verilator lets no simulated time pass inside a task called from C. `make test` runs the same cases, and `tests/test_bringup.py` reports each one. The 20 cases take about 1 CPU second, and 14 with the build.
 
-The planted fault `tests/faults/duty_trim_no_mean.patch` takes the second chop state's code in place of the mean at the end of the duty search. It leaves the comparator offset on the output (48.6 and 51.2% duty) and fails the two duty cases with the ±25 mV offset.
+Two planted faults guard the duty trim. `tests/faults/duty_trim_no_mean.patch` takes the second chop state's code in place of the mean at the end of the duty search and after each tracking burst. It leaves the comparator offset on the output (48.05 to 51.17% after the search) and fails 9 checks of the duty cases. `tests/faults/duty_trim_burst_codes.patch` puts the old tracking back, in which each burst applies the chop codes themselves, and fails 4 checks, with cycles at 51.95% while tracking and 47.80 to 52.20% through the drift. Both figures come from the logic bench on patched copies of f8bb4c5.
 
 ### Model bench
 
-The `model` bench (`benches/model.py`) fits the real-number model to short transistor runs of the blocks at its own corner and then runs it around the real RTL. `benches/model_fit.py` finds the lock point at N = 8, 10 and 12 as `benches/start_codes.py` does, and measures the ring's frequency and K_f there, the band and integral DAC currents into one tail, the integral DAC's unit steps, the proportional path's gain, saturation and poles (`vbn`, the replica from the ring's step response, the band gate filter), the pump currents, filter resistor and ripple pole, the PFD's reset delay, the sampler's decision point and resolution with its real loads, the tap and divider delay, the bias start time and the ring's drift at the lock codes over -40 to 125 °C. The duty path's parameters, which no block run sets yet, keep the logic bench's nominal values. The fits take about 2.9 CPU minutes at tt on the extracted core. `build/model/model_bench` (`benches/model_bench.sv`, Verilator) then runs these cases:
+The `model` bench (`benches/model.py`) fits the real-number model to short transistor runs of the blocks at its own corner and then runs it around the real RTL. `benches/model_fit.py` finds the lock point at N = 8, 10 and 12 as `benches/start_codes.py` does, and measures the ring's frequency and K_f there, the band and integral DAC currents into one tail, the integral DAC's unit steps, the proportional path's gain, saturation and poles (`vbn`, the replica from the ring's step response, the band gate filter), the pump currents, filter resistor and ripple pole, the PFD's reset delay, the sampler's decision point and resolution with its real loads, the tap and divider delay, the bias start time and the ring's drift at the lock codes over -40 to 125 °C. The duty path's parameters, which no block run sets yet, keep the logic bench's nominal values, with the architecture's trim step of 0.26% a code. The logic bench also runs the buffer's own step at 1.2 GHz, 0.78% a code at tt from the duty bench. The fits take about 2.9 CPU minutes at tt on the extracted core. `build/model/model_bench` (`benches/model_bench.sv`, Verilator) then runs these cases:
 
 | Case | What it gives |
 |---|---|
