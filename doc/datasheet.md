@@ -121,7 +121,7 @@ The model locks from reset release in 15.51 µs at worst over N and the corners 
 
 ## Logic
 
-The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `almquad_ctrl` as its top. It is lint-clean in `verilator --lint-only -Wall`, and `make synth` maps it to sky130_fd_sc_hd with Yosys (`read_slang`) in 25907 µm² of cells by the tt Liberty file, before placement. `make flow` runs `almquad_ctrl` through the stock OpenROAD flow for sky130hd into `build/flow` (`flow/run.sh`, with its configuration, SDC and hooks in `flow/`): 3266 cells in a core of 77466.8 µm² at 38% utilisation, routed with no violation, with 0.313 ns of setup slack at the slow corner and 0.120 ns of hold slack at the fast one on the layout's extraction with a 5% derate (`make flow` of 7380705, 4.04 CPU minutes). At 40% the placement of the current sequencer left two violations that took the router twelve more passes (note "Flow: routing CPU of the logic"). The SDC takes `pclk` at 100 MHz and the feedback clock at 8.2 ns, the ring's top at ff_cold (971.2 MHz) divided by 8. Synchroniser first stages are cut as asynchronous, the Gray-coded feedback count is bounded at one feedback period, and the configuration fields that the reference domain reads without a synchroniser stay timed. `presetn` has no synchroniser, so the host must release it on a `pclk` edge.
+The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `almquad_ctrl` as its top. It is lint-clean in `verilator --lint-only -Wall`, and `make synth` maps it to sky130_fd_sc_hd with Yosys (`read_slang`) in 25698 µm² of cells by the tt Liberty file, before placement. `make flow` runs `almquad_ctrl` through the stock OpenROAD flow for sky130hd into `build/flow` (`flow/run.sh`, with its configuration, SDC and hooks in `flow/`): 3266 cells in a core of 77466.8 µm² at 38% utilisation, routed with no violation, with 0.313 ns of setup slack at the slow corner and 0.120 ns of hold slack at the fast one on the layout's extraction with a 5% derate (`make flow` of 7380705, 4.04 CPU minutes). At 40% the placement of the current sequencer left two violations that took the router twelve more passes (note "Flow: routing CPU of the logic"). The SDC takes `pclk` at 100 MHz and the feedback clock at 8.2 ns, the ring's top at ff_cold (971.2 MHz) divided by 8. Synchroniser first stages are cut as asynchronous, the Gray-coded feedback count is bounded at one feedback period, and the configuration fields that the reference domain reads without a synchroniser stay timed. `presetn` has no synchroniser, so the host must release it on a `pclk` edge.
 
 | Module | Clock | Does |
 |---|---|---|
@@ -177,7 +177,7 @@ In the lock time-out case each missing edge counts as a slip while tracking, so 
 
 ## Results
 
-Unless a table names another run, every figure comes from CI's run of 64ca38e (`.ci/run` on a clean clone), whose sign-off of the whole PLL simulated every row at every corner. That run was stopped in its fault check, so the planted faults' figures come from the release check of 663ec1f (`signoff run signoff/almquad.toml --release`), which caught all three and whose circuits differ from this design only in the replica bias's compensation (note "Replica loop oscillating in the low bands"). The rows that failed are exactly the unmet rows of `signoff/pending`: the logic bench's two rows, the three noise budget lines and the settling run's decision values at tt. The flow rows come from `make flow` of 7380705, whose logic this design keeps, and the power row adds the logic's power of that flow to the run's check run. The drawn core's own configuration (`signoff/quad_core.toml`) and the replica loop's (`signoff/replica_loop.toml`) ended SIGNOFF PASS in the same run. The corners are tt, ss_hot and ff_cold. The run column says what each figure was simulated on:
+Unless a table names another run, every figure comes from CI's run of 64ca38e (`.ci/run` on a clean clone), whose sign-off of the whole PLL simulated every row at every corner. That run was stopped in its fault check, so the planted faults' figures come from the release check of 663ec1f (`signoff run signoff/almquad.toml --release`), which caught all three and whose circuits differ from this design only in the replica bias's compensation (note "Replica loop oscillating in the low bands"). The rows that failed are exactly the unmet rows of `signoff/pending`: the logic bench's two rows, the three noise budget lines and the settling run's decision values at tt. The flow rows come from `make flow` of 3101097, this design's logic, and the power row adds the logic's power of that flow to the run's check run. CI's run of fbb06ad gave the same figure as 64ca38e for every row of the analog blocks, the loop and the model, and the tracking row's figures below. The drawn core's own configuration (`signoff/quad_core.toml`) and the replica loop's (`signoff/replica_loop.toml`) ended SIGNOFF PASS in the same run. The corners are tt, ss_hot and ff_cold. The run column says what each figure was simulated on:
 
 - Extracted core means the quadrature core's extracted netlist (wiring capacitance only) with the other blocks of the bench from their schematics, with junction areas and estimated wire loads.
 - Schematic means every block from its schematic.
@@ -202,7 +202,7 @@ A figure in bold misses its limit. Every unmet row stands in `signoff/pending` w
 | Phase error at the first reference edge (ps) | at least 500 ps | 4663 | 4644 | 4647 | met | Settling run |
 | Largest phase error over the last 20 reference cycles (ps) | at most 100 ps | 6.48 | 7.42 | 19.85 | met | Settling run |
 | Static phase error over the last 20 reference cycles (ps) | ±40 ps | -4.15 | 5.15 | -16.27 | met | Settling run |
-| Supply power in lock at 1.2 GHz into 200 fF, logic included (mW, judged at tt) | at most 16 mW | 15.76 | about 15.17 | about 17.14 | met at tt | Check run plus the logic's power from the flow (see Power) |
+| Supply power in lock at 1.2 GHz into 200 fF, logic included (mW, judged at tt) | at most 16 mW | 15.72 | about 15.13 | about 17.10 | met at tt | Check run plus the logic's power from the flow (see Power) |
 | Model against transistors on a 200 ps reference phase step (%) | at most 20% | 9.81 | 14.78 | 16.79 | met | Check run and the model's step from the same band and code |
 | Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter (MHz) | 1 to 4 MHz | 3.08 | 3.51 | 3.30 | met | Model |
 | Jitter peaking, same cases (dB) | at most 3 dB | 1.02 | 1.26 | 0.91 | met | Model |
@@ -211,12 +211,12 @@ A figure in bold misses its limit. Every unmet row stands in `signoff/pending` w
 | Cold start to lock, band search included, worst of N (µs) | at most 20 µs | 15.18 | 15.51 | 15.18 | met | Model |
 | Failed checks of the logic bench | 0 | **112** | | | unmet, `almquad:spec:logic_bench` | Model with the real RTL, `logic` bench |
 | Unknown output bits after reset | 0 | 0 | | | met | RTL in Icarus, `logic` bench |
-| Worst setup slack of the routed logic at ss_100C_1v60 and ff_n40C_1v95, 5% derate (ns) | at least 0 | 0.313 | | | met | `make flow` of 7380705, routed logic on its extraction |
-| Worst hold slack, same corners and derate (ns) | at least 0 | 0.120 | | | met | `make flow` of 7380705 |
-| Violations after detailed routing and antenna repair | 0 | 0 | | | met | `make flow` of 7380705 |
-| Core area of the routed logic (µm², reported) | | 77466.8 | | | reported | `make flow` of 7380705, 3266 cells at 38% utilisation |
+| Worst setup slack of the routed logic at ss_100C_1v60 and ff_n40C_1v95, 5% derate (ns) | at least 0 | 0.289 | | | met | `make flow` of 3101097, routed logic on its extraction |
+| Worst hold slack, same corners and derate (ns) | at least 0 | 0.117 | | | met | `make flow` of 3101097 |
+| Violations after detailed routing and antenna repair | 0 | 0 | | | met | `make flow` of 3101097 |
+| Core area of the routed logic (µm², reported) | | 76328.2 | | | reported | `make flow` of 3101097, 3251 cells at 38% utilisation |
 
-The logic and flow rows have no process corner and are judged at tt. In the same flow the setup slack at the fast corner is 2.746 ns and the hold slack at the slow corner 0.183 ns. CI's own `flow` bench gave the same figures. The power row's figures are the run's check run with the logic's 2.430 mW of the flow at tt_025C_1v80, used at every corner because the flow gives it at the typical Liberty only.
+The logic and flow rows have no process corner and are judged at tt. In the same flow the setup slack at the fast corner is 2.709 ns and the hold slack at the slow corner 0.200 ns. CI's own `flow` bench gave the same figures in its run of fbb06ad. The power row's figures are the run's check run with the logic's 2.387 mW of the flow at tt_025C_1v80, used at every corner because the flow gives it at the typical Liberty only.
 
 ### Design rows
 
@@ -367,7 +367,7 @@ Six mismatch samples at each slow-cold supply read 54.02 to 55.00° at 1.89 V an
 
 ### Logic bench and flow
 
-`make synth` maps `almquad_ctrl` to sky130_fd_sc_hd in 25907 µm² of cells (tt Liberty, before placement). The stock OpenROAD flow places and routes it in a core of 77466.8 µm² (3266 cells at 38% utilisation), with the figures of the Specification rows. The logic bench closes the logic's loops around the model at the nominal parameters and at both ends of their range, with the sampler model's jitter drawn afresh at every decision (doc/notes/model-sampler-seed.md). It and the reset test took 0.21 CPU minutes together in the CI run on 7aef642. The results below come from a logic bench run of f8bb4c5, whose logic is that of this design.
+`make synth` maps `almquad_ctrl` to sky130_fd_sc_hd in 25698 µm² of cells (tt Liberty, before placement). The stock OpenROAD flow places and routes it in a core of 76328.2 µm² (3251 cells at 38% utilisation), with the figures of the Specification rows. The logic bench closes the logic's loops around the model at the nominal parameters and at both ends of their range, with the sampler model's jitter drawn afresh at every decision (doc/notes/model-sampler-seed.md). It and the reset test took 0.21 CPU minutes together in the CI run on 7aef642. The results below come from a logic bench run of f8bb4c5, whose logic is that of this design.
 
 | Group | Cases | Result |
 |---|---|---|
@@ -397,10 +397,10 @@ The analog top is measured on transistors in the loop bench's check run at 1.2 G
 | Bias and DACs | 0.5 | 0.50 (`bias_gen`, 277.6 µA) | | | Schematic, `bias_gen` deck |
 | PFD, pump, sampler, duty detector | 0.6 | not measured alone | | | |
 | Analog top | 10.4 | 13.33 | 12.74 | 14.71 | Check run |
-| Logic at 50 MHz in lock | 0.5 | **2.430** | 2.430 | 2.430 | `make flow` of 7380705 (`flow/logic_power.txt`) |
-| Whole IP | 16 (specification, at tt) | 15.76 | about 15.17 | about 17.14 | Sum of the two |
+| Logic at 50 MHz in lock | 0.5 | **2.387** | 2.387 | 2.387 | `make flow` of 3101097 (`flow/logic_power.txt`) |
+| Whole IP | 16 (specification, at tt) | 15.72 | about 15.13 | about 17.10 | Sum of the two |
 
-The IP meets the power row at tt with 0.24 mW to spare (15.76 mW, with the 2.430 mW of the 38% flow). The ss_hot and ff_cold sums add that logic power to the same run's analog top. The row is judged at tt alone, and ff_cold lies over 16 mW. The lvt inverters of the buffer's converter draw 0.40 mW more at tt than the regular-Vt ones did (2.45 against 2.05 mW in the `out_buffer` deck), which is most of the analog top's rise from 12.85 mW in the CI run on 7aef642. The logic is 4.9 times its budget line, because its 3266 cells clock every register on every edge, and the clock trees and the registers' internal power make nearly all of it. At 38% utilisation the clock tree spans a larger core, which added 0.066 mW against the 40% placement of the same logic. Clock gating of the registers that hold in lock is not done yet (note "Logic power from the flow against its budget line").
+The IP meets the power row at tt with 0.28 mW to spare (15.72 mW, with the 2.387 mW of the 38% flow). The ss_hot and ff_cold sums add that logic power to the same run's analog top. The row is judged at tt alone, and ff_cold lies over 16 mW. The lvt inverters of the buffer's converter draw 0.40 mW more at tt than the regular-Vt ones did (2.45 against 2.05 mW in the `out_buffer` deck), which is most of the analog top's rise from 12.85 mW in the CI run on 7aef642. The logic is 4.9 times its budget line, because its 3251 cells clock every register on every edge, and the clock trees and the registers' internal power make nearly all of it. At 38% utilisation the clock tree spans a larger core, which added 0.066 mW against the 40% placement of the same logic. Clock gating of the registers that hold in lock is not done yet (note "Logic power from the flow against its budget line").
 
 ### Noise
 
