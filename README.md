@@ -66,7 +66,7 @@ The unmet logic row is a 15% frequency step that logic on the reference and feed
 | `make crossings` | Runs the benches at the two crossings through `crossings/almquad.toml`, outside CI (about 145 CPU minutes) |
 | `make loop-n`, `make loop-long` | Close the whole loop on transistors at tt, at N = 8 and 10 for 64 cycles and at N = 12 for 150 cycles, outside CI (about 40 and 90 CPU minutes) |
 
-CI runs `.ci/run`, which builds with `make all` and tests with `make test`. The sign-off is the `signoff` command, which judges the benches against the locked limits in `signoff/almquad.limits.toml` (a copy of the specification's lock, never edited). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. CI's run of 1e126ea, with nothing else on the machine, took 90 wall minutes, and printed 489.5 CPU minutes for the whole PLL, 4.6 for the drawn core and 3.6 for the replica loop, 497.7 in all. That is over the budget of 200: this machine runs the same work at about 2.4 times the CPU time of CI's run of 7380705, which printed 183.2 (doc/notes/ci-cpu-over-budget.md). The drawn core's and the replica loop's configurations run beside the PLL's, on one core each.
+CI runs `.ci/run`, which builds with `make all` and tests with `make test`. The sign-off is the `signoff` command, which judges the benches against the locked limits in `signoff/almquad.limits.toml` (a copy of the specification's lock, never edited). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. CI's run of fbb06ad, with nothing else on the machine, took 99 wall minutes, and printed 541.6 CPU minutes for the whole PLL, 4.3 for the drawn core and 3.3 for the replica loop, 549.2 in all. That is over the budget of 200: this machine runs the same work at about 2.4 times the CPU time of CI's run of 7380705, which printed 183.2 (doc/notes/ci-cpu-over-budget.md). The drawn core's and the replica loop's configurations run beside the PLL's, on one core each.
 
 The project needs these tools on the machine:
 

@@ -515,7 +515,7 @@ In the sign-off run of 663ec1f the settling run locks at every corner with 8.33 
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
-CPU of CI's own run on a clean clone (`.ci/run` on 1e126ea, 8 cores, nothing else running, one ngspice thread a run): 489.5 CPU minutes for `signoff run signoff/almquad.toml`, 4.6 for `signoff/quad_core.toml` and 3.6 for `signoff/replica_loop.toml`, 497.7 in all, in 90 wall minutes. By bench, at tt, ss_hot and ff_cold: `loop` 46.3, 44.6 and 63.5; `model` 20.5, 19.4 and 22.2 (the noise budget's sources included); `model_gain` 4.3, 3.8 and 5.8, and about as much again for the pump fault's rerun of it at every corner; `ring` 14.0, 13.0 and 17.5; `int_dac_step` 7.1, 8.0 and 10.7; `hold` 3.0, 3.0 and 3.2; `duty` 122.8 for its 30 runs; `flow` 8.5; `logic` 0.4. That is over the budget of 200 CPU minutes. The machine runs the same work at about 2.4 times the CPU time of the one that ran CI's run of 7380705, which printed 183.2 in all: the hold bench at tt alone reads 2.17 CPU minutes here against 0.9 there (doc/notes/ci-cpu-over-budget.md). The loop bench sets the wall time. Its block fits and oscillator fit runs go three at a time, since its settling run waits for them. The two small configurations run beside the PLL's on one core each. Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall minutes in that run.
+CPU of CI's own run on a clean clone (`.ci/run` on fbb06ad, 8 cores, nothing else running, one ngspice thread a run): 541.6 CPU minutes for `signoff run signoff/almquad.toml`, 4.3 for `signoff/quad_core.toml` and 3.3 for `signoff/replica_loop.toml`, 549.2 in all, in 99 wall minutes. By bench, at tt, ss_hot and ff_cold: `loop` 50.0, 48.3 and 67.8; `model` 23.4, 22.5 and 25.2 (the noise budget's sources included); `model_gain` 4.7, 4.4 and 5.9, and about as much again for the pump fault's rerun of it at every corner; `ring` 14.4, 13.5 and 18.4; `int_dac_step` 8.7, 8.5 and 10.8; `hold` 3.2, 3.1 and 3.4; `duty` 148.0 for its 30 runs; `flow` 10.1; `logic` 0.5. That is over the budget of 200 CPU minutes. The machine runs the same work at about 2.4 times the CPU time of the one that ran CI's run of 7380705, which printed 183.2 in all: the hold bench at tt alone reads 2.17 CPU minutes here against 0.9 there (doc/notes/ci-cpu-over-budget.md). The loop bench sets the wall time. Its block fits and oscillator fit runs go three at a time, since its settling run waits for them. The two small configurations run beside the PLL's on one core each. Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall minutes in that run.
 
 ## Open items
 

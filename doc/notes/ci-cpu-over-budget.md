@@ -76,3 +76,7 @@ The small configurations first ran beside the PLL's with every core (d56b29b); t
 `.ci/run` on a clean clone of 1e126ea, empty HOME, nothing else on the machine, took 90 wall minutes: about 2 to build and test, 83.5 for the PLL's spec stage and 4.4 for its fault check. The two small configurations ended inside that time, beside it. The loop benches started 21.5 minutes into the spec stage, and the loop at ff_cold took 62.5 wall minutes: 3 for the fits, 32.1 CPU minutes for the settling run, 4.8 for the align run and 19.6 for the check run. Every row's figure came out as in CI's run of 64ca38e, the crossover rows included.
 
 It printed 489.5 CPU minutes for the PLL, 4.6 for the drawn core and 3.6 for the replica loop, 497.7 in all, against the 200 of the budget. By bench at tt, ss_hot and ff_cold: loop 46.3, 44.6 and 63.5; model 20.5, 19.4 and 22.2; model_gain 4.3, 3.8 and 5.8; ring 14.0, 13.0 and 17.5; int_dac_step 7.1, 8.0 and 10.7; hold 3.0, 3.0 and 3.2; duty 122.8 for its 30 runs; flow 8.5; logic 0.4. The same work was 183.2 CPU minutes in CI's run of 7380705. Runs side by side seem to cost more CPU time each on this machine (the model bench at tt took 24 CPU minutes with its runs three at a time in a `signoff sim` that shared the machine with two other runs, against 18 one at a time in the CI run of 64ca38e), which is one more reason the model bench keeps one run at a time. The budget of 200 CPU minutes is not met on this machine. Halving the CPU means halving the settling run's cost or the duty bench's 30 runs, and the settling run's cheaper step moves the hunting row (above). Neither was done.
+
+### CI's run of fbb06ad
+
+`.ci/run` on a clean clone of fbb06ad, empty HOME, nothing else on the machine, took 99 wall minutes, with 92.3 for the PLL's spec stage and 3.5 for its fault check, and printed 541.6, 4.3 and 3.3 CPU minutes, 549.2 in all. The duty bench's tracking windows took its 30 runs from 138.2 CPU minutes (CI's run of 89dcb19) to 148.0. The same 30 runs took 122.8 CPU minutes in CI's run of 1e126ea, and the benches that this change left alone took 1 to 22% more CPU than there with the same figures (loop 8%, model 14 to 16%), so the machine's own spread is larger than the change. The loop at ff_cold took 67.2 wall minutes and set the wall time.
