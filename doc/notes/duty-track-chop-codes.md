@@ -4,7 +4,7 @@ After its chopped search, `duty_trim` tracked in bursts, once every 1024 referen
 
 ## Cause
 
-The design review's fix for the chopped comparator (use the mean of the two codes, in tracking too) held for the search's result but not for the bursts. No bench read the duty at the codes the bursts apply. The duty bench and the `duty_trimmed` row read the mean code only, and the logic bench read 256 cycles after lock, before the first burst, with the model's design step of 0.26% a code. At that step the chop codes of a 25 mV offset stay inside the row (48.57 to 51.43%). The buffer's real step at 1.2 GHz is about three times larger, 0.78% a code at tt between codes 8 and 24 (duty bench search windows, pooled over 10 samples) and 1.2 to 1.7% at ss_hot (CI's run of 1e126ea).
+The design review's fix for the chopped comparator (use the mean of the two codes, in tracking too) held for the search's result but not for the bursts. No bench read the duty at the codes the bursts apply. The duty bench and the `duty_trimmed` row read the mean code only, and the logic bench read 256 cycles after lock, before the first burst, with the model's design step of 0.26% a code. At that step the chop codes of a 25 mV offset stay inside the row (48.57 to 51.43%). The buffer's real step at 1.2 GHz is about three times larger, 0.78% a code at tt between codes 8 and 24 (duty bench search windows, pooled over 10 samples) and 1.2 to 1.7% at ss_hot (CI's run of 89dcb19).
 
 Row `duty_tracking` reads the duty at every code that tracking applies (the search's mean and two bursts at 1.2 GHz, the detector's own mismatch offset). With the old bursts it read 48.70 to 52.17% at tt over 10 samples and missed in two, 52.17% and 51.62%, each at a chop state 0 code one above its search's code, while the same samples trimmed to 49.68 to 50.48% (`signoff sim` of the duty bench at tt, extracted core). The logic bench's cases with the buffer's step and ±25 mV of offset read 768 cycles outside the row in each case, at 51.88% worst.
 
