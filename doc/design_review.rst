@@ -242,3 +242,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - serious
      - Bursts keep the mean, and both codes step when the chop states agree.
      - Row ``duty_tracking``, logic bench duty cases (doc/notes/duty-track-chop-codes.md).
+   * - R47
+     - Figures claimed more than their runs: trim from ideal drive, jitter at N = 12 only, power at 50 MHz ``pclk``, static phase from a behavioural edge.
+     - moderate
+     - Each figure names what its run leaves out.
+     - Forced-code duty run (doc/notes/out-buffer-end-codes.md).

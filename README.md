@@ -32,11 +32,11 @@ These are the worst figures over tt, ss_hot and ff_cold in CI's run of 64ca38e (
 | Duty cycle before trim (stretch) | 48.5 to 51.5% | 48.45 to **53.93%** | stretch missed | Extracted core, `duty` bench |
 | Duty cycle at every code that tracking applies, 1.2 GHz, 10 mismatch samples | 48.5 to 51.5% | 49.67 to 51.20% | met | Extracted core, `duty` bench, `signoff sim` of 82f8847 (tt) and f8bb4c5 |
 | Largest phase error in lock, last 20 cycles | at most 100 ps | 19.85 ps | met | Loop bench, settling run |
-| Static phase error | ±40 ps | -16.27 ps | met | Loop bench, settling run |
-| Power at 1.2 GHz into 200 fF, logic included, at tt | at most 16 mW | 15.72 mW | met | Loop bench, check run (transistors), and the flow of 3101097 |
+| Static phase error | ±40 ps | -16.27 ps | met | Loop bench, settling run, whose behavioural feedback edge is not the divider's; whole transistor loop run in lock at tt only |
+| Power at 1.2 GHz into 200 fF, logic included with `pclk` at 50 MHz, at tt | at most 16 mW | 15.72 mW | met with `pclk` at 50 MHz | Loop bench, check run (transistors), and the flow of 3101097 |
 | Closed-loop bandwidth | 1 to 4 MHz | 3.08 to 3.51 MHz | met | Model |
 | Jitter peaking | at most 3 dB | 1.26 dB | met | Model |
-| Random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 9.11 ps | met, stretch missed | Estimate from device noise through the model |
+| Random jitter, 10 kHz to 25 MHz, at N = 12 | at most 12 ps (stretch 9) | 9.11 ps | met at N = 12, stretch missed; N = 8 and 10 not estimated | Estimate from device noise through the model |
 | Cold start to lock | at most 20 µs | 15.51 µs | met | Model |
 | Model against transistors on a phase step | at most 20% | 16.79% | met | Check run and model |
 | Failed checks of the logic bench | 0 | **112** | unmet | Model with the real RTL |
@@ -44,9 +44,9 @@ These are the worst figures over tt, ss_hot and ff_cold in CI's run of 64ca38e (
 | Setup and hold slack of the routed logic, 5% derate | at least 0 ns | 0.289, 0.117 ns | met | OpenROAD flow, CI's run of fbb06ad and `make flow` of 3101097 |
 | Area of the routed logic, of the drawn core | reported | 76328.2, 61176 µm² | | OpenROAD flow, `signoff/quad_core.toml` |
 
-The power figure is the check run's 13.33 mW of analog top at tt (CI's run of fbb06ad) with the logic's 2.387 mW from the flow at 38%.
+The power figure is the check run's 13.33 mW of analog top at tt (CI's run of fbb06ad) with the logic's 2.387 mW from the flow at 38%, with every clock of the logic, `pclk` included, at 50 MHz. A faster `pclk` costs more: on an earlier logic the flow gave 3.524 mW with `pclk` at 100 MHz against 2.64 mW at 50 MHz (flow runs of 8d45056). With the same 0.88 mW more, a `pclk` at the SDC's 100 MHz would put the IP near 16.6 mW, over the row. This logic was not run with `pclk` at 100 MHz. The static phase figure is the settling run's, whose behavioural feedback edge does not reproduce the divider's edge at the sampler, and the whole loop on transistors was run in lock at tt only (`make loop-long`, -15.4 ps, schematic, outside CI).
 
-The unmet logic row is a 15% frequency step that logic on the reference and feedback clocks cannot see before the first short `clk_out` period. Three lines of the noise budget (ring, replica bias, bias chain) are over their own lines while the total meets 12 ps. At tt the settling run's sampler decision takes one value over its last 20 cycles, against the project row's two, because its one-sided runs there outlast the window. At the slow-cold crossing the crossover, the step comparison and the hunting miss, and the `int_dac` kick misses at both crossings. Every open item stands with its reason in `signoff/pending`, which CI prints.
+The unmet logic row is a 15% frequency step that logic on the reference and feedback clocks cannot see before the first short `clk_out` period. Three lines of the noise budget (ring, replica bias, bias chain) are over their own lines while the total meets 12 ps at N = 12, the only mode whose noise was estimated. At tt the settling run's sampler decision takes one value over its last 20 cycles, against the project row's two, because its one-sided runs there outlast the window. With the doubler driving at 1.2 GHz at ss_hot, trim codes 0 and 31 stop `clk_out`, which the TRIM register can apply (listed, `trim-end-codes`). At the slow-cold crossing the crossover, the step comparison and the hunting miss, and the `int_dac` kick misses at both crossings. Every open item stands with its reason in `signoff/pending`, which CI prints.
 
 ## Use
 

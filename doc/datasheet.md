@@ -37,7 +37,7 @@ Every block is a hand-written SPICE subcircuit under `analog/`, one a file, on t
 | `clk_out` | out | Core clock, 0.8, 1.0 or 1.2 GHz, into a 200 fF spine |
 | `rst_n` | in | Reset of the logic, asserted low, released synchronously in each clock domain |
 | `lock` | out | Lock indicator. `clk_out` is valid only while it is high |
-| `pclk` | in | APB clock, 100 MHz in the logic's SDC |
+| `pclk` | in | APB clock, timed at 100 MHz in the logic's SDC. It must keep running for the load watch. The power row holds with `pclk` at 50 MHz. At 100 MHz an earlier logic drew 0.88 mW more (see Power), which would put the IP over 16 mW |
 | `presetn` | in | APB reset, asserted low. It has no synchroniser, so it must be released on a `pclk` edge |
 | `psel`, `penable`, `pwrite` | in | APB control |
 | `paddr[5:0]` | in | Register word index |
@@ -86,7 +86,7 @@ In normal use the band search, the integral path and the duty trim all run (CTRL
 | 0x02 | INT_PRESET | [9:0] integral start code with `preset_enable` (512) |
 | 0x03 | KI | [7:0] acquisition Ki (64), [15:8] tracking Ki (1), in 1/64 of an integral LSB a cycle |
 | 0x04 | TIMING | [7:0] bias settle in reference cycles (140), [15:8] reference cycles with the integral path held after the release (11) |
-| 0x05 | TRIM | [4:0] trim code while `duty_enable` is 0 (15) |
+| 0x05 | TRIM | [4:0] trim code while `duty_enable` is 0 (15). With the doubler driving at 1.2 GHz at ss_hot, codes 0 and 31 stop `clk_out`, and so do codes 1, 28 and 30 (nominal sample; codes 3, 25 to 27 and 29 not run; see Duty cycle) |
 | 0x06 | LOCK_CFG | [7:0] one-sided run that drops lock (128), [15:8] cycles of alternating decisions for lock (64) |
 | 0x08 | STATUS | [0] `lock`, [1] `ref_dead` (write 1 to clear), [2] `cal_error`, [3] `at_rail`, [4] `duty_error`, [7:5] state, [12:8] band (read only apart from bit 1) |
 | 0x09 | INT_CODE | [9:0] integral code (read only) |
@@ -201,13 +201,13 @@ A figure in bold misses its limit. Every unmet row stands in `signoff/pending` w
 | Duty cycle at every code that tracking applies, 1.2 GHz, same samples (%) | 48.5 to 51.5% | 49.67 to 50.48 | 49.72 to 51.20 | 49.67 to 50.77 | met | Extracted core, `duty` bench, `signoff sim` of 82f8847 (tt) and f8bb4c5 |
 | Phase error at the first reference edge (ps) | at least 500 ps | 4663 | 4644 | 4647 | met | Settling run |
 | Largest phase error over the last 20 reference cycles (ps) | at most 100 ps | 6.48 | 7.42 | 19.85 | met | Settling run |
-| Static phase error over the last 20 reference cycles (ps) | ±40 ps | -4.15 | 5.15 | -16.27 | met | Settling run |
-| Supply power in lock at 1.2 GHz into 200 fF, logic included (mW, judged at tt) | at most 16 mW | 15.72 | about 15.13 | about 17.10 | met at tt | Check run plus the logic's power from the flow (see Power) |
+| Static phase error over the last 20 reference cycles (ps) | ±40 ps | -4.15 | 5.15 | -16.27 | met | Settling run, whose behavioural feedback edge does not reproduce the divider's edge at the sampler; the whole transistor loop was run in lock at tt only (see Closed-loop run) |
+| Supply power in lock at 1.2 GHz into 200 fF, logic included with `pclk` at 50 MHz (mW, judged at tt) | at most 16 mW | 15.72 | about 15.13 | about 17.10 | met at tt with `pclk` at 50 MHz | Check run plus the logic's power from the flow with every clock at 50 MHz (see Power) |
 | Model against transistors on a 200 ps reference phase step (%) | at most 20% | 9.81 | 14.78 | 16.79 | met | Check run and the model's step from the same band and code |
 | Closed-loop bandwidth, worst of N = 8, 10, 12 and 5 or 12 ps of sampler jitter (MHz) | 1 to 4 MHz | 3.08 | 3.51 | 3.30 | met | Model |
 | Jitter peaking, same cases (dB) | at most 3 dB | 1.02 | 1.26 | 0.91 | met | Model |
-| Random jitter, 10 kHz to 25 MHz (ps rms) | at most 12 ps | 8.79 | 9.07 | 9.11 | met | Estimate, device noise injected into the model |
-| Random jitter, stretch limit (ps rms) | at most 9 ps | 8.79 | **9.07** | **9.11** | stretch missed | Same run |
+| Random jitter, 10 kHz to 25 MHz, at N = 12 (ps rms) | at most 12 ps | 8.79 | 9.07 | 9.11 | met at N = 12; N = 8 and 10 not estimated | Estimate, device noise injected into the model at the N = 12 lock point |
+| Random jitter, stretch limit, at N = 12 (ps rms) | at most 9 ps | 8.79 | **9.07** | **9.11** | stretch missed | Same run |
 | Cold start to lock, band search included, worst of N (µs) | at most 20 µs | 15.18 | 15.51 | 15.18 | met | Model |
 | Failed checks of the logic bench | 0 | **112** | | | unmet, `almquad:spec:logic_bench` | Model with the real RTL, `logic` bench |
 | Unknown output bits after reset | 0 | 0 | | | met | RTL in Icarus, `logic` bench |
@@ -224,7 +224,7 @@ These rows hold the budget lines of the architecture that the specification's ro
 
 | Row | Limit | tt | ss_hot | ff_cold | Status | Run |
 |---|---|---|---|---|---|---|
-| Random jitter from the noise budget, replica included, hunting not (ps) | at most 12 ps | 9.37 | 9.91 | 9.64 | met | Estimate, noise budget of the `model` bench |
+| Random jitter from the noise budget at N = 12, replica included, hunting not (ps) | at most 12 ps | 9.37 | 9.91 | 9.64 | met at N = 12 | Estimate, noise budget of the `model` bench |
 | Bias chain line (ps) | at most 3 ps | **4.14** | **4.00** | **4.30** | unmet, `almquad:spec:bias_chain_jitter` | Estimate, same run |
 | Replica bias line (ps) | at most 2 ps | **5.66** | **5.77** | **6.56** | unmet, `almquad:spec:replica_jitter` | Estimate, same run |
 | Ring line (ps) | at most 5 ps | **5.99** | **6.78** | **5.32** | unmet, `almquad:spec:ring_jitter` | Estimate, same run |
@@ -234,7 +234,7 @@ These rows hold the budget lines of the architecture that the specification's ro
 | Divider release spread over eight reference phases (ps) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | met | Schematic, `div` deck |
 | `vprop` off `vprop_ref` after a hold with the reference stopped (mV) | at most 5 mV | 0.55 | 0.67 | 0.34 | met | Schematic, `hold` bench |
 | `en` to the ring tails at 90% with the reference dead (µs) | at most 5 µs | 1.72 | 1.99 | 1.47 | met | Schematic, `hold` bench |
-| Trim room, 50% to the nearer end of the output buffer's range at 1.2 GHz (%) | at least 3.1% | 8.50 | 10.65 | 6.60 | met | Schematic, `out_buffer` deck |
+| Trim room, 50% to the nearer end of the output buffer's range at 1.2 GHz (%) | at least 3.1% | 8.50 | 10.65 | 6.60 | met | Schematic, `out_buffer` deck with its ideal 400 mV drive, not the doubler (see Duty cycle) |
 | Untrimmed duty sigma at 1.2 GHz over 10 mismatch samples (%, stretch) | at most 0.87% | 0.65 | **1.17** | 0.61 | stretch missed | Extracted core, `duty` bench |
 | One cycle's duty outside the settled duties through trim steps at 1.2 GHz (%) | at most 0.97% | 0.03 | 0.15 | 0.19 | met | Schematic, `out_buffer_step` deck |
 | Hunting, rms over the last 40 cycles (ps) | at most 3 ps | 1.43 | 2.44 | 1.97 | met | Settling run |
@@ -288,11 +288,11 @@ The specification's ranges also allow slow process at -40 °C and fast process a
 | Least phase margin of the replica bias loop (°) | at least 45° | 56.62 | not run | Extracted core, `replica_loop` bench, CI run of 64ca38e |
 | `vprop` off `vprop_ref` after a hold, `en` to the tails at 90% | at most 5 mV, at most 5 µs | 3.30 mV, 2.90 µs | 0.36 mV, 1.95 µs | Schematic, `hold` bench, 32b9942 |
 | `int_dac` boundary kick (ps) | at most 5 | **5.341** | **6.041** (`crossing-int-dac-kick`) | Schematic, `int_dac_step` bench, 32b9942 |
-| Output buffer duty at codes 0, 15 and 31 (%) | | 43.64, 49.98, 56.25 | 32.78, 51.25, 72.65 | Schematic, `out_buffer` deck, 663ec1f |
-| Trim room about 50% at 1.2 GHz (%) | at least 3.1% | 6.25 | 17.22 | Schematic, `out_buffer` deck, 663ec1f |
+| Output buffer duty at codes 0, 15 and 31 (%) | | 43.64, 49.98, 56.25 | 32.78, 51.25, 72.65 | Schematic, `out_buffer` deck with its ideal drive, 663ec1f |
+| Trim room about 50% at 1.2 GHz (%) | at least 3.1% | 6.25 | 17.22 | Schematic, `out_buffer` deck with its ideal drive, 663ec1f |
 | Duty at 1.2 GHz before trim, nominal sample (%) | | 46.66 | 52.46 | Extracted core, `duty` bench, 663ec1f |
 | Duty after trim at 1.2, 1.0 and 0.8 GHz, nominal sample (%) | 48.5 to 51.5% | 48.75, 50.02, 49.62 | 50.92, 50.46, 50.26 | Extracted core, `duty` bench, 663ec1f |
-| Largest and static phase error, last 20 cycles (ps) | at most 100, ±40 | 27.61, 17.28 | 6.01, 3.10 | Settling run, 663ec1f |
+| Largest and static phase error, last 20 cycles (ps) | at most 100, ±40 | 27.61, 17.28 | 6.01, 3.10 | Settling run, 663ec1f, with its behavioural feedback edge (see Closed-loop run) |
 | Hunting (ps rms) and decision values | at most 3, at least 2 | **8.42**, **1** (`crossing-hunting`) | 1.54, 2 | Settling run, 663ec1f |
 | Share of the start lag removed by the tenth edge (%) | at least 50% | 50.99 | 102.4 | Check run, 663ec1f |
 | Model against transistors on the phase step (%) | at most 20% | **29.37** (`crossing-model-agreement`) | 13.73 | Check run and the model's step, 663ec1f |
@@ -300,7 +300,7 @@ The specification's ranges also allow slow process at -40 °C and fast process a
 | Crossover at N = 8, 10, 12 (MHz) | | 1.689, 1.600, 1.567 | 2.169, 2.218, 2.251 | Model's block fits, 0e4459c |
 | Crossover off its design value (%) | at most 15% | **21.66** (`crossing-crossover`) | 12.53 | Model's block fits, 663ec1f |
 | Bandwidth (MHz) and peaking (dB) | 1 to 4, at most 3 | 2.589, 1.311 | 3.913, 1.322 | Model, 663ec1f |
-| Random jitter (ps rms) | at most 12 | 9.604 | 9.52 | Estimate, model, 663ec1f |
+| Random jitter at N = 12 (ps rms) | at most 12 | 9.604 | 9.52 | Estimate, model, 663ec1f |
 | Cold start (µs) | at most 20 | 16.47 | 15.18 | Model, 663ec1f |
 
 The hunting, the decision count and the step comparison miss at the slow-cold crossing for the reasons given in the note "Loop bench at the slow-cold crossing". `bb_sampler` there keeps its earlier decision over about 6 to 25 ps of phase error, so the settling run ends on one run of late decisions before the tracking step. The model has no counterpart of the transistor loop's pulse-driven `vprop` offset in lock, so its ring starts about 2000 ppm fast and the difference is made over the first two compared cycles. At the same crossing the CTAT follower of `bias_gen` is in triode, with 38 mV between drain and source (schematic, `bias_gen` deck, 3d507fe), which no row reads (listed, `crossing-bias-ctat-follower`). Power is judged at tt alone and was not recorded at the crossings.
@@ -317,12 +317,16 @@ The buffer's converter couples each doubler output through a 170 fF MIM cap into
 | Duty at every code that tracking applies, same samples, 1.2 GHz (%) | 49.67 to 50.48 | 49.72 to 51.20 | 49.67 to 50.77 | Extracted core, `duty` bench, `signoff sim` of 82f8847 (tt) and f8bb4c5 |
 | Duty at mid-code, same samples (%) | 48.76 to 51.25 | 49.68 to **53.93** | **48.45** to 50.80 | Extracted core, `duty` bench |
 | Untrimmed duty sigma at 1.2 GHz over the 10 samples (%) | 0.65 | **1.17** | 0.61 | Extracted core, `duty` bench (stretch row `duty_untrimmed_sigma`, at most 0.87) |
-| Output buffer duty at codes 0, 15 and 31 (%) | 41.50, 50.21, 59.37 | 39.35, 51.96, 65.38 | 43.40, 49.89, 56.63 | Schematic, `out_buffer` deck |
-| Trim room about 50% at 1.2 GHz (%) | 8.50 | 10.65 | 6.60 | Schematic, `out_buffer` deck |
+| Output buffer duty at codes 0, 15 and 31, ideal drive (%) | 41.50, 50.21, 59.37 | 39.35, 51.96, 65.38 | 43.40, 49.89, 56.63 | Schematic, `out_buffer` deck |
+| Trim room about 50% at 1.2 GHz, ideal drive (%) | 8.50 | 10.65 | 6.60 | Schematic, `out_buffer` deck |
+| `clk_out` duty at codes 0, 15 and 31 with the doubler driving, 1.2 GHz, nominal sample (%) | 36.99, 50.07, 63.47 | no edges, 51.99, no edges | 37.52, 49.63, 62.06 | Extracted core, `duty` bench's deck with the code forced, 2fc478e |
+| Duty step a code with the doubler driving, 1.2 GHz, nominal sample (%) | 0.80 (codes 8 to 24) | 1.47 (codes 8 to 20) | 0.76 (codes 8 to 24) | Same run |
 | Room needed: four sigma, 1.7% for 3° of quadrature error and 1.4% for 25 mV of comparator offset (%) | 5.72 | 7.79 | 5.53 | From the sigma and the 3.1% |
 | `out_buffer` power into 200 fF at 1.2 GHz (mW) | 2.45 | 2.18 | 3.00 | Schematic, `out_buffer` deck |
 
-The `duty` bench's figures come from CI's run of 64ca38e, except the tracking row's, which the table names, and the `out_buffer` deck's from the sign-off run of 663ec1f, with an ideal 400 mV drive through 1 kOhm.
+The `duty` bench's figures come from CI's run of 64ca38e, except the tracking row's and the forced codes', which the table names, and the `out_buffer` deck's from the sign-off run of 663ec1f, with an ideal 400 mV drive through 1 kOhm.
+
+The `out_buffer` deck's range, step and trim room are for that ideal drive. With the extracted core's doubler driving the buffer into 200 fF, the range and the step are larger, and at ss_hot the end codes stop `clk_out` at 1.2 GHz. The forced-code run on 2fc478e (the `duty` bench's deck and bias search at 1.2 GHz, nominal sample, each code held for 4 ns and eight periods, outside CI; note "Output buffer end codes with the doubler driving") gives at ss_hot no edge at codes 0 and 1 (`clk_out` stays low), a swing to only 1.21 V at code 2, 31.09% at code 4, 68.19% at code 24, and no edge at codes 28, 30 and 31 (`clk_out` stays high). Codes 3, 25 to 27 and 29 were not run, nor 1.0 and 0.8 GHz, mismatch samples or the crossings. At tt and ff_cold every code gave edges. The search of `duty_trim` tries code 28 only when the duty at code 24 reads low, and code 4 or under only when the duty at code 8 reads high. In this run at ss_hot that takes a duty error of 18% or 8.5%, and a stopped `clk_out` then still gives the detector a decision the right way. The TRIM register lets a user apply any code while `duty_enable` is 0, and no clamp keeps it off the ends (listed, `trim-end-codes`).
 
 Every sample trims into 48.5 to 51.5% at every corner (row `duty_trimmed`, 49.31 to 51.20% in all), and no chop-state code rails. The room holds four sigma of the bench's spread plus the 3.1% at every corner, with least to spare at ff_cold (1.07%), and the bench's spread already carries the ring's quadrature mismatch, which the 1.7% counts again. In the sign-off run of 663ec1f a tt sample that trimmed to 51.32% read its duty as high only above about 52.2% in chop state 0 and 50.9% in chop state 1, so the chop left part of the comparator's error there. The stretch rows miss at ss_hot, where the untrimmed duty reaches 53.93% and its sigma 1.17%, and `duty_untrimmed` also misses at ff_cold (48.45%). The planted fault `tests/faults/out_buffer_steer_on_bit.patch` gives each steering nfet the unit's bit where its inverse belongs, so the difference of the two inputs' currents no longer follows the code, and the trim room row then fails (-5.06 to -2.78% in the fault check of the sign-off run of 663ec1f). At the crossings the duty bench trims the nominal sample into 48.75 to 50.92% (see Crossings).
 
@@ -397,16 +401,16 @@ The analog top is measured on transistors in the loop bench's check run at 1.2 G
 | Bias and DACs | 0.5 | 0.50 (`bias_gen`, 277.6 µA) | | | Schematic, `bias_gen` deck |
 | PFD, pump, sampler, duty detector | 0.6 | not measured alone | | | |
 | Analog top | 10.4 | 13.33 | 12.74 | 14.71 | Check run |
-| Logic at 50 MHz in lock | 0.5 | **2.387** | 2.387 | 2.387 | `make flow` of 3101097 (`flow/logic_power.txt`) |
+| Logic in lock, every clock (`pclk` included) at 50 MHz | 0.5 | **2.387** | 2.387 | 2.387 | `make flow` of 3101097 (`flow/logic_power.txt`) |
 | Whole IP | 16 (specification, at tt) | 15.72 | about 15.13 | about 17.10 | Sum of the two |
 
-The IP meets the power row at tt with 0.28 mW to spare (15.72 mW, with the 2.387 mW of the 38% flow). The ss_hot and ff_cold sums add that logic power to the same run's analog top. The row is judged at tt alone, and ff_cold lies over 16 mW. The lvt inverters of the buffer's converter draw 0.40 mW more at tt than the regular-Vt ones did (2.45 against 2.05 mW in the `out_buffer` deck), which is most of the analog top's rise from 12.85 mW in the CI run on 7aef642. The logic is 4.9 times its budget line, because its 3251 cells clock every register on every edge, and the clock trees and the registers' internal power make nearly all of it. At 38% utilisation the clock tree spans a larger core, which added 0.066 mW against the 40% placement of the same logic. Clock gating of the registers that hold in lock is not done yet (note "Logic power from the flow against its budget line").
+The IP meets the power row at tt with 0.28 mW to spare (15.72 mW, with the 2.387 mW of the 38% flow), with `pclk` at 50 MHz. The logic's SDC times `pclk` at 100 MHz, and `pclk` must keep running for the load watch. On an earlier logic the flow gave 3.524 mW with `pclk` at 100 MHz, 2.64 mW at 50 MHz and 1.77 mW with it stopped (flow runs of 8d45056, note "Logic power from the flow against its budget line"), so the `pclk` domain costs about 0.0175 mW a MHz. With the same 0.88 mW more, a `pclk` at 100 MHz would put the IP near 16.6 mW, over the row. By that slope the row holds up to a `pclk` of about 66 MHz, an estimate from the earlier logic and not a run. This logic was not run with `pclk` at 100 MHz. The ss_hot and ff_cold sums add that logic power to the same run's analog top. The row is judged at tt alone, and ff_cold lies over 16 mW. The lvt inverters of the buffer's converter draw 0.40 mW more at tt than the regular-Vt ones did (2.45 against 2.05 mW in the `out_buffer` deck), which is most of the analog top's rise from 12.85 mW in the CI run on 7aef642. The logic is 4.9 times its budget line, because its 3251 cells clock every register on every edge, and the clock trees and the registers' internal power make nearly all of it. At 38% utilisation the clock tree spans a larger core, which added 0.066 mW against the 40% placement of the same logic. Clock gating of the registers that hold in lock is not done yet (note "Logic power from the flow against its budget line").
 
 ### Noise
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise. The budget takes the ring's impulse sensitivity from 30 charge kicks of 2 fC in one transient, the delay cell's noise current from `.noise` at eight points of the cycle, `.noise` of the bias chain, the replica, the pump and filter, and the loop's transfer functions with gains measured at the same corner. The model bench injects the same sources into the locked model as seeded sequences and integrates the edges' time-interval error from 10 kHz to 25 MHz.
 
-| Line (ps rms, 10 kHz to 25 MHz) | Budget | tt | ss_hot | ff_cold |
+| Line (ps rms, 10 kHz to 25 MHz, N = 12) | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Ring (thermal and flicker of the cells) | 5 | **5.99** | **6.78** | **5.32** |
 | Replica bias (`vbp` noise on all eight loads) | 2 | **5.66** | **5.77** | **6.56** |
@@ -417,7 +421,7 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 | Linear sum | 12 | 9.37 | 9.91 | 9.64 |
 | Model with the integral path live, hunting and sigma-delta included | 12 | 8.79 | 9.07 | 9.11 |
 
-These are the model bench's figures in CI's run of 64ca38e, on the extracted core (estimate). Against the CI run on 7aef642, before the replica's Miller capacitor, the ring line moved by -0.24 to +0.01 ps and the replica line by under 0.1 ps. The V-to-I's degenerated followers put their own thermal noise into `vbn` in full, so the bias chain line rose from 3.15 to 3.57 ps to 4.05 to 4.31 ps when the gain was set by ratios; the vbn diode and the V-to-I's vprop-side sink lead it, and `bias_gen` as a whole gives under 1 ps (doc/notes/bias-chain-jitter.md). The higher crossover lowered the ring and replica lines. The ring line is thermal noise of the ring's tails at a figure of merit of 148.5 to 149.1 dB, and 5 ps at ss_hot would take 1.83 times the ring current, past the power row (doc/notes/ring-jitter.md). The live figure is lower than the linear sum because the integral path removes flicker below about 100 kHz that the proportional path alone leaves. The replica line is out of reach within the power row, since it is thermal noise of the replica's own tail and load and 2 ps would take about 16 to 22 mA (doc/notes/replica-noise.md).
+These are the model bench's figures in CI's run of 64ca38e, on the extracted core (estimate), at the N = 12 lock point alone. N = 8 and 10 were not estimated. There the ring runs at 400 and 500 MHz on other bands and codes and the loop's gains differ, so the N = 12 figures are not known to be the worst mode's. Against the CI run on 7aef642, before the replica's Miller capacitor, the ring line moved by -0.24 to +0.01 ps and the replica line by under 0.1 ps. The V-to-I's degenerated followers put their own thermal noise into `vbn` in full, so the bias chain line rose from 3.15 to 3.57 ps to 4.05 to 4.31 ps when the gain was set by ratios; the vbn diode and the V-to-I's vprop-side sink lead it, and `bias_gen` as a whole gives under 1 ps (doc/notes/bias-chain-jitter.md). The higher crossover lowered the ring and replica lines. The ring line is thermal noise of the ring's tails at a figure of merit of 148.5 to 149.1 dB, and 5 ps at ss_hot would take 1.83 times the ring current, past the power row (doc/notes/ring-jitter.md). The live figure is lower than the linear sum because the integral path removes flicker below about 100 kHz that the proportional path alone leaves. The replica line is out of reach within the power row, since it is thermal noise of the replica's own tail and load and 2 ps would take about 16 to 22 mA (doc/notes/replica-noise.md).
 
 ### Blocks at tt
 
@@ -437,7 +441,7 @@ Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `
 | `cp_filter` | `cp_pump` deck: one pump ratio in every mode, a gain of 2.737 from `icp_ref` (22.25 to 8 drawn), 9.99 kOhm; the reference is `vtoi`'s copy of 0.22 `Iband` |
 | `bb_sampler` | with its pins loaded as in the analog top: decision point 17.5 ps of `fb` delay at the pins, right decisions at -72, -32, -12 and +28 ps, resolution 63 to 108 ps |
 | `duty_detector` | reads 49.0% as low and 51.0% as high in both chop states |
-| `out_buffer` | lvt self-biased converter: 50.21% duty at code 15 and 50.76% at code 16, 41.50 to 59.37% over the trim range in steps of 0.58%, 81.0 ps rise and 79.6 ps fall into 200 fF, 2.45 mW |
+| `out_buffer` | lvt self-biased converter: 50.21% duty at code 15 and 50.76% at code 16, 41.50 to 59.37% over the trim range in steps of 0.58% with the deck's ideal 400 mV drive (with the doubler, see Duty cycle), 81.0 ps rise and 79.6 ps fall into 200 fF, 2.45 mW |
 
 ## Plots
 
@@ -515,6 +519,8 @@ In the sign-off run of 663ec1f the settling run locks at every corner with 8.33 
 
 `make loop-n` closes the whole loop on transistors at tt at N = 8 and N = 10 for 64 cycles (schematic, outside CI, doc/notes/loop-other-n.md; made with the bench's earlier deck, whose static codes came through kit buffers). Both lock: 57.3 and 22.5 ps of largest error over the last 20 cycles, -11.1 and -11.7 ps of static phase error, 7.84 and 8.48 mW. N = 8 needed the acquisition step of one LSB a cycle, since its preset sat 30 LSB from the lock code. `make loop-long` runs the whole transistor loop for 150 cycles at tt (schematic, outside CI, 94.5 CPU minutes while other runs shared the cores): over its last 40 cycles the hunting is 2.69 ps rms and 5.18 ps peak, with 19.9 ps of largest error and -15.4 ps of static phase error over the last 20.
 
+The static phase error rows are the settling run's. Its feedback edge is the behavioural divider's steep edge through 1 kOhm, not the divider's own `a21o_2` output, and `bb_sampler` decides through kit inverters whose delay follows the slope of the edge they see, so the settling run does not reproduce the divider's edge at the sampler. The whole loop on transistors, with the real dividers and sampler, was run in lock at tt alone: `make loop-long` at N = 12 (-15.4 ps) and `make loop-n` at N = 8 and 10 (-11.1 and -11.7 ps), schematic runs outside CI. The check run, which runs at every corner with the real edge, lasts ten cycles from a 200 ps step and gives no static phase figure. So the row's margin at ss_hot and ff_cold rests on the settling run alone.
+
 CPU of CI's own run on a clean clone (`.ci/run` on fbb06ad, 8 cores, nothing else running, one ngspice thread a run): 541.6 CPU minutes for `signoff run signoff/almquad.toml`, 4.3 for `signoff/quad_core.toml` and 3.3 for `signoff/replica_loop.toml`, 549.2 in all, in 99 wall minutes. By bench, at tt, ss_hot and ff_cold: `loop` 50.0, 48.3 and 67.8; `model` 23.4, 22.5 and 25.2 (the noise budget's sources included); `model_gain` 4.7, 4.4 and 5.9, and about as much again for the pump fault's rerun of it at every corner; `ring` 14.4, 13.5 and 18.4; `int_dac_step` 8.7, 8.5 and 10.8; `hold` 3.2, 3.1 and 3.4; `duty` 148.0 for its 30 runs; `flow` 10.1; `logic` 0.5. That is over the budget of 200 CPU minutes. The machine runs the same work at about 2.4 times the CPU time of the one that ran CI's run of 7380705, which printed 183.2 in all: the hold bench at tt alone reads 2.17 CPU minutes here against 0.9 there (doc/notes/ci-cpu-over-budget.md). The loop bench sets the wall time. Its block fits and oscillator fit runs go three at a time, since its settling run waits for them. The two small configurations run beside the PLL's on one core each. Each bench's `minutes` in `signoff/almquad.toml` is about three times its wall minutes in that run.
 
 ## Open items
@@ -522,12 +528,13 @@ CPU of CI's own run on a clean clone (`.ci/run` on fbb06ad, 8 cores, nothing els
 `signoff/pending` lists every unmet row and unfinished part with its reason, and CI prints it. In short:
 
 - The logic bench's 15% frequency step (112 failed checks), the floor for logic clocked by the reference and the feedback clock after three recorded attempts.
-- The ring, replica and bias chain lines of the noise budget, over their lines while the total meets 12 ps.
+- The ring, replica and bias chain lines of the noise budget, over their lines while the total meets 12 ps at N = 12. N = 8 and 10 were not estimated.
 - The proportional-step pole under 10 MHz at ss_hot (9.16 MHz) and at the fast-hot crossing (8.35 MHz).
 - The settling run's decision values at tt: one value over its last 20 cycles, because the integral step's one-sided runs there outlast the window.
 - At the slow-cold crossing: the crossover (21.66%), the step comparison (29.37%), the hunting (8.42 ps, one decision value) and `bias_gen`'s CTAT follower in triode. At both crossings, the `int_dac` kick (5.341 and 6.041 ps).
 - The integral corner at 0.153 to 0.159 of the crossover at tt and at ss_hot for N = 8, against 0.15 planned.
 - Model limits: one K_f for bands and paths, unmodelled PFD and sampler effects, and a planted timing fault in the integral path that the step comparison does not catch.
 - The logic: the integral step reaches its tracking value late in the settling run at tt, and an end band raises `cal_error` without the wait that a middle band's walk has.
+- The duty path: the model's trim step is the design's, not the buffer's, and the trim codes at the ends stop `clk_out` at 1.2 GHz at ss_hot with no clamp on TRIM.
 
-The logic's power, 4.9 times its budget line, is not a row and is not listed there. The power row is met with it.
+The logic's power, 4.9 times its budget line, is not a row and is not listed there. The power row is met with it, with `pclk` at 50 MHz.
