@@ -246,4 +246,4 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Figures claimed more than their runs: trim from ideal drive, jitter at N = 12 only, power at 50 MHz ``pclk``, static phase from a behavioural edge.
      - moderate
      - Each figure names what its run leaves out.
-     - Forced-code duty run (doc/notes/out-buffer-end-codes.md).
+     - Forced-code run (doc/notes/out-buffer-end-codes.md).

@@ -44,7 +44,7 @@ These are the worst figures over tt, ss_hot and ff_cold in CI's run of 64ca38e (
 | Setup and hold slack of the routed logic, 5% derate | at least 0 ns | 0.289, 0.117 ns | met | OpenROAD flow, CI's run of fbb06ad and `make flow` of 3101097 |
 | Area of the routed logic, of the drawn core | reported | 76328.2, 61176 µm² | | OpenROAD flow, `signoff/quad_core.toml` |
 
-The power figure is the check run's 13.33 mW of analog top at tt (CI's run of fbb06ad) with the logic's 2.387 mW from the flow at 38%, with every clock of the logic, `pclk` included, at 50 MHz. A faster `pclk` costs more: on an earlier logic the flow gave 3.524 mW with `pclk` at 100 MHz against 2.64 mW at 50 MHz (flow runs of 8d45056). With the same 0.88 mW more, a `pclk` at the SDC's 100 MHz would put the IP near 16.6 mW, over the row. This logic was not run with `pclk` at 100 MHz. The static phase figure is the settling run's, whose behavioural feedback edge does not reproduce the divider's edge at the sampler, and the whole loop on transistors was run in lock at tt only (`make loop-long`, -15.4 ps, schematic, outside CI).
+The power figure is the check run's 13.33 mW of analog top at tt (CI's run of fbb06ad) with the logic's 2.387 mW from the flow at 38%, with every clock of the logic, `pclk` included, at 50 MHz; a `pclk` at the SDC's 100 MHz cost an earlier logic 0.88 mW more, which would put the IP over 16 mW (datasheet, Power). The static phase figure and the whole transistor loop's are in the datasheet's Closed-loop run.
 
 The unmet logic row is a 15% frequency step that logic on the reference and feedback clocks cannot see before the first short `clk_out` period. Three lines of the noise budget (ring, replica bias, bias chain) are over their own lines while the total meets 12 ps at N = 12, the only mode whose noise was estimated. At tt the settling run's sampler decision takes one value over its last 20 cycles, against the project row's two, because its one-sided runs there outlast the window. With the doubler driving at 1.2 GHz at ss_hot, trim codes 0 and 31 stop `clk_out`, which the TRIM register can apply (listed, `trim-end-codes`). At the slow-cold crossing the crossover, the step comparison and the hunting miss, and the `int_dac` kick misses at both crossings. Every open item stands with its reason in `signoff/pending`, which CI prints.
 

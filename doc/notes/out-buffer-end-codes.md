@@ -24,7 +24,7 @@ Codes 3, 25 to 27 and 29, 1.0 and 0.8 GHz, mismatch samples and the crossings we
 
 ## Cause
 
-The doubler's outputs at ss_hot swing less and slew more slowly than the deck's ideal drive, so the trim current shifts the converter's threshold further for each unit: 1.47% a code between codes 8 and 20 at ss_hot against 0.80% at tt and 0.76% at ff_cold (codes 8 to 24). At ss_hot the shift from code 4 down or code 28 up takes the threshold past the coupled swing, and the converter stops. This is read from the figures above, not from a run of the converter's internal nodes.
+Not established. The run read `clk_out` alone, not the doubler's outputs or the converter's nodes. What it shows is that each trim unit moves the duty further at ss_hot, 1.47% a code between codes 8 and 20 against 0.80% at tt and 0.76% at ff_cold (codes 8 to 24), and that past code 4 down or code 24 up the converter stops. A smaller or slower doubler swing at ss_hot than the deck's ideal 400 mV drive would give both, and the doubler's outputs at ss_hot are the first thing to read.
 
 ## Fix
 
