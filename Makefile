@@ -15,7 +15,7 @@ LOGIC_RESET := build/logic/logic_reset.vvp
 MODEL_BENCH := build/model/model_bench
 
 .PHONY: all cosim logic model lint synth layout layout-plot test signoff sim benches crossings loop-n loop-long clean \
-        plots plot-tuning plot-lock plot-transfer plot-noise
+        duty-warming plots plot-tuning plot-lock plot-transfer plot-noise
 
 all: cosim $(PRESET) logic model lint synth layout
 
@@ -164,6 +164,12 @@ flow:
 # at 1.71 V, as many at once as the machine has cores. Outside CI; results in build/crossings.
 crossings: cosim $(PRESET) model
 	bash tools/crossings.sh
+
+# DUTY TRACKING AS THE DIE WARMS
+# crossings/warming.toml's mismatch samples at tt, side by side. Outside CI; results in
+# build/signoff/duty_warming.
+duty-warming: layout
+	$(SIGNOFF) run crossings/warming.toml
 
 # PLOTS
 # Drawn from a sign-off run's output (make test or make signoff). PLOT_RUN and LAYOUT_GDS can name

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -63,11 +64,16 @@ PRESET_NODES = ("avg_1", "avg", "mid", "ref")
 SAVE = "save clk_out xcore.ip xcore.in high xduty.avg xduty.avg_1 xduty.mid xduty.ref xduty.out_p xduty.out_m xduty.decision"
 
 # TRACKING
-# Two bursts follow the trimmed window at the first frequency. Their decision windows wait
+# Bursts follow the trimmed window at the first frequency. Their decision windows wait
 # FINAL_SETTLE, as the trimmed window does, because their duties are figures and the design holds
 # each code for a whole decision.
 TRACK_FREQUENCY = FREQUENCIES[0]
-BURSTS = 2
+
+# WARMING
+# The die's temperature moves far more slowly than a burst, so each temperature is a new transient
+# from the codes that tracking left at the last one, with the bias found again for the first
+# frequency as the integral path would hold it.
+SEARCH_TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 
 def defined_cells():
@@ -367,20 +373,9 @@ def confirm(session, now, decision):
     return now
 
 
-def frequency_run(session, target, history):
-    period = 1 / target
-    step = period / STEPS_PER_PERIOD
+def frequency_run(session, target, history, bursts):
     name = f"clk_out_{tag(target)}.txt"
-    for attempt in range(ATTEMPTS):
-        iband = bias_for(target, history)
-        measured, last_rise = start(session, iband, period, step, name)
-        history.append((iband, measured))
-        print(f"{target / 1e9:g} GHz: {iband * 1e6:.3f} uA gives {measured / 1e9:.4f} GHz", file=sys.stderr)
-        if abs(measured / target - 1) < FREQUENCY_TOLERANCE and last_rise is not None:
-            break
-    else:
-        raise SimulationError(f"no bias within {FREQUENCY_TOLERANCE:.1%} of {target / 1e9:g} GHz "
-                              f"in {ATTEMPTS} runs")
+    iband, measured, last_rise = find_bias(session, target, history, name)
 
     # UNTRIMMED DUTY
     # The buffer's coupling caps start from the operating point, so the probe's own cycles still
@@ -424,11 +419,43 @@ def frequency_run(session, target, history):
     result["thresholds"] = [threshold([(slot["duty"], slot["high"]) for slot in result["slots"]
                                        if slot["chop"] == chop]) for chop in (False, True)]
     if target == TRACK_FREQUENCY:
-        result["track"] = track(session, result, trimmed, period, name)
+        result["track"] = track(session, result, trimmed, period, name, bursts)
     return result
 
 
-def track(session, result, trimmed, period, name):
+def find_bias(session, target, history, name):
+    """Probe runs until the ring is within FREQUENCY_TOLERANCE of the target."""
+    period = 1 / target
+    step = period / STEPS_PER_PERIOD
+    for attempt in range(ATTEMPTS):
+        iband = bias_for(target, history)
+        measured, last_rise = start(session, iband, period, step, name)
+        history.append((iband, measured))
+        print(f"{target / 1e9:g} GHz: {iband * 1e6:.3f} uA gives {measured / 1e9:.4f} GHz", file=sys.stderr)
+        if abs(measured / target - 1) < FREQUENCY_TOLERANCE and last_rise is not None:
+            return iband, measured, last_rise
+    raise SimulationError(f"no bias within {FREQUENCY_TOLERANCE:.1%} of {target / 1e9:g} GHz in {ATTEMPTS} runs")
+
+
+def warm(session, temperature, tracked, history, bursts):
+    """Tracking at a new die temperature from the codes that it left at the last one.
+
+    The first applied duty is the held code's before any burst.
+    """
+    session.send(f"option temp={temperature:g}")
+    name = "clk_out_warm.txt"
+    iband, measured, last_rise = find_bias(session, TRACK_FREQUENCY, history, name)
+    period = 1 / measured
+    set_code(session, tracked["code"])
+    changed = session.now()
+    first = first_rise(last_rise, max(changed + FINAL_SETTLE - SETTLE, INPUT_SETTLE * period), period)
+    held = window_after(session, name, first, TRIMMED_PERIODS, period)
+    result = track(session, tracked, held, period, name, bursts)
+    result.update(temperature=temperature, iband=iband, frequency=measured)
+    return result
+
+
+def track(session, result, trimmed, period, name, bursts):
     """duty_trim's tracking bursts from the searched codes, and the window at the code applied after them.
 
     The applied codes and their duties start with the trimmed window's.
@@ -440,7 +467,7 @@ def track(session, result, trimmed, period, name):
     now = session.now()
     set_code(session, burst_codes(chop0, chop1)[0])
     changed = now
-    for burst in range(BURSTS):
+    for burst in range(bursts):
         codes = burst_codes(chop0, chop1)
         highs = []
         for chop, code in zip((False, True), codes):
@@ -455,7 +482,7 @@ def track(session, result, trimmed, period, name):
             # The next burst's first code is set at once, because the design's gap at the mean is not run.
             if chop:
                 chop0, chop1, mean = track_burst(chop0, chop1, *highs)
-                set_code(session, burst_codes(chop0, chop1)[0] if burst + 1 < BURSTS else mean)
+                set_code(session, burst_codes(chop0, chop1)[0] if burst + 1 < bursts else mean)
             else:
                 set_code(session, codes[1])
             now = confirm(session, now, slot["high"])
@@ -510,7 +537,61 @@ def figures(results):
     return report
 
 
+def arguments():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bursts", type=int, default=3, help="tracking bursts after the search at 1.2 GHz")
+    parser.add_argument("--warming", default="",
+                        help="temperatures in C, comma separated: search at 1.2 GHz alone, then track at each")
+    return parser.parse_args()
+
+
+def warming_main(temperatures, bursts):
+    begin = time.time()
+    path = os.path.join(OUT, "duty.sp")
+    with open(path, "w") as handle:
+        handle.write(deck())
+    session = Session(path, os.path.join(OUT, "duty_session.log"))
+    runs = []
+    try:
+        history = []
+        searched = frequency_run(session, TRACK_FREQUENCY, history, bursts)
+        tracked = searched["track"]
+        runs.append(dict(tracked, temperature=SEARCH_TEMP))
+        for temperature in temperatures:
+            tracked = warm(session, temperature, tracked, history, bursts)
+            runs.append(tracked)
+    except SimulationError as error:
+        session.close()
+        sys.exit(f"duty bench: {error}")
+    session.close()
+
+    for run in runs:
+        print(f"{run['temperature']:g} C applied: "
+              + ", ".join(f"code {code} duty {duty:.3f}" for code, duty in run["applied"]), file=sys.stderr)
+        for slot in run["slots"]:
+            print(f"{run['temperature']:g} C burst {slot['burst']}: chop {int(slot['chop'])} code {slot['code']} "
+                  f"duty {slot['duty']:.3f} mean {slot['mean']:.5f} high {int(slot['high'])}", file=sys.stderr)
+    report = {"search_temp_c": SEARCH_TEMP, "trimmed_1p2_pct": searched["trimmed"],
+              "code_1p2": searched["code"], "code_chop0_1p2": searched["chop0"],
+              "code_chop1_1p2": searched["chop1"]}
+    for run in runs:
+        name = f"{run['temperature']:g}".replace("-", "m")
+        report[f"held_{name}c_pct"] = run["applied"][0][1]
+        report[f"worst_{name}c_pct"] = worst([duty for _, duty in run["applied"]])
+        report[f"code_{name}c"] = run["code"]
+    report["warming_pct"] = worst([duty for run in runs for _, duty in run["applied"]])
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}", file=sys.stderr)
+    print(f"wall_minutes = {(time.time() - begin) / 60:.3g}", file=sys.stderr)
+
+
 def main():
+    options = arguments()
+    if options.warming:
+        warming_main([float(value) for value in options.warming.split(",")], options.bursts)
+        return
     begin = time.time()
     path = os.path.join(OUT, "duty.sp")
     with open(path, "w") as handle:
@@ -520,7 +601,7 @@ def main():
         history = []
         results = {}
         for target in FREQUENCIES:
-            results[target] = frequency_run(session, target, history)
+            results[target] = frequency_run(session, target, history, options.bursts)
     except SimulationError as error:
         session.close()
         sys.exit(f"duty bench: {error}")

@@ -43,11 +43,15 @@ module logic_bench;
 
   // ring bench drift at the lock codes from -40 to 125 C, worst corner (ss_hot)
   localparam real DRIFT = 0.0641;
-  // duty offsets near the ends of the 31-step trim range of +-4%
-  localparam real DUTY_END = 0.036;
+  // duty offsets near the ends of the trim range, 31 steps of the buffer's 0.46% at tt
+  localparam real DUTY_END = 0.065;
   // half a trim step, the chopped detector's 0.2% and 0.2% of drift inside the dead band
   localparam real DUTY_BUDGET = 0.53;
-  localparam real BUFFER_STEP = 0.0078;            // duty bench at tt, 1.2 GHz, codes 8 to 24
+  localparam real BUFFER_STEP = 0.0083;            // duty bench at ss_hot, 1.2 GHz, codes 8 to 16
+  // the detector's comparator offset at four sigma of its mismatch (2.6 mV at tt)
+  localparam real DETECTOR_OFFSET = 10.4e-3;
+  // the most that clk_out's duty at vdd/2 lies above its mean in the duty bench
+  localparam real MEAN_OFFSET = 0.0055;
   localparam int TRACK_CYCLES = 2 * 1024 + 64;     // tracking watched after the search
   localparam real FREQUENCY_STEP = 0.04;
   localparam real SLIP_STEP = 0.15;                // beyond the integral range of +-12%
@@ -184,6 +188,7 @@ module logic_bench;
     bb_jitter = sampler_jitter[set];
     detector_offset = comparator_offset[set];
     duty_offset = 0.0;
+    duty_mean_offset = TYPICAL_MEAN_OFFSET;
     drift = 0.0;
   endtask
 
@@ -623,10 +628,14 @@ module logic_bench;
   // The search is judged on the mean duty of 256 cycles after lock, and tracking on every cycle's
   // own duty through the bursts that follow.
   task automatic duty_start(input int set, input real offset, input real step, output real design_step,
-                            output real lock_us);
+                            output real lock_us, input real comparator = 0.0, input real mean_offset = -1.0);
     begin_case("duty");
     apply_set(set);
     duty_offset = offset;
+    if (mean_offset >= 0.0) begin
+      detector_offset = comparator;
+      duty_mean_offset = mean_offset;
+    end
     design_step = trim_step;
     trim_step = step;
     cold_start(12, 0.3 * REF_PERIOD, lock_us);
@@ -676,15 +685,16 @@ module logic_bench;
   // DUTY DRIFT WHILE TRACKING
   // The duty moves by shift after the search, over the ring drift case's ramp, and then holds.
   // Tracking holds the code while the chop states disagree, so the duty may drift up to one
-  // comparator offset from 50% before a burst steps it back, and every cycle must stay in the row.
+  // comparator offset from the detector's centre before a burst steps it back, and every cycle must
+  // stay in the row. The centre lies at the reference plus the mean offset, here the largest.
   localparam int DUTY_DRIFT_CYCLES = 20000;
 
-  task automatic duty_drift_case(input int set, input real shift);
+  task automatic duty_drift_case(input real comparator, input real shift);
     real lock_us;
     real design_step;
     int start_code;
     logic [15:0] status;
-    duty_start(set, 0.0, BUFFER_STEP, design_step, lock_us);
+    duty_start(NOMINAL, 0.0, BUFFER_STEP, design_step, lock_us, comparator, MEAN_OFFSET);
     start_code = trim_code;
     outside_cycles = 0;
     worst_duty = 50.0;
@@ -703,7 +713,7 @@ module logic_bench;
           $sformatf("trim code %0d after the drift, %0d after the search", trim_code, start_code));
     check(!status[4], "duty_error set");
     trim_step = design_step;
-    end_case($sformatf("N=12 drift %.1f%% comparator %.0f mV step %.2f%%", 100.0 * shift,
+    end_case($sformatf("N=12 drift %.1f%% comparator %.1f mV step %.2f%%", 100.0 * shift,
                        1.0e3 * detector_offset, 100.0 * BUFFER_STEP),
              $sformatf("lock_us=%.2f trim=%0d from %0d track_worst_pct=%.2f", lock_us, trim_code, start_code,
                        worst_duty));
@@ -1046,8 +1056,8 @@ module logic_bench;
     duty_case(HIGH, 0.0, trim_step);
     duty_case(LOW, 0.0, BUFFER_STEP);
     duty_case(HIGH, 0.0, BUFFER_STEP);
-    duty_drift_case(LOW, 0.025);
-    duty_drift_case(HIGH, -0.025);
+    duty_drift_case(-DETECTOR_OFFSET, 0.025);
+    duty_drift_case(DETECTOR_OFFSET, -0.025);
 
     drift_case(12, -DRIFT);
     drift_case(12, DRIFT);

@@ -70,11 +70,14 @@
   int bb_seed = 17;                           // fixed sampler seed
   real bb_resolution = 100.0e-12;             // sampler bench, 63 to 108 ps
   real duty_offset = 0.0;
-  real trim_step = 0.0026;
+  real trim_step = 0.0046;                    // duty bench at tt, 1.2 GHz, codes 16 to 24
   real vdd = 1.8;
   real detector_tau1 = 40.0e-9;               // about 300 ns a decision
   real detector_tau2 = 30.0e-9;
   real detector_offset = 0.0;
+  real detector_reference = 0.496;
+  localparam real TYPICAL_MEAN_OFFSET = 0.003;  // duty at vdd/2 less the mean, duty bench at tt
+  real duty_mean_offset = TYPICAL_MEAN_OFFSET;
 
   int search_pump_failures;
   int ki_step_failures;

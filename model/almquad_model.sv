@@ -84,6 +84,8 @@ module almquad_model (
   input  real         detector_tau1,   // s
   input  real         detector_tau2,   // s
   input  real         detector_offset, // V
+  input  real         detector_reference,
+  input  real         duty_mean_offset,
 
   // ASSERTION FAILURES
   output int          search_pump_failures,
@@ -250,6 +252,8 @@ module almquad_model (
     .tau1(detector_tau1),
     .tau2(detector_tau2),
     .offset(detector_offset),
+    .reference(detector_reference),
+    .mean_offset(duty_mean_offset),
     .duty_high(duty_high)
   );
 

@@ -8,6 +8,8 @@ module duty_detector (
   input  real  tau1,              // s, first RC
   input  real  tau2,              // s, second RC
   input  real  offset,            // V, comparator input offset
+  input  real  reference,         // mid-rail reference, fraction of vdd
+  input  real  mean_offset,       // clk_out duty at vdd/2 less its mean, fraction
   output logic duty_high          // clk_out duty above 50%
 );
 
@@ -39,7 +41,9 @@ module duty_detector (
 
     // COMPARATOR
     // The chopper swaps the inputs and the output decode swaps back, so the offset changes sign.
-    if (ref_clk && !ref_last) duty_high <= v2 + v_in - 0.5 * vdd + (chop ? -offset : offset) > 0.0;
+    // The model's clk_out has ideal edges, so its mean is lowered to the real one's.
+    if (ref_clk && !ref_last)
+      duty_high <= v2 + v_in - (mean_offset + reference) * vdd + (chop ? -offset : offset) > 0.0;
     ref_last = ref_clk;
   end
 

@@ -262,7 +262,7 @@ def bench_track(monkeypatch, tmp_path, thresholds):
     found = {"chop0": 12, "chop1": 17, "code": 15}
     detector.code, detector.chop = 15, False
     trimmed = {"duty": detector.duty(), "end": 0.0}
-    track = bench.track(detector, found, trimmed, 1 / bench.TRACK_FREQUENCY, "clk_out.txt")
+    track = bench.track(detector, found, trimmed, 1 / bench.TRACK_FREQUENCY, "clk_out.txt", 2)
     return detector, track
 
 
@@ -282,6 +282,21 @@ def test_bench_holds_the_mean_between_the_thresholds(monkeypatch, tmp_path):
     assert [code for code, _ in track["applied"]] == [15] * 6
     assert (track["chop0"], track["chop1"], track["code"]) == (12, 17, 15)
     assert (detector.code, detector.chop) == (15, False)
+
+
+def test_warming_tracks_on_from_the_codes_left(monkeypatch, tmp_path):
+    bench = duty_bench(monkeypatch, tmp_path)
+    detector = Detector(bench, monkeypatch, {False: 17, True: 19})
+    sent = []
+    detector.send = lambda *commands: sent.extend(commands)
+    monkeypatch.setattr(bench, "find_bias",
+                        lambda session, target, history, name: (70e-6, bench.TRACK_FREQUENCY, 0.0))
+    detector.code, detector.chop = 3, False
+    run = bench.warm(detector, 85.0, {"chop0": 12, "chop1": 17, "code": 15}, [], 2)
+    assert sent == ["option temp=85"]
+    assert run["temperature"] == 85.0
+    assert [code for code, _ in run["applied"]] == [15, 15, 15, 16, 16, 17]
+    assert run["applied"][0][1] == pytest.approx(50 - 0.8 * 0.5)
 
 
 # DETECTOR TIMING
