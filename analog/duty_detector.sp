@@ -11,7 +11,7 @@ Xc_avg_2 avg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 20 ns
 * 100 kOhm source as the clk_out path and both filters settle alike.
 * The bottom units are 1.62 um shorter than the top ones, which puts the reference at 49.60% of vdd
 * and leaves the divider's total and source resistance as they were. The loop trims the clk_out mean
-* to the reference, and the duty at vdd/2 of the loaded clk_out sits 0.25 to 0.55% above its mean.
+* to the reference, and the duty at vdd/2 of the loaded clk_out sits up to about 0.5% above its mean.
 Xr_top_1 vdd top_mid vss sky130_fd_pr__res_high_po_0p35 l=100.81
 Xr_top_2 top_mid mid vss sky130_fd_pr__res_high_po_0p35 l=100.81
 Xr_bottom_1 mid bottom_mid vss sky130_fd_pr__res_high_po_0p35 l=99.19

@@ -50,7 +50,7 @@ module logic_bench;
   localparam real BUFFER_STEP = 0.0083;            // duty bench at ss_hot, 1.2 GHz, codes 8 to 16
   // the detector's comparator offset at four sigma of its mismatch (2.6 mV at tt)
   localparam real DETECTOR_OFFSET = 10.4e-3;
-  // the most that clk_out's duty at vdd/2 lies above its mean in the duty bench
+  // above the most that clk_out's duty at vdd/2 lies above its mean in the duty bench, 0.47%
   localparam real MEAN_OFFSET = 0.0055;
   localparam int TRACK_CYCLES = 2 * 1024 + 64;     // tracking watched after the search
   localparam real FREQUENCY_STEP = 0.04;

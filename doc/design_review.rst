@@ -247,3 +247,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - Each figure names what its run leaves out.
      - Forced-code run (doc/notes/out-buffer-end-codes.md).
+   * - R48
+     - Tracking limit-cycled a whole step off centre, or held anywhere in a 30 mV dead band.
+     - moderate
+     - Buffer step 0.64 as large, detector offset a quarter.
+     - Rows ``duty_tracking``, ``duty_warming``, ``detector_band`` (doc/notes/duty-track-step-dead-band.md).

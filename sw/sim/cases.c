@@ -256,7 +256,7 @@ static int lock_timeout(const char *name)
 }
 
 /* DUTY BEYOND THE TRIM RANGE
- * An output 6% above 50% duty, past the trim's reach of about 4%, leaves a chop code at 0. */
+ * An output 9% above 50% duty, past the trim's reach of about 7%, leaves a chop code at 0. */
 static int duty_out_of_range(const char *name)
 {
     struct outcome run;
@@ -264,7 +264,7 @@ static int duty_out_of_range(const char *name)
 
     begin(&run, name);
     almquad_init(&pll, &bridge_port);
-    bridge_set(ITEM_DUTY_OFFSET, 0.06);
+    bridge_set(ITEM_DUTY_OFFSET, 0.09);
     power_up();
     timed_start(&run, &pll, 12);
     observe(&run, &pll);

@@ -28,9 +28,9 @@ These are the worst figures over tt, ss_hot and ff_cold in CI's run of 64ca38e (
 | Highest ring frequency, band 31 at code 1023 | at least 600 MHz | 704.28 MHz | met | Extracted core, `ring` bench |
 | Smallest band overlap | at least 5% | 10.28% | met | Extracted core, `ring` bench |
 | Quadrature error at 600 MHz, 20 mismatch samples | at most 3° | 0.71° | met | Extracted core, `quadrature` bench |
-| Duty cycle after trim, 0.8 to 1.2 GHz, 10 mismatch samples | 48.5 to 51.5% | 49.31 to 51.20% | met | Extracted core, `duty` bench |
-| Duty cycle before trim (stretch) | 48.5 to 51.5% | 48.45 to **53.93%** | stretch missed | Extracted core, `duty` bench |
-| Duty cycle at every code that tracking applies, 1.2 GHz, 10 mismatch samples | 48.5 to 51.5% | 49.67 to 51.20% | met | Extracted core, `duty` bench, `signoff sim` of 82f8847 (tt) and f8bb4c5 |
+| Duty cycle after trim, 0.8 to 1.2 GHz, 10 mismatch samples | 48.5 to 51.5% | 49.09 to 50.15% | met | Extracted core, `duty` bench, `signoff sim` of f7bf92e |
+| Duty cycle before trim (stretch) | 48.5 to 51.5% | **48.495** to **52.25**% | stretch missed | Extracted core, `duty` bench, `signoff sim` of f7bf92e |
+| Duty cycle at every code that tracking applies, 1.2 GHz, 10 mismatch samples | 48.5 to 51.5% | 49.08 to 50.71% | met | Extracted core, `duty` bench, `signoff sim` of f7bf92e |
 | Largest phase error in lock, last 20 cycles | at most 100 ps | 19.85 ps | met | Loop bench, settling run |
 | Static phase error | ±40 ps | -16.27 ps | met | Loop bench, settling run, whose behavioural feedback edge is not the divider's; whole transistor loop run in lock at tt only |
 | Power at 1.2 GHz into 200 fF, logic included with `pclk` at 50 MHz, at tt | at most 16 mW | 15.72 mW | met with `pclk` at 50 MHz | Loop bench, check run (transistors), and the flow of 3101097 |
@@ -46,7 +46,7 @@ These are the worst figures over tt, ss_hot and ff_cold in CI's run of 64ca38e (
 
 The power figure is the check run's 13.33 mW of analog top at tt (CI's run of fbb06ad) with the logic's 2.387 mW from the flow at 38%, with every clock of the logic, `pclk` included, at 50 MHz; a `pclk` at the SDC's 100 MHz cost an earlier logic 0.88 mW more, which would put the IP over 16 mW (datasheet, Power). The static phase figure and the whole transistor loop's are in the datasheet's Closed-loop run.
 
-The unmet logic row is a 15% frequency step that logic on the reference and feedback clocks cannot see before the first short `clk_out` period. Three lines of the noise budget (ring, replica bias, bias chain) are over their own lines while the total meets 12 ps at N = 12, the only mode whose noise was estimated. At tt the settling run's sampler decision takes one value over its last 20 cycles, against the project row's two, because its one-sided runs there outlast the window. With the doubler driving at 1.2 GHz at ss_hot, trim codes 0 and 31 stop `clk_out`, which the TRIM register can apply (listed, `trim-end-codes`). At the slow-cold crossing the crossover, the step comparison and the hunting miss, and the `int_dac` kick misses at both crossings. Every open item stands with its reason in `signoff/pending`, which CI prints.
+The unmet logic row is a 15% frequency step that logic on the reference and feedback clocks cannot see before the first short `clk_out` period. Three lines of the noise budget (ring, replica bias, bias chain) are over their own lines while the total meets 12 ps at N = 12, the only mode whose noise was estimated. At tt the settling run's sampler decision takes one value over its last 20 cycles, against the project row's two, because its one-sided runs there outlast the window. At the slow-cold crossing the crossover, the step comparison and the hunting miss, and the `int_dac` kick misses at both crossings. Every open item stands with its reason in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -64,6 +64,7 @@ The unmet logic row is a 15% frequency step that logic on the reference and feed
 | `make plots` | Redraws the tuning, lock, phase noise and jitter transfer plots from a sign-off run's output (`PLOT_RUN`) |
 | `make layout-plot` | Redraws `doc/plots/quad_core_layout.png` from the built GDS |
 | `make crossings` | Runs the benches at the two crossings through `crossings/almquad.toml`, outside CI (about 145 CPU minutes) |
+| `make duty-warming` | Runs the duty bench's search at 27 °C and its tracking as the die warms to 125 °C and cools to -40 °C, on four mismatch samples at tt through `crossings/warming.toml`, outside CI (about 70 CPU minutes) |
 | `make loop-n`, `make loop-long` | Close the whole loop on transistors at tt, at N = 8 and 10 for 64 cycles and at N = 12 for 150 cycles, outside CI (about 40 and 90 CPU minutes) |
 
 CI runs `.ci/run`, which builds with `make all` and tests with `make test`. The sign-off is the `signoff` command, which judges the benches against the locked limits in `signoff/almquad.limits.toml` (a copy of the specification's lock, never edited). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. CI's run of fbb06ad, with nothing else on the machine, took 99 wall minutes, and printed 541.6 CPU minutes for the whole PLL, 4.3 for the drawn core and 3.3 for the replica loop, 549.2 in all. That is over the budget of 200: this machine runs the same work at about 2.4 times the CPU time of CI's run of 7380705, which printed 183.2 (doc/notes/ci-cpu-over-budget.md). The drawn core's and the replica loop's configurations run beside the PLL's, on one core each.
@@ -81,7 +82,7 @@ The project needs these tools on the machine:
 | Folder | Contents |
 |---|---|
 | `analog/` | One subcircuit a file, and the composites `quad_core.sp` and `almquad_analog.sp` |
-| `benches/` | One plain ngspice deck a block (two for `cp_filter`: `cp_filter.sp` for its phase gain and hold, `cp_pump.sp` for its static pump currents; two for `out_buffer`: `out_buffer.sp` for its trim range, edges and power, `out_buffer_step.sp` for single cycles through trim steps), the quadrature deck of the core alone (`quadrature.sp`), the command benches `ring.py`, `replica_loop.py`, `loop.py`, `duty.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py`, `model_gain.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
+| `benches/` | One plain ngspice deck a block (two for `cp_filter`: `cp_filter.sp` for its phase gain and hold, `cp_pump.sp` for its static pump currents; two for `out_buffer`: `out_buffer.sp` for its trim range, edges and power, `out_buffer_step.sp` for single cycles through trim steps), the quadrature deck of the core alone (`quadrature.sp`), the detector's threshold deck (`duty_detector_offset.sp`), the command benches `ring.py`, `replica_loop.py`, `loop.py`, `duty.py`, `int_dac_step.py`, `noise.py`, `hold.py`, `model.py`, `model_gain.py` and `logic.py`, the model's block fits (`model_fit.py`) and noise run (`model_noise.py`), and the logic bench, model bench and reset test |
 | `benches/models/` | The behavioural oscillator and divider of the loop bench's settling run, and the tail copies its fit runs sense |
 | `layout/` | The Magic script that draws the quadrature core |
 | `rtl/` | Logic, one module a file |
@@ -92,5 +93,5 @@ The project needs these tools on the machine:
 | `tools/` | Measurement code (edges, phase error, hunting, power, duty, quadrature, DAC steps, step comparison, jitter transfer, time-interval error and its spectrum, loop gain and its margins), the noise budget's integration, plots, CI helpers, the crossing runs |
 | `tests/` | pytest tests of `tools/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The configurations of the whole PLL (`almquad.toml`), of the drawn core (`quad_core.toml`) and of the replica bias loop at the sign-off corners and at slow process and -40 °C (`replica_loop.toml`), the locked limits and the pending list |
-| `crossings/` | The configuration and limits of the crossing runs |
+| `crossings/` | The configurations and limits of the crossing runs and of the duty warming run |
 | `doc/` | Datasheet, design review table, notes on design failures, plots |

@@ -196,9 +196,9 @@ A figure in bold misses its limit. Every unmet row stands in `signoff/pending` w
 | Highest ring frequency, band 31 at code 1023 | at least 600 MHz | 819.91 | 704.28 | 966.08 | met | Extracted core, `ring` bench |
 | Smallest overlap of adjacent bands | at least 5% | 10.55 | 10.28 | 12.98 | met | Extracted core, `ring` bench |
 | Quadrature error before trim at 600 MHz, worst of 20 mismatch samples | at most 3° | 0.48 | 0.43 | 0.71 | met | Extracted core, `quadrature` bench |
-| Duty cycle after trim at 0.8, 1.0 and 1.2 GHz, 10 mismatch samples (%) | 48.5 to 51.5% | 49.68 to 50.60 | 49.31 to 51.20 | 49.54 to 50.77 | met | Extracted core, `duty` bench |
-| Duty cycle at mid-code, same samples (%, stretch) | 48.5 to 51.5% | 48.76 to 51.25 | 49.68 to **53.93** | **48.45** to 50.80 | stretch missed | Extracted core, `duty` bench |
-| Duty cycle at every code that tracking applies, 1.2 GHz, same samples (%) | 48.5 to 51.5% | 49.67 to 50.48 | 49.72 to 51.20 | 49.67 to 50.77 | met | Extracted core, `duty` bench, `signoff sim` of 82f8847 (tt) and f8bb4c5 |
+| Duty cycle after trim at 0.8, 1.0 and 1.2 GHz, 10 mismatch samples (%) | 48.5 to 51.5% | 49.47 to 50.15 | 49.09 to 50.08 | 49.31 to 49.98 | met | Extracted core, `duty` bench, `signoff sim` of f7bf92e |
+| Duty cycle at mid-code, same samples (%, stretch) | 48.5 to 51.5% | 48.82 to 50.71 | 49.24 to **52.25** | **48.495** to 50.23 | stretch missed | Extracted core, `duty` bench, `signoff sim` of f7bf92e |
+| Duty cycle at every code that tracking applies, three bursts at 1.2 GHz, same samples (%) | 48.5 to 51.5% | 49.49 to 50.42 | 49.08 to 50.71 | 49.33 to 50.22 | met | Extracted core, `duty` bench, `signoff sim` of f7bf92e |
 | Phase error at the first reference edge (ps) | at least 500 ps | 4663 | 4644 | 4647 | met | Settling run |
 | Largest phase error over the last 20 reference cycles (ps) | at most 100 ps | 6.48 | 7.42 | 19.85 | met | Settling run |
 | Static phase error over the last 20 reference cycles (ps) | ±40 ps | -4.15 | 5.15 | -16.27 | met | Settling run, whose behavioural feedback edge does not reproduce the divider's edge at the sampler; the whole transistor loop was run in lock at tt only (see Closed-loop run) |
@@ -234,9 +234,10 @@ These rows hold the budget lines of the architecture that the specification's ro
 | Divider release spread over eight reference phases (ps) | at most 1667 ps | 1458.3 | 1458.3 | 1458.3 | met | Schematic, `div` deck |
 | `vprop` off `vprop_ref` after a hold with the reference stopped (mV) | at most 5 mV | 0.55 | 0.67 | 0.34 | met | Schematic, `hold` bench |
 | `en` to the ring tails at 90% with the reference dead (µs) | at most 5 µs | 1.72 | 1.99 | 1.47 | met | Schematic, `hold` bench |
-| Trim room, 50% to the nearer end of the output buffer's range at 1.2 GHz (%) | at least 3.1% | 8.50 | 10.65 | 6.60 | met | Schematic, `out_buffer` deck with its ideal 400 mV drive, not the doubler (see Duty cycle) |
-| Untrimmed duty sigma at 1.2 GHz over 10 mismatch samples (%, stretch) | at most 0.87% | 0.65 | **1.17** | 0.61 | stretch missed | Extracted core, `duty` bench |
-| One cycle's duty outside the settled duties through trim steps at 1.2 GHz (%) | at most 0.97% | 0.03 | 0.15 | 0.19 | met | Schematic, `out_buffer_step` deck |
+| Trim room, 50% to the nearer end of the output buffer's range at 1.2 GHz (%) | at least 3.1% | 5.16 | 5.74 | 3.98 | met | Schematic, `out_buffer` deck with its ideal 400 mV drive, not the doubler, `signoff sim` of f7bf92e (see Duty cycle) |
+| Untrimmed duty sigma at 1.2 GHz over 10 mismatch samples (%, stretch) | at most 0.87% | 0.55 | **0.91** | 0.49 | stretch missed | Extracted core, `duty` bench, `signoff sim` of f7bf92e |
+| Widest half-gap between the duty detector's chop thresholds from either latch state, 10 mismatch samples (mV, judged at tt) | at most 10.4 mV | 2.99 | not run | not run | met | Schematic, `duty_detector_offset` deck, `signoff sim` of f7bf92e |
+| One cycle's duty outside the settled duties through trim steps at 1.2 GHz (%) | at most 0.97% | 0.73 | 0.26 | 0.86 | met | Schematic, `out_buffer_step` deck, `signoff sim` of f7bf92e |
 | Hunting, rms over the last 40 cycles (ps) | at most 3 ps | 1.43 | 2.44 | 1.97 | met | Settling run |
 | Sampler decision values over the last 20 cycles | at least 2 | **1** | 2 | 2 | unmet, `almquad:spec:settle_decisions` | Settling run |
 | Feedback periods whose ring-cycle count is not 12 | 0 | 0 | 0 | 0 | met | Check run |
@@ -273,7 +274,7 @@ Other bench figures of the same run, with no row of their own:
 
 ### Crossings
 
-The specification's ranges also allow slow process at -40 °C and fast process at 125 °C. We run the benches there once, outside CI, through `crossings/almquad.toml` (note "Crossing runs"). The ring and quadrature benches come from `signoff sim` runs of 64ca38e, this design. The loop, model and duty benches and the `out_buffer` decks come from runs of 7380705, and the other benches from runs of 32b9942. Both differ from this design in the replica bias's compensation, and 32b9942 in the output buffer too, which none of its benches simulates.
+The specification's ranges also allow slow process at -40 °C and fast process at 125 °C. We run the benches there once, outside CI, through `crossings/almquad.toml` (note "Crossing runs"). The duty bench and the `out_buffer` deck come from `signoff sim` runs of f7bf92e, this design, on three mismatch samples for the duty bench and the nominal sample for the deck. The ring and quadrature benches come from runs of 64ca38e, which differs from this design in the output buffer and the duty detector, neither of which those benches simulates. The loop and model benches come from runs of 7380705, and the other benches from runs of 32b9942. Both differ from this design in the replica bias's compensation and in the output buffer and duty detector, and 32b9942 in the output buffer again, which none of its benches simulates.
 
 | Row or figure | Limit | `ss_cold_low` (ss, 1.71 V, -40 °C, low R and C) | `ff_hot_high` (ff, 1.71 V, 125 °C, high R and C) | Run |
 |---|---|---|---|---|
@@ -288,10 +289,11 @@ The specification's ranges also allow slow process at -40 °C and fast process a
 | Least phase margin of the replica bias loop (°) | at least 45° | 56.62 | not run | Extracted core, `replica_loop` bench, CI run of 64ca38e |
 | `vprop` off `vprop_ref` after a hold, `en` to the tails at 90% | at most 5 mV, at most 5 µs | 3.30 mV, 2.90 µs | 0.36 mV, 1.95 µs | Schematic, `hold` bench, 32b9942 |
 | `int_dac` boundary kick (ps) | at most 5 | **5.341** | **6.041** (`crossing-int-dac-kick`) | Schematic, `int_dac_step` bench, 32b9942 |
-| Output buffer duty at codes 0, 15 and 31 (%) | | 43.64, 49.98, 56.25 | 32.78, 51.25, 72.65 | Schematic, `out_buffer` deck with its ideal drive, 663ec1f |
-| Trim room about 50% at 1.2 GHz (%) | at least 3.1% | 6.25 | 17.22 | Schematic, `out_buffer` deck with its ideal drive, 663ec1f |
-| Duty at 1.2 GHz before trim, nominal sample (%) | | 46.66 | 52.46 | Extracted core, `duty` bench, 663ec1f |
-| Duty after trim at 1.2, 1.0 and 0.8 GHz, nominal sample (%) | 48.5 to 51.5% | 48.75, 50.02, 49.62 | 50.92, 50.46, 50.26 | Extracted core, `duty` bench, 663ec1f |
+| Output buffer duty at codes 0, 15 and 31 (%) | | 46.21, 50.23, 54.27 | 41.53, 51.26, 61.64 | Schematic, `out_buffer` deck with its ideal drive, f7bf92e |
+| Trim room about 50% at 1.2 GHz (%) | at least 3.1% | 3.79 | 8.47 | Schematic, `out_buffer` deck with its ideal drive, f7bf92e |
+| Duty before trim at 0.8 to 1.2 GHz, 3 mismatch samples (%) | | 45.32 to 48.65 | 50.11 to 52.33 | Extracted core, `duty` bench, `signoff sim` of f7bf92e |
+| Duty after trim at 0.8 to 1.2 GHz, same samples (%) | 48.5 to 51.5% | 49.47 to 50.02 | 49.09 to 50.15 | Extracted core, `duty` bench, `signoff sim` of f7bf92e |
+| Duty at every code that tracking applies over six bursts, 1.2 GHz, same samples (%) | 48.5 to 51.5% | 49.28 to 50.77 | 49.08 to 50.42 | Extracted core, `duty` bench, `signoff sim` of f7bf92e |
 | Largest and static phase error, last 20 cycles (ps) | at most 100, ±40 | 27.61, 17.28 | 6.01, 3.10 | Settling run, 663ec1f, with its behavioural feedback edge (see Closed-loop run) |
 | Hunting (ps rms) and decision values | at most 3, at least 2 | **8.42**, **1** (`crossing-hunting`) | 1.54, 2 | Settling run, 663ec1f |
 | Share of the start lag removed by the tenth edge (%) | at least 50% | 50.99 | 102.4 | Check run, 663ec1f |
@@ -307,32 +309,36 @@ The hunting, the decision count and the step comparison miss at the slow-cold cr
 
 ### Duty cycle
 
-The `duty` bench (`benches/duty.py`) runs the extracted core with the schematic `out_buffer` into 200 fF and the schematic `duty_detector`, one mismatch sample a run, in one interactive ngspice session, so the sample keeps its mismatch across `alterparam` and `reset`. At 1.2, 1.0 and 0.8 GHz it reads the duty at mid-code, then runs the search of `duty_trim` against the detector's own decisions: a binary search of the 31-unit trim in each chop state, with the RC node preset near mid-rail before each decision, then the mean of the two codes. A comparator offset of 25 mV referred to the chopper's inputs is applied as a preset of the filter nodes, of opposite sign in the two chop states, positive at 1.0 GHz, negative at 0.8 GHz and none at 1.2 GHz. The comparator clock is held high in steps of 1.2 ns until the chop decode shows the comparator's result, up to the design's 10 ns half reference period, because at the slow-cold crossing the latch and decode take longer than one step (note "Duty detector decision at the slow-cold crossing"). Each sample prints its own figures (`untrimmed_1p2_pct` and the others), and the rows take the spread over the samples. A sample took 0.84 to 1.66 CPU minutes in the sign-off run of 663ec1f (the most at ff_cold), 35.4 for the 30.
+The `duty` bench (`benches/duty.py`) runs the extracted core with the schematic `out_buffer` into 200 fF and the schematic `duty_detector`, one mismatch sample a run, in one interactive ngspice session, so the sample keeps its mismatch across `alterparam` and `reset`. At 1.2, 1.0 and 0.8 GHz it reads the duty at mid-code, then runs the search of `duty_trim` against the detector's own decisions: a binary search of the 31-unit trim in each chop state, with the RC node preset near mid-rail before each decision, then the mean of the two codes. A comparator offset of 25 mV referred to the chopper's inputs is applied as a preset of the filter nodes, of opposite sign in the two chop states, positive at 1.0 GHz, negative at 0.8 GHz and none at 1.2 GHz. The comparator clock is held high in steps of 1.2 ns until the chop decode shows the comparator's result, up to the design's 10 ns half reference period (note "Duty detector decision at the slow-cold crossing"). At 1.2 GHz three tracking bursts follow the search, six in the crossings configuration. Each sample prints its own figures (`untrimmed_1p2_pct` and the others), and the rows take the spread over the samples. A sample took 3.4 to 6.4 CPU minutes in the `signoff sim` runs below, with six samples side by side on the machine's 8 cores.
 
-The buffer's converter couples each doubler output through a 170 fF MIM cap into an inverter held at its own threshold by a 31 kOhm res_high_po feedback resistor, so the inverters' threshold mismatch does not reach the duty, and the 31 trim units draw a steady total current from the two inputs, split by the code. The inverters are lvt devices (nfet_01v8_lvt W 3 L 0.15, pfet_01v8_lvt W 7.5 L 0.35), because regular-Vt ones had too little gain at ss, -40 °C and 1.71 V and gave no `clk_out` edge there, and six fixed units on `in_n` centre the range (notes "Output buffer converter on self-biased inverters" and "Output buffer without edges at the slow-cold crossing"). Three other attempts at the slow-cold crossing failed and are recorded: a weaker cross-coupled pair, wider regular-Vt inverters and a second inverter after the converter.
+The buffer's converter couples each doubler output through a 170 fF MIM cap into an inverter held at its own threshold by a 31 kOhm res_high_po feedback resistor, so the inverters' threshold mismatch does not reach the duty, and the 31 trim units draw a steady total current from the two inputs, split by the code. The inverters are lvt devices (nfet_01v8_lvt W 3 L 0.15, pfet_01v8_lvt W 7.5 L 0.35), because regular-Vt ones had too little gain at ss, -40 °C and 1.71 V and gave no `clk_out` edge there (notes "Output buffer converter on self-biased inverters" and "Output buffer without edges at the slow-cold crossing"). The trim units are 4.8 µm long, 0.64 of the current of the earlier 3 µm units, so that a code moves the duty by about 0.5% with the doubler driving at tt, and two fixed units of the same length on `in_n` centre the range. Half the current took the ideal-drive room under 3.1% at every corner and put an 8-unit step 1.17% outside its settled duties (note "Duty tracking: a step larger than the row's margin, and the detector's dead band").
+
+The detector's StrongARM input pair is nfet_01v8_lvt W 32 L 1 and its latch devices W 2 L 0.5, buffers drive its SR latch, and its chopper switches are lvt, because regular ones barely conduct at mid-rail at ss, -40 °C and 1.71 V, where the large pair then carried one decision's kickback into the next. The divider puts the reference at 49.60% of vdd, because the trim drives the `clk_out` mean to it and the duty at vdd/2 lies -0.02 to 0.47% above the mean with the buffer's own edges into 200 fF (every decision window of the `duty` bench runs below, at the three corners and both crossings). The `duty_detector_offset` deck reads the threshold in each chop state, starting from each latch state, over nine halvings to 0.02% of vdd, one decision from the operating point each. Its band, the widest half-gap between the chop thresholds, is what tracking can hold the code in (row `detector_band`, at most the 10.4 mV that the logic bench's drift cases take).
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Duty after trim, 10 samples, 0.8 to 1.2 GHz (%) | 49.68 to 50.60 | 49.31 to 51.20 | 49.54 to 50.77 | Extracted core, `duty` bench |
-| Duty at every code that tracking applies, same samples, 1.2 GHz (%) | 49.67 to 50.48 | 49.72 to 51.20 | 49.67 to 50.77 | Extracted core, `duty` bench, `signoff sim` of 82f8847 (tt) and f8bb4c5 |
-| Duty at mid-code, same samples (%) | 48.76 to 51.25 | 49.68 to **53.93** | **48.45** to 50.80 | Extracted core, `duty` bench |
-| Untrimmed duty sigma at 1.2 GHz over the 10 samples (%) | 0.65 | **1.17** | 0.61 | Extracted core, `duty` bench (stretch row `duty_untrimmed_sigma`, at most 0.87) |
-| Output buffer duty at codes 0, 15 and 31, ideal drive (%) | 41.50, 50.21, 59.37 | 39.35, 51.96, 65.38 | 43.40, 49.89, 56.63 | Schematic, `out_buffer` deck |
-| Trim room about 50% at 1.2 GHz, ideal drive (%) | 8.50 | 10.65 | 6.60 | Schematic, `out_buffer` deck |
-| `clk_out` duty at codes 0, 15 and 31 with the doubler driving, 1.2 GHz, nominal sample (%) | 36.99, 50.07, 63.47 | no edges, 51.99, no edges | 37.52, 49.63, 62.06 | Extracted core, `duty` bench's deck with the code forced, 2fc478e |
-| Duty step a code with the doubler driving, 1.2 GHz, nominal sample (%) | 0.80 (codes 8 to 24) | 1.47 (codes 8 to 20) | 0.76 (codes 8 to 24) | Same run |
-| Room needed: four sigma, 1.7% for 3° of quadrature error and 1.4% for 25 mV of comparator offset (%) | 5.72 | 7.79 | 5.53 | From the sigma and the 3.1% |
-| `out_buffer` power into 200 fF at 1.2 GHz (mW) | 2.45 | 2.18 | 3.00 | Schematic, `out_buffer` deck |
+| Duty after trim, 10 samples, 0.8 to 1.2 GHz (%) | 49.47 to 50.15 | 49.09 to 50.08 | 49.31 to 49.98 | Extracted core, `duty` bench, `signoff sim` of f7bf92e |
+| Duty at every code that tracking applies, same samples, 1.2 GHz (%) | 49.49 to 50.42 | 49.08 to 50.71 | 49.33 to 50.22 | Same runs |
+| Duty at mid-code, same samples (%) | 48.82 to 50.71 | 49.24 to **52.25** | **48.495** to 50.23 | Same runs |
+| Untrimmed duty sigma at 1.2 GHz over the 10 samples (%) | 0.55 | **0.91** | 0.49 | Same runs (stretch row `duty_untrimmed_sigma`, at most 0.87) |
+| Detector band, worst of 10 samples (mV) | 2.99 | not run | not run | Schematic, `duty_detector_offset` deck, `signoff sim` of f7bf92e |
+| Output buffer duty at codes 0, 15 and 31, ideal drive (%) | 44.84, 50.44, 56.08 | 44.26, 51.97, 59.78 | 46.02, 50.07, 54.17 | Schematic, `out_buffer` deck, `signoff sim` of f7bf92e |
+| Trim room about 50% at 1.2 GHz, ideal drive (%) | 5.16 | 5.74 | 3.98 | Same runs |
+| `clk_out` duty at codes 0, 15 and 31 with the doubler driving, 1.2 GHz, nominal sample (%) | 42.27, 49.86, 57.44 | 36.54, 51.05, 64.30 | 42.38, 49.37, 56.59 | Extracted core, `duty` bench's deck with the code forced, f7bf92e's circuits |
+| Duty step a code with the doubler driving, codes 8 to 24, nominal sample (%) | 0.48 | 0.79 | 0.45 | Same run |
+| Trim room with the doubler driving, nominal sample (%) | 7.44 | 13.46 | 6.59 | Same run |
+| Room needed: four sigma, 1.7% for 3° of quadrature error and 1.4% for 25 mV of comparator offset (%) | 5.28 | 6.74 | 5.07 | From the sigma and the 3.1% |
+| `out_buffer` power into 200 fF at 1.2 GHz (mW) | 2.44 | 2.17 | 3.00 | Schematic, `out_buffer` deck, `signoff sim` of f7bf92e |
 
-The `duty` bench's figures come from CI's run of 64ca38e, except the tracking row's and the forced codes', which the table names, and the `out_buffer` deck's from the sign-off run of 663ec1f, with an ideal 400 mV drive through 1 kOhm.
+The `out_buffer` deck drives the buffer with ideal 400 mV pulses through 1 kOhm, and its range, step and room are for that drive (row `buffer_trim_room`). With the extracted core's doubler driving, the range and the step are larger. The forced-code run holds each code for 4 ns and eight periods after the `duty` bench's bias search at 1.2 GHz (a scratch copy of the bench, outside CI; note "Output buffer end codes with the doubler driving"), and on this buffer every code it ran gave edges at every corner (codes 0, 1, 2, 4, 8, 15, 16, 24, 28, 30 and 31). Codes 3, 5 to 7, 9 to 14, 17 to 23, 25 to 27 and 29, 1.0 and 0.8 GHz, mismatch samples and the crossings were not run. The TRIM register lets a user apply any code while `duty_enable` is 0.
 
-The `out_buffer` deck's range, step and trim room are for that ideal drive. With the extracted core's doubler driving the buffer into 200 fF, the range and the step are larger, and at ss_hot the end codes stop `clk_out` at 1.2 GHz. The forced-code run on 2fc478e (the `duty` bench's deck and bias search at 1.2 GHz, nominal sample, each code held for 4 ns and eight periods, outside CI; note "Output buffer end codes with the doubler driving") gives at ss_hot no edge at codes 0 and 1 (`clk_out` stays low), a swing to only 1.21 V at code 2, 31.09% at code 4, 68.19% at code 24, and no edge at codes 28, 30 and 31 (`clk_out` stays high). Codes 3, 25 to 27 and 29 were not run, nor 1.0 and 0.8 GHz, mismatch samples or the crossings. At tt and ff_cold every code gave edges. The search of `duty_trim` tries code 28 only when the duty at code 24 reads low, and code 4 or under only when the duty at code 8 reads high. In this run at ss_hot that takes a duty error of 18% or 8.5%, and a stopped `clk_out` then still gives the detector a decision the right way. The TRIM register lets a user apply any code while `duty_enable` is 0, and no clamp keeps it off the ends (listed, `trim-end-codes`).
+Every sample trims into 48.5 to 51.5% at every corner (row `duty_trimmed`, 49.09 to 50.15% in all), and no chop-state code rails. With the doubler driving, the room holds four sigma of the bench's spread plus the 3.1% at every corner, with least to spare at ff_cold (1.52%). The untrimmed sigma misses its stretch row at ss_hot (0.91%). The untrimmed duty misses its stretch row at ss_hot and ff_cold, 48.495 to 52.25% in all. The planted fault `tests/faults/out_buffer_steer_on_bit.patch` gives each steering nfet the unit's bit where its inverse belongs, so the difference of the two inputs' currents no longer follows the code, and the trim room row then fails (-1.78, -3.70 and -1.38% at tt, ss_hot and ff_cold, `signoff sim` of the patched deck on f7bf92e). At the crossings three mismatch samples trim into 49.09 to 50.15% (see Crossings).
 
-Every sample trims into 48.5 to 51.5% at every corner (row `duty_trimmed`, 49.31 to 51.20% in all), and no chop-state code rails. The room holds four sigma of the bench's spread plus the 3.1% at every corner, with least to spare at ff_cold (1.07%), and the bench's spread already carries the ring's quadrature mismatch, which the 1.7% counts again. In the sign-off run of 663ec1f a tt sample that trimmed to 51.32% read its duty as high only above about 52.2% in chop state 0 and 50.9% in chop state 1, so the chop left part of the comparator's error there. The stretch rows miss at ss_hot, where the untrimmed duty reaches 53.93% and its sigma 1.17%, and `duty_untrimmed` also misses at ff_cold (48.45%). The planted fault `tests/faults/out_buffer_steer_on_bit.patch` gives each steering nfet the unit's bit where its inverse belongs, so the difference of the two inputs' currents no longer follows the code, and the trim room row then fails (-5.06 to -2.78% in the fault check of the sign-off run of 663ec1f). At the crossings the duty bench trims the nominal sample into 48.75 to 50.92% (see Crossings).
+While `lock` is high, tracking keeps the search's mean on the buffer and flips only the chop, in a burst every 256 cycles. When both chop states read the same way, both codes step by one and the mean moves with them, and otherwise nothing moves. Where the two chop thresholds lie within a step, the code therefore alternates between the two codes about the detector's centre, and where they lie further apart it holds anywhere between them, so the duty can move by one detector band plus one step before tracking corrects it. The bench follows the search at 1.2 GHz with three bursts and reads the duty at every code they apply (row `duty_tracking`). At every corner the samples alternate between two codes about the detector's centre, because its band (2.99 mV at most at tt, 0.17% of duty) is narrower than a step, and every code they apply lies within 49.08 to 50.71%. At the slow-cold crossing three samples read 49.28 to 50.77% over six bursts, and at the fast-hot crossing 49.08 to 50.42%.
 
-While `lock` is high, tracking keeps the search's mean on the buffer and flips only the chop, in a burst every 256 cycles. When both chop states read the same way, both codes step by one and the mean moves with them, and otherwise nothing moves. The search's mean still cancels the comparator's offset, but a later drift is not corrected until it passes one offset from 50%, so at the 25 mV budget the duty can drift to about 51.4% before tracking moves (the logic bench's drift cases). The bench follows the search at 1.2 GHz with two bursts as the logic makes them and reads the duty at every code they apply (row `duty_tracking`). At tt every burst's decisions disagreed and the code held, and at ff_cold one sample moved once. At ss_hot, where a code moves the duty by 1.2 to 1.7%, four samples moved once, and three of them stepped back on the next burst, between a code 0.2 to 0.7% below 50% and one 0.7 to 1.2% above it.
+`benches/duty.py --warming` searches at 1.2 GHz at 27 °C and then tracks with two bursts at each step as the die warms to 125 °C in steps of 10 °C and cools to -40 °C in steps of 20 °C, each step a new transient from the codes that tracking left, with the bias found again for 1.2 GHz. It runs on four mismatch samples at tt through `crossings/warming.toml` (`make duty-warming`, outside CI), and row `duty_warming` reads the duty at every code that tracking applies. Over the four samples every applied code lies within 49.05 to 50.52%, on codes 11 to 18 (`signoff run crossings/warming.toml` on f7bf92e, 18.2 to 18.4 CPU minutes a sample). At tt the duty at a held code rises by about 0.6% from 27 to 85 °C, and the step a code grows from about 0.35% at -40 °C to 0.6% at 125 °C, so tracking moves the code a few times over the sweep and alternates between two codes at most temperatures. On the design before the fix the same bench read 48.89 to 51.41% over the same four seeds, in the row too, so these seeds do not show the dead band at the row's edge that a 30 mV detector offset gave (note "Duty tracking: a step larger than the row's margin, and the detector's dead band").
 
-The trim code reaches the buffer through kit buffers while the loop tracks, so `benches/out_buffer_step.sp` steps it on a running 1.2 GHz clock with its bits 0 to 100 ps apart, at eight phases of the step, and measures every cycle's duty. Its first run found one cycle 9.14% outside the settled duties on an 8-unit step, because an off unit's node fell to ground and the unit's turn-on kicked the shared bias (R13). The units now steer their current into a held node while off, and each bit drives a matching charge on the other diode, so the worst cycle lies 0.03, 0.15 and 0.19% outside at tt, ss_hot and ff_cold with the lvt converter (row `trim_step_excursion`, schematic, sign-off run of 663ec1f; note "Trim steps on a running clock"). The coupling caps start from the operating point, not the running one, so the decks and the duty bench wait about 10 ns for the inputs to settle before they measure.
+The trim code reaches the buffer through kit buffers while the loop tracks, so `benches/out_buffer_step.sp` steps it on a running 1.2 GHz clock with its bits 0 to 100 ps apart, at eight phases of the step, and measures every cycle's duty. Its first run found one cycle 9.14% outside the settled duties on an 8-unit step, because an off unit's node fell to ground and the unit's turn-on kicked the shared bias (R13). The units now steer their current into a held node while off, and each bit drives a matching charge on the other diode. With the 4.8 µm units the worst cycle lies 0.73, 0.26 and 0.86% outside at tt, ss_hot and ff_cold (row `trim_step_excursion`, schematic, `signoff sim` of f7bf92e; note "Trim steps on a running clock"), against 0.03 to 0.19% with the 3 µm units, because the inputs' first-cycle jump on a step keeps its size while the settled step shrinks. The coupling caps start from the operating point, not the running one, so the decks and the duty bench wait about 10 ns for the inputs to settle before they measure.
 
 ### Drawn quadrature core
 
@@ -382,7 +388,7 @@ Six mismatch samples at each slow-cold supply read 54.02 to 55.00° at 1.89 V an
 | Band edge | target 1.7% below bands 1 to 9 at each N (27) | lock in 13.73 to 15.83 µs, no cycle at a rail |
 | Calibration error | ring at 0.45 and 1.6 times its range, then brought back and retried by a write of the same mode or of `en` (2); ring 10.5, 11 and 12% beyond band 0 at N = 8 and band 31 at N = 12 (6) | `cal_error` with `lock` low at 10.50 to 14.71 µs, no band walk; after the retry `cal_error` clears in 0.15 µs and the loop locks 11.66 and 11.97 µs after the write |
 | Calibration reach | ring 9% beyond band 0 at N = 8 and band 31 at N = 12, K_f 0.97 (2) | lock in 15.51 and 15.13 µs, at codes 148 and 940 |
-| Duty | offset ±3.6%, comparator offset ±25 mV (4); comparator offset ±25 mV with the buffer's step of 0.78% a code (2); a 2.5% drift of the duty either way over 20000 cycles after the search, same step and offsets (2). Every `clk_out` cycle's duty is watched through 2112 cycles of tracking, or through the drift | lock in 13.73 to 15.05 µs, 49.61 to 49.91% after the search, inside the after-trim budget of 50 ± 0.53%; every cycle within 49.61 to 50.17% while tracking, and within 48.58 to 51.41% through the drift, with the code following it |
+| Duty | offset ±6.5% and comparator offset ±25 mV with the buffer's step of 0.46% a code at tt (4); comparator offset ±25 mV with its step of 0.83% at ss_hot (2); a 2.5% drift of the duty either way over 20000 cycles after the search, with 10.4 mV of comparator offset against the drift, the 0.83% step and the `clk_out` mean 0.55% under the duty at vdd/2, more than the duty bench's 0.47% (2). The model's detector compares the mean with a reference at 49.60% of vdd. Every `clk_out` cycle's duty is watched through 2112 cycles of tracking, or through the drift | lock in 13.73 to 14.91 µs, 49.58 to 49.83% after the search, inside the after-trim budget of 50 ± 0.53%; every cycle within 49.58 to 50.29% while tracking, and within 49.56 to 50.75% through the drift, with the code following it (logic bench of f7bf92e, outside CI) |
 | Drift | ±6.41% ramp over 20000 cycles after lock at N = 8 and 12 (4); a ramp in band 10 at N = 10 that would carry the code to 980 or 44 (2); a ramp past the window in band 31 at N = 12 and band 0 at N = 8, then a retry with the ring brought back (2) | lock held through the ±6.41% ramps, integral code 159 to 826; in band 10 the band walks 264 and 271 cycles after the code left the window (at 964 and 60), to band 12 and band 8, and lock returns 13.18 and 13.56 µs after the drop; at the end bands `cal_error` at codes 960 and 63, and lock 12.24 and 13.38 µs after the retry |
 | Loss of lock | forced one-sided runs of 30 cycles, paired and unpaired; steps of 4% and 15%; ramps of ±15% over 100 cycles (6) | lock held through the forced runs; the 4% step drops lock after 131 cycles with Ki back at acquisition at once and relocks in 9.54 µs; the ramps drop lock on the slip and relock in 9.52 and 12.06 µs; **the 15% step fails (112 checks)** |
 
@@ -441,7 +447,7 @@ Each figure comes from the block's bench at tt (schematic, 1.8 V, 27 °C). The `
 | `cp_filter` | `cp_pump` deck: one pump ratio in every mode, a gain of 2.737 from `icp_ref` (22.25 to 8 drawn), 9.99 kOhm; the reference is `vtoi`'s copy of 0.22 `Iband` |
 | `bb_sampler` | with its pins loaded as in the analog top: decision point 17.5 ps of `fb` delay at the pins, right decisions at -72, -32, -12 and +28 ps, resolution 63 to 108 ps |
 | `duty_detector` | reads 49.0% as low and 51.0% as high in both chop states |
-| `out_buffer` | lvt self-biased converter: 50.21% duty at code 15 and 50.76% at code 16, 41.50 to 59.37% over the trim range in steps of 0.58% with the deck's ideal 400 mV drive (with the doubler, see Duty cycle), 81.0 ps rise and 79.6 ps fall into 200 fF, 2.45 mW |
+| `out_buffer` | lvt self-biased converter: 50.44% duty at code 15 and 50.81% at code 16, 44.84 to 56.08% over the trim range in steps of 0.36% with the deck's ideal 400 mV drive (with the doubler, see Duty cycle), 81.0 ps rise and 79.5 ps fall into 200 fF, 2.44 mW (`signoff sim` of f7bf92e) |
 
 ## Plots
 
@@ -473,13 +479,13 @@ The `signoff` command runs every bench of `signoff/almquad.toml` at tt, ss_hot a
 
 ### Model and logic bench
 
-`model/` holds one real-number SystemVerilog model a block (`band_dac`, `int_dac` with its step error, `vtoi`, `ring` with its bands, tuning, drift, injected frequency noise and bias start time, `divider` with `load` and its delay, `pfd_cp` into the filter, `bb_sampler` with offset, resolution time and seeded jitter, `out_buffer` with its trim, `duty_detector` with a comparator offset), each with its parameters as inputs. `model/almquad_model.sv` closes them around the real `almquad_ctrl` and counts four assertions: no `up` or `dn` pulse in a count window, an accumulator step of exactly the scheduled Ki in every tracking cycle, no `clk_out` period in lock shorter than the faster mode's less 8%, and `hold` high within one feedback cycle of the live flag falling.
+`model/` holds one real-number SystemVerilog model a block (`band_dac`, `int_dac` with its step error, `vtoi`, `ring` with its bands, tuning, drift, injected frequency noise and bias start time, `divider` with `load` and its delay, `pfd_cp` into the filter, `bb_sampler` with offset, resolution time and seeded jitter, `out_buffer` with its trim, `duty_detector` with a comparator offset, its reference and the offset of the `clk_out` mean from the duty at vdd/2), each with its parameters as inputs. `model/almquad_model.sv` closes them around the real `almquad_ctrl` and counts four assertions: no `up` or `dn` pulse in a count window, an accumulator step of exactly the scheduled Ki in every tracking cycle, no `clk_out` period in lock shorter than the faster mode's less 8%, and `hold` high within one feedback cycle of the live flag falling.
 
 The logic bench and the model bench (`benches/model_bench.sv`, below) share the model's connections and nominal parameters through `benches/model_top.svh`. `benches/logic_bench.sv` runs in Verilator (`make logic`) and prints a line per case and `failures`, the count of failed checks and assertions. Its parameters are set at their nominal value and at both ends of their range (ring frequency ±15%, K_f 0.80 to 0.97, pump current ±20%, sampler offset ±10 ps, sampler jitter 5 to 12 ps, comparator offset ±25 mV). `benches/logic_reset.sv` runs in Icarus and counts the output bits that are unknown after reset with both clocks dead, after a few edges and after the reference stops high, every register read included.
 
 `make bringup` builds the bring-up code with its DPI-C glue into a Verilator binary of the model with the real RTL (`sw/sim/bringup_harness.sv`), where the C program runs in a thread of its own and hands each bus access to the simulator on a `pclk` edge, since Verilator lets no simulated time pass inside a task called from C. `make test` runs the same cases, and `tests/test_bringup.py` reports each one. The 20 cases take about 1 CPU second, and 14 with the build.
 
-Two planted faults guard the duty trim. `tests/faults/duty_trim_no_mean.patch` takes the second chop state's code in place of the mean at the end of the duty search and after each tracking burst. It leaves the comparator offset on the output (48.05 to 51.17% after the search) and fails 9 checks of the duty cases. `tests/faults/duty_trim_burst_codes.patch` puts the old tracking back, in which each burst applies the chop codes themselves, and fails 4 checks, with cycles at 51.95% while tracking and 47.80 to 52.20% through the drift. Both figures come from the logic bench on patched copies of f8bb4c5.
+Two planted faults guard the duty trim. `tests/faults/duty_trim_no_mean.patch` takes the second chop state's code in place of the mean at the end of the duty search and after each tracking burst. It leaves the comparator offset on the output (47.93 to 51.25% after the search) and fails 8 checks of the duty cases. `tests/faults/duty_trim_burst_codes.patch` puts the old tracking back, in which each burst applies the chop codes themselves, and fails 6 checks, with cycles at 48.39 to 52.08% while tracking and up to 51.58% through the drift. Both figures come from the logic bench on patched copies of f7bf92e.
 
 ### Model bench
 
@@ -535,6 +541,6 @@ CPU of CI's own run on a clean clone (`.ci/run` on fbb06ad, 8 cores, nothing els
 - The integral corner at 0.153 to 0.159 of the crossover at tt and at ss_hot for N = 8, against 0.15 planned.
 - Model limits: one K_f for bands and paths, unmodelled PFD and sampler effects, and a planted timing fault in the integral path that the step comparison does not catch.
 - The logic: the integral step reaches its tracking value late in the settling run at tt, and an end band raises `cal_error` without the wait that a middle band's walk has.
-- The duty path: the model's trim step is the design's, not the buffer's, and the trim codes at the ends stop `clk_out` at 1.2 GHz at ss_hot with no clamp on TRIM.
+- The duty path: the model has one trim step, the buffer's at tt, while the buffer's step with the doubler driving is larger at ss_hot.
 
 The logic's power, 4.9 times its budget line, is not a row and is not listed there. The power row is met with it, with `pclk` at 50 MHz.
