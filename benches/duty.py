@@ -574,8 +574,9 @@ def warming_main(temperatures, bursts):
     report = {"search_temp_c": SEARCH_TEMP, "trimmed_1p2_pct": searched["trimmed"],
               "code_1p2": searched["code"], "code_chop0_1p2": searched["chop0"],
               "code_chop1_1p2": searched["chop1"]}
-    for run in runs:
-        name = f"{run['temperature']:g}".replace("-", "m")
+    # The sweep passes some temperatures twice, so each step's figures carry its place in the sweep.
+    for place, run in enumerate(runs):
+        name = f"{place:02d}_" + f"{run['temperature']:g}".replace("-", "m")
         report[f"held_{name}c_pct"] = run["applied"][0][1]
         report[f"worst_{name}c_pct"] = worst([duty for _, duty in run["applied"]])
         report[f"code_{name}c"] = run["code"]

@@ -48,7 +48,8 @@ module logic_bench;
   // half a trim step, the chopped detector's 0.2% and 0.2% of drift inside the dead band
   localparam real DUTY_BUDGET = 0.53;
   localparam real BUFFER_STEP = 0.0083;            // duty bench at ss_hot, 1.2 GHz, codes 8 to 16
-  // the detector's comparator offset at four sigma of its mismatch (2.6 mV at tt)
+  // four times the comparator offset's 2.6 mV sigma in its design probe at tt, above the
+  // duty_detector_offset deck's worst band of 2.99 mV
   localparam real DETECTOR_OFFSET = 10.4e-3;
   // above the most that clk_out's duty at vdd/2 lies above its mean in the duty bench, 0.47%
   localparam real MEAN_OFFSET = 0.0055;

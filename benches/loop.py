@@ -215,10 +215,16 @@ def preset_states(band, int_code):
     return {name: rtl[name] for name in [f"c{i}" for i in range(7)] + [f"u{i}" for i in range(7)]}
 
 
+# Every kit cell that the top, its blocks and this deck instantiate
+KIT_CELLS = ("a21o_2", "a21oi_1", "a22oi_1", "and2b_1", "buf_1", "buf_2", "clkinv_2", "dfrtp_1", "dfstp_1",
+             "dfxtp_1", "dlxtp_1", "inv_1", "inv_2", "inv_4", "nand2_1", "nor2_1", "or2_1", "xor2_1")
+
+
 def kit_cells():
+    """The kit's cell library, unless the netlist already defines every cell the deck uses."""
     with open(NETLIST) as handle:
         text = handle.read()
-    if ".subckt sky130_fd_sc_hd__buf_1 " in text and ".subckt sky130_fd_sc_hd__inv_4 " in text:
+    if all(f".subckt sky130_fd_sc_hd__{cell} " in text for cell in KIT_CELLS):
         return []
     return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
 

@@ -334,7 +334,7 @@ The `out_buffer` deck drives the buffer with ideal 400 mV pulses through 1 kOhm,
 
 Every sample trims into 48.5 to 51.5% at every corner (row `duty_trimmed`, 49.09 to 50.15% in all), and no chop-state code rails. With the doubler driving, the room holds four sigma of the bench's spread plus the 3.1% at every corner, with least to spare at ff_cold (1.52%). The untrimmed sigma misses its stretch row at ss_hot (0.91%). The untrimmed duty misses its stretch row at ss_hot and ff_cold, 48.495 to 52.25% in all. The planted fault `tests/faults/out_buffer_steer_on_bit.patch` gives each steering nfet the unit's bit where its inverse belongs, so the difference of the two inputs' currents no longer follows the code, and the trim room row then fails (-1.78, -3.70 and -1.38% at tt, ss_hot and ff_cold, `signoff sim` of the patched deck on f7bf92e). At the crossings three mismatch samples trim into 49.09 to 50.15% (see Crossings).
 
-While `lock` is high, tracking keeps the search's mean on the buffer and flips only the chop, in a burst every 256 cycles. When both chop states read the same way, both codes step by one and the mean moves with them, and otherwise nothing moves. Where the two chop thresholds lie within a step, the code therefore alternates between the two codes about the detector's centre, and where they lie further apart it holds anywhere between them, so the duty can move by one detector band plus one step before tracking corrects it. The bench follows the search at 1.2 GHz with three bursts and reads the duty at every code they apply (row `duty_tracking`). At every corner the samples alternate between two codes about the detector's centre, because its band (2.99 mV at most at tt, 0.17% of duty) is narrower than a step, and every code they apply lies within 49.08 to 50.71%. At the slow-cold crossing three samples read 49.28 to 50.77% over six bursts, and at the fast-hot crossing 49.08 to 50.42%.
+While `lock` is high, tracking keeps the search's mean on the buffer and flips only the chop, in a burst every 256 cycles. When both chop states read the same way, both codes step by one and the mean moves with them, and otherwise nothing moves. Where the two chop thresholds lie within a step, the code therefore alternates between the two codes about the detector's centre, and where they lie further apart it holds anywhere between them, so the duty can move by one detector band plus one step before tracking corrects it. The bench follows the search at 1.2 GHz with three bursts and reads the duty at every code they apply (row `duty_tracking`). At every corner the samples alternate between two codes about the detector's centre, because its band (2.99 mV at most at tt, 0.17% of duty) is narrower than a step, and every code they apply lies within 49.08 to 50.71%. At the slow-cold crossing three samples read 49.28 to 50.77% over six bursts and the nominal sample 49.15 to 50.50%, and at the fast-hot crossing three samples read 49.08 to 50.42%.
 
 `benches/duty.py --warming` searches at 1.2 GHz at 27 °C and then tracks with two bursts at each step as the die warms to 125 °C in steps of 10 °C and cools to -40 °C in steps of 20 °C, each step a new transient from the codes that tracking left, with the bias found again for 1.2 GHz. It runs on four mismatch samples at tt through `crossings/warming.toml` (`make duty-warming`, outside CI), and row `duty_warming` reads the duty at every code that tracking applies. Over the four samples every applied code lies within 49.05 to 50.52%, on codes 11 to 18 (`signoff run crossings/warming.toml` on f7bf92e, 18.2 to 18.4 CPU minutes a sample). At tt the duty at a held code rises by about 0.6% from 27 to 85 °C, and the step a code grows from about 0.35% at -40 °C to 0.6% at 125 °C, so tracking moves the code a few times over the sweep and alternates between two codes at most temperatures. On the design before the fix the same bench read 48.89 to 51.41% over the same four seeds, in the row too, so these seeds do not show the dead band at the row's edge that a 30 mV detector offset gave (note "Duty tracking: a step larger than the row's margin, and the detector's dead band").
 
@@ -489,7 +489,7 @@ Two planted faults guard the duty trim. `tests/faults/duty_trim_no_mean.patch` t
 
 ### Model bench
 
-The `model` bench (`benches/model.py`) fits the real-number model to short transistor runs of the blocks at its own corner and then runs it around the real RTL. `benches/model_fit.py` finds the lock point at N = 8, 10 and 12 as `benches/start_codes.py` does, and measures the ring's frequency and K_f there, the band and integral DAC currents into one tail, the integral DAC's unit steps, the proportional path's gain, saturation and poles (`vbn`, the replica from the ring's step response, the band gate filter), the pump currents, filter resistor and ripple pole, the PFD's reset delay, the sampler's decision point and resolution with its real loads, the tap and divider delay, the bias start time and the ring's drift at the lock codes over -40 to 125 °C. The duty path's parameters, which no block run sets yet, keep the logic bench's nominal values, with the architecture's trim step of 0.26% a code. The logic bench also runs the buffer's own step at 1.2 GHz, 0.78% a code at tt from the duty bench. The fits take about 2.9 CPU minutes at tt on the extracted core. `build/model/model_bench` (`benches/model_bench.sv`, Verilator) then runs these cases:
+The `model` bench (`benches/model.py`) fits the real-number model to short transistor runs of the blocks at its own corner and then runs it around the real RTL. `benches/model_fit.py` finds the lock point at N = 8, 10 and 12 as `benches/start_codes.py` does, and measures the ring's frequency and K_f there, the band and integral DAC currents into one tail, the integral DAC's unit steps, the proportional path's gain, saturation and poles (`vbn`, the replica from the ring's step response, the band gate filter), the pump currents, filter resistor and ripple pole, the PFD's reset delay, the sampler's decision point and resolution with its real loads, the tap and divider delay, the bias start time and the ring's drift at the lock codes over -40 to 125 °C. The duty path's parameters, which no block run sets yet, keep the logic bench's nominal values for the detector (the reference at 49.60% of vdd and a 0.3% mean offset) and the architecture's trim step of 0.26% a code, with the cold-start duty error of 3.6% near that step's rail. The logic bench runs the buffer's own steps at 1.2 GHz from the duty bench, 0.46% a code at tt and 0.83% at ss_hot. The fits take about 2.9 CPU minutes at tt on the extracted core. `build/model/model_bench` (`benches/model_bench.sv`, Verilator) then runs these cases:
 
 | Case | What it gives |
 |---|---|
