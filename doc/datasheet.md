@@ -177,7 +177,7 @@ In the lock time-out case each missing edge counts as a slip while tracking, so 
 
 ## Results
 
-Unless a table names another run, every figure comes from CI's run of 64ca38e (`.ci/run` on a clean clone), whose sign-off of the whole PLL simulated every row at every corner. That run was stopped in its fault check, so the planted faults' figures come from the release check of 663ec1f (`signoff run signoff/almquad.toml --release`), which caught all three and whose circuits differ from this design only in the replica bias's compensation (note "Replica loop oscillating in the low bands"). The rows that failed are exactly the unmet rows of `signoff/pending`: the logic bench's two rows, the three noise budget lines and the settling run's decision values at tt. The flow rows come from `make flow` of 3101097, this design's logic, and the power row adds the logic's power of that flow to the run's check run. In CI's run of fbb06ad every row of the analog blocks, the loop and the model had the same worst figure as here, and the tracking row had the figures given below. The drawn core's own configuration (`signoff/quad_core.toml`) and the replica loop's (`signoff/replica_loop.toml`) ended SIGNOFF PASS in the same run. The corners are tt, ss_hot and ff_cold. The run column says what each figure was simulated on:
+Unless a table names another run, every figure comes from CI's run of 64ca38e (`.ci/run` on a clean clone), whose sign-off of the whole PLL simulated every row at every corner. That run was stopped in its fault check, so the planted faults' figures come from the release check of 663ec1f (`signoff run signoff/almquad.toml --release`), which caught all three and whose circuits differ from this design only in the replica bias's compensation (note "Replica loop oscillating in the low bands"). The rows that failed are exactly the unmet rows of `signoff/pending`: the logic bench's two rows, the three noise budget lines and the settling run's decision values at tt. The flow rows come from `make flow` of 3101097, this design's logic, and the power row adds the logic's power of that flow to the run's check run. In CI's run of fbb06ad every row of the analog blocks, the loop and the model had the same worst figure as here, and the tracking row had the figures given below. The drawn core's own configuration (`signoff/quad_core.toml`) and the replica loop's (`signoff/replica_loop.toml`) ended SIGNOFF PASS in the same run. Since that run the output buffer's trim units and the duty detector's comparator have changed (f7bf92e). The duty, buffer and detector rows name the runs of this design that made them, while the loop and model rows, whose check run and block fits include both blocks, keep the figures of 64ca38e. The corners are tt, ss_hot and ff_cold. The run column says what each figure was simulated on:
 
 - Extracted core means the quadrature core's extracted netlist (wiring capacitance only) with the other blocks of the bench from their schematics, with junction areas and estimated wire loads.
 - Schematic means every block from its schematic.
