@@ -10,6 +10,7 @@ import time
 
 sys.path.insert(0, os.getcwd())
 from tools.duty import burst_codes, mean_code, search_step, threshold, track_burst, window, worst  # noqa: E402
+from tools.kit import cell_library  # noqa: E402
 from tools.waveform import WaveformError, column, edges, read_wrdata  # noqa: E402
 
 ROOT = os.getcwd()
@@ -76,6 +77,10 @@ TRACK_FREQUENCY = FREQUENCIES[0]
 SEARCH_TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 
+# Every kit cell that this deck and its blocks instantiate
+KIT_CELLS = ("buf_1", "dfxtp_1", "inv_1", "inv_2", "nand2_1", "xor2_1")
+
+
 def defined_cells():
     with open(NETLIST) as handle:
         return set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
@@ -86,10 +91,7 @@ def includes():
     lines = []
     if "quad_core" not in cells:
         lines += [f".include {ROOT}/analog/ring.sp", f".include {ROOT}/analog/quad_core.sp"]
-    if not {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxtp_1"} <= cells:
-        lines.append(f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/"
-                     "sky130_fd_sc_hd.spice")
-    return lines
+    return lines + cell_library(NETLIST, KIT_CELLS)
 
 
 def trim_level(code, unit):

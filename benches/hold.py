@@ -8,6 +8,7 @@ import time
 sys.path.insert(0, os.getcwd())
 from benches.start_codes import ring_bench  # noqa: E402
 from tools.hold_figures import powerup_figures, ref_stop_figures  # noqa: E402
+from tools.kit import cell_library  # noqa: E402
 from tools.waveform import WaveformError  # noqa: E402
 
 # The model bench runs these decks with the drawn core's netlist, which has no ring_tail of its own,
@@ -49,11 +50,7 @@ FINAL_WINDOW = 2e-6
 
 
 def kit_cells():
-    with open(NETLIST) as handle:
-        text = handle.read()
-    if all(f".subckt sky130_fd_sc_hd__{cell} " in text for cell in KIT_CELLS):
-        return []
-    return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+    return cell_library(NETLIST, KIT_CELLS)
 
 
 def code_bits():

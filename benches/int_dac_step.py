@@ -7,6 +7,7 @@ import time
 
 sys.path.insert(0, os.getcwd())
 from tools.dac_step import dac_step_figures, full_scale_codes, pair_codes  # noqa: E402
+from tools.kit import cell_library  # noqa: E402
 from tools.waveform import WaveformError  # noqa: E402
 
 ROOT = os.getcwd()
@@ -61,12 +62,12 @@ def bit_sources(codes):
     return lines
 
 
+# Every kit cell that this deck and its blocks instantiate
+KIT_CELLS = ("buf_1", "dfxtp_1", "inv_1", "inv_2", "inv_4", "nor2_1")
+
+
 def kit_cells():
-    with open(NETLIST) as handle:
-        text = handle.read()
-    if ".subckt sky130_fd_sc_hd__buf_1 " in text and ".subckt sky130_fd_sc_hd__inv_4 " in text:
-        return []
-    return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+    return cell_library(NETLIST, KIT_CELLS)
 
 
 def deck(codes, hold, title):

@@ -628,15 +628,13 @@ module logic_bench;
   // DUTY SEARCH AND TRACKING
   // The search is judged on the mean duty of 256 cycles after lock, and tracking on every cycle's
   // own duty through the bursts that follow.
-  task automatic duty_start(input int set, input real offset, input real step, output real design_step,
-                            output real lock_us, input real comparator = 0.0, input real mean_offset = -1.0);
+  task automatic duty_start(input int set, input real offset, input real step, input real comparator,
+                            input real mean_offset, output real design_step, output real lock_us);
     begin_case("duty");
     apply_set(set);
     duty_offset = offset;
-    if (mean_offset >= 0.0) begin
-      detector_offset = comparator;
-      duty_mean_offset = mean_offset;
-    end
+    detector_offset = comparator;
+    duty_mean_offset = mean_offset;
     design_step = trim_step;
     trim_step = step;
     cold_start(12, 0.3 * REF_PERIOD, lock_us);
@@ -649,7 +647,7 @@ module logic_bench;
     int bursts;                               // ended inside the watch
     logic chop_before;
     logic [15:0] status;
-    duty_start(set, offset, step, design_step, lock_us);
+    duty_start(set, offset, step, comparator_offset[set], TYPICAL_MEAN_OFFSET, design_step, lock_us);
     @(posedge clk_out);
     high_sum = 0.0;
     period_sum = 0.0;
@@ -695,7 +693,7 @@ module logic_bench;
     real design_step;
     int start_code;
     logic [15:0] status;
-    duty_start(NOMINAL, 0.0, BUFFER_STEP, design_step, lock_us, comparator, MEAN_OFFSET);
+    duty_start(NOMINAL, 0.0, BUFFER_STEP, comparator, MEAN_OFFSET, design_step, lock_us);
     start_code = trim_code;
     outside_cycles = 0;
     worst_duty = 50.0;

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from benches import model_fit  # noqa: E402
+from tools.kit import cell_library  # noqa: E402
 from tools.together import WORKERS, together  # noqa: E402
 from benches.start_codes import StartCodeError, find_start_codes, ring_bench  # noqa: E402
 from tools.loop_figures import (check_figures, code_mismatch, compared_codes, compared_errors,  # noqa: E402
@@ -221,12 +222,7 @@ KIT_CELLS = ("a21o_2", "a21oi_1", "a22oi_1", "and2b_1", "buf_1", "buf_2", "clkin
 
 
 def kit_cells():
-    """The kit's cell library, unless the netlist already defines every cell the deck uses."""
-    with open(NETLIST) as handle:
-        text = handle.read()
-    if all(f".subckt sky130_fd_sc_hd__{cell} " in text for cell in KIT_CELLS):
-        return []
-    return [f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+    return cell_library(NETLIST, KIT_CELLS)
 
 
 def composites(oscillator):

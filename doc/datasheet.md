@@ -336,9 +336,9 @@ Every sample trims into 48.5 to 51.5% at every corner (row `duty_trimmed`, 49.09
 
 While `lock` is high, tracking keeps the search's mean on the buffer and flips only the chop, in a burst every 256 cycles. When both chop states read the same way, both codes step by one and the mean moves with them, and otherwise nothing moves. Where the two chop thresholds lie within a step, the code therefore alternates between the two codes about the detector's centre, and where they lie further apart it holds anywhere between them, so the duty can move by one detector band plus one step before tracking corrects it. The bench follows the search at 1.2 GHz with three bursts and reads the duty at every code they apply (row `duty_tracking`). At every corner the samples alternate between two codes about the detector's centre, because its band (2.99 mV at most at tt, 0.17% of duty) is narrower than a step, and every code they apply lies within 49.08 to 50.71%. At the slow-cold crossing three samples read 49.28 to 50.77% over six bursts and the nominal sample 49.15 to 50.50%, and at the fast-hot crossing three samples read 49.08 to 50.42%.
 
-`benches/duty.py --warming` searches at 1.2 GHz at 27 °C and then tracks with two bursts at each step as the die warms to 125 °C in steps of 10 °C and cools to -40 °C in steps of 20 °C, each step a new transient from the codes that tracking left, with the bias found again for 1.2 GHz. It runs on four mismatch samples at tt through `crossings/warming.toml` (`make duty-warming`, outside CI), and row `duty_warming` reads the duty at every code that tracking applies. Over the four samples every applied code lies within 49.05 to 50.52%, on codes 11 to 18 (`signoff run crossings/warming.toml` on f7bf92e, 18.2 to 18.4 CPU minutes a sample). At tt the duty at a held code rises by about 0.6% from 27 to 85 °C, and the step a code grows from about 0.35% at -40 °C to 0.6% at 125 °C, so tracking moves the code a few times over the sweep and alternates between two codes at most temperatures. On the design before the fix the same bench read 48.89 to 51.41% over the same four seeds, in the row too, so these seeds do not show the dead band at the row's edge that a 30 mV detector offset gave (note "Duty tracking: a step larger than the row's margin, and the detector's dead band").
+`benches/duty.py --warming` searches at 1.2 GHz at 27 °C and then tracks with two bursts at each step as the die warms to 125 °C in steps of 10 °C and cools to -40 °C in steps of 20 °C, each step a new transient from the codes that tracking left, with the bias found again for 1.2 GHz. It runs on four mismatch samples at tt through `crossings/warming.toml` (`make duty-warming`, outside CI), and row `duty_warming` reads the duty at every code that tracking applies. Over the four samples every applied code lies within 49.05 to 50.52%, on codes 11 to 18 (`signoff run crossings/warming.toml` on f7bf92e, 18.2 to 18.4 CPU minutes a sample). At tt the duty at a held code rises by about 0.6% from 27 to 85 °C, and the step a code grows from about 0.35% at -40 °C to 0.6% at 125 °C, so tracking moves the code a few times over the sweep and alternates between two codes at most temperatures. These four seeds give the detector no offset near the row's edge, so the run does not show how far a large offset's dead band lets the duty drift (note "Duty tracking: a step larger than the row's margin, and the detector's dead band").
 
-The trim code reaches the buffer through kit buffers while the loop tracks, so `benches/out_buffer_step.sp` steps it on a running 1.2 GHz clock with its bits 0 to 100 ps apart, at eight phases of the step, and measures every cycle's duty. Its first run found one cycle 9.14% outside the settled duties on an 8-unit step, because an off unit's node fell to ground and the unit's turn-on kicked the shared bias (R13). The units now steer their current into a held node while off, and each bit drives a matching charge on the other diode. With the 4.8 µm units the worst cycle lies 0.73, 0.26 and 0.86% outside at tt, ss_hot and ff_cold (row `trim_step_excursion`, schematic, `signoff sim` of f7bf92e; note "Trim steps on a running clock"), against 0.03 to 0.19% with the 3 µm units, because the inputs' first-cycle jump on a step keeps its size while the settled step shrinks. The coupling caps start from the operating point, not the running one, so the decks and the duty bench wait about 10 ns for the inputs to settle before they measure.
+The trim code reaches the buffer through kit buffers while the loop tracks, so `benches/out_buffer_step.sp` steps it on a running 1.2 GHz clock with its bits 0 to 100 ps apart, at eight phases of the step, and measures every cycle's duty. Its first run found one cycle 9.14% outside the settled duties on an 8-unit step, because an off unit's node fell to ground and the unit's turn-on kicked the shared bias (R13). The units now steer their current into a held node while off, and each bit drives a matching charge on the other diode. With the 4.8 µm units the worst cycle lies 0.73, 0.26 and 0.86% outside at tt, ss_hot and ff_cold (row `trim_step_excursion`, schematic, `signoff sim` of f7bf92e; note "Trim steps on a running clock"). The coupling caps start from the operating point, not the running one, so the decks and the duty bench wait about 10 ns for the inputs to settle before they measure.
 
 ### Drawn quadrature core
 
